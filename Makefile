@@ -1,0 +1,55 @@
+CORNER ?= tt
+CHANNEL ?= short
+PPM ?= 0
+SEED ?= 1
+CONFIG := signoff/gopar.toml
+
+CORNERS := tt ss ff
+CHANNELS := short long stretch
+
+.PHONY: all build test unit lane model blocks slack wireload scurve datasheet clean check-corner check-channel
+
+all: build
+
+# BUILD
+build:
+	$(MAKE) -C meas
+	$(MAKE) -C channels
+	$(MAKE) -C rtl
+	$(MAKE) -C model
+
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
+	  *) echo "unknown corner '$(CORNER)': valid corners are $(CORNERS)" >&2; exit 2 ;; esac
+
+check-channel:
+	@case " $(CHANNELS) " in *" $(CHANNEL) "*) ;; \
+	  *) echo "unknown channel '$(CHANNEL)': valid channels are $(CHANNELS)" >&2; exit 2 ;; esac
+
+# BENCHES
+lane: check-corner build
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+model: check-corner check-channel build
+	bash benches/model_run.sh $(CORNER) $(CHANNEL) $(PPM) $(SEED)
+
+slack: check-corner
+	bash benches/dfe_slack.sh $(CORNER)
+
+wireload scurve datasheet:
+	@echo "make $@ is not built yet; it is listed in signoff/pending" >&2; exit 1
+
+# TESTS
+unit: build
+	$(MAKE) -C meas test
+	$(MAKE) -C channels test
+	$(MAKE) -C rtl test
+	$(MAKE) -C model test
+
+test: unit
+	@echo "== pending items"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,117 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked
+concrete cases through it and reported only faults they could show. A second reading of the
+plan added six cases. Each row gives the failing case, its severity, the fix taken and the
+test or run that covers it. A test marked *not built* is on the pending list
+(``signoff/pending``) under the key given.
+
+Faults of the first review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1. Even mux output captured on ``ckdb`` leaves 60 ps for slicer, mux and setup, 63 to
+       74 ps at ss.
+     - Blocks ``prbs_errors`` at ss.
+     - The DFE feedback flops run on the edge clocks (``ckeb`` for even, ``cke`` for odd), so
+       the slicer path has 1.5 UI and the flop-mux-flop loop 1 UI.
+     - ``make slack CORNER=ss`` (both slices with their flops, slack of both paths).
+   * - 2. The model's code-to-phase map stops at the PI, 30 to 45 ps before the slicer
+       samples.
+     - Blocks ``prbs_errors``, ``eye_inner_ss``, ``model_agrees``.
+     - Per-corner tables from the bench clock to each slicer's sampling instant (clock
+       crossing at the slicer pin plus the slicer's aperture found by stepping a data edge),
+       separately for ``ckd``, ``ckdb``, ``cke`` and ``ckeb``. The lane runs at the codes of a
+       0 ppm model run with the lane bench's own timing.
+     - The lane bench prints its own early and late votes at the model's codes. The S-curve
+       comparison is *not built* (``bench.scurve``).
+   * - 3. Swapping the error slicers moves h1 by their offset difference.
+     - Blocks ``lock_short``, ``lock_long``.
+     - One h1 accumulator per role assignment, the h1 DAC at their mean, blanking while a DAC
+       settles, step at most 1/256 LSB.
+     - Model case with error-slicer offsets of +15 and −15 mV (``review.3``).
+   * - 4. The lock detector measures stillness, not lock.
+     - Blocks the logic bench's failing-calibration case.
+     - Eye estimate floor, balanced votes at normal transition density, unpinned frequency
+       word, squelch on the error slicers, back-off retry, fall-back on loss of signal.
+     - Logic bench cases (``review.4``, ``rtl.sequencer``), *not built*.
+   * - 5. The PI glitches at quadrant boundaries when 31 weight bits and the quadrant change
+       together.
+     - Degrades margin.
+     - Gray-coded quadrant with the pair being inverted at zero weight, thermometer
+       reflected in odd quadrants, controls retimed beside each PI.
+     - Transistor bench stepping across every boundary while running (``review.5``), *not
+       built*. The static 128-code sweep of the PI bench checks monotonicity.
+   * - 6. Edge and data clocks carry unequal loads and the CDR dithers beyond budget.
+     - Degrades margin.
+     - Every 8 GHz clock carries the same pins (slicer clocks, flop clocks, one retimer
+       buffer) with dummies where a clock has fewer. Proportional step 1/8 code, integral
+       gain 1/512.
+     - The PI bench prints the data-to-edge delay. Bathtub sides and dither histogram
+       (``review.6``), *not built*.
+   * - 7. The inner eye ignored the thresholds it is taken against.
+     - ``eye_inner_ss`` could pass on less than asked.
+     - 2·min(lowest 1 − thr, thr − highest 0) with thr from the DAC table at the applied code,
+       at the slicer's sampling instant.
+     - Unit test of the eye measure with a known off-centre threshold (``make -C meas
+       test``).
+   * - 8. Stepping RLGC ladders bit by bit cannot run in CI.
+     - CI past its limit.
+     - Pulse responses computed once per corner from the RLGC description by ABCD matrices and
+       an inverse FFT, then a convolution bit loop.
+     - The channel test compares ladder and ABCD (``make -C channels test``). The model prints
+       its bits simulated and CPU seconds.
+   * - 9. Junction geometry given per finger undercounts the node capacitance.
+     - Block benches read fast.
+     - Totals per instance, drain ⌈nf/2⌉ and source ⌊nf/2⌋ + 1 diffusions.
+     - The slicer bench prints one input device's drain capacitance against the hand value.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1. Nothing checks that edge and error samples line up with their data bits.
+     - Blocks lock on silicon while every row passes.
+     - The flop clock of every sample and the order of the 24 outputs are defined in
+       ``netlists/retimer.sp`` and ``netlists/demux.sp``, and the model uses the same order.
+     - The lane bench's early and late votes at the model's codes. Comparing each edge and
+       error output with the CTLE waveform is *not built* (``case.1``).
+   * - 2. The demux-to-logic interface has no launch edge or delay, so a hold failure can
+       pass.
+     - Corrupts words.
+     - The demux launches its outputs on ``clk2g`` falling and the logic captures on rising.
+     - Flow constraints from simulated demux delays, *not built* (``case.2``).
+   * - 3. The PRBS31 checker counts the legal run of 31 ones as an error.
+     - False error rate of about 4.7e-10.
+     - A run of 32 equal bits is the error.
+     - PRBS checker, *not built* (``case.3``).
+   * - 4. The timing margin leaves out the slicer offset.
+     - ``margin_long`` could pass on a part that misses it.
+     - The bathtub is taken with each data slicer shifted by ± its 3σ offset from
+       ``slicer_mc`` and the worst margin reported.
+     - Bathtub, *not built* (``case.4``).
+   * - 5. A DC-coupled transmitter, not vtt, sets the CTLE's input common mode.
+     - Collapses the CTLE tails at ss.
+     - The channel ends in 100 nF coupling capacitors per side at the receiver, in the SPICE
+       ladder and in the model's ABCD alike, so vtt alone sets the common mode.
+     - The lane bench runs through the coupled channel.
+   * - 6. The lock rows can pass while the sequencer never reaches LOCKED.
+     - A working link is reset repeatedly.
+     - Lock is counted from LOCKED, which must hold with no PRBS31 error to the end of the
+       run, for at least 5 µs.
+     - *Not built* (``case.6``).

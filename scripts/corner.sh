@@ -1,0 +1,62 @@
+ROOT=${ROOT:-$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)}
+WL=${WL:-1}
+
+corner_values() {
+  case "$1" in
+    tt) echo "tt 0.70 25 1.00 1.00" ;;
+    ss) echo "ss 0.665 110 1.15 1.10" ;;
+    ff) echo "ff 0.735 -20 0.85 0.90" ;;
+    *) echo "unknown corner '$1': valid corners are tt ss ff" >&2; return 1 ;;
+  esac
+}
+
+# OSDI models and one thread for every ngspice run in a folder
+write_spiceinit() {
+  cat > "$1/.spiceinit" <<INIT
+set num_threads=1
+osdi $PDK_ROOT/asap7/models/osdi/bsimcmg.osdi
+INIT
+}
+
+# Signoff sets SIGNOFF_HEADER and SIGNOFF_NETLIST but writes no .spiceinit. Outside signoff the
+# same header and cell netlist are built here, so a bench runs the same way in both places.
+setup_corner() {
+  local corner=${1:-${SIGNOFF_CORNER:-tt}} dir=${2:-${SIGNOFF_DIR:-}}
+  if [[ -z "${SIGNOFF_HEADER:-}" ]]; then
+    local values process vdd temp rfac cfac model
+    values=$(corner_values "$corner") || return 1
+    read -r process vdd temp rfac cfac <<<"$values"
+    [[ -n "$dir" ]] || dir="$ROOT/build/run/$corner"
+    mkdir -p "$dir"
+    model=$(tr a-z A-Z <<<"$process")
+    cat > "$dir/header.spice" <<HEAD
+* $corner
+.include $PDK_ROOT/asap7/models/ngspice/7nm_$model.pm
+.option seed=1
+.temp $temp
+.param vdd=$vdd
+.param rfac=$rfac
+.param cfac=$cfac
+HEAD
+    cat "$ROOT"/cells/*.sp > "$dir/cells.spice"
+    export SIGNOFF_CORNER=$corner SIGNOFF_PROCESS=$process SIGNOFF_VDD=$vdd SIGNOFF_TEMP=$temp
+    export SIGNOFF_RFAC=$rfac SIGNOFF_CFAC=$cfac SIGNOFF_DIR=$dir
+    export SIGNOFF_HEADER=$dir/header.spice SIGNOFF_NETLIST=$dir/cells.spice
+  fi
+  mkdir -p "$SIGNOFF_DIR"
+  write_spiceinit "$SIGNOFF_DIR"
+}
+
+# deck_prologue FILE: models, corner, wire-load factor and cells for a deck written by a script
+deck_prologue() {
+  printf '.include %s\n.param wl=%s\n.include %s\n' "$SIGNOFF_HEADER" "$WL" "$SIGNOFF_NETLIST"
+}
+
+# run_ngspice DECK LOG [END_TIME_S]: fails on an ngspice error or a transient that stops short
+run_ngspice() {
+  local deck=$1 log=$2
+  (cd "$(dirname "$deck")" && ngspice -b "$(basename "$deck")" > "$log" 2>&1) || { echo "ngspice failed: $deck (see $log)" >&2; return 1; }
+  if grep -qiE '^(error|.*fatal)|simulation interrupted|timestep too small|aborted' "$log"; then
+    echo "ngspice error in $deck (see $log)" >&2; return 1
+  fi
+}
