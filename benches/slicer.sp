@@ -1,0 +1,123 @@
+slicer resolve time, clock load and junction check
+
+* CTLE output: 1 mA through a 175 ohm load per side
+.param vcm={vdd-0.175*rfac}
+.param vin=20m
+.param period=125p
+.csparam half={vdd/2}
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vslicer vslicer 0 {vdd}
+
+* CLOCK DRIVER
+Vck ck_src 0 PWL(0 0 50p 0 65p {vdd} 112.5p {vdd} 127.5p 0 175p 0) r=50p
+Rck ck_src ck_in {50*rfac}
+Nck1_n ck_mid ck_in 0 0 nmos_rvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
+Nck1_p ck_mid ck_in vdd vdd pmos_rvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
+Nck2_n ck_drv ck_mid 0 0 nmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
+Nck2_p ck_drv ck_mid vdd vdd pmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
+Cw_ck_mid ck_mid 0 {0.15f*cfac*wl}
+Cw_ck_drv ck_drv 0 {8f*cfac*wl}
+* zero-volt probe at the clock pin for its charge per edge
+Vck_probe ck_drv clk 0
+
+* DATA: 20 mV alternating every cycle, changing while the slicer precharges
+Vdp dp_src 0 PWL(0 {vcm+vin/2} 130p {vcm+vin/2} 145p {vcm-vin/2} 255p {vcm-vin/2} 270p {vcm+vin/2} 380p {vcm+vin/2}) r=130p
+Vdn dn_src 0 PWL(0 {vcm-vin/2} 130p {vcm-vin/2} 145p {vcm+vin/2} 255p {vcm+vin/2} 270p {vcm-vin/2} 380p {vcm-vin/2}) r=130p
+Rdp dp_src inp {175*rfac}
+Rdn dn_src inn {175*rfac}
+Cw_inp inp 0 {8f*cfac*wl}
+Cw_inn inn 0 {8f*cfac*wl}
+
+* THRESHOLD DAC AT CODE 0
+Vref ref_src 0 {vcm}
+Rrefp ref_src refp {2.5k*rfac}
+Rrefn ref_src refn {2.5k*rfac}
+Cdec_refp refp 0 {100f*cfac}
+Cdec_refn refn 0 {100f*cfac}
+Cw_refp refp 0 {6f*cfac*wl}
+Cw_refn refn 0 {6f*cfac*wl}
+
+* SLICER
+Xdut inp inn refp refn clk q qb vslicer 0 slicer
+
+* NEXT STAGE
+* A 2-finger inverter on each output stands in for the dfe_mux data input until that cell exists.
+Cw_q q 0 {1f*cfac*wl}
+Cw_qb qb 0 {1f*cfac*wl}
+Nload_qn load_q q 0 0 nmos_rvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
+Nload_qp load_q q vdd vdd pmos_rvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
+Nload_qbn load_qb qb 0 0 nmos_rvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
+Nload_qbp load_qb qb vdd vdd pmos_rvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
+Cw_load_q load_q 0 {0.15f*cfac*wl}
+Cw_load_qb load_qb 0 {0.15f*cfac*wl}
+
+* JUNCTION CHECK
+* A one-finger copy of the sample input device without junctions gives the overlap and intrinsic
+* part. Its bias is set from the slicer's operating point before the transient.
+Vcheck_d check_d 0 0
+Vcheck_g check_g 0 0
+Vcheck_s check_s 0 0
+Ncheck check_d check_g check_s 0 nmos_rvt l=20n nfin=4 nf=1
+
+.control
+* JUNCTION CHECK
+* The hand value is the junction part at the operating point, CJD*ADEJ/(1+V/PBD)^MJD +
+* CJSWD*PDEJ/(1+V/PBSWD)^MJSWD with the BSIM-CMG defaults that the kit keeps (5e-4 F/m2,
+* 5e-10 F/m, 1 V, 0.5, 0.33, no gate sidewall part), plus nf times the cdd of the one-finger copy.
+op
+let drain_v = v(xdut.xs)
+let gate_v = v(inp)
+let source_v = v(xdut.tail)
+let cdd_sample = @n.xdut.ninp[cdd]
+let junction = 5e-4*@n.xdut.ninp[adej]/sqrt(1+drain_v) + 5e-10*@n.xdut.ninp[pdej]/(1+drain_v)^0.33
+set fingers = $&@n.xdut.ninp[nf]
+set cdd_sample = $&cdd_sample
+set junction = $&junction
+alter vcheck_d dc = drain_v
+alter vcheck_g dc = gate_v
+alter vcheck_s dc = source_v
+op
+let cdd_hand = $junction + $fingers*@ncheck[cdd]
+set cdd_hand = $&cdd_hand
+
+* RESOLVE TIME
+tran 0.25p 900p 0 0.5p
+meas tran q_rise TRIG v(clk) VAL=$&half RISE=3 TARG v(q) VAL=$&half TD=300p RISE=1
+meas tran q_fall TRIG v(clk) VAL=$&half RISE=4 TARG v(q) VAL=$&half TD=425p FALL=1
+meas tran q_rise2 TRIG v(clk) VAL=$&half RISE=5 TARG v(q) VAL=$&half TD=550p RISE=1
+meas tran q_fall2 TRIG v(clk) VAL=$&half RISE=6 TARG v(q) VAL=$&half TD=675p FALL=1
+
+* CLOCK PIN AND POWER
+* Pin capacitance is the charge between 10 % and 90 % of each edge over 0.8 vdd. A whole-cycle
+* integral reads near zero because the falling internal nodes push charge back into the pin.
+meas tran clk_10 WHEN v(clk)=$&half*0.2 RISE=4
+meas tran clk_90 WHEN v(clk)=$&half*1.8 RISE=4
+meas tran clk_90f WHEN v(clk)=$&half*1.8 FALL=4
+meas tran clk_10f WHEN v(clk)=$&half*0.2 FALL=4
+meas tran charge_rise INTEG i(vck_probe) FROM=$&clk_10 TO=$&clk_90
+meas tran charge_fall INTEG i(vck_probe) FROM=$&clk_90f TO=$&clk_10f
+meas tran supply_current AVG i(vslicer) FROM=300p TO=800p
+
+let resolve_ps = 1e12*max(max(q_rise, q_fall), max(q_rise2, q_fall2))
+let resolve_rise_ps = 1e12*max(q_rise, q_rise2)
+let resolve_fall_ps = 1e12*max(q_fall, q_fall2)
+let clk_cap_ff = 1e15*(charge_rise - charge_fall)/2/(1.6*$&half)
+let clk_edge_ps = 1e12*(clk_90 - clk_10)
+let power_uw = -1e6*supply_current*$&half*2
+let cdd_sample_ff = 1e15*$cdd_sample
+let cdd_hand_ff = 1e15*$cdd_hand
+let end_ps = 1e12*time[length(time)-1]
+echo "resolve_ps = $&resolve_ps"
+echo "resolve_rise_ps = $&resolve_rise_ps"
+echo "resolve_fall_ps = $&resolve_fall_ps"
+echo "clk_cap_ff = $&clk_cap_ff"
+echo "clk_edge_ps = $&clk_edge_ps"
+echo "power_uw = $&power_uw"
+echo "cdd_sample_ff = $&cdd_sample_ff"
+echo "cdd_hand_ff = $&cdd_hand_ff"
+echo "end_ps = $&end_ps"
+.endc
+
+.end

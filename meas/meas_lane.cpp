@@ -1,0 +1,222 @@
+#include <algorithm>
+#include <cstdarg>
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "bits.hpp"
+#include "energy.hpp"
+#include "eye.hpp"
+#include "options.hpp"
+#include "prbs.hpp"
+#include "votes.hpp"
+#include "wave.hpp"
+
+using namespace gopar::meas;
+
+namespace {
+
+bool any_of(const Options& options, const std::vector<std::string>& names)
+{
+    return std::any_of(names.begin(), names.end(), [&](const std::string& n) { return options.has(n); });
+}
+
+void require(const Options& options, const std::vector<std::string>& names, const char* group)
+{
+    for (const auto& n : names)
+        if (!options.has(n))
+            throw std::invalid_argument(std::string(group) + " needs --" + n);
+}
+
+// Lines are held back until every group has succeeded, so a failing run
+// prints no figure at all.
+std::string report;
+
+void emit(const char* format, ...) __attribute__((format(printf, 1, 2)));
+
+void emit(const char* format, ...)
+{
+    char line[256];
+    va_list args;
+    va_start(args, format);
+    std::vsnprintf(line, sizeof line, format, args);
+    va_end(args);
+    report += line;
+}
+
+std::vector<int> read_bits(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error("cannot open bit file " + path);
+    std::vector<int> bits;
+    std::string token;
+    while (in >> token) {
+        if (token != "0" && token != "1")
+            throw std::runtime_error(path + ": bit " + std::to_string(bits.size() + 1) + " is not 0 or 1: " + token);
+        bits.push_back(token == "1" ? 1 : 0);
+    }
+    if (bits.empty())
+        throw std::runtime_error(path + ": no bits");
+    return bits;
+}
+
+int run(int argc, char** argv)
+{
+    const Options options(argc, argv,
+                          {"wave", "clock", "delay-ps", "data", "vth", "prbs", "seed", "skip", "edge", "supply-current", "vdd", "from-ps", "to-ps",
+                           "bitrate", "y", "yp", "yn", "sent", "t-even-ps", "t-odd-ps", "period-ps", "thr-pos-mv", "thr-neg-mv"},
+                          {});
+
+    // GROUPS
+    const bool errors_group = any_of(options, {"prbs", "seed"});
+    const bool votes_group = options.has("edge");
+    const bool energy_group = any_of(options, {"supply-current", "vdd", "bitrate"});
+    const bool eye_group = any_of(options, {"y", "yp", "yn", "sent", "t-even-ps", "t-odd-ps", "period-ps", "thr-pos-mv", "thr-neg-mv"});
+    if (errors_group)
+        require(options, {"clock", "data", "vth", "prbs"}, "errors");
+    if (votes_group)
+        require(options, {"clock", "data", "vth"}, "votes");
+    if (energy_group)
+        require(options, {"supply-current", "vdd", "from-ps", "to-ps", "bitrate"}, "energy");
+    if (eye_group) {
+        require(options, {"sent", "t-even-ps", "t-odd-ps", "period-ps", "from-ps", "thr-pos-mv", "thr-neg-mv"}, "eye");
+        if (options.has("y") == (options.has("yp") || options.has("yn")) || options.has("yp") != options.has("yn"))
+            throw std::invalid_argument("eye needs either --y or both --yp and --yn");
+    }
+    if (!errors_group && !votes_group && any_of(options, {"clock", "delay-ps", "data", "vth", "skip"}))
+        throw std::invalid_argument("--clock, --delay-ps, --data, --vth and --skip need --prbs or --edge");
+    if (!energy_group && !eye_group && any_of(options, {"from-ps", "to-ps"}))
+        throw std::invalid_argument("--from-ps and --to-ps need the energy or the eye options");
+    if (!errors_group && !votes_group && !energy_group && !eye_group)
+        throw std::invalid_argument("nothing to measure");
+
+    const Wave wave = read_wave(options.text("wave"));
+
+    // ERRORS AND VOTES
+    if (errors_group || votes_group) {
+        const std::string clock = options.text("clock");
+        const double vth = options.number("vth");
+        const std::vector<std::string> data_names = options.list("data");
+        const long skip = options.has("skip") ? options.integer("skip") : 0;
+        if (skip < 0)
+            throw std::invalid_argument("--skip must not be negative");
+        const double delay = options.has("delay-ps") ? options.number("delay-ps") * 1e-12 : 0.0;
+        const std::vector<int> data = sample_at_clock(wave, clock, vth, data_names, delay);
+        if (data.size() <= static_cast<std::size_t>(skip))
+            throw std::runtime_error("only " + std::to_string(data.size()) + " bits captured, none left after --skip");
+
+        if (errors_group) {
+            const int order = static_cast<int>(options.integer("prbs"));
+            const std::uint32_t seed = options.has("seed") ? static_cast<std::uint32_t>(options.hex("seed")) : 0;
+            const std::uint64_t seed_phase = options.has("seed") ? prbs_phase(order, seed) : 0;
+            const PrbsAlignment alignment = align_prbs(data, order, static_cast<std::size_t>(skip));
+            const std::uint64_t period = Prbs(order).period();
+            const std::uint64_t latency = (static_cast<std::uint64_t>(skip) % period + seed_phase + period - alignment.rotation) % period;
+            emit("errors = %zu\n", alignment.errors);
+            emit("bits = %zu\n", alignment.bits);
+            emit("latency = %llu\n", static_cast<unsigned long long>(latency));
+        }
+
+        if (votes_group) {
+            const std::vector<std::string> edge_names = options.list("edge");
+            if (edge_names.size() != data_names.size())
+                throw std::invalid_argument("--edge needs as many columns as --data");
+            const std::vector<int> edge = sample_at_clock(wave, clock, vth, edge_names, delay);
+            const std::vector<int> data_tail(data.begin() + skip, data.end());
+            const std::vector<int> edge_tail(edge.begin() + skip, edge.end());
+            const Votes votes = alexander_votes(data_tail, edge_tail);
+            emit("early = %zu\n", votes.early);
+            emit("late = %zu\n", votes.late);
+            emit("transitions = %zu\n", votes.transitions);
+        }
+    }
+
+    // ENERGY
+    if (energy_group) {
+        const double t0 = options.number("from-ps") * 1e-12;
+        const double t1 = options.number("to-ps") * 1e-12;
+        const double vdd = options.number("vdd");
+        const double bitrate = options.number("bitrate");
+        double power = 0.0;
+        for (const auto& name : options.list("supply-current"))
+            power += supply_energy(wave, name, vdd, t0, t1, bitrate).mean_power_w;
+        if (power > 0.0)
+            std::cerr << "meas_lane: supply absorbs power on average (" << power << " W), check the current sign\n";
+        emit("power_w = %.6g\n", std::fabs(power));
+        emit("energy_pj_bit = %.6g\n", std::fabs(power) / bitrate * 1e12);
+    }
+
+    // EYE
+    if (eye_group) {
+        const double t_even = options.number("t-even-ps");
+        const double t_odd = options.number("t-odd-ps");
+        const double period = options.number("period-ps");
+        const double from = options.number("from-ps");
+        if (!(period > 0.0))
+            throw std::invalid_argument("--period-ps must be positive");
+        if (t_even < 0.0 || t_even >= period || t_odd < 0.0 || t_odd >= period || t_even == t_odd)
+            throw std::invalid_argument("--t-even-ps and --t-odd-ps must differ and lie in [0, period)");
+        const double end = options.has("to-ps") ? std::min(options.number("to-ps") * 1e-12, wave.end()) : wave.end();
+        if (from * 1e-12 < wave.start())
+            throw std::invalid_argument("--from-ps lies before the wave starts");
+
+        // Walk whole periods so that every sample pair comes in time order.
+        std::vector<double> instants;
+        const long periods = static_cast<long>(std::floor((end - from * 1e-12) / (period * 1e-12))) + 1;
+        const double first = std::min(t_even, t_odd);
+        const double second = std::max(t_even, t_odd);
+        for (long m = 0; m < periods; ++m) {
+            for (double offset : {first, second}) {
+                const double t = (from + static_cast<double>(m) * period + offset) * 1e-12;
+                if (t <= end)
+                    instants.push_back(t);
+            }
+        }
+
+        std::vector<double> y;
+        y.reserve(instants.size());
+        for (double t : instants)
+            y.push_back(options.has("y") ? wave.at(options.text("y"), t) : wave.at(options.text("yp"), t) - wave.at(options.text("yn"), t));
+
+        const std::vector<int> sent = read_bits(options.text("sent"));
+        const double thr_pos = options.number("thr-pos-mv") * 1e-3;
+        const double thr_neg = options.number("thr-neg-mv") * 1e-3;
+        const SampleAlignment alignment = align_samples(y, sent, 0.5 * (thr_pos + thr_neg));
+
+        std::vector<double> y_aligned;
+        std::vector<int> bit;
+        for (std::size_t k = 0; k < y.size(); ++k) {
+            const long index = static_cast<long>(k) - alignment.lag;
+            if (index < 0 || index >= static_cast<long>(sent.size()))
+                continue;
+            y_aligned.push_back(y[k]);
+            bit.push_back(sent[static_cast<std::size_t>(index)]);
+        }
+        const EyeResult eye = inner_eye(y_aligned, bit, thr_pos, thr_neg);
+        emit("eye_inner_mv = %.4g\n", eye.inner_mv);
+        emit("eye_pos_mv = %.4g\n", eye.pos.opening_mv);
+        emit("eye_neg_mv = %.4g\n", eye.neg.opening_mv);
+        emit("eye_lag = %ld\n", alignment.lag);
+        emit("eye_samples = %zu\n", y_aligned.size());
+        emit("eye_align_errors = %zu\n", alignment.errors);
+    }
+    std::fputs(report.c_str(), stdout);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    try {
+        return run(argc, argv);
+    } catch (const std::exception& error) {
+        std::cerr << "meas_lane: " << error.what() << '\n';
+        return 1;
+    }
+}

@@ -1,0 +1,674 @@
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <map>
+#include <sstream>
+#include <string>
+#include <sys/wait.h>
+#include <vector>
+
+#include "bits.hpp"
+#include "energy.hpp"
+#include "eye.hpp"
+#include "prbs.hpp"
+#include "votes.hpp"
+#include "wave.hpp"
+
+using namespace gopar::meas;
+
+namespace {
+
+int passed = 0;
+int failed = 0;
+std::string bin_dir;
+std::string cases_dir;
+std::string scratch_dir;
+
+void check(const std::string& name, bool ok, const std::string& detail = "")
+{
+    if (ok) {
+        ++passed;
+        std::printf("PASS %s\n", name.c_str());
+    } else {
+        ++failed;
+        std::printf("FAIL %s%s%s\n", name.c_str(), detail.empty() ? "" : ": ", detail.c_str());
+    }
+}
+
+bool near(double value, double expected, double tolerance)
+{
+    return std::fabs(value - expected) <= tolerance;
+}
+
+std::string show(double value)
+{
+    std::ostringstream out;
+    out.precision(9);
+    out << value;
+    return out.str();
+}
+
+void check_near(const std::string& name, double value, double expected, double tolerance)
+{
+    check(name, near(value, expected, tolerance), "got " + show(value) + ", expected " + show(expected));
+}
+
+void check_throws(const std::string& name, const std::function<void()>& body)
+{
+    try {
+        body();
+    } catch (const std::exception&) {
+        check(name, true);
+        return;
+    }
+    check(name, false, "no exception");
+}
+
+std::vector<int> prbs_bits(int order, std::size_t count, std::uint32_t seed = 0)
+{
+    Prbs generator = seed ? Prbs(order, seed) : Prbs(order);
+    std::vector<int> bits(count);
+    for (auto& b : bits)
+        b = generator.next();
+    return bits;
+}
+
+// PRBS
+
+void test_prbs()
+{
+    for (int order : {7, 15}) {
+        Prbs generator(order);
+        const std::uint32_t start = generator.state();
+        std::uint64_t period = 0;
+        for (std::uint64_t n = 1; n <= 70000; ++n) {
+            generator.next();
+            if (generator.state() == start) {
+                period = n;
+                break;
+            }
+        }
+        const std::uint64_t expected = order == 7 ? 127 : 32767;
+        check("prbs" + std::to_string(order) + " period", period == expected, "got " + std::to_string(period));
+    }
+
+    // One period read circularly, starting just after a change of value.
+    std::vector<int> bits = prbs_bits(7, 127);
+    std::size_t start = 0;
+    while (bits[start] == bits[(start + 126) % 127])
+        ++start;
+    std::map<std::pair<int, int>, int> runs;
+    int ones = 0;
+    for (std::size_t i = 0; i < 127;) {
+        const int value = bits[(start + i) % 127];
+        int length = 0;
+        while (i < 127 && bits[(start + i) % 127] == value) {
+            ++length;
+            ++i;
+        }
+        ++runs[{value, length}];
+        ones += value * length;
+    }
+    check("prbs7 one run of 7 ones", runs[{1, 7}] == 1 && runs[{1, 8}] == 0);
+    check("prbs7 one run of 6 zeros", runs[{0, 6}] == 1 && runs[{0, 7}] == 0);
+    check("prbs7 no run of 7 zeros or 6 ones", runs[{0, 7}] == 0 && runs[{1, 6}] == 0);
+    check("prbs7 64 ones per period", ones == 64, "got " + std::to_string(ones));
+
+    struct Taps {
+        int order;
+        int tap;
+    };
+    for (Taps t : {Taps{7, 6}, Taps{15, 14}, Taps{31, 28}}) {
+        const std::vector<int> s = prbs_bits(t.order, 2000, 0x5);
+        bool holds = true;
+        for (std::size_t n = static_cast<std::size_t>(t.order); n < s.size(); ++n)
+            holds = holds && s[n] == (s[n - static_cast<std::size_t>(t.order)] ^ s[n - static_cast<std::size_t>(t.tap)]);
+        check("prbs" + std::to_string(t.order) + " obeys x^" + std::to_string(t.order) + " + x^" + std::to_string(t.tap) + " + 1", holds);
+    }
+
+    const std::vector<int> head = prbs_bits(7, 8);
+    check("prbs7 from all ones starts 0000001", head == std::vector<int>{0, 0, 0, 0, 0, 0, 1, 0});
+
+    Prbs ones31(31);
+    check("prbs31 default state all ones", ones31.state() == 0x7fffffffu);
+
+    Prbs seeded(7);
+    for (int n = 0; n < 37; ++n)
+        seeded.next();
+    check("prbs7 phase of a seed", prbs_phase(7, seeded.state()) == 37, "got " + std::to_string(prbs_phase(7, seeded.state())));
+    const std::vector<int> from_seed = prbs_bits(7, 20, seeded.state());
+    const std::vector<int> long_run = prbs_bits(7, 57);
+    check("prbs7 seeded stream is a shift", std::equal(from_seed.begin(), from_seed.end(), long_run.begin() + 37));
+
+    check_throws("prbs zero seed rejected", [] { Prbs(7, 0); });
+    check_throws("prbs seed wider than order rejected", [] { Prbs(7, 0x80); });
+    check_throws("prbs order 9 rejected", [] { Prbs(9); });
+}
+
+// WAVE
+
+void test_wave()
+{
+    const Wave wave = read_wave(cases_dir + "/meas_wave_ok.txt");
+    check("wave column names", wave.names() == std::vector<std::string>{"time", "v(a)", "v(b)", "i(vdd)"});
+    check("wave rows", wave.time().size() == 5 && wave.column("v(b)").size() == 5);
+    check_near("wave at interpolates", wave.at("v(a)", 25e-12), 0.175, 1e-12);
+    check_near("wave at last point", wave.at("v(a)", 400e-12), 0.0, 1e-12);
+
+    const std::vector<double> rise = wave.rising("v(a)", 0.2);
+    const std::vector<double> fall = wave.falling("v(a)", 0.2);
+    check("wave one rising and one falling crossing", rise.size() == 1 && fall.size() == 1);
+    if (rise.size() == 1 && fall.size() == 1) {
+        check_near("wave rising crossing time", rise[0], 0.2 / 0.7 * 100e-12, 1e-18);
+        check_near("wave falling crossing time", fall[0], 200e-12 + 0.5 / 0.7 * 100e-12, 1e-18);
+    }
+    const std::vector<double> fall_b = wave.falling("v(b)", 0.35);
+    check("wave falling of the opposite column", fall_b.size() == 1 && near(fall_b[0], 50e-12, 1e-18));
+
+    check_throws("wave unknown column", [&] { wave.column("v(c)"); });
+    check_throws("wave at before start", [&] { wave.at("v(a)", -1e-12); });
+    check_throws("wave at after end", [&] { wave.at("v(a)", 401e-12); });
+    check_throws("wave missing file", [] { read_wave(cases_dir + "/meas_wave_absent.txt"); });
+    check_throws("wave short row", [] { read_wave(cases_dir + "/meas_wave_short_row.txt"); });
+    check_throws("wave non-numeric value", [] { read_wave(cases_dir + "/meas_wave_garbled.txt"); });
+    check_throws("wave repeated time", [] { read_wave(cases_dir + "/meas_wave_time_back.txt"); });
+    check_throws("wave without a header", [] { read_wave(cases_dir + "/meas_wave_no_header.txt"); });
+}
+
+// BITS
+
+Wave clocked_wave()
+{
+    // Clock rises through 0.35 V at 145 and 345 ps; a is 1 then 0, b is 0 then 1.
+    std::vector<double> t, clock, a, b;
+    for (int i = 0; i <= 40; ++i) {
+        const double ps = 10.0 * i;
+        t.push_back(ps * 1e-12);
+        const double phase = std::fmod(ps, 200.0);
+        clock.push_back(phase >= 150.0 ? 0.7 : (phase >= 140.0 ? 0.7 * (phase - 140.0) / 10.0 : 0.0));
+        a.push_back(ps < 250.0 ? 0.7 : 0.0);
+        b.push_back(ps < 250.0 ? 0.0 : 0.7);
+    }
+    return Wave({"time", "clk", "a", "b"}, {t, clock, a, b});
+}
+
+void test_bits()
+{
+    const Wave wave = clocked_wave();
+    const std::vector<int> ab = sample_at_clock(wave, "clk", 0.35, {"a", "b"});
+    const std::vector<int> ba = sample_at_clock(wave, "clk", 0.35, {"b", "a"});
+    check("sample_at_clock in name order", ab == std::vector<int>{1, 0, 0, 1});
+    check("sample_at_clock reversed names", ba == std::vector<int>{0, 1, 1, 0});
+    const std::vector<int> later = sample_at_clock(wave, "clk", 0.35, {"a", "b"}, 110e-12);
+    const std::vector<int> sooner = sample_at_clock(wave, "clk", 0.35, {"a", "b"}, -110e-12);
+    check("sample_at_clock delay past a change, last sample dropped", later == std::vector<int>{0, 1});
+    check("sample_at_clock negative delay", sooner == std::vector<int>{1, 0, 1, 0});
+    check_throws("sample_at_clock delay past the end", [&] { sample_at_clock(wave, "clk", 0.35, {"a"}, 300e-12); });
+    check_throws("sample_at_clock unknown column", [&] { sample_at_clock(wave, "clk", 0.35, {"a", "c"}); });
+    check_throws("sample_at_clock clock never rises", [&] { sample_at_clock(wave, "clk", 0.9, {"a"}); });
+    check_throws("sample_at_clock no names", [&] { sample_at_clock(wave, "clk", 0.35, {}); });
+
+    // PRBS7 from rotation 37, with errors planted after and inside the skip
+    const std::vector<int> reference = prbs_bits(7, 127);
+    std::vector<int> stream(300);
+    for (std::size_t i = 0; i < stream.size(); ++i)
+        stream[i] = reference[(37 + i) % 127];
+    const std::size_t skip = 20;
+    for (std::size_t i : {5, 150, 151, 299})
+        stream[i] ^= 1;
+    const PrbsAlignment found = align_prbs(stream, 7, skip);
+    check("align_prbs rotation", found.rotation == (37 + skip) % 127, "got " + std::to_string(found.rotation));
+    check("align_prbs planted errors", found.errors == 3, "got " + std::to_string(found.errors));
+    check("align_prbs bits compared", found.bits == 280, "got " + std::to_string(found.bits));
+
+    std::vector<int> inverted = stream;
+    for (auto& b : inverted)
+        b ^= 1;
+    const PrbsAlignment wrong = align_prbs(inverted, 7, skip);
+    check("align_prbs true polarity only", wrong.errors > 80, "got " + std::to_string(wrong.errors));
+
+    const std::vector<int> p15 = prbs_bits(15, 400, 0x1234);
+    const PrbsAlignment found15 = align_prbs(p15, 15, 0);
+    check("align_prbs prbs15 seeded", found15.errors == 0 && found15.rotation == prbs_phase(15, 0x1234));
+
+    // Five bits occur at four rotations, and the lowest must be returned.
+    const std::vector<int> short_stream(reference.begin() + 50, reference.begin() + 55);
+    std::size_t lowest = 127;
+    for (std::size_t r = 0; r < 127 && lowest == 127; ++r) {
+        bool same = true;
+        for (std::size_t j = 0; j < 5; ++j)
+            same = same && reference[(r + j) % 127] == short_stream[j];
+        if (same)
+            lowest = r;
+    }
+    const PrbsAlignment tie = align_prbs(short_stream, 7, 0);
+    check("align_prbs tie goes to the lowest rotation", tie.errors == 0 && tie.rotation == lowest && lowest < 50,
+          "got " + std::to_string(tie.rotation) + ", lowest " + std::to_string(lowest));
+
+    check_throws("align_prbs nothing after skip", [&] { align_prbs(stream, 7, 300); });
+    check_throws("align_prbs value 2 in stream", [&] {
+        std::vector<int> bad = stream;
+        bad[40] = 2;
+        align_prbs(bad, 7, 0);
+    });
+    check_throws("align_prbs order 31", [&] { align_prbs(stream, 31, 0); });
+}
+
+// EYE
+
+struct EyeCase {
+    std::vector<double> y;
+    std::vector<int> bit;
+};
+
+EyeCase eye_case()
+{
+    // Sub-eye after a 1: ones down to 0.10 V, zeros up to 0.00 V.
+    // Sub-eye after a 0: ones down to 0.05 V, zeros up to -0.10 V.
+    return {{0.9, 0.05, 0.12, 0.00, -0.10, 0.08, 0.10, 0.15, -0.02, 0.09, -0.05, -0.12},
+            {0, 1, 1, 0, 0, 1, 1, 1, 0, 1, 0, 0}};
+}
+
+void test_eye()
+{
+    const EyeCase c = eye_case();
+
+    // Thresholds off centre: +30 mV after a 1 leaves 30 mV to the highest 0.
+    const EyeResult a = inner_eye(c.y, c.bit, 0.03, -0.03);
+    check_near("eye pos sub-eye off-centre threshold", a.pos.opening_mv, 60.0, 1e-9);
+    check_near("eye neg sub-eye", a.neg.opening_mv, 140.0, 1e-9);
+    check_near("eye inner is the pos sub-eye", a.inner_mv, 60.0, 1e-9);
+    check("eye counts", a.pos.ones == 3 && a.pos.zeros == 3 && a.neg.ones == 3 && a.neg.zeros == 2);
+
+    // Mirror image: the smaller sub-eye is now the neg one.
+    EyeCase m = c;
+    for (auto& v : m.y)
+        v = -v;
+    for (auto& b : m.bit)
+        b ^= 1;
+    const EyeResult b = inner_eye(m.y, m.bit, 0.03, -0.03);
+    check_near("eye mirrored pos sub-eye", b.pos.opening_mv, 140.0, 1e-9);
+    check_near("eye mirrored neg sub-eye", b.neg.opening_mv, 60.0, 1e-9);
+    check_near("eye inner is the neg sub-eye", b.inner_mv, 60.0, 1e-9);
+
+    const EyeResult closed = inner_eye(c.y, c.bit, 0.11, -0.03);
+    check_near("eye closed sub-eye is negative", closed.pos.opening_mv, -20.0, 1e-9);
+
+    check_throws("eye sub-eye without a zero", [] { inner_eye({0.1, 0.1, 0.1, -0.1, 0.1}, {1, 1, 1, 0, 1}, 0.0, 0.0); });
+    check_throws("eye length mismatch", [&] { inner_eye(c.y, {0, 1, 1}, 0.03, -0.03); });
+    check_throws("eye bit value 2", [&] {
+        std::vector<int> bad = c.bit;
+        bad[3] = 2;
+        inner_eye(c.y, bad, 0.03, -0.03);
+    });
+    check_throws("eye sample not finite", [&] {
+        std::vector<double> bad = c.y;
+        bad[4] = std::nan("");
+        inner_eye(bad, c.bit, 0.03, -0.03);
+    });
+
+    // Samples trail the sent bits by 5, with 2 wrong decisions, levels 0.05 and 0.20 around 0.12
+    const std::vector<int> sent = prbs_bits(7, 300, 0x11);
+    std::vector<double> y(250);
+    for (std::size_t k = 0; k < y.size(); ++k)
+        y[k] = (k >= 5 && sent[k - 5]) ? 0.20 : 0.05;
+    y[100] = sent[95] ? 0.05 : 0.20;
+    y[200] = sent[195] ? 0.05 : 0.20;
+    const SampleAlignment late = align_samples(y, sent, 0.12);
+    check("align_samples positive lag", late.lag == 5 && late.errors == 2,
+          "lag " + std::to_string(late.lag) + " errors " + std::to_string(late.errors));
+
+    std::vector<double> early(200);
+    for (std::size_t k = 0; k < early.size(); ++k)
+        early[k] = sent[k + 20] ? 0.20 : 0.05;
+    const SampleAlignment ahead = align_samples(early, sent, 0.12);
+    check("align_samples negative lag", ahead.lag == -20 && ahead.errors == 0 && ahead.bits == 200,
+          "lag " + std::to_string(ahead.lag) + " errors " + std::to_string(ahead.errors));
+
+    check_throws("align_samples bit value 2", [&] {
+        std::vector<int> bad = sent;
+        bad[7] = 2;
+        align_samples(y, bad, 0.12);
+    });
+    check_throws("align_samples too short", [] { align_samples({0.1}, {1}, 0.0); });
+}
+
+// VOTES
+
+void test_votes()
+{
+    const std::vector<int> data{0, 1, 1, 0, 1, 0, 0, 1};
+    const std::vector<int> edge{0, 0, 0, 0, 1, 1, 1};
+    const Votes v = alexander_votes(data, edge);
+    check("votes early count", v.early == 3, "got " + std::to_string(v.early));
+    check("votes late count", v.late == 2, "got " + std::to_string(v.late));
+    check("votes transitions", v.transitions == 5);
+
+    std::vector<int> flipped = edge;
+    for (std::size_t i : {0, 2, 3, 4, 6})
+        flipped[i] ^= 1;
+    const Votes w = alexander_votes(data, flipped);
+    check("votes flipped edges swap the counts", w.early == 2 && w.late == 3,
+          "early " + std::to_string(w.early) + " late " + std::to_string(w.late));
+
+    std::vector<int> with_last = edge;
+    with_last.push_back(0);
+    const Votes x = alexander_votes(data, with_last);
+    check("votes ignore a trailing edge", x.early == 3 && x.late == 2);
+
+    check_throws("votes edge stream too short", [&] { alexander_votes(data, {0, 1}); });
+    check_throws("votes value 2 in edge", [&] { alexander_votes(data, {0, 0, 2, 0, 1, 1, 1}); });
+}
+
+// ENERGY
+
+void test_energy()
+{
+    const Wave wave = read_wave(cases_dir + "/meas_wave_ok.txt");
+
+    // Current -1, -1, -3, -3, -1 mA at 100 ps steps, mean -2 mA over the whole wave
+    const Energy whole = supply_energy(wave, "i(vdd)", 0.7, 0.0, 400e-12, 16e9);
+    check_near("energy whole wave", whole.pj_per_bit, 0.0875, 1e-9);
+    check_near("energy mean power is negative", whole.mean_power_w, -1.4e-3, 1e-12);
+
+    const Energy part = supply_energy(wave, "i(vdd)", 0.7, 50e-12, 150e-12, 16e9);
+    check_near("energy window inside samples", part.pj_per_bit, 0.0546875, 1e-9);
+
+    const Energy column = supply_energy(wave, "i(vdd)", "v(b)", 0.0, 100e-12, 16e9);
+    check_near("energy with voltage column", column.pj_per_bit, 0.021875, 1e-9);
+
+    const Wave reversed({"time", "i(vdd)"}, {wave.time(), {1e-3, 1e-3, 3e-3, 3e-3, 1e-3}});
+    const Energy absorbing = supply_energy(reversed, "i(vdd)", 0.7, 0.0, 400e-12, 16e9);
+    check("energy magnitude with the other sign", near(absorbing.pj_per_bit, 0.0875, 1e-9) && absorbing.mean_power_w > 0.0);
+
+    check_throws("energy window past the end", [&] { supply_energy(wave, "i(vdd)", 0.7, 0.0, 500e-12, 16e9); });
+    check_throws("energy empty window", [&] { supply_energy(wave, "i(vdd)", 0.7, 100e-12, 100e-12, 16e9); });
+    check_throws("energy zero bit rate", [&] { supply_energy(wave, "i(vdd)", 0.7, 0.0, 400e-12, 0.0); });
+    check_throws("energy unknown current", [&] { supply_energy(wave, "i(vss)", 0.7, 0.0, 400e-12, 16e9); });
+}
+
+// TOOLS
+
+struct ToolRun {
+    int status;
+    std::map<std::string, double> values;
+    bool clean;  // every stdout line is name = number
+};
+
+ToolRun run_tool(const std::string& command)
+{
+    const std::string full = command + " 2>>" + scratch_dir + "/stderr.txt";
+    ToolRun result{-1, {}, true};
+    std::FILE* pipe = popen(full.c_str(), "r");
+    if (!pipe)
+        return result;
+    char line[512];
+    while (std::fgets(line, sizeof line, pipe)) {
+        std::istringstream in(line);
+        std::string name, equals;
+        double value = 0.0;
+        if (in >> name >> equals >> value && equals == "=")
+            result.values[name] = value;
+        else
+            result.clean = false;
+    }
+    const int status = pclose(pipe);
+    result.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return result;
+}
+
+double value_of(const ToolRun& run, const std::string& name)
+{
+    const auto found = run.values.find(name);
+    return found == run.values.end() ? std::nan("") : found->second;
+}
+
+void check_fails(const std::string& name, const std::string& command)
+{
+    const ToolRun run = run_tool(command);
+    check(name, run.status > 0 && run.values.empty(), "exit " + std::to_string(run.status));
+}
+
+std::vector<std::pair<double, double>> read_points(const std::string& path)
+{
+    std::vector<std::pair<double, double>> points;
+    std::ifstream in(path);
+    double t = 0.0, v = 0.0;
+    while (in >> t >> v)
+        points.emplace_back(t, v);
+    return points;
+}
+
+double pwl_at(const std::vector<std::pair<double, double>>& points, double t)
+{
+    for (std::size_t i = 1; i < points.size(); ++i)
+        if (t <= points[i].first)
+            return points[i - 1].second + (t - points[i - 1].first) / (points[i].first - points[i - 1].first) * (points[i].second - points[i - 1].second);
+    return points.back().second;
+}
+
+void test_tx_pwl()
+{
+    const std::string tx = bin_dir + "/tx_pwl";
+    const std::string base = " --prbs 7 --bits 40 --ui-ps 62.5 --edge-ps 15 --t0-ps 100 --high 0.9 --low 0.5";
+    const ToolRun run = run_tool(tx + base + " --out " + scratch_dir + "/tx.pwl --bits-out " + scratch_dir + "/tx.bits");
+    check("tx_pwl runs", run.status == 0 && run.clean);
+    check_near("tx_pwl end time", value_of(run, "end_ps"), 100 + 40 * 62.5, 1e-9);
+
+    const auto points = read_points(scratch_dir + "/tx.pwl");
+    const std::vector<int> bits = prbs_bits(7, 40);
+    bool levels = points.size() > 2;
+    for (std::size_t n = 0; n < bits.size() && levels; ++n)
+        levels = near(pwl_at(points, (100 + 62.5 * static_cast<double>(n) + 31.25) * 1e-12), bits[n] ? 0.9 : 0.5, 1e-9);
+    check("tx_pwl level at every bit centre", levels);
+
+    // First rising edge is bit 6, centred at 100 + 6 * 62.5 ps.
+    check_near("tx_pwl first edge starts", pwl_at(points, 467.5e-12), 0.5, 1e-9);
+    check_near("tx_pwl first edge midpoint", pwl_at(points, 475e-12), 0.7, 1e-9);
+    check_near("tx_pwl first edge ends", pwl_at(points, 482.5e-12), 0.9, 1e-9);
+
+    std::ifstream bits_file(scratch_dir + "/tx.bits");
+    std::vector<int> written;
+    int b = 0;
+    while (bits_file >> b)
+        written.push_back(b);
+    check("tx_pwl bits file", written == bits);
+
+    const ToolRun inverted = run_tool(tx + base + " --invert --out " + scratch_dir + "/txn.pwl");
+    const auto points_n = read_points(scratch_dir + "/txn.pwl");
+    check("tx_pwl inverted runs", inverted.status == 0 && points_n.size() > 2);
+    if (points_n.size() > 2)
+        check_near("tx_pwl inverted first edge ends low", pwl_at(points_n, 482.5e-12), 0.5, 1e-9);
+
+    const ToolRun seeded = run_tool(tx + " --prbs 15 --seed 1234 --bits 50 --ui-ps 62.5 --edge-ps 15 --t0-ps 100 --high 0.9 --low 0.5 --out " +
+                                    scratch_dir + "/tx15.pwl --bits-out " + scratch_dir + "/tx15.bits");
+    std::ifstream seeded_file(scratch_dir + "/tx15.bits");
+    std::vector<int> seeded_bits;
+    while (seeded_file >> b)
+        seeded_bits.push_back(b);
+    check("tx_pwl seeded prbs15", seeded.status == 0 && seeded_bits == prbs_bits(15, 50, 0x1234));
+
+    check_fails("tx_pwl unit in a number", tx + " --prbs 7 --bits 40 --ui-ps 62.5ps --edge-ps 15 --t0-ps 100 --high 0.9 --low 0.5 --out " + scratch_dir + "/x.pwl");
+    check_fails("tx_pwl missing output", tx + base);
+    check_fails("tx_pwl zero seed", tx + base + " --seed 0 --out " + scratch_dir + "/x.pwl");
+    check_fails("tx_pwl edge longer than a bit", tx + " --prbs 7 --bits 40 --ui-ps 62.5 --edge-ps 70 --t0-ps 100 --high 0.9 --low 0.5 --out " + scratch_dir + "/x.pwl");
+    check_fails("tx_pwl unknown option", tx + base + " --rate 16 --out " + scratch_dir + "/x.pwl");
+}
+
+struct LaneCase {
+    std::size_t errors;
+    std::size_t early;
+    std::size_t late;
+};
+
+// Synthetic lane output on a 5 ps grid: a 2 GHz word clock rising at
+// 247.5 ps + 500 ps * m, words d0..d3 and e0..e3 changing at 500 ps * m,
+// a supply current, and a differential eye signal.
+LaneCase write_lane(const std::string& path, const std::string& sent_path)
+{
+    const std::size_t words = 100;
+    const std::size_t latency = 9;
+    const std::uint32_t seed = 0x55;
+
+    const std::vector<int> sent = prbs_bits(7, 127, seed);
+    std::vector<int> data(words * 4);
+    for (std::size_t i = 0; i < data.size(); ++i)
+        data[i] = sent[(i + 127 - latency) % 127];
+    for (std::size_t i : {5, 150, 151, 300})
+        data[i] ^= 1;
+
+    // Edges early on every third transition, late on the others
+    LaneCase answer{3, 0, 0};
+    std::vector<int> edge(data.size());
+    std::size_t transition = 0;
+    for (std::size_t i = 0; i < data.size(); ++i) {
+        if (i + 1 == data.size() || data[i] == data[i + 1]) {
+            edge[i] = static_cast<int>(i % 2);
+            continue;
+        }
+        const bool early = transition++ % 3 == 0;
+        edge[i] = early ? data[i] : data[i + 1];
+        if (i >= 20)
+            ++(early ? answer.early : answer.late);
+    }
+
+    // Eye samples at 1000 ps + 125 ps * m + {30, 95} ps, trailing the sent file by 40 bits
+    const std::vector<int> eye_sent = prbs_bits(7, 300, 0x2b);
+    std::vector<double> instants, levels;
+    for (std::size_t k = 0; k < 200; ++k) {
+        instants.push_back(1000.0 + 125.0 * static_cast<double>(k / 2) + (k % 2 ? 95.0 : 30.0));
+        const int previous = eye_sent[k + 39];
+        const int current = eye_sent[k + 40];
+        const double spread = 0.01 * static_cast<double>(k % 3);
+        if (previous)
+            levels.push_back(current ? 0.10 + spread : -0.02 - spread);
+        else
+            levels.push_back(current ? 0.04 + spread : -0.12 - spread);
+    }
+
+    std::ofstream out(path);
+    out << "time clk d0 d1 d2 d3 e0 e1 e2 e3 i(vdd) y yp yn\n";
+    out.precision(12);
+    std::size_t next_instant = 0;
+    for (int step = 0; step <= 10000; ++step) {
+        const double ps = 5.0 * step;
+        const double phase = std::fmod(ps, 500.0);
+        const double clock = phase >= 250.0 ? 0.7 : (phase >= 245.0 ? 0.7 * (phase - 245.0) / 5.0 : 0.0);
+        const std::size_t word = std::min(static_cast<std::size_t>(ps / 500.0), words - 1);
+        const double current = ps < 20000.0 ? -1e-3 : (ps > 20000.0 ? -3e-3 : -2e-3);
+
+        while (next_instant + 1 < instants.size() && instants[next_instant + 1] <= ps)
+            ++next_instant;
+        double y = levels[next_instant];
+        if (ps > instants[next_instant] && next_instant + 1 < instants.size()) {
+            const double fraction = (ps - instants[next_instant]) / (instants[next_instant + 1] - instants[next_instant]);
+            y += fraction * (levels[next_instant + 1] - levels[next_instant]);
+        }
+
+        out << ps * 1e-12 << ' ' << clock;
+        for (std::size_t j = 0; j < 4; ++j)
+            out << ' ' << 0.7 * data[word * 4 + j];
+        for (std::size_t j = 0; j < 4; ++j)
+            out << ' ' << 0.7 * edge[word * 4 + j];
+        out << ' ' << current << ' ' << y << ' ' << 0.5 + y / 2 << ' ' << 0.5 - y / 2 << '\n';
+    }
+
+    std::ofstream sent_out(sent_path);
+    for (int bit : eye_sent)
+        sent_out << bit << '\n';
+    return answer;
+}
+
+void test_meas_lane()
+{
+    const std::string lane = bin_dir + "/meas_lane";
+    const std::string wave = scratch_dir + "/lane.txt";
+    const std::string sent = scratch_dir + "/lane_sent.txt";
+    const LaneCase answer = write_lane(wave, sent);
+
+    const std::string errors_options = " --wave " + wave + " --clock clk --data d0,d1,d2,d3 --vth 0.35 --prbs 7 --seed 55 --skip 20";
+    const ToolRun errors = run_tool(lane + errors_options);
+    check("meas_lane errors run", errors.status == 0 && errors.clean);
+    check_near("meas_lane errors", value_of(errors, "errors"), 3, 0);
+    check_near("meas_lane bits", value_of(errors, "bits"), 380, 0);
+    check_near("meas_lane latency", value_of(errors, "latency"), 9, 0);
+
+    // Sampling 300 ps after the clock reads the next word, and the last word falls off the end.
+    const ToolRun delayed = run_tool(lane + errors_options + " --delay-ps 300");
+    check_near("meas_lane delayed latency", value_of(delayed, "latency"), 5, 0);
+    check_near("meas_lane delayed bits", value_of(delayed, "bits"), 376, 0);
+
+    const ToolRun votes = run_tool(lane + errors_options + " --edge e0,e1,e2,e3");
+    check("meas_lane votes run", votes.status == 0 && votes.clean);
+    check("meas_lane early and late differ", answer.early != answer.late);
+    check_near("meas_lane early", value_of(votes, "early"), static_cast<double>(answer.early), 0);
+    check_near("meas_lane late", value_of(votes, "late"), static_cast<double>(answer.late), 0);
+    check_near("meas_lane errors with votes", value_of(votes, "errors"), 3, 0);
+
+    const ToolRun energy = run_tool(lane + " --wave " + wave + " --supply-current 'i(vdd)' --vdd 0.7 --from-ps 10000 --to-ps 30000 --bitrate 16e9");
+    check("meas_lane energy run", energy.status == 0 && energy.clean);
+    check_near("meas_lane energy", value_of(energy, "energy_pj_bit"), 0.0875, 1e-6);
+
+    const std::string eye_options = " --sent " + sent + " --t-even-ps 30 --t-odd-ps 95 --period-ps 125 --from-ps 1000 --to-ps 13500 --thr-pos-mv 30 --thr-neg-mv -30";
+    const ToolRun eye = run_tool(lane + " --wave " + wave + " --y y" + eye_options);
+    check("meas_lane eye run", eye.status == 0 && eye.clean);
+    check_near("meas_lane eye lag", value_of(eye, "eye_lag"), -40, 0);
+    check_near("meas_lane eye pos", value_of(eye, "eye_pos_mv"), 100, 0.01);
+    check_near("meas_lane eye neg", value_of(eye, "eye_neg_mv"), 140, 0.01);
+    check_near("meas_lane eye inner", value_of(eye, "eye_inner_mv"), 100, 0.01);
+    check_near("meas_lane eye samples", value_of(eye, "eye_samples"), 200, 0);
+
+    const ToolRun pair = run_tool(lane + " --wave " + wave + " --yp yp --yn yn" + eye_options);
+    check_near("meas_lane eye from yp and yn", value_of(pair, "eye_inner_mv"), 100, 0.01);
+
+    // Raising thr-neg by 50 mV leaves 20 mV above the lowest 1 after a 0.
+    const ToolRun shifted = run_tool(lane + " --wave " + wave + " --y y" + " --sent " + sent +
+                                     " --t-even-ps 30 --t-odd-ps 95 --period-ps 125 --from-ps 1000 --to-ps 13500 --thr-pos-mv 30 --thr-neg-mv 20");
+    check_near("meas_lane eye neg limits the inner eye", value_of(shifted, "eye_inner_mv"), 40, 0.01);
+
+    check_fails("meas_lane missing wave", lane + " --wave " + scratch_dir + "/absent.txt --clock clk --data d0 --vth 0.35 --prbs 7");
+    check_fails("meas_lane garbled wave", lane + " --wave " + cases_dir + "/meas_wave_garbled.txt --supply-current 'i(vdd)' --vdd 0.7 --from-ps 0 --to-ps 100 --bitrate 16e9");
+    check_fails("meas_lane unknown data column", lane + " --wave " + wave + " --clock clk --data d0,d1,d2,d4 --vth 0.35 --prbs 7");
+    check_fails("meas_lane data without prbs or edge", lane + " --wave " + wave + " --clock clk --data d0,d1,d2,d3 --vth 0.35");
+    check_fails("meas_lane garbled sent bits", lane + " --wave " + wave + " --y y --sent " + cases_dir + "/meas_bits_garbled.txt" +
+                                                   " --t-even-ps 30 --t-odd-ps 95 --period-ps 125 --from-ps 1000 --thr-pos-mv 30 --thr-neg-mv -30");
+    check_fails("meas_lane eye without thresholds", lane + " --wave " + wave + " --y y --sent " + sent + " --t-even-ps 30 --t-odd-ps 95 --period-ps 125 --from-ps 1000");
+    check_fails("meas_lane energy window past the end", lane + " --wave " + wave + " --supply-current 'i(vdd)' --vdd 0.7 --from-ps 10000 --to-ps 90000 --bitrate 16e9");
+    check_fails("meas_lane prbs31", lane + " --wave " + wave + " --clock clk --data d0,d1,d2,d3 --vth 0.35 --prbs 31");
+    check_fails("meas_lane nothing to measure", lane + " --wave " + wave);
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    for (int i = 1; i + 1 < argc; i += 2) {
+        const std::string name = argv[i];
+        if (name == "--bin")
+            bin_dir = argv[i + 1];
+        else if (name == "--cases")
+            cases_dir = argv[i + 1];
+        else if (name == "--scratch")
+            scratch_dir = argv[i + 1];
+    }
+    if (bin_dir.empty() || cases_dir.empty() || scratch_dir.empty()) {
+        std::fprintf(stderr, "usage: meas_test --bin DIR --cases DIR --scratch DIR\n");
+        return 2;
+    }
+
+    const std::vector<std::pair<const char*, void (*)()>> groups{
+        {"prbs", test_prbs}, {"wave", test_wave},       {"bits", test_bits},         {"eye", test_eye},
+        {"votes", test_votes}, {"energy", test_energy}, {"tx_pwl", test_tx_pwl}, {"meas_lane", test_meas_lane}};
+    for (const auto& group : groups) {
+        try {
+            group.second();
+        } catch (const std::exception& error) {
+            check(std::string(group.first) + " group ran to its end", false, error.what());
+        }
+    }
+
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}

@@ -5,16 +5,17 @@ the run that showed them and come from the schematic (transistors) unless marked
 
 ## Slicer
 
-- **The slicer kept its last decision.** With 48-fin input devices, alternating ±20 mV inputs
-  gave the same decision every cycle, first at ss and later at tt (four-slicer resolve bench,
-  transistors). The internal nodes were not fully reset: a 2-fin precharge device, or a clock
-  edge slowed by a weak driver, leaves charge that favours the previous winner. Two-finger
-  precharge devices and a clock driver sized for four slicers and their wire fixed it.
-- **A NAND latch after the StrongARM missed the resolve time at ss.** The falling output goes
-  through two gates, 55 to 69 ps against 50 ps at ss. A set/clear latch whose pull-up is driven
-  directly by the StrongARM output and whose pull-down goes through one inverter, with a weak
-  keeper, gave 43.6 ps at ss in the same bench.
+- **The slicer kept its last decision.** The first cut had 2-fin precharge devices beside
+  48-fin input devices. At 8 GHz they raised the latch nodes only to about 0.58 V within the
+  precharge phase, so the slicer decided q = 1 on every cycle of an alternating ±20 mV input
+  (`benches/slicer.sp` at tt, transistors). The latch-node precharge devices were widened to
+  8 fins and the internal-node ones to 4 fins, at the cost of about 1 fF of clock load.
+- **A NAND SR latch missed the resolve time.** q fell one gate after qb rose, 52 ps at tt
+  against 33 ps for q rising (same bench). Each output is now pulled up directly by its own
+  side of the StrongARM and pulled down through a small inverter driven by the other side, with
+  1-fin keepers holding the state through precharge. The worst case fell to 31.4 ps at tt and
+  43.4 ps at ss.
 - **delvtrand has the opposite sign to the usual reading.** In this build of the kit's models a
   positive `delvtrand` lowers |Vth| of both device types (+30 mV raised the drain current of a
-  one-fin device at |Vgs| = 0.35 V from 8.5 to 14.9 µA). The mismatch draw is zero-mean, so the
-  offset statistics do not depend on it.
+  one-fin device by 38 %). The mismatch draw is zero-mean, so the offset statistics do not
+  depend on it, and `benches/slicer_mc.sh` states the sign it uses.
