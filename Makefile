@@ -7,12 +7,15 @@ CONFIG := signoff/gopar.toml
 CORNERS := tt ss ff
 CHANNELS := short long stretch
 
-.PHONY: all build test unit lane model blocks slack wireload scurve datasheet clean check-corner check-channel
+.PHONY: all setup build test unit lane model slack wireload scurve datasheet clean check-corner check-channel
 
 all: build
 
 # BUILD
-build:
+setup:
+	bash scripts/setup.sh
+
+build: setup
 	$(MAKE) -C meas
 	$(MAKE) -C channels
 	$(MAKE) -C rtl

@@ -59,7 +59,8 @@ grep -q "^lane_end_ps" "$run/lane.log" || { echo "lane transient stopped short (
 # MEASURES
 names() { local p=$1 s="" i; for i in 0 1 2 3 4 5 6 7; do s+="${s:+,}$p$i"; done; echo "$s"; }
 thr_pos=$(awk -v c="$code_h1" '$1 == c { print $2 * 1000 }' "$blocks/dac.txt")
-thr_neg=$(awk -v c="$code_h1" '$1 == -c { print $2 * 1000 }' "$blocks/dac.txt")
+# the -h1 slicer takes the h1 DAC's outputs swapped
+thr_neg=$(awk -v p="$thr_pos" 'BEGIN { print -p }')
 t_even=$(awk -v c="$code_data" -v a="$(figure aperture_ps "$run/aperture.log")" \
   '$1 == c { printf "%.3f", $2 + a }' "$blocks/pi.txt")
 t_odd=$(awk -v c="$code_data" -v a="$(figure aperture_ps "$run/aperture.log")" \

@@ -45,9 +45,9 @@ tx() {
   local t0
   t0=$(awk -v t="$t0_ps" -v s="$shift_ps" 'BEGIN { print t + s }')
   "$bin/tx_pwl" --prbs "$prbs" --seed "$seed" --bits "$bits" --ui-ps 62.5 --edge-ps 15 --t0-ps "$t0" \
-    --high 0.4 --low -0.4 $extra > "$dir/${name}_p.pwl"
+    --high 0.4 --low -0.4 --out "$dir/${name}_p.pwl" $extra > /dev/null
   "$bin/tx_pwl" --prbs "$prbs" --seed "$seed" --bits "$bits" --ui-ps 62.5 --edge-ps 15 --t0-ps "$t0" \
-    --high 0.4 --low -0.4 --invert > "$dir/${name}_n.pwl"
+    --high 0.4 --low -0.4 --invert --out "$dir/${name}_n.pwl" > /dev/null
 }
 tx victim 7 7f 0 "--bits-out $dir/victim_bits.txt"
 tx aggressor1 15 1 18.75
@@ -117,10 +117,11 @@ b1=$(level $((boost >> 1 & 1))) b0=$(level $((boost & 1)))
   echo "Cclk2g clk2g 0 {max(1f, 0.2f*50)*cfac*wl}"
   echo
 
-  echo ".options method=gear reltol=1e-3"
+  echo ".options method=gear reltol=1e-3 numdgt=12"
   echo ".tran 0.5p ${tend_ps}p 0 1p"
   echo ".control"
   echo "set wr_singlescale"
+  echo "set numdgt=12"
   echo "set wr_vecnames"
   echo "save time v(xlane.yp) v(xlane.yn) v(clk2g) i(vlane)"
   for p in data edge err; do for i in 0 1 2 3 4 5 6 7; do echo "save v($p$i)"; done; done

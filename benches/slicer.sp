@@ -1,5 +1,6 @@
 slicer resolve time, clock load and junction check
 
+.param wl=1
 * CTLE output: 1 mA through a 175 ohm load per side
 .param vcm={vdd-0.175*rfac}
 .param vin=20m

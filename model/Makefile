@@ -1,0 +1,67 @@
+ROOT := $(abspath ..)
+BUILD := $(ROOT)/build
+OBJ := $(BUILD)/model/obj
+VOBJ := $(BUILD)/model/verilated
+BIN := $(BUILD)/bin
+SCRATCH := $(BUILD)/model/test
+
+CXX ?= g++
+VERILATOR ?= verilator
+VERILATOR_ROOT := $(shell $(VERILATOR) --getenv VERILATOR_ROOT)
+CXXFLAGS ?= -std=c++17 -O2 -Wall -Wextra
+CXXFLAGS += -MMD -MP
+VFLAGS := -isystem $(VOBJ) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
+
+RTL := $(wildcard $(ROOT)/rtl/*.sv)
+SHARED_SOURCES := $(ROOT)/channels/rlgc.cpp $(ROOT)/meas/prbs.cpp $(ROOT)/meas/eye.cpp $(ROOT)/meas/options.cpp
+SHARED_OBJECTS := $(OBJ)/rlgc.o $(OBJ)/prbs.o $(OBJ)/eye.o $(OBJ)/options.o
+LINK_OBJECTS := $(OBJ)/blocks.o $(OBJ)/link.o $(SHARED_OBJECTS)
+VLIBS := $(VOBJ)/libVgopar_dig.a $(VOBJ)/libverilated.a
+MODEL := $(BIN)/gopar_model
+TEST := $(BUILD)/model/model_test
+
+.PHONY: all test clean
+
+all: $(MODEL)
+
+# VERILATED LOGIC
+# Verilator runs again whenever any RTL source changes, and its own makefile builds both libraries.
+$(VOBJ)/Vgopar_dig.mk: $(RTL)
+	rm -rf $(VOBJ)
+	$(VERILATOR) --cc --top-module gopar_dig -Wno-fatal --Mdir $(VOBJ) $(RTL)
+
+$(VLIBS) &: $(VOBJ)/Vgopar_dig.mk
+	$(MAKE) -C $(VOBJ) -f Vgopar_dig.mk OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O2 libVgopar_dig.a libverilated.a
+
+# MODEL
+$(OBJ)/gopar_model.o: gopar_model.cpp $(VOBJ)/Vgopar_dig.mk | $(OBJ)
+	$(CXX) $(CXXFLAGS) $(VFLAGS) -c $< -o $@
+
+$(OBJ)/%.o: %.cpp | $(OBJ)
+	$(CXX) $(CXXFLAGS) -c $< -o $@
+
+$(OBJ)/rlgc.o: $(ROOT)/channels/rlgc.cpp | $(OBJ)
+	$(CXX) $(CXXFLAGS) -c $< -o $@
+
+$(OBJ)/%.o: $(ROOT)/meas/%.cpp | $(OBJ)
+	$(CXX) $(CXXFLAGS) -c $< -o $@
+
+$(MODEL): $(OBJ)/gopar_model.o $(LINK_OBJECTS) $(VLIBS) | $(BIN)
+	$(CXX) $(CXXFLAGS) $(OBJ)/gopar_model.o $(LINK_OBJECTS) $(VLIBS) -pthread -o $@
+
+$(TEST): $(OBJ)/model_test.o $(LINK_OBJECTS)
+	$(CXX) $(CXXFLAGS) $^ -o $@
+
+# TESTS
+# The tests run the model itself on the cases in tests/cases.
+test: $(TEST) $(MODEL)
+	mkdir -p $(SCRATCH)
+	$(TEST) --model $(MODEL) --cases $(ROOT)/tests/cases --channels $(ROOT)/channels --scratch $(SCRATCH)
+
+$(OBJ) $(BIN):
+	mkdir -p $@
+
+clean:
+	rm -rf $(OBJ) $(VOBJ) $(MODEL) $(TEST) $(SCRATCH)
+
+-include $(wildcard $(OBJ)/*.d)

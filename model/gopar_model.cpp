@@ -1,0 +1,511 @@
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+#include <deque>
+#include <iostream>
+#include <memory>
+#include <random>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "Vgopar_dig.h"
+#include "verilated.h"
+
+#include "../channels/rlgc.hpp"
+#include "../meas/eye.hpp"
+#include "../meas/options.hpp"
+#include "blocks.hpp"
+#include "link.hpp"
+
+using namespace gopar::model;
+namespace channel = gopar::channel;
+namespace meas = gopar::meas;
+
+namespace {
+
+constexpr double rj_ui_rms = 0.01;
+constexpr double mode_long_loss_db = 10.0;  // channels above this loss at 8 GHz run the long mode
+constexpr int core_latency = 2;              // PI-side retiming register
+constexpr int reset_cycles = 8;              // 2 GHz cycles
+constexpr long preamble_bits = 127;
+constexpr double lock_phase_codes = 4;
+constexpr int lock_h1_lsb = 2;
+
+struct Codes {
+    int data = 0;
+    int edge = 32;
+    int h1 = 0;     // signed
+    int err_a = 0;  // signed
+    int err_b = 0;  // signed
+};
+
+struct Record {
+    double time_us;
+    double phase_codes;  // data instant against the sent bit grid, 0 to 64
+    int code_data;
+    int code_edge;
+    int h1;
+    int err_a;
+    int err_b;
+    int freq_word;
+};
+
+void print(const char* name, double value)
+{
+    std::printf("%s = %.6g\n", name, value);
+}
+
+void print(const char* name, long value)
+{
+    std::printf("%s = %ld\n", name, value);
+}
+
+double circular_mean(const std::vector<double>& values, double period)
+{
+    double x = 0;
+    double y = 0;
+    for (double v : values) {
+        x += std::cos(2 * M_PI * v / period);
+        y += std::sin(2 * M_PI * v / period);
+    }
+    const double angle = std::atan2(y, x);
+    const double mean = angle / (2 * M_PI) * period;
+    return mean < 0 ? mean + period : mean;
+}
+
+double circular_distance(double a, double b, double period)
+{
+    const double d = std::fmod(std::abs(a - b), period);
+    return std::min(d, period - d);
+}
+
+std::vector<int> parse_list(const std::string& text, std::size_t count, const char* option)
+{
+    std::vector<int> values;
+    std::size_t start = 0;
+    while (start <= text.size()) {
+        const std::size_t comma = std::min(text.find(',', start), text.size());
+        const std::string word = text.substr(start, comma - start);
+        std::size_t used = 0;
+        int value = 0;
+        try {
+            value = std::stoi(word, &used);
+        } catch (const std::exception&) {
+            used = std::string::npos;
+        }
+        if (word.empty() || used != word.size())
+            throw std::invalid_argument(std::string("--") + option + " holds a non-integer: '" + word + "'");
+        values.push_back(value);
+        start = comma + 1;
+    }
+    if (values.size() != count)
+        throw std::invalid_argument(std::string("--") + option + " needs " + std::to_string(count) + " values");
+    return values;
+}
+
+std::vector<double> parse_numbers(const std::string& text, std::size_t count, const char* option)
+{
+    std::vector<double> values;
+    std::size_t start = 0;
+    while (start <= text.size()) {
+        const std::size_t comma = std::min(text.find(',', start), text.size());
+        const std::string word = text.substr(start, comma - start);
+        char* stop = nullptr;
+        const double value = std::strtod(word.c_str(), &stop);
+        if (word.empty() || *stop != '\0' || !std::isfinite(value))
+            throw std::invalid_argument(std::string("--") + option + " holds a non-number: '" + word + "'");
+        values.push_back(value);
+        start = comma + 1;
+    }
+    if (values.size() != count)
+        throw std::invalid_argument(std::string("--") + option + " needs " + std::to_string(count) + " values");
+    return values;
+}
+
+void check_code(int code, int low, int high, const char* what)
+{
+    if (code < low || code > high)
+        throw std::invalid_argument(std::string(what) + " code " + std::to_string(code) + " outside " +
+                                    std::to_string(low) + " to " + std::to_string(high));
+}
+
+Codes read_codes(const Vgopar_dig& top)
+{
+    return {top.code_data & 127, top.code_edge & 127, signed_code(top.code_h1), signed_code(top.code_err_a),
+            signed_code(top.code_err_b)};
+}
+
+// LINK
+struct Link {
+    PulseTable victim_table;
+    PulseTable fext_table[2];
+    std::vector<int> victim_bits;
+    std::unique_ptr<Stream> victim;
+    std::unique_ptr<Stream> aggressor[2];
+
+    double at(double t_ps) const { return victim->at(t_ps) + aggressor[0]->at(t_ps) + aggressor[1]->at(t_ps); }
+};
+
+void build_link(Link& link, const channel::Description& description, const CtleTable& ctle, double rfac, double cfac,
+                double t0_ps, long bits)
+{
+    const channel::Ends ends{50, 150e-15, 50 * rfac, 150e-15 * cfac};
+    double delay_s = 0;
+    for (const auto& segment : description.segments)
+        delay_s += channel::delay(segment);
+    const int taps = static_cast<int>(std::ceil(delay_s / (ui_ps * 1e-12))) + 160;
+    const int samples = taps * phases_per_ui + 1;
+
+    link.victim_table = cut_pulse(
+        channel_pulse([&](double f) { return channel::victim(description, f, ends) * ctle.at(f); }, samples), energy_kept);
+    for (int a = 0; a < 2; ++a)
+        link.fext_table[a] = cut_pulse(
+            channel_pulse([&](double f) { return channel::fext(description, a, f, ends) * ctle.at(f); }, samples),
+            energy_kept);
+
+    const long count = bits + bits / 500 + taps + 1000;
+    const double half_edge = tx_edge_ps / 2;
+    link.victim = std::make_unique<Stream>(&link.victim_table, prbs_symbols(7, 0x7f, count, &link.victim_bits),
+                                           t0_ps - half_edge);
+    link.aggressor[0] = std::make_unique<Stream>(&link.fext_table[0], prbs_symbols(15, 0x0001, count),
+                                                 t0_ps + 0.3 * ui_ps - half_edge);
+    link.aggressor[1] = std::make_unique<Stream>(&link.fext_table[1], prbs_symbols(15, 0x05a5, count),
+                                                 t0_ps + 0.7 * ui_ps - half_edge);
+}
+
+double phase_codes(const Link& link, double t_ps)
+{
+    const double position = (t_ps - link.victim->start_ps()) / ui_ps - link.victim_table.peak_ui;
+    return (position - std::floor(position)) * phases_per_ui;
+}
+
+// RUN MODES
+int run(int argc, char** argv)
+{
+    bool eval = false;
+    int first = 1;
+    if (argc > 1 && (std::string(argv[1]) == "acquire" || std::string(argv[1]) == "eval")) {
+        eval = std::string(argv[1]) == "eval";
+        first = 2;
+    }
+    std::vector<char*> rest{argv[0]};
+    for (int i = first; i < argc; ++i)
+        rest.push_back(argv[i]);
+    const meas::Options options(static_cast<int>(rest.size()), rest.data(),
+                                {"channel", "blocks", "rfac", "cfac", "ppm", "seed", "bits", "t0-ps", "tck-ps", "boost",
+                                 "trace", "codes", "err-offsets", "mode"},
+                                {"eval"});
+    eval = eval || options.flag("eval");
+    const std::clock_t started = std::clock();
+
+    // INPUTS
+    const auto description = channel::load(options.text("channel"));
+    const Blocks blocks = load_blocks(options.text("blocks"));
+    const double rfac = options.number("rfac");
+    const double cfac = options.number("cfac");
+    const double ppm = options.has("ppm") ? options.number("ppm") : 0.0;
+    const long seed = options.has("seed") ? options.integer("seed") : 1;
+    const long bits = options.integer("bits");
+    const double t0_ps = options.number("t0-ps");
+    const double tck_ps = options.number("tck-ps");
+    if (!(rfac > 0) || !(cfac > 0))
+        throw std::invalid_argument("--rfac and --cfac must be positive");
+    if (std::abs(ppm) > 1000)
+        throw std::invalid_argument("--ppm must lie within +-1000");
+    if (bits < 256 || bits > 100000000)
+        throw std::invalid_argument("--bits must lie in 256 to 1e8");
+    if (t0_ps < tx_edge_ps / 2)
+        throw std::invalid_argument("--t0-ps must leave half an edge before it");
+    if (seed < 0)
+        throw std::invalid_argument("--seed must not be negative");
+    if (eval && !options.has("codes"))
+        throw std::invalid_argument("eval needs --codes data,h1,err_a,err_b");
+    if (!eval && options.has("codes"))
+        throw std::invalid_argument("--codes belongs to eval");
+    if (eval && (options.has("err-offsets") || options.has("trace")))
+        throw std::invalid_argument("--err-offsets and --trace belong to acquire");
+
+    bool mode_long = channel::insertion_loss_db(description, 8e9) > mode_long_loss_db;
+    if (options.has("mode")) {
+        const std::string mode = options.text("mode");
+        if (mode != "long" && mode != "short")
+            throw std::invalid_argument("--mode must be short or long");
+        mode_long = mode == "long";
+    }
+    std::vector<double> err_offsets_mv{0, 0};
+    if (options.has("err-offsets"))
+        err_offsets_mv = parse_numbers(options.text("err-offsets"), 2, "err-offsets");
+
+    // LOGIC
+    std::mt19937_64 start_draw(static_cast<std::uint64_t>(seed));
+    const int code_start = static_cast<int>(start_draw() % 128);
+    auto context = std::make_unique<VerilatedContext>();
+    auto top = std::make_unique<Vgopar_dig>(context.get());
+    top->clk2g = 0;
+    top->clk_core = 0;
+    top->rst_n = 0;
+    top->data_in = 0;
+    top->edge_in = 0;
+    top->err_in = 0;
+    top->mode_long = mode_long;
+    top->code_start = static_cast<std::uint8_t>(code_start);
+    top->eval();
+
+    int boost = top->ctle_boost;
+    if (options.has("boost")) {
+        const long chosen = options.integer("boost");
+        if (chosen < 0 || chosen > 3)
+            throw std::invalid_argument("--boost must lie in 0 to 3");
+        boost = static_cast<int>(chosen);
+    }
+
+    Link link;
+    build_link(link, description, blocks.ctle[static_cast<std::size_t>(boost)], rfac, cfac, t0_ps, bits);
+    SampleClock clock(blocks, tck_ps, ppm);
+    std::fprintf(stderr, "victim pulse: %d taps from UI %d, peak %.4f V at %.3f UI\n", link.victim_table.taps,
+                 link.victim_table.first_tap, link.victim_table.peak_v, link.victim_table.peak_ui);
+    for (int a = 0; a < 2; ++a)
+        std::fprintf(stderr, "aggressor %d pulse: %d taps, peak %.4f V\n", a + 1, link.fext_table[a].taps,
+                     link.fext_table[a].peak_v);
+    const double offset_v = blocks.offset_mv * 1e-3;
+
+    // EVAL MODE
+    if (eval) {
+        const auto fixed = parse_list(options.text("codes"), 4, "codes");
+        check_code(fixed[0], 0, 127, "data");
+        for (int i = 1; i < 4; ++i)
+            check_code(fixed[static_cast<std::size_t>(i)], -63, 63, "threshold");
+        const int code_data = fixed[0];
+        const int code_edge = (code_data + 32) % 128;
+        const double thr = blocks.dac(fixed[1]);
+        {
+            SampleClock probe(blocks, tck_ps, ppm);
+            const double t = probe.next(code_data, code_edge).even_ps + 200 * clock_period_ps;
+            std::fprintf(stderr, "cursors at the even instant: pre %.1f, main %.1f, h1 %.1f, h2 %.1f mV\n",
+                         1e3 * tx_swing_v * link.victim->cursor(t, -1), 1e3 * tx_swing_v * link.victim->cursor(t, 0),
+                         1e3 * tx_swing_v * link.victim->cursor(t, 1), 1e3 * tx_swing_v * link.victim->cursor(t, 2));
+        }
+
+        std::vector<double> y;
+        std::vector<int> sent;
+        long simulated = 0;
+        for (long cycle = 0; simulated < 4 * bits + 4000; ++cycle) {
+            const Instants at = clock.next(code_data, code_edge);
+            bool done = false;
+            for (double t : {at.even_ps, at.odd_ps}) {
+                ++simulated;
+                const long n = link.victim->bit_at(t);
+                if (n >= bits) {
+                    done = true;
+                    break;
+                }
+                if (n >= preamble_bits) {
+                    y.push_back(link.at(t));
+                    sent.push_back(link.victim_bits[static_cast<std::size_t>(n)]);
+                }
+            }
+            if (done)
+                break;
+        }
+        if (sent.size() < 2)
+            throw std::runtime_error("too few bits after the preamble");
+        const auto eye = meas::inner_eye(y, sent, thr, -thr);
+        print("eye_inner_mv", eye.inner_mv);
+        print("eye_pos_mv", eye.pos.opening_mv);
+        print("eye_neg_mv", eye.neg.opening_mv);
+        print("boost", static_cast<long>(boost));
+        print("bits_simulated", simulated);
+        print("bits_compared", static_cast<long>(sent.size()));
+        print("cpu_s", static_cast<double>(std::clock() - started) / CLOCKS_PER_SEC);
+        return 0;
+    }
+
+    // ACQUIRE MODE
+    std::mt19937_64 noise_source(static_cast<std::uint64_t>(seed) * 2 + 1);
+    std::mt19937_64 jitter_source(static_cast<std::uint64_t>(seed) * 2 + 2);
+    std::normal_distribution<double> noise(0, blocks.noise_mv_rms * 1e-3);
+    std::normal_distribution<double> jitter(0, rj_ui_rms * ui_ps);
+    const double err_offset_v[2] = {err_offsets_mv[0] * 1e-3, err_offsets_mv[1] * 1e-3};
+
+    std::FILE* trace = nullptr;
+    if (options.has("trace")) {
+        trace = std::fopen(options.text("trace").c_str(), "w");
+        if (!trace)
+            throw std::runtime_error("cannot write " + options.text("trace"));
+        std::fprintf(trace, "# time_us code_data code_h1 freq_word\n");
+    }
+
+    Codes applied = read_codes(*top);
+    std::deque<Codes> pending;
+    std::vector<Record> records;
+    std::vector<double> eye_y;
+    std::vector<int> eye_bits;
+    long bit_errors = 0;
+    long bit_slips = 0;
+    long last_bit = 0;
+    int previous = 0;
+    double release_ps = -1;
+    const long cycles_2g = bits / 8;
+    const long eye_from = cycles_2g - cycles_2g / 5;
+
+    for (long cycle = 0; cycle < cycles_2g; ++cycle) {
+        const bool in_eye = cycle >= eye_from;
+        unsigned data_byte = 0;
+        unsigned edge_byte = 0;
+        unsigned err_byte = 0;
+        double last_even_ps = 0;
+
+        // SLICERS
+        for (int pair = 0; pair < 4; ++pair) {
+            const Instants at = clock.next(applied.data, applied.edge);
+            last_even_ps = at.even_ps;
+            const double thr_h1 = blocks.dac(applied.h1);
+            const double data_ps[2] = {at.even_ps, at.odd_ps};
+            const double edge_ps[2] = {at.even_edge_ps, at.odd_edge_ps};
+            const double err_thr[2] = {blocks.dac(applied.err_a) + err_offset_v[0],
+                                       blocks.dac(applied.err_b) + err_offset_v[1]};
+            for (int half = 0; half < 2; ++half) {
+                const int index = 2 * pair + half;
+                const double y = link.at(data_ps[half] + jitter(jitter_source)) + noise(noise_source) - offset_v;
+                const int decision = previous ? y > thr_h1 : y > -thr_h1;
+                const int error = y > err_thr[half];
+                const double y_edge = link.at(edge_ps[half] + jitter(jitter_source)) + noise(noise_source) - offset_v;
+                data_byte |= static_cast<unsigned>(decision) << index;
+                err_byte |= static_cast<unsigned>(error) << index;
+                edge_byte |= static_cast<unsigned>(y_edge > 0) << index;
+                previous = decision;
+
+                if (in_eye) {
+                    const long n = link.victim->bit_at(data_ps[half]);
+                    if (n < 0)
+                        throw std::runtime_error("eye window starts before the first bit: give more --bits");
+                    const int sent = link.victim_bits[static_cast<std::size_t>(n)];
+                    if (!eye_bits.empty() && n != last_bit + 1)
+                        ++bit_slips;
+                    last_bit = n;
+                    eye_y.push_back(link.at(data_ps[half]));
+                    eye_bits.push_back(sent);
+                    bit_errors += decision != sent;
+                }
+            }
+        }
+
+        // LOGIC CLOCKS
+        top->data_in = static_cast<std::uint8_t>(data_byte);
+        top->edge_in = static_cast<std::uint8_t>(edge_byte);
+        top->err_in = static_cast<std::uint8_t>(err_byte);
+        if (cycle == reset_cycles) {
+            top->rst_n = 1;
+            release_ps = last_even_ps;
+        }
+        const bool core_edge = cycle % 4 == 0;
+        top->clk2g = 1;
+        if (core_edge)
+            top->clk_core = 1;
+        else if (cycle % 4 == 2)
+            top->clk_core = 0;
+        top->eval();
+        top->clk2g = 0;
+        top->eval();
+
+        // CODES AFTER RETIMING
+        if (core_edge) {
+            const Codes now = read_codes(*top);
+            pending.push_back(now);
+            if (static_cast<int>(pending.size()) > core_latency) {
+                applied = pending.front();
+                pending.pop_front();
+            }
+            if (release_ps >= 0) {
+                const double time_us = (last_even_ps - release_ps) * 1e-6;
+                const int freq = static_cast<std::int16_t>(top->freq_word);
+                records.push_back({time_us, phase_codes(link, last_even_ps), now.data, now.edge, now.h1, now.err_a,
+                                   now.err_b, freq});
+                if (trace)
+                    std::fprintf(trace, "%.5f %d %d %d\n", time_us, now.data, now.h1, freq);
+            }
+        }
+    }
+    if (trace && std::fclose(trace) != 0)
+        throw std::runtime_error("cannot write " + options.text("trace"));
+    if (records.size() < 20)
+        throw std::runtime_error("run too short to judge: give more --bits");
+
+    // FINAL CODES
+    const std::size_t tail = records.size() - records.size() / 10;
+    std::vector<double> data_codes, edge_codes, phases;
+    double h1_sum = 0, err_a_sum = 0, err_b_sum = 0, freq_sum = 0;
+    for (std::size_t i = tail; i < records.size(); ++i) {
+        data_codes.push_back(records[i].code_data);
+        edge_codes.push_back(records[i].code_edge);
+        phases.push_back(records[i].phase_codes);
+        h1_sum += records[i].h1;
+        err_a_sum += records[i].err_a;
+        err_b_sum += records[i].err_b;
+        freq_sum += records[i].freq_word;
+    }
+    const double count = static_cast<double>(records.size() - tail);
+    const long final_data = std::lround(circular_mean(data_codes, 128)) % 128;
+    const long final_edge = std::lround(circular_mean(edge_codes, 128)) % 128;
+    const long final_h1 = std::lround(h1_sum / count);
+    const double final_phase = circular_mean(phases, phases_per_ui);
+
+    // LOCK TIME
+    // Lock is judged on the data instant against the sent bit grid, which is code_data at 0 ppm
+    // and still means something when an offset keeps the codes turning.
+    std::size_t settled = records.size();
+    while (settled > 0) {
+        const Record& r = records[settled - 1];
+        if (circular_distance(r.phase_codes, final_phase, phases_per_ui) > lock_phase_codes ||
+            std::abs(r.h1 - final_h1) > lock_h1_lsb)
+            break;
+        --settled;
+    }
+    const bool locked = settled < records.size() - records.size() / 5;
+    const double lock_us = !locked ? -1.0 : settled == 0 ? 0.0 : records[settled].time_us;
+
+    // EYE AT THE FINAL CODES
+    const double thr = blocks.dac(static_cast<int>(final_h1));
+    const auto eye = meas::inner_eye(eye_y, eye_bits, thr, -thr);
+
+    // freq_word is 2^-13 code per core cycle of 32 UI, and a positive word turns the PI later,
+    // which tracks a receiver clock that runs fast
+    const double freq_ppm = -freq_sum / count / 8192.0 / (32 * phases_per_ui) * 1e6;
+
+    print("code_data", final_data);
+    print("code_edge", final_edge);
+    print("code_h1", final_h1);
+    print("code_err_a", std::lround(err_a_sum / count));
+    print("code_err_b", std::lround(err_b_sum / count));
+    print("boost", static_cast<long>(boost));
+    print("code_start", static_cast<long>(code_start));
+    print("mode_long", static_cast<long>(mode_long));
+    print("freq_ppm", freq_ppm);
+    print("bits_simulated", cycles_2g * 8);
+    print("cpu_s", static_cast<double>(std::clock() - started) / CLOCKS_PER_SEC);
+    print("noise_mv_rms", blocks.noise_mv_rms);
+    print("rj_ui_rms", rj_ui_rms);
+    print("eye_inner_mv", eye.inner_mv);
+    print("bit_errors", bit_errors);
+    print("bits_checked", static_cast<long>(eye_bits.size()));
+    print("bit_slips", bit_slips);
+    print("lock_us", lock_us);
+    if (!locked) {
+        std::cerr << "gopar_model: no lock, the codes still moved in the last 20 % of the run\n";
+        return 1;
+    }
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    try {
+        return run(argc, argv);
+    } catch (const std::exception& error) {
+        std::cerr << "gopar_model: " << error.what() << '\n';
+        return 2;
+    }
+}

@@ -1,0 +1,72 @@
+#pragma once
+
+#include <complex>
+#include <functional>
+#include <vector>
+
+#include "blocks.hpp"
+
+namespace gopar::model {
+
+constexpr double ui_ps = 62.5;
+constexpr double clock_period_ps = 125.0;
+constexpr int phases_per_ui = 64;
+constexpr double tx_edge_ps = 15.0;
+constexpr double tx_swing_v = 0.8;     // open-circuit differential, each way
+constexpr double energy_kept = 0.999;
+
+// Pulse response cut to the taps that hold the kept energy, stored by phase so that one
+// phase reads its taps in a row. Row phases_per_ui is the next tap's phase 0.
+struct PulseTable {
+    int first_tap = 0;
+    int taps = 0;
+    double peak_ui = 0;               // peak position after the pulse starts
+    double peak_v = 0;
+    std::vector<double> rows;         // (phases_per_ui + 1) x taps
+
+    const double* row(int phase) const { return rows.data() + static_cast<std::size_t>(phase) * taps; }
+    double value(double offset_ui) const;  // zero outside the window
+};
+
+PulseTable cut_pulse(const std::vector<double>& pulse, double keep);
+
+// One transmitter: bit n drives a pulse that starts at start_ps + n UI. Bits before the
+// first sit at the idle level, logic 0.
+class Stream {
+public:
+    Stream(const PulseTable* table, std::vector<double> symbols, double start_ps);
+
+    double at(double t_ps) const;
+    long bit_at(double t_ps) const;   // bit whose main cursor is nearest t_ps
+    double cursor(double t_ps, int k) const;  // pulse of bit bit_at(t_ps) - k at t_ps
+    double start_ps() const { return start_ps_; }
+
+private:
+    const PulseTable* table_;
+    std::vector<double> symbols_;
+    double start_ps_;
+};
+
+std::vector<double> prbs_symbols(int order, unsigned state, long count, std::vector<int>* bits = nullptr);
+
+std::vector<double> channel_pulse(const std::function<std::complex<double>(double)>& h, int samples);
+
+// Receiver sampling instants of one 8 GHz cycle in absolute time.
+struct Instants {
+    double even_ps, even_edge_ps, odd_ps, odd_edge_ps;
+};
+
+class SampleClock {
+public:
+    SampleClock(const Blocks& blocks, double tck_ps, double ppm);
+
+    Instants next(int code_data, int code_edge);
+
+private:
+    const Blocks& blocks_;
+    double tck_ps_;
+    double period_ps_;
+    double last_ps_;
+};
+
+}  // namespace gopar::model

@@ -1,0 +1,305 @@
+#include <cmath>
+#include <complex>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <random>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "blocks.hpp"
+#include "link.hpp"
+
+using namespace gopar::model;
+
+namespace {
+
+int passed = 0;
+int failed = 0;
+
+void check(bool ok, const std::string& name, const std::string& detail = "")
+{
+    (ok ? passed : failed)++;
+    std::printf("%s %s%s%s\n", ok ? "pass" : "FAIL", name.c_str(), detail.empty() ? "" : ": ", detail.c_str());
+}
+
+std::string format(const char* pattern, double a, double b = 0, double c = 0)
+{
+    char text[256];
+    std::snprintf(text, sizeof text, pattern, a, b, c);
+    return text;
+}
+
+struct Run {
+    int status;
+    std::map<std::string, double> figures;
+};
+
+// Runs the model and keeps its 'name = value' lines. Stderr goes to a log in the scratch folder.
+Run run_model(const std::string& model, const std::string& arguments, const std::string& log)
+{
+    const std::string command = model + " " + arguments + " 2> " + log;
+    Run run{-1, {}};
+    std::FILE* pipe = popen(command.c_str(), "r");
+    if (!pipe)
+        return run;
+    char line[512];
+    while (std::fgets(line, sizeof line, pipe)) {
+        std::istringstream words(line);
+        std::string name, equals;
+        double value = 0;
+        if (words >> name >> equals >> value && equals == "=")
+            run.figures[name] = value;
+    }
+    const int status = pclose(pipe);
+    run.status = WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return run;
+}
+
+bool has(const Run& run, const std::string& name)
+{
+    return run.figures.count(name) != 0;
+}
+
+void copy_folder(const std::string& from, const std::string& to)
+{
+    const std::string command = "rm -rf '" + to + "' && mkdir -p '" + to + "' && cp '" + from + "'/*.txt '" + to + "'/";
+    if (std::system(command.c_str()) != 0)
+        throw std::runtime_error("cannot copy " + from);
+}
+
+void write_file(const std::string& path, const std::string& text)
+{
+    std::ofstream out(path);
+    out << text;
+    if (!out)
+        throw std::runtime_error("cannot write " + path);
+}
+
+// CONVOLUTION KNOWN ANSWER
+// A pure delay with a gain of one half and a flat CTLE must give back every sent bit at
+// +-0.4 V in the middle of its UI after the delay, and name that bit as the one sampled.
+void test_convolution()
+{
+    const double delay_ps = 1000;
+    const double t0_ps = 100;
+    auto h = [&](double f) { return 0.5 * std::polar(1.0, -2 * M_PI * f * delay_ps * 1e-12); };
+    const PulseTable table = cut_pulse(channel_pulse(h, 64 * phases_per_ui + 1), energy_kept);
+    std::vector<int> bits;
+    const Stream stream(&table, prbs_symbols(7, 0x7f, 400, &bits), t0_ps - tx_edge_ps / 2);
+
+    double worst = 0;
+    int misnamed = 0;
+    for (long n = 0; n < 300; ++n) {
+        const double t = t0_ps + delay_ps + (static_cast<double>(n) + 0.5) * ui_ps;
+        const double expected = bits[static_cast<std::size_t>(n)] ? 0.4 : -0.4;
+        worst = std::max(worst, std::abs(stream.at(t) - expected));
+        misnamed += stream.bit_at(t) != n;
+    }
+    check(worst < 0.004, "convolution of a pure delay returns the sent bits", format("worst error %.2e V", worst));
+    check(misnamed == 0, "main cursor names the sampled bit", format("%.0f bits misnamed", misnamed));
+
+    const double first = table.first_tap;
+    check(first >= 15 && first <= 16 && table.taps <= 3, "pulse window sits at the delay",
+          format("first tap %.0f, %.0f taps", first, table.taps));
+
+    // Earlier half a UI the sample sits on the crossing, which a swapped cursor would hide
+    int crossings = 0;
+    int transitions = 0;
+    for (long n = 1; n < 300; ++n) {
+        if (bits[static_cast<std::size_t>(n)] == bits[static_cast<std::size_t>(n - 1)])
+            continue;
+        ++transitions;
+        crossings += std::abs(stream.at(t0_ps + delay_ps + static_cast<double>(n) * ui_ps)) < 0.02;
+    }
+    check(transitions > 50 && crossings == transitions, "transitions cross zero at the bit boundary",
+          format("%.0f of %.0f", crossings, transitions));
+}
+
+// SAMPLING INSTANTS
+void test_clock(const std::string& cases)
+{
+    const Blocks blocks = load_blocks(cases + "/model_blocks");
+    SampleClock clock(blocks, 50, 0);
+    const double code_ps = clock_period_ps / 128;
+    Instants previous = clock.next(126, 30);
+    bool ok = true;
+    std::string detail;
+    const int codes[] = {127, 0, 1, 0, 127};
+    const int moves[] = {1, 1, 1, -1, -1};
+    for (int i = 0; i < 5; ++i) {
+        const Instants now = clock.next(codes[i], (codes[i] + 32) % 128);
+        const double step = now.even_ps - previous.even_ps;
+        if (std::abs(step - clock_period_ps - moves[i] * code_ps) > 0.01)
+            ok = false;
+        detail += format("%.3f ", step);
+        previous = now;
+    }
+    check(ok, "PI wrap moves the data instant by one code", detail);
+
+    const Instants at = clock.next(10, 42);
+    check(std::abs(at.even_edge_ps - at.even_ps - 31.25) < 0.01 && std::abs(at.odd_ps - at.even_ps - 63.5) < 0.01 &&
+              std::abs(at.odd_edge_ps - at.even_ps - 94.75) < 0.01,
+          "edge and odd instants follow the PI table",
+          format("%.2f %.2f %.2f", at.even_edge_ps - at.even_ps, at.odd_ps - at.even_ps, at.odd_edge_ps - at.even_ps));
+}
+
+// CTLE TABLE
+void test_ctle(const std::string& cases)
+{
+    const CtleTable table = load_ctle(cases + "/model_blocks/ctle_b3.txt");
+    const double boost = 20 * std::log10(std::abs(table.at(8e9)) / std::abs(table.at(1e7)));
+    check(std::abs(boost - 7.0) < 0.05, "CTLE boost read at 8 GHz", format("%.3f dB", boost));
+    const double beyond = std::abs(table.at(400e9)) / std::abs(table.at(100e9));
+    check(beyond < 0.5, "CTLE rolls off past the last point", format("%.3f", beyond));
+}
+
+// GARBLED TABLES
+void test_garbled(const std::string& model, const std::string& cases, const std::string& channels,
+                  const std::string& scratch)
+{
+    const std::string base = " --channel " + channels + "/long.rlgc --rfac 1 --cfac 1 --t0-ps 100 --tck-ps 50 --bits 1000";
+    const std::string codes = " eval --codes 8,0,0,0";
+
+    struct Garble {
+        const char* name;
+        const char* file;
+        const char* text;
+    };
+    const Garble garbles[] = {
+        {"non-numeric DAC line", "dac.txt", nullptr},
+        {"PI table short of a row", "pi.txt", nullptr},
+        {"slicer table without offset", "slicer.txt", "aperture_ps 6\n"},
+        {"noise table with a unit", "noise.txt", "noise_mv_rms 1.2mV\n"},
+        {"CTLE row with two columns", "ctle_b2.txt", "# f re im\n1e7 0.5\n"},
+    };
+    int index = 0;
+    for (const auto& garble : garbles) {
+        const std::string dir = scratch + "/garbled" + std::to_string(index++);
+        copy_folder(cases + "/model_blocks", dir);
+        if (std::string(garble.file) == "dac.txt") {
+            std::string text = "# code volts\n";
+            for (int code = -63; code <= 63; ++code)
+                text += std::to_string(code) + (code == 5 ? " 0.02O\n" : " " + std::to_string(code * 0.004) + "\n");
+            write_file(dir + "/dac.txt", text);
+        } else if (std::string(garble.file) == "pi.txt") {
+            std::string text;
+            for (int code = 0; code < 127; ++code)
+                text += std::to_string(code) + " 1 2 3 4\n";
+            write_file(dir + "/pi.txt", text);
+        } else {
+            write_file(dir + "/" + garble.file, garble.text);
+        }
+        const Run run = run_model(model, codes + base + " --blocks " + dir, dir + ".log");
+        check(run.status != 0 && run.figures.empty(), std::string("fails on a ") + garble.name,
+              format("exit %.0f", run.status));
+    }
+
+    const Run unknown = run_model(model, codes + base + " --blocks " + cases + "/model_blocks --slow 1",
+                                  scratch + "/unknown.log");
+    check(unknown.status != 0 && unknown.figures.empty(), "fails on an unknown option", format("exit %.0f", unknown.status));
+
+    const std::string noisy = scratch + "/noisy";
+    copy_folder(cases + "/model_blocks", noisy);
+    write_file(noisy + "/noise.txt", "noise_mv_rms 2.5\n");
+    const std::string acquire = " --channel " + channels + "/short.rlgc --rfac 1 --cfac 1 --t0-ps 100 --tck-ps 50 --bits 20000";
+    const Run with_table = run_model(model, acquire + " --blocks " + noisy, scratch + "/noisy.log");
+    const Run without = run_model(model, acquire + " --blocks " + cases + "/model_blocks", scratch + "/quiet.log");
+    check(has(with_table, "noise_mv_rms") && with_table.figures.at("noise_mv_rms") == 2.5 && has(without, "noise_mv_rms") &&
+              without.figures.at("noise_mv_rms") == default_noise_mv_rms,
+          "noise from its table, else the stated default");
+}
+
+// EVAL ON A KNOWN EYE
+// The lossless pair halves 0.8 V and the flat CTLE halves it again, so the levels are +-200 mV.
+// Thresholds of +-40 mV (code 10) leave 320 mV. The pad capacitance costs a few millivolts.
+void test_eval(const std::string& model, const std::string& cases, const std::string& scratch)
+{
+    const std::string base = "eval --channel " + cases + "/model_lossless.rlgc --blocks " + cases +
+                             "/model_blocks_flat --rfac 1 --cfac 1 --t0-ps 100 --tck-ps 50 --bits 600";
+    const Run open = run_model(model, base + " --codes 24,10,0,0", scratch + "/eval_open.log");
+    const bool ok = open.status == 0 && has(open, "eye_inner_mv") && has(open, "eye_pos_mv") && has(open, "eye_neg_mv");
+    check(ok && std::abs(open.figures.at("eye_inner_mv") - 320) < 25 && std::abs(open.figures.at("eye_pos_mv") - 320) < 25 &&
+              std::abs(open.figures.at("eye_neg_mv") - 320) < 25,
+          "eval gives the known eye with h1 at 10",
+          ok ? format("%.1f %.1f %.1f mV", open.figures.at("eye_inner_mv"), open.figures.at("eye_pos_mv"),
+                      open.figures.at("eye_neg_mv"))
+             : "no figures");
+
+    const Run flat = run_model(model, base + " --codes 24,0,0,0", scratch + "/eval_h1_0.log");
+    check(flat.status == 0 && has(flat, "eye_inner_mv") && std::abs(flat.figures.at("eye_inner_mv") - 400) < 25,
+          "eval gives the known eye with h1 at 0", has(flat, "eye_inner_mv") ? format("%.1f mV", flat.figures.at("eye_inner_mv")) : "");
+
+    const Run crossing = run_model(model, base + " --codes 56,10,0,0", scratch + "/eval_crossing.log");
+    check(crossing.status == 0 && has(crossing, "eye_inner_mv") && crossing.figures.at("eye_inner_mv") < 0,
+          "eval half a UI away sits on the crossing",
+          has(crossing, "eye_inner_mv") ? format("%.1f mV", crossing.figures.at("eye_inner_mv")) : "");
+}
+
+// BLIND ACQUISITION
+void test_acquire(const std::string& model, const std::string& cases, const std::string& channels,
+                  const std::string& scratch)
+{
+    const std::string base = "--channel " + channels + "/long.rlgc --blocks " + cases +
+                             "/model_blocks --rfac 1 --cfac 1 --ppm 0 --t0-ps 100 --tck-ps 50 --bits 400000";
+    Run runs[2];
+    for (int seed = 1; seed <= 2; ++seed)
+        runs[seed - 1] = run_model(model, base + " --seed " + std::to_string(seed),
+                                   scratch + "/acquire" + std::to_string(seed) + ".log");
+    bool ok = true;
+    for (const auto& run : runs)
+        ok = ok && run.status == 0 && has(run, "code_data") && has(run, "eye_inner_mv") && has(run, "lock_us") &&
+             has(run, "code_start") && run.figures.at("eye_inner_mv") > 0 && run.figures.at("lock_us") >= 0;
+    check(ok, "long channel locks from two seeds with an open eye",
+          ok ? format("eyes %.1f and %.1f mV", runs[0].figures.at("eye_inner_mv"), runs[1].figures.at("eye_inner_mv")) : "");
+
+    // Codes one UI apart sample the same phase with the even and odd slices swapped
+    if (ok) {
+        const double a = runs[0].figures.at("code_data");
+        const double b = runs[1].figures.at("code_data");
+        const double apart = std::fmod(std::abs(a - b), 64.0);
+        check(std::min(apart, 64 - apart) <= 4 && runs[0].figures.at("code_start") != runs[1].figures.at("code_start"),
+              "both seeds reach the same phase", format("codes %.0f and %.0f", a, b));
+    }
+
+    const Run offsets = run_model(model, base + " --seed 3 --err-offsets 15,-15", scratch + "/offsets.log");
+    const bool locked = offsets.status == 0 && has(offsets, "lock_us") && offsets.figures.at("lock_us") >= 0 &&
+                        offsets.figures.at("lock_us") <= 40;
+    check(locked, "locks with error-slicer offsets of +15 and -15 mV",
+          has(offsets, "lock_us") ? format("lock %.2f us, h1 %.0f", offsets.figures.at("lock_us"), offsets.figures.at("code_h1")) : "");
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    std::map<std::string, std::string> options;
+    for (int i = 1; i + 1 < argc; i += 2)
+        options[argv[i]] = argv[i + 1];
+    for (const char* name : {"--model", "--cases", "--channels", "--scratch"})
+        if (!options.count(name)) {
+            std::cerr << "model_test: missing " << name << '\n';
+            return 2;
+        }
+    const std::string model = options["--model"];
+    const std::string cases = options["--cases"];
+    const std::string channels = options["--channels"];
+    const std::string scratch = options["--scratch"];
+
+    try {
+        test_convolution();
+        test_clock(cases);
+        test_ctle(cases);
+        test_garbled(model, cases, channels, scratch);
+        test_eval(model, cases, scratch);
+        test_acquire(model, cases, channels, scratch);
+    } catch (const std::exception& error) {
+        check(false, "tests ran to the end", error.what());
+    }
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed == 0 ? 0 : 1;
+}

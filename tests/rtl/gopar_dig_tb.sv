@@ -1,0 +1,317 @@
+`timescale 1ps / 1ps
+
+module gopar_dig_tb;
+
+  localparam int    DELAY       = 8;              // 2 GHz cycles from code to sample
+  localparam real   PPM_LSB     = 16.777216;      // freq_word per ppm
+  localparam int    SETTLE      = 6000;           // core cycles before the checks
+  localparam int    WINDOW      = 2000;           // core cycles checked
+
+  logic        clk2g = 1'b0;
+  logic        clk_core = 1'b0;
+  logic        rst_n = 1'b0;
+  logic [7:0]  data_in = '0;
+  logic [7:0]  edge_in = '0;
+  logic [7:0]  err_in = '0;
+  logic        mode_long = 1'b0;
+  logic [31:0] data_word;
+  logic [6:0]  code_data;
+  logic [6:0]  code_edge;
+  logic [6:0]  code_h1;
+  logic [6:0]  code_err_a;
+  logic [6:0]  code_err_b;
+  logic [1:0]  ctle_boost;
+  logic [15:0] freq_word;
+  logic [6:0]  code_start = 7'd0;
+
+  gopar_dig dut (.*);
+
+  int passed = 0;
+  int failed = 0;
+  int seed = 11;
+
+  task automatic check(input string name, input bit condition);
+    if (condition) begin
+      passed++;
+    end else begin
+      failed++;
+      $display("FAIL %s", name);
+    end
+  endtask
+
+  // CLOCKS
+  // Both clocks rise in the same time step, and inputs change on the falling 2 GHz edge.
+  int tick = 0;
+  always begin
+    #250;
+    clk2g = 1'b1;
+    if (tick % 4 == 0) clk_core = 1'b1;
+    if (tick % 4 == 2) clk_core = 1'b0;
+    tick++;
+    #250;
+    clk2g = 1'b0;
+  end
+
+  function automatic int signed_code(input logic [6:0] code);
+    return code[6] ? -int'(code[5:0]) : int'(code[5:0]);
+  endfunction
+
+  // PRBS7
+  bit prbs [127];
+  initial begin
+    logic [6:0] state;
+    state = 7'h7f;
+    for (int i = 0; i < 127; i++) begin
+      prbs[i] = state[6];
+      state = {state[5:0], state[6] ^ state[5]};
+    end
+  end
+
+  function automatic real symbol(input longint index);
+    longint wrapped;
+    wrapped = index % 127;
+    if (wrapped < 0) wrapped += 127;
+    return prbs[wrapped] ? 1.0 : -1.0;
+  endfunction
+
+  // BEHAVIOURAL LINK
+  // Bit n of the stream is centred at n UI. Slot k is sampled at k UI plus the code offset
+  // from the data phase theta, with 64 codes to a UI.
+  real    theta;
+  real    drift;                                   // codes per bit
+  real    level;                                   // LSB
+  real    h1_true;
+  real    offset_a;
+  real    offset_b;
+  real    noise;                                   // LSB rms
+  real    jitter;                                  // UI rms
+  longint slot;
+  longint code_unwrapped;
+  logic [6:0] code_last;
+  longint code_pipe [DELAY];
+  int     err_a_pipe [DELAY];
+  int     err_b_pipe [DELAY];
+
+  function automatic real gauss();
+    return $dist_normal(seed, 0, 10000) / 10000.0;
+  endfunction
+
+  task automatic link_reset(input real theta_start);
+    theta = theta_start;
+    slot = 0;
+    code_unwrapped = code_start;
+    code_last = code_start;
+    for (int i = 0; i < DELAY; i++) begin
+      code_pipe[i] = code_start;
+      err_a_pipe[i] = signed_code(code_err_a);
+      err_b_pipe[i] = signed_code(code_err_b);
+    end
+  endtask
+
+  task automatic link_cycle();
+    real    position;
+    real    sample;
+    longint index;
+    for (int i = DELAY - 1; i > 0; i--) begin
+      code_pipe[i] = code_pipe[i-1];
+      err_a_pipe[i] = err_a_pipe[i-1];
+      err_b_pipe[i] = err_b_pipe[i-1];
+    end
+    code_unwrapped += ((int'(code_data) - int'(code_last) + 192) % 128) - 64;
+    code_last = code_data;
+    code_pipe[0] = code_unwrapped;
+    err_a_pipe[0] = signed_code(code_err_a);
+    err_b_pipe[0] = signed_code(code_err_b);
+
+    for (int i = 0; i < 8; i++) begin
+      position = real'(slot) + (real'(code_pipe[DELAY-1]) - theta) / 64.0;
+      index = longint'($floor(position + 0.5 + jitter * gauss()));
+      sample = level * symbol(index) + h1_true * symbol(index - 1) + noise * gauss();
+      data_in[i] = symbol(index) > 0.0;
+      if (i % 2 == 0) err_in[i] = sample > real'(err_a_pipe[DELAY-1]) + offset_a;
+      else            err_in[i] = sample > real'(err_b_pipe[DELAY-1]) + offset_b;
+      index = longint'($floor(position + 1.0 + jitter * gauss()));
+      edge_in[i] = symbol(index) > 0.0;
+      theta += drift;
+      slot++;
+    end
+  endtask
+
+  // Phase error of the applied code from the eye centre, in codes.
+  function automatic real phase_error();
+    real error;
+    error = real'(code_pipe[DELAY-1]) - theta;
+    error = error - 64.0 * $floor(error / 64.0 + 0.5);
+    return error;
+  endfunction
+
+  task automatic apply_reset();
+    rst_n = 1'b0;
+    repeat (3) @(posedge clk_core);
+    @(negedge clk2g);
+    rst_n = 1'b1;
+  endtask
+
+  // LOCK SCENARIO
+  task automatic run_lock(input string name, input bit long_channel, input int start,
+                          input real ppm, input real level_value, input real h1_value,
+                          input real offset_a_value, input real offset_b_value);
+    real freq_sum;
+    real error;
+    real error_min;
+    real error_max;
+    real h1_sum;
+    real level_sum;
+    int  swaps;
+    int  h1_min;
+    int  h1_max;
+    bit  edge_offset;
+    bit  plus_on_a;
+    bit  plus_on_a_last;
+
+    mode_long = long_channel;
+    code_start = 7'(start);
+    drift = ppm * 1.0e-6 * 64.0;
+    level = level_value;
+    h1_true = h1_value;
+    offset_a = offset_a_value;
+    offset_b = offset_b_value;
+    noise = 2.0;
+    jitter = 0.01;
+    apply_reset();
+    link_reset(0.0);
+
+    repeat (SETTLE * 4) begin
+      @(negedge clk2g);
+      link_cycle();
+    end
+
+    freq_sum = 0.0;
+    h1_sum = 0.0;
+    level_sum = 0.0;
+    error_min = 64.0;
+    error_max = -64.0;
+    swaps = 0;
+    h1_min = 63;
+    h1_max = -63;
+    edge_offset = 1'b1;
+    plus_on_a_last = signed_code(code_err_a) > signed_code(code_err_b);
+    for (int cycle = 0; cycle < WINDOW * 4; cycle++) begin
+      @(negedge clk2g);
+      link_cycle();
+      if (cycle % 4 == 0) begin
+        error = phase_error();
+        if (error < error_min) error_min = error;
+        if (error > error_max) error_max = error;
+        freq_sum += real'($signed(freq_word));
+        h1_sum += real'(signed_code(code_h1));
+        if (signed_code(code_h1) < h1_min) h1_min = signed_code(code_h1);
+        if (signed_code(code_h1) > h1_max) h1_max = signed_code(code_h1);
+        if (code_edge != code_data + 7'd32) edge_offset = 1'b0;
+        level_sum += real'(signed_code(code_err_a) + signed_code(code_err_b)) / 2.0;
+        plus_on_a = signed_code(code_err_a) > signed_code(code_err_b);
+        if (plus_on_a != plus_on_a_last) swaps++;
+        plus_on_a_last = plus_on_a;
+      end
+    end
+
+    freq_sum /= WINDOW * PPM_LSB;
+    h1_sum /= WINDOW;
+    level_sum /= WINDOW;
+    $display("%s: freq %.1f ppm, phase error %.1f to %.1f codes, h1 %.2f (%0d to %0d), dLev %.2f, swaps %0d",
+             name, freq_sum, error_min, error_max, h1_sum, h1_min, h1_max, level_sum, swaps);
+    check({name, " frequency"}, freq_sum > ppm - 10.0 && freq_sum < ppm + 10.0);
+    check({name, " phase"}, error_min > -8.0 && error_max < 8.0);
+    check({name, " h1"}, h1_sum > h1_value - 1.0 && h1_sum < h1_value + 1.0);
+    check({name, " h1 steady"}, h1_max - h1_min <= 2);
+    check({name, " edge code"}, edge_offset);
+    check({name, " level"}, level_sum > level_value - (offset_a + offset_b) / 2.0 - 1.5 &&
+                            level_sum < level_value - (offset_a + offset_b) / 2.0 + 1.5);
+    check({name, " swaps"}, swaps > 6);
+  endtask
+
+  // DIRECTED PATTERNS
+  // Alternating data with every edge sample equal to the bit before it reads as early.
+  task automatic run_pattern(input bit early, input int cycles);
+    repeat (cycles * 4) begin
+      @(negedge clk2g);
+      data_in = 8'b1010_1010;
+      edge_in = early ? 8'b1010_1010 : 8'b0101_0101;
+      err_in = '0;
+    end
+  endtask
+
+  initial begin
+    int code_before;
+    int ordered;
+    logic [31:0] word_last;
+
+    // RESET VALUES
+    mode_long = 1'b0;
+    code_start = 7'd100;
+    rst_n = 1'b0;
+    repeat (3) @(posedge clk_core);
+    #1;
+    check("reset known", !$isunknown({data_word, code_data, code_edge, code_h1, code_err_a,
+                                      code_err_b, ctle_boost, freq_word}));
+    check("reset code_data", code_data == 7'd100);
+    check("reset code_edge", code_edge == 7'd4);
+    check("reset code_h1", code_h1 == 7'd0);
+    check("reset err codes short", code_err_a == 7'd40 && code_err_b == 7'd40);
+    check("reset boost short", ctle_boost == 2'd1);
+    check("reset freq_word", freq_word == 16'd0);
+    mode_long = 1'b1;
+    #1;
+    check("reset err codes long", code_err_a == 7'd30 && code_err_b == 7'd30);
+    check("reset boost long", ctle_boost == 2'd3);
+
+    // DESERIALISER ORDER
+    mode_long = 1'b0;
+    apply_reset();
+    ordered = 1;
+    fork
+      for (int cycle = 0; cycle < 40; cycle++) begin
+        @(negedge clk2g);
+        data_in = 8'(cycle);
+      end
+      begin
+        repeat (3) @(posedge clk_core);
+        #1;
+        word_last = data_word;
+        repeat (6) begin
+          @(posedge clk_core);
+          #1;
+          for (int b = 1; b < 4; b++)
+            if (data_word[8*b +: 8] != data_word[8*(b-1) +: 8] + 8'd1) ordered = 0;
+          if (data_word[7:0] != word_last[31:24] + 8'd1) ordered = 0;
+          word_last = data_word;
+        end
+      end
+    join
+    check("deser bit order", ordered == 1);
+
+    // DETECTOR SIGN AND FREQUENCY CLAMP
+    code_start = 7'd64;
+    apply_reset();
+    run_pattern(1'b1, 20);
+    check("early moves later", code_data > 7'd64 && $signed(freq_word) > 0);
+    run_pattern(1'b1, 700);
+    check("frequency clamp high", $signed(freq_word) == 16'sd10240);
+    apply_reset();
+    run_pattern(1'b0, 20);
+    code_before = int'(code_data);
+    check("late moves earlier", code_before < 64 && $signed(freq_word) < 0);
+    run_pattern(1'b0, 700);
+    check("frequency clamp low", $signed(freq_word) == -16'sd10240);
+
+    // BLIND LOCK
+    run_lock("short +200 ppm", 1'b0, 96, 200.0, 48.6, 6.3, -3.75, 3.75);
+    run_lock("long -200 ppm", 1'b1, 32, -200.0, 36.3, 17.6, 3.75, -3.75);
+    run_lock("long +200 ppm", 1'b1, 5, 200.0, 36.3, 17.6, 0.0, 0.0);
+
+    $display("%0d passed, %0d failed", passed, failed);
+    if (failed != 0) $fatal(1, "gopar_dig_tb failed");
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,104 @@
+# Link model
+
+`gopar_model` runs the lane bit by bit around the Verilated `gopar_dig`. The channel and the CTLE
+are reduced once per run to pulse responses, and the bit loop is a convolution of the sent bits
+with them. The slicers decide on the convolved CTLE output at the instants that the PI codes in
+force give, and the logic closes both loops on those decisions, starting cold with no training
+pattern.
+
+## Signal path
+
+- The victim pulse is `pulse_response` of the channel's `victim` response times the CTLE table at
+  the boost in use, and each aggressor pulse uses `fext` the same way. The receiver end takes
+  r_rx = 50 Ω·rfac and c_rx = 150 fF·cfac, and the transmitter end stays nominal.
+- Pulses are sampled at 64 phases per UI and cut to the taps that hold 99.9 % of their energy.
+  The loop interpolates linearly between adjacent phases.
+- Bit 1 sends +0.8 V and bit 0 sends −0.8 V open-circuit differential, with 15 ps edges centred at
+  t0 + n·62.5 ps. Before bit 0 every transmitter idles at logic 0. The victim is PRBS7 from 0x7f,
+  and aggressors 1 and 2 are PRBS15 from 0x0001 and 0x05a5, offset by 0.3 and 0.7 UI.
+- The CTLE table is interpolated in dB over log frequency and in unwrapped phase over linear
+  frequency. Beyond the last row the gain keeps the last slope, held flat if that slope rises.
+
+## Sampling and logic
+
+Bench clock edge m rises at tck + m·125 ps·(1 + ppm·10⁻⁶). The even data instant is the first
+edge plus `t_ckd` of the data code plus the aperture that lies more than half a period after the
+previous one. The odd data and both edge instants keep their table offsets from it, with the edge
+rows taken at `code_edge`. A code that wraps from 127 to 0 therefore moves the instant by one
+code and never drops or repeats a sample.
+
+Both ±h1 slicers decide, and the previous decision picks the +h1 slicer when it is 1. Error slicer
+A (even bits) and B (odd bits) compare against their DAC codes plus any `--err-offsets`, and the
+edge slicers compare against 0. The slicer offset from `slicer.txt` applies to every slicer.
+
+Eight data, edge and error decisions make one 2 GHz cycle, with bit 0 the earliest. `clk2g` ticks
+every 8 bits and `clk_core` every 32, rising with `clk2g`. Codes read at a core edge take effect
+two core edges later, which stands for the retiming register beside each PI.
+
+## Noise and jitter
+
+Every figure from the model assumes the following.
+
+| item | value |
+|---|---|
+| noise at the CTLE output | `noise_mv_rms` from `noise.txt`, else 1.0 mV rms, Gaussian, one draw per sampling instant |
+| random jitter | 0.01 UI rms, Gaussian, one draw per sampling instant |
+| deterministic jitter | the channel, the aggressors and the PI table only |
+
+The noise draw is shared by the three slicers that sample at one data instant. The generators are
+seeded from `--seed`, so a run repeats exactly.
+
+## Running
+
+```
+gopar_model [acquire] --channel FILE --blocks DIR --rfac R --cfac C --ppm P --seed S --bits N
+            --t0-ps T0 --tck-ps TC [--boost B] [--mode short|long] [--err-offsets A,B] [--trace FILE]
+gopar_model eval --codes DATA,H1,ERR_A,ERR_B (same channel, block and timing options)
+```
+
+`--eval` works in place of the leading word. The mode defaults to long when the channel loses more
+than 10 dB at 8 GHz, and the boost defaults to the logic's `ctle_boost` for that mode. `eval` runs
+with no logic, noise or jitter and takes the edge code as DATA + 32. Any missing or garbled table
+or option stops the run with a message and a non-zero exit.
+
+Acquisition prints these figures as `name = value`.
+
+| name | meaning |
+|---|---|
+| `code_data`, `code_edge` | circular mean of the last 10 % of core cycles, rounded |
+| `code_h1`, `code_err_a`, `code_err_b` | mean of the last 10 %, rounded, signed |
+| `boost`, `mode_long`, `code_start` | CTLE boost, logic mode and the seeded start code |
+| `freq_ppm` | receiver clock offset taken up by the frequency word over the last 10 % |
+| `bits_simulated`, `cpu_s` | bits run and CPU seconds, setup included |
+| `noise_mv_rms`, `rj_ui_rms` | noise and jitter assumed |
+| `eye_inner_mv` | inner eye over the last 20 %, noise-free at the codes in force, thresholds ±DAC(code_h1) |
+| `bit_errors`, `bits_checked`, `bit_slips` | decisions against the sent bits over the last 20 % |
+| `lock_us` | time after reset release from which the data instant stays within ±4 codes of its final mean and code_h1 within ±2 LSB |
+
+Lock is judged on the data instant against the sent bit grid. At 0 ppm this follows `code_data`
+through the PI table, and at an offset it stays still while the codes keep turning. A run whose
+instant or h1 still moves in its last 20 % prints `lock_us = -1` and exits with 1.
+
+`eval` prints `eye_inner_mv`, `eye_pos_mv` and `eye_neg_mv` over the bits after a preamble of 127,
+from the noise-free CTLE output at the fixed codes. Its stderr gives the main, pre and h1 cursors
+at the even instant.
+
+## Tests
+
+`make -C model test` runs the checks below on the cases in `tests/cases/model_*`.
+
+- A channel that is a pure delay with a flat CTLE returns every sent bit at the right cursor, and
+  transitions cross zero at the bit boundary.
+- PI wraps, odd and edge offsets, CTLE boost and roll-off read back from the tables.
+- `eval` over a lossless 100 Ω pair with a flat CTLE of 0.5 gives the known ±200 mV levels, so
+  320 mV at h1 code 10 and 400 mV at code 0, and a closed eye half a UI away.
+- Acquisition on the long channel at 0 ppm from seeds 1 and 2 reaches the same phase within ±4
+  codes with an open eye. Codes 64 apart count as the same phase, since they swap the even and odd
+  slices.
+- Error-slicer offsets of +15 and −15 mV still lock within 40 µs.
+- A garbled DAC line, a PI table short of a row, a slicer table without its offset, a noise value
+  with a unit, a short CTLE row and an unknown option each fail.
+
+The stand-in tables in `tests/cases/model_blocks` come from `model/standin_blocks.py`: a CTLE with
+poles at 12 and 25 GHz and a zero placed for the boost at 8 GHz, a linear 4 mV DAC, and a linear PI
+with 35 ps of delay and 1 ps of duty error. `tests/cases/model_blocks_flat` has a flat CTLE of 0.5.
