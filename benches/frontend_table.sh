@@ -1,0 +1,173 @@
+#!/usr/bin/env bash
+set -euo pipefail
+out=${1:?usage: benches/frontend_table.sh OUT}
+source "$(dirname "$0")/../scripts/corner.sh"
+setup_corner
+mkdir -p "$out"
+out=$(cd "$out" && pwd)
+dir=$SIGNOFF_DIR
+vdd=$SIGNOFF_VDD
+
+fail() { echo "frontend_table: $*" >&2; exit 1; }
+
+# SHARED FRONT END
+# Slicers are held at clk high with equal inputs, where their input pairs load the CTLE most.
+# Without a slicer cell, 22 fF per side stands in for the eight inputs (the slicer's own figure at tt).
+front_end() {
+  cat <<NET
+Vdd vdd 0 {vdd}
+Iref 0 iref 25u
+Rref iref 0 1meg
+Cref iref 0 10f
+Rsp srcp cp {50*rfac}
+Rsn srcn cn {50*rfac}
+Ccp cp padp 100n
+Ccn cn padn 100n
+Xterm padp padn vtt 0 rx_term
+Xbias iref vtt nb_ctle nb_pi nb_c2c nb_dac vdd 0 bias
+Vb1 b1 0 {vdd*sel1}
+Vb0 b0 0 {vdd*sel0}
+Xctle padp padn outp outn b1 b0 nb_ctle vdd 0 ctle
+Cwp outp 0 {8f*cfac*wl}
+Cwn outn 0 {8f*cfac*wl}
+NET
+  if grep -qi '^\.subckt slicer ' "$SIGNOFF_NETLIST"; then
+    echo "Vck ck 0 {vdd}"
+    echo "Vref ref 0 {vdd-0.175}"
+    for i in 1 2 3 4 5 6 7 8; do echo "Xs$i outp outn ref ref ck q$i qb$i vdd 0 slicer"; done
+  else
+    echo "Cslp outp 0 {22f*cfac}"
+    echo "Csln outn 0 {22f*cfac}"
+  fi
+}
+
+# CTLE RESPONSE
+deck=$dir/frontend_ac.sp
+{
+  echo "front end ac response"
+  deck_prologue
+  echo ".param sel1=0 sel0=0"
+  echo "Vsp srcp 0 dc 0 ac 0.5"
+  echo "Vsn srcn 0 dc 0 ac 0.5 180"
+  front_end
+  echo ".control"
+  for b in 0 1 2 3; do
+    echo "alterparam sel1=$((b >> 1))"
+    echo "alterparam sel0=$((b & 1))"
+    echo "reset"
+    echo "ac dec 50 10meg 100g"
+    echo "let h = (v(outp) - v(outn)) / (v(padp) - v(padn))"
+    echo "wrdata ctle_b$b.raw h"
+  done
+  echo ".endc"
+  echo ".end"
+} > "$deck"
+rm -f "$dir"/ctle_b?.raw
+run_ngspice "$deck" "$dir/frontend_ac.log"
+for b in 0 1 2 3; do
+  raw=$dir/ctle_b$b.raw
+  [[ -s $raw ]] || fail "no ac data for boost $b"
+  rows=$(awk 'NF == 3' "$raw" | wc -l)
+  (( rows == 201 )) || fail "ctle_b$b has $rows rows, expected 201"
+  { echo "# f_hz re im of v(outp-outn)/v(padp-padn), boost $b, corner $SIGNOFF_CORNER"
+    awk 'NF == 3 { print $1, $2, $3 }' "$raw"; } > "$out/ctle_b$b.txt"
+done
+
+# DAC TRANSFER
+# The nodeset starts the bias PMOS mirror, whose operating point fails to converge at ff without it.
+deck=$dir/frontend_dac.sp
+{
+  echo "threshold dac transfer"
+  deck_prologue
+  cat <<NET
+Vdd vdd 0 {vdd}
+Iref 0 iref 25u
+Rref iref 0 1meg
+Cref iref 0 10f
+Xbias iref vtt nb_ctle nb_pi nb_c2c nb_dac vdd 0 bias
+.nodeset v(nb_dac)=0.3 v(xbias.pg)=0.35
+Vc6 c6 0 0
+Vc5 c5 0 0
+Vc4 c4 0 0
+Vc3 c3 0 0
+Vc2 c2 0 0
+Vc1 c1 0 0
+Vc0 c0 0 0
+Xdac c6 c5 c4 c3 c2 c1 c0 refp refn nb_dac vdd 0 thr_dac
+Cwp refp 0 {6f*cfac*wl}
+Cwn refn 0 {6f*cfac*wl}
+NET
+  if grep -qi '^\.subckt slicer ' "$SIGNOFF_NETLIST"; then
+    echo "Vin in 0 {vdd-0.175}"
+    echo "Vck ck 0 0"
+    for i in 1 2 3 4; do echo "Xs$i in in refp refn ck q$i qb$i vdd 0 slicer"; done
+  fi
+  echo ".control"
+  for code in $(seq -63 63); do
+    magnitude=${code#-}
+    sign=0; (( code < 0 )) && sign=$vdd
+    echo "alter vc6 dc=$sign"
+    for k in 0 1 2 3 4 5; do
+      level=0; (( (magnitude >> k) & 1 )) && level=$vdd
+      echo "alter vc$k dc=$level"
+    done
+    echo "op"
+    echo "echo dac_code $code \$&v(refp) \$&v(refn)"
+  done
+  echo ".endc"
+  echo ".end"
+} > "$deck"
+run_ngspice "$deck" "$dir/frontend_dac.log"
+{ echo "# code volts (refp - refn at dc), corner $SIGNOFF_CORNER"
+  awk '$1 == "dac_code" { printf "%d %.6e\n", $2, $3 - $4 }' "$dir/frontend_dac.log"; } > "$out/dac.txt"
+rows=$(awk '!/^#/' "$out/dac.txt" | wc -l)
+(( rows == 127 )) || fail "dac.txt has $rows rows, expected 127"
+awk '!/^#/ && ($1 != NR - 65) { exit 1 }' "$out/dac.txt" || fail "dac.txt codes out of order"
+
+# NOISE AT BOOST 2
+# The default sparse solver is set because KLU gives wrong .noise results.
+deck=$dir/frontend_noise.sp
+{
+  echo "front end noise at boost 2"
+  deck_prologue
+  echo ".param sel1=1 sel0=0"
+  echo ".options sparse"
+  echo "Vdiff srcp srcn dc 0 ac 1"
+  echo "Rgp srcp 0 1g"
+  echo "Rgn srcn 0 1g"
+  front_end
+  echo ".control"
+  echo "noise v(outp, outn) vdiff dec 50 10meg 20g"
+  echo "setplot noise1"
+  echo "wrdata noise_out.raw onoise_spectrum"
+  echo "ac dec 50 10meg 20g"
+  echo "let h = (v(outp) - v(outn)) / (v(padp) - v(padn))"
+  echo "wrdata noise_gain.raw h"
+  echo ".endc"
+  echo ".end"
+} > "$deck"
+rm -f "$dir"/noise_out.raw "$dir"/noise_gain.raw
+run_ngspice "$deck" "$dir/frontend_noise.log"
+[[ -s $dir/noise_out.raw && -s $dir/noise_gain.raw ]] || fail "no noise data"
+
+# Trapezoidal integration of the output density, and of the density over |H|^2 for the pad-referred
+# figure. The noise grid drifts from the ac grid, so |H|^2 is interpolated in log frequency.
+awk '
+  FNR == 1 { file++ }
+  file == 1 && NF == 3 { gf[m] = log($1); g2[m] = $2 * $2 + $3 * $3; m++; next }
+  file == 1 { bad = 1; next }
+  NF != 2 { bad = 1; next }
+  {
+    lf = log($1)
+    while (j < m - 2 && gf[j + 1] < lf) j++
+    if (m < 2 || lf < gf[0] - 1e-6 || lf > gf[m - 1] + 1e-6) { bad = 1; next }
+    h2 = g2[j] + (g2[j + 1] - g2[j]) * (lf - gf[j]) / (gf[j + 1] - gf[j])
+    out2 = $2 * $2
+    in2 = out2 / h2
+    if (n > 0) { so += ($1 - f) * (out2 + po) / 2; si += ($1 - f) * (in2 + pin) / 2 }
+    f = $1; po = out2; pin = in2; n++
+  }
+  END {
+    if (bad || n < 160) exit 1
+    printf "noise_mv_rms %.4f\nnoise_in_uv_rms %.1f\n", 1e3 * sqrt(so), 1e6 * sqrt(si)
+  }' "$dir/noise_gain.raw" "$dir/noise_out.raw" > "$out/noise.txt" || fail "noise integration failed"

@@ -19,3 +19,30 @@ the run that showed them and come from the schematic (transistors) unless marked
   positive `delvtrand` lowers |Vth| of both device types (+30 mV raised the drain current of a
   one-fin device by 38 %). The mismatch draw is zero-mean, so the offset statistics do not
   depend on it, and `benches/slicer_mc.sh` states the sign it uses.
+
+## Loop logic and model
+
+- **A DAC code toggled between two values and starved the h1 loop.** A level sitting between two
+  codes made the error DAC code change every few cycles, and the blanking after each change
+  halved the number of role swaps in the same window (Icarus testbench `tests/rtl`, behavioural
+  link). A code now moves only when its accumulator is more than 0.75 LSB away from it.
+- **The short channel saturates the error DAC, so h1 is not trained.** With the tt CTLE table the
+  short mode (boost 1) has a DC gain of 0.89, and the short channel's main cursor at the CTLE
+  output is 312 mV, above the DAC's full scale of about 252 mV (model, `gopar_model` on the short
+  channel at 0 ppm with the tt front-end tables and a stand-in PI table). dLev pins at 63, both
+  error slicers read above on every sample, and h1 drifts between 0 and 2 LSB. The true h1 there
+  is only 4.4 mV, so the model's eye stays at 555 mV. This is open: the short mode needs its data
+  level below about 232 mV, through a lower CTLE gain at boosts 0 and 1 or a larger DAC step, and
+  the sequencer should treat a pinned error code as a failure.
+
+## Front end
+
+- **The CTLE tails sat in triode at ss.** With vtt at 0.83·vdd the tail Vds was 0.100 V against a
+  vdssat of 0.138 V at ss, so the tails' low output resistance shunted the degeneration and boost
+  3 fell to 4.4 dB (`benches/ctle_ac.sp` at ss). vtt was raised to 0.93·vdd, which lifts the source
+  nodes to 0.146 V at ss, and the degeneration was retuned at tt. Boost 3 now gives 5.9 dB at ss
+  and 7.0 dB at tt.
+- **Mirrored currents differ from the reference by channel-length modulation.** The CTLE tails
+  (Vds 0.2 V) and the reference diode (Vds equal to Vgs) differ by about 12 %, so the tails and
+  the DAC's fixed sources were sized in simulation rather than by ratio. The DAC common mode then
+  stays within 6 mV of the CTLE's at every corner (operating point, transistors).
