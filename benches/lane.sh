@@ -22,12 +22,7 @@ for tool in gopar_model tx_pwl meas_lane; do
 done
 
 # BLOCK TABLES AT THIS CORNER
-bash benches/frontend_table.sh "$blocks" > "$run/frontend_table.log" 2>&1 \
-  || { echo "front-end tables failed (see $run/frontend_table.log)" >&2; exit 1; }
-bash benches/slicer_aperture.sh "$blocks" > "$run/aperture.log" 2>&1 \
-  || { echo "slicer aperture failed (see $run/aperture.log)" >&2; exit 1; }
-PI_TABLE_DIR=$blocks SIGNOFF_DIR=$run/pi bash benches/pi.sh > "$run/pi_table.log" 2>&1 \
-  || { echo "PI table failed (see $run/pi_table.log)" >&2; exit 1; }
+bash benches/blocks.sh "$blocks"
 
 # BLIND ACQUISITION ON THE MODEL
 model_args=(--channel channels/long.rlgc --blocks "$blocks" --rfac "$SIGNOFF_RFAC" --cfac "$SIGNOFF_CFAC"
@@ -61,11 +56,13 @@ names() { local p=$1 s="" i; for i in 0 1 2 3 4 5 6 7; do s+="${s:+,}$p$i"; done
 thr_pos=$(awk -v c="$code_h1" '$1 == c { print $2 * 1000 }' "$blocks/dac.txt")
 # the -h1 slicer takes the h1 DAC's outputs swapped
 thr_neg=$(awk -v p="$thr_pos" 'BEGIN { print -p }')
-t_even=$(awk -v c="$code_data" -v a="$(figure aperture_ps "$run/aperture.log")" \
-  '$1 == c { printf "%.3f", $2 + a }' "$blocks/pi.txt")
-t_odd=$(awk -v c="$code_data" -v a="$(figure aperture_ps "$run/aperture.log")" \
-  '$1 == c { printf "%.3f", $3 + a }' "$blocks/pi.txt")
-from_ps=$(awk -v t="$t0_ps" -v n="$skip_bits" -v u="$ui_ps" 'BEGIN { printf "%d", t + n * u }')
+aperture=$(awk '$1 == "aperture_ps" { print $2 }' "$blocks/slicer.txt")
+t_even=$(awk -v c="$code_data" -v a="$aperture" '$1 == c { printf "%.3f", ($2 + a) % 125 }' "$blocks/pi.txt")
+t_odd=$(awk -v c="$code_data" -v a="$aperture" '$1 == c { printf "%.3f", ($3 + a) % 125 }' "$blocks/pi.txt")
+
+# measured window: from a ck0 rising edge after the preamble, so the sampling offsets apply
+from_ps=$(awk -v t="$t0_ps" -v n="$skip_bits" -v u="$ui_ps" -v c="$tck_ps" \
+  'BEGIN { k = int((t + n * u - c) / 125) + 1; printf "%d", c + 125 * k }')
 
 "$bin/meas_lane" --wave "$run/lane.txt" --clock clk2g --vth "$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" \
   --data "$(names data)" --edge "$(names edge)" --prbs 7 --skip "$skip_bits" \

@@ -1,3 +1,5 @@
+#include <algorithm>
+#include <array>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -12,7 +14,9 @@
 #include "bits.hpp"
 #include "energy.hpp"
 #include "eye.hpp"
+#include "pi_steps.hpp"
 #include "prbs.hpp"
+#include "slack.hpp"
 #include "votes.hpp"
 #include "wave.hpp"
 
@@ -389,6 +393,304 @@ void test_energy()
     check_throws("energy unknown current", [&] { supply_energy(wave, "i(vss)", 0.7, 0.0, 400e-12, 16e9); });
 }
 
+// SLACK
+
+struct SliceEvents {
+    int a, b, select, data;  // levels at time 0
+    std::vector<double> a_moves, b_moves, select_moves, data_moves;
+};
+
+// Each move is a 4 ps ramp centred on its time, which is where it crosses 0.35 V.
+std::vector<double> ramps(const std::vector<double>& ps, int initial, const std::vector<double>& moves)
+{
+    std::vector<double> value;
+    for (double t : ps) {
+        double level = initial;
+        for (double move : moves) {
+            if (t >= move + 2.0) {
+                level = 1.0 - level;
+                continue;
+            }
+            if (t > move - 2.0)
+                level += (1.0 - 2.0 * level) * (t - move + 2.0) / 4.0;
+            break;
+        }
+        value.push_back(0.7 * level);
+    }
+    return value;
+}
+
+std::vector<double> clock_moves(double first, double last)
+{
+    std::vector<double> moves;
+    for (double t = first; t <= last; t += 100.0) {
+        moves.push_back(t);
+        moves.push_back(t + 50.0);
+    }
+    return moves;
+}
+
+// Setup 10 ps. Worst slicer path last (25, 17, -25), worst loop path in the middle (10, 7, 13).
+// The -25 ps capture is late data that crosses after its own edge.
+SliceEvents slack_first()
+{
+    return {0, 0, 1, 0, {130, 330, 535, 640}, {428}, {245, 445, 745}, {140, 255, 440, 458, 548, 690, 752}};
+}
+
+// Worst of both paths first (slicer 5 then 24, loop 3 then 15). At 440 ps the input that the
+// select no longer picks moves after the select and must not take the crossing at 450 ps.
+SliceEvents slack_second()
+{
+    return {0, 0, 1, 0, {130, 412}, {330, 440}, {240, 430}, {160, 262, 341, 450}};
+}
+
+// Input launch at 100 ps * n, select launch 25 ps later, capture 75 ps later, up to 1000 ps.
+Wave slack_wave(const std::vector<SliceEvents>& slices)
+{
+    std::vector<double> ps;
+    for (int i = 0; i <= 1000; ++i)
+        ps.push_back(i);
+    std::vector<std::string> names{"time", "cks", "ckl", "ckc"};
+    std::vector<std::vector<double>> columns{{}, ramps(ps, 0, clock_moves(100, 900)), ramps(ps, 0, clock_moves(25, 925)), ramps(ps, 0, clock_moves(75, 975))};
+    for (double t : ps)
+        columns[0].push_back(t * 1e-12);
+    for (std::size_t i = 0; i < slices.size(); ++i) {
+        const SliceEvents& s = slices[i];
+        for (const char* net : {"a", "b", "sel", "m"})
+            names.push_back(net + std::to_string(i));
+        columns.push_back(ramps(ps, s.a, s.a_moves));
+        columns.push_back(ramps(ps, s.b, s.b_moves));
+        columns.push_back(ramps(ps, s.select, s.select_moves));
+        columns.push_back(ramps(ps, s.data, s.data_moves));
+    }
+    return Wave(names, columns);
+}
+
+DfeSlice slack_slice(int i)
+{
+    const std::string n = std::to_string(i);
+    return {"ckc", "m" + n, "a" + n, "b" + n, "cks", "sel" + n, "ckl"};
+}
+
+void test_slack()
+{
+    const Wave wave = slack_wave({slack_first(), slack_second()});
+
+    const std::vector<double> both = crossings(wave, "m0", 0.35);
+    check("slack crossings either way in order", both.size() == 7 && near(both[0], 140e-12, 1e-18) && near(both[3], 458e-12, 1e-18));
+
+    const SliceSlack first = dfe_slack(wave, slack_slice(0), 0.35, {10e-12, 10e-12}, 50e-12);
+    check_near("slack slicer path worst last, late data negative", first.slicer.worst_s * 1e12, -25.0, 1e-6);
+    check_near("slack loop path worst in the middle", first.loop.worst_s * 1e12, 7.0, 1e-6);
+    check("slack captures per path", first.slicer.captures == 3 && first.loop.captures == 3,
+          "slicer " + std::to_string(first.slicer.captures) + " loop " + std::to_string(first.loop.captures));
+    check("slack edges counted", first.capture_edges == 8, "got " + std::to_string(first.capture_edges));
+
+    const SliceSlack second = dfe_slack(wave, slack_slice(1), 0.35, {10e-12, 10e-12}, 50e-12);
+    check_near("slack slicer path worst first", second.slicer.worst_s * 1e12, 5.0, 1e-6);
+    check_near("slack loop path worst first, unpicked input ignored", second.loop.worst_s * 1e12, 3.0, 1e-6);
+    check("slack second slice captures", second.slicer.captures == 2 && second.loop.captures == 2);
+
+    // A falling data net gets 3 ps, so the rising 752 ps crossing becomes the worst of the loop path.
+    const SliceSlack directions = dfe_slack(wave, slack_slice(0), 0.35, {10e-12, 3e-12}, 50e-12);
+    check_near("slack falling data takes its own setup", directions.slicer.worst_s * 1e12, -18.0, 1e-6);
+    check_near("slack rising data takes its own setup", directions.loop.worst_s * 1e12, 13.0, 1e-6);
+
+    const SliceSlack no_setup = dfe_slack(wave, slack_slice(1), 0.35, {0.0, 0.0}, 50e-12);
+    check_near("slack setup subtracts", no_setup.loop.worst_s * 1e12, 13.0, 1e-6);
+
+    // Starting at 150 ps leaves out the 175 ps edge, whose cycle began at 75 ps.
+    const SliceSlack later = dfe_slack(wave, slack_slice(1), 0.35, {10e-12, 10e-12}, 150e-12);
+    check("slack start time drops the first edge", later.capture_edges == 7 && near(later.slicer.worst_s * 1e12, 24.0, 1e-6));
+
+    check_throws("slack unknown column", [&] {
+        DfeSlice bad = slack_slice(0);
+        bad.select = "sel9";
+        dfe_slack(wave, bad, 0.35, {10e-12, 10e-12}, 50e-12);
+    });
+    check_throws("slack data moving with no cause", [&] {
+        std::vector<double> ps, t;
+        for (int i = 0; i <= 400; ++i) {
+            ps.push_back(i);
+            t.push_back(i * 1e-12);
+        }
+        const std::vector<double> clock = ramps(ps, 0, clock_moves(75, 375));
+        const Wave still({"time", "ck", "d", "flat"}, {t, clock, ramps(ps, 0, {240}), ramps(ps, 0, {})});
+        dfe_slack(still, {"ck", "d", "flat", "flat", "ck", "flat", "ck"}, 0.35, {10e-12, 10e-12}, 50e-12);
+    });
+    check_throws("slack start outside the wave", [&] { dfe_slack(wave, slack_slice(0), 0.35, {10e-12, 10e-12}, 2e-9); });
+    check_throws("slack no whole cycle", [&] { dfe_slack(wave, slack_slice(0), 0.35, {10e-12, 10e-12}, 950e-12); });
+}
+
+void write_slack_wave(const std::string& path)
+{
+    const Wave wave = slack_wave({slack_first(), slack_second()});
+    std::ofstream out(path);
+    for (const auto& n : wave.names())
+        out << n << ' ';
+    out << '\n';
+    out.precision(12);
+    for (std::size_t i = 0; i < wave.time().size(); ++i) {
+        for (const auto& n : wave.names())
+            out << wave.column(n)[i] << ' ';
+        out << '\n';
+    }
+}
+
+// PI STEPS
+
+// Code c of a circle of 128 codes, with steps of 125/128 ps except where planted.
+std::vector<PiEdges> planted_table(int backward_code, int largest_code)
+{
+    std::vector<double> step(128, 125.0 / 128.0);
+    step[static_cast<std::size_t>(backward_code)] = -0.3;
+    step[static_cast<std::size_t>(largest_code)] = 2.5;
+    step[20] -= -0.3 + 2.5 - 2.0 * 125.0 / 128.0;
+    std::vector<PiEdges> table(128);
+    double t = 3.0;
+    for (std::size_t c = 0; c < 128; ++c) {
+        const double ckd = std::fmod(t, 125.0);
+        table[c] = {ckd, std::fmod(ckd + 62.0, 125.0), std::fmod(ckd + 30.0, 125.0), std::fmod(ckd + 92.0, 125.0)};
+        t += step[c];
+    }
+    return table;
+}
+
+// Trapezoid of 2 ps edges centred on each rise and fall, sampled every 0.5 ps.
+std::vector<double> pulses(const std::vector<double>& t, const std::vector<std::pair<double, double>>& high, double low_v, double high_v)
+{
+    std::vector<double> v(t.size(), low_v);
+    for (std::size_t i = 0; i < t.size(); ++i)
+        for (const auto& p : high) {
+            const double up = std::clamp((t[i] - p.first + 1.0) / 2.0, 0.0, 1.0);
+            const double down = std::clamp((p.second + 1.0 - t[i]) / 2.0, 0.0, 1.0);
+            v[i] = std::max(v[i], low_v + (high_v - low_v) * std::min(up, down));
+        }
+    return v;
+}
+
+// Six periods of 125 ps, two code windows of two periods from 250 ps. Output o rises at
+// base[o] + shift * window in every period and stays high for high_ps[o][window].
+Wave pi_wave(const std::array<double, 4>& base, double shift, const std::array<std::array<double, 2>, 4>& high_ps)
+{
+    std::vector<double> ps;
+    for (int i = 0; i <= 1500; ++i)
+        ps.push_back(0.5 * i);
+    std::vector<std::pair<double, double>> reference;
+    for (int k = -1; k < 7; ++k)
+        reference.emplace_back(125.0 * k - 25.0, 125.0 * k + 37.5);
+    std::vector<std::vector<double>> columns;
+    std::vector<double> seconds;
+    for (double p : ps)
+        seconds.push_back(p * 1e-12);
+    columns.push_back(seconds);
+    // reference ramps 25 ps wide, so it crosses 0.5 V at 12.5 ps
+    std::vector<double> source(ps.size());
+    for (std::size_t i = 0; i < ps.size(); ++i) {
+        const double phase = std::fmod(ps[i], 125.0);
+        source[i] = phase < 25.0 ? 0.3 + 0.4 * phase / 25.0 : (phase < 62.5 ? 0.7 : (phase < 87.5 ? 0.7 - 0.4 * (phase - 62.5) / 25.0 : 0.3));
+    }
+    columns.push_back(source);
+    for (std::size_t o = 0; o < 4; ++o) {
+        std::vector<std::pair<double, double>> high;
+        for (int k = -1; k < 7; ++k) {
+            const int window = std::clamp((k - 2) / 2, 0, 1);
+            const double rise = 125.0 * k + base[o] + shift * window;
+            high.emplace_back(rise, rise + high_ps[o][static_cast<std::size_t>(window)]);
+        }
+        columns.push_back(pulses(ps, high, 0.0, 0.7));
+    }
+    return Wave({"time", "src", "ckd", "ckdb", "cke", "ckeb"}, columns);
+}
+
+PiSweep pi_sweep_setup()
+{
+    return PiSweep{"src", 0.5, {"ckd", "ckdb", "cke", "ckeb"}, 0.35, 125e-12, 250e-12, 2, 2};
+}
+
+void test_pi_steps()
+{
+    for (auto order : {std::pair<int, int>{70, 127}, std::pair<int, int>{110, 5}}) {
+        const std::string label = " (backward at " + std::to_string(order.first) + ")";
+        const std::vector<PiEdges> table = planted_table(order.first, order.second);
+        const PiSteps steps = pi_steps(column_of(table, 0), 125.0);
+        check("pi one backward step" + label, steps.nonmonotonic == 1, "got " + std::to_string(steps.nonmonotonic));
+        check_near("pi min step" + label, steps.min_ps, -0.3, 1e-9);
+        check("pi min step code" + label, steps.min_code == order.first, "got " + std::to_string(steps.min_code));
+        check_near("pi max step" + label, steps.max_ps, 2.5, 1e-9);
+        check("pi max step code" + label, steps.max_code == order.second, "got " + std::to_string(steps.max_code));
+        check_near("pi data to edge delay" + label, data_edge_delay_ps(table, 125.0), 30.0, 1e-9);
+    }
+
+    // every 4th code, across the wrap of the period between codes 124 and 0
+    std::vector<PiEdges> measured(32);
+    for (std::size_t m = 0; m < 32; ++m) {
+        const double t = std::fmod(0.5 + 3.9 * static_cast<double>(m) + 125.0 - 0.1, 125.0);
+        measured[m] = {t, t, t, t};
+    }
+    measured[31] = {124.5, 10.0, 10.0, 10.0};
+    measured[0] = {0.5, 12.0, 8.0, 10.0};
+    const std::vector<PiEdges> filled = fill_codes(measured, 128, 4, 125.0);
+    check_near("pi fill keeps measured codes", filled[4][0], measured[1][0], 1e-12);
+    check_near("pi fill across the wrap", filled[125][0], 124.75, 1e-12);
+    check_near("pi fill on the wrap", filled[126][0], 0.0, 1e-12);
+    check_near("pi fill last code", filled[127][0], 0.25, 1e-12);
+    check_near("pi fill upward column", filled[126][1], 11.0, 1e-12);
+    check_near("pi fill downward column", filled[127][2], 8.5, 1e-12);
+    check_throws("pi fill step not dividing", [&] { fill_codes(measured, 128, 3, 125.0); });
+    check_throws("pi fill wrong row count", [&] { fill_codes(measured, 128, 2, 125.0); });
+
+    // duty and edges on a synthetic sweep
+    const std::array<double, 4> base{40.0, 102.5, 71.0, 8.0};
+    const Wave first = pi_wave(base, 1.5, {{{60.0, 60.0}, {62.5, 66.25}, {62.5, 62.5}, {62.5, 62.5}}});
+    const PiMeasured a = measure_pi_sweep(first, pi_sweep_setup());
+    check("pi sweep two windows", a.edges.size() == 2);
+    if (a.edges.size() == 2) {
+        check_near("pi ckd edge window 0", a.edges[0][0], 40.0 - 12.5, 1e-9);
+        check_near("pi ckd edge window 1", a.edges[1][0], 41.5 - 12.5, 1e-9);
+        check_near("pi ckdb edge window 1", a.edges[1][1], 104.0 - 12.5, 1e-9);
+        check_near("pi ckeb edge wraps", a.edges[0][3], 125.0 + 8.0 - 12.5, 1e-9);
+    }
+    check_near("pi duty lowest on ckd", a.duty_min_pct, 48.0, 1e-9);
+    check_near("pi duty highest on ckdb", a.duty_max_pct, 53.0, 1e-9);
+
+    const Wave second = pi_wave(base, 1.5, {{{62.5, 62.5}, {62.5, 62.5}, {67.5, 62.5}, {62.5, 57.5}}});
+    const PiMeasured b = measure_pi_sweep(second, pi_sweep_setup());
+    check_near("pi duty lowest on ckeb", b.duty_min_pct, 46.0, 1e-9);
+    check_near("pi duty highest on cke", b.duty_max_pct, 54.0, 1e-9);
+
+    PiSweep late = pi_sweep_setup();
+    late.start_s = 400e-12;
+    check_throws("pi sweep past the wave", [&] { measure_pi_sweep(first, late); });
+    PiSweep unknown = pi_sweep_setup();
+    unknown.outputs[2] = "cky";
+    check_throws("pi sweep unknown output", [&] { measure_pi_sweep(first, unknown); });
+    const Wave flat = pi_wave(base, 1.5, {{{60.0, 60.0}, {62.5, 66.25}, {62.5, 62.5}, {-10.0, -10.0}}});
+    check_throws("pi sweep output without edges", [&] { measure_pi_sweep(flat, pi_sweep_setup()); });
+    check_throws("pi table missing", [] { read_pi_table(cases_dir + "/pi_table_absent.txt"); });
+    check_throws("pi table garbled", [] { read_pi_table(cases_dir + "/pi_table_garbled.txt"); });
+    check_throws("pi table with a gap", [] { read_pi_table(cases_dir + "/pi_table_gap.txt"); });
+}
+
+void write_wave_file(const std::string& path, const Wave& wave)
+{
+    std::ofstream out(path);
+    for (const auto& n : wave.names())
+        out << n << ' ';
+    out << '\n';
+    out.precision(12);
+    for (std::size_t i = 0; i < wave.time().size(); ++i) {
+        for (const auto& n : wave.names())
+            out << wave.column(n)[i] << ' ';
+        out << '\n';
+    }
+}
+
+void write_table_file(const std::string& path, const std::vector<PiEdges>& table)
+{
+    write_pi_table(path, table, "code t_ckd_ps t_ckdb_ps t_cke_ps t_ckeb_ps");
+}
+
 // TOOLS
 
 struct ToolRun {
@@ -640,6 +942,74 @@ void test_meas_lane()
     check_fails("meas_lane nothing to measure", lane + " --wave " + wave);
 }
 
+void test_meas_slack()
+{
+    const std::string slack = bin_dir + "/meas_slack";
+    const std::string wave = scratch_dir + "/slack.txt";
+    write_slack_wave(wave);
+    const std::string slices = " --capture ckc,ckc --data m0,m1 --a a0,a1 --b b0,b1 --input-launch cks,cks --select sel0,sel1 --select-launch ckl,ckl";
+
+    const ToolRun run = run_tool(slack + " --wave " + wave + " --vth 0.35 --setup-rise-ps 10 --setup-fall-ps 10 --from-ps 50" + slices);
+    check("meas_slack runs", run.status == 0 && run.clean);
+    check_near("meas_slack slicer path from the first slice", value_of(run, "slack_slicer_path_ps"), -25.0, 0.005);
+    check_near("meas_slack loop path from the second slice", value_of(run, "slack_loop_path_ps"), 3.0, 0.005);
+    check_near("meas_slack slicer captures", value_of(run, "slicer_path_captures"), 5, 0);
+    check_near("meas_slack loop captures", value_of(run, "loop_path_captures"), 5, 0);
+    check_near("meas_slack capture edges", value_of(run, "capture_edges"), 8, 0);
+    check_near("meas_slack per slice", value_of(run, "m1_slack_slicer_path_ps"), 5.0, 0.005);
+
+    check_fails("meas_slack missing wave", slack + " --wave " + scratch_dir + "/absent.txt --vth 0.35 --setup-rise-ps 10 --setup-fall-ps 10 --from-ps 50" + slices);
+    check_fails("meas_slack garbled wave", slack + " --wave " + cases_dir + "/meas_wave_garbled.txt --vth 0.35 --setup-rise-ps 10 --setup-fall-ps 10 --from-ps 50" + slices);
+    check_fails("meas_slack missing setup", slack + " --wave " + wave + " --vth 0.35 --setup-rise-ps 10 --from-ps 50" + slices);
+    check_fails("meas_slack unit in a number", slack + " --wave " + wave + " --vth 0.35 --setup-rise-ps 10ps --setup-fall-ps 10 --from-ps 50" + slices);
+    check_fails("meas_slack lists of unequal length",
+                slack + " --wave " + wave + " --vth 0.35 --setup-rise-ps 10 --setup-fall-ps 10 --from-ps 50 --capture ckc,ckc --data m0,m1 --a a0 --b b0,b1 --input-launch cks,cks --select sel0,sel1 --select-launch ckl,ckl");
+    check_fails("meas_slack path never binds", slack + " --wave " + wave + " --vth 0.35 --setup-rise-ps 10 --setup-fall-ps 10 --from-ps 500" + slices);
+}
+
+
+void test_meas_pi()
+{
+    const std::string tool = bin_dir + "/meas_pi";
+    const std::string wave = scratch_dir + "/pi_wave.txt";
+    const std::string out = scratch_dir + "/pi_out.txt";
+    write_wave_file(wave, pi_wave({40.0, 102.5, 71.0, 8.0}, 1.5, {{{60.0, 60.0}, {62.5, 66.25}, {62.5, 62.5}, {62.5, 62.5}}}));
+    const std::string timing = " --reference src --reference-vth 0.5 --vth 0.35 --period-ps 125 --start-ps 250 --hold-periods 2 --codes 2";
+    const std::string sweep = " --outputs ckd,ckdb,cke,ckeb" + timing;
+
+    const ToolRun run = run_tool(tool + " --wave " + wave + sweep + " --code-step 1 --table-out " + out);
+    check("meas_pi sweep runs", run.status == 0 && run.clean);
+    check_near("meas_pi duty deviation", value_of(run, "duty_pct"), 3.0, 1e-3);
+    check_near("meas_pi duty low", value_of(run, "duty_min_pct"), 48.0, 1e-3);
+    check_near("meas_pi step to the later code", value_of(run, "max_step_ps"), 1.5, 1e-3);
+    check_near("meas_pi step back at the wrap", value_of(run, "min_step_ps"), -1.5, 1e-3);
+    check_near("meas_pi data to edge delay", value_of(run, "data_edge_delay_ps"), 31.0, 1e-3);
+    std::vector<PiEdges> written;
+    try {
+        written = read_pi_table(out);
+    } catch (const std::exception&) {
+    }
+    check("meas_pi table rows", written.size() == 2);
+    if (written.size() == 2)
+        check_near("meas_pi table ckdb of code 1", written[1][1], 91.5, 1e-3);
+
+    const std::string planted = scratch_dir + "/pi_planted.txt";
+    write_table_file(planted, planted_table(70, 127));
+    const ToolRun table = run_tool(tool + " --table " + planted + " --period-ps 125");
+    check("meas_pi table runs", table.status == 0 && table.clean);
+    check_near("meas_pi table backward steps", value_of(table, "nonmonotonic_steps"), 1, 0);
+    check_near("meas_pi table largest step at the wrap", value_of(table, "max_step_code"), 127, 0);
+    check_near("meas_pi table largest step", value_of(table, "max_step_ps"), 2.5, 1e-3);
+
+    check_fails("meas_pi missing wave", tool + " --wave " + scratch_dir + "/absent.txt" + sweep + " --code-step 1 --table-out " + out);
+    check_fails("meas_pi garbled wave", tool + " --wave " + cases_dir + "/meas_wave_garbled.txt" + sweep + " --code-step 1 --table-out " + out);
+    check_fails("meas_pi step not dividing", tool + " --wave " + wave + sweep + " --code-step 3 --table-out " + out);
+    check_fails("meas_pi missing table-out", tool + " --wave " + wave + sweep + " --code-step 1");
+    check_fails("meas_pi unknown column", tool + " --wave " + wave + " --outputs ckd,ckdb,cky,ckeb" + timing + " --code-step 1 --table-out " + out);
+    check_fails("meas_pi garbled table", tool + " --table " + cases_dir + "/pi_table_garbled.txt --period-ps 125");
+    check_fails("meas_pi table with wave options", tool + " --table " + planted + " --period-ps 125 --vth 0.35");
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -660,7 +1030,8 @@ int main(int argc, char** argv)
 
     const std::vector<std::pair<const char*, void (*)()>> groups{
         {"prbs", test_prbs}, {"wave", test_wave},       {"bits", test_bits},         {"eye", test_eye},
-        {"votes", test_votes}, {"energy", test_energy}, {"tx_pwl", test_tx_pwl}, {"meas_lane", test_meas_lane}};
+        {"votes", test_votes}, {"energy", test_energy}, {"slack", test_slack}, {"tx_pwl", test_tx_pwl},
+        {"meas_lane", test_meas_lane}, {"meas_slack", test_meas_slack}, {"pi_steps", test_pi_steps}, {"meas_pi", test_meas_pi}};
     for (const auto& group : groups) {
         try {
             group.second();

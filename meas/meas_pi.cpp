@@ -1,0 +1,96 @@
+#include <algorithm>
+#include <cstdio>
+#include <iostream>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "options.hpp"
+#include "pi_steps.hpp"
+#include "wave.hpp"
+
+using namespace gopar::meas;
+
+namespace {
+
+std::string steps_text(const std::vector<PiEdges>& table, double period_ps)
+{
+    const PiSteps steps = pi_steps(column_of(table, 0), period_ps);
+    const double delay = data_edge_delay_ps(table, period_ps);
+    char text[512];
+    std::snprintf(text, sizeof text,
+                  "nonmonotonic_steps = %d\nmax_step_ps = %.3f\nmax_step_code = %d\nmin_step_ps = %.3f\nmin_step_code = %d\ndata_edge_delay_ps = %.3f\n",
+                  steps.nonmonotonic, steps.max_ps, steps.max_code, steps.min_ps, steps.min_code, delay);
+    return text;
+}
+
+int run(int argc, char** argv)
+{
+    const Options options(argc, argv,
+                          {"wave", "reference", "reference-vth", "outputs", "vth", "period-ps", "start-ps", "hold-periods", "codes",
+                           "code-step", "table-out", "table"},
+                          {});
+    const double period_ps = options.number("period-ps");
+    if (!(period_ps > 0.0))
+        throw std::invalid_argument("--period-ps must be positive");
+
+    // TABLE ALONE
+    if (options.has("table")) {
+        for (const char* name : {"wave", "reference", "reference-vth", "outputs", "vth", "start-ps", "hold-periods", "codes", "code-step", "table-out"})
+            if (options.has(name))
+                throw std::invalid_argument(std::string("--") + name + " belongs to a wave run, not to --table");
+        std::fputs(steps_text(read_pi_table(options.text("table")), period_ps).c_str(), stdout);
+        return 0;
+    }
+
+    // SWEEP WAVE
+    const std::vector<std::string> outputs = options.list("outputs");
+    if (outputs.size() != 4)
+        throw std::invalid_argument("--outputs needs ckd, ckdb, cke and ckeb columns");
+    const long codes = options.integer("codes");
+    const long step = options.integer("code-step");
+    if (codes < 2 || step < 1 || codes % step != 0)
+        throw std::invalid_argument("--code-step must divide --codes");
+    const long hold = options.integer("hold-periods");
+    if (hold < 1)
+        throw std::invalid_argument("--hold-periods must be at least 1");
+
+    PiSweep sweep;
+    sweep.reference = options.text("reference");
+    sweep.reference_vth = options.number("reference-vth");
+    sweep.outputs = {outputs[0], outputs[1], outputs[2], outputs[3]};
+    sweep.vth = options.number("vth");
+    sweep.period_s = period_ps * 1e-12;
+    sweep.start_s = options.number("start-ps") * 1e-12;
+    sweep.hold_periods = static_cast<int>(hold);
+    sweep.windows = static_cast<int>(codes / step);
+    const std::string table_path = options.text("table-out");
+
+    const PiMeasured measured = measure_pi_sweep(read_wave(options.text("wave")), sweep);
+    const std::vector<PiEdges> table = fill_codes(measured.edges, static_cast<int>(codes), static_cast<int>(step), period_ps);
+    std::string comment = "code t_ckd_ps t_ckdb_ps t_cke_ps t_ckeb_ps (rising vdd/2 at the clock loads after the ck0 source, modulo " +
+                          options.text("period-ps") + " ps)";
+    if (step > 1)
+        comment += ", measured at every " + std::to_string(step) + "th code and linearly interpolated around the period in between";
+    const std::string steps = steps_text(table, period_ps);
+    write_pi_table(table_path, table, comment);
+
+    std::fputs(steps.c_str(), stdout);
+    std::printf("duty_pct = %.3f\n", std::max(measured.duty_max_pct - 50.0, 50.0 - measured.duty_min_pct));
+    std::printf("duty_min_pct = %.3f\n", measured.duty_min_pct);
+    std::printf("duty_max_pct = %.3f\n", measured.duty_max_pct);
+    std::printf("codes_measured = %d\n", sweep.windows);
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    try {
+        return run(argc, argv);
+    } catch (const std::exception& error) {
+        std::cerr << "meas_pi: " << error.what() << '\n';
+        return 1;
+    }
+}

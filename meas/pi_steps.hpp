@@ -1,0 +1,59 @@
+#pragma once
+
+#include <array>
+#include <string>
+#include <vector>
+
+#include "wave.hpp"
+
+namespace gopar::meas {
+
+// Rising edges of ckd, ckdb, cke and ckeb for one code, in ps after the
+// reference edge, modulo the clock period.
+using PiEdges = std::array<double, 4>;
+
+// One transient that holds every measured code for hold_periods, with the
+// first code window at start_s. Edges are taken in the last period of each
+// window, so the code has had at least hold_periods - 1 periods to settle.
+struct PiSweep {
+    std::string reference;
+    double reference_vth;
+    std::array<std::string, 4> outputs;  // ckd ckdb cke ckeb
+    double vth;
+    double period_s;
+    double start_s;
+    int hold_periods;
+    int windows;
+};
+
+struct PiMeasured {
+    std::vector<PiEdges> edges;  // one row per window
+    double duty_min_pct;         // high time over the period, every output and window
+    double duty_max_pct;
+};
+
+struct PiSteps {
+    int nonmonotonic;  // steps, wrap included, whose edge does not move later
+    double max_ps;
+    double min_ps;
+    int max_code;  // code at which the step starts
+    int min_code;
+};
+
+PiMeasured measure_pi_sweep(const Wave& wave, const PiSweep& sweep);
+
+// Every code from the rows measured at codes 0, step, 2 step, ..., by linear
+// interpolation around the circle of one period.
+std::vector<PiEdges> fill_codes(const std::vector<PiEdges>& measured, int codes, int step, double period_ps);
+
+PiSteps pi_steps(const std::vector<double>& times_ps, double period_ps);
+
+// Mean of cke - ckd over the table, each taken in [0, period).
+double data_edge_delay_ps(const std::vector<PiEdges>& table, double period_ps);
+
+std::vector<double> column_of(const std::vector<PiEdges>& table, std::size_t column);
+
+std::vector<PiEdges> read_pi_table(const std::string& path);
+void write_pi_table(const std::string& path, const std::vector<PiEdges>& table, const std::string& comment);
+
+}  // namespace gopar::meas

@@ -1,0 +1,111 @@
+#include "slack.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <stdexcept>
+#include <utility>
+
+namespace gopar::meas {
+
+namespace {
+
+constexpr double none = -std::numeric_limits<double>::infinity();
+
+// Latest time in a sorted list strictly before t, or none.
+double latest_before(const std::vector<double>& times, double t)
+{
+    const auto after = std::lower_bound(times.begin(), times.end(), t);
+    return after == times.begin() ? none : *(after - 1);
+}
+
+// Latest time in a sorted list at or before t, or none.
+double latest_at_or_before(const std::vector<double>& times, double t)
+{
+    const auto after = std::upper_bound(times.begin(), times.end(), t);
+    return after == times.begin() ? none : *(after - 1);
+}
+
+}  // namespace
+
+std::vector<double> crossings(const Wave& wave, const std::string& name, double threshold)
+{
+    std::vector<double> both = wave.rising(name, threshold);
+    const std::vector<double> down = wave.falling(name, threshold);
+    both.insert(both.end(), down.begin(), down.end());
+    std::sort(both.begin(), both.end());
+    return both;
+}
+
+SliceSlack dfe_slack(const Wave& wave, const DfeSlice& slice, double threshold, Setup setup, double t_from)
+{
+    if (!std::isfinite(threshold) || !std::isfinite(setup.rise) || !std::isfinite(setup.fall) || !std::isfinite(t_from))
+        throw std::invalid_argument("slack needs a finite threshold, setup time and start time");
+    if (t_from < wave.start() || t_from >= wave.end())
+        throw std::invalid_argument("slack start time lies outside the wave");
+
+    const std::vector<double> edges = wave.rising(slice.capture, threshold);
+    std::vector<std::pair<double, bool>> data;  // time, rising
+    for (double t : wave.rising(slice.data, threshold))
+        data.emplace_back(t, true);
+    for (double t : wave.falling(slice.data, threshold))
+        data.emplace_back(t, false);
+    std::sort(data.begin(), data.end());
+    const std::vector<double> a = crossings(wave, slice.a, threshold);
+    const std::vector<double> b = crossings(wave, slice.b, threshold);
+    const std::vector<double> select = crossings(wave, slice.select, threshold);
+    const std::vector<double> input_launches = wave.rising(slice.input_launch, threshold);
+    const std::vector<double> select_launches = wave.rising(slice.select_launch, threshold);
+
+    // Edge k counts when its whole cycle lies after t_from and a later edge
+    // shows that the wave ran past it.
+    auto counted = [&](std::size_t k) { return k >= 1 && k + 1 < edges.size() && edges[k - 1] >= t_from; };
+
+    // CAUSE OF EACH DATA CROSSING
+    // The cause is the last move of the select or of the input that the select
+    // picks at the crossing. A move of the other input cannot reach the output.
+    std::vector<double> last(edges.size(), none);
+    std::vector<bool> last_rising(edges.size(), false);
+    std::vector<bool> through_loop(edges.size(), false);
+    for (const auto& [x, rising] : data) {
+        if (x < t_from)
+            continue;
+        const bool picks_a = wave.at(slice.select, x) > threshold;
+        const double input_move = latest_before(picks_a ? a : b, x);
+        const double select_move = latest_before(select, x);
+        if (input_move == none && select_move == none)
+            throw std::runtime_error(slice.data + " moves at " + std::to_string(x * 1e12) + " ps with no input or select move before it");
+        const bool loop = select_move > input_move;
+        const double cause = loop ? select_move : input_move;
+
+        const double launch = latest_at_or_before(loop ? select_launches : input_launches, cause);
+        if (launch == none)
+            throw std::runtime_error((loop ? slice.select : slice.data) + " moves at " + std::to_string(cause * 1e12) +
+                                     " ps before any edge of " + (loop ? slice.select_launch : slice.input_launch));
+
+        const std::size_t k = static_cast<std::size_t>(std::upper_bound(edges.begin(), edges.end(), launch) - edges.begin());
+        if (k >= edges.size() || !counted(k) || x <= last[k])
+            continue;
+        last[k] = x;
+        last_rising[k] = rising;
+        through_loop[k] = loop;
+    }
+
+    // WORST PER PATH
+    SliceSlack result{{std::numeric_limits<double>::infinity(), 0}, {std::numeric_limits<double>::infinity(), 0}, 0};
+    for (std::size_t k = 0; k < edges.size(); ++k) {
+        if (!counted(k))
+            continue;
+        ++result.capture_edges;
+        if (last[k] == none)
+            continue;
+        PathSlack& path = through_loop[k] ? result.loop : result.slicer;
+        path.worst_s = std::min(path.worst_s, edges[k] - last[k] - (last_rising[k] ? setup.rise : setup.fall));
+        ++path.captures;
+    }
+    if (result.capture_edges == 0)
+        throw std::runtime_error("no whole cycle of " + slice.capture + " after the start time");
+    return result;
+}
+
+}  // namespace gopar::meas

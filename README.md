@@ -1,0 +1,77 @@
+# GOPAR
+
+GOPAR is a 16 Gb/s NRZ receiver slice for chip-to-chip links over board traces or short twinax,
+designed on the ASAP7 predictive FinFET kit at 0.7 V ±5 % and −20 to 110 °C. It takes the
+differential signal at the pads and delivers 32-bit words at 500 MHz. The data path is half rate:
+a 100 Ω termination, a source-degenerated CML CTLE with four boost settings, and for each
+half-rate phase a loop-unrolled one-tap DFE (two StrongARM slicers at ±h1 and a mux), an edge
+slicer and an error slicer. Two current-mode phase interpolators (data and edge, 32 codes apart)
+and CML-to-CMOS buffers clock the slicers, and a transistor retimer and 1:4 demultiplexer hand
+8 data, 8 edge and 8 error samples at 2 GHz to the logic.
+
+The lane trains itself blind. A bang-bang (Alexander) CDR and a sign-sign LMS loop of the first
+DFE tap start together from cold on live data, with no training pattern. The codes that the
+transistor lane runs at are the ones these loops find in the C++ link model around the Verilated
+logic.
+
+```
+ TX (bench) -- channel -- padp/padn
+                            |
+                        [rx_term]  50 ohm to vtt per side, 150 fF per pad
+                            |
+                         [ctle]    2 mA, boost b1 b0 --> yp/yn to the slicers
+                            |
+     even, sampled on ckd rising             odd, sampled on ckdb rising
+     slicer +h1 \                            slicer +h1 \
+     slicer -h1 -- dfe_mux <- d_odd          slicer -h1 -- dfe_mux <- d_even
+     slicer err  (thr_dac err_a)             slicer err  (thr_dac err_b)
+     slicer edge (on cke rising)             slicer edge (on ckeb rising)
+            |                                        |
+     d_even = dff on ckeb                    d_odd = dff on cke
+            \______ [retimer] -- [demux 1:4, div2 x2] ______/
+                                      |  24 samples + clk2g at 2 GHz
+                              rtl/gopar_dig: deser, bbpd, cdr_filter, h1_loop
+ ck0 ck90 ck180 ck270 (bench, 8 GHz) --[pi data]--[cml2cmos]-- ckd ckdb
+                                     --[pi edge, code + 32]--[cml2cmos]-- cke ckeb
+ iref (bench, 25 uA) --[bias]-- nb_*, vtt          [thr_dac] x4: h1, err_a, err_b, edge
+```
+
+## Results
+
+@RESULTS@
+
+## Getting started
+
+The project needs the tools of this machine's image: ngspice 45, Verilator, Icarus Verilog,
+Yosys, OpenROAD with its flow scripts, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the
+sign-off command that judges every figure against the specification. Two commands do all the
+set-up on a fresh machine (Debian packages included) and run the work:
+
+| command | what it does |
+|---|---|
+| `make lane CORNER=tt` | builds the logic, model and tools, simulates the blocks, runs blind acquisition on the model, then carries PRBS7 through the long channel and both aggressors into the transistor lane and prints errors, bits, eye, energy, votes and codes |
+| `make test` | builds everything from source, runs the unit tests, prints the pending list and runs `signoff run signoff/gopar.toml` whole (this is what CI runs) |
+
+The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
+means that everything that failed is on the pending list (`signoff/pending`), which holds every
+row, bench, cell and fault of the specification that is not met or not built yet, with its
+reason.
+
+Other targets: `make slack CORNER=ss` (DFE feedback timing of both slices), `make model
+CHANNEL=long PPM=0 SEED=1` (blind acquisition on the model at a corner). `make wireload`,
+`make scurve` and `make datasheet` are not built yet. An unknown corner or channel stops with
+the list of valid ones.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `cells/` | one leaf block a file, hand-written SPICE subcircuits |
+| `netlists/` | the levels above the leaf cells (`rx_slice`, `retimer`, `demux`, `rx_lane`) |
+| `benches/` | ngspice decks and the bench scripts that `signoff` runs |
+| `channels/` | channel descriptions, the ladder generator, generated ladders, ABCD library |
+| `rtl/` | SystemVerilog loop logic |
+| `model/` | the C++ link model around the Verilated logic |
+| `meas/` | C++ measurements with unit tests |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review table and design notes |
