@@ -193,12 +193,14 @@ Plan plan_segment(const Segment& s) {
 }
 
 // LUMPED MODEL
-Abcd lumped_cell(const Plan& plan, double f) {
+// One cell of the ladder in one coupled mode. The mutual L and C sit on the main inductors and the
+// section capacitors only, exactly as the netlist places them.
+Abcd lumped_cell(const Plan& plan, double f, double weight) {
     const LineFit& fit = plan.fit;
     double dz = plan.section_length(), cell = dz * sections_per_cell, w = 2.0 * pi * f;
-    Complex z_l = j * w * fit.l0 * dz;
+    Complex z_l = j * w * (fit.l0 + weight * plan.segment.l_mutual) * dz;
     Complex z_loss = (fit.series(f) - j * w * fit.l0) * cell;
-    Complex y_c = j * w * fit.c0 * dz;
+    Complex y_c = j * w * (fit.c0 - weight * plan.segment.c_mutual) * dz;
     Complex y_loss = (fit.shunt(f) - j * w * fit.c0) * cell;
     int loss_section = (sections_per_cell - 1) / 2;
 
@@ -221,15 +223,72 @@ Abcd power(Abcd base, int count) {
     return result;
 }
 
-Complex lumped_victim(const Description& description, const std::vector<Plan>& plans, double f, const Ends& ends) {
-    std::size_t index = 0;
-    auto segment = [&](const Segment&) {
-        const Plan& plan = plans[index++];
-        Abcd chain = power(lumped_cell(plan, f), plan.cells);
-        if (plan.t_delay > 0) chain = chain * lossless(t_impedance(plan.segment), plan.t_delay, f);
-        return chain;
-    };
-    return transfer(channel_chain(description, f, ends, segment), ends.r_rx);
+bool is_coupled(const Segment& s) { return s.c_mutual > 0 || s.l_mutual != 0; }
+
+std::size_t coupled_count(const std::vector<Plan>& plans) {
+    std::size_t count = 0;
+    while (count < plans.size() && is_coupled(plans[count].segment)) ++count;
+    return count;
+}
+
+// The aggressors stop after their coupled segments. A matched pad with the 8 GHz loss of the rest
+// of the line stands in for it, so the receiver behind it reflects nothing that matters.
+struct Pad {
+    double loss_db = 0;
+    double series_r = 0, shunt_r = 0;  // per side, T pad
+};
+
+Pad aggressor_pad(const Description& description, std::size_t coupled) {
+    Description rest = description;
+    rest.segments.erase(rest.segments.begin(), rest.segments.begin() + coupled);
+    Pad pad;
+    if (rest.segments.empty()) return pad;
+    pad.loss_db = insertion_loss_db(rest, 8e9);
+    double ratio = std::pow(10.0, -pad.loss_db / 20.0);
+    pad.series_r = 50.0 * (1.0 - ratio) / (1.0 + ratio);
+    pad.shunt_r = 100.0 * ratio / (1.0 - ratio * ratio);
+    return pad;
+}
+
+Complex overflow_guard(Complex value) {
+    return std::isfinite(value.real()) && std::isfinite(value.imag()) ? value : 0.0;
+}
+
+// Victim pad voltage of the ladder with a unit source on one line, solved like the library
+Complex lumped_response(const Description& description, const std::vector<Plan>& plans, double f, const Ends& ends,
+                        int driven) {
+    Complex w = j * 2.0 * pi * f;
+    std::size_t coupled = coupled_count(plans);
+
+    std::array<Abcd, line_count> modes;
+    for (int m = 0; m < line_count; ++m)
+        for (std::size_t p = 0; p < coupled; ++p)
+            modes[m] = modes[m] * power(lumped_cell(plans[p], f, mode_weight[m]), plans[p].cells);
+
+    Abcd rest;
+    for (std::size_t p = coupled; p < plans.size(); ++p) {
+        rest = rest * power(lumped_cell(plans[p], f, 0.0), plans[p].cells);
+        if (plans[p].t_delay > 0) rest = rest * lossless(t_impedance(plans[p].segment), plans[p].t_delay, f);
+    }
+    Complex z_pad = ends.r_rx / (1.0 + w * ends.r_rx * ends.c_rx);
+    Complex z_end = 1.0 / (w * description.ac_coupling) + z_pad;
+    Complex victim_load = (rest.a * z_end + rest.b) / (rest.c * z_end + rest.d);
+    Complex victim_gain = z_pad / z_end / (rest.a + rest.b / z_end);
+
+    Pad pad = aggressor_pad(description, coupled);
+    Complex aggressor_load = 1.0 / (w * description.ac_coupling) +
+                             aggressor_r_rx / (1.0 + w * aggressor_r_rx * aggressor_c_rx);
+    if (pad.loss_db > 0.01)
+        aggressor_load = pad.series_r + 1.0 / (1.0 / pad.shunt_r + 1.0 / (pad.series_r + aggressor_load));
+
+    LineEnds line_ends;
+    for (int i = 0; i < line_count; ++i) {
+        bool victim = i == victim_line;
+        line_ends.z_source[i] = victim ? ends.r_tx / (1.0 + w * ends.r_tx * ends.c_tx) : Complex(aggressor_r_tx);
+        line_ends.v_source[i] = i != driven ? 0.0 : victim ? 1.0 / (1.0 + w * ends.r_tx * ends.c_tx) : 1.0;
+        line_ends.z_load[i] = victim ? victim_load : aggressor_load;
+    }
+    return overflow_guard(solve_coupled(modes, line_ends)[victim_line] * victim_gain);
 }
 
 struct Check { double worst_db; double peak_error; double time_error; };
@@ -247,7 +306,7 @@ Check check_ladder(const Description& description, const std::vector<Plan>& plan
     Ends matched{50, 0, 50, 0};
     for (double f : log_spaced(fit_low_hz, check_high_hz, 81)) {
         double exact = std::abs(victim(description, f, matched));
-        double ladder = std::abs(lumped_victim(description, plans, f, matched));
+        double ladder = std::abs(lumped_response(description, plans, f, matched, victim_line));
         check.worst_db = std::max(check.worst_db, std::abs(20.0 * std::log10(ladder / exact)));
     }
 
@@ -257,7 +316,7 @@ Check check_ladder(const Description& description, const std::vector<Plan>& plan
     auto exact = pulse_response([&](double f) { return f > 100e9 ? 0.0 : victim(description, f, Ends{}); },
                                 62.5e-12, 15e-12, dt, n);
     auto ladder = pulse_response(
-        [&](double f) { return f > 100e9 ? 0.0 : lumped_victim(description, plans, f, Ends{}); }, 62.5e-12,
+        [&](double f) { return f > 100e9 ? 0.0 : lumped_response(description, plans, f, Ends{}, victim_line); }, 62.5e-12,
         15e-12, dt, n);
     auto p_exact = peak(exact, dt), p_ladder = peak(ladder, dt);
     check.peak_error = p_ladder.first / p_exact.first - 1.0;
@@ -364,45 +423,36 @@ void write_netlist(std::ostream& out, const Description& description, const std:
             << number(plan.compression * 100) << " % of the delay in the ladder, T line "
             << number(plan.t_delay * 1e12) << " ps\n";
 
-    std::size_t coupled = 0;
-    while (coupled < plans.size() && (plans[coupled].segment.c_mutual > 0 || plans[coupled].segment.l_mutual != 0))
-        ++coupled;
+    std::size_t coupled = coupled_count(plans);
     for (std::size_t i = 0; i < plans.size(); ++i)
         write_cell(out, top + "_" + plans[i].segment.name, plans[i], i < coupled ? 6 : 2);
-
-    // The aggressors stop after their coupled segments. A matched pad with the loss of the rest
-    // of the line stands in for it, so the receiver behind it reflects nothing that matters.
-    Description rest = description;
-    rest.segments.erase(rest.segments.begin(), rest.segments.begin() + coupled);
-    double rest_db = rest.segments.empty() ? 0.0 : insertion_loss_db(rest, 8e9);
-    double ratio = std::pow(10.0, -rest_db / 20.0);
+    Pad pad = aggressor_pad(description, coupled);
 
     std::string ac = number(description.ac_coupling);
     out << "\n.subckt " << top << " inp inn outp outn ag1p ag1n ag2p ag2n\n";
     std::vector<std::string> ends = {"inp", "inn", "ag1p", "ag1n", "ag2p", "ag2n"};
+    auto aggressor_ends = [&]() {
+        out << "* aggressor ends, " << number(pad.loss_db) << " dB pad and receiver\n";
+        for (std::size_t i = 2; i < 6; ++i) {
+            std::string name = sides[i].name, receiver = name + "_pad", end = ends[i];
+            if (pad.loss_db > 0.01) {
+                std::string mid = name + "_mid", far = name + "_far";
+                out << "R" << name << "_pad1 " << end << ' ' << mid << ' ' << number(pad.series_r) << '\n';
+                out << "R" << name << "_pad2 " << mid << " 0 " << number(pad.shunt_r) << '\n';
+                out << "R" << name << "_pad3 " << mid << ' ' << far << ' ' << number(pad.series_r) << '\n';
+                end = far;
+            }
+            out << "C" << name << "_ac " << end << ' ' << receiver << ' ' << ac << '\n';
+            out << "R" << name << "_rx " << receiver << " 0 " << number(aggressor_r_rx) << '\n';
+            out << "C" << name << "_pad " << receiver << " 0 " << number(aggressor_c_rx) << '\n';
+        }
+        ends.resize(2);
+    };
     for (std::size_t p = 0; p < plans.size(); ++p) {
         const Plan& plan = plans[p];
         std::string base = plan.segment.name;
         std::size_t side_count = p < coupled ? 6 : 2;
-        if (p == coupled) {
-            out << "* aggressor ends, " << number(rest_db) << " dB pad and receiver\n";
-            for (std::size_t i = 2; i < 6; ++i) {
-                std::string name = sides[i].name, pad = name + "_pad", end = ends[i];
-                if (rest_db > 0.01) {
-                    std::string mid = name + "_mid", far = name + "_far";
-                    double series_r = 50.0 * (1.0 - ratio) / (1.0 + ratio);
-                    double shunt_r = 100.0 * ratio / (1.0 - ratio * ratio);
-                    out << "R" << name << "_pad1 " << end << ' ' << mid << ' ' << number(series_r) << '\n';
-                    out << "R" << name << "_pad2 " << mid << " 0 " << number(shunt_r) << '\n';
-                    out << "R" << name << "_pad3 " << mid << ' ' << far << ' ' << number(series_r) << '\n';
-                    end = far;
-                }
-                out << "C" << name << "_ac " << end << ' ' << pad << ' ' << ac << '\n';
-                out << "R" << name << "_rx " << pad << " 0 50\n";
-                out << "C" << name << "_pad " << pad << " 0 150f\n";
-            }
-            ends.resize(2);
-        }
+        if (p == coupled) aggressor_ends();
         for (int c = 0; c < plan.cells; ++c) {
             std::vector<std::string> next;
             for (std::size_t i = 0; i < side_count; ++i)
@@ -424,6 +474,7 @@ void write_netlist(std::ostream& out, const Description& description, const std:
         }
     }
 
+    if (coupled == plans.size()) aggressor_ends();
     out << "* coupling capacitors\n";
     out << "Cvp_ac " << ends[0] << " outp " << ac << '\n';
     out << "Cvn_ac " << ends[1] << " outn " << ac << '\n';

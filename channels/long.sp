@@ -1,5 +1,5 @@
 * Generated from long.rlgc by channel_ladder (make -C channels ladders), do not edit
-* Ladder against the exact line, 100 MHz to 16 GHz: worst 0.24835 dB, pulse peak -0.379271 %, peak time 0.430114 ps
+* Ladder against the exact line, 100 MHz to 16 GHz: worst 0.253113 dB, pulse peak -0.307043 %, peak time 0.263215 ps
 * package_tx: 21 sections, 100 % of the delay in the ladder, T line 0 ps
 * connector_tx: 15 sections, 100 % of the delay in the ladder, T line 0 ps
 * cable: 42 sections, 5 % of the delay in the ladder, T line 1544.46 ps
@@ -24,10 +24,10 @@ Rvp_s5 vp_r5 vp_r6 1.46444
 Lvp_s5 vp_r5 vp_r6 1.55382e-12
 Lvp_1 vp_r6 vp_2 1.14398e-10
 Lvp_2 vp_2 vp_out 1.14398e-10
-Cvp_0 vp_in 0 2.04041e-14
-Cvp_1 vp_1 0 4.08083e-14
-Cvp_2 vp_2 0 4.08083e-14
-Cvp_3 vp_out 0 2.04041e-14
+Cvp_0 vp_in 0 2.05298e-14
+Cvp_1 vp_1 0 4.10597e-14
+Cvp_2 vp_2 0 4.10597e-14
+Cvp_3 vp_out 0 2.05298e-14
 Rvp_d0 vp_2 vp_d0 1.04592e+06
 Cvp_d0 vp_d0 0 3.04334e-15
 Rvp_d1 vp_2 vp_d1 242864
@@ -57,10 +57,10 @@ Rvn_s5 vn_r5 vn_r6 1.46444
 Lvn_s5 vn_r5 vn_r6 1.55382e-12
 Lvn_1 vn_r6 vn_2 1.14398e-10
 Lvn_2 vn_2 vn_out 1.14398e-10
-Cvn_0 vn_in 0 2.04041e-14
-Cvn_1 vn_1 0 4.08083e-14
-Cvn_2 vn_2 0 4.08083e-14
-Cvn_3 vn_out 0 2.04041e-14
+Cvn_0 vn_in 0 2.05298e-14
+Cvn_1 vn_1 0 4.10597e-14
+Cvn_2 vn_2 0 4.10597e-14
+Cvn_3 vn_out 0 2.05298e-14
 Rvn_d0 vn_2 vn_d0 1.04592e+06
 Cvn_d0 vn_d0 0 3.04334e-15
 Rvn_d1 vn_2 vn_d1 242864
@@ -90,10 +90,10 @@ Ra1p_s5 a1p_r5 a1p_r6 1.46444
 La1p_s5 a1p_r5 a1p_r6 1.55382e-12
 La1p_1 a1p_r6 a1p_2 1.14398e-10
 La1p_2 a1p_2 a1p_out 1.14398e-10
-Ca1p_0 a1p_in 0 2.28613e-14
-Ca1p_1 a1p_1 0 4.57225e-14
-Ca1p_2 a1p_2 0 4.57225e-14
-Ca1p_3 a1p_out 0 2.28613e-14
+Ca1p_0 a1p_in 0 2.29241e-14
+Ca1p_1 a1p_1 0 4.58483e-14
+Ca1p_2 a1p_2 0 4.58483e-14
+Ca1p_3 a1p_out 0 2.29241e-14
 Ra1p_d0 a1p_2 a1p_d0 1.04592e+06
 Ca1p_d0 a1p_d0 0 3.04334e-15
 Ra1p_d1 a1p_2 a1p_d1 242864
@@ -123,10 +123,10 @@ Ra1n_s5 a1n_r5 a1n_r6 1.46444
 La1n_s5 a1n_r5 a1n_r6 1.55382e-12
 La1n_1 a1n_r6 a1n_2 1.14398e-10
 La1n_2 a1n_2 a1n_out 1.14398e-10
-Ca1n_0 a1n_in 0 2.28613e-14
-Ca1n_1 a1n_1 0 4.57225e-14
-Ca1n_2 a1n_2 0 4.57225e-14
-Ca1n_3 a1n_out 0 2.28613e-14
+Ca1n_0 a1n_in 0 2.29241e-14
+Ca1n_1 a1n_1 0 4.58483e-14
+Ca1n_2 a1n_2 0 4.58483e-14
+Ca1n_3 a1n_out 0 2.29241e-14
 Ra1n_d0 a1n_2 a1n_d0 1.04592e+06
 Ca1n_d0 a1n_d0 0 3.04334e-15
 Ra1n_d1 a1n_2 a1n_d1 242864
@@ -156,10 +156,10 @@ Ra2p_s5 a2p_r5 a2p_r6 1.46444
 La2p_s5 a2p_r5 a2p_r6 1.55382e-12
 La2p_1 a2p_r6 a2p_2 1.14398e-10
 La2p_2 a2p_2 a2p_out 1.14398e-10
-Ca2p_0 a2p_in 0 2.28613e-14
-Ca2p_1 a2p_1 0 4.57225e-14
-Ca2p_2 a2p_2 0 4.57225e-14
-Ca2p_3 a2p_out 0 2.28613e-14
+Ca2p_0 a2p_in 0 2.29241e-14
+Ca2p_1 a2p_1 0 4.58483e-14
+Ca2p_2 a2p_2 0 4.58483e-14
+Ca2p_3 a2p_out 0 2.29241e-14
 Ra2p_d0 a2p_2 a2p_d0 1.04592e+06
 Ca2p_d0 a2p_d0 0 3.04334e-15
 Ra2p_d1 a2p_2 a2p_d1 242864
@@ -189,10 +189,10 @@ Ra2n_s5 a2n_r5 a2n_r6 1.46444
 La2n_s5 a2n_r5 a2n_r6 1.55382e-12
 La2n_1 a2n_r6 a2n_2 1.14398e-10
 La2n_2 a2n_2 a2n_out 1.14398e-10
-Ca2n_0 a2n_in 0 2.28613e-14
-Ca2n_1 a2n_1 0 4.57225e-14
-Ca2n_2 a2n_2 0 4.57225e-14
-Ca2n_3 a2n_out 0 2.28613e-14
+Ca2n_0 a2n_in 0 2.29241e-14
+Ca2n_1 a2n_1 0 4.58483e-14
+Ca2n_2 a2n_2 0 4.58483e-14
+Ca2n_3 a2n_out 0 2.29241e-14
 Ra2n_d0 a2n_2 a2n_d0 1.04592e+06
 Ca2n_d0 a2n_d0 0 3.04334e-15
 Ra2n_d1 a2n_2 a2n_d1 242864
@@ -206,34 +206,34 @@ Ca2n_d4 a2n_d4 0 2.67038e-15
 Ra2n_d5 a2n_2 a2n_d5 310.757
 Ca2n_d5 a2n_d5 0 2.56076e-15
 * coupling
-Ca1p_m0 vp_in a1p_in 2.45714e-15
-Ca1p_m1 vp_1 a1p_1 4.91429e-15
-Ca1p_m2 vp_2 a1p_2 4.91429e-15
-Ca1p_m3 vp_out a1p_out 2.45714e-15
-Ka1p_0 Lvp_0 La1p_0 0.0181822
-Ka1p_1 Lvp_1 La1p_1 0.0181822
-Ka1p_2 Lvp_2 La1p_2 0.0181822
-Ca1n_m0 vn_in a1n_in 2.45714e-15
-Ca1n_m1 vn_1 a1n_1 4.91429e-15
-Ca1n_m2 vn_2 a1n_2 4.91429e-15
-Ca1n_m3 vn_out a1n_out 2.45714e-15
-Ka1n_0 Lvn_0 La1n_0 0.0181822
-Ka1n_1 Lvn_1 La1n_1 0.0181822
-Ka1n_2 Lvn_2 La1n_2 0.0181822
-Ca2p_m0 vp_in a2p_in 2.45714e-15
-Ca2p_m1 vp_1 a2p_1 4.91429e-15
-Ca2p_m2 vp_2 a2p_2 4.91429e-15
-Ca2p_m3 vp_out a2p_out 2.45714e-15
-Ka2p_0 Lvp_0 La2p_0 0.0181822
-Ka2p_1 Lvp_1 La2p_1 0.0181822
-Ka2p_2 Lvp_2 La2p_2 0.0181822
-Ca2n_m0 vn_in a2n_in 2.45714e-15
-Ca2n_m1 vn_1 a2n_1 4.91429e-15
-Ca2n_m2 vn_2 a2n_2 4.91429e-15
-Ca2n_m3 vn_out a2n_out 2.45714e-15
-Ka2n_0 Lvn_0 La2n_0 0.0181822
-Ka2n_1 Lvn_1 La2n_1 0.0181822
-Ka2n_2 Lvn_2 La2n_2 0.0181822
+Ca1p_m0 vp_in a1p_in 2.39429e-15
+Ca1p_m1 vp_1 a1p_1 4.78857e-15
+Ca1p_m2 vp_2 a1p_2 4.78857e-15
+Ca1p_m3 vp_out a1p_out 2.39429e-15
+Ka1p_0 Lvp_0 La1p_0 0.017716
+Ka1p_1 Lvp_1 La1p_1 0.017716
+Ka1p_2 Lvp_2 La1p_2 0.017716
+Ca1n_m0 vn_in a1n_in 2.39429e-15
+Ca1n_m1 vn_1 a1n_1 4.78857e-15
+Ca1n_m2 vn_2 a1n_2 4.78857e-15
+Ca1n_m3 vn_out a1n_out 2.39429e-15
+Ka1n_0 Lvn_0 La1n_0 0.017716
+Ka1n_1 Lvn_1 La1n_1 0.017716
+Ka1n_2 Lvn_2 La1n_2 0.017716
+Ca2p_m0 vp_in a2p_in 2.39429e-15
+Ca2p_m1 vp_1 a2p_1 4.78857e-15
+Ca2p_m2 vp_2 a2p_2 4.78857e-15
+Ca2p_m3 vp_out a2p_out 2.39429e-15
+Ka2p_0 Lvp_0 La2p_0 0.017716
+Ka2p_1 Lvp_1 La2p_1 0.017716
+Ka2p_2 Lvp_2 La2p_2 0.017716
+Ca2n_m0 vn_in a2n_in 2.39429e-15
+Ca2n_m1 vn_1 a2n_1 4.78857e-15
+Ca2n_m2 vn_2 a2n_2 4.78857e-15
+Ca2n_m3 vn_out a2n_out 2.39429e-15
+Ka2n_0 Lvn_0 La2n_0 0.017716
+Ka2n_1 Lvn_1 La2n_1 0.017716
+Ka2n_2 Lvn_2 La2n_2 0.017716
 .ends
 
 .subckt channel_long_connector_tx vp_in vn_in a1p_in a1n_in a2p_in a2n_in vp_out vn_out a1p_out a1n_out a2p_out a2n_out
@@ -254,10 +254,10 @@ Rvp_s5 vp_r5 vp_r6 0.491501
 Lvp_s5 vp_r5 vp_r6 5.21498e-13
 Lvp_1 vp_r6 vp_2 1.54832e-10
 Lvp_2 vp_2 vp_out 1.54832e-10
-Cvp_0 vp_in 0 2.1292e-14
-Cvp_1 vp_1 0 4.25841e-14
-Cvp_2 vp_2 0 4.25841e-14
-Cvp_3 vp_out 0 2.1292e-14
+Cvp_0 vp_in 0 2.14147e-14
+Cvp_1 vp_1 0 4.28294e-14
+Cvp_2 vp_2 0 4.28294e-14
+Cvp_3 vp_out 0 2.14147e-14
 Rvp_d0 vp_2 vp_d0 3.97453e+06
 Cvp_d0 vp_d0 0 8.00874e-16
 Rvp_d1 vp_2 vp_d1 922887
@@ -287,10 +287,10 @@ Rvn_s5 vn_r5 vn_r6 0.491501
 Lvn_s5 vn_r5 vn_r6 5.21498e-13
 Lvn_1 vn_r6 vn_2 1.54832e-10
 Lvn_2 vn_2 vn_out 1.54832e-10
-Cvn_0 vn_in 0 2.1292e-14
-Cvn_1 vn_1 0 4.25841e-14
-Cvn_2 vn_2 0 4.25841e-14
-Cvn_3 vn_out 0 2.1292e-14
+Cvn_0 vn_in 0 2.14147e-14
+Cvn_1 vn_1 0 4.28294e-14
+Cvn_2 vn_2 0 4.28294e-14
+Cvn_3 vn_out 0 2.14147e-14
 Rvn_d0 vn_2 vn_d0 3.97453e+06
 Cvn_d0 vn_d0 0 8.00874e-16
 Rvn_d1 vn_2 vn_d1 922887
@@ -320,10 +320,10 @@ Ra1p_s5 a1p_r5 a1p_r6 0.491501
 La1p_s5 a1p_r5 a1p_r6 5.21498e-13
 La1p_1 a1p_r6 a1p_2 1.54832e-10
 La1p_2 a1p_2 a1p_out 1.54832e-10
-Ca1p_0 a1p_in 0 2.3716e-14
-Ca1p_1 a1p_1 0 4.74321e-14
-Ca1p_2 a1p_2 0 4.74321e-14
-Ca1p_3 a1p_out 0 2.3716e-14
+Ca1p_0 a1p_in 0 2.37774e-14
+Ca1p_1 a1p_1 0 4.75547e-14
+Ca1p_2 a1p_2 0 4.75547e-14
+Ca1p_3 a1p_out 0 2.37774e-14
 Ra1p_d0 a1p_2 a1p_d0 3.97453e+06
 Ca1p_d0 a1p_d0 0 8.00874e-16
 Ra1p_d1 a1p_2 a1p_d1 922887
@@ -353,10 +353,10 @@ Ra1n_s5 a1n_r5 a1n_r6 0.491501
 La1n_s5 a1n_r5 a1n_r6 5.21498e-13
 La1n_1 a1n_r6 a1n_2 1.54832e-10
 La1n_2 a1n_2 a1n_out 1.54832e-10
-Ca1n_0 a1n_in 0 2.3716e-14
-Ca1n_1 a1n_1 0 4.74321e-14
-Ca1n_2 a1n_2 0 4.74321e-14
-Ca1n_3 a1n_out 0 2.3716e-14
+Ca1n_0 a1n_in 0 2.37774e-14
+Ca1n_1 a1n_1 0 4.75547e-14
+Ca1n_2 a1n_2 0 4.75547e-14
+Ca1n_3 a1n_out 0 2.37774e-14
 Ra1n_d0 a1n_2 a1n_d0 3.97453e+06
 Ca1n_d0 a1n_d0 0 8.00874e-16
 Ra1n_d1 a1n_2 a1n_d1 922887
@@ -386,10 +386,10 @@ Ra2p_s5 a2p_r5 a2p_r6 0.491501
 La2p_s5 a2p_r5 a2p_r6 5.21498e-13
 La2p_1 a2p_r6 a2p_2 1.54832e-10
 La2p_2 a2p_2 a2p_out 1.54832e-10
-Ca2p_0 a2p_in 0 2.3716e-14
-Ca2p_1 a2p_1 0 4.74321e-14
-Ca2p_2 a2p_2 0 4.74321e-14
-Ca2p_3 a2p_out 0 2.3716e-14
+Ca2p_0 a2p_in 0 2.37774e-14
+Ca2p_1 a2p_1 0 4.75547e-14
+Ca2p_2 a2p_2 0 4.75547e-14
+Ca2p_3 a2p_out 0 2.37774e-14
 Ra2p_d0 a2p_2 a2p_d0 3.97453e+06
 Ca2p_d0 a2p_d0 0 8.00874e-16
 Ra2p_d1 a2p_2 a2p_d1 922887
@@ -419,10 +419,10 @@ Ra2n_s5 a2n_r5 a2n_r6 0.491501
 La2n_s5 a2n_r5 a2n_r6 5.21498e-13
 La2n_1 a2n_r6 a2n_2 1.54832e-10
 La2n_2 a2n_2 a2n_out 1.54832e-10
-Ca2n_0 a2n_in 0 2.3716e-14
-Ca2n_1 a2n_1 0 4.74321e-14
-Ca2n_2 a2n_2 0 4.74321e-14
-Ca2n_3 a2n_out 0 2.3716e-14
+Ca2n_0 a2n_in 0 2.37774e-14
+Ca2n_1 a2n_1 0 4.75547e-14
+Ca2n_2 a2n_2 0 4.75547e-14
+Ca2n_3 a2n_out 0 2.37774e-14
 Ra2n_d0 a2n_2 a2n_d0 3.97453e+06
 Ca2n_d0 a2n_d0 0 8.00874e-16
 Ra2n_d1 a2n_2 a2n_d1 922887
@@ -436,103 +436,103 @@ Ca2n_d4 a2n_d4 0 7.02727e-16
 Ra2n_d5 a2n_2 a2n_d5 1180.88
 Ca2n_d5 a2n_d5 0 6.7388e-16
 * coupling
-Ca1p_m0 vp_in a1p_in 2.424e-15
-Ca1p_m1 vp_1 a1p_1 4.848e-15
-Ca1p_m2 vp_2 a1p_2 4.848e-15
-Ca1p_m3 vp_out a1p_out 2.424e-15
-Ka1p_0 Lvp_0 La1p_0 0.0182219
-Ka1p_1 Lvp_1 La1p_1 0.0182219
-Ka1p_2 Lvp_2 La1p_2 0.0182219
-Ca1n_m0 vn_in a1n_in 2.424e-15
-Ca1n_m1 vn_1 a1n_1 4.848e-15
-Ca1n_m2 vn_2 a1n_2 4.848e-15
-Ca1n_m3 vn_out a1n_out 2.424e-15
-Ka1n_0 Lvn_0 La1n_0 0.0182219
-Ka1n_1 Lvn_1 La1n_1 0.0182219
-Ka1n_2 Lvn_2 La1n_2 0.0182219
-Ca2p_m0 vp_in a2p_in 2.424e-15
-Ca2p_m1 vp_1 a2p_1 4.848e-15
-Ca2p_m2 vp_2 a2p_2 4.848e-15
-Ca2p_m3 vp_out a2p_out 2.424e-15
-Ka2p_0 Lvp_0 La2p_0 0.0182219
-Ka2p_1 Lvp_1 La2p_1 0.0182219
-Ka2p_2 Lvp_2 La2p_2 0.0182219
-Ca2n_m0 vn_in a2n_in 2.424e-15
-Ca2n_m1 vn_1 a2n_1 4.848e-15
-Ca2n_m2 vn_2 a2n_2 4.848e-15
-Ca2n_m3 vn_out a2n_out 2.424e-15
-Ka2n_0 Lvn_0 La2n_0 0.0182219
-Ka2n_1 Lvn_1 La2n_1 0.0182219
-Ka2n_2 Lvn_2 La2n_2 0.0182219
+Ca1p_m0 vp_in a1p_in 2.36267e-15
+Ca1p_m1 vp_1 a1p_1 4.72533e-15
+Ca1p_m2 vp_2 a1p_2 4.72533e-15
+Ca1p_m3 vp_out a1p_out 2.36267e-15
+Ka1p_0 Lvp_0 La1p_0 0.0177396
+Ka1p_1 Lvp_1 La1p_1 0.0177396
+Ka1p_2 Lvp_2 La1p_2 0.0177396
+Ca1n_m0 vn_in a1n_in 2.36267e-15
+Ca1n_m1 vn_1 a1n_1 4.72533e-15
+Ca1n_m2 vn_2 a1n_2 4.72533e-15
+Ca1n_m3 vn_out a1n_out 2.36267e-15
+Ka1n_0 Lvn_0 La1n_0 0.0177396
+Ka1n_1 Lvn_1 La1n_1 0.0177396
+Ka1n_2 Lvn_2 La1n_2 0.0177396
+Ca2p_m0 vp_in a2p_in 2.36267e-15
+Ca2p_m1 vp_1 a2p_1 4.72533e-15
+Ca2p_m2 vp_2 a2p_2 4.72533e-15
+Ca2p_m3 vp_out a2p_out 2.36267e-15
+Ka2p_0 Lvp_0 La2p_0 0.0177396
+Ka2p_1 Lvp_1 La2p_1 0.0177396
+Ka2p_2 Lvp_2 La2p_2 0.0177396
+Ca2n_m0 vn_in a2n_in 2.36267e-15
+Ca2n_m1 vn_1 a2n_1 4.72533e-15
+Ca2n_m2 vn_2 a2n_2 4.72533e-15
+Ca2n_m3 vn_out a2n_out 2.36267e-15
+Ka2n_0 Lvn_0 La2n_0 0.0177396
+Ka2n_1 Lvn_1 La2n_1 0.0177396
+Ka2n_2 Lvn_2 La2n_2 0.0177396
 .ends
 
 .subckt channel_long_cable vp_in vn_in vp_out vn_out
 * vp
-Lvp_0 vp_in vp_1 1.03592e-10
+Lvp_0 vp_in vp_1 1.03475e-10
 Rvp_dc vp_1 vp_r0 0.0114286
-Rvp_s0 vp_r0 vp_r1 0.621253
-Lvp_s0 vp_r0 vp_r1 3.29585e-09
-Rvp_s1 vp_r1 vp_r2 0.518625
-Lvp_s1 vp_r1 vp_r2 5.00909e-10
-Rvp_s2 vp_r2 vp_r3 1.59062
-Lvp_s2 vp_r2 vp_r3 2.7969e-10
-Rvp_s3 vp_r3 vp_r4 3.56162
-Lvp_s3 vp_r3 vp_r4 1.14016e-10
-Rvp_s4 vp_r4 vp_r5 9.47062
-Lvp_s4 vp_r4 vp_r5 5.51952e-11
-Rvp_s5 vp_r5 vp_r6 22.9373
-Lvp_s5 vp_r5 vp_r6 2.43372e-11
-Lvp_1 vp_r6 vp_2 1.03592e-10
-Lvp_2 vp_2 vp_out 1.03592e-10
-Cvp_0 vp_in 0 2.05717e-14
-Cvp_1 vp_1 0 4.11433e-14
-Cvp_2 vp_2 0 4.11433e-14
-Cvp_3 vp_out 0 2.05717e-14
-Rvp_d0 vp_2 vp_d0 7056.8
-Cvp_d0 vp_d0 0 4.51068e-13
-Rvp_d1 vp_2 vp_d1 4182.3
-Cvp_d1 vp_d1 0 1.44885e-13
-Rvp_d2 vp_2 vp_d2 1444.06
-Cvp_d2 vp_d2 0 7.98806e-14
-Rvp_d3 vp_2 vp_d3 674.55
-Cvp_d3 vp_d3 0 3.25537e-14
-Rvp_d4 vp_2 vp_d4 221.47
-Cvp_d4 vp_d4 0 1.8875e-14
-Rvp_d5 vp_2 vp_d5 149.608
-Cvp_d5 vp_d5 0 5.31907e-15
+Rvp_s0 vp_r0 vp_r1 0.606415
+Lvp_s0 vp_r0 vp_r1 3.21713e-09
+Rvp_s1 vp_r1 vp_r2 0.507846
+Lvp_s1 vp_r1 vp_r2 4.90497e-10
+Rvp_s2 vp_r2 vp_r3 1.55724
+Lvp_s2 vp_r2 vp_r3 2.73821e-10
+Rvp_s3 vp_r3 vp_r4 3.49046
+Lvp_s3 vp_r3 vp_r4 1.11738e-10
+Rvp_s4 vp_r4 vp_r5 9.29085
+Lvp_s4 vp_r4 vp_r5 5.41475e-11
+Rvp_s5 vp_r5 vp_r6 22.5956
+Lvp_s5 vp_r5 vp_r6 2.39747e-11
+Lvp_1 vp_r6 vp_2 1.03475e-10
+Lvp_2 vp_2 vp_out 1.03475e-10
+Cvp_0 vp_in 0 2.05486e-14
+Cvp_1 vp_1 0 4.10973e-14
+Cvp_2 vp_2 0 4.10973e-14
+Cvp_3 vp_out 0 2.05486e-14
+Rvp_d0 vp_2 vp_d0 7123.14
+Cvp_d0 vp_d0 0 4.46868e-13
+Rvp_d1 vp_2 vp_d1 4271.47
+Cvp_d1 vp_d1 0 1.4186e-13
+Rvp_d2 vp_2 vp_d2 1472.4
+Cvp_d2 vp_d2 0 7.83431e-14
+Rvp_d3 vp_2 vp_d3 688.534
+Cvp_d3 vp_d3 0 3.18925e-14
+Rvp_d4 vp_2 vp_d4 225.331
+Cvp_d4 vp_d4 0 1.85516e-14
+Rvp_d5 vp_2 vp_d5 151.621
+Cvp_d5 vp_d5 0 5.24843e-15
 * vn
-Lvn_0 vn_in vn_1 1.03592e-10
+Lvn_0 vn_in vn_1 1.03475e-10
 Rvn_dc vn_1 vn_r0 0.0114286
-Rvn_s0 vn_r0 vn_r1 0.621253
-Lvn_s0 vn_r0 vn_r1 3.29585e-09
-Rvn_s1 vn_r1 vn_r2 0.518625
-Lvn_s1 vn_r1 vn_r2 5.00909e-10
-Rvn_s2 vn_r2 vn_r3 1.59062
-Lvn_s2 vn_r2 vn_r3 2.7969e-10
-Rvn_s3 vn_r3 vn_r4 3.56162
-Lvn_s3 vn_r3 vn_r4 1.14016e-10
-Rvn_s4 vn_r4 vn_r5 9.47062
-Lvn_s4 vn_r4 vn_r5 5.51952e-11
-Rvn_s5 vn_r5 vn_r6 22.9373
-Lvn_s5 vn_r5 vn_r6 2.43372e-11
-Lvn_1 vn_r6 vn_2 1.03592e-10
-Lvn_2 vn_2 vn_out 1.03592e-10
-Cvn_0 vn_in 0 2.05717e-14
-Cvn_1 vn_1 0 4.11433e-14
-Cvn_2 vn_2 0 4.11433e-14
-Cvn_3 vn_out 0 2.05717e-14
-Rvn_d0 vn_2 vn_d0 7056.8
-Cvn_d0 vn_d0 0 4.51068e-13
-Rvn_d1 vn_2 vn_d1 4182.3
-Cvn_d1 vn_d1 0 1.44885e-13
-Rvn_d2 vn_2 vn_d2 1444.06
-Cvn_d2 vn_d2 0 7.98806e-14
-Rvn_d3 vn_2 vn_d3 674.55
-Cvn_d3 vn_d3 0 3.25537e-14
-Rvn_d4 vn_2 vn_d4 221.47
-Cvn_d4 vn_d4 0 1.8875e-14
-Rvn_d5 vn_2 vn_d5 149.608
-Cvn_d5 vn_d5 0 5.31907e-15
+Rvn_s0 vn_r0 vn_r1 0.606415
+Lvn_s0 vn_r0 vn_r1 3.21713e-09
+Rvn_s1 vn_r1 vn_r2 0.507846
+Lvn_s1 vn_r1 vn_r2 4.90497e-10
+Rvn_s2 vn_r2 vn_r3 1.55724
+Lvn_s2 vn_r2 vn_r3 2.73821e-10
+Rvn_s3 vn_r3 vn_r4 3.49046
+Lvn_s3 vn_r3 vn_r4 1.11738e-10
+Rvn_s4 vn_r4 vn_r5 9.29085
+Lvn_s4 vn_r4 vn_r5 5.41475e-11
+Rvn_s5 vn_r5 vn_r6 22.5956
+Lvn_s5 vn_r5 vn_r6 2.39747e-11
+Lvn_1 vn_r6 vn_2 1.03475e-10
+Lvn_2 vn_2 vn_out 1.03475e-10
+Cvn_0 vn_in 0 2.05486e-14
+Cvn_1 vn_1 0 4.10973e-14
+Cvn_2 vn_2 0 4.10973e-14
+Cvn_3 vn_out 0 2.05486e-14
+Rvn_d0 vn_2 vn_d0 7123.14
+Cvn_d0 vn_d0 0 4.46868e-13
+Rvn_d1 vn_2 vn_d1 4271.47
+Cvn_d1 vn_d1 0 1.4186e-13
+Rvn_d2 vn_2 vn_d2 1472.4
+Cvn_d2 vn_d2 0 7.83431e-14
+Rvn_d3 vn_2 vn_d3 688.534
+Cvn_d3 vn_d3 0 3.18925e-14
+Rvn_d4 vn_2 vn_d4 225.331
+Cvn_d4 vn_d4 0 1.85516e-14
+Rvn_d5 vn_2 vn_d5 151.621
+Cvn_d5 vn_d5 0 5.24843e-15
 .ends
 
 .subckt channel_long_connector_rx vp_in vn_in vp_out vn_out
@@ -686,31 +686,31 @@ Xconnector_tx_1 vp_connector_tx_1 vn_connector_tx_1 a1p_connector_tx_1 a1n_conne
 Xconnector_tx_2 vp_connector_tx_2 vn_connector_tx_2 a1p_connector_tx_2 a1n_connector_tx_2 a2p_connector_tx_2 a2n_connector_tx_2 vp_connector_tx_3 vn_connector_tx_3 a1p_connector_tx_3 a1n_connector_tx_3 a2p_connector_tx_3 a2n_connector_tx_3 channel_long_connector_tx
 Xconnector_tx_3 vp_connector_tx_3 vn_connector_tx_3 a1p_connector_tx_3 a1n_connector_tx_3 a2p_connector_tx_3 a2n_connector_tx_3 vp_connector_tx_4 vn_connector_tx_4 a1p_connector_tx_4 a1n_connector_tx_4 a2p_connector_tx_4 a2n_connector_tx_4 channel_long_connector_tx
 Xconnector_tx_4 vp_connector_tx_4 vn_connector_tx_4 a1p_connector_tx_4 a1n_connector_tx_4 a2p_connector_tx_4 a2n_connector_tx_4 vp_connector_tx_5 vn_connector_tx_5 a1p_connector_tx_5 a1n_connector_tx_5 a2p_connector_tx_5 a2n_connector_tx_5 channel_long_connector_tx
-* aggressor ends, 14.3449 dB pad and receiver
-Ra1p_pad1 a1p_connector_tx_5 a1p_mid 33.9095
-Ra1p_pad2 a1p_mid 0 19.908
-Ra1p_pad3 a1p_mid a1p_far 33.9095
+* aggressor ends, 14.075 dB pad and receiver
+Ra1p_pad1 a1p_connector_tx_5 a1p_mid 33.4857
+Ra1p_pad2 a1p_mid 0 20.5865
+Ra1p_pad3 a1p_mid a1p_far 33.4857
 Ca1p_ac a1p_far a1p_pad 1e-07
 Ra1p_rx a1p_pad 0 50
-Ca1p_pad a1p_pad 0 150f
-Ra1n_pad1 a1n_connector_tx_5 a1n_mid 33.9095
-Ra1n_pad2 a1n_mid 0 19.908
-Ra1n_pad3 a1n_mid a1n_far 33.9095
+Ca1p_pad a1p_pad 0 1.5e-13
+Ra1n_pad1 a1n_connector_tx_5 a1n_mid 33.4857
+Ra1n_pad2 a1n_mid 0 20.5865
+Ra1n_pad3 a1n_mid a1n_far 33.4857
 Ca1n_ac a1n_far a1n_pad 1e-07
 Ra1n_rx a1n_pad 0 50
-Ca1n_pad a1n_pad 0 150f
-Ra2p_pad1 a2p_connector_tx_5 a2p_mid 33.9095
-Ra2p_pad2 a2p_mid 0 19.908
-Ra2p_pad3 a2p_mid a2p_far 33.9095
+Ca1n_pad a1n_pad 0 1.5e-13
+Ra2p_pad1 a2p_connector_tx_5 a2p_mid 33.4857
+Ra2p_pad2 a2p_mid 0 20.5865
+Ra2p_pad3 a2p_mid a2p_far 33.4857
 Ca2p_ac a2p_far a2p_pad 1e-07
 Ra2p_rx a2p_pad 0 50
-Ca2p_pad a2p_pad 0 150f
-Ra2n_pad1 a2n_connector_tx_5 a2n_mid 33.9095
-Ra2n_pad2 a2n_mid 0 19.908
-Ra2n_pad3 a2n_mid a2n_far 33.9095
+Ca2p_pad a2p_pad 0 1.5e-13
+Ra2n_pad1 a2n_connector_tx_5 a2n_mid 33.4857
+Ra2n_pad2 a2n_mid 0 20.5865
+Ra2n_pad3 a2n_mid a2n_far 33.4857
 Ca2n_ac a2n_far a2n_pad 1e-07
 Ra2n_rx a2n_pad 0 50
-Ca2n_pad a2n_pad 0 150f
+Ca2n_pad a2n_pad 0 1.5e-13
 Xcable_0 vp_connector_tx_5 vn_connector_tx_5 vp_cable_1 vn_cable_1 channel_long_cable
 Xcable_1 vp_cable_1 vn_cable_1 vp_cable_2 vn_cable_2 channel_long_cable
 Xcable_2 vp_cable_2 vn_cable_2 vp_cable_3 vn_cable_3 channel_long_cable

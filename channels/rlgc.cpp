@@ -70,7 +70,7 @@ void check_segment(const Segment& s, const std::set<std::string>& seen, const st
     if (s.r_dc < 0 || s.r_skin < 0 || s.c_mutual < 0 || s.tan_delta < 0 || s.tan_delta > 0.2)
         throw std::runtime_error(where + ": segment '" + s.name + "' has a negative loss or coupling");
     if (s.c_mutual >= 0.25 * s.c || std::abs(s.l_mutual) >= 0.25 * s.l)
-        throw std::runtime_error(where + ": segment '" + s.name + "' has a coupling beyond the weak-coupling model");
+        throw std::runtime_error(where + ": segment '" + s.name + "' couples more than a quarter of its own c or l");
 }
 
 }  // namespace
@@ -182,38 +182,145 @@ Complex transfer(const Abcd& chain, double r_load) {
     return std::isfinite(h.real()) && std::isfinite(h.imag()) ? h : 0.0;
 }
 
-Abcd channel_chain(const Description& description, double f_hz, const Ends& ends,
-                   const std::function<Abcd(const Segment&)>& segment) {
+// COUPLED SOLVE
+const double mode_weight[line_count] = {1.4142135623730951, 0.0, -1.4142135623730951};
+
+namespace {
+
+// Columns are the normalised modes, so the basis is orthogonal and its inverse is its transpose
+const double mode_basis[line_count][line_count] = {
+    {0.5, 0.7071067811865476, 0.5},
+    {0.7071067811865476, 0.0, -0.7071067811865476},
+    {0.5, -0.7071067811865476, 0.5},
+};
+
+using Matrix = std::array<Lines, line_count>;
+
+Matrix from_modes(const std::array<Complex, line_count>& values) {
+    Matrix out{};
+    for (int r = 0; r < line_count; ++r)
+        for (int c = 0; c < line_count; ++c)
+            for (int m = 0; m < line_count; ++m) out[r][c] += mode_basis[r][m] * values[m] * mode_basis[c][m];
+    return out;
+}
+
+bool finite(Complex value) { return std::isfinite(value.real()) && std::isfinite(value.imag()); }
+
+// Gaussian elimination with partial pivoting
+Lines solve(Matrix m, Lines rhs) {
+    for (int col = 0; col < line_count; ++col) {
+        int pivot = col;
+        for (int r = col + 1; r < line_count; ++r)
+            if (std::abs(m[r][col]) > std::abs(m[pivot][col])) pivot = r;
+        std::swap(m[col], m[pivot]);
+        std::swap(rhs[col], rhs[pivot]);
+        if (std::abs(m[col][col]) == 0) throw std::runtime_error("coupled lines give a singular system");
+        for (int r = col + 1; r < line_count; ++r) {
+            Complex factor = m[r][col] / m[col][col];
+            for (int c = col; c < line_count; ++c) m[r][c] -= factor * m[col][c];
+            rhs[r] -= factor * rhs[col];
+        }
+    }
+    Lines x{};
+    for (int r = line_count - 1; r >= 0; --r) {
+        Complex sum = rhs[r];
+        for (int c = r + 1; c < line_count; ++c) sum -= m[r][c] * x[c];
+        x[r] = sum / m[r][r];
+    }
+    return x;
+}
+
+// The rest of a line behind the coupled part, solved from its far end backwards in wave form,
+// because its chain matrix overflows far above the band while these ratios stay bounded.
+struct Rest {
+    Complex z_in;  // looking into the rest
+    Complex gain;  // pad voltage over the voltage at its input
+};
+
+Rest rest_of_line(const Description& description, std::size_t first, double f_hz, double r_rx, double c_rx) {
     Complex w = j * 2.0 * pi * f_hz;
-    Abcd chain = series(ends.r_tx) * shunt(w * ends.c_tx);
-    for (const Segment& s : description.segments) chain = chain * segment(s);
-    return chain * series(1.0 / (w * description.ac_coupling)) * shunt(w * ends.c_rx);
+    Complex z_pad = r_rx / (1.0 + w * r_rx * c_rx);
+    Rest rest{1.0 / (w * description.ac_coupling) + z_pad, 0.0};
+    rest.gain = z_pad / rest.z_in;
+    for (std::size_t i = description.segments.size(); i-- > first;) {
+        const Segment& s = description.segments[i];
+        Complex z = series_impedance(s, f_hz), y = shunt_admittance(s, f_hz);
+        Complex gamma = std::sqrt(z * y);
+        if (gamma.real() < 0) gamma = -gamma;
+        Complex zc = z / gamma;
+        Complex reflection = (rest.z_in - zc) / (rest.z_in + zc);
+        Complex e = std::exp(-gamma * s.length), back = reflection * e * e;
+        rest.gain *= e * (1.0 + reflection) / (1.0 + back);
+        rest.z_in = zc * (1.0 + back) / (1.0 - back);
+    }
+    return rest;
+}
+
+bool coupled(const Segment& s) { return s.c_mutual > 0 || s.l_mutual != 0; }
+
+// Victim pad voltage with a unit open-circuit source on one line. Every pair is driven in its odd
+// mode, so one side carries the whole differential ratio.
+Complex victim_pad(const Description& description, double f_hz, const Ends& ends, int driven) {
+    if (f_hz <= 0) return 0.0;
+    Complex w = j * 2.0 * pi * f_hz;
+
+    std::size_t split = 0;
+    for (std::size_t i = 0; i < description.segments.size(); ++i)
+        if (coupled(description.segments[i])) split = i + 1;
+
+    std::array<Abcd, line_count> modes;
+    for (int m = 0; m < line_count; ++m)
+        for (std::size_t i = 0; i < split; ++i) {
+            const Segment& s = description.segments[i];
+            modes[m] = modes[m] * line(series_impedance(s, f_hz) + mode_weight[m] * w * s.l_mutual,
+                                       shunt_admittance(s, f_hz) - mode_weight[m] * w * s.c_mutual, s.length);
+        }
+
+    Rest victim_rest = rest_of_line(description, split, f_hz, ends.r_rx, ends.c_rx);
+    Rest aggressor_rest = rest_of_line(description, split, f_hz, aggressor_r_rx, aggressor_c_rx);
+
+    LineEnds line_ends;
+    for (int i = 0; i < line_count; ++i) {
+        bool victim = i == victim_line;
+        line_ends.z_source[i] = victim ? ends.r_tx / (1.0 + w * ends.r_tx * ends.c_tx) : Complex(aggressor_r_tx);
+        line_ends.v_source[i] = i != driven ? 0.0 : victim ? 1.0 / (1.0 + w * ends.r_tx * ends.c_tx) : 1.0;
+        line_ends.z_load[i] = victim ? victim_rest.z_in : aggressor_rest.z_in;
+    }
+    Complex h = solve_coupled(modes, line_ends)[victim_line] * victim_rest.gain;
+    return finite(h) ? h : 0.0;
+}
+
+}  // namespace
+
+Lines solve_coupled(const std::array<Abcd, line_count>& modes, const LineEnds& ends) {
+    std::array<Complex, line_count> a, b, c, d;
+    for (int m = 0; m < line_count; ++m) {
+        a[m] = modes[m].a;
+        b[m] = modes[m].b;
+        c[m] = modes[m].c;
+        d[m] = modes[m].d;
+    }
+    Matrix pa = from_modes(a), pb = from_modes(b), pc = from_modes(c), pd = from_modes(d);
+
+    // (A + B Yload + Zsource (C + D Yload)) Vfar = Vsource
+    Matrix system{};
+    for (int r = 0; r < line_count; ++r)
+        for (int k = 0; k < line_count; ++k) {
+            Complex y_load = 1.0 / ends.z_load[k];
+            system[r][k] = pa[r][k] + pb[r][k] * y_load + ends.z_source[r] * (pc[r][k] + pd[r][k] * y_load);
+        }
+    return solve(system, ends.v_source);
 }
 
 // RESPONSES
-// The victim is the uncoupled line. Each aggressor is solved as an exact pair of identical lines
-// (even and odd modes) with the other aggressor left out, which is the weak-coupling answer.
 std::complex<double> victim(const Description& description, double f_hz, const Ends& ends) {
-    if (f_hz <= 0) return 0.0;
-    auto segment = [f_hz](const Segment& s) {
-        return line(series_impedance(s, f_hz), shunt_admittance(s, f_hz), s.length);
-    };
-    return transfer(channel_chain(description, f_hz, ends, segment), ends.r_rx);
+    return victim_pad(description, f_hz, ends, victim_line);
 }
 
 std::complex<double> fext(const Description& description, int aggressor, double f_hz, const Ends& ends) {
     if (aggressor != 0 && aggressor != 1)
         throw std::invalid_argument("aggressor must be 0 or 1, got " + std::to_string(aggressor));
-    if (f_hz <= 0) return 0.0;
-    Complex w = j * 2.0 * pi * f_hz;
-    auto mode = [&](double sign) {
-        auto segment = [&](const Segment& s) {
-            return line(series_impedance(s, f_hz) + sign * w * s.l_mutual,
-                        shunt_admittance(s, f_hz) - sign * w * s.c_mutual, s.length);
-        };
-        return transfer(channel_chain(description, f_hz, ends, segment), ends.r_rx);
-    };
-    return 0.5 * (mode(1.0) - mode(-1.0));
+    return victim_pad(description, f_hz, ends, aggressor == 0 ? 0 : 2);
 }
 
 double insertion_loss_db(const Description& description, double f_hz) {

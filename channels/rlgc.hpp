@@ -1,5 +1,6 @@
 #pragma once
 
+#include <array>
 #include <complex>
 #include <functional>
 #include <string>
@@ -39,6 +40,8 @@ Description load(const std::string& path);
 
 struct Ends { double r_tx = 50, c_tx = 150e-15, r_rx = 50, c_rx = 150e-15; };
 
+// Both neighbours are solved with the victim. Ends apply to the victim, and every aggressor is
+// driven or held by a matched source and ends in the same coupling capacitor and receiver.
 std::complex<double> victim(const Description&, double f_hz, const Ends&);
 std::complex<double> fext(const Description&, int aggressor, double f_hz, const Ends&);
 double insertion_loss_db(const Description&, double f_hz);
@@ -66,10 +69,29 @@ Abcd shunt(Complex y);
 Abcd line(Complex z_per_m, Complex y_per_m, double length_m);
 Complex transfer(const Abcd& chain, double r_load);  // Vload over source voltage
 
-// Chain of the source, tx pad, segments, coupling capacitor and rx pad. The per-segment z and y
-// come from the caller so that the same chain serves the victim and the coupled modes.
-Abcd channel_chain(const Description&, double f_hz, const Ends&,
-                   const std::function<Abcd(const Segment&)>& segment);
+// COUPLED SOLVE
+// One side of each of three pairs in the order aggressor 1, victim, aggressor 2. The impedance and
+// admittance matrices of every segment are tridiagonal with equal diagonals, so the modes
+// (1, sqrt2, 1), (1, 0, -1) and (1, -sqrt2, 1) decouple every segment whatever its values. Mode m
+// sees z + mode_weight[m] * jw l_mutual and y - mode_weight[m] * jw c_mutual.
+constexpr int line_count = 3;
+constexpr int victim_line = 1;
+extern const double mode_weight[line_count];
+using Lines = std::array<Complex, line_count>;
+
+struct LineEnds {
+    Lines v_source;  // Thevenin source at the near end
+    Lines z_source;
+    Lines z_load;    // at the far end of the modal chain
+};
+
+// Far-end voltages of the lines, from the chain of each mode
+Lines solve_coupled(const std::array<Abcd, line_count>& modes, const LineEnds& ends);
+
+// Aggressor ends, per side, as the ladder and its testbench terminate them
+constexpr double aggressor_r_tx = 50;
+constexpr double aggressor_r_rx = 50;
+constexpr double aggressor_c_rx = 150e-15;
 
 void fft(std::vector<Complex>& data, bool inverse);
 

@@ -1,5 +1,5 @@
 * Generated from short.rlgc by channel_ladder (make -C channels ladders), do not edit
-* Ladder against the exact line, 100 MHz to 16 GHz: worst 0.189421 dB, pulse peak -0.762268 %, peak time -0.87268 ps
+* Ladder against the exact line, 100 MHz to 16 GHz: worst 0.184261 dB, pulse peak -0.711938 %, peak time -0.850011 ps
 * package_tx: 21 sections, 100 % of the delay in the ladder, T line 0 ps
 * trace: 9 sections, 5 % of the delay in the ladder, T line 280.24 ps
 * package_rx: 3 sections, 5 % of the delay in the ladder, T line 47.7303 ps
@@ -22,10 +22,10 @@ Rvp_s5 vp_r5 vp_r6 1.46444
 Lvp_s5 vp_r5 vp_r6 1.55382e-12
 Lvp_1 vp_r6 vp_2 1.14398e-10
 Lvp_2 vp_2 vp_out 1.14398e-10
-Cvp_0 vp_in 0 2.28079e-14
-Cvp_1 vp_1 0 4.56159e-14
-Cvp_2 vp_2 0 4.56159e-14
-Cvp_3 vp_out 0 2.28079e-14
+Cvp_0 vp_in 0 2.27698e-14
+Cvp_1 vp_1 0 4.55397e-14
+Cvp_2 vp_2 0 4.55397e-14
+Cvp_3 vp_out 0 2.27698e-14
 Rvp_d0 vp_2 vp_d0 1.04592e+06
 Cvp_d0 vp_d0 0 3.04334e-15
 Rvp_d1 vp_2 vp_d1 242864
@@ -55,10 +55,10 @@ Rvn_s5 vn_r5 vn_r6 1.46444
 Lvn_s5 vn_r5 vn_r6 1.55382e-12
 Lvn_1 vn_r6 vn_2 1.14398e-10
 Lvn_2 vn_2 vn_out 1.14398e-10
-Cvn_0 vn_in 0 2.28079e-14
-Cvn_1 vn_1 0 4.56159e-14
-Cvn_2 vn_2 0 4.56159e-14
-Cvn_3 vn_out 0 2.28079e-14
+Cvn_0 vn_in 0 2.27698e-14
+Cvn_1 vn_1 0 4.55397e-14
+Cvn_2 vn_2 0 4.55397e-14
+Cvn_3 vn_out 0 2.27698e-14
 Rvn_d0 vn_2 vn_d0 1.04592e+06
 Cvn_d0 vn_d0 0 3.04334e-15
 Rvn_d1 vn_2 vn_d1 242864
@@ -88,10 +88,10 @@ Ra1p_s5 a1p_r5 a1p_r6 1.46444
 La1p_s5 a1p_r5 a1p_r6 1.55382e-12
 La1p_1 a1p_r6 a1p_2 1.14398e-10
 La1p_2 a1p_2 a1p_out 1.14398e-10
-Ca1p_0 a1p_in 0 2.40632e-14
-Ca1p_1 a1p_1 0 4.81263e-14
-Ca1p_2 a1p_2 0 4.81263e-14
-Ca1p_3 a1p_out 0 2.40632e-14
+Ca1p_0 a1p_in 0 2.40441e-14
+Ca1p_1 a1p_1 0 4.80883e-14
+Ca1p_2 a1p_2 0 4.80883e-14
+Ca1p_3 a1p_out 0 2.40441e-14
 Ra1p_d0 a1p_2 a1p_d0 1.04592e+06
 Ca1p_d0 a1p_d0 0 3.04334e-15
 Ra1p_d1 a1p_2 a1p_d1 242864
@@ -121,10 +121,10 @@ Ra1n_s5 a1n_r5 a1n_r6 1.46444
 La1n_s5 a1n_r5 a1n_r6 1.55382e-12
 La1n_1 a1n_r6 a1n_2 1.14398e-10
 La1n_2 a1n_2 a1n_out 1.14398e-10
-Ca1n_0 a1n_in 0 2.40632e-14
-Ca1n_1 a1n_1 0 4.81263e-14
-Ca1n_2 a1n_2 0 4.81263e-14
-Ca1n_3 a1n_out 0 2.40632e-14
+Ca1n_0 a1n_in 0 2.40441e-14
+Ca1n_1 a1n_1 0 4.80883e-14
+Ca1n_2 a1n_2 0 4.80883e-14
+Ca1n_3 a1n_out 0 2.40441e-14
 Ra1n_d0 a1n_2 a1n_d0 1.04592e+06
 Ca1n_d0 a1n_d0 0 3.04334e-15
 Ra1n_d1 a1n_2 a1n_d1 242864
@@ -154,10 +154,10 @@ Ra2p_s5 a2p_r5 a2p_r6 1.46444
 La2p_s5 a2p_r5 a2p_r6 1.55382e-12
 La2p_1 a2p_r6 a2p_2 1.14398e-10
 La2p_2 a2p_2 a2p_out 1.14398e-10
-Ca2p_0 a2p_in 0 2.40632e-14
-Ca2p_1 a2p_1 0 4.81263e-14
-Ca2p_2 a2p_2 0 4.81263e-14
-Ca2p_3 a2p_out 0 2.40632e-14
+Ca2p_0 a2p_in 0 2.40441e-14
+Ca2p_1 a2p_1 0 4.80883e-14
+Ca2p_2 a2p_2 0 4.80883e-14
+Ca2p_3 a2p_out 0 2.40441e-14
 Ra2p_d0 a2p_2 a2p_d0 1.04592e+06
 Ca2p_d0 a2p_d0 0 3.04334e-15
 Ra2p_d1 a2p_2 a2p_d1 242864
@@ -187,10 +187,10 @@ Ra2n_s5 a2n_r5 a2n_r6 1.46444
 La2n_s5 a2n_r5 a2n_r6 1.55382e-12
 La2n_1 a2n_r6 a2n_2 1.14398e-10
 La2n_2 a2n_2 a2n_out 1.14398e-10
-Ca2n_0 a2n_in 0 2.40632e-14
-Ca2n_1 a2n_1 0 4.81263e-14
-Ca2n_2 a2n_2 0 4.81263e-14
-Ca2n_3 a2n_out 0 2.40632e-14
+Ca2n_0 a2n_in 0 2.40441e-14
+Ca2n_1 a2n_1 0 4.80883e-14
+Ca2n_2 a2n_2 0 4.80883e-14
+Ca2n_3 a2n_out 0 2.40441e-14
 Ra2n_d0 a2n_2 a2n_d0 1.04592e+06
 Ca2n_d0 a2n_d0 0 3.04334e-15
 Ra2n_d1 a2n_2 a2n_d1 242864
@@ -204,103 +204,103 @@ Ca2n_d4 a2n_d4 0 2.67038e-15
 Ra2n_d5 a2n_2 a2n_d5 310.757
 Ca2n_d5 a2n_d5 0 2.56076e-15
 * coupling
-Ca1p_m0 vp_in a1p_in 1.25524e-15
-Ca1p_m1 vp_1 a1p_1 2.51048e-15
-Ca1p_m2 vp_2 a1p_2 2.51048e-15
-Ca1p_m3 vp_out a1p_out 1.25524e-15
-Ka1p_0 Lvp_0 La1p_0 0.00929091
-Ka1p_1 Lvp_1 La1p_1 0.00929091
-Ka1p_2 Lvp_2 La1p_2 0.00929091
-Ca1n_m0 vn_in a1n_in 1.25524e-15
-Ca1n_m1 vn_1 a1n_1 2.51048e-15
-Ca1n_m2 vn_2 a1n_2 2.51048e-15
-Ca1n_m3 vn_out a1n_out 1.25524e-15
-Ka1n_0 Lvn_0 La1n_0 0.00929091
-Ka1n_1 Lvn_1 La1n_1 0.00929091
-Ka1n_2 Lvn_2 La1n_2 0.00929091
-Ca2p_m0 vp_in a2p_in 1.25524e-15
-Ca2p_m1 vp_1 a2p_1 2.51048e-15
-Ca2p_m2 vp_2 a2p_2 2.51048e-15
-Ca2p_m3 vp_out a2p_out 1.25524e-15
-Ka2p_0 Lvp_0 La2p_0 0.00929091
-Ka2p_1 Lvp_1 La2p_1 0.00929091
-Ka2p_2 Lvp_2 La2p_2 0.00929091
-Ca2n_m0 vn_in a2n_in 1.25524e-15
-Ca2n_m1 vn_1 a2n_1 2.51048e-15
-Ca2n_m2 vn_2 a2n_2 2.51048e-15
-Ca2n_m3 vn_out a2n_out 1.25524e-15
-Ka2n_0 Lvn_0 La2n_0 0.00929091
-Ka2n_1 Lvn_1 La2n_1 0.00929091
-Ka2n_2 Lvn_2 La2n_2 0.00929091
+Ca1p_m0 vp_in a1p_in 1.27429e-15
+Ca1p_m1 vp_1 a1p_1 2.54857e-15
+Ca1p_m2 vp_2 a1p_2 2.54857e-15
+Ca1p_m3 vp_out a1p_out 1.27429e-15
+Ka1p_0 Lvp_0 La1p_0 0.00942412
+Ka1p_1 Lvp_1 La1p_1 0.00942412
+Ka1p_2 Lvp_2 La1p_2 0.00942412
+Ca1n_m0 vn_in a1n_in 1.27429e-15
+Ca1n_m1 vn_1 a1n_1 2.54857e-15
+Ca1n_m2 vn_2 a1n_2 2.54857e-15
+Ca1n_m3 vn_out a1n_out 1.27429e-15
+Ka1n_0 Lvn_0 La1n_0 0.00942412
+Ka1n_1 Lvn_1 La1n_1 0.00942412
+Ka1n_2 Lvn_2 La1n_2 0.00942412
+Ca2p_m0 vp_in a2p_in 1.27429e-15
+Ca2p_m1 vp_1 a2p_1 2.54857e-15
+Ca2p_m2 vp_2 a2p_2 2.54857e-15
+Ca2p_m3 vp_out a2p_out 1.27429e-15
+Ka2p_0 Lvp_0 La2p_0 0.00942412
+Ka2p_1 Lvp_1 La2p_1 0.00942412
+Ka2p_2 Lvp_2 La2p_2 0.00942412
+Ca2n_m0 vn_in a2n_in 1.27429e-15
+Ca2n_m1 vn_1 a2n_1 2.54857e-15
+Ca2n_m2 vn_2 a2n_2 2.54857e-15
+Ca2n_m3 vn_out a2n_out 1.27429e-15
+Ka2n_0 Lvn_0 La2n_0 0.00942412
+Ka2n_1 Lvn_1 La2n_1 0.00942412
+Ka2n_2 Lvn_2 La2n_2 0.00942412
 .ends
 
 .subckt channel_short_trace vp_in vn_in vp_out vn_out
 * vp
-Lvp_0 vp_in vp_1 9.69041e-11
+Lvp_0 vp_in vp_1 9.68586e-11
 Rvp_dc vp_1 vp_r0 0.1
-Rvp_s0 vp_r0 vp_r1 0.344855
-Lvp_s0 vp_r0 vp_r1 1.82951e-09
-Rvp_s1 vp_r1 vp_r2 0.391362
-Lvp_s1 vp_r1 vp_r2 3.77993e-10
-Rvp_s2 vp_r2 vp_r3 1.23322
-Lvp_s2 vp_r2 vp_r3 2.16845e-10
-Rvp_s3 vp_r3 vp_r4 3.65662
-Lvp_s3 vp_r3 vp_r4 1.17057e-10
-Rvp_s4 vp_r4 vp_r5 13.3532
-Lvp_s4 vp_r4 vp_r5 7.78232e-11
-Rvp_s5 vp_r5 vp_r6 66.3092
-Lvp_s5 vp_r5 vp_r6 7.03562e-11
-Lvp_1 vp_r6 vp_2 9.69041e-11
-Lvp_2 vp_2 vp_out 9.69041e-11
-Cvp_0 vp_in 0 1.78998e-14
-Cvp_1 vp_1 0 3.57996e-14
-Cvp_2 vp_2 0 3.57996e-14
-Cvp_3 vp_out 0 1.78998e-14
-Rvp_d0 vp_2 vp_d0 8019.22
-Cvp_d0 vp_d0 0 3.96934e-13
-Rvp_d1 vp_2 vp_d1 5911.89
-Cvp_d1 vp_d1 0 1.02497e-13
-Rvp_d2 vp_2 vp_d2 1661.72
-Cvp_d2 vp_d2 0 6.94173e-14
-Rvp_d3 vp_2 vp_d3 579.581
-Cvp_d3 vp_d3 0 3.78878e-14
-Rvp_d4 vp_2 vp_d4 132.058
-Cvp_d4 vp_d4 0 3.16546e-14
-Rvp_d5 vp_2 vp_d5 36.6064
-Cvp_d5 vp_d5 0 2.17387e-14
+Rvp_s0 vp_r0 vp_r1 0.339128
+Lvp_s0 vp_r0 vp_r1 1.79913e-09
+Rvp_s1 vp_r1 vp_r2 0.387106
+Lvp_s1 vp_r1 vp_r2 3.73882e-10
+Rvp_s2 vp_r2 vp_r3 1.21987
+Lvp_s2 vp_r2 vp_r3 2.14499e-10
+Rvp_s3 vp_r3 vp_r4 3.62825
+Lvp_s3 vp_r3 vp_r4 1.16148e-10
+Rvp_s4 vp_r4 vp_r5 13.282
+Lvp_s4 vp_r4 vp_r5 7.74083e-11
+Rvp_s5 vp_r5 vp_r6 66.176
+Lvp_s5 vp_r5 vp_r6 7.0215e-11
+Lvp_1 vp_r6 vp_2 9.68586e-11
+Lvp_2 vp_2 vp_out 9.68586e-11
+Cvp_0 vp_in 0 1.78916e-14
+Cvp_1 vp_1 0 3.57831e-14
+Cvp_2 vp_2 0 3.57831e-14
+Cvp_3 vp_out 0 1.78916e-14
+Rvp_d0 vp_2 vp_d0 8064.71
+Cvp_d0 vp_d0 0 3.94695e-13
+Rvp_d1 vp_2 vp_d1 5986.15
+Cvp_d1 vp_d1 0 1.01226e-13
+Rvp_d2 vp_2 vp_d2 1675.76
+Cvp_d2 vp_d2 0 6.88359e-14
+Rvp_d3 vp_2 vp_d3 583.399
+Cvp_d3 vp_d3 0 3.76399e-14
+Rvp_d4 vp_2 vp_d4 132.551
+Cvp_d4 vp_d4 0 3.1537e-14
+Rvp_d5 vp_2 vp_d5 36.6513
+Cvp_d5 vp_d5 0 2.1712e-14
 * vn
-Lvn_0 vn_in vn_1 9.69041e-11
+Lvn_0 vn_in vn_1 9.68586e-11
 Rvn_dc vn_1 vn_r0 0.1
-Rvn_s0 vn_r0 vn_r1 0.344855
-Lvn_s0 vn_r0 vn_r1 1.82951e-09
-Rvn_s1 vn_r1 vn_r2 0.391362
-Lvn_s1 vn_r1 vn_r2 3.77993e-10
-Rvn_s2 vn_r2 vn_r3 1.23322
-Lvn_s2 vn_r2 vn_r3 2.16845e-10
-Rvn_s3 vn_r3 vn_r4 3.65662
-Lvn_s3 vn_r3 vn_r4 1.17057e-10
-Rvn_s4 vn_r4 vn_r5 13.3532
-Lvn_s4 vn_r4 vn_r5 7.78232e-11
-Rvn_s5 vn_r5 vn_r6 66.3092
-Lvn_s5 vn_r5 vn_r6 7.03562e-11
-Lvn_1 vn_r6 vn_2 9.69041e-11
-Lvn_2 vn_2 vn_out 9.69041e-11
-Cvn_0 vn_in 0 1.78998e-14
-Cvn_1 vn_1 0 3.57996e-14
-Cvn_2 vn_2 0 3.57996e-14
-Cvn_3 vn_out 0 1.78998e-14
-Rvn_d0 vn_2 vn_d0 8019.22
-Cvn_d0 vn_d0 0 3.96934e-13
-Rvn_d1 vn_2 vn_d1 5911.89
-Cvn_d1 vn_d1 0 1.02497e-13
-Rvn_d2 vn_2 vn_d2 1661.72
-Cvn_d2 vn_d2 0 6.94173e-14
-Rvn_d3 vn_2 vn_d3 579.581
-Cvn_d3 vn_d3 0 3.78878e-14
-Rvn_d4 vn_2 vn_d4 132.058
-Cvn_d4 vn_d4 0 3.16546e-14
-Rvn_d5 vn_2 vn_d5 36.6064
-Cvn_d5 vn_d5 0 2.17387e-14
+Rvn_s0 vn_r0 vn_r1 0.339128
+Lvn_s0 vn_r0 vn_r1 1.79913e-09
+Rvn_s1 vn_r1 vn_r2 0.387106
+Lvn_s1 vn_r1 vn_r2 3.73882e-10
+Rvn_s2 vn_r2 vn_r3 1.21987
+Lvn_s2 vn_r2 vn_r3 2.14499e-10
+Rvn_s3 vn_r3 vn_r4 3.62825
+Lvn_s3 vn_r3 vn_r4 1.16148e-10
+Rvn_s4 vn_r4 vn_r5 13.282
+Lvn_s4 vn_r4 vn_r5 7.74083e-11
+Rvn_s5 vn_r5 vn_r6 66.176
+Lvn_s5 vn_r5 vn_r6 7.0215e-11
+Lvn_1 vn_r6 vn_2 9.68586e-11
+Lvn_2 vn_2 vn_out 9.68586e-11
+Cvn_0 vn_in 0 1.78916e-14
+Cvn_1 vn_1 0 3.57831e-14
+Cvn_2 vn_2 0 3.57831e-14
+Cvn_3 vn_out 0 1.78916e-14
+Rvn_d0 vn_2 vn_d0 8064.71
+Cvn_d0 vn_d0 0 3.94695e-13
+Rvn_d1 vn_2 vn_d1 5986.15
+Cvn_d1 vn_d1 0 1.01226e-13
+Rvn_d2 vn_2 vn_d2 1675.76
+Cvn_d2 vn_d2 0 6.88359e-14
+Rvn_d3 vn_2 vn_d3 583.399
+Cvn_d3 vn_d3 0 3.76399e-14
+Rvn_d4 vn_2 vn_d4 132.551
+Cvn_d4 vn_d4 0 3.1537e-14
+Rvn_d5 vn_2 vn_d5 36.6513
+Cvn_d5 vn_d5 0 2.1712e-14
 .ends
 
 .subckt channel_short_package_rx vp_in vn_in vp_out vn_out
@@ -380,31 +380,31 @@ Xpackage_tx_3 vp_package_tx_3 vn_package_tx_3 a1p_package_tx_3 a1n_package_tx_3 
 Xpackage_tx_4 vp_package_tx_4 vn_package_tx_4 a1p_package_tx_4 a1n_package_tx_4 a2p_package_tx_4 a2n_package_tx_4 vp_package_tx_5 vn_package_tx_5 a1p_package_tx_5 a1n_package_tx_5 a2p_package_tx_5 a2n_package_tx_5 channel_short_package_tx
 Xpackage_tx_5 vp_package_tx_5 vn_package_tx_5 a1p_package_tx_5 a1n_package_tx_5 a2p_package_tx_5 a2n_package_tx_5 vp_package_tx_6 vn_package_tx_6 a1p_package_tx_6 a1n_package_tx_6 a2p_package_tx_6 a2n_package_tx_6 channel_short_package_tx
 Xpackage_tx_6 vp_package_tx_6 vn_package_tx_6 a1p_package_tx_6 a1n_package_tx_6 a2p_package_tx_6 a2n_package_tx_6 vp_package_tx_7 vn_package_tx_7 a1p_package_tx_7 a1n_package_tx_7 a2p_package_tx_7 a2n_package_tx_7 channel_short_package_tx
-* aggressor ends, 3.48698 dB pad and receiver
-Ra1p_pad1 a1p_package_tx_7 a1p_mid 9.90367
-Ra1p_pad2 a1p_mid 0 121.264
-Ra1p_pad3 a1p_mid a1p_far 9.90367
+* aggressor ends, 3.46432 dB pad and receiver
+Ra1p_pad1 a1p_package_tx_7 a1p_mid 9.84099
+Ra1p_pad2 a1p_mid 0 122.099
+Ra1p_pad3 a1p_mid a1p_far 9.84099
 Ca1p_ac a1p_far a1p_pad 1e-07
 Ra1p_rx a1p_pad 0 50
-Ca1p_pad a1p_pad 0 150f
-Ra1n_pad1 a1n_package_tx_7 a1n_mid 9.90367
-Ra1n_pad2 a1n_mid 0 121.264
-Ra1n_pad3 a1n_mid a1n_far 9.90367
+Ca1p_pad a1p_pad 0 1.5e-13
+Ra1n_pad1 a1n_package_tx_7 a1n_mid 9.84099
+Ra1n_pad2 a1n_mid 0 122.099
+Ra1n_pad3 a1n_mid a1n_far 9.84099
 Ca1n_ac a1n_far a1n_pad 1e-07
 Ra1n_rx a1n_pad 0 50
-Ca1n_pad a1n_pad 0 150f
-Ra2p_pad1 a2p_package_tx_7 a2p_mid 9.90367
-Ra2p_pad2 a2p_mid 0 121.264
-Ra2p_pad3 a2p_mid a2p_far 9.90367
+Ca1n_pad a1n_pad 0 1.5e-13
+Ra2p_pad1 a2p_package_tx_7 a2p_mid 9.84099
+Ra2p_pad2 a2p_mid 0 122.099
+Ra2p_pad3 a2p_mid a2p_far 9.84099
 Ca2p_ac a2p_far a2p_pad 1e-07
 Ra2p_rx a2p_pad 0 50
-Ca2p_pad a2p_pad 0 150f
-Ra2n_pad1 a2n_package_tx_7 a2n_mid 9.90367
-Ra2n_pad2 a2n_mid 0 121.264
-Ra2n_pad3 a2n_mid a2n_far 9.90367
+Ca2p_pad a2p_pad 0 1.5e-13
+Ra2n_pad1 a2n_package_tx_7 a2n_mid 9.84099
+Ra2n_pad2 a2n_mid 0 122.099
+Ra2n_pad3 a2n_mid a2n_far 9.84099
 Ca2n_ac a2n_far a2n_pad 1e-07
 Ra2n_rx a2n_pad 0 50
-Ca2n_pad a2n_pad 0 150f
+Ca2n_pad a2n_pad 0 1.5e-13
 Xtrace_0 vp_package_tx_7 vn_package_tx_7 vp_trace_1 vn_trace_1 channel_short_trace
 Xtrace_1 vp_trace_1 vn_trace_1 vp_trace_2 vn_trace_2 channel_short_trace
 Xtrace_2 vp_trace_2 vn_trace_2 vp_trace_3 vn_trace_3 channel_short_trace

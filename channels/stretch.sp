@@ -1,8 +1,8 @@
 * Generated from stretch.rlgc by channel_ladder (make -C channels ladders), do not edit
-* Ladder against the exact line, 100 MHz to 16 GHz: worst 0.223134 dB, pulse peak -0.0398911 %, peak time 0.409603 ps
+* Ladder against the exact line, 100 MHz to 16 GHz: worst 0.215104 dB, pulse peak -0.0535367 %, peak time 0.193942 ps
 * package_tx: 21 sections, 100 % of the delay in the ladder, T line 0 ps
 * connector_tx: 15 sections, 100 % of the delay in the ladder, T line 0 ps
-* cable: 57 sections, 5 % of the delay in the ladder, T line 1883.86 ps
+* cable: 57 sections, 5 % of the delay in the ladder, T line 1857.22 ps
 * connector_rx: 3 sections, 5 % of the delay in the ladder, T line 40.4819 ps
 * package_rx: 3 sections, 5 % of the delay in the ladder, T line 47.7303 ps
 
@@ -24,10 +24,10 @@ Rvp_s5 vp_r5 vp_r6 1.46444
 Lvp_s5 vp_r5 vp_r6 1.55382e-12
 Lvp_1 vp_r6 vp_2 1.14398e-10
 Lvp_2 vp_2 vp_out 1.14398e-10
-Cvp_0 vp_in 0 1.83279e-14
-Cvp_1 vp_1 0 3.66559e-14
-Cvp_2 vp_2 0 3.66559e-14
-Cvp_3 vp_out 0 1.83279e-14
+Cvp_0 vp_in 0 1.87013e-14
+Cvp_1 vp_1 0 3.74025e-14
+Cvp_2 vp_2 0 3.74025e-14
+Cvp_3 vp_out 0 1.87013e-14
 Rvp_d0 vp_2 vp_d0 1.04592e+06
 Cvp_d0 vp_d0 0 3.04334e-15
 Rvp_d1 vp_2 vp_d1 242864
@@ -57,10 +57,10 @@ Rvn_s5 vn_r5 vn_r6 1.46444
 Lvn_s5 vn_r5 vn_r6 1.55382e-12
 Lvn_1 vn_r6 vn_2 1.14398e-10
 Lvn_2 vn_2 vn_out 1.14398e-10
-Cvn_0 vn_in 0 1.83279e-14
-Cvn_1 vn_1 0 3.66559e-14
-Cvn_2 vn_2 0 3.66559e-14
-Cvn_3 vn_out 0 1.83279e-14
+Cvn_0 vn_in 0 1.87013e-14
+Cvn_1 vn_1 0 3.74025e-14
+Cvn_2 vn_2 0 3.74025e-14
+Cvn_3 vn_out 0 1.87013e-14
 Rvn_d0 vn_2 vn_d0 1.04592e+06
 Cvn_d0 vn_d0 0 3.04334e-15
 Rvn_d1 vn_2 vn_d1 242864
@@ -90,10 +90,10 @@ Ra1p_s5 a1p_r5 a1p_r6 1.46444
 La1p_s5 a1p_r5 a1p_r6 1.55382e-12
 La1p_1 a1p_r6 a1p_2 1.14398e-10
 La1p_2 a1p_2 a1p_out 1.14398e-10
-Ca1p_0 a1p_in 0 2.18232e-14
-Ca1p_1 a1p_1 0 4.36463e-14
-Ca1p_2 a1p_2 0 4.36463e-14
-Ca1p_3 a1p_out 0 2.18232e-14
+Ca1p_0 a1p_in 0 2.20098e-14
+Ca1p_1 a1p_1 0 4.40197e-14
+Ca1p_2 a1p_2 0 4.40197e-14
+Ca1p_3 a1p_out 0 2.20098e-14
 Ra1p_d0 a1p_2 a1p_d0 1.04592e+06
 Ca1p_d0 a1p_d0 0 3.04334e-15
 Ra1p_d1 a1p_2 a1p_d1 242864
@@ -123,10 +123,10 @@ Ra1n_s5 a1n_r5 a1n_r6 1.46444
 La1n_s5 a1n_r5 a1n_r6 1.55382e-12
 La1n_1 a1n_r6 a1n_2 1.14398e-10
 La1n_2 a1n_2 a1n_out 1.14398e-10
-Ca1n_0 a1n_in 0 2.18232e-14
-Ca1n_1 a1n_1 0 4.36463e-14
-Ca1n_2 a1n_2 0 4.36463e-14
-Ca1n_3 a1n_out 0 2.18232e-14
+Ca1n_0 a1n_in 0 2.20098e-14
+Ca1n_1 a1n_1 0 4.40197e-14
+Ca1n_2 a1n_2 0 4.40197e-14
+Ca1n_3 a1n_out 0 2.20098e-14
 Ra1n_d0 a1n_2 a1n_d0 1.04592e+06
 Ca1n_d0 a1n_d0 0 3.04334e-15
 Ra1n_d1 a1n_2 a1n_d1 242864
@@ -156,10 +156,10 @@ Ra2p_s5 a2p_r5 a2p_r6 1.46444
 La2p_s5 a2p_r5 a2p_r6 1.55382e-12
 La2p_1 a2p_r6 a2p_2 1.14398e-10
 La2p_2 a2p_2 a2p_out 1.14398e-10
-Ca2p_0 a2p_in 0 2.18232e-14
-Ca2p_1 a2p_1 0 4.36463e-14
-Ca2p_2 a2p_2 0 4.36463e-14
-Ca2p_3 a2p_out 0 2.18232e-14
+Ca2p_0 a2p_in 0 2.20098e-14
+Ca2p_1 a2p_1 0 4.40197e-14
+Ca2p_2 a2p_2 0 4.40197e-14
+Ca2p_3 a2p_out 0 2.20098e-14
 Ra2p_d0 a2p_2 a2p_d0 1.04592e+06
 Ca2p_d0 a2p_d0 0 3.04334e-15
 Ra2p_d1 a2p_2 a2p_d1 242864
@@ -189,10 +189,10 @@ Ra2n_s5 a2n_r5 a2n_r6 1.46444
 La2n_s5 a2n_r5 a2n_r6 1.55382e-12
 La2n_1 a2n_r6 a2n_2 1.14398e-10
 La2n_2 a2n_2 a2n_out 1.14398e-10
-Ca2n_0 a2n_in 0 2.18232e-14
-Ca2n_1 a2n_1 0 4.36463e-14
-Ca2n_2 a2n_2 0 4.36463e-14
-Ca2n_3 a2n_out 0 2.18232e-14
+Ca2n_0 a2n_in 0 2.20098e-14
+Ca2n_1 a2n_1 0 4.40197e-14
+Ca2n_2 a2n_2 0 4.40197e-14
+Ca2n_3 a2n_out 0 2.20098e-14
 Ra2n_d0 a2n_2 a2n_d0 1.04592e+06
 Ca2n_d0 a2n_d0 0 3.04334e-15
 Ra2n_d1 a2n_2 a2n_d1 242864
@@ -206,34 +206,34 @@ Ca2n_d4 a2n_d4 0 2.67038e-15
 Ra2n_d5 a2n_2 a2n_d5 310.757
 Ca2n_d5 a2n_d5 0 2.56076e-15
 * coupling
-Ca1p_m0 vp_in a1p_in 3.49524e-15
-Ca1p_m1 vp_1 a1p_1 6.99048e-15
-Ca1p_m2 vp_2 a1p_2 6.99048e-15
-Ca1p_m3 vp_out a1p_out 3.49524e-15
-Ka1p_0 Lvp_0 La1p_0 0.0258747
-Ka1p_1 Lvp_1 La1p_1 0.0258747
-Ka1p_2 Lvp_2 La1p_2 0.0258747
-Ca1n_m0 vn_in a1n_in 3.49524e-15
-Ca1n_m1 vn_1 a1n_1 6.99048e-15
-Ca1n_m2 vn_2 a1n_2 6.99048e-15
-Ca1n_m3 vn_out a1n_out 3.49524e-15
-Ka1n_0 Lvn_0 La1n_0 0.0258747
-Ka1n_1 Lvn_1 La1n_1 0.0258747
-Ka1n_2 Lvn_2 La1n_2 0.0258747
-Ca2p_m0 vp_in a2p_in 3.49524e-15
-Ca2p_m1 vp_1 a2p_1 6.99048e-15
-Ca2p_m2 vp_2 a2p_2 6.99048e-15
-Ca2p_m3 vp_out a2p_out 3.49524e-15
-Ka2p_0 Lvp_0 La2p_0 0.0258747
-Ka2p_1 Lvp_1 La2p_1 0.0258747
-Ka2p_2 Lvp_2 La2p_2 0.0258747
-Ca2n_m0 vn_in a2n_in 3.49524e-15
-Ca2n_m1 vn_1 a2n_1 6.99048e-15
-Ca2n_m2 vn_2 a2n_2 6.99048e-15
-Ca2n_m3 vn_out a2n_out 3.49524e-15
-Ka2n_0 Lvn_0 La2n_0 0.0258747
-Ka2n_1 Lvn_1 La2n_1 0.0258747
-Ka2n_2 Lvn_2 La2n_2 0.0258747
+Ca1p_m0 vp_in a1p_in 3.30857e-15
+Ca1p_m1 vp_1 a1p_1 6.61714e-15
+Ca1p_m2 vp_2 a1p_2 6.61714e-15
+Ca1p_m3 vp_out a1p_out 3.30857e-15
+Ka1p_0 Lvp_0 La1p_0 0.0244761
+Ka1p_1 Lvp_1 La1p_1 0.0244761
+Ka1p_2 Lvp_2 La1p_2 0.0244761
+Ca1n_m0 vn_in a1n_in 3.30857e-15
+Ca1n_m1 vn_1 a1n_1 6.61714e-15
+Ca1n_m2 vn_2 a1n_2 6.61714e-15
+Ca1n_m3 vn_out a1n_out 3.30857e-15
+Ka1n_0 Lvn_0 La1n_0 0.0244761
+Ka1n_1 Lvn_1 La1n_1 0.0244761
+Ka1n_2 Lvn_2 La1n_2 0.0244761
+Ca2p_m0 vp_in a2p_in 3.30857e-15
+Ca2p_m1 vp_1 a2p_1 6.61714e-15
+Ca2p_m2 vp_2 a2p_2 6.61714e-15
+Ca2p_m3 vp_out a2p_out 3.30857e-15
+Ka2p_0 Lvp_0 La2p_0 0.0244761
+Ka2p_1 Lvp_1 La2p_1 0.0244761
+Ka2p_2 Lvp_2 La2p_2 0.0244761
+Ca2n_m0 vn_in a2n_in 3.30857e-15
+Ca2n_m1 vn_1 a2n_1 6.61714e-15
+Ca2n_m2 vn_2 a2n_2 6.61714e-15
+Ca2n_m3 vn_out a2n_out 3.30857e-15
+Ka2n_0 Lvn_0 La2n_0 0.0244761
+Ka2n_1 Lvn_1 La2n_1 0.0244761
+Ka2n_2 Lvn_2 La2n_2 0.0244761
 .ends
 
 .subckt channel_stretch_connector_tx vp_in vn_in a1p_in a1n_in a2p_in a2n_in vp_out vn_out a1p_out a1n_out a2p_out a2n_out
@@ -254,10 +254,10 @@ Rvp_s5 vp_r5 vp_r6 0.491501
 Lvp_s5 vp_r5 vp_r6 5.21498e-13
 Lvp_1 vp_r6 vp_2 1.54832e-10
 Lvp_2 vp_2 vp_out 1.54832e-10
-Cvp_0 vp_in 0 1.92387e-14
-Cvp_1 vp_1 0 3.84774e-14
-Cvp_2 vp_2 0 3.84774e-14
-Cvp_3 vp_out 0 1.92387e-14
+Cvp_0 vp_in 0 1.96067e-14
+Cvp_1 vp_1 0 3.92134e-14
+Cvp_2 vp_2 0 3.92134e-14
+Cvp_3 vp_out 0 1.96067e-14
 Rvp_d0 vp_2 vp_d0 3.97453e+06
 Cvp_d0 vp_d0 0 8.00874e-16
 Rvp_d1 vp_2 vp_d1 922887
@@ -287,10 +287,10 @@ Rvn_s5 vn_r5 vn_r6 0.491501
 Lvn_s5 vn_r5 vn_r6 5.21498e-13
 Lvn_1 vn_r6 vn_2 1.54832e-10
 Lvn_2 vn_2 vn_out 1.54832e-10
-Cvn_0 vn_in 0 1.92387e-14
-Cvn_1 vn_1 0 3.84774e-14
-Cvn_2 vn_2 0 3.84774e-14
-Cvn_3 vn_out 0 1.92387e-14
+Cvn_0 vn_in 0 1.96067e-14
+Cvn_1 vn_1 0 3.92134e-14
+Cvn_2 vn_2 0 3.92134e-14
+Cvn_3 vn_out 0 1.96067e-14
 Rvn_d0 vn_2 vn_d0 3.97453e+06
 Cvn_d0 vn_d0 0 8.00874e-16
 Rvn_d1 vn_2 vn_d1 922887
@@ -320,10 +320,10 @@ Ra1p_s5 a1p_r5 a1p_r6 0.491501
 La1p_s5 a1p_r5 a1p_r6 5.21498e-13
 La1p_1 a1p_r6 a1p_2 1.54832e-10
 La1p_2 a1p_2 a1p_out 1.54832e-10
-Ca1p_0 a1p_in 0 2.26894e-14
-Ca1p_1 a1p_1 0 4.53787e-14
-Ca1p_2 a1p_2 0 4.53787e-14
-Ca1p_3 a1p_out 0 2.26894e-14
+Ca1p_0 a1p_in 0 2.28734e-14
+Ca1p_1 a1p_1 0 4.57467e-14
+Ca1p_2 a1p_2 0 4.57467e-14
+Ca1p_3 a1p_out 0 2.28734e-14
 Ra1p_d0 a1p_2 a1p_d0 3.97453e+06
 Ca1p_d0 a1p_d0 0 8.00874e-16
 Ra1p_d1 a1p_2 a1p_d1 922887
@@ -353,10 +353,10 @@ Ra1n_s5 a1n_r5 a1n_r6 0.491501
 La1n_s5 a1n_r5 a1n_r6 5.21498e-13
 La1n_1 a1n_r6 a1n_2 1.54832e-10
 La1n_2 a1n_2 a1n_out 1.54832e-10
-Ca1n_0 a1n_in 0 2.26894e-14
-Ca1n_1 a1n_1 0 4.53787e-14
-Ca1n_2 a1n_2 0 4.53787e-14
-Ca1n_3 a1n_out 0 2.26894e-14
+Ca1n_0 a1n_in 0 2.28734e-14
+Ca1n_1 a1n_1 0 4.57467e-14
+Ca1n_2 a1n_2 0 4.57467e-14
+Ca1n_3 a1n_out 0 2.28734e-14
 Ra1n_d0 a1n_2 a1n_d0 3.97453e+06
 Ca1n_d0 a1n_d0 0 8.00874e-16
 Ra1n_d1 a1n_2 a1n_d1 922887
@@ -386,10 +386,10 @@ Ra2p_s5 a2p_r5 a2p_r6 0.491501
 La2p_s5 a2p_r5 a2p_r6 5.21498e-13
 La2p_1 a2p_r6 a2p_2 1.54832e-10
 La2p_2 a2p_2 a2p_out 1.54832e-10
-Ca2p_0 a2p_in 0 2.26894e-14
-Ca2p_1 a2p_1 0 4.53787e-14
-Ca2p_2 a2p_2 0 4.53787e-14
-Ca2p_3 a2p_out 0 2.26894e-14
+Ca2p_0 a2p_in 0 2.28734e-14
+Ca2p_1 a2p_1 0 4.57467e-14
+Ca2p_2 a2p_2 0 4.57467e-14
+Ca2p_3 a2p_out 0 2.28734e-14
 Ra2p_d0 a2p_2 a2p_d0 3.97453e+06
 Ca2p_d0 a2p_d0 0 8.00874e-16
 Ra2p_d1 a2p_2 a2p_d1 922887
@@ -419,10 +419,10 @@ Ra2n_s5 a2n_r5 a2n_r6 0.491501
 La2n_s5 a2n_r5 a2n_r6 5.21498e-13
 La2n_1 a2n_r6 a2n_2 1.54832e-10
 La2n_2 a2n_2 a2n_out 1.54832e-10
-Ca2n_0 a2n_in 0 2.26894e-14
-Ca2n_1 a2n_1 0 4.53787e-14
-Ca2n_2 a2n_2 0 4.53787e-14
-Ca2n_3 a2n_out 0 2.26894e-14
+Ca2n_0 a2n_in 0 2.28734e-14
+Ca2n_1 a2n_1 0 4.57467e-14
+Ca2n_2 a2n_2 0 4.57467e-14
+Ca2n_3 a2n_out 0 2.28734e-14
 Ra2n_d0 a2n_2 a2n_d0 3.97453e+06
 Ca2n_d0 a2n_d0 0 8.00874e-16
 Ra2n_d1 a2n_2 a2n_d1 922887
@@ -436,103 +436,103 @@ Ca2n_d4 a2n_d4 0 7.02727e-16
 Ra2n_d5 a2n_2 a2n_d5 1180.88
 Ca2n_d5 a2n_d5 0 6.7388e-16
 * coupling
-Ca1p_m0 vp_in a1p_in 3.45067e-15
-Ca1p_m1 vp_1 a1p_1 6.90133e-15
-Ca1p_m2 vp_2 a1p_2 6.90133e-15
-Ca1p_m3 vp_out a1p_out 3.45067e-15
-Ka1p_0 Lvp_0 La1p_0 0.0259377
-Ka1p_1 Lvp_1 La1p_1 0.0259377
-Ka1p_2 Lvp_2 La1p_2 0.0259377
-Ca1n_m0 vn_in a1n_in 3.45067e-15
-Ca1n_m1 vn_1 a1n_1 6.90133e-15
-Ca1n_m2 vn_2 a1n_2 6.90133e-15
-Ca1n_m3 vn_out a1n_out 3.45067e-15
-Ka1n_0 Lvn_0 La1n_0 0.0259377
-Ka1n_1 Lvn_1 La1n_1 0.0259377
-Ka1n_2 Lvn_2 La1n_2 0.0259377
-Ca2p_m0 vp_in a2p_in 3.45067e-15
-Ca2p_m1 vp_1 a2p_1 6.90133e-15
-Ca2p_m2 vp_2 a2p_2 6.90133e-15
-Ca2p_m3 vp_out a2p_out 3.45067e-15
-Ka2p_0 Lvp_0 La2p_0 0.0259377
-Ka2p_1 Lvp_1 La2p_1 0.0259377
-Ka2p_2 Lvp_2 La2p_2 0.0259377
-Ca2n_m0 vn_in a2n_in 3.45067e-15
-Ca2n_m1 vn_1 a2n_1 6.90133e-15
-Ca2n_m2 vn_2 a2n_2 6.90133e-15
-Ca2n_m3 vn_out a2n_out 3.45067e-15
-Ka2n_0 Lvn_0 La2n_0 0.0259377
-Ka2n_1 Lvn_1 La2n_1 0.0259377
-Ka2n_2 Lvn_2 La2n_2 0.0259377
+Ca1p_m0 vp_in a1p_in 3.26667e-15
+Ca1p_m1 vp_1 a1p_1 6.53333e-15
+Ca1p_m2 vp_2 a1p_2 6.53333e-15
+Ca1p_m3 vp_out a1p_out 3.26667e-15
+Ka1p_0 Lvp_0 La1p_0 0.0245599
+Ka1p_1 Lvp_1 La1p_1 0.0245599
+Ka1p_2 Lvp_2 La1p_2 0.0245599
+Ca1n_m0 vn_in a1n_in 3.26667e-15
+Ca1n_m1 vn_1 a1n_1 6.53333e-15
+Ca1n_m2 vn_2 a1n_2 6.53333e-15
+Ca1n_m3 vn_out a1n_out 3.26667e-15
+Ka1n_0 Lvn_0 La1n_0 0.0245599
+Ka1n_1 Lvn_1 La1n_1 0.0245599
+Ka1n_2 Lvn_2 La1n_2 0.0245599
+Ca2p_m0 vp_in a2p_in 3.26667e-15
+Ca2p_m1 vp_1 a2p_1 6.53333e-15
+Ca2p_m2 vp_2 a2p_2 6.53333e-15
+Ca2p_m3 vp_out a2p_out 3.26667e-15
+Ka2p_0 Lvp_0 La2p_0 0.0245599
+Ka2p_1 Lvp_1 La2p_1 0.0245599
+Ka2p_2 Lvp_2 La2p_2 0.0245599
+Ca2n_m0 vn_in a2n_in 3.26667e-15
+Ca2n_m1 vn_1 a2n_1 6.53333e-15
+Ca2n_m2 vn_2 a2n_2 6.53333e-15
+Ca2n_m3 vn_out a2n_out 3.26667e-15
+Ka2n_0 Lvn_0 La2n_0 0.0245599
+Ka2n_1 Lvn_1 La2n_1 0.0245599
+Ka2n_2 Lvn_2 La2n_2 0.0245599
 .ends
 
 .subckt channel_stretch_cable vp_in vn_in vp_out vn_out
 * vp
-Lvp_0 vp_in vp_1 9.31042e-11
-Rvp_dc vp_1 vp_r0 0.0102716
-Rvp_s0 vp_r0 vp_r1 0.558359
-Lvp_s0 vp_r0 vp_r1 2.96219e-09
-Rvp_s1 vp_r1 vp_r2 0.466121
-Lvp_s1 vp_r1 vp_r2 4.50198e-10
-Rvp_s2 vp_r2 vp_r3 1.42959
-Lvp_s2 vp_r2 vp_r3 2.51375e-10
-Rvp_s3 vp_r3 vp_r4 3.20105
-Lvp_s3 vp_r3 vp_r4 1.02473e-10
-Rvp_s4 vp_r4 vp_r5 8.51185
-Lvp_s4 vp_r4 vp_r5 4.96074e-11
-Rvp_s5 vp_r5 vp_r6 20.6152
-Lvp_s5 vp_r5 vp_r6 2.18734e-11
-Lvp_1 vp_r6 vp_2 9.31042e-11
-Lvp_2 vp_2 vp_out 9.31042e-11
-Cvp_0 vp_in 0 1.84891e-14
-Cvp_1 vp_1 0 3.69781e-14
-Cvp_2 vp_2 0 3.69781e-14
-Cvp_3 vp_out 0 1.84891e-14
-Rvp_d0 vp_2 vp_d0 7851.68
-Cvp_d0 vp_d0 0 4.05404e-13
-Rvp_d1 vp_2 vp_d1 4653.4
-Cvp_d1 vp_d1 0 1.30217e-13
-Rvp_d2 vp_2 vp_d2 1606.72
-Cvp_d2 vp_d2 0 7.17937e-14
-Rvp_d3 vp_2 vp_d3 750.532
-Cvp_d3 vp_d3 0 2.9258e-14
-Rvp_d4 vp_2 vp_d4 246.416
-Cvp_d4 vp_d4 0 1.69642e-14
-Rvp_d5 vp_2 vp_d5 166.46
-Cvp_d5 vp_d5 0 4.78058e-15
+Lvp_0 vp_in vp_1 9.16841e-11
+Rvp_dc vp_1 vp_r0 0.0101263
+Rvp_s0 vp_r0 vp_r1 0.537316
+Lvp_s0 vp_r0 vp_r1 2.85055e-09
+Rvp_s1 vp_r1 vp_r2 0.449978
+Lvp_s1 vp_r1 vp_r2 4.34606e-10
+Rvp_s2 vp_r2 vp_r3 1.3798
+Lvp_s2 vp_r2 vp_r3 2.4262e-10
+Rvp_s3 vp_r3 vp_r4 3.09273
+Lvp_s3 vp_r3 vp_r4 9.90054e-11
+Rvp_s4 vp_r4 vp_r5 8.23218
+Lvp_s4 vp_r4 vp_r5 4.79775e-11
+Rvp_s5 vp_r5 vp_r6 20.0209
+Lvp_s5 vp_r5 vp_r6 2.12428e-11
+Lvp_1 vp_r6 vp_2 9.16841e-11
+Lvp_2 vp_2 vp_out 9.16841e-11
+Cvp_0 vp_in 0 1.82072e-14
+Cvp_1 vp_1 0 3.64144e-14
+Cvp_2 vp_2 0 3.64144e-14
+Cvp_3 vp_out 0 1.82072e-14
+Rvp_d0 vp_2 vp_d0 8039.18
+Cvp_d0 vp_d0 0 3.95948e-13
+Rvp_d1 vp_2 vp_d1 4820.79
+Cvp_d1 vp_d1 0 1.25696e-13
+Rvp_d2 vp_2 vp_d2 1661.75
+Cvp_d2 vp_d2 0 6.94161e-14
+Rvp_d3 vp_2 vp_d3 777.081
+Cvp_d3 vp_d3 0 2.82584e-14
+Rvp_d4 vp_2 vp_d4 254.309
+Cvp_d4 vp_d4 0 1.64377e-14
+Rvp_d5 vp_2 vp_d5 171.12
+Cvp_d5 vp_d5 0 4.65039e-15
 * vn
-Lvn_0 vn_in vn_1 9.31042e-11
-Rvn_dc vn_1 vn_r0 0.0102716
-Rvn_s0 vn_r0 vn_r1 0.558359
-Lvn_s0 vn_r0 vn_r1 2.96219e-09
-Rvn_s1 vn_r1 vn_r2 0.466121
-Lvn_s1 vn_r1 vn_r2 4.50198e-10
-Rvn_s2 vn_r2 vn_r3 1.42959
-Lvn_s2 vn_r2 vn_r3 2.51375e-10
-Rvn_s3 vn_r3 vn_r4 3.20105
-Lvn_s3 vn_r3 vn_r4 1.02473e-10
-Rvn_s4 vn_r4 vn_r5 8.51185
-Lvn_s4 vn_r4 vn_r5 4.96074e-11
-Rvn_s5 vn_r5 vn_r6 20.6152
-Lvn_s5 vn_r5 vn_r6 2.18734e-11
-Lvn_1 vn_r6 vn_2 9.31042e-11
-Lvn_2 vn_2 vn_out 9.31042e-11
-Cvn_0 vn_in 0 1.84891e-14
-Cvn_1 vn_1 0 3.69781e-14
-Cvn_2 vn_2 0 3.69781e-14
-Cvn_3 vn_out 0 1.84891e-14
-Rvn_d0 vn_2 vn_d0 7851.68
-Cvn_d0 vn_d0 0 4.05404e-13
-Rvn_d1 vn_2 vn_d1 4653.4
-Cvn_d1 vn_d1 0 1.30217e-13
-Rvn_d2 vn_2 vn_d2 1606.72
-Cvn_d2 vn_d2 0 7.17937e-14
-Rvn_d3 vn_2 vn_d3 750.532
-Cvn_d3 vn_d3 0 2.9258e-14
-Rvn_d4 vn_2 vn_d4 246.416
-Cvn_d4 vn_d4 0 1.69642e-14
-Rvn_d5 vn_2 vn_d5 166.46
-Cvn_d5 vn_d5 0 4.78058e-15
+Lvn_0 vn_in vn_1 9.16841e-11
+Rvn_dc vn_1 vn_r0 0.0101263
+Rvn_s0 vn_r0 vn_r1 0.537316
+Lvn_s0 vn_r0 vn_r1 2.85055e-09
+Rvn_s1 vn_r1 vn_r2 0.449978
+Lvn_s1 vn_r1 vn_r2 4.34606e-10
+Rvn_s2 vn_r2 vn_r3 1.3798
+Lvn_s2 vn_r2 vn_r3 2.4262e-10
+Rvn_s3 vn_r3 vn_r4 3.09273
+Lvn_s3 vn_r3 vn_r4 9.90054e-11
+Rvn_s4 vn_r4 vn_r5 8.23218
+Lvn_s4 vn_r4 vn_r5 4.79775e-11
+Rvn_s5 vn_r5 vn_r6 20.0209
+Lvn_s5 vn_r5 vn_r6 2.12428e-11
+Lvn_1 vn_r6 vn_2 9.16841e-11
+Lvn_2 vn_2 vn_out 9.16841e-11
+Cvn_0 vn_in 0 1.82072e-14
+Cvn_1 vn_1 0 3.64144e-14
+Cvn_2 vn_2 0 3.64144e-14
+Cvn_3 vn_out 0 1.82072e-14
+Rvn_d0 vn_2 vn_d0 8039.18
+Cvn_d0 vn_d0 0 3.95948e-13
+Rvn_d1 vn_2 vn_d1 4820.79
+Cvn_d1 vn_d1 0 1.25696e-13
+Rvn_d2 vn_2 vn_d2 1661.75
+Cvn_d2 vn_d2 0 6.94161e-14
+Rvn_d3 vn_2 vn_d3 777.081
+Cvn_d3 vn_d3 0 2.82584e-14
+Rvn_d4 vn_2 vn_d4 254.309
+Cvn_d4 vn_d4 0 1.64377e-14
+Rvn_d5 vn_2 vn_d5 171.12
+Cvn_d5 vn_d5 0 4.65039e-15
 .ends
 
 .subckt channel_stretch_connector_rx vp_in vn_in vp_out vn_out
@@ -686,31 +686,31 @@ Xconnector_tx_1 vp_connector_tx_1 vn_connector_tx_1 a1p_connector_tx_1 a1n_conne
 Xconnector_tx_2 vp_connector_tx_2 vn_connector_tx_2 a1p_connector_tx_2 a1n_connector_tx_2 a2p_connector_tx_2 a2n_connector_tx_2 vp_connector_tx_3 vn_connector_tx_3 a1p_connector_tx_3 a1n_connector_tx_3 a2p_connector_tx_3 a2n_connector_tx_3 channel_stretch_connector_tx
 Xconnector_tx_3 vp_connector_tx_3 vn_connector_tx_3 a1p_connector_tx_3 a1n_connector_tx_3 a2p_connector_tx_3 a2n_connector_tx_3 vp_connector_tx_4 vn_connector_tx_4 a1p_connector_tx_4 a1n_connector_tx_4 a2p_connector_tx_4 a2n_connector_tx_4 channel_stretch_connector_tx
 Xconnector_tx_4 vp_connector_tx_4 vn_connector_tx_4 a1p_connector_tx_4 a1n_connector_tx_4 a2p_connector_tx_4 a2n_connector_tx_4 vp_connector_tx_5 vn_connector_tx_5 a1p_connector_tx_5 a1n_connector_tx_5 a2p_connector_tx_5 a2n_connector_tx_5 channel_stretch_connector_tx
-* aggressor ends, 17.355 dB pad and receiver
-Ra1p_pad1 a1p_connector_tx_5 a1p_mid 38.0594
-Ra1p_pad2 a1p_mid 0 13.8137
-Ra1p_pad3 a1p_mid a1p_far 38.0594
+* aggressor ends, 16.7943 dB pad and receiver
+Ra1p_pad1 a1p_connector_tx_5 a1p_mid 37.3638
+Ra1p_pad2 a1p_mid 0 14.7729
+Ra1p_pad3 a1p_mid a1p_far 37.3638
 Ca1p_ac a1p_far a1p_pad 1e-07
 Ra1p_rx a1p_pad 0 50
-Ca1p_pad a1p_pad 0 150f
-Ra1n_pad1 a1n_connector_tx_5 a1n_mid 38.0594
-Ra1n_pad2 a1n_mid 0 13.8137
-Ra1n_pad3 a1n_mid a1n_far 38.0594
+Ca1p_pad a1p_pad 0 1.5e-13
+Ra1n_pad1 a1n_connector_tx_5 a1n_mid 37.3638
+Ra1n_pad2 a1n_mid 0 14.7729
+Ra1n_pad3 a1n_mid a1n_far 37.3638
 Ca1n_ac a1n_far a1n_pad 1e-07
 Ra1n_rx a1n_pad 0 50
-Ca1n_pad a1n_pad 0 150f
-Ra2p_pad1 a2p_connector_tx_5 a2p_mid 38.0594
-Ra2p_pad2 a2p_mid 0 13.8137
-Ra2p_pad3 a2p_mid a2p_far 38.0594
+Ca1n_pad a1n_pad 0 1.5e-13
+Ra2p_pad1 a2p_connector_tx_5 a2p_mid 37.3638
+Ra2p_pad2 a2p_mid 0 14.7729
+Ra2p_pad3 a2p_mid a2p_far 37.3638
 Ca2p_ac a2p_far a2p_pad 1e-07
 Ra2p_rx a2p_pad 0 50
-Ca2p_pad a2p_pad 0 150f
-Ra2n_pad1 a2n_connector_tx_5 a2n_mid 38.0594
-Ra2n_pad2 a2n_mid 0 13.8137
-Ra2n_pad3 a2n_mid a2n_far 38.0594
+Ca2p_pad a2p_pad 0 1.5e-13
+Ra2n_pad1 a2n_connector_tx_5 a2n_mid 37.3638
+Ra2n_pad2 a2n_mid 0 14.7729
+Ra2n_pad3 a2n_mid a2n_far 37.3638
 Ca2n_ac a2n_far a2n_pad 1e-07
 Ra2n_rx a2n_pad 0 50
-Ca2n_pad a2n_pad 0 150f
+Ca2n_pad a2n_pad 0 1.5e-13
 Xcable_0 vp_connector_tx_5 vn_connector_tx_5 vp_cable_1 vn_cable_1 channel_stretch_cable
 Xcable_1 vp_cable_1 vn_cable_1 vp_cable_2 vn_cable_2 channel_stretch_cable
 Xcable_2 vp_cable_2 vn_cable_2 vp_cable_3 vn_cable_3 channel_stretch_cable
@@ -730,8 +730,8 @@ Xcable_15 vp_cable_15 vn_cable_15 vp_cable_16 vn_cable_16 channel_stretch_cable
 Xcable_16 vp_cable_16 vn_cable_16 vp_cable_17 vn_cable_17 channel_stretch_cable
 Xcable_17 vp_cable_17 vn_cable_17 vp_cable_18 vn_cable_18 channel_stretch_cable
 Xcable_18 vp_cable_18 vn_cable_18 vp_cable_19 vn_cable_19 channel_stretch_cable
-Tvp_cable vp_cable_19 0 vp_cable_t 0 z0=50.1922 td=1.88386e-09 rel=10
-Tvn_cable vn_cable_19 0 vn_cable_t 0 z0=50.1922 td=1.88386e-09 rel=10
+Tvp_cable vp_cable_19 0 vp_cable_t 0 z0=50.1922 td=1.85722e-09 rel=10
+Tvn_cable vn_cable_19 0 vn_cable_t 0 z0=50.1922 td=1.85722e-09 rel=10
 Xconnector_rx_0 vp_cable_t vn_cable_t vp_connector_rx_1 vn_connector_rx_1 channel_stretch_connector_rx
 Tvp_connector_rx vp_connector_rx_1 0 vp_connector_rx_t 0 z0=54.4441 td=4.04819e-11 rel=10
 Tvn_connector_rx vn_connector_rx_1 0 vn_connector_rx_t 0 z0=54.4441 td=4.04819e-11 rel=10
