@@ -46,3 +46,22 @@ the run that showed them and come from the schematic (transistors) unless marked
   (Vds 0.2 V) and the reference diode (Vds equal to Vgs) differ by about 12 %, so the tails and
   the DAC's fixed sources were sized in simulation rather than by ratio. The DAC common mode then
   stays within 6 mV of the CTLE's at every corner (operating point, transistors).
+
+## Channels
+
+- **Full RLGC ladders were too slow for the lane.** The first ladders (seven skin and seven
+  dielectric branches, about 230 sections on the long channel) cost about 800 s for a 25 ns
+  transient with three driven pairs. Each uncoupled segment now keeps 5 % of its delay in the
+  ladder and a lossless T line carries the rest, with the ladder fitted to the exact line with
+  that delay removed (scaling L and C alone gave the loss wrong by 0.5 to 1 dB, because the skin
+  effect's internal inductance does not scale). The crosstalk sits in the transmitter's package
+  and connector, which keep their full delay. The long ladder has 664 elements and costs about
+  53 s.
+- **The library's victim ignored its neighbours.** Crosstalk made in the transmitter's package
+  needs strong coupling (kc about 0.09 on the long channel) to reach −30 dB at the receiver. The
+  ladder's victim was loaded by both neighbours, but the library solved it as a lone line, so the
+  ladder lost up to 1.40 dB (long) and 2.73 dB (stretch) more than the library below 16 GHz
+  (`make -C channels test`, model). The library now solves the three lines together by modal
+  decomposition (the segment matrices are tridiagonal with equal diagonals, so the modes are
+  exact), and the descriptions were retuned. Ladder and library now agree within 0.26 dB over
+  100 MHz to 16 GHz on every channel.
