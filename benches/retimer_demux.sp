@@ -1,0 +1,304 @@
+retimer and demux at 8 GHz with six slice streams
+
+.param ui=62.5p
+.param period={2*ui}
+.param t0=100p
+
+* BENCH GATES
+.subckt bench_inv a y vdd vss nf=1
+Nn y a vss vss nmos_rvt l=20n nfin=2 nf={nf} adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Np y a vdd vdd pmos_rvt l=20n nfin=2 nf={nf} adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+.ends bench_inv
+
+* stand-in for a logic flop input at the end of a 50 um output wire
+.subckt logic_load a vdd vss
+Nn y a vss vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Np y a vdd vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Cy y vss {10f*cfac*wl}
+.ends logic_load
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vdut vdut 0 {vdd}
+
+* CMOS CLOCKS AS THE CML2CMOS BUFFERS DELIVER THEM
+Vckd ckd_src 0 PULSE(0 {vdd} {t0} 15p 15p {ui-15p} {period})
+Vcke cke_src 0 PULSE(0 {vdd} {t0+ui/2} 15p 15p {ui-15p} {period})
+Vckdb ckdb_src 0 PULSE(0 {vdd} {t0+ui} 15p 15p {ui-15p} {period})
+Vckeb ckeb_src 0 PULSE(0 {vdd} {t0+1.5*ui} 15p 15p {ui-15p} {period})
+Rckd ckd_src ckd_in {50*rfac}
+Rcke cke_src cke_in {50*rfac}
+Rckdb ckdb_src ckdb_in {50*rfac}
+Rckeb ckeb_src ckeb_in {50*rfac}
+Xckd1 ckd_in ckd_mid vdd 0 bench_inv nf=2
+Xcke1 cke_in cke_mid vdd 0 bench_inv nf=2
+Xckdb1 ckdb_in ckdb_mid vdd 0 bench_inv nf=2
+Xckeb1 ckeb_in ckeb_mid vdd 0 bench_inv nf=2
+Xckd2 ckd_mid ckd vdd 0 bench_inv nf=8
+Xcke2 cke_mid cke vdd 0 bench_inv nf=8
+Xckdb2 ckdb_mid ckdb vdd 0 bench_inv nf=8
+Xckeb2 ckeb_mid ckeb vdd 0 bench_inv nf=8
+Cw_ckd ckd 0 {8f*cfac*wl}
+Cw_cke cke 0 {8f*cfac*wl}
+Cw_ckdb ckdb 0 {8f*cfac*wl}
+Cw_ckeb ckeb 0 {8f*cfac*wl}
+
+* dummy loads on the edge clocks, equal to the retimer's own inverter on ckd and ckdb
+Ndum_cke_n dum_cke cke 0 0 nmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
+Ndum_cke_p dum_cke cke vdd vdd pmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
+Ndum_ckeb_n dum_ckeb ckeb 0 0 nmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
+Ndum_ckeb_p dum_ckeb ckeb vdd vdd pmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
+
+* SLICER OUTPUTS
+* Each stream repeats a pattern of its own odd length and changes 45 ps after its sampling
+* clock, so that a bit slip, a swapped stream or a reversed word shows up as errors.
+Vs_d_even s_d_even 0 PWL(0 0 10p {vdd} 125p {vdd} 135p {vdd} 250p {vdd} 260p 0 375p 0 385p {vdd} 500p {vdd} 510p 0 625p 0) r=0 td={t0+45p}
+Vs_d_odd s_d_odd 0 PWL(0 0 10p {vdd} 125p {vdd} 135p 0 250p 0 260p 0 375p 0 385p {vdd} 500p {vdd} 510p {vdd} 625p {vdd} 635p {vdd} 750p {vdd} 760p 0 875p 0) r=0 td={t0+ui+45p}
+Vs_r_even s_r_even 0 PWL(0 0 10p {vdd} 125p {vdd} 135p {vdd} 250p {vdd} 260p 0 375p 0 385p 0 500p 0 510p 0 625p 0 635p {vdd} 750p {vdd} 760p 0 875p 0 885p {vdd} 1000p {vdd} 1010p 0 1125p 0) r=0 td={t0+45p}
+Vs_r_odd s_r_odd 0 PWL(0 0 10p {vdd} 125p {vdd} 135p 0 250p 0 260p {vdd} 375p {vdd} 385p {vdd} 500p {vdd} 510p {vdd} 625p {vdd} 635p 0 750p 0 760p 0 875p 0 885p {vdd} 1000p {vdd} 1010p 0 1125p 0 1135p 0 1250p 0 1260p 0 1375p 0) r=0 td={t0+ui+45p}
+Vs_e_even s_e_even 0 PWL(0 {vdd} 10p {vdd} 125p {vdd} 135p {vdd} 250p {vdd} 260p 0 375p 0 385p 0 500p 0 510p {vdd} 625p {vdd} 635p 0 750p 0 760p 0 875p 0 885p 0 1000p 0 1010p {vdd} 1125p {vdd} 1135p {vdd} 1250p {vdd} 1260p {vdd} 1375p {vdd} 1385p 0 1500p 0 1510p {vdd} 1625p {vdd}) r=0 td={t0+ui/2+45p}
+Vs_e_odd s_e_odd 0 PWL(0 0 10p {vdd} 125p {vdd} 135p 0 250p 0 260p {vdd} 375p {vdd} 385p 0 500p 0 510p 0 625p 0 635p {vdd} 750p {vdd} 760p {vdd} 875p {vdd} 885p 0 1000p 0 1010p {vdd} 1125p {vdd} 1135p {vdd} 1250p {vdd} 1260p {vdd} 1375p {vdd} 1385p {vdd} 1500p {vdd} 1510p 0 1625p 0 1635p 0 1750p 0 1760p 0 1875p 0) r=0 td={t0+1.5*ui+45p}
+Xs_d_even s_d_even sl_d_even vdd 0 bench_inv nf=2
+Xs_d_odd s_d_odd sl_d_odd vdd 0 bench_inv nf=2
+Xs_r_even s_r_even sl_r_even vdd 0 bench_inv nf=2
+Xs_r_odd s_r_odd sl_r_odd vdd 0 bench_inv nf=2
+Xs_e_even s_e_even sl_e_even vdd 0 bench_inv nf=2
+Xs_e_odd s_e_odd sl_e_odd vdd 0 bench_inv nf=2
+
+* RANK-1 FLOPS AS IN THE SLICES
+* The bench inverter above inverts each pattern, which the check below does not care about.
+Xf_d_even sl_d_even ckeb d_even vdd 0 dff
+Xf_r_even sl_r_even ckeb r_even vdd 0 dff
+Xf_d_odd sl_d_odd cke d_odd vdd 0 dff
+Xf_r_odd sl_r_odd cke r_odd vdd 0 dff
+Xf_e_even sl_e_even ckd e_even vdd 0 dff
+Xf_e_odd sl_e_odd ckdb e_odd vdd 0 dff
+
+* RETIMER AND DEMUX
+* Paths are relative to the run folder that scripts/ngrun makes (build/run/NAME-CORNER).
+.include ../../../netlists/retimer.sp
+.include ../../../netlists/demux.sp
+Xret d_even r_even e_even d_odd r_odd e_odd ckd ckdb cke ckeb
++ rt_d_even rt_r_even rt_e_even rt_d_odd rt_r_odd rt_e_odd ck8 vdut 0 retimer
+Xdmx rt_d_even rt_r_even rt_e_even rt_d_odd rt_r_odd rt_e_odd ck8 rstb
++ data0 data1 data2 data3 data4 data5 data6 data7
++ edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7
++ err0 err1 err2 err3 err4 err5 err6 err7 clk2g vdut 0 demux
+
+* WIRE BETWEEN BLOCKS
+* Slices to retimer and retimer to demux are taken as 10 um, ck8 as 30 um, outputs as 50 um.
+Cw_d_even d_even 0 {max(1f, 0.2f*10)*cfac*wl}
+Cw_r_even r_even 0 {max(1f, 0.2f*10)*cfac*wl}
+Cw_e_even e_even 0 {max(1f, 0.2f*10)*cfac*wl}
+Cw_d_odd d_odd 0 {max(1f, 0.2f*10)*cfac*wl}
+Cw_r_odd r_odd 0 {max(1f, 0.2f*10)*cfac*wl}
+Cw_e_odd e_odd 0 {max(1f, 0.2f*10)*cfac*wl}
+Cw_rt_d_even rt_d_even 0 {max(1f, 0.2f*10)*cfac*wl}
+Cw_rt_r_even rt_r_even 0 {max(1f, 0.2f*10)*cfac*wl}
+Cw_rt_e_even rt_e_even 0 {max(1f, 0.2f*10)*cfac*wl}
+Cw_rt_d_odd rt_d_odd 0 {max(1f, 0.2f*10)*cfac*wl}
+Cw_rt_r_odd rt_r_odd 0 {max(1f, 0.2f*10)*cfac*wl}
+Cw_rt_e_odd rt_e_odd 0 {max(1f, 0.2f*10)*cfac*wl}
+Cw_ck8 ck8 0 {max(1f, 0.2f*30)*cfac*wl}
+Cw_clk2g clk2g 0 {max(1f, 0.2f*50)*cfac*wl}
+Xl_clk2g clk2g vdd 0 logic_load
+Cw_data0 data0 0 {max(1f, 0.2f*50)*cfac*wl}
+Cw_data1 data1 0 {max(1f, 0.2f*50)*cfac*wl}
+Cw_data2 data2 0 {max(1f, 0.2f*50)*cfac*wl}
+Cw_data3 data3 0 {max(1f, 0.2f*50)*cfac*wl}
+Cw_data4 data4 0 {max(1f, 0.2f*50)*cfac*wl}
+Cw_data5 data5 0 {max(1f, 0.2f*50)*cfac*wl}
+Cw_data6 data6 0 {max(1f, 0.2f*50)*cfac*wl}
+Cw_data7 data7 0 {max(1f, 0.2f*50)*cfac*wl}
+Cw_edge0 edge0 0 {max(1f, 0.2f*50)*cfac*wl}
+Cw_edge1 edge1 0 {max(1f, 0.2f*50)*cfac*wl}
+Cw_edge2 edge2 0 {max(1f, 0.2f*50)*cfac*wl}
+Cw_edge3 edge3 0 {max(1f, 0.2f*50)*cfac*wl}
+Cw_edge4 edge4 0 {max(1f, 0.2f*50)*cfac*wl}
+Cw_edge5 edge5 0 {max(1f, 0.2f*50)*cfac*wl}
+Cw_edge6 edge6 0 {max(1f, 0.2f*50)*cfac*wl}
+Cw_edge7 edge7 0 {max(1f, 0.2f*50)*cfac*wl}
+Cw_err0 err0 0 {max(1f, 0.2f*50)*cfac*wl}
+Cw_err1 err1 0 {max(1f, 0.2f*50)*cfac*wl}
+Cw_err2 err2 0 {max(1f, 0.2f*50)*cfac*wl}
+Cw_err3 err3 0 {max(1f, 0.2f*50)*cfac*wl}
+Cw_err4 err4 0 {max(1f, 0.2f*50)*cfac*wl}
+Cw_err5 err5 0 {max(1f, 0.2f*50)*cfac*wl}
+Cw_err6 err6 0 {max(1f, 0.2f*50)*cfac*wl}
+Cw_err7 err7 0 {max(1f, 0.2f*50)*cfac*wl}
+Xl_data0 data0 vdd 0 logic_load
+Xl_data1 data1 vdd 0 logic_load
+Xl_data2 data2 vdd 0 logic_load
+Xl_data3 data3 vdd 0 logic_load
+Xl_data4 data4 vdd 0 logic_load
+Xl_data5 data5 vdd 0 logic_load
+Xl_data6 data6 vdd 0 logic_load
+Xl_data7 data7 vdd 0 logic_load
+Xl_edge0 edge0 vdd 0 logic_load
+Xl_edge1 edge1 vdd 0 logic_load
+Xl_edge2 edge2 vdd 0 logic_load
+Xl_edge3 edge3 vdd 0 logic_load
+Xl_edge4 edge4 vdd 0 logic_load
+Xl_edge5 edge5 vdd 0 logic_load
+Xl_edge6 edge6 vdd 0 logic_load
+Xl_edge7 edge7 vdd 0 logic_load
+Xl_err0 err0 vdd 0 logic_load
+Xl_err1 err1 vdd 0 logic_load
+Xl_err2 err2 vdd 0 logic_load
+Xl_err3 err3 vdd 0 logic_load
+Xl_err4 err4 vdd 0 logic_load
+Xl_err5 err5 vdd 0 logic_load
+Xl_err6 err6 vdd 0 logic_load
+Xl_err7 err7 vdd 0 logic_load
+
+* RESET
+Vrst rst_src 0 PWL(0 0 1030p 0 1045p {vdd})
+Xrst1 rst_src rst_mid vdd 0 bench_inv
+Xrst2 rst_mid rstb vdd 0 bench_inv
+
+.control
+* Setup and hold of the dff at tt from its characterisation sweep, in seconds
+let dff_setup = 13e-12
+let dff_hold = -4e-12
+
+let tstop = 5.6e-9
+tran 0.5p 5.6n 0 1p uic
+let tlast = time[length(time)-1]
+if tlast < tstop*0.999
+  echo error: transient stopped at $&tlast
+  quit
+end
+
+let half = v(vdd)[0]/2
+let ui = 62.5e-12
+let t0 = 107.5e-12
+let missing = 0
+
+* OUTPUT ORDER
+* Word n is loaded on the n-th rise of q2 after reset. Its launching ckd edge is the last raw
+* ckd edge before that rise, which holds while ckd to q2 stays under 2 UI.
+let order_errors = 0
+let compared = 0
+let word = 1
+while word le 8
+  let tq = -1
+  meas tran tq when v(xdmx.q2)=$&half rise=$&word
+  if tq lt 0
+    let missing = missing + 1
+  else
+    let launch = t0 + 2*ui*floor((tq - t0)/(2*ui))
+    let first = launch - 10*ui
+    let tout = tq + 4*ui
+    let i = 0
+    while i lt 8
+      let odd = i - 2*floor(i/2)
+      let tdata = first + (i + 2.5)*ui
+      let tedge = first + (i + 3)*ui
+      if odd gt 0.5
+        set side = odd
+      else
+        set side = even
+      end
+      let xd = -1
+      let xe = -1
+      let xr = -1
+      let outd = -1
+      let oute = -1
+      let outr = -1
+      meas tran xd find v(d_$side) at=$&tdata
+      meas tran xe find v(e_$side) at=$&tedge
+      meas tran xr find v(r_$side) at=$&tdata
+      meas tran outd find v(data$&i) at=$&tout
+      meas tran oute find v(edge$&i) at=$&tout
+      meas tran outr find v(err$&i) at=$&tout
+      if xd lt -0.5 or xe lt -0.5 or xr lt -0.5 or outd lt -0.5 or oute lt -0.5 or outr lt -0.5
+        let missing = missing + 1
+      end
+      let order_errors = order_errors + abs((xd gt half) - (outd gt half)) + abs((xe gt half) - (oute gt half)) + abs((xr gt half) - (outr gt half))
+      let compared = compared + 3
+      let i = i + 1
+    end
+  end
+  let word = word + 1
+end
+
+* LATENCY
+* From the sampling instant of data0 (raw ckd) to the fall of clk2g that presents the word
+let tq = -1
+let tg = -1
+meas tran tq when v(xdmx.q2)=$&half rise=4
+meas tran tg when v(clk2g)=$&half fall=4
+if tq lt 0 or tg lt 0
+  let missing = missing + 1
+end
+let first = t0 + 2*ui*floor((tq - t0)/(2*ui)) - 10*ui
+let latency_ui = (tg - first)/ui
+
+* RETIMER SLACK
+* Every data transition at a capture pin between 1.5 ns and 5.3 ns is timed against the next
+* and the previous rising edge of that flop's clock pin, interpolated at half supply.
+let setup_min = 1
+let hold_min = 1
+let transitions = 0
+let n = length(time)
+let ta = time[0,n-2]
+let tb = time[1,n-1]
+foreach net d_even r_even e_even xret.d_even2 xret.r_even2 xret.e_even2 d_odd r_odd e_odd
+  set clock = ck8
+  strcmp is_d $net d_even
+  strcmp is_r $net r_even
+  strcmp is_e $net e_even
+  if $is_d eq 0 or $is_r eq 0 or $is_e eq 0
+    set clock = xret.ckdb8
+  end
+  let tce = -1
+  meas tran tce when v($clock)=$&half rise=10
+  if tce lt 0
+    let missing = missing + 1
+  end
+  let va = v($net)[0,n-2]
+  let vb = v($net)[1,n-1]
+  let cross = abs((va gt half) - (vb gt half))
+  let tx = ta + (half - va)*(tb - ta)/(vb - va + 1 - cross)
+  let inside = cross*(tx gt 1.5e-9)*(tx lt 5.3e-9)
+  let tnext = tce + 2*ui*ceil((tx - tce)/(2*ui))
+  let setup = inside*(tnext - tx) + (1 - inside)
+  let hold = inside*(tx - tnext + 2*ui) + (1 - inside)
+  let count = mean(inside)*length(inside)
+  if count lt 0.5
+    let missing = missing + 1
+  end
+  let transitions = transitions + count
+  if vecmin(setup) lt setup_min
+    let setup_min = vecmin(setup)
+  end
+  if vecmin(hold) lt hold_min
+    let hold_min = vecmin(hold)
+  end
+end
+
+* POWER OF RETIMER AND DEMUX
+let idut = 1
+meas tran idut avg i(vdut) from=1.5n to=5.5n
+if idut gt 0.5
+  let missing = missing + 1
+end
+let power_uw = -idut*v(vdd)[0]*1e6
+
+* RESULTS
+if missing gt 0
+  echo error: $&missing measurements missing
+else
+  let setup_slack_ps = (setup_min - dff_setup)*1e12
+  let hold_slack_ps = (hold_min - dff_hold)*1e12
+  let retimer_transitions = transitions
+  echo order_errors = $&order_errors
+  echo bits_compared = $&compared
+  echo latency_ui = $&latency_ui
+  echo setup_slack_ps = $&setup_slack_ps
+  echo hold_slack_ps = $&hold_slack_ps
+  echo retimer_transitions = $&retimer_transitions
+  echo power_uw = $&power_uw
+end
+.endc
+.end
