@@ -68,7 +68,9 @@ b1=$(level $((boost >> 1 & 1))) b0=$(level $((boost & 1)))
   echo
 
   echo "* SUPPLIES AND LEVELS"
-  echo "Vlane vdd 0 {vdd}"
+  # The lane's supply node must not be named vdd: ngspice substitutes a parameter's value for a
+  # node of the same name in a long subcircuit call, which left the lane unpowered.
+  echo "Vlane vdd_lane 0 {vdd}"
   echo "Vhi hi 0 {vdd}"
   echo "Vlo lo 0 0"
   echo "Iref 0 iref 25u"
@@ -108,7 +110,7 @@ b1=$(level $((boost >> 1 & 1))) b0=$(level $((boost & 1)))
   echo "+ data0 data1 data2 data3 data4 data5 data6 data7"
   echo "+ edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7"
   echo "+ err0 err1 err2 err3 err4 err5 err6 err7"
-  echo "+ clk2g vdd 0 rx_lane"
+  echo "+ clk2g vdd_lane 0 rx_lane"
   for i in 0 1 2 3 4 5 6 7; do
     echo "Cdata$i data$i 0 {max(1f, 0.2f*50)*cfac*wl}"
     echo "Cedge$i edge$i 0 {max(1f, 0.2f*50)*cfac*wl}"
@@ -117,7 +119,7 @@ b1=$(level $((boost >> 1 & 1))) b0=$(level $((boost & 1)))
   echo "Cclk2g clk2g 0 {max(1f, 0.2f*50)*cfac*wl}"
   echo
 
-  echo ".options method=gear reltol=1e-3 numdgt=12"
+  echo ".options method=gear reltol=1e-3 numdgt=12 klu"
   echo ".tran 0.5p ${tend_ps}p 0 1p"
   echo ".control"
   echo "set wr_singlescale"

@@ -1,0 +1,187 @@
+#!/usr/bin/env bash
+set -euo pipefail
+source "$(dirname "$0")/../scripts/corner.sh"
+setup_corner "${1:-}"
+meas_pi=$ROOT/build/bin/meas_pi
+[[ -x $meas_pi ]] || { echo "missing $meas_pi: run make -C meas" >&2; exit 1; }
+deck=$SIGNOFF_DIR/pi_sweep.sp
+log=$SIGNOFF_DIR/pi_sweep.log
+waves=$SIGNOFF_DIR/pi_sweep.txt
+table_dir=${PI_TABLE_DIR:-$SIGNOFF_DIR}
+mkdir -p "$table_dir"
+
+codes=128
+code_step=${PI_CODE_STEP:-1}
+[[ $code_step =~ ^[0-9]+$ ]] && (( code_step >= 1 && codes % code_step == 0 )) \
+  || { echo "PI_CODE_STEP must divide $codes, got '$code_step'" >&2; exit 1; }
+windows=$(( codes / code_step ))
+settle_periods=12
+hold_periods=2
+period_ps=125
+
+# One transient steps through the codes, and each edge is taken in the last period of its hold.
+# The first period after a change lets the PI output and the AC-coupled cml2cmos settle.
+start_ps=$(( settle_periods * period_ps ))
+end_ps=$(( start_ps + windows * hold_periods * period_ps ))
+
+# CODE SOURCES
+code_sources() {
+  awk -v windows="$windows" -v step="$code_step" -v start="$start_ps" -v hold="$hold_periods" -v period="$period_ps" '
+    function bit(code, name,   q, k, nq) {
+      q = int(code / 32); k = code % 32
+      if (name == "s0") return q == 1 || q == 2
+      if (name == "s1") return q >= 2
+      nq = q % 2 == 0 ? k : 32 - k
+      return substr(name, 2) + 0 < nq
+    }
+    function level(on) { return on ? "{vdd}" : "0" }
+    BEGIN {
+      names[0] = "s1"; names[1] = "s0"
+      for (i = 0; i < 32; i++) names[i + 2] = "w" i
+      for (path = 0; path < 2; path++) {
+        prefix = path == 0 ? "d" : "e"
+        offset = path == 0 ? 0 : 32
+        for (n = 0; n < 34; n++) {
+          name = names[n]
+          now = bit(offset, name)
+          printf "V%s_%s %s_%s 0 PWL(0 %s", prefix, name, prefix, name, level(now)
+          for (m = 1; m < windows; m++) {
+            next_level = bit((m * step + offset) % 128, name)
+            if (next_level == now) continue
+            t = start + m * hold * period
+            printf "\n+ %dp %s %dp %s", t, level(now), t + 10, level(next_level)
+            now = next_level
+          }
+          printf ")\n"
+        }
+      }
+    }'
+}
+
+pi_instance() {
+  local name=$1 prefix=$2 outp=$3 outn=$4 words="" i
+  for i in $(seq 0 31); do words+=" ${prefix}_w$i"; done
+  echo "X$name ck0 ck90 ck180 ck270 ${prefix}_s1 ${prefix}_s0$words $outp $outn nb_pi vpi 0 pi"
+}
+
+cat > "$deck" <<HEAD
+pi code sweep
+$(deck_prologue)
+.param period=${period_ps}p
+.param swing=0.4
+HEAD
+cat >> "$deck" <<'DECK'
+
+* CLOCK LOAD
+* Every clock of the lane drives 40 um of wire, four slicers, two flip-flops and the retimer's
+* input inverter. The slicers see a small fixed input, so they resolve on every cycle. The flops
+* hold d at vss, because a d between the rails leaves the operating point without a solution.
+.subckt clock_load clk vdd vss
+Cwire clk vss {8f*cfac*wl}
+Xs0 sip sin sref sref clk sq0 sqb0 vdd vss slicer
+Xs1 sip sin sref sref clk sq1 sqb1 vdd vss slicer
+Xs2 sin sip sref sref clk sq2 sqb2 vdd vss slicer
+Xs3 sin sip sref sref clk sq3 sqb3 vdd vss slicer
+Xf0 vss clk fq0 vdd vss dff
+Xf1 vss clk fq1 vdd vss dff
+Ninv_n inv clk vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Ninv_p inv clk vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Vsip sip vss {vdd-0.19}
+Vsin sin vss {vdd-0.21}
+Vsref sref vss {vdd-0.2}
+.ends clock_load
+
+* SUPPLIES
+Vdd vdd 0 {vdd}
+Vpi vpi 0 {vdd}
+Vc2c vc2c 0 {vdd}
+
+* BIAS
+Iref 0 iref 25u
+Rref iref 0 1meg
+Cref iref 0 10f
+Xbias iref vtt nb_ctle nb_pi nb_c2c nb_dac vdd 0 bias
+
+* BENCH PHASES
+V0 src0 0 PULSE({vdd-swing} {vdd} 0 25p 25p 37.5p {period})
+V90 src90 0 PULSE({vdd-swing} {vdd} 31.25p 25p 25p 37.5p {period})
+V180 src180 0 PULSE({vdd} {vdd-swing} 0 25p 25p 37.5p {period})
+V270 src270 0 PULSE({vdd} {vdd-swing} 31.25p 25p 25p 37.5p {period})
+R0 src0 ck0 {50*rfac}
+R90 src90 ck90 {50*rfac}
+R180 src180 ck180 {50*rfac}
+R270 src270 ck270 {50*rfac}
+DECK
+
+{
+  echo
+  echo "* CODES"
+  code_sources
+  echo
+  echo "* DATA PATH"
+  pi_instance pi_data d pd_p pd_n
+  cat <<'DECK'
+Cw_pdp pd_p 0 {2f*cfac*wl}
+Cw_pdn pd_n 0 {2f*cfac*wl}
+Xc2c_data pd_p pd_n ckd ckdb vc2c 0 cml2cmos
+DECK
+  echo
+  echo "* EDGE PATH"
+  pi_instance pi_edge e pe_p pe_n
+  cat <<'DECK'
+Cw_pep pe_p 0 {2f*cfac*wl}
+Cw_pen pe_n 0 {2f*cfac*wl}
+Xc2c_edge pe_p pe_n cke ckeb vc2c 0 cml2cmos
+
+* LOADS
+Xload_ckd ckd vdd 0 clock_load
+Xload_ckdb ckdb vdd 0 clock_load
+Xload_cke cke vdd 0 clock_load
+Xload_ckeb ckeb vdd 0 clock_load
+DECK
+  cat <<DECK
+
+.options maxstep=1p
+.save v(src0) v(ckd) v(ckdb) v(cke) v(ckeb) i(vpi) i(vc2c)
+.tran 1p ${end_ps}p
+.control
+run
+let sweep_end_ps = 1e12 * time[length(time) - 1]
+print sweep_end_ps
+let pi_power_uw = -1e6 * mean(i(vpi)) * $SIGNOFF_VDD / 2
+let c2c_power_uw = -1e6 * mean(i(vc2c)) * $SIGNOFF_VDD / 2
+print pi_power_uw c2c_power_uw
+option numdgt=12
+set wr_singlescale
+set wr_vecnames
+wrdata pi_sweep.txt v(src0) v(ckd) v(ckdb) v(cke) v(ckeb)
+.endc
+.end
+DECK
+} >> "$deck"
+
+rm -f "$waves"
+cpu_start=$(awk '{print $16 + $17}' /proc/$$/stat)
+run_ngspice "$deck" "$log"
+cpu_end=$(awk '{print $16 + $17}' /proc/$$/stat)
+ticks=$(getconf CLK_TCK)
+
+reached=$(sed -n 's/^sweep_end_ps = //p' "$log")
+[[ -n $reached ]] && awk -v r="$reached" -v e="$end_ps" 'BEGIN { exit !(r >= e - 0.5) }' \
+  || { echo "transient stopped at '${reached:-nothing}' of $end_ps ps (see $log)" >&2; exit 1; }
+[[ -s "$waves" ]] || { echo "no waveforms from $deck" >&2; exit 1; }
+
+# EDGES AND STEPS
+vth=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+reference_vth=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v - 0.2 }')
+"$meas_pi" --wave "$waves" --reference "v(src0)" --reference-vth "$reference_vth" \
+  --outputs "v(ckd),v(ckdb),v(cke),v(ckeb)" --vth "$vth" --period-ps "$period_ps" \
+  --start-ps "$start_ps" --hold-periods "$hold_periods" --codes "$codes" --code-step "$code_step" \
+  --table-out "$table_dir/pi.txt"
+
+for name in pi_power_uw c2c_power_uw; do
+  value=$(sed -n "s/^$name = //p" "$log")
+  [[ -n $value ]] || { echo "no $name in $log" >&2; exit 1; }
+  echo "$name = $value"
+done
+awk -v ticks="$ticks" -v used=$(( cpu_end - cpu_start )) 'BEGIN { printf "sweep_cpu_s = %.1f\n", used / ticks }'
