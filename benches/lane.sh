@@ -52,7 +52,7 @@ run_ngspice "$deck" "$run/lane.log"
 grep -q "^lane_end_ps" "$run/lane.log" || { echo "lane transient stopped short (see $run/lane.log)" >&2; exit 1; }
 
 # MEASURES
-names() { local p=$1 s="" i; for i in 0 1 2 3 4 5 6 7; do s+="${s:+,}$p$i"; done; echo "$s"; }
+names() { local p=$1 s="" i; for i in 0 1 2 3 4 5 6 7; do s+="${s:+,}v($p$i)"; done; echo "$s"; }
 thr_pos=$(awk -v c="$code_h1" '$1 == c { print $2 * 1000 }' "$blocks/dac.txt")
 # the -h1 slicer takes the h1 DAC's outputs swapped
 thr_neg=$(awk -v p="$thr_pos" 'BEGIN { print -p }')
@@ -64,10 +64,10 @@ t_odd=$(awk -v c="$code_data" -v a="$aperture" '$1 == c { printf "%.3f", ($3 + a
 from_ps=$(awk -v t="$t0_ps" -v n="$skip_bits" -v u="$ui_ps" -v c="$tck_ps" \
   'BEGIN { k = int((t + n * u - c) / 125) + 1; printf "%d", c + 125 * k }')
 
-"$bin/meas_lane" --wave "$run/lane.txt" --clock clk2g --vth "$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" \
+"$bin/meas_lane" --wave "$run/lane.txt" --clock "v(clk2g)" --vth "$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" \
   --data "$(names data)" --edge "$(names edge)" --prbs 7 --skip "$skip_bits" \
   --supply-current "i(vlane)" --vdd "$SIGNOFF_VDD" --from-ps "$from_ps" --to-ps "$tend_ps" --bitrate 16e9 \
-  --yp yp --yn yn --sent "$run/victim_bits.txt" --t-even-ps "$t_even" --t-odd-ps "$t_odd" --period-ps 125 \
+  --yp "v(xlane.yp)" --yn "v(xlane.yn)" --sent "$run/victim_bits.txt" --t-even-ps "$t_even" --t-odd-ps "$t_odd" --period-ps 125 \
   --thr-pos-mv "$thr_pos" --thr-neg-mv "$thr_neg" > "$run/meas.txt" 2> "$run/meas.log" \
   || { echo "lane measures failed (see $run/meas.log)" >&2; exit 1; }
 

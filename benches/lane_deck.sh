@@ -8,29 +8,7 @@ dir=$(dirname "$deck")
 bin=$ROOT/build/bin
 channel=${LANE_CHANNEL:-long}
 
-# PI controls: Gray quadrant, reflected thermometer
-pi_levels() {
-  local code=$1 q k nq s1 s0 i out=""
-  (( code >= 0 && code <= 127 )) || { echo "PI code $code out of range" >&2; return 1; }
-  q=$((code >> 5)) k=$((code & 31))
-  case $q in 0) s1=0 s0=0 ;; 1) s1=0 s0=1 ;; 2) s1=1 s0=1 ;; 3) s1=1 s0=0 ;; esac
-  if (( q % 2 == 0 )); then nq=$k; else nq=$((32 - k)); fi
-  out="$(level $s1) $(level $s0)"
-  for ((i = 0; i < 32; i++)); do out+=" $(level $((i < nq)))"; done
-  echo "$out"
-}
-
-# DAC controls: sign and magnitude, c6 first
-dac_levels() {
-  local code=$1 mag sign i out=""
-  (( code >= -63 && code <= 63 )) || { echo "DAC code $code out of range" >&2; return 1; }
-  if (( code < 0 )); then sign=1 mag=$((-code)); else sign=0 mag=$code; fi
-  out=$(level $sign)
-  for ((i = 5; i >= 0; i--)); do out+=" $(level $(((mag >> i) & 1)))"; done
-  echo "$out"
-}
-
-level() { if (( $1 )); then echo hi; else echo lo; fi; }
+source benches/lane_levels.sh
 
 # pwl_source NAME NODE FILE: a PWL source from a two-column file
 pwl_source() {
@@ -56,6 +34,8 @@ tx aggressor2 15 5a5 43.75
 read -r -a data_pi <<<"$(pi_levels "$code_data")"
 read -r -a edge_pi <<<"$(pi_levels "$code_edge")"
 b1=$(level $((boost >> 1 & 1))) b0=$(level $((boost & 1)))
+
+bash benches/lane_ic.sh "$dir/lane.ic" "$h1" "$err_a" "$err_b" "$boost" "$dir/ic"
 
 {
   echo "GOPAR lane at ${SIGNOFF_CORNER}, ${channel} channel, PRBS7 with two aggressors"
@@ -119,8 +99,9 @@ b1=$(level $((boost >> 1 & 1))) b0=$(level $((boost & 1)))
   echo "Cclk2g clk2g 0 {max(1f, 0.2f*50)*cfac*wl}"
   echo
 
+  cat "$dir/lane.ic"
   echo ".options method=gear reltol=1e-3 numdgt=12 klu"
-  echo ".tran 0.5p ${tend_ps}p 0 1p"
+  echo ".tran 0.5p ${tend_ps}p 0 1p uic"
   echo ".control"
   echo "set wr_singlescale"
   echo "set numdgt=12"

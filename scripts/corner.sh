@@ -52,11 +52,14 @@ deck_prologue() {
   printf '.include %s\n.param wl=%s\n.include %s\n' "$SIGNOFF_HEADER" "$WL" "$SIGNOFF_NETLIST"
 }
 
-# run_ngspice DECK LOG [END_TIME_S]: fails on an ngspice error or a transient that stops short
+# run_ngspice DECK LOG: fails on an ngspice error or a transient that stops short
 run_ngspice() {
-  local deck=$1 log=$2
-  (cd "$(dirname "$deck")" && ngspice -b "$(basename "$deck")" > "$log" 2>&1) || { echo "ngspice failed: $deck (see $log)" >&2; return 1; }
-  if grep -qiE '^(error|.*fatal)|simulation interrupted|timestep too small|aborted' "$log"; then
+  local deck dir log
+  deck=$(readlink -f "$1") log=$(readlink -f "$2")
+  dir=$(dirname "$deck")
+  [[ -f $dir/.spiceinit ]] || write_spiceinit "$dir"
+  (cd "$dir" && ngspice -b "$(basename "$deck")" > "$log" 2>&1) || { echo "ngspice failed: $deck (see $log)" >&2; return 1; }
+  if grep -qiE '^(error|.*fatal)|simulation interrupted|timestep too small|aborted|transient solution failed' "$log"; then
     echo "ngspice error in $deck (see $log)" >&2; return 1
   fi
 }
