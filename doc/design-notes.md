@@ -65,3 +65,48 @@ the run that showed them and come from the schematic (transistors) unless marked
   decomposition (the segment matrices are tridiagonal with equal diagonals, so the modes are
   exact), and the descriptions were retuned. Ladder and library now agree within 0.26 dB over
   100 MHz to 16 GHz on every channel.
+
+## Phase interpolator and clock buffers
+
+- **The PI was sized for a bias that the bias cell cannot give.** The first cut mirrored a 1-fin
+  diode at 25 µA, which needs about 0.6 V of Vgs at tt and more than vdd at ss. The bias cell
+  gives 25 µA per 6 fins of mirror, so the first PI would have run at a sixth of its current in
+  the lane. Each unit is now a 7-fin source steered by two lvt switches, fed from the real bias
+  cell in `benches/pi.sh`.
+- **The I and Q tails were crushed.** With lvt pairs the tail nodes sat at 0.15 V, which pushed
+  the unit sources out of saturation. slvt pairs (the reason is beside the devices) lift them to
+  0.21 V at tt and 0.17 V at ss.
+- **The PI steps backwards at quadrant boundaries at ss.** At codes 32, 64 and 96 one pair carries
+  no unit, so its tail node discharges, and the first unit that returns must recharge it within
+  the hold of the code sweep (`benches/pi.sh` at ss: 3 backward steps, down to −0.25 ps, while
+  static runs put the same codes 1.06 ps apart as they should be). This is open.
+- **The cml2cmos duty drifts at ss.** The self-biased first stage centres only its own output;
+  the later stages' rise and fall delays drift apart at ss, to 47.5 % (same bench). This is open.
+
+## Flip-flops, mux, divider, retimer and demux
+
+- **The first flip-flop was too slow.** An rvt transmission-gate flop with two local clock
+  inverters gave 40 ps clock to q at tt into 2 fF (scratch characterisation decks, transistors).
+  One local inverter, a clocked slave that drives q directly and lvt in the clock-to-q path give
+  23.2 ps at ss.
+- **The DFE loop misses setup at ss.** With both slices and their rank-1 flops (`make slack`,
+  transistors) the flop-mux-flop loop has +14.4 ps of slack at tt and −5.0 ps at ss, with the
+  flop's setup for rising data at 13.0 ps and the mux select at 18.6 ps at ss. The slicer path has
+  +36.0 ps at tt and +14.8 ps at ss. This is open.
+- **The first divider failed at 10 GHz at ss.** Its q rose too slowly. lvt devices (except the
+  keepers) and a wider slave fixed it.
+- **The demux is over its power share.** Retimer and demux draw 807 µW at tt
+  (`benches/retimer_demux.sp`), above the 0.6 mW planned for every flop and divider, because 24
+  flops and a four-stage buffer run at 8 GHz. A tree demux is the fix.
+
+## Lane bench
+
+- **The lane ran unpowered.** ngspice replaced the node `vdd` by the value of the parameter `vdd`
+  in the lane's subcircuit call, which has 126 nodes, and made a new floating node of it. The same
+  call with 96 nodes or fewer is not affected. Every current read zero and every node sat near
+  0 V. The lane's supply node is now `vdd_lane`.
+- **The whole lane finds no operating point.** Gmin stepping, source stepping and the transient
+  operating point all fail on the full lane (with and without KLU and `rshunt`), although the front
+  end alone converges. The lane now starts from initial conditions: the slow analog nodes (bias
+  filters, vtt, pads and DAC outputs) take their values from an operating point of the front end
+  at the same codes, and the latches and clocks settle within the preamble.
