@@ -74,55 +74,71 @@ for b in 0 1 2 3; do
 done
 
 # DAC TRANSFER
-# The nodeset starts the bias PMOS mirror, whose operating point fails to converge at ff without it.
-deck=$dir/frontend_dac.sp
-{
-  echo "threshold dac transfer"
+# Every code gets a fresh operating point (alterparam, reset, op), because Newton seeded from the
+# last code fails at ff in this kit. Plots are destroyed before each op so that a failed one
+# leaves no old value to print.
+dac_deck() {
+  local title=$1 slicers=$2 codes=$3
+  echo "$title"
   deck_prologue
   cat <<NET
+.param code=0 magnitude={abs(code)}
 Vdd vdd 0 {vdd}
 Iref 0 iref 25u
 Rref iref 0 1meg
 Cref iref 0 10f
 Xbias iref vtt nb_ctle nb_pi nb_c2c nb_dac vdd 0 bias
-.nodeset v(nb_dac)=0.3 v(xbias.pg)=0.35
-Vc6 c6 0 0
-Vc5 c5 0 0
-Vc4 c4 0 0
-Vc3 c3 0 0
-Vc2 c2 0 0
-Vc1 c1 0 0
-Vc0 c0 0 0
+Vc6 c6 0 {code < 0 ? vdd : 0}
+NET
+  for k in 5 4 3 2 1 0; do
+    echo "Vc$k c$k 0 {vdd*(floor(magnitude/$((1 << k))) - 2*floor(magnitude/$((2 << k))))}"
+  done
+  cat <<NET
 Xdac c6 c5 c4 c3 c2 c1 c0 refp refn nb_dac vdd 0 thr_dac
 Cwp refp 0 {6f*cfac*wl}
 Cwn refn 0 {6f*cfac*wl}
 NET
-  if grep -qi '^\.subckt slicer ' "$SIGNOFF_NETLIST"; then
+  if (( slicers )); then
     echo "Vin in 0 {vdd-0.175}"
     echo "Vck ck 0 0"
     for i in 1 2 3 4; do echo "Xs$i in in refp refn ck q$i qb$i vdd 0 slicer"; done
+  else
+    echo ".options reltol=1e-5"
   fi
   echo ".control"
-  for code in $(seq -63 63); do
-    magnitude=${code#-}
-    sign=0; (( code < 0 )) && sign=$vdd
-    echo "alter vc6 dc=$sign"
-    for k in 0 1 2 3 4 5; do
-      level=0; (( (magnitude >> k) & 1 )) && level=$vdd
-      echo "alter vc$k dc=$level"
-    done
-    echo "op"
-    echo "echo dac_code $code \$&v(refp) \$&v(refn)"
-  done
+  echo "foreach code $codes"
+  echo "  alterparam code=\$code"
+  echo "  reset"
+  echo "  destroy all"
+  echo "  op"
+  echo "  echo dac_code \$code \$&v(refp) \$&v(refn)"
+  echo "end"
   echo ".endc"
   echo ".end"
-} > "$deck"
-run_ngspice "$deck" "$dir/frontend_dac.log"
+}
+
+# At dc the slicer reference inputs are gates that draw picoamps, while their latches held in
+# precharge sit at a metastable point that slows every operating point and fails to converge
+# under a tight reltol. The table is therefore solved without them at reltol 1e-5, which holds
+# each level to a few microvolts where the default left single codes 0.3 mV off. Three codes are
+# then solved again with four slicers at the default reltol, and must agree within 1 mV.
+dac_deck "threshold dac transfer" 0 "$(seq -s ' ' -63 63)" > "$dir/frontend_dac.sp"
+run_ngspice "$dir/frontend_dac.sp" "$dir/frontend_dac.log"
 { echo "# code volts (refp - refn at dc), corner $SIGNOFF_CORNER"
-  awk '$1 == "dac_code" { printf "%d %.6e\n", $2, $3 - $4 }' "$dir/frontend_dac.log"; } > "$out/dac.txt"
+  awk '$1 == "dac_code" && NF == 4 { printf "%d %.6e\n", $2, $3 - $4 }' "$dir/frontend_dac.log"; } > "$out/dac.txt"
 rows=$(awk '!/^#/' "$out/dac.txt" | wc -l)
 (( rows == 127 )) || fail "dac.txt has $rows rows, expected 127"
 awk '!/^#/ && ($1 != NR - 65) { exit 1 }' "$out/dac.txt" || fail "dac.txt codes out of order"
+awk '!/^#/ { if (n++ && $2 <= last) exit 1; last = $2 }' "$out/dac.txt" || fail "dac.txt is not monotonic"
+
+if grep -qi '^\.subckt slicer ' "$SIGNOFF_NETLIST"; then
+  dac_deck "threshold dac with slicer loads" 1 "-63 0 63" > "$dir/frontend_dac_load.sp"
+  run_ngspice "$dir/frontend_dac_load.sp" "$dir/frontend_dac_load.log"
+  awk 'FNR == NR { if ($1 == "dac_code" && NF == 4) loaded[$2] = $3 - $4; next }
+       !/^#/ && ($1 in loaded) { d = $2 - loaded[$1]; if (d < 0) d = -d; if (d > 1e-3) bad = 1; seen++ }
+       END { exit (bad || seen != 3) }' "$dir/frontend_dac_load.log" "$out/dac.txt" \
+    || fail "dac levels move by more than 1 mV with the slicer loads"
+fi
 
 # NOISE AT BOOST 2
 # The default sparse solver is set because KLU gives wrong .noise results.

@@ -1,189 +1,86 @@
 .subckt thr_dac c6 c5 c4 c3 c2 c1 c0 refp refn nbias vdd vss
 
 * LOADS
-Rp vdd refp {5.1k*rfac}
-Rn vdd refn {5.1k*rfac}
-
-* OUTPUT DECOUPLING
+* 5.8 kohm gives 4.0 mV for one unit fin moved across at tt, and the 78 fins a side then drop
+* the outputs to the CTLE output common mode.
+Rp vdd refp {5.8k*rfac}
+Rn vdd refn {5.8k*rfac}
 Cdp refp vss {1p*cfac}
 Cdn refn vss {1p*cfac}
 
-* COMMON MODE SOURCES
-Nfixp refp nbias vss vss nmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
-Nfixn refn nbias vss vss nmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
+* CASCODE BIAS
+* A unit source in weak inversion gains about 0.5 % of its current per 10 mV of drain voltage.
+* The cascodes hold every source at about 0.14 V, so the common mode and the zero code stay
+* put whichever way the sign and magnitude switches send the current. The divider sets the
+* cascode gates at 0.62 vdd.
+Rcascode_top vdd vcascode {114k*rfac}
+Rcascode_bottom vcascode vss {186k*rfac}
+
+* COMMON MODE
+* 15 fins a side set the level. They are left uncascoded because their current then follows
+* the corners more like the CTLE's, which keeps the DAC within 6 mV of its output common mode.
+Ncommon_p refp nbias vss vss nmos_rvt l=20n nfin=3 nf=5 adej=8.262e-15 asej=8.262e-15 pdej=6.9e-07 psej=6.9e-07
+Ncommon_n refn nbias vss vss nmos_rvt l=20n nfin=3 nf=5 adej=8.262e-15 asej=8.262e-15 pdej=6.9e-07 psej=6.9e-07
+
+* OFFSET
+* 63 fins always on the major side, so major minus minor is twice the magnitude
+Noffset offset nbias vss vss nmos_rvt l=20n nfin=3 nf=21 adej=3.029e-14 asej=3.029e-14 pdej=2.53e-06 psej=2.53e-06
+Noffset_cascode major vcascode offset vss nmos_rvt l=20n nfin=3 nf=21 adej=3.029e-14 asej=3.029e-14 pdej=2.53e-06 psej=2.53e-06
+
+* MAGNITUDE
+* Bit k has 2^k unit fins and a cascode of the same size. A set bit goes to the major side
+* through an NMOS, a cleared bit to the minor side through a PMOS, so c0 to c5 need no inverter.
+* Switches pass about 1.5 uA a fin.
+Nsource0 tail0 nbias vss vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Ncascode0 steer0 vcascode tail0 vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nset0 major c0 steer0 vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nclear0 minor c0 steer0 vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nsource1 tail1 nbias vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Ncascode1 steer1 vcascode tail1 vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nset1 major c1 steer1 vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nclear1 minor c1 steer1 vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nsource2 tail2 nbias vss vss nmos_rvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
+Ncascode2 steer2 vcascode tail2 vss nmos_rvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
+Nset2 major c2 steer2 vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nclear2 minor c2 steer2 vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nsource3 tail3 nbias vss vss nmos_rvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15 pdej=2.84e-07 psej=5.68e-07
+Ncascode3 steer3 vcascode tail3 vss nmos_rvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15 pdej=2.84e-07 psej=5.68e-07
+Nset3 major c3 steer3 vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nclear3 minor c3 steer3 vdd pmos_rvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
+Nsource4 tail4 nbias vss vss nmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
+Ncascode4 steer4 vcascode tail4 vss nmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
+Nset4 major c4 steer4 vss nmos_rvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
+Nclear4 minor c4 steer4 vdd pmos_rvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15 pdej=2.84e-07 psej=5.68e-07
+Nsource5 tail5 nbias vss vss nmos_rvt l=20n nfin=4 nf=8 adej=1.469e-14 asej=1.836e-14 pdej=1.136e-06 psej=1.42e-06
+Ncascode5 steer5 vcascode tail5 vss nmos_rvt l=20n nfin=4 nf=8 adej=1.469e-14 asej=1.836e-14 pdej=1.136e-06 psej=1.42e-06
+Nset5 major c5 steer5 vss nmos_rvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15 pdej=2.84e-07 psej=5.68e-07
+Nclear5 minor c5 steer5 vdd pmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
 
 * SIGN
-Npos pos c6 vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nppos pos c6 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-
-* BIT 0
-Nia0 sa0 nbias vss vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Nap0 refp na0 sa0 vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Nan0 refn ta0 sa0 vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Nib0 sb0 nbias vss vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Nbn0 refn nb0 sb0 vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Nbp0 refp tb0 sb0 vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Nax0 na0 c0 xa0 vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nay0 xa0 pos vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npax0 na0 c0 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npay0 na0 pos vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nat0 ta0 na0 vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npat0 ta0 na0 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nbx0 nb0 c0 xb0 vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nby0 xb0 c6 vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npbx0 nb0 c0 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npby0 nb0 c6 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nbt0 tb0 nb0 vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npbt0 tb0 nb0 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-
-* BIT 1
-Nia1 sa1 nbias vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nap1 refp na1 sa1 vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nan1 refn ta1 sa1 vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nib1 sb1 nbias vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nbn1 refn nb1 sb1 vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nbp1 refp tb1 sb1 vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nax1 na1 c1 xa1 vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nay1 xa1 pos vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npax1 na1 c1 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npay1 na1 pos vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nat1 ta1 na1 vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npat1 ta1 na1 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nbx1 nb1 c1 xb1 vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nby1 xb1 c6 vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npbx1 nb1 c1 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npby1 nb1 c6 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nbt1 tb1 nb1 vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npbt1 tb1 nb1 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-
-* BIT 2
-Nia2 sa2 nbias vss vss nmos_rvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
-Nap2 refp na2 sa2 vss nmos_rvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
-Nan2 refn ta2 sa2 vss nmos_rvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
-Nib2 sb2 nbias vss vss nmos_rvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
-Nbn2 refn nb2 sb2 vss nmos_rvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
-Nbp2 refp tb2 sb2 vss nmos_rvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
-Nax2 na2 c2 xa2 vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nay2 xa2 pos vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npax2 na2 c2 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npay2 na2 pos vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nat2 ta2 na2 vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npat2 ta2 na2 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nbx2 nb2 c2 xb2 vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nby2 xb2 c6 vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npbx2 nb2 c2 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npby2 nb2 c6 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nbt2 tb2 nb2 vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npbt2 tb2 nb2 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-
-* BIT 3
-Nia3 sa3 nbias vss vss nmos_rvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15 pdej=2.84e-07 psej=5.68e-07
-Nap3 refp na3 sa3 vss nmos_rvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15 pdej=2.84e-07 psej=5.68e-07
-Nan3 refn ta3 sa3 vss nmos_rvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15 pdej=2.84e-07 psej=5.68e-07
-Nib3 sb3 nbias vss vss nmos_rvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15 pdej=2.84e-07 psej=5.68e-07
-Nbn3 refn nb3 sb3 vss nmos_rvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15 pdej=2.84e-07 psej=5.68e-07
-Nbp3 refp tb3 sb3 vss nmos_rvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15 pdej=2.84e-07 psej=5.68e-07
-Nax3 na3 c3 xa3 vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nay3 xa3 pos vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npax3 na3 c3 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npay3 na3 pos vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nat3 ta3 na3 vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npat3 ta3 na3 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nbx3 nb3 c3 xb3 vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nby3 xb3 c6 vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npbx3 nb3 c3 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npby3 nb3 c6 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nbt3 tb3 nb3 vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npbt3 tb3 nb3 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-
-* BIT 4
-Nia4 sa4 nbias vss vss nmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
-Nap4 refp na4 sa4 vss nmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
-Nan4 refn ta4 sa4 vss nmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
-Nib4 sb4 nbias vss vss nmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
-Nbn4 refn nb4 sb4 vss nmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
-Nbp4 refp tb4 sb4 vss nmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
-Nax4 na4 c4 xa4 vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nay4 xa4 pos vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npax4 na4 c4 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npay4 na4 pos vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nat4 ta4 na4 vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npat4 ta4 na4 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nbx4 nb4 c4 xb4 vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nby4 xb4 c6 vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npbx4 nb4 c4 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npby4 nb4 c6 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nbt4 tb4 nb4 vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npbt4 tb4 nb4 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-
-* BIT 5
-Nia5 sa5 nbias vss vss nmos_rvt l=20n nfin=4 nf=8 adej=1.469e-14 asej=1.836e-14 pdej=1.136e-06 psej=1.42e-06
-Nap5 refp na5 sa5 vss nmos_rvt l=20n nfin=4 nf=8 adej=1.469e-14 asej=1.836e-14 pdej=1.136e-06 psej=1.42e-06
-Nan5 refn ta5 sa5 vss nmos_rvt l=20n nfin=4 nf=8 adej=1.469e-14 asej=1.836e-14 pdej=1.136e-06 psej=1.42e-06
-Nib5 sb5 nbias vss vss nmos_rvt l=20n nfin=4 nf=8 adej=1.469e-14 asej=1.836e-14 pdej=1.136e-06 psej=1.42e-06
-Nbn5 refn nb5 sb5 vss nmos_rvt l=20n nfin=4 nf=8 adej=1.469e-14 asej=1.836e-14 pdej=1.136e-06 psej=1.42e-06
-Nbp5 refp tb5 sb5 vss nmos_rvt l=20n nfin=4 nf=8 adej=1.469e-14 asej=1.836e-14 pdej=1.136e-06 psej=1.42e-06
-Nax5 na5 c5 xa5 vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nay5 xa5 pos vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npax5 na5 c5 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npay5 na5 pos vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nat5 ta5 na5 vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npat5 ta5 na5 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nbx5 nb5 c5 xb5 vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nby5 xb5 c6 vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npbx5 nb5 c5 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npby5 nb5 c6 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nbt5 tb5 nb5 vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Npbt5 tb5 nb5 vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+* c6 low sends major to refn and minor to refp through PMOS, c6 high the other way round
+* through NMOS. Major carries up to 126 fins. Its PMOS needs 64 fins to drop under 45 mV from
+* the low output of a full-scale code at ss, and its NMOS 32 fins to hold major at 0.29 V there,
+* above the 0.26 V the cascodes need. Minor carries at most 63 fins and gets half of each.
+Nmajor_n major c6 refn vdd pmos_rvt l=20n nfin=4 nf=16 adej=2.938e-14 asej=3.305e-14 pdej=2.272e-06 psej=2.556e-06
+Nmajor_p refp c6 major vss nmos_rvt l=20n nfin=4 nf=8 adej=1.469e-14 asej=1.836e-14 pdej=1.136e-06 psej=1.42e-06
+Nminor_p minor c6 refp vdd pmos_rvt l=20n nfin=4 nf=8 adej=1.469e-14 asej=1.836e-14 pdej=1.136e-06 psej=1.42e-06
+Nminor_n refn c6 minor vss nmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
 
 * WIRE LOAD
-Cw_pos pos vss {0.15f*cfac*wl}
-Cw_sa0 sa0 vss {0.15f*cfac*wl}
-Cw_na0 na0 vss {0.15f*cfac*wl}
-Cw_xa0 xa0 vss {0.15f*cfac*wl}
-Cw_ta0 ta0 vss {0.15f*cfac*wl}
-Cw_sb0 sb0 vss {0.15f*cfac*wl}
-Cw_nb0 nb0 vss {0.15f*cfac*wl}
-Cw_xb0 xb0 vss {0.15f*cfac*wl}
-Cw_tb0 tb0 vss {0.15f*cfac*wl}
-Cw_sa1 sa1 vss {0.15f*cfac*wl}
-Cw_na1 na1 vss {0.15f*cfac*wl}
-Cw_xa1 xa1 vss {0.15f*cfac*wl}
-Cw_ta1 ta1 vss {0.15f*cfac*wl}
-Cw_sb1 sb1 vss {0.15f*cfac*wl}
-Cw_nb1 nb1 vss {0.15f*cfac*wl}
-Cw_xb1 xb1 vss {0.15f*cfac*wl}
-Cw_tb1 tb1 vss {0.15f*cfac*wl}
-Cw_sa2 sa2 vss {0.15f*cfac*wl}
-Cw_na2 na2 vss {0.15f*cfac*wl}
-Cw_xa2 xa2 vss {0.15f*cfac*wl}
-Cw_ta2 ta2 vss {0.15f*cfac*wl}
-Cw_sb2 sb2 vss {0.15f*cfac*wl}
-Cw_nb2 nb2 vss {0.15f*cfac*wl}
-Cw_xb2 xb2 vss {0.15f*cfac*wl}
-Cw_tb2 tb2 vss {0.15f*cfac*wl}
-Cw_sa3 sa3 vss {0.15f*cfac*wl}
-Cw_na3 na3 vss {0.15f*cfac*wl}
-Cw_xa3 xa3 vss {0.15f*cfac*wl}
-Cw_ta3 ta3 vss {0.15f*cfac*wl}
-Cw_sb3 sb3 vss {0.15f*cfac*wl}
-Cw_nb3 nb3 vss {0.15f*cfac*wl}
-Cw_xb3 xb3 vss {0.15f*cfac*wl}
-Cw_tb3 tb3 vss {0.15f*cfac*wl}
-Cw_sa4 sa4 vss {0.15f*cfac*wl}
-Cw_na4 na4 vss {0.15f*cfac*wl}
-Cw_xa4 xa4 vss {0.15f*cfac*wl}
-Cw_ta4 ta4 vss {0.15f*cfac*wl}
-Cw_sb4 sb4 vss {0.15f*cfac*wl}
-Cw_nb4 nb4 vss {0.15f*cfac*wl}
-Cw_xb4 xb4 vss {0.15f*cfac*wl}
-Cw_tb4 tb4 vss {0.15f*cfac*wl}
-Cw_sa5 sa5 vss {0.15f*cfac*wl}
-Cw_na5 na5 vss {0.15f*cfac*wl}
-Cw_xa5 xa5 vss {0.15f*cfac*wl}
-Cw_ta5 ta5 vss {0.15f*cfac*wl}
-Cw_sb5 sb5 vss {0.15f*cfac*wl}
-Cw_nb5 nb5 vss {0.15f*cfac*wl}
-Cw_xb5 xb5 vss {0.15f*cfac*wl}
-Cw_tb5 tb5 vss {0.15f*cfac*wl}
+Cw_vcascode vcascode vss {0.15f*cfac*wl}
+Cw_offset offset vss {0.15f*cfac*wl}
+Cw_major major vss {0.15f*cfac*wl}
+Cw_minor minor vss {0.15f*cfac*wl}
+Cw_steer0 steer0 vss {0.15f*cfac*wl}
+Cw_steer1 steer1 vss {0.15f*cfac*wl}
+Cw_steer2 steer2 vss {0.15f*cfac*wl}
+Cw_steer3 steer3 vss {0.15f*cfac*wl}
+Cw_steer4 steer4 vss {0.15f*cfac*wl}
+Cw_steer5 steer5 vss {0.15f*cfac*wl}
+Cw_tail0 tail0 vss {0.15f*cfac*wl}
+Cw_tail1 tail1 vss {0.15f*cfac*wl}
+Cw_tail2 tail2 vss {0.15f*cfac*wl}
+Cw_tail3 tail3 vss {0.15f*cfac*wl}
+Cw_tail4 tail4 vss {0.15f*cfac*wl}
+Cw_tail5 tail5 vss {0.15f*cfac*wl}
 .ends thr_dac

@@ -110,3 +110,18 @@ the run that showed them and come from the schematic (transistors) unless marked
   end alone converges. The lane now starts from initial conditions: the slow analog nodes (bias
   filters, vtt, pads and DAC outputs) take their values from an operating point of the front end
   at the same codes, and the latches and clocks settle within the preamble.
+
+## Threshold DAC
+
+- **The DAC's decode gates cost devices and convergence.** The first cut decoded sign and
+  magnitude with NAND gates per bit (112 devices). Its 127-code table did not complete at ff,
+  because operating points solved one after another in one ngspice run failed from about code −45
+  on (`benches/frontend_table.sh` at ff). The DAC now steers each bit with one NMOS or PMOS switch
+  gated by its own code bit and applies the sign with four devices gated by c6 (32 devices), and
+  the table solves every code from a fresh operating point at `reltol` 1e-5. The script takes 12 to
+  15 s of CPU at every corner.
+- **The gate-free DAC's common mode moved with sign and code.** Uncascoded unit sources in weak
+  inversion saw their drains at 0.38 V or 0.52 V depending on the sign switch, which moved the
+  common mode by 13 mV over codes at tt and read +2.3 mV at code 0 (`benches/thr_dac_dc.sp`).
+  Every bit source now has a cascode with its gate at 0.62·vdd, and the common mode varies by less
+  than 1 mV over codes and stays within 6 mV of the CTLE's at tt, ss and ff.
