@@ -49,7 +49,9 @@ deck=$run/lane.sp
 bash benches/lane_deck.sh "$deck" "$code_data" "$code_edge" "$code_h1" "$code_err_a" "$code_err_b" "$boost" \
   "$t0_ps" "$tck_ps" "$bits_sent" "$tend_ps"
 run_ngspice "$deck" "$run/lane.log"
-grep -q "^lane_end_ps" "$run/lane.log" || { echo "lane transient stopped short (see $run/lane.log)" >&2; exit 1; }
+end_ps=$(awk '$1 == "lane_end_ps" && $2 == "=" { print $3 }' "$run/lane.log")
+awk -v e="${end_ps:-0}" -v t="$tend_ps" 'BEGIN { exit !(e >= t - 1) }' \
+  || { echo "lane transient stopped short of ${tend_ps} ps (see $run/lane.log)" >&2; exit 1; }
 
 # MEASURES
 names() { local p=$1 s="" i; for i in 0 1 2 3 4 5 6 7; do s+="${s:+,}v($p$i)"; done; echo "$s"; }

@@ -11,11 +11,14 @@ table_dir=${PI_TABLE_DIR:-$SIGNOFF_DIR}
 mkdir -p "$table_dir"
 
 codes=128
+edge_offset=32
 code_step=${PI_CODE_STEP:-1}
-[[ $code_step =~ ^[0-9]+$ ]] && (( code_step >= 1 && codes % code_step == 0 )) \
-  || { echo "PI_CODE_STEP must divide $codes, got '$code_step'" >&2; exit 1; }
+table_only=${PI_TABLE_ONLY:-0}
+[[ $code_step =~ ^[0-9]+$ ]] && (( code_step >= 1 && edge_offset % code_step == 0 )) \
+  || { echo "PI_CODE_STEP must divide $edge_offset, got '$code_step'" >&2; exit 1; }
+[[ $table_only == 0 || $table_only == 1 ]] || { echo "PI_TABLE_ONLY must be 0 or 1, got '$table_only'" >&2; exit 1; }
 windows=$(( codes / code_step ))
-settle_periods=12
+settle_periods=6
 hold_periods=2
 period_ps=125
 
@@ -24,9 +27,19 @@ period_ps=125
 start_ps=$(( settle_periods * period_ps ))
 end_ps=$(( start_ps + windows * hold_periods * period_ps ))
 
+# The table alone needs one path, because the edge PI at code c is the data PI at code c + 32.
+paths=2
+clocks="v(ckd),v(ckdb),v(cke),v(ckeb)"
+edge_option=()
+if (( table_only )); then
+  paths=1
+  clocks="v(ckd),v(ckdb)"
+  edge_option=(--edge-code-offset "$edge_offset")
+fi
+
 # CODE SOURCES
 code_sources() {
-  awk -v windows="$windows" -v step="$code_step" -v start="$start_ps" -v hold="$hold_periods" -v period="$period_ps" '
+  awk -v windows="$windows" -v step="$code_step" -v start="$start_ps" -v hold="$hold_periods" -v period="$period_ps" -v paths="$paths" '
     function bit(code, name,   q, k, nq) {
       q = int(code / 32); k = code % 32
       if (name == "s0") return q == 1 || q == 2
@@ -38,7 +51,7 @@ code_sources() {
     BEGIN {
       names[0] = "s1"; names[1] = "s0"
       for (i = 0; i < 32; i++) names[i + 2] = "w" i
-      for (path = 0; path < 2; path++) {
+      for (path = 0; path < paths; path++) {
         prefix = path == 0 ? "d" : "e"
         offset = path == 0 ? 0 : 32
         for (n = 0; n < 34; n++) {
@@ -73,19 +86,19 @@ HEAD
 cat >> "$deck" <<'DECK'
 
 * CLOCK LOAD
-* Every clock of the lane drives 40 um of wire, four slicers, two flip-flops and the retimer's
-* input inverter. The slicers see a small fixed input, so they resolve on every cycle. The flops
-* hold d at vss, because a d between the rails leaves the operating point without a solution.
+* Every clock of the lane drives 40 um of wire, three slicers, two flip-flops and one inverter.
+* The slicers see a small fixed input, so they resolve on every cycle. The flops hold d at vss,
+* because a d between the rails leaves the operating point without a solution.
 .subckt clock_load clk vdd vss
 Cwire clk vss {8f*cfac*wl}
 Xs0 sip sin sref sref clk sq0 sqb0 vdd vss slicer
 Xs1 sip sin sref sref clk sq1 sqb1 vdd vss slicer
 Xs2 sin sip sref sref clk sq2 sqb2 vdd vss slicer
-Xs3 sin sip sref sref clk sq3 sqb3 vdd vss slicer
 Xf0 vss clk fq0 vdd vss dff
 Xf1 vss clk fq1 vdd vss dff
-Ninv_n inv clk vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Ninv_p inv clk vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Ninv_n inv clk vss vss nmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
+Ninv_p inv clk vdd vdd pmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
+Cinv inv vss {0.15f*cfac*wl}
 Vsip sip vss {vdd-0.19}
 Vsin sin vss {vdd-0.21}
 Vsref sref vss {vdd-0.2}
@@ -103,10 +116,17 @@ Cref iref 0 10f
 Xbias iref vtt nb_ctle nb_pi nb_c2c nb_dac vdd 0 bias
 
 * BENCH PHASES
-V0 src0 0 PULSE({vdd-swing} {vdd} 0 25p 25p 37.5p {period})
-V90 src90 0 PULSE({vdd-swing} {vdd} 31.25p 25p 25p 37.5p {period})
-V180 src180 0 PULSE({vdd} {vdd-swing} 0 25p 25p 37.5p {period})
-V270 src270 0 PULSE({vdd} {vdd-swing} 31.25p 25p 25p 37.5p {period})
+* Each phase starts from its mid level and ramps onto its trapezoid in the first 25 ps. The
+* operating point then has no differential at the PI outputs, which is their mean once the
+* clocks run, so the AC-coupled cml2cmos inputs start settled.
+V0 pulse0 0 PULSE({vdd-swing} {vdd} 0 25p 25p 37.5p {period})
+V90 pulse90 0 PULSE({vdd-swing} {vdd} 31.25p 25p 25p 37.5p {period})
+V180 pulse180 0 PULSE({vdd} {vdd-swing} 0 25p 25p 37.5p {period})
+V270 pulse270 0 PULSE({vdd} {vdd-swing} 31.25p 25p 25p 37.5p {period})
+Vmid0 src0 pulse0 PWL(0 {swing/2} 25p 0)
+Vmid90 src90 pulse90 PWL(0 {swing/2} 25p 0)
+Vmid180 src180 pulse180 PWL(0 {-swing/2} 25p 0)
+Vmid270 src270 pulse270 PWL(0 {-swing/2} 25p 0)
 R0 src0 ck0 {50*rfac}
 R90 src90 ck90 {50*rfac}
 R180 src180 ck180 {50*rfac}
@@ -126,35 +146,40 @@ Cw_pdn pd_n 0 {2f*cfac*wl}
 Xc2c_data pd_p pd_n ckd ckdb vc2c 0 cml2cmos
 DECK
   echo
-  echo "* EDGE PATH"
-  pi_instance pi_edge e pe_p pe_n
-  cat <<'DECK'
+  if (( paths == 2 )); then
+    echo
+    echo "* EDGE PATH"
+    pi_instance pi_edge e pe_p pe_n
+    cat <<'DECK'
 Cw_pep pe_p 0 {2f*cfac*wl}
 Cw_pen pe_n 0 {2f*cfac*wl}
 Xc2c_edge pe_p pe_n cke ckeb vc2c 0 cml2cmos
+Xload_cke cke vdd 0 clock_load
+Xload_ckeb ckeb vdd 0 clock_load
+DECK
+  fi
+  cat <<'DECK'
 
 * LOADS
 Xload_ckd ckd vdd 0 clock_load
 Xload_ckdb ckdb vdd 0 clock_load
-Xload_cke cke vdd 0 clock_load
-Xload_ckeb ckeb vdd 0 clock_load
 DECK
   cat <<DECK
 
 .options maxstep=1p
-.save v(src0) v(ckd) v(ckdb) v(cke) v(ckeb) i(vpi) i(vc2c)
+.save v(pulse0) ${clocks//,/ } i(vpi) i(vc2c)
 .tran 1p ${end_ps}p
 .control
 run
 let sweep_end_ps = 1e12 * time[length(time) - 1]
 print sweep_end_ps
-let pi_power_uw = -1e6 * mean(i(vpi)) * $SIGNOFF_VDD / 2
-let c2c_power_uw = -1e6 * mean(i(vc2c)) * $SIGNOFF_VDD / 2
+let pi_power_uw = -1e6 * mean(i(vpi)) * $SIGNOFF_VDD / $paths
+let c2c_power_uw = -1e6 * mean(i(vc2c)) * $SIGNOFF_VDD / $paths
 print pi_power_uw c2c_power_uw
 option numdgt=12
 set wr_singlescale
 set wr_vecnames
-wrdata pi_sweep.txt v(src0) v(ckd) v(ckdb) v(cke) v(ckeb)
+wrdata pi_sweep.txt v(pulse0) ${clocks//,/ }
 .endc
 .end
 DECK
@@ -174,10 +199,10 @@ reached=$(sed -n 's/^sweep_end_ps = //p' "$log")
 # EDGES AND STEPS
 vth=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 reference_vth=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v - 0.2 }')
-"$meas_pi" --wave "$waves" --reference "v(src0)" --reference-vth "$reference_vth" \
-  --outputs "v(ckd),v(ckdb),v(cke),v(ckeb)" --vth "$vth" --period-ps "$period_ps" \
+"$meas_pi" --wave "$waves" --reference "v(pulse0)" --reference-vth "$reference_vth" \
+  --outputs "$clocks" --vth "$vth" --period-ps "$period_ps" \
   --start-ps "$start_ps" --hold-periods "$hold_periods" --codes "$codes" --code-step "$code_step" \
-  --table-out "$table_dir/pi.txt"
+  "${edge_option[@]}" --table-out "$table_dir/pi.txt"
 
 for name in pi_power_uw c2c_power_uw; do
   value=$(sed -n "s/^$name = //p" "$log")

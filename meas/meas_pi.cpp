@@ -28,7 +28,7 @@ int run(int argc, char** argv)
 {
     const Options options(argc, argv,
                           {"wave", "reference", "reference-vth", "outputs", "vth", "period-ps", "start-ps", "hold-periods", "codes",
-                           "code-step", "table-out", "table"},
+                           "code-step", "table-out", "table", "edge-code-offset"},
                           {});
     const double period_ps = options.number("period-ps");
     if (!(period_ps > 0.0))
@@ -36,7 +36,8 @@ int run(int argc, char** argv)
 
     // TABLE ALONE
     if (options.has("table")) {
-        for (const char* name : {"wave", "reference", "reference-vth", "outputs", "vth", "start-ps", "hold-periods", "codes", "code-step", "table-out"})
+        for (const char* name : {"wave", "reference", "reference-vth", "outputs", "vth", "start-ps", "hold-periods", "codes", "code-step", "table-out",
+                                 "edge-code-offset"})
             if (options.has(name))
                 throw std::invalid_argument(std::string("--") + name + " belongs to a wave run, not to --table");
         std::fputs(steps_text(read_pi_table(options.text("table")), period_ps).c_str(), stdout);
@@ -45,12 +46,22 @@ int run(int argc, char** argv)
 
     // SWEEP WAVE
     const std::vector<std::string> outputs = options.list("outputs");
-    if (outputs.size() != 4)
-        throw std::invalid_argument("--outputs needs ckd, ckdb, cke and ckeb columns");
     const long codes = options.integer("codes");
     const long step = options.integer("code-step");
     if (codes < 2 || step < 1 || codes % step != 0)
         throw std::invalid_argument("--code-step must divide --codes");
+
+    // One path gives ckd and ckdb, and the edge clocks are read at the data code plus the offset.
+    long edge_offset = 0;
+    if (outputs.size() == 2) {
+        edge_offset = options.integer("edge-code-offset");
+        if (edge_offset < 1 || edge_offset >= codes || edge_offset % step != 0)
+            throw std::invalid_argument("--edge-code-offset must be a multiple of --code-step inside the codes");
+    } else if (outputs.size() != 4) {
+        throw std::invalid_argument("--outputs needs ckd and ckdb, or ckd, ckdb, cke and ckeb");
+    } else if (options.has("edge-code-offset")) {
+        throw std::invalid_argument("--edge-code-offset belongs to a sweep of ckd and ckdb alone");
+    }
     const long hold = options.integer("hold-periods");
     if (hold < 1)
         throw std::invalid_argument("--hold-periods must be at least 1");
@@ -58,7 +69,7 @@ int run(int argc, char** argv)
     PiSweep sweep;
     sweep.reference = options.text("reference");
     sweep.reference_vth = options.number("reference-vth");
-    sweep.outputs = {outputs[0], outputs[1], outputs[2], outputs[3]};
+    sweep.outputs = outputs;
     sweep.vth = options.number("vth");
     sweep.period_s = period_ps * 1e-12;
     sweep.start_s = options.number("start-ps") * 1e-12;
@@ -67,11 +78,15 @@ int run(int argc, char** argv)
     const std::string table_path = options.text("table-out");
 
     const PiMeasured measured = measure_pi_sweep(read_wave(options.text("wave")), sweep);
-    const std::vector<PiEdges> table = fill_codes(measured.edges, static_cast<int>(codes), static_cast<int>(step), period_ps);
+    std::vector<PiEdges> table = fill_codes(measured.edges, static_cast<int>(codes), static_cast<int>(step), period_ps);
+    if (edge_offset > 0)
+        table = edges_from_data_codes(table, static_cast<int>(edge_offset));
     std::string comment = "code t_ckd_ps t_ckdb_ps t_cke_ps t_ckeb_ps (rising vdd/2 at the clock loads after the ck0 source, modulo " +
                           options.text("period-ps") + " ps)";
     if (step > 1)
         comment += ", measured at every " + std::to_string(step) + "th code and linearly interpolated around the period in between";
+    if (edge_offset > 0)
+        comment += ", edge clocks taken from the data path at code + " + std::to_string(edge_offset);
     const std::string steps = steps_text(table, period_ps);
     write_pi_table(table_path, table, comment);
 

@@ -640,6 +640,18 @@ void test_pi_steps()
     check_throws("pi fill step not dividing", [&] { fill_codes(measured, 128, 3, 125.0); });
     check_throws("pi fill wrong row count", [&] { fill_codes(measured, 128, 2, 125.0); });
 
+    // edge columns from the data columns 32 codes later, across the end of the table
+    std::vector<PiEdges> data_only(128);
+    for (std::size_t c = 0; c < 128; ++c)
+        data_only[c] = {static_cast<double>(c), 200.0 + static_cast<double>(c), 0.0, 0.0};
+    const std::vector<PiEdges> shifted = edges_from_data_codes(data_only, 32);
+    check_near("pi edge column from code + 32", shifted[10][2], 42.0, 1e-12);
+    check_near("pi edge bar column from code + 32", shifted[10][3], 242.0, 1e-12);
+    check_near("pi edge column wraps", shifted[100][2], 4.0, 1e-12);
+    check_near("pi edge column keeps data", shifted[100][0], 100.0, 1e-12);
+    check_throws("pi edge offset outside the table", [&] { edges_from_data_codes(data_only, 128); });
+    check_throws("pi edge offset zero", [&] { edges_from_data_codes(data_only, 0); });
+
     // duty and edges on a synthetic sweep
     const std::array<double, 4> base{40.0, 102.5, 71.0, 8.0};
     const Wave first = pi_wave(base, 1.5, {{{60.0, 60.0}, {62.5, 66.25}, {62.5, 62.5}, {62.5, 62.5}}});
@@ -665,6 +677,15 @@ void test_pi_steps()
     PiSweep unknown = pi_sweep_setup();
     unknown.outputs[2] = "cky";
     check_throws("pi sweep unknown output", [&] { measure_pi_sweep(first, unknown); });
+    PiSweep one_path = pi_sweep_setup();
+    one_path.outputs = {"ckdb", "ckd"};
+    const PiMeasured c = measure_pi_sweep(first, one_path);
+    check_near("pi one path first column", c.edges[1][0], 104.0 - 12.5, 1e-9);
+    check_near("pi one path second column", c.edges[1][1], 41.5 - 12.5, 1e-9);
+    check_near("pi one path leaves the edge columns", c.edges[1][2], 0.0, 0.0);
+    PiSweep three = pi_sweep_setup();
+    three.outputs = {"ckd", "ckdb", "cke"};
+    check_throws("pi sweep of three outputs", [&] { measure_pi_sweep(first, three); });
     const Wave flat = pi_wave(base, 1.5, {{{60.0, 60.0}, {62.5, 66.25}, {62.5, 62.5}, {-10.0, -10.0}}});
     check_throws("pi sweep output without edges", [&] { measure_pi_sweep(flat, pi_sweep_setup()); });
     check_throws("pi table missing", [] { read_pi_table(cases_dir + "/pi_table_absent.txt"); });
@@ -992,6 +1013,24 @@ void test_meas_pi()
     check("meas_pi table rows", written.size() == 2);
     if (written.size() == 2)
         check_near("meas_pi table ckdb of code 1", written[1][1], 91.5, 1e-3);
+
+    const std::string data_sweep = " --outputs ckd,ckdb" + timing + " --code-step 1 --table-out " + out;
+    const ToolRun one_path = run_tool(tool + " --wave " + wave + data_sweep + " --edge-code-offset 1");
+    check("meas_pi one path runs", one_path.status == 0 && one_path.clean);
+    check_near("meas_pi one path data to edge delay", value_of(one_path, "data_edge_delay_ps"), 62.5, 1e-3);
+    std::vector<PiEdges> from_data;
+    try {
+        from_data = read_pi_table(out);
+    } catch (const std::exception&) {
+    }
+    check("meas_pi one path table rows", from_data.size() == 2);
+    if (from_data.size() == 2) {
+        check_near("meas_pi one path cke of code 0", from_data[0][2], 29.0, 1e-3);
+        check_near("meas_pi one path ckeb of code 1", from_data[1][3], 90.0, 1e-3);
+    }
+    check_fails("meas_pi one path without offset", tool + " --wave " + wave + data_sweep);
+    check_fails("meas_pi one path offset outside", tool + " --wave " + wave + data_sweep + " --edge-code-offset 2");
+    check_fails("meas_pi offset on two paths", tool + " --wave " + wave + sweep + " --code-step 1 --table-out " + out + " --edge-code-offset 1");
 
     const std::string planted = scratch_dir + "/pi_planted.txt";
     write_table_file(planted, planted_table(70, 127));

@@ -41,6 +41,8 @@ PiMeasured measure_pi_sweep(const Wave& wave, const PiSweep& sweep)
 {
     if (!(sweep.period_s > 0.0) || sweep.hold_periods < 1 || sweep.windows < 1)
         throw std::invalid_argument("PI sweep needs a positive period, hold and window count");
+    if (sweep.outputs.size() != 2 && sweep.outputs.size() != 4)
+        throw std::invalid_argument("PI sweep needs ckd and ckdb, or all four clocks");
     const double period = sweep.period_s;
     const double end = sweep.start_s + sweep.windows * sweep.hold_periods * period;
     if (end > wave.end() + 1e-15) {
@@ -99,6 +101,20 @@ std::vector<PiEdges> fill_codes(const std::vector<PiEdges>& measured, int codes,
         }
     }
     return table;
+}
+
+std::vector<PiEdges> edges_from_data_codes(const std::vector<PiEdges>& table, int offset)
+{
+    const int codes = static_cast<int>(table.size());
+    if (offset < 1 || offset >= codes)
+        throw std::invalid_argument("edge code offset must lie inside the table");
+    std::vector<PiEdges> result = table;
+    for (int code = 0; code < codes; ++code) {
+        const PiEdges& later = table[static_cast<std::size_t>((code + offset) % codes)];
+        result[static_cast<std::size_t>(code)][2] = later[0];
+        result[static_cast<std::size_t>(code)][3] = later[1];
+    }
+    return result;
 }
 
 PiSteps pi_steps(const std::vector<double>& times_ps, double period_ps)

@@ -18,7 +18,7 @@ using PiEdges = std::array<double, 4>;
 struct PiSweep {
     std::string reference;
     double reference_vth;
-    std::array<std::string, 4> outputs;  // ckd ckdb cke ckeb
+    std::vector<std::string> outputs;  // ckd ckdb cke ckeb, or ckd ckdb of one path
     double vth;
     double period_s;
     double start_s;
@@ -27,7 +27,7 @@ struct PiSweep {
 };
 
 struct PiMeasured {
-    std::vector<PiEdges> edges;  // one row per window
+    std::vector<PiEdges> edges;  // one row per window, columns past the outputs left at 0
     double duty_min_pct;         // high time over the period, every output and window
     double duty_max_pct;
 };
@@ -45,6 +45,10 @@ PiMeasured measure_pi_sweep(const Wave& wave, const PiSweep& sweep);
 // Every code from the rows measured at codes 0, step, 2 step, ..., by linear
 // interpolation around the circle of one period.
 std::vector<PiEdges> fill_codes(const std::vector<PiEdges>& measured, int codes, int step, double period_ps);
+
+// Edge columns of code c from the data columns of code c + offset, for a table
+// that was measured on one path.
+std::vector<PiEdges> edges_from_data_codes(const std::vector<PiEdges>& table, int offset);
 
 PiSteps pi_steps(const std::vector<double>& times_ps, double period_ps);
 
