@@ -11,8 +11,9 @@ bash benches/frontend_table.sh "$out" > "$out/frontend_table.log" 2>&1 \
 bash benches/slicer_aperture.sh "$out" > "$out/aperture.log" 2>&1 \
   || { echo "slicer aperture failed (see $out/aperture.log)" >&2; exit 1; }
 
-# The lane needs the table near its lock point only, so every fourth code is simulated and the
-# rest interpolated. The pi bench sweeps all 128 codes.
+# One path at every fourth code, the rest interpolated. The data and edge paths carry equal loads,
+# so the edge columns are the data path's rows at code + 32. The pi bench sweeps both paths over
+# all 128 codes.
 PI_TABLE_ONLY=1 PI_CODE_STEP=${PI_CODE_STEP:-4} PI_TABLE_DIR=$out SIGNOFF_DIR=$out/pi bash benches/pi.sh > "$out/pi_table.log" 2>&1 \
   || { echo "PI table failed (see $out/pi_table.log)" >&2; exit 1; }
 

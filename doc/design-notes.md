@@ -76,12 +76,9 @@ the run that showed them and come from the schematic (transistors) unless marked
 - **The I and Q tails were crushed.** With lvt pairs the tail nodes sat at 0.15 V, which pushed
   the unit sources out of saturation. slvt pairs (the reason is beside the devices) lift them to
   0.21 V at tt and 0.17 V at ss.
-- **The PI steps backwards at quadrant boundaries at ss.** At codes 32, 64 and 96 one pair carries
-  no unit, so its tail node discharges, and the first unit that returns must recharge it within
-  the hold of the code sweep (`benches/pi.sh` at ss: 3 backward steps, down to −0.25 ps, while
-  static runs put the same codes 1.06 ps apart as they should be). This is open.
-- **The cml2cmos duty drifts at ss.** The self-biased first stage centres only its own output;
-  the later stages' rise and fall delays drift apart at ss, to 47.5 % (same bench). This is open.
+- **The PI stepped backwards at quadrant boundaries at ss, and cml2cmos duty drifted to 47.5 %.**
+  The sweep showed 3 backward steps (down to −0.25 ps) at codes 32, 64 and 96, while static runs
+  put the same codes 1.06 ps apart (`benches/pi.sh` at ss). The cause and fix are below.
 
 ## Flip-flops, mux, divider, retimer and demux
 
@@ -125,3 +122,14 @@ the run that showed them and come from the schematic (transistors) unless marked
   common mode by 13 mV over codes at tt and read +2.3 mV at code 0 (`benches/thr_dac_dc.sp`).
   Every bit source now has a cascode with its gate at 0.62·vdd, and the common mode varies by less
   than 1 mV over codes and stays within 6 mV of the CTLE's at tt, ss and ff.
+- **The PI code steps drifted in cml2cmos, not in the PI tails.** Logged on their own at ss, the
+  PI's differential crossing settles within one period after a code change and the I tail moves
+  by 40 mV or less. The PI output's common mode steps by about 3.5 mV per code near each boundary,
+  because the pair carrying most units leaves its tail near 0.13 V and its unit sources in
+  triode. cml2cmos AC-couples each side on its own, so the common-mode step passed both coupling
+  caps and decayed only through the self-bias over about four periods, moving the clock edge by up
+  to 0.7 ps. A weak cross-coupled pair on the first-stage outputs (so they switch on the
+  differential) and a stronger lvt pair in the second stage fixed it: the sweep has no backward
+  step at tt or ss, the largest step is 2.0 ps at ss and the duty stays within 48.5 to 50.9 %
+  (`benches/pi.sh`, transistors). The cost is about 12 ps more delay in cml2cmos. An always-on
+  tail current changed nothing at the clocks and doubled the boundary step, so it is not used.
