@@ -184,5 +184,5 @@ edges=$(value capture_edges "$dir/slack.txt")
 
 cat "$dir/slack.txt"
 # The slack takes each data direction's own setup time; the larger one is the flop's figure.
-awk -v r="$rise_setup" -v f="$fall_setup" 'BEGIN { printf "dff_setup_ps = %.2f\n", r > f ? r : f }'
+awk -v r="$rise_setup" -v f="$fall_setup" 'BEGIN { printf "dff_setup_ps = %.2f\n", (r > f ? r : f) }'
 printf 'dff_setup_rise_ps = %s\ndff_setup_fall_ps = %s\n' "$rise_setup" "$fall_setup"

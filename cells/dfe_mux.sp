@@ -1,23 +1,25 @@
 .subckt dfe_mux a b sel y vdd vss
 
 * SELECT INVERTER
-Nselb_n selb sel vss vss nmos_lvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
-Nselb_p selb sel vdd vdd pmos_lvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
+* slvt throughout, since sel closes the DFE loop. The inverter is doubled because half the
+* select edges reach y through selb.
+Nselb_n selb sel vss vss nmos_slvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15 pdej=2.84e-07 psej=5.68e-07
+Nselb_p selb sel vdd vdd pmos_slvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15 pdej=2.84e-07 psej=5.68e-07
 
 * TRISTATE LEGS INTO YB
 * Select devices sit next to yb so that the stack node is already charged when sel switches.
-Na_n yb sel an vss nmos_lvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07
-Na_nd an a vss vss nmos_lvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07
-Na_p yb selb ap vdd pmos_lvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07
-Na_pd ap a vdd vdd pmos_lvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07
-Nb_n yb selb bn vss nmos_lvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07
-Nb_nd bn b vss vss nmos_lvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07
-Nb_p yb sel bp vdd pmos_lvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07
-Nb_pd bp b vdd vdd pmos_lvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07
+Na_n yb sel an vss nmos_slvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07
+Na_nd an a vss vss nmos_slvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07
+Na_p yb selb ap vdd pmos_slvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07
+Na_pd ap a vdd vdd pmos_slvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07
+Nb_n yb selb bn vss nmos_slvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07
+Nb_nd bn b vss vss nmos_slvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07
+Nb_p yb sel bp vdd pmos_slvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07
+Nb_pd bp b vdd vdd pmos_slvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07
 
 * OUTPUT DRIVER
-Ny_n y yb vss vss nmos_lvt l=20n nfin=3 nf=3 adej=5.508e-15 asej=5.508e-15 pdej=4.6e-07 psej=4.6e-07
-Ny_p y yb vdd vdd pmos_lvt l=20n nfin=3 nf=3 adej=5.508e-15 asej=5.508e-15 pdej=4.6e-07 psej=4.6e-07
+Ny_n y yb vss vss nmos_slvt l=20n nfin=3 nf=3 adej=5.508e-15 asej=5.508e-15 pdej=4.6e-07 psej=4.6e-07
+Ny_p y yb vdd vdd pmos_slvt l=20n nfin=3 nf=3 adej=5.508e-15 asej=5.508e-15 pdej=4.6e-07 psej=4.6e-07
 
 * WIRE LOAD
 Cw_selb selb vss {0.15f*cfac*wl}

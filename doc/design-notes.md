@@ -86,10 +86,6 @@ the run that showed them and come from the schematic (transistors) unless marked
   inverters gave 40 ps clock to q at tt into 2 fF (scratch characterisation decks, transistors).
   One local inverter, a clocked slave that drives q directly and lvt in the clock-to-q path give
   23.2 ps at ss.
-- **The DFE loop misses setup at ss.** With both slices and their rank-1 flops (`make slack`,
-  transistors) the flop-mux-flop loop has +14.4 ps of slack at tt and −5.0 ps at ss, with the
-  flop's setup for rising data at 13.0 ps and the mux select at 18.6 ps at ss. The slicer path has
-  +36.0 ps at tt and +14.8 ps at ss. This is open.
 - **The first divider failed at 10 GHz at ss.** Its q rose too slowly. lvt devices (except the
   keepers) and a wider slave fixed it.
 - **The demux is over its power share.** Retimer and demux draw 807 µW at tt
@@ -133,3 +129,14 @@ the run that showed them and come from the schematic (transistors) unless marked
   step at tt or ss, the largest step is 2.0 ps at ss and the duty stays within 48.5 to 50.9 %
   (`benches/pi.sh`, transistors). The cost is about 12 ps more delay in cml2cmos. An always-on
   tail current changed nothing at the clocks and doubled the boundary step, so it is not used.
+- **The DFE loop missed setup at ss, and is now closed.** Half of the select edges reached the mux
+  output through its select inverter, and a rising q waited for the flop's local clock inverter.
+  The flop's clock inverter was doubled and its slave widened to three fingers, the mux's select
+  inverter was doubled, and the flop's clock, master and slave devices and the whole mux moved to
+  slvt (reasons beside the devices). The loop slack went from −5.0 to +14.6 ps at ss and from
+  +14.4 to +28.4 ps at tt (`make slack`, transistors). A pass-gate mux was tried and gave no gain.
+- **The retimer and demux draw more with the faster flop.** They use the same flop as the slices,
+  so their power at tt rose from 807 to 1101 µW (`benches/retimer_demux.sp`). A demux tried with
+  2 GHz phases taken straight from the divider chain gave 118 order errors in 192 bits at tt,
+  because the divider and buffer delay put the sampling edges on the data transitions. A slower
+  flop for these blocks, or a demux whose phases are retimed to ck8, is the open fix.
