@@ -1,37 +1,16 @@
-* Port list
-*   rt_d_even rt_r_even rt_e_even rt_d_odd rt_r_odd rt_e_odd  retimer outputs in the ck8 domain
-*   ck8                       buffered ckd from the retimer
-*   rstb                      active-low reset of both dividers (low holds clk2g high)
-*   data0 ... data7           eight consecutive bits, data0 the earliest, even bits at even indices
-*   edge0 ... edge7           edge_i lies between data_i and data_i+1, edge7 before the next data0
-*   err0 ... err7             error sample taken at the instant of data_i
-*   clk2g                     2 GHz clock, falling when the 24 outputs change
-*   vdd vss
-*
-* Order and latency. Each stream runs through a three-stage shift register on ck8, and every
-* fourth ck8 cycle the retimer output and the three stages are loaded into the output flops.
-* With C the raw ckd edge that starts the word, data0 is the even bit sampled at C - 10 UI and
-* data7 the odd bit sampled at C - 3 UI. The word changes on the falling edge of clk2g, about
-* 2.3 UI after C at tt (12.3 UI after data0 was sampled), and holds for one 2 GHz period.
-*
-* Output capture. ck2 rises two divider delays and a buffer after ck8, while the shift stages
-* change one flop delay after ck8, so the capture sits inside the 2 UI window of every stage.
-* The dividers start on the first ck8 edge after rstb rises, so the word boundary is fixed by
-* the release time.
-*
-* Wire. Nets between cells are taken as 10 um (2 fF). The ports, including the 50 um outputs
-* to the logic, are loaded by the level above.
-
 .subckt demux rt_d_even rt_r_even rt_e_even rt_d_odd rt_r_odd rt_e_odd ck8 rstb
 + data0 data1 data2 data3 data4 data5 data6 data7
 + edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7
 + err0 err1 err2 err3 err4 err5 err6 err7 clk2g vdd vss
 
 * DIVIDER CHAIN
+* The dividers start on the first ck8 edge after rstb rises, so the release fixes the word boundary.
 Xdiv4 ck8 rstb q4 q4b vdd vss div2
 Xdiv2 q4 rstb q2 q2b vdd vss div2
 
 * OUTPUT CAPTURE CLOCK
+* ck2 rises two divider delays and a buffer after ck8, while the shift stages change one flop
+* delay after ck8, so the capture sits inside the 2 UI window of every stage.
 Nbc1_n bc1 q2 vss vss nmos_rvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07
 Nbc1_p bc1 q2 vdd vdd pmos_rvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07
 Nbc2_n ck2 bc1 vss vss nmos_rvt l=20n nfin=4 nf=8 adej=1.469e-14 asej=1.836e-14 pdej=1.136e-06 psej=1.42e-06

@@ -1,28 +1,9 @@
-* Port list
-*   d_even r_even e_even d_odd r_odd e_odd  rank-1 flop outputs from the slices
-*   ckd ckdb cke ckeb                       8 GHz CMOS clocks (cke and ckeb are not connected here)
-*   rt_d_even rt_r_even rt_e_even           retimed outputs, all changing after ck8 rising
-*   rt_d_odd rt_r_odd rt_e_odd
-*   ck8                                     buffered ckd, passed on to the demux
-*   vdd vss
-*
-* Clock loads. Exactly one inverter input hangs on ckd and one on ckdb (nmos_rvt and pmos_rvt,
-* nfin=3 each, about 0.35 fF). cke and ckeb carry nothing, so the level above gives them the
-* same dummy inverter.
-*
-* Timing. The even group is taken on ckdb (rank 2) and then on ckd (rank 3), the odd group on
-* ckd (rank 2). An even bit sampled at ckd rising (0 UI) and the odd bit sampled at the next
-* ckdb rising (1 UI) reach the outputs together after the ckd edge at 4 UI, with e_even (0.5 UI)
-* and e_odd (1.5 UI) beside them. Every capture edge is at least 0.5 UI from the change of its
-* data, counted from the raw clocks.
-*
-* Wire. Nets between cells are taken as 10 um, so they carry 2 fF. The ports are loaded by the
-* level above.
-
 .subckt retimer d_even r_even e_even d_odd r_odd e_odd ckd ckdb cke ckeb
 + rt_d_even rt_r_even rt_e_even rt_d_odd rt_r_odd rt_e_odd ck8 vdd vss
 
 * CKD BUFFER, FOUR STAGES FOR 24 FLOPS AND A DIVIDER
+* ckd and ckdb each carry one 3-fin inverter input here, and the lane gives cke and ckeb the same
+* dummy.
 Nbd1_n bd1 ckd vss vss nmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 Nbd1_p bd1 ckd vdd vdd pmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 Nbd2_n bd2 bd1 vss vss nmos_rvt l=20n nfin=3 nf=3 adej=5.508e-15 asej=5.508e-15 pdej=4.6e-07 psej=4.6e-07
