@@ -40,6 +40,30 @@ logic.
 
 @RESULTS@
 
+## Lane outputs
+
+The demultiplexer hands the logic 24 samples per 2 GHz cycle. They change on the falling edge of
+`clk2g` and are captured on its rising edge. Each rank-1 flop captures its slicer 1.5 UI after
+the sample, and the retimer brings the six streams into the `ckd` domain.
+
+| output | meaning |
+|---|---|
+| `data0` … `data7` | eight consecutive bits, `data0` the earliest, even bits at even indices |
+| `edge0` … `edge7` | `edge_i` lies between `data_i` and `data_i+1`, `edge7` before the next `data0` |
+| `err0` … `err7` | error sample at `data_i`'s instant, from error slicer A at even i and B at odd i |
+
+| flop | clock | captures |
+|---|---|---|
+| rank 1, even data and error | `ckeb` | slicers on `ckd`, 1.5 UI earlier (also the odd DFE mux select) |
+| rank 1, odd data and error | `cke` | slicers on `ckdb` (also the even DFE mux select) |
+| rank 1, even edge | `ckd` | edge slicer on `cke` |
+| rank 1, odd edge | `ckdb` | edge slicer on `ckeb` |
+| rank 2 and 3 (retimer) | buffered `ckdb`, then `ckd` | the even group, then all six in the `ckd` domain |
+
+With C the `ckd` edge that starts a word, `data0` is the even bit sampled at C − 10 UI and
+`data7` the odd bit sampled at C − 3 UI. The word changes about 2.3 UI after C at tt and holds
+for one 2 GHz period.
+
 ## Getting started
 
 The project needs the tools of this machine's image: ngspice 45, Verilator, Icarus Verilog,

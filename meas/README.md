@@ -82,6 +82,36 @@ The data and edge columns are sampled at every rising crossing of the clock thro
 
 The eye is sampled at T + m · P + A and T + m · P + B for every whole period up to `--to-ps` or the end of the wave. `A` and `B` must lie in [0, P). The lag is found with `align_samples` at the mean of the two thresholds, and every aligned sample then goes to `inner_eye`.
 
+## meas_pi
+
+`meas_pi` reads the PI code sweep of `benches/pi.sh`, in which the code steps once every
+`--hold-periods` periods in one transient, and takes every edge in the last period of its hold.
+
+| option | meaning |
+|---|---|
+| `--wave FILE`, `--reference NAME --reference-vth V` | sweep waveform and the bench clock it is timed against |
+| `--outputs ckd,ckdb[,cke,ckeb] --vth V` | clock outputs and their threshold |
+| `--period-ps P --start-ps T --hold-periods H --codes N --code-step S` | sweep timing and the codes measured |
+| `--edge-code-offset K` | with two outputs, the edge columns are the rows at code + K |
+| `--table-out FILE` | writes `code t_ckd_ps t_ckdb_ps t_cke_ps t_ckeb_ps`, interpolated around the period when S > 1 |
+| `--table FILE` | reads a table instead and prints its steps |
+
+It prints `nonmonotonic_steps`, `max_step_ps`, `min_step_ps` (the 127 to 0 wrap included, with
+their codes), `data_edge_delay_ps` and the duty figures.
+
+## meas_slack
+
+`meas_slack` reads the DFE slack bench. For every capture edge of a flop it finds the last crossing
+of the flop's input before the edge, credits it to the mux input or select that moved last, and
+reports edge − crossing − setup, with the setup of the data direction. A path's slack is the
+worst over all edges, and a path that is never exercised is an error.
+
+| option | meaning |
+|---|---|
+| `--wave FILE --vth V --from-ps T` | waveform, threshold, first edge considered |
+| `--setup-rise-ps R --setup-fall-ps F` | flop setup for rising and falling data |
+| `--capture`, `--data`, `--a`, `--b`, `--input-launch`, `--select`, `--select-launch` | per slice, comma lists: flop clock, flop input, mux inputs and their launching clocks, mux select and its launching clock |
+
 ## Tests
 
 `make -C meas test` builds the library, the tools and the test program, then runs the program. It prints one line for each check and ends with `N passed, M failed`, and it exits non-zero on any failure. The tools are tested through their command lines on a synthetic lane waveform written at run time into `build/test/meas`. Hand-written waveforms, good and garbled, are in `tests/cases/meas_*`.
