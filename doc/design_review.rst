@@ -23,7 +23,8 @@ Faults of the first review
      - Blocks ``prbs_errors`` at ss.
      - The DFE feedback flops run on the edge clocks (``ckeb`` for even, ``cke`` for odd), so
        the slicer path has 1.5 UI and the flop-mux-flop loop 1 UI.
-     - ``make slack CORNER=ss`` (both slices with their flops, slack of both paths).
+     - ``make slack CORNER=ss`` (both slices with their flops, slack of both paths): loop path
+       +14.6 ps and slicer path +19.2 ps at ss, +28.4 ps and +39.0 ps at tt (transistors).
    * - 2. The model's code-to-phase map stops at the PI, 30 to 45 ps before the slicer
        samples.
      - Blocks ``prbs_errors``, ``eye_inner_ss``, ``model_agrees``.
@@ -72,7 +73,8 @@ Faults of the first review
    * - 9. Junction geometry given per finger undercounts the node capacitance.
      - Block benches read fast.
      - Totals per instance, drain ⌈nf/2⌉ and source ⌊nf/2⌋ + 1 diffusions.
-     - The slicer bench prints one input device's drain capacitance against the hand value.
+     - The slicer bench prints one input device's drain capacitance against the hand value
+       (1.265 fF and 1.265 fF at tt, ``benches/slicer.sp``).
 
 Cases of the second reading
 ---------------------------
