@@ -168,7 +168,8 @@ SampleClock::SampleClock(const Blocks& blocks, double tck_ps, double ppm)
 Instants SampleClock::next(int code_data, int code_edge)
 {
     const PiRow& data = blocks_.pi[static_cast<std::size_t>(code_data)];
-    const PiRow& edge = blocks_.pi[static_cast<std::size_t>(code_edge)];
+    // A table row pairs the data PI at its code with the edge PI 32 codes later, as the lane runs them.
+    const PiRow& edge = blocks_.pi[static_cast<std::size_t>((code_edge + 96) % 128)];
     const double offset = data.ckd_ps + blocks_.aperture_ps;
 
     double cycle = std::ceil((last_ps_ + period_ps_ / 2 - tck_ps_ - offset) / period_ps_);

@@ -55,13 +55,16 @@ def main():
         for code in range(-63, 64):
             out.write(f"{code} {code * args.lsb_mv * 1e-3:.6f}\n")
 
-    # Odd clocks trail the even ones by half a period plus the duty error
+    # Odd clocks trail the even ones by half a period plus the duty error. Each row pairs the data
+    # PI at its code with the edge PI at code + 32, a quarter period later.
     with open(os.path.join(args.out, "pi.txt"), "w") as out:
         out.write(note)
         for code in range(128):
             even = (args.pi_delay_ps + code * PERIOD_PS / 128) % PERIOD_PS
             odd = (even + PERIOD_PS / 2 + args.duty_ps) % PERIOD_PS
-            out.write(f"{code} {even:.4f} {odd:.4f} {even:.4f} {odd:.4f}\n")
+            edge_even = (even + PERIOD_PS / 4) % PERIOD_PS
+            edge_odd = (odd + PERIOD_PS / 4) % PERIOD_PS
+            out.write(f"{code} {even:.4f} {odd:.4f} {edge_even:.4f} {edge_odd:.4f}\n")
 
     with open(os.path.join(args.out, "slicer.txt"), "w") as out:
         out.write(note)

@@ -23,8 +23,9 @@ pattern.
 
 Bench clock edge m rises at tck + m·125 ps·(1 + ppm·10⁻⁶). The even data instant is the first
 edge plus `t_ckd` of the data code plus the aperture that lies more than half a period after the
-previous one. The odd data and both edge instants keep their table offsets from it, with the edge
-rows taken at `code_edge`. A code that wraps from 127 to 0 therefore moves the instant by one
+previous one. The odd data and both edge instants keep their table offsets from it. A table row
+pairs the data PI at its code with the edge PI 32 codes later, as the lane runs them, so the edge
+instants are read from the row of `code_edge` − 32. A code that wraps from 127 to 0 therefore moves the instant by one
 code and never drops or repeats a sample.
 
 Both ±h1 slicers decide, and the previous decision picks the +h1 slicer when it is 1. Error slicer
