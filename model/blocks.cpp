@@ -72,13 +72,15 @@ int whole(double value, const std::string& path, int line)
     return static_cast<int>(value);
 }
 
-std::map<std::string, double> read_keys(const std::string& path, const std::vector<std::string>& required)
+std::map<std::string, double> read_keys(const std::string& path, const std::vector<std::string>& required,
+                                        const std::vector<std::string>& optional = {})
 {
     std::map<std::string, double> keys;
     for (const auto& line : read_lines(path)) {
         if (line.words.size() != 2)
             throw std::runtime_error(path + ":" + std::to_string(line.number) + ": expected 'name value'");
-        if (std::find(required.begin(), required.end(), line.words[0]) == required.end())
+        if (std::find(required.begin(), required.end(), line.words[0]) == required.end() &&
+            std::find(optional.begin(), optional.end(), line.words[0]) == optional.end())
             throw std::runtime_error(path + ":" + std::to_string(line.number) + ": unknown name " + line.words[0]);
         if (keys.count(line.words[0]))
             throw std::runtime_error(path + ":" + std::to_string(line.number) + ": " + line.words[0] + " given twice");
@@ -216,7 +218,7 @@ Blocks load_blocks(const std::string& dir)
 
     const std::string noise_path = dir + "/noise.txt";
     if (exists(noise_path)) {
-        blocks.noise_mv_rms = read_keys(noise_path, {"noise_mv_rms"}).at("noise_mv_rms");
+        blocks.noise_mv_rms = read_keys(noise_path, {"noise_mv_rms"}, {"noise_in_uv_rms"}).at("noise_mv_rms");
         if (blocks.noise_mv_rms < 0)
             throw std::runtime_error(noise_path + ": negative noise");
         blocks.noise_from_table = true;
