@@ -140,3 +140,10 @@ the run that showed them and come from the schematic (transistors) unless marked
   2 GHz phases taken straight from the divider chain gave 118 order errors in 192 bits at tt,
   because the divider and buffer delay put the sampling edges on the data transitions. A slower
   flop for these blocks, or a demux whose phases are retimed to ck8, is the open fix.
+- **The model and the PI bench read the table's edge columns differently.** The PI bench writes each
+  row as the lane runs the two interpolators, the data PI at the row's code and the edge PI 32
+  codes later, while the model looked the edge instants up in the row of the edge code. Its edge
+  samples then fell on the next data bit, the Alexander detector voted at random and the frequency
+  word ran to its clamp (model, long channel at tt with the bench's table: no lock, +610 ppm). The
+  model now reads the edge instants from the row of the edge code − 32, and its stand-in tables
+  follow the same rule.
