@@ -32,13 +32,15 @@ Faults of the first review
        crossing at the slicer pin plus the slicer's aperture found by stepping a data edge),
        separately for ``ckd``, ``ckdb``, ``cke`` and ``ckeb``. The lane runs at the codes of a
        0 ppm model run with the lane bench's own timing.
-     - The lane bench prints its own early and late votes at the model's codes. The S-curve
-       comparison is *not built* (``bench.scurve``).
+     - The lane bench prints its own early and late votes at the model's codes. At tt they do not
+       balance (69 early, 16 late), so the model still places the instants late against the
+       transistors (``review.2``). The S-curve comparison is *not built* (``bench.scurve``).
    * - 3. Swapping the error slicers moves h1 by their offset difference.
      - Blocks ``lock_short``, ``lock_long``.
      - One h1 accumulator per role assignment, the h1 DAC at their mean, blanking while a DAC
        settles, step at most 1/256 LSB.
-     - Model case with error-slicer offsets of +15 and −15 mV (``review.3``).
+     - Model case with error-slicer offsets of +15 and −15 mV (``make -C model test``): locks in
+       0.35 µs on stand-in tables, with h1 at 2 LSB (model).
    * - 4. The lock detector measures stillness, not lock.
      - Blocks the logic bench's failing-calibration case.
      - Eye estimate floor, balanced votes at normal transition density, unpinned frequency

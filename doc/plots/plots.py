@@ -102,7 +102,7 @@ def training(run, out):
     bottom.plot(trace[:, 0], trace[:, 2], linewidth=0.8, color="tab:orange")
     bottom.set_ylabel("h1 code (LSB)")
     bottom.set_xlabel("time from reset release (us)")
-    top.set_title("Blind acquisition from cold on the model, long channel, 0 ppm")
+    top.set_title("Blind acquisition from cold, model, long channel")
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
     bottom.set_xlim(0, 5)

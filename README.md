@@ -38,7 +38,40 @@ logic.
 
 ## Results
 
-@RESULTS@
+Every figure below is from the schematic (transistors, with junction geometry and wire loads, no
+layout) unless marked as the model. The lane figures come from one run of the lane bench,
+`signoff sim signoff/gopar.toml lane --corner tt` (and the same script at ss), in which the
+model first found the codes blind from cold at 0 ppm and the transistor lane then ran at them.
+A lane run carries 320 bits of PRBS7 and compares 178 after the preamble, so it proves no low
+error rate.
+
+| figure | tt | ss | limit | run |
+|---|---|---|---|---|
+| lane errors, long channel with both aggressors | 0 in 178 bits | 10 in 178 bits (odd bits) | 0 | lane bench |
+| inner eye at the CTLE output, at the table's sampling instants | 97.3 mVppd | 99.9 mVppd | ≥ 50 at ss | lane bench |
+| model eye at the same codes and pattern (model) | 115.6 mVppd | 124.8 mVppd | | lane bench |
+| model against transistors, eye | 18.9 % | 24.9 % | ≤ 20 % | lane bench |
+| receiver energy, every lane block | 0.319 pJ/bit | 0.279 pJ/bit | ≤ 0.6 at tt | lane bench |
+| lane's own early / late votes at the model's codes | 69 / 16 | 76 / 7 | balanced | lane bench |
+| codes found blind (data PI, h1, error A, error B; model) | 108, 4, 29, 29 | 84, 5, 28, 26 | | lane bench |
+| slicer resolve time, 20 mV | | 43.4 ps | ≤ 50 at ss | `signoff sim … slicer --corner ss` |
+| slicer offset, \|mean\| + 3σ over 40 seeds | 12.1 mV | 12.1 mV (ff 12.8) | ≤ 15 | `signoff sim … slicer_mc` |
+| PI steps backwards over 128 codes | 0 | 0 | 0 | `benches/pi.sh` |
+| PI largest step | 1.51 ps | 2.01 ps | ≤ 3 at ss | `benches/pi.sh` |
+| DFE loop slack, flop to mux to flop | +28.4 ps | +14.6 ps | ≥ 0 | `make slack` |
+| DFE slicer-path slack | +39.0 ps | +19.2 ps | ≥ 0 | `make slack` |
+| CTLE peaking at 8 GHz, boost 0 to 3 | 0.0, 2.3, 4.7, 7.0 dB | 0.1, 2.3, 4.2, 5.8 dB | | `benches/ctle_ac.sp` |
+| threshold DAC step and range | 4.02 mV, ±253 mV | 4.64 mV, ±292 mV | | `benches/frontend_table.sh` |
+
+The channels are the project's own RLGC models (`channels/README.md`), with 4.0, 15.0 and
+18.0 dB of loss at 8 GHz and −30 dB of FEXT from each aggressor. No compliance with a standard
+is claimed. The lane does not run at ff yet, because the PI sweep that gives the model its table
+finds no operating point there, and the rows still open are listed with their reasons in
+`signoff/pending`. The plots in `doc/plots/` (channel loss of the ladders in ngspice, the CTLE
+output eye of the tt lane run, and the model's acquisition in that run) are drawn by
+`doc/plots/plots.py` from the tt lane run folder.
+
+![lane eye](doc/plots/lane_eye_tt.png) ![training](doc/plots/training_long.png)
 
 ## Lane outputs
 
@@ -80,6 +113,9 @@ The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` is signed off
 means that everything that failed is on the pending list (`signoff/pending`), which holds every
 row, bench, cell and fault of the specification that is not met or not built yet, with its
 reason.
+
+A whole `make test` takes about an hour on 8 cores, most of it the transistor lane at each
+corner (about 40 CPU minutes for 320 bits).
 
 Other targets: `make slack CORNER=ss` (DFE feedback timing of both slices), `make model
 CHANNEL=long PPM=0 SEED=1` (blind acquisition on the model at a corner). `make wireload`,

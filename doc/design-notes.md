@@ -147,3 +147,10 @@ the run that showed them and come from the schematic (transistors) unless marked
   word ran to its clamp (model, long channel at tt with the bench's table: no lock, +610 ppm). The
   model now reads the edge instants from the row of the edge code − 32, and its stand-in tables
   follow the same rule.
+- **The lane's votes do not balance at the model's codes.** In the tt lane run the edge samples
+  voted 69 early and 16 late, and at ss 76 early and 7 late (lane bench, transistors), so the
+  transistor slicers sample earlier than the model's table says. At ss the odd slice made 10
+  errors in 178 bits while the CTLE eye at the table's instants was 99.9 mV wide open, all on odd
+  bits. This is open. The likely causes are the aperture, which is measured behind a bench clock
+  driver rather than cml2cmos, and the one-path PI table, whose odd edge depends on the duty of
+  cml2cmos at the corner.
