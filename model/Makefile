@@ -28,6 +28,7 @@ all: $(MODEL)
 # Verilator runs again whenever any RTL source changes, and its own makefile builds both libraries.
 $(VOBJ)/Vgopar_dig.mk: $(RTL)
 	rm -rf $(VOBJ)
+	mkdir -p $(VOBJ)
 	$(VERILATOR) --cc --top-module gopar_dig -Wno-fatal --Mdir $(VOBJ) $(RTL)
 
 $(VLIBS) &: $(VOBJ)/Vgopar_dig.mk
