@@ -69,7 +69,7 @@ from_ps=$(awk -v t="$t0_ps" -v n="$skip_bits" -v u="$ui_ps" -v c="$tck_ps" \
 "$bin/meas_lane" --wave "$run/lane.txt" --clock "v(clk2g)" --vth "$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" \
   --data "$(names data)" --edge "$(names edge)" --prbs 7 --skip "$skip_bits" \
   --supply-current "i(vlane)" --vdd "$SIGNOFF_VDD" --from-ps "$from_ps" --to-ps "$tend_ps" --bitrate 16e9 \
-  --yp "v(xlane.yp)" --yn "v(xlane.yn)" --sent "$run/victim_bits.txt" --t-even-ps "$t_even" --t-odd-ps "$t_odd" --period-ps 125 \
+  --yp "v(xlane.xfront.yp)" --yn "v(xlane.xfront.yn)" --sent "$run/victim_bits.txt" --t-even-ps "$t_even" --t-odd-ps "$t_odd" --period-ps 125 \
   --thr-pos-mv "$thr_pos" --thr-neg-mv "$thr_neg" > "$run/meas.txt" 2> "$run/meas.log" \
   || { echo "lane measures failed (see $run/meas.log)" >&2; exit 1; }
 

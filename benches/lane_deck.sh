@@ -43,6 +43,7 @@ bash benches/lane_ic.sh "$dir/lane.ic" "$h1" "$err_a" "$err_b" "$boost" "$dir/ic
   echo ".include $ROOT/netlists/rx_slice.sp"
   echo ".include $ROOT/netlists/retimer.sp"
   echo ".include $ROOT/netlists/demux.sp"
+  echo ".include $ROOT/netlists/rx_front.sp"
   echo ".include $ROOT/netlists/rx_lane.sp"
   echo ".include $ROOT/channels/${channel}.sp"
   echo
@@ -106,13 +107,13 @@ bash benches/lane_ic.sh "$dir/lane.ic" "$h1" "$err_a" "$err_b" "$boost" "$dir/ic
   echo "set wr_singlescale"
   echo "set numdgt=12"
   echo "set wr_vecnames"
-  echo "save time v(xlane.yp) v(xlane.yn) v(clk2g) i(vlane)"
+  echo "save time v(xlane.xfront.yp) v(xlane.xfront.yn) v(clk2g) i(vlane)"
   for p in data edge err; do for i in 0 1 2 3 4 5 6 7; do echo "save v($p$i)"; done; done
   echo "run"
   echo "let last = time[length(time) - 1]"
   echo "let lane_end_ps = last * 1e12"
   echo "print lane_end_ps"
-  echo "wrdata lane.txt v(xlane.yp) v(xlane.yn) v(clk2g) i(vlane)" \
+  echo "wrdata lane.txt v(xlane.xfront.yp) v(xlane.xfront.yn) v(clk2g) i(vlane)" \
     "$(for p in data edge err; do for i in 0 1 2 3 4 5 6 7; do printf 'v(%s%d) ' $p $i; done; done)"
   echo ".endc"
   echo ".end"

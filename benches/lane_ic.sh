@@ -2,8 +2,8 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 source scripts/corner.sh
-[[ $# -eq 6 ]] || { echo "usage: lane_ic.sh OUT H1 ERR_A ERR_B BOOST DIR" >&2; exit 2; }
-out=$1 h1=$2 err_a=$3 err_b=$4 boost=$5 dir=$6
+[[ $# -eq 6 || $# -eq 7 ]] || { echo "usage: lane_ic.sh OUT H1 ERR_A ERR_B BOOST DIR [FRONT]" >&2; exit 2; }
+out=$1 h1=$2 err_a=$3 err_b=$4 boost=$5 dir=$6 front=${7:-xlane.xfront}
 source benches/lane_levels.sh
 mkdir -p "$dir"
 
@@ -35,10 +35,11 @@ deck=$dir/frontend_op.sp
 } > "$deck"
 run_ngspice "$deck" "$dir/frontend_op.log"
 
-# node in the front-end deck, node in the lane deck
-map="iref:iref vtt:xlane.vtt vtt:padp vtt:padn nb_ctle:xlane.nb_ctle nb_pi:xlane.nb_pi nb_c2c:xlane.nb_c2c
-nb_dac:xlane.nb_dac xbias.pg:xlane.xbias.pg yp:xlane.yp yn:xlane.yn h1p:xlane.h1p h1n:xlane.h1n
-rap:xlane.rap ran:xlane.ran rbp:xlane.rbp rbn:xlane.rbn"
+# node in the front-end deck, node in the lane deck (FRONT is the rx_front instance)
+map="iref:iref vtt:padp vtt:padn"
+for node in vtt nb_ctle nb_pi nb_c2c nb_dac xbias.pg yp yn h1p h1n rap ran rbp rbn; do
+  map+=" $node:$front.$node"
+done
 : > "$out"
 for pair in $map; do
   from=${pair%%:*} to=${pair#*:}

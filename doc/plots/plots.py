@@ -71,7 +71,7 @@ def lane_eye(run, out):
     table = np.loadtxt(os.path.join(run, "blocks", "pi.txt"))
     row = table[table[:, 0] == code][0]
     time = wave["time"]
-    y = (wave["v(xlane.yp)"] - wave["v(xlane.yn)"]) * 1e3
+    y = (wave["v(xlane.xfront.yp)"] - wave["v(xlane.xfront.yn)"]) * 1e3
     keep = time > 4e-9
     period = 2 * UI
     fig, axis = plt.subplots(figsize=(5, 3.2))
