@@ -119,3 +119,53 @@ Cases of the second reading
      - Lock is counted from LOCKED, which must hold with no PRBS31 error to the end of the
        run, for at least 5 µs.
      - *Not built* (``case.6``).
+
+Faults of the corner, logic and flow review
+-------------------------------------------
+
+The plan for closing the corners, completing the logic and the model's rows, and running the
+logic's flow was read once more by a reader with no part in it, who showed five faults.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 10. A run that never locks has no lock time, so taking the worst of 32 runs as their
+       maximum hides it behind 31 that lock, while stopping the bench on it turns a planted
+       fault into a crash.
+     - ``lock_long`` can pass on a lane that fails to lock.
+     - A run that never holds LOCKED scores its whole run length, a closed eye scores a margin
+       of 0 UI, and the bench exits 0 whenever its simulations ran.
+     - Unit test of the model bench with one failed run among 32, *not built*
+       (``bench.model``).
+   * - 11. The lane acquires for 25 µs and takes its codes from the last 2.5 µs, while a
+       sequencer that locks at 30 µs still meets ``lock_long``.
+     - Every lane row fails on a part that meets the lock row.
+     - Acquire for at least 45 µs, take the codes as their mean while LOCKED holds, and fail
+       plainly if it never holds; ``make scurve`` and ``make wireload`` do the same.
+     - The lane bench prints the sequencer state at the end of acquisition, *not built*
+       (``rtl.sequencer``).
+   * - 12. Nine static phases 8 codes apart cannot place the S-curve's zero within a few
+       codes, because a noiseless transient gives a staircase near the crossing.
+     - The agreement of model and transistors cannot be judged to 2 codes.
+     - The nine points serve the plot, and a fine sweep of 2-code steps over ±8 codes around
+       the model's crossing, with the model's noise and jitter off, decides the agreement.
+     - ``make scurve`` prints both crossings from the fine sweep and their difference.
+   * - 13. Nothing makes the 500 MHz core clock, and a divide-by-4 in silicon lags ``clk2g``
+       so the word capture races the shift it must miss, which two independent clocks in the
+       constraints would hide.
+     - Corrupts words on silicon while timing passes.
+     - The logic divides ``clk2g`` itself or uses a one-in-four enable, the constraints declare
+       the generated clock, and the model and the Icarus benches drive one clock.
+     - The flow's hold rows with the generated clock and the logic bench on one clock,
+       *not built* (``bench.flow``, ``bench.logic``).
+   * - 14. ``make wireload`` had no timing margin to report, because the margin exists only
+       in the model's bathtub and another run's folder may not be read.
+     - The wire-load sensitivity of the margin goes unreported.
+     - One invocation makes the tables, the acquisition, the lane and the bathtub at
+       ``wl`` = 1 and at ``wl`` = 2 and prints both moves.
+     - ``make wireload``, *not built* (``bench.wireload``).
