@@ -14,6 +14,7 @@
 #include "bits.hpp"
 #include "energy.hpp"
 #include "eye.hpp"
+#include "offset.hpp"
 #include "pi_steps.hpp"
 #include "prbs.hpp"
 #include "slack.hpp"
@@ -1049,6 +1050,104 @@ void test_meas_pi()
     check_fails("meas_pi table with wave options", tool + " --table " + planted + " --period-ps 125 --vth 0.35");
 }
 
+// OFFSET FIT
+
+// Offsets of 1 + 2 z_a - 3 z_b mV, run at +-3 sigma, with a residual added to each held-out seed.
+OffsetRuns known_runs(double sign, const std::vector<double>& residual)
+{
+    OffsetRuns runs;
+    runs.nominal_mv = sign * 1.0;
+    runs.plus_mv = {{"dvt_a", sign * 7.0}, {"dvt_b", sign * -8.0}};
+    runs.minus_mv = {{"dvt_a", sign * -5.0}, {"dvt_b", sign * 10.0}};
+    const std::vector<double> exact{3.0, -2.0, 2.0};
+    for (int k = 0; k < 3; ++k)
+        runs.seed_mv[k + 1] = sign * exact[k] + residual[k];
+    return runs;
+}
+
+OffsetDraws known_draws()
+{
+    OffsetDraws draws;
+    draws.devices = {"dvt_a", "dvt_b"};
+    draws.seeds = {{1, {1.0, 0.0}}, {2, {0.0, 1.0}}, {3, {-1.0, -1.0}}};
+    return draws;
+}
+
+void write_text(const std::string& path, const std::string& text)
+{
+    std::ofstream out(path);
+    out << text;
+}
+
+void test_offset()
+{
+    const OffsetFit fit = fit_offset(known_runs(1.0, {0.5, 0.1, 0.0}), known_draws(), 3.0);
+    check_near("offset slope of a", fit.slope_mv[0], 2.0, 1e-12);
+    check_near("offset slope of b", fit.slope_mv[1], -3.0, 1e-12);
+    check_near("offset fit sigma", fit.fit_sigma_mv, std::sqrt(13.0), 1e-12);
+    check_near("offset residual mean", fit.residual_mean_mv, 0.2, 1e-12);
+    check_near("offset residual sigma", fit.residual_sigma_mv, std::sqrt(0.07), 1e-12);
+    check_near("offset mean", fit.mean_mv, 1.2, 1e-12);
+    check_near("offset sigma", fit.sigma_mv, std::sqrt(13.07), 1e-12);
+    check_near("offset 3 sigma", fit.three_sigma_mv, 1.2 + 3.0 * std::sqrt(13.07), 1e-12);
+    check_near("offset direct mean", fit.direct_mean_mv, 1.2, 1e-12);
+    check("offset largest residual", near(fit.residual_max_mv, 0.5, 1e-12) && fit.residual_max_seed == 1);
+    check_near("offset prediction", predict_offset_mv(fit, 1.0, {-1.0, -1.0}), 2.0, 1e-12);
+
+    const OffsetFit flipped = fit_offset(known_runs(1.0, {0.0, 0.1, 0.5}), known_draws(), 3.0);
+    check("offset largest residual last", near(flipped.residual_max_mv, 0.5, 1e-12) && flipped.residual_max_seed == 3);
+    const OffsetFit negative = fit_offset(known_runs(1.0, {-0.5, 0.1, 0.0}), known_draws(), 3.0);
+    check("offset largest residual negative", near(negative.residual_max_mv, -0.5, 1e-12) && negative.residual_max_seed == 1);
+
+    const OffsetFit mirrored = fit_offset(known_runs(-1.0, {-0.5, -0.1, 0.0}), known_draws(), 3.0);
+    check_near("offset negative mean", mirrored.mean_mv, -1.2, 1e-12);
+    check_near("offset 3 sigma of a negative mean", mirrored.three_sigma_mv, 1.2 + 3.0 * std::sqrt(13.07), 1e-12);
+
+    check_throws("offset zero step", [] { fit_offset(known_runs(1.0, {0.0, 0.0, 0.0}), known_draws(), 0.0); });
+    OffsetRuns one_seed = known_runs(1.0, {0.0, 0.0, 0.0});
+    one_seed.seed_mv.erase(2);
+    one_seed.seed_mv.erase(3);
+    check_throws("offset one held-out seed", [&] { fit_offset(one_seed, known_draws(), 3.0); });
+    OffsetRuns stray = known_runs(1.0, {0.0, 0.0, 0.0});
+    stray.seed_mv.erase(3);
+    stray.seed_mv[4] = 1.0;
+    check_throws("offset seed without a draw", [&] { fit_offset(stray, known_draws(), 3.0); });
+    OffsetRuns extra = known_runs(1.0, {0.0, 0.0, 0.0});
+    extra.plus_mv["dvt_c"] = 1.0;
+    extra.minus_mv["dvt_c"] = -1.0;
+    check_throws("offset device without a draw", [&] { fit_offset(extra, known_draws(), 3.0); });
+
+    check_throws("offset garbled runs", [] { read_offset_runs(cases_dir + "/offset_runs_garbled.txt"); });
+    check_throws("offset runs missing a minus",
+                 [] { fit_offset(read_offset_runs(cases_dir + "/offset_runs_no_minus.txt"), read_offset_draws(cases_dir + "/offset_draws_ok.txt"), 3.0); });
+    check_throws("offset short draw row", [] { read_offset_draws(cases_dir + "/offset_draws_short_row.txt"); });
+    check_throws("offset missing runs", [] { read_offset_runs(scratch_dir + "/absent.txt"); });
+}
+
+void test_meas_offset()
+{
+    const std::string tool = bin_dir + "/meas_offset";
+    const std::string runs = scratch_dir + "/offset_runs.txt";
+    const std::string swapped = scratch_dir + "/offset_runs_swapped.txt";
+    const std::string draws = scratch_dir + "/offset_draws.txt";
+    write_text(runs, "nominal - 1\nplus dvt_a 7\nminus dvt_a -5\nplus dvt_b -8\nminus dvt_b 10\nseed 1 3.5\nseed 2 -1.9\nseed 3 2\n");
+    write_text(swapped, "nominal - 1\nminus dvt_a 7\nplus dvt_a -5\nminus dvt_b -8\nplus dvt_b 10\nseed 1 3.5\nseed 2 -1.9\nseed 3 2\n");
+    write_text(draws, "seed dvt_a dvt_b\n1 1 0\n2 0 1\n3 -1 -1\n");
+    const std::string options = " --step-sigma 3 --agreement 0.1";
+
+    const ToolRun run = run_tool(tool + " --runs " + runs + " --draws " + draws + options);
+    check("meas_offset runs", run.status == 0 && run.clean);
+    check_near("meas_offset 3 sigma", value_of(run, "offset_3sigma_mv"), 1.2 + 3.0 * std::sqrt(13.07), 2e-3);
+    check_near("meas_offset held-out seeds", value_of(run, "heldout_seeds"), 3, 0);
+    check_near("meas_offset devices", value_of(run, "fit_devices"), 2, 0);
+    check_fails("meas_offset plus and minus swapped", tool + " --runs " + swapped + " --draws " + draws + options);
+    check_fails("meas_offset residual above the agreement", tool + " --runs " + runs + " --draws " + draws + " --step-sigma 3 --agreement 0.05");
+    check_fails("meas_offset step taken as 1 sigma", tool + " --runs " + runs + " --draws " + draws + " --step-sigma 1 --agreement 0.1");
+    check_fails("meas_offset garbled runs", tool + " --runs " + cases_dir + "/offset_runs_garbled.txt --draws " + cases_dir + "/offset_draws_ok.txt" + options);
+    check_fails("meas_offset missing draws", tool + " --runs " + runs + " --draws " + scratch_dir + "/absent.txt" + options);
+    check_fails("meas_offset missing agreement", tool + " --runs " + runs + " --draws " + draws + " --step-sigma 3");
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -1070,7 +1169,8 @@ int main(int argc, char** argv)
     const std::vector<std::pair<const char*, void (*)()>> groups{
         {"prbs", test_prbs}, {"wave", test_wave},       {"bits", test_bits},         {"eye", test_eye},
         {"votes", test_votes}, {"energy", test_energy}, {"slack", test_slack}, {"tx_pwl", test_tx_pwl},
-        {"meas_lane", test_meas_lane}, {"meas_slack", test_meas_slack}, {"pi_steps", test_pi_steps}, {"meas_pi", test_meas_pi}};
+        {"meas_lane", test_meas_lane}, {"meas_slack", test_meas_slack}, {"pi_steps", test_pi_steps}, {"meas_pi", test_meas_pi},
+        {"offset", test_offset}, {"meas_offset", test_meas_offset}};
     for (const auto& group : groups) {
         try {
             group.second();

@@ -26,4 +26,7 @@ private:
     std::set<std::string> flags_;
 };
 
+// Runs a tool's body and turns an exception into a message and exit status 1.
+int guarded_main(const char* tool, int argc, char** argv, int (*body)(int, char**));
+
 }  // namespace gopar::meas
