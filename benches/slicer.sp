@@ -11,8 +11,10 @@ slicer resolve time, clock load and junction check
 Vdd vdd 0 {vdd}
 Vslicer vslicer 0 {vdd}
 
-* CLOCK DRIVER
+* CLOCK DRIVERS
+* The flop clock is the opposite edge clock, rising 1.5 UI after the slicer clock as in the lane.
 Vck ck_src 0 PWL(0 0 50p 0 65p {vdd} 112.5p {vdd} 127.5p 0 175p 0) r=50p
+Vckf ckf_src 0 PWL(0 {vdd} 50p {vdd} 81.25p {vdd} 96.25p 0 143.75p 0 158.75p {vdd} 175p {vdd}) r=50p
 Rck ck_src ck_in {50*rfac}
 Nck1_n ck_mid ck_in 0 0 nmos_rvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
 Nck1_p ck_mid ck_in vdd vdd pmos_rvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
@@ -20,6 +22,20 @@ Nck2_n ck_drv ck_mid 0 0 nmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-1
 Nck2_p ck_drv ck_mid vdd vdd pmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
 Cw_ck_mid ck_mid 0 {0.15f*cfac*wl}
 Cw_ck_drv ck_drv 0 {8f*cfac*wl}
+Rck_flop ck_src ck_flop_in {50*rfac}
+Nck1_flop_n ck_flop_mid ck_flop_in 0 0 nmos_rvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
+Nck1_flop_p ck_flop_mid ck_flop_in vdd vdd pmos_rvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
+Nck2_flop_n clk_flop ck_flop_mid 0 0 nmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
+Nck2_flop_p clk_flop ck_flop_mid vdd vdd pmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
+Cw_ck_flop_mid ck_flop_mid 0 {0.15f*cfac*wl}
+Cw_clk_flop clk_flop 0 {8f*cfac*wl}
+Rckf ckf_src ckf_in {50*rfac}
+Nckf1_n ckf_mid ckf_in 0 0 nmos_rvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
+Nckf1_p ckf_mid ckf_in vdd vdd pmos_rvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
+Nckf2_n ckf ckf_mid 0 0 nmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
+Nckf2_p ckf ckf_mid vdd vdd pmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
+Cw_ckf_mid ckf_mid 0 {0.15f*cfac*wl}
+Cw_ckf ckf 0 {8f*cfac*wl}
 * zero-volt probe at the clock pin for its charge per edge
 Vck_probe ck_drv clk 0
 
@@ -40,19 +56,25 @@ Cdec_refn refn 0 {100f*cfac}
 Cw_refp refp 0 {6f*cfac*wl}
 Cw_refn refn 0 {6f*cfac*wl}
 
-* SLICER
+* SLICERS
+* A data slicer drives a dfe_mux input, and an error or edge slicer a rank-1 flop, each over the
+* lane's 5 um of wire. One copy of the slicer runs on each load.
 Xdut inp inn refp refn clk q qb vslicer 0 slicer
+Xdut_flop inp inn refp refn clk_flop q_flop qb_flop vdd 0 slicer
 
-* NEXT STAGE
-* A 2-finger inverter on each output stands in for the dfe_mux data input until that cell exists.
-Cw_q q 0 {1f*cfac*wl}
-Cw_qb qb 0 {1f*cfac*wl}
-Nload_qn load_q q 0 0 nmos_rvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
-Nload_qp load_q q vdd vdd pmos_rvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
-Nload_qbn load_qb qb 0 0 nmos_rvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
-Nload_qbp load_qb qb vdd vdd pmos_rvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
-Cw_load_q load_q 0 {0.15f*cfac*wl}
-Cw_load_qb load_qb 0 {0.15f*cfac*wl}
+* NEXT STAGES
+Rsel vdd sel {1k*rfac}
+Rother other 0 {1k*rfac}
+Cw_q q 0 {max(1f, 0.2f*5)*cfac*wl}
+Cw_qb qb 0 {0.15f*cfac*wl}
+Xmux q other sel y vdd 0 dfe_mux
+Cw_y y 0 {max(1f, 0.2f*10)*cfac*wl}
+Xdata_flop y ckf d vdd 0 dff
+Cw_q_flop q_flop 0 {max(1f, 0.2f*5)*cfac*wl}
+Cw_qb_flop qb_flop 0 {0.15f*cfac*wl}
+Xflop q_flop ckf r vdd 0 dff
+Cw_d d 0 {0.15f*cfac*wl}
+Cw_r r 0 {0.15f*cfac*wl}
 
 * JUNCTION CHECK
 * A one-finger copy of the sample input device without junctions gives the overlap and intrinsic
@@ -89,6 +111,10 @@ meas tran q_rise TRIG v(clk) VAL=$&half RISE=3 TARG v(q) VAL=$&half TD=300p RISE
 meas tran q_fall TRIG v(clk) VAL=$&half RISE=4 TARG v(q) VAL=$&half TD=425p FALL=1
 meas tran q_rise2 TRIG v(clk) VAL=$&half RISE=5 TARG v(q) VAL=$&half TD=550p RISE=1
 meas tran q_fall2 TRIG v(clk) VAL=$&half RISE=6 TARG v(q) VAL=$&half TD=675p FALL=1
+meas tran flop_rise TRIG v(clk_flop) VAL=$&half RISE=3 TARG v(q_flop) VAL=$&half TD=300p RISE=1
+meas tran flop_fall TRIG v(clk_flop) VAL=$&half RISE=4 TARG v(q_flop) VAL=$&half TD=425p FALL=1
+meas tran flop_rise2 TRIG v(clk_flop) VAL=$&half RISE=5 TARG v(q_flop) VAL=$&half TD=550p RISE=1
+meas tran flop_fall2 TRIG v(clk_flop) VAL=$&half RISE=6 TARG v(q_flop) VAL=$&half TD=675p FALL=1
 
 * CLOCK PIN AND POWER
 * Pin capacitance is the charge between 10 % and 90 % of each edge over 0.8 vdd. A whole-cycle
@@ -101,9 +127,11 @@ meas tran charge_rise INTEG i(vck_probe) FROM=$&clk_10 TO=$&clk_90
 meas tran charge_fall INTEG i(vck_probe) FROM=$&clk_90f TO=$&clk_10f
 meas tran supply_current AVG i(vslicer) FROM=300p TO=800p
 
-let resolve_ps = 1e12*max(max(q_rise, q_fall), max(q_rise2, q_fall2))
-let resolve_rise_ps = 1e12*max(q_rise, q_rise2)
-let resolve_fall_ps = 1e12*max(q_fall, q_fall2)
+let resolve_mux_ps = 1e12*max(max(q_rise, q_fall), max(q_rise2, q_fall2))
+let resolve_flop_ps = 1e12*max(max(flop_rise, flop_fall), max(flop_rise2, flop_fall2))
+let resolve_ps = max(resolve_mux_ps, resolve_flop_ps)
+let resolve_rise_ps = 1e12*max(max(q_rise, q_rise2), max(flop_rise, flop_rise2))
+let resolve_fall_ps = 1e12*max(max(q_fall, q_fall2), max(flop_fall, flop_fall2))
 let clk_cap_ff = 1e15*(charge_rise - charge_fall)/2/(1.6*$&half)
 let clk_edge_ps = 1e12*(clk_90 - clk_10)
 let power_uw = -1e6*supply_current*$&half*2
@@ -111,6 +139,8 @@ let cdd_sample_ff = 1e15*$cdd_sample
 let cdd_hand_ff = 1e15*$cdd_hand
 let end_ps = 1e12*time[length(time)-1]
 echo "resolve_ps = $&resolve_ps"
+echo "resolve_mux_ps = $&resolve_mux_ps"
+echo "resolve_flop_ps = $&resolve_flop_ps"
 echo "resolve_rise_ps = $&resolve_rise_ps"
 echo "resolve_fall_ps = $&resolve_fall_ps"
 echo "clk_cap_ff = $&clk_cap_ff"
