@@ -1,31 +1,44 @@
 .subckt ctle inp inn outp outn b1 b0 nbias vdd vss
 
 * LOADS
+* 1 mA a side drops 175 mV, which leaves the slicer pairs their headroom at ss (0.465 V common mode)
 Rlp vdd outn {175*rfac}
 Rln vdd outp {175*rfac}
 
 * INPUT PAIR
-Ninp outn inp sp vss nmos_rvt l=20n nfin=4 nf=30 adej=5.508e-14 asej=5.875e-14 pdej=4.26e-06 psej=4.544e-06
-Ninn outp inn sn vss nmos_rvt l=20n nfin=4 nf=30 adej=5.508e-14 asej=5.875e-14 pdej=4.26e-06 psej=4.544e-06
+* lvt lifts the source nodes to 0.21 V at ss, so the tails stay out of triode and their output
+* resistance no longer shunts the degeneration. 120 fins give about 10 mS at tt.
+Ninp outn inp sp vss nmos_lvt l=20n nfin=4 nf=30 adej=5.508e-14 asej=5.875e-14 pdej=4.26e-06 psej=4.544e-06
+Ninn outp inn sn vss nmos_lvt l=20n nfin=4 nf=30 adej=5.508e-14 asej=5.875e-14 pdej=4.26e-06 psej=4.544e-06
 
 * TAILS
+* rvt like the bias diode, 264 fins for about 1 mA each
 Ntp sp nbias vss vss nmos_rvt l=20n nfin=4 nf=66 adej=1.212e-13 asej=1.249e-13 pdej=9.372e-06 psej=9.656e-06
 Ntn sn nbias vss vss nmos_rvt l=20n nfin=4 nf=66 adej=1.212e-13 asej=1.249e-13 pdej=9.372e-06 psej=9.656e-06
 
 * DEGENERATION
-Rs sp sn {495*rfac}
-Cs sp sn {150f*cfac}
-Rap sp ap {174*rfac}
-Ran an sn {174*rfac}
-Nswa ap ga an vss nmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
-Rbp sp bp {155*rfac}
-Rbn bn sn {155*rfac}
-Nswb bp gb bn vss nmos_rvt l=20n nfin=4 nf=16 adej=2.938e-14 asej=3.305e-14 pdej=2.272e-06 psej=2.556e-06
-Rcp sp cp {23*rfac}
-Rcn cn sn {23*rfac}
-Nswc cp gc cn vss nmos_rvt l=20n nfin=4 nf=40 adej=7.344e-14 asej=7.711e-14 pdej=5.68e-06 psej=5.964e-06
+* Rs alone is boost 3. Rs and Cs are set for 7.0 dB at 8 GHz at ss, where gm is lowest, so tt and
+* ff land higher.
+Rs sp sn {505*rfac}
+Cs sp sn {170f*cfac}
+
+* BOOST BRANCHES
+* Branch a alone gives boost 2, a with b boost 1, and all three boost 0. The switches are lvt
+* because the source nodes leave an rvt switch little gate drive at ss, and each is sized so that
+* its own resistance is a small part of its branch.
+Rap sp ap {220*rfac}
+Ran an sn {220*rfac}
+Nswa ap ga an vss nmos_lvt l=20n nfin=4 nf=8 adej=1.469e-14 asej=1.836e-14 pdej=1.136e-06 psej=1.42e-06
+Rbp sp bp {140*rfac}
+Rbn bn sn {140*rfac}
+Nswb bp gb bn vss nmos_lvt l=20n nfin=4 nf=16 adej=2.938e-14 asej=3.305e-14 pdej=2.272e-06 psej=2.556e-06
+* branch c sets the flat gain of boost 0
+Rcp sp cp {12*rfac}
+Rcn cn sn {12*rfac}
+Nswc cp gc cn vss nmos_lvt l=20n nfin=4 nf=56 adej=1.028e-13 asej=1.065e-13 pdej=7.952e-06 psej=8.236e-06
 
 * BOOST DECODE
+* minimum gates, since b1 and b0 are static
 * ga = nand(b1, b0)
 Nga1 ga b1 gax vss nmos_rvt l=20n nfin=2 nf=1 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Nga0 gax b0 vss vss nmos_rvt l=20n nfin=2 nf=1 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07

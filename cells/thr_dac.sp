@@ -1,10 +1,11 @@
 .subckt thr_dac c6 c5 c4 c3 c2 c1 c0 refp refn nbias vdd vss
 
 * LOADS
-* 5.8 kohm gives 4.0 mV for one unit fin moved across at tt, and the 78 fins a side then drop
+* 5.8 kohm gives 4.0 mV for one unit fin moved across at tt, and the 81 fins a side then drop
 * the outputs to the CTLE output common mode.
 Rp vdd refp {5.8k*rfac}
 Rn vdd refn {5.8k*rfac}
+* 1 pF takes up the slicers' kickback, with a 5.8 ns time constant for a code step
 Cdp refp vss {1p*cfac}
 Cdn refn vss {1p*cfac}
 
@@ -17,10 +18,10 @@ Rcascode_top vdd vcascode {114k*rfac}
 Rcascode_bottom vcascode vss {186k*rfac}
 
 * COMMON MODE
-* 15 fins a side set the level. They are left uncascoded because their current then follows
-* the corners more like the CTLE's, which keeps the DAC within 6 mV of its output common mode.
-Ncommon_p refp nbias vss vss nmos_rvt l=20n nfin=3 nf=5 adej=8.262e-15 asej=8.262e-15 pdej=6.9e-07 psej=6.9e-07
-Ncommon_n refn nbias vss vss nmos_rvt l=20n nfin=3 nf=5 adej=8.262e-15 asej=8.262e-15 pdej=6.9e-07 psej=6.9e-07
+* 18 fins a side set the level. They are left uncascoded because their current then follows
+* the corners more like the CTLE's, which keeps the DAC within 5 mV of its output common mode.
+Ncommon_p refp nbias vss vss nmos_rvt l=20n nfin=3 nf=6 adej=8.262e-15 asej=1.102e-14 pdej=6.9e-07 psej=9.2e-07
+Ncommon_n refn nbias vss vss nmos_rvt l=20n nfin=3 nf=6 adej=8.262e-15 asej=1.102e-14 pdej=6.9e-07 psej=9.2e-07
 
 * OFFSET
 * 63 fins always on the major side, so major minus minor is twice the magnitude
