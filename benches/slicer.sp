@@ -13,29 +13,22 @@ Vslicer vslicer 0 {vdd}
 
 * CLOCK DRIVERS
 * The flop clock is the opposite edge clock, rising 1.5 UI after the slicer clock as in the lane.
+.subckt clock_driver in out vdd
+Nn1 mid in 0 0 nmos_rvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
+Np1 mid in vdd vdd pmos_rvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
+Nn2 out mid 0 0 nmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
+Np2 out mid vdd vdd pmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
+Cw_mid mid 0 {0.15f*cfac*wl}
+Cw_out out 0 {8f*cfac*wl}
+.ends clock_driver
 Vck ck_src 0 PWL(0 0 50p 0 65p {vdd} 112.5p {vdd} 127.5p 0 175p 0) r=50p
 Vckf ckf_src 0 PWL(0 {vdd} 50p {vdd} 81.25p {vdd} 96.25p 0 143.75p 0 158.75p {vdd} 175p {vdd}) r=50p
 Rck ck_src ck_in {50*rfac}
-Nck1_n ck_mid ck_in 0 0 nmos_rvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
-Nck1_p ck_mid ck_in vdd vdd pmos_rvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
-Nck2_n ck_drv ck_mid 0 0 nmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
-Nck2_p ck_drv ck_mid vdd vdd pmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
-Cw_ck_mid ck_mid 0 {0.15f*cfac*wl}
-Cw_ck_drv ck_drv 0 {8f*cfac*wl}
+Xck ck_in ck_drv vdd clock_driver
 Rck_flop ck_src ck_flop_in {50*rfac}
-Nck1_flop_n ck_flop_mid ck_flop_in 0 0 nmos_rvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
-Nck1_flop_p ck_flop_mid ck_flop_in vdd vdd pmos_rvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
-Nck2_flop_n clk_flop ck_flop_mid 0 0 nmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
-Nck2_flop_p clk_flop ck_flop_mid vdd vdd pmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
-Cw_ck_flop_mid ck_flop_mid 0 {0.15f*cfac*wl}
-Cw_clk_flop clk_flop 0 {8f*cfac*wl}
+Xck_flop ck_flop_in clk_flop vdd clock_driver
 Rckf ckf_src ckf_in {50*rfac}
-Nckf1_n ckf_mid ckf_in 0 0 nmos_rvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
-Nckf1_p ckf_mid ckf_in vdd vdd pmos_rvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
-Nckf2_n ckf ckf_mid 0 0 nmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
-Nckf2_p ckf ckf_mid vdd vdd pmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
-Cw_ckf_mid ckf_mid 0 {0.15f*cfac*wl}
-Cw_ckf ckf 0 {8f*cfac*wl}
+Xckf ckf_in ckf vdd clock_driver
 * zero-volt probe at the clock pin for its charge per edge
 Vck_probe ck_drv clk 0
 

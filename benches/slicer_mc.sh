@@ -7,7 +7,9 @@ cd "$SIGNOFF_DIR"
 meas_offset=$root/build/bin/meas_offset
 [[ -x $meas_offset ]] || { echo "missing $meas_offset: run make build" >&2; exit 1; }
 
-seeds=$(seq 1 40)
+first_seed=1
+last_seed=40
+seeds=$(seq $first_seed $last_seed)
 seed_range_mv=32
 device_range_mv=16
 resolution_mv=0.25
@@ -17,7 +19,7 @@ end_ps=200
 undecided_limit=3
 step_sigma=3
 agreement=0.1
-method="offset fitted as linear in every device's shift, each slope from runs with that device alone at +3 and -3 sigma; the fit's sigma is exact for its draws, the residual against held-out seeds 1 to 40 (every device drawn at once) is added in quadrature, and the mean is the nominal plus the mean residual"
+method="offset fitted as linear in every device's shift, each slope from runs with that device alone at +$step_sigma and -$step_sigma sigma; the fit's sigma is exact for its draws, the residual against held-out seeds $first_seed to $last_seed (every device drawn at once) is added in quadrature, and the mean is the nominal plus the mean residual"
 sigma_rule="delvtrand sigma 12 mV/sqrt(nfin*nf) on every slicer device (a positive delvtrand lowers |Vth| in BSIM-CMG)"
 
 fail() { echo "slicer_mc: $*" >&2; exit 1; }
@@ -104,9 +106,9 @@ samples=$(wc -l < slicer_mc_samples.txt)
 # one deck, each with its own clock driver, input and reference network. The clock rises once
 # and stays high. A decision counts when it is full swing at settled_ps and still at end_ps, so
 # no sample is read before it has resolved. A sample that is still metastable at settled_ps lies
-# within about a microvolt of its flip point, and its bracket closes there. The start is shifted off
-# zero so that the symmetric samples do not sit exactly on their flip point. The outputs load a
-# dfe_mux input with the lane's wire, two samples to a mux.
+# within about a microvolt of its flip point, and its bracket closes there. The start is shifted
+# off zero so that the symmetric samples do not sit exactly on their flip point. The outputs load
+# a dfe_mux input with the lane's wire, two samples to a mux.
 awk -v seed="$seed_range_mv" -v device="$device_range_mv" -v shift="$start_shift_mv" '
   { r = ($1 == "seed") ? seed : device; printf "%d %.6f %.6f\n", NR, -r + shift, r + shift }' slicer_mc_samples.txt > slicer_mc_bounds.txt
 swing=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print 0.8 * v }')
