@@ -54,14 +54,20 @@ error rate.
 | receiver energy, every lane block | 0.319 pJ/bit | 0.279 pJ/bit | ≤ 0.6 at tt | lane bench |
 | lane's own early / late votes at the model's codes | 69 / 16 | 76 / 7 | balanced | lane bench |
 | codes found blind (data PI, h1, error A, error B; model) | 108, 4, 29, 29 | 84, 5, 28, 26 | | lane bench |
-| slicer resolve time, 20 mV | | 43.4 ps | ≤ 50 at ss | `signoff sim … slicer --corner ss` |
-| slicer offset, \|mean\| + 3σ over 40 seeds | 12.1 mV | 12.1 mV (ff 12.8) | ≤ 15 | `signoff sim … slicer_mc` |
+| slicer resolve time, 20 mV, into the dfe_mux or a rank-1 flop | 31.6 ps | 43.5 ps (ff 23.0) | ≤ 50 at ss | `signoff sim … slicer --corner ss` |
+| slicer offset, \|mean\| + 3σ of a per-device fit, checked on 40 held-out seeds | 13.3 mV | 12.5 mV (ff 13.9) | ≤ 15 | `signoff sim … slicer_mc` |
 | PI steps backwards over 128 codes | 0 | 0 | 0 | `benches/pi.sh` |
 | PI largest step | 1.51 ps | 2.01 ps | ≤ 3 at ss | `benches/pi.sh` |
 | DFE loop slack, flop to mux to flop | +28.4 ps | +14.6 ps | ≥ 0 | `make slack` |
 | DFE slicer-path slack | +39.0 ps | +19.2 ps | ≥ 0 | `make slack` |
-| CTLE peaking at 8 GHz, boost 0 to 3 | 0.0, 2.3, 4.7, 7.0 dB | 0.1, 2.3, 4.2, 5.8 dB | | `benches/ctle_ac.sp` |
-| threshold DAC step and range | 4.02 mV, ±253 mV | 4.64 mV, ±292 mV | | `benches/frontend_table.sh` |
+| CTLE peaking at 8 GHz, boost 0 to 3 | −0.2, 2.3, 4.7, 7.7 dB | −0.1, 2.5, 4.6, 7.1 dB (ff 7.3 at boost 3) | | `benches/ctle_ac.sp` |
+| threshold DAC step and range | 4.01 mV, ±252 mV | 4.62 mV, ±291 mV | | `benches/frontend_table.sh` |
+
+The offset bench shifts each slicer device alone by ±3σ, fits the offset as linear in the
+device shifts and takes the fit's sigma exactly. Seeds 1 to 40, with every device drawn at once,
+check the fit (it misses them by 0.10 to 0.14 mV rms) and add their residual, and the inputs sit
+at the CTLE's output common mode solved in the same run. Plain statistics over the same 40 seeds
+give 11.7 to 12.5 mV, low by 1 to 1.3 mV against the fit.
 
 The channels are the project's own RLGC models (`channels/README.md`), with 4.0, 15.0 and
 18.0 dB of loss at 8 GHz and −30 dB of FEXT from each aggressor. No compliance with a standard

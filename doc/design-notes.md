@@ -19,6 +19,32 @@ the run that showed them and come from the schematic (transistors) unless marked
   positive `delvtrand` lowers |Vth| of both device types (+30 mV raised the drain current of a
   one-fin device by 38 %). The mismatch draw is zero-mean, so the offset statistics do not
   depend on it, and `benches/slicer_mc.sh` states the sign it uses.
+- **The offset bench read decisions before they had resolved.** Its clock fell 62.5 ps after
+  rising, and it read each decision 58 ps after the clock crossed half supply at ss, so a sample
+  within about a millivolt of its flip point was caught by the next precharge half set. A rerun
+  on 80 seeds outside its own set at tt and ss showed it, and 9 of its own 40 offsets at ss were
+  off by more than 1 mV. The clock now rises once and stays high, and a decision counts only when
+  it is full swing at 170 ps and unchanged at 200 ps. At ss the latch gains a decade every 13 ps
+  near its flip point (scratch deck with inputs of 10 mV down to 1 µV, transistors), so a sample
+  still undecided at 170 ps lies within about 1 µV of its flip point and its bracket closes there.
+- **The offset bench set the input common mode by hand.** vdd − 0.175·rfac gives 0.464 V at ss,
+  where the CTLE gives 0.478 V. The bench now solves the bias cell, termination, CTLE and
+  threshold DAC at the corner first, and takes the inputs from the CTLE output and the
+  references from the DAC at code 0.
+- **Forty seeds drew low.** The standard error of a sigma from 40 samples is about 11 %, or
+  1.4 mV on the 3σ figure. A linear fit of offset on the device shifts, applied to 2000 draws of
+  the bench's generator, gave 13.0 mV at tt against 12.1 mV from seeds 1 to 40. The bench now
+  fits each device's slope from its own runs and takes the spread of the fit exactly. A first
+  fit with ±1σ runs and a quadratic term missed the held-out seeds by 2.3 mV rms at ss
+  (`benches/slicer_mc.sh` at ss), because the 0.25 mV search step entered every curvature, and
+  the nominal run's share of it added up over 25 devices. The fit is now linear with ±3σ runs,
+  and its mean comes from the nominal run and the mean residual on the held-out seeds. It misses
+  seeds 1 to 40 by 0.10 to 0.14 mV rms and gives 13.3 mV at tt, 12.5 mV at ss and 13.9 mV at ff,
+  where the 40 seeds alone give 12.4, 11.7 and 12.5 mV (`benches/slicer_mc.sh`, 91 samples and
+  7 CPU minutes a corner, transistors).
+- **The resolve bench loaded the slicer with a stand-in inverter.** It now drives a dfe_mux input
+  and, in a second copy, a rank-1 flop on the opposite edge clock, each over the lane's 5 µm of
+  wire. The resolve time at ss moved from 43.4 to 43.5 ps (`signoff sim … slicer --corner ss`).
 
 ## Loop logic and model
 
@@ -46,6 +72,41 @@ the run that showed them and come from the schematic (transistors) unless marked
   (Vds 0.2 V) and the reference diode (Vds equal to Vgs) differ by about 12 %, so the tails and
   the DAC's fixed sources were sized in simulation rather than by ratio. The DAC common mode then
   stays within 6 mV of the CTLE's at every corner (operating point, transistors).
+- **The top boost missed 7 dB at ss and ff.** Boost 3 gave 7.00 dB at tt, 5.85 dB at ss and
+  6.58 dB at ff (`scripts/ngrun CORNER benches/ctle_ac.sp`, transistors). At ss the tails sat at
+  0.153 V against a vdssat of 0.138 V, and their 1.56 mS from each source node shunted the 285 Ω
+  of Rs/2, while the pair's gm was lowest (7.5 mS against 10.1 mS at tt). At ff the zero moves up
+  with rfac·cfac, so 8 GHz lay well below the peak near 14 GHz. We tried, with the same bench at
+  tt, ss and ff (boost 3 first, then the DC gain at boost 0):
+  - an lvt input pair, which lifts the source nodes to 0.21 V at ss and halves the tails'
+    conductance: 7.20, 6.71 and 6.63 dB, but the DC gain at boost 0 fell by 0.5 to 0.8 dB to
+    1.41, 0.00 and 2.09 dB, because the raised source nodes leave the rvt switches less gate
+    drive;
+  - Cs from 150 to 190 fF as well: 7.86, 7.15 and 7.51 dB;
+  - lvt switches as well: the DC gain at boost 0 came back to 1.77, 0.29 and 2.52 dB, against
+    2.02, 0.82 and 2.64 dB at the start;
+  - Rs 505 Ω with Cs 170 fF, branch a at 220 Ω with twice the switch, branch b at 140 Ω, and
+    branch c at 12 Ω with a 56-finger switch to restore the DC gain at boost 0. This is kept.
+
+  | figure | tt before | tt after | ss before | ss after | ff before | ff after |
+  |---|---|---|---|---|---|---|
+  | peaking at 8 GHz, boost 0 to 3 (dB) | 0.01, 2.29, 4.69, 7.00 | −0.16, 2.32, 4.73, 7.70 | 0.13, 2.34, 4.26, 5.85 | −0.07, 2.50, 4.63, 7.06 | −0.13, 1.73, 4.06, 6.58 | −0.23, 1.77, 4.13, 7.26 |
+  | DC gain at boost 0 (dB) | 2.02 | 2.38 | 0.82 | 0.83 | 2.64 | 3.18 |
+  | −3 dB bandwidth at boost 0 (GHz) | 40.3 | 36.4 | 39.2 | 37.2 | 38.7 | 34.4 |
+  | gain at 8 GHz, boost 3 (dB) | 1.64 | 1.76 | 1.02 | 0.81 | 1.18 | 1.55 |
+  | output common mode (V) | 0.526 | 0.520 | 0.478 | 0.465 | 0.583 | 0.578 |
+  | CTLE power (mW) | 1.39 | 1.44 | 1.24 | 1.32 | 1.50 | 1.55 |
+
+  tt and ff now land 0.6 and 0.2 dB above ss, because gm falls at the hot corner and the
+  degeneration does not follow it. The gain at 8 GHz on boost 3 at ss fell by 0.21 dB, from the
+  lvt pair's higher output conductance. The slicer resolve bench already sets its inputs at
+  0.464 V at ss, so the lower common mode keeps its 43.5 ps. The lane has not been rerun on the new
+  CTLE.
+- **The threshold DAC's common mode moved off the CTLE's.** With the lvt pair the CTLE output
+  fell by 6 mV at tt and the DAC sat 12 mV above it (`benches/thr_dac_dc.sp`). Its common-mode
+  sources went from 15 to 18 fins, and the DAC now sits +4.2 to +4.6 mV from the CTLE over codes
+  at tt, −0.8 to +0.2 mV at ss and −0.4 to −0.1 mV at ff. The DAC step and range hardly move
+  (4.01 mV and ±252 mV at tt, 4.62 mV and ±291 mV at ss, `benches/frontend_table.sh`).
 
 ## Channels
 
