@@ -69,6 +69,9 @@ check the fit (it misses them by 0.10 to 0.14 mV rms) and add their residual, an
 at the CTLE's output common mode solved in the same run. Plain statistics over the same 40 seeds
 give 11.7 to 12.5 mV, low by 1 to 1.3 mV against the fit.
 
+The CTLE's top boost is set for 7.0 dB at ss, where the pair's gm is lowest, so tt and ff give
+7.7 and 7.3 dB. Its degeneration is a resistor, which does not follow gm over temperature.
+
 The channels are the project's own RLGC models (`channels/README.md`), with 4.0, 15.0 and
 18.0 dB of loss at 8 GHz and −30 dB of FEXT from each aggressor. No compliance with a standard
 is claimed. The lane does not run at ff yet, because the PI sweep that gives the model its table

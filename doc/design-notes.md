@@ -100,8 +100,17 @@ the run that showed them and come from the schematic (transistors) unless marked
   tt and ff now land 0.6 and 0.2 dB above ss, because gm falls at the hot corner and the
   degeneration does not follow it. The gain at 8 GHz on boost 3 at ss fell by 0.21 dB, from the
   lvt pair's higher output conductance. The slicer resolve bench already sets its inputs at
-  0.464 V at ss, so the lower common mode keeps its 43.5 ps. The lane has not been rerun on the new
-  CTLE.
+  0.464 V at ss, so the lower common mode keeps its 43.5 ps.
+- **The model's eye moved away from the transistors' with the new CTLE.** In the tt lane run on the
+  new CTLE (`signoff sim … lane --corner tt`, 178 bits compared) the lane still made no error and
+  its inner eye at the CTLE output grew from 97.3 to 105.0 mVppd, but the model's eye at the same
+  codes grew from 115.6 to 132.1 mVppd, so the two now differ by 25.8 % against 18.9 % before
+  (limit 20 %). The model takes the CTLE from its small-signal AC response, and the larger boost
+  widens its eye more than the transistors'. This is open. Part of it is compression in the lvt
+  pair, whose drain-source voltage is about 70 mV lower than the rvt pair's. A 300 mV step at the
+  pads (boost 3 at tt, scratch step deck with 30 fF loads, transistors) peaks 10.1 % below its
+  small-signal gain on the new CTLE and 6.9 % below on the old one, while a 10 mV step peaks at
+  1.10 on both. A large-signal check of the CTLE against its table in the model is the next step.
 - **The threshold DAC's common mode moved off the CTLE's.** With the lvt pair the CTLE output
   fell by 6 mV at tt and the DAC sat 12 mV above it (`benches/thr_dac_dc.sp`). Its common-mode
   sources went from 15 to 18 fins, and the DAC now sits +4.2 to +4.6 mV from the CTLE over codes
