@@ -24,8 +24,9 @@ Cs sp sn {170f*cfac}
 
 * BOOST BRANCHES
 * Branch a alone gives boost 2, a with b boost 1, and all three boost 0. The switches are lvt
-* because the source nodes leave an rvt switch little gate drive at ss, and each is sized so that
-* its own resistance is a small part of its branch.
+* because the source nodes leave an rvt switch little gate drive at ss. Their on resistance is
+* part of each branch (about 260, 130 and 37 ohm at tt, 28 % more at ss), and the resistors were
+* tuned with it.
 Rap sp ap {220*rfac}
 Ran an sn {220*rfac}
 Nswa ap ga an vss nmos_lvt l=20n nfin=4 nf=8 adej=1.469e-14 asej=1.836e-14 pdej=1.136e-06 psej=1.42e-06

@@ -40,8 +40,8 @@ the run that showed them and come from the schematic (transistors) unless marked
   the nominal run's share of it added up over 25 devices. The fit is now linear with ±3σ runs,
   and its mean comes from the nominal run and the mean residual on the held-out seeds. It misses
   seeds 1 to 40 by 0.10 to 0.14 mV rms and gives 13.3 mV at tt, 12.5 mV at ss and 13.9 mV at ff,
-  where the 40 seeds alone give 12.4, 11.7 and 12.5 mV (`benches/slicer_mc.sh`, 91 samples and
-  7 CPU minutes a corner, transistors).
+  where the 40 seeds alone give 12.4, 11.7 and 12.5 mV (`signoff sim … slicer_mc`, 91 samples and
+  5 to 7 CPU minutes a corner, transistors).
 - **The resolve bench loaded the slicer with a stand-in inverter.** It now drives a dfe_mux input
   and, in a second copy, a rank-1 flop on the opposite edge clock, each over the lane's 5 µm of
   wire. The resolve time at ss moved from 43.4 to 43.5 ps (`signoff sim … slicer --corner ss`).
