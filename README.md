@@ -47,13 +47,13 @@ error rate.
 
 | figure | tt | ss | limit | run |
 |---|---|---|---|---|
-| lane errors, long channel with both aggressors | 0 in 178 bits | 10 in 178 bits (odd bits) | 0 | lane bench |
-| inner eye at the CTLE output, at the table's sampling instants | 97.3 mVppd | 99.9 mVppd | ≥ 50 at ss | lane bench |
-| model eye at the same codes and pattern (model) | 115.6 mVppd | 124.8 mVppd | | lane bench |
-| model against transistors, eye | 18.9 % | 24.9 % | ≤ 20 % | lane bench |
-| receiver energy, every lane block | 0.319 pJ/bit | 0.279 pJ/bit | ≤ 0.6 at tt | lane bench |
-| lane's own early / late votes at the model's codes | 69 / 16 | 76 / 7 | balanced | lane bench |
-| codes found blind (data PI, h1, error A, error B; model) | 108, 4, 29, 29 | 84, 5, 28, 26 | | lane bench |
+| lane errors, long channel with both aggressors | 0 in 178 bits | 10 in 178 bits | 0 | lane bench |
+| inner eye at the CTLE output, at the table's sampling instants | 105.0 mVppd | 118.5 mVppd | ≥ 50 at ss | lane bench |
+| model eye at the same codes and pattern (model) | 132.1 mVppd | 151.1 mVppd | | lane bench |
+| model against transistors, eye | 25.8 % | 27.5 % | ≤ 20 % | lane bench |
+| receiver energy, every lane block | 0.321 pJ/bit | 0.284 pJ/bit | ≤ 0.6 at tt | lane bench |
+| lane's own early / late votes at the model's codes | 75 / 10 | 77 / 6 | balanced | lane bench |
+| codes found blind (data PI, h1, error A, error B; model) | 108, 3, 30, 29 | 84, 4, 26, 26 | | lane bench |
 | slicer resolve time, 20 mV, into the dfe_mux or a rank-1 flop | 31.6 ps | 43.5 ps (ff 23.0) | ≤ 50 at ss | `signoff sim … slicer --corner ss` |
 | slicer offset, \|mean\| + 3σ of a per-device fit, checked on 40 held-out seeds | 13.3 mV | 12.5 mV (ff 13.9) | ≤ 15 | `signoff sim … slicer_mc` |
 | PI steps backwards over 128 codes | 0 | 0 | 0 | `benches/pi.sh` |
@@ -78,7 +78,7 @@ is claimed. The lane does not run at ff yet, because the PI sweep that gives the
 finds no operating point there, and the rows still open are listed with their reasons in
 `signoff/pending`. The plots in `doc/plots/` (channel loss of the ladders in ngspice, the CTLE
 output eye of the tt lane run, and the model's acquisition in that run) are drawn by
-`doc/plots/plots.py` from the tt lane run folder.
+`doc/plots/plots.py` from the tt lane run folder, and were drawn before boost 3 of the CTLE was raised.
 
 ![lane eye](doc/plots/lane_eye_tt.png) ![training](doc/plots/training_long.png)
 

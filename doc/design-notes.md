@@ -105,7 +105,9 @@ the run that showed them and come from the schematic (transistors) unless marked
   new CTLE (`signoff sim … lane --corner tt`, 178 bits compared) the lane still made no error and
   its inner eye at the CTLE output grew from 97.3 to 105.0 mVppd, but the model's eye at the same
   codes grew from 115.6 to 132.1 mVppd, so the two now differ by 25.8 % against 18.9 % before
-  (limit 20 %). The model takes the CTLE from its small-signal AC response, and the larger boost
+  (limit 20 %). At ss the inner eye grew from 99.9 to 118.5 mVppd and the model's from 124.8 to
+  151.1 mVppd, 27.5 % apart against 24.9 %, and the lane still made 10 errors in 178 bits (the
+  same bench at ss). The model takes the CTLE from its small-signal AC response, and the larger boost
   widens its eye more than the transistors'. This is open. Part of it is compression in the lvt
   pair, whose drain-source voltage is about 70 mV lower than the rvt pair's. A 300 mV step at the
   pads (boost 3 at tt, scratch step deck with 30 fF loads, transistors) peaks 10.1 % below its
