@@ -78,7 +78,8 @@ is claimed. The lane does not run at ff yet, because the PI sweep that gives the
 finds no operating point there, and the rows still open are listed with their reasons in
 `signoff/pending`. The plots in `doc/plots/` (channel loss of the ladders in ngspice, the CTLE
 output eye of the tt lane run, and the model's acquisition in that run) are drawn by
-`doc/plots/plots.py` from the tt lane run folder, and were drawn before boost 3 of the CTLE was raised.
+`doc/plots/plots.py` from the tt lane run folder, and were drawn before boost 3 of the CTLE
+was raised.
 
 ![lane eye](doc/plots/lane_eye_tt.png) ![training](doc/plots/training_long.png)
 
