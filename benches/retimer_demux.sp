@@ -79,14 +79,15 @@ Xf_e_odd sl_e_odd ckdb e_odd vdd 0 dff
 .include ../../../netlists/retimer.sp
 .include ../../../netlists/demux.sp
 Xret d_even r_even e_even d_odd r_odd e_odd ckd ckdb cke ckeb
-+ rt_d_even rt_r_even rt_e_even rt_d_odd rt_r_odd rt_e_odd ck8 vdut 0 retimer
-Xdmx rt_d_even rt_r_even rt_e_even rt_d_odd rt_r_odd rt_e_odd ck8 rstb
++ rt_d_even rt_r_even rt_e_even rt_d_odd rt_r_odd rt_e_odd ck8 ck8b vdut 0 retimer
+Xdmx rt_d_even rt_r_even rt_e_even rt_d_odd rt_r_odd rt_e_odd ck8 ck8b rstb
 + data0 data1 data2 data3 data4 data5 data6 data7
 + edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7
 + err0 err1 err2 err3 err4 err5 err6 err7 clk2g vdut 0 demux
 
 * WIRE BETWEEN BLOCKS
-* Slices to retimer and retimer to demux are taken as 10 um, ck8 as 30 um, outputs as 50 um.
+* Slices to retimer and retimer to demux are taken as 10 um, ck8 and ck8b as 30 um, outputs as
+* 50 um.
 Cw_d_even d_even 0 {max(1f, 0.2f*10)*cfac*wl}
 Cw_r_even r_even 0 {max(1f, 0.2f*10)*cfac*wl}
 Cw_e_even e_even 0 {max(1f, 0.2f*10)*cfac*wl}
@@ -100,6 +101,7 @@ Cw_rt_d_odd rt_d_odd 0 {max(1f, 0.2f*10)*cfac*wl}
 Cw_rt_r_odd rt_r_odd 0 {max(1f, 0.2f*10)*cfac*wl}
 Cw_rt_e_odd rt_e_odd 0 {max(1f, 0.2f*10)*cfac*wl}
 Cw_ck8 ck8 0 {max(1f, 0.2f*30)*cfac*wl}
+Cw_ck8b ck8b 0 {max(1f, 0.2f*30)*cfac*wl}
 Cw_clk2g clk2g 0 {max(1f, 0.2f*50)*cfac*wl}
 Xl_clk2g clk2g vdd 0 logic_load
 Cw_data0 data0 0 {max(1f, 0.2f*50)*cfac*wl}
@@ -157,9 +159,10 @@ Xrst1 rst_src rst_mid vdd 0 bench_inv
 Xrst2 rst_mid rstb vdd 0 bench_inv
 
 .control
-* Setup and hold of the dff at tt from its characterisation sweep, in seconds
-let dff_setup = 13e-12
-let dff_hold = -4e-12
+* Setup and hold of dff_rt at tt from a sweep of the data edge against ck8, in seconds. Setup is
+* where clock to q is 10 % slow, hold where the old value is still kept.
+let dff_setup = 26e-12
+let dff_hold = -18e-12
 
 let tstop = 5.6e-9
 tran 0.5p 5.6n 0 1p uic
@@ -249,7 +252,7 @@ foreach net d_even r_even e_even xret.d_even2 xret.r_even2 xret.e_even2 d_odd r_
   strcmp is_r $net r_even
   strcmp is_e $net e_even
   if $is_d eq 0 or $is_r eq 0 or $is_e eq 0
-    set clock = xret.ckdb8
+    set clock = ck8b
   end
   let tce = -1
   meas tran tce when v($clock)=$&half rise=10

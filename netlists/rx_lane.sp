@@ -22,20 +22,21 @@ Xfront padp padn iref ck0 ck90 ck180 ck270 b1 b0
 
 * RETIMER AND DEMUX
 Xretimer d_even r_even e_even d_odd r_odd e_odd ckd ckdb cke ckeb
-+ rt_d_even rt_r_even rt_e_even rt_d_odd rt_r_odd rt_e_odd ck8 vlane vss retimer
-Xdemux rt_d_even rt_r_even rt_e_even rt_d_odd rt_r_odd rt_e_odd ck8 rstb
++ rt_d_even rt_r_even rt_e_even rt_d_odd rt_r_odd rt_e_odd ck8 ck8b vlane vss retimer
+Xdemux rt_d_even rt_r_even rt_e_even rt_d_odd rt_r_odd rt_e_odd ck8 ck8b rstb
 + data0 data1 data2 data3 data4 data5 data6 data7
 + edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7
 + err0 err1 err2 err3 err4 err5 err6 err7
 + clk2g vlane vss demux
 
 * WIRES BETWEEN BLOCKS
-* retimer to demux 10 um (1 fF floor)
+* retimer to demux 10 um (1 fF floor), ck8 and ck8b 30 um
 Crt_d_even rt_d_even vss {max(1f, 0.2f*10)*cfac*wl}
 Crt_r_even rt_r_even vss {max(1f, 0.2f*10)*cfac*wl}
 Crt_e_even rt_e_even vss {max(1f, 0.2f*10)*cfac*wl}
 Crt_d_odd rt_d_odd vss {max(1f, 0.2f*10)*cfac*wl}
 Crt_r_odd rt_r_odd vss {max(1f, 0.2f*10)*cfac*wl}
 Crt_e_odd rt_e_odd vss {max(1f, 0.2f*10)*cfac*wl}
-Cck8 ck8 vss {max(1f, 0.2f*10)*cfac*wl}
+Cck8 ck8 vss {max(1f, 0.2f*30)*cfac*wl}
+Cck8b ck8b vss {max(1f, 0.2f*30)*cfac*wl}
 .ends rx_lane
