@@ -30,13 +30,14 @@ Xodd yp yn h1p h1n rbp rbn h1p h1p ckdb ckeb cke d_even d_odd r_odd e_odd vdd vs
 
 * CLOCK BALANCE
 * Every 8 GHz clock carries three slicer clocks, two flop clocks and one 3-fin inverter, so the
-* data and edge paths see equal loads and the 32-code offset stays 0.5 UI.
+* data and edge paths see equal loads and the 32-code offset stays 0.5 UI. The dummy slicers are
+* half slicers of double width, which load the clock the same at half the simulation cost.
 Xdum_ff_ckd vss ckd dum_q_ckd vdd vss dff
 Xdum_ff_ckdb vss ckdb dum_q_ckdb vdd vss dff
-Xdum_s1_cke h1p h1p h1p h1p cke dum_q1_cke dum_qb1_cke vdd vss slicer
-Xdum_s2_cke h1p h1p h1p h1p cke dum_q2_cke dum_qb2_cke vdd vss slicer
-Xdum_s1_ckeb h1p h1p h1p h1p ckeb dum_q1_ckeb dum_qb1_ckeb vdd vss slicer
-Xdum_s2_ckeb h1p h1p h1p h1p ckeb dum_q2_ckeb dum_qb2_ckeb vdd vss slicer
+Xdum_s1_cke h1p cke dum_q1_cke vdd vss slicer_load
+Xdum_s2_cke h1p cke dum_q2_cke vdd vss slicer_load
+Xdum_s1_ckeb h1p ckeb dum_q1_ckeb vdd vss slicer_load
+Xdum_s2_ckeb h1p ckeb dum_q2_ckeb vdd vss slicer_load
 Ndum_inv_cke_n dum_y_cke cke vss vss nmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 Ndum_inv_cke_p dum_y_cke cke vdd vdd pmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 Cdum_inv_cke dum_y_cke vss {0.15f*cfac*wl}
@@ -45,14 +46,10 @@ Ndum_inv_ckeb_p dum_y_ckeb ckeb vdd vdd pmos_rvt l=20n nfin=3 adej=2.754e-15 ase
 Cdum_inv_ckeb dum_y_ckeb vss {0.15f*cfac*wl}
 Cdum_q_ckd dum_q_ckd vss {0.15f*cfac*wl}
 Cdum_q_ckdb dum_q_ckdb vss {0.15f*cfac*wl}
-Cdum_q1_cke dum_q1_cke vss {0.15f*cfac*wl}
-Cdum_qb1_cke dum_qb1_cke vss {0.15f*cfac*wl}
-Cdum_q2_cke dum_q2_cke vss {0.15f*cfac*wl}
-Cdum_qb2_cke dum_qb2_cke vss {0.15f*cfac*wl}
-Cdum_q1_ckeb dum_q1_ckeb vss {0.15f*cfac*wl}
-Cdum_qb1_ckeb dum_qb1_ckeb vss {0.15f*cfac*wl}
-Cdum_q2_ckeb dum_q2_ckeb vss {0.15f*cfac*wl}
-Cdum_qb2_ckeb dum_qb2_ckeb vss {0.15f*cfac*wl}
+Cdum_q1_cke dum_q1_cke vss {0.3f*cfac*wl}
+Cdum_q2_cke dum_q2_cke vss {0.3f*cfac*wl}
+Cdum_q1_ckeb dum_q1_ckeb vss {0.3f*cfac*wl}
+Cdum_q2_ckeb dum_q2_ckeb vss {0.3f*cfac*wl}
 
 * WIRES BETWEEN BLOCKS
 * PI to cml2cmos 10 um, cml2cmos to clock loads 40 um, CTLE to slicers 40 um, DACs to slicers 30 um
