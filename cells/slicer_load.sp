@@ -1,8 +1,8 @@
 .subckt slicer_load in clk q vdd vss
 
 * A dummy slicer's four inputs sit on one node, so its two halves move together. This is one half
-* with every width and wire doubled, the same clock load with half the devices. Its sizes copy
-* cells/slicer.sp and must change with it.
+* with every width and wire doubled except the shared tail, the same clock load with half the
+* devices. Its sizes copy cells/slicer.sp and must change with it.
 
 * INPUT PAIRS AND TAIL
 Nin x in tail vss nmos_rvt l=20n nfin=4 nf=48 adej=8.812e-14 asej=1.028e-13 pdej=6.816e-06 psej=7.952e-06
