@@ -22,15 +22,17 @@ Nbd3_p ck8b bd2 vdd vdd pmos_lvt l=20n nfin=4 nf=8 adej=1.469e-14 asej=1.836e-14
 
 * EVEN GROUP, RANK 2 ON CKDB
 * The rank-1 even flops switch 1.5 UI after ckd, too late for the next ckd edge, so the even
-* group passes through ckdb first.
-Xd_even2 d_even ck8b ck8 d_even2 vdd vss dff_rt
-Xr_even2 r_even ck8b ck8 r_even2 vdd vss dff_rt
-Xe_even2 e_even ck8b ck8 e_even2 vdd vss dff_rt
+* group passes through ckdb first. Rank 2 to rank 3 is the one path of 1 UI, so rank 2 gets
+* 6-fin slaves for a short clock to q, and rank 3 gets 3-fin slaves, whose lighter gates let its
+* master settle sooner.
+Xd_even2 d_even ck8b ck8 d_even2 vdd vss dff_rt fins=6
+Xr_even2 r_even ck8b ck8 r_even2 vdd vss dff_rt fins=6
+Xe_even2 e_even ck8b ck8 e_even2 vdd vss dff_rt fins=6
 
 * EVEN GROUP, RANK 3 ON CKD
-Xd_even3 d_even2 ck8 ck8b rt_d_even vdd vss dff_rt
-Xr_even3 r_even2 ck8 ck8b rt_r_even vdd vss dff_rt
-Xe_even3 e_even2 ck8 ck8b rt_e_even vdd vss dff_rt
+Xd_even3 d_even2 ck8 ck8b rt_d_even vdd vss dff_rt fins=3
+Xr_even3 r_even2 ck8 ck8b rt_r_even vdd vss dff_rt fins=3
+Xe_even3 e_even2 ck8 ck8b rt_e_even vdd vss dff_rt fins=3
 
 * ODD GROUP, RANK 2 ON CKD
 Xd_odd2 d_odd ck8 ck8b rt_d_odd vdd vss dff_rt
