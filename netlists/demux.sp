@@ -12,7 +12,7 @@ Xdiv2 q4 rstb q2 q2b vdd vss div2
 * ck2 rises two divider delays and a buffer after ck8, while the shift stages change one flop
 * delay after ck8, so the capture sits inside the 2 UI window of every stage. ck2b comes from q2b,
 * one inverter later than ck2, and the output flops tolerate that overlap because their data
-* never changes near ck2. Each second stage drives 24 output flops (5 clock fins each).
+* never changes near ck2. Each second stage drives 24 output flops (8 clock fins each).
 Nbc1_n bc1 q2 vss vss nmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 Nbc1_p bc1 q2 vdd vdd pmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 Nbc2_n ck2 bc1 vss vss nmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07

@@ -4,9 +4,10 @@
 * CLOCK BUFFERS
 * ck8 comes from ckdb and ck8b from ckd through three equal stages, so the pair is as close to
 * antiphase as cml2cmos makes it. The 3-fin rvt inputs are the load that the lane's dummies copy
-* on cke and ckeb. lvt and a taper of about 3 keep the delay near 30 ps at ss, because ck8b must
+* on cke and ckeb. lvt and a taper of about 3 keep the delay near 40 ps at ss, because ck8b must
 * rise before the even rank-1 flops switch, 0.5 UI after ckdb, and ck8 likewise before the odd ones.
-* The last stages drive 27 flops (6 clock fins each on ck8 and on ck8b), the divider and 30 um.
+* The last stages drive 27 flops (about 6 clock fins each on ck8 and on ck8b), the divider and
+* 30 um.
 Nbb1_n bb1 ckdb vss vss nmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 Nbb1_p bb1 ckdb vdd vdd pmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 Nbb2_n bb2 bb1 vss vss nmos_lvt l=20n nfin=4 nf=3 adej=7.344e-15 asej=7.344e-15 pdej=5.68e-07 psej=5.68e-07

@@ -91,6 +91,27 @@ the run that showed them and come from the schematic (transistors) unless marked
 - **The demux is over its power share.** Retimer and demux draw 807 µW at tt
   (`benches/retimer_demux.sp`), above the 0.6 mW planned for every flop and divider, because 24
   flops and a four-stage buffer run at 8 GHz. A tree demux is the fix.
+- **The retimer and demux now have a light flop of their own.** With the slices' flop they drew
+  1101 µW at tt and held 1088 of the lane's 2102 devices. `dff_rt` is a clocked-inverter
+  master and slave (8 devices, lvt), clocked by ck8 and ck8b, which the retimer buffers from ckdb
+  and ckd through equal three-stage chains. The demux keeps its shift registers, its output order
+  and its timing against `clk2g`. Retimer and demux now hold 480 of 1442 devices and draw 503 µW
+  at tt, 453 µW at ss and 562 µW at ff, with 0 order errors in 192 bits at each corner
+  (`scripts/ngrun tt benches/retimer_demux.sp` and the same at ss and ff, transistors).
+- **A light rvt flop lost bits.** The first `dff_rt` was rvt with a 1-fin master and a 2-fin
+  slave. Its slave took 60 ps to lift q into 3 fF, so q stopped short of the rail when the clock
+  closed it, and the bench counted 61 order errors in 192 bits at tt. A 4-fin slave still gave 63,
+  because the 1-fin master could not turn its node over within the 1 UI between the ckdb and ckd
+  ranks of the even group. lvt with a 2-fin master and a 4-fin slave (6 at the outputs) gave 0
+  errors at 445 µW. A sweep of the data edge against ck8 (scratch deck, transistors) puts the
+  setup at 26 ps at tt and 37 ps at ss, taken where clock to q is 10 % slow, and the flop keeps
+  its old value for any data edge later than 18 ps before the clock at tt.
+- **Two-stage ck8 buffers were too slow at ss.** With 3 and 12 fins they took 57 ps at ss to
+  drive 27 flops, so ck8b rose just as the even rank-1 flops switched, 0.5 UI after ckdb, and the
+  bench counted 3 order errors in 192 bits at ss. Three stages, lvt after the 3-fin rvt input,
+  take 39 ps at ss (29 ps at tt, in the sweep deck) and cleared them. The 1 UI path from the even rank 2 to rank 3 then had 37 ps from data to clock at
+  ss, no more than the setup. 6-fin slaves at rank 2 and 3-fin slaves at rank 3 raised it to 43 ps,
+  6 ps above the setup at ss.
 
 ## Lane bench
 
@@ -103,6 +124,31 @@ the run that showed them and come from the schematic (transistors) unless marked
   end alone converges. The lane now starts from initial conditions: the slow analog nodes (bias
   filters, vtt, pads and DAC outputs) take their values from an operating point of the front end
   at the same codes, and the latches and clocks settle within the preamble.
+- **The lane cost 6.7 CPU s a bit, nearly half of it in the retimer and demux.** We cut
+  the lane deck of `benches/lane_deck.sh` to 48 bits (3.3 ns at tt, long channel, codes 108, 12,
+  4, 29 and 29 and boost 3 as the model found them) and ran it with blocks replaced by
+  capacitors. Figures are ngspice's user CPU time on a machine shared with other runs.
+
+  | deck, 48 bits at tt | CPU |
+  |---|---|
+  | whole lane with the slices' flop in retimer and demux | 319.7 s |
+  | demux replaced by capacitors | 190.4 s |
+  | retimer and demux replaced by capacitors | 168.5 s |
+  | channel and transmitters alone | 4.2 s |
+  | whole lane with `dff_rt` in retimer and demux | 196.4 s |
+  | the same with `slicer_load` as the dummy slicers | 178.5 s |
+  | `dff_rt`, first ck8 buffers, clock-balance dummies replaced by capacitors | 160.9 s |
+
+  Device evaluation takes 90 % of the analysis time (`rusage` of a 16-bit run of the same deck).
+  The time step sits at the 1 ps maximum on 63 % of the points, and the channel alone takes as
+  many points as the lane (4279 against 4273), so the sources' breakpoints and the maximum step
+  set the step, not the circuit. The four dummy slicers and two dummy flops hold 9 % of the
+  devices and cost 18 % of the time. The dummy slicers see equal inputs, so their halves move
+  together, and `slicer_load` (one half at double width) moved the clock edges by at most
+  0.009 ps, the CTLE output by at most 0.03 mV, and no lane output (same deck).
+- **A 2 ps maximum step changes the answer.** It cut the 48-bit deck from 193.1 s to 147.4 s, but
+  the CTLE output moved by up to 3.1 mV at UI-spaced instants and all eight edge outputs flipped
+  at some instant, so the lane keeps 1 ps.
 
 ## Threshold DAC
 
