@@ -106,12 +106,13 @@ the run that showed them and come from the schematic (transistors) unless marked
   errors at 445 µW. A sweep of the data edge against ck8 (scratch deck, transistors) puts the
   setup at 26 ps at tt and 37 ps at ss, taken where clock to q is 10 % slow, and the flop keeps
   its old value for any data edge later than 18 ps before the clock at tt.
-- **Two-stage ck8 buffers were too slow at ss.** With 3 and 12 fins they took 57 ps at ss to
-  drive 27 flops, so ck8b rose just as the even rank-1 flops switched, 0.5 UI after ckdb, and the
-  bench counted 3 order errors in 192 bits at ss. Three stages, lvt after the 3-fin rvt input,
-  take 39 ps at ss (29 ps at tt, in the sweep deck) and cleared them. The 1 UI path from the even rank 2 to rank 3 then had 37 ps from data to clock at
-  ss, no more than the setup. 6-fin slaves at rank 2 and 3-fin slaves at rank 3 raised it to 43 ps,
-  6 ps above the setup at ss.
+- **Two-stage ck8 buffers were too slow at ss.** With 3 and 12 fins driving 27 flops, ck8b rose
+  at ss as the even rank-1 flops switched, 0.5 UI after ckdb (0.3 ps apart in the bench), and the
+  bench counted 3 order errors in 192 bits at ss. Three stages, lvt after the 3-fin rvt input, take
+  39 ps from ckdb to ck8 at ss (29 ps at tt, in the sweep deck) and cleared them. The 1 UI path
+  from the even rank 2 to rank 3 then had 37 ps from data to clock at ss, no more than the setup.
+  6-fin slaves at rank 2 and 3-fin slaves at rank 3 raised it to 43 ps, 6 ps above the setup at
+  ss.
 
 ## Lane bench
 
@@ -149,6 +150,16 @@ the run that showed them and come from the schematic (transistors) unless marked
 - **A 2 ps maximum step changes the answer.** It cut the 48-bit deck from 193.1 s to 147.4 s, but
   the CTLE output moved by up to 3.1 mV at UI-spaced instants and all eight edge outputs flipped
   at some instant, so the lane keeps 1 ps.
+- **The lane now costs 3.7 CPU s a bit at tt, against 2 planned.** `bash benches/lane.sh` at tt
+  (320 bits sent, 150 skipped) spent 1196 s in the lane transient and made 0 errors in 178 bits,
+  with an eye of 97.27 mV, 69 early and 16 late votes and 0.287 pJ/bit (transistors). The run
+  before `slicer_load` spent 1262 s and gave the same outputs, with the CTLE output within
+  0.01 mV. The lane had cost about 40 CPU minutes for 320 bits with the slices' flop. By the
+  48-bit breakdown the front end without its dummies takes about two thirds of the time, near
+  2.5 s a bit, so the last step to 2 s a bit lies outside the retimer and demux. The data
+  outputs matched the sent bits from the first word that carries them (2.7 ns), and the CTLE
+  common mode and the lane's supply current settled within 2 ns, so the 150-bit preamble has
+  room to shrink.
 
 ## Threshold DAC
 
