@@ -314,6 +314,11 @@ int run(int argc, char** argv)
         print("eye_inner_mv", eye.inner_mv);
         print("eye_pos_mv", eye.pos.opening_mv);
         print("eye_neg_mv", eye.neg.opening_mv);
+        const ClockInstants instants = clock_instants(blocks, code_data, code_edge);
+        print("instant_ckd_ps", instants.ckd_ps);
+        print("instant_ckdb_ps", instants.ckdb_ps);
+        print("instant_cke_ps", instants.cke_ps);
+        print("instant_ckeb_ps", instants.ckeb_ps);
         print("boost", static_cast<long>(boost));
         print("bits_simulated", simulated);
         print("bits_compared", static_cast<long>(sent.size()));

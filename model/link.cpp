@@ -157,6 +157,17 @@ double Stream::cursor(double t_ps, int k) const
 }
 
 // SAMPLING INSTANTS
+ClockInstants clock_instants(const Blocks& blocks, int code_data, int code_edge)
+{
+    if (code_data < 0 || code_data > 127 || code_edge < 0 || code_edge > 127)
+        throw std::out_of_range("PI code outside 0 to 127");
+    const PiRow& data = blocks.pi[static_cast<std::size_t>(code_data)];
+    // A table row pairs the data PI at its code with the edge PI 32 codes later, as the lane runs them.
+    const PiRow& edge = blocks.pi[static_cast<std::size_t>((code_edge + 96) % 128)];
+    return {wrap(data.ckd_ps + blocks.aperture_ps), wrap(data.ckdb_ps + blocks.aperture_ps),
+            wrap(edge.cke_ps + blocks.aperture_ps), wrap(edge.ckeb_ps + blocks.aperture_ps)};
+}
+
 SampleClock::SampleClock(const Blocks& blocks, double tck_ps, double ppm)
     : blocks_(blocks), tck_ps_(tck_ps), period_ps_(clock_period_ps * (1 + ppm * 1e-6)), last_ps_(-clock_period_ps)
 {
@@ -167,19 +178,16 @@ SampleClock::SampleClock(const Blocks& blocks, double tck_ps, double ppm)
 // repeats a sample.
 Instants SampleClock::next(int code_data, int code_edge)
 {
-    const PiRow& data = blocks_.pi[static_cast<std::size_t>(code_data)];
-    // A table row pairs the data PI at its code with the edge PI 32 codes later, as the lane runs them.
-    const PiRow& edge = blocks_.pi[static_cast<std::size_t>((code_edge + 96) % 128)];
-    const double offset = data.ckd_ps + blocks_.aperture_ps;
+    const ClockInstants at = clock_instants(blocks_, code_data, code_edge);
 
-    double cycle = std::ceil((last_ps_ + period_ps_ / 2 - tck_ps_ - offset) / period_ps_);
-    double even = tck_ps_ + cycle * period_ps_ + offset;
+    double cycle = std::ceil((last_ps_ + period_ps_ / 2 - tck_ps_ - at.ckd_ps) / period_ps_);
+    double even = tck_ps_ + cycle * period_ps_ + at.ckd_ps;
     if (even <= last_ps_ + period_ps_ / 2)
         even += period_ps_;
     last_ps_ = even;
 
-    return {even, even + wrap(edge.cke_ps - data.ckd_ps), even + wrap(data.ckdb_ps - data.ckd_ps),
-            even + wrap(edge.ckeb_ps - data.ckd_ps)};
+    return {even, even + wrap(at.cke_ps - at.ckd_ps), even + wrap(at.ckdb_ps - at.ckd_ps),
+            even + wrap(at.ckeb_ps - at.ckd_ps)};
 }
 
 }  // namespace gopar::model

@@ -56,6 +56,14 @@ struct Instants {
     double even_ps, even_edge_ps, odd_ps, odd_edge_ps;
 };
 
+// Instants at which the four slicer clocks sample, in ps after a rising mid crossing of the bench
+// clock ck0, reduced to 0 to 125 ps. The lane bench reads the same figures from eval.
+struct ClockInstants {
+    double ckd_ps, ckdb_ps, cke_ps, ckeb_ps;
+};
+
+ClockInstants clock_instants(const Blocks& blocks, int code_data, int code_edge);
+
 class SampleClock {
 public:
     SampleClock(const Blocks& blocks, double tck_ps, double ppm);

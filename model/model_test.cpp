@@ -141,6 +141,30 @@ void test_clock(const std::string& cases)
     }
     check(ok, "PI wrap moves the data instant by one code", detail);
 
+    // Code 10 reads the edge columns from row 10 as well, and code 24 wraps ckdb past the period
+    const ClockInstants ten = clock_instants(blocks, 10, 42);
+    check(std::abs(ten.ckd_ps - 50.7656) < 0.001 && std::abs(ten.ckdb_ps - 114.2656) < 0.001 &&
+              std::abs(ten.cke_ps - 82.0156) < 0.001 && std::abs(ten.ckeb_ps - 20.5156) < 0.001,
+          "clock instants are the PI table plus the aperture",
+          format("%.4f %.4f %.4f", ten.ckd_ps, ten.ckdb_ps, ten.cke_ps) + format(" %.4f", ten.ckeb_ps));
+    const ClockInstants wrapped = clock_instants(blocks, 24, 56);
+    check(std::abs(wrapped.ckd_ps - 64.4375) < 0.001 && std::abs(wrapped.ckdb_ps - 2.9375) < 0.001,
+          "clock instants wrap into one period", format("%.4f %.4f", wrapped.ckd_ps, wrapped.ckdb_ps));
+
+    // The sampled instants sit on the clock instants after tck
+    SampleClock fresh(blocks, 50, 0);
+    fresh.next(24, 56);
+    const Instants sampled = fresh.next(24, 56);
+    const double phases[] = {sampled.even_ps, sampled.odd_ps, sampled.even_edge_ps, sampled.odd_edge_ps};
+    const ClockInstants expected = clock_instants(blocks, 24, 56);
+    const double wanted[] = {expected.ckd_ps, expected.ckdb_ps, expected.cke_ps, expected.ckeb_ps};
+    double worst = 0;
+    for (int i = 0; i < 4; ++i) {
+        const double phase = std::fmod(phases[i] - 50, clock_period_ps);
+        worst = std::max(worst, std::abs(phase - wanted[i]));
+    }
+    check(worst < 0.001, "samples fall on the clock instants", format("worst %.4f ps", worst));
+
     const Instants at = clock.next(10, 42);
     check(std::abs(at.even_edge_ps - at.even_ps - 31.25) < 0.01 && std::abs(at.odd_ps - at.even_ps - 63.5) < 0.01 &&
               std::abs(at.odd_edge_ps - at.even_ps - 94.75) < 0.01,
@@ -233,6 +257,16 @@ void test_eval(const std::string& model, const std::string& cases, const std::st
     const Run flat = run_model(model, base + " --codes 24,0,0,0", scratch + "/eval_h1_0.log");
     check(flat.status == 0 && has(flat, "eye_inner_mv") && std::abs(flat.figures.at("eye_inner_mv") - 400) < 25,
           "eval gives the known eye with h1 at 0", has(flat, "eye_inner_mv") ? format("%.1f mV", flat.figures.at("eye_inner_mv")) : "");
+
+    const char* instant_names[] = {"instant_ckd_ps", "instant_ckdb_ps", "instant_cke_ps", "instant_ckeb_ps"};
+    const double instants[] = {64.4375, 2.9375, 95.6875, 34.1875};
+    bool printed = open.status == 0;
+    std::string detail;
+    for (int i = 0; i < 4 && printed; ++i) {
+        printed = has(open, instant_names[i]) && std::abs(open.figures.at(instant_names[i]) - instants[i]) < 0.001;
+        detail += has(open, instant_names[i]) ? format("%.4f ", open.figures.at(instant_names[i])) : "missing ";
+    }
+    check(printed, "eval prints the four clock instants", detail);
 
     const Run crossing = run_model(model, base + " --codes 56,10,0,0", scratch + "/eval_crossing.log");
     check(crossing.status == 0 && has(crossing, "eye_inner_mv") && crossing.figures.at("eye_inner_mv") < 0,

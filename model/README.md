@@ -82,7 +82,10 @@ instant or h1 still moves in its last 20 % prints `lock_us = -1` and exits with 
 
 `eval` prints `eye_inner_mv`, `eye_pos_mv` and `eye_neg_mv` over the bits after a preamble of 127,
 from the noise-free CTLE output at the fixed codes. Its stderr gives the main, pre and h1 cursors
-at the even instant.
+at the even instant. It also prints `instant_ckd_ps`, `instant_ckdb_ps`, `instant_cke_ps` and
+`instant_ckeb_ps`, the instants at which the model samples on each slicer clock at those codes, in
+ps after a rising mid crossing of the bench clock ck0 and reduced to 0 to 125 ps. A bench that
+measures the transistor lane at the model's phases should take its instants from these lines.
 
 ## Tests
 
@@ -90,7 +93,9 @@ at the even instant.
 
 - A channel that is a pure delay with a flat CTLE returns every sent bit at the right cursor, and
   transitions cross zero at the bit boundary.
-- PI wraps, odd and edge offsets, CTLE boost and roll-off read back from the tables.
+- PI wraps, odd and edge offsets, CTLE boost and roll-off read back from the tables. The four
+  clock instants at codes 10 and 24 (one wrapping past the period) are checked against the table,
+  and `eval` prints them.
 - `eval` over a lossless 100 Ω pair with a flat CTLE of 0.5 gives the known ±200 mV levels, so
   320 mV at h1 code 10 and 400 mV at code 0, and a closed eye half a UI away.
 - Acquisition on the long channel at 0 ppm from seeds 1 and 2 reaches the same phase within ±4
