@@ -16,6 +16,7 @@
 #include "eye.hpp"
 #include "pi_steps.hpp"
 #include "prbs.hpp"
+#include "scurve.hpp"
 #include "slack.hpp"
 #include "votes.hpp"
 #include "wave.hpp"
@@ -1051,6 +1052,195 @@ void test_meas_pi()
 
 }  // namespace
 
+// S-CURVE
+
+// Clock with 10 ps edges crossing 0.35 V upwards at first + k * 125 ps
+double clock_level(double t, double first)
+{
+    const double phase = std::fmod(t - first + 5.0 + 1250.0, 125.0);
+    if (phase < 10.0)
+        return 0.07 * phase;
+    if (phase < 62.5)
+        return 0.7;
+    if (phase < 72.5)
+        return 0.7 - 0.07 * (phase - 62.5);
+    return 0.0;
+}
+
+// Half-rate slicer stream with known answers. Bit n spans 200 + n UI to 200 + (n + 1) UI and
+// carries 0.2 V times its sign plus a 0.12 V post-cursor, so only the slicer that the previous bit
+// picks decides right. A rising transition crosses zero 3 ps after its boundary and a falling
+// one 3 ps before, and the edge slicers decide on the signal at the boundaries, the aperture after
+// their clocks. Rising transitions therefore vote early and falling ones late.
+struct SlicerStream {
+    Wave wave;
+    std::vector<int> bits;
+};
+
+SlicerStream slicer_stream(double edge_aperture_ps)
+{
+    const double ui = 62.5;
+    const double start = 200.0;
+    const int count = 140;
+    const std::vector<int> bits = prbs_bits(7, count);
+    auto level = [&](int n) {
+        const double now = n < 0 ? -1.0 : (bits[static_cast<std::size_t>(n)] ? 1.0 : -1.0);
+        const double before = n < 1 ? -1.0 : (bits[static_cast<std::size_t>(n - 1)] ? 1.0 : -1.0);
+        return 0.2 * now + 0.12 * before;
+    };
+    auto signal = [&](double t) {
+        const int n = static_cast<int>(std::lround((t - start) / ui));  // nearest boundary
+        const double boundary = start + n * ui;
+        const double a = level(n - 1);
+        const double b = level(n);
+        if ((a > 0) == (b > 0)) {
+            if (t > boundary + 8.0)
+                return b;
+            if (t < boundary - 8.0)
+                return a;
+            return a + (b - a) * (t - boundary + 8.0) / 16.0;
+        }
+        const double cross = boundary + (b > 0 ? 3.0 : -3.0);
+        if (t < cross - 8.0)
+            return a;
+        if (t < cross)
+            return a * (cross - t) / 8.0;
+        if (t < cross + 8.0)
+            return b * (t - cross) / 8.0;
+        return b;
+    };
+
+    const double data_aperture = 12.0;
+    const double ckd = start + ui / 2 - data_aperture;  // even bits
+    const double ckdb = ckd + ui;
+    const double cke = start + ui - edge_aperture_ps;     // after even bits
+    const double ckeb = cke + ui;
+    const double clocks[4] = {ckd, ckdb, cke, ckeb};
+    // Each output settles 20 ps after its clock and holds for the period.
+    auto held = [&](double t, double first, double aperture, double threshold) {
+        double crossing = first + 125.0 * std::floor((t - first - 20.0) / 125.0);
+        if (crossing < first)
+            return 0.0;
+        return signal(crossing + aperture) > threshold ? 0.7 : 0.0;
+    };
+
+    std::vector<std::vector<double>> columns(14);
+    for (int i = 0; i <= 9000; ++i) {
+        const double t = i;
+        const double y = signal(t);
+        const double values[14] = {t * 1e-12,
+                                   y / 2,
+                                   -y / 2,
+                                   clock_level(t, clocks[0]),
+                                   clock_level(t, clocks[1]),
+                                   clock_level(t, clocks[2]),
+                                   clock_level(t, clocks[3]),
+                                   held(t, ckd, data_aperture, 0.12),
+                                   held(t, ckd, data_aperture, -0.12),
+                                   held(t, ckdb, data_aperture, 0.12),
+                                   held(t, ckdb, data_aperture, -0.12),
+                                   held(t, cke, edge_aperture_ps, 0.0),
+                                   held(t, ckeb, edge_aperture_ps, 0.0),
+                                   0.0};
+        for (int c = 0; c < 14; ++c)
+            columns[static_cast<std::size_t>(c)].push_back(values[c]);
+    }
+    columns.pop_back();
+    return {Wave({"time", "yp", "yn", "ckd", "ckdb", "cke", "ckeb", "pe", "me", "po", "mo", "ee", "eo"}, columns), bits};
+}
+
+void test_scurve()
+{
+    const SlicerStream stream = slicer_stream(8.0);
+    const Wave& wave = stream.wave;
+    const double from = 1000e-12;
+    const double to = wave.end();
+    auto trace = [&](const char* clock, const char* output) {
+        return sample_slicer(wave, clock, output, 0.35, 300e-12, to, 10e-12);
+    };
+    const std::vector<DataSlice> slices{{trace("ckd", "pe"), trace("ckd", "me")}, {trace("ckdb", "po"), trace("ckdb", "mo")}};
+    const std::vector<SlicerTrace> edges{trace("cke", "ee"), trace("ckeb", "eo")};
+
+    // first counted sample is bit 13 (ckd at 219.25 + 6 * 125 ps is before 1000 ps, bit 14 after)
+    std::size_t rising = 0, falling = 0;
+    const std::size_t count = 100;
+    const std::size_t first_bit = 13;
+    for (std::size_t n = first_bit; n + 1 < first_bit + count; ++n)
+        if (stream.bits[n] != stream.bits[n + 1])
+            ++(stream.bits[n + 1] ? rising : falling);
+    const Votes votes = stream_votes(slices, edges, from, count);
+    check("scurve votes count the transitions", votes.transitions == rising + falling,
+          std::to_string(votes.transitions) + " of " + std::to_string(rising + falling));
+    check("scurve rising transitions vote early and falling late", votes.early == rising && votes.late == falling,
+          std::to_string(votes.early) + " early, " + std::to_string(votes.late) + " late, expected " +
+              std::to_string(rising) + " and " + std::to_string(falling));
+    check("scurve test stream has unequal early and late", rising != falling);
+
+    const std::vector<DataSlice> swapped_slices{slices[1], slices[0]};
+    const std::vector<SlicerTrace> swapped_edges{edges[1], edges[0]};
+    const Votes again = stream_votes(swapped_slices, swapped_edges, from, count);
+    check("scurve votes do not depend on the order of the slicers", again.early == votes.early && again.late == votes.late);
+
+    // A slice whose +h1 and -h1 slicers are swapped decides wrong after every bit
+    const std::vector<DataSlice> crossed{{slices[0].minus, slices[0].plus}, {slices[1].minus, slices[1].plus}};
+    const Votes wrong = stream_votes(crossed, edges, from, count);
+    check("scurve votes follow the DFE choice of slicer", wrong.early != votes.early || wrong.late != votes.late);
+
+    check_throws("scurve one edge slicer leaves gaps", [&] { stream_votes(slices, {edges[0]}, from, count); });
+    check_throws("scurve two edge samples in one gap", [&] { stream_votes(slices, {edges[0], edges[1], edges[0]}, from, count); });
+    check_throws("scurve window past the wave", [&] { stream_votes(slices, edges, from, 200); });
+    check_throws("scurve unknown clock", [&] { trace("ck9", "ee"); });
+
+    // APERTURE
+    auto y = [&](double t) { return wave.at("yp", t) - wave.at("yn", t); };
+    const Aperture aperture = decision_aperture({{&edges[0], y}, {&edges[1], y}}, -20e-12, 60e-12, 0.25e-12);
+    check_near("scurve edge aperture found", aperture.delay * 1e12, 8.0, 0.3);
+    check("scurve edge aperture explains every decision", aperture.mismatches == 0);
+    const SlicerStream later = slicer_stream(14.0);
+    const SlicerTrace late_edge = sample_slicer(later.wave, "cke", "ee", 0.35, 300e-12, later.wave.end(), 10e-12);
+    auto y_later = [&](double t) { return later.wave.at("yp", t) - later.wave.at("yn", t); };
+    const Aperture late_aperture = decision_aperture({{&late_edge, y_later}}, -20e-12, 60e-12, 0.25e-12);
+    check_near("scurve later edge aperture found", late_aperture.delay * 1e12, 14.0, 0.3);
+    check_throws("scurve aperture on the search edge", [&] { decision_aperture({{&edges[0], y}}, 8.5e-12, 60e-12, 0.25e-12); });
+
+    // ZERO CROSSING
+    const std::vector<ScurvePoint> points{{-4, 30, 10, 40}, {0, 25, 15, 40}, {4, 5, 35, 40}, {8, 0, 40, 40}};
+    check_near("scurve value", scurve_value(points[2]), 0.75, 1e-12);
+    check_near("scurve zero crossing", zero_crossing(points), 1.0, 1e-9);
+    const std::vector<ScurvePoint> reversed(points.rbegin(), points.rend());
+    check_near("scurve zero crossing of unsorted points", zero_crossing(reversed), 1.0, 1e-9);
+    const std::vector<ScurvePoint> wiggle{{-6, 30, 10, 40}, {-4, 10, 30, 40}, {-2, 30, 10, 40}, {0, 10, 30, 40}, {2, 30, 10, 40}, {4, 0, 40, 40}};
+    check_near("scurve median of three crossings", zero_crossing(wiggle), -1.0, 1e-9);
+    check_throws("scurve no crossing", [] { zero_crossing({{0, 30, 10, 40}, {4, 20, 10, 30}}); });
+    check_throws("scurve falling only", [] { zero_crossing({{0, 10, 30, 40}, {4, 30, 10, 40}}); });
+    check_throws("scurve votes that do not add up", [] { scurve_value({0, 10, 10, 30}); });
+    check_throws("scurve code given twice", [] { zero_crossing({{0, 30, 10, 40}, {0, 10, 30, 40}}); });
+}
+
+void test_meas_scurve()
+{
+    const std::string tool = bin_dir + "/meas_scurve";
+    const ToolRun run = run_tool(tool + " --points " + cases_dir + "/scurve_points.txt");
+    check_near("meas_scurve crossing from a file", value_of(run, "crossing_code"), 1.0, 1e-3);
+    check("meas_scurve prints only figures", run.status == 0 && run.clean);
+    check_fails("meas_scurve garbled points fail", tool + " --points " + cases_dir + "/scurve_points_garbled.txt");
+    check_fails("meas_scurve missing points fail", tool + " --points " + cases_dir + "/scurve_points_absent.txt");
+
+    const std::string path = scratch_dir + "/scurve_wave.txt";
+    write_wave_file(path, slicer_stream(8.0).wave);
+    const std::string common = tool + " --wave " + path +
+                               " --vth 0.35 --settle-ps 300 --from-ps 1000 --samples 100 --tck-ps 0 --guard-ps 10"
+                               " --signal yp,yn --data-clocks ckd,ckdb --plus pe,po --minus me,mo --edge-clocks cke,ckeb";
+    const ToolRun votes = run_tool(common + " --edges ee,eo");
+    check("meas_scurve runs on a known stream", votes.status == 0 && votes.clean);
+    check_near("meas_scurve edge aperture", value_of(votes, "aperture_cke_ps"), 8.0, 0.3);
+    check_near("meas_scurve edge instant", value_of(votes, "instant_ckeb_ps"), std::fmod(200.0 + 62.5 * 2, 125.0), 0.4);
+    check_near("meas_scurve data clock phase", value_of(votes, "clock_ckdb_ps"), std::fmod(200.0 + 62.5 * 1.5 - 12.0, 125.0), 0.1);
+    check("meas_scurve early and late add up", value_of(votes, "early") + value_of(votes, "late") == value_of(votes, "transitions"));
+    check_fails("meas_scurve missing edge column fails", common + " --edges ee,ex");
+    check_fails("meas_scurve one edge name fails", common + " --edges ee");
+}
+
 int main(int argc, char** argv)
 {
     for (int i = 1; i + 1 < argc; i += 2) {
@@ -1070,7 +1260,8 @@ int main(int argc, char** argv)
     const std::vector<std::pair<const char*, void (*)()>> groups{
         {"prbs", test_prbs}, {"wave", test_wave},       {"bits", test_bits},         {"eye", test_eye},
         {"votes", test_votes}, {"energy", test_energy}, {"slack", test_slack}, {"tx_pwl", test_tx_pwl},
-        {"meas_lane", test_meas_lane}, {"meas_slack", test_meas_slack}, {"pi_steps", test_pi_steps}, {"meas_pi", test_meas_pi}};
+        {"meas_lane", test_meas_lane}, {"meas_slack", test_meas_slack}, {"pi_steps", test_pi_steps}, {"meas_pi", test_meas_pi},
+        {"scurve", test_scurve}, {"meas_scurve", test_meas_scurve}};
     for (const auto& group : groups) {
         try {
             group.second();

@@ -3,6 +3,7 @@
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
+#include <iostream>
 #include <sstream>
 #include <stdexcept>
 
@@ -99,6 +100,16 @@ std::vector<std::string> Options::list(const std::string& name) const
         if (i.empty())
             throw std::invalid_argument("option --" + name + " has an empty item");
     return items;
+}
+
+int guarded_main(const char* tool, int (*body)(int, char**), int argc, char** argv)
+{
+    try {
+        return body(argc, argv);
+    } catch (const std::exception& error) {
+        std::cerr << tool << ": " << error.what() << '\n';
+        return 1;
+    }
 }
 
 }  // namespace gopar::meas

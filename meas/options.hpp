@@ -26,4 +26,7 @@ private:
     std::set<std::string> flags_;
 };
 
+// Runs a tool's body and turns any exception into a message on stderr and exit status 1
+int guarded_main(const char* tool, int (*body)(int, char**), int argc, char** argv);
+
 }  // namespace gopar::meas

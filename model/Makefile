@@ -13,8 +13,9 @@ CXXFLAGS += -MMD -MP
 VFLAGS := -isystem $(VOBJ) -isystem $(VERILATOR_ROOT)/include -isystem $(VERILATOR_ROOT)/include/vltstd
 
 RTL := $(wildcard $(ROOT)/rtl/*.sv)
-SHARED_SOURCES := $(ROOT)/channels/rlgc.cpp $(ROOT)/meas/prbs.cpp $(ROOT)/meas/eye.cpp $(ROOT)/meas/options.cpp
-SHARED_OBJECTS := $(OBJ)/rlgc.o $(OBJ)/prbs.o $(OBJ)/eye.o $(OBJ)/options.o
+SHARED_SOURCES := $(ROOT)/channels/rlgc.cpp $(ROOT)/meas/prbs.cpp $(ROOT)/meas/eye.cpp $(ROOT)/meas/options.cpp \
+  $(ROOT)/meas/votes.cpp
+SHARED_OBJECTS := $(OBJ)/rlgc.o $(OBJ)/prbs.o $(OBJ)/eye.o $(OBJ)/options.o $(OBJ)/votes.o
 LINK_OBJECTS := $(OBJ)/blocks.o $(OBJ)/link.o $(SHARED_OBJECTS)
 VLIBS := $(VOBJ)/libVgopar_dig.a $(VOBJ)/libverilated.a
 MODEL := $(BIN)/gopar_model

@@ -15,6 +15,7 @@
 #include "../channels/rlgc.hpp"
 #include "../meas/eye.hpp"
 #include "../meas/options.hpp"
+#include "../meas/votes.hpp"
 #include "blocks.hpp"
 #include "link.hpp"
 
@@ -184,9 +185,12 @@ double phase_codes(const Link& link, double t_ps)
 int run(int argc, char** argv)
 {
     bool eval = false;
+    bool scurve = false;
     int first = 1;
-    if (argc > 1 && (std::string(argv[1]) == "acquire" || std::string(argv[1]) == "eval")) {
+    if (argc > 1 && (std::string(argv[1]) == "acquire" || std::string(argv[1]) == "eval" ||
+                     std::string(argv[1]) == "scurve")) {
         eval = std::string(argv[1]) == "eval";
+        scurve = std::string(argv[1]) == "scurve";
         first = 2;
     }
     std::vector<char*> rest{argv[0]};
@@ -194,7 +198,7 @@ int run(int argc, char** argv)
         rest.push_back(argv[i]);
     const meas::Options options(static_cast<int>(rest.size()), rest.data(),
                                 {"channel", "blocks", "rfac", "cfac", "ppm", "seed", "bits", "t0-ps", "tck-ps", "boost",
-                                 "trace", "codes", "err-offsets", "mode"},
+                                 "trace", "codes", "err-offsets", "mode", "sweep", "from-ps", "samples"},
                                 {"eval"});
     eval = eval || options.flag("eval");
     const std::clock_t started = std::clock();
@@ -219,12 +223,20 @@ int run(int argc, char** argv)
         throw std::invalid_argument("--t0-ps must leave half an edge before it");
     if (seed < 0)
         throw std::invalid_argument("--seed must not be negative");
-    if (eval && !options.has("codes"))
-        throw std::invalid_argument("eval needs --codes data,h1,err_a,err_b");
-    if (!eval && options.has("codes"))
-        throw std::invalid_argument("--codes belongs to eval");
-    if (eval && (options.has("err-offsets") || options.has("trace")))
+    if (eval && scurve)
+        throw std::invalid_argument("--eval does not go with scurve");
+    const bool fixed_codes = eval || scurve;
+    if (fixed_codes && !options.has("codes"))
+        throw std::invalid_argument("eval and scurve need --codes data,h1,err_a,err_b");
+    if (!fixed_codes && options.has("codes"))
+        throw std::invalid_argument("--codes belongs to eval and scurve");
+    if (fixed_codes && (options.has("err-offsets") || options.has("trace")))
         throw std::invalid_argument("--err-offsets and --trace belong to acquire");
+    if (scurve != (options.has("sweep") && options.has("from-ps") && options.has("samples")) ||
+        (!scurve && (options.has("sweep") || options.has("from-ps") || options.has("samples"))))
+        throw std::invalid_argument("scurve needs --sweep, --from-ps and --samples, which belong to it alone");
+    if (scurve && ppm != 0)
+        throw std::invalid_argument("scurve runs at static phases, so --ppm must be 0");
 
     bool mode_long = channel::insertion_loss_db(description, 8e9) > mode_long_loss_db;
     if (options.has("mode")) {
@@ -269,6 +281,58 @@ int run(int argc, char** argv)
         std::fprintf(stderr, "aggressor %d pulse: %d taps, peak %.4f V\n", a + 1, link.fext_table[a].taps,
                      link.fext_table[a].peak_v);
     const double offset_v = blocks.offset_mv * 1e-3;
+
+    // S-CURVE MODE
+    // Open-loop votes at static phases, with no noise or jitter. At each data code the votes count
+    // --samples data decisions from the first even instant at or after --from-ps, and that instant
+    // is printed so that a transistor bench can count the same bits.
+    if (scurve) {
+        const auto fixed = parse_list(options.text("codes"), 4, "codes");
+        check_code(fixed[0], 0, 127, "data");
+        for (int i = 1; i < 4; ++i)
+            check_code(fixed[static_cast<std::size_t>(i)], -63, 63, "threshold");
+        const auto sweep = parse_list(options.text("sweep"), 3, "sweep");
+        if (sweep[2] <= 0 || sweep[0] > sweep[1] || sweep[1] - sweep[0] > 127)
+            throw std::invalid_argument("--sweep needs FIRST <= LAST within 127 codes and a positive STEP");
+        const double from_ps = options.number("from-ps");
+        const long samples = options.integer("samples");
+        if (samples < 4 || samples % 2)
+            throw std::invalid_argument("--samples must be even and at least 4");
+        const double thr = blocks.dac(fixed[1]);
+
+        std::printf("# code early late transitions start_ps\n");
+        for (int offset = sweep[0]; offset <= sweep[1]; offset += sweep[2]) {
+            const int code_data = ((fixed[0] + offset) % 128 + 128) % 128;
+            const int code_edge = (code_data + 32) % 128;
+            SampleClock fixed_clock(blocks, tck_ps, 0);
+            std::vector<int> data;
+            std::vector<int> edge;
+            int previous = 0;
+            double start_ps = -1;
+            while (static_cast<long>(data.size()) < samples) {
+                const Instants at = fixed_clock.next(code_data, code_edge);
+                if (link.victim->bit_at(at.odd_edge_ps) >= bits)
+                    throw std::runtime_error("--bits ends before the S-curve window");
+                const double data_ps[2] = {at.even_ps, at.odd_ps};
+                const double edge_ps[2] = {at.even_edge_ps, at.odd_edge_ps};
+                for (int half = 0; half < 2; ++half) {
+                    const double y = link.at(data_ps[half]) - offset_v;
+                    const int decision = previous ? y > thr : y > -thr;
+                    previous = decision;
+                    if (start_ps < 0 && half == 0 && data_ps[half] >= from_ps)
+                        start_ps = data_ps[half];
+                    if (start_ps < 0)
+                        continue;
+                    data.push_back(decision);
+                    edge.push_back(link.at(edge_ps[half]) - offset_v > 0);
+                }
+            }
+            const meas::Votes votes = meas::alexander_votes(data, edge);
+            std::printf("scurve %d %zu %zu %zu %.3f\n", code_data, votes.early, votes.late, votes.transitions, start_ps);
+        }
+        print("cpu_s", static_cast<double>(std::clock() - started) / CLOCKS_PER_SEC);
+        return 0;
+    }
 
     // EVAL MODE
     if (eval) {

@@ -274,6 +274,41 @@ void test_eval(const std::string& model, const std::string& cases, const std::st
           has(crossing, "eye_inner_mv") ? format("%.1f mV", crossing.figures.at("eye_inner_mv")) : "");
 }
 
+// S-CURVE ON A KNOWN EYE
+// Over the lossless pair the crossings sit exactly between the data instants of code 24, so the
+// edge slicers vote early below code 24 and late above it.
+void test_scurve(const std::string& model, const std::string& cases, const std::string& scratch)
+{
+    const std::string base = "scurve --channel " + cases + "/model_lossless.rlgc --blocks " + cases +
+                             "/model_blocks_flat --rfac 1 --cfac 1 --t0-ps 100 --tck-ps 50 --bits 600 --from-ps 2000"
+                             " --samples 200 --codes 24,10,0,0";
+    const std::string log = scratch + "/scurve.log";
+    const std::string command = model + " " + base + " --sweep -8,8,4 2> " + log;
+    std::FILE* pipe = popen(command.c_str(), "r");
+    std::map<int, std::vector<long>> points;
+    char line[512];
+    while (pipe && std::fgets(line, sizeof line, pipe)) {
+        std::istringstream words(line);
+        std::string name;
+        int code = 0;
+        long early = 0, late = 0, transitions = 0;
+        double start = 0;
+        if (words >> name >> code >> early >> late >> transitions >> start && name == "scurve")
+            points[code] = {early, late, transitions};
+    }
+    const int status = pipe ? pclose(pipe) : -1;
+    const bool ok = status == 0 && points.size() == 5 && points.count(16) && points.count(32) && points.count(24);
+    check(ok && points[16][0] == points[16][2] && points[16][2] > 60 && points[20][0] == points[20][2],
+          "scurve votes early before the crossing", ok ? format("%.0f of %.0f", points[16][0], points[16][2]) : "no points");
+    check(ok && points[32][1] == points[32][2] && points[28][1] == points[28][2], "scurve votes late after the crossing",
+          ok ? format("%.0f of %.0f", points[32][1], points[32][2]) : "no points");
+
+    const Run clocked = run_model(model, base + " --sweep -8,8,4 --ppm 100", scratch + "/scurve_ppm.log");
+    check(clocked.status != 0 && clocked.figures.empty(), "scurve refuses a frequency offset");
+    const Run backwards = run_model(model, base + " --sweep 8,-8,4", scratch + "/scurve_back.log");
+    check(backwards.status != 0 && backwards.figures.empty(), "scurve refuses a sweep that runs backwards");
+}
+
 // BLIND ACQUISITION
 void test_acquire(const std::string& model, const std::string& cases, const std::string& channels,
                   const std::string& scratch)
@@ -330,6 +365,7 @@ int main(int argc, char** argv)
         test_ctle(cases);
         test_garbled(model, cases, channels, scratch);
         test_eval(model, cases, scratch);
+        test_scurve(model, cases, scratch);
         test_acquire(model, cases, channels, scratch);
     } catch (const std::exception& error) {
         check(false, "tests ran to the end", error.what());

@@ -15,6 +15,8 @@ A program links the library with `-I meas` and `build/lib/libgoparmeas.a`, then 
 | `eye.hpp` | `inner_eye(y, bit, thr_pos, thr_neg)` | both sub-eyes and the smaller one (mVppd) |
 | `eye.hpp` | `align_samples(y, sent, thr)` | lag, errors, bits compared |
 | `votes.hpp` | `alexander_votes(data, edge)` | early, late, transitions |
+| `scurve.hpp` | `sample_slicer(wave, clock, output, vth, from, to, guard)`, `stream_votes(slices, edges, from, count)` | slicer decisions, votes of the DFE stream |
+| `scurve.hpp` | `decision_aperture(probes, low, high, step)`, `zero_crossing(points)` | delay that best explains decisions, rising zero of an S-curve |
 | `energy.hpp` | `supply_energy(wave, current, vdd, t0, t1, bitrate)` | signed mean power (W), energy (pJ/bit) |
 | `options.hpp` | `Options(argc, argv, valued, flags)` | `--name value` options, numbers parsed whole |
 
@@ -99,6 +101,32 @@ The eye is sampled at T + m · P + A and T + m · P + B for every whole period u
 It prints `nonmonotonic_steps`, `max_step_ps`, `min_step_ps` (the 127 to 0 wrap included, with
 their codes), `data_edge_delay_ps` and the duty figures.
 
+## meas_scurve
+
+`meas_scurve` reads one static phase of the S-curve bench. Each slicer's decision is its output
+`--guard-ps` before its clock's next rising crossing, because the slicer holds through precharge.
+Data decisions follow the DFE (the +h1 slicer after a 1), starting from the first sample on which
+both slicers of a slice agree after `--settle-ps`. The data and edge samples are merged by time, so
+the names of the outputs cannot reorder them, and exactly one edge sample must fall between two data
+samples.
+
+| option | meaning |
+|---|---|
+| `--wave FILE --vth V --tck-ps T --guard-ps G` | waveform, half supply, bench clock's mid crossing, read-out guard |
+| `--settle-ps S --from-ps F --samples N` | DFE start, and the votes over N data samples from the first at or after F |
+| `--signal P,N` | CTLE outputs |
+| `--data-clocks A,B --plus A,B --minus A,B` | per slice, its clock and its +h1 and -h1 slicer outputs |
+| `--edge-clocks A,B --edges A,B` | edge clocks and edge slicer outputs |
+| `--points FILE` | reads `code early late transitions` rows instead and prints `crossing_code` |
+
+It prints `early`, `late`, `transitions`, each clock's mean rising crossing after tck
+(`clock_NAME_ps`) and, for each edge slicer, the delay after its clock at which the sign of the
+CTLE output explains the most decisions (`aperture_NAME_ps`, the middle of the delays that tie,
+searched from −20 to 60 ps in 0.25 ps steps), the decisions it leaves unexplained
+(`mismatches_NAME`) and the sampling instant they give (`instant_NAME_ps`). The zero crossing is
+interpolated where the S-curve value (late − early) / transitions rises through zero, and the median
+is taken where it does so more than once.
+
 ## meas_slack
 
 `meas_slack` reads the DFE slack bench. For every capture edge of a flop it finds the last crossing
@@ -123,5 +151,11 @@ Each function is tested against a known answer that a factor of 2, a swapped edg
 - A PRBS7 stream at a known rotation with planted errors after and inside the skip, an inverted stream, and a tie.
 - Sub-eyes of 60 and 140 mV with off-centre thresholds, in both orders, a closed sub-eye, and alignment at positive and negative lags.
 - Votes of 3 early and 2 late, and the reverse.
+- A half-rate slicer stream with a 0.12 V post-cursor, in which rising transitions cross after the
+  edge instant and falling ones before it: the votes equal the counts of each, in either order of
+  the slicers, and change when the +h1 and −h1 slicers are swapped. Edge apertures of 8 and 14 ps
+  are found, and a missing edge slicer, a doubled one and a window past the wave fail.
+- An S-curve crossing at code 1.0 from sorted and unsorted points, the median of three crossings,
+  and failures without a rising crossing, with votes that do not add up and with a code given twice.
 - Energies from a known current, inside a window, with a voltage column and with the opposite sign.
 - `tx_pwl` levels and edge positions, inverted and seeded, and `meas_lane` errors, latency, votes, energy and eye on the synthetic lane, with each garbled input failing.

@@ -55,6 +55,7 @@ seeded from `--seed`, so a run repeats exactly.
 gopar_model [acquire] --channel FILE --blocks DIR --rfac R --cfac C --ppm P --seed S --bits N
             --t0-ps T0 --tck-ps TC [--boost B] [--mode short|long] [--err-offsets A,B] [--trace FILE]
 gopar_model eval --codes DATA,H1,ERR_A,ERR_B (same channel, block and timing options)
+gopar_model scurve --codes DATA,H1,ERR_A,ERR_B --sweep FIRST,LAST,STEP --from-ps F --samples N (same options)
 ```
 
 `--eval` works in place of the leading word. The mode defaults to long when the channel loses more
@@ -87,6 +88,12 @@ at the even instant. It also prints `instant_ckd_ps`, `instant_ckdb_ps`, `instan
 ps after a rising mid crossing of the bench clock ck0 and reduced to 0 to 125 ps. A bench that
 measures the transistor lane at the model's phases should take its instants from these lines.
 
+`scurve` gives the bang-bang detector's open-loop S-curve at static phases, with no logic, noise
+or jitter and at 0 ppm. For each data code DATA + FIRST, DATA + FIRST + STEP, ... up to DATA + LAST
+(edge code 32 later) it prints a line `scurve CODE EARLY LATE TRANSITIONS START_PS`, with the
+Alexander votes over N data decisions from the first even instant at or after F. START_PS is that
+instant, so a transistor bench can count the same bits.
+
 ## Tests
 
 `make -C model test` runs the checks below on the cases in `tests/cases/model_*`.
@@ -102,6 +109,9 @@ measures the transistor lane at the model's phases should take its instants from
   codes with an open eye. Codes 64 apart count as the same phase, since they swap the even and odd
   slices.
 - Error-slicer offsets of +15 and −15 mV still lock within 40 µs.
+- `scurve` over the lossless pair votes only early 4 and 8 codes before code 24, where the edge
+  instants sit on the crossings, and only late 4 and 8 codes after it. It refuses a frequency offset
+  and a backward sweep.
 - A garbled DAC line, a PI table short of a row, a slicer table without its offset, a noise value
   with a unit, a short CTLE row and an unknown option each fail.
 
