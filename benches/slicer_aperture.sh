@@ -7,18 +7,28 @@ out=${1:-$SIGNOFF_DIR/aperture}
 mkdir -p "$out"
 write_spiceinit "$out"
 cd "$out"
+source "$ROOT/benches/stimulus.sh"
+meas=$ROOT/build/bin/meas_scurve
+[[ -x $meas ]] || { echo "missing $meas: run make -C meas" >&2; exit 1; }
 
-end_ps=150
 number='^-?[0-9.]+([eE][-+]?[0-9]+)?$'
+half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 
-# deck NAME DATA_SOURCES [CONTROL_LINES]: one slicer decision on the first clock edge (source rising at 50 ps)
-deck() {
+# reached LOG END_PS: fails unless the transient ran to its end
+reached() {
+  awk -v end="$2" '$1 == "end_ps" && $2 + 0 >= end - 0.01 { ok = 1 } END { exit !ok }' "$1" ||
+    { echo "$1 stopped short of $2 ps" >&2; return 1; }
+}
+
+# OFFSET
+# One DC decision on the first edge of a bench clock driver, for a DC input between -20 and
+# +20 mV, in ten halvings to 0.04 mV.
+offset_deck() {
   {
-    echo "slicer aperture, $1"
+    echo "slicer offset, $1"
     deck_prologue
     cat <<'DECK'
 .param vcm={vdd-0.175*rfac}
-.csparam half={vdd/2}
 Vdd vdd 0 {vdd}
 
 * CLOCK DRIVER
@@ -55,69 +65,201 @@ Nload_qbp load_qb qb vdd vdd pmos_rvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.67
 Cw_load_q load_q 0 {0.15f*cfac*wl}
 Cw_load_qb load_qb 0 {0.15f*cfac*wl}
 DECK
-    echo "$2"
-    cat <<DECK
+    echo "Vdp dp_src 0 {vcm+$2m/2}"
+    echo "Vdn dn_src 0 {vcm-$2m/2}"
+    cat <<'DECK'
 
 .control
-tran 0.25p ${end_ps}p 0 0.25p
-meas tran q_end FIND v(q) AT=$((end_ps - 5))p
-meas tran qb_end FIND v(qb) AT=$((end_ps - 5))p
-${3:-}
+tran 0.25p 150p 0 0.25p
+meas tran q_end FIND v(q) AT=145p
+meas tran qb_end FIND v(qb) AT=145p
 let end_ps = 1e12*time[length(time)-1]
-echo "decision \$&q_end \$&qb_end"
-echo "end_ps \$&end_ps"
+echo "decision $&q_end $&qb_end"
+echo "end_ps $&end_ps"
 .endc
 .end
 DECK
   } > "$1.sp"
   run_ngspice "$1.sp" "$1.log"
-  awk -v end="$end_ps" '$1 == "end_ps" && $2 + 0 >= end - 0.01 { reached = 1 } END { exit !reached }' "$1.log" ||
-    { echo "$1 stopped short (see $out/$1.log)" >&2; return 1; }
+  reached "$1.log" 150
 }
 
-# decision NAME: prints 1 when q won, 0 when qb won, and fails on a missing value
-decision() {
-  awk -v number="$number" '
-    $1 == "decision" && $2 ~ number && $3 ~ number { found = 1; print ($2 > $3) ? 1 : 0 }
-    END { exit !found }' "$1.log" || { echo "no decision in $out/$1.log" >&2; return 1; }
-}
-
-# OFFSET
-# DC input between -20 and +20 mV, ten halvings to 0.04 mV
 low=-20 high=20
 for step in $(seq 1 10); do
   mid=$(awk -v a="$low" -v b="$high" 'BEGIN { printf "%.6f", (a + b) / 2 }')
-  deck offset$step "Vdp dp_src 0 {vcm+${mid}m/2}
-Vdn dn_src 0 {vcm-${mid}m/2}"
-  if [[ $(decision offset$step) == 1 ]]; then high=$mid; else low=$mid; fi
+  offset_deck offset$step "$mid"
+  won=$(awk -v number="$number" '$1 == "decision" && $2 ~ number && $3 ~ number { found = 1; print ($2 > $3) ? 1 : 0 }
+    END { exit !found }' offset$step.log) || { echo "no decision in $out/offset$step.log" >&2; exit 1; }
+  if [[ $won == 1 ]]; then high=$mid; else low=$mid; fi
 done
 offset=$(awk -v a="$low" -v b="$high" 'BEGIN { printf "%.3f", (a + b) / 2 }')
 awk -v a="$low" -v b="$high" 'BEGIN { exit !(a > -19.9 && b < 19.9) }' || { echo "offset outside +-20 mV" >&2; exit 1; }
 
-# SAMPLING INSTANT
-# The -50 to +50 mV step is centred at the source between 10 and 138 ps, and nine halvings reach
-# 0.25 ps. A decision for q means the step arrived before the sampling instant.
-low=10 high=138
-step_pwl() {
-  awk -v t="$1" 'BEGIN {
-    printf "Vdp dp_src 0 PWL(0 {vcm-25m} %.4fp {vcm-25m} %.4fp {vcm+25m})\n", t - 7.5, t + 7.5
-    printf "Vdn dn_src 0 PWL(0 {vcm+25m} %.4fp {vcm+25m} %.4fp {vcm-25m})\n", t - 7.5, t + 7.5 }'
+# APERTURE
+# The slicers sample behind the data PI and cml2cmos, as in the lane. ckd and ckdb each carry the
+# lane's clock load (40 um of wire, three slicers, two flops and a 3-fin inverter), and their
+# slicers all read one input with the lane's common mode. The input alternates with 150 mV
+# ramps over 50 ps, near the CTLE's slope at its crossings, and each trial period puts one
+# crossing a chosen delay after each clock edge. The aperture is the delay at which the slicers'
+# decisions change, found by meas_scurve from the simulated crossings.
+tck_ps=50
+settle_periods=4
+code=0
+read -r -a pi_controls <<<"$(pi_levels "$code")"
+
+# aperture_deck NAME PERIODS [DATA_SOURCES [CONTROL_LINES]]
+aperture_deck() {
+  local end_ps=$(( $2 * 125 + tck_ps ))
+  {
+    echo "slicer aperture behind the data PI and cml2cmos, $1"
+    deck_prologue
+    echo ".param vcm={vdd-0.175*rfac}"
+    supplies
+    echo "Xbias iref vtt nb_ctle nb_pi nb_c2c nb_dac vdd_lane 0 bias"
+    echo
+    bench_clocks "$tck_ps"
+    echo
+    echo "* DATA PI AND CML2CMOS"
+    echo "Xpi ck0 ck90 ck180 ck270 ${pi_controls[*]} pdp pdn nb_pi vdd_lane 0 pi"
+    cat <<'DECK'
+Cw_pdp pdp 0 {max(1f, 0.2f*10)*cfac*wl}
+Cw_pdn pdn 0 {max(1f, 0.2f*10)*cfac*wl}
+Xc2c pdp pdn ckd ckdb vdd_lane 0 cml2cmos
+
+* CLOCK LOADS
+.subckt lane_clock_load clk inp inn ref q vdd vss
+Cwire clk vss {max(1f, 0.2f*40)*cfac*wl}
+Xs0 inp inn ref ref clk q qb vdd vss slicer
+Xs1 inp inn ref ref clk q1 qb1 vdd vss slicer
+Xs2 inp inn ref ref clk q2 qb2 vdd vss slicer
+Xf0 vss clk fq0 vdd vss dff
+Xf1 vss clk fq1 vdd vss dff
+Ninv_n inv clk vss vss nmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
+Ninv_p inv clk vdd vdd pmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
+Cq q vss {max(1f, 0.2f*5)*cfac*wl}
+Cqb qb vss {0.15f*cfac*wl}
+Cq1 q1 vss {0.15f*cfac*wl}
+Cqb1 qb1 vss {0.15f*cfac*wl}
+Cq2 q2 vss {0.15f*cfac*wl}
+Cqb2 qb2 vss {0.15f*cfac*wl}
+Cfq0 fq0 vss {0.15f*cfac*wl}
+Cfq1 fq1 vss {0.15f*cfac*wl}
+Cinv inv vss {0.15f*cfac*wl}
+.ends lane_clock_load
+Xload_ckd ckd inp inn ref q_ckd vdd_lane 0 lane_clock_load
+Xload_ckdb ckdb inp inn ref q_ckdb vdd_lane 0 lane_clock_load
+
+* DATA AND THRESHOLD
+Rdp dp_src inp {175*rfac}
+Rdn dn_src inn {175*rfac}
+Cw_inp inp 0 {max(1f, 0.2f*40)*cfac*wl}
+Cw_inn inn 0 {max(1f, 0.2f*40)*cfac*wl}
+Vthr thr_src 0 {vcm}
+Rthr thr_src ref {2.5k*rfac}
+Cdec_ref ref 0 {100f*cfac}
+Cw_ref ref 0 {max(1f, 0.2f*30)*cfac*wl}
+DECK
+    if [[ -n ${3:-} ]]; then
+      echo "$3"
+    else
+      printf 'Vdp dp_src 0 {vcm-0.075}\nVdn dn_src 0 {vcm+0.075}\n'
+    fi
+    cat <<DECK
+
+.options method=gear reltol=1e-3 klu
+.control
+tran 0.5p ${end_ps}p 0 1p
+let end_ps = 1e12*time[length(time)-1]
+echo "end_ps \$&end_ps"
+meas tran ckd_cross WHEN v(ckd)=$half RISE=LAST
+meas tran ckdb_cross WHEN v(ckdb)=$half RISE=LAST
+echo "crossings \$&ckd_cross \$&ckdb_cross"
+${4:-}
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata $1.txt v(inp) v(inn) v(ckd) v(ckdb) v(q_ckd) v(q_ckdb)
+.endc
+.end
+DECK
+  } > "$1.sp"
+  rm -f "$1.txt"
+  run_ngspice "$1.sp" "$1.log"
+  reached "$1.log" "$end_ps"
 }
-for step in $(seq 1 9); do
-  mid=$(awk -v a="$low" -v b="$high" 'BEGIN { printf "%.4f", (a + b) / 2 }')
-  deck aperture$step "$(step_pwl "$mid")"
-  if [[ $(decision aperture$step) == 1 ]]; then low=$mid; else high=$mid; fi
+
+# trial_sources DELAYS: the input ramps so that, from the first period after the settling, it
+# crosses zero DELAY after ckd (rising) and after ckdb (falling) in each trial. The pattern is
+# then repeated with one crossing left out, so that each clock also sees the other direction.
+trial_sources() {
+  awk -v tck="$tck_ps" -v settle="$settle_periods" -v ckd="$ckd_ps" -v ckdb="$ckdb_ps" -v list="$1" 'BEGIN {
+    n = split(list, delay, ",")
+    count = 0
+    for (pass = 0; pass < 2; pass++)
+      for (k = 1; k <= n; k++) {
+        period = settle + (pass * n + k - 1)
+        base = tck + 125 * period
+        if (!(pass == 1 && k == 1))
+          time[++count] = base + ckd + delay[k]
+        time[++count] = base + ckdb + delay[k] + (ckdb < ckd ? 125 : 0)
+      }
+    for (side = 0; side < 2; side++) {
+      sign = side ? -1 : 1
+      level = -0.075 * sign
+      printf "V%s %s_src 0 PWL(0 {vcm%+.4f}", side ? "dn" : "dp", side ? "dn" : "dp", level
+      for (i = 1; i <= count; i++) {
+        printf "\n+ %.4fp {vcm%+.4f} %.4fp {vcm%+.4f}", time[i] - 25, level, time[i] + 25, -level
+        level = -level
+      }
+      printf ")\n"
+    }
+  }'
+}
+
+# aperture_trials NAME DELAYS: both apertures from one run of trials
+aperture_trials() {
+  local periods
+  periods=$(awk -v s="$settle_periods" -v list="$2" 'BEGIN { print s + 2 * split(list, d, ",") + 1 }')
+  aperture_deck "$1" "$periods" "$(trial_sources "$2")" 'meas tran input_cross WHEN v(inp)=v(inn) CROSS=1
+echo "input_cross $&input_cross"'
+  "$meas" --wave "$1.txt" --vth "$half" --settle-ps $(( settle_periods * 125 )) --tck-ps "$tck_ps" --guard-ps 10 \
+    --signal "v(inp),v(inn)" --clocks "v(ckd),v(ckdb)" --slicers "v(q_ckd),v(q_ckdb)" > "$1.meas" 2> "$1.err" \
+    || { echo "aperture trials $1 failed (see $out/$1.err)" >&2; return 1; }
+  rm -f "$1.txt"
+}
+
+figure() {
+  awk -v k="$1" -v number="$number" '$1 == k && $2 == "=" && $3 ~ number { print $3; found = 1 } END { exit !found }' "$2" ||
+    { echo "no $1 in $out/$2" >&2; return 1; }
+}
+
+# clock phases after tck, from the input held still
+aperture_deck clocks $(( settle_periods + 2 ))
+read -r ckd_ps ckdb_ps < <(awk -v tck="$tck_ps" -v number="$number" '
+  $1 == "crossings" && $2 ~ number && $3 ~ number { found = 1
+    for (i = 2; i <= 3; i++) { t = ($i * 1e12 - tck) % 125; if (t < 0) t += 125; printf "%.3f ", t }
+    printf "\n" }
+  END { exit !found }' clocks.log) || { echo "no clock crossings in $out/clocks.log" >&2; exit 1; }
+
+# Coarse trials 4 ps apart, then fine trials 0.5 ps apart around both results. The input crosses
+# zero a few ps after its source, so the fine trials are placed by the lag seen in the coarse run.
+coarse="-4,0,4,8,12,16,20,24"
+aperture_trials coarse "$coarse"
+coarse_ckd=$(figure aperture_ckd_ps coarse.meas)
+coarse_ckdb=$(figure aperture_ckdb_ps coarse.meas)
+lag=$(awk -v number="$number" -v first="${coarse%%,*}" -v tck="$tck_ps" -v settle="$settle_periods" -v ckd="$ckd_ps" '
+  $1 == "input_cross" && $2 ~ number { found = 1; printf "%.3f", $2 * 1e12 - (tck + 125 * settle + ckd + first) }
+  END { exit !found }' coarse.log) || { echo "no input crossing in $out/coarse.log" >&2; exit 1; }
+around=$(awk -v a="$coarse_ckd" -v b="$coarse_ckdb" -v lag="$lag" 'BEGIN {
+  lo = (a < b ? a : b) - 2.5 - lag; hi = (a > b ? a : b) + 2.5 - lag
+  for (d = lo; d <= hi + 0.001; d += 0.5) printf "%s%.2f", (d > lo ? "," : ""), d }')
+aperture_trials fine "$around"
+aperture_ckd=$(figure aperture_ckd_ps fine.meas)
+aperture_ckdb=$(figure aperture_ckdb_ps fine.meas)
+for name in ckd ckdb; do
+  mismatches=$(figure "mismatches_$name" fine.meas)
+  [[ $mismatches == 0 ]] || { echo "$mismatches fine trials on $name disagree with one aperture (see $out/fine.meas)" >&2; exit 1; }
 done
-awk -v a="$low" -v b="$high" 'BEGIN { exit !(a > 10.1 && b < 137.9) }' || { echo "sampling instant outside the search window" >&2; exit 1; }
 
-# crossings at the pins for the step at the flip point
-flip=$(awk -v a="$low" -v b="$high" 'BEGIN { printf "%.4f", (a + b) / 2 }')
-deck aperture_flip "$(step_pwl "$flip")" 'meas tran clk_cross WHEN v(clk)=$&half RISE=1
-meas tran data_cross WHEN v(inp)=v(inn) CROSS=1
-echo "crossings $&clk_cross $&data_cross"'
-aperture=$(awk -v number="$number" '
-  $1 == "crossings" && $2 ~ number && $3 ~ number { found = 1; printf "%.2f", ($3 - $2) * 1e12 }
-  END { exit !found }' aperture_flip.log) || { echo "no crossings in $out/aperture_flip.log" >&2; exit 1; }
-
-printf 'aperture_ps %s\noffset_mv %s\n' "$aperture" "$offset" > slicer.txt
-printf 'aperture_ps = %s\noffset_mv = %s\n' "$aperture" "$offset"
+printf 'aperture_ckd_ps %s\naperture_ckdb_ps %s\noffset_mv %s\n' "$aperture_ckd" "$aperture_ckdb" "$offset" > slicers.txt
+printf 'aperture_ckd_ps = %s\naperture_ckdb_ps = %s\noffset_mv = %s\n' "$aperture_ckd" "$aperture_ckdb" "$offset"

@@ -76,7 +76,7 @@ int run(int argc, char** argv)
 {
     const Options options(argc, argv,
                           {"wave", "vth", "settle-ps", "from-ps", "samples", "tck-ps", "guard-ps", "signal", "data-clocks",
-                           "plus", "minus", "edge-clocks", "edges", "points"},
+                           "plus", "minus", "clocks", "slicers", "points"},
                           {});
 
     // ZERO CROSSING OF A SWEEP
@@ -91,38 +91,50 @@ int run(int argc, char** argv)
     const Wave wave = read_wave(options.text("wave"));
     const double vth = options.number("vth");
     const double settle = options.number("settle-ps") * 1e-12;
-    const double from = options.number("from-ps") * 1e-12;
-    const long samples = options.integer("samples");
-    if (!(from > settle) || samples < 2)
-        throw std::invalid_argument("--from-ps must follow --settle-ps, and --samples must be at least 2");
     const double to = wave.end();
     const double tck_ps = options.number("tck-ps");
     const double guard = options.number("guard-ps") * 1e-12;
     const auto signal = pair_of(options, "signal");
-    const auto data_clocks = pair_of(options, "data-clocks");
-    const auto plus = pair_of(options, "plus");
-    const auto minus = pair_of(options, "minus");
-    const auto edge_clocks = pair_of(options, "edge-clocks");
-    const auto edges = pair_of(options, "edges");
-
-    std::vector<DataSlice> slices;
+    const auto edge_clocks = pair_of(options, "clocks");
+    const auto edges = pair_of(options, "slicers");
     std::vector<SlicerTrace> edge_traces;
-    for (int i = 0; i < 2; ++i) {
-        slices.push_back({sample_slicer(wave, data_clocks[i], plus[i], vth, settle, to, guard),
-                          sample_slicer(wave, data_clocks[i], minus[i], vth, settle, to, guard)});
+    for (int i = 0; i < 2; ++i)
         edge_traces.push_back(sample_slicer(wave, edge_clocks[i], edges[i], vth, settle, to, guard));
-    }
-    const Votes votes = stream_votes(slices, edge_traces, from, static_cast<std::size_t>(samples));
 
-    // Only the edge slicers sit on the crossings, so only their decisions pin down an aperture.
-    auto y = [&](double t) { return wave.at(signal[0], t) - wave.at(signal[1], t); };
+    // Without data slices only the apertures are measured.
+    const std::vector<std::string> vote_options{"data-clocks", "plus", "minus", "from-ps", "samples"};
+    std::size_t given = 0;
+    for (const auto& name : vote_options)
+        given += options.has(name);
+    if (given != 0 && given != vote_options.size())
+        throw std::invalid_argument("votes need --data-clocks, --plus, --minus, --from-ps and --samples together");
     std::string report;
     char line[200];
-    for (int i = 0; i < 2; ++i) {
-        std::snprintf(line, sizeof line, "clock_%s_ps = %.3f\n", bare(data_clocks[i]).c_str(),
-                      clock_phase_ps(slices[i].plus, tck_ps));
+    if (given) {
+        const auto data_clocks = pair_of(options, "data-clocks");
+        const auto plus = pair_of(options, "plus");
+        const auto minus = pair_of(options, "minus");
+        const double from = options.number("from-ps") * 1e-12;
+        const long samples = options.integer("samples");
+        if (!(from > settle) || samples < 2)
+            throw std::invalid_argument("--from-ps must follow --settle-ps, and --samples must be at least 2");
+        std::vector<DataSlice> slices;
+        for (int i = 0; i < 2; ++i)
+            slices.push_back({sample_slicer(wave, data_clocks[i], plus[i], vth, settle, to, guard),
+                              sample_slicer(wave, data_clocks[i], minus[i], vth, settle, to, guard)});
+        const Votes votes = stream_votes(slices, edge_traces, from, static_cast<std::size_t>(samples));
+        std::snprintf(line, sizeof line, "early = %zu\nlate = %zu\ntransitions = %zu\n", votes.early, votes.late,
+                      votes.transitions);
         report += line;
+        for (int i = 0; i < 2; ++i) {
+            std::snprintf(line, sizeof line, "clock_%s_ps = %.3f\n", bare(data_clocks[i]).c_str(),
+                          clock_phase_ps(slices[i].plus, tck_ps));
+            report += line;
+        }
     }
+
+    // Only the slicers against zero sit on the crossings, so only their decisions pin down an aperture.
+    auto y = [&](double t) { return wave.at(signal[0], t) - wave.at(signal[1], t); };
     for (int i = 0; i < 2; ++i) {
         const Aperture edge = decision_aperture({{&edge_traces[i], y}}, search_low_ps * 1e-12, search_high_ps * 1e-12,
                                                 search_step_ps * 1e-12);
@@ -135,8 +147,7 @@ int run(int argc, char** argv)
                       std::fmod(clock + aperture + period_ps, period_ps));
         report += line;
     }
-    std::printf("early = %zu\nlate = %zu\ntransitions = %zu\n%s", votes.early, votes.late, votes.transitions,
-                report.c_str());
+    std::printf("%s", report.c_str());
     return 0;
 }
 

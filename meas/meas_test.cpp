@@ -1230,15 +1230,22 @@ void test_meas_scurve()
     write_wave_file(path, slicer_stream(8.0).wave);
     const std::string common = tool + " --wave " + path +
                                " --vth 0.35 --settle-ps 300 --from-ps 1000 --samples 100 --tck-ps 0 --guard-ps 10"
-                               " --signal yp,yn --data-clocks ckd,ckdb --plus pe,po --minus me,mo --edge-clocks cke,ckeb";
-    const ToolRun votes = run_tool(common + " --edges ee,eo");
+                               " --signal yp,yn --data-clocks ckd,ckdb --plus pe,po --minus me,mo --clocks cke,ckeb";
+    const ToolRun votes = run_tool(common + " --slicers ee,eo");
     check("meas_scurve runs on a known stream", votes.status == 0 && votes.clean);
     check_near("meas_scurve edge aperture", value_of(votes, "aperture_cke_ps"), 8.0, 0.3);
     check_near("meas_scurve edge instant", value_of(votes, "instant_ckeb_ps"), std::fmod(200.0 + 62.5 * 2, 125.0), 0.4);
     check_near("meas_scurve data clock phase", value_of(votes, "clock_ckdb_ps"), std::fmod(200.0 + 62.5 * 1.5 - 12.0, 125.0), 0.1);
     check("meas_scurve early and late add up", value_of(votes, "early") + value_of(votes, "late") == value_of(votes, "transitions"));
-    check_fails("meas_scurve missing edge column fails", common + " --edges ee,ex");
-    check_fails("meas_scurve one edge name fails", common + " --edges ee");
+    check_fails("meas_scurve missing edge column fails", common + " --slicers ee,ex");
+    check_fails("meas_scurve one edge name fails", common + " --slicers ee");
+    check_fails("meas_scurve votes without a window fail",
+                tool + " --wave " + path + " --vth 0.35 --settle-ps 300 --tck-ps 0 --guard-ps 10 --signal yp,yn"
+                       " --data-clocks ckd,ckdb --plus pe,po --minus me,mo --clocks cke,ckeb --slicers ee,eo");
+    const ToolRun alone = run_tool(tool + " --wave " + path + " --vth 0.35 --settle-ps 300 --tck-ps 0 --guard-ps 10"
+                                          " --signal yp,yn --clocks cke,ckeb --slicers ee,eo");
+    check("meas_scurve apertures alone", alone.status == 0 && alone.clean && near(value_of(alone, "aperture_ckeb_ps"), 8.0, 0.3) &&
+                                             std::isnan(value_of(alone, "early")));
 }
 
 int main(int argc, char** argv)

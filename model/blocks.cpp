@@ -212,8 +212,9 @@ Blocks load_blocks(const std::string& dir)
         if (!pi_seen[index])
             throw std::runtime_error(pi_path + ": no row for code " + std::to_string(index));
 
-    const auto slicer = read_keys(dir + "/slicer.txt", {"aperture_ps", "offset_mv"});
-    blocks.aperture_ps = slicer.at("aperture_ps");
+    const auto slicer = read_keys(dir + "/slicers.txt", {"aperture_ckd_ps", "aperture_ckdb_ps", "offset_mv"});
+    blocks.aperture_ckd_ps = slicer.at("aperture_ckd_ps");
+    blocks.aperture_ckdb_ps = slicer.at("aperture_ckdb_ps");
     blocks.offset_mv = slicer.at("offset_mv");
 
     const std::string noise_path = dir + "/noise.txt";

@@ -23,7 +23,8 @@ struct Blocks {
     std::array<CtleTable, 4> ctle;
     std::array<double, 127> dac_v;  // index code + 63
     std::array<PiRow, 128> pi;
-    double aperture_ps = 0;
+    double aperture_ckd_ps = 0;   // also cke, the same cml2cmos output
+    double aperture_ckdb_ps = 0;  // also ckeb
     double offset_mv = 0;
     double noise_mv_rms = 0;
     bool noise_from_table = false;

@@ -164,8 +164,8 @@ ClockInstants clock_instants(const Blocks& blocks, int code_data, int code_edge)
     const PiRow& data = blocks.pi[static_cast<std::size_t>(code_data)];
     // A table row pairs the data PI at its code with the edge PI 32 codes later, as the lane runs them.
     const PiRow& edge = blocks.pi[static_cast<std::size_t>((code_edge + 96) % 128)];
-    return {wrap(data.ckd_ps + blocks.aperture_ps), wrap(data.ckdb_ps + blocks.aperture_ps),
-            wrap(edge.cke_ps + blocks.aperture_ps), wrap(edge.ckeb_ps + blocks.aperture_ps)};
+    return {wrap(data.ckd_ps + blocks.aperture_ckd_ps), wrap(data.ckdb_ps + blocks.aperture_ckdb_ps),
+            wrap(edge.cke_ps + blocks.aperture_ckd_ps), wrap(edge.ckeb_ps + blocks.aperture_ckdb_ps)};
 }
 
 SampleClock::SampleClock(const Blocks& blocks, double tck_ps, double ppm)

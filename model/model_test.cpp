@@ -143,12 +143,12 @@ void test_clock(const std::string& cases)
 
     // Code 10 reads the edge columns from row 10 as well, and code 24 wraps ckdb past the period
     const ClockInstants ten = clock_instants(blocks, 10, 42);
-    check(std::abs(ten.ckd_ps - 50.7656) < 0.001 && std::abs(ten.ckdb_ps - 114.2656) < 0.001 &&
-              std::abs(ten.cke_ps - 82.0156) < 0.001 && std::abs(ten.ckeb_ps - 20.5156) < 0.001,
-          "clock instants are the PI table plus the aperture",
+    check(std::abs(ten.ckd_ps - 50.7656) < 0.001 && std::abs(ten.ckdb_ps - 115.7656) < 0.001 &&
+              std::abs(ten.cke_ps - 82.0156) < 0.001 && std::abs(ten.ckeb_ps - 22.0156) < 0.001,
+          "clock instants are the PI table plus each output's aperture",
           format("%.4f %.4f %.4f", ten.ckd_ps, ten.ckdb_ps, ten.cke_ps) + format(" %.4f", ten.ckeb_ps));
     const ClockInstants wrapped = clock_instants(blocks, 24, 56);
-    check(std::abs(wrapped.ckd_ps - 64.4375) < 0.001 && std::abs(wrapped.ckdb_ps - 2.9375) < 0.001,
+    check(std::abs(wrapped.ckd_ps - 64.4375) < 0.001 && std::abs(wrapped.ckdb_ps - 4.4375) < 0.001,
           "clock instants wrap into one period", format("%.4f %.4f", wrapped.ckd_ps, wrapped.ckdb_ps));
 
     // The sampled instants sit on the clock instants after tck
@@ -166,8 +166,8 @@ void test_clock(const std::string& cases)
     check(worst < 0.001, "samples fall on the clock instants", format("worst %.4f ps", worst));
 
     const Instants at = clock.next(10, 42);
-    check(std::abs(at.even_edge_ps - at.even_ps - 31.25) < 0.01 && std::abs(at.odd_ps - at.even_ps - 63.5) < 0.01 &&
-              std::abs(at.odd_edge_ps - at.even_ps - 94.75) < 0.01,
+    check(std::abs(at.even_edge_ps - at.even_ps - 31.25) < 0.01 && std::abs(at.odd_ps - at.even_ps - 65.0) < 0.01 &&
+              std::abs(at.odd_edge_ps - at.even_ps - 96.25) < 0.01,
           "edge and odd instants follow the PI table",
           format("%.2f %.2f %.2f", at.even_edge_ps - at.even_ps, at.odd_ps - at.even_ps, at.odd_edge_ps - at.even_ps));
 }
@@ -197,7 +197,8 @@ void test_garbled(const std::string& model, const std::string& cases, const std:
     const Garble garbles[] = {
         {"non-numeric DAC line", "dac.txt", nullptr},
         {"PI table short of a row", "pi.txt", nullptr},
-        {"slicer table without offset", "slicer.txt", "aperture_ps 6\n"},
+        {"slicer table without offset", "slicers.txt", "aperture_ckd_ps 6\naperture_ckdb_ps 7\n"},
+        {"slicer table with one aperture", "slicers.txt", "aperture_ps 6\noffset_mv 0\n"},
         {"noise table with a unit", "noise.txt", "noise_mv_rms 1.2mV\n"},
         {"CTLE row with two columns", "ctle_b2.txt", "# f re im\n1e7 0.5\n"},
     };
@@ -259,7 +260,7 @@ void test_eval(const std::string& model, const std::string& cases, const std::st
           "eval gives the known eye with h1 at 0", has(flat, "eye_inner_mv") ? format("%.1f mV", flat.figures.at("eye_inner_mv")) : "");
 
     const char* instant_names[] = {"instant_ckd_ps", "instant_ckdb_ps", "instant_cke_ps", "instant_ckeb_ps"};
-    const double instants[] = {64.4375, 2.9375, 95.6875, 34.1875};
+    const double instants[] = {64.4375, 4.4375, 95.6875, 35.6875};
     bool printed = open.status == 0;
     std::string detail;
     for (int i = 0; i < 4 && printed; ++i) {

@@ -36,7 +36,8 @@ def main():
     parser.add_argument("--flat", type=float, help="flat CTLE gain at every boost")
     parser.add_argument("--pi-delay-ps", type=float, default=35.0)
     parser.add_argument("--duty-ps", type=float, default=1.0)
-    parser.add_argument("--aperture-ps", type=float, default=6.0)
+    parser.add_argument("--aperture-ckd-ps", type=float, default=6.0)
+    parser.add_argument("--aperture-ckdb-ps", type=float, default=7.5)
     parser.add_argument("--lsb-mv", type=float, default=4.0)
     args = parser.parse_args()
     os.makedirs(args.out, exist_ok=True)
@@ -66,9 +67,9 @@ def main():
             edge_odd = (odd + PERIOD_PS / 4) % PERIOD_PS
             out.write(f"{code} {even:.4f} {odd:.4f} {edge_even:.4f} {edge_odd:.4f}\n")
 
-    with open(os.path.join(args.out, "slicer.txt"), "w") as out:
+    with open(os.path.join(args.out, "slicers.txt"), "w") as out:
         out.write(note)
-        out.write(f"aperture_ps {args.aperture_ps}\noffset_mv 0\n")
+        out.write(f"aperture_ckd_ps {args.aperture_ckd_ps}\naperture_ckdb_ps {args.aperture_ckdb_ps}\noffset_mv 0\n")
 
 
 if __name__ == "__main__":

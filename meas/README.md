@@ -113,14 +113,16 @@ samples.
 | option | meaning |
 |---|---|
 | `--wave FILE --vth V --tck-ps T --guard-ps G` | waveform, half supply, bench clock's mid crossing, read-out guard |
-| `--settle-ps S --from-ps F --samples N` | DFE start, and the votes over N data samples from the first at or after F |
+| `--settle-ps S` | first clock edge read |
+| `--from-ps F --samples N` | votes over N data samples from the first at or after F |
 | `--signal P,N` | CTLE outputs |
-| `--data-clocks A,B --plus A,B --minus A,B` | per slice, its clock and its +h1 and -h1 slicer outputs |
-| `--edge-clocks A,B --edges A,B` | edge clocks and edge slicer outputs |
+| `--data-clocks A,B --plus A,B --minus A,B` | per slice, its clock and its +h1 and −h1 slicer outputs (votes only) |
+| `--clocks A,B --slicers A,B` | clocks and outputs of the slicers against zero (the edge slicers) |
 | `--points FILE` | reads `code early late transitions` rows instead and prints `crossing_code` |
 
-It prints `early`, `late`, `transitions`, each clock's mean rising crossing after tck
-(`clock_NAME_ps`) and, for each edge slicer, the delay after its clock at which the sign of the
+Without the data options it measures the apertures alone. It prints `early`, `late`,
+`transitions`, each clock's mean rising crossing after tck (`clock_NAME_ps`) and, for each slicer
+against zero, the delay after its clock at which the sign of the
 CTLE output explains the most decisions (`aperture_NAME_ps`, the middle of the delays that tie,
 searched from −20 to 60 ps in 0.25 ps steps), the decisions it leaves unexplained
 (`mismatches_NAME`) and the sampling instant they give (`instant_NAME_ps`). The zero crossing is

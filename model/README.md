@@ -21,16 +21,18 @@ pattern.
 
 ## Sampling and logic
 
-Bench clock edge m rises at tck + m·125 ps·(1 + ppm·10⁻⁶). The even data instant is the first
-edge plus `t_ckd` of the data code plus the aperture that lies more than half a period after the
-previous one. The odd data and both edge instants keep their table offsets from it. A table row
-pairs the data PI at its code with the edge PI 32 codes later, as the lane runs them, so the edge
-instants are read from the row of `code_edge` − 32. A code that wraps from 127 to 0 therefore moves the instant by one
-code and never drops or repeats a sample.
+Bench clock edge m rises at tck + m·125 ps·(1 + ppm·10⁻⁶). Each slicer clock samples its own
+aperture after its PI table entry: `aperture_ckd_ps` from `slicers.txt` after `t_ckd` and `t_cke`
+(the true output of cml2cmos) and `aperture_ckdb_ps` after `t_ckdb` and `t_ckeb` (its complement).
+The even data instant is the first bench edge plus that sum for the data code that lies more than
+half a period after the previous one. The odd data and both edge instants keep their offsets from
+it. A table row pairs the data PI at its code with the edge PI 32 codes later, as the lane runs
+them, so the edge instants are read from the row of `code_edge` − 32. A code that wraps from 127 to
+0 therefore moves the instant by one code and never drops or repeats a sample.
 
 Both ±h1 slicers decide, and the previous decision picks the +h1 slicer when it is 1. Error slicer
 A (even bits) and B (odd bits) compare against their DAC codes plus any `--err-offsets`, and the
-edge slicers compare against 0. The slicer offset from `slicer.txt` applies to every slicer.
+edge slicers compare against 0. The slicer offset from `slicers.txt` applies to every slicer.
 
 Eight data, edge and error decisions make one 2 GHz cycle, with bit 0 the earliest. `clk2g` ticks
 every 8 bits and `clk_core` every 32, rising with `clk2g`. Codes read at a core edge take effect
@@ -112,9 +114,9 @@ instant, so a transistor bench can count the same bits.
 - `scurve` over the lossless pair votes only early 4 and 8 codes before code 24, where the edge
   instants sit on the crossings, and only late 4 and 8 codes after it. It refuses a frequency offset
   and a backward sweep.
-- A garbled DAC line, a PI table short of a row, a slicer table without its offset, a noise value
-  with a unit, a short CTLE row and an unknown option each fail.
+- A garbled DAC line, a PI table short of a row, a slicer table without its offset or with a single
+  aperture, a noise value with a unit, a short CTLE row and an unknown option each fail.
 
 The stand-in tables in `tests/cases/model_blocks` come from `model/standin_blocks.py`: a CTLE with
-poles at 12 and 25 GHz and a zero placed for the boost at 8 GHz, a linear 4 mV DAC, and a linear PI
-with 35 ps of delay and 1 ps of duty error. `tests/cases/model_blocks_flat` has a flat CTLE of 0.5.
+poles at 12 and 25 GHz and a zero placed for the boost at 8 GHz, a linear 4 mV DAC, a linear PI
+with 35 ps of delay and 1 ps of duty error, and apertures of 6.0 ps (ckd) and 7.5 ps (ckdb). `tests/cases/model_blocks_flat` has a flat CTLE of 0.5.
