@@ -39,7 +39,10 @@ model: check-corner check-channel build
 slack: check-corner
 	bash benches/dfe_slack.sh $(CORNER)
 
-wireload scurve datasheet:
+scurve: check-corner build
+	bash benches/scurve.sh $(CORNER)
+
+wireload datasheet:
 	@echo "make $@ is not built yet; it is listed in signoff/pending" >&2; exit 1
 
 # TESTS
