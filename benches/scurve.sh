@@ -7,6 +7,13 @@ setup_corner "$corner" "$ROOT/build/scurve/$corner"
 run=$SIGNOFF_DIR
 bin=$ROOT/build/bin
 jobs=${SCURVE_JOBS:-3}
+# A shorter sweep for a quick look: SCURVE_SPAN codes either side of the model's crossing, and
+# SCURVE_COARSE=0 to leave out the nine coarse phases. Figures from such a run say so.
+span=${SCURVE_SPAN:-8}
+coarse=${SCURVE_COARSE:-1}
+[[ $span =~ ^[0-9]+$ && $(( span % 2 )) == 0 && $span -ge 4 && $span -le 16 ]] \
+  || { echo "SCURVE_SPAN must be even, 4 to 16, got '$span'" >&2; exit 1; }
+[[ $coarse == 0 || $coarse == 1 ]] || { echo "SCURVE_COARSE must be 0 or 1, got '$coarse'" >&2; exit 1; }
 plot=${SCURVE_PLOT:-$ROOT/doc/plots/scurve_$corner.png}
 
 for tool in gopar_model tx_pwl meas_scurve; do
@@ -66,7 +73,7 @@ sweep coarse "$h1" -32 32 8
 model_crossing=$(crossing "$run/model_all.points")
 model_crossing_h1_zero=$(crossing "$run/model_all_h1_zero.points")
 centre=$(awk -v c="$model_crossing" 'BEGIN { printf "%d", (c < 0) ? -int(-c + 0.5) : int(c + 0.5) }')
-sweep fine "$h1" $(( centre - 8 )) $(( centre + 8 )) 2
+sweep fine "$h1" $(( centre - span )) $(( centre + span )) 2
 
 # MODEL EYE AROUND THE LOCK CODE
 # The detector locks on the raw crossings, while the DFE opens its eye later, so the widest inner
@@ -80,7 +87,9 @@ done > "$run/model_eye.points"
 
 # TRANSISTOR RUNS
 # One ngspice run per static phase, the coarse and fine sweeps sharing any code they both hold
-offsets=$(awk '{ print $1 }' "$run/model_coarse.points" "$run/model_fine.points" | sort -n -u)
+sweeps=("$run/model_fine.points")
+(( coarse )) && sweeps+=("$run/model_coarse.points")
+offsets=$(awk '{ print $1 }' "${sweeps[@]}" | sort -n -u)
 point() {
   local offset=$1 code dir start from
   code=$(( (lock + offset + 128) % 128 ))
@@ -124,8 +133,12 @@ lane_points() {
       "$(figure late "$run/phase_$offset/meas.txt")" "$(figure transitions "$run/phase_$offset/meas.txt")"
   done
 }
-lane_points "$run/model_coarse.points" > "$run/lane_coarse.points"
 lane_points "$run/model_fine.points" > "$run/lane_fine.points"
+if (( coarse )); then
+  lane_points "$run/model_coarse.points" > "$run/lane_coarse.points"
+else
+  : > "$run/lane_coarse.points"
+fi
 model_fine_crossing=$(crossing "$run/model_fine.points")
 lane_fine_crossing=$(crossing "$run/lane_fine.points") \
   || { echo "the transistor S-curve does not cross zero within the fine sweep" >&2; exit 1; }
@@ -137,6 +150,8 @@ python3 benches/scurve_plot.py --corner "$corner" --lock "$lock" --out "$plot" \
 
 # FIGURES
 code() { awk -v l="$lock" -v d="$1" 'BEGIN { c = l + d; while (c < 0) c += 128; while (c >= 128) c -= 128; printf "%.2f", c }'; }
+echo "fine_span_codes = $span"
+echo "coarse_phases = $(( coarse ? 9 : 0 ))"
 echo "lock_code = $lock"
 echo "code_h1 = $h1"
 echo "boost = $boost"
@@ -149,7 +164,7 @@ awk '{ if (NR == 1 || $2 > best) { best = $2; at = $1 } if ($1 == 0) lock = $2 }
   END { printf "model_eye_at_lock_mv = %.1f\nmodel_best_eye_mv = %.1f\nmodel_best_eye_offset_codes = %d\n", lock, best, at }' \
   "$run/model_eye.points"
 for clock in cke ckeb; do
-  echo "lane_aperture_${clock}_ps = $(figure "aperture_${clock}_ps" "$run/phase_0/meas.txt")"
+  echo "lane_aperture_${clock}_ps = $(figure "aperture_${clock}_ps" "$run/phase_$centre/meas.txt")"
 done
 awk '$1 == "cpu_s" { total += $3; if ($3 > worst) worst = $3; n++ }
   END { printf "transistor_runs = %d\ntransistor_cpu_s = %.0f\nworst_run_cpu_s = %.0f\n", n, total, worst }' \

@@ -19,8 +19,6 @@ def points(path):
             if transitions <= 0 or early + late != transitions:
                 raise SystemExit(f"{path}:{number}: early and late must add up to the transitions")
             rows.append((offset, (late - early) / transitions))
-    if not rows:
-        raise SystemExit(f"{path}: no points")
     return sorted(rows)
 
 
@@ -37,8 +35,12 @@ for path, style, label in (
     x, y = zip(*points(path))
     axes.plot(x, y, style, color="tab:blue", label=label)
 for path, marker, label in ((args.lane, "o", "transistors, nine phases"), (args.lane_fine, "x", "transistors, fine sweep")):
-    x, y = zip(*points(path))
-    axes.plot(x, y, marker, color="tab:red", label=label)
+    rows = points(path)
+    if rows:
+        x, y = zip(*rows)
+        axes.plot(x, y, marker, color="tab:red", label=label)
+if not points(args.lane_fine):
+    raise SystemExit(f"{args.lane_fine}: no points")
 axes.axhline(0, color="grey", linewidth=0.5)
 axes.axvline(0, color="grey", linewidth=0.5)
 axes.set_xlabel(f"data code - lock code ({args.lock}), 1 code = 0.977 ps")
