@@ -121,7 +121,7 @@ point() {
   rm -f "$dir"/*.pwl
 }
 export -f point figure
-export run lock h1 err_a err_b boost t0_ps tck_ps bits_sent tend_ps settle_ps samples ROOT
+export run bin lock h1 err_a err_b boost t0_ps tck_ps bits_sent tend_ps settle_ps samples ROOT
 printf '%s\n' $offsets | xargs -P "$jobs" -I{} bash -c 'source scripts/corner.sh; point {}' \
   || { echo "a transistor phase failed" >&2; exit 1; }
 
