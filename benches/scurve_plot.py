@@ -34,7 +34,7 @@ for path, style, label in (
 ):
     x, y = zip(*points(path))
     axes.plot(x, y, style, color="tab:blue", label=label)
-for path, marker, label in ((args.lane, "o", "transistors, nine phases"), (args.lane_fine, "x", "transistors, fine sweep")):
+for path, marker, label in ((args.lane, "o", "transistors, coarse phases"), (args.lane_fine, "x", "transistors, fine sweep")):
     rows = points(path)
     if rows:
         x, y = zip(*rows)

@@ -118,9 +118,11 @@ A whole `make test` takes about an hour on 8 cores, most of it the transistor la
 corner (about 40 CPU minutes for 320 bits).
 
 Other targets: `make slack CORNER=ss` (DFE feedback timing of both slices), `make model
-CHANNEL=long PPM=0 SEED=1` (blind acquisition on the model at a corner). `make wireload`,
-`make scurve` and `make datasheet` are not built yet. An unknown corner or channel stops with
-the list of valid ones.
+CHANNEL=long PPM=0 SEED=1` (blind acquisition on the model at a corner) and `make scurve
+CORNER=tt` (the bang-bang detector's open-loop S-curve from the transistor front end and from the
+model at the lock code's phases, with the zero crossings of both, the h1 loop's pull on the lock
+point and a plot in `doc/plots/scurve_CORNER.png`, about 2 CPU hours). `make wireload` and `make
+datasheet` are not built yet. An unknown corner or channel stops with the list of valid ones.
 
 ## Layout of the repository
 

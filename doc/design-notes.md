@@ -20,6 +20,21 @@ the run that showed them and come from the schematic (transistors) unless marked
   one-fin device by 38 %). The mismatch draw is zero-mean, so the offset statistics do not
   depend on it, and `benches/slicer_mc.sh` states the sign it uses.
 
+- **The model sampled 3.3 ps later than the slicers.** The block table took one aperture from a
+  50 mV step into a slicer clocked by a bench inverter, 11.45 ps at tt and 17.90 ps at ss. In one
+  static phase of the S-curve bench at the tt lock code of that table (108, 11 ns, 128 data
+  samples, transistors) the edge slicers' decisions are explained by the CTLE output 8.1 ps (cke)
+  and 7.75 ps (ckeb) after their clocks cross half supply, and the phase voted 51 early and 13 late
+  where the model gave 31 and 33. The clocks themselves crossed within 0.7 ps of the PI table.
+  Inputs of ±175 mV or 65 ps ramps moved the old bench's result only between 11.0 and 12.5 ps, so
+  the cause is the clock edge: cml2cmos drives the lane's clock load with a 20 to 80 % rise of
+  13.7 ps, and the slicer's tail conducts earlier on a slow edge. `benches/slicer_aperture.sh` now
+  clocks the slicers through the data PI and cml2cmos with the lane's clock load on ckd and ckdb,
+  sweeps a ±150 mV ramp's zero crossing past each clock in trial periods, and gives one aperture
+  per cml2cmos output (cke and ckeb ride on the same outputs of the edge path). At tt it gives
+  8.13 ps (ckd) and 7.88 ps (ckdb), within 0.13 ps of the lane's, and `benches/blocks.sh` takes
+  213 s of CPU in all.
+
 ## Loop logic and model
 
 - **A DAC code toggled between two values and starved the h1 loop.** A level sitting between two
@@ -34,6 +49,35 @@ the run that showed them and come from the schematic (transistors) unless marked
   is only 4.4 mV, so the model's eye stays at 555 mV. This is open: the short mode needs its data
   level below about 232 mV, through a lower CTLE gain at boosts 0 and 1 or a larger DAC step, and
   the sequencer should treat a pinned error code as a failure.
+
+## S-curve
+
+`make scurve CORNER=c` (`benches/scurve.sh`) runs the blocks' tables and blind acquisition at 0 ppm
+as the lane bench does, then the bang-bang detector's open-loop S-curve from the model and from
+the transistor front end (`netlists/rx_front.sp` with the retimer as the clocks' load, the long
+channel with both aggressors, one ngspice run per static phase, 96 data samples from 2.55 ns).
+Both count the votes of the same bits. The agreement is judged on the zero crossings of the fine
+sweeps, 2 codes apart over ±8 codes around the model's crossing.
+
+| figure | tt | run |
+|---|---|---|
+| lock code from acquisition (model) | 111 | `make scurve CORNER=tt` |
+| S-curve zero crossing, model | 110.92 | same |
+| S-curve zero crossing, transistors | 110.75 | same |
+| difference | −0.17 codes | same |
+| crossing with h1 at 0 against h1 trained (model) | 0.00 codes | same |
+| edge apertures at the lock code, cke / ckeb (transistors) | 7.75 / 7.63 ps | same |
+| widest model eye against the lock code (model) | at the lock code, 107.6 mVppd | same |
+
+- **The tt sweep was cut short.** The first `make scurve CORNER=tt` run lost its measures to a tool
+  folder that was not exported to the parallel phases, and with the machine loaded each phase took
+  about 17 minutes. The waveforms of the phases that ran were measured by hand with the same
+  `meas_scurve` command, and the phases +4 to +8 of the fine sweep and +8 to +32 of the coarse one
+  were not run. The fine crossing is bracketed by −2 and +2 on both sides.
+- **The h1 loop does not move the lock point.** The edge slicers compare against zero, and with
+  h1 at 0 the data decisions next to the crossings stay right on the long channel, so the model's
+  S-curve crosses at the same code with h1 at 0 and at its trained value. The model's inner eye
+  is widest at the lock code itself and falls to 101.7 mVppd 4 codes later.
 
 ## Front end
 
@@ -151,6 +195,6 @@ the run that showed them and come from the schematic (transistors) unless marked
   voted 69 early and 16 late, and at ss 76 early and 7 late (lane bench, transistors), so the
   transistor slicers sample earlier than the model's table says. At ss the odd slice made 10
   errors in 178 bits while the CTLE eye at the table's instants was 99.9 mV wide open, all on odd
-  bits. This is open. The likely causes are the aperture, which is measured behind a bench clock
-  driver rather than cml2cmos, and the one-path PI table, whose odd edge depends on the duty of
-  cml2cmos at the corner.
+  bits. The aperture was the cause (see Slicer), and the model's lock code at tt moved from 108
+  to 111 with the new table, where the transistors' S-curve now crosses within 0.2 codes of the
+  model's (see S-curve). The lane bench has not been rerun at the new codes.
