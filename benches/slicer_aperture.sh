@@ -256,10 +256,13 @@ around=$(awk -v a="$coarse_ckd" -v b="$coarse_ckdb" -v lag="$lag" 'BEGIN {
 aperture_trials fine "$around"
 aperture_ckd=$(figure aperture_ckd_ps fine.meas)
 aperture_ckdb=$(figure aperture_ckdb_ps fine.meas)
+# Rising and falling crossings may flip up to one trial step apart, which leaves one trial of
+# each direction that a single aperture cannot explain. More than that is a failed measurement.
 for name in ckd ckdb; do
   mismatches=$(figure "mismatches_$name" fine.meas)
-  [[ $mismatches == 0 ]] || { echo "$mismatches fine trials on $name disagree with one aperture (see $out/fine.meas)" >&2; exit 1; }
+  (( mismatches <= 2 )) || { echo "$mismatches fine trials on $name disagree with one aperture (see $out/fine.meas)" >&2; exit 1; }
 done
 
 printf 'aperture_ckd_ps %s\naperture_ckdb_ps %s\noffset_mv %s\n' "$aperture_ckd" "$aperture_ckdb" "$offset" > slicers.txt
 printf 'aperture_ckd_ps = %s\naperture_ckdb_ps = %s\noffset_mv = %s\n' "$aperture_ckd" "$aperture_ckdb" "$offset"
+printf 'trials_unexplained_%s = %s\n' ckd "$(figure mismatches_ckd fine.meas)" ckdb "$(figure mismatches_ckdb fine.meas)"
