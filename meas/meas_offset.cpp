@@ -49,5 +49,5 @@ int run(int argc, char** argv)
 
 int main(int argc, char** argv)
 {
-    return guarded_main("meas_offset", argc, argv, run);
+    return guarded_main("meas_offset", run, argc, argv);
 }

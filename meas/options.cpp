@@ -102,7 +102,7 @@ std::vector<std::string> Options::list(const std::string& name) const
     return items;
 }
 
-int guarded_main(const char* tool, int argc, char** argv, int (*body)(int, char**))
+int guarded_main(const char* tool, int (*body)(int, char**), int argc, char** argv)
 {
     try {
         return body(argc, argv);

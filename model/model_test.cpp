@@ -141,9 +141,33 @@ void test_clock(const std::string& cases)
     }
     check(ok, "PI wrap moves the data instant by one code", detail);
 
+    // Code 10 reads the edge columns from row 10 as well, and code 24 wraps ckdb past the period
+    const ClockInstants ten = clock_instants(blocks, 10, 42);
+    check(std::abs(ten.ckd_ps - 50.7656) < 0.001 && std::abs(ten.ckdb_ps - 115.7656) < 0.001 &&
+              std::abs(ten.cke_ps - 82.0156) < 0.001 && std::abs(ten.ckeb_ps - 22.0156) < 0.001,
+          "clock instants are the PI table plus each output's aperture",
+          format("%.4f %.4f %.4f", ten.ckd_ps, ten.ckdb_ps, ten.cke_ps) + format(" %.4f", ten.ckeb_ps));
+    const ClockInstants wrapped = clock_instants(blocks, 24, 56);
+    check(std::abs(wrapped.ckd_ps - 64.4375) < 0.001 && std::abs(wrapped.ckdb_ps - 4.4375) < 0.001,
+          "clock instants wrap into one period", format("%.4f %.4f", wrapped.ckd_ps, wrapped.ckdb_ps));
+
+    // The sampled instants sit on the clock instants after tck
+    SampleClock fresh(blocks, 50, 0);
+    fresh.next(24, 56);
+    const Instants sampled = fresh.next(24, 56);
+    const double phases[] = {sampled.even_ps, sampled.odd_ps, sampled.even_edge_ps, sampled.odd_edge_ps};
+    const ClockInstants expected = clock_instants(blocks, 24, 56);
+    const double wanted[] = {expected.ckd_ps, expected.ckdb_ps, expected.cke_ps, expected.ckeb_ps};
+    double worst = 0;
+    for (int i = 0; i < 4; ++i) {
+        const double phase = std::fmod(phases[i] - 50, clock_period_ps);
+        worst = std::max(worst, std::abs(phase - wanted[i]));
+    }
+    check(worst < 0.001, "samples fall on the clock instants", format("worst %.4f ps", worst));
+
     const Instants at = clock.next(10, 42);
-    check(std::abs(at.even_edge_ps - at.even_ps - 31.25) < 0.01 && std::abs(at.odd_ps - at.even_ps - 63.5) < 0.01 &&
-              std::abs(at.odd_edge_ps - at.even_ps - 94.75) < 0.01,
+    check(std::abs(at.even_edge_ps - at.even_ps - 31.25) < 0.01 && std::abs(at.odd_ps - at.even_ps - 65.0) < 0.01 &&
+              std::abs(at.odd_edge_ps - at.even_ps - 96.25) < 0.01,
           "edge and odd instants follow the PI table",
           format("%.2f %.2f %.2f", at.even_edge_ps - at.even_ps, at.odd_ps - at.even_ps, at.odd_edge_ps - at.even_ps));
 }
@@ -173,7 +197,8 @@ void test_garbled(const std::string& model, const std::string& cases, const std:
     const Garble garbles[] = {
         {"non-numeric DAC line", "dac.txt", nullptr},
         {"PI table short of a row", "pi.txt", nullptr},
-        {"slicer table without offset", "slicer.txt", "aperture_ps 6\n"},
+        {"slicer table without offset", "slicers.txt", "aperture_ckd_ps 6\naperture_ckdb_ps 7\n"},
+        {"slicer table with one aperture", "slicers.txt", "aperture_ps 6\noffset_mv 0\n"},
         {"noise table with a unit", "noise.txt", "noise_mv_rms 1.2mV\n"},
         {"CTLE row with two columns", "ctle_b2.txt", "# f re im\n1e7 0.5\n"},
     };
@@ -234,10 +259,55 @@ void test_eval(const std::string& model, const std::string& cases, const std::st
     check(flat.status == 0 && has(flat, "eye_inner_mv") && std::abs(flat.figures.at("eye_inner_mv") - 400) < 25,
           "eval gives the known eye with h1 at 0", has(flat, "eye_inner_mv") ? format("%.1f mV", flat.figures.at("eye_inner_mv")) : "");
 
+    const char* instant_names[] = {"instant_ckd_ps", "instant_ckdb_ps", "instant_cke_ps", "instant_ckeb_ps"};
+    const double instants[] = {64.4375, 4.4375, 95.6875, 35.6875};
+    bool printed = open.status == 0;
+    std::string detail;
+    for (int i = 0; i < 4 && printed; ++i) {
+        printed = has(open, instant_names[i]) && std::abs(open.figures.at(instant_names[i]) - instants[i]) < 0.001;
+        detail += has(open, instant_names[i]) ? format("%.4f ", open.figures.at(instant_names[i])) : "missing ";
+    }
+    check(printed, "eval prints the four clock instants", detail);
+
     const Run crossing = run_model(model, base + " --codes 56,10,0,0", scratch + "/eval_crossing.log");
     check(crossing.status == 0 && has(crossing, "eye_inner_mv") && crossing.figures.at("eye_inner_mv") < 0,
           "eval half a UI away sits on the crossing",
           has(crossing, "eye_inner_mv") ? format("%.1f mV", crossing.figures.at("eye_inner_mv")) : "");
+}
+
+// S-CURVE ON A KNOWN EYE
+// Over the lossless pair the crossings sit exactly between the data instants of code 24, so the
+// edge slicers vote early below code 24 and late above it.
+void test_scurve(const std::string& model, const std::string& cases, const std::string& scratch)
+{
+    const std::string base = "scurve --channel " + cases + "/model_lossless.rlgc --blocks " + cases +
+                             "/model_blocks_flat --rfac 1 --cfac 1 --t0-ps 100 --tck-ps 50 --bits 600 --from-ps 2000"
+                             " --samples 200 --codes 24,10,0,0";
+    const std::string log = scratch + "/scurve.log";
+    const std::string command = model + " " + base + " --sweep -8,8,4 2> " + log;
+    std::FILE* pipe = popen(command.c_str(), "r");
+    std::map<int, std::vector<long>> points;
+    char line[512];
+    while (pipe && std::fgets(line, sizeof line, pipe)) {
+        std::istringstream words(line);
+        std::string name;
+        int code = 0;
+        long early = 0, late = 0, transitions = 0;
+        double start = 0;
+        if (words >> name >> code >> early >> late >> transitions >> start && name == "scurve")
+            points[code] = {early, late, transitions};
+    }
+    const int status = pipe ? pclose(pipe) : -1;
+    const bool ok = status == 0 && points.size() == 5 && points.count(16) && points.count(32) && points.count(24);
+    check(ok && points[16][0] == points[16][2] && points[16][2] > 60 && points[20][0] == points[20][2],
+          "scurve votes early before the crossing", ok ? format("%.0f of %.0f", points[16][0], points[16][2]) : "no points");
+    check(ok && points[32][1] == points[32][2] && points[28][1] == points[28][2], "scurve votes late after the crossing",
+          ok ? format("%.0f of %.0f", points[32][1], points[32][2]) : "no points");
+
+    const Run clocked = run_model(model, base + " --sweep -8,8,4 --ppm 100", scratch + "/scurve_ppm.log");
+    check(clocked.status != 0 && clocked.figures.empty(), "scurve refuses a frequency offset");
+    const Run backwards = run_model(model, base + " --sweep 8,-8,4", scratch + "/scurve_back.log");
+    check(backwards.status != 0 && backwards.figures.empty(), "scurve refuses a sweep that runs backwards");
 }
 
 // BLIND ACQUISITION
@@ -296,6 +366,7 @@ int main(int argc, char** argv)
         test_ctle(cases);
         test_garbled(model, cases, channels, scratch);
         test_eval(model, cases, scratch);
+        test_scurve(model, cases, scratch);
         test_acquire(model, cases, channels, scratch);
     } catch (const std::exception& error) {
         check(false, "tests ran to the end", error.what());
