@@ -9,7 +9,7 @@ CXX ?= g++
 CXXFLAGS ?= -O2 -Wall -Wextra -Wpedantic
 CXXFLAGS += -std=c++17 -MMD -MP
 
-LIB_SOURCES := prbs.cpp wave.cpp bits.cpp eye.cpp votes.cpp energy.cpp options.cpp slack.cpp pi_steps.cpp
+LIB_SOURCES := prbs.cpp wave.cpp bits.cpp eye.cpp votes.cpp energy.cpp options.cpp slack.cpp pi_steps.cpp samples.cpp
 LIB_OBJECTS := $(LIB_SOURCES:%.cpp=$(OBJ)/%.o)
 TOOLS := $(BIN)/tx_pwl $(BIN)/meas_lane $(BIN)/meas_slack $(BIN)/meas_pi
 TEST := $(BUILD)/test/meas_test

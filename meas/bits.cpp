@@ -8,6 +8,13 @@
 
 namespace gopar::meas {
 
+void require_bits(const std::vector<int>& bits, const std::string& what)
+{
+    for (int b : bits)
+        if (b != 0 && b != 1)
+            throw std::invalid_argument(what + " holds a value other than 0 or 1");
+}
+
 std::vector<int> sample_at_clock(const Wave& wave, const std::string& clock, double vth, const std::vector<std::string>& names,
                                  double delay)
 {
@@ -43,9 +50,7 @@ PrbsAlignment align_prbs(const std::vector<int>& stream, int order, std::size_t 
         throw std::invalid_argument("align_prbs searches PRBS7 and PRBS15 only");
     if (stream.size() <= skip)
         throw std::invalid_argument("no bits left after skipping " + std::to_string(skip));
-    for (int bit : stream)
-        if (bit != 0 && bit != 1)
-            throw std::invalid_argument("stream holds a value other than 0 or 1");
+    require_bits(stream, "stream");
 
     Prbs generator(order);
     const std::size_t period = static_cast<std::size_t>(generator.period());

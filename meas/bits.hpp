@@ -9,6 +9,9 @@
 
 namespace gopar::meas {
 
+// Throws unless every value is 0 or 1, naming the list.
+void require_bits(const std::vector<int>& bits, const std::string& what);
+
 // Logic value (> vth) of each named column at every rising crossing of the
 // clock plus delay (s), in the order of the names within each clock. A
 // crossing whose sample time falls past the end of the wave is dropped.

@@ -16,6 +16,7 @@
 #include "eye.hpp"
 #include "pi_steps.hpp"
 #include "prbs.hpp"
+#include "samples.hpp"
 #include "slack.hpp"
 #include "votes.hpp"
 #include "wave.hpp"
@@ -362,8 +363,134 @@ void test_votes()
     const Votes x = alexander_votes(data, with_last);
     check("votes ignore a trailing edge", x.early == 3 && x.late == 2);
 
+    check_near("vote imbalance 3 early 2 late", vote_imbalance(v), 0.2, 1e-12);
+    check_near("vote imbalance 2 early 3 late", vote_imbalance(w), 0.2, 1e-12);
+    check_near("vote imbalance one-sided", vote_imbalance({4, 0, 4}), 1.0, 1e-12);
+    check_near("vote imbalance 69 early 16 late", vote_imbalance({69, 16, 85}), 53.0 / 85.0, 1e-12);
+    check_throws("vote imbalance without votes", [] { vote_imbalance({0, 0, 0}); });
+
     check_throws("votes edge stream too short", [&] { alexander_votes(data, {0, 1}); });
     check_throws("votes value 2 in edge", [&] { alexander_votes(data, {0, 0, 2, 0, 1, 1, 1}); });
+}
+
+// SAMPLES AGAINST THE CTLE OUTPUT
+
+// Instants every 62.5 ps from 1000 ps, even slice first, with the outputs of
+// position n taken at instant n + lag. Words of eight positions are captured
+// 150 ps after the instant of their last position at lag 6, so lags 6 and 8
+// both satisfy a 700 ps latency bound. Planted: one data, two edge and one
+// error disagreement, and one edge sample 3 mV from zero that disagrees.
+struct SampleCase {
+    std::vector<int> bits;
+    SampleInstants instants;
+    SampleStreams streams;
+    SampleThresholds thresholds;
+};
+
+SampleCase sample_case(long lag, std::size_t words = 6)
+{
+    const std::size_t count = words * 8 + 10;
+    SampleCase c;
+    c.bits = prbs_bits(7, count, 0x3c);
+    c.thresholds = {0.02, -0.02, 0.11, 0.09, 0.005, 700e-12};
+    for (std::size_t j = 0; j < count; ++j) {
+        const int b = c.bits[j];
+        const double spread = 0.02 * static_cast<double>(j % 3);
+        c.instants.time.push_back(1000e-12 + 62.5e-12 * static_cast<double>(j));
+        c.instants.slice.push_back(static_cast<int>(j % 2));
+        c.instants.y_data.push_back(b ? 0.10 + spread : -0.10 - spread);
+        if (j + 1 == count)
+            c.instants.y_edge.push_back(std::nan(""));
+        else if (b == c.bits[j + 1])
+            c.instants.y_edge.push_back(b ? 0.08 : -0.08);
+        else
+            c.instants.y_edge.push_back(j % 5 < 2 ? 0.05 : -0.05);
+    }
+    c.instants.y_edge[25] = 0.003;
+
+    for (std::size_t n = 0; n < words * 8; ++n) {
+        const std::size_t j = n + static_cast<std::size_t>(lag);
+        const double threshold = j % 2 ? c.thresholds.err_odd : c.thresholds.err_even;
+        c.streams.data.push_back(c.bits[j]);
+        c.streams.edge.push_back(c.instants.y_edge[j] > 0.0 ? 1 : 0);
+        c.streams.err.push_back(c.instants.y_data[j] > threshold ? 1 : 0);
+        c.streams.capture.push_back(c.instants.time[n / 8 * 8 + 13] + 150e-12);
+    }
+    c.streams.data[30] ^= 1;
+    c.streams.edge[12] ^= 1;
+    c.streams.edge[40] ^= 1;
+    c.streams.err[21] ^= 1;
+    c.streams.edge[25 - lag] = c.instants.y_edge[25] > 0.0 ? 0 : 1;
+    return c;
+}
+
+void test_samples()
+{
+    for (long lag : {6L, 8L}) {
+        const std::string label = " at lag " + std::to_string(lag);
+        const SampleCase c = sample_case(lag);
+        const SampleComparison r = compare_samples(c.streams, c.instants, c.thresholds, 0);
+        check("samples lag found" + label, r.lag == lag, "got " + std::to_string(r.lag));
+        check("samples data disagreement" + label, r.data_disagree == 1 && r.data_checked == 47,
+              "got " + std::to_string(r.data_disagree) + " of " + std::to_string(r.data_checked));
+        check("samples edge disagreement" + label, r.edge_disagree == 2 && r.edge_checked == 46,
+              "got " + std::to_string(r.edge_disagree) + " of " + std::to_string(r.edge_checked));
+        check("samples error disagreement" + label, r.err_disagree == 1 && r.err_checked == 47,
+              "got " + std::to_string(r.err_disagree) + " of " + std::to_string(r.err_checked));
+    }
+
+    const SampleCase c = sample_case(6);
+    const SampleComparison skipped = compare_samples(c.streams, c.instants, c.thresholds, 16);
+    check("samples skip leaves out the early planted edge", skipped.edge_disagree == 1 && skipped.err_disagree == 1 && skipped.edge_checked == 31,
+          "got " + std::to_string(skipped.edge_disagree) + " of " + std::to_string(skipped.edge_checked));
+
+    SampleThresholds swapped = c.thresholds;
+    std::swap(swapped.err_even, swapped.err_odd);
+    const SampleComparison swapped_err = compare_samples(c.streams, c.instants, swapped, 0);
+    check("samples swapped error thresholds are caught", swapped_err.err_disagree > 8, "got " + std::to_string(swapped_err.err_disagree));
+
+    SampleCase pairs = c;
+    for (std::size_t n = 0; n + 1 < pairs.streams.edge.size(); n += 2)
+        std::swap(pairs.streams.edge[n], pairs.streams.edge[n + 1]);
+    const SampleComparison swapped_edges = compare_samples(pairs.streams, pairs.instants, pairs.thresholds, 0);
+    check("samples swapped edge outputs are caught", swapped_edges.edge_disagree > 8, "got " + std::to_string(swapped_edges.edge_disagree));
+
+    SampleCase odd_first = c;
+    for (auto& slice : odd_first.instants.slice)
+        slice ^= 1;
+    // Every odd lag compares the data with its neighbours' instants, so it either matches badly or ties.
+    std::string outcome = "throws";
+    bool caught = true;
+    try {
+        const SampleComparison shifted = compare_samples(odd_first.streams, odd_first.instants, odd_first.thresholds, 0);
+        caught = shifted.lag % 2 != 0 && shifted.data_disagree > 8;
+        outcome = "lag " + std::to_string(shifted.lag) + ", " + std::to_string(shifted.data_disagree) + " data disagree";
+    } catch (const std::exception&) {
+    }
+    check("samples keep each position on its own slice", caught, outcome);
+
+    SampleCase periodic = c;
+    for (std::size_t j = 0; j < periodic.instants.y_data.size(); ++j)
+        periodic.instants.y_data[j] = j % 2 ? -0.1 : 0.1;
+    for (std::size_t n = 0; n < periodic.streams.data.size(); ++n)
+        periodic.streams.data[n] = n % 2 ? 0 : 1;
+    check_throws("samples two equal lags", [&] { compare_samples(periodic.streams, periodic.instants, periodic.thresholds, 0); });
+
+    SampleThresholds tight = c.thresholds;
+    tight.max_latency = 100e-12;
+    check_throws("samples no lag within the latency bound", [&] { compare_samples(c.streams, c.instants, tight, 0); });
+    SampleCase bad = c;
+    bad.streams.err[3] = 2;
+    check_throws("samples value 2 in an error stream", [&] { compare_samples(bad.streams, bad.instants, bad.thresholds, 0); });
+    bad = c;
+    bad.streams.edge.pop_back();
+    check_throws("samples short edge stream", [&] { compare_samples(bad.streams, bad.instants, bad.thresholds, 0); });
+    bad = c;
+    bad.instants.y_data[10] = std::nan("");
+    check_throws("samples missing CTLE sample", [&] { compare_samples(bad.streams, bad.instants, bad.thresholds, 0); });
+    bad = c;
+    std::swap(bad.instants.time[4], bad.instants.time[5]);
+    check_throws("samples instants out of order", [&] { compare_samples(bad.streams, bad.instants, bad.thresholds, 0); });
 }
 
 // ENERGY
@@ -772,6 +899,46 @@ double pwl_at(const std::vector<std::pair<double, double>>& points, double t)
     return points.back().second;
 }
 
+// The sample case of compare_samples as a lane waveform: words of eight
+// positions change 250 ps before the clock rises to capture them, and y is
+// linear between the data and edge instants.
+void write_sample_lane(const std::string& path, const SampleCase& c)
+{
+    std::vector<std::pair<double, double>> points;
+    for (std::size_t j = 0; j < c.instants.time.size(); ++j) {
+        points.emplace_back(c.instants.time[j] * 1e12, c.instants.y_data[j]);
+        if (!std::isnan(c.instants.y_edge[j]))
+            points.emplace_back(c.instants.time[j] * 1e12 + 31.25, c.instants.y_edge[j]);
+    }
+    const std::size_t words = c.streams.data.size() / 8;
+    const double last_capture = c.streams.capture.back() * 1e12;
+
+    std::ofstream out(path);
+    out << "time clk";
+    for (const char* prefix : {"d", "e", "r"})
+        for (int i = 0; i < 8; ++i)
+            out << ' ' << prefix << i;
+    out << " y\n";
+    out.precision(12);
+    for (int step = 0; 1.25 * step <= last_capture + 300.0; ++step) {
+        const double ps = 1.25 * step;
+        std::size_t word = 0;
+        double clock = 0.0;
+        for (std::size_t m = 0; m < words; ++m) {
+            const double rise = c.streams.capture[8 * m] * 1e12;
+            if (ps >= rise - 250.0)
+                word = m;
+            const double high = std::min(std::max((ps - rise + 2.5) / 5.0, 0.0), 1.0) - std::min(std::max((ps - rise - 247.5) / 5.0, 0.0), 1.0);
+            clock = std::max(clock, 0.7 * high);
+        }
+        out << ps * 1e-12 << ' ' << clock;
+        for (const auto* stream : {&c.streams.data, &c.streams.edge, &c.streams.err})
+            for (std::size_t i = 0; i < 8; ++i)
+                out << ' ' << 0.7 * (*stream)[8 * word + i];
+        out << ' ' << pwl_at(points, ps) << '\n';
+    }
+}
+
 void test_tx_pwl()
 {
     const std::string tx = bin_dir + "/tx_pwl";
@@ -928,6 +1095,8 @@ void test_meas_lane()
     check("meas_lane early and late differ", answer.early != answer.late);
     check_near("meas_lane early", value_of(votes, "early"), static_cast<double>(answer.early), 0);
     check_near("meas_lane late", value_of(votes, "late"), static_cast<double>(answer.late), 0);
+    const double imbalance = std::fabs(static_cast<double>(answer.early) - static_cast<double>(answer.late)) / static_cast<double>(answer.early + answer.late);
+    check_near("meas_lane vote imbalance", value_of(votes, "vote_imbalance"), imbalance, 1e-4);
     check_near("meas_lane errors with votes", value_of(votes, "errors"), 3, 0);
 
     const ToolRun energy = run_tool(lane + " --wave " + wave + " --supply-current 'i(vdd)' --vdd 0.7 --from-ps 10000 --to-ps 30000 --bitrate 16e9");
@@ -961,6 +1130,50 @@ void test_meas_lane()
     check_fails("meas_lane energy window past the end", lane + " --wave " + wave + " --supply-current 'i(vdd)' --vdd 0.7 --from-ps 10000 --to-ps 90000 --bitrate 16e9");
     check_fails("meas_lane prbs31", lane + " --wave " + wave + " --clock clk --data d0,d1,d2,d3 --vth 0.35 --prbs 31");
     check_fails("meas_lane nothing to measure", lane + " --wave " + wave);
+    // SAMPLES
+    const std::string sample_wave = scratch_dir + "/sample_lane.txt";
+    write_sample_lane(sample_wave, sample_case(6));
+    auto columns = [](const char* prefix, const std::vector<int>& order) {
+        std::string list;
+        for (int i : order)
+            list += (list.empty() ? "" : ",") + std::string(prefix) + std::to_string(i);
+        return list;
+    };
+    const std::vector<int> in_order{0, 1, 2, 3, 4, 5, 6, 7};
+    const std::vector<int> pairs_swapped{1, 0, 3, 2, 5, 4, 7, 6};
+    const std::string timing = " --y y --t-even-ps 25 --t-odd-ps 87.5 --period-ps 125 --from-ps 975 --thr-pos-mv 20 --thr-neg-mv -20";
+    const std::string limits = " --guard-mv 5 --max-latency-ps 700";
+    const std::string edges = " --t-edge-even-ps 56.25 --t-edge-odd-ps 118.75";
+    const std::string errs = " --thr-err-even-mv 110 --thr-err-odd-mv 90";
+    auto sample_command = [&](const std::vector<int>& edge_order, const std::string& edge_times, const std::string& err_thresholds) {
+        return lane + " --wave " + sample_wave + " --clock clk --vth 0.35 --data " + columns("d", in_order) + " --edge " + columns("e", edge_order) +
+               " --err " + columns("r", in_order) + timing + edge_times + err_thresholds + limits;
+    };
+    const ToolRun sampled = run_tool(sample_command(in_order, edges, errs));
+    check("meas_lane samples run", sampled.status == 0 && sampled.clean);
+    check_near("meas_lane sample disagreements", value_of(sampled, "sample_disagree"), 3, 0);
+    check_near("meas_lane samples checked", value_of(sampled, "sample_checked"), 93, 0);
+    check_near("meas_lane sample edge disagreements", value_of(sampled, "sample_edge_disagree"), 2, 0);
+    check_near("meas_lane sample error disagreements", value_of(sampled, "sample_err_disagree"), 1, 0);
+    check_near("meas_lane sample data disagreements", value_of(sampled, "sample_data_disagree"), 1, 0);
+
+    const ToolRun swapped_edges = run_tool(sample_command(pairs_swapped, edges, errs));
+    check("meas_lane samples catch swapped edge outputs", swapped_edges.status == 0 && value_of(swapped_edges, "sample_edge_disagree") > 8,
+          "got " + show(value_of(swapped_edges, "sample_edge_disagree")));
+    const ToolRun swapped_errs = run_tool(sample_command(in_order, edges, " --thr-err-even-mv 90 --thr-err-odd-mv 110"));
+    check("meas_lane samples catch swapped error thresholds", swapped_errs.status == 0 && value_of(swapped_errs, "sample_err_disagree") > 8,
+          "got " + show(value_of(swapped_errs, "sample_err_disagree")));
+    check_fails("meas_lane samples with swapped edge instants", sample_command(in_order, " --t-edge-even-ps 118.75 --t-edge-odd-ps 56.25", errs));
+    check_fails("meas_lane samples unknown error column",
+                lane + " --wave " + sample_wave + " --clock clk --vth 0.35 --data " + columns("d", in_order) + " --edge " + columns("e", in_order) +
+                    " --err r0,r1,r2,r3,r4,r5,r6,r8" + timing + edges + errs + limits);
+    check_fails("meas_lane samples short error list",
+                lane + " --wave " + sample_wave + " --clock clk --vth 0.35 --data " + columns("d", in_order) + " --edge " + columns("e", in_order) +
+                    " --err r0,r1,r2,r3,r4,r5,r6" + timing + edges + errs + limits);
+    check_fails("meas_lane samples guard band without a value", sample_command(in_order, edges, errs) + " --guard-mv");
+    check_fails("meas_lane samples on a garbled wave", lane + " --wave " + cases_dir + "/meas_wave_garbled.txt --clock clk --vth 0.35 --data " +
+                                                           columns("d", in_order) + " --edge " + columns("e", in_order) + " --err " +
+                                                           columns("r", in_order) + timing + edges + errs + limits);
 }
 
 void test_meas_slack()
@@ -1069,7 +1282,7 @@ int main(int argc, char** argv)
 
     const std::vector<std::pair<const char*, void (*)()>> groups{
         {"prbs", test_prbs}, {"wave", test_wave},       {"bits", test_bits},         {"eye", test_eye},
-        {"votes", test_votes}, {"energy", test_energy}, {"slack", test_slack}, {"tx_pwl", test_tx_pwl},
+        {"votes", test_votes}, {"samples", test_samples}, {"energy", test_energy}, {"slack", test_slack}, {"tx_pwl", test_tx_pwl},
         {"meas_lane", test_meas_lane}, {"meas_slack", test_meas_slack}, {"pi_steps", test_pi_steps}, {"meas_pi", test_meas_pi}};
     for (const auto& group : groups) {
         try {

@@ -16,4 +16,8 @@ struct Votes {
 // shorter than the data, and a last edge with no following bit is ignored.
 Votes alexander_votes(const std::vector<int>& data, const std::vector<int>& edge);
 
+// |early - late| / (early + late), 0 when balanced and 1 when one-sided. No
+// vote at all is an error.
+double vote_imbalance(const Votes& votes);
+
 }  // namespace gopar::meas

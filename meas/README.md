@@ -14,7 +14,8 @@ A program links the library with `-I meas` and `build/lib/libgoparmeas.a`, then 
 | `bits.hpp` | `align_prbs(stream, order, skip)`, `prbs_phase(order, state)` | rotation, errors, bits compared |
 | `eye.hpp` | `inner_eye(y, bit, thr_pos, thr_neg)` | both sub-eyes and the smaller one (mVppd) |
 | `eye.hpp` | `align_samples(y, sent, thr)` | lag, errors, bits compared |
-| `votes.hpp` | `alexander_votes(data, edge)` | early, late, transitions |
+| `votes.hpp` | `alexander_votes(data, edge)`, `vote_imbalance(votes)` | early, late, transitions, \|early − late\| / (early + late) |
+| `samples.hpp` | `compare_samples(streams, instants, thresholds, skip)` | lag, disagreements and samples compared for data, edge and error outputs |
 | `energy.hpp` | `supply_energy(wave, current, vdd, t0, t1, bitrate)` | signed mean power (W), energy (pJ/bit) |
 | `options.hpp` | `Options(argc, argv, valued, flags)` | `--name value` options, numbers parsed whole |
 
@@ -46,9 +47,17 @@ with `thr_pos` used after a 1 and `thr_neg` after a 0, so an off-centre threshol
 
 ### Votes and energy
 
-On a transition between `data[i]` and `data[i + 1]`, an edge sample equal to `data[i]` counts early (the clock samples before the crossing) and one equal to `data[i + 1]` counts late.
+On a transition between `data[i]` and `data[i + 1]`, an edge sample equal to `data[i]` counts early (the clock samples before the crossing) and one equal to `data[i + 1]` counts late. The imbalance is |early − late| / (early + late), and a stream with no vote at all is an error.
 
 The energy is the trapezoidal mean of v · i over [t0, t1], with the window ends interpolated, divided by the bit rate. ngspice gives the current of a voltage source feeding the circuit as negative, so the mean power is negative in normal operation. The energy is the magnitude of the mean power, and the signed value is kept in `Energy::mean_power_w` for a caller that wants to check the sign.
+
+### Samples against the CTLE output
+
+`compare_samples` checks that every slicer output agrees with the CTLE output at its own sampling instant. Output position n holds `data_n`, the edge sample between `data_n` and `data_n+1`, and the error sample at `data_n`'s instant, with even positions in the even slice. The caller gives the data instants in time order with their slice, the CTLE output at each and at the edge instant that follows it, and the time of the clock edge that captured each position.
+
+The lag between positions and instants is found on the data outputs. A lag is tried only if it puts every position on an instant of its own slice, no later than the position's capture and no more than the latency bound before it. Each data output is then compared with the CTLE output against +h1 or −h1, chosen by the previous data output, and the lag with the lowest disagreement fraction is taken. Two lags with equal fractions are an error, because the bound was too loose to tell them apart.
+
+At that lag, each edge output is compared with the CTLE output at its edge instant against zero, and each error output with the CTLE output at its data instant against the threshold of its slice's error slicer. A sample closer to its threshold than the guard band is not compared, since slicer offset and noise decide it. Positions before `skip` are left out.
 
 ## tx_pwl
 
@@ -74,13 +83,33 @@ It prints `bits`, `points` and `end_ps` (T0 + N · UI). The points file suits an
 | group | options | prints |
 |---|---|---|
 | errors | `--clock NAME --data N0,N1,... --vth V --prbs 7\|15 [--seed HEX] [--skip N] [--delay-ps D]` | `errors`, `bits`, `latency` |
-| votes | `--clock NAME --data N0,... --edge E0,... --vth V [--skip N] [--delay-ps D]` | `early`, `late`, `transitions` |
+| votes | `--clock NAME --data N0,... --edge E0,... --vth V [--skip N] [--delay-ps D]` | `early`, `late`, `transitions`, `vote_imbalance` |
 | energy | `--supply-current NAME[,NAME...] --vdd V --from-ps T0 --to-ps T1 --bitrate R` | `power_w`, `energy_pj_bit` |
 | eye | `--y NAME` or `--yp NAME --yn NAME`, `--sent FILE --t-even-ps A --t-odd-ps B --period-ps P --from-ps T [--to-ps T1] --thr-pos-mv P --thr-neg-mv N` | `eye_inner_mv`, `eye_pos_mv`, `eye_neg_mv`, `eye_lag`, `eye_samples`, `eye_align_errors` |
+| samples | the votes options, the eye options but `--sent`, and `--err R0,... --t-edge-even-ps C --t-edge-odd-ps D --thr-err-even-mv EA --thr-err-odd-mv EB --guard-mv G --max-latency-ps L` | `sample_disagree`, `sample_checked`, `sample_edge_disagree`, `sample_err_disagree`, `sample_data_disagree`, `sample_data_checked` |
 
 The data and edge columns are sampled at every rising crossing of the clock through `--vth`, delayed by `--delay-ps` (0 if omitted), and both streams are cut by the same `--skip`. A crossing whose delayed sample falls past the end of the wave is dropped. The edge list must be as long as the data list, with `E0` lying between `N0` and `N1`. `--seed` is the transmitter seed, and `latency` is then the number of stream positions by which the received bits trail the sent ones, modulo the PRBS period. Several supply currents are summed before the magnitude is taken, and a positive sum is reported on stderr.
 
 The eye is sampled at T + m · P + A and T + m · P + B for every whole period up to `--to-ps` or the end of the wave. `A` and `B` must lie in [0, P). The lag is found with `align_samples` at the mean of the two thresholds, and every aligned sample then goes to `inner_eye`.
+
+The samples group takes the same data instants, and the edge instants `C` (after an even bit, on `cke`) and `D` (after an odd bit, on `ckeb`) in the same period. Each edge instant must fall between its data instant and the next one, so swapped edge instants are an error. The capture time of a position is the clock crossing that sampled its word, and `L` bounds the time from an instant to that crossing. `sample_disagree` and `sample_checked` sum the edge and error outputs, and the data outputs, which only set the lag, are reported apart.
+
+## Lane bench figures
+
+`benches/lane.sh` runs `meas_lane` on the transistor lane with every group and prints these figures, besides the codes that the model found.
+
+| figure | meaning |
+|---|---|
+| `errors`, `bits`, `latency` | errors group, after the preamble (`LANE_SKIP`) |
+| `early`, `late`, `vote_imbalance` | votes group over the same bits |
+| `energy_pj_bit` | energy group over the measured window |
+| `eye_inner_mv`, `eye_pos_mv`, `eye_neg_mv` | eye group at the sampling instants |
+| `sample_disagree`, `sample_checked`, `sample_edge_disagree`, `sample_err_disagree` | samples group at the same instants, 5 mV guard band |
+| `eye_agree_pct`, `eye_model_mv` | model eye at the lane's codes and pattern against the lane's |
+| `bits_sent` | bits of PRBS7 in the transient, preamble included (`LANE_BITS`) |
+| `lane_cpu_s_per_bit` | CPU seconds (user and system) of the ngspice run of the lane deck, over `bits_sent` |
+
+The sampling instants come from the PI table row of the data code plus the slicer aperture.
 
 ## meas_pi
 
@@ -122,6 +151,7 @@ Each function is tested against a known answer that a factor of 2, a swapped edg
 - Crossing times and interpolation on a hand-written file, plus rejection of a missing file, a short row, a non-numeric value, a repeated time and a file without its header.
 - A PRBS7 stream at a known rotation with planted errors after and inside the skip, an inverted stream, and a tie.
 - Sub-eyes of 60 and 140 mV with off-centre thresholds, in both orders, a closed sub-eye, and alignment at positive and negative lags.
-- Votes of 3 early and 2 late, and the reverse.
+- Votes of 3 early and 2 late, and the reverse, with an imbalance of 0.2 both ways, 1 when one-sided, and no votes rejected.
+- Sample checks at lags 6 and 8 with one data, two edge and one error disagreement planted and one edge sample inside the guard band, a skip that leaves out the early planted edge, swapped error thresholds, swapped edge outputs and instants of the wrong slice all caught, and two equal lags, a latency bound that fits no lag and garbled streams rejected.
 - Energies from a known current, inside a window, with a voltage column and with the opposite sign.
-- `tx_pwl` levels and edge positions, inverted and seeded, and `meas_lane` errors, latency, votes, energy and eye on the synthetic lane, with each garbled input failing.
+- `tx_pwl` levels and edge positions, inverted and seeded, and `meas_lane` errors, latency, votes, energy, eye and sample checks on synthetic lanes, with each garbled input failing.
