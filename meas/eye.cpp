@@ -6,11 +6,16 @@
 #include <stdexcept>
 #include <string>
 
-#include "bits.hpp"
-
 namespace gopar::meas {
 
 namespace {
+
+void check_bits(const std::vector<int>& bits, const char* what)
+{
+    for (int b : bits)
+        if (b != 0 && b != 1)
+            throw std::invalid_argument(std::string(what) + " holds a value other than 0 or 1");
+}
 
 void check_samples(const std::vector<double>& y)
 {
@@ -48,7 +53,7 @@ EyeResult inner_eye(const std::vector<double>& y, const std::vector<int>& bit, d
     if (!std::isfinite(thr_pos) || !std::isfinite(thr_neg))
         throw std::invalid_argument("eye threshold is not finite");
     check_samples(y);
-    require_bits(bit, "eye bit list");
+    check_bits(bit, "eye bit list");
 
     EyeResult result{open_sub_eye(y, bit, 1, thr_pos, "d(k-1)=1"), open_sub_eye(y, bit, 0, thr_neg, "d(k-1)=0"), 0.0};
     result.inner_mv = std::min(result.pos.opening_mv, result.neg.opening_mv);
@@ -58,7 +63,7 @@ EyeResult inner_eye(const std::vector<double>& y, const std::vector<int>& bit, d
 SampleAlignment align_samples(const std::vector<double>& y, const std::vector<int>& sent, double thr, long max_lag)
 {
     check_samples(y);
-    require_bits(sent, "sent bit list");
+    check_bits(sent, "sent bit list");
     const long shorter = static_cast<long>(std::min(y.size(), sent.size()));
     const long min_overlap = std::max(shorter / 2, 1L);
     if (shorter < 2)
