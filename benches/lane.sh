@@ -14,7 +14,11 @@ ui_ps=62.5
 t0_ps=100
 tck_ps=50
 bits_sent=${LANE_BITS:-320}
-skip_bits=${LANE_SKIP:-150}
+# The first 64 output positions are not compared. The victim's first bit reaches the pads 1.8 ns
+# after it is sent, and the line's start from rest moves the CTLE output by up to 30 mV for about
+# 1 ns more. Position 64 is sampled at about 3.2 ns at tt, after that has settled, and the eye and
+# energy window opens later still, at the sent time of bit 64.
+skip_bits=${LANE_SKIP:-64}
 tend_ps=$(awk -v t="$t0_ps" -v n="$bits_sent" -v u="$ui_ps" 'BEGIN { printf "%d", t + n * u + 200 }')
 
 for tool in gopar_model tx_pwl meas_lane; do
@@ -31,12 +35,14 @@ model_args=(--channel channels/long.rlgc --blocks "$blocks" --rfac "$SIGNOFF_RFA
   --trace "$run/acquire_trace.txt" > "$run/acquire.txt" 2> "$run/acquire.log" \
   || { echo "model acquisition failed (see $run/acquire.log)" >&2; exit 1; }
 
-figure() {
+# lookup FILE KEY FIELD: one field of the line that KEY starts, from "key = value" lines or a table
+lookup() {
   local value
-  value=$(awk -v k="$1" '$1 == k && $2 == "=" { print $3 }' "$2")
-  [[ -n $value ]] || { echo "no '$1' in $2" >&2; return 1; }
+  value=$(awk -v k="$2" -v f="$3" '$1 == k && NF >= f && (f != 3 || $2 == "=") { print $f; exit }' "$1")
+  [[ -n $value ]] || { echo "no '$2' in $1" >&2; return 1; }
   echo "$value"
 }
+figure() { lookup "$2" "$1" 3; }
 code_data=$(figure code_data "$run/acquire.txt")
 code_edge=$(figure code_edge "$run/acquire.txt")
 code_h1=$(figure code_h1 "$run/acquire.txt")
@@ -48,45 +54,78 @@ boost=$(figure boost "$run/acquire.txt")
 deck=$run/lane.sp
 bash benches/lane_deck.sh "$deck" "$code_data" "$code_edge" "$code_h1" "$code_err_a" "$code_err_b" "$boost" \
   "$t0_ps" "$tck_ps" "$bits_sent" "$tend_ps"
+
+# The builtin times counts the children of this shell only when it runs here rather than in a
+# command substitution, so the CPU before and after the transient goes to files.
+times > "$run/cpu_before.txt"
 run_ngspice "$deck" "$run/lane.log"
+times > "$run/cpu_after.txt"
 end_ps=$(awk '$1 == "lane_end_ps" && $2 == "=" { print $3 }' "$run/lane.log")
 awk -v e="${end_ps:-0}" -v t="$tend_ps" 'BEGIN { exit !(e >= t - 1) }' \
   || { echo "lane transient stopped short of ${tend_ps} ps (see $run/lane.log)" >&2; exit 1; }
+child_cpu_s() {
+  awk 'NR == 2 && NF == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "%.3f", 60 * u[1] + u[2] + 60 * s[1] + s[2] }' "$1"
+}
+lane_cpu_s_per_bit=$(awk -v a="$(child_cpu_s "$run/cpu_before.txt")" -v b="$(child_cpu_s "$run/cpu_after.txt")" -v n="$bits_sent" 'BEGIN {
+  if (a == "" || b == "" || !(b > a)) { print "no CPU time recorded for the lane transient" > "/dev/stderr"; exit 1 }
+  printf "%.3f", (b - a) / n }')
 
-# MEASURES
-names() { local p=$1 s="" i; for i in 0 1 2 3 4 5 6 7; do s+="${s:+,}v($p$i)"; done; echo "$s"; }
-thr_pos=$(awk -v c="$code_h1" '$1 == c { print $2 * 1000 }' "$blocks/dac.txt")
+# MODEL AT THE LANE'S CODES
+"$bin/gopar_model" "${model_args[@]}" --eval --codes "$code_data,$code_h1,$code_err_a,$code_err_b" \
+  --boost "$boost" --bits "$bits_sent" > "$run/eval.txt" 2> "$run/eval.log" \
+  || { echo "model eye at the lane's codes failed (see $run/eval.log)" >&2; exit 1; }
+
+# THRESHOLDS
+dac_mv() {
+  local volts
+  volts=$(lookup "$blocks/dac.txt" "$1" 2) || return 1
+  awk -v v="$volts" 'BEGIN { print v * 1000 }'
+}
+thr_pos=$(dac_mv "$code_h1")
 # the -h1 slicer takes the h1 DAC's outputs swapped
 thr_neg=$(awk -v p="$thr_pos" 'BEGIN { print -p }')
-aperture=$(awk '$1 == "aperture_ps" { print $2 }' "$blocks/slicer.txt")
-t_even=$(awk -v c="$code_data" -v a="$aperture" '$1 == c { printf "%.3f", ($2 + a) % 125 }' "$blocks/pi.txt")
-t_odd=$(awk -v c="$code_data" -v a="$aperture" '$1 == c { printf "%.3f", ($3 + a) % 125 }' "$blocks/pi.txt")
+thr_err_a=$(dac_mv "$code_err_a")
+thr_err_b=$(dac_mv "$code_err_b")
+
+# SAMPLING INSTANTS
+# where the model samples on ckd, ckdb, cke and ckeb at these codes, after a rising mid crossing of ck0
+t_even=$(figure instant_ckd_ps "$run/eval.txt")
+t_odd=$(figure instant_ckdb_ps "$run/eval.txt")
+t_edge_even=$(figure instant_cke_ps "$run/eval.txt")
+t_edge_odd=$(figure instant_ckeb_ps "$run/eval.txt")
 
 # measured window: from a ck0 rising edge after the preamble, so the sampling offsets apply
 from_ps=$(awk -v t="$t0_ps" -v n="$skip_bits" -v u="$ui_ps" -v c="$tck_ps" \
   'BEGIN { k = int((t + n * u - c) / 125) + 1; printf "%d", c + 125 * k }')
+printf 't_even_ps %s\nt_odd_ps %s\nt_edge_even_ps %s\nt_edge_odd_ps %s\nfrom_ps %s\n' \
+  "$t_even" "$t_odd" "$t_edge_even" "$t_edge_odd" "$from_ps" > "$run/instants.txt"
 
+# MEASURES
+# The outputs reach clk2g 9 to 16 UI after their instants at tt, so a bound of 24 UI leaves the
+# sample check a few lags to choose from, which the PRBS tells apart.
+names() { local p=$1 s="" i; for i in 0 1 2 3 4 5 6 7; do s+="${s:+,}v($p$i)"; done; echo "$s"; }
 "$bin/meas_lane" --wave "$run/lane.txt" --clock "v(clk2g)" --vth "$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" \
-  --data "$(names data)" --edge "$(names edge)" --prbs 7 --skip "$skip_bits" \
+  --data "$(names data)" --edge "$(names edge)" --err "$(names err)" --prbs 7 --skip "$skip_bits" \
   --supply-current "i(vlane)" --vdd "$SIGNOFF_VDD" --from-ps "$from_ps" --to-ps "$tend_ps" --bitrate 16e9 \
-  --yp "v(xlane.xfront.yp)" --yn "v(xlane.xfront.yn)" --sent "$run/victim_bits.txt" --t-even-ps "$t_even" --t-odd-ps "$t_odd" --period-ps 125 \
-  --thr-pos-mv "$thr_pos" --thr-neg-mv "$thr_neg" > "$run/meas.txt" 2> "$run/meas.log" \
+  --yp "v(xlane.xfront.yp)" --yn "v(xlane.xfront.yn)" --sent "$run/victim_bits.txt" --period-ps 125 \
+  --t-even-ps "$t_even" --t-odd-ps "$t_odd" --t-edge-even-ps "$t_edge_even" --t-edge-odd-ps "$t_edge_odd" \
+  --thr-pos-mv "$thr_pos" --thr-neg-mv "$thr_neg" --thr-err-even-mv "$thr_err_a" --thr-err-odd-mv "$thr_err_b" \
+  --guard-mv 5 --max-latency-ps 1500 > "$run/meas.txt" 2> "$run/meas.log" \
   || { echo "lane measures failed (see $run/meas.log)" >&2; exit 1; }
-
-"$bin/gopar_model" "${model_args[@]}" --eval --codes "$code_data,$code_h1,$code_err_a,$code_err_b" \
-  --boost "$boost" --bits "$bits_sent" > "$run/eval.txt" 2> "$run/eval.log" \
-  || { echo "model eye at the lane's codes failed (see $run/eval.log)" >&2; exit 1; }
 eye_lane=$(figure eye_inner_mv "$run/meas.txt")
 eye_model=$(figure eye_inner_mv "$run/eval.txt")
 
 # FIGURES
-for key in errors bits latency early late energy_pj_bit eye_inner_mv eye_pos_mv eye_neg_mv; do
+for key in errors bits latency early late vote_imbalance energy_pj_bit eye_inner_mv eye_pos_mv eye_neg_mv \
+           sample_disagree sample_checked sample_edge_disagree sample_err_disagree; do
   echo "$key = $(figure "$key" "$run/meas.txt")"
 done
 awk -v m="$eye_model" -v t="$eye_lane" 'BEGIN {
   if (t <= 0) { print "transistor eye is closed, agreement undefined" > "/dev/stderr"; exit 1 }
   d = m - t; if (d < 0) d = -d; printf "eye_agree_pct = %.2f\n", 100 * d / t }'
 echo "eye_model_mv = $eye_model"
+echo "bits_sent = $bits_sent"
+echo "lane_cpu_s_per_bit = $lane_cpu_s_per_bit"
 echo "code_data = $code_data"
 echo "code_edge = $code_edge"
 echo "code_h1 = $code_h1"

@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-USAGE = "usage: plots.py LANE_RUN_DIR OUT_DIR (the folder of one lane bench run, with lane.txt and blocks/)"
+USAGE = "usage: plots.py LANE_RUN_DIR OUT_DIR (the folder of one lane bench run, with lane.txt and instants.txt)"
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 UI = 62.5e-12
 
@@ -65,21 +65,20 @@ def channel_loss(out):
 # LANE EYE
 def lane_eye(run, out):
     wave = read_wave(os.path.join(run, "lane.txt"))
-    acquire = figures(os.path.join(run, "acquire.txt"))
-    code = int(acquire["code_data"])
-    aperture = figures_from_pairs(os.path.join(run, "blocks", "slicer.txt"))["aperture_ps"]
-    table = np.loadtxt(os.path.join(run, "blocks", "pi.txt"))
-    row = table[table[:, 0] == code][0]
+    code = int(figures(os.path.join(run, "acquire.txt"))["code_data"])
+    instants = figures_from_pairs(os.path.join(run, "instants.txt"))
     time = wave["time"]
     y = (wave["v(xlane.xfront.yp)"] - wave["v(xlane.xfront.yn)"]) * 1e3
-    keep = time > 4e-9
+    keep = time >= instants["from_ps"] * 1e-12
     period = 2 * UI
     fig, axis = plt.subplots(figsize=(5, 3.2))
     phase = np.mod(time[keep] - 50e-12, period) * 1e12
     order = np.argsort(phase)
     axis.plot(phase[order], y[keep][order], ",", color="tab:blue", alpha=0.4)
-    for column in (1, 2):
-        axis.axvline(np.mod(row[column] + aperture, 125.0), color="tab:red", linewidth=0.8)
+    for name in ("t_even_ps", "t_odd_ps"):
+        axis.axvline(instants[name], color="tab:red", linewidth=0.8)
+    for name in ("t_edge_even_ps", "t_edge_odd_ps"):
+        axis.axvline(instants[name], color="grey", linewidth=0.8, linestyle="--")
     axis.set_xlabel("time within one ck0 period (ps)")
     axis.set_ylabel("CTLE output (mV differential)")
     axis.set_title(f"Transistor lane at tt, long channel, code {code}")

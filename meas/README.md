@@ -109,7 +109,7 @@ The samples group takes the same data instants, and the edge instants `C` (after
 | `bits_sent` | bits of PRBS7 in the transient, preamble included (`LANE_BITS`) |
 | `lane_cpu_s_per_bit` | CPU seconds (user and system) of the ngspice run of the lane deck, over `bits_sent` |
 
-The sampling instants come from the PI table row of the data code plus the slicer aperture.
+The sampling instants are those at which the model samples at the same codes (`instant_ckd_ps` and the three others from `gopar_model --eval`), so the sample check and the eye test the transistors at the model's phases.
 
 ## meas_pi
 
