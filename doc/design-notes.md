@@ -103,6 +103,34 @@ the run that showed them and come from the schematic (transistors) unless marked
   end alone converges. The lane now starts from initial conditions: the slow analog nodes (bias
   filters, vtt, pads and DAC outputs) take their values from an operating point of the front end
   at the same codes, and the latches and clocks settle within the preamble.
+- **The preamble was longer than the settling needs.** The bench skipped 150 of 320 output
+  positions with no recorded reason. We ran the lane at tt with the pads, the four slicer clocks,
+  the bias lines and the DAC outputs saved as well (lane bench at tt, transistors, codes 108, 4,
+  29, 29). The clocks hold their phase within 0.5 ps from 0.8 ns on, and vtt and the bias lines
+  stay within 1 mV of their initial conditions. The victim's first bit reaches the pads at 1.83 ns.
+  Against the same pattern 127 UI later, the CTLE output at the data instants is then 30 mV low
+  at 2.0 to 2.25 ns and 13 mV low at 2.5 to 3.0 ns, because the line starts from rest, and after
+  3.0 ns the offset stays within the ±4 mV that the aggressors leave. The PRBS errors stop at
+  position 48, which is sampled at 2.24 ns. The bench now skips 64 positions, so the first
+  compared bit is sampled at 3.24 ns and 264 of the same 320 bits are compared.
+- **The h1 DAC starts high.** In the same run the h1 DAC's differential output averages 22.8 mV
+  over the first 2 ns against 16.1 mV in its table, and relaxes with a time constant of about
+  6 ns (17.96 mV at 8 to 10 ns, 16.61 mV at 18 to 20 ns). The error DACs move by 1.4 mV over the
+  run. The data slicers' thresholds are thus up to 4 mV high in the first compared bits, which
+  the edge and error comparisons do not depend on. The cause is not confirmed. The likely one is
+  the start of every slicer from rest, since the data and edge slicers and the four clock-balance
+  slicers all have inputs on h1p. This is open.
+- **The edge and error outputs disagree with the CTLE output at the model's instants.** The sample
+  check of the lane bench at tt finds 41 disagreements in 448 samples (29 edge, 12 error, 64
+  positions skipped). Every edge disagreement is early, and the count falls to 0 when the edge
+  instants move 4 ps earlier. Every error disagreement has the CTLE output 6 to 16 mV above the
+  error threshold (116.6 mV) with the slicer reading below, and the count falls to 0 with the
+  threshold at 128 to 130 mV, while both error DACs hold 116.6 ± 0.2 mV at the instants (meas_lane
+  rerun on the same waveform with the instants or thresholds moved). So the transistor edge
+  samples lie about 4 ps before the model's, as the votes say (104 early, 27 late), and the error
+  slicers act about 12 mV above their DAC. The likely cause is the slicer's sampling window, which
+  the model reduces to one instant, since averaging over a window lowers a peaked level and moves
+  a crossing. This is open, in the model.
 
 ## Threshold DAC
 

@@ -92,7 +92,7 @@ The data and edge columns are sampled at every rising crossing of the clock thro
 
 The eye is sampled at T + m · P + A and T + m · P + B for every whole period up to `--to-ps` or the end of the wave. `A` and `B` must lie in [0, P). The lag is found with `align_samples` at the mean of the two thresholds, and every aligned sample then goes to `inner_eye`.
 
-The samples group takes the same data instants, and the edge instants `C` (after an even bit, on `cke`) and `D` (after an odd bit, on `ckeb`) in the same period. Each edge instant must fall between its data instant and the next one, so swapped edge instants are an error. The capture time of a position is the clock crossing that sampled its word, and `L` bounds the time from an instant to that crossing. `sample_disagree` and `sample_checked` sum the edge and error outputs, and the data outputs, which only set the lag, are reported apart.
+The samples group takes the same data instants, and the edge instants `C` (after an even bit, on `cke`) and `D` (after an odd bit, on `ckeb`) in the same period. Each edge instant must fall between its data instant and the next one, so swapped edge instants are an error. The capture time of a position is the clock crossing that sampled its word, and `L` bounds the time from an instant to that crossing. A position is compared only if it lies after `--skip` and its instant inside the window from `--from-ps`. `sample_disagree` and `sample_checked` sum the edge and error outputs, and the data outputs, which only set the lag, are reported apart.
 
 ## Lane bench figures
 
