@@ -21,16 +21,18 @@ pattern.
 
 ## Sampling and logic
 
-Bench clock edge m rises at tck + m·125 ps·(1 + ppm·10⁻⁶). The even data instant is the first
-edge plus `t_ckd` of the data code plus the aperture that lies more than half a period after the
-previous one. The odd data and both edge instants keep their table offsets from it. A table row
-pairs the data PI at its code with the edge PI 32 codes later, as the lane runs them, so the edge
-instants are read from the row of `code_edge` − 32. A code that wraps from 127 to 0 therefore moves the instant by one
-code and never drops or repeats a sample.
+Bench clock edge m rises at tck + m·125 ps·(1 + ppm·10⁻⁶). Each slicer clock samples its own
+aperture after its PI table entry: `aperture_ckd_ps` from `slicers.txt` after `t_ckd` and `t_cke`
+(the true output of cml2cmos) and `aperture_ckdb_ps` after `t_ckdb` and `t_ckeb` (its complement).
+The even data instant is the first bench edge plus that sum for the data code that lies more than
+half a period after the previous one. The odd data and both edge instants keep their offsets from
+it. A table row pairs the data PI at its code with the edge PI 32 codes later, as the lane runs
+them, so the edge instants are read from the row of `code_edge` − 32. A code that wraps from 127 to
+0 therefore moves the instant by one code and never drops or repeats a sample.
 
 Both ±h1 slicers decide, and the previous decision picks the +h1 slicer when it is 1. Error slicer
 A (even bits) and B (odd bits) compare against their DAC codes plus any `--err-offsets`, and the
-edge slicers compare against 0. The slicer offset from `slicer.txt` applies to every slicer.
+edge slicers compare against 0. The slicer offset from `slicers.txt` applies to every slicer.
 
 Eight data, edge and error decisions make one 2 GHz cycle, with bit 0 the earliest. `clk2g` ticks
 every 8 bits and `clk_core` every 32, rising with `clk2g`. Codes read at a core edge take effect
@@ -55,6 +57,7 @@ seeded from `--seed`, so a run repeats exactly.
 gopar_model [acquire] --channel FILE --blocks DIR --rfac R --cfac C --ppm P --seed S --bits N
             --t0-ps T0 --tck-ps TC [--boost B] [--mode short|long] [--err-offsets A,B] [--trace FILE]
 gopar_model eval --codes DATA,H1,ERR_A,ERR_B (same channel, block and timing options)
+gopar_model scurve --codes DATA,H1,ERR_A,ERR_B --sweep FIRST,LAST,STEP --from-ps F --samples N (same options)
 ```
 
 `--eval` works in place of the leading word. The mode defaults to long when the channel loses more
@@ -87,6 +90,12 @@ at the even instant. It also prints `instant_ckd_ps`, `instant_ckdb_ps`, `instan
 ps after a rising mid crossing of the bench clock ck0 and reduced to 0 to 125 ps. A bench that
 measures the transistor lane at the model's phases should take its instants from these lines.
 
+`scurve` gives the bang-bang detector's open-loop S-curve at static phases, with no logic, noise
+or jitter and at 0 ppm. For each data code DATA + FIRST, DATA + FIRST + STEP, ... up to DATA + LAST
+(edge code 32 later) it prints a line `scurve CODE EARLY LATE TRANSITIONS START_PS`, with the
+Alexander votes over N data decisions from the first even instant at or after F. START_PS is that
+instant, so a transistor bench can count the same bits.
+
 ## Tests
 
 `make -C model test` runs the checks below on the cases in `tests/cases/model_*`.
@@ -102,9 +111,12 @@ measures the transistor lane at the model's phases should take its instants from
   codes with an open eye. Codes 64 apart count as the same phase, since they swap the even and odd
   slices.
 - Error-slicer offsets of +15 and −15 mV still lock within 40 µs.
-- A garbled DAC line, a PI table short of a row, a slicer table without its offset, a noise value
-  with a unit, a short CTLE row and an unknown option each fail.
+- `scurve` over the lossless pair votes only early 4 and 8 codes before code 24, where the edge
+  instants sit on the crossings, and only late 4 and 8 codes after it. It refuses a frequency offset
+  and a backward sweep.
+- A garbled DAC line, a PI table short of a row, a slicer table without its offset or with a single
+  aperture, a noise value with a unit, a short CTLE row and an unknown option each fail.
 
 The stand-in tables in `tests/cases/model_blocks` come from `model/standin_blocks.py`: a CTLE with
-poles at 12 and 25 GHz and a zero placed for the boost at 8 GHz, a linear 4 mV DAC, and a linear PI
-with 35 ps of delay and 1 ps of duty error. `tests/cases/model_blocks_flat` has a flat CTLE of 0.5.
+poles at 12 and 25 GHz and a zero placed for the boost at 8 GHz, a linear 4 mV DAC, a linear PI
+with 35 ps of delay and 1 ps of duty error, and apertures of 6.0 ps (ckd) and 7.5 ps (ckdb). `tests/cases/model_blocks_flat` has a flat CTLE of 0.5.
