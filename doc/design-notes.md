@@ -121,16 +121,20 @@ the run that showed them and come from the schematic (transistors) unless marked
   the start of every slicer from rest, since the data and edge slicers and the four clock-balance
   slicers all have inputs on h1p. This is open.
 - **The edge and error outputs disagree with the CTLE output at the model's instants.** The sample
-  check of the lane bench at tt finds 41 disagreements in 448 samples (29 edge, 12 error, 64
-  positions skipped). Every edge disagreement is early, and the count falls to 0 when the edge
-  instants move 4 ps earlier. Every error disagreement has the CTLE output 6 to 16 mV above the
-  error threshold (116.6 mV) with the slicer reading below, and the count falls to 0 with the
-  threshold at 128 to 130 mV, while both error DACs hold 116.6 ± 0.2 mV at the instants (meas_lane
-  rerun on the same waveform with the instants or thresholds moved). So the transistor edge
-  samples lie about 4 ps before the model's, as the votes say (104 early, 27 late), and the error
-  slicers act about 12 mV above their DAC. The likely cause is the slicer's sampling window, which
-  the model reduces to one instant, since averaging over a window lowers a peaked level and moves
-  a crossing. This is open, in the model.
+  check of the lane bench at tt, with the aperture measured behind a bench clock driver (11.45 ps,
+  codes 108, 4, 29, 29), finds 41 disagreements in 448 samples (29 edge, 12 error, 64 positions
+  skipped). Every edge disagreement is early, and the count falls to 0 when the edge instants move
+  4 ps earlier (meas_lane rerun on the same waveform with the instants moved), as the votes say
+  (104 early, 27 late). With each clock's aperture measured behind cml2cmos (8.1 ps on ckd and
+  7.9 ps on ckdb), the model picks code 111 and the same bench finds 0 edge and 12 error
+  disagreements in 449 samples, with votes of 66 early and 65 late (`signoff sim
+  signoff/gopar.toml lane --corner tt`).
+  The 12 error disagreements remain in both runs. In each the CTLE output lies 6 to 16 mV above
+  the error threshold (116.6 mV) while the slicer reads below, and the count falls to 0 with the
+  threshold anywhere from 126 to 132 mV. Both error DACs hold 116.6 ± 0.2 mV at the instants, so
+  the error slicers act about 12 mV above their DAC. The likely cause is the slicer's sampling
+  window, which the model reduces to one instant, since averaging over a window lowers a peaked
+  level. This is open, in the model.
 
 ## Threshold DAC
 
