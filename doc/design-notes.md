@@ -276,6 +276,38 @@ sweeps, 2 codes apart over ±8 codes around the model's crossing.
   outputs matched the sent bits from the first word that carries them (2.7 ns), and the CTLE
   common mode and the lane's supply current settled within 2 ns, so the 150-bit preamble has
   room to shrink.
+- **The preamble was longer than the settling needs.** The bench skipped 150 of 320 output
+  positions with no recorded reason. We ran the lane at tt with the pads, the four slicer clocks,
+  the bias lines and the DAC outputs saved as well (lane bench at tt, transistors, codes 108, 4,
+  29, 29). The clocks hold their phase within 0.5 ps from 0.8 ns on, and vtt and the bias lines
+  stay within 1 mV of their initial conditions. The victim's first bit reaches the pads at 1.83 ns.
+  Against the same pattern 127 UI later, the CTLE output at the data instants is then 30 mV low
+  at 2.0 to 2.25 ns and 13 mV low at 2.5 to 3.0 ns, because the line starts from rest, and after
+  3.0 ns the offset stays within the ±4 mV that the aggressors leave. The PRBS errors stop at
+  position 48, which is sampled at 2.24 ns. The bench now skips 64 positions, so the first
+  compared bit is sampled at 3.24 ns and 264 of the same 320 bits are compared.
+- **The h1 DAC starts high.** In the same run the h1 DAC's differential output averages 22.8 mV
+  over the first 2 ns against 16.1 mV in its table, and relaxes with a time constant of about
+  6 ns (17.96 mV at 8 to 10 ns, 16.61 mV at 18 to 20 ns). The error DACs move by 1.4 mV over the
+  run. The data slicers' thresholds are thus up to 4 mV high in the first compared bits, which
+  the edge and error comparisons do not depend on. The cause is not confirmed. The likely one is
+  the start of every slicer from rest, since the data and edge slicers and the four clock-balance
+  slicers all have inputs on h1p. This is open.
+- **The edge and error outputs disagree with the CTLE output at the model's instants.** The sample
+  check of the lane bench at tt, with the aperture measured behind a bench clock driver (11.45 ps,
+  codes 108, 4, 29, 29), finds 41 disagreements in 448 samples (29 edge, 12 error, 64 positions
+  skipped). Every edge disagreement is early, and the count falls to 0 when the edge instants move
+  4 ps earlier (meas_lane rerun on the same waveform with the instants moved), as the votes say
+  (104 early, 27 late). With each clock's aperture measured behind cml2cmos (8.1 ps on ckd and
+  7.9 ps on ckdb), the model picks code 111 and the same bench finds 0 edge and 12 error
+  disagreements in 449 samples, with votes of 66 early and 65 late (`signoff sim
+  signoff/gopar.toml lane --corner tt`).
+  The 12 error disagreements remain in both runs. In each the CTLE output lies 6 to 16 mV above
+  the error threshold (116.6 mV) while the slicer reads below, and the count falls to 0 with the
+  threshold anywhere from 126 to 132 mV. Both error DACs hold 116.6 ± 0.2 mV at the instants, so
+  the error slicers act about 12 mV above their DAC. The likely cause is the slicer's sampling
+  window, which the model reduces to one instant, since averaging over a window lowers a peaked
+  level. This is open, in the model.
 
 ## Threshold DAC
 
