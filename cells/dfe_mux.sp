@@ -8,6 +8,7 @@ Nselb_p selb sel vdd vdd pmos_slvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-
 
 * TRISTATE LEGS INTO YB
 * Select devices sit next to yb so that the stack node is already charged when sel switches.
+* 6 fins a device: each stack drives yb and the 18 fins of the output driver on its own.
 Na_n yb sel an vss nmos_slvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07
 Na_nd an a vss vss nmos_slvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07
 Na_p yb selb ap vdd pmos_slvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07
@@ -18,6 +19,7 @@ Nb_p yb sel bp vdd pmos_slvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pde
 Nb_pd bp b vdd vdd pmos_slvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07
 
 * OUTPUT DRIVER
+* 9 fins a side for the flop's master gate and 2 fF of wire to it
 Ny_n y yb vss vss nmos_slvt l=20n nfin=3 nf=3 adej=5.508e-15 asej=5.508e-15 pdej=4.6e-07 psej=4.6e-07
 Ny_p y yb vdd vdd pmos_slvt l=20n nfin=3 nf=3 adej=5.508e-15 asej=5.508e-15 pdej=4.6e-07 psej=4.6e-07
 

@@ -6,6 +6,8 @@ Nckn_n ckn clk vss vss nmos_slvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15
 Nckn_p ckn clk vdd vdd pmos_slvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15 pdej=2.84e-07 psej=5.68e-07
 
 * MASTER, TRANSPARENT WHILE CLK IS LOW
+* A 2-fin gate is all the mux or slicer sees. The 4-fin inverter drives the 24 fins of the slave
+* stack, and the 1-fin feedback is weak enough for the gate to overwrite.
 Nmtg_n m ckn d vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Nmtg_p m clk d vdd pmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Nm_n mb m vss vss nmos_slvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
@@ -23,6 +25,7 @@ Nsl_p q ckn sp vdd pmos_slvt l=20n nfin=4 nf=3 adej=7.344e-15 asej=7.344e-15 pde
 Nsl_pd sp mb vdd vdd pmos_slvt l=20n nfin=4 nf=3 adej=7.344e-15 asej=7.344e-15 pdej=5.68e-07 psej=5.68e-07
 
 * OUTPUT KEEPER, ON WHILE CLK IS LOW
+* single fins, so the slave overwrites q without a fight
 Nqb_n qb q vss vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
 Nqb_p qb q vdd vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
 Nkp_n q ckn kn vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07

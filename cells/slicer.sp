@@ -15,16 +15,22 @@ Ninp xs inp tail vss nmos_rvt l=20n nfin=4 nf=12 adej=2.203e-14 asej=2.57e-14 pd
 Nrefn xs refn tail vss nmos_rvt l=20n nfin=4 nf=12 adej=2.203e-14 asej=2.57e-14 pdej=1.704e-06 psej=1.988e-06 delvtrand={dvt_refn}
 Ninn xr inn tail vss nmos_rvt l=20n nfin=4 nf=12 adej=2.203e-14 asej=2.57e-14 pdej=1.704e-06 psej=1.988e-06 delvtrand={dvt_inn}
 Nrefp xr refp tail vss nmos_rvt l=20n nfin=4 nf=12 adej=2.203e-14 asej=2.57e-14 pdej=1.704e-06 psej=1.988e-06 delvtrand={dvt_refp}
+* 32-fin tail: it sets how fast xs and xr fall, so it trades integration gain against resolve
+* time, and it is most of the clock load.
 Ntail tail clk vss vss nmos_rvt l=20n nfin=4 nf=8 adej=1.469e-14 asej=1.836e-14 pdej=1.136e-06 psej=1.42e-06 delvtrand={dvt_tail}
 
 * REGENERATION
-* setb falls when inp - inn wins over refp - refn
+* setb falls when inp - inn wins over refp - refn. The 16-fin NMOS pair sets the regeneration
+* time constant with little added load on setb and resetb, and the 8-fin PMOS pair only holds
+* the other side at vdd.
 Nregen_s setb resetb xs vss nmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07 delvtrand={dvt_regen_s}
 Nregen_r resetb setb xr vss nmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07 delvtrand={dvt_regen_r}
 Nregen_ps setb resetb vdd vdd pmos_rvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15 pdej=2.84e-07 psej=5.68e-07 delvtrand={dvt_regen_ps}
 Nregen_pr resetb setb vdd vdd pmos_rvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15 pdej=2.84e-07 psej=5.68e-07 delvtrand={dvt_regen_pr}
 
 * PRECHARGE
+* 8 fins on the latch nodes and 4 on xs and xr bring every node back to vdd within the 62.5 ps
+* low phase.
 Nprecharge_s setb clk vdd vdd pmos_rvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15 pdej=2.84e-07 psej=5.68e-07 delvtrand={dvt_precharge_s}
 Nprecharge_r resetb clk vdd vdd pmos_rvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15 pdej=2.84e-07 psej=5.68e-07 delvtrand={dvt_precharge_r}
 Nprecharge_xs xs clk vdd vdd pmos_rvt l=20n nfin=4 nf=1 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07 delvtrand={dvt_precharge_xs}
@@ -33,7 +39,8 @@ Nprecharge_xr xr clk vdd vdd pmos_rvt l=20n nfin=4 nf=1 adej=3.672e-15 asej=3.67
 * OUTPUT LATCH
 * Each output is pulled up straight from its own side and pulled down through a small inverter
 * from the other side, so q falls one light stage after the decision instead of waiting for qb as
-* in a NAND latch. Single-fin keepers hold the state through precharge.
+* in a NAND latch. The 3-fin inverters load setb and resetb lightly, the 8-fin drivers carry the
+* mux input and 1 fF of wire, and single-fin keepers hold the state through precharge.
 Nset_n set setb vss vss nmos_rvt l=20n nfin=3 nf=1 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07 delvtrand={dvt_set_n}
 Nset_p set setb vdd vdd pmos_rvt l=20n nfin=3 nf=1 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07 delvtrand={dvt_set_p}
 Nreset_n reset resetb vss vss nmos_rvt l=20n nfin=3 nf=1 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07 delvtrand={dvt_reset_n}
