@@ -91,6 +91,41 @@ the run that showed them and come from the schematic (transistors) unless marked
 - **The demux is over its power share.** Retimer and demux draw 807 µW at tt
   (`benches/retimer_demux.sp`), above the 0.6 mW planned for every flop and divider, because 24
   flops and a four-stage buffer run at 8 GHz. A tree demux is the fix.
+- **The odd retimer flops sampled d_odd while it changed, so odd 1s were read as 0 at ss.** The
+  slicers, muxes and rank-1 flops decided correctly. We took the deck that
+  `SIGNOFF_CORNER=ss LANE_BITS=260 bash benches/lane.sh` writes (codes 84, 116, 5, 28, 26, boost 3)
+  and ran it with the clocks and the slice and retimer nodes saved, 260 bits sent and 150 skipped.
+  It made 6 errors in 114 bits, all on odd bits. Every odd mux output settled 23.0 ps or more
+  before `cke`, and `d_odd` read 20 ps before each `ck8` edge matched the sent odd bits in all 57
+  words, but `rt_d_odd` was wrong at 5 of them, each a 1 read as 0.
+
+  `ck8` is `ckd` through four inverters, 50.6 to 50.9 ps at ss, so it rose 19.2 to 19.7 ps after
+  `cke`. The rank-1 flop moved `d_odd` 9.7 to 13.6 ps (falling) and 14.7 to 18.5 ps (rising) after
+  `cke`. The retimer flop is meant to keep the previous bit there. It did so for every rise (1.1 to
+  4.7 ps before `ck8`) and for falls up to 7.0 ps before it, but it took the five falls that came
+  9.0 to 9.9 ps before `ck8`, which replaced a 1 by the 0 that followed it. At tt the same kind of
+  run (codes 108, 12, 4, 29, 29) made no error in 114 bits, with `ck8` 5.8 ps after `cke` and
+  `d_odd` changing 0.9 to 6.6 ps after `ck8`. From tt to ss `ck8` moves 13.7 ps later against `cke`
+  and `d_odd` only 3 to 6 ps, which carries the sampling edge onto the transitions. The even group
+  is sampled on `ckdb8` (`ckdb` plus 35 ps at ss), and `d_even` changed 5.2 to 13.5 ps after it
+  with the previous bit kept each time, which is the same kind of window.
+
+  The fix belongs in the retimer, which is being reworked with its own flop, so the netlist is
+  unchanged here. Two retimers were tried in copies of the lane deck with the same codes, 320 bits
+  sent and 178 compared:
+
+  | retimer | ss | tt |
+  |---|---|---|
+  | odd group on `ckdb8`, then `ck8` | 0 errors in 178 bits | not run |
+  | even group on `ck8` twice, odd group on `ckdb8`, then `ck8` | 0 errors in 178 bits | 0 errors in 178 bits |
+
+  The first one cleared the odd window but put three more flops on `ckdb8`, which then rose
+  42.5 ps after `ckdb` at ss, and `d_even` changed from 2.5 ps before it to 6.9 ps after it. The
+  second one keeps three flops on each clock and samples both rank-1 outputs near the middle of
+  their 2 UI windows. At ss `d_even` stays 65.3 ps clear before `ck8` and 53.3 ps after it, and
+  `d_odd` 47.4 ps before `ckdb8` and 70.7 ps after it (tt 56.2, 63.7, 43.0 and 77.1 ps). The
+  latency and the word order are unchanged (latency 44 at both corners, as before). `make slack`
+  does not check the retimer's windows yet.
 
 ## Lane bench
 
@@ -149,8 +184,7 @@ the run that showed them and come from the schematic (transistors) unless marked
   follow the same rule.
 - **The lane's votes do not balance at the model's codes.** In the tt lane run the edge samples
   voted 69 early and 16 late, and at ss 76 early and 7 late (lane bench, transistors), so the
-  transistor slicers sample earlier than the model's table says. At ss the odd slice made 10
-  errors in 178 bits while the CTLE eye at the table's instants was 99.9 mV wide open, all on odd
-  bits. This is open. The likely causes are the aperture, which is measured behind a bench clock
-  driver rather than cml2cmos, and the one-path PI table, whose odd edge depends on the duty of
-  cml2cmos at the corner.
+  transistor slicers sample earlier than the model's table says. This is open. The likely causes
+  are the aperture, which is measured behind a bench clock driver rather than cml2cmos, and the
+  one-path PI table, whose odd edge depends on the duty of cml2cmos at the corner. The odd-bit
+  errors at ss came from the retimer (above).
