@@ -89,19 +89,19 @@ Xeven yp yn h1p h1n rp rn ep en ckd cke ckeb d_odd d_even r_even e_even vdd 0 rx
 Xodd yp yn h1p h1n rp rn ep en ckdb ckeb cke d_even d_odd r_odd e_odd vdd 0 rx_slice
 
 * RETIMER INPUTS
-* A flop with its clock held low leaves the master open, which presents the retimer's data pin.
+* A retimer flop with ck low and ckb high leaves its master open, which presents its data pin.
 Cw_d_even d_even 0 {2f*cfac*wl}
 Cw_d_odd d_odd 0 {2f*cfac*wl}
 Cw_r_even r_even 0 {2f*cfac*wl}
 Cw_r_odd r_odd 0 {2f*cfac*wl}
 Cw_e_even e_even 0 {2f*cfac*wl}
 Cw_e_odd e_odd 0 {2f*cfac*wl}
-Xret_d_even d_even 0 ret_d_even vdd 0 dff
-Xret_d_odd d_odd 0 ret_d_odd vdd 0 dff
-Xret_r_even r_even 0 ret_r_even vdd 0 dff
-Xret_r_odd r_odd 0 ret_r_odd vdd 0 dff
-Xret_e_even e_even 0 ret_e_even vdd 0 dff
-Xret_e_odd e_odd 0 ret_e_odd vdd 0 dff
+Xret_d_even d_even 0 vdd ret_d_even vdd 0 dff_rt
+Xret_d_odd d_odd 0 vdd ret_d_odd vdd 0 dff_rt
+Xret_r_even r_even 0 vdd ret_r_even vdd 0 dff_rt
+Xret_r_odd r_odd 0 vdd ret_r_odd vdd 0 dff_rt
+Xret_e_even e_even 0 vdd ret_e_even vdd 0 dff_rt
+Xret_e_odd e_odd 0 vdd ret_e_odd vdd 0 dff_rt
 Cw_ret_d_even ret_d_even 0 {0.15f*cfac*wl}
 Cw_ret_d_odd ret_d_odd 0 {0.15f*cfac*wl}
 Cw_ret_r_even ret_r_even 0 {0.15f*cfac*wl}
