@@ -54,6 +54,8 @@ error rate.
 | receiver energy, every lane block | 0.319 pJ/bit | 0.279 pJ/bit | ≤ 0.6 at tt | lane bench |
 | lane's own early / late votes at the model's codes | 69 / 16 | 76 / 7 | balanced | lane bench |
 | codes found blind (data PI, h1, error A, error B; model) | 108, 4, 29, 29 | 84, 5, 28, 26 | | lane bench |
+| detector S-curve zero crossing, transistors against model (fine sweep) | 110.75 against 110.92 | 95.33 against 95.17 | | `make scurve` (ss: short sweep) |
+| h1 loop's pull on the lock point (model) | 0.00 codes | 0.00 codes | | `make scurve` |
 | slicer resolve time, 20 mV | | 43.4 ps | ≤ 50 at ss | `signoff sim … slicer --corner ss` |
 | slicer offset, \|mean\| + 3σ over 40 seeds | 12.1 mV | 12.1 mV (ff 12.8) | ≤ 15 | `signoff sim … slicer_mc` |
 | PI steps backwards over 128 codes | 0 | 0 | 0 | `benches/pi.sh` |
@@ -69,7 +71,8 @@ is claimed. The lane does not run at ff yet, because the PI sweep that gives the
 finds no operating point there, and the rows still open are listed with their reasons in
 `signoff/pending`. The plots in `doc/plots/` (channel loss of the ladders in ngspice, the CTLE
 output eye of the tt lane run, and the model's acquisition in that run) are drawn by
-`doc/plots/plots.py` from the tt lane run folder.
+`doc/plots/plots.py` from the tt lane run folder. The S-curves in `doc/plots/scurve_tt.png` and
+`scurve_ss.png` are drawn by `benches/scurve_plot.py` in `make scurve`.
 
 ![lane eye](doc/plots/lane_eye_tt.png) ![training](doc/plots/training_long.png)
 

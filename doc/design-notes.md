@@ -34,6 +34,15 @@ the run that showed them and come from the schematic (transistors) unless marked
   per cml2cmos output (cke and ckeb ride on the same outputs of the edge path). At tt it gives
   8.13 ps (ckd) and 7.88 ps (ckdb), within 0.13 ps of the lane's, and `benches/blocks.sh` takes
   213 s of CPU in all.
+- **The aperture fit stopped at ss on one trial.** The first ss run of the new bench found 8.38 ps
+  (ckd) and 7.63 ps (ckdb), each with one fine trial that a single aperture left unexplained, and
+  stopped (`make scurve CORNER=ss`). The rising and falling crossings of one clock flip within one
+  0.5 ps trial step of each other. The bench now accepts one unexplained trial per direction and
+  prints the count beside the apertures.
+- **The aperture bench finds no operating point at ff.** It contains the PI, and like the PI table
+  it fails gmin and source stepping with trouble at `nb_pi` (`benches/blocks.sh` at ff, 25 s of
+  CPU), so `make scurve CORNER=ff` stops at the block tables until the PI's ff operating point is
+  fixed.
 
 ## Loop logic and model
 
@@ -52,32 +61,42 @@ the run that showed them and come from the schematic (transistors) unless marked
 
 ## S-curve
 
-`make scurve CORNER=c` (`benches/scurve.sh`) runs the blocks' tables and blind acquisition at 0 ppm
-as the lane bench does, then the bang-bang detector's open-loop S-curve from the model and from
-the transistor front end (`netlists/rx_front.sp` with the retimer as the clocks' load, the long
-channel with both aggressors, one ngspice run per static phase, 96 data samples from 2.55 ns).
-Both count the votes of the same bits. The agreement is judged on the zero crossings of the fine
-sweeps, 2 codes apart over ±8 codes around the model's crossing.
+`make scurve CORNER=c` (`benches/scurve.sh`) makes the blocks' tables and runs blind acquisition at
+0 ppm as the lane bench does, then takes the bang-bang detector's open-loop S-curve from the model
+and from the transistor front end (`netlists/rx_front.sp` with the retimer as the clocks' load, the
+long channel with both aggressors, one ngspice run per static phase, 96 data samples from
+2.55 ns). Both count the votes of the same bits. The agreement is judged on the zero crossings of
+the fine sweeps, 2 codes apart around the model's crossing. `benches/scurve_plot.py` draws
+`doc/plots/scurve_CORNER.png` from the run.
 
-| figure | tt | run |
-|---|---|---|
-| lock code from acquisition (model) | 111 | `make scurve CORNER=tt` |
-| S-curve zero crossing, model | 110.92 | same |
-| S-curve zero crossing, transistors | 110.75 | same |
-| difference | −0.17 codes | same |
-| crossing with h1 at 0 against h1 trained (model) | 0.00 codes | same |
-| edge apertures at the lock code, cke / ckeb (transistors) | 7.75 / 7.63 ps | same |
-| widest model eye against the lock code (model) | at the lock code, 107.6 mVppd | same |
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lock code from acquisition (model) | 111 | 96 | not run |
+| S-curve zero crossing, model | 110.92 | 95.17 | |
+| S-curve zero crossing, transistors | 110.75 | 95.33 | |
+| difference | −0.17 codes | +0.17 codes | |
+| crossing with h1 at 0 against h1 trained (model) | 0.00 codes | 0.00 codes | |
+| edge apertures at the crossing, cke / ckeb (transistors) | 7.75 / 7.63 ps | 8.50 / 8.75 ps | |
+| apertures in the table, ckd / ckdb | 8.13 / 7.88 ps | 8.38 / 7.63 ps | no operating point |
+| widest model eye against the lock code (model) | 0 codes, 107.6 mVppd | −2 codes, 111.8 mVppd | |
+| phases run, CPU per phase | 11, about 460 s | 5, 440 to 456 s | |
 
-- **The tt sweep was cut short.** The first `make scurve CORNER=tt` run lost its measures to a tool
-  folder that was not exported to the parallel phases, and with the machine loaded each phase took
-  about 17 minutes. The waveforms of the phases that ran were measured by hand with the same
-  `meas_scurve` command, and the phases +4 to +8 of the fine sweep and +8 to +32 of the coarse one
-  were not run. The fine crossing is bracketed by −2 and +2 on both sides.
-- **The h1 loop does not move the lock point.** The edge slicers compare against zero, and with
-  h1 at 0 the data decisions next to the crossings stay right on the long channel, so the model's
-  S-curve crosses at the same code with h1 at 0 and at its trained value. The model's inner eye
-  is widest at the lock code itself and falls to 101.7 mVppd 4 codes later.
+The tt figures come from `make scurve CORNER=tt` and the ss figures from `SCURVE_COARSE=0
+SCURVE_SPAN=4 bash benches/scurve.sh ss`, both from the schematic. Each phase carries 96 data
+samples (51 transitions), so the S-curves prove nothing about rare events.
+
+- **The tt sweep was cut short.** The first tt run lost its measures to a tool folder that was not
+  exported to the parallel phases, and with the machine loaded each phase took about 17 minutes.
+  The phases that ran were measured afterwards with the same `meas_scurve` command, phase +4 was
+  run by hand, and fine phases +6 and +8 and coarse phases +8 to +32 were not run. The fine
+  crossing is bracketed by −2 and +2 on both sides.
+- **The ss sweep is the short one.** It ran fine phases −5 to +3 only (`SCURVE_SPAN=4`, no coarse
+  phases) to fit the machine's time. Transistors and model vote alike within 6 votes of 51 at
+  every phase.
+- **The h1 loop does not move the lock point.** The edge slicers compare against zero, and with h1
+  at 0 the data decisions next to the crossings stay right on the long channel, so the model's
+  S-curve crosses at the same code with h1 at 0 and at its trained value, at tt and ss. The
+  model's inner eye is widest within 2 codes of the lock code at both corners.
 
 ## Front end
 
@@ -195,6 +214,7 @@ sweeps, 2 codes apart over ±8 codes around the model's crossing.
   voted 69 early and 16 late, and at ss 76 early and 7 late (lane bench, transistors), so the
   transistor slicers sample earlier than the model's table says. At ss the odd slice made 10
   errors in 178 bits while the CTLE eye at the table's instants was 99.9 mV wide open, all on odd
-  bits. The aperture was the cause (see Slicer), and the model's lock code at tt moved from 108
-  to 111 with the new table, where the transistors' S-curve now crosses within 0.2 codes of the
-  model's (see S-curve). The lane bench has not been rerun at the new codes.
+  bits. The aperture was the cause of the imbalance (see Slicer). With the new table the model's
+  lock code moved from 108 to 111 at tt and from 84 to 96 at ss, where the transistors' S-curve
+  crosses within 0.2 codes of the model's (see S-curve). The lane bench has not been rerun at the
+  new codes, and the odd-bit errors at ss are not explained by this.
