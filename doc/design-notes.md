@@ -79,7 +79,7 @@ the fine sweeps, 2 codes apart around the model's crossing. `benches/scurve_plot
 | edge apertures at the crossing, cke / ckeb (transistors) | 7.75 / 7.63 ps | 8.50 / 8.75 ps | |
 | apertures in the table, ckd / ckdb | 8.13 / 7.88 ps | 8.38 / 7.63 ps | no operating point |
 | widest model eye against the lock code (model) | 0 codes, 107.6 mVppd | −2 codes, 111.8 mVppd | |
-| phases run, CPU per phase | 11, about 460 s | 5, 440 to 456 s | |
+| phases run, CPU per phase | 10, 461 s where measured | 5, 440 to 456 s | |
 
 The tt figures come from `make scurve CORNER=tt` and the ss figures from `SCURVE_COARSE=0
 SCURVE_SPAN=4 bash benches/scurve.sh ss`, both from the schematic. Each phase carries 96 data
