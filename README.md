@@ -56,6 +56,8 @@ error rate.
 | codes found blind (data PI, h1, error A, error B; model) | 108, 3, 30, 29 | 84, 4, 26, 26 | | lane bench |
 | slicer resolve time, 20 mV, into the dfe_mux or a rank-1 flop | 31.6 ps | 43.5 ps (ff 23.0) | ≤ 50 at ss | `signoff sim … slicer --corner ss` |
 | slicer offset, \|mean\| + 3σ of a per-device fit, checked on 40 held-out seeds | 13.3 mV | 12.5 mV (ff 13.9) | ≤ 15 | `signoff sim … slicer_mc` |
+| detector S-curve zero crossing, transistors against model (fine sweep) | 110.75 against 110.92 | 95.33 against 95.17 | | `make scurve` (ss: short sweep) |
+| h1 loop's pull on the lock point (model) | 0.00 codes | 0.00 codes | | `make scurve` |
 | PI steps backwards over 128 codes | 0 | 0 | 0 | `benches/pi.sh` |
 | PI largest step | 1.51 ps | 2.01 ps | ≤ 3 at ss | `benches/pi.sh` |
 | DFE loop slack, flop to mux to flop | +28.4 ps | +14.6 ps | ≥ 0 | `make slack` |
@@ -79,7 +81,8 @@ finds no operating point there, and the rows still open are listed with their re
 `signoff/pending`. The plots in `doc/plots/` (channel loss of the ladders in ngspice, the CTLE
 output eye of the tt lane run, and the model's acquisition in that run) are drawn by
 `doc/plots/plots.py` from the tt lane run folder, and were drawn before boost 3 of the CTLE
-was raised.
+was raised. The S-curves in `doc/plots/scurve_tt.png` and `scurve_ss.png` are drawn by
+`benches/scurve_plot.py` in `make scurve`.
 
 ![lane eye](doc/plots/lane_eye_tt.png) ![training](doc/plots/training_long.png)
 
