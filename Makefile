@@ -7,7 +7,7 @@ CONFIG := signoff/gopar.toml
 CORNERS := tt ss ff
 CHANNELS := short long stretch
 
-.PHONY: all setup build test unit lane model slack wireload scurve datasheet clean check-corner check-channel
+.PHONY: all setup build plot-deps test unit lane model slack wireload scurve datasheet clean check-corner check-channel
 
 all: build
 
@@ -39,7 +39,11 @@ model: check-corner check-channel build
 slack: check-corner
 	bash benches/dfe_slack.sh $(CORNER)
 
-scurve: check-corner build
+# The plots need matplotlib, which only the plotting targets install.
+plot-deps:
+	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
+
+scurve: check-corner build plot-deps
 	bash benches/scurve.sh $(CORNER)
 
 wireload datasheet:
