@@ -38,8 +38,10 @@ if (( table_only )); then
 fi
 
 # CODE SOURCES
+# code_sources SCHEDULE: one "time_ps data_code" line per change, the first at 0. The edge PI runs
+# 32 codes ahead of the data PI, and every control bit ramps in 10 ps.
 code_sources() {
-  awk -v windows="$windows" -v step="$code_step" -v start="$start_ps" -v hold="$hold_periods" -v period="$period_ps" -v paths="$paths" '
+  awk -v paths="$paths" -v edge_offset="$edge_offset" '
     function bit(code, name,   q, k, nq) {
       q = int(code / 32); k = code % 32
       if (name == "s0") return q == 1 || q == 2
@@ -48,21 +50,21 @@ code_sources() {
       return substr(name, 2) + 0 < nq
     }
     function level(on) { return on ? "{vdd}" : "0" }
-    BEGIN {
+    { times[NR] = $1; codes[NR] = $2 }
+    END {
       names[0] = "s1"; names[1] = "s0"
       for (i = 0; i < 32; i++) names[i + 2] = "w" i
       for (path = 0; path < paths; path++) {
         prefix = path == 0 ? "d" : "e"
-        offset = path == 0 ? 0 : 32
+        offset = path == 0 ? 0 : edge_offset
         for (n = 0; n < 34; n++) {
           name = names[n]
-          now = bit(offset, name)
+          now = bit((codes[1] + offset) % 128, name)
           printf "V%s_%s %s_%s 0 PWL(0 %s", prefix, name, prefix, name, level(now)
-          for (m = 1; m < windows; m++) {
-            next_level = bit((m * step + offset) % 128, name)
+          for (m = 2; m <= NR; m++) {
+            next_level = bit((codes[m] + offset) % 128, name)
             if (next_level == now) continue
-            t = start + m * hold * period
-            printf "\n+ %dp %s %dp %s", t, level(now), t + 10, level(next_level)
+            printf "\n+ %.1fp %s %.1fp %s", times[m], level(now), times[m] + 10, level(next_level)
             now = next_level
           }
           printf ")\n"
@@ -77,13 +79,13 @@ pi_instance() {
   echo "X$name ck0 ck90 ck180 ck270 ${prefix}_s1 ${prefix}_s0$words $outp $outn nb_pi vpi 0 pi"
 }
 
-cat > "$deck" <<HEAD
-pi code sweep
-$(deck_prologue)
-.param period=${period_ps}p
-.param swing=0.4
-HEAD
-cat >> "$deck" <<'DECK'
+# DECK PARTS
+deck_head() {
+  echo "$1"
+  deck_prologue
+  echo ".param period=${period_ps}p"
+  echo ".param swing=0.4"
+  cat <<'DECK'
 
 * CLOCK LOAD
 * Every clock of the lane drives 40 um of wire, three slicers, two flip-flops and one inverter.
@@ -132,11 +134,12 @@ R90 src90 ck90 {50*rfac}
 R180 src180 ck180 {50*rfac}
 R270 src270 ck270 {50*rfac}
 DECK
+}
 
-{
+deck_paths() {
   echo
   echo "* CODES"
-  code_sources
+  code_sources < "$1"
   echo
   echo "* DATA PATH"
   pi_instance pi_data d pd_p pd_n
@@ -145,7 +148,6 @@ Cw_pdp pd_p 0 {2f*cfac*wl}
 Cw_pdn pd_n 0 {2f*cfac*wl}
 Xc2c_data pd_p pd_n ckd ckdb vc2c 0 cml2cmos
 DECK
-  echo
   if (( paths == 2 )); then
     echo
     echo "* EDGE PATH"
@@ -154,21 +156,57 @@ DECK
 Cw_pep pe_p 0 {2f*cfac*wl}
 Cw_pen pe_n 0 {2f*cfac*wl}
 Xc2c_edge pe_p pe_n cke ckeb vc2c 0 cml2cmos
-Xload_cke cke vdd 0 clock_load
-Xload_ckeb ckeb vdd 0 clock_load
 DECK
   fi
-  cat <<'DECK'
+}
 
-* LOADS
-Xload_ckd ckd vdd 0 clock_load
-Xload_ckdb ckdb vdd 0 clock_load
-DECK
+deck_loads() {
+  echo
+  echo "* LOADS"
+  local clock
+  for clock in ${clocks//,/ }; do
+    clock=${clock#v(}
+    clock=${clock%)}
+    echo "Xload_$clock $clock vdd 0 clock_load"
+  done
+}
+
+# start_state NAME SCHEDULE: operating point of the deck without its clock loads, as .ic lines.
+# Two or more slvt flops on one stopped clock have no operating point that gmin or source
+# stepping finds at -20 C, so the transient starts from this one and the loads settle from zero
+# within the settling periods.
+start_state() {
+  local name=$1 schedule=$2 deck=$SIGNOFF_DIR/$1_op.sp log=$SIGNOFF_DIR/$1_op.log
+  {
+    deck_head "pi operating point without clock loads"
+    deck_paths "$schedule"
+    printf '.control\nop\nprint all\n.endc\n.end\n'
+  } > "$deck"
+  run_ngspice "$deck" "$log"
+  awk '$2 == "=" && $1 !~ /#/ && $3 ~ /^-?[0-9.]+(e[-+]?[0-9]+)?$/ { printf ".ic v(%s)=%s\n", $1, $3 }' "$log" > "$SIGNOFF_DIR/$name.ic"
+  local node
+  for node in iref nb_pi vtt pd_p ckd; do
+    grep -q "^\.ic v($node)=" "$SIGNOFF_DIR/$name.ic" || { echo "no operating point for $node (see $log)" >&2; return 1; }
+  done
+}
+
+# SWEEP DECK
+ticks=$(getconf CLK_TCK)
+cpu_start=$(awk '{print $16 + $17}' /proc/$$/stat)
+schedule=$SIGNOFF_DIR/pi_sweep.codes
+awk -v windows="$windows" -v step="$code_step" -v start="$start_ps" -v hold="$hold_periods" -v period="$period_ps" \
+  'BEGIN { print 0, 0; for (m = 1; m < windows; m++) print start + m * hold * period, m * step }' > "$schedule"
+start_state pi_sweep "$schedule"
+{
+  deck_head "pi code sweep"
+  deck_paths "$schedule"
+  deck_loads
+  echo ".include pi_sweep.ic"
   cat <<DECK
 
 .options maxstep=1p
 .save v(pulse0) ${clocks//,/ } i(vpi) i(vc2c)
-.tran 1p ${end_ps}p
+.tran 1p ${end_ps}p uic
 .control
 run
 let sweep_end_ps = 1e12 * time[length(time) - 1]
@@ -183,13 +221,11 @@ wrdata pi_sweep.txt v(pulse0) ${clocks//,/ }
 .endc
 .end
 DECK
-} >> "$deck"
+} > "$deck"
 
 rm -f "$waves"
-cpu_start=$(awk '{print $16 + $17}' /proc/$$/stat)
 run_ngspice "$deck" "$log"
 cpu_end=$(awk '{print $16 + $17}' /proc/$$/stat)
-ticks=$(getconf CLK_TCK)
 
 reached=$(sed -n 's/^sweep_end_ps = //p' "$log")
 [[ -n $reached ]] && awk -v r="$reached" -v e="$end_ps" 'BEGIN { exit !(r >= e - 0.5) }' \
@@ -210,3 +246,78 @@ for name in pi_power_uw c2c_power_uw; do
   echo "$name = $value"
 done
 awk -v ticks="$ticks" -v used=$(( cpu_end - cpu_start )) 'BEGIN { printf "sweep_cpu_s = %.1f\n", used / ticks }'
+(( table_only )) && exit 0
+
+# BOUNDARY STEPS
+# Each PI steps across 31/32, 63/64, 95/96 and 127/0 and back while the clocks run (the edge PI
+# crosses its boundary when the data PI crosses the one before). The logic updates the codes on
+# clk2g, which rises about 120 ps after ckd in the lane at tt, so every step lands 120 ps after a
+# ckd edge of the old code, and once more half a period later. Each step has five periods, so its
+# new code is steady before the next one lands.
+landings_ps="120 182.5"
+slot_periods=5
+jump_periods=4
+boundary_deck=$SIGNOFF_DIR/pi_boundary.sp
+boundary_log=$SIGNOFF_DIR/pi_boundary.log
+boundary_waves=$SIGNOFF_DIR/pi_boundary.txt
+boundary_schedule=$SIGNOFF_DIR/pi_boundary.codes
+changes=$SIGNOFF_DIR/pi_boundary.changes
+awk -v start="$start_ps" -v period="$period_ps" -v landings="$landings_ps" -v slot="$slot_periods" -v jump="$jump_periods" \
+    -v schedule="$boundary_schedule" -v changes="$changes" '
+  function wrap(x) { x = x % period; return x < 0 ? x + period : x }
+  !/^#/ { ckd[$1] = $2 }
+  END {
+    # the table times ckd from the reference crossing, 12.5 ps into each period
+    count = split(landings, landing, " ")
+    code = 31; t = start
+    print 0, code > schedule
+    for (b = 32; b <= 128; b += 32) {
+      upper = b % 128; lower = b - 1
+      if (code != lower) { print t, lower > schedule; code = lower; t += jump * period }
+      for (j = 1; j <= count; j++)
+        for (direction = 0; direction < 2; direction++) {
+          target = direction == 0 ? upper : lower
+          change = t + wrap(12.5 + ckd[code] + landing[j] - t)
+          printf "%.1f %d\n", change, target > schedule
+          printf "%.1f\n", change > changes
+          code = target; t += slot * period
+        }
+    }
+    print t > (schedule ".end")
+  }' "$table_dir/pi.txt"
+boundary_end_ps=$(cat "$boundary_schedule.end")
+
+start_state pi_boundary "$boundary_schedule"
+{
+  deck_head "pi quadrant boundary steps"
+  deck_paths "$boundary_schedule"
+  deck_loads
+  echo ".include pi_boundary.ic"
+  cat <<DECK
+
+.options maxstep=1p
+.save ${clocks//,/ }
+.tran 1p ${boundary_end_ps}p uic
+.control
+run
+let boundary_end_ps = 1e12 * time[length(time) - 1]
+print boundary_end_ps
+option numdgt=12
+set wr_singlescale
+set wr_vecnames
+wrdata pi_boundary.txt ${clocks//,/ }
+.endc
+.end
+DECK
+} > "$boundary_deck"
+rm -f "$boundary_waves"
+run_ngspice "$boundary_deck" "$boundary_log"
+reached=$(sed -n 's/^boundary_end_ps = //p' "$boundary_log")
+[[ -n $reached ]] && awk -v r="$reached" -v e="$boundary_end_ps" 'BEGIN { exit !(r >= e - 0.5) }' \
+  || { echo "transient stopped at '${reached:-nothing}' of $boundary_end_ps ps (see $boundary_log)" >&2; exit 1; }
+
+# The divider is shown to toggle at 10 GHz at ss, so a high or low time under 50 ps is flagged.
+"$meas_pi" --wave "$boundary_waves" --outputs "$clocks" --vth "$vth" --period-ps "$period_ps" \
+  --changes "$changes" --divider-half-ps 50
+awk -v ticks="$ticks" -v used=$(( $(awk '{print $16 + $17}' /proc/$$/stat) - cpu_end )) \
+  'BEGIN { printf "boundary_cpu_s = %.1f\n", used / ticks }'

@@ -28,7 +28,7 @@ int run(int argc, char** argv)
 {
     const Options options(argc, argv,
                           {"wave", "reference", "reference-vth", "outputs", "vth", "period-ps", "start-ps", "hold-periods", "codes",
-                           "code-step", "table-out", "table", "edge-code-offset"},
+                           "code-step", "table-out", "table", "edge-code-offset", "changes", "divider-half-ps"},
                           {});
     const double period_ps = options.number("period-ps");
     if (!(period_ps > 0.0))
@@ -41,6 +41,28 @@ int run(int argc, char** argv)
             if (options.has(name))
                 throw std::invalid_argument(std::string("--") + name + " belongs to a wave run, not to --table");
         std::fputs(steps_text(read_pi_table(options.text("table")), period_ps).c_str(), stdout);
+        return 0;
+    }
+
+    // CODE CHANGES WHILE RUNNING
+    if (options.has("changes")) {
+        for (const char* name : {"reference", "reference-vth", "start-ps", "hold-periods", "codes", "code-step", "table-out", "edge-code-offset"})
+            if (options.has(name))
+                throw std::invalid_argument(std::string("--") + name + " belongs to a sweep, not to --changes");
+        const double divider_half_ps = options.number("divider-half-ps");
+        if (!(divider_half_ps > 0.0))
+            throw std::invalid_argument("--divider-half-ps must be positive");
+        std::vector<double> changes = read_change_times_ps(options.text("changes"));
+        for (double& t : changes)
+            t *= 1e-12;
+        const std::vector<std::string> outputs = options.list("outputs");
+        const PiGlitches glitches = measure_pi_glitches(read_wave(options.text("wave")), outputs, options.number("vth"), period_ps * 1e-12, changes);
+        const auto position = std::find(outputs.begin(), outputs.end(), glitches.glitch_output) - outputs.begin();
+        std::printf("max_glitch_ps = %.3f\nglitch_change = %d\nglitch_output = %ld\n", glitches.max_glitch_ps, glitches.glitch_change,
+                    static_cast<long>(position));
+        std::printf("min_half_period_ps = %.3f\nhalf_period_change = %d\n", glitches.min_half_period_ps, glitches.half_period_change);
+        std::printf("half_period_below_divider = %d\nedge_slips = %d\ncode_changes = %zu\n",
+                    glitches.min_half_period_ps < divider_half_ps ? 1 : 0, glitches.slips, changes.size());
         return 0;
     }
 

@@ -693,6 +693,87 @@ void test_pi_steps()
     check_throws("pi table with a gap", [] { read_pi_table(cases_dir + "/pi_table_gap.txt"); });
 }
 
+// PI GLITCHES
+
+// Square waves of 125 ps on a 0.5 ps grid to 1500 ps, one pulse per (rise, fall), with the code
+// changes of pi_changes.txt at 400 and 900 ps moving the steady edge by +1 ps each.
+std::vector<std::pair<double, double>> steady_pulses()
+{
+    std::vector<std::pair<double, double>> high;
+    for (int k = -1; k < 12; ++k) {
+        const double rise = 20.0 + 125.0 * k + (k >= 4 ? 1.0 : 0.0) + (k >= 8 ? 1.0 : 0.0);
+        high.emplace_back(rise, rise + 62.5);
+    }
+    return high;
+}
+
+Wave glitch_wave(const std::vector<std::vector<std::pair<double, double>>>& outputs)
+{
+    std::vector<double> ps;
+    std::vector<double> seconds;
+    for (int i = 0; i <= 3000; ++i) {
+        ps.push_back(0.5 * i);
+        seconds.push_back(0.5e-12 * i);
+    }
+    std::vector<std::vector<double>> columns{seconds};
+    std::vector<std::string> names{"time"};
+    for (std::size_t o = 0; o < outputs.size(); ++o) {
+        columns.push_back(pulses(ps, outputs[o], 0.0, 0.7));
+        names.push_back("ck" + std::to_string(o));
+    }
+    return Wave(names, columns);
+}
+
+void test_pi_glitches()
+{
+    const std::vector<double> changes{400e-12, 900e-12};
+    const PiGlitches steady = measure_pi_glitches(glitch_wave({steady_pulses()}), {"ck0"}, 0.35, 125e-12, changes);
+    check_near("pi glitch none on steady steps", steady.max_glitch_ps, 0.0, 1e-6);
+    check_near("pi glitch shortest steady half period", steady.min_half_period_ps, 62.5, 1e-6);
+    check("pi glitch no slips on steady steps", steady.slips == 0, "got " + std::to_string(steady.slips));
+
+    // an edge 3 ps beyond the new code after one change and 1.5 ps after the other, both orders
+    for (int larger : {0, 1}) {
+        std::vector<std::pair<double, double>> high = steady_pulses();
+        const std::size_t big = larger == 0 ? 5 : 9;
+        const std::size_t small = larger == 0 ? 9 : 5;
+        high[big].first += 3.0;
+        high[small].first += 1.5;
+        const PiGlitches moved = measure_pi_glitches(glitch_wave({steady_pulses(), high}), {"ck0", "ck1"}, 0.35, 125e-12, changes);
+        const std::string label = " (larger at change " + std::to_string(larger) + ")";
+        check_near("pi glitch moved edge" + label, moved.max_glitch_ps, 3.0, 1e-6);
+        check("pi glitch change" + label, moved.glitch_change == larger, "got " + std::to_string(moved.glitch_change));
+        check("pi glitch output" + label, moved.glitch_output == "ck1", "got " + moved.glitch_output);
+        check_near("pi glitch moved edge keeps its half period" + label, moved.min_half_period_ps, 59.5, 1e-6);
+        check("pi glitch half period change" + label, moved.half_period_change == larger,
+              "got " + std::to_string(moved.half_period_change));
+    }
+
+    // a high time cut to 40 ps, and a missing pulse
+    std::vector<std::pair<double, double>> runt = steady_pulses();
+    runt[5].second = runt[5].first + 40.0;
+    const PiGlitches cut = measure_pi_glitches(glitch_wave({runt}), {"ck0"}, 0.35, 125e-12, changes);
+    check_near("pi glitch short high", cut.max_glitch_ps, 22.5, 1e-6);
+    check_near("pi glitch shortest half period", cut.min_half_period_ps, 40.0, 1e-6);
+    check("pi glitch short high at the first change", cut.half_period_change == 0);
+    std::vector<std::pair<double, double>> missing = steady_pulses();
+    missing.erase(missing.begin() + 9);
+    const PiGlitches slipped = measure_pi_glitches(glitch_wave({missing}), {"ck0"}, 0.35, 125e-12, changes);
+    check("pi glitch missing edge counted", slipped.slips == 1, "got " + std::to_string(slipped.slips));
+
+    const Wave plain = glitch_wave({steady_pulses()});
+    check_throws("pi glitch unknown output", [&] { measure_pi_glitches(plain, {"ck9"}, 0.35, 125e-12, changes); });
+    check_throws("pi glitch change before the first edge", [&] { measure_pi_glitches(plain, {"ck0"}, 0.35, 125e-12, {10e-12}); });
+    check_throws("pi glitch change too near the end", [&] { measure_pi_glitches(plain, {"ck0"}, 0.35, 125e-12, {1300e-12}); });
+    check_throws("pi glitch no changes", [&] { measure_pi_glitches(plain, {"ck0"}, 0.35, 125e-12, {}); });
+    check_throws("pi glitch no edges", [&] { measure_pi_glitches(plain, {"ck0"}, 0.9, 125e-12, changes); });
+    const std::vector<double> read = read_change_times_ps(cases_dir + "/pi_changes.txt");
+    check("pi changes read", read.size() == 2 && read[0] == 400.0 && read[1] == 900.0);
+    check_throws("pi changes garbled", [] { read_change_times_ps(cases_dir + "/pi_changes_garbled.txt"); });
+    check_throws("pi changes backwards", [] { read_change_times_ps(cases_dir + "/pi_changes_backward.txt"); });
+    check_throws("pi changes missing", [] { read_change_times_ps(cases_dir + "/pi_changes_absent.txt"); });
+}
+
 void write_wave_file(const std::string& path, const Wave& wave)
 {
     std::ofstream out(path);
@@ -1047,6 +1128,26 @@ void test_meas_pi()
     check_fails("meas_pi unknown column", tool + " --wave " + wave + " --outputs ckd,ckdb,cky,ckeb" + timing + " --code-step 1 --table-out " + out);
     check_fails("meas_pi garbled table", tool + " --table " + cases_dir + "/pi_table_garbled.txt --period-ps 125");
     check_fails("meas_pi table with wave options", tool + " --table " + planted + " --period-ps 125 --vth 0.35");
+
+    const std::string glitch_wave_path = scratch_dir + "/pi_glitch_wave.txt";
+    std::vector<std::pair<double, double>> late_edge = steady_pulses();
+    late_edge[9].first += 2.0;
+    write_wave_file(glitch_wave_path, glitch_wave({steady_pulses(), late_edge}));
+    const std::string boundary = tool + " --wave " + glitch_wave_path + " --outputs ck0,ck1 --vth 0.35 --period-ps 125";
+    const std::string glitch_options = " --changes " + cases_dir + "/pi_changes.txt --divider-half-ps 50";
+    const ToolRun glitch = run_tool(boundary + glitch_options);
+    check("meas_pi glitch runs", glitch.status == 0 && glitch.clean);
+    check_near("meas_pi glitch", value_of(glitch, "max_glitch_ps"), 2.0, 1e-3);
+    check_near("meas_pi glitch change", value_of(glitch, "glitch_change"), 1, 0);
+    check_near("meas_pi glitch output", value_of(glitch, "glitch_output"), 1, 0);
+    check_near("meas_pi glitch shortest half period", value_of(glitch, "min_half_period_ps"), 60.5, 1e-3);
+    check_near("meas_pi glitch half period kept for the divider", value_of(glitch, "half_period_below_divider"), 0, 0);
+    const ToolRun strict = run_tool(boundary + " --changes " + cases_dir + "/pi_changes.txt --divider-half-ps 61");
+    check_near("meas_pi glitch half period below the divider", value_of(strict, "half_period_below_divider"), 1, 0);
+    check_fails("meas_pi glitch garbled changes", boundary + " --changes " + cases_dir + "/pi_changes_garbled.txt --divider-half-ps 50");
+    check_fails("meas_pi glitch without divider", boundary + " --changes " + cases_dir + "/pi_changes.txt");
+    check_fails("meas_pi glitch with sweep options", boundary + glitch_options + " --codes 2");
+    check_fails("meas_pi glitch garbled wave", tool + " --wave " + cases_dir + "/meas_wave_garbled.txt --outputs ck0 --vth 0.35 --period-ps 125" + glitch_options);
 }
 
 }  // namespace
@@ -1070,7 +1171,8 @@ int main(int argc, char** argv)
     const std::vector<std::pair<const char*, void (*)()>> groups{
         {"prbs", test_prbs}, {"wave", test_wave},       {"bits", test_bits},         {"eye", test_eye},
         {"votes", test_votes}, {"energy", test_energy}, {"slack", test_slack}, {"tx_pwl", test_tx_pwl},
-        {"meas_lane", test_meas_lane}, {"meas_slack", test_meas_slack}, {"pi_steps", test_pi_steps}, {"meas_pi", test_meas_pi}};
+        {"meas_lane", test_meas_lane}, {"meas_slack", test_meas_slack}, {"pi_steps", test_pi_steps}, {"pi_glitches", test_pi_glitches},
+        {"meas_pi", test_meas_pi}};
     for (const auto& group : groups) {
         try {
             group.second();

@@ -84,6 +84,93 @@ PiMeasured measure_pi_sweep(const Wave& wave, const PiSweep& sweep)
     return result;
 }
 
+PiGlitches measure_pi_glitches(const Wave& wave, const std::vector<std::string>& outputs, double vth, double period_s,
+                               const std::vector<double>& changes_s)
+{
+    if (!(period_s > 0.0) || outputs.empty() || changes_s.empty())
+        throw std::invalid_argument("PI glitches need a positive period, outputs and code changes");
+    const double period = period_s;
+    PiGlitches result{0.0, -1, "", period * 1e12, -1, "", 0};
+    for (const std::string& name : outputs) {
+        const std::vector<double> rise = wave.rising(name, vth);
+        const std::vector<double> fall = wave.falling(name, vth);
+        for (std::size_t c = 0; c < changes_s.size(); ++c) {
+            const double change = changes_s[c];
+            const std::string where = name + " at the change at " + std::to_string(change * 1e12) + " ps";
+
+            // steady edges of the old and new code
+            const auto after_change = std::lower_bound(rise.begin(), rise.end(), change);
+            if (after_change == rise.begin() || *(after_change - 1) < change - period)
+                throw std::runtime_error("no rising edge of " + where + " within the period before it");
+            const double old_rise = *(after_change - 1);
+            std::vector<double> between;
+            double new_rise = -1.0;
+            for (double r : rise) {
+                if (r > old_rise + 0.5 * period && r <= old_rise + 1.5 * period)
+                    between.push_back(r);
+                if (r > old_rise + 1.5 * period && r <= old_rise + 2.5 * period && new_rise < 0.0)
+                    new_rise = r;
+            }
+            const auto fall_after = [&](double t) {
+                const auto f = std::upper_bound(fall.begin(), fall.end(), t);
+                if (f == fall.end() || *f - t >= period)
+                    throw std::runtime_error("no falling edge of " + where + " within a period after " + std::to_string(t * 1e12) + " ps");
+                return *f;
+            };
+            const auto fall_before = [&](double t) {
+                const auto f = std::lower_bound(fall.begin(), fall.end(), t);
+                if (f == fall.begin() || t - *(f - 1) >= period)
+                    throw std::runtime_error("no falling edge of " + where + " within a period before " + std::to_string(t * 1e12) + " ps");
+                return *(f - 1);
+            };
+            if (new_rise < 0.0)
+                throw std::runtime_error("no steady rising edge of " + where + " 1.5 to 2.5 periods after the old one");
+            const double new_fall = fall_after(new_rise);
+            const auto next_rise = std::upper_bound(rise.begin(), rise.end(), new_fall);
+            if (next_rise == rise.end() || *next_rise - new_fall >= period)
+                throw std::runtime_error("no steady low time of " + where + " after the new edge");
+            const double high = std::min(fall_after(old_rise) - old_rise, new_fall - new_rise);
+            const double low = std::min(old_rise - fall_before(old_rise), *next_rise - new_fall);
+            const double shift = signed_wrap(new_rise - old_rise, period);
+
+            // moved edges
+            double glitch = 0.0;
+            if (between.size() != 1)
+                ++result.slips;
+            for (double r : between) {
+                const double moved = signed_wrap(r - old_rise, period);
+                glitch = std::max({glitch, moved - std::max(0.0, shift), std::min(0.0, shift) - moved});
+            }
+
+            // half periods from the old steady edge to the new one
+            std::vector<std::pair<double, bool>> crossings;  // time, rising
+            for (double r : rise)
+                if (r >= old_rise && r <= new_rise)
+                    crossings.emplace_back(r, true);
+            for (double f : fall)
+                if (f > old_rise && f < new_rise)
+                    crossings.emplace_back(f, false);
+            std::sort(crossings.begin(), crossings.end());
+            for (std::size_t k = 0; k + 1 < crossings.size(); ++k) {
+                const double half = crossings[k + 1].first - crossings[k].first;
+                glitch = std::max(glitch, (crossings[k].second ? high : low) - half);
+                if (half * 1e12 < result.min_half_period_ps) {
+                    result.min_half_period_ps = half * 1e12;
+                    result.half_period_change = static_cast<int>(c);
+                    result.half_period_output = name;
+                }
+            }
+
+            if (result.glitch_change < 0 || glitch * 1e12 > result.max_glitch_ps) {
+                result.max_glitch_ps = glitch * 1e12;
+                result.glitch_change = static_cast<int>(c);
+                result.glitch_output = name;
+            }
+        }
+    }
+    return result;
+}
+
 std::vector<PiEdges> fill_codes(const std::vector<PiEdges>& measured, int codes, int step, double period_ps)
 {
     if (step < 1 || codes < 2 || codes % step != 0)
@@ -158,12 +245,15 @@ std::vector<double> column_of(const std::vector<PiEdges>& table, std::size_t col
 
 // TABLE FILES
 
-std::vector<PiEdges> read_pi_table(const std::string& path)
+namespace {
+
+// Rows of numbers with their line numbers, skipping blank and comment lines.
+std::vector<std::pair<int, std::vector<double>>> numeric_rows(const std::string& path, const std::string& what)
 {
     std::ifstream in(path);
     if (!in)
-        throw std::runtime_error("cannot read PI table " + path);
-    std::vector<PiEdges> table;
+        throw std::runtime_error("cannot read " + what + " " + path);
+    std::vector<std::pair<int, std::vector<double>>> rows;
     std::string line;
     int number = 0;
     while (std::getline(in, line)) {
@@ -179,6 +269,17 @@ std::vector<PiEdges> read_pi_table(const std::string& path)
                 throw std::runtime_error(path + ":" + std::to_string(number) + ": not a number: " + token);
             values.push_back(value);
         }
+        rows.emplace_back(number, values);
+    }
+    return rows;
+}
+
+}  // namespace
+
+std::vector<PiEdges> read_pi_table(const std::string& path)
+{
+    std::vector<PiEdges> table;
+    for (const auto& [number, values] : numeric_rows(path, "PI table")) {
         if (values.size() != 5)
             throw std::runtime_error(path + ":" + std::to_string(number) + ": expected code and four times");
         if (values[0] != static_cast<double>(table.size()))
@@ -188,6 +289,21 @@ std::vector<PiEdges> read_pi_table(const std::string& path)
     if (table.size() < 2)
         throw std::runtime_error("PI table " + path + " has fewer than two codes");
     return table;
+}
+
+std::vector<double> read_change_times_ps(const std::string& path)
+{
+    std::vector<double> times;
+    for (const auto& [number, values] : numeric_rows(path, "code changes")) {
+        if (values.size() != 1)
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": expected one change time in ps");
+        if (!times.empty() && !(values[0] > times.back()))
+            throw std::runtime_error(path + ":" + std::to_string(number) + ": change times must rise");
+        times.push_back(values[0]);
+    }
+    if (times.empty())
+        throw std::runtime_error("no code changes in " + path);
+    return times;
 }
 
 void write_pi_table(const std::string& path, const std::vector<PiEdges>& table, const std::string& comment)

@@ -40,7 +40,25 @@ struct PiSteps {
     int min_code;
 };
 
+// Code changes that land while the clocks run. Each output is judged from its last rising edge
+// before a change (the old code) to its rising edge 1.5 to 2.5 periods later (the new code),
+// which must be steady by then, with exactly one rising edge in between.
+struct PiGlitches {
+    double max_glitch_ps;       // edge movement beyond the two steady edges, or a half period shortened below both
+    int glitch_change;          // index of the change with the largest glitch
+    std::string glitch_output;
+    double min_half_period_ps;  // shortest high or low time around any change
+    int half_period_change;
+    std::string half_period_output;
+    int slips;                  // output and change pairs without exactly one rising edge in between
+};
+
 PiMeasured measure_pi_sweep(const Wave& wave, const PiSweep& sweep);
+
+PiGlitches measure_pi_glitches(const Wave& wave, const std::vector<std::string>& outputs, double vth, double period_s,
+                               const std::vector<double>& changes_s);
+
+std::vector<double> read_change_times_ps(const std::string& path);
 
 // Every code from the rows measured at codes 0, step, 2 step, ..., by linear
 // interpolation around the circle of one period.

@@ -79,6 +79,16 @@ the run that showed them and come from the schematic (transistors) unless marked
 - **The PI stepped backwards at quadrant boundaries at ss, and cml2cmos duty drifted to 47.5 %.**
   The sweep showed 3 backward steps (down to −0.25 ps) at codes 32, 64 and 96, while static runs
   put the same codes 1.06 ps apart (`benches/pi.sh` at ss). The cause and fix are below.
+- **The PI bench found no operating point at ff.** Gmin stepping, source stepping and the
+  transient operating point all failed at −20 °C, and ngspice named `iref`, which only carried the
+  NaN that spread from elsewhere. The bias cell, both PIs and cml2cmos solve alone at ff (iref at
+  0.383 V). The clock loads do not. Two slvt flops on one clock held at 0 V fail on their own,
+  while one solves, and a single flop fails at 4 of 14 clock levels from 0 to 0.7 V at −20 °C,
+  at 1 of 14 at −16 °C and at none from −15 °C up (scratch operating-point decks, ff models).
+  Holding the loads' clocks at a rail with sources, or every flop latch node, slicer output and
+  cml2cmos latch node with `.ic`, did not help. The bench now solves the operating point without
+  the clock loads and starts the transient from it with `uic`, as the lane does. The loads come up
+  from zero within the six settling periods. The figures are in the sweep entry below.
 
 ## Flip-flops, mux, divider, retimer and demux
 
