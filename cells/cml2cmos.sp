@@ -1,7 +1,7 @@
 .subckt cml2cmos inp inn outp outn vdd vss
 
 * SELF-BIASED INPUT INVERTERS
-Ccp inp ap {20f*cfac}
+Ccp inp ap {20f*cfac} $ large against the inverter gate, so little of the PI swing is lost
 Ccn inn an {20f*cfac}
 Rfp ap bp {40k*rfac} $ holds each input at its own trip point, which sets the duty cycle
 Rfn an bn {40k*rfac}

@@ -1,8 +1,8 @@
 .subckt pi_unit w si sq nbias vdd vss
 Nsrc tail nbias vss vss nmos_rvt l=20n nfin=7 adej=6.426e-15 asej=6.426e-15 pdej=4.46e-07 psej=4.46e-07 $ 7 fins give 25 uA at tt, one more than the 6-fin reference because the tail sits below its diode voltage
 Nsq sq w tail vss nmos_lvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07 $ lvt and 4 fins keep the switch drop near 40 mV
-Nsi si wb tail vss nmos_lvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
-Nwb_n wb w vss vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nsi si wb tail vss nmos_lvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07 $ matches Nsq
+Nwb_n wb w vss vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07 $ one switch gate to drive, and the code is static
 Nwb_p wb w vdd vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
 Cw_tail tail vss {0.15f*cfac*wl}
 Cw_wb wb vss {0.15f*cfac*wl}
@@ -11,7 +11,7 @@ Cw_wb wb vss {0.15f*cfac*wl}
 .subckt pi ck0 ck90 ck180 ck270 s1 s0 w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 outp outn nbias vdd vss
 
 * QUADRANT POLARITY
-Ninv_s0n s0b s0 vss vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Ninv_s0n s0b s0 vss vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07 $ minimum, it drives four gates of a static control
 Ninv_s0p s0b s0 vdd vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
 Ninv_s1n s1b s1 vss vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
 Ninv_s1p s1b s1 vdd vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
@@ -39,7 +39,7 @@ Nqp outn qp sq vss nmos_slvt l=20n nfin=4 nf=8 adej=1.469e-14 asej=1.836e-14 pde
 Nqn outp qn sq vss nmos_slvt l=20n nfin=4 nf=8 adej=1.469e-14 asej=1.836e-14 pdej=1.136e-06 psej=1.42e-06
 
 * LOADS
-Rp vdd outp {420*rfac}
+Rp vdd outp {420*rfac} $ 0.8 mA of all 32 units gives about 0.34 V of swing
 Rn vdd outn {420*rfac}
 Cp outp vss {40f*cfac} $ sets the output time constant that smooths the I and Q sum
 Cn outn vss {40f*cfac}
