@@ -89,8 +89,7 @@ deck_head() {
 
 * CLOCK LOAD
 * Every clock of the lane drives 40 um of wire, three slicers, two flip-flops and one inverter.
-* The slicers see a small fixed input, so they resolve on every cycle. The flops hold d at vss,
-* because a d between the rails leaves the operating point without a solution.
+* The slicers see a small fixed input, so they resolve on every cycle. The flops hold d at vss.
 .subckt clock_load clk vdd vss
 Cwire clk vss {8f*cfac*wl}
 Xs0 sip sin sref sref clk sq0 sqb0 vdd vss slicer

@@ -749,11 +749,18 @@ void test_pi_glitches()
               "got " + std::to_string(moved.half_period_change));
     }
 
+    // a change that lands just before an edge moves the edge after it first
+    std::vector<std::pair<double, double>> second_edge = steady_pulses();
+    second_edge[6].first -= 2.0;
+    const PiGlitches later = measure_pi_glitches(glitch_wave({second_edge}), {"ck0"}, 0.35, 125e-12, changes);
+    check_near("pi glitch on the second edge after a change", later.max_glitch_ps, 1.0, 1e-6);
+    check("pi glitch on the second edge at the first change", later.glitch_change == 0);
+
     // a high time cut to 40 ps, and a missing pulse
     std::vector<std::pair<double, double>> runt = steady_pulses();
     runt[5].second = runt[5].first + 40.0;
     const PiGlitches cut = measure_pi_glitches(glitch_wave({runt}), {"ck0"}, 0.35, 125e-12, changes);
-    check_near("pi glitch short high", cut.max_glitch_ps, 22.5, 1e-6);
+    check_near("pi glitch short high", cut.max_glitch_ps, 21.5, 1e-6);
     check_near("pi glitch shortest half period", cut.min_half_period_ps, 40.0, 1e-6);
     check("pi glitch short high at the first change", cut.half_period_change == 0);
     std::vector<std::pair<double, double>> missing = steady_pulses();

@@ -106,9 +106,9 @@ PiGlitches measure_pi_glitches(const Wave& wave, const std::vector<std::string>&
             std::vector<double> between;
             double new_rise = -1.0;
             for (double r : rise) {
-                if (r > old_rise + 0.5 * period && r <= old_rise + 1.5 * period)
+                if (r > old_rise + 0.5 * period && r <= old_rise + 2.5 * period)
                     between.push_back(r);
-                if (r > old_rise + 1.5 * period && r <= old_rise + 2.5 * period && new_rise < 0.0)
+                if (r > old_rise + 2.5 * period && r <= old_rise + 3.5 * period && new_rise < 0.0)
                     new_rise = r;
             }
             const auto fall_after = [&](double t) {
@@ -124,7 +124,7 @@ PiGlitches measure_pi_glitches(const Wave& wave, const std::vector<std::string>&
                 return *(f - 1);
             };
             if (new_rise < 0.0)
-                throw std::runtime_error("no steady rising edge of " + where + " 1.5 to 2.5 periods after the old one");
+                throw std::runtime_error("no steady rising edge of " + where + " 2.5 to 3.5 periods after the old one");
             const double new_fall = fall_after(new_rise);
             const auto next_rise = std::upper_bound(rise.begin(), rise.end(), new_fall);
             if (next_rise == rise.end() || *next_rise - new_fall >= period)
@@ -135,7 +135,7 @@ PiGlitches measure_pi_glitches(const Wave& wave, const std::vector<std::string>&
 
             // moved edges
             double glitch = 0.0;
-            if (between.size() != 1)
+            if (between.size() != 2)
                 ++result.slips;
             for (double r : between) {
                 const double moved = signed_wrap(r - old_rise, period);
@@ -153,7 +153,7 @@ PiGlitches measure_pi_glitches(const Wave& wave, const std::vector<std::string>&
             std::sort(crossings.begin(), crossings.end());
             for (std::size_t k = 0; k + 1 < crossings.size(); ++k) {
                 const double half = crossings[k + 1].first - crossings[k].first;
-                glitch = std::max(glitch, (crossings[k].second ? high : low) - half);
+                glitch = std::max(glitch, (crossings[k].second ? high : low) - std::abs(shift) - half);
                 if (half * 1e12 < result.min_half_period_ps) {
                     result.min_half_period_ps = half * 1e12;
                     result.half_period_change = static_cast<int>(c);

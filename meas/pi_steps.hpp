@@ -41,16 +41,17 @@ struct PiSteps {
 };
 
 // Code changes that land while the clocks run. Each output is judged from its last rising edge
-// before a change (the old code) to its rising edge 1.5 to 2.5 periods later (the new code),
-// which must be steady by then, with exactly one rising edge in between.
+// before a change (the old code) to its rising edge 2.5 to 3.5 periods later (the new code),
+// which must be steady by then, with exactly two rising edges in between. A change that lands
+// just before an edge first moves the edge after it, so both edges count as moving.
 struct PiGlitches {
-    double max_glitch_ps;       // edge movement beyond the two steady edges, or a half period shortened below both
+    double max_glitch_ps;       // edge movement beyond the two steady edges, or a half period shortened by more than the step
     int glitch_change;          // index of the change with the largest glitch
     std::string glitch_output;
     double min_half_period_ps;  // shortest high or low time around any change
     int half_period_change;
     std::string half_period_output;
-    int slips;                  // output and change pairs without exactly one rising edge in between
+    int slips;                  // output and change pairs without exactly two rising edges in between
 };
 
 PiMeasured measure_pi_sweep(const Wave& wave, const PiSweep& sweep);

@@ -88,7 +88,10 @@ the run that showed them and come from the schematic (transistors) unless marked
   Holding the loads' clocks at a rail with sources, or every flop latch node, slicer output and
   cml2cmos latch node with `.ic`, did not help. The bench now solves the operating point without
   the clock loads and starts the transient from it with `uic`, as the lane does. The loads come up
-  from zero within the six settling periods. The figures are in the sweep entry below.
+  from zero within the six settling periods. The sweep then has no backward step at any corner,
+  with a largest step of 1.44 ps at tt, 2.01 ps at ss and 1.57 ps at ff and the duty within 48.3
+  to 50.9 % (`benches/pi.sh` at each corner, transistors). The ss figure is the one recorded
+  before, and tt was 1.51 ps, last measured before the flops in the clock loads changed.
 
 ## Flip-flops, mux, divider, retimer and demux
 

@@ -99,6 +99,17 @@ The eye is sampled at T + m · P + A and T + m · P + B for every whole period u
 It prints `nonmonotonic_steps`, `max_step_ps`, `min_step_ps` (the 127 to 0 wrap included, with
 their codes), `data_edge_delay_ps` and the duty figures.
 
+With `--changes FILE --divider-half-ps D` it reads instead the boundary run of the same bench, in
+which the codes change while the clocks run, one change time (ps) a line in the file. For each
+output and change, the steady edges are the last rising edge before the change (old code) and the
+rising edge 2.5 to 3.5 periods after that one (new code), and exactly two rising edges must lie in
+between. A glitch is the movement of those edges beyond the span of the two steady edges, or the
+amount by which a high or low time between the steady edges falls short of the shorter steady one
+by more than the step between the two codes.
+It prints `max_glitch_ps` with its change index and output position, `min_half_period_ps`,
+`half_period_below_divider` (1 when that half period is under D), `edge_slips` (pairs without
+exactly two edges in between) and `code_changes`.
+
 ## meas_slack
 
 `meas_slack` reads the DFE slack bench. For every capture edge of a flop it finds the last crossing
@@ -124,4 +135,6 @@ Each function is tested against a known answer that a factor of 2, a swapped edg
 - Sub-eyes of 60 and 140 mV with off-centre thresholds, in both orders, a closed sub-eye, and alignment at positive and negative lags.
 - Votes of 3 early and 2 late, and the reverse.
 - Energies from a known current, inside a window, with a voltage column and with the opposite sign.
+- PI glitches of 3 and 1.5 ps planted after two changes, in both orders, a high time cut to 40 ps, a
+  missing edge, and change files that are garbled, out of order or absent.
 - `tx_pwl` levels and edge positions, inverted and seeded, and `meas_lane` errors, latency, votes, energy and eye on the synthetic lane, with each garbled input failing.
