@@ -91,7 +91,10 @@ the run that showed them and come from the schematic (transistors) unless marked
   from zero within the six settling periods. The sweep then has no backward step at any corner,
   with a largest step of 1.44 ps at tt, 2.01 ps at ss and 1.57 ps at ff and the duty within 48.3
   to 50.9 % (`benches/pi.sh` at each corner, transistors). The ss figure is the one recorded
-  before, and tt was 1.51 ps, last measured before the flops in the clock loads changed.
+  before. At tt the earlier bench, which still solves its operating point there, gives 1.50 ps on
+  the same cells, and every step but one agrees within 0.01 ps. The one that moves is the wrap
+  from 127 to 0, because code 0 is the first window and still carries about 0.05 ps of the loads'
+  start. More settling periods would remove it and have not been run.
 
 ## Flip-flops, mux, divider, retimer and demux
 
