@@ -19,10 +19,17 @@ Vdd vdd 0 {vdd}
 Iref 0 iref 25u
 Rref iref 0 1meg
 Cref iref 0 10f
-Rsp srcp cp {50*rfac}
-Rsn srcn cn {50*rfac}
-Ccp cp padp 100n
-Ccn cn padn 100n
+NET
+  if [[ ${1:-ac} == dc ]]; then
+    echo "Rsp srcp padp {50*rfac}"
+    echo "Rsn srcn padn {50*rfac}"
+  else
+    echo "Rsp srcp cp {50*rfac}"
+    echo "Rsn srcn cn {50*rfac}"
+    echo "Ccp cp padp 100n"
+    echo "Ccn cn padn 100n"
+  fi
+  cat <<NET
 Xterm padp padn vtt 0 rx_term
 Xbias iref vtt nb_ctle nb_pi nb_c2c nb_dac vdd 0 bias
 Vb1 b1 0 {vdd*sel1}
@@ -41,37 +48,55 @@ NET
   fi
 }
 
-# CTLE RESPONSE
-deck=$dir/frontend_ac.sp
-{
-  echo "front end ac response"
-  deck_prologue
-  echo ".param sel1=0 sel0=0"
-  echo "Vsp srcp 0 dc 0 ac 0.5"
-  echo "Vsn srcn 0 dc 0 ac 0.5 180"
-  front_end
-  echo ".control"
+# CTLE AT EACH BOOST
+# ctle_deck NAME TITLE COUPLING SOURCES ANALYSIS VECTORS: one deck that runs ANALYSIS at every boost
+# and writes the vectors (given as "name = expression" lines) to NAME_bB.raw
+ctle_deck() {
+  local name=$1 title=$2 coupling=$3 sources=$4 analysis=$5 vectors=$6 b
+  {
+    echo "$title"
+    deck_prologue
+    echo ".param sel1=0 sel0=0"
+    echo "$sources"
+    front_end "$coupling"
+    echo ".control"
+    for b in 0 1 2 3; do
+      echo "alterparam sel1=$((b >> 1))"
+      echo "alterparam sel0=$((b & 1))"
+      echo "reset"
+      echo "$analysis"
+      sed 's/^/let /' <<<"$vectors"
+      echo "wrdata ${name}_b$b.raw $(awk '{ printf "%s ", $1 }' <<<"$vectors")"
+    done
+    echo ".endc"
+    echo ".end"
+  } > "$dir/frontend_$name.sp"
+  rm -f "$dir/${name}"_b?.raw
+  run_ngspice "$dir/frontend_$name.sp" "$dir/frontend_$name.log"
+}
+
+# ctle_tables NAME FIELDS ROWS HEADER COLUMNS: checks each raw file and writes NAME_bB.txt
+ctle_tables() {
+  local name=$1 fields=$2 rows=$3 header=$4 columns=$5 b raw count
   for b in 0 1 2 3; do
-    echo "alterparam sel1=$((b >> 1))"
-    echo "alterparam sel0=$((b & 1))"
-    echo "reset"
-    echo "ac dec 50 10meg 100g"
-    echo "let h = (v(outp) - v(outn)) / (v(padp) - v(padn))"
-    echo "wrdata ctle_b$b.raw h"
+    raw=$dir/${name}_b$b.raw
+    [[ -s $raw ]] || fail "no $name data for boost $b"
+    count=$(awk -v n="$fields" 'NF == n' "$raw" | wc -l)
+    (( count == rows )) || fail "${name}_b$b has $count rows, expected $rows"
+    { echo "# $header, boost $b, corner $SIGNOFF_CORNER"
+      awk -v n="$fields" "NF == n { print $columns }" "$raw"; } > "$out/${name}_b$b.txt"
   done
-  echo ".endc"
-  echo ".end"
-} > "$deck"
-rm -f "$dir"/ctle_b?.raw
-run_ngspice "$deck" "$dir/frontend_ac.log"
-for b in 0 1 2 3; do
-  raw=$dir/ctle_b$b.raw
-  [[ -s $raw ]] || fail "no ac data for boost $b"
-  rows=$(awk 'NF == 3' "$raw" | wc -l)
-  (( rows == 201 )) || fail "ctle_b$b has $rows rows, expected 201"
-  { echo "# f_hz re im of v(outp-outn)/v(padp-padn), boost $b, corner $SIGNOFF_CORNER"
-    awk 'NF == 3 { print $1, $2, $3 }' "$raw"; } > "$out/ctle_b$b.txt"
-done
+}
+
+ctle_deck ctle "front end ac response" ac $'Vsp srcp 0 dc 0 ac 0.5\nVsn srcn 0 dc 0 ac 0.5 180' \
+  "ac dec 50 10meg 100g" "h = (v(outp) - v(outn)) / (v(padp) - v(padn))"
+ctle_tables ctle 3 201 "f_hz re im of v(outp-outn)/v(padp-padn)" '$1, $2, $3'
+
+# The dc sources sit on vtt and drive the pads through the source resistance, because the coupling
+# capacitors block dc. Pads at +-0.4 V cover the swing after the longest run on the long channel.
+ctle_deck ctle_dc "front end dc transfer" dc $'Vd vd 0 dc 0\nEsp srcp vtt vd 0 0.5\nEsn srcn vtt vd 0 -0.5' \
+  "dc vd -0.8 0.8 0.01" $'x = v(padp) - v(padn)\ny = v(outp) - v(outn)'
+ctle_tables ctle_dc 4 161 "v(padp-padn) v(outp-outn) at dc" '$2, $4'
 
 # DAC TRANSFER
 # Every code gets a fresh operating point (alterparam, reset, op), because Newton seeded from the

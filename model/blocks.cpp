@@ -155,6 +155,93 @@ std::complex<double> CtleTable::at(double f) const
     return std::polar(std::pow(10.0, gain / 20), phase);
 }
 
+// CTLE DC TRANSFER
+// The small-signal slope and offset come from the rows within 25 mV of zero, and the level from
+// a scan in log steps refined by golden section.
+Saturation fit_saturation(const std::vector<double>& x, const std::vector<double>& y)
+{
+    if (x.size() != y.size())
+        throw std::invalid_argument("saturation fit needs one output per input");
+    double n = 0, sx = 0, sy = 0, sxx = 0, sxy = 0;
+    for (std::size_t i = 0; i < x.size(); ++i) {
+        if (std::abs(x[i]) > 0.025)
+            continue;
+        n += 1;
+        sx += x[i];
+        sy += y[i];
+        sxx += x[i] * x[i];
+        sxy += x[i] * y[i];
+    }
+    if (n < 3 || !(n * sxx - sx * sx > 0))
+        throw std::invalid_argument("saturation fit needs three rows within 25 mV of zero");
+    Saturation fit;
+    fit.gain = (n * sxy - sx * sy) / (n * sxx - sx * sx);
+    fit.offset_v = (sy - fit.gain * sx) / n;
+    if (!(fit.gain > 0))
+        throw std::invalid_argument("dc transfer does not rise through zero");
+
+    auto error = [&](double log_level) {
+        const double level = std::exp(log_level);
+        double sum = 0;
+        for (std::size_t i = 0; i < x.size(); ++i) {
+            const double d = fit.gain * compress(x[i], level) + fit.offset_v - y[i];
+            sum += d * d;
+        }
+        return sum;
+    };
+    const double low = std::log(0.02);
+    const double high = std::log(50.0);
+    const int steps = 200;
+    int best = 0;
+    for (int k = 1; k <= steps; ++k)
+        if (error(low + (high - low) * k / steps) < error(low + (high - low) * best / steps))
+            best = k;
+    double a = low + (high - low) * std::max(best - 1, 0) / steps;
+    double b = low + (high - low) * std::min(best + 1, steps) / steps;
+    const double ratio = (std::sqrt(5.0) - 1) / 2;
+    for (int k = 0; k < 60; ++k) {
+        const double c = b - ratio * (b - a);
+        const double d = a + ratio * (b - a);
+        if (error(c) < error(d))
+            b = d;
+        else
+            a = c;
+    }
+    fit.level_v = std::exp((a + b) / 2);
+    fit.rms_v = std::sqrt(error((a + b) / 2) / static_cast<double>(x.size()));
+    return fit;
+}
+
+Saturation load_saturation(const std::string& path)
+{
+    std::vector<double> x, y;
+    double peak = 0;
+    for (const auto& line : read_lines(path)) {
+        const auto row = numbers(line, 2, path);
+        if (!x.empty() && !(row[0] > x.back()))
+            throw std::runtime_error(path + ":" + std::to_string(line.number) + ": inputs must rise");
+        if (!y.empty() && !(row[1] > y.back()))
+            throw std::runtime_error(path + ":" + std::to_string(line.number) + ": output does not rise with the input");
+        x.push_back(row[0]);
+        y.push_back(row[1]);
+        peak = std::max(peak, std::abs(row[1]));
+    }
+    if (x.size() < 21)
+        throw std::runtime_error(path + ": fewer than 21 rows");
+    if (x.front() > -0.3 || x.back() < 0.3)
+        throw std::runtime_error(path + ": must span -0.3 V to 0.3 V at least");
+    Saturation fit;
+    try {
+        fit = fit_saturation(x, y);
+    } catch (const std::exception& error) {
+        throw std::runtime_error(path + ": " + error.what());
+    }
+    // A transfer that a tanh cannot follow would hand the model a wrong level
+    if (fit.rms_v > 0.02 * peak)
+        throw std::runtime_error(path + ": dc transfer departs from a tanh by " + std::to_string(1e3 * fit.rms_v) + " mV rms");
+    return fit;
+}
+
 // CODES
 int signed_code(unsigned sign_magnitude)
 {
@@ -174,8 +261,11 @@ Blocks load_blocks(const std::string& dir)
 {
     Blocks blocks;
 
-    for (int boost = 0; boost < 4; ++boost)
-        blocks.ctle[static_cast<std::size_t>(boost)] = load_ctle(dir + "/ctle_b" + std::to_string(boost) + ".txt");
+    for (int boost = 0; boost < 4; ++boost) {
+        const auto index = static_cast<std::size_t>(boost);
+        blocks.ctle[index] = load_ctle(dir + "/ctle_b" + std::to_string(boost) + ".txt");
+        blocks.ctle_saturation_v[index] = load_saturation(dir + "/ctle_dc_b" + std::to_string(boost) + ".txt").level_v;
+    }
 
     const std::string dac_path = dir + "/dac.txt";
     std::array<bool, 127> dac_seen{};

@@ -1,6 +1,7 @@
 #pragma once
 
 #include <array>
+#include <cmath>
 #include <complex>
 #include <string>
 #include <vector>
@@ -15,12 +16,29 @@ struct CtleTable {
     std::complex<double> at(double f_hz) const;
 };
 
+// Static compression at the CTLE input, fitted to its dc transfer as y = g * level * tanh(x / level)
+struct Saturation {
+    double gain = 0;
+    double offset_v = 0;
+    double level_v = 0;
+    double rms_v = 0;  // fit residual
+};
+
+Saturation fit_saturation(const std::vector<double>& x_v, const std::vector<double>& y_v);
+Saturation load_saturation(const std::string& path);
+
+inline double compress(double x_v, double level_v)
+{
+    return level_v * std::tanh(x_v / level_v);
+}
+
 struct PiRow {
     double ckd_ps, ckdb_ps, cke_ps, ckeb_ps;
 };
 
 struct Blocks {
     std::array<CtleTable, 4> ctle;
+    std::array<double, 4> ctle_saturation_v;
     std::array<double, 127> dac_v;  // index code + 63
     std::array<PiRow, 128> pi;
     double aperture_ckd_ps = 0;   // also cke, the same cml2cmos output

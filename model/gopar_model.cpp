@@ -3,6 +3,7 @@
 #include <ctime>
 #include <deque>
 #include <iostream>
+#include <map>
 #include <memory>
 #include <random>
 #include <stdexcept>
@@ -138,18 +139,26 @@ Codes read_codes(const Vgopar_dig& top)
 }
 
 // LINK
+// The victim's linear stream names the bits and cursors, and its compressed stream gives the
+// CTLE output. Crosstalk is a few millivolts at the pads, so the aggressors stay linear.
 struct Link {
     PulseTable victim_table;
+    PulseTable pad_table;
     PulseTable fext_table[2];
     std::vector<int> victim_bits;
     std::unique_ptr<Stream> victim;
+    std::unique_ptr<Stream> pad;
+    std::unique_ptr<CompressedStream> compressed;
     std::unique_ptr<Stream> aggressor[2];
 
-    double at(double t_ps) const { return victim->at(t_ps) + aggressor[0]->at(t_ps) + aggressor[1]->at(t_ps); }
+    double at(double t_ps) const { return compressed->at(t_ps) + aggressor[0]->at(t_ps) + aggressor[1]->at(t_ps); }
 };
 
-void build_link(Link& link, const channel::Description& description, const CtleTable& ctle, double rfac, double cfac,
-                double t0_ps, long bits)
+constexpr long victim_period_bits = 127;
+constexpr int ctle_memory_ui = 16;
+
+void build_link(Link& link, const channel::Description& description, const CtleTable& ctle, double saturation_v,
+                double rfac, double cfac, double t0_ps, long bits)
 {
     const channel::Ends ends{50, 150e-15, 50 * rfac, 150e-15 * cfac};
     double delay_s = 0;
@@ -158,8 +167,16 @@ void build_link(Link& link, const channel::Description& description, const CtleT
     const int taps = static_cast<int>(std::ceil(delay_s / (ui_ps * 1e-12))) + 160;
     const int samples = taps * phases_per_ui + 1;
 
-    link.victim_table = cut_pulse(
-        channel_pulse([&](double f) { return channel::victim(description, f, ends) * ctle.at(f); }, samples), energy_kept);
+    // The victim and pad pulses share one FFT grid, so the channel is solved once a bin
+    std::map<double, std::complex<double>> solved;
+    auto channel_at = [&](double f) {
+        auto found = solved.find(f);
+        if (found == solved.end())
+            found = solved.emplace(f, channel::victim(description, f, ends)).first;
+        return found->second;
+    };
+    link.victim_table = cut_pulse(channel_pulse([&](double f) { return channel_at(f) * ctle.at(f); }, samples), energy_kept);
+    link.pad_table = cut_pulse(channel_pulse(channel_at, samples), energy_kept);
     for (int a = 0; a < 2; ++a)
         link.fext_table[a] = cut_pulse(
             channel_pulse([&](double f) { return channel::fext(description, a, f, ends) * ctle.at(f); }, samples),
@@ -169,6 +186,10 @@ void build_link(Link& link, const channel::Description& description, const CtleT
     const double half_edge = tx_edge_ps / 2;
     link.victim = std::make_unique<Stream>(&link.victim_table, prbs_symbols(7, 0x7f, count, &link.victim_bits),
                                            t0_ps - half_edge);
+    link.pad = std::make_unique<Stream>(&link.pad_table, link.victim->symbols(), t0_ps - half_edge);
+    link.compressed = std::make_unique<CompressedStream>(
+        *link.pad, ctle_step_response([&](double f) { return ctle.at(f); }, ctle_memory_ui * phases_per_ui), saturation_v,
+        victim_period_bits);
     link.aggressor[0] = std::make_unique<Stream>(&link.fext_table[0], prbs_symbols(15, 0x0001, count),
                                                  t0_ps + 0.3 * ui_ps - half_edge);
     link.aggressor[1] = std::make_unique<Stream>(&link.fext_table[1], prbs_symbols(15, 0x05a5, count),
@@ -273,13 +294,15 @@ int run(int argc, char** argv)
     }
 
     Link link;
-    build_link(link, description, blocks.ctle[static_cast<std::size_t>(boost)], rfac, cfac, t0_ps, bits);
+    build_link(link, description, blocks.ctle[static_cast<std::size_t>(boost)],
+               blocks.ctle_saturation_v[static_cast<std::size_t>(boost)], rfac, cfac, t0_ps, bits);
     SampleClock clock(blocks, tck_ps, ppm);
     std::fprintf(stderr, "victim pulse: %d taps from UI %d, peak %.4f V at %.3f UI\n", link.victim_table.taps,
                  link.victim_table.first_tap, link.victim_table.peak_v, link.victim_table.peak_ui);
     for (int a = 0; a < 2; ++a)
         std::fprintf(stderr, "aggressor %d pulse: %d taps, peak %.4f V\n", a + 1, link.fext_table[a].taps,
                      link.fext_table[a].peak_v);
+    std::fprintf(stderr, "CTLE input saturates at %.1f mV\n", 1e3 * blocks.ctle_saturation_v[static_cast<std::size_t>(boost)]);
     const double offset_v = blocks.offset_mv * 1e-3;
 
     // S-CURVE MODE

@@ -156,6 +156,74 @@ double Stream::cursor(double t_ps, int k) const
     return table_->value((t_ps - start_ps_) / ui_ps - static_cast<double>(n));
 }
 
+// COMPRESSED VICTIM
+std::vector<double> ctle_step_response(const std::function<std::complex<double>(double)>& ctle, int samples)
+{
+    const double dt_s = ui_ps * 1e-12 / phases_per_ui;
+    const double lead_s = ctle_lead_steps * dt_s;
+    return gopar::channel::pulse_response(
+        [&](double f) { return ctle(f) * std::polar(1.0, -2 * M_PI * f * lead_s); }, dt_s, 0, dt_s, samples);
+}
+
+CompressedStream::CompressedStream(const Stream& pad, const std::vector<double>& ctle_step, double level_v,
+                                   long period_bits)
+    : start_ps_(pad.start_ps()), last_bit_(static_cast<long>(pad.symbols().size()) - 1),
+      first_tap_(pad.table().first_tap)
+{
+    if (!(level_v > 0))
+        throw std::invalid_argument("saturation level must be positive");
+    if (ctle_step.empty() || period_bits < 1)
+        throw std::invalid_argument("compressed stream needs a CTLE response and a period");
+    const auto& symbols = pad.symbols();
+    for (std::size_t n = static_cast<std::size_t>(period_bits); n < symbols.size(); ++n)
+        if (symbols[n] != symbols[n - static_cast<std::size_t>(period_bits)])
+            throw std::invalid_argument("symbols do not repeat with the given period");
+
+    // From here on every pad sample under the CTLE response comes from bits that repeat
+    const long memory = static_cast<long>(ctle_step.size());
+    const long settled_ui = pad.table().first_tap + pad.table().taps + (memory + phases_per_ui - 1) / phases_per_ui + 1;
+    periodic_from_ = settled_ui * phases_per_ui;
+    period_steps_ = period_bits * phases_per_ui;
+    const long count = periodic_from_ + period_steps_ + 2;
+
+    // Each input step holds the compressed pad value at its middle
+    const double step_ps = ui_ps / phases_per_ui;
+    std::vector<double> held(static_cast<std::size_t>(count + memory + ctle_lead_steps));
+    for (long i = -memory; i < count + ctle_lead_steps; ++i)
+        held[static_cast<std::size_t>(i + memory)] =
+            compress(pad.at(start_ps_ + (static_cast<double>(i) + 0.5) * step_ps), level_v);
+
+    double sum = 0;
+    for (double r : ctle_step)
+        sum += r;
+    idle_v_ = sum * held.front();
+
+    grid_.resize(static_cast<std::size_t>(count));
+    for (long j = 0; j < count; ++j) {
+        const double* newest = held.data() + j + memory + ctle_lead_steps;
+        double y = 0;
+        for (long m = 0; m < memory; ++m)
+            y += ctle_step[static_cast<std::size_t>(m)] * newest[-m];
+        grid_[static_cast<std::size_t>(j)] = y;
+    }
+}
+
+double CompressedStream::at(double t_ps) const
+{
+    double position = (t_ps - start_ps_) / ui_ps * phases_per_ui;
+    if (position < 0)
+        return idle_v_;
+    if (std::floor(position / phases_per_ui) - first_tap_ > static_cast<double>(last_bit_))
+        throw std::out_of_range("sampled past the last bit sent");
+    if (position >= static_cast<double>(periodic_from_ + period_steps_))
+        position -= static_cast<double>(period_steps_) *
+                    std::floor((position - static_cast<double>(periodic_from_)) / static_cast<double>(period_steps_));
+    const double below = std::floor(position);
+    const auto index = static_cast<std::size_t>(below);
+    const double fraction = position - below;
+    return grid_[index] + fraction * (grid_[index + 1] - grid_[index]);
+}
+
 // SAMPLING INSTANTS
 ClockInstants clock_instants(const Blocks& blocks, int code_data, int code_edge)
 {

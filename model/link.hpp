@@ -40,12 +40,39 @@ public:
     long bit_at(double t_ps) const;   // bit whose main cursor is nearest t_ps
     double cursor(double t_ps, int k) const;  // pulse of bit bit_at(t_ps) - k at t_ps
     double start_ps() const { return start_ps_; }
+    const PulseTable& table() const { return *table_; }
+    const std::vector<double>& symbols() const { return symbols_; }
 
 private:
     const PulseTable* table_;
     std::vector<double> symbols_;
     double start_ps_;
 };
+
+// A stream at the pads, compressed at the CTLE input and then passed through the CTLE's response
+// to a pulse one phase step wide. The output is tabulated on the phase grid over the start and
+// one period of the symbols, which must repeat with period_bits.
+class CompressedStream {
+public:
+    CompressedStream(const Stream& pad, const std::vector<double>& ctle_step, double level_v, long period_bits);
+
+    double at(double t_ps) const;
+
+private:
+    double start_ps_;
+    long last_bit_;
+    long first_tap_;
+    long periodic_from_;  // grid steps
+    long period_steps_;
+    double idle_v_;
+    std::vector<double> grid_;
+};
+
+// The CTLE's response starts a little before its input, since the table's phase is not exactly
+// causal, so the response is returned delayed by this many phase steps to keep that part.
+constexpr int ctle_lead_steps = phases_per_ui;
+
+std::vector<double> ctle_step_response(const std::function<std::complex<double>(double)>& ctle, int samples);
 
 std::vector<double> prbs_symbols(int order, unsigned state, long count, std::vector<int>* bits = nullptr);
 

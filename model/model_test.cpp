@@ -11,6 +11,7 @@
 #include <string>
 #include <vector>
 
+#include "../channels/rlgc.hpp"
 #include "blocks.hpp"
 #include "link.hpp"
 
@@ -120,6 +121,50 @@ void test_convolution()
           format("%.0f of %.0f", crossings, transitions));
 }
 
+// COMPRESSION AT THE CTLE INPUT
+// With a level far above the pad swing the compressed path must give back the linear victim
+// pulse, and at 0.4 V a lossless pair's +-0.4 V levels fall to 0.4 * tanh(1).
+void test_compression(const std::string& cases, const std::string& channels)
+{
+    check(std::abs(compress(0.3, 0.5) - 0.268525) < 1e-5 && std::abs(compress(-0.3, 0.5) + 0.268525) < 1e-5,
+          "compression known answer", format("%.6f", compress(0.3, 0.5)));
+
+    const auto description = gopar::channel::load(channels + "/long.rlgc");
+    const CtleTable ctle = load_ctle(cases + "/model_blocks/ctle_b3.txt");
+    const gopar::channel::Ends ends;
+    const int samples = 200 * phases_per_ui + 1;
+    auto pad_h = [&](double f) { return gopar::channel::victim(description, f, ends); };
+    const PulseTable linear_table = cut_pulse(channel_pulse([&](double f) { return pad_h(f) * ctle.at(f); }, samples), 1.0);
+    const PulseTable pad_table = cut_pulse(channel_pulse(pad_h, samples), 1.0);
+    const auto symbols = prbs_symbols(7, 0x7f, 2000);
+    const Stream linear(&linear_table, symbols, 92.5);
+    const Stream pad(&pad_table, symbols, 92.5);
+    const auto step = ctle_step_response([&](double f) { return ctle.at(f); }, 16 * phases_per_ui);
+    const CompressedStream unsaturated(pad, step, 1e3, 127);
+    double worst = 0;
+    double peak = 0;
+    for (double t = 2000; t < 100000; t += 7.3) {
+        worst = std::max(worst, std::abs(unsaturated.at(t) - linear.at(t)));
+        peak = std::max(peak, std::abs(linear.at(t)));
+    }
+    check(worst < 0.0005 && peak > 0.1, "compressed path with a high level is the linear pulse",
+          format("worst %.2f mV of %.1f mV", 1e3 * worst, 1e3 * peak));
+
+    // The fit must find each level, with an offset that it takes out
+    for (double level : {0.45, 0.9}) {
+        std::vector<double> x, y;
+        for (int step = -80; step <= 80; ++step) {
+            x.push_back(step * 0.005);
+            y.push_back(0.6 * compress(x.back(), level) + 0.001);
+        }
+        const Saturation fit = fit_saturation(x, y);
+        check(std::abs(fit.level_v / level - 1) < 0.005 && std::abs(fit.gain / 0.6 - 1) < 0.005 &&
+                  std::abs(fit.offset_v - 0.001) < 1e-4,
+              format("dc transfer fit finds a level of %.2f V", level),
+              format("level %.4f V, gain %.4f, offset %.2f mV", fit.level_v, fit.gain, 1e3 * fit.offset_v));
+    }
+}
+
 // SAMPLING INSTANTS
 void test_clock(const std::string& cases)
 {
@@ -201,6 +246,9 @@ void test_garbled(const std::string& model, const std::string& cases, const std:
         {"slicer table with one aperture", "slicers.txt", "aperture_ps 6\noffset_mv 0\n"},
         {"noise table with a unit", "noise.txt", "noise_mv_rms 1.2mV\n"},
         {"CTLE row with two columns", "ctle_b2.txt", "# f re im\n1e7 0.5\n"},
+        {"CTLE dc transfer that folds back", "ctle_dc_b1.txt", nullptr},
+        {"CTLE dc transfer with a unit", "ctle_dc_b3.txt", nullptr},
+        {"CTLE dc transfer short of the swing", "ctle_dc_b0.txt", nullptr},
     };
     int index = 0;
     for (const auto& garble : garbles) {
@@ -216,6 +264,19 @@ void test_garbled(const std::string& model, const std::string& cases, const std:
             for (int code = 0; code < 127; ++code)
                 text += std::to_string(code) + " 1 2 3 4\n";
             write_file(dir + "/pi.txt", text);
+        } else if (std::string(garble.file).rfind("ctle_dc_", 0) == 0) {
+            // A sound transfer but for the one fault named
+            const std::string fault = garble.name;
+            std::string text = "# v(padp-padn) v(outp-outn)\n";
+            for (int step = -80; step <= 80; ++step) {
+                const double x = step * 0.005 * (fault.find("short") != std::string::npos ? 0.5 : 1.0);
+                double y = 0.5 * compress(x, 0.4);
+                if (fault.find("folds") != std::string::npos && step > 60)
+                    y = 0.5 * compress(0.3, 0.4) - 0.01 * (step - 60) * 0.005;
+                text += format("%.4f ", x) + format("%.9e", y) +
+                        (fault.find("unit") != std::string::npos && step == 7 ? "V\n" : "\n");
+            }
+            write_file(dir + "/" + garble.file, text);
         } else {
             write_file(dir + "/" + garble.file, garble.text);
         }
@@ -268,6 +329,28 @@ void test_eval(const std::string& model, const std::string& cases, const std::st
         detail += has(open, instant_names[i]) ? format("%.4f ", open.figures.at(instant_names[i])) : "missing ";
     }
     check(printed, "eval prints the four clock instants", detail);
+
+    // A tanh level of 0.4 V at the CTLE input takes the pad level p to 0.4 * tanh(p / 0.4)
+    const std::string saturated = scratch + "/saturated";
+    copy_folder(cases + "/model_blocks_flat", saturated);
+    for (int boost = 0; boost < 4; ++boost) {
+        std::string text;
+        for (int step = -80; step <= 80; ++step)
+            text += format("%.4f ", step * 0.005) + format("%.9e\n", 0.5 * compress(step * 0.005, 0.4));
+        write_file(saturated + "/ctle_dc_b" + std::to_string(boost) + ".txt", text);
+    }
+    const std::string saturated_base = "eval --channel " + cases + "/model_lossless.rlgc --blocks " + saturated +
+                                       " --rfac 1 --cfac 1 --t0-ps 100 --tck-ps 50 --bits 600";
+    const Run compressed = run_model(model, saturated_base + " --codes 24,0,0,0", scratch + "/eval_saturated.log");
+    if (has(flat, "eye_inner_mv") && has(compressed, "eye_inner_mv")) {
+        const double pad_v = flat.figures.at("eye_inner_mv") * 1e-3;  // half the eye over a gain of 0.5
+        const double expected_mv = 1e3 * 2 * 0.5 * compress(pad_v, 0.4);
+        check(compressed.status == 0 && std::abs(compressed.figures.at("eye_inner_mv") - expected_mv) < 3,
+              "eval compresses the pad levels at the CTLE input",
+              format("%.1f mV, expected %.1f mV", compressed.figures.at("eye_inner_mv"), expected_mv));
+    } else {
+        check(false, "eval compresses the pad levels at the CTLE input", "no figures");
+    }
 
     const Run crossing = run_model(model, base + " --codes 56,10,0,0", scratch + "/eval_crossing.log");
     check(crossing.status == 0 && has(crossing, "eye_inner_mv") && crossing.figures.at("eye_inner_mv") < 0,
@@ -362,6 +445,7 @@ int main(int argc, char** argv)
 
     try {
         test_convolution();
+        test_compression(cases, channels);
         test_clock(cases);
         test_ctle(cases);
         test_garbled(model, cases, channels, scratch);
