@@ -75,6 +75,35 @@ the run that showed them and come from the schematic (transistors) unless marked
   is only 4.4 mV, so the model's eye stays at 555 mV. This is open: the short mode needs its data
   level below about 232 mV, through a lower CTLE gain at boosts 0 and 1 or a larger DAC step, and
   the sequencer should treat a pinned error code as a failure.
+- **The model's eye was a quarter larger than the transistors' after the CTLE gained its lvt
+  pair.** At the same codes the model gave 131.7 mV against 104.2 mV at tt (26.4 %) and
+  153.4 mV against 119.4 mV at ss (28.5 %) (`benches/lane.sh` at tt and ss on the present design,
+  320 bits sent and 264 checked in the lane, 193 compared in `gopar_model eval`). Sample by sample
+  at the model's instants, the lane's level was 0.875 of the model's at tt and 0.890 at ss, and
+  less at the outer levels (0.83 at −147 mV at tt) than at the inner ones. The eye was set by a
+  few samples, the worst being the zero after the run of seven ones, which the lane put at
+  −40.0 mV against the model's −53.8 mV at tt. A static tanh on the CTLE output could shrink the
+  outer levels but barely moved that sample (an offline fit on an earlier tt lane moved the eye
+  from 115.3 mV to 114.5 mV against the lane's 96.6 mV), since it sits near zero. The cause is the
+  input pair. After a long run the pads swing by about ±0.3 V, where the pair compresses, so the
+  step out of the run is smaller than a linear CTLE makes it, and its boosted edge lands short.
+  Compressing the pad waveform ahead of the CTLE table, L·tanh(x/L), reproduced that sample
+  (−31.9 mV against −32.2 mV with L = 0.4 V, offline on the earlier tt lane).
+  `benches/frontend_table.sh` now also writes the CTLE's dc transfer at each boost (pads at
+  ±0.4 V, one dc sweep of four boosts, under 4 CPU s a corner), and the model fits L to it
+  (529.8 mV at tt and 643.5 mV at ss at boost 3) and convolves the compressed victim with the
+  CTLE's response. At the same lanes and codes the model's eye is now 113.8 mV at tt (9.2 %) and
+  140.6 mV at ss (17.8 %), the worst zero −44.9 mV at tt, and the sample ratio 0.913 at tt and
+  0.920 at ss (model, `gopar_model
+  eval` on the lanes' block tables with the dc transfers added from `benches/frontend_table.sh`
+  at each corner). Acquisition on the ss tables costs 0.88 CPU s for 400,000 bits against 0.84 s
+  before.
+- **What is left of the gap is slicer kickback and a little gain.** Over the whole waveform the
+  lane's level is 0.978 of the model's at tt and 0.954 at ss, but within 5 ps of each data
+  instant it falls to about 0.91 at both corners, with a smaller dip at the edge instants (same
+  runs). The data slicers pull the CTLE output towards zero while they decide, and the model has
+  no kickback. The dc fit also gives a higher L than the earlier tt lane implies (0.53 V against
+  about 0.4 V), so the ss agreement of 17.8 % has little margin. Both are open.
 
 ## S-curve
 

@@ -16,6 +16,12 @@ pattern.
 - Bit 1 sends +0.8 V and bit 0 sends −0.8 V open-circuit differential, with 15 ps edges centred at
   t0 + n·62.5 ps. Before bit 0 every transmitter idles at logic 0. The victim is PRBS7 from 0x7f,
   and aggressors 1 and 2 are PRBS15 from 0x0001 and 0x05a5, offset by 0.3 and 0.7 UI.
+- The CTLE's input pair compresses the pad swing after long runs, so the victim is compressed
+  before the CTLE. Its pad waveform x becomes L·tanh(x/L), with L fitted at each boost to the
+  CTLE's dc transfer in `ctle_dc_bB.txt` (pad against output differential over ±0.4 V). The
+  compressed waveform is convolved with the CTLE's response on the phase grid over the start and
+  one PRBS7 period, and every later instant reads that table. Crosstalk at the pads is a few
+  millivolts, so the aggressors stay linear.
 - The CTLE table is interpolated in dB over log frequency and in unwrapped phase over linear
   frequency. Beyond the last row the gain keeps the last slope, held flat if that slope rises.
 
@@ -114,9 +120,14 @@ instant, so a transistor bench can count the same bits.
 - `scurve` over the lossless pair votes only early 4 and 8 codes before code 24, where the edge
   instants sit on the crossings, and only late 4 and 8 codes after it. It refuses a frequency offset
   and a backward sweep.
+- A tanh of 0.5 V returns 0.2685 V at 0.3 V. The dc fit finds levels of 0.45 V and 0.9 V with
+  an offset, the compressed path at a level of 1 kV matches the linear victim pulse within
+  0.5 mV, and `eval` with a level of 0.4 V gives 0.4·tanh(p/0.4) of the pad level p.
 - A garbled DAC line, a PI table short of a row, a slicer table without its offset or with a single
-  aperture, a noise value with a unit, a short CTLE row and an unknown option each fail.
+  aperture, a noise value with a unit, a short CTLE row, a dc transfer that folds back, carries a
+  unit or spans less than ±0.3 V, and an unknown option each fail.
 
 The stand-in tables in `tests/cases/model_blocks` come from `model/standin_blocks.py`: a CTLE with
 poles at 12 and 25 GHz and a zero placed for the boost at 8 GHz, a linear 4 mV DAC, a linear PI
-with 35 ps of delay and 1 ps of duty error, and apertures of 6.0 ps (ckd) and 7.5 ps (ckdb). `tests/cases/model_blocks_flat` has a flat CTLE of 0.5.
+with 35 ps of delay and 1 ps of duty error, a linear CTLE dc transfer, and apertures of 6.0 ps
+(ckd) and 7.5 ps (ckdb). `tests/cases/model_blocks_flat` has a flat CTLE of 0.5.
