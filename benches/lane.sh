@@ -13,7 +13,8 @@ mkdir -p "$blocks"
 ui_ps=62.5
 t0_ps=100
 tck_ps=50
-bits_sent=${LANE_BITS:-320}
+# 200 bits sent leave about 140 compared after the preamble, above the 127 that the lane rows ask.
+bits_sent=${LANE_BITS:-200}
 # The first 64 output positions are not compared. The victim's first bit reaches the pads 1.8 ns
 # after it is sent, and the line's start from rest moves the CTLE output by up to 30 mV for about
 # 1 ns more. Position 64 is sampled at about 3.2 ns at tt, after that has settled, and the eye and

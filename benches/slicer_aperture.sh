@@ -110,6 +110,51 @@ read -r -a pi_controls <<<"$(pi_levels "$code")"
 # aperture_deck NAME PERIODS [DATA_SOURCES [CONTROL_LINES]]
 aperture_deck() {
   local end_ps=$(( $2 * 125 + tck_ps ))
+  aperture_netlist "$@" > "$1.sp"
+  start_state "$1"
+  {
+    cat "$1.sp"
+    echo ".include $1.ic"
+    cat <<DECK
+
+.options method=gear reltol=1e-3 klu
+.control
+tran 0.5p ${end_ps}p 0 1p uic
+let end_ps = 1e12*time[length(time)-1]
+echo "end_ps \$&end_ps"
+meas tran ckd_cross WHEN v(ckd)=$half RISE=LAST
+meas tran ckdb_cross WHEN v(ckdb)=$half RISE=LAST
+echo "crossings \$&ckd_cross \$&ckdb_cross"
+${4:-}
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata $1.txt v(inp) v(inn) v(ckd) v(ckdb) v(q_ckd) v(q_ckdb)
+.endc
+.end
+DECK
+  } > "$1_tran.sp"
+  rm -f "$1.txt"
+  run_ngspice "$1_tran.sp" "$1.log"
+  reached "$1.log" "$end_ps"
+}
+
+# start_state NAME: operating point of the netlist NAME.sp without its clock loads, as .ic lines.
+# Two or more slvt flops on one stopped clock have no operating point that gmin or source
+# stepping finds at -20 C, so the transient starts from this one and the loads settle from zero
+# within the settling periods.
+start_state() {
+  { grep -v '^Xload_' "$1.sp"; printf '.control\nop\nprint all\n.endc\n.end\n'; } > "$1_op.sp"
+  run_ngspice "$1_op.sp" "$1_op.log"
+  awk '$2 == "=" && $1 !~ /#/ && $3 ~ /^-?[0-9.]+(e[-+]?[0-9]+)?$/ { printf ".ic v(%s)=%s\n", $1, $3 }' "$1_op.log" > "$1.ic"
+  local node
+  for node in iref nb_pi vtt pdp ckd; do
+    grep -q "^\.ic v($node)=" "$1.ic" || { echo "no operating point for $node (see $out/$1_op.log)" >&2; return 1; }
+  done
+}
+
+# aperture_netlist NAME PERIODS [DATA_SOURCES]: the circuit and its sources, with no analysis
+aperture_netlist() {
   {
     echo "slicer aperture behind the data PI and cml2cmos, $1"
     deck_prologue
@@ -164,28 +209,7 @@ DECK
     else
       printf 'Vdp dp_src 0 {vcm-0.075}\nVdn dn_src 0 {vcm+0.075}\n'
     fi
-    cat <<DECK
-
-.options method=gear reltol=1e-3 klu
-.control
-tran 0.5p ${end_ps}p 0 1p
-let end_ps = 1e12*time[length(time)-1]
-echo "end_ps \$&end_ps"
-meas tran ckd_cross WHEN v(ckd)=$half RISE=LAST
-meas tran ckdb_cross WHEN v(ckdb)=$half RISE=LAST
-echo "crossings \$&ckd_cross \$&ckdb_cross"
-${4:-}
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-wrdata $1.txt v(inp) v(inn) v(ckd) v(ckdb) v(q_ckd) v(q_ckdb)
-.endc
-.end
-DECK
-  } > "$1.sp"
-  rm -f "$1.txt"
-  run_ngspice "$1.sp" "$1.log"
-  reached "$1.log" "$end_ps"
+  }
 }
 
 # trial_sources DELAYS: the input ramps so that, from the first period after the settling, it
