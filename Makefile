@@ -7,7 +7,7 @@ CONFIG := signoff/gopar.toml
 CORNERS := tt ss ff
 CHANNELS := short long stretch
 
-.PHONY: all setup build test unit lane model slack wireload scurve datasheet clean check-corner check-channel
+.PHONY: all setup build test unit lane model slack crossed wireload scurve datasheet clean check-corner check-channel
 
 all: build
 
@@ -38,6 +38,10 @@ model: check-corner check-channel build
 
 slack: check-corner
 	bash benches/dfe_slack.sh $(CORNER)
+
+crossed: build
+	bash tests/crossed.sh
+	bash scripts/crossed.sh
 
 wireload scurve datasheet:
 	@echo "make $@ is not built yet; it is listed in signoff/pending" >&2; exit 1

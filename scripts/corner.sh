@@ -6,7 +6,13 @@ corner_values() {
     tt) echo "tt 0.70 25 1.00 1.00" ;;
     ss) echo "ss 0.665 110 1.15 1.10" ;;
     ff) echo "ff 0.735 -20 0.85 0.90" ;;
-    *) echo "unknown corner '$1': valid corners are tt ss ff" >&2; return 1 ;;
+
+    # crossed corners, run outside signoff by scripts/crossed.sh
+    ss_cold) echo "ss 0.665 -20 1.15 1.10" ;;
+    ff_hot_low) echo "ff 0.665 110 0.85 0.90" ;;
+    ss_rc_low) echo "ss 0.665 110 0.85 0.90" ;;
+    ff_rc_high) echo "ff 0.735 -20 1.15 1.10" ;;
+    *) echo "unknown corner '$1': valid corners are tt ss ff ss_cold ff_hot_low ss_rc_low ff_rc_high" >&2; return 1 ;;
   esac
 }
 
