@@ -154,3 +154,93 @@ the run that showed them and come from the schematic (transistors) unless marked
   bits. This is open. The likely causes are the aperture, which is measured behind a bench clock
   driver rather than cml2cmos, and the one-path PI table, whose odd edge depends on the duty of
   cml2cmos at the corner.
+
+## Crossed corners
+
+The locked corners move process, supply and temperature together. Before the corners count as
+closed, the shortest bench of each block also runs once at four crossings that the
+specification's ranges allow:
+
+| corner | process | supply | temperature | rfac | cfac | crossing |
+|---|---|---|---|---|---|---|
+| ss_cold | ss | 0.665 V | −20 °C | 1.15 | 1.10 | slow process at the cold end |
+| ff_hot_low | ff | 0.665 V | 110 °C | 0.85 | 0.90 | fast process, hot, at low supply |
+| ss_rc_low | ss | 0.665 V | 110 °C | 0.85 | 0.90 | slow transistors with low passives |
+| ff_rc_high | ff | 0.735 V | −20 °C | 1.15 | 1.10 | fast transistors with high passives |
+
+`make crossed` runs them outside CI. Each bench runs once per corner, two at a time, in its own
+folder `build/crossed/BENCH-CORNER`, and the script prints one table. A bench that stops or
+prints no figure fails its rows. The PI bench runs one path at every code (`PI_TABLE_ONLY=1`),
+which covers the data PI and its cml2cmos over all 128 codes, since the edge PI is the same cell
+32 codes on. The DAC rows come from the 127-code table of `benches/frontend_table.sh`. The
+retimer bench holds its slack against the flop's tt setup and hold (13 and −4 ps).
+
+The first run was `make crossed` at commit c63e34e, with every figure from the schematic. It took
+3087 CPU seconds, most of it in the PI sweeps at the hot corners (520 s each) and the retimer
+bench (300 s each). The cold PI and slack benches stop within 20 s, so a run in which they pass
+will take about 4300 s.
+
+| block | figure | limit | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | result |
+|---|---|---|---|---|---|---|---|
+| slicer | resolve time, 20 mV (ps) | <= 50 | 42.2 | 29.84 | 41.4 | 23.35 | pass |
+| slicer | offset, \|mean\| + 3 sigma over 40 seeds (mV) | <= 15 | 12.53 | 13.47 | 12.75 | 12.16 | pass |
+| PI and cml2cmos | backward steps over 128 codes | <= 0 | bench failed | 0 | 0 | bench failed | fail |
+| PI and cml2cmos | largest step (ps) | <= 3 | bench failed | 1.353 | 1.609 | bench failed | fail |
+| CTLE | peaking at 8 GHz, boost 0 (dB) | 0 to 7 | 0.09918 | -0.04933 fail | 0.06517 | -0.1442 fail | fail |
+| CTLE | peaking at 8 GHz, boost 1 (dB) | 0 to 7 | 2.597 | 1.694 | 1.541 | 2.84 | pass |
+| CTLE | peaking at 8 GHz, boost 2 (dB) | 0 to 7 | 4.821 | 3.799 | 3.182 | 5.651 | pass |
+| CTLE | peaking at 8 GHz, boost 3 (dB) | 0 to 7 | 6.861 | 5.788 | 4.497 | 8.724 fail | fail |
+| CTLE | -3 dB bandwidth, boost 0 (GHz) | >= 10 | 39.05 | 42.28 | 51.26 | 31.08 | pass |
+| threshold DAC | backward steps over 127 codes | <= 0 | bench failed | 0 | 0 | 0 | fail |
+| threshold DAC | full scale, smaller of codes +63 and -63 (mV) | none | bench failed | 242.3 | 217.3 | 299.9 | fail |
+| DFE | loop slack, flop to mux to flop (ps) | >= 0 | bench failed | 30.39 | 17.26 | bench failed | fail |
+| DFE | slicer-path slack (ps) | >= 0 | bench failed | 41.2 | 22.68 | bench failed | fail |
+| retimer and demux | bits compared | >= 192 | 192 | 192 | 192 | 192 | pass |
+| retimer and demux | order errors | <= 0 | 8 fail | 0 | 12 fail | 0 | fail |
+| retimer and demux | retimer setup slack (ps) | >= 0 | -12.26 fail | 53.4 | -9.885 fail | 51.58 | fail |
+| retimer and demux | retimer hold slack (ps) | >= 0 | 12.58 | 4.518 | 9.844 | 11.85 | pass |
+
+The slicer passes everywhere, and the PI, DAC and DFE pass at both hot crossings. The failures
+and their causes follow. The scratch decks behind them were run by hand from the run folders and
+are not part of the project.
+
+- **No operating point at −20 °C in a deck with flops.** The PI sweep and the DFE slack bench stop
+  at both cold crossings before the transient starts (gmin and source stepping fail, and the log
+  names node `iref` or `xdrv.in`). The cause is in the dff. With the clock low or at mid-rail,
+  the internal nodes of its clocked stacks (`mfn`, `mfp` of the master keeper, and `sn`, `sp`,
+  `kn`, `kp` when the clock sits between the rails) lie between two devices that are off, and only
+  their leakage sets the node. At ss and 0.665 V a one-fin rvt PMOS leaks 12.5 pA at 25 °C and
+  0.59 pA at −20 °C (op of a single device), which is on the order of ngspice's gmin. One flop
+  converges alone, while the slack bench's setup deck with its two rank-1 flops fails at 0 and
+  −20 °C with ss models and at −20 °C with tt models, and passes at 25 °C. A 1 GΩ resistor from
+  `mfn` and `mfp` of each flop to ground lets that deck converge at −20 °C. In the PI deck the
+  clocks of the load flops sit at 0.40 V at the operating point, and only resistors on all six
+  stack nodes of every load flop let it converge. The operating point of the same PI deck also
+  fails at the locked ff corner, and converges there with the load flops removed or with the six
+  resistors per flop, so the failure listed for ff is the cold end and not the fast process.
+  Neither the bias cell nor the PI is at fault. This is open for the dff and the benches that hold
+  flops. A fix must give those nodes a defined DC state, or start the flops from initial conditions
+  as the retimer bench and the lane already do.
+- **The DAC table at ss_cold misses one code.** The operating point at code −3 fails (node
+  `iref`), and every other code solves. The same code solves at the default `reltol`, or at
+  `reltol` 1e-5 with 1 GΩ resistors on any one group of internal nodes (the major and minor
+  nodes, the steering nodes, the tails, or the bias cell's `pg`). It is a marginal Newton start at
+  the cold end rather than a fault of the DAC. This is open for the table script.
+- **The CTLE boost spreads past 0 to 7 dB.** Boost 3 reaches 8.7 dB at ff_rc_high and falls to
+  4.5 dB at ss_rc_low. The high-frequency gain follows gm times the load while the DC gain is set
+  by the degeneration, so the peaking grows with gm·Rs and is largest with fast cold devices and
+  high resistors. Boost 0 reads −0.05 and −0.14 dB at the two ff crossings, which is flat within
+  0.15 dB but below the 0 dB end of the range. This is open for the CTLE.
+- **The retimer misorders odd bits at slow process.** ss_cold gives 8 order errors and ss_rc_low
+  12 in 192 bits, with the retimer setup slack at −12.3 and −9.9 ps. The locked ss corner fails the
+  same way (99 errors in 192 bits, setup slack −9.3 ps, scratch run of the same bench with the
+  slack printed for each net). The failing path is the odd group's capture on ck8: `d_odd` and
+  `r_odd` change 3.1 to 3.7 ps before the ck8 edge at ss and ss_rc_low, and 0.5 ps after it at tt.
+  The capture edge therefore sits on the odd data transition at every corner. It passes at tt and
+  at the ff crossings only through the flop's −4 ps hold. The four-stage buffer from ckd to ck8
+  takes 37 ps at tt and 52 ps at ss, a larger growth than that of the cke flop's clock to q, so at
+  slow process the edge moves past the transition. The demux's own captures on its 2 GHz clock keep at
+  least 77 ps of setup and 32 ps of hold at ss. This is open for the retimer.
+
+The slicer aperture bench, the CTLE transient, the lane and the model were not run at the crossed
+corners.
