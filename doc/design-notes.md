@@ -217,7 +217,9 @@ are not part of the project.
   clocks of the load flops sit at 0.40 V at the operating point, and only resistors on all six
   stack nodes of every load flop let it converge. The operating point of the same PI deck also
   fails at the locked ff corner, and converges there with the load flops removed or with the six
-  resistors per flop, so the failure listed for ff is the cold end and not the fast process.
+  resistors per flop, so the failure listed for ff is the cold end and not the fast process. The
+  slack bench's setup deck fails at ff as well and converges there with the resistors on `mfn`
+  and `mfp`.
   Neither the bias cell nor the PI is at fault. This is open for the dff and the benches that hold
   flops. A fix must give those nodes a defined DC state, or start the flops from initial conditions
   as the retimer bench and the lane already do.
