@@ -220,8 +220,10 @@ are not part of the project.
   resistors per flop, so the failure listed for ff is the cold end and not the fast process. The
   slack bench's setup deck fails at ff as well and converges there with the resistors on `mfn`
   and `mfp`.
-  Neither the bias cell nor the PI is at fault. This is open for the dff and the benches that hold
-  flops. A fix must give those nodes a defined DC state, or start the flops from initial conditions
+  Neither the bias cell nor the PI is at fault. With the six resistors per load flop, the whole
+  sweep runs at both cold crossings and the PI is monotonic, with its largest step 1.57 ps at
+  ss_cold and 1.63 ps at ff_rc_high (scratch copy of the run folder's deck, measured by
+  `meas_pi` as `benches/pi.sh` does). This is open for the dff and the benches that hold flops. A fix must give those nodes a defined DC state, or start the flops from initial conditions
   as the retimer bench and the lane already do.
 - **The DAC table at ss_cold misses one code.** The operating point at code −3 fails (node
   `iref`), and every other code solves. The same code solves at the default `reltol`, or at
