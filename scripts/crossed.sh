@@ -14,7 +14,7 @@ error_pattern='^(error|.*fatal)|simulation interrupted|timestep too small|aborte
 # bench;figure;block;figure as printed;check;limit. A check is max, min, range (low..high) or
 # info, which prints the value without judging it.
 rows='slicer;resolve_ps;slicer;resolve time, 20 mV (ps);max;50
-slicer_mc;offset_3sigma_mv;slicer;offset, |mean| + 3 sigma over 40 seeds (mV);max;15
+slicer_mc;offset_3sigma_mv;slicer;offset, |mean| + 3 sigma (mV);max;15
 pi;nonmonotonic_steps;PI and cml2cmos;backward steps over 128 codes;max;0
 pi;max_step_ps;PI and cml2cmos;largest step (ps);max;3
 ctle;peaking_8g_db_b0;CTLE;peaking at 8 GHz, boost 0 (dB);range;0..7

@@ -104,7 +104,7 @@ cp "$cases/crossed_bench_garbled.out" "$work/runs/slicer_mc-ss_cold/bench.out"
 cp "$cases/crossed_bench_garbled.out" "$work/runs/slack-ss_cold/bench.out"
 table; status=$?
 check "a garbled number fails" \
-  '[[ $status == 1 ]] && row "$work/table.md" "offset, |mean| + 3 sigma over 40 seeds (mV)" | grep -qF "| garbled | 12.1 | fail |"'
+  '[[ $status == 1 ]] && row "$work/table.md" "offset, |mean| + 3 sigma (mV)" | grep -qF "| garbled | 12.1 | fail |"'
 check "two different values of one figure fail" \
   'row "$work/table.md" "loop slack, flop to mux to flop (ps)" | grep -qF "| garbled | 14.6 | fail |"'
 
