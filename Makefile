@@ -43,7 +43,10 @@ crossed: build
 	bash tests/crossed.sh
 	bash scripts/crossed.sh
 
-wireload scurve datasheet:
+scurve: check-corner build
+	bash benches/scurve.sh $(CORNER)
+
+wireload datasheet:
 	@echo "make $@ is not built yet; it is listed in signoff/pending" >&2; exit 1
 
 # TESTS

@@ -14,8 +14,11 @@
 #include "bits.hpp"
 #include "energy.hpp"
 #include "eye.hpp"
+#include "offset.hpp"
 #include "pi_steps.hpp"
 #include "prbs.hpp"
+#include "samples.hpp"
+#include "scurve.hpp"
 #include "slack.hpp"
 #include "votes.hpp"
 #include "wave.hpp"
@@ -362,8 +365,134 @@ void test_votes()
     const Votes x = alexander_votes(data, with_last);
     check("votes ignore a trailing edge", x.early == 3 && x.late == 2);
 
+    check_near("vote imbalance 3 early 2 late", vote_imbalance(v), 0.2, 1e-12);
+    check_near("vote imbalance 2 early 3 late", vote_imbalance(w), 0.2, 1e-12);
+    check_near("vote imbalance one-sided", vote_imbalance({4, 0, 4}), 1.0, 1e-12);
+    check_near("vote imbalance 69 early 16 late", vote_imbalance({69, 16, 85}), 53.0 / 85.0, 1e-12);
+    check_throws("vote imbalance without votes", [] { vote_imbalance({0, 0, 0}); });
+
     check_throws("votes edge stream too short", [&] { alexander_votes(data, {0, 1}); });
     check_throws("votes value 2 in edge", [&] { alexander_votes(data, {0, 0, 2, 0, 1, 1, 1}); });
+}
+
+// SAMPLES AGAINST THE CTLE OUTPUT
+
+// Instants every 62.5 ps from 1000 ps, even slice first, with the outputs of
+// position n taken at instant n + lag. Words of eight positions are captured
+// 150 ps after the instant of their last position at lag 6, so lags 6 and 8
+// both satisfy a 700 ps latency bound. Planted: one data, two edge and one
+// error disagreement, and one edge sample 3 mV from zero that disagrees.
+struct SampleCase {
+    std::vector<int> bits;
+    SampleInstants instants;
+    SampleStreams streams;
+    SampleThresholds thresholds;
+};
+
+SampleCase sample_case(long lag, std::size_t words = 6)
+{
+    const std::size_t count = words * 8 + 10;
+    SampleCase c;
+    c.bits = prbs_bits(7, count, 0x3c);
+    c.thresholds = {0.02, -0.02, 0.11, 0.09, 0.005, 700e-12};
+    for (std::size_t j = 0; j < count; ++j) {
+        const int b = c.bits[j];
+        const double spread = 0.02 * static_cast<double>(j % 3);
+        c.instants.time.push_back(1000e-12 + 62.5e-12 * static_cast<double>(j));
+        c.instants.slice.push_back(static_cast<int>(j % 2));
+        c.instants.y_data.push_back(b ? 0.10 + spread : -0.10 - spread);
+        if (j + 1 == count)
+            c.instants.y_edge.push_back(std::nan(""));
+        else if (b == c.bits[j + 1])
+            c.instants.y_edge.push_back(b ? 0.08 : -0.08);
+        else
+            c.instants.y_edge.push_back(j % 5 < 2 ? 0.05 : -0.05);
+    }
+    c.instants.y_edge[25] = 0.003;
+
+    for (std::size_t n = 0; n < words * 8; ++n) {
+        const std::size_t j = n + static_cast<std::size_t>(lag);
+        const double threshold = j % 2 ? c.thresholds.err_odd : c.thresholds.err_even;
+        c.streams.data.push_back(c.bits[j]);
+        c.streams.edge.push_back(c.instants.y_edge[j] > 0.0 ? 1 : 0);
+        c.streams.err.push_back(c.instants.y_data[j] > threshold ? 1 : 0);
+        c.streams.capture.push_back(c.instants.time[n / 8 * 8 + 13] + 150e-12);
+    }
+    c.streams.data[30] ^= 1;
+    c.streams.edge[12] ^= 1;
+    c.streams.edge[40] ^= 1;
+    c.streams.err[21] ^= 1;
+    c.streams.edge[25 - lag] = c.instants.y_edge[25] > 0.0 ? 0 : 1;
+    return c;
+}
+
+void test_samples()
+{
+    for (long lag : {6L, 8L}) {
+        const std::string label = " at lag " + std::to_string(lag);
+        const SampleCase c = sample_case(lag);
+        const SampleComparison r = compare_samples(c.streams, c.instants, c.thresholds, 0);
+        check("samples lag found" + label, r.lag == lag, "got " + std::to_string(r.lag));
+        check("samples data disagreement" + label, r.data_disagree == 1 && r.data_checked == 47,
+              "got " + std::to_string(r.data_disagree) + " of " + std::to_string(r.data_checked));
+        check("samples edge disagreement" + label, r.edge_disagree == 2 && r.edge_checked == 46,
+              "got " + std::to_string(r.edge_disagree) + " of " + std::to_string(r.edge_checked));
+        check("samples error disagreement" + label, r.err_disagree == 1 && r.err_checked == 47,
+              "got " + std::to_string(r.err_disagree) + " of " + std::to_string(r.err_checked));
+    }
+
+    const SampleCase c = sample_case(6);
+    const SampleComparison skipped = compare_samples(c.streams, c.instants, c.thresholds, 16);
+    check("samples skip leaves out the early planted edge", skipped.edge_disagree == 1 && skipped.err_disagree == 1 && skipped.edge_checked == 31,
+          "got " + std::to_string(skipped.edge_disagree) + " of " + std::to_string(skipped.edge_checked));
+
+    SampleThresholds swapped = c.thresholds;
+    std::swap(swapped.err_even, swapped.err_odd);
+    const SampleComparison swapped_err = compare_samples(c.streams, c.instants, swapped, 0);
+    check("samples swapped error thresholds are caught", swapped_err.err_disagree > 8, "got " + std::to_string(swapped_err.err_disagree));
+
+    SampleCase pairs = c;
+    for (std::size_t n = 0; n + 1 < pairs.streams.edge.size(); n += 2)
+        std::swap(pairs.streams.edge[n], pairs.streams.edge[n + 1]);
+    const SampleComparison swapped_edges = compare_samples(pairs.streams, pairs.instants, pairs.thresholds, 0);
+    check("samples swapped edge outputs are caught", swapped_edges.edge_disagree > 8, "got " + std::to_string(swapped_edges.edge_disagree));
+
+    SampleCase odd_first = c;
+    for (auto& slice : odd_first.instants.slice)
+        slice ^= 1;
+    // Every odd lag compares the data with its neighbours' instants, so it either matches badly or ties.
+    std::string outcome = "throws";
+    bool caught = true;
+    try {
+        const SampleComparison shifted = compare_samples(odd_first.streams, odd_first.instants, odd_first.thresholds, 0);
+        caught = shifted.lag % 2 != 0 && shifted.data_disagree > 8;
+        outcome = "lag " + std::to_string(shifted.lag) + ", " + std::to_string(shifted.data_disagree) + " data disagree";
+    } catch (const std::exception&) {
+    }
+    check("samples keep each position on its own slice", caught, outcome);
+
+    SampleCase periodic = c;
+    for (std::size_t j = 0; j < periodic.instants.y_data.size(); ++j)
+        periodic.instants.y_data[j] = j % 2 ? -0.1 : 0.1;
+    for (std::size_t n = 0; n < periodic.streams.data.size(); ++n)
+        periodic.streams.data[n] = n % 2 ? 0 : 1;
+    check_throws("samples two equal lags", [&] { compare_samples(periodic.streams, periodic.instants, periodic.thresholds, 0); });
+
+    SampleThresholds tight = c.thresholds;
+    tight.max_latency = 100e-12;
+    check_throws("samples no lag within the latency bound", [&] { compare_samples(c.streams, c.instants, tight, 0); });
+    SampleCase bad = c;
+    bad.streams.err[3] = 2;
+    check_throws("samples value 2 in an error stream", [&] { compare_samples(bad.streams, bad.instants, bad.thresholds, 0); });
+    bad = c;
+    bad.streams.edge.pop_back();
+    check_throws("samples short edge stream", [&] { compare_samples(bad.streams, bad.instants, bad.thresholds, 0); });
+    bad = c;
+    bad.instants.y_data[10] = std::nan("");
+    check_throws("samples missing CTLE sample", [&] { compare_samples(bad.streams, bad.instants, bad.thresholds, 0); });
+    bad = c;
+    std::swap(bad.instants.time[4], bad.instants.time[5]);
+    check_throws("samples instants out of order", [&] { compare_samples(bad.streams, bad.instants, bad.thresholds, 0); });
 }
 
 // ENERGY
@@ -772,6 +901,46 @@ double pwl_at(const std::vector<std::pair<double, double>>& points, double t)
     return points.back().second;
 }
 
+// The sample case of compare_samples as a lane waveform: words of eight
+// positions change 250 ps before the clock rises to capture them, and y is
+// linear between the data and edge instants.
+void write_sample_lane(const std::string& path, const SampleCase& c)
+{
+    std::vector<std::pair<double, double>> points;
+    for (std::size_t j = 0; j < c.instants.time.size(); ++j) {
+        points.emplace_back(c.instants.time[j] * 1e12, c.instants.y_data[j]);
+        if (!std::isnan(c.instants.y_edge[j]))
+            points.emplace_back(c.instants.time[j] * 1e12 + 31.25, c.instants.y_edge[j]);
+    }
+    const std::size_t words = c.streams.data.size() / 8;
+    const double last_capture = c.streams.capture.back() * 1e12;
+
+    std::ofstream out(path);
+    out << "time clk";
+    for (const char* prefix : {"d", "e", "r"})
+        for (int i = 0; i < 8; ++i)
+            out << ' ' << prefix << i;
+    out << " y\n";
+    out.precision(12);
+    for (int step = 0; 1.25 * step <= last_capture + 300.0; ++step) {
+        const double ps = 1.25 * step;
+        std::size_t word = 0;
+        double clock = 0.0;
+        for (std::size_t m = 0; m < words; ++m) {
+            const double rise = c.streams.capture[8 * m] * 1e12;
+            if (ps >= rise - 250.0)
+                word = m;
+            const double high = std::min(std::max((ps - rise + 2.5) / 5.0, 0.0), 1.0) - std::min(std::max((ps - rise - 247.5) / 5.0, 0.0), 1.0);
+            clock = std::max(clock, 0.7 * high);
+        }
+        out << ps * 1e-12 << ' ' << clock;
+        for (const auto* stream : {&c.streams.data, &c.streams.edge, &c.streams.err})
+            for (std::size_t i = 0; i < 8; ++i)
+                out << ' ' << 0.7 * (*stream)[8 * word + i];
+        out << ' ' << pwl_at(points, ps) << '\n';
+    }
+}
+
 void test_tx_pwl()
 {
     const std::string tx = bin_dir + "/tx_pwl";
@@ -928,6 +1097,8 @@ void test_meas_lane()
     check("meas_lane early and late differ", answer.early != answer.late);
     check_near("meas_lane early", value_of(votes, "early"), static_cast<double>(answer.early), 0);
     check_near("meas_lane late", value_of(votes, "late"), static_cast<double>(answer.late), 0);
+    const double imbalance = std::fabs(static_cast<double>(answer.early) - static_cast<double>(answer.late)) / static_cast<double>(answer.early + answer.late);
+    check_near("meas_lane vote imbalance", value_of(votes, "vote_imbalance"), imbalance, 1e-4);
     check_near("meas_lane errors with votes", value_of(votes, "errors"), 3, 0);
 
     const ToolRun energy = run_tool(lane + " --wave " + wave + " --supply-current 'i(vdd)' --vdd 0.7 --from-ps 10000 --to-ps 30000 --bitrate 16e9");
@@ -961,6 +1132,50 @@ void test_meas_lane()
     check_fails("meas_lane energy window past the end", lane + " --wave " + wave + " --supply-current 'i(vdd)' --vdd 0.7 --from-ps 10000 --to-ps 90000 --bitrate 16e9");
     check_fails("meas_lane prbs31", lane + " --wave " + wave + " --clock clk --data d0,d1,d2,d3 --vth 0.35 --prbs 31");
     check_fails("meas_lane nothing to measure", lane + " --wave " + wave);
+    // SAMPLES
+    const std::string sample_wave = scratch_dir + "/sample_lane.txt";
+    write_sample_lane(sample_wave, sample_case(6));
+    auto columns = [](const char* prefix, const std::vector<int>& order) {
+        std::string list;
+        for (int i : order)
+            list += (list.empty() ? "" : ",") + std::string(prefix) + std::to_string(i);
+        return list;
+    };
+    const std::vector<int> in_order{0, 1, 2, 3, 4, 5, 6, 7};
+    const std::vector<int> pairs_swapped{1, 0, 3, 2, 5, 4, 7, 6};
+    const std::string timing = " --y y --t-even-ps 25 --t-odd-ps 87.5 --period-ps 125 --from-ps 975 --thr-pos-mv 20 --thr-neg-mv -20";
+    const std::string limits = " --guard-mv 5 --max-latency-ps 700";
+    const std::string edges = " --t-edge-even-ps 56.25 --t-edge-odd-ps 118.75";
+    const std::string errs = " --thr-err-even-mv 110 --thr-err-odd-mv 90";
+    auto sample_command = [&](const std::vector<int>& edge_order, const std::string& edge_times, const std::string& err_thresholds) {
+        return lane + " --wave " + sample_wave + " --clock clk --vth 0.35 --data " + columns("d", in_order) + " --edge " + columns("e", edge_order) +
+               " --err " + columns("r", in_order) + timing + edge_times + err_thresholds + limits;
+    };
+    const ToolRun sampled = run_tool(sample_command(in_order, edges, errs));
+    check("meas_lane samples run", sampled.status == 0 && sampled.clean);
+    check_near("meas_lane sample disagreements", value_of(sampled, "sample_disagree"), 3, 0);
+    check_near("meas_lane samples checked", value_of(sampled, "sample_checked"), 93, 0);
+    check_near("meas_lane sample edge disagreements", value_of(sampled, "sample_edge_disagree"), 2, 0);
+    check_near("meas_lane sample error disagreements", value_of(sampled, "sample_err_disagree"), 1, 0);
+    check_near("meas_lane sample data disagreements", value_of(sampled, "sample_data_disagree"), 1, 0);
+
+    const ToolRun swapped_edges = run_tool(sample_command(pairs_swapped, edges, errs));
+    check("meas_lane samples catch swapped edge outputs", swapped_edges.status == 0 && value_of(swapped_edges, "sample_edge_disagree") > 8,
+          "got " + show(value_of(swapped_edges, "sample_edge_disagree")));
+    const ToolRun swapped_errs = run_tool(sample_command(in_order, edges, " --thr-err-even-mv 90 --thr-err-odd-mv 110"));
+    check("meas_lane samples catch swapped error thresholds", swapped_errs.status == 0 && value_of(swapped_errs, "sample_err_disagree") > 8,
+          "got " + show(value_of(swapped_errs, "sample_err_disagree")));
+    check_fails("meas_lane samples with swapped edge instants", sample_command(in_order, " --t-edge-even-ps 118.75 --t-edge-odd-ps 56.25", errs));
+    check_fails("meas_lane samples unknown error column",
+                lane + " --wave " + sample_wave + " --clock clk --vth 0.35 --data " + columns("d", in_order) + " --edge " + columns("e", in_order) +
+                    " --err r0,r1,r2,r3,r4,r5,r6,r8" + timing + edges + errs + limits);
+    check_fails("meas_lane samples short error list",
+                lane + " --wave " + sample_wave + " --clock clk --vth 0.35 --data " + columns("d", in_order) + " --edge " + columns("e", in_order) +
+                    " --err r0,r1,r2,r3,r4,r5,r6" + timing + edges + errs + limits);
+    check_fails("meas_lane samples guard band without a value", sample_command(in_order, edges, errs) + " --guard-mv");
+    check_fails("meas_lane samples on a garbled wave", lane + " --wave " + cases_dir + "/meas_wave_garbled.txt --clock clk --vth 0.35 --data " +
+                                                           columns("d", in_order) + " --edge " + columns("e", in_order) + " --err " +
+                                                           columns("r", in_order) + timing + edges + errs + limits);
 }
 
 void test_meas_slack()
@@ -1049,7 +1264,301 @@ void test_meas_pi()
     check_fails("meas_pi table with wave options", tool + " --table " + planted + " --period-ps 125 --vth 0.35");
 }
 
+// OFFSET FIT
+
+// Offsets of 1 + 2 z_a - 3 z_b mV, run at +-3 sigma, with a residual added to each held-out seed.
+OffsetRuns known_runs(double sign, const std::vector<double>& residual)
+{
+    OffsetRuns runs;
+    runs.nominal_mv = sign * 1.0;
+    runs.plus_mv = {{"dvt_a", sign * 7.0}, {"dvt_b", sign * -8.0}};
+    runs.minus_mv = {{"dvt_a", sign * -5.0}, {"dvt_b", sign * 10.0}};
+    const std::vector<double> exact{3.0, -2.0, 2.0};
+    for (int k = 0; k < 3; ++k)
+        runs.seed_mv[k + 1] = sign * exact[k] + residual[k];
+    return runs;
+}
+
+OffsetDraws known_draws()
+{
+    OffsetDraws draws;
+    draws.devices = {"dvt_a", "dvt_b"};
+    draws.seeds = {{1, {1.0, 0.0}}, {2, {0.0, 1.0}}, {3, {-1.0, -1.0}}};
+    return draws;
+}
+
+void write_text(const std::string& path, const std::string& text)
+{
+    std::ofstream out(path);
+    out << text;
+}
+
+void test_offset()
+{
+    const OffsetFit fit = fit_offset(known_runs(1.0, {0.5, 0.1, 0.0}), known_draws(), 3.0);
+    check_near("offset slope of a", fit.slope_mv[0], 2.0, 1e-12);
+    check_near("offset slope of b", fit.slope_mv[1], -3.0, 1e-12);
+    check_near("offset fit sigma", fit.fit_sigma_mv, std::sqrt(13.0), 1e-12);
+    check_near("offset residual mean", fit.residual_mean_mv, 0.2, 1e-12);
+    check_near("offset residual sigma", fit.residual_sigma_mv, std::sqrt(0.07), 1e-12);
+    check_near("offset mean", fit.mean_mv, 1.2, 1e-12);
+    check_near("offset sigma", fit.sigma_mv, std::sqrt(13.07), 1e-12);
+    check_near("offset 3 sigma", fit.three_sigma_mv, 1.2 + 3.0 * std::sqrt(13.07), 1e-12);
+    check_near("offset direct mean", fit.direct_mean_mv, 1.2, 1e-12);
+    check("offset largest residual", near(fit.residual_max_mv, 0.5, 1e-12) && fit.residual_max_seed == 1);
+    check_near("offset prediction", predict_offset_mv(fit, 1.0, {-1.0, -1.0}), 2.0, 1e-12);
+
+    const OffsetFit flipped = fit_offset(known_runs(1.0, {0.0, 0.1, 0.5}), known_draws(), 3.0);
+    check("offset largest residual last", near(flipped.residual_max_mv, 0.5, 1e-12) && flipped.residual_max_seed == 3);
+    const OffsetFit negative = fit_offset(known_runs(1.0, {-0.5, 0.1, 0.0}), known_draws(), 3.0);
+    check("offset largest residual negative", near(negative.residual_max_mv, -0.5, 1e-12) && negative.residual_max_seed == 1);
+
+    const OffsetFit mirrored = fit_offset(known_runs(-1.0, {-0.5, -0.1, 0.0}), known_draws(), 3.0);
+    check_near("offset negative mean", mirrored.mean_mv, -1.2, 1e-12);
+    check_near("offset 3 sigma of a negative mean", mirrored.three_sigma_mv, 1.2 + 3.0 * std::sqrt(13.07), 1e-12);
+
+    check_throws("offset zero step", [] { fit_offset(known_runs(1.0, {0.0, 0.0, 0.0}), known_draws(), 0.0); });
+    OffsetRuns one_seed = known_runs(1.0, {0.0, 0.0, 0.0});
+    one_seed.seed_mv.erase(2);
+    one_seed.seed_mv.erase(3);
+    check_throws("offset one held-out seed", [&] { fit_offset(one_seed, known_draws(), 3.0); });
+    OffsetRuns stray = known_runs(1.0, {0.0, 0.0, 0.0});
+    stray.seed_mv.erase(3);
+    stray.seed_mv[4] = 1.0;
+    check_throws("offset seed without a draw", [&] { fit_offset(stray, known_draws(), 3.0); });
+    OffsetRuns extra = known_runs(1.0, {0.0, 0.0, 0.0});
+    extra.plus_mv["dvt_c"] = 1.0;
+    extra.minus_mv["dvt_c"] = -1.0;
+    check_throws("offset device without a draw", [&] { fit_offset(extra, known_draws(), 3.0); });
+
+    check_throws("offset garbled runs", [] { read_offset_runs(cases_dir + "/offset_runs_garbled.txt"); });
+    check_throws("offset runs missing a minus",
+                 [] { fit_offset(read_offset_runs(cases_dir + "/offset_runs_no_minus.txt"), read_offset_draws(cases_dir + "/offset_draws_ok.txt"), 3.0); });
+    check_throws("offset short draw row", [] { read_offset_draws(cases_dir + "/offset_draws_short_row.txt"); });
+    check_throws("offset missing runs", [] { read_offset_runs(scratch_dir + "/absent.txt"); });
+}
+
+void test_meas_offset()
+{
+    const std::string tool = bin_dir + "/meas_offset";
+    const std::string runs = scratch_dir + "/offset_runs.txt";
+    const std::string swapped = scratch_dir + "/offset_runs_swapped.txt";
+    const std::string draws = scratch_dir + "/offset_draws.txt";
+    write_text(runs, "nominal - 1\nplus dvt_a 7\nminus dvt_a -5\nplus dvt_b -8\nminus dvt_b 10\nseed 1 3.5\nseed 2 -1.9\nseed 3 2\n");
+    write_text(swapped, "nominal - 1\nminus dvt_a 7\nplus dvt_a -5\nminus dvt_b -8\nplus dvt_b 10\nseed 1 3.5\nseed 2 -1.9\nseed 3 2\n");
+    write_text(draws, "seed dvt_a dvt_b\n1 1 0\n2 0 1\n3 -1 -1\n");
+    const std::string options = " --step-sigma 3 --agreement 0.1";
+
+    const ToolRun run = run_tool(tool + " --runs " + runs + " --draws " + draws + options);
+    check("meas_offset runs", run.status == 0 && run.clean);
+    check_near("meas_offset 3 sigma", value_of(run, "offset_3sigma_mv"), 1.2 + 3.0 * std::sqrt(13.07), 2e-3);
+    check_near("meas_offset held-out seeds", value_of(run, "heldout_seeds"), 3, 0);
+    check_near("meas_offset devices", value_of(run, "fit_devices"), 2, 0);
+    check_fails("meas_offset plus and minus swapped", tool + " --runs " + swapped + " --draws " + draws + options);
+    check_fails("meas_offset residual above the agreement", tool + " --runs " + runs + " --draws " + draws + " --step-sigma 3 --agreement 0.05");
+    check_fails("meas_offset step taken as 1 sigma", tool + " --runs " + runs + " --draws " + draws + " --step-sigma 1 --agreement 0.1");
+    check_fails("meas_offset garbled runs", tool + " --runs " + cases_dir + "/offset_runs_garbled.txt --draws " + cases_dir + "/offset_draws_ok.txt" + options);
+    check_fails("meas_offset missing draws", tool + " --runs " + runs + " --draws " + scratch_dir + "/absent.txt" + options);
+    check_fails("meas_offset missing agreement", tool + " --runs " + runs + " --draws " + draws + " --step-sigma 3");
+}
+
 }  // namespace
+
+// S-CURVE
+
+// Clock with 10 ps edges crossing 0.35 V upwards at first + k * 125 ps
+double clock_level(double t, double first)
+{
+    const double phase = std::fmod(t - first + 5.0 + 1250.0, 125.0);
+    if (phase < 10.0)
+        return 0.07 * phase;
+    if (phase < 62.5)
+        return 0.7;
+    if (phase < 72.5)
+        return 0.7 - 0.07 * (phase - 62.5);
+    return 0.0;
+}
+
+// Half-rate slicer stream with known answers. Bit n spans 200 + n UI to 200 + (n + 1) UI and
+// carries 0.2 V times its sign plus a 0.12 V post-cursor, so only the slicer that the previous bit
+// picks decides right. A rising transition crosses zero 3 ps after its boundary and a falling
+// one 3 ps before, and the edge slicers decide on the signal at the boundaries, the aperture after
+// their clocks. Rising transitions therefore vote early and falling ones late.
+struct SlicerStream {
+    Wave wave;
+    std::vector<int> bits;
+};
+
+SlicerStream slicer_stream(double edge_aperture_ps)
+{
+    const double ui = 62.5;
+    const double start = 200.0;
+    const int count = 140;
+    const std::vector<int> bits = prbs_bits(7, count);
+    auto level = [&](int n) {
+        const double now = n < 0 ? -1.0 : (bits[static_cast<std::size_t>(n)] ? 1.0 : -1.0);
+        const double before = n < 1 ? -1.0 : (bits[static_cast<std::size_t>(n - 1)] ? 1.0 : -1.0);
+        return 0.2 * now + 0.12 * before;
+    };
+    auto signal = [&](double t) {
+        const int n = static_cast<int>(std::lround((t - start) / ui));  // nearest boundary
+        const double boundary = start + n * ui;
+        const double a = level(n - 1);
+        const double b = level(n);
+        if ((a > 0) == (b > 0)) {
+            if (t > boundary + 8.0)
+                return b;
+            if (t < boundary - 8.0)
+                return a;
+            return a + (b - a) * (t - boundary + 8.0) / 16.0;
+        }
+        const double cross = boundary + (b > 0 ? 3.0 : -3.0);
+        if (t < cross - 8.0)
+            return a;
+        if (t < cross)
+            return a * (cross - t) / 8.0;
+        if (t < cross + 8.0)
+            return b * (t - cross) / 8.0;
+        return b;
+    };
+
+    const double data_aperture = 12.0;
+    const double ckd = start + ui / 2 - data_aperture;  // even bits
+    const double ckdb = ckd + ui;
+    const double cke = start + ui - edge_aperture_ps;     // after even bits
+    const double ckeb = cke + ui;
+    const double clocks[4] = {ckd, ckdb, cke, ckeb};
+    // Each output settles 20 ps after its clock and holds for the period.
+    auto held = [&](double t, double first, double aperture, double threshold) {
+        double crossing = first + 125.0 * std::floor((t - first - 20.0) / 125.0);
+        if (crossing < first)
+            return 0.0;
+        return signal(crossing + aperture) > threshold ? 0.7 : 0.0;
+    };
+
+    std::vector<std::vector<double>> columns(14);
+    for (int i = 0; i <= 9000; ++i) {
+        const double t = i;
+        const double y = signal(t);
+        const double values[14] = {t * 1e-12,
+                                   y / 2,
+                                   -y / 2,
+                                   clock_level(t, clocks[0]),
+                                   clock_level(t, clocks[1]),
+                                   clock_level(t, clocks[2]),
+                                   clock_level(t, clocks[3]),
+                                   held(t, ckd, data_aperture, 0.12),
+                                   held(t, ckd, data_aperture, -0.12),
+                                   held(t, ckdb, data_aperture, 0.12),
+                                   held(t, ckdb, data_aperture, -0.12),
+                                   held(t, cke, edge_aperture_ps, 0.0),
+                                   held(t, ckeb, edge_aperture_ps, 0.0),
+                                   0.0};
+        for (int c = 0; c < 14; ++c)
+            columns[static_cast<std::size_t>(c)].push_back(values[c]);
+    }
+    columns.pop_back();
+    return {Wave({"time", "yp", "yn", "ckd", "ckdb", "cke", "ckeb", "pe", "me", "po", "mo", "ee", "eo"}, columns), bits};
+}
+
+void test_scurve()
+{
+    const SlicerStream stream = slicer_stream(8.0);
+    const Wave& wave = stream.wave;
+    const double from = 1000e-12;
+    const double to = wave.end();
+    auto trace = [&](const char* clock, const char* output) {
+        return sample_slicer(wave, clock, output, 0.35, 300e-12, to, 10e-12);
+    };
+    const std::vector<DataSlice> slices{{trace("ckd", "pe"), trace("ckd", "me")}, {trace("ckdb", "po"), trace("ckdb", "mo")}};
+    const std::vector<SlicerTrace> edges{trace("cke", "ee"), trace("ckeb", "eo")};
+
+    // first counted sample is bit 13 (ckd at 219.25 + 6 * 125 ps is before 1000 ps, bit 14 after)
+    std::size_t rising = 0, falling = 0;
+    const std::size_t count = 100;
+    const std::size_t first_bit = 13;
+    for (std::size_t n = first_bit; n + 1 < first_bit + count; ++n)
+        if (stream.bits[n] != stream.bits[n + 1])
+            ++(stream.bits[n + 1] ? rising : falling);
+    const Votes votes = stream_votes(slices, edges, from, count);
+    check("scurve votes count the transitions", votes.transitions == rising + falling,
+          std::to_string(votes.transitions) + " of " + std::to_string(rising + falling));
+    check("scurve rising transitions vote early and falling late", votes.early == rising && votes.late == falling,
+          std::to_string(votes.early) + " early, " + std::to_string(votes.late) + " late, expected " +
+              std::to_string(rising) + " and " + std::to_string(falling));
+    check("scurve test stream has unequal early and late", rising != falling);
+
+    const std::vector<DataSlice> swapped_slices{slices[1], slices[0]};
+    const std::vector<SlicerTrace> swapped_edges{edges[1], edges[0]};
+    const Votes again = stream_votes(swapped_slices, swapped_edges, from, count);
+    check("scurve votes do not depend on the order of the slicers", again.early == votes.early && again.late == votes.late);
+
+    // A slice whose +h1 and -h1 slicers are swapped decides wrong after every bit
+    const std::vector<DataSlice> crossed{{slices[0].minus, slices[0].plus}, {slices[1].minus, slices[1].plus}};
+    const Votes wrong = stream_votes(crossed, edges, from, count);
+    check("scurve votes follow the DFE choice of slicer", wrong.early != votes.early || wrong.late != votes.late);
+
+    check_throws("scurve one edge slicer leaves gaps", [&] { stream_votes(slices, {edges[0]}, from, count); });
+    check_throws("scurve two edge samples in one gap", [&] { stream_votes(slices, {edges[0], edges[1], edges[0]}, from, count); });
+    check_throws("scurve window past the wave", [&] { stream_votes(slices, edges, from, 200); });
+    check_throws("scurve unknown clock", [&] { trace("ck9", "ee"); });
+
+    // APERTURE
+    auto y = [&](double t) { return wave.at("yp", t) - wave.at("yn", t); };
+    const Aperture aperture = decision_aperture({{&edges[0], y}, {&edges[1], y}}, -20e-12, 60e-12, 0.25e-12);
+    check_near("scurve edge aperture found", aperture.delay * 1e12, 8.0, 0.3);
+    check("scurve edge aperture explains every decision", aperture.mismatches == 0);
+    const SlicerStream later = slicer_stream(14.0);
+    const SlicerTrace late_edge = sample_slicer(later.wave, "cke", "ee", 0.35, 300e-12, later.wave.end(), 10e-12);
+    auto y_later = [&](double t) { return later.wave.at("yp", t) - later.wave.at("yn", t); };
+    const Aperture late_aperture = decision_aperture({{&late_edge, y_later}}, -20e-12, 60e-12, 0.25e-12);
+    check_near("scurve later edge aperture found", late_aperture.delay * 1e12, 14.0, 0.3);
+    check_throws("scurve aperture on the search edge", [&] { decision_aperture({{&edges[0], y}}, 8.5e-12, 60e-12, 0.25e-12); });
+
+    // ZERO CROSSING
+    const std::vector<ScurvePoint> points{{-4, 30, 10, 40}, {0, 25, 15, 40}, {4, 5, 35, 40}, {8, 0, 40, 40}};
+    check_near("scurve value", scurve_value(points[2]), 0.75, 1e-12);
+    check_near("scurve zero crossing", zero_crossing(points), 1.0, 1e-9);
+    const std::vector<ScurvePoint> reversed(points.rbegin(), points.rend());
+    check_near("scurve zero crossing of unsorted points", zero_crossing(reversed), 1.0, 1e-9);
+    const std::vector<ScurvePoint> wiggle{{-6, 30, 10, 40}, {-4, 10, 30, 40}, {-2, 30, 10, 40}, {0, 10, 30, 40}, {2, 30, 10, 40}, {4, 0, 40, 40}};
+    check_near("scurve median of three crossings", zero_crossing(wiggle), -1.0, 1e-9);
+    check_throws("scurve no crossing", [] { zero_crossing({{0, 30, 10, 40}, {4, 20, 10, 30}}); });
+    check_throws("scurve falling only", [] { zero_crossing({{0, 10, 30, 40}, {4, 30, 10, 40}}); });
+    check_throws("scurve votes that do not add up", [] { scurve_value({0, 10, 10, 30}); });
+    check_throws("scurve code given twice", [] { zero_crossing({{0, 30, 10, 40}, {0, 10, 30, 40}}); });
+}
+
+void test_meas_scurve()
+{
+    const std::string tool = bin_dir + "/meas_scurve";
+    const ToolRun run = run_tool(tool + " --points " + cases_dir + "/scurve_points.txt");
+    check_near("meas_scurve crossing from a file", value_of(run, "crossing_code"), 1.0, 1e-3);
+    check("meas_scurve prints only figures", run.status == 0 && run.clean);
+    check_fails("meas_scurve garbled points fail", tool + " --points " + cases_dir + "/scurve_points_garbled.txt");
+    check_fails("meas_scurve missing points fail", tool + " --points " + cases_dir + "/scurve_points_absent.txt");
+
+    const std::string path = scratch_dir + "/scurve_wave.txt";
+    write_wave_file(path, slicer_stream(8.0).wave);
+    const std::string common = tool + " --wave " + path +
+                               " --vth 0.35 --settle-ps 300 --from-ps 1000 --samples 100 --tck-ps 0 --guard-ps 10"
+                               " --signal yp,yn --data-clocks ckd,ckdb --plus pe,po --minus me,mo --clocks cke,ckeb";
+    const ToolRun votes = run_tool(common + " --slicers ee,eo");
+    check("meas_scurve runs on a known stream", votes.status == 0 && votes.clean);
+    check_near("meas_scurve edge aperture", value_of(votes, "aperture_cke_ps"), 8.0, 0.3);
+    check_near("meas_scurve edge instant", value_of(votes, "instant_ckeb_ps"), std::fmod(200.0 + 62.5 * 2, 125.0), 0.4);
+    check_near("meas_scurve data clock phase", value_of(votes, "clock_ckdb_ps"), std::fmod(200.0 + 62.5 * 1.5 - 12.0, 125.0), 0.1);
+    check("meas_scurve early and late add up", value_of(votes, "early") + value_of(votes, "late") == value_of(votes, "transitions"));
+    check_fails("meas_scurve missing edge column fails", common + " --slicers ee,ex");
+    check_fails("meas_scurve one edge name fails", common + " --slicers ee");
+    check_fails("meas_scurve votes without a window fail",
+                tool + " --wave " + path + " --vth 0.35 --settle-ps 300 --tck-ps 0 --guard-ps 10 --signal yp,yn"
+                       " --data-clocks ckd,ckdb --plus pe,po --minus me,mo --clocks cke,ckeb --slicers ee,eo");
+    const ToolRun alone = run_tool(tool + " --wave " + path + " --vth 0.35 --settle-ps 300 --tck-ps 0 --guard-ps 10"
+                                          " --signal yp,yn --clocks cke,ckeb --slicers ee,eo");
+    check("meas_scurve apertures alone", alone.status == 0 && alone.clean && near(value_of(alone, "aperture_ckeb_ps"), 8.0, 0.3) &&
+                                             std::isnan(value_of(alone, "early")));
+}
 
 int main(int argc, char** argv)
 {
@@ -1069,8 +1578,10 @@ int main(int argc, char** argv)
 
     const std::vector<std::pair<const char*, void (*)()>> groups{
         {"prbs", test_prbs}, {"wave", test_wave},       {"bits", test_bits},         {"eye", test_eye},
-        {"votes", test_votes}, {"energy", test_energy}, {"slack", test_slack}, {"tx_pwl", test_tx_pwl},
-        {"meas_lane", test_meas_lane}, {"meas_slack", test_meas_slack}, {"pi_steps", test_pi_steps}, {"meas_pi", test_meas_pi}};
+        {"votes", test_votes}, {"samples", test_samples}, {"energy", test_energy}, {"slack", test_slack}, {"tx_pwl", test_tx_pwl},
+        {"meas_lane", test_meas_lane}, {"meas_slack", test_meas_slack}, {"pi_steps", test_pi_steps}, {"meas_pi", test_meas_pi},
+        {"offset", test_offset}, {"meas_offset", test_meas_offset},
+        {"scurve", test_scurve}, {"meas_scurve", test_meas_scurve}};
     for (const auto& group : groups) {
         try {
             group.second();

@@ -30,4 +30,13 @@ Votes alexander_votes(const std::vector<int>& data, const std::vector<int>& edge
     return votes;
 }
 
+double vote_imbalance(const Votes& votes)
+{
+    const std::size_t total = votes.early + votes.late;
+    if (total == 0)
+        throw std::runtime_error("no early or late vote, so the balance is undefined");
+    const std::size_t difference = votes.early > votes.late ? votes.early - votes.late : votes.late - votes.early;
+    return static_cast<double>(difference) / static_cast<double>(total);
+}
+
 }  // namespace gopar::meas

@@ -19,6 +19,47 @@ the run that showed them and come from the schematic (transistors) unless marked
   positive `delvtrand` lowers |Vth| of both device types (+30 mV raised the drain current of a
   one-fin device by 38 %). The mismatch draw is zero-mean, so the offset statistics do not
   depend on it, and `benches/slicer_mc.sh` states the sign it uses.
+- **The offset bench read decisions before they had resolved.** Its clock fell 62.5 ps after
+  rising, and it read each decision 58 ps after the clock crossed half supply at ss, so a sample
+  within about a millivolt of its flip point was caught by the next precharge half set. A rerun
+  on 80 seeds outside its own set at tt and ss showed it, and 9 of its own 40 offsets at ss were
+  off by more than 1 mV. The clock now rises once and stays high, and a decision counts only when
+  it is full swing at 170 ps and unchanged at 200 ps. At ss the latch gains a decade every 13 ps
+  near its flip point (scratch deck with inputs of 10 mV down to 1 µV, transistors), so a sample
+  still undecided at 170 ps lies within about 1 µV of its flip point and its bracket closes there.
+- **The offset bench set the input common mode by hand.** vdd − 0.175·rfac gives 0.464 V at ss,
+  where the CTLE gives 0.478 V. The bench now solves the bias cell, termination, CTLE and
+  threshold DAC at the corner first, and takes the inputs from the CTLE output and the
+  references from the DAC at code 0.
+- **Forty seeds drew low.** The standard error of a sigma from 40 samples is about 11 %, or
+  1.4 mV on the 3σ figure. A linear fit of offset on the device shifts, applied to 2000 draws of
+  the bench's generator, gave 13.0 mV at tt against 12.1 mV from seeds 1 to 40. The bench now
+  fits each device's slope from its own runs and takes the spread of the fit exactly. A first
+  fit with ±1σ runs and a quadratic term missed the held-out seeds by 2.3 mV rms at ss
+  (`benches/slicer_mc.sh` at ss), because the 0.25 mV search step entered every curvature, and
+  the nominal run's share of it added up over 25 devices. The fit is now linear with ±3σ runs,
+  and its mean comes from the nominal run and the mean residual on the held-out seeds. It misses
+  seeds 1 to 40 by 0.10 to 0.14 mV rms and gives 13.3 mV at tt, 12.5 mV at ss and 13.9 mV at ff,
+  where the 40 seeds alone give 12.4, 11.7 and 12.5 mV (`signoff sim … slicer_mc`, 91 samples and
+  5 to 7 CPU minutes a corner, transistors).
+- **The resolve bench loaded the slicer with a stand-in inverter.** It now drives a dfe_mux input
+  and, in a second copy, a rank-1 flop on the opposite edge clock, each over the lane's 5 µm of
+  wire. The resolve time at ss moved from 43.4 to 43.5 ps (`signoff sim … slicer --corner ss`).
+
+- **The model sampled 3.3 ps later than the slicers.** The block table took one aperture from a
+  50 mV step into a slicer clocked by a bench inverter, 11.45 ps at tt and 17.90 ps at ss. In one
+  static phase of the S-curve bench at the tt lock code of that table (108, 11 ns, 128 data
+  samples, transistors) the edge slicers' decisions are explained by the CTLE output 8.1 ps (cke)
+  and 7.75 ps (ckeb) after their clocks cross half supply, and the phase voted 51 early and 13 late
+  where the model gave 31 and 33. The clocks themselves crossed within 0.7 ps of the PI table.
+  Inputs of ±175 mV or 65 ps ramps moved the old bench's result only between 11.0 and 12.5 ps, so
+  the cause is the clock edge: cml2cmos drives the lane's clock load with a 20 to 80 % rise of
+  13.7 ps, and the slicer's tail conducts earlier on a slow edge. `benches/slicer_aperture.sh` now
+  clocks the slicers through the data PI and cml2cmos with the lane's clock load on ckd and ckdb,
+  sweeps a ±150 mV ramp's zero crossing past each clock in trial periods, and gives one aperture
+  per cml2cmos output (cke and ckeb ride on the same outputs of the edge path). At tt it gives
+  8.13 ps (ckd) and 7.88 ps (ckdb), within 0.13 ps of the lane's, and `benches/blocks.sh` takes
+  213 s of CPU in all.
 
 ## Loop logic and model
 
@@ -35,6 +76,35 @@ the run that showed them and come from the schematic (transistors) unless marked
   level below about 232 mV, through a lower CTLE gain at boosts 0 and 1 or a larger DAC step, and
   the sequencer should treat a pinned error code as a failure.
 
+## S-curve
+
+`make scurve CORNER=c` (`benches/scurve.sh`) runs the blocks' tables and blind acquisition at 0 ppm
+as the lane bench does, then the bang-bang detector's open-loop S-curve from the model and from
+the transistor front end (`netlists/rx_front.sp` with the retimer as the clocks' load, the long
+channel with both aggressors, one ngspice run per static phase, 96 data samples from 2.55 ns).
+Both count the votes of the same bits. The agreement is judged on the zero crossings of the fine
+sweeps, 2 codes apart over ±8 codes around the model's crossing.
+
+| figure | tt | run |
+|---|---|---|
+| lock code from acquisition (model) | 111 | `make scurve CORNER=tt` |
+| S-curve zero crossing, model | 110.92 | same |
+| S-curve zero crossing, transistors | 110.75 | same |
+| difference | −0.17 codes | same |
+| crossing with h1 at 0 against h1 trained (model) | 0.00 codes | same |
+| edge apertures at the lock code, cke / ckeb (transistors) | 7.75 / 7.63 ps | same |
+| widest model eye against the lock code (model) | at the lock code, 107.6 mVppd | same |
+
+- **The tt sweep was cut short.** The first `make scurve CORNER=tt` run lost its measures to a tool
+  folder that was not exported to the parallel phases, and with the machine loaded each phase took
+  about 17 minutes. The waveforms of the phases that ran were measured by hand with the same
+  `meas_scurve` command, and the phases +4 to +8 of the fine sweep and +8 to +32 of the coarse one
+  were not run. The fine crossing is bracketed by −2 and +2 on both sides.
+- **The h1 loop does not move the lock point.** The edge slicers compare against zero, and with
+  h1 at 0 the data decisions next to the crossings stay right on the long channel, so the model's
+  S-curve crosses at the same code with h1 at 0 and at its trained value. The model's inner eye
+  is widest at the lock code itself and falls to 101.7 mVppd 4 codes later.
+
 ## Front end
 
 - **The CTLE tails sat in triode at ss.** With vtt at 0.83·vdd the tail Vds was 0.100 V against a
@@ -46,6 +116,52 @@ the run that showed them and come from the schematic (transistors) unless marked
   (Vds 0.2 V) and the reference diode (Vds equal to Vgs) differ by about 12 %, so the tails and
   the DAC's fixed sources were sized in simulation rather than by ratio. The DAC common mode then
   stays within 6 mV of the CTLE's at every corner (operating point, transistors).
+- **The top boost missed 7 dB at ss and ff.** Boost 3 gave 7.00 dB at tt, 5.85 dB at ss and
+  6.58 dB at ff (`scripts/ngrun CORNER benches/ctle_ac.sp`, transistors). At ss the tails sat at
+  0.153 V against a vdssat of 0.138 V, and their 1.56 mS from each source node shunted the 285 Ω
+  of Rs/2, while the pair's gm was lowest (7.5 mS against 10.1 mS at tt). At ff the zero moves up
+  with rfac·cfac, so 8 GHz lay well below the peak near 14 GHz. We tried, with the same bench at
+  tt, ss and ff (boost 3 first, then the DC gain at boost 0):
+  - an lvt input pair, which lifts the source nodes to 0.21 V at ss and halves the tails'
+    conductance: 7.20, 6.71 and 6.63 dB, but the DC gain at boost 0 fell by 0.5 to 0.8 dB to
+    1.41, 0.00 and 2.09 dB, because the raised source nodes leave the rvt switches less gate
+    drive;
+  - Cs from 150 to 190 fF as well: 7.86, 7.15 and 7.51 dB;
+  - lvt switches as well: the DC gain at boost 0 came back to 1.77, 0.29 and 2.52 dB, against
+    2.02, 0.82 and 2.64 dB at the start;
+  - Rs 505 Ω with Cs 170 fF, branch a at 220 Ω with twice the switch, branch b at 140 Ω, and
+    branch c at 12 Ω with a 56-finger switch to restore the DC gain at boost 0. This is kept.
+
+  | figure | tt before | tt after | ss before | ss after | ff before | ff after |
+  |---|---|---|---|---|---|---|
+  | peaking at 8 GHz, boost 0 to 3 (dB) | 0.01, 2.29, 4.69, 7.00 | −0.16, 2.32, 4.73, 7.70 | 0.13, 2.34, 4.26, 5.85 | −0.07, 2.50, 4.63, 7.06 | −0.13, 1.73, 4.06, 6.58 | −0.23, 1.77, 4.13, 7.26 |
+  | DC gain at boost 0 (dB) | 2.02 | 2.38 | 0.82 | 0.83 | 2.64 | 3.18 |
+  | −3 dB bandwidth at boost 0 (GHz) | 40.3 | 36.4 | 39.2 | 37.2 | 38.7 | 34.4 |
+  | gain at 8 GHz, boost 3 (dB) | 1.64 | 1.76 | 1.02 | 0.81 | 1.18 | 1.55 |
+  | output common mode (V) | 0.526 | 0.520 | 0.478 | 0.465 | 0.583 | 0.578 |
+  | CTLE power (mW) | 1.39 | 1.44 | 1.24 | 1.32 | 1.50 | 1.55 |
+
+  tt and ff now land 0.6 and 0.2 dB above ss, because gm falls at the hot corner and the
+  degeneration does not follow it. The gain at 8 GHz on boost 3 at ss fell by 0.21 dB, from the
+  lvt pair's higher output conductance. The slicer resolve bench already sets its inputs at
+  0.464 V at ss, so the lower common mode keeps its 43.5 ps.
+- **The model's eye moved away from the transistors' with the new CTLE.** In the tt lane run on the
+  new CTLE (`signoff sim … lane --corner tt`, 178 bits compared) the lane still made no error and
+  its inner eye at the CTLE output grew from 97.3 to 105.0 mVppd, but the model's eye at the same
+  codes grew from 115.6 to 132.1 mVppd, so the two now differ by 25.8 % against 18.9 % before
+  (limit 20 %). At ss the inner eye grew from 99.9 to 118.5 mVppd and the model's from 124.8 to
+  151.1 mVppd, 27.5 % apart against 24.9 %, and the lane still made 10 errors in 178 bits (the
+  same bench at ss). The model takes the CTLE from its small-signal AC response, and the larger boost
+  widens its eye more than the transistors'. This is open. Part of it is compression in the lvt
+  pair, whose drain-source voltage is about 70 mV lower than the rvt pair's. A 300 mV step at the
+  pads (boost 3 at tt, scratch step deck with 30 fF loads, transistors) peaks 10.1 % below its
+  small-signal gain on the new CTLE and 6.9 % below on the old one, while a 10 mV step peaks at
+  1.10 on both. A large-signal check of the CTLE against its table in the model is the next step.
+- **The threshold DAC's common mode moved off the CTLE's.** With the lvt pair the CTLE output
+  fell by 6 mV at tt and the DAC sat 12 mV above it (`benches/thr_dac_dc.sp`). Its common-mode
+  sources went from 15 to 18 fins, and the DAC now sits +4.2 to +4.6 mV from the CTLE over codes
+  at tt, −0.8 to +0.2 mV at ss and −0.4 to −0.1 mV at ff. The DAC step and range hardly move
+  (4.01 mV and ±252 mV at tt, 4.62 mV and ±291 mV at ss, `benches/frontend_table.sh`).
 
 ## Channels
 
@@ -91,6 +207,63 @@ the run that showed them and come from the schematic (transistors) unless marked
 - **The demux is over its power share.** Retimer and demux draw 807 µW at tt
   (`benches/retimer_demux.sp`), above the 0.6 mW planned for every flop and divider, because 24
   flops and a four-stage buffer run at 8 GHz. A tree demux is the fix.
+- **The odd retimer flops sampled d_odd while it changed, so odd 1s were read as 0 at ss.** The
+  slicers, muxes and rank-1 flops decided correctly. We took the deck that
+  `SIGNOFF_CORNER=ss LANE_BITS=260 bash benches/lane.sh` writes (codes 84, 116, 5, 28, 26, boost 3)
+  and ran it with the clocks and the slice and retimer nodes saved, 260 bits sent and 150 skipped.
+  It made 6 errors in 114 bits, all on odd bits. Every odd mux output settled 23.0 ps or more
+  before `cke`, and `d_odd` read 20 ps before each `ck8` edge matched the sent odd bits in all 57
+  words, but `rt_d_odd` was wrong at 5 of them, each a 1 read as 0.
+
+  `ck8` is `ckd` through four inverters, 50.6 to 50.9 ps at ss, so it rose 19.2 to 19.7 ps after
+  `cke`. The rank-1 flop moved `d_odd` 9.7 to 13.6 ps (falling) and 14.7 to 18.5 ps (rising) after
+  `cke`. The retimer flop is meant to keep the previous bit there. It did so for every rise (1.1 to
+  4.7 ps before `ck8`) and for falls up to 7.0 ps before it, but it took the five falls that came
+  9.0 to 9.9 ps before `ck8`, which replaced a 1 by the 0 that followed it. At tt the same kind of
+  run (codes 108, 12, 4, 29, 29) made no error in 114 bits, with `ck8` 5.8 ps after `cke` and
+  `d_odd` changing 0.9 to 6.6 ps after `ck8`. From tt to ss `ck8` moves 13.7 ps later against `cke`
+  and `d_odd` only 3 to 6 ps, which carries the sampling edge onto the transitions. The even group
+  is sampled on `ckdb8` (`ckdb` plus 35 ps at ss), and `d_even` changed 5.2 to 13.5 ps after it
+  with the previous bit kept each time, which is the same kind of window.
+
+  The fix belongs in the retimer, which was reworked with its own flop at the same time (next
+  entry). Two retimers were first tried in copies of the lane deck with the same codes, 320 bits
+  sent and 178 compared:
+
+  | retimer | ss | tt |
+  |---|---|---|
+  | odd group on `ckdb8`, then `ck8` | 0 errors in 178 bits | not run |
+  | even group on `ck8` twice, odd group on `ckdb8`, then `ck8` | 0 errors in 178 bits | 0 errors in 178 bits |
+
+  The first one cleared the odd window but put three more flops on `ckdb8`, which then rose
+  42.5 ps after `ckdb` at ss, and `d_even` changed from 2.5 ps before it to 6.9 ps after it. The
+  second one keeps three flops on each clock and samples both rank-1 outputs near the middle of
+  their 2 UI windows. At ss `d_even` stays 65.3 ps clear before `ck8` and 53.3 ps after it, and
+  `d_odd` 47.4 ps before `ckdb8` and 70.7 ps after it (tt 56.2, 63.7, 43.0 and 77.1 ps). The
+  latency and the word order are unchanged (latency 44 at both corners, as before). `make slack`
+  does not check the retimer's windows yet.
+- **The retimer and demux now have a light flop of their own.** With the slices' flop they drew
+  1101 µW at tt and held 1088 of the lane's 2102 devices. `dff_rt` is a clocked-inverter
+  master and slave (8 devices, lvt), clocked by ck8 and ck8b, which the retimer buffers from ckdb
+  and ckd through equal three-stage chains. The demux keeps its shift registers, its output order
+  and its timing against `clk2g`. Retimer and demux now hold 480 of 1442 devices and draw 503 µW
+  at tt, 453 µW at ss and 562 µW at ff, with 0 order errors in 192 bits at each corner
+  (`scripts/ngrun tt benches/retimer_demux.sp` and the same at ss and ff, transistors).
+- **A light rvt flop lost bits.** The first `dff_rt` was rvt with a 1-fin master and a 2-fin
+  slave. Its slave took 60 ps to lift q into 3 fF, so q stopped short of the rail when the clock
+  closed it, and the bench counted 61 order errors in 192 bits at tt. A 4-fin slave still gave 63,
+  because the 1-fin master could not turn its node over within the 1 UI between the ckdb and ckd
+  ranks of the even group. lvt with a 2-fin master and a 4-fin slave (6 at the outputs) gave 0
+  errors at 445 µW. A sweep of the data edge against ck8 (scratch deck, transistors) puts the
+  setup at 26 ps at tt and 37 ps at ss, taken where clock to q is 10 % slow, and the flop keeps
+  its old value for any data edge later than 18 ps before the clock at tt.
+- **Two-stage ck8 buffers were too slow at ss.** With 3 and 12 fins driving 27 flops, ck8b rose
+  at ss as the even rank-1 flops switched, 0.5 UI after ckdb (0.3 ps apart in the bench), and the
+  bench counted 3 order errors in 192 bits at ss. Three stages, lvt after the 3-fin rvt input, take
+  39 ps from ckdb to ck8 at ss (29 ps at tt, in the sweep deck) and cleared them. The 1 UI path
+  from the even rank 2 to rank 3 then had 37 ps from data to clock at ss, no more than the setup.
+  6-fin slaves at rank 2 and 3-fin slaves at rank 3 raised it to 43 ps, 6 ps above the setup at
+  ss.
 
 ## Lane bench
 
@@ -103,6 +276,73 @@ the run that showed them and come from the schematic (transistors) unless marked
   end alone converges. The lane now starts from initial conditions: the slow analog nodes (bias
   filters, vtt, pads and DAC outputs) take their values from an operating point of the front end
   at the same codes, and the latches and clocks settle within the preamble.
+- **The lane cost 6.7 CPU s a bit, nearly half of it in the retimer and demux.** We cut
+  the lane deck of `benches/lane_deck.sh` to 48 bits (3.3 ns at tt, long channel, codes 108, 12,
+  4, 29 and 29 and boost 3 as the model found them) and ran it with blocks replaced by
+  capacitors. Figures are ngspice's user CPU time on a machine shared with other runs.
+
+  | deck, 48 bits at tt | CPU |
+  |---|---|
+  | whole lane with the slices' flop in retimer and demux | 319.7 s |
+  | demux replaced by capacitors | 190.4 s |
+  | retimer and demux replaced by capacitors | 168.5 s |
+  | channel and transmitters alone | 4.2 s |
+  | whole lane with `dff_rt` in retimer and demux | 196.4 s |
+  | the same with `slicer_load` as the dummy slicers | 178.5 s |
+  | `dff_rt`, first ck8 buffers, clock-balance dummies replaced by capacitors | 160.9 s |
+
+  Device evaluation takes 90 % of the analysis time (`rusage` of a 16-bit run of the same deck).
+  The time step sits at the 1 ps maximum on 63 % of the points, and the channel alone takes as
+  many points as the lane (4279 against 4273), so the sources' breakpoints and the maximum step
+  set the step, not the circuit. The four dummy slicers and two dummy flops hold 9 % of the
+  devices and cost 18 % of the time. The dummy slicers see equal inputs, so their halves move
+  together, and `slicer_load` (one half at double width) moved the clock edges by at most
+  0.009 ps, the CTLE output by at most 0.03 mV, and no lane output (same deck).
+- **A 2 ps maximum step changes the answer.** It cut the 48-bit deck from 193.1 s to 147.4 s, but
+  the CTLE output moved by up to 3.1 mV at UI-spaced instants and all eight edge outputs flipped
+  at some instant, so the lane keeps 1 ps.
+- **The lane now costs 3.7 CPU s a bit at tt, against 2 planned.** `bash benches/lane.sh` at tt
+  (320 bits sent, 150 skipped) spent 1196 s in the lane transient and made 0 errors in 178 bits,
+  with an eye of 97.27 mV, 69 early and 16 late votes and 0.287 pJ/bit (transistors). The run
+  before `slicer_load` spent 1262 s and gave the same outputs, with the CTLE output within
+  0.01 mV. The lane had cost about 40 CPU minutes for 320 bits with the slices' flop. By the
+  48-bit breakdown the front end without its dummies takes about two thirds of the time, near
+  2.5 s a bit, so the last step to 2 s a bit lies outside the retimer and demux. The data
+  outputs matched the sent bits from the first word that carries them (2.7 ns), and the CTLE
+  common mode and the lane's supply current settled within 2 ns, so the 150-bit preamble has
+  room to shrink.
+- **The preamble was longer than the settling needs.** The bench skipped 150 of 320 output
+  positions with no recorded reason. We ran the lane at tt with the pads, the four slicer clocks,
+  the bias lines and the DAC outputs saved as well (lane bench at tt, transistors, codes 108, 4,
+  29, 29). The clocks hold their phase within 0.5 ps from 0.8 ns on, and vtt and the bias lines
+  stay within 1 mV of their initial conditions. The victim's first bit reaches the pads at 1.83 ns.
+  Against the same pattern 127 UI later, the CTLE output at the data instants is then 30 mV low
+  at 2.0 to 2.25 ns and 13 mV low at 2.5 to 3.0 ns, because the line starts from rest, and after
+  3.0 ns the offset stays within the ±4 mV that the aggressors leave. The PRBS errors stop at
+  position 48, which is sampled at 2.24 ns. The bench now skips 64 positions, so the first
+  compared bit is sampled at 3.24 ns and 264 of the same 320 bits are compared.
+- **The h1 DAC starts high.** In the same run the h1 DAC's differential output averages 22.8 mV
+  over the first 2 ns against 16.1 mV in its table, and relaxes with a time constant of about
+  6 ns (17.96 mV at 8 to 10 ns, 16.61 mV at 18 to 20 ns). The error DACs move by 1.4 mV over the
+  run. The data slicers' thresholds are thus up to 4 mV high in the first compared bits, which
+  the edge and error comparisons do not depend on. The cause is not confirmed. The likely one is
+  the start of every slicer from rest, since the data and edge slicers and the four clock-balance
+  slicers all have inputs on h1p. This is open.
+- **The edge and error outputs disagree with the CTLE output at the model's instants.** The sample
+  check of the lane bench at tt, with the aperture measured behind a bench clock driver (11.45 ps,
+  codes 108, 4, 29, 29), finds 41 disagreements in 448 samples (29 edge, 12 error, 64 positions
+  skipped). Every edge disagreement is early, and the count falls to 0 when the edge instants move
+  4 ps earlier (meas_lane rerun on the same waveform with the instants moved), as the votes say
+  (104 early, 27 late). With each clock's aperture measured behind cml2cmos (8.1 ps on ckd and
+  7.9 ps on ckdb), the model picks code 111 and the same bench finds 0 edge and 12 error
+  disagreements in 449 samples, with votes of 66 early and 65 late (`signoff sim
+  signoff/gopar.toml lane --corner tt`).
+  The 12 error disagreements remain in both runs. In each the CTLE output lies 6 to 16 mV above
+  the error threshold (116.6 mV) while the slicer reads below, and the count falls to 0 with the
+  threshold anywhere from 126 to 132 mV. Both error DACs hold 116.6 ± 0.2 mV at the instants, so
+  the error slicers act about 12 mV above their DAC. The likely cause is the slicer's sampling
+  window, which the model reduces to one instant, since averaging over a window lowers a peaked
+  level. This is open, in the model.
 
 ## Threshold DAC
 
@@ -149,11 +389,15 @@ the run that showed them and come from the schematic (transistors) unless marked
   follow the same rule.
 - **The lane's votes do not balance at the model's codes.** In the tt lane run the edge samples
   voted 69 early and 16 late, and at ss 76 early and 7 late (lane bench, transistors), so the
+  transistor slicers sample earlier than the model's table says. This is open. The likely causes
+  are the aperture, which is measured behind a bench clock driver rather than cml2cmos, and the
+  one-path PI table, whose odd edge depends on the duty of cml2cmos at the corner. The odd-bit
+  errors at ss came from the retimer (above).
   transistor slicers sample earlier than the model's table says. At ss the odd slice made 10
   errors in 178 bits while the CTLE eye at the table's instants was 99.9 mV wide open, all on odd
-  bits. This is open. The likely causes are the aperture, which is measured behind a bench clock
-  driver rather than cml2cmos, and the one-path PI table, whose odd edge depends on the duty of
-  cml2cmos at the corner.
+  bits. The aperture was the cause (see Slicer), and the model's lock code at tt moved from 108
+  to 111 with the new table, where the transistors' S-curve now crosses within 0.2 codes of the
+  model's (see S-curve). The lane bench has not been rerun at the new codes.
 
 ## Crossed corners
 
