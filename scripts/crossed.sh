@@ -6,7 +6,7 @@ source "$ROOT/scripts/corner.sh"
 corners=(${CROSSED_CORNERS:-ss_cold ff_hot_low ss_rc_low ff_rc_high})
 benches=(${CROSSED_BENCHES:-pi retimer slicer_mc slack dac ctle slicer})
 out=${CROSSED_DIR:-$ROOT/build/crossed}
-jobs=2
+jobs=${CROSSED_JOBS:-2}
 pi_code_step=1
 error_pattern='^(error|.*fatal)|simulation interrupted|timestep too small|aborted|transient solution failed'
 
@@ -200,6 +200,7 @@ main() {
     "") ;;
     *) fail "$usage" ;;
   esac
+  [[ $jobs == 1 || $jobs == 2 ]] || fail "CROSSED_JOBS must be 1 or 2, got '$jobs'"
   for corner in "${corners[@]}"; do corner_values "$corner" > /dev/null || exit 1; done
   for bench in "${benches[@]}"; do
     grep -q "^$bench;" <<<"$rows" || fail "unknown bench $bench"
