@@ -7,7 +7,7 @@ CONFIG := signoff/gopar.toml
 CORNERS := tt ss ff
 CHANNELS := short long stretch
 
-.PHONY: all setup build test unit lane model slack crossed wireload scurve datasheet clean check-corner check-channel
+.PHONY: all setup build plot-deps test unit lane model slack crossed wireload scurve datasheet clean check-corner check-channel
 
 all: build
 
@@ -43,7 +43,11 @@ crossed: build
 	bash tests/crossed.sh
 	bash scripts/crossed.sh
 
-scurve: check-corner build
+# The plots need matplotlib, which only the plotting targets install.
+plot-deps:
+	@python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install --quiet matplotlib
+
+scurve: check-corner build plot-deps
 	bash benches/scurve.sh $(CORNER)
 
 wireload datasheet:
