@@ -148,6 +148,7 @@ run_bench() {
     times > "$dir/bench.times"
     exit "$code"
   ) > "$dir/bench.out" 2> "$dir/bench.err" || status=$?
+  [[ $status == 0 || -s $dir/bench.err ]] || echo "exit status $status, see $dir/bench.out" > "$dir/bench.err"
   awk 'NR == 2 {
     for (i = 1; i <= 2; i++) { split($i, part, "m"); sub(/s$/, "", part[2]); total += 60 * part[1] + part[2] }
     printf "%.1f\n", total }' "$dir/bench.times" > "$dir/bench.cpu" || echo missing > "$dir/bench.cpu"
