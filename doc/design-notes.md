@@ -437,12 +437,12 @@ folder `build/crossed/BENCH-CORNER`, and the script prints one table. A bench th
 prints no figure fails its rows. The PI bench runs one path at every code (`PI_TABLE_ONLY=1`),
 which covers the data PI and its cml2cmos over all 128 codes, since the edge PI is the same cell
 32 codes on. The DAC rows come from the 127-code table of `benches/frontend_table.sh`. The
-retimer bench holds its slack against the flop's tt setup and hold (13 and −4 ps).
+retimer bench holds its slack against the setup and hold that it states for its flop (13 and
+−4 ps in the first run, 26 and −18 ps for the reworked retimer's flop in the second).
 
 The first run was `make crossed` at commit c63e34e, with every figure from the schematic. It took
 3087 CPU seconds, most of it in the PI sweeps at the hot corners (520 s each) and the retimer
-bench (300 s each). The cold PI and slack benches stop within 20 s, so a run in which they pass
-will take about 4300 s.
+bench (300 s each). The cold PI and slack benches stop within 20 s.
 
 | block | figure | limit | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | result |
 |---|---|---|---|---|---|---|---|
@@ -509,6 +509,54 @@ are not part of the project.
   takes 37 ps at tt and 52 ps at ss, a larger growth than that of the cke flop's clock to q, so at
   slow process the edge moves past the transition. The demux's own captures on its 2 GHz clock keep at
   least 77 ps of setup and 32 ps of hold at ss. This is open for the retimer.
+
+We ran it again after the retimer, demux, CTLE, DAC and slicer benches changed, at commit
+0733882 (the retimer and the first three offset runs at ac74469, which differs from it only in
+the slack bench and the S-curve files). To fit the time it ran in parts into `build/crossed2`,
+with `CROSSED_BENCHES`, `CROSSED_CORNERS` and `CROSSED_JOBS`, and the table was then printed with
+`scripts/crossed.sh --table build/crossed2`. The PI was not rerun, because its deck and every
+cell in it changed only in comments since the first run, so the PI rows of the first run stand.
+The second run took 2764 CPU seconds, 1716 of them in the new offset bench. With the PI sweeps
+and with the cold benches running to their end, a whole run would take about 5000 CPU seconds,
+or about 45 minutes on two cores.
+
+| block | figure | limit | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | result |
+|---|---|---|---|---|---|---|---|
+| slicer | resolve time, 20 mV (ps) | <= 50 | bench failed | 30.17 | 41.56 | bench failed | fail |
+| slicer | offset, \|mean\| + 3 sigma (mV) | <= 15 | 14.66 | 13.63 | 14.17 | 12.73 | pass |
+| PI and cml2cmos | backward steps over 128 codes | <= 0 | not run | not run | not run | not run | fail |
+| PI and cml2cmos | largest step (ps) | <= 3 | not run | not run | not run | not run | fail |
+| CTLE | peaking at 8 GHz, boost 0 (dB) | 0 to 7 | -0.1155 fail | -0.158 fail | -0.04994 fail | -0.3468 fail | fail |
+| CTLE | peaking at 8 GHz, boost 1 (dB) | 0 to 7 | 2.78 | 1.715 | 1.681 | 2.842 | pass |
+| CTLE | peaking at 8 GHz, boost 2 (dB) | 0 to 7 | 5.225 | 3.833 | 3.498 | 5.674 | pass |
+| CTLE | peaking at 8 GHz, boost 3 (dB) | 0 to 7 | 8.111 fail | 6.51 | 5.645 | 9.192 fail | fail |
+| CTLE | -3 dB bandwidth, boost 0 (GHz) | >= 10 | 35.73 | 38.89 | 47.83 | 27.68 | pass |
+| threshold DAC | backward steps over 127 codes | <= 0 | 0 | 0 | 0 | 0 | pass |
+| threshold DAC | full scale, smaller of codes +63 and -63 (mV) | none | 246.4 | 241.5 | 216.8 | 298.4 | reported |
+| DFE | loop slack, flop to mux to flop (ps) | >= 0 | bench failed | 31.57 | 18.81 | bench failed | fail |
+| DFE | slicer-path slack (ps) | >= 0 | bench failed | 41.2 | 22.69 | bench failed | fail |
+| retimer and demux | bits compared | >= 192 | 192 | 192 | 192 | 192 | pass |
+| retimer and demux | order errors | <= 0 | 0 | 0 | 0 | 0 | pass |
+| retimer and demux | retimer setup slack (ps) | >= 0 | 19.19 | 25.65 | 19.99 | 26.46 | pass |
+| retimer and demux | retimer hold slack (ps) | >= 0 | 25.81 | 29.61 | 22.53 | 33.99 | pass |
+
+- **The reworked retimer passes at every crossing.** 0 order errors in 192 bits, with at least
+  19.2 ps of setup and 22.5 ps of hold slack against the new flop's 26 ps setup and −18 ps hold.
+  The odd capture race of the first run is gone.
+- **The reworked DAC solves every code at ss_cold**, and stays monotonic at every crossing.
+- **The resolve bench now fails at both cold crossings.** It loads the slicer with a dfe_mux and a
+  rank-1 dff, so it meets the flop's cold operating point above (the log shows
+  `xdata_flop.mfn` at NaN and names node `ck_in`). The first run's bench, without the flop, gave
+  42.2 ps at ss_cold and 23.4 ps at ff_rc_high, so the slicer itself resolves in time there.
+- **The offset is largest at ss_cold**, 14.66 mV with the fitted method, against 13.3, 12.5 and
+  13.9 mV at tt, ss and ff, which leaves 0.34 mV to the limit.
+- **The new CTLE's top boost spreads from 5.6 to 9.2 dB.** Boost 3 is set for 7.0 dB at ss, and the
+  crossings give 8.1 dB at ss_cold, 9.2 dB at ff_rc_high, 6.5 dB at ff_hot_low and 5.6 dB at
+  ss_rc_low, where the low resistors cut gm·Rs. Boost 0 reads −0.05 to −0.35 dB. The locked tt
+  corner already gives 7.7 and −0.2 dB, so the 0 to 7 dB reading fails there too. This is open
+  for the CTLE.
+- **The DFE slack is unchanged.** It stops at both cold crossings for the flop's operating point,
+  and the loop slack is 31.6 ps at ff_hot_low and 18.8 ps at ss_rc_low.
 
 The slicer aperture bench, the CTLE transient, the lane and the model were not run at the crossed
 corners.
