@@ -7,7 +7,7 @@ CONFIG := signoff/gopar.toml
 CORNERS := tt ss ff
 CHANNELS := short long stretch
 
-.PHONY: all setup build plot-deps test unit lane model slack wireload scurve datasheet clean check-corner check-channel
+.PHONY: all setup build plot-deps test unit lane model slack crossed wireload scurve datasheet clean check-corner check-channel
 
 all: build
 
@@ -38,6 +38,10 @@ model: check-corner check-channel build
 
 slack: check-corner
 	bash benches/dfe_slack.sh $(CORNER)
+
+crossed: build
+	bash tests/crossed.sh
+	bash scripts/crossed.sh
 
 # The plots need matplotlib, which only the plotting targets install.
 plot-deps:

@@ -463,3 +463,145 @@ samples (51 transitions), so the S-curves prove nothing about rare events.
   lock code moved from 108 to 111 at tt and from 84 to 96 at ss, where the transistors' S-curve
   crosses within 0.2 codes of the model's (see S-curve). The lane bench has not been rerun at the
   new codes, and the odd-bit errors at ss are not explained by this.
+
+## Crossed corners
+
+The locked corners move process, supply and temperature together. Before the corners count as
+closed, the shortest bench of each block also runs once at four crossings that the
+specification's ranges allow:
+
+| corner | process | supply | temperature | rfac | cfac | crossing |
+|---|---|---|---|---|---|---|
+| ss_cold | ss | 0.665 V | −20 °C | 1.15 | 1.10 | slow process at the cold end |
+| ff_hot_low | ff | 0.665 V | 110 °C | 0.85 | 0.90 | fast process, hot, at low supply |
+| ss_rc_low | ss | 0.665 V | 110 °C | 0.85 | 0.90 | slow transistors with low passives |
+| ff_rc_high | ff | 0.735 V | −20 °C | 1.15 | 1.10 | fast transistors with high passives |
+
+`make crossed` runs them outside CI. Each bench runs once per corner, two at a time, in its own
+folder `build/crossed/BENCH-CORNER`, and the script prints one table. A bench that stops or
+prints no figure fails its rows. The PI bench runs one path at every code (`PI_TABLE_ONLY=1`),
+which covers the data PI and its cml2cmos over all 128 codes, since the edge PI is the same cell
+32 codes on. The DAC rows come from the 127-code table of `benches/frontend_table.sh`. The
+retimer bench holds its slack against the setup and hold that it states for its flop (13 and
+−4 ps in the first run, 26 and −18 ps for the reworked retimer's flop in the second).
+
+The first run was `make crossed` at commit c63e34e, with every figure from the schematic. It took
+3087 CPU seconds, most of it in the PI sweeps at the hot corners (520 s each) and the retimer
+bench (300 s each). The cold PI and slack benches stop within 20 s.
+
+| block | figure | limit | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | result |
+|---|---|---|---|---|---|---|---|
+| slicer | resolve time, 20 mV (ps) | <= 50 | 42.2 | 29.84 | 41.4 | 23.35 | pass |
+| slicer | offset, \|mean\| + 3 sigma over 40 seeds (mV) | <= 15 | 12.53 | 13.47 | 12.75 | 12.16 | pass |
+| PI and cml2cmos | backward steps over 128 codes | <= 0 | bench failed | 0 | 0 | bench failed | fail |
+| PI and cml2cmos | largest step (ps) | <= 3 | bench failed | 1.353 | 1.609 | bench failed | fail |
+| CTLE | peaking at 8 GHz, boost 0 (dB) | 0 to 7 | 0.09918 | -0.04933 fail | 0.06517 | -0.1442 fail | fail |
+| CTLE | peaking at 8 GHz, boost 1 (dB) | 0 to 7 | 2.597 | 1.694 | 1.541 | 2.84 | pass |
+| CTLE | peaking at 8 GHz, boost 2 (dB) | 0 to 7 | 4.821 | 3.799 | 3.182 | 5.651 | pass |
+| CTLE | peaking at 8 GHz, boost 3 (dB) | 0 to 7 | 6.861 | 5.788 | 4.497 | 8.724 fail | fail |
+| CTLE | -3 dB bandwidth, boost 0 (GHz) | >= 10 | 39.05 | 42.28 | 51.26 | 31.08 | pass |
+| threshold DAC | backward steps over 127 codes | <= 0 | bench failed | 0 | 0 | 0 | fail |
+| threshold DAC | full scale, smaller of codes +63 and -63 (mV) | none | bench failed | 242.3 | 217.3 | 299.9 | fail |
+| DFE | loop slack, flop to mux to flop (ps) | >= 0 | bench failed | 30.39 | 17.26 | bench failed | fail |
+| DFE | slicer-path slack (ps) | >= 0 | bench failed | 41.2 | 22.68 | bench failed | fail |
+| retimer and demux | bits compared | >= 192 | 192 | 192 | 192 | 192 | pass |
+| retimer and demux | order errors | <= 0 | 8 fail | 0 | 12 fail | 0 | fail |
+| retimer and demux | retimer setup slack (ps) | >= 0 | -12.26 fail | 53.4 | -9.885 fail | 51.58 | fail |
+| retimer and demux | retimer hold slack (ps) | >= 0 | 12.58 | 4.518 | 9.844 | 11.85 | pass |
+
+The slicer passes everywhere, and the PI, DAC and DFE pass at both hot crossings. The failures
+and their causes follow. The scratch decks behind them were run by hand from the run folders and
+are not part of the project.
+
+- **No operating point at −20 °C in a deck with flops.** The PI sweep and the DFE slack bench stop
+  at both cold crossings before the transient starts (gmin and source stepping fail, and the log
+  names node `iref` or `xdrv.in`). The cause is in the dff. With the clock low or at mid-rail,
+  the internal nodes of its clocked stacks (`mfn`, `mfp` of the master keeper, and `sn`, `sp`,
+  `kn`, `kp` when the clock sits between the rails) lie between two devices that are off, and only
+  their leakage sets the node. At ss and 0.665 V a one-fin rvt PMOS leaks 12.5 pA at 25 °C and
+  0.59 pA at −20 °C (op of a single device), which is on the order of ngspice's gmin. One flop
+  converges alone, while the slack bench's setup deck with its two rank-1 flops fails at 0 and
+  −20 °C with ss models and at −20 °C with tt models, and passes at 25 °C. A 1 GΩ resistor from
+  `mfn` and `mfp` of each flop to ground lets that deck converge at −20 °C. In the PI deck the
+  clocks of the load flops sit at 0.40 V at the operating point, and only resistors on all six
+  stack nodes of every load flop let it converge. The operating point of the same PI deck also
+  fails at the locked ff corner, and converges there with the load flops removed or with the six
+  resistors per flop, so the failure listed for ff is the cold end and not the fast process. The
+  slack bench's setup deck fails at ff as well and converges there with the resistors on `mfn`
+  and `mfp`.
+  Neither the bias cell nor the PI is at fault. With the six resistors per load flop, the whole
+  sweep runs at both cold crossings and the PI is monotonic, with its largest step 1.57 ps at
+  ss_cold and 1.63 ps at ff_rc_high (scratch copy of the run folder's deck, measured by
+  `meas_pi` as `benches/pi.sh` does). This is open for the dff and the benches that hold flops. A fix must give those nodes a defined DC state, or start the flops from initial conditions
+  as the retimer bench and the lane already do.
+- **The DAC table at ss_cold misses one code.** The operating point at code −3 fails (node
+  `iref`), and every other code solves. The same code solves at the default `reltol`, or at
+  `reltol` 1e-5 with 1 GΩ resistors on any one group of internal nodes (the major and minor
+  nodes, the steering nodes, the tails, or the bias cell's `pg`). It is a marginal Newton start at
+  the cold end rather than a fault of the DAC. This is open for the table script.
+- **The CTLE boost spreads past 0 to 7 dB.** Boost 3 reaches 8.7 dB at ff_rc_high and falls to
+  4.5 dB at ss_rc_low. The high-frequency gain follows gm times the load while the DC gain is set
+  by the degeneration, so the peaking grows with gm·Rs and is largest with fast cold devices and
+  high resistors. Boost 0 reads −0.05 and −0.14 dB at the two ff crossings, which is flat within
+  0.15 dB but below the 0 dB end of the range. This is open for the CTLE.
+- **The retimer misorders odd bits at slow process.** ss_cold gives 8 order errors and ss_rc_low
+  12 in 192 bits, with the retimer setup slack at −12.3 and −9.9 ps. The locked ss corner fails the
+  same way (99 errors in 192 bits, setup slack −9.3 ps, scratch run of the same bench with the
+  slack printed for each net). The failing path is the odd group's capture on ck8: `d_odd` and
+  `r_odd` change 3.1 to 3.7 ps before the ck8 edge at ss and ss_rc_low, and 0.5 ps after it at tt.
+  The capture edge therefore sits on the odd data transition at every corner. It passes at tt and
+  at the ff crossings only through the flop's −4 ps hold. The four-stage buffer from ckd to ck8
+  takes 37 ps at tt and 52 ps at ss, a larger growth than that of the cke flop's clock to q, so at
+  slow process the edge moves past the transition. The demux's own captures on its 2 GHz clock keep at
+  least 77 ps of setup and 32 ps of hold at ss. This is open for the retimer.
+
+We ran it again after the retimer, demux, CTLE, DAC and slicer benches changed, at commit
+0733882 (the retimer and the first three offset runs at ac74469, which differs from it only in
+the slack bench and the S-curve files). To fit the time it ran in parts into `build/crossed2`,
+with `CROSSED_BENCHES`, `CROSSED_CORNERS` and `CROSSED_JOBS`, and the table was then printed with
+`scripts/crossed.sh --table build/crossed2`. The PI was not rerun, because its deck and every
+cell in it changed only in comments since the first run, so the PI rows of the first run stand.
+The second run took 2764 CPU seconds, 1716 of them in the new offset bench. With the PI sweeps
+and with the cold benches running to their end, a whole run would take about 5000 CPU seconds,
+or about 45 minutes on two cores.
+
+| block | figure | limit | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | result |
+|---|---|---|---|---|---|---|---|
+| slicer | resolve time, 20 mV (ps) | <= 50 | bench failed | 30.17 | 41.56 | bench failed | fail |
+| slicer | offset, \|mean\| + 3 sigma (mV) | <= 15 | 14.66 | 13.63 | 14.17 | 12.73 | pass |
+| PI and cml2cmos | backward steps over 128 codes | <= 0 | not run | not run | not run | not run | fail |
+| PI and cml2cmos | largest step (ps) | <= 3 | not run | not run | not run | not run | fail |
+| CTLE | peaking at 8 GHz, boost 0 (dB) | 0 to 7 | -0.1155 fail | -0.158 fail | -0.04994 fail | -0.3468 fail | fail |
+| CTLE | peaking at 8 GHz, boost 1 (dB) | 0 to 7 | 2.78 | 1.715 | 1.681 | 2.842 | pass |
+| CTLE | peaking at 8 GHz, boost 2 (dB) | 0 to 7 | 5.225 | 3.833 | 3.498 | 5.674 | pass |
+| CTLE | peaking at 8 GHz, boost 3 (dB) | 0 to 7 | 8.111 fail | 6.51 | 5.645 | 9.192 fail | fail |
+| CTLE | -3 dB bandwidth, boost 0 (GHz) | >= 10 | 35.73 | 38.89 | 47.83 | 27.68 | pass |
+| threshold DAC | backward steps over 127 codes | <= 0 | 0 | 0 | 0 | 0 | pass |
+| threshold DAC | full scale, smaller of codes +63 and -63 (mV) | none | 246.4 | 241.5 | 216.8 | 298.4 | reported |
+| DFE | loop slack, flop to mux to flop (ps) | >= 0 | bench failed | 31.57 | 18.81 | bench failed | fail |
+| DFE | slicer-path slack (ps) | >= 0 | bench failed | 41.2 | 22.69 | bench failed | fail |
+| retimer and demux | bits compared | >= 192 | 192 | 192 | 192 | 192 | pass |
+| retimer and demux | order errors | <= 0 | 0 | 0 | 0 | 0 | pass |
+| retimer and demux | retimer setup slack (ps) | >= 0 | 19.19 | 25.65 | 19.99 | 26.46 | pass |
+| retimer and demux | retimer hold slack (ps) | >= 0 | 25.81 | 29.61 | 22.53 | 33.99 | pass |
+
+- **The reworked retimer passes at every crossing.** 0 order errors in 192 bits, with at least
+  19.2 ps of setup and 22.5 ps of hold slack against the new flop's 26 ps setup and −18 ps hold.
+  The odd capture race of the first run is gone.
+- **The reworked DAC solves every code at ss_cold**, and stays monotonic at every crossing.
+- **The resolve bench now fails at both cold crossings.** It loads the slicer with a dfe_mux and a
+  rank-1 dff, so it meets the flop's cold operating point above (the log shows
+  `xdata_flop.mfn` at NaN and names node `ck_in`). The first run's bench, without the flop, gave
+  42.2 ps at ss_cold and 23.4 ps at ff_rc_high, so the slicer itself resolves in time there.
+- **The offset is largest at ss_cold**, 14.66 mV with the fitted method, against 13.3, 12.5 and
+  13.9 mV at tt, ss and ff, which leaves 0.34 mV to the limit.
+- **The new CTLE's top boost spreads from 5.6 to 9.2 dB.** Boost 3 is set for 7.0 dB at ss, and the
+  crossings give 8.1 dB at ss_cold, 9.2 dB at ff_rc_high, 6.5 dB at ff_hot_low and 5.6 dB at
+  ss_rc_low, where the low resistors cut gm·Rs. Boost 0 reads −0.05 to −0.35 dB. The locked tt
+  corner already gives 7.7 and −0.2 dB, so the 0 to 7 dB reading fails there too. This is open
+  for the CTLE.
+- **The DFE slack is unchanged.** It stops at both cold crossings for the flop's operating point,
+  and the loop slack is 31.6 ps at ff_hot_low and 18.8 ps at ss_rc_low.
+
+The slicer aperture bench, the CTLE transient, the lane and the model were not run at the crossed
+corners.
