@@ -59,6 +59,7 @@ unit: build
 	$(MAKE) -C channels test
 	$(MAKE) -C rtl test
 	$(MAKE) -C model test
+	bash tests/crossed.sh
 
 test: unit
 	@echo "== pending items"

@@ -146,7 +146,11 @@ DECK
 start_state() {
   { grep -v '^Xload_' "$1.sp"; printf '.control\nop\nprint all\n.endc\n.end\n'; } > "$1_op.sp"
   run_ngspice "$1_op.sp" "$1_op.log"
-  awk '$2 == "=" && $1 !~ /#/ && $3 ~ /^-?[0-9.]+(e[-+]?[0-9]+)?$/ { printf ".ic v(%s)=%s\n", $1, $3 }' "$1_op.log" > "$1.ic"
+  # KLU cannot place an initial condition on a node that only voltage sources drive, so the
+  # nodes of every top-level source are left out.
+  awk 'FNR == NR { if ($1 ~ /^[Vv]/) { driven[tolower($2)] = 1; driven[tolower($3)] = 1 } next }
+    $2 == "=" && $1 !~ /#/ && !(tolower($1) in driven) && $3 ~ /^-?[0-9.]+(e[-+]?[0-9]+)?$/ {
+      printf ".ic v(%s)=%s\n", $1, $3 }' "$1.sp" "$1_op.log" > "$1.ic"
   local node
   for node in iref nb_pi vtt pdp ckd; do
     grep -q "^\.ic v($node)=" "$1.ic" || { echo "no operating point for $node (see $out/$1_op.log)" >&2; return 1; }
