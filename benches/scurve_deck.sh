@@ -39,10 +39,12 @@ receiver_inputs "$dir" "$bits" "$t0_ps" "$code_data" "$code_edge" "$h1" "$err_a"
   # left out because no vote depends on it.
   echo "* RETIMER"
   echo "Xretimer d_even r_even e_even d_odd r_odd e_odd ckd ckdb cke ckeb"
-  echo "+ rt_d_even rt_r_even rt_e_even rt_d_odd rt_r_odd rt_e_odd ck8 vdd_lane 0 retimer"
-  for node in rt_d_even rt_r_even rt_e_even rt_d_odd rt_r_odd rt_e_odd ck8; do
+  echo "+ rt_d_even rt_r_even rt_e_even rt_d_odd rt_r_odd rt_e_odd ck8 ck8b vdd_lane 0 retimer"
+  for node in rt_d_even rt_r_even rt_e_even rt_d_odd rt_r_odd rt_e_odd; do
     echo "C$node $node 0 {max(1f, 0.2f*10)*cfac*wl}"
   done
+  echo "Cck8 ck8 0 {max(1f, 0.2f*30)*cfac*wl}"
+  echo "Cck8b ck8b 0 {max(1f, 0.2f*30)*cfac*wl}"
   echo
 
   cat "$dir/front.ic"
