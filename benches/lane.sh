@@ -72,8 +72,9 @@ lane_cpu_s_per_bit=$(awk -v a="$(child_cpu_s "$run/cpu_before.txt")" -v b="$(chi
   printf "%.3f", (b - a) / n }')
 
 # MODEL AT THE LANE'S CODES
+# The model evaluates at least 256 bits, which hold every PRBS7 pattern after its own preamble.
 "$bin/gopar_model" "${model_args[@]}" --eval --codes "$code_data,$code_h1,$code_err_a,$code_err_b" \
-  --boost "$boost" --bits "$bits_sent" > "$run/eval.txt" 2> "$run/eval.log" \
+  --boost "$boost" --bits "$(( bits_sent > 256 ? bits_sent : 256 ))" > "$run/eval.txt" 2> "$run/eval.log" \
   || { echo "model eye at the lane's codes failed (see $run/eval.log)" >&2; exit 1; }
 
 # THRESHOLDS
