@@ -39,31 +39,41 @@ logic.
 ## Results
 
 Every figure below is from the schematic (transistors, with junction geometry and wire loads, no
-layout) unless marked as the model. The lane figures come from one run of the lane bench,
-`signoff sim signoff/gopar.toml lane --corner tt` (and the same script at ss), in which the
-model first found the codes blind from cold at 0 ppm and the transistor lane then ran at them.
-A lane run carries 320 bits of PRBS7 and compares 178 after the preamble, so it proves no low
-error rate.
+layout) unless marked as the model. The lane figures come from the lane bench in one
+`signoff run signoff/gopar.toml` of this tree at tt, ss and ff, in which the model first found the
+codes blind from cold at 0 ppm and the transistor lane then ran at them. Its measures were taken
+again on the same waveforms with the model's eye evaluated over 256 bits, because that run's lane
+bench asked the model for fewer bits than it accepts. A lane run carries 200 bits of PRBS7 and
+compares 144 after the preamble, so it proves no low error rate.
 
-| figure | tt | ss | limit | run |
-|---|---|---|---|---|
-| lane errors, long channel with both aggressors | 0 in 178 bits | 10 in 178 bits | 0 | lane bench |
-| inner eye at the CTLE output, at the table's sampling instants | 105.0 mVppd | 118.5 mVppd | ≥ 50 at ss | lane bench |
-| model eye at the same codes and pattern (model) | 132.1 mVppd | 151.1 mVppd | | lane bench |
-| model against transistors, eye | 25.8 % | 27.5 % | ≤ 20 % | lane bench |
-| receiver energy, every lane block | 0.321 pJ/bit | 0.284 pJ/bit | ≤ 0.6 at tt | lane bench |
-| lane's own early / late votes at the model's codes | 75 / 10 | 77 / 6 | balanced | lane bench |
-| codes found blind (data PI, h1, error A, error B; model) | 108, 3, 30, 29 | 84, 4, 26, 26 | | lane bench |
-| slicer resolve time, 20 mV, into the dfe_mux or a rank-1 flop | 31.6 ps | 43.5 ps (ff 23.0) | ≤ 50 at ss | `signoff sim … slicer --corner ss` |
-| slicer offset, \|mean\| + 3σ of a per-device fit, checked on 40 held-out seeds | 13.3 mV | 12.5 mV (ff 13.9) | ≤ 15 | `signoff sim … slicer_mc` |
-| detector S-curve zero crossing, transistors against model (fine sweep) | 110.75 against 110.92 | 95.33 against 95.17 | | `make scurve` (ss: short sweep) |
-| h1 loop's pull on the lock point (model) | 0.00 codes | 0.00 codes | | `make scurve` |
-| PI steps backwards over 128 codes | 0 | 0 | 0 | `benches/pi.sh` |
-| PI largest step | 1.51 ps | 2.01 ps | ≤ 3 at ss | `benches/pi.sh` |
-| DFE loop slack, flop to mux to flop | +28.4 ps | +14.6 ps | ≥ 0 | `make slack` |
-| DFE slicer-path slack | +39.0 ps | +19.2 ps | ≥ 0 | `make slack` |
-| CTLE peaking at 8 GHz, boost 0 to 3 | −0.2, 2.3, 4.7, 7.7 dB | −0.1, 2.5, 4.6, 7.1 dB (ff 7.3 at boost 3) | | `benches/ctle_ac.sp` |
-| threshold DAC step and range | 4.01 mV, ±252 mV | 4.62 mV, ±291 mV | | `benches/frontend_table.sh` |
+| figure | tt | ss | ff | limit | run |
+|---|---|---|---|---|---|
+| lane errors, long channel with both aggressors | 0 in 144 bits | 0 in 144 bits | 0 in 144 bits | 0 | lane bench |
+| inner eye at the CTLE output, at the model's sampling instants | 109.0 mVppd | 115.7 mVppd | 91.4 mVppd | ≥ 50 at ss | lane bench |
+| model eye at the same codes and pattern (model) | 105.6 mVppd | 129.2 mVppd | 84.2 mVppd | | lane bench |
+| model against transistors, eye | 3.1 % | 11.7 % | 7.9 % | ≤ 20 % | lane bench |
+| receiver energy, every lane block | 0.291 pJ/bit | 0.246 pJ/bit | 0.330 pJ/bit | ≤ 0.6 at tt | lane bench |
+| lane's own early / late votes at the model's codes | 37 / 35 | 33 / 39 | 34 / 38 | imbalance ≤ 0.3 | lane bench |
+| edge and error outputs that disagree with the CTLE output at their instants | 6 of 220 | 7 of 229 | 5 of 226 | 0 | lane bench |
+| codes found blind (data PI, h1, error A, error B; model) | 111, 2, 28, 28 | 95, 3, 25, 25 | 2, 3, 28, 28 | | lane bench |
+| CPU of the lane transient per bit sent | 4.3 s | 3.9 s | 4.4 s | | lane bench, on a loaded machine |
+| detector S-curve zero crossing, transistors against model (fine sweep) | 110.75 against 110.92 | 95.33 against 95.17 | | within 2 codes | `make scurve` (ss: ±4 codes) |
+| h1 loop's pull on the lock point (model) | 0.00 codes | 0.00 codes | | | `make scurve` |
+| slicer resolve time, 20 mV, into the dfe_mux or a rank-1 flop | 31.6 ps | 43.5 ps | 23.0 ps | ≤ 50 at ss | `signoff sim … slicer` |
+| slicer offset, \|mean\| + 3σ of a per-device fit, checked on 40 held-out seeds | 13.3 mV | 12.5 mV | 13.9 mV | ≤ 15 | slicer_mc bench |
+| PI steps backwards over 128 codes | 0 | 0 | 0 | 0 | pi bench |
+| PI largest step | 1.44 ps | 2.01 ps | 1.57 ps | ≤ 3 at ss | pi bench |
+| PI edge glitch across a quadrant boundary while running | 0.36 ps | 1.72 ps | 0.37 ps | ≤ 1.95 (2 codes) | pi bench |
+| DFE loop slack, flop to mux to flop | +29.6 ps | +14.6 ps | | ≥ 0 | `make slack` |
+| DFE slicer-path slack | +39.0 ps | +19.2 ps | | ≥ 0 | `make slack` |
+| retimer and demux power | 503 µW | 453 µW | 564 µW | | `benches/retimer_demux.sp` |
+| CTLE peaking at 8 GHz, boost 0 to 3 | −0.2, 2.3, 4.7, 7.7 dB | −0.1, 2.5, 4.6, 7.1 dB | −0.2, 1.8, 4.1, 7.3 dB | | `benches/ctle_ac.sp` |
+| threshold DAC step and range | 4.01 mV, ±252 mV | 4.62 mV, ±291 mV | | | `benches/frontend_table.sh` |
+
+The slack bench finds no operating point at ff (see the crossed corners in
+`doc/design-notes.md`), and its ss figures are from the run before the retimer's new flop became
+the rank-1 flops' load. The S-curve figures at tt and ss are from runs before the retimer was
+reworked.
 
 The offset bench shifts each slicer device alone by ±3σ, fits the offset as linear in the
 device shifts and takes the fit's sigma exactly. Seeds 1 to 40, with every device drawn at once,
@@ -76,13 +86,12 @@ The CTLE's top boost is set for 7.0 dB at ss, where the pair's gm is lowest, so 
 
 The channels are the project's own RLGC models (`channels/README.md`), with 4.0, 15.0 and
 18.0 dB of loss at 8 GHz and −30 dB of FEXT from each aggressor. No compliance with a standard
-is claimed. The lane does not run at ff yet, because the PI sweep that gives the model its table
-finds no operating point there, and the rows still open are listed with their reasons in
-`signoff/pending`. The plots in `doc/plots/` (channel loss of the ladders in ngspice, the CTLE
-output eye of the tt lane run, and the model's acquisition in that run) are drawn by
-`doc/plots/plots.py` from the tt lane run folder, and were drawn before boost 3 of the CTLE
-was raised. The S-curves in `doc/plots/scurve_tt.png` and `scurve_ss.png` are drawn by
-`benches/scurve_plot.py` in `make scurve`.
+is claimed. The rows still open are listed with their reasons in `signoff/pending`. The plots in
+`doc/plots/` (channel loss of the ladders in ngspice, the CTLE output eye of a tt lane run, and
+the model's acquisition in that run) are drawn by `doc/plots/plots.py` from a tt lane run
+folder, and were drawn before boost 3 of the CTLE was raised. The S-curves in
+`doc/plots/scurve_tt.png` and `scurve_ss.png` are drawn by `benches/scurve_plot.py` in
+`make scurve`.
 
 ![lane eye](doc/plots/lane_eye_tt.png) ![training](doc/plots/training_long.png)
 
@@ -90,7 +99,7 @@ was raised. The S-curves in `doc/plots/scurve_tt.png` and `scurve_ss.png` are dr
 
 The demultiplexer hands the logic 24 samples per 2 GHz cycle. They change on the falling edge of
 `clk2g` and are captured on its rising edge. Each rank-1 flop captures its slicer 1.5 UI after
-the sample, and the retimer brings the six streams into the `ckd` domain.
+the sample, and the retimer brings the six streams into the domain of `ck8`, which is buffered from `ckdb`.
 
 | output | meaning |
 |---|---|
@@ -104,10 +113,11 @@ the sample, and the retimer brings the six streams into the `ckd` domain.
 | rank 1, odd data and error | `cke` | slicers on `ckdb` (also the even DFE mux select) |
 | rank 1, even edge | `ckd` | edge slicer on `cke` |
 | rank 1, odd edge | `ckdb` | edge slicer on `ckeb` |
-| rank 2 and 3 (retimer) | buffered `ckdb`, then `ckd` | the even group, then all six in the `ckd` domain |
+| rank 2 (retimer), even group | `ck8b`, buffered from `ckd` | the even rank-1 outputs |
+| rank 3 (retimer) of the even group, rank 2 of the odd group | `ck8`, buffered from `ckdb` | all six streams into the `ck8` domain |
 
 With C the `ckd` edge that starts a word, `data0` is the even bit sampled at C − 10 UI and
-`data7` the odd bit sampled at C − 3 UI. The word changes about 2.3 UI after C at tt and holds
+`data7` the odd bit sampled at C − 3 UI. The word changes about 2.2 UI after C at tt and holds
 for one 2 GHz period.
 
 ## Getting started
@@ -127,22 +137,23 @@ means that everything that failed is on the pending list (`signoff/pending`), wh
 row, bench, cell and fault of the specification that is not met or not built yet, with its
 reason.
 
-A whole `make test` takes about an hour on 8 cores, most of it the transistor lane at each
-corner (about 40 CPU minutes for 320 bits).
+The sign-off part of `make test` took 32 minutes on 8 cores (145 CPU minutes), most of it the
+transistor lane and the PI bench at each corner, which take about 25 minutes each.
 
 Other targets: `make slack CORNER=ss` (DFE feedback timing of both slices), `make model
 CHANNEL=long PPM=0 SEED=1` (blind acquisition on the model at a corner) and `make scurve
 CORNER=tt` (the bang-bang detector's open-loop S-curve from the transistor front end and from the
 model at the lock code's phases, with the zero crossings of both, the h1 loop's pull on the lock
-point and a plot in `doc/plots/scurve_CORNER.png`, about 2 CPU hours). `make wireload` and `make
-datasheet` are not built yet. An unknown corner or channel stops with the list of valid ones.
+point and a plot in `doc/plots/scurve_CORNER.png`, about 2 CPU hours; `SCURVE_SPAN` and
+`SCURVE_COARSE=0` give a shorter sweep), and `make crossed` (each block's shortest bench at the
+crossed corners, with one table). `make wireload` and `make datasheet` are not built yet. An unknown corner or channel stops with the list of valid ones.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `cells/` | one leaf block a file, hand-written SPICE subcircuits |
-| `netlists/` | the levels above the leaf cells (`rx_slice`, `retimer`, `demux`, `rx_lane`) |
+| `netlists/` | the levels above the leaf cells (`rx_slice`, `rx_front`, `retimer`, `demux`, `rx_lane`) |
 | `benches/` | ngspice decks and the bench scripts that `signoff` runs |
 | `channels/` | channel descriptions, the ladder generator, generated ladders, ABCD library |
 | `rtl/` | SystemVerilog loop logic |
