@@ -68,7 +68,12 @@ the run that showed them and come from the schematic (transistors) unless marked
 - **The aperture bench finds no operating point at ff.** It contains the PI, and like the PI table
   it fails gmin and source stepping with trouble at `nb_pi` (`benches/blocks.sh` at ff, 25 s of
   CPU), so `make scurve CORNER=ff` stops at the block tables until the PI's ff operating point is
-  fixed.
+  fixed. Like the PI bench, it now solves its operating point without the clock loads (their
+  flops have none that ngspice finds at −20 °C) and starts the transient from it, with the loads
+  settling from zero in the four settling periods. KLU then refused initial conditions on nodes
+  that only voltage sources drive ("the needed element doesn't exist in the matrix"), so those
+  nodes are left out of the initial conditions. The apertures at tt came out unchanged (8.125 and
+  7.875 ps), and at ff they are 5.875 and 5.625 ps (`benches/slicer_aperture.sh`, transistors).
 
 ## Loop logic and model
 
@@ -407,6 +412,23 @@ samples (51 transitions), so the S-curves prove nothing about rare events.
   the error slicers act about 12 mV above their DAC. The likely cause is the slicer's sampling
   window, which the model reduces to one instant, since averaging over a window lowers a peaked
   level. This is open, in the model.
+
+- **The lane bench asked the model for fewer bits than it takes.** With 200 bits sent (to keep
+  the lane within CI time) the bench ran `gopar_model --eval` with `--bits 200`, below the
+  model's 256, so the model refused and every lane row failed after the transient had run
+  (`signoff run signoff/gopar.toml`, all three corners). The eval now takes at least 256 bits,
+  which hold every PRBS7 pattern after the model's own preamble. The figures of that run were
+  taken again on its saved waveforms with the eval fixed, which is how the README's lane figures
+  were made.
+- **The lane at every corner.** With the per-clock apertures, the retimer's own flop, the CTLE's
+  top boost at 7 dB at every corner and the CTLE's input compression in the model, the lane
+  carried PRBS7 through the long channel with both aggressors with no error in 144 bits at tt,
+  ss and ff (lane bench in `signoff run`, measures rerun as above, transistors). The votes at the
+  model's codes were 37 / 35, 33 / 39 and 34 / 38, and the model's eye agreed with the
+  transistors' within 3.1, 11.7 and 7.9 %. The sample check still finds 6, 7 and 5
+  disagreements in about 225 samples, most of them on error outputs near their threshold, which
+  stays open. The lane transient cost 4.3, 3.9 and 4.4 CPU s a bit on a machine running about
+  ten simulations at once, against the 2 planned.
 
 ## Threshold DAC
 
