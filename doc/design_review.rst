@@ -32,9 +32,11 @@ Faults of the first review
        crossing at the slicer pin plus the slicer's aperture found by stepping a data edge),
        separately for ``ckd``, ``ckdb``, ``cke`` and ``ckeb``. The lane runs at the codes of a
        0 ppm model run with the lane bench's own timing.
-     - The lane bench prints its own early and late votes at the model's codes. At tt they do not
-       balance (69 early, 16 late), so the model still places the instants late against the
-       transistors (``review.2``). The S-curve comparison is *not built* (``bench.scurve``).
+     - The lane bench prints its own early and late votes at the model's codes, held to an
+       imbalance of at most 0.3 at every corner (row ``lane_vote_balance``: 37 / 35, 33 / 39 and
+       34 / 38 at tt, ss and ff, transistors). ``make scurve`` puts the transistor and model
+       zero crossings 0.17 codes apart at tt and ss, after the aperture was measured behind
+       cml2cmos with the lane's clock load, one per cml2cmos output.
    * - 3. Swapping the error slicers moves h1 by their offset difference.
      - Blocks ``lock_short``, ``lock_long``.
      - One h1 accumulator per role assignment, the h1 DAC at their mean, blanking while a DAC
@@ -51,8 +53,11 @@ Faults of the first review
      - Degrades margin.
      - Gray-coded quadrant with the pair being inverted at zero weight, thermometer
        reflected in odd quadrants, controls retimed beside each PI.
-     - Transistor bench stepping across every boundary while running (``review.5``), *not
-       built*. The static 128-code sweep of the PI bench checks monotonicity.
+     - The PI bench steps both PIs across every boundary and back while running, with the
+       change landing where the logic's update lands, and holds the largest edge glitch to
+       2 codes with no short half period and no slip (rows ``pi_boundary_glitch``,
+       ``pi_boundary_half_period``, ``pi_boundary_slips``: 0.36, 1.72 and 0.37 ps at tt, ss and
+       ff, transistors). The static 128-code sweep checks monotonicity.
    * - 6. Edge and data clocks carry unequal loads and the CDR dithers beyond budget.
      - Degrades margin.
      - Every 8 GHz clock carries the same pins (slicer clocks, flop clocks, one retimer
@@ -93,8 +98,10 @@ Cases of the second reading
      - Blocks lock on silicon while every row passes.
      - The flop clock of every sample and the order of the 24 outputs are defined in
        ``netlists/retimer.sp`` and ``netlists/demux.sp``, and the model uses the same order.
-     - The lane bench's early and late votes at the model's codes. Comparing each edge and
-       error output with the CTLE waveform is *not built* (``case.1``).
+     - The lane bench compares every edge and error output with the CTLE output at its own
+       instant, leaving out samples within 5 mV of their threshold (row ``lane_samples_agree``).
+       It finds 6, 7 and 5 disagreements in about 225 samples at tt, ss and ff, most on error
+       outputs, so the row is pending.
    * - 2. The demux-to-logic interface has no launch edge or delay, so a hold failure can
        pass.
      - Corrupts words.
@@ -154,7 +161,8 @@ logic's flow was read once more by a reader with no part in it, who showed five 
      - The agreement of model and transistors cannot be judged to 2 codes.
      - The nine points serve the plot, and a fine sweep of 2-code steps over ±8 codes around
        the model's crossing, with the model's noise and jitter off, decides the agreement.
-     - ``make scurve`` prints both crossings from the fine sweep and their difference.
+     - ``make scurve`` prints both crossings from the fine sweep and their difference
+       (tt −0.17 codes, ss +0.17 codes on a sweep of ±4 codes).
    * - 13. Nothing makes the 500 MHz core clock, and a divide-by-4 in silicon lags ``clk2g``
        so the word capture races the shift it must miss, which two independent clocks in the
        constraints would hide.
