@@ -57,8 +57,8 @@ compares 144 after the preamble, so it proves no low error rate.
 | edge and error outputs that disagree with the CTLE output at their instants | 6 of 220 | 7 of 229 | 5 of 226 | 0 | lane bench |
 | codes found blind (data PI, h1, error A, error B; model) | 111, 2, 28, 28 | 95, 3, 25, 25 | 2, 3, 28, 28 | | lane bench |
 | CPU of the lane transient per bit sent | 4.3 s | 3.9 s | 4.4 s | | lane bench, on a loaded machine |
-| detector S-curve zero crossing, transistors against model (fine sweep) | 110.75 against 110.92 | 95.33 against 95.17 | | within 2 codes | `make scurve` (ss: ±4 codes) |
-| h1 loop's pull on the lock point (model) | 0.00 codes | 0.00 codes | | | `make scurve` |
+| detector S-curve zero crossing, transistors against model (fine sweep) | 110.75 against 110.92 | 95.33 against 95.17 | 1.22 against 2.07 | within 2 codes | `make scurve` (ss, ff: ±4 codes) |
+| h1 loop's pull on the lock point (model) | 0.00 codes | 0.00 codes | 0.00 codes | | `make scurve` |
 | slicer resolve time, 20 mV, into the dfe_mux or a rank-1 flop | 31.6 ps | 43.5 ps | 23.0 ps | ≤ 50 at ss | `signoff sim … slicer` |
 | slicer offset, \|mean\| + 3σ of a per-device fit, checked on 40 held-out seeds | 13.3 mV | 12.5 mV | 13.9 mV | ≤ 15 | slicer_mc bench |
 | PI steps backwards over 128 codes | 0 | 0 | 0 | 0 | pi bench |
@@ -90,7 +90,7 @@ is claimed. The rows still open are listed with their reasons in `signoff/pendin
 `doc/plots/` (channel loss of the ladders in ngspice, the CTLE output eye of a tt lane run, and
 the model's acquisition in that run) are drawn by `doc/plots/plots.py` from a tt lane run
 folder, and were drawn before boost 3 of the CTLE was raised. The S-curves in
-`doc/plots/scurve_tt.png` and `scurve_ss.png` are drawn by `benches/scurve_plot.py` in
+`doc/plots/scurve_tt.png`, `scurve_ss.png` and `scurve_ff.png` are drawn by `benches/scurve_plot.py` in
 `make scurve`.
 
 ![lane eye](doc/plots/lane_eye_tt.png) ![training](doc/plots/training_long.png)

@@ -131,18 +131,20 @@ the fine sweeps, 2 codes apart around the model's crossing. `benches/scurve_plot
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lock code from acquisition (model) | 111 | 96 | not run |
-| S-curve zero crossing, model | 110.92 | 95.17 | |
-| S-curve zero crossing, transistors | 110.75 | 95.33 | |
-| difference | −0.17 codes | +0.17 codes | |
-| crossing with h1 at 0 against h1 trained (model) | 0.00 codes | 0.00 codes | |
-| edge apertures at the crossing, cke / ckeb (transistors) | 7.75 / 7.63 ps | 8.50 / 8.75 ps | |
-| apertures in the table, ckd / ckdb | 8.13 / 7.88 ps | 8.38 / 7.63 ps | no operating point |
-| widest model eye against the lock code (model) | 0 codes, 107.6 mVppd | −2 codes, 111.8 mVppd | |
-| phases run, CPU per phase | 10, 461 s where measured | 5, 440 to 456 s | |
+| lock code from acquisition (model) | 111 | 96 | 2 |
+| S-curve zero crossing, model | 110.92 | 95.17 | 2.07 |
+| S-curve zero crossing, transistors | 110.75 | 95.33 | 1.22 |
+| difference | −0.17 codes | +0.17 codes | −0.85 codes |
+| crossing with h1 at 0 against h1 trained (model) | 0.00 codes | 0.00 codes | 0.00 codes |
+| edge apertures at the crossing, cke / ckeb (transistors) | 7.75 / 7.63 ps | 8.50 / 8.75 ps | 5.63 / 5.38 ps |
+| apertures in the table, ckd / ckdb | 8.13 / 7.88 ps | 8.38 / 7.63 ps | 5.88 / 5.63 ps |
+| widest model eye against the lock code (model) | 0 codes, 107.6 mVppd | −2 codes, 111.8 mVppd | +4 codes, 95.0 mVppd (83.1 at the lock code) |
+| phases run, CPU per phase | 10, 461 s where measured | 5, 440 to 456 s | 5, at most 431 s |
 
-The tt figures come from `make scurve CORNER=tt` and the ss figures from `SCURVE_COARSE=0
-SCURVE_SPAN=4 bash benches/scurve.sh ss`, both from the schematic. Each phase carries 96 data
+The tt figures come from `make scurve CORNER=tt`, the ss figures from `SCURVE_COARSE=0
+SCURVE_SPAN=4 bash benches/scurve.sh ss` and the ff figures from `SCURVE_COARSE=0 SCURVE_SPAN=4
+make scurve CORNER=ff`, all from the schematic. The tt and ss runs came before the retimer's
+rework, and the ff run after it, with the CTLE's input compression in the model. Each phase carries 96 data
 samples (51 transitions), so the S-curves prove nothing about rare events.
 
 - **The tt sweep was cut short.** The first tt run lost its measures to a tool folder that was not
@@ -155,8 +157,9 @@ samples (51 transitions), so the S-curves prove nothing about rare events.
   every phase.
 - **The h1 loop does not move the lock point.** The edge slicers compare against zero, and with h1
   at 0 the data decisions next to the crossings stay right on the long channel, so the model's
-  S-curve crosses at the same code with h1 at 0 and at its trained value, at tt and ss. The
-  model's inner eye is widest within 2 codes of the lock code at both corners.
+  S-curve crosses at the same code with h1 at 0 and at its trained value, at tt, ss and ff. The
+  model's inner eye is widest within 2 codes of the lock code at tt and ss, and 4 codes after it
+  at ff, where it is 12 mV wider than at the lock code (model).
 
 ## Front end
 
