@@ -35,7 +35,7 @@ Faults of the first review
      - The lane bench prints its own early and late votes at the model's codes, held to an
        imbalance of at most 0.3 at every corner (row ``lane_vote_balance``: 37 / 35, 33 / 39 and
        34 / 38 at tt, ss and ff, transistors). ``make scurve`` puts the transistor and model
-       zero crossings 0.17 codes apart at tt and ss, after the aperture was measured behind
+       zero crossings within 0.85 codes of each other at tt, ss and ff, after the aperture was measured behind
        cml2cmos with the lane's clock load, one per cml2cmos output.
    * - 3. Swapping the error slicers moves h1 by their offset difference.
      - Blocks ``lock_short``, ``lock_long``.
@@ -162,7 +162,7 @@ logic's flow was read once more by a reader with no part in it, who showed five 
      - The nine points serve the plot, and a fine sweep of 2-code steps over ±8 codes around
        the model's crossing, with the model's noise and jitter off, decides the agreement.
      - ``make scurve`` prints both crossings from the fine sweep and their difference
-       (tt −0.17 codes, ss +0.17 codes on a sweep of ±4 codes).
+       (tt −0.17 codes, ss +0.17 and ff −0.85 codes on sweeps of ±4 codes).
    * - 13. Nothing makes the 500 MHz core clock, and a divide-by-4 in silicon lags ``clk2g``
        so the word capture races the shift it must miss, which two independent clocks in the
        constraints would hide.
