@@ -39,12 +39,10 @@ logic.
 ## Results
 
 Every figure below is from the schematic (transistors, with junction geometry and wire loads, no
-layout) unless marked as the model. The lane figures come from the lane bench in one
-`signoff run signoff/gopar.toml` of this tree at tt, ss and ff, in which the model first found the
-codes blind from cold at 0 ppm and the transistor lane then ran at them. Its measures were taken
-again on the same waveforms with the model's eye evaluated over 256 bits, because that run's lane
-bench asked the model for fewer bits than it accepts. A lane run carries 200 bits of PRBS7 and
-compares 144 after the preamble, so it proves no low error rate.
+layout) unless marked as the model. The lane figures come from the lane bench in one run of
+`.ci/run` on a fresh clone of this tree, at tt, ss and ff, in which the model first found the
+codes blind from cold at 0 ppm and the transistor lane then ran at them. A lane run carries
+200 bits of PRBS7 and compares 144 after the preamble, so it proves no low error rate.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
@@ -56,7 +54,7 @@ compares 144 after the preamble, so it proves no low error rate.
 | lane's own early / late votes at the model's codes | 37 / 35 | 33 / 39 | 34 / 38 | imbalance ≤ 0.3 | lane bench |
 | edge and error outputs that disagree with the CTLE output at their instants | 6 of 220 | 7 of 229 | 5 of 226 | 0 | lane bench |
 | codes found blind (data PI, h1, error A, error B; model) | 111, 2, 28, 28 | 95, 3, 25, 25 | 2, 3, 28, 28 | | lane bench |
-| CPU of the lane transient per bit sent | 4.3 s | 3.9 s | 4.4 s | | lane bench, on a loaded machine |
+| CPU of the lane transient per bit sent | 3.5 s | 3.2 s | 3.9 s | | lane bench |
 | detector S-curve zero crossing, transistors against model (fine sweep) | 110.75 against 110.92 | 95.33 against 95.17 | 1.22 against 2.07 | within 2 codes | `make scurve` (ss, ff: ±4 codes) |
 | h1 loop's pull on the lock point (model) | 0.00 codes | 0.00 codes | 0.00 codes | | `make scurve` |
 | slicer resolve time, 20 mV, into the dfe_mux or a rank-1 flop | 31.6 ps | 43.5 ps | 23.0 ps | ≤ 50 at ss | `signoff sim … slicer` |
@@ -137,8 +135,9 @@ means that everything that failed is on the pending list (`signoff/pending`), wh
 row, bench, cell and fault of the specification that is not met or not built yet, with its
 reason.
 
-The sign-off part of `make test` took 32 minutes on 8 cores (145 CPU minutes), most of it the
-transistor lane and the PI bench at each corner, which take about 25 minutes each.
+A whole `.ci/run` on a fresh clone took 31 minutes on 8 cores, of which `signoff run` took 27,
+most of it the transistor lane and the PI bench at each corner. An earlier `signoff run` of the
+same benches used 145 CPU minutes.
 
 Other targets: `make slack CORNER=ss` (DFE feedback timing of both slices), `make model
 CHANNEL=long PPM=0 SEED=1` (blind acquisition on the model at a corner) and `make scurve

@@ -421,17 +421,18 @@ samples (51 transitions), so the S-curves prove nothing about rare events.
   model's 256, so the model refused and every lane row failed after the transient had run
   (`signoff run signoff/gopar.toml`, all three corners). The eval now takes at least 256 bits,
   which hold every PRBS7 pattern after the model's own preamble. The figures of that run were
-  taken again on its saved waveforms with the eval fixed, which is how the README's lane figures
-  were made.
+  taken again on its saved waveforms with the eval fixed, and a run of `.ci/run` on a fresh clone then gave the
+  same figures.
 - **The lane at every corner.** With the per-clock apertures, the retimer's own flop, the CTLE's
   top boost at 7 dB at every corner and the CTLE's input compression in the model, the lane
   carried PRBS7 through the long channel with both aggressors with no error in 144 bits at tt,
-  ss and ff (lane bench in `signoff run`, measures rerun as above, transistors). The votes at the
+  ss and ff (lane bench in `.ci/run` on a fresh clone, transistors). The votes at the
   model's codes were 37 / 35, 33 / 39 and 34 / 38, and the model's eye agreed with the
   transistors' within 3.1, 11.7 and 7.9 %. The sample check still finds 6, 7 and 5
   disagreements in about 225 samples, most of them on error outputs near their threshold, which
-  stays open. The lane transient cost 4.3, 3.9 and 4.4 CPU s a bit on a machine running about
-  ten simulations at once, against the 2 planned.
+  stays open. The lane transient cost 3.5, 3.2 and 3.9 CPU s a bit in the same run (4.3, 3.9
+  and 4.4 in an earlier run on a machine with about ten simulations at once), against the 2
+  planned.
 
 ## Threshold DAC
 
