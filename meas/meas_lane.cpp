@@ -282,10 +282,5 @@ int run(int argc, char** argv)
 
 int main(int argc, char** argv)
 {
-    try {
-        return run(argc, argv);
-    } catch (const std::exception& error) {
-        std::cerr << "meas_lane: " << error.what() << '\n';
-        return 1;
-    }
+    return guarded_main("meas_lane", run, argc, argv);
 }

@@ -124,10 +124,5 @@ int run(int argc, char** argv)
 
 int main(int argc, char** argv)
 {
-    try {
-        return run(argc, argv);
-    } catch (const std::exception& error) {
-        std::cerr << "meas_pi: " << error.what() << '\n';
-        return 1;
-    }
+    return guarded_main("meas_pi", run, argc, argv);
 }

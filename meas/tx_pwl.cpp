@@ -92,10 +92,5 @@ int run(int argc, char** argv)
 
 int main(int argc, char** argv)
 {
-    try {
-        return run(argc, argv);
-    } catch (const std::exception& error) {
-        std::cerr << "tx_pwl: " << error.what() << '\n';
-        return 1;
-    }
+    return guarded_main("tx_pwl", run, argc, argv);
 }
