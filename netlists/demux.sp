@@ -29,7 +29,7 @@ Nbg2_n clk2g bg1 vss vss nmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-1
 Nbg2_p clk2g bg1 vdd vdd pmos_rvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
 
 * SHIFT REGISTERS ON CK8
-* Two-fin slaves: each stage drives 10 um, the next stage and one output flop.
+* Four-fin slaves (the default): each stage drives 10 um, the next stage and one output flop.
 Xd_even_1 rt_d_even ck8 ck8b d_even_1 vdd vss dff_rt
 Xd_even_2 d_even_1 ck8 ck8b d_even_2 vdd vss dff_rt
 Xd_even_3 d_even_2 ck8 ck8b d_even_3 vdd vss dff_rt
@@ -50,7 +50,7 @@ Xe_odd_2 e_odd_1 ck8 ck8b e_odd_2 vdd vss dff_rt
 Xe_odd_3 e_odd_2 ck8 ck8b e_odd_3 vdd vss dff_rt
 
 * OUTPUT FLOPS ON CK2
-* Four-fin slaves for 50 um of output wire to the logic.
+* Six-fin slaves for 50 um of output wire to the logic.
 Xdata0 d_even_3 ck2 ck2b data0 vdd vss dff_rt fins=6
 Xdata1 d_odd_3 ck2 ck2b data1 vdd vss dff_rt fins=6
 Xdata2 d_even_2 ck2 ck2b data2 vdd vss dff_rt fins=6
