@@ -51,6 +51,13 @@ code_err_a=$(figure code_err_a "$run/acquire.txt")
 code_err_b=$(figure code_err_b "$run/acquire.txt")
 boost=$(figure boost "$run/acquire.txt")
 
+# MODEL AT THE LANE'S CODES
+# Before the transient, so that a refusal of the model costs no lane run.
+# The model evaluates at least 256 bits, which hold every PRBS7 pattern after its own preamble.
+"$bin/gopar_model" "${model_args[@]}" --eval --codes "$code_data,$code_h1,$code_err_a,$code_err_b" \
+  --boost "$boost" --bits "$(( bits_sent > 256 ? bits_sent : 256 ))" > "$run/eval.txt" 2> "$run/eval.log" \
+  || { echo "model eye at the lane's codes failed (see $run/eval.log)" >&2; exit 1; }
+
 # LANE DECK
 deck=$run/lane.sp
 bash benches/lane_deck.sh "$deck" "$code_data" "$code_edge" "$code_h1" "$code_err_a" "$code_err_b" "$boost" \
@@ -70,12 +77,6 @@ child_cpu_s() {
 lane_cpu_s_per_bit=$(awk -v a="$(child_cpu_s "$run/cpu_before.txt")" -v b="$(child_cpu_s "$run/cpu_after.txt")" -v n="$bits_sent" 'BEGIN {
   if (a == "" || b == "" || !(b > a)) { print "no CPU time recorded for the lane transient" > "/dev/stderr"; exit 1 }
   printf "%.3f", (b - a) / n }')
-
-# MODEL AT THE LANE'S CODES
-# The model evaluates at least 256 bits, which hold every PRBS7 pattern after its own preamble.
-"$bin/gopar_model" "${model_args[@]}" --eval --codes "$code_data,$code_h1,$code_err_a,$code_err_b" \
-  --boost "$boost" --bits "$(( bits_sent > 256 ? bits_sent : 256 ))" > "$run/eval.txt" 2> "$run/eval.log" \
-  || { echo "model eye at the lane's codes failed (see $run/eval.log)" >&2; exit 1; }
 
 # THRESHOLDS
 dac_mv() {
