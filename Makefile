@@ -41,6 +41,7 @@ slack: check-corner
 
 crossed: build
 	bash tests/crossed.sh
+	bash tests/pi_held.sh
 	bash scripts/crossed.sh
 
 # The plots need matplotlib, which only the plotting targets install.
@@ -60,6 +61,7 @@ unit: build
 	$(MAKE) -C rtl test
 	$(MAKE) -C model test
 	bash tests/crossed.sh
+	bash tests/pi_held.sh
 
 test: unit
 	@echo "== pending items"

@@ -10,12 +10,15 @@ code_edge=$(( (code_data + 32) % 128 ))
 source benches/stimulus.sh
 receiver_inputs "$dir" "$bits" "$t0_ps" "$code_data" "$code_edge" "$h1" "$err_a" "$err_b" "$boost" "$dir/front.ic" xfront
 
+# The codes stay put for the whole run, so each PI runs as pi_held at its code.
+held_front "$dir/rx_front_held.sp" "$code_data" "$code_edge"
+
 {
   echo "GOPAR S-curve point at ${SIGNOFF_CORNER}, data code ${code_data}, edge code ${code_edge}"
   deck_prologue
   echo ".include $ROOT/netlists/rx_slice.sp"
   echo ".include $ROOT/netlists/retimer.sp"
-  echo ".include $ROOT/netlists/rx_front.sp"
+  echo ".include $dir/rx_front_held.sp"
   echo ".include $ROOT/channels/long.sp"
   echo
 
@@ -48,7 +51,10 @@ receiver_inputs "$dir" "$bits" "$t0_ps" "$code_data" "$code_edge" "$h1" "$err_a"
   echo
 
   cat "$dir/front.ic"
-  echo ".options method=gear reltol=1e-3 numdgt=12 klu"
+  # vntol 10 uV and abstol 100 pA, against 1 uV and 1 pA by default, save 5 % of the Newton
+  # iterations (6381 against 6751 in the first 2 ns of the tt lane), and the CTLE output there
+  # moved by at most 0.08 mV.
+  echo ".options method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 numdgt=12 klu"
   echo ".tran 0.5p ${tend_ps}p 0 1p uic"
   echo ".control"
   echo "set wr_singlescale"

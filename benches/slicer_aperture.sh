@@ -103,7 +103,10 @@ awk -v a="$low" -v b="$high" 'BEGIN { exit !(a > -19.9 && b < 19.9) }' || { echo
 # crossing a chosen delay after each clock edge. The aperture is the delay at which the slicers'
 # decisions change, found by meas_scurve from the simulated crossings.
 tck_ps=50
-settle_periods=4
+# From rest, the clocks' phase settles with the AC coupling of cml2cmos, with a time constant of
+# about 1.5 periods: at ss it is 0.6 ps short of its final phase after 4 periods and within
+# 0.02 ps after 8, and the trials need it still.
+settle_periods=8
 code=0
 read -r -a pi_controls <<<"$(pi_levels "$code")"
 
@@ -269,8 +272,12 @@ read -r ckd_ps ckdb_ps < <(awk -v tck="$tck_ps" -v number="$number" '
     printf "\n" }
   END { exit !found }' clocks.log) || { echo "no clock crossings in $out/clocks.log" >&2; exit 1; }
 
-# Coarse trials 4 ps apart, then fine trials 0.5 ps apart around both results. The input crosses
-# zero a few ps after its source, so the fine trials are placed by the lag seen in the coarse run.
+# Coarse trials 4 ps apart, then fine trials 0.5 ps apart over 4 ps either side of both results.
+# The input crosses zero a few ps after its source, so the fine trials are placed by the lag seen
+# in the coarse run. A trial within about 1 ps of the aperture may leave the slicer undecided until
+# it precharges, and its output may then settle either way, so a coarse trial next to the
+# aperture can move the coarse result by up to one coarse step, and the fine trials need several
+# clear trials on each side of the aperture to outvote those near it.
 coarse="-4,0,4,8,12,16,20,24"
 aperture_trials coarse "$coarse"
 coarse_ckd=$(figure aperture_ckd_ps coarse.meas)
@@ -279,18 +286,23 @@ lag=$(awk -v number="$number" -v first="${coarse%%,*}" -v tck="$tck_ps" -v settl
   $1 == "input_cross" && $2 ~ number { found = 1; printf "%.3f", $2 * 1e12 - (tck + 125 * settle + ckd + first) }
   END { exit !found }' coarse.log) || { echo "no input crossing in $out/coarse.log" >&2; exit 1; }
 around=$(awk -v a="$coarse_ckd" -v b="$coarse_ckdb" -v lag="$lag" 'BEGIN {
-  lo = (a < b ? a : b) - 2.5 - lag; hi = (a > b ? a : b) + 2.5 - lag
+  lo = (a < b ? a : b) - 4 - lag; hi = (a > b ? a : b) + 4 - lag
   for (d = lo; d <= hi + 0.001; d += 0.5) printf "%s%.2f", (d > lo ? "," : ""), d }')
 aperture_trials fine "$around"
 aperture_ckd=$(figure aperture_ckd_ps fine.meas)
 aperture_ckdb=$(figure aperture_ckdb_ps fine.meas)
-# Rising and falling crossings may flip up to one trial step apart, which leaves one trial of
-# each direction that a single aperture cannot explain. More than that is a failed measurement.
+# At ss the slicer leaves an input within about 6 mV of zero undecided when it precharges, and its
+# output then settles either way: in one fine run at ss the trials that one aperture could not
+# explain stood 0.3 to 6.3 mV from zero at the fitted instant, 0.05 to 1.1 ps on the bench's
+# 6 mV/ps ramps. Such trials are left to the fit; one that stood more than 8 mV from zero means
+# a failed measurement.
 for name in ckd ckdb; do
-  mismatches=$(figure "mismatches_$name" fine.meas)
-  (( mismatches <= 2 )) || { echo "$mismatches fine trials on $name disagree with one aperture (see $out/fine.meas)" >&2; exit 1; }
+  worst=$(figure "unexplained_max_mv_$name" fine.meas)
+  awk -v w="$worst" 'BEGIN { exit !(w <= 8) }' \
+    || { echo "a fine trial on $name that stood $worst mV from zero disagrees with the aperture (see $out/fine.meas)" >&2; exit 1; }
 done
 
 printf 'aperture_ckd_ps %s\naperture_ckdb_ps %s\noffset_mv %s\n' "$aperture_ckd" "$aperture_ckdb" "$offset" > slicers.txt
 printf 'aperture_ckd_ps = %s\naperture_ckdb_ps = %s\noffset_mv = %s\n' "$aperture_ckd" "$aperture_ckdb" "$offset"
 printf 'trials_unexplained_%s = %s\n' ckd "$(figure mismatches_ckd fine.meas)" ckdb "$(figure mismatches_ckdb fine.meas)"
+printf 'unexplained_max_mv_%s = %s\n' ckd "$(figure unexplained_max_mv_ckd fine.meas)" ckdb "$(figure unexplained_max_mv_ckdb fine.meas)"

@@ -1,10 +1,14 @@
 # Bench stimulus shared by the lane and S-curve decks, sourced after scripts/corner.sh
 source "$ROOT/benches/lane_levels.sh"
 
-# pwl_source NAME NODE FILE: a PWL source from a two-column file
+# pwl_source NAME NODE FILE: a piecewise-linear source from a two-column file. It is a behavioural
+# source, which sets no breakpoints: a PWL source sets one at every corner, two for each
+# transition of each of the three streams, and each is followed by a few short steps. The solver
+# then sees a corner only at the time points around it, at most 1 ps apart on a 15 ps edge, and
+# the transmitter's 7.5 ps RC and the channel smooth what that cuts off.
 pwl_source() {
-  echo "V$1 $2 0 PWL("
-  awk '{ printf "+ %.6e %.6f\n", $1, $2 }' "$3"
+  echo "B$1 $2 0 V = pwl(time,"
+  awk '{ printf "+ %s%.6e, %.6f\n", (NR > 1 ? ", " : ""), $1, $2 }' "$3"
   echo "+ )"
 }
 
@@ -41,16 +45,41 @@ supplies() {
   echo "Cref iref 0 10f"
 }
 
-# bench_clocks TCK_PS: ck0 to ck270 through 50 ohm, ck0's source crossing mid level at TCK_PS
+# bench_clocks TCK_PS [RAMP_PS]: ck0 to ck270 through 50 ohm, ck0's source rising through its mid
+# level at TCK_PS and each later phase 31.25 ps after the one before. Each phase is an 8 GHz sine
+# clipped by tanh, 0.4 V from peak to peak below vdd, whose slope at mid level (16.7 V/ns) is that
+# of a 25 ps trapezoid edge. A behavioural source sets no breakpoints, where a trapezoid sets four
+# a period, each followed by a few short steps. With RAMP_PS every phase starts at its mid level
+# and grows onto its swing over RAMP_PS, so an operating point at time 0 sees no differential.
 bench_clocks() {
-  local phase=0 ck delay
+  local tck=$1 ramp=${2:-0} phase=0 ck envelope=1
+  (( ramp > 0 )) && envelope="min(time/${ramp}e-12, 1)"
   echo "* BENCH CLOCKS"
   for ck in ck0 ck90 ck180 ck270; do
-    delay=$(awk -v t="$1" -v p="$phase" 'BEGIN { d = t - 12.5 + p * 31.25; while (d < 0) d += 125; printf "%.3f", d }')
-    echo "V$ck ${ck}_src 0 PULSE({vdd-0.4} {vdd} ${delay}p 25p 25p 37.5p 125p)"
+    echo "B$ck ${ck}_src 0 V = {vdd-0.2} + 0.2*${envelope}*tanh(1.5*sin(6.283185307179586*8e9*(time-$(awk -v t="$tck" -v p="$phase" 'BEGIN { printf "%.3f", t + p * 31.25 }')e-12)))/tanh(1.5)"
     echo "R$ck ${ck}_src $ck 50"
     phase=$((phase + 1))
   done
+}
+
+# held_front OUT CODE_DATA CODE_EDGE: netlists/rx_front.sp with each PI held at its code (pi_held,
+# cells/pi.sp), for decks that never change the codes. A code whose thermometer is all on or all
+# off keeps the full pi.
+held_front() {
+  local out=$1 name code nq args=()
+  for name in data edge; do
+    if [[ $name == data ]]; then code=$2; else code=$3; fi
+    (( code >= 0 && code <= 127 )) || { echo "PI code $code out of range" >&2; return 1; }
+    nq=$((code & 31)); (( (code >> 5) % 2 == 1 )) && nq=$((32 - nq))
+    args+=("$name" "$nq")
+  done
+  awk -v n1="${args[0]}" -v q1="${args[1]}" -v n2="${args[2]}" -v q2="${args[3]}" '
+    function hold(line, q) { if (q > 0 && q < 32) { sub(/ pi$/, " pi_held on=" q, line) } return line }
+    $1 == "Xpi_" n1 && $NF == "pi" { print hold($0, q1); found1++; next }
+    $1 == "Xpi_" n2 && $NF == "pi" { print hold($0, q2); found2++; next }
+    { print }
+    END { if (found1 != 1 || found2 != 1) { print "held_front: no single PI instance line for each path" > "/dev/stderr"; exit 1 } }
+  ' "$ROOT/netlists/rx_front.sp" > "$out"
 }
 
 # transmitters DIR CHANNEL: the three pairs from their files into the channel, ending at padp padn

@@ -1,14 +1,17 @@
-.subckt pi_unit w si sq nbias vdd vss
-Nsrc tail nbias vss vss nmos_rvt l=20n nfin=7 adej=6.426e-15 asej=6.426e-15 pdej=4.46e-07 psej=4.46e-07 $ 7 fins give 25 uA at tt, one more than the 6-fin reference because the tail sits below its diode voltage
-Nsq sq w tail vss nmos_lvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07 $ lvt and 4 fins keep the switch drop near 40 mV
-Nsi si wb tail vss nmos_lvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07 $ matches Nsq
-Nwb_n wb w vss vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07 $ one switch gate to drive, and the code is static
-Nwb_p wb w vdd vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Cw_tail tail vss {0.15f*cfac*wl}
-Cw_wb wb vss {0.15f*cfac*wl}
+* One weight cell. units > 1 stands for that many identical cells side by side at the same nodes
+* (see pi_held); every device and wire carries the multiplier.
+.subckt pi_unit w si sq nbias vdd vss units=1
+Nsrc tail nbias vss vss nmos_rvt l=20n nfin=7 adej=6.426e-15 asej=6.426e-15 pdej=4.46e-07 psej=4.46e-07 m={units} $ 7 fins give 25 uA at tt, one more than the 6-fin reference because the tail sits below its diode voltage
+Nsq sq w tail vss nmos_lvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07 m={units} $ lvt and 4 fins keep the switch drop near 40 mV
+Nsi si wb tail vss nmos_lvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07 m={units} $ matches Nsq
+Nwb_n wb w vss vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07 m={units} $ one switch gate to drive, and the code is static
+Nwb_p wb w vdd vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07 m={units}
+Cw_tail tail vss {units*0.15f*cfac*wl}
+Cw_wb wb vss {units*0.15f*cfac*wl}
 .ends pi_unit
 
-.subckt pi ck0 ck90 ck180 ck270 s1 s0 w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 outp outn nbias vdd vss
+* Everything of the interpolator but its weight cells: quadrant switches, pairs and loads.
+.subckt pi_core ck0 ck90 ck180 ck270 s1 s0 si sq outp outn vdd vss
 
 * QUADRANT POLARITY
 Ninv_s0n s0b s0 vss vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07 $ minimum, it drives four gates of a static control
@@ -44,6 +47,21 @@ Rn vdd outn {420*rfac}
 Cp outp vss {40f*cfac} $ sets the output time constant that smooths the I and Q sum
 Cn outn vss {40f*cfac}
 
+* WIRE LOAD
+Cw_s0b s0b vss {0.15f*cfac*wl}
+Cw_s1b s1b vss {0.15f*cfac*wl}
+Cw_ip ip vss {0.15f*cfac*wl}
+Cw_in in vss {0.15f*cfac*wl}
+Cw_qp qp vss {0.15f*cfac*wl}
+Cw_qn qn vss {0.15f*cfac*wl}
+Cw_si si vss {0.15f*cfac*wl}
+Cw_sq sq vss {0.15f*cfac*wl}
+.ends pi_core
+
+* The interpolator with its 32 thermometer cells, w0 to w31.
+.subckt pi ck0 ck90 ck180 ck270 s1 s0 w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 outp outn nbias vdd vss
+Xcore ck0 ck90 ck180 ck270 s1 s0 si sq outp outn vdd vss pi_core
+
 * UNIT CELLS
 Xu0 w0 si sq nbias vdd vss pi_unit
 Xu1 w1 si sq nbias vdd vss pi_unit
@@ -78,13 +96,15 @@ Xu29 w29 si sq nbias vdd vss pi_unit
 Xu30 w30 si sq nbias vdd vss pi_unit
 Xu31 w31 si sq nbias vdd vss pi_unit
 
-* WIRE LOAD
-Cw_s0b s0b vss {0.15f*cfac*wl}
-Cw_s1b s1b vss {0.15f*cfac*wl}
-Cw_ip ip vss {0.15f*cfac*wl}
-Cw_in in vss {0.15f*cfac*wl}
-Cw_qp qp vss {0.15f*cfac*wl}
-Cw_qn qn vss {0.15f*cfac*wl}
-Cw_si si vss {0.15f*cfac*wl}
-Cw_sq sq vss {0.15f*cfac*wl}
 .ends pi
+
+* The interpolator held at one code, for benches that never change it. The cells that share a
+* code bit then sit at the same nodes, so the on cells (w0 upwards, on of them) and the off cells
+* act as two cells with a multiplier: the same circuit in fewer device evaluations. It takes the
+* same ports as pi and reads only w0 and w31; on must lie from 1 to 31, because a cell with a
+* multiplier of 0 leaves its tail node floating (the lane's scripts use pi itself at 0 and 32).
+.subckt pi_held ck0 ck90 ck180 ck270 s1 s0 w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 outp outn nbias vdd vss on=16
+Xcore ck0 ck90 ck180 ck270 s1 s0 si sq outp outn vdd vss pi_core
+Xon w0 si sq nbias vdd vss pi_unit units={on}
+Xoff w31 si sq nbias vdd vss pi_unit units={32-on}
+.ends pi_held

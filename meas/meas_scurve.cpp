@@ -109,7 +109,7 @@ int run(int argc, char** argv)
     if (given != 0 && given != vote_options.size())
         throw std::invalid_argument("votes need --data-clocks, --plus, --minus, --from-ps and --samples together");
     std::string report;
-    char line[200];
+    char line[300];
     if (given) {
         const auto data_clocks = pair_of(options, "data-clocks");
         const auto plus = pair_of(options, "plus");
@@ -142,9 +142,10 @@ int run(int argc, char** argv)
         const double aperture = edge.delay * 1e12;
         const std::string name = bare(edge_clocks[i]);
         std::snprintf(line, sizeof line,
-                      "clock_%s_ps = %.3f\naperture_%s_ps = %.3f\nmismatches_%s = %ld\ninstant_%s_ps = %.3f\n",
+                      "clock_%s_ps = %.3f\naperture_%s_ps = %.3f\nmismatches_%s = %ld\nunexplained_max_mv_%s = %.3f\n"
+                      "instant_%s_ps = %.3f\n",
                       name.c_str(), clock, name.c_str(), aperture, name.c_str(), edge.mismatches, name.c_str(),
-                      std::fmod(clock + aperture + period_ps, period_ps));
+                      1000.0 * edge.worst_unexplained, name.c_str(), std::fmod(clock + aperture + period_ps, period_ps));
         report += line;
     }
     std::printf("%s", report.c_str());

@@ -1623,6 +1623,29 @@ void test_scurve()
     check_near("scurve later edge aperture found", late_aperture.delay * 1e12, 14.0, 0.3);
     check_throws("scurve aperture on the search edge", [&] { decision_aperture({{&edges[0], y}}, 8.5e-12, 60e-12, 0.25e-12); });
 
+    // Unexplained decisions near the aperture: one rising crossing per 125 ps period, x ps after the
+    // clock for x = 0 to 16, at 3 mV/ps, decided as by an aperture of 8.5 ps except that the trials at
+    // 8 and 9 ps swap their decisions, as undecided trials may. The fit lies between the two
+    // one-mismatch plateaus, and both swapped trials stand 1.875 mV and 1.125 mV from zero there.
+    SlicerTrace trials;
+    for (int x = 0; x <= 16; ++x) {
+        trials.times.push_back(x * 125e-12);
+        trials.decisions.push_back(x == 8 ? 0 : x == 9 ? 1 : (x <= 8 ? 1 : 0));
+    }
+    auto ramp = [](double t) {
+        const double period = std::floor(t / 125e-12 + 1e-9);
+        return 3e9 * (t - period * 125e-12 - period * 1e-12);
+    };
+    const Aperture swapped = decision_aperture({{&trials, ramp}}, -20e-12, 60e-12, 0.25e-12);
+    check_near("scurve aperture between undecided trials", swapped.delay * 1e12, 8.625, 1e-6);
+    check_near("scurve worst unexplained decision near the aperture", swapped.worst_unexplained * 1e3, 1.875, 1e-3);
+    check("scurve swapped trials leave one decision unexplained", swapped.mismatches == 1);
+    SlicerTrace far = trials;
+    far.decisions[2] = 0;  // the trial 2 ps after the clock read as if 6.6 ps past the fitted instant
+    const Aperture astray = decision_aperture({{&far, ramp}}, -20e-12, 60e-12, 0.25e-12);
+    check_near("scurve worst unexplained decision far from the aperture", astray.worst_unexplained * 1e3, 19.875, 1e-3);
+    check("scurve explained decisions leave no margin", aperture.worst_unexplained == 0.0);
+
     // ZERO CROSSING
     const std::vector<ScurvePoint> points{{-4, 30, 10, 40}, {0, 25, 15, 40}, {4, 5, 35, 40}, {8, 0, 40, 40}};
     check_near("scurve value", scurve_value(points[2]), 0.75, 1e-12);

@@ -135,7 +135,17 @@ Aperture decision_aperture(const std::vector<Probe>& probes, double low, double 
     }
     if (first == 0 || last == steps)
         throw std::runtime_error("best aperture lies on the edge of the search range");
-    return {low + 0.5 * static_cast<double>(first + last) * step, best, samples};
+    const double delay = low + 0.5 * static_cast<double>(first + last) * step;
+    // A decision near the aperture may go either way, so the unexplained ones are judged by how
+    // far the signal stood from zero at the chosen instant.
+    double worst = 0.0;
+    for (const auto& probe : probes)
+        for (std::size_t i = 0; i < probe.trace->times.size(); ++i) {
+            const double margin = probe.margin(probe.trace->times[i] + delay);
+            if ((margin > 0 ? 1 : 0) != probe.trace->decisions[i])
+                worst = std::max(worst, std::fabs(margin));
+        }
+    return {delay, best, samples, worst};
 }
 
 // S-CURVE

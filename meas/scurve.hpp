@@ -41,8 +41,9 @@ struct Probe {
 
 struct Aperture {
     double delay;
-    long mismatches;
+    long mismatches;         // fewest decisions that one delay leaves unexplained
     long samples;
+    double worst_unexplained;  // largest |margin| at the chosen delay over the decisions it leaves unexplained
 };
 
 Aperture decision_aperture(const std::vector<Probe>& probes, double low, double high, double step);

@@ -4,15 +4,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 script=$root/scripts/crossed.sh
 cases=$root/tests/cases
 work=$root/build/test/crossed
-passed=0 failed=0
-
-check() {
-  if eval "$2"; then
-    passed=$((passed + 1)); echo "pass $1"
-  else
-    failed=$((failed + 1)); echo "FAIL $1"
-  fi
-}
+source "$root/tests/check.sh"
 
 # row OUTPUT FIGURE: the table row of one figure
 row() { grep -F "| $2 |" "$1"; }

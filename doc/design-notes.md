@@ -74,6 +74,30 @@ the run that showed them and come from the schematic (transistors) unless marked
   that only voltage sources drive ("the needed element doesn't exist in the matrix"), so those
   nodes are left out of the initial conditions. The apertures at tt came out unchanged (8.125 and
   7.875 ps), and at ff they are 5.875 and 5.625 ps (`benches/slicer_aperture.sh`, transistors).
+- **The aperture bench started its trials before the clocks had settled.** From rest the clocks'
+  phase settles with the AC coupling of cml2cmos, with a time constant of about 1.5 periods. At ss
+  ckd stood 0.6 ps short of its final phase after the four settling periods and within 0.02 ps
+  after eight (the bench's fine deck at ss rerun with its waveform kept, transistors), so the first
+  trials saw another clock than the last. The bench now settles for eight periods.
+- **At ss the aperture fit stopped on undecided trials.** With eight settling periods the ss run
+  still stopped: its coarse trials put both apertures near 5.8 ps, and the fine trials, 2.5 ps
+  either side of that, found the best fit on the edge of the search range. Read against the
+  input, the slicer on ckd decides every trial that crosses up to 7.2 ps after its clock as the
+  input says, while the five trials from 7.7 to 9.5 ps read 0, 1, 0, 1, 0 for rising inputs and
+  1, 0, 1, 0, 1 for falling ones. Those trials stand within about 8 mV of zero at the aperture on
+  the bench's 6 mV/ps ramps, and at ss the slicer has not decided them when it precharges 62 ps
+  after its clock (45 ps after it, none of them had reached the output), so the output settles
+  either way. The coarse trial
+  at 7.8 ps fell in that band and pulled the coarse result a whole step early. The fine trials
+  now span 4 ps either side of the coarse result, and `meas_scurve` prints, beside the count of
+  trials that the best aperture leaves unexplained, how far the worst of them stood from zero at
+  the fitted instant (`unexplained_max_mv_*`). The bench fails when that exceeds 8 mV, in place of
+  its earlier limit of one unexplained trial per direction, which the undecided band breaks by
+  chance wherever the trials fall. At ss the fine run then gives 8.25 ps (ckd) and 8.63 ps (ckdb)
+  with 4 and 3 unexplained trials, the worst 5.4 and 6.3 mV from zero (`meas_scurve` on the fine
+  deck of `benches/slicer_aperture.sh` at ss). The undecided band is the slicer's own: cml2cmos
+  drives its clock with the same 20.4 ps rise and 15.3 ps fall under either bench clock (clocks
+  deck at ss, transistors).
 
 ## Loop logic and model
 
@@ -267,6 +291,16 @@ samples (51 transitions), so the S-curves prove nothing about rare events.
   the same cells, and every step but one agrees within 0.01 ps. The one that moves is the wrap
   from 127 to 0, because code 0 is the first window and still carries about 0.05 ps of the loads'
   start. More settling periods would remove it and have not been run.
+- **The bench clocks are now clipped sines.** Every bench that drives ck0 to ck270 (PI, aperture,
+  S-curve and lane) takes them from `bench_clocks` in `benches/stimulus.sh`: an 8 GHz sine
+  clipped by tanh with the old trapezoid's swing and mid-level slope, in a behavioural source,
+  which sets no breakpoints (see the lane bench below). The PI bench's source resistors are now
+  the bench's 50 Ω at every corner, as in the lane, where they were 50 Ω times rfac. The PI
+  output's differential slope at its crossing fell from 12.7 to 12.0 mV/ps, and cml2cmos drives
+  its clocks with the same 20.4 ps rise and 15.3 ps fall (clocks deck of the aperture bench at ss,
+  transistors). The PI sweep then has no backward step, with a largest step of 1.28 ps at tt,
+  1.95 ps at ss and 1.53 ps at ff, and the largest glitch across a quadrant boundary at tt is
+  0.49 ps (`benches/pi.sh` at each corner, transistors).
 
 ## Flip-flops, mux, divider, retimer and demux
 
@@ -433,6 +467,35 @@ samples (51 transitions), so the S-curves prove nothing about rare events.
   stays open. The lane transient cost 3.5, 3.2 and 3.9 CPU s a bit in the same run (4.3, 3.9
   and 4.4 in an earlier run on a machine with about ten simulations at once), against the 2
   planned.
+- **The lane spent a third of its time steps on the sources' corners and a quarter of its devices
+  on PI cells that never switch.** With 1 ps as the largest step the tt lane took 1.31 time points
+  a ps (16770 in 12.8 ns): the four trapezoid bench clocks set four breakpoints a period each and
+  the transmitters two a transition, and ngspice follows every breakpoint with a few short steps.
+  The lane holds both PI codes still, so each PI's 32 weight cells fall into two groups of equal
+  cells at equal nodes. Four changes, each checked against the deck before it:
+
+  | change | what it does | first 2 ns of the tt lane |
+  |---|---|---|
+  | bench clocks | each phase an 8 GHz sine clipped by tanh in a behavioural source, with the 25 ps trapezoid's slope at mid level (16.7 V/ns) and no breakpoints | time points 3237 → 2784 in 2.5 ns, CTLE output within 1.1 mV |
+  | `pi_held` | each PI as its core with one on cell and one off cell, each with a multiplier (`units`), built by `held_front` for decks whose codes stay put | 1442 → 1142 devices, the same 5074 iterations in 1.5 ns and outputs within 3 µV; `tests/pi_held.sh` holds it to `pi` at a code of every quadrant |
+  | transmitters | each PWL file in a behavioural source's `pwl()` | time points 2208 → 2030, iterations 7219 → 6751 |
+  | solver tolerances | `vntol` 10 µV, `abstol` 100 pA | iterations 6751 → 6381, CTLE output within 0.08 mV |
+
+  (Lane deck of `benches/lane_deck.sh` at tt cut to 1.5 to 2.5 ns, codes 111, 15, 2, 28, 28,
+  boost 3, transistors; time points and iterations from ngspice's `rusage`, which do not depend
+  on the machine's load.) The whole lane at tt now takes one time point a ps, every step at the
+  1 ps maximum, and the lane bench gave 3.70, 2.47, 2.16 and 1.95 CPU s a bit after none, the
+  first two, three and all four changes (`bash benches/lane.sh` at tt, each with two to five
+  other simulations on the machine), with 0 errors in 144 bits and an eye of 108.8 mV in each of
+  the last three. CPU seconds on this machine vary by up to 40 % with its load: the same 2 ns deck
+  took 51 s with one other simulation running and 60 to 70 s with four. The PI bench, whose
+  clocks changed the same way, took 765 s and 247 s for its sweep and boundary steps at tt
+  against about 1100 s and 330 s before.
+- **A maximum step of 1.25 ps would save another 12 %.** Against the same 2 ns deck at a 0.5 ps
+  maximum, the CTLE output differs by 1.21 mV at most (0.18 mV rms) at 1 ps, 1.31 mV (0.28 mV rms)
+  at 1.25 ps and 2.18 mV (0.34 mV rms) at 1.5 ps, and `clk2g`'s edges by 0.2 to 0.3, 0.3 to 0.4
+  and 0.4 to 0.6 ps. The kit's models are known to need 1 ps or less on this machine, so the
+  lane keeps 1 ps.
 
 ## Threshold DAC
 
