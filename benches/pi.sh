@@ -116,11 +116,10 @@ Cref iref 0 10f
 Xbias iref vtt nb_ctle nb_pi nb_c2c nb_dac vdd 0 bias
 
 DECK
-  # Each phase starts from its mid level and grows onto its swing in the first 25 ps. The
-  # operating point then has no differential at the PI outputs, which is their mean once the
-  # clocks run, so the AC-coupled cml2cmos inputs start settled. ck0 rises through mid level at
-  # 12.5 ps.
-  bench_clocks 12.5 25
+  # The operating point takes every phase at its mid level, so the PI outputs start with no
+  # differential, which is their mean once the clocks run, and the AC-coupled cml2cmos inputs
+  # start settled. ck0 rises through mid level at 12.5 ps.
+  bench_clocks 12.5
 }
 
 deck_paths() {
@@ -191,8 +190,7 @@ start_state pi_sweep "$schedule"
   echo ".include pi_sweep.ic"
   cat <<DECK
 
-* Gear integration, as in the lane: with the default trapezoidal rule the boundary run at ss
-* stopped 8.6 ns in on a time step too small at a clock load's slicer input source.
+* Gear integration, as in the lane.
 .options maxstep=1p method=gear
 .save v(ck0_src) ${clocks//,/ } i(vpi) i(vc2c)
 .tran 1p ${end_ps}p uic

@@ -40,6 +40,9 @@ figure() {
   echo "$value"
 }
 
+# The phases and eyes of an earlier run in this folder would be counted with this run's.
+rm -rf "$run"/phase_* "$run"/eye_*
+
 # BLOCK TABLES AT THIS CORNER
 bash benches/blocks.sh "$run/blocks"
 

@@ -26,7 +26,7 @@ deck() {
     echo "Vlo lo 0 0"
     echo "Iref 0 iref 25u"
     echo "Xbias iref vtt nb_ctle nb_pi nb_c2c nb_dac vdd 0 bias"
-    bench_clocks 12.5 25
+    bench_clocks 12.5
     if [[ $2 == pi ]]; then
       echo "Xpi ck0 ck90 ck180 ck270 ${levels[*]} outp outn nb_pi vdd 0 pi"
     else

@@ -293,14 +293,23 @@ samples (51 transitions), so the S-curves prove nothing about rare events.
   start. More settling periods would remove it and have not been run.
 - **The bench clocks are now clipped sines.** Every bench that drives ck0 to ck270 (PI, aperture,
   S-curve and lane) takes them from `bench_clocks` in `benches/stimulus.sh`: an 8 GHz sine
-  clipped by tanh with the old trapezoid's swing and mid-level slope, in a behavioural source,
-  which sets no breakpoints (see the lane bench below). The PI bench's source resistors are now
+  clipped by tanh with the old trapezoid's swing and mid-level slope, which sets no breakpoints
+  (see the lane bench below). The PI bench's source resistors are now
   the bench's 50 Ω at every corner, as in the lane, where they were 50 Ω times rfac. The PI
   output's differential slope at its crossing fell from 12.7 to 12.0 mV/ps, and cml2cmos drives
   its clocks with the same 20.4 ps rise and 15.3 ps fall (clocks deck of the aperture bench at ss,
   transistors). The PI sweep then has no backward step, with a largest step of 1.28 ps at tt,
   1.95 ps at ss and 1.53 ps at ff, and the largest glitch across a quadrant boundary at tt is
-  0.49 ps (`benches/pi.sh` at each corner, transistors).
+  0.49 ps (`benches/pi.sh` at each corner, clocks in behavioural sources, transistors).
+- **The boundary run stopped at ss on the behavioural clocks.** With each clipped sine in one
+  behavioural source, the PI bench's boundary run at ss stopped on a time step too small at the
+  start of a code change (8.63 ns with the trapezoidal rule or with Gear and KLU, 11.66 ns with
+  Gear, with `itl4` at 50, and with the clock loads' slicer inputs behind 175 Ω and 2.5 kΩ). The
+  same deck with trapezoid clocks ran to its end, and so did one with each clipped sine as its
+  first three odd harmonics in three sine sources in series (`benches/pi.sh` boundary deck at ss,
+  rerun by hand, transistors). The bench clocks are now those sine sources, whose dc value is the
+  mid level, which the PI bench's operating point takes in place of the old start ramp. Both PI
+  decks now integrate with Gear, as the lane does.
 
 ## Flip-flops, mux, divider, retimer and demux
 
@@ -476,7 +485,7 @@ samples (51 transitions), so the S-curves prove nothing about rare events.
 
   | change | what it does | first 2 ns of the tt lane |
   |---|---|---|
-  | bench clocks | each phase an 8 GHz sine clipped by tanh in a behavioural source, with the 25 ps trapezoid's slope at mid level (16.7 V/ns) and no breakpoints | time points 3237 → 2784 in 2.5 ns, CTLE output within 1.1 mV |
+  | bench clocks | each phase an 8 GHz sine clipped by tanh, with the 25 ps trapezoid's slope at mid level (16.7 V/ns) and no breakpoints, first in a behavioural source (measured here) and now as three harmonic sine sources within 0.8 mV of it (see the PI notes) | time points 3237 → 2784 in 2.5 ns, CTLE output within 1.1 mV |
   | `pi_held` | each PI as its core with one on cell and one off cell, each with a multiplier (`units`), built by `held_front` for decks whose codes stay put | 1442 → 1142 devices, the same 5074 iterations in 1.5 ns and outputs within 3 µV; `tests/pi_held.sh` holds it to `pi` at a code of every quadrant |
   | transmitters | each PWL file in a behavioural source's `pwl()` | time points 2208 → 2030, iterations 7219 → 6751 |
   | solver tolerances | `vntol` 10 µV, `abstol` 100 pA | iterations 6751 → 6381, CTLE output within 0.08 mV |
