@@ -190,8 +190,11 @@ start_state pi_sweep "$schedule"
   echo ".include pi_sweep.ic"
   cat <<DECK
 
-* Gear integration, as in the lane.
-.options maxstep=1p method=gear
+* Gear integration, as in the lane, and 1 Gohm from every node to ground (at most 0.7 nA, and
+* 1 us with a 1 fF node): without it the boundary run at ss stopped at a code change on a time
+* step too small, with the trapezoidal rule or Gear, with or without KLU, with either form of
+* the sine clocks, while the clock loads' flops hold nodes that only leakage sets.
+.options maxstep=1p method=gear rshunt=1e9
 .save v(ck0_src) ${clocks//,/ } i(vpi) i(vc2c)
 .tran 1p ${end_ps}p uic
 .control
@@ -282,7 +285,7 @@ start_state pi_boundary "$boundary_schedule"
   echo ".include pi_boundary.ic"
   cat <<DECK
 
-.options maxstep=1p method=gear
+.options maxstep=1p method=gear rshunt=1e9
 .save ${clocks//,/ }
 .tran 1p ${boundary_end_ps}p uic
 .control

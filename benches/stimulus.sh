@@ -75,9 +75,26 @@ bench_clocks() {
   done
 }
 
-# held_front OUT CODE_DATA CODE_EDGE: netlists/rx_front.sp with each PI held at its code (pi_held,
-# cells/pi.sp), for decks that never change the codes. A code whose thermometer is all on or all
-# off keeps the full pi.
+# pi_held_subckt: the interpolator held at one code, for decks that never change it. The cells
+# that share a code bit then sit at the same nodes, so the on cells (w0 upwards, on of them) and
+# the off cells act as two cells with a multiplier: the same circuit in fewer device evaluations.
+# It takes the same ports as pi (cells/pi.sp, whose core and cells it uses) and reads only w0 and
+# w31; on must lie from 1 to 31, because a cell with a multiplier of 0 leaves its tail node
+# floating. It is written into each deck that uses it, because a cell's netlist holds only what
+# that cell reaches.
+pi_held_subckt() {
+  local ports="" i
+  for i in $(seq 0 31); do ports+=" w$i"; done
+  echo ".subckt pi_held ck0 ck90 ck180 ck270 s1 s0$ports outp outn nbias vdd vss on=16"
+  echo "Xcore ck0 ck90 ck180 ck270 s1 s0 si sq outp outn vdd vss pi_core"
+  echo "Xon w0 si sq nbias vdd vss pi_unit units={on}"
+  echo "Xoff w31 si sq nbias vdd vss pi_unit units={32-on}"
+  echo ".ends pi_held"
+}
+
+# held_front OUT CODE_DATA CODE_EDGE: netlists/rx_front.sp with each PI held at its code
+# (pi_held), for decks that never change the codes, followed by pi_held itself. A code whose
+# thermometer is all on or all off keeps the full pi.
 held_front() {
   local out=$1 name code nq args=()
   for name in data edge; do
@@ -93,6 +110,7 @@ held_front() {
     { print }
     END { if (found1 != 1 || found2 != 1) { print "held_front: no single PI instance line for each path" > "/dev/stderr"; exit 1 } }
   ' "$ROOT/netlists/rx_front.sp" > "$out"
+  pi_held_subckt >> "$out"
 }
 
 # transmitters DIR CHANNEL: the three pairs from their files into the channel, ending at padp padn

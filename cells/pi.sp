@@ -1,5 +1,5 @@
 * One weight cell. units > 1 stands for that many identical cells side by side at the same nodes
-* (see pi_held); every device and wire carries the multiplier.
+* (pi_held in benches/stimulus.sh); every device and wire carries the multiplier.
 .subckt pi_unit w si sq nbias vdd vss units=1
 Nsrc tail nbias vss vss nmos_rvt l=20n nfin=7 adej=6.426e-15 asej=6.426e-15 pdej=4.46e-07 psej=4.46e-07 m={units} $ 7 fins give 25 uA at tt, one more than the 6-fin reference because the tail sits below its diode voltage
 Nsq sq w tail vss nmos_lvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07 m={units} $ lvt and 4 fins keep the switch drop near 40 mV
@@ -97,14 +97,3 @@ Xu30 w30 si sq nbias vdd vss pi_unit
 Xu31 w31 si sq nbias vdd vss pi_unit
 
 .ends pi
-
-* The interpolator held at one code, for benches that never change it. The cells that share a
-* code bit then sit at the same nodes, so the on cells (w0 upwards, on of them) and the off cells
-* act as two cells with a multiplier: the same circuit in fewer device evaluations. It takes the
-* same ports as pi and reads only w0 and w31; on must lie from 1 to 31, because a cell with a
-* multiplier of 0 leaves its tail node floating (the lane's scripts use pi itself at 0 and 32).
-.subckt pi_held ck0 ck90 ck180 ck270 s1 s0 w0 w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 outp outn nbias vdd vss on=16
-Xcore ck0 ck90 ck180 ck270 s1 s0 si sq outp outn vdd vss pi_core
-Xon w0 si sq nbias vdd vss pi_unit units={on}
-Xoff w31 si sq nbias vdd vss pi_unit units={32-on}
-.ends pi_held

@@ -30,6 +30,7 @@ deck() {
     if [[ $2 == pi ]]; then
       echo "Xpi ck0 ck90 ck180 ck270 ${levels[*]} outp outn nb_pi vdd 0 pi"
     else
+      pi_held_subckt
       echo "Xpi ck0 ck90 ck180 ck270 ${levels[*]} outp outn nb_pi vdd 0 pi_held on=$on"
     fi
     echo "Cp outp 0 5f"

@@ -55,7 +55,7 @@ codes blind from cold at 0 ppm and the transistor lane then ran at them. A lane 
 | edge and error outputs that disagree with the CTLE output at their instants | 6 of 220 | 7 of 229 | 5 of 226 | 0 | lane bench |
 | codes found blind (data PI, h1, error A, error B; model) | 111, 2, 28, 28 | 95, 3, 25, 25 | 2, 3, 28, 28 | | lane bench |
 | CPU of the lane transient per bit sent | 3.5 s | 3.2 s | 3.9 s | | lane bench |
-| detector S-curve zero crossing, transistors against model (fine sweep) | 110.75 against 110.92 | 95.33 against 95.17 | 1.22 against 2.07 | within 2 codes | `make scurve` (ss, ff: ±4 codes) |
+| detector S-curve zero crossing, transistors against model (fine sweep) | 110.15 against 110.69 | 92.62 against 93.38 | 1.08 against 1.54 | within 2 codes | `make scurve` (ss, ff: ±4 codes) |
 | h1 loop's pull on the lock point (model) | 0.00 codes | 0.00 codes | 0.00 codes | | `make scurve` |
 | slicer resolve time, 20 mV, into the dfe_mux or a rank-1 flop | 31.6 ps | 43.5 ps | 23.0 ps | ≤ 50 at ss | `signoff sim … slicer` |
 | slicer offset, \|mean\| + 3σ of a per-device fit, checked on 40 held-out seeds | 13.3 mV | 12.5 mV | 13.9 mV | ≤ 15 | slicer_mc bench |
@@ -70,8 +70,8 @@ codes blind from cold at 0 ppm and the transistor lane then ran at them. A lane 
 
 The slack bench finds no operating point at ff (see the crossed corners in
 `doc/design-notes.md`), and its ss figures are from the run before the retimer's new flop became
-the rank-1 flops' load. The S-curve figures at tt and ss are from runs before the retimer was
-reworked.
+the rank-1 flops' load. The S-curve figures come from `make scurve` runs outside CI, which
+`doc/design-notes.md` names.
 
 The offset bench shifts each slicer device alone by ±3σ, fits the offset as linear in the
 device shifts and takes the fit's sigma exactly. Seeds 1 to 40, with every device drawn at once,
@@ -143,7 +143,7 @@ Other targets: `make slack CORNER=ss` (DFE feedback timing of both slices), `mak
 CHANNEL=long PPM=0 SEED=1` (blind acquisition on the model at a corner) and `make scurve
 CORNER=tt` (the bang-bang detector's open-loop S-curve from the transistor front end and from the
 model at the lock code's phases, with the zero crossings of both, the h1 loop's pull on the lock
-point and a plot in `doc/plots/scurve_CORNER.png`, about 2 CPU hours; `SCURVE_SPAN` and
+point and a plot in `doc/plots/scurve_CORNER.png`, about 45 CPU minutes at tt; `SCURVE_SPAN` and
 `SCURVE_COARSE=0` give a shorter sweep), and `make crossed` (each block's shortest bench at the
 crossed corners, with one table). `make wireload` and `make datasheet` are not built yet. An unknown corner or channel stops with the list of valid ones.
 

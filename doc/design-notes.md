@@ -155,35 +155,41 @@ the fine sweeps, 2 codes apart around the model's crossing. `benches/scurve_plot
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lock code from acquisition (model) | 111 | 96 | 2 |
-| S-curve zero crossing, model | 110.92 | 95.17 | 2.07 |
-| S-curve zero crossing, transistors | 110.75 | 95.33 | 1.22 |
-| difference | −0.17 codes | +0.17 codes | −0.85 codes |
-| crossing with h1 at 0 against h1 trained (model) | 0.00 codes | 0.00 codes | 0.00 codes |
-| edge apertures at the crossing, cke / ckeb (transistors) | 7.75 / 7.63 ps | 8.50 / 8.75 ps | 5.63 / 5.38 ps |
-| apertures in the table, ckd / ckdb | 8.13 / 7.88 ps | 8.38 / 7.63 ps | 5.88 / 5.63 ps |
-| widest model eye against the lock code (model) | 0 codes, 107.6 mVppd | −2 codes, 111.8 mVppd | +4 codes, 95.0 mVppd (83.1 at the lock code) |
-| phases run, CPU per phase | 10, 461 s where measured | 5, 440 to 456 s | 5, at most 431 s |
+| lock code from acquisition (model) | 111 | 94 | 1 |
+| S-curve zero crossing, model | 110.69 | 93.38 | 1.54 |
+| S-curve zero crossing, transistors | 110.15 | 92.62 | 1.08 |
+| difference | −0.53 codes | −0.75 codes | −0.46 codes |
+| crossing with h1 at 0 against h1 trained, on one sweep (model) | 0.00 codes | 0.00 codes | 0.00 codes |
+| edge apertures at the crossing, cke / ckeb (transistors) | 8.38 / 8.50 ps | 8.88 / 8.50 ps | 5.38 / 5.50 ps |
+| apertures in the table, ckd / ckdb | 7.88 / 8.13 ps | 8.50 / 8.50 ps | 5.63 / 5.88 ps |
+| widest model eye against the lock code (model) | +4 codes, 112.1 mVppd (102.2 at the lock code) | +4 codes, 116.2 mVppd (114.5) | +6 codes, 95.1 mVppd (81.9) |
+| phases run, CPU per phase | 15, at most 243 s | 5, 101 to 154 s | 5, 149 to 186 s |
 
-The tt figures come from `make scurve CORNER=tt`, the ss figures from `SCURVE_COARSE=0
-SCURVE_SPAN=4 bash benches/scurve.sh ss` and the ff figures from `SCURVE_COARSE=0 SCURVE_SPAN=4
-make scurve CORNER=ff`, all from the schematic. The tt and ss runs came before the retimer's
-rework, and the ff run after it, with the CTLE's input compression in the model. Each phase carries 96 data
-samples (51 transitions), so the S-curves prove nothing about rare events.
+The tt figures come from `make scurve CORNER=tt`, and the ss and ff figures from
+`SCURVE_COARSE=0 SCURVE_SPAN=4 make scurve CORNER=ss` and `CORNER=ff`, all from the schematic
+with the bench clocks as harmonic sine sources, the PIs held at their codes and the aperture
+bench's eight settling periods. A tt run with
+the clipped sines in behavioural sources gave the same crossings (110.69 and 110.15). The ss
+sweep with behavioural clocks gave 93.50 against 92.62, and the ff sweep 1.50 against 1.08 at
+lock code 2. Each phase carries 96 data samples (51 transitions), so the S-curves prove nothing
+about rare events.
 
-- **The tt sweep was cut short.** The first tt run lost its measures to a tool folder that was not
-  exported to the parallel phases, and with the machine loaded each phase took about 17 minutes.
-  The phases that ran were measured afterwards with the same `meas_scurve` command, phase +4 was
-  run by hand, and fine phases +6 and +8 and coarse phases +8 to +32 were not run. The fine
-  crossing is bracketed by −2 and +2 on both sides.
-- **The ss sweep is the short one.** It ran fine phases −5 to +3 only (`SCURVE_SPAN=4`, no coarse
-  phases) to fit the machine's time. Transistors and model vote alike within 6 votes of 51 at
-  every phase.
+- **The first tt sweep was cut short.** The first tt run lost its measures to a tool folder that
+  was not exported to the parallel phases, and with the machine loaded each phase took about
+  17 minutes. The phases that ran were measured afterwards with the same `meas_scurve` command.
+  The tt run above is whole, with every coarse and fine phase.
+- **The ss and ff sweeps are the short ones.** They run fine phases over ±4 codes only
+  (`SCURVE_SPAN=4`, no coarse phases) to fit the machine's time.
+- **A rerun counted the phases of the run before.** `make scurve` summed the CPU of every phase
+  folder in its run folder, including those that an earlier run with another lock code had left
+  there (the ff rerun printed 10 runs for its 5). The crossings were not affected, since they are
+  read from this run's phases by name. The script now clears old phases and eyes first.
 - **The h1 loop does not move the lock point.** The edge slicers compare against zero, and with h1
   at 0 the data decisions next to the crossings stay right on the long channel, so the model's
   S-curve crosses at the same code with h1 at 0 and at its trained value, at tt, ss and ff. The
-  model's inner eye is widest within 2 codes of the lock code at tt and ss, and 4 codes after it
-  at ff, where it is 12 mV wider than at the lock code (model).
+  model's inner eye is widest 4 codes after the lock code at tt and ss and 6 codes after it at ff,
+  where it is 13 mV wider than at the lock code (model, runs above): the bang-bang detector locks
+  on the raw crossings, before the best of the eye. This is open.
 
 ## Front end
 
@@ -310,6 +316,18 @@ samples (51 transitions), so the S-curves prove nothing about rare events.
   rerun by hand, transistors). The bench clocks are now those sine sources, whose dc value is the
   mid level, which the PI bench's operating point takes in place of the old start ramp. Both PI
   decks now integrate with Gear, as the lane does.
+- **The boundary run at ss still stopped with the sine sources.** The pass above had started from
+  the operating point of the behavioural clocks. From its own operating point, with the sources'
+  mid level, the boundary run at ss stopped at 11.66 ns again in `.ci/run`, and at 10.47 ns with
+  the trapezoidal rule. With 1 GΩ from every node to ground (`rshunt`, at most 0.7 nA a node and
+  a time constant of 1 µs on 1 fF) it ran to its end (same deck, transistors). The clock loads'
+  flops hold nodes that only leakage sets (see the crossed corners), which leaves the solver little
+  to hold them by at a code change. Both PI decks now carry `rshunt=1e9`.
+- **A held PI was missing from the lane in `signoff`.** `signoff` builds each cell's netlist from
+  what that cell reaches, so `pi_held`, which `pi` does not reach, was left out and the lane
+  stopped at "unknown subckt" at every corner in `.ci/run`; as a cell file of its own it needed its
+  own copy of the PI's core and cells. `held_front` now writes `pi_held`, four lines over the
+  core and cells of `cells/pi.sp`, into the front end that it makes for each deck.
 
 ## Flip-flops, mux, divider, retimer and demux
 
