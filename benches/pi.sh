@@ -1,7 +1,6 @@
 #!/usr/bin/env bash
 set -euo pipefail
 source "$(dirname "$0")/../scripts/corner.sh"
-source "$ROOT/benches/stimulus.sh"
 setup_corner "${1:-}"
 meas_pi=$ROOT/build/bin/meas_pi
 [[ -x $meas_pi ]] || { echo "missing $meas_pi: run make -C meas" >&2; exit 1; }
@@ -84,6 +83,8 @@ pi_instance() {
 deck_head() {
   echo "$1"
   deck_prologue
+  echo ".param period=${period_ps}p"
+  echo ".param swing=0.4"
   cat <<'DECK'
 
 * CLOCK LOAD
@@ -115,11 +116,23 @@ Rref iref 0 1meg
 Cref iref 0 10f
 Xbias iref vtt nb_ctle nb_pi nb_c2c nb_dac vdd 0 bias
 
+* BENCH PHASES
+* Each phase starts from its mid level and ramps onto its trapezoid in the first 25 ps. The
+* operating point then has no differential at the PI outputs, which is their mean once the
+* clocks run, so the AC-coupled cml2cmos inputs start settled.
+V0 pulse0 0 PULSE({vdd-swing} {vdd} 0 25p 25p 37.5p {period})
+V90 pulse90 0 PULSE({vdd-swing} {vdd} 31.25p 25p 25p 37.5p {period})
+V180 pulse180 0 PULSE({vdd} {vdd-swing} 0 25p 25p 37.5p {period})
+V270 pulse270 0 PULSE({vdd} {vdd-swing} 31.25p 25p 25p 37.5p {period})
+Vmid0 src0 pulse0 PWL(0 {swing/2} 25p 0)
+Vmid90 src90 pulse90 PWL(0 {swing/2} 25p 0)
+Vmid180 src180 pulse180 PWL(0 {-swing/2} 25p 0)
+Vmid270 src270 pulse270 PWL(0 {-swing/2} 25p 0)
+R0 src0 ck0 {50*rfac}
+R90 src90 ck90 {50*rfac}
+R180 src180 ck180 {50*rfac}
+R270 src270 ck270 {50*rfac}
 DECK
-  # The operating point takes every phase at its mid level, so the PI outputs start with no
-  # differential, which is their mean once the clocks run, and the AC-coupled cml2cmos inputs
-  # start settled. ck0 rises through mid level at 12.5 ps.
-  bench_clocks 12.5
 }
 
 deck_paths() {
@@ -190,12 +203,8 @@ start_state pi_sweep "$schedule"
   echo ".include pi_sweep.ic"
   cat <<DECK
 
-* Gear integration, as in the lane, and 1 Gohm from every node to ground (at most 0.7 nA, and
-* 1 us with a 1 fF node): without it the boundary run at ss stopped at a code change on a time
-* step too small, with the trapezoidal rule or Gear, with or without KLU, with either form of
-* the sine clocks, while the clock loads' flops hold nodes that only leakage sets.
-.options maxstep=1p method=gear rshunt=1e9
-.save v(ck0_src) ${clocks//,/ } i(vpi) i(vc2c)
+.options maxstep=1p
+.save v(pulse0) ${clocks//,/ } i(vpi) i(vc2c)
 .tran 1p ${end_ps}p uic
 .control
 run
@@ -207,7 +216,7 @@ print pi_power_uw c2c_power_uw
 option numdgt=12
 set wr_singlescale
 set wr_vecnames
-wrdata pi_sweep.txt v(ck0_src) ${clocks//,/ }
+wrdata pi_sweep.txt v(pulse0) ${clocks//,/ }
 .endc
 .end
 DECK
@@ -225,7 +234,7 @@ reached=$(sed -n 's/^sweep_end_ps = //p' "$log")
 # EDGES AND STEPS
 vth=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 reference_vth=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v - 0.2 }')
-"$meas_pi" --wave "$waves" --reference "v(ck0_src)" --reference-vth "$reference_vth" \
+"$meas_pi" --wave "$waves" --reference "v(pulse0)" --reference-vth "$reference_vth" \
   --outputs "$clocks" --vth "$vth" --period-ps "$period_ps" \
   --start-ps "$start_ps" --hold-periods "$hold_periods" --codes "$codes" --code-step "$code_step" \
   "${edge_option[@]}" --table-out "$table_dir/pi.txt"
@@ -285,7 +294,7 @@ start_state pi_boundary "$boundary_schedule"
   echo ".include pi_boundary.ic"
   cat <<DECK
 
-.options maxstep=1p method=gear rshunt=1e9
+.options maxstep=1p
 .save ${clocks//,/ }
 .tran 1p ${boundary_end_ps}p uic
 .control

@@ -45,32 +45,14 @@ supplies() {
   echo "Cref iref 0 10f"
 }
 
-# bench_clocks TCK_PS: ck0 to ck270 through 50 ohm, ck0's source rising through its mid level at
-# TCK_PS and each later phase 31.25 ps after the one before. Each phase is a sine clipped by tanh,
-# tanh(1.5 sin x) / tanh(1.5) times 0.2 V about vdd - 0.2 V, whose slope at mid level (16.7 V/ns)
-# is that of a 25 ps trapezoid edge, made of its first three odd harmonics (within 0.8 mV of it)
-# in three sine sources in series. Sine sources set no breakpoints, where a trapezoid sets four a
-# period, each followed by a few short steps. A behavioural source of the same clipped sine, tried
-# first, stopped the PI bench at ss on a time step too small at a code change. The sources' dc
-# value is the mid level, which an operating point takes, so the PI outputs start with no
-# differential.
+# bench_clocks TCK_PS: ck0 to ck270 through 50 ohm, ck0's source crossing mid level at TCK_PS
 bench_clocks() {
-  local tck=$1 phase=0 ck
+  local phase=0 ck delay
   echo "* BENCH CLOCKS"
   for ck in ck0 ck90 ck180 ck270; do
-    awk -v ck="$ck" -v tc="$(awk -v t="$tck" -v p="$phase" 'BEGIN { print t + p * 31.25 }')" 'BEGIN {
-      split("1 3 5", order, " "); split("1.1168023 0.1350119 0.0211230", weight, " ")
-      from = ck "_src"
-      for (i = 1; i <= 3; i++) {
-        to = i < 3 ? ck "_h" order[i + 1] : "0"
-        level = i == 1 ? "{vdd-0.2}" : "0"
-        degrees = -360 * order[i] * 8e9 * tc * 1e-12
-        degrees -= 360 * int(degrees / 360); if (degrees < 0) degrees += 360
-        printf "V%s_h%d %s %s DC %s SIN(%s %.6f %dg 0 0 %.4f)\n", ck, order[i], from, to, level, level, 0.2 * weight[i], 8 * order[i], degrees
-        from = to
-      }
-      printf "R%s %s_src %s 50\n", ck, ck, ck
-    }'
+    delay=$(awk -v t="$1" -v p="$phase" 'BEGIN { d = t - 12.5 + p * 31.25; while (d < 0) d += 125; printf "%.3f", d }')
+    echo "V$ck ${ck}_src 0 PULSE({vdd-0.4} {vdd} ${delay}p 25p 25p 37.5p 125p)"
+    echo "R$ck ${ck}_src $ck 50"
     phase=$((phase + 1))
   done
 }

@@ -168,7 +168,7 @@ the fine sweeps, 2 codes apart around the model's crossing. `benches/scurve_plot
 The tt figures come from `make scurve CORNER=tt`, and the ss and ff figures from
 `SCURVE_COARSE=0 SCURVE_SPAN=4 make scurve CORNER=ss` and `CORNER=ff`, all from the schematic
 with the bench clocks as harmonic sine sources, the PIs held at their codes and the aperture
-bench's eight settling periods. A tt run with
+bench's eight settling periods, before the PI decks took `rshunt` (below). A tt run with
 the clipped sines in behavioural sources gave the same crossings (110.69 and 110.15). The ss
 sweep with behavioural clocks gave 93.50 against 92.62, and the ff sweep 1.50 against 1.08 at
 lock code 2. Each phase carries 96 data samples (51 transitions), so the S-curves prove nothing
@@ -297,32 +297,26 @@ about rare events.
   the same cells, and every step but one agrees within 0.01 ps. The one that moves is the wrap
   from 127 to 0, because code 0 is the first window and still carries about 0.05 ps of the loads'
   start. More settling periods would remove it and have not been run.
-- **The bench clocks are now clipped sines.** Every bench that drives ck0 to ck270 (PI, aperture,
-  S-curve and lane) takes them from `bench_clocks` in `benches/stimulus.sh`: an 8 GHz sine
-  clipped by tanh with the old trapezoid's swing and mid-level slope, which sets no breakpoints
-  (see the lane bench below). The PI bench's source resistors are now
-  the bench's 50 Ω at every corner, as in the lane, where they were 50 Ω times rfac. The PI
-  output's differential slope at its crossing fell from 12.7 to 12.0 mV/ps, and cml2cmos drives
-  its clocks with the same 20.4 ps rise and 15.3 ps fall (clocks deck of the aperture bench at ss,
-  transistors). The PI sweep then has no backward step, with a largest step of 1.28 ps at tt,
-  1.95 ps at ss and 1.53 ps at ff, and the largest glitch across a quadrant boundary at tt is
-  0.49 ps (`benches/pi.sh` at each corner, clocks in behavioural sources, transistors).
-- **The boundary run stopped at ss on the behavioural clocks.** With each clipped sine in one
-  behavioural source, the PI bench's boundary run at ss stopped on a time step too small at the
-  start of a code change (8.63 ns with the trapezoidal rule or with Gear and KLU, 11.66 ns with
-  Gear, with `itl4` at 50, and with the clock loads' slicer inputs behind 175 Ω and 2.5 kΩ). The
-  same deck with trapezoid clocks ran to its end, and so did one with each clipped sine as its
-  first three odd harmonics in three sine sources in series (`benches/pi.sh` boundary deck at ss,
-  rerun by hand, transistors). The bench clocks are now those sine sources, whose dc value is the
-  mid level, which the PI bench's operating point takes in place of the old start ramp. Both PI
-  decks now integrate with Gear, as the lane does.
-- **The boundary run at ss still stopped with the sine sources.** The pass above had started from
-  the operating point of the behavioural clocks. From its own operating point, with the sources'
-  mid level, the boundary run at ss stopped at 11.66 ns again in `.ci/run`, and at 10.47 ns with
-  the trapezoidal rule. With 1 GΩ from every node to ground (`rshunt`, at most 0.7 nA a node and
-  a time constant of 1 µs on 1 fF) it ran to its end (same deck, transistors). The clock loads'
-  flops hold nodes that only leakage sets (see the crossed corners), which leaves the solver little
-  to hold them by at a code change. Both PI decks now carry `rshunt=1e9`.
+- **Clipped-sine bench clocks were tried and taken back.** To rid the lane of the clocks'
+  breakpoints (see the lane bench), every bench that drives ck0 to ck270 took an 8 GHz sine
+  clipped by tanh with the trapezoid's swing and mid-level slope, first in one behavioural source
+  per phase, then as its first three odd harmonics in three sine sources in series (within
+  0.8 mV), with the PI bench's source resistors at 50 Ω as in the lane. cml2cmos drove its clocks
+  with the same 20.4 ps rise and 15.3 ps fall under both shapes (clocks deck of the aperture bench
+  at ss), and the PI sweep kept no backward step, with a largest step of 1.28 ps at tt, 1.95 ps
+  at ss and 1.53 ps at ff and a largest glitch of 0.49 ps at tt (`benches/pi.sh`, behavioural
+  clocks, transistors). The PI bench's boundary run at ss, which steps both PIs across every
+  quadrant boundary, did not survive them. It stopped on a time step too small at the start of a
+  code change: at 8.63 ns with the trapezoidal rule or with Gear and KLU, and at 11.66 ns with
+  Gear, with `itl4` at 50, with the clock loads' slicer inputs behind 175 Ω and 2.5 kΩ, and with
+  the harmonic sources from their own operating point (in `.ci/run`). With 1 GΩ from every node
+  to ground it ran to its end, but ngspice crept past the code change at 10.47 ns in steps near
+  1e-21 s, which left rows of equal time that `meas_pi` refuses. With the code lines in
+  behavioural sources as well, so that no source set a breakpoint, it ran to its end, but both
+  clocks then stopped for about 600 ps after the change at 8.63 ns, which no other form of the
+  deck shows. The same deck with the trapezoid clocks ran to its end (boundary deck at ss,
+  rerun by hand, transistors). Without a cause found for either, the bench clocks are the
+  trapezoids again, in every bench.
 - **A held PI was missing from the lane in `signoff`.** `signoff` builds each cell's netlist from
   what that cell reaches, so `pi_held`, which `pi` does not reach, was left out and the lane
   stopped at "unknown subckt" at every corner in `.ci/run`; as a cell file of its own it needed its
@@ -499,25 +493,26 @@ about rare events.
   a ps (16770 in 12.8 ns): the four trapezoid bench clocks set four breakpoints a period each and
   the transmitters two a transition, and ngspice follows every breakpoint with a few short steps.
   The lane holds both PI codes still, so each PI's 32 weight cells fall into two groups of equal
-  cells at equal nodes. Four changes, each checked against the deck before it:
+  cells at equal nodes. Four changes were tried, each checked against the deck before it, and
+  three kept:
 
   | change | what it does | first 2 ns of the tt lane |
   |---|---|---|
-  | bench clocks | each phase an 8 GHz sine clipped by tanh, with the 25 ps trapezoid's slope at mid level (16.7 V/ns) and no breakpoints, first in a behavioural source (measured here) and now as three harmonic sine sources within 0.8 mV of it (see the PI notes) | time points 3237 → 2784 in 2.5 ns, CTLE output within 1.1 mV |
+  | bench clocks, taken back | each phase an 8 GHz sine clipped by tanh, with the 25 ps trapezoid's slope at mid level (16.7 V/ns) and no breakpoints; the PI bench's boundary run at ss did not survive it (see the PI notes) | time points 3237 → 2784 in 2.5 ns, CTLE output within 1.1 mV |
   | `pi_held` | each PI as its core with one on cell and one off cell, each with a multiplier (`units`), built by `held_front` for decks whose codes stay put | 1442 → 1142 devices, the same 5074 iterations in 1.5 ns and outputs within 3 µV; `tests/pi_held.sh` holds it to `pi` at a code of every quadrant |
   | transmitters | each PWL file in a behavioural source's `pwl()` | time points 2208 → 2030, iterations 7219 → 6751 |
   | solver tolerances | `vntol` 10 µV, `abstol` 100 pA | iterations 6751 → 6381, CTLE output within 0.08 mV |
 
   (Lane deck of `benches/lane_deck.sh` at tt cut to 1.5 to 2.5 ns, codes 111, 15, 2, 28, 28,
   boost 3, transistors; time points and iterations from ngspice's `rusage`, which do not depend
-  on the machine's load.) The whole lane at tt now takes one time point a ps, every step at the
-  1 ps maximum, and the lane bench gave 3.70, 2.47, 2.16 and 1.95 CPU s a bit after none, the
-  first two, three and all four changes (`bash benches/lane.sh` at tt, each with two to five
-  other simulations on the machine), with 0 errors in 144 bits and an eye of 108.8 mV in each of
-  the last three. CPU seconds on this machine vary by up to 40 % with its load: the same 2 ns deck
-  took 51 s with one other simulation running and 60 to 70 s with four. The PI bench, whose
-  clocks changed the same way, took 765 s and 247 s for its sweep and boundary steps at tt
-  against about 1100 s and 330 s before.
+  on the machine's load.) With all four the whole lane at tt took one time point a ps, every step
+  at the 1 ps maximum, and the lane bench gave 3.70, 2.47, 2.16 and 1.95 CPU s a bit after none,
+  the clocks and `pi_held`, the transmitters, and the tolerances (`bash benches/lane.sh` at tt,
+  each with two to five other simulations on the machine), with 0 errors in 144 bits and an eye
+  of 108.8 mV in each of the last three; ss and ff gave 1.96 and 2.07 with all four, with no
+  error. CPU seconds on this machine vary by up to 40 % with its load: the same 2 ns deck took
+  51 s with one other simulation running and 60 to 70 s with four. Without the clipped-sine
+  clocks the lane keeps the trapezoids' breakpoints; its cost in `.ci/run` is in the README.
 - **A maximum step of 1.25 ps would save another 12 %.** Against the same 2 ns deck at a 0.5 ps
   maximum, the CTLE output differs by 1.21 mV at most (0.18 mV rms) at 1 ps, 1.31 mV (0.28 mV rms)
   at 1.25 ps and 2.18 mV (0.34 mV rms) at 1.5 ps, and `clk2g`'s edges by 0.2 to 0.3, 0.3 to 0.4
