@@ -47,14 +47,14 @@ codes blind from cold at 0 ppm and the transistor lane then ran at them. A lane 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
 | lane errors, long channel with both aggressors | 0 in 144 bits | 0 in 144 bits | 0 in 144 bits | 0 | lane bench |
-| inner eye at the CTLE output, at the model's sampling instants | 109.0 mVppd | 115.7 mVppd | 91.4 mVppd | ≥ 50 at ss | lane bench |
-| model eye at the same codes and pattern (model) | 105.6 mVppd | 129.2 mVppd | 84.2 mVppd | | lane bench |
-| model against transistors, eye | 3.1 % | 11.7 % | 7.9 % | ≤ 20 % | lane bench |
+| inner eye at the CTLE output, at the model's sampling instants | 108.8 mVppd | 117.0 mVppd | 91.6 mVppd | ≥ 50 at ss | lane bench |
+| model eye at the same codes and pattern (model) | 105.2 mVppd | 131.9 mVppd | 84.2 mVppd | | lane bench |
+| model against transistors, eye | 3.4 % | 12.7 % | 8.1 % | ≤ 20 % | lane bench |
 | receiver energy, every lane block | 0.291 pJ/bit | 0.246 pJ/bit | 0.330 pJ/bit | ≤ 0.6 at tt | lane bench |
-| lane's own early / late votes at the model's codes | 37 / 35 | 33 / 39 | 34 / 38 | imbalance ≤ 0.3 | lane bench |
-| edge and error outputs that disagree with the CTLE output at their instants | 6 of 220 | 7 of 229 | 5 of 226 | 0 | lane bench |
+| lane's own early / late votes at the model's codes | 35 / 37 | 34 / 38 | 34 / 38 | imbalance ≤ 0.3 | lane bench |
+| edge and error outputs that disagree with the CTLE output at their instants | 6 of 222 | 2 of 225 | 4 of 226 | 0 | lane bench |
 | codes found blind (data PI, h1, error A, error B; model) | 111, 2, 28, 28 | 95, 3, 25, 25 | 2, 3, 28, 28 | | lane bench |
-| CPU of the lane transient per bit sent | 3.5 s | 3.2 s | 3.9 s | | lane bench |
+| CPU of the lane transient per bit sent | 1.81 s | 1.72 s | 1.94 s | 2 at tt, not gated | lane bench |
 | detector S-curve zero crossing, transistors against model (fine sweep) | 110.15 against 110.69 | 92.62 against 93.38 | 1.08 against 1.54 | within 2 codes | `make scurve` (ss, ff: ±4 codes) |
 | h1 loop's pull on the lock point (model) | 0.00 codes | 0.00 codes | 0.00 codes | | `make scurve` |
 | slicer resolve time, 20 mV, into the dfe_mux or a rank-1 flop | 31.6 ps | 43.5 ps | 23.0 ps | ≤ 50 at ss | `signoff sim … slicer` |
@@ -135,9 +135,8 @@ means that everything that failed is on the pending list (`signoff/pending`), wh
 row, bench, cell and fault of the specification that is not met or not built yet, with its
 reason.
 
-A whole `.ci/run` on a fresh clone took 31 minutes on 8 cores, of which `signoff run` took 27,
-most of it the transistor lane and the PI bench at each corner. An earlier `signoff run` of the
-same benches used 145 CPU minutes.
+A whole `.ci/run` on a fresh clone took 25 minutes on 8 cores, of which `signoff run` took 22,
+most of it the transistor lane and the PI bench at each corner.
 
 Other targets: `make slack CORNER=ss` (DFE feedback timing of both slices), `make model
 CHANNEL=long PPM=0 SEED=1` (blind acquisition on the model at a corner) and `make scurve

@@ -512,7 +512,10 @@ about rare events.
   of 108.8 mV in each of the last three; ss and ff gave 1.96 and 2.07 with all four, with no
   error. CPU seconds on this machine vary by up to 40 % with its load: the same 2 ns deck took
   51 s with one other simulation running and 60 to 70 s with four. Without the clipped-sine
-  clocks the lane keeps the trapezoids' breakpoints; its cost in `.ci/run` is in the README.
+  clocks the lane keeps the trapezoids' breakpoints (1.19 time points a ps in the first 3 ns at
+  tt), and in a run of `.ci/run` on a fresh clone, which took 25 minutes on 8 cores, the lane
+  transient cost 1.81, 1.72 and 1.94 CPU s a bit at tt, ss and ff, with no error in 144 bits at
+  each (transistors). The figure is not gated, since CPU seconds follow the machine's load.
 - **A maximum step of 1.25 ps would save another 12 %.** Against the same 2 ns deck at a 0.5 ps
   maximum, the CTLE output differs by 1.21 mV at most (0.18 mV rms) at 1 ps, 1.31 mV (0.28 mV rms)
   at 1.25 ps and 2.18 mV (0.34 mV rms) at 1.5 ps, and `clk2g`'s edges by 0.2 to 0.3, 0.3 to 0.4
