@@ -155,24 +155,25 @@ the fine sweeps, 2 codes apart around the model's crossing. `benches/scurve_plot
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| lock code from acquisition (model) | 111 | 94 | 1 |
-| S-curve zero crossing, model | 110.69 | 93.38 | 1.54 |
-| S-curve zero crossing, transistors | 110.15 | 92.62 | 1.08 |
-| difference | −0.53 codes | −0.75 codes | −0.46 codes |
+| lock code from acquisition (model) | 111 | 95 | 2 |
+| S-curve zero crossing, model | 110.94 | 94.38 | 2.07 |
+| S-curve zero crossing, transistors | 110.55 | 93.57 | 1.22 |
+| difference | −0.39 codes | −0.80 codes | −0.85 codes |
 | crossing with h1 at 0 against h1 trained, on one sweep (model) | 0.00 codes | 0.00 codes | 0.00 codes |
-| edge apertures at the crossing, cke / ckeb (transistors) | 8.38 / 8.50 ps | 8.88 / 8.50 ps | 5.38 / 5.50 ps |
-| apertures in the table, ckd / ckdb | 7.88 / 8.13 ps | 8.50 / 8.50 ps | 5.63 / 5.88 ps |
-| widest model eye against the lock code (model) | +4 codes, 112.1 mVppd (102.2 at the lock code) | +4 codes, 116.2 mVppd (114.5) | +6 codes, 95.1 mVppd (81.9) |
-| phases run, CPU per phase | 15, at most 243 s | 5, 101 to 154 s | 5, 149 to 186 s |
+| edge apertures at the crossing, cke / ckeb (transistors) | 8.25 / 8.00 ps | 10.00 / 8.75 ps | 5.63 / 5.38 ps |
+| apertures in the table, ckd / ckdb | 8.00 / 8.00 ps | 8.50 / 8.63 ps | 5.88 / 5.63 ps |
+| widest model eye against the lock code (model) | +6 codes, 112.0 mVppd (100.4 at the lock code) | +4 codes, 116.1 mVppd (114.4) | +4 codes, 95.0 mVppd (83.1) |
+| phases run, CPU per phase | 15, at most 286 s | 5, 203 to 301 s | 5, 227 to 391 s |
 
 The tt figures come from `make scurve CORNER=tt`, and the ss and ff figures from
-`SCURVE_COARSE=0 SCURVE_SPAN=4 make scurve CORNER=ss` and `CORNER=ff`, all from the schematic
-with the bench clocks as harmonic sine sources, the PIs held at their codes and the aperture
-bench's eight settling periods, before the PI decks took `rshunt` (below). A tt run with
-the clipped sines in behavioural sources gave the same crossings (110.69 and 110.15). The ss
-sweep with behavioural clocks gave 93.50 against 92.62, and the ff sweep 1.50 against 1.08 at
-lock code 2. Each phase carries 96 data samples (51 transitions), so the S-curves prove nothing
-about rare events.
+`SCURVE_COARSE=0 SCURVE_SPAN=4 make scurve CORNER=ss` and `CORNER=ff`, all from the schematic at
+the tree of the `.ci/run` above, with the trapezoid bench clocks, the PIs held at their codes and
+the aperture bench's eight settling periods; the three ran side by side on 8 cores, so their CPU
+per phase is high. With the clipped-sine clocks since taken back, the crossings had been 110.69
+against 110.15 at tt, 93.38 against 92.62 at ss and 1.54 against 1.08 at ff. The ss edge
+aperture of cke at the crossing (10.00 ps, 1.25 ps from ckeb's) comes from the 51 transitions of
+one phase; its cause was not looked into. Each phase
+carries 96 data samples (51 transitions), so the S-curves prove nothing about rare events.
 
 - **The first tt sweep was cut short.** The first tt run lost its measures to a tool folder that
   was not exported to the parallel phases, and with the machine loaded each phase took about
@@ -187,9 +188,9 @@ about rare events.
 - **The h1 loop does not move the lock point.** The edge slicers compare against zero, and with h1
   at 0 the data decisions next to the crossings stay right on the long channel, so the model's
   S-curve crosses at the same code with h1 at 0 and at its trained value, at tt, ss and ff. The
-  model's inner eye is widest 4 codes after the lock code at tt and ss and 6 codes after it at ff,
-  where it is 13 mV wider than at the lock code (model, runs above): the bang-bang detector locks
-  on the raw crossings, before the best of the eye. This is open.
+  model's inner eye is widest 6 codes after the lock code at tt and 4 codes after it at ss and ff,
+  where it is 12 mV wider than at the lock code at tt and ff (model, runs above): the bang-bang
+  detector locks on the raw crossings, before the best of the eye. This is open.
 
 ## Front end
 
