@@ -54,7 +54,7 @@ codes blind from cold at 0 ppm and the transistor lane then ran at them. A lane 
 | lane's own early / late votes at the model's codes | 35 / 37 | 34 / 38 | 34 / 38 | imbalance ≤ 0.3 | lane bench |
 | edge and error outputs that disagree with the CTLE output at their instants | 6 of 222 | 2 of 225 | 4 of 226 | 0 | lane bench |
 | codes found blind (data PI, h1, error A, error B; model) | 111, 2, 28, 28 | 95, 3, 25, 25 | 2, 3, 28, 28 | | lane bench |
-| CPU of the lane transient per bit sent | 1.81 s | 1.72 s | 1.94 s | 2 at tt, not gated | lane bench |
+| CPU of the lane transient per bit sent | 1.81 s (2.88 s in the next run) | 1.72 s (2.59 s) | 1.94 s (2.67 s) | 2 at tt, not gated | lane bench |
 | detector S-curve zero crossing, transistors against model (fine sweep) | 110.55 against 110.94 | 93.57 against 94.38 | 1.22 against 2.07 | within 2 codes | `make scurve` (ss, ff: ±4 codes) |
 | h1 loop's pull on the lock point (model) | 0.00 codes | 0.00 codes | 0.00 codes | | `make scurve` |
 | slicer resolve time, 20 mV, into the dfe_mux or a rank-1 flop | 31.6 ps | 43.5 ps | 23.0 ps | ≤ 50 at ss | `signoff sim … slicer` |
