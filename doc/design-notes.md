@@ -522,6 +522,15 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   at 1.25 ps and 2.18 mV (0.34 mV rms) at 1.5 ps, and `clk2g`'s edges by 0.2 to 0.3, 0.3 to 0.4
   and 0.4 to 0.6 ps. The kit's models are known to need 1 ps or less on this machine, so the
   lane keeps 1 ps.
+- **The lane's CPU stays pending at 1.81 s a bit.** Three recorded attempts brought the tt lane
+  from 6.7 to 1.81 CPU s a bit: the retimer's own flop with lighter dummies (3.7), then held PIs,
+  breakpoint-free transmitters and Newton tolerances (1.81 in one run of `.ci/run`, 2.88 in the
+  next), with a 1.25 ps maximum step studied and refused above. Neither the pulsed-latch demux
+  (about 8 % of the devices) nor the dummies (1.5 %) would keep the figure under 2 s in a run as
+  loaded as the second, and the machine has no instruction counter (`perf stat` reports
+  instructions as not supported), so no load-free count stands in. The whole of `.ci/run` takes
+  25 to 30 minutes on 8 cores, inside its aim. `lane.cpu` stays in `signoff/pending` with its
+  best figure.
 
 ## Threshold DAC
 
