@@ -154,11 +154,20 @@ struct Link {
     double at(double t_ps) const { return compressed->at(t_ps) + aggressor[0]->at(t_ps) + aggressor[1]->at(t_ps); }
 };
 
-constexpr long victim_period_bits = 127;
 constexpr int ctle_memory_ui = 16;
 
+// Victim patterns: PRBS7 repeats every 127 bits, so its CTLE output is tabulated over one period,
+// and PRBS31 is convolved at each instant read.
+struct Pattern {
+    int order;
+    unsigned state;
+    long period_bits;
+};
+constexpr Pattern prbs7_pattern{7, 0x7f, 127};
+constexpr Pattern prbs31_pattern{31, 0x2aaaaaaa, 0};
+
 void build_link(Link& link, const channel::Description& description, const CtleTable& ctle, double saturation_v,
-                double rfac, double cfac, double t0_ps, long bits)
+                double rfac, double cfac, double t0_ps, long bits, const Pattern& pattern)
 {
     const channel::Ends ends{50, 150e-15, 50 * rfac, 150e-15 * cfac};
     double delay_s = 0;
@@ -184,12 +193,12 @@ void build_link(Link& link, const channel::Description& description, const CtleT
 
     const long count = bits + bits / 500 + taps + 1000;
     const double half_edge = tx_edge_ps / 2;
-    link.victim = std::make_unique<Stream>(&link.victim_table, prbs_symbols(7, 0x7f, count, &link.victim_bits),
+    link.victim = std::make_unique<Stream>(&link.victim_table, prbs_symbols(pattern.order, pattern.state, count, &link.victim_bits),
                                            t0_ps - half_edge);
     link.pad = std::make_unique<Stream>(&link.pad_table, link.victim->symbols(), t0_ps - half_edge);
     link.compressed = std::make_unique<CompressedStream>(
         *link.pad, ctle_step_response([&](double f) { return ctle.at(f); }, ctle_memory_ui * phases_per_ui), saturation_v,
-        victim_period_bits);
+        pattern.period_bits);
     link.aggressor[0] = std::make_unique<Stream>(&link.fext_table[0], prbs_symbols(15, 0x0001, count),
                                                  t0_ps + 0.3 * ui_ps - half_edge);
     link.aggressor[1] = std::make_unique<Stream>(&link.fext_table[1], prbs_symbols(15, 0x05a5, count),
@@ -219,7 +228,7 @@ int run(int argc, char** argv)
         rest.push_back(argv[i]);
     const meas::Options options(static_cast<int>(rest.size()), rest.data(),
                                 {"channel", "blocks", "rfac", "cfac", "ppm", "seed", "bits", "t0-ps", "tck-ps", "boost",
-                                 "trace", "codes", "err-offsets", "mode", "sweep", "from-ps", "samples"},
+                                 "trace", "codes", "err-offsets", "mode", "sweep", "from-ps", "samples", "pattern"},
                                 {"eval"});
     eval = eval || options.flag("eval");
     const std::clock_t started = std::clock();
@@ -293,9 +302,17 @@ int run(int argc, char** argv)
         boost = static_cast<int>(chosen);
     }
 
+    Pattern pattern = prbs7_pattern;
+    if (options.has("pattern")) {
+        const std::string name = options.text("pattern");
+        if (name != "prbs7" && name != "prbs31")
+            throw std::invalid_argument("--pattern must be prbs7 or prbs31");
+        pattern = name == "prbs31" ? prbs31_pattern : prbs7_pattern;
+    }
+
     Link link;
     build_link(link, description, blocks.ctle[static_cast<std::size_t>(boost)],
-               blocks.ctle_saturation_v[static_cast<std::size_t>(boost)], rfac, cfac, t0_ps, bits);
+               blocks.ctle_saturation_v[static_cast<std::size_t>(boost)], rfac, cfac, t0_ps, bits, pattern);
     SampleClock clock(blocks, tck_ps, ppm);
     std::fprintf(stderr, "victim pulse: %d taps from UI %d, peak %.4f V at %.3f UI\n", link.victim_table.taps,
                  link.victim_table.first_tap, link.victim_table.peak_v, link.victim_table.peak_ui);

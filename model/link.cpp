@@ -167,17 +167,25 @@ std::vector<double> ctle_step_response(const std::function<std::complex<double>(
 
 CompressedStream::CompressedStream(const Stream& pad, const std::vector<double>& ctle_step, double level_v,
                                    long period_bits)
-    : start_ps_(pad.start_ps()), last_bit_(static_cast<long>(pad.symbols().size()) - 1),
-      first_tap_(pad.table().first_tap)
+    : pad_(&pad), ctle_step_(ctle_step), level_v_(level_v), start_ps_(pad.start_ps()),
+      last_bit_(static_cast<long>(pad.symbols().size()) - 1), first_tap_(pad.table().first_tap), periodic_from_(0),
+      period_steps_(0)
 {
     if (!(level_v > 0))
         throw std::invalid_argument("saturation level must be positive");
-    if (ctle_step.empty() || period_bits < 1)
+    if (ctle_step.empty() || period_bits < 0)
         throw std::invalid_argument("compressed stream needs a CTLE response and a period");
     const auto& symbols = pad.symbols();
-    for (std::size_t n = static_cast<std::size_t>(period_bits); n < symbols.size(); ++n)
+    for (std::size_t n = static_cast<std::size_t>(period_bits); period_bits > 0 && n < symbols.size(); ++n)
         if (symbols[n] != symbols[n - static_cast<std::size_t>(period_bits)])
             throw std::invalid_argument("symbols do not repeat with the given period");
+
+    double sum = 0;
+    for (double r : ctle_step)
+        sum += r;
+    idle_v_ = sum * held(-static_cast<long>(ctle_step.size()));
+    if (period_bits == 0)
+        return;
 
     // From here on every pad sample under the CTLE response comes from bits that repeat
     const long memory = static_cast<long>(ctle_step.size());
@@ -185,27 +193,44 @@ CompressedStream::CompressedStream(const Stream& pad, const std::vector<double>&
     periodic_from_ = settled_ui * phases_per_ui;
     period_steps_ = period_bits * phases_per_ui;
     const long count = periodic_from_ + period_steps_ + 2;
-
-    // Each input step holds the compressed pad value at its middle
-    const double step_ps = ui_ps / phases_per_ui;
-    std::vector<double> held(static_cast<std::size_t>(count + memory + ctle_lead_steps));
-    for (long i = -memory; i < count + ctle_lead_steps; ++i)
-        held[static_cast<std::size_t>(i + memory)] =
-            compress(pad.at(start_ps_ + (static_cast<double>(i) + 0.5) * step_ps), level_v);
-
-    double sum = 0;
-    for (double r : ctle_step)
-        sum += r;
-    idle_v_ = sum * held.front();
-
     grid_.resize(static_cast<std::size_t>(count));
-    for (long j = 0; j < count; ++j) {
-        const double* newest = held.data() + j + memory + ctle_lead_steps;
-        double y = 0;
-        for (long m = 0; m < memory; ++m)
-            y += ctle_step[static_cast<std::size_t>(m)] * newest[-m];
-        grid_[static_cast<std::size_t>(j)] = y;
+    for (long j = 0; j < count; ++j)
+        grid_[static_cast<std::size_t>(j)] = output(j);
+    window_.clear();
+    window_.shrink_to_fit();
+}
+
+// Each input step holds the compressed pad value at its middle
+double CompressedStream::held(long step) const
+{
+    const double step_ps = ui_ps / phases_per_ui;
+    return compress(pad_->at(start_ps_ + (static_cast<double>(step) + 0.5) * step_ps), level_v_);
+}
+
+double CompressedStream::output(long step) const
+{
+    // WINDOW OF COMPRESSED PAD SAMPLES
+    // The window is refilled from a little before the step when a read falls outside it, so reads
+    // that move forward refill it once every window_steps.
+    constexpr long window_steps = 1L << 16;
+    const long memory = static_cast<long>(ctle_step_.size());
+    const long newest = step + ctle_lead_steps;
+    const long oldest = newest - memory + 1;
+    if (window_.empty() || oldest < window_from_ || newest >= window_from_ + static_cast<long>(window_.size())) {
+        const long last_step = (last_bit_ + 1 + first_tap_) * phases_per_ui - 1;
+        if (newest > last_step)
+            throw std::out_of_range("sampled past the last bit sent");
+        window_from_ = oldest;
+        window_.resize(static_cast<std::size_t>(std::min(window_steps + memory, last_step + 1 - oldest)));
+        for (std::size_t k = 0; k < window_.size(); ++k)
+            window_[k] = held(window_from_ + static_cast<long>(k));
     }
+
+    const double* last = window_.data() + (newest - window_from_);
+    double y = 0;
+    for (long m = 0; m < memory; ++m)
+        y += ctle_step_[static_cast<std::size_t>(m)] * last[-m];
+    return y;
 }
 
 double CompressedStream::at(double t_ps) const
@@ -215,12 +240,17 @@ double CompressedStream::at(double t_ps) const
         return idle_v_;
     if (std::floor(position / phases_per_ui) - first_tap_ > static_cast<double>(last_bit_))
         throw std::out_of_range("sampled past the last bit sent");
-    if (position >= static_cast<double>(periodic_from_ + period_steps_))
+    if (period_steps_ > 0 && position >= static_cast<double>(periodic_from_ + period_steps_))
         position -= static_cast<double>(period_steps_) *
                     std::floor((position - static_cast<double>(periodic_from_)) / static_cast<double>(period_steps_));
     const double below = std::floor(position);
-    const auto index = static_cast<std::size_t>(below);
     const double fraction = position - below;
+    const auto step = static_cast<long>(below);
+    if (period_steps_ == 0) {
+        const double y0 = output(step);
+        return y0 + fraction * (output(step + 1) - y0);
+    }
+    const auto index = static_cast<std::size_t>(step);
     return grid_[index] + fraction * (grid_[index + 1] - grid_[index]);
 }
 

@@ -50,8 +50,10 @@ private:
 };
 
 // A stream at the pads, compressed at the CTLE input and then passed through the CTLE's response
-// to a pulse one phase step wide. The output is tabulated on the phase grid over the start and
-// one period of the symbols, which must repeat with period_bits.
+// to a pulse one phase step wide. Symbols that repeat with period_bits are tabulated on the phase
+// grid over the start and one period. With period_bits 0 (a long PRBS31, or a pattern that a
+// stimulus changes) each instant is convolved when it is read, from a window of compressed pad
+// samples that moves forward with the reads.
 class CompressedStream {
 public:
     CompressedStream(const Stream& pad, const std::vector<double>& ctle_step, double level_v, long period_bits);
@@ -59,6 +61,12 @@ public:
     double at(double t_ps) const;
 
 private:
+    double held(long step) const;      // compressed pad value over grid step `step`
+    double output(long step) const;    // CTLE output at grid step `step`, from the window
+
+    const Stream* pad_;
+    std::vector<double> ctle_step_;
+    double level_v_;
     double start_ps_;
     long last_bit_;
     long first_tap_;
@@ -66,6 +74,8 @@ private:
     long period_steps_;
     double idle_v_;
     std::vector<double> grid_;
+    mutable long window_from_ = 0;    // grid step of window_[0]
+    mutable std::vector<double> window_;
 };
 
 // The CTLE's response starts a little before its input, since the table's phase is not exactly

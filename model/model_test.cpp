@@ -150,6 +150,17 @@ void test_compression(const std::string& cases, const std::string& channels)
     check(worst < 0.0005 && peak > 0.1, "compressed path with a high level is the linear pulse",
           format("worst %.2f mV of %.1f mV", 1e3 * worst, 1e3 * peak));
 
+    // Read at each instant, a stream that is not taken as periodic gives the tabulated values,
+    // reads that jump back included
+    const CompressedStream tabulated(pad, step, 0.4, 127);
+    const CompressedStream direct(pad, step, 0.4, 0);
+    double apart = 0;
+    for (double t : {-50.0, 40000.0, 3000.0, 80000.0, 250.0}) {
+        for (double dt = 0; dt < 6000; dt += 11.7)
+            apart = std::max(apart, std::abs(tabulated.at(t + dt) - direct.at(t + dt)));
+    }
+    check(apart < 1e-9, "compressed path read directly equals its table", format("%.3g V apart", apart));
+
     // The fit must find each level, with an offset that it takes out
     for (double level : {0.45, 0.9}) {
         std::vector<double> x, y;
@@ -288,6 +299,9 @@ void test_garbled(const std::string& model, const std::string& cases, const std:
     const Run unknown = run_model(model, codes + base + " --blocks " + cases + "/model_blocks --slow 1",
                                   scratch + "/unknown.log");
     check(unknown.status != 0 && unknown.figures.empty(), "fails on an unknown option", format("exit %.0f", unknown.status));
+    const Run pattern = run_model(model, codes + base + " --blocks " + cases + "/model_blocks --pattern prbs15",
+                                  scratch + "/pattern.log");
+    check(pattern.status != 0 && pattern.figures.empty(), "fails on an unknown pattern", format("exit %.0f", pattern.status));
 
     const std::string noisy = scratch + "/noisy";
     copy_folder(cases + "/model_blocks", noisy);

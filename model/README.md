@@ -14,13 +14,16 @@ pattern.
 - Pulses are sampled at 64 phases per UI and cut to the taps that hold 99.9 % of their energy.
   The loop interpolates linearly between adjacent phases.
 - Bit 1 sends +0.8 V and bit 0 sends −0.8 V open-circuit differential, with 15 ps edges centred at
-  t0 + n·62.5 ps. Before bit 0 every transmitter idles at logic 0. The victim is PRBS7 from 0x7f,
-  and aggressors 1 and 2 are PRBS15 from 0x0001 and 0x05a5, offset by 0.3 and 0.7 UI.
+  t0 + n·62.5 ps. Before bit 0 every transmitter idles at logic 0. The victim is PRBS7 from 0x7f
+  (PRBS31 from 0x2aaaaaaa with `--pattern prbs31`), and aggressors 1 and 2 are PRBS15 from 0x0001
+  and 0x05a5, offset by 0.3 and 0.7 UI.
 - The CTLE's input pair compresses the pad swing after long runs, so the victim is compressed
   before the CTLE. Its pad waveform x becomes L·tanh(x/L), with L fitted at each boost to the
   CTLE's dc transfer in `ctle_dc_bB.txt` (pad against output differential over ±0.4 V). The
   compressed waveform is convolved with the CTLE's response on the phase grid over the start and
-  one PRBS7 period, and every later instant reads that table. Crosstalk at the pads is a few
+  one PRBS7 period, and every later instant reads that table. PRBS31 does not repeat within a
+  run, so each instant read is convolved from a moving window of compressed pad samples; a test
+  holds the two ways equal on PRBS7. Crosstalk at the pads is a few
   millivolts, so the aggressors stay linear.
 - The CTLE table is interpolated in dB over log frequency and in unwrapped phase over linear
   frequency. Beyond the last row the gain keeps the last slope, held flat if that slope rises.
@@ -61,7 +64,8 @@ seeded from `--seed`, so a run repeats exactly.
 
 ```
 gopar_model [acquire] --channel FILE --blocks DIR --rfac R --cfac C --ppm P --seed S --bits N
-            --t0-ps T0 --tck-ps TC [--boost B] [--mode short|long] [--err-offsets A,B] [--trace FILE]
+            --t0-ps T0 --tck-ps TC [--boost B] [--mode short|long] [--pattern prbs7|prbs31]
+            [--err-offsets A,B] [--trace FILE]
 gopar_model eval --codes DATA,H1,ERR_A,ERR_B (same channel, block and timing options)
 gopar_model scurve --codes DATA,H1,ERR_A,ERR_B --sweep FIRST,LAST,STEP --from-ps F --samples N (same options)
 ```
