@@ -207,30 +207,43 @@ double CompressedStream::held(long step) const
     return compress(pad_->at(start_ps_ + (static_cast<double>(step) + 0.5) * step_ps), level_v_);
 }
 
+// The window is refilled from a little before the step when a read falls outside it, so reads
+// that move forward refill it once every window_steps.
+void CompressedStream::fill_window(long oldest, long newest) const
+{
+    constexpr long window_steps = 1L << 16;
+    if (!window_.empty() && oldest >= window_from_ && newest < window_from_ + static_cast<long>(window_.size()))
+        return;
+    const long memory = static_cast<long>(ctle_step_.size());
+    const long last_step = (last_bit_ + 1 + first_tap_) * phases_per_ui - 1;
+    if (newest > last_step)
+        throw std::out_of_range("sampled past the last bit sent");
+    window_from_ = oldest;
+    window_.resize(static_cast<std::size_t>(std::min(window_steps + memory, last_step + 1 - oldest)));
+    for (std::size_t k = 0; k < window_.size(); ++k)
+        window_[k] = held(window_from_ + static_cast<long>(k));
+}
+
 double CompressedStream::output(long step) const
 {
-    // WINDOW OF COMPRESSED PAD SAMPLES
-    // The window is refilled from a little before the step when a read falls outside it, so reads
-    // that move forward refill it once every window_steps.
-    constexpr long window_steps = 1L << 16;
     const long memory = static_cast<long>(ctle_step_.size());
     const long newest = step + ctle_lead_steps;
-    const long oldest = newest - memory + 1;
-    if (window_.empty() || oldest < window_from_ || newest >= window_from_ + static_cast<long>(window_.size())) {
-        const long last_step = (last_bit_ + 1 + first_tap_) * phases_per_ui - 1;
-        if (newest > last_step)
-            throw std::out_of_range("sampled past the last bit sent");
-        window_from_ = oldest;
-        window_.resize(static_cast<std::size_t>(std::min(window_steps + memory, last_step + 1 - oldest)));
-        for (std::size_t k = 0; k < window_.size(); ++k)
-            window_[k] = held(window_from_ + static_cast<long>(k));
-    }
+    fill_window(newest - memory + 1, newest);
 
+    // Four partial sums let the loop run without waiting on one accumulator
     const double* last = window_.data() + (newest - window_from_);
-    double y = 0;
-    for (long m = 0; m < memory; ++m)
-        y += ctle_step_[static_cast<std::size_t>(m)] * last[-m];
-    return y;
+    const double* response = ctle_step_.data();
+    double sum[4] = {0, 0, 0, 0};
+    long m = 0;
+    for (; m + 3 < memory; m += 4) {
+        sum[0] += response[m] * last[-m];
+        sum[1] += response[m + 1] * last[-m - 1];
+        sum[2] += response[m + 2] * last[-m - 2];
+        sum[3] += response[m + 3] * last[-m - 3];
+    }
+    for (; m < memory; ++m)
+        sum[0] += response[m] * last[-m];
+    return (sum[0] + sum[1]) + (sum[2] + sum[3]);
 }
 
 double CompressedStream::at(double t_ps) const

@@ -63,6 +63,7 @@ public:
 private:
     double held(long step) const;      // compressed pad value over grid step `step`
     double output(long step) const;    // CTLE output at grid step `step`, from the window
+    void fill_window(long oldest, long newest) const;
 
     const Stream* pad_;
     std::vector<double> ctle_step_;
