@@ -16,7 +16,7 @@ RTL := $(wildcard $(ROOT)/rtl/*.sv)
 SHARED_SOURCES := $(ROOT)/channels/rlgc.cpp $(ROOT)/meas/prbs.cpp $(ROOT)/meas/eye.cpp $(ROOT)/meas/options.cpp \
   $(ROOT)/meas/votes.cpp
 SHARED_OBJECTS := $(OBJ)/rlgc.o $(OBJ)/prbs.o $(OBJ)/eye.o $(OBJ)/options.o $(OBJ)/votes.o
-LINK_OBJECTS := $(OBJ)/blocks.o $(OBJ)/link.o $(SHARED_OBJECTS)
+LINK_OBJECTS := $(OBJ)/blocks.o $(OBJ)/link.o $(OBJ)/margin.o $(SHARED_OBJECTS)
 VLIBS := $(VOBJ)/libVgopar_dig.a $(VOBJ)/libverilated.a
 MODEL := $(BIN)/gopar_model
 TEST := $(BUILD)/model/model_test

@@ -19,6 +19,7 @@
 #include "../meas/votes.hpp"
 #include "blocks.hpp"
 #include "link.hpp"
+#include "margin.hpp"
 
 using namespace gopar::model;
 namespace channel = gopar::channel;
@@ -219,7 +220,7 @@ int run(int argc, char** argv)
         rest.push_back(argv[i]);
     const meas::Options options(static_cast<int>(rest.size()), rest.data(),
                                 {"channel", "blocks", "rfac", "cfac", "ppm", "seed", "bits", "t0-ps", "tck-ps", "boost",
-                                 "trace", "codes", "err-offsets", "mode", "sweep", "from-ps", "samples"},
+                                 "trace", "codes", "err-offsets", "mode", "sweep", "from-ps", "samples", "bathtub"},
                                 {"eval"});
     eval = eval || options.flag("eval");
     const std::clock_t started = std::clock();
@@ -251,8 +252,8 @@ int run(int argc, char** argv)
         throw std::invalid_argument("eval and scurve need --codes data,h1,err_a,err_b");
     if (!fixed_codes && options.has("codes"))
         throw std::invalid_argument("--codes belongs to eval and scurve");
-    if (fixed_codes && (options.has("err-offsets") || options.has("trace")))
-        throw std::invalid_argument("--err-offsets and --trace belong to acquire");
+    if (fixed_codes && (options.has("err-offsets") || options.has("trace") || options.has("bathtub")))
+        throw std::invalid_argument("--err-offsets, --trace and --bathtub belong to acquire");
     if (scurve != (options.has("sweep") && options.has("from-ps") && options.has("samples")) ||
         (!scurve && (options.has("sweep") || options.has("from-ps") || options.has("samples"))))
         throw std::invalid_argument("scurve needs --sweep, --from-ps and --samples, which belong to it alone");
@@ -561,6 +562,77 @@ int run(int argc, char** argv)
     const double thr = blocks.dac(static_cast<int>(final_h1));
     const auto eye = meas::inner_eye(eye_y, eye_bits, thr, -thr);
 
+    // TIMING MARGIN
+    // Both data instants of every core cycle in the last 20 % go into the dither. The odd one
+    // follows the even one by the PI table's gap at the code in force, which was read one core
+    // edge before the retiming latency.
+    std::vector<double> instants_codes;
+    for (std::size_t i = std::max<std::size_t>(records.size() - records.size() / 5, core_latency + 1); i < records.size(); ++i) {
+        const Record& in_force = records[i - core_latency - 1];
+        const ClockInstants at = clock_instants(blocks, in_force.code_data, in_force.code_edge);
+        const double odd_gap_ps = std::fmod(at.ckdb_ps - at.ckd_ps + clock_period_ps, clock_period_ps);
+        const double odd_codes = records[i].phase_codes + (odd_gap_ps - ui_ps) / ui_ps * phases_per_ui;
+        instants_codes.push_back(records[i].phase_codes);
+        instants_codes.push_back(odd_codes - phases_per_ui * std::floor(odd_codes / phases_per_ui));
+    }
+    const Dither dither = dither_histogram(instants_codes);
+    const JitterKernel kernel = jitter_kernel(dither, rj_ui_rms);
+
+    // One PRBS7 period from the eye window, each bit sampled at the mean phase plus an offset
+    const long pattern_from = bits - bits / 5;
+    const double centre_ui = dither.mean_codes / phases_per_ui - (dither.mean_codes >= phases_per_ui / 2 ? 1 : 0);
+    const double grid_ps = link.victim->start_ps() + (link.victim_table.peak_ui + centre_ui) * ui_ps;
+    auto instant_ps = [&](std::size_t k, double offset_ui) {
+        return grid_ps + (static_cast<double>(pattern_from) + static_cast<double>(k) + offset_ui) * ui_ps;
+    };
+    SlicerView view;
+    for (long k = 0; k < victim_period_bits; ++k)
+        view.bits.push_back(link.victim_bits[static_cast<std::size_t>(pattern_from + k)]);
+    view.victim_v = [&](std::size_t k, double offset_ui) { return link.compressed->at(instant_ps(k, offset_ui)); };
+    view.crosstalk_v = [&](double offset_ui) {
+        std::vector<double> cursors;
+        const double t_ps = instant_ps(0, offset_ui);
+        for (const auto& aggressor : link.aggressor) {
+            const double position = (t_ps - aggressor->start_ps()) / ui_ps;
+            const PulseTable& table = aggressor->table();
+            for (int tap = table.first_tap; tap < table.first_tap + table.taps; ++tap)
+                cursors.push_back(tx_swing_v * table.value(position - std::floor(position) + tap));
+        }
+        return cursors;
+    };
+    view.h1_v = thr;
+    view.offset_v = offset_v;
+    view.noise_v_rms = blocks.noise_mv_rms * 1e-3;
+
+    // Nominal thresholds, then both data thresholds moved by the largest offset the slicer row allows
+    const double shifts_mv[3] = {0, 15, -15};
+    std::vector<Bathtub> tubs;
+    std::vector<Margin> margins;
+    for (double shift_mv : shifts_mv) {
+        tubs.push_back(bathtub(view, shift_mv * 1e-3, kernel));
+        margins.push_back(bathtub_margin(tubs.back(), margin_target_ber));
+    }
+    const std::size_t worst = 1 + worst_margin({margins[1], margins[2]});
+
+    if (options.has("bathtub")) {
+        std::FILE* out = std::fopen(options.text("bathtub").c_str(), "w");
+        if (!out)
+            throw std::runtime_error("cannot write " + options.text("bathtub"));
+        std::fprintf(out, "# bathtub offset_ui log10_ber_nominal log10_ber_plus_15mv log10_ber_minus_15mv\n");
+        for (std::size_t i = 0; i < tubs[0].offset_ui.size(); ++i)
+            std::fprintf(out, "bathtub %.6f %.4f %.4f %.4f\n", tubs[0].offset_ui[i],
+                         std::log10(std::max(tubs[0].ber[i], margin_floor_ber)),
+                         std::log10(std::max(tubs[1].ber[i], margin_floor_ber)),
+                         std::log10(std::max(tubs[2].ber[i], margin_floor_ber)));
+        std::fprintf(out, "# dither offset_codes fraction (mean %.4f codes)\n", dither.mean_codes);
+        for (std::size_t i = 0; i < dither.fraction.size(); ++i)
+            std::fprintf(out, "dither %.3f %.6f\n",
+                         (dither.first_step + static_cast<double>(i)) * phases_per_ui / margin_steps_per_ui,
+                         dither.fraction[i]);
+        if (std::fclose(out) != 0)
+            throw std::runtime_error("cannot write " + options.text("bathtub"));
+    }
+
     // freq_word is 2^-13 code per core cycle of 32 UI, and a positive word turns the PI later,
     // which tracks a receiver clock that runs fast
     const double freq_ppm = -freq_sum / count / 8192.0 / (32 * phases_per_ui) * 1e6;
@@ -583,6 +655,13 @@ int run(int argc, char** argv)
     print("bits_checked", static_cast<long>(eye_bits.size()));
     print("bit_slips", bit_slips);
     print("lock_us", lock_us);
+    print("margin_ui", margins[worst].margin_ui);
+    print("margin_early_ui", margins[worst].early_ui);
+    print("margin_late_ui", margins[worst].late_ui);
+    print("margin_shift_mv", shifts_mv[worst]);
+    print("margin_nominal_ui", margins[0].margin_ui);
+    print("ber_estimate", std::max(margins[0].ber_centre, margin_floor_ber));
+    print("dither_codes_pp", dither.span_codes());
     if (!locked) {
         std::cerr << "gopar_model: no lock, the codes still moved in the last 20 % of the run\n";
         return 1;
