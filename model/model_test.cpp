@@ -14,6 +14,7 @@
 #include "../channels/rlgc.hpp"
 #include "blocks.hpp"
 #include "link.hpp"
+#include "margin.hpp"
 
 using namespace gopar::model;
 
@@ -426,6 +427,295 @@ void test_acquire(const std::string& model, const std::string& cases, const std:
           has(offsets, "lock_us") ? format("lock %.2f us, h1 %.0f", offsets.figures.at("lock_us"), offsets.figures.at("code_h1")) : "");
 }
 
+// TIMING MARGIN
+// A victim that holds each bit's level across its whole UI, or ramps linearly from one bit's
+// centre to the next, has error rates with a closed form.
+SlicerView square_view(double one_v, double zero_v, double noise_v_rms, bool ramp)
+{
+    SlicerView view;
+    prbs_symbols(7, 0x7f, 127, &view.bits);
+    const std::vector<int> bits = view.bits;
+    auto level = [bits, one_v, zero_v](long k) {
+        const long n = static_cast<long>(bits.size());
+        return bits[static_cast<std::size_t>(((k % n) + n) % n)] ? one_v : zero_v;
+    };
+    view.victim_v = [level, ramp](std::size_t k, double offset_ui) {
+        const long index = static_cast<long>(k);
+        if (!ramp)
+            return level(index + static_cast<long>(std::floor(offset_ui + 0.5)));
+        const long below = index + static_cast<long>(std::floor(offset_ui));
+        const double fraction = offset_ui - std::floor(offset_ui);
+        return (1 - fraction) * level(below) + fraction * level(below + 1);
+    };
+    view.crosstalk_v = [](double) { return std::vector<double>{}; };
+    view.noise_v_rms = noise_v_rms;
+    return view;
+}
+
+double q_of(double z)
+{
+    return 0.5 * std::erfc(z / std::sqrt(2.0));
+}
+
+Dither still_dither()
+{
+    Dither dither;
+    dither.fraction = {1.0};
+    return dither;
+}
+
+bool throws(const std::function<void()>& body)
+{
+    try {
+        body();
+    } catch (const std::invalid_argument&) {
+        return true;
+    }
+    return false;
+}
+
+// Levels of +-0.2 V against +-h1 and a threshold shift s, with noise alone: a bit after an equal
+// bit sees a distance of 0.2 - h1 -+ s, and a bit after a different one 0.2 + h1 -+ s.
+void test_margin_noise()
+{
+    const double level = 0.2;
+    const double h1 = 0.04;
+    const double sigma = 0.04;
+    SlicerView view = square_view(level, -level, sigma, false);
+    view.h1_v = h1;
+    const JitterKernel kernel = jitter_kernel(still_dither(), 0);
+
+    for (double shift : {0.0, 0.015}) {
+        double expected = 0;
+        const std::size_t n = view.bits.size();
+        for (std::size_t k = 0; k < n; ++k) {
+            const int bit = view.bits[k];
+            const int previous = view.bits[(k + n - 1) % n];
+            const double threshold = (previous ? h1 : -h1) + shift;
+            expected += q_of((bit ? level - threshold : level + threshold) / sigma);
+        }
+        expected /= static_cast<double>(n);
+        const Bathtub tub = bathtub(view, shift, kernel);
+        const Margin margin = bathtub_margin(tub, 1e-3);
+        check(std::abs(margin.ber_centre / expected - 1) < 0.01,
+              format("noise alone gives the closed-form rate with a shift of %.0f mV", 1e3 * shift),
+              format("%.4e against %.4e", margin.ber_centre, expected));
+    }
+
+    // Crosstalk of +-30 mV splits every distance into two
+    view.crosstalk_v = [](double) { return std::vector<double>{0.03}; };
+    const double with_crosstalk = bathtub_margin(bathtub(view, 0, kernel), 1e-3).ber_centre;
+    double expected = 0;
+    const std::size_t n = view.bits.size();
+    for (double x : {0.03, -0.03})
+        for (std::size_t k = 0; k < n; ++k) {
+            const double threshold = view.bits[(k + n - 1) % n] ? h1 : -h1;
+            const double distance = view.bits[k] ? level + x - threshold : level - x + threshold;
+            expected += q_of(distance / sigma) / static_cast<double>(2 * n);
+        }
+    check(std::abs(with_crosstalk / expected - 1) < 0.01, "crosstalk cursors add as equiprobable terms",
+          format("%.4e against %.4e", with_crosstalk, expected));
+}
+
+// With no noise the rate past a UI wall is the share of bits that differ from their neighbour,
+// smeared by the dither (3/4 at -2 codes, 1/4 at +6 codes) and 0.01 UI rms of random jitter.
+void test_margin_jitter()
+{
+    const SlicerView view = square_view(0.2, -0.2, 1e-4, false);
+    Dither dither;
+    dither.first_step = -2 * margin_steps_per_ui / 64;
+    dither.fraction.assign(8 * margin_steps_per_ui / 64 + 1, 0.0);
+    dither.fraction.front() = 0.75;
+    dither.fraction.back() = 0.25;
+    const double rj = 0.01;
+    const Margin margin = bathtub_margin(bathtub(view, 0, jitter_kernel(dither, rj)), margin_target_ber);
+
+    double transitions = 0;
+    for (std::size_t k = 0; k < view.bits.size(); ++k)
+        transitions += view.bits[k] != view.bits[(k + 1) % view.bits.size()];
+    const double share = transitions / static_cast<double>(view.bits.size());
+    auto rate = [&](double offset) {
+        double sum = 0;
+        for (auto [weight, d] : {std::pair{0.75, -2.0 / 64}, std::pair{0.25, 6.0 / 64}})
+            sum += weight * share * (q_of((0.5 - offset - d) / rj) + q_of((0.5 + offset + d) / rj));
+        return sum;
+    };
+    auto wall = [&](double direction) {
+        double inside = 0;
+        double outside = 0.5 * direction;
+        for (int i = 0; i < 60; ++i) {
+            const double middle = (inside + outside) / 2;
+            (rate(middle) < margin_target_ber ? inside : outside) = middle;
+        }
+        return std::abs(inside);
+    };
+    const double late = wall(1);
+    const double early = wall(-1);
+    check(std::abs(margin.late_ui - late) < 0.0025 && std::abs(margin.early_ui - early) < 0.0025,
+          "dither and random jitter give the closed-form sides",
+          format("early %.4f late %.4f UI, expected ", margin.early_ui, margin.late_ui) + format("%.4f %.4f", early, late));
+    check(std::abs(margin.margin_ui - 2 * std::min(early, late)) < 0.005, "margin is twice the smaller side",
+          format("%.4f UI", margin.margin_ui));
+}
+
+// Levels of +0.2 and -0.1 V ramping between bit centres cross a threshold t at (0.2 - t) / 0.3
+// and (t + 0.1) / 0.3 UI from the centre, so +15 mV leaves 0.383 UI a side and -15 mV 0.283 UI.
+void test_margin_shifts()
+{
+    const SlicerView view = square_view(0.2, -0.1, 1e-5, true);
+    const JitterKernel kernel = jitter_kernel(still_dither(), 0);
+    const Margin plus = bathtub_margin(bathtub(view, 0.015, kernel), margin_target_ber);
+    const Margin minus = bathtub_margin(bathtub(view, -0.015, kernel), margin_target_ber);
+    const double plus_side = (0.1 + 0.015) / 0.3;
+    const double minus_side = (0.1 - 0.015) / 0.3;
+    check(std::abs(plus.early_ui - plus_side) < 0.003 && std::abs(plus.late_ui - plus_side) < 0.003 &&
+              std::abs(minus.early_ui - minus_side) < 0.003 && std::abs(minus.late_ui - minus_side) < 0.003,
+          "threshold shifts move the ramp crossings",
+          format("+15 mV %.4f, -15 mV %.4f, expected %.4f", plus.late_ui, minus.late_ui, plus_side) +
+              format(" and %.4f", minus_side));
+    check(worst_margin({plus, minus}) == 1 && worst_margin({minus, plus}) == 0,
+          "the worst shift is picked in both orders");
+
+    Margin lopsided = plus;
+    lopsided.early_ui = 0.1;
+    lopsided.late_ui = 0.45;
+    lopsided.margin_ui = 0.2;
+    Margin even = plus;
+    even.early_ui = 0.1;
+    even.late_ui = 0.2;
+    even.margin_ui = 0.2;
+    check(worst_margin({lopsided, even}) == 1 && worst_margin({even, lopsided}) == 0,
+          "a tie goes to the smaller sum of sides in both orders");
+}
+
+void test_margin_closed()
+{
+    SlicerView view = square_view(0.01, -0.01, 0.02, false);
+    const Margin margin = bathtub_margin(bathtub(view, 0, jitter_kernel(still_dither(), 0.01)), margin_target_ber);
+    check(margin.margin_ui == 0 && margin.early_ui == 0 && margin.late_ui == 0 && margin.ber_centre > 0.1,
+          "a closed eye scores a margin of zero", format("%.3f UI at a rate of %.3f", margin.margin_ui, margin.ber_centre));
+}
+
+void test_margin_garbled()
+{
+    const SlicerView view = square_view(0.2, -0.2, 0.01, false);
+    const JitterKernel kernel = jitter_kernel(still_dither(), 0.01);
+    check(throws([] { dither_histogram({}); }), "an empty dither histogram fails");
+    check(throws([] { dither_histogram({12.0, std::nan(""), 13.0}); }), "a dither phase that is not a number fails");
+    check(throws([] { dither_histogram({12.0, 70.0}); }), "a dither phase beyond one UI fails");
+
+    Dither negative = still_dither();
+    negative.fraction = {0.6, -0.2, 0.6};
+    check(throws([&] { jitter_kernel(negative, 0.01); }), "a negative dither fraction fails");
+    Dither short_sum = still_dither();
+    short_sum.fraction = {0.5, 0.4};
+    check(throws([&] { jitter_kernel(short_sum, 0.01); }), "a dither histogram that does not sum to one fails");
+    check(throws([] { jitter_kernel(Dither{}, 0.01); }), "a dither histogram with no bins fails");
+
+    SlicerView bad_bit = view;
+    bad_bit.bits[3] = 2;
+    check(throws([&] { bathtub(bad_bit, 0, kernel); }), "a pattern bit of 2 fails");
+    SlicerView silent = view;
+    silent.noise_v_rms = 0;
+    check(throws([&] { bathtub(silent, 0, kernel); }), "zero noise fails");
+    SlicerView broken = view;
+    broken.victim_v = [](std::size_t k, double) { return k == 5 ? std::nan("") : 0.2; };
+    check(throws([&] { bathtub(broken, 0, kernel); }), "a victim sample that is not a number fails");
+
+    const Bathtub good = bathtub(view, 0, kernel);
+    Bathtub nan_rate = good;
+    nan_rate.ber[10] = std::nan("");
+    Bathtub backwards = good;
+    std::swap(backwards.offset_ui[3], backwards.offset_ui[4]);
+    Bathtub off_centre = good;
+    for (double& offset : off_centre.offset_ui)
+        offset += 0.001;
+    Bathtub cut = good;
+    cut.ber.pop_back();
+    check(throws([&] { bathtub_margin(nan_rate, 1e-12); }), "a bathtub rate that is not a number fails");
+    check(throws([&] { bathtub_margin(backwards, 1e-12); }), "bathtub offsets out of order fail");
+    check(throws([&] { bathtub_margin(off_centre, 1e-12); }), "a bathtub without the mean phase fails");
+    check(throws([&] { bathtub_margin(cut, 1e-12); }), "a bathtub short of a rate fails");
+}
+
+// The estimate against errors counted in the bit loop, on the long channel with 25 mV of noise,
+// where the eye is closed at 1e-12 and about 500 of 80,000 bits fail
+void test_margin_model(const std::string& model, const std::string& cases, const std::string& channels,
+                       const std::string& scratch)
+{
+    const std::string noisy = scratch + "/margin_noisy";
+    copy_folder(cases + "/model_blocks", noisy);
+    write_file(noisy + "/noise.txt", "noise_mv_rms 25\n");
+    const std::string tub_path = scratch + "/margin_bathtub.txt";
+    std::remove(tub_path.c_str());
+    const std::string base = "--channel " + channels + "/long.rlgc --rfac 1 --cfac 1 --ppm 0 --seed 1 --t0-ps 100 --tck-ps 50";
+    const Run run = run_model(model, base + " --bits 400000 --blocks " + noisy + " --bathtub " + tub_path,
+                              scratch + "/margin_noisy.log");
+    const char* names[] = {"margin_ui", "margin_early_ui", "margin_late_ui", "margin_shift_mv", "ber_estimate",
+                           "dither_codes_pp", "bit_errors", "bits_checked"};
+    bool printed = run.status == 0;
+    for (const char* name : names)
+        printed = printed && has(run, name);
+    if (!printed) {
+        check(false, "acquisition prints the margin figures", format("exit %.0f", run.status));
+        return;
+    }
+    const double measured = run.figures.at("bit_errors") / run.figures.at("bits_checked");
+    const double estimate = run.figures.at("ber_estimate");
+    check(std::abs(estimate / measured - 1) < 0.2, "estimated rate matches the errors counted",
+          format("estimate %.3e, counted %.3e over %.0f bits", estimate, measured, run.figures.at("bits_checked")));
+    check(run.figures.at("margin_ui") == 0 && run.figures.at("margin_early_ui") == 0 &&
+              run.figures.at("margin_late_ui") == 0,
+          "a noisy eye scores a margin of zero with every figure printed");
+
+    // The bathtub file holds the three rates over +-0.5 UI and a dither histogram of the printed span
+    std::ifstream tub(tub_path);
+    std::string line;
+    long rows = 0;
+    bool rows_ok = true;
+    double first = 1;
+    double last = -1;
+    double total = 0;
+    double low = 1e9;
+    double high = -1e9;
+    while (std::getline(tub, line)) {
+        std::istringstream words(line);
+        std::string tag;
+        words >> tag;
+        if (tag == "bathtub") {
+            double offset = 0, nominal = 0, plus = 0, minus = 0;
+            rows_ok = rows_ok && static_cast<bool>(words >> offset >> nominal >> plus >> minus) && nominal <= 0 &&
+                      plus <= 0 && minus <= 0;
+            first = std::min(first, offset);
+            last = std::max(last, offset);
+            ++rows;
+        } else if (tag == "dither") {
+            double codes = 0, fraction = 0;
+            rows_ok = rows_ok && static_cast<bool>(words >> codes >> fraction);
+            total += fraction;
+            if (fraction > 0) {
+                low = std::min(low, codes);
+                high = std::max(high, codes);
+            }
+        } else if (!tag.empty() && tag[0] != '#') {
+            rows_ok = false;
+        }
+    }
+    check(rows_ok && rows == margin_steps_per_ui + 1 && first == -0.5 && last == 0.5 && std::abs(total - 1) < 1e-4 &&
+              std::abs(high - low - run.figures.at("dither_codes_pp")) < 1e-6,
+          "bathtub file holds the bathtub and the dither histogram",
+          format("%.0f rows, dither sum %.5f, span %.3f codes", static_cast<double>(rows), total, high - low));
+
+    const Run unwritable = run_model(model, base + " --bits 20000 --blocks " + cases + "/model_blocks --bathtub " + scratch +
+                                                "/no_such_folder/tub.txt",
+                                     scratch + "/margin_unwritable.log");
+    check(unwritable.status != 0 && unwritable.figures.empty(), "an unwritable bathtub file fails");
+    const Run eval = run_model(model, "eval --codes 8,0,0,0 " + base + " --bits 1000 --blocks " + cases +
+                                          "/model_blocks --bathtub " + tub_path,
+                               scratch + "/margin_eval.log");
+    check(eval.status != 0 && eval.figures.empty(), "eval refuses --bathtub");
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -452,6 +742,12 @@ int main(int argc, char** argv)
         test_eval(model, cases, scratch);
         test_scurve(model, cases, scratch);
         test_acquire(model, cases, channels, scratch);
+        test_margin_noise();
+        test_margin_jitter();
+        test_margin_shifts();
+        test_margin_closed();
+        test_margin_garbled();
+        test_margin_model(model, cases, channels, scratch);
     } catch (const std::exception& error) {
         check(false, "tests ran to the end", error.what());
     }
