@@ -21,7 +21,7 @@ VLIBS := $(VOBJ)/libVgopar_dig.a $(VOBJ)/libverilated.a
 MODEL := $(BIN)/gopar_model
 TEST := $(BUILD)/model/model_test
 
-.PHONY: all test clean
+.PHONY: all test clean bathtub-plot
 
 all: $(MODEL)
 
@@ -59,6 +59,17 @@ $(TEST): $(OBJ)/model_test.o $(LINK_OBJECTS)
 test: $(TEST) $(MODEL)
 	mkdir -p $(SCRATCH)
 	$(TEST) --model $(MODEL) --cases $(ROOT)/tests/cases --channels $(ROOT)/channels --scratch $(SCRATCH)
+
+# BATHTUB PLOT
+# BLOCKS names a folder of tt block tables, such as the one the lane bench writes at tt.
+BATHTUB_RUN := $(BUILD)/model/bathtub
+bathtub-plot: $(MODEL)
+	@test -n "$(BLOCKS)" || { echo "give BLOCKS=DIR, a folder of tt block tables" >&2; exit 2; }
+	mkdir -p $(BATHTUB_RUN)
+	$(MODEL) --channel $(ROOT)/channels/long.rlgc --blocks $(BLOCKS) --rfac 1 --cfac 1 --t0-ps 100 --tck-ps 50 \
+	  --ppm 0 --seed 1 --bits 400000 --bathtub $(BATHTUB_RUN)/long_tt.txt > $(BATHTUB_RUN)/long_tt.out
+	python3 bathtub_plot.py --bathtub $(BATHTUB_RUN)/long_tt.txt --figures $(BATHTUB_RUN)/long_tt.out \
+	  --title "Bathtub, long channel with aggressors, tt" --out $(ROOT)/doc/plots/bathtub_long_tt.png
 
 $(OBJ) $(BIN):
 	mkdir -p $@
