@@ -142,6 +142,40 @@ the run that showed them and come from the schematic (transistors) unless marked
   runs). The data slicers pull the CTLE output towards zero while they decide, and the model has
   no kickback. The dc fit also gives a higher L than the earlier tt lane implies (0.53 V against
   about 0.4 V), so the ss agreement of 17.8 % has little margin. Both are open.
+- **The long channel meets the margin row at every corner, and the stretch channel does not.**
+  The statistical bathtub (model, `gopar_model` on the long channel with both aggressors and the
+  lane bench's block tables at tt, ss and ff, seed 1, 400,000 bits each with 80,000 checked, noise
+  of 0.488, 0.556 and 0.427 mV rms from the corners' tables and 0.01 UI rms of random jitter
+  assumed) gives these margins at the worse of the ±15 mV threshold shifts.
+
+  | corner | ppm | margin (UI) | early, late (UI) | shift | nominal (UI) | dither (codes p-p) |
+  |---|---|---|---|---|---|---|
+  | tt | 0 | 0.385 | 0.193, 0.263 | −15 mV | 0.516 | 3.25 |
+  | tt | +200 | 0.358 | 0.179, 0.240 | −15 mV | 0.488 | 6.5 |
+  | tt | −200 | 0.403 | 0.202, 0.233 | −15 mV | 0.505 | 6.125 |
+  | ss | 0 | 0.439 | 0.247, 0.219 | +15 mV | 0.523 | 3.25 |
+  | ss | +200 | 0.420 | 0.215, 0.210 | +15 mV | 0.504 | 6.5 |
+  | ss | −200 | 0.433 | 0.216, 0.243 | −15 mV | 0.523 | 5.625 |
+  | ff | 0 | 0.359 | 0.180, 0.253 | −15 mV | 0.510 | 2.375 |
+  | ff | +200 | 0.272 | 0.136, 0.203 | −15 mV | 0.422 | 9.5 |
+  | ff | −200 | 0.270 | 0.135, 0.209 | −15 mV | 0.419 | 9.25 |
+
+  Every run estimates a rate at the mean phase below 1e-300, so `ber_estimate` prints its floor,
+  and none of the 80,000 bits checked failed. The stretch channel at tt (0 ppm, same settings)
+  gives 0.058 UI (early 0.029 UI, late 0.133 UI at −15 mV) against the stretch row's 0.1 UI, with
+  0.311 UI at the nominal thresholds and an estimated rate of 1.4e-188. Its inner eye is 50.4 mV,
+  so a 15 mV shift leaves the threshold near one corner of the eye, where the early side is
+  short. The vertical opening limits this row, and it stays unmet.
+- **At ±200 ppm the PI's nonlinearity widens the dither past its budget.** A frequency offset
+  turns the codes through the whole PI table, so the data instant against the bit grid follows
+  the table's nonlinearity as far as the CDR does not correct it. Every ±200 ppm run above spans
+  5.6 to 9.5 codes p-p against 4 in the budget. The ff table departs 5.8 codes peak to peak from a
+  straight line (3.99 at tt and 3.05 at ss, from the same tables), and there the dither reached
+  9.5 codes p-p at +200 ppm and 9.25 at −200 ppm (model, same runs). These ff
+  runs also print `lock_us = -1`, because the instant leaves the ±4 codes of the lock check, and
+  runs of 720,000 bits gave 9.4 and 9.25 codes and the same result. The margin still holds
+  0.27 UI. The fix belongs to the PI (a more linear table at ff) or to the lock check, and it is
+  open.
 
 ## S-curve
 

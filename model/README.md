@@ -62,6 +62,7 @@ seeded from `--seed`, so a run repeats exactly.
 ```
 gopar_model [acquire] --channel FILE --blocks DIR --rfac R --cfac C --ppm P --seed S --bits N
             --t0-ps T0 --tck-ps TC [--boost B] [--mode short|long] [--err-offsets A,B] [--trace FILE]
+            [--bathtub FILE]
 gopar_model eval --codes DATA,H1,ERR_A,ERR_B (same channel, block and timing options)
 gopar_model scurve --codes DATA,H1,ERR_A,ERR_B --sweep FIRST,LAST,STEP --from-ps F --samples N (same options)
 ```
@@ -101,6 +102,67 @@ or jitter and at 0 ppm. For each data code DATA + FIRST, DATA + FIRST + STEP, ..
 (edge code 32 later) it prints a line `scurve CODE EARLY LATE TRANSITIONS START_PS`, with the
 Alexander votes over N data decisions from the first even instant at or after F. START_PS is that
 instant, so a transistor bench can count the same bits.
+
+## Timing margin
+
+Acquisition ends with a statistical bathtub at the codes and phases that the run itself reached.
+It is built in `margin.cpp` as follows.
+
+- The dither histogram holds every even and odd data instant of the last 20 % of core cycles,
+  against the sent bit grid in PI codes. The odd instant is the even one plus the PI table's
+  ckdb gap at the code in force. Its circular mean is the mean recovered phase, and the histogram
+  is binned at 1/8 code around it. The instants come from the PI table, so its steps and its
+  nonlinearity are in the histogram.
+- The victim is the noise-free compressed CTLE output over one PRBS7 period of the eye window,
+  sampled at the mean phase plus an offset, on a grid of 1/512 UI.
+- Each aggressor adds its FEXT cursors at that offset as independent ±0.8 V terms of equal
+  probability. The aggressors are linear, so the crosstalk is an exact distribution.
+- Bit k is decided against +DAC(`code_h1`) after a 1 and −DAC(`code_h1`) after a 0, plus the
+  slicer offset, with Gaussian noise of `noise_mv_rms`. The previous decision is taken as right,
+  so DFE error propagation is left out.
+- The rate at each offset is the mean over the pattern. It is then averaged over the dither
+  histogram and over Gaussian random jitter of 0.01 UI rms, cut at 9 sigma.
+- Each side is the distance from the mean phase to the first crossing of 1e-12, interpolated in
+  log rate. The margin is twice the smaller side. A rate of 1e-12 or more at the mean phase
+  scores a margin and both sides of 0, and a side that never crosses within 0.5 UI is 0.5 UI.
+
+The printed margin is the worse of two bathtubs in which both data thresholds move by +15 mV and
+by −15 mV, the largest offset that a slicer meeting the specification's offset row may have.
+
+| name | meaning |
+|---|---|
+| `margin_ui`, `margin_early_ui`, `margin_late_ui` | margin and both sides at the worse threshold shift |
+| `margin_shift_mv` | that shift (+15 or −15) |
+| `margin_nominal_ui` | margin at the nominal thresholds |
+| `ber_estimate` | estimated error rate at the mean phase with the nominal thresholds, 1e-300 at the least |
+| `dither_codes_pp` | span of the dither histogram, even and odd instants together |
+
+The rate is an estimate that holds only for the noise and jitter in the table under Noise and
+jitter, with the crosstalk of two random aggressors. The bit loop checks the last 20 % of the run
+(80,000 bits in a run of 400,000), so it can show no rate below about one in that count. Nothing
+below what was simulated is proven. At 25 mV of noise, where the loop counts about 500 errors,
+the estimate was within 1 % of the count in the model test below, whose count alone has a
+spread of about 5 %.
+
+`--bathtub FILE` writes the bathtub and the histogram, one row each.
+
+| row | columns |
+|---|---|
+| `bathtub` | offset from the mean phase (UI), log10 rate at nominal, +15 mV and −15 mV thresholds |
+| `dither` | data instant from the mean phase (codes), fraction of the instants |
+
+The plot in `doc/plots/bathtub_long_tt.png` comes from `model/bathtub_plot.py`. After
+`make plot-deps` and `make build`, `make -C model bathtub-plot BLOCKS=DIR` makes it again from a
+folder of tt block tables (such as the lane bench's own at tt).
+
+The margin tests check the noise-only rate of ±0.2 V levels against its closed form with and
+without a threshold shift, crosstalk of ±30 mV, both sides of an ideal eye under a two-point
+dither and random jitter, and ramps whose crossings move with a +15 and −15 mV shift (the worse
+picked in both orders). A closed eye scores 0, and an empty, non-numeric or unnormalised
+histogram, a bad pattern bit, zero noise and a bathtub with a non-numeric rate, out-of-order
+offsets or no mean phase each fail. The estimate on the long channel at 25 mV of noise is held
+within 20 % of the errors counted, the bathtub file is read back, and an unwritable file or
+`--bathtub` under `eval` fails.
 
 ## Tests
 
