@@ -211,7 +211,7 @@ double CompressedStream::held(long step) const
 // that move forward refill it once every window_steps.
 void CompressedStream::fill_window(long oldest, long newest) const
 {
-    constexpr long window_steps = 1L << 16;
+    constexpr long window_steps = 1L << 18;
     if (!window_.empty() && oldest >= window_from_ && newest < window_from_ + static_cast<long>(window_.size()))
         return;
     const long memory = static_cast<long>(ctle_step_.size());
