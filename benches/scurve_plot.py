@@ -1,24 +1,25 @@
 import argparse
+import os
+import sys
 
 import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "doc", "plots"))
+from plots import data_lines
+
 
 def points(path):
     rows = []
-    with open(path) as table:
-        for number, line in enumerate(table, 1):
-            words = line.split()
-            if not words or words[0].startswith("#"):
-                continue
-            if len(words) != 4:
-                raise SystemExit(f"{path}:{number}: expected 'offset early late transitions'")
-            offset, early, late, transitions = (int(word) for word in words)
-            if transitions <= 0 or early + late != transitions:
-                raise SystemExit(f"{path}:{number}: early and late must add up to the transitions")
-            rows.append((offset, (late - early) / transitions))
+    for number, words in data_lines(path):
+        if len(words) != 4:
+            raise SystemExit(f"{path}:{number}: expected 'offset early late transitions'")
+        offset, early, late, transitions = (int(word) for word in words)
+        if transitions <= 0 or early + late != transitions:
+            raise SystemExit(f"{path}:{number}: early and late must add up to the transitions")
+        rows.append((offset, (late - early) / transitions))
     return sorted(rows)
 
 

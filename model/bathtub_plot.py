@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "doc", "plots"))
-from plots import figures
+from plots import data_lines, figures
 
 TARGET_LOG = -12
 
@@ -17,21 +17,17 @@ TARGET_LOG = -12
 def read_bathtub(path):
     tub = []
     dither = []
-    with open(path) as text:
-        for number, line in enumerate(text, 1):
-            words = line.split()
-            if not words or words[0].startswith("#"):
-                continue
-            try:
-                values = [float(word) for word in words[1:]]
-            except ValueError:
-                raise SystemExit(f"{path}:{number}: not a number")
-            if words[0] == "bathtub" and len(values) == 4:
-                tub.append(values)
-            elif words[0] == "dither" and len(values) == 2:
-                dither.append(values)
-            else:
-                raise SystemExit(f"{path}:{number}: expected 'bathtub OFFSET NOMINAL PLUS MINUS' or 'dither CODES FRACTION'")
+    for number, words in data_lines(path):
+        try:
+            values = [float(word) for word in words[1:]]
+        except ValueError:
+            raise SystemExit(f"{path}:{number}: not a number")
+        if words[0] == "bathtub" and len(values) == 4:
+            tub.append(values)
+        elif words[0] == "dither" and len(values) == 2:
+            dither.append(values)
+        else:
+            raise SystemExit(f"{path}:{number}: expected 'bathtub OFFSET NOMINAL PLUS MINUS' or 'dither CODES FRACTION'")
     if len(tub) < 3 or not dither:
         raise SystemExit(f"{path}: no bathtub or no dither histogram")
     if any(b[0] <= a[0] for a, b in zip(tub, tub[1:])):

@@ -15,6 +15,14 @@ ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__)
 UI = 62.5e-12
 
 
+def data_lines(path):
+    with open(path) as text:
+        for number, line in enumerate(text, 1):
+            words = line.split()
+            if words and not words[0].startswith("#"):
+                yield number, words
+
+
 def figures(path):
     values = {}
     with open(path) as text:
