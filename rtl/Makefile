@@ -1,6 +1,6 @@
 BUILD ?= ../build/rtl
 
-SOURCES = deser.sv bbpd.sv cdr_filter.sv h1_loop.sv gopar_dig.sv
+SOURCES = gopar_pkg.sv deser.sv bbpd.sv cdr_filter.sv h1_loop.sv prbs.sv regs.sv sequencer.sv gopar_dig.sv
 BENCH   = ../tests/rtl/gopar_dig_tb.sv
 
 .PHONY: all lint build test clean

@@ -1,11 +1,14 @@
 // Alexander bang-bang phase detector with one majority vote per word.
-module bbpd (
+module bbpd
+  import gopar_pkg::*;
+(
   input  logic        clk,
   input  logic        rst_n,
   input  logic [31:0] data_word,
   input  logic [31:0] edge_word,
   output logic        vote_up,    // clock early, move later
-  output logic        vote_down   // clock late, move earlier
+  output logic        vote_down,  // clock late, move earlier
+  output logic [5:0]  transitions
 );
 
   logic        data_last;
@@ -16,13 +19,6 @@ module bbpd (
   logic [31:0] late;
   logic [5:0]  early_count;
   logic [5:0]  late_count;
-
-  function automatic logic [5:0] popcount(input logic [31:0] vector);
-    logic [5:0] sum;
-    sum = '0;
-    for (int i = 0; i < 32; i++) sum = sum + {5'd0, vector[i]};
-    return sum;
-  endfunction
 
   // CARRY FROM LAST WORD
   always_ff @(posedge clk or negedge rst_n) begin
@@ -54,11 +50,13 @@ module bbpd (
   // MAJORITY VOTE
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      vote_up   <= 1'b0;
-      vote_down <= 1'b0;
+      vote_up     <= 1'b0;
+      vote_down   <= 1'b0;
+      transitions <= '0;
     end else begin
-      vote_up   <= early_count > late_count;
-      vote_down <= late_count > early_count;
+      vote_up     <= early_count > late_count;
+      vote_down   <= late_count > early_count;
+      transitions <= early_count + late_count;
     end
   end
 

@@ -1,12 +1,20 @@
 // Lane logic that recovers the clock and trains h1 blind from the demultiplexed samples.
 module gopar_dig (
   input  logic        clk2g,
-  input  logic        clk_core,
   input  logic        rst_n,
   input  logic [7:0]  data_in,
   input  logic [7:0]  edge_in,
   input  logic [7:0]  err_in,
-  input  logic        mode_long,
+  input  logic [6:0]  code_start,
+  output logic        clk_core,
+  input  logic        psel,
+  input  logic        penable,
+  input  logic        pwrite,
+  input  logic [7:0]  paddr,
+  input  logic [31:0] pwdata,
+  output logic [31:0] prdata,
+  output logic        pready,
+  output logic        pslverr,
   output logic [31:0] data_word,
   output logic [6:0]  code_data,
   output logic [6:0]  code_edge,
@@ -15,58 +23,241 @@ module gopar_dig (
   output logic [6:0]  code_err_b,
   output logic [1:0]  ctle_boost,
   output logic [15:0] freq_word,
-  input  logic [6:0]  code_start
+  output logic [2:0]  state,
+  output logic        locked,
+  output logic        prbs_locked,
+  output logic [31:0] prbs_errors
 );
 
+  logic [1:0]  reset_sync;
+  logic        rst_sync_n;
+  logic [1:0]  divider;
+  logic        load;
+
+  logic [31:0] rx_word;
   logic [31:0] edge_word;
   logic [31:0] err_word;
+  logic [31:0] generate_word;
   logic        vote_up;
   logic        vote_down;
+  logic [5:0]  transitions;
+  logic        run_loops;
+  logic        squelch_codes;
 
+  logic [6:0]  loop_data;
+  logic [6:0]  loop_h1;
+  logic [6:0]  loop_err_a;
+  logic [6:0]  loop_err_b;
+  logic [5:0]  level_code;
+  logic [5:0]  readings;
+  logic [5:0]  hits;
+  logic        freq_pinned;
+
+  logic        mode_long;
+  logic        restart;
+  logic [1:0]  boost_short;
+  logic [1:0]  boost_long;
+  logic [5:0]  level_short;
+  logic [5:0]  level_long;
+  logic [5:0]  squelch;
+  logic [3:0]  cdr_proportional;
+  logic [3:0]  cdr_integral;
+  logic [1:0]  h1_gain;
+  logic [15:0] sd_timeout;
+  logic [15:0] acq_timeout;
+  logic [15:0] backoff;
+  logic [5:0]  eye_floor;
+  logic [7:0]  vote_balance;
+  logic        override_data;
+  logic [6:0]  override_data_code;
+  logic        override_h1;
+  logic [6:0]  override_h1_code;
+  logic        override_err_a;
+  logic [6:0]  override_err_a_code;
+  logic        override_err_b;
+  logic [6:0]  override_err_b_code;
+  logic        override_boost;
+  logic [1:0]  override_boost_code;
+  logic        prbs_pattern;
+  logic        prbs_generate;
+  logic        prbs_loopback;
+  logic        prbs_clear;
+
+  // RESET AND CORE CLOCK
+  // The core clock is bit 1 of a divide-by-4 on clk2g, declared as a generated clock. Reset
+  // is released on clk2g with the divider at zero, two 2 GHz cycles before the first core edge.
+  always_ff @(posedge clk2g or negedge rst_n) begin
+    if (!rst_n) reset_sync <= '0;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+  end
+
+  assign rst_sync_n = reset_sync[1];
+
+  always_ff @(posedge clk2g or negedge rst_sync_n) begin
+    if (!rst_sync_n) divider <= '0;
+    else             divider <= divider + 2'd1;
+  end
+
+  assign clk_core = divider[1];
+  assign load     = divider == 2'd3;
+
+  // DATA PATH
   deser u_deser (
     .clk2g     (clk2g),
-    .clk_core  (clk_core),
-    .rst_n     (rst_n),
+    .rst_n     (rst_sync_n),
+    .load      (load),
     .data_in   (data_in),
     .edge_in   (edge_in),
     .err_in    (err_in),
-    .data_word (data_word),
+    .data_word (rx_word),
     .edge_word (edge_word),
     .err_word  (err_word)
   );
 
   bbpd u_bbpd (
-    .clk       (clk_core),
-    .rst_n     (rst_n),
-    .data_word (data_word),
-    .edge_word (edge_word),
-    .vote_up   (vote_up),
-    .vote_down (vote_down)
+    .clk         (clk_core),
+    .rst_n       (rst_sync_n),
+    .data_word   (rx_word),
+    .edge_word   (edge_word),
+    .vote_up     (vote_up),
+    .vote_down   (vote_down),
+    .transitions (transitions)
   );
 
   cdr_filter u_cdr_filter (
-    .clk        (clk_core),
-    .rst_n      (rst_n),
-    .vote_up    (vote_up),
-    .vote_down  (vote_down),
-    .code_start (code_start),
-    .code_data  (code_data),
-    .code_edge  (code_edge),
-    .freq_word  (freq_word)
+    .clk          (clk_core),
+    .rst_n        (rst_sync_n),
+    .run          (run_loops),
+    .vote_up      (vote_up),
+    .vote_down    (vote_down),
+    .code_start   (code_start),
+    .proportional (cdr_proportional),
+    .integral     (cdr_integral),
+    .code_data    (loop_data),
+    .freq_word    (freq_word),
+    .freq_pinned  (freq_pinned)
   );
 
   h1_loop u_h1_loop (
-    .clk        (clk_core),
-    .rst_n      (rst_n),
-    .data_word  (data_word),
-    .err_word   (err_word),
-    .mode_long  (mode_long),
-    .code_h1    (code_h1),
-    .code_err_a (code_err_a),
-    .code_err_b (code_err_b)
+    .clk         (clk_core),
+    .rst_n       (rst_sync_n),
+    .run         (run_loops),
+    .data_word   (rx_word),
+    .err_word    (err_word),
+    .level_start (mode_long ? level_long : level_short),
+    .gain        (h1_gain),
+    .code_h1     (loop_h1),
+    .code_err_a  (loop_err_a),
+    .code_err_b  (loop_err_b),
+    .level_code  (level_code),
+    .readings    (readings),
+    .hits        (hits)
   );
 
-  // CTLE BOOST
-  assign ctle_boost = mode_long ? 2'd3 : 2'd1;
+  sequencer u_sequencer (
+    .clk           (clk_core),
+    .rst_n         (rst_sync_n),
+    .restart       (restart),
+    .err_word      (err_word),
+    .vote_up       (vote_up),
+    .vote_down     (vote_down),
+    .transitions   (transitions),
+    .readings      (readings),
+    .hits          (hits),
+    .level_code    (level_code),
+    .h1_magnitude    (loop_h1[5:0]),
+    .err_a_magnitude (loop_err_a[5:0]),
+    .err_b_magnitude (loop_err_b[5:0]),
+    .freq_pinned   (freq_pinned),
+    .sd_timeout    (sd_timeout),
+    .acq_timeout   (acq_timeout),
+    .backoff       (backoff),
+    .eye_floor     (eye_floor),
+    .vote_balance  (vote_balance),
+    .state         (state),
+    .locked        (locked),
+    .run_loops     (run_loops),
+    .squelch_codes (squelch_codes)
+  );
+
+  prbs u_prbs (
+    .clk             (clk_core),
+    .rst_n           (rst_sync_n),
+    .pattern         (prbs_pattern),
+    .generate_enable (prbs_generate),
+    .clear           (prbs_clear),
+    .check_word      (prbs_loopback ? generate_word : rx_word),
+    .generate_word   (generate_word),
+    .locked          (prbs_locked),
+    .errors          (prbs_errors)
+  );
+
+  // OUTPUT CODES
+  // While the sequencer listens for a signal, error slicer A sits at +squelch and B at -squelch.
+  assign code_data  = override_data ? override_data_code : loop_data;
+  assign code_edge  = code_data + 7'd32;
+  assign code_h1    = override_h1 ? override_h1_code : loop_h1;
+  assign code_err_a = override_err_a ? override_err_a_code :
+                      squelch_codes ? {1'b0, squelch} : loop_err_a;
+  assign code_err_b = override_err_b ? override_err_b_code :
+                      squelch_codes ? {1'b1, squelch} : loop_err_b;
+  assign ctle_boost = override_boost ? override_boost_code :
+                      mode_long ? boost_long : boost_short;
+  assign data_word  = prbs_generate ? generate_word : rx_word;
+
+  // REGISTERS
+  regs u_regs (
+    .clk                 (clk_core),
+    .rst_n               (rst_sync_n),
+    .psel                (psel),
+    .penable             (penable),
+    .pwrite              (pwrite),
+    .paddr               (paddr),
+    .pwdata              (pwdata),
+    .prdata              (prdata),
+    .pready              (pready),
+    .pslverr             (pslverr),
+    .mode_long           (mode_long),
+    .restart             (restart),
+    .boost_short         (boost_short),
+    .boost_long          (boost_long),
+    .level_short         (level_short),
+    .level_long          (level_long),
+    .squelch             (squelch),
+    .cdr_proportional    (cdr_proportional),
+    .cdr_integral        (cdr_integral),
+    .h1_gain             (h1_gain),
+    .sd_timeout          (sd_timeout),
+    .acq_timeout         (acq_timeout),
+    .backoff             (backoff),
+    .eye_floor           (eye_floor),
+    .vote_balance        (vote_balance),
+    .override_data       (override_data),
+    .override_data_code  (override_data_code),
+    .override_h1         (override_h1),
+    .override_h1_code    (override_h1_code),
+    .override_err_a      (override_err_a),
+    .override_err_a_code (override_err_a_code),
+    .override_err_b      (override_err_b),
+    .override_err_b_code (override_err_b_code),
+    .override_boost      (override_boost),
+    .override_boost_code (override_boost_code),
+    .prbs_pattern        (prbs_pattern),
+    .prbs_generate       (prbs_generate),
+    .prbs_loopback       (prbs_loopback),
+    .prbs_clear          (prbs_clear),
+    .state               (state),
+    .locked              (locked),
+    .prbs_locked         (prbs_locked),
+    .code_data           (code_data),
+    .code_edge           (code_edge),
+    .ctle_boost          (ctle_boost),
+    .code_h1             (code_h1),
+    .code_err_a          (code_err_a),
+    .code_err_b          (code_err_b),
+    .level               (level_code),
+    .freq_word           (freq_word),
+    .prbs_errors         (prbs_errors)
+  );
 
 endmodule

@@ -1,19 +1,24 @@
 // Sign-sign LMS of the first DFE tap and the data level from the two error slicers.
-module h1_loop #(
+module h1_loop
+  import gopar_pkg::*;
+#(
   parameter int SWAP_LOG2    = 10,   // role swap after 2^SWAP_LOG2 readings
   parameter int BLANK_CYCLES = 8,    // readings ignored after a code change, at most 15
-  parameter int HYSTERESIS   = 192,  // code follows its accumulator beyond 0.75 LSB
-  parameter int LEVEL_SHORT  = 40,   // dLev start in LSB
-  parameter int LEVEL_LONG   = 30
+  parameter int HYSTERESIS   = 192   // code follows its accumulator beyond 0.75 LSB
 ) (
   input  logic        clk,
   input  logic        rst_n,
+  input  logic        run,          // low holds the loop cold at its start codes
   input  logic [31:0] data_word,
   input  logic [31:0] err_word,
-  input  logic        mode_long,
+  input  logic [5:0]  level_start,  // dLev start in LSB
+  input  logic [1:0]  gain,         // step of 2^n / 256 LSB per reading
   output logic [6:0]  code_h1,
   output logic [6:0]  code_err_a,
-  output logic [6:0]  code_err_b
+  output logic [6:0]  code_err_b,
+  output logic [5:0]  level_code,   // dLev rounded to LSB
+  output logic [5:0]  readings,
+  output logic [5:0]  hits          // readings above their threshold
 );
 
   localparam int FRACTION = 8;                     // one reading moves 1/256 LSB
@@ -35,7 +40,8 @@ module h1_loop #(
   logic [31:0]          minus_read;
   logic signed [6:0]    plus_net;
   logic signed [6:0]    minus_net;
-  logic [5:0]           readings;
+  logic signed [16:0]   plus_step;
+  logic signed [16:0]   minus_step;
 
   logic signed [15:0]   h1_active;
   logic [6:0]           start_code;
@@ -50,13 +56,6 @@ module h1_loop #(
   logic                 code_change;
   logic [SWAP_LOG2:0]   readings_next;
   logic                 swap;
-
-  function automatic logic [5:0] popcount(input logic [31:0] vector);
-    logic [5:0] sum;
-    sum = '0;
-    for (int i = 0; i < 32; i++) sum = sum + {5'd0, vector[i]};
-    return sum;
-  endfunction
 
   // Rounds a value in 1/256 LSB, clamps it to +-63 and returns sign and magnitude.
   function automatic logic [6:0] dac_code(input logic signed [17:0] value);
@@ -103,16 +102,21 @@ module h1_loop #(
       plus_net  <= '0;
       minus_net <= '0;
       readings  <= '0;
+      hits      <= '0;
     end else begin
       plus_net  <= 7'(popcount(plus_read & err_word)) - 7'(popcount(plus_read & ~err_word));
       minus_net <= 7'(popcount(minus_read & err_word)) - 7'(popcount(minus_read & ~err_word));
       readings  <= popcount(plus_read | minus_read);
+      hits      <= popcount((plus_read | minus_read) & err_word);
     end
   end
 
+  assign plus_step  = 17'(plus_net) <<< gain;
+  assign minus_step = 17'(minus_net) <<< gain;
+
   // THRESHOLD CODES
   assign h1_active  = swapped ? h1_swapped : h1_straight;
-  assign start_code = mode_long ? 7'(LEVEL_LONG) : 7'(LEVEL_SHORT);
+  assign start_code = {1'b0, level_start};
   assign plus_value  = 18'(level) + 18'(h1_active);
   assign minus_value = 18'(level) - 18'(h1_active);
   assign h1_next     = follow(h1_reg, (18'(h1_straight) + 18'(h1_swapped)) >>> 1);
@@ -127,7 +131,7 @@ module h1_loop #(
       h1_reg    <= '0;
       err_a_reg <= '0;
       err_b_reg <= '0;
-    end else if (!started) begin
+    end else if (!run || !started) begin
       h1_reg    <= '0;
       err_a_reg <= start_code;
       err_b_reg <= start_code;
@@ -138,6 +142,7 @@ module h1_loop #(
     end
   end
 
+  assign level_code = level[13:8] + {5'd0, level[7]};
   assign code_h1    = started ? h1_reg : 7'd0;
   assign code_err_a = started ? err_a_reg : start_code;
   assign code_err_b = started ? err_b_reg : start_code;
@@ -157,21 +162,25 @@ module h1_loop #(
       level          <= '0;
       h1_straight    <= '0;
       h1_swapped     <= '0;
-    end else if (!started) begin
-      started        <= 1'b1;
+    end else if (!run || !started) begin
+      started        <= run;
+      swapped        <= 1'b0;
       blank          <= 4'(BLANK_CYCLES);
+      readings_total <= '0;
       level          <= 16'(start_code) <<< FRACTION;
+      h1_straight    <= '0;
+      h1_swapped     <= '0;
     end else begin
       if (code_change || swap) blank <= 4'(BLANK_CYCLES);
       else if (blank != 4'd0)  blank <= blank - 4'd1;
 
       if (blank == 4'd0) begin
-        level <= clamp(17'(level) + 17'(plus_net) + 17'(minus_net), 16'sd0);
+        level <= clamp(17'(level) + plus_step + minus_step, 16'sd0);
 
         if (swapped)
-          h1_swapped  <= clamp(17'(h1_swapped) + 17'(plus_net) - 17'(minus_net), -CODE_MAX);
+          h1_swapped  <= clamp(17'(h1_swapped) + plus_step - minus_step, -CODE_MAX);
         else
-          h1_straight <= clamp(17'(h1_straight) + 17'(plus_net) - 17'(minus_net), -CODE_MAX);
+          h1_straight <= clamp(17'(h1_straight) + plus_step - minus_step, -CODE_MAX);
 
         readings_total <= readings_next[SWAP_LOG2-1:0];
         if (swap) swapped <= ~swapped;

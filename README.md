@@ -118,6 +118,93 @@ With C the `ckd` edge that starts a word, `data0` is the even bit sampled at C �
 `data7` the odd bit sampled at C − 3 UI. The word changes about 2.2 UI after C at tt and holds
 for one 2 GHz period.
 
+## Logic
+
+`rtl/gopar_dig` takes the 24 samples and `clk2g` and divides `clk2g` by four to make its 500 MHz
+core clock, which it also drives out as `clk_core` for the APB. Reset is asserted asynchronously
+and released on `clk2g`. The deserialiser loads each word on the 2 GHz edge at which `clk_core`
+falls, so the core logic samples it two 2 GHz cycles after it changes and two before it changes
+again. The CDR, the h1 loop, the PRBS checker and the sequencer run on `clk_core`.
+
+| port | direction | width | meaning |
+|---|---|---|---|
+| `clk2g` | in | 1 | 2 GHz clock from the demultiplexer |
+| `rst_n` | in | 1 | reset, active low |
+| `data_in`, `edge_in`, `err_in` | in | 8 each | samples, bit 0 the earliest |
+| `code_start` | in | 7 | data PI code at which the CDR starts |
+| `clk_core` | out | 1 | 500 MHz core clock, `clk2g` divided by four |
+| `psel`, `penable`, `pwrite`, `paddr`, `pwdata` | in | 1, 1, 1, 8, 32 | APB requester side |
+| `prdata`, `pready`, `pslverr` | out | 32, 1, 1 | APB completer side, no wait states |
+| `data_word` | out | 32 | received word, or the PRBS generator's word while it is enabled |
+| `code_data`, `code_edge` | out | 7 each | PI codes, `code_edge` = `code_data` + 32 |
+| `code_h1`, `code_err_a`, `code_err_b` | out | 7 each | threshold DAC codes, sign and magnitude |
+| `ctle_boost` | out | 2 | CTLE boost of the mode in force |
+| `freq_word` | out | 16 | CDR frequency word, 2^-13 code per core cycle |
+| `state`, `locked` | out | 3, 1 | sequencer state and LOCKED |
+| `prbs_locked`, `prbs_errors` | out | 1, 32 | PRBS checker lock and error count |
+
+### Registers
+
+Registers are 32 bits wide at word addresses. Every access completes in one access cycle. An
+unmapped or unaligned address and a write to a read-only register answer with `pslverr`. Fields
+marked W1 act when written with 1 and read as 0.
+
+| address | name | access | field | reset | meaning |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | RW | [0] mode_long | 1 | 1 long channel, 0 short channel |
+| | | W1 | [1] restart | 0 | restart bring-up from RESET (a change of mode_long also does) |
+| 0x04 | BOOST | RW | [1:0] boost_short | 3 | CTLE boost in short mode |
+| | | RW | [9:8] boost_long | 3 | CTLE boost in long mode |
+| 0x08 | LEVEL | RW | [5:0] level_short | 40 | dLev start in short mode, DAC LSB |
+| | | RW | [13:8] level_long | 30 | dLev start in long mode, DAC LSB |
+| | | RW | [21:16] squelch | 8 | error slicer level for signal detect, DAC LSB |
+| 0x0C | GAINS | RW | [3:0] cdr_proportional | 10 | phase step 2^n × 2^-13 code per vote (1/8 code) |
+| | | RW | [11:8] cdr_integral | 4 | frequency step 2^n × 2^-13 code per vote (1/512 code) |
+| | | RW | [17:16] h1_gain | 0 | h1 and dLev step 2^n / 256 LSB per reading |
+| 0x10 | SD_TIMEOUT | RW | [15:0] | 2048 | core cycles in SIGNAL_DETECT before FAIL_NOSIGNAL |
+| 0x14 | ACQ_TIMEOUT | RW | [15:0] | 8192 | core cycles in ACQUIRE before FAIL_NOLOCK |
+| 0x18 | BACKOFF | RW | [15:0] | 512 | core cycles in a fail state before RESET |
+| 0x1C | LOCK | RW | [5:0] eye_floor | 8 | dLev − \|h1\| must exceed this, DAC LSB |
+| | | RW | [15:8] vote_balance | 64 | largest \|up − down\| votes in a 256-cycle window |
+| 0x20 | OVR_DATA | RW | [6:0] code, [31] enable | 0 | data PI code override (edge follows at +32) |
+| 0x24 | OVR_H1 | RW | [6:0] code, [31] enable | 0 | h1 DAC code override |
+| 0x28 | OVR_ERR_A | RW | [6:0] code, [31] enable | 0 | error DAC A code override |
+| 0x2C | OVR_ERR_B | RW | [6:0] code, [31] enable | 0 | error DAC B code override |
+| 0x30 | OVR_BOOST | RW | [1:0] boost, [31] enable | 0 | CTLE boost override |
+| 0x34 | PRBS_CTRL | RW | [0] pattern | 0 | 0 PRBS7 (x^7 + x^6 + 1), 1 PRBS31 (x^31 + x^28 + 1) |
+| | | RW | [1] generate | 0 | `data_word` carries the generator |
+| | | RW | [2] loopback | 0 | the checker reads the generator |
+| | | W1 | [3] clear | 0 | clear the error count |
+| 0x40 | STATUS | RO | [2:0] state, [3] locked, [4] prbs_locked | | |
+| 0x44 | CODES_PI | RO | [6:0] code_data, [14:8] code_edge, [17:16] ctle_boost | | codes at the outputs |
+| 0x48 | CODES_DAC | RO | [6:0] code_h1, [14:8] code_err_a, [22:16] code_err_b, [29:24] dLev | | |
+| 0x4C | FREQ | RO | [15:0] freq_word | | |
+| 0x50 | PRBS_ERRORS | RO | [31:0] | | saturating error count |
+
+The reset values bring the lane up without any register access. Both modes reset to boost 3.
+On this CTLE the boost is set by source degeneration, so a higher boost means a lower DC gain,
+and at boost 3 the short channel's data level stays inside the error DAC's range (see the loop
+logic notes in `doc/design-notes.md`).
+
+### Sequencer
+
+| state | code | loops | error DACs | leaves for |
+|---|---|---|---|---|
+| RESET | 0 | held cold | loop start codes | SIGNAL_DETECT after 16 cycles |
+| SIGNAL_DETECT | 1 | held cold | A at +squelch, B at −squelch | ACQUIRE when a 64-cycle window holds at least 64 samples above +squelch on A and 64 below −squelch on B, FAIL_NOSIGNAL after SD_TIMEOUT |
+| ACQUIRE | 2 | CDR and h1 loop run from cold | loop | LOCKED after two good 256-cycle windows in a row, FAIL_NOLOCK after ACQ_TIMEOUT |
+| LOCKED | 3 | run | loop | SIGNAL_DETECT when a 256-cycle window loses the signal |
+| FAIL_NOSIGNAL | 4 | held cold | loop start codes | RESET after BACKOFF |
+| FAIL_NOLOCK | 5 | held cold | loop start codes | RESET after BACKOFF |
+
+A window is good when, on every cycle, dLev − |h1| exceeds eye_floor, neither error code sits at
+full scale (63) and the frequency word is not at its clamp, and over the window the up and down
+votes differ by at most vote_balance and the data transitions make up between 1/8 and 3/4 of the
+bits. In LOCKED the signal is lost when the h1 loop's readings (data 1 after the bit its slicer
+is read on) fall below two a word, or fewer than 1/16 of them land above their threshold. A
+restart or a change of mode sends every state to RESET. The first eight cycles of each state
+are left out of its windows while the DACs settle.
+
 ## Getting started
 
 The project needs the tools of this machine's image: ngspice 45, Verilator, Icarus Verilog,
