@@ -138,6 +138,81 @@ Codes read_codes(const Vgopar_dig& top)
             signed_code(top.code_err_b)};
 }
 
+// LOGIC CLOCK AND APB
+constexpr unsigned reg_ctrl = 0x00;
+constexpr unsigned reg_boost = 0x04;
+
+// One 2 GHz cycle of the logic, which tells whether its own core clock rose in it.
+bool clock_2g(Vgopar_dig& top)
+{
+    const bool before = top.clk_core;
+    top.clk2g = 1;
+    top.eval();
+    const bool rose = !before && top.clk_core;
+    top.clk2g = 0;
+    top.eval();
+    return rose;
+}
+
+// Register writes queued for the logic, one APB phase for each core clock edge.
+struct Apb {
+    std::deque<std::pair<unsigned, std::uint32_t>> writes;
+    bool access = false;
+
+    void step(Vgopar_dig& top)
+    {
+        if (access) {
+            if (top.pslverr)
+                throw std::runtime_error("the logic refused a register write at " + std::to_string(top.paddr));
+            writes.pop_front();
+            top.psel = 0;
+            top.penable = 0;
+            access = false;
+        } else if (top.psel) {
+            top.penable = 1;
+            access = true;
+        } else if (!writes.empty()) {
+            top.psel = 1;
+            top.pwrite = 1;
+            top.paddr = static_cast<std::uint8_t>(writes.front().first);
+            top.pwdata = writes.front().second;
+        }
+    }
+};
+
+void hold_reset(Vgopar_dig& top, int code_start)
+{
+    top.clk2g = 0;
+    top.rst_n = 0;
+    top.data_in = 0;
+    top.edge_in = 0;
+    top.err_in = 0;
+    top.psel = 0;
+    top.penable = 0;
+    top.pwrite = 0;
+    top.paddr = 0;
+    top.pwdata = 0;
+    top.code_start = static_cast<std::uint8_t>(code_start);
+    top.eval();
+}
+
+// The boost that the logic's registers give a mode out of reset, read from a copy of the logic.
+int reset_boost(bool mode_long)
+{
+    VerilatedContext context;
+    Vgopar_dig probe(&context);
+    hold_reset(probe, 0);
+    probe.rst_n = 1;
+    Apb apb;
+    apb.writes.push_back({reg_ctrl, mode_long ? 1u : 0u});
+    for (int cycle = 0; cycle < 64; ++cycle)
+        if (clock_2g(probe))
+            apb.step(probe);
+    if (!apb.writes.empty())
+        throw std::runtime_error("the mode write did not complete");
+    return probe.ctle_boost;
+}
+
 // LINK
 // The victim's linear stream names the bits and cursors, and its compressed stream gives the
 // CTLE output. Crosstalk is a few millivolts at the pads, so the aggressors stay linear.
@@ -275,22 +350,20 @@ int run(int argc, char** argv)
     const int code_start = static_cast<int>(start_draw() % 128);
     auto context = std::make_unique<VerilatedContext>();
     auto top = std::make_unique<Vgopar_dig>(context.get());
-    top->clk2g = 0;
-    top->clk_core = 0;
-    top->rst_n = 0;
-    top->data_in = 0;
-    top->edge_in = 0;
-    top->err_in = 0;
-    top->mode_long = mode_long;
-    top->code_start = static_cast<std::uint8_t>(code_start);
-    top->eval();
+    hold_reset(*top, code_start);
 
-    int boost = top->ctle_boost;
+    // The mode, and the boost when it is given, are written after reset release.
+    Apb apb;
+    apb.writes.push_back({reg_ctrl, mode_long ? 1u : 0u});
+    int boost = 0;
     if (options.has("boost")) {
         const long chosen = options.integer("boost");
         if (chosen < 0 || chosen > 3)
             throw std::invalid_argument("--boost must lie in 0 to 3");
         boost = static_cast<int>(chosen);
+        apb.writes.push_back({reg_boost, static_cast<std::uint32_t>(boost | boost << 8)});
+    } else {
+        boost = reset_boost(mode_long);
     }
 
     Link link;
@@ -438,6 +511,8 @@ int run(int argc, char** argv)
     long last_bit = 0;
     int previous = 0;
     double release_ps = -1;
+    double locked_from_ps = -1;
+    bool was_locked = false;
     const long cycles_2g = bits / 8;
     const long eye_from = cycles_2g - cycles_2g / 5;
 
@@ -491,15 +566,13 @@ int run(int argc, char** argv)
             top->rst_n = 1;
             release_ps = last_even_ps;
         }
-        const bool core_edge = cycle % 4 == 0;
-        top->clk2g = 1;
-        if (core_edge)
-            top->clk_core = 1;
-        else if (cycle % 4 == 2)
-            top->clk_core = 0;
-        top->eval();
-        top->clk2g = 0;
-        top->eval();
+        const bool core_edge = clock_2g(*top);
+        if (core_edge) {
+            apb.step(*top);
+            if (top->locked && !was_locked)
+                locked_from_ps = last_even_ps;
+            was_locked = top->locked;
+        }
 
         // CODES AFTER RETIMING
         if (core_edge) {
@@ -583,6 +656,12 @@ int run(int argc, char** argv)
     print("bits_checked", static_cast<long>(eye_bits.size()));
     print("bit_slips", bit_slips);
     print("lock_us", lock_us);
+    if (top->ctle_boost != boost)
+        throw std::runtime_error("the logic ended at boost " + std::to_string(top->ctle_boost) + ", not the model's " +
+                                 std::to_string(boost));
+    print("state", static_cast<long>(top->state));
+    print("locked", static_cast<long>(top->locked));
+    print("locked_us", top->locked ? (locked_from_ps - release_ps) * 1e-6 : -1.0);
     if (!locked) {
         std::cerr << "gopar_model: no lock, the codes still moved in the last 20 % of the run\n";
         return 1;

@@ -1,7 +1,7 @@
 BUILD ?= ../build/rtl
 
 SOURCES = gopar_pkg.sv deser.sv bbpd.sv cdr_filter.sv h1_loop.sv prbs.sv regs.sv sequencer.sv gopar_dig.sv
-BENCH   = ../tests/rtl/gopar_dig_tb.sv
+BENCHES = gopar_dig_tb prbs_tb regs_tb sequencer_tb
 
 .PHONY: all lint build test clean
 
@@ -12,17 +12,24 @@ lint:
 
 build: $(BUILD)/gopar_dig.vvp
 
-test: $(BUILD)/gopar_dig_tb.vvp
-	vvp -n $<
+# The word order is checked in Verilator too, since its scheduling of the divided clock
+# differs from Icarus.
+test: $(BENCHES:%=$(BUILD)/%.vvp) $(BUILD)/word_order/Vgopar_dig
+	set -e; for bench in $(BENCHES); do echo "== $$bench"; vvp -n $(BUILD)/$$bench.vvp; done
+	$(BUILD)/word_order/Vgopar_dig
 
 $(BUILD)/gopar_dig.vvp: $(SOURCES) | $(BUILD)
 	iverilog -g2012 -Wall -s gopar_dig -o $@ $(SOURCES)
 
-$(BUILD)/gopar_dig_tb.vvp: $(SOURCES) $(BENCH) | $(BUILD)
-	iverilog -g2012 -Wall -Wno-timescale -s gopar_dig_tb -o $@ $(SOURCES) $(BENCH)
+$(BUILD)/%_tb.vvp: $(SOURCES) ../tests/rtl/%_tb.sv ../tests/rtl/checks.svh | $(BUILD)
+	iverilog -g2012 -Wall -Wno-timescale -I ../tests/rtl -s $*_tb -o $@ $(SOURCES) ../tests/rtl/$*_tb.sv
+
+$(BUILD)/word_order/Vgopar_dig: $(SOURCES) ../tests/rtl/word_order.cpp | $(BUILD)
+	verilator --cc --exe --build -j 1 --top-module gopar_dig --Mdir $(BUILD)/word_order \
+	  -o Vgopar_dig $(SOURCES) $(abspath ../tests/rtl/word_order.cpp) > $(BUILD)/word_order.log
 
 $(BUILD):
 	mkdir -p $@
 
 clean:
-	rm -f $(BUILD)/gopar_dig.vvp $(BUILD)/gopar_dig_tb.vvp
+	rm -rf $(BUILD)/gopar_dig.vvp $(BUILD)/*_tb.vvp $(BUILD)/word_order

@@ -29,8 +29,10 @@ module gopar_dig (
   output logic [31:0] prbs_errors
 );
 
-  logic [1:0]  reset_sync;
-  logic        rst_sync_n;
+  logic [1:0]  reset_2g;
+  logic        rst_2g_n;
+  logic [1:0]  reset_core;
+  logic        rst_core_n;
   logic [1:0]  divider;
   logic        load;
 
@@ -84,27 +86,35 @@ module gopar_dig (
   logic        prbs_clear;
 
   // RESET AND CORE CLOCK
-  // The core clock is bit 1 of a divide-by-4 on clk2g, declared as a generated clock. Reset
-  // is released on clk2g with the divider at zero, two 2 GHz cycles before the first core edge.
+  // The core clock is bit 1 of a divide-by-4 on clk2g, declared as a generated clock. Each
+  // domain releases its reset on its own clock, and the core domain only after two core edges,
+  // so its flops see clock edges in reset even where the simulator starts them without one.
   always_ff @(posedge clk2g or negedge rst_n) begin
-    if (!rst_n) reset_sync <= '0;
-    else        reset_sync <= {reset_sync[0], 1'b1};
+    if (!rst_n) reset_2g <= '0;
+    else        reset_2g <= {reset_2g[0], 1'b1};
   end
 
-  assign rst_sync_n = reset_sync[1];
+  assign rst_2g_n = reset_2g[1];
 
-  always_ff @(posedge clk2g or negedge rst_sync_n) begin
-    if (!rst_sync_n) divider <= '0;
-    else             divider <= divider + 2'd1;
+  always_ff @(posedge clk2g or negedge rst_2g_n) begin
+    if (!rst_2g_n) divider <= '0;
+    else           divider <= divider + 2'd1;
   end
 
   assign clk_core = divider[1];
   assign load     = divider == 2'd3;
 
+  always_ff @(posedge clk_core or negedge rst_2g_n) begin
+    if (!rst_2g_n) reset_core <= '0;
+    else           reset_core <= {reset_core[0], 1'b1};
+  end
+
+  assign rst_core_n = reset_core[1];
+
   // DATA PATH
   deser u_deser (
     .clk2g     (clk2g),
-    .rst_n     (rst_sync_n),
+    .rst_n     (rst_2g_n),
     .load      (load),
     .data_in   (data_in),
     .edge_in   (edge_in),
@@ -116,7 +126,7 @@ module gopar_dig (
 
   bbpd u_bbpd (
     .clk         (clk_core),
-    .rst_n       (rst_sync_n),
+    .rst_n       (rst_core_n),
     .data_word   (rx_word),
     .edge_word   (edge_word),
     .vote_up     (vote_up),
@@ -126,7 +136,7 @@ module gopar_dig (
 
   cdr_filter u_cdr_filter (
     .clk          (clk_core),
-    .rst_n        (rst_sync_n),
+    .rst_n        (rst_core_n),
     .run          (run_loops),
     .vote_up      (vote_up),
     .vote_down    (vote_down),
@@ -140,7 +150,7 @@ module gopar_dig (
 
   h1_loop u_h1_loop (
     .clk         (clk_core),
-    .rst_n       (rst_sync_n),
+    .rst_n       (rst_core_n),
     .run         (run_loops),
     .data_word   (rx_word),
     .err_word    (err_word),
@@ -156,7 +166,7 @@ module gopar_dig (
 
   sequencer u_sequencer (
     .clk           (clk_core),
-    .rst_n         (rst_sync_n),
+    .rst_n         (rst_core_n),
     .restart       (restart),
     .err_word      (err_word),
     .vote_up       (vote_up),
@@ -182,7 +192,7 @@ module gopar_dig (
 
   prbs u_prbs (
     .clk             (clk_core),
-    .rst_n           (rst_sync_n),
+    .rst_n           (rst_core_n),
     .pattern         (prbs_pattern),
     .generate_enable (prbs_generate),
     .clear           (prbs_clear),
@@ -208,7 +218,7 @@ module gopar_dig (
   // REGISTERS
   regs u_regs (
     .clk                 (clk_core),
-    .rst_n               (rst_sync_n),
+    .rst_n               (rst_core_n),
     .psel                (psel),
     .penable             (penable),
     .pwrite              (pwrite),

@@ -133,15 +133,11 @@ module prbs
       if (changes[i]) leading = 6'(i);
     for (int i = 0; i < 32; i++)
       if (changes[i]) trailing = 6'(32 - i);
-
-    if (changes == '0) begin
-      run_error = 1'b1;
-      run_next  = run_length;
-    end else begin
-      run_error = 6'(run_length) + leading >= 6'd32 || trailing == 6'd32;
-      run_next  = trailing[4:0];
-    end
   end
+
+  // A word that continues the run completes exactly one more 32 bits of it.
+  assign run_error = changes == '0 || 6'(run_length) + leading >= 6'd32 || trailing == 6'd32;
+  assign run_next  = changes == '0 ? run_length : trailing[4:0];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) run_length <= '0;

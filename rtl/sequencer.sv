@@ -60,6 +60,7 @@ module sequencer
   logic [15:0]           timer;
   logic [LOCK_LOG2-1:0]  window;
   logic                  window_end;
+  logic                  detect_end;       // end of a signal-detect window
   logic [3:0]            blank;
   logic [1:0]            good_windows;
 
@@ -92,6 +93,7 @@ module sequencer
   assign imbalance = up_count > down_count ? up_count - down_count : down_count - up_count;
 
   assign window_end  = &window;
+  assign detect_end  = window[DETECT_LOG2-1:0] == '1;
   assign detected    = high_count >= (DETECT_LOG2 + 5)'(DETECT_HITS) &&
                        low_count >= (DETECT_LOG2 + 5)'(DETECT_HITS);
   assign window_good = steady && imbalance <= (LOCK_LOG2 + 1)'(vote_balance) &&
@@ -105,7 +107,7 @@ module sequencer
       RESET:
         if (timer >= 16'(RESET_CYCLES)) state_next = SIGNAL_DETECT;
       SIGNAL_DETECT:
-        if (window[DETECT_LOG2-1:0] == '1 && detected) state_next = ACQUIRE;
+        if (detect_end && detected) state_next = ACQUIRE;
         else if (timer >= sd_timeout)                  state_next = FAIL_NOSIGNAL;
       ACQUIRE:
         if (window_end && window_good && good_windows == 2'(LOCK_WINDOWS - 1))
@@ -161,7 +163,7 @@ module sequencer
       hit_count        <= '0;
       steady           <= 1'b1;
     end else if (state_next != state_reg || restart || blank != '0 ||
-                 (state_reg == SIGNAL_DETECT && window[DETECT_LOG2-1:0] == '1) || window_end) begin
+                 (state_reg == SIGNAL_DETECT && detect_end) || window_end) begin
       high_count       <= '0;
       low_count        <= '0;
       up_count         <= '0;

@@ -6,14 +6,23 @@ module gopar_dig_tb;
   localparam real   PPM_LSB     = 16.777216;      // freq_word per ppm
   localparam int    SETTLE      = 6000;           // core cycles before the checks
   localparam int    WINDOW      = 2000;           // core cycles checked
+  localparam logic [7:0] CTRL      = 8'h00;
+  localparam logic [7:0] PRBS_CTRL = 8'h34;
 
   logic        clk2g = 1'b0;
-  logic        clk_core = 1'b0;
+  logic        clk_core;
   logic        rst_n = 1'b0;
   logic [7:0]  data_in = '0;
   logic [7:0]  edge_in = '0;
   logic [7:0]  err_in = '0;
-  logic        mode_long = 1'b0;
+  logic        psel = 1'b0;
+  logic        penable = 1'b0;
+  logic        pwrite = 1'b0;
+  logic [7:0]  paddr = '0;
+  logic [31:0] pwdata = '0;
+  logic [31:0] prdata;
+  logic        pready;
+  logic        pslverr;
   logic [31:0] data_word;
   logic [6:0]  code_data;
   logic [6:0]  code_edge;
@@ -23,34 +32,38 @@ module gopar_dig_tb;
   logic [1:0]  ctle_boost;
   logic [15:0] freq_word;
   logic [6:0]  code_start = 7'd0;
+  logic [2:0]  state;
+  logic        locked;
+  logic        prbs_locked;
+  logic [31:0] prbs_errors;
 
   gopar_dig dut (.*);
 
-  int passed = 0;
-  int failed = 0;
+  `include "checks.svh"
   int seed = 11;
 
-  task automatic check(input string name, input bit condition);
-    if (condition) begin
-      passed++;
-    end else begin
-      failed++;
-      $display("FAIL %s", name);
-    end
-  endtask
 
-  // CLOCKS
-  // Both clocks rise in the same time step, and inputs change on the falling 2 GHz edge.
-  int tick = 0;
-  always begin
-    #250;
-    clk2g = 1'b1;
-    if (tick % 4 == 0) clk_core = 1'b1;
-    if (tick % 4 == 2) clk_core = 1'b0;
-    tick++;
-    #250;
-    clk2g = 1'b0;
-  end
+  // CLOCK
+  // Inputs change on the falling 2 GHz edge, and the core clock comes from the logic.
+  always #250 clk2g = ~clk2g;
+
+  // APB
+  task automatic apb_write(input logic [7:0] address, input logic [31:0] data);
+    @(posedge clk_core);
+    #1;
+    psel = 1'b1;
+    pwrite = 1'b1;
+    paddr = address;
+    pwdata = data;
+    @(posedge clk_core);
+    #1;
+    penable = 1'b1;
+    @(posedge clk_core);
+    if (pslverr) $fatal(1, "write to 0x%02x refused", address);
+    #1;
+    psel = 1'b0;
+    penable = 1'b0;
+  endtask
 
   function automatic int signed_code(input logic [6:0] code);
     return code[6] ? -int'(code[5:0]) : int'(code[5:0]);
@@ -147,7 +160,7 @@ module gopar_dig_tb;
 
   task automatic apply_reset();
     rst_n = 1'b0;
-    repeat (3) @(posedge clk_core);
+    repeat (12) @(posedge clk2g);
     @(negedge clk2g);
     rst_n = 1'b1;
   endtask
@@ -169,7 +182,6 @@ module gopar_dig_tb;
     bit  plus_on_a;
     bit  plus_on_a_last;
 
-    mode_long = long_channel;
     code_start = 7'(start);
     drift = ppm * 1.0e-6 * 64.0;
     level = level_value;
@@ -181,7 +193,18 @@ module gopar_dig_tb;
     apply_reset();
     link_reset(0.0);
 
+    fork
+      apb_write(CTRL, {31'd0, long_channel});
+    join_none
     repeat (SETTLE * 4) begin
+      @(negedge clk2g);
+      link_cycle();
+    end
+    check({name, " LOCKED"}, state == 3'd3 && locked);
+    fork
+      apb_write(PRBS_CTRL, 32'h8);
+    join_none
+    repeat (16) begin
       @(negedge clk2g);
       link_cycle();
     end
@@ -228,6 +251,11 @@ module gopar_dig_tb;
     check({name, " level"}, level_sum > level_value - (offset_a + offset_b) / 2.0 - 1.5 &&
                             level_sum < level_value - (offset_a + offset_b) / 2.0 + 1.5);
     check({name, " swaps"}, swaps > 6);
+    check({name, " PRBS7 checker clean"}, prbs_locked && prbs_errors == 0 && locked);
+  endtask
+
+  task automatic wait_acquire();
+    while (state != 3'd2) @(posedge clk_core);
   endtask
 
   // DIRECTED PATTERNS
@@ -237,7 +265,7 @@ module gopar_dig_tb;
       @(negedge clk2g);
       data_in = 8'b1010_1010;
       edge_in = early ? 8'b1010_1010 : 8'b0101_0101;
-      err_in = '0;
+      err_in = 8'b0101_0101;
     end
   endtask
 
@@ -245,42 +273,47 @@ module gopar_dig_tb;
     int code_before;
     int ordered;
     logic [31:0] word_last;
+    time period_start;
 
     // RESET VALUES
-    mode_long = 1'b0;
     code_start = 7'd100;
     rst_n = 1'b0;
-    repeat (3) @(posedge clk_core);
+    repeat (12) @(posedge clk2g);
     #1;
     check("reset known", !$isunknown({data_word, code_data, code_edge, code_h1, code_err_a,
-                                      code_err_b, ctle_boost, freq_word}));
+                                      code_err_b, ctle_boost, freq_word, state, locked,
+                                      prbs_locked, prbs_errors, clk_core, prdata, pready,
+                                      pslverr}));
     check("reset code_data", code_data == 7'd100);
     check("reset code_edge", code_edge == 7'd4);
     check("reset code_h1", code_h1 == 7'd0);
-    check("reset err codes short", code_err_a == 7'd40 && code_err_b == 7'd40);
-    check("reset boost short", ctle_boost == 2'd1);
-    check("reset freq_word", freq_word == 16'd0);
-    mode_long = 1'b1;
-    #1;
     check("reset err codes long", code_err_a == 7'd30 && code_err_b == 7'd30);
     check("reset boost long", ctle_boost == 2'd3);
+    check("reset freq_word", freq_word == 16'd0);
+    check("reset state", state == 3'd0 && !locked);
+    apply_reset();
+    apb_write(CTRL, 32'd0);
+    check("err codes short", code_err_a == 7'd40 && code_err_b == 7'd40);
+    check("boost short", ctle_boost == 2'd3);
 
-    // DESERIALISER ORDER
-    mode_long = 1'b0;
+    // ONE CLOCK IN
+    // The core clock is clk2g divided by four, and every word holds four consecutive bytes and
+    // follows the previous word with none missed or repeated.
     apply_reset();
     ordered = 1;
     fork
-      for (int cycle = 0; cycle < 40; cycle++) begin
+      for (int cycle = 0; cycle < 80; cycle++) begin
         @(negedge clk2g);
         data_in = 8'(cycle);
       end
       begin
         repeat (3) @(posedge clk_core);
-        #1;
+        period_start = $time;
+        @(posedge clk_core);
+        check("core clock period 2 ns", $time - period_start == 2000);
         word_last = data_word;
-        repeat (6) begin
+        repeat (12) begin
           @(posedge clk_core);
-          #1;
           for (int b = 1; b < 4; b++)
             if (data_word[8*b +: 8] != data_word[8*(b-1) +: 8] + 8'd1) ordered = 0;
           if (data_word[7:0] != word_last[31:24] + 8'd1) ordered = 0;
@@ -288,30 +321,48 @@ module gopar_dig_tb;
         end
       end
     join
-    check("deser bit order", ordered == 1);
+    check("each word holds four consecutive bytes", ordered == 1);
 
     // DETECTOR SIGN AND FREQUENCY CLAMP
+    // The error samples read as a signal, so the sequencer starts the loops.
     code_start = 7'd64;
     apply_reset();
+    fork
+      run_pattern(1'b1, 120);
+      wait_acquire();
+    join
+    check("early pattern reaches ACQUIRE", state == 3'd2);
     run_pattern(1'b1, 20);
     check("early moves later", code_data > 7'd64 && $signed(freq_word) > 0);
     run_pattern(1'b1, 700);
     check("frequency clamp high", $signed(freq_word) == 16'sd10240);
+    check("pinned frequency does not lock", state == 3'd2);
     apply_reset();
+    fork
+      run_pattern(1'b0, 120);
+      wait_acquire();
+    join
     run_pattern(1'b0, 20);
     code_before = int'(code_data);
     check("late moves earlier", code_before < 64 && $signed(freq_word) < 0);
     run_pattern(1'b0, 700);
     check("frequency clamp low", $signed(freq_word) == -16'sd10240);
 
+    // PRBS GENERATOR IN LOOPBACK
+    apply_reset();
+    apb_write(PRBS_CTRL, 32'h7);
+    repeat (4) @(posedge clk_core);
+    apb_write(PRBS_CTRL, 32'hf);
+    repeat (200) @(posedge clk_core);
+    check("PRBS31 loopback locked and clean", prbs_locked && prbs_errors == 0);
+    apb_write(PRBS_CTRL, 32'h0);
+
     // BLIND LOCK
     run_lock("short +200 ppm", 1'b0, 96, 200.0, 48.6, 6.3, -3.75, 3.75);
     run_lock("long -200 ppm", 1'b1, 32, -200.0, 36.3, 17.6, 3.75, -3.75);
     run_lock("long +200 ppm", 1'b1, 5, 200.0, 36.3, 17.6, 0.0, 0.0);
 
-    $display("%0d passed, %0d failed", passed, failed);
-    if (failed != 0) $fatal(1, "gopar_dig_tb failed");
-    $finish;
+    report("gopar_dig_tb");
   end
 
 endmodule
