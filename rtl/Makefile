@@ -3,7 +3,7 @@ BUILD ?= ../build/rtl
 SOURCES = gopar_pkg.sv deser.sv bbpd.sv cdr_filter.sv h1_loop.sv prbs.sv regs.sv sequencer.sv gopar_dig.sv
 BENCHES = gopar_dig_tb prbs_tb regs_tb sequencer_tb
 
-.PHONY: all lint build test clean
+.PHONY: all lint build test reset clean
 
 all: lint build test
 
@@ -17,6 +17,15 @@ build: $(BUILD)/gopar_dig.vvp
 test: $(BENCHES:%=$(BUILD)/%.vvp) $(BUILD)/word_order/Vgopar_dig
 	set -e; for bench in $(BENCHES); do echo "== $$bench"; vvp -n $(BUILD)/$$bench.vvp; done
 	$(BUILD)/word_order/Vgopar_dig
+	$(MAKE) --no-print-directory reset | tee $(BUILD)/reset.log
+	grep -qx 'unknown_outputs = 0' $(BUILD)/reset.log
+
+# Reset test: prints unknown_outputs, which its signoff row judges.
+reset: $(BUILD)/reset_tb.vvp
+	vvp -n $<
+
+$(BUILD)/reset_tb.vvp: $(SOURCES) ../tests/rtl/reset_tb.sv | $(BUILD)
+	iverilog -g2012 -Wall -Wno-timescale -s reset_tb -o $@ $(SOURCES) ../tests/rtl/reset_tb.sv
 
 $(BUILD)/gopar_dig.vvp: $(SOURCES) | $(BUILD)
 	iverilog -g2012 -Wall -s gopar_dig -o $@ $(SOURCES)
@@ -32,4 +41,4 @@ $(BUILD):
 	mkdir -p $@
 
 clean:
-	rm -rf $(BUILD)/gopar_dig.vvp $(BUILD)/*_tb.vvp $(BUILD)/word_order
+	rm -rf $(BUILD)/gopar_dig.vvp $(BUILD)/*_tb.vvp $(BUILD)/word_order $(BUILD)/reset.log

@@ -72,6 +72,7 @@ module sequencer
   logic [LOCK_LOG2+5:0]   reading_count;
   logic [LOCK_LOG2+5:0]   hit_count;
   logic                   steady;
+  logic                   pin_seen;
 
   logic        eye_open;
   logic        pinned;
@@ -83,8 +84,8 @@ module sequencer
   logic        signal_lost;
 
   // LOCK CONDITIONS
-  // The eye estimate is dLev - |h1|, and an error code at full scale means that dLev has
-  // left the DAC's range, so the estimate is not trusted.
+  // The eye estimate is dLev - |h1|. An error code at full scale means that a level has left
+  // the DAC's range, where the LMS drives h1 away, so it blocks LOCKED and also ends it.
   assign eye_open     = 7'(level_code) > 7'(h1_magnitude) + 7'(eye_floor);
   assign pinned       = freq_pinned || err_a_magnitude == 6'd63 || err_b_magnitude == 6'd63;
 
@@ -115,7 +116,8 @@ module sequencer
         else if (timer >= acq_timeout)
           state_next = FAIL_NOLOCK;
       LOCKED:
-        if (window_end && signal_lost) state_next = SIGNAL_DETECT;
+        if (window_end && signal_lost)  state_next = SIGNAL_DETECT;
+        else if (window_end && pin_seen) state_next = FAIL_NOLOCK;
       FAIL_NOSIGNAL, FAIL_NOLOCK:
         if (timer >= backoff) state_next = RESET;
       default:
@@ -162,6 +164,7 @@ module sequencer
       reading_count    <= '0;
       hit_count        <= '0;
       steady           <= 1'b1;
+      pin_seen         <= 1'b0;
     end else if (state_next != state_reg || restart || blank != '0 ||
                  (state_reg == SIGNAL_DETECT && detect_end) || window_end) begin
       high_count       <= '0;
@@ -172,6 +175,7 @@ module sequencer
       reading_count    <= '0;
       hit_count        <= '0;
       steady           <= 1'b1;
+      pin_seen         <= 1'b0;
     end else begin
       high_count       <= high_count + (DETECT_LOG2 + 5)'(high_hits);
       low_count        <= low_count + (DETECT_LOG2 + 5)'(low_hits);
@@ -181,6 +185,7 @@ module sequencer
       reading_count    <= reading_count + (LOCK_LOG2 + 6)'(readings);
       hit_count        <= hit_count + (LOCK_LOG2 + 6)'(hits);
       steady           <= steady && eye_open && !pinned;
+      pin_seen         <= pin_seen || pinned;
     end
   end
 

@@ -192,6 +192,13 @@ module sequencer_tb;
     wait_state(LOCKED, 2000, cycles);
     check("eye estimate one LSB above the floor locks", state == LOCKED);
 
+    // PIN AFTER LOCK
+    err_b_magnitude = 6'd63;
+    wait_state(FAIL_NOLOCK, 1000, cycles);
+    check("an error code pinned in LOCKED ends the lock", state == FAIL_NOLOCK && cycles <= 2 * 256 + 16);
+    good_lane();
+    wait_state(LOCKED, 4000, cycles);
+
     // RESTART
     restart = 1'b1;
     @(posedge clk);

@@ -182,9 +182,10 @@ marked W1 act when written with 1 and read as 0.
 | 0x50 | PRBS_ERRORS | RO | [31:0] | | saturating error count |
 
 The reset values bring the lane up without any register access. Both modes reset to boost 3.
-On this CTLE the boost is set by source degeneration, so a higher boost means a lower DC gain,
-and at boost 3 the short channel's data level stays inside the error DAC's range (see the loop
-logic notes in `doc/design-notes.md`).
+On this CTLE the boost is set by source degeneration, so a higher boost means a lower DC gain.
+Even at boost 3 the short channel's levels exceed the error DAC's range, so the short channel
+does not hold LOCKED yet (see the loop logic notes in `doc/design-notes.md` and
+`signoff/pending`).
 
 ### Sequencer
 
@@ -193,7 +194,7 @@ logic notes in `doc/design-notes.md`).
 | RESET | 0 | held cold | loop start codes | SIGNAL_DETECT after 16 cycles |
 | SIGNAL_DETECT | 1 | held cold | A at +squelch, B at −squelch | ACQUIRE when a 64-cycle window holds at least 64 samples above +squelch on A and 64 below −squelch on B, FAIL_NOSIGNAL after SD_TIMEOUT |
 | ACQUIRE | 2 | CDR and h1 loop run from cold | loop | LOCKED after two good 256-cycle windows in a row, FAIL_NOLOCK after ACQ_TIMEOUT |
-| LOCKED | 3 | run | loop | SIGNAL_DETECT when a 256-cycle window loses the signal |
+| LOCKED | 3 | run | loop | SIGNAL_DETECT when a 256-cycle window loses the signal, FAIL_NOLOCK when an error code or the frequency word reaches full scale in a window |
 | FAIL_NOSIGNAL | 4 | held cold | loop start codes | RESET after BACKOFF |
 | FAIL_NOLOCK | 5 | held cold | loop start codes | RESET after BACKOFF |
 

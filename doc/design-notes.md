@@ -110,9 +110,8 @@ the run that showed them and come from the schematic (transistors) unless marked
   output is 312 mV, above the DAC's full scale of about 252 mV (model, `gopar_model` on the short
   channel at 0 ppm with the tt front-end tables and a stand-in PI table). dLev pins at 63, both
   error slicers read above on every sample, and h1 drifts between 0 and 2 LSB. The true h1 there
-  is only 4.4 mV, so the model's eye stays at 555 mV. This is open: the short mode needs its data
-  level below about 232 mV, through a lower CTLE gain at boosts 0 and 1 or a larger DAC step, and
-  the sequencer should treat a pinned error code as a failure.
+  is only 4.4 mV, so the model's eye stays at 555 mV. The short mode now resets to boost 3 and the
+  sequencer treats a pinned error code as a failure, but the range is still short (below).
 - **The model's eye was a quarter larger than the transistors' after the CTLE gained its lvt
   pair.** At the same codes the model gave 131.7 mV against 104.2 mV at tt (26.4 %) and
   153.4 mV against 119.4 mV at ss (28.5 %) (`benches/lane.sh` at tt and ss on the present design,
@@ -142,6 +141,66 @@ the run that showed them and come from the schematic (transistors) unless marked
   runs). The data slicers pull the CTLE output towards zero while they decide, and the model has
   no kickback. The dc fit also gives a higher L than the earlier tt lane implies (0.53 V against
   about 0.4 V), so the ss agreement of 17.8 % has little margin. Both are open.
+
+- **The core domain came out of reset unreset in Verilator.** The first build with one clock
+  in held the divider and every core flop in one reset synchronised on `clk2g`. Verilator starts
+  every flop at zero, so the asynchronous reset never saw an edge, and with the divided clock
+  stopped in reset the core flops never saw a clock edge either. The registers came up at zero
+  (boost 0, error codes 0) and the sequencer never left RESET (model, long channel at tt, seed 1,
+  400,000 bits: 11,910 errors in 80,000 bits checked). The core domain now releases its own reset
+  on the second edge of the running core clock, so its flops are reset by clock edges in any
+  simulator, and the release is timed on `clk_core`.
+- **One clock in.** We divide `clk2g` by four in the logic rather than run everything on `clk2g`
+  with a one-in-four enable, because the loops (32-bit popcounts, 20-bit accumulators) then
+  get a 2 ns period without multicycle exceptions, and the APB needs a clock of its own. The
+  word registers load on the `clk2g` edge at which `clk_core` falls, so the core logic samples
+  each word two `clk2g` cycles after it changes and two before the next change, whatever the
+  divider's clock-to-output delay. The Icarus bench and a Verilated harness (`tests/rtl`) both
+  check that every word holds four consecutive bytes and follows the last with none lost.
+- **The PRBS31 checker must pass the legal run of 31 ones.** The checker counts each whole 32
+  bits of a run of equal bits as one error, locked or not, so a stuck input counts without ever
+  locking the checker. The Icarus bench feeds PRBS31 through its all-ones state and counts no
+  error, and counts exactly one for a run of 32 across two words.
+- **Boost 3 does not bring the short channel inside the error DAC.** On this CTLE the boost is
+  set by source degeneration, so boost 3 has the lowest DC gain, and we made it the short mode's
+  reset. The mean error codes of an acquisition looked safe (model, short channel, seed 1, 0 ppm,
+  400,000 bits, block tables of the last CI run, means over the last 10 % of the run):
+
+  | boost | tt | ss | ff |
+  |---|---|---|---|
+  | 0 | 60, 59 (469 mV) | 59, 58 (445 mV) | 62, 62 (438 mV) |
+  | 1 | 60, 60 (413 mV) | 54, 54 (424 mV) | 63, 62 (417 mV) |
+  | 2 | 54, 53 (368 mV) | 53, 54 (430 mV) | 57, 56 (372 mV) |
+  | 3 | 47, 50 (325 mV) | 49, 51 (288 mV) | 51, 50 (327 mV) |
+
+  Those are means over the role swaps of the two error slicers, which hide that one of them sits
+  at 63 half the time. A trace of the tt run at boost 3 with the new logic shows one error code at
+  63 and the other at 35 from 3 µs on, and h1 running to −28 LSB. The model's cursors at the lock
+  phase are 273 mV (main) and −72 mV (h1) at tt, 242 and −52 mV at ss, 242 and −57 mV at ff
+  (`gopar_model eval` at data code 110, h1 code 0, boost 3), so dLev is about 68 LSB and the
+  level after a transition about 86 LSB, against a full scale of 63 LSB (252 mV). Once the code
+  of the higher level pins, its slicer reads above on every sample and the LMS drives h1 away.
+  The sequencer now leaves LOCKED for FAIL_NOLOCK when an error code reaches full scale in a
+  window, as it refuses LOCKED in ACQUIRE, so the short channel retries and never holds LOCKED
+  (model, seed 1, 400,000 bits, tt, ss and ff at 0 and ±200 ppm). The short mode needs a larger
+  DAC step or a lower CTLE gain, which is analog work, and the row stays pending.
+- **Acquisition with the sequencer (model).** Seed 1, 400,000 bits, block tables of the last CI
+  run, `--t0-ps 100 --tck-ps 50`. Codes are the data PI, h1 and the two error codes, and LOCKED
+  is the time from reset release to the last entry into LOCKED.
+
+  | channel | corner | codes at 0 ppm | eye at 0 ppm | LOCKED at 0, +200, −200 ppm |
+  |---|---|---|---|---|
+  | long | tt | 111, 2, 28, 28 | 99.9 mV | 1.22, 2.25, 2.76 µs |
+  | long | ss | 95, 3, 25, 25 | 111.9 mV | 1.22, 2.25, 2.25 µs |
+  | long | ff | 2, 3, 28, 29 | 79.5 mV | 1.22, 2.25, 1.73 µs |
+  | short | tt | 109, −5, 50, 50 | 302.4 mV | FAIL_NOLOCK (pinned error code) |
+  | short | ss | 92, −5, 48, 50 | 332.9 mV | FAIL_NOLOCK (pinned error code) |
+  | short | ff | 127, −5, 50, 51 | 251.3 mV | FAIL_NOLOCK (pinned error code) |
+
+  The long channel made no bit errors in the 80,000 bits checked at any of these points. Its
+  own lock judge (data instant within ±4 codes, h1 within ±2 LSB) gives −1 at ff at ±200 ppm
+  although the sequencer holds LOCKED from 2.25 and 1.73 µs, and the logic before this change
+  gives −1 there too (same runs on the previous commit's model).
 
 ## S-curve
 
