@@ -33,6 +33,7 @@ constexpr int reset_cycles = 8;              // 2 GHz cycles
 constexpr long preamble_bits = 127;
 constexpr double lock_phase_codes = 4;
 constexpr int lock_h1_lsb = 2;
+constexpr long flip_spacing_bits = 1000;
 
 struct Codes {
     int data = 0;
@@ -132,6 +133,14 @@ void check_code(int code, int low, int high, const char* what)
                                     std::to_string(low) + " to " + std::to_string(high));
 }
 
+bool both_sub_eyes(const std::vector<int>& bits)
+{
+    int seen[2][2] = {{0, 0}, {0, 0}};
+    for (std::size_t k = 1; k < bits.size(); ++k)
+        seen[bits[k - 1]][bits[k]] = 1;
+    return seen[0][0] && seen[0][1] && seen[1][0] && seen[1][1];
+}
+
 Codes read_codes(const Vgopar_dig& top)
 {
     return {top.code_data & 127, top.code_edge & 127, signed_code(top.code_h1), signed_code(top.code_err_a),
@@ -145,7 +154,6 @@ struct Link {
     PulseTable victim_table;
     PulseTable pad_table;
     PulseTable fext_table[2];
-    std::vector<int> victim_bits;
     std::unique_ptr<Stream> victim;
     std::unique_ptr<Stream> pad;
     std::unique_ptr<CompressedStream> compressed;
@@ -166,15 +174,43 @@ struct Pattern {
 constexpr Pattern prbs7_pattern{7, 0x7f, 127};
 constexpr Pattern prbs31_pattern{31, 0x2aaaaaaa, 0};
 
-void build_link(Link& link, const channel::Description& description, const CtleTable& ctle, double saturation_v,
-                double rfac, double cfac, double t0_ps, long bits, const Pattern& pattern)
+// Sent victim symbols, with the bits that carry the pattern (-1 elsewhere)
+struct Victim {
+    std::vector<double> symbols;
+    std::vector<int> bits;
+    long period_bits = 0;  // 0 unless the symbols repeat
+    double idle_v = -tx_swing_v;
+};
+
+int pulse_taps(const channel::Description& description)
 {
-    const channel::Ends ends{50, 150e-15, 50 * rfac, 150e-15 * cfac};
     double delay_s = 0;
     for (const auto& segment : description.segments)
         delay_s += channel::delay(segment);
-    const int taps = static_cast<int>(std::ceil(delay_s / (ui_ps * 1e-12))) + 160;
-    const int samples = taps * phases_per_ui + 1;
+    return static_cast<int>(std::ceil(delay_s / (ui_ps * 1e-12))) + 160;
+}
+
+Victim make_victim(const Pattern& pattern, long count, const VictimEvents& events)
+{
+    Victim victim;
+    victim.symbols = prbs_symbols(pattern.order, pattern.state, count, &victim.bits);
+    if (!events.any()) {
+        victim.period_bits = pattern.period_bits;
+        return victim;
+    }
+    apply_events(events, victim.symbols, victim.bits);
+    if (events.silent_until > 0)
+        victim.idle_v = 0;
+    return victim;
+}
+
+// Builds the link in place, so it can be rebuilt at another boost while the streams keep their
+// addresses for the pulse tables.
+void build_link(Link& link, const channel::Description& description, const CtleTable& ctle, double saturation_v,
+                double rfac, double cfac, double t0_ps, const Victim& victim)
+{
+    const channel::Ends ends{50, 150e-15, 50 * rfac, 150e-15 * cfac};
+    const int samples = pulse_taps(description) * phases_per_ui + 1;
 
     // The victim and pad pulses share one FFT grid, so the channel is solved once a bin
     std::map<double, std::complex<double>> solved;
@@ -191,14 +227,13 @@ void build_link(Link& link, const channel::Description& description, const CtleT
             channel_pulse([&](double f) { return channel::fext(description, a, f, ends) * ctle.at(f); }, samples),
             energy_kept);
 
-    const long count = bits + bits / 500 + taps + 1000;
+    const long count = static_cast<long>(victim.symbols.size());
     const double half_edge = tx_edge_ps / 2;
-    link.victim = std::make_unique<Stream>(&link.victim_table, prbs_symbols(pattern.order, pattern.state, count, &link.victim_bits),
-                                           t0_ps - half_edge);
-    link.pad = std::make_unique<Stream>(&link.pad_table, link.victim->symbols(), t0_ps - half_edge);
+    link.victim = std::make_unique<Stream>(&link.victim_table, victim.symbols, t0_ps - half_edge, victim.idle_v);
+    link.pad = std::make_unique<Stream>(&link.pad_table, victim.symbols, t0_ps - half_edge, victim.idle_v);
     link.compressed = std::make_unique<CompressedStream>(
         *link.pad, ctle_step_response([&](double f) { return ctle.at(f); }, ctle_memory_ui * phases_per_ui), saturation_v,
-        pattern.period_bits);
+        victim.period_bits);
     link.aggressor[0] = std::make_unique<Stream>(&link.fext_table[0], prbs_symbols(15, 0x0001, count),
                                                  t0_ps + 0.3 * ui_ps - half_edge);
     link.aggressor[1] = std::make_unique<Stream>(&link.fext_table[1], prbs_symbols(15, 0x05a5, count),
@@ -228,8 +263,9 @@ int run(int argc, char** argv)
         rest.push_back(argv[i]);
     const meas::Options options(static_cast<int>(rest.size()), rest.data(),
                                 {"channel", "blocks", "rfac", "cfac", "ppm", "seed", "bits", "t0-ps", "tck-ps", "boost",
-                                 "trace", "codes", "err-offsets", "mode", "sweep", "from-ps", "samples", "pattern"},
-                                {"eval"});
+                                 "trace", "codes", "err-offsets", "mode", "sweep", "from-ps", "samples", "pattern", "tx-start-us",
+                                 "stuck-us", "flip-bits", "flip-from-us", "apb", "states"},
+                                {"eval", "tx-off"});
     eval = eval || options.flag("eval");
     const std::clock_t started = std::clock();
 
@@ -260,8 +296,12 @@ int run(int argc, char** argv)
         throw std::invalid_argument("eval and scurve need --codes data,h1,err_a,err_b");
     if (!fixed_codes && options.has("codes"))
         throw std::invalid_argument("--codes belongs to eval and scurve");
-    if (fixed_codes && (options.has("err-offsets") || options.has("trace")))
-        throw std::invalid_argument("--err-offsets and --trace belong to acquire");
+    for (const char* name : {"err-offsets", "trace", "tx-start-us", "stuck-us", "flip-bits", "flip-from-us", "apb",
+                             "states"})
+        if (fixed_codes && options.has(name))
+            throw std::invalid_argument(std::string("--") + name + " belongs to acquire");
+    if (fixed_codes && options.flag("tx-off"))
+        throw std::invalid_argument("--tx-off belongs to acquire");
     if (scurve != (options.has("sweep") && options.has("from-ps") && options.has("samples")) ||
         (!scurve && (options.has("sweep") || options.has("from-ps") || options.has("samples"))))
         throw std::invalid_argument("scurve needs --sweep, --from-ps and --samples, which belong to it alone");
@@ -295,7 +335,8 @@ int run(int argc, char** argv)
     top->eval();
 
     int boost = top->ctle_boost;
-    if (options.has("boost")) {
+    const bool boost_forced = options.has("boost");
+    if (boost_forced) {
         const long chosen = options.integer("boost");
         if (chosen < 0 || chosen > 3)
             throw std::invalid_argument("--boost must lie in 0 to 3");
@@ -310,9 +351,62 @@ int run(int argc, char** argv)
         pattern = name == "prbs31" ? prbs31_pattern : prbs7_pattern;
     }
 
+    // RESET RELEASE
+    // Stimulus and trace times count from reset release, the last even instant of cycle
+    // reset_cycles. Until then the PIs hold the codes that the logic gives in reset.
+    const Codes reset_codes = read_codes(*top);
+    double release_ps = 0;
+    {
+        SampleClock probe(blocks, tck_ps, ppm);
+        for (int pair = 0; pair < 4 * (reset_cycles + 1); ++pair)
+            release_ps = probe.next(reset_codes.data, reset_codes.edge).even_ps;
+    }
+    const double run_us = (static_cast<double>(bits) * ui_ps - release_ps) * 1e-6;
+
+    // VICTIM STIMULI
+    // Each time maps to the first victim bit sent at or after it, counted at the transmitter.
+    const long symbol_count = bits + bits / 500 + pulse_taps(description) + 1000;
+    auto time_option = [&](const char* name) {
+        const double t_us = options.number(name);
+        if (!(t_us >= 0 && t_us < run_us))
+            throw std::invalid_argument(std::string("--") + name + " must lie in 0 to " + std::to_string(run_us) +
+                                        " us, the run after reset release");
+        return t_us;
+    };
+    auto bit_sent_at = [&](double t_us) {
+        return std::max(0L, static_cast<long>(std::ceil((release_ps + t_us * 1e6 - t0_ps) / ui_ps - 1e-9)));
+    };
+    VictimEvents events;
+    const bool tx_off = options.flag("tx-off");
+    if (tx_off && (options.has("tx-start-us") || options.has("stuck-us") || options.has("flip-bits")))
+        throw std::invalid_argument("--tx-off goes with no other victim stimulus");
+    if (tx_off)
+        events.silent_until = symbol_count;
+    if (options.has("tx-start-us"))
+        events.silent_until = bit_sent_at(time_option("tx-start-us"));
+    if (options.has("stuck-us")) {
+        events.stuck_from = bit_sent_at(time_option("stuck-us"));
+        if (events.stuck_from <= events.silent_until && options.has("tx-start-us"))
+            throw std::invalid_argument("--stuck-us must come after --tx-start-us");
+    }
+    if (options.has("flip-bits") != options.has("flip-from-us"))
+        throw std::invalid_argument("--flip-bits and --flip-from-us go together");
+    if (options.has("flip-bits")) {
+        const long flips = options.integer("flip-bits");
+        const long first = bit_sent_at(time_option("flip-from-us"));
+        if (flips < 1 || flips > 100000)
+            throw std::invalid_argument("--flip-bits must lie in 1 to 100000");
+        if (first + (flips - 1) * flip_spacing_bits > bits - pulse_taps(description))
+            throw std::invalid_argument("--flip-bits " + std::to_string(flips) + " bits, " +
+                                        std::to_string(flip_spacing_bits) + " apart, do not fit in the run");
+        for (long k = 0; k < flips; ++k)
+            events.flipped.push_back(first + k * flip_spacing_bits);
+    }
+    const Victim victim = make_victim(pattern, symbol_count, events);
+
     Link link;
     build_link(link, description, blocks.ctle[static_cast<std::size_t>(boost)],
-               blocks.ctle_saturation_v[static_cast<std::size_t>(boost)], rfac, cfac, t0_ps, bits, pattern);
+               blocks.ctle_saturation_v[static_cast<std::size_t>(boost)], rfac, cfac, t0_ps, victim);
     SampleClock clock(blocks, tck_ps, ppm);
     std::fprintf(stderr, "victim pulse: %d taps from UI %d, peak %.4f V at %.3f UI\n", link.victim_table.taps,
                  link.victim_table.first_tap, link.victim_table.peak_v, link.victim_table.peak_ui);
@@ -406,7 +500,7 @@ int run(int argc, char** argv)
                 }
                 if (n >= preamble_bits) {
                     y.push_back(link.at(t));
-                    sent.push_back(link.victim_bits[static_cast<std::size_t>(n)]);
+                    sent.push_back(victim.bits[static_cast<std::size_t>(n)]);
                 }
             }
             if (done)
@@ -453,8 +547,9 @@ int run(int argc, char** argv)
     long bit_errors = 0;
     long bit_slips = 0;
     long last_bit = 0;
+    long checked = 0;
     int previous = 0;
-    double release_ps = -1;
+    bool released = false;
     const long cycles_2g = bits / 8;
     const long eye_from = cycles_2g - cycles_2g / 5;
 
@@ -489,13 +584,16 @@ int run(int argc, char** argv)
                     const long n = link.victim->bit_at(data_ps[half]);
                     if (n < 0)
                         throw std::runtime_error("eye window starts before the first bit: give more --bits");
-                    const int sent = link.victim_bits[static_cast<std::size_t>(n)];
-                    if (!eye_bits.empty() && n != last_bit + 1)
+                    if (checked > 0 && n != last_bit + 1)
                         ++bit_slips;
                     last_bit = n;
-                    eye_y.push_back(link.at(data_ps[half]));
-                    eye_bits.push_back(sent);
-                    bit_errors += decision != sent;
+                    ++checked;
+                    const int sent = victim.bits[static_cast<std::size_t>(n)];
+                    if (sent >= 0) {
+                        eye_y.push_back(link.at(data_ps[half]));
+                        eye_bits.push_back(sent);
+                        bit_errors += decision != sent;
+                    }
                 }
             }
         }
@@ -505,8 +603,10 @@ int run(int argc, char** argv)
         top->edge_in = static_cast<std::uint8_t>(edge_byte);
         top->err_in = static_cast<std::uint8_t>(err_byte);
         if (cycle == reset_cycles) {
+            if (last_even_ps != release_ps)
+                throw std::logic_error("reset release moved from the instant that the stimuli were placed against");
             top->rst_n = 1;
-            release_ps = last_even_ps;
+            released = true;
         }
         const bool core_edge = cycle % 4 == 0;
         top->clk2g = 1;
@@ -518,6 +618,16 @@ int run(int argc, char** argv)
         top->clk2g = 0;
         top->eval();
 
+        // BOOST CHANGES
+        // A new boost takes effect from the next instant sampled, with the link rebuilt around the
+        // same sent bits.
+        if (!boost_forced && top->ctle_boost != boost) {
+            boost = top->ctle_boost;
+            build_link(link, description, blocks.ctle[static_cast<std::size_t>(boost)],
+                       blocks.ctle_saturation_v[static_cast<std::size_t>(boost)], rfac, cfac, t0_ps, victim);
+            std::fprintf(stderr, "CTLE boost %d from %.4f us\n", boost, (last_even_ps - release_ps) * 1e-6);
+        }
+
         // CODES AFTER RETIMING
         if (core_edge) {
             const Codes now = read_codes(*top);
@@ -526,7 +636,7 @@ int run(int argc, char** argv)
                 applied = pending.front();
                 pending.pop_front();
             }
-            if (release_ps >= 0) {
+            if (released) {
                 const double time_us = (last_even_ps - release_ps) * 1e-6;
                 const int freq = static_cast<std::int16_t>(top->freq_word);
                 records.push_back({time_us, phase_codes(link, last_even_ps), now.data, now.edge, now.h1, now.err_a,
@@ -575,8 +685,10 @@ int run(int argc, char** argv)
     const double lock_us = !locked ? -1.0 : settled == 0 ? 0.0 : records[settled].time_us;
 
     // EYE AT THE FINAL CODES
+    // A victim that sends no pattern in the window (silent or stuck) leaves no eye to print.
     const double thr = blocks.dac(static_cast<int>(final_h1));
-    const auto eye = meas::inner_eye(eye_y, eye_bits, thr, -thr);
+    const bool has_eye = both_sub_eyes(eye_bits);
+    const auto eye = has_eye ? meas::inner_eye(eye_y, eye_bits, thr, -thr) : meas::EyeResult{};
 
     // freq_word is 2^-13 code per core cycle of 32 UI, and a positive word turns the PI later,
     // which tracks a receiver clock that runs fast
@@ -595,10 +707,15 @@ int run(int argc, char** argv)
     print("cpu_s", static_cast<double>(std::clock() - started) / CLOCKS_PER_SEC);
     print("noise_mv_rms", blocks.noise_mv_rms);
     print("rj_ui_rms", rj_ui_rms);
-    print("eye_inner_mv", eye.inner_mv);
+    if (has_eye)
+        print("eye_inner_mv", eye.inner_mv);
+    else
+        std::cerr << "gopar_model: no eye, the victim sent no pattern in the last 20 % of the run\n";
     print("bit_errors", bit_errors);
     print("bits_checked", static_cast<long>(eye_bits.size()));
     print("bit_slips", bit_slips);
+    if (!events.flipped.empty())
+        print("bits_flipped", static_cast<long>(events.flipped.size()));
     print("lock_us", lock_us);
     if (!locked) {
         std::cerr << "gopar_model: no lock, the codes still moved in the last 20 % of the run\n";

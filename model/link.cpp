@@ -109,8 +109,30 @@ std::vector<double> prbs_symbols(int order, unsigned state, long count, std::vec
     return symbols;
 }
 
-Stream::Stream(const PulseTable* table, std::vector<double> symbols, double start_ps)
-    : table_(table), symbols_(std::move(symbols)), start_ps_(start_ps)
+void apply_events(const VictimEvents& events, std::vector<double>& symbols, std::vector<int>& bits)
+{
+    const long count = static_cast<long>(symbols.size());
+    if (static_cast<long>(bits.size()) != count)
+        throw std::invalid_argument("victim events need one bit per symbol");
+    for (long n : events.flipped) {
+        if (n < events.silent_until || (events.stuck_from >= 0 && n >= events.stuck_from) || n >= count)
+            throw std::invalid_argument("a flipped bit must fall where the victim sends its pattern");
+        const auto i = static_cast<std::size_t>(n);
+        bits[i] = 1 - bits[i];
+        symbols[i] = -symbols[i];
+    }
+    for (long n = 0; n < std::min(events.silent_until, count); ++n) {
+        symbols[static_cast<std::size_t>(n)] = 0;
+        bits[static_cast<std::size_t>(n)] = -1;
+    }
+    for (long n = std::max(events.stuck_from, 0L); events.stuck_from >= 0 && n < count; ++n) {
+        symbols[static_cast<std::size_t>(n)] = tx_swing_v;
+        bits[static_cast<std::size_t>(n)] = -1;
+    }
+}
+
+Stream::Stream(const PulseTable* table, std::vector<double> symbols, double start_ps, double idle_v)
+    : table_(table), symbols_(std::move(symbols)), start_ps_(start_ps), idle_v_(idle_v)
 {
 }
 
@@ -138,7 +160,7 @@ double Stream::at(double t_ps) const
     } else {
         for (int k = 0; k < taps; ++k) {
             const long n = newest - k;
-            const double symbol = n >= 0 ? symbols_[static_cast<std::size_t>(n)] : -tx_swing_v;
+            const double symbol = n >= 0 ? symbols_[static_cast<std::size_t>(n)] : idle_v_;
             sum += symbol * (now[k] + fraction * (next[k] - now[k]));
         }
     }

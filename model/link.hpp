@@ -30,11 +30,11 @@ struct PulseTable {
 
 PulseTable cut_pulse(const std::vector<double>& pulse, double keep);
 
-// One transmitter: bit n drives a pulse that starts at start_ps + n UI. Bits before the
-// first sit at the idle level, logic 0.
+// One transmitter: bit n drives a pulse that starts at start_ps + n UI. Before the first bit
+// the line sits at idle_v, logic 0 unless the transmitter starts silent.
 class Stream {
 public:
-    Stream(const PulseTable* table, std::vector<double> symbols, double start_ps);
+    Stream(const PulseTable* table, std::vector<double> symbols, double start_ps, double idle_v = -tx_swing_v);
 
     double at(double t_ps) const;
     long bit_at(double t_ps) const;   // bit whose main cursor is nearest t_ps
@@ -47,6 +47,7 @@ private:
     const PulseTable* table_;
     std::vector<double> symbols_;
     double start_ps_;
+    double idle_v_;
 };
 
 // A stream at the pads, compressed at the CTLE input and then passed through the CTLE's response
@@ -86,6 +87,20 @@ constexpr int ctle_lead_steps = phases_per_ui;
 std::vector<double> ctle_step_response(const std::function<std::complex<double>(double)>& ctle, int samples);
 
 std::vector<double> prbs_symbols(int order, unsigned state, long count, std::vector<int>* bits = nullptr);
+
+// Victim transmitter events by bit index. A silent bit sends 0 V, a stuck bit a constant 1 and a
+// flipped bit the inverse of its pattern bit.
+struct VictimEvents {
+    long silent_until = 0;
+    long stuck_from = -1;     // none when negative
+    std::vector<long> flipped;
+
+    bool any() const { return silent_until > 0 || stuck_from >= 0 || !flipped.empty(); }
+};
+
+// Applies the events to the symbols and the sent bits. A bit that does not carry the pattern
+// (silent or stuck) is marked -1 in bits.
+void apply_events(const VictimEvents& events, std::vector<double>& symbols, std::vector<int>& bits);
 
 std::vector<double> channel_pulse(const std::function<std::complex<double>(double)>& h, int samples);
 

@@ -440,6 +440,37 @@ void test_acquire(const std::string& model, const std::string& cases, const std:
           has(offsets, "lock_us") ? format("lock %.2f us, h1 %.0f", offsets.figures.at("lock_us"), offsets.figures.at("code_h1")) : "");
 }
 
+
+// STIMULUS REFUSALS
+void test_stimulus_refusals(const std::string& model, const std::string& cases, const std::string& channels,
+                            const std::string& scratch)
+{
+    const std::string base = "--channel " + channels + "/short.rlgc --blocks " + cases +
+                             "/model_blocks --rfac 1 --cfac 1 --t0-ps 100 --tck-ps 50 --bits 20000";
+    const struct {
+        const char* name;
+        const char* arguments;
+    } refusals[] = {
+        {"a garbled transmitter start", " --tx-start-us 1us"},
+        {"a transmitter start past the run", " --tx-start-us 2"},
+        {"a negative stuck time", " --stuck-us -0.1"},
+        {"flipped bits without their start", " --flip-bits 3"},
+        {"a start without flipped bits", " --flip-from-us 0.2"},
+        {"no flipped bits", " --flip-bits 0 --flip-from-us 0.2"},
+        {"flipped bits past the run", " --flip-bits 20 --flip-from-us 0.2"},
+        {"flipped bits before the transmitter starts", " --flip-bits 2 --flip-from-us 0.1 --tx-start-us 0.5"},
+        {"a silent transmitter that also starts", " --tx-off --tx-start-us 0.5"},
+        {"a transmitter stuck before it starts", " --tx-start-us 0.5 --stuck-us 0.2"},
+        {"a stimulus in eval", " --eval --codes 8,0,0,0 --stuck-us 0.5"},
+        {"a silent transmitter in eval", " --eval --codes 8,0,0,0 --tx-off"},
+    };
+    int index = 0;
+    for (const auto& refusal : refusals) {
+        const Run run = run_model(model, base + refusal.arguments, scratch + "/refusal" + std::to_string(index++) + ".log");
+        check(run.status == 2 && run.figures.empty(), std::string("refuses ") + refusal.name, format("exit %.0f", run.status));
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -466,6 +497,7 @@ int main(int argc, char** argv)
         test_eval(model, cases, scratch);
         test_scurve(model, cases, scratch);
         test_acquire(model, cases, channels, scratch);
+        test_stimulus_refusals(model, cases, channels, scratch);
     } catch (const std::exception& error) {
         check(false, "tests ran to the end", error.what());
     }

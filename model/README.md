@@ -65,7 +65,8 @@ seeded from `--seed`, so a run repeats exactly.
 ```
 gopar_model [acquire] --channel FILE --blocks DIR --rfac R --cfac C --ppm P --seed S --bits N
             --t0-ps T0 --tck-ps TC [--boost B] [--mode short|long] [--pattern prbs7|prbs31]
-            [--err-offsets A,B] [--trace FILE]
+            [--err-offsets A,B] [--trace FILE] [--tx-off | --tx-start-us T] [--stuck-us T]
+            [--flip-bits N --flip-from-us T]
 gopar_model eval --codes DATA,H1,ERR_A,ERR_B (same channel, block and timing options)
 gopar_model scurve --codes DATA,H1,ERR_A,ERR_B --sweep FIRST,LAST,STEP --from-ps F --samples N (same options)
 ```
@@ -106,6 +107,28 @@ or jitter and at 0 ppm. For each data code DATA + FIRST, DATA + FIRST + STEP, ..
 Alexander votes over N data decisions from the first even instant at or after F. START_PS is that
 instant, so a transistor bench can count the same bits.
 
+## Stimuli
+
+Acquisition can disturb the victim's transmitter to exercise the logic. Times are in µs after
+reset release (the same origin as `lock_us` and the trace), and a transmitter event starts at the
+first victim bit sent at or after its time. The aggressors always run. Each option is refused with
+a message when its value is garbled, lies outside the run or clashes with another.
+
+| option | victim |
+|---|---|
+| `--tx-off` | sends nothing for the whole run (0 V differential) |
+| `--tx-start-us T` | silent (0 V) until T, then its pattern from the start of the pattern |
+| `--stuck-us T` | a constant 1 from T |
+| `--flip-bits N --flip-from-us T` | N sent bits inverted at the transmitter, 1000 bits apart, from T, and prints `bits_flipped = N` |
+
+A victim that is disturbed is convolved at each instant read, whatever its pattern. Bits that do
+not carry the pattern (silent or stuck) are left out of `bit_errors` and the eye, and a window
+without both sub-eyes prints no `eye_inner_mv`.
+
+When the logic changes `ctle_boost` while running, the link is rebuilt at the new boost around
+the same sent bits and takes effect from the next instant sampled. `--boost` holds the boost
+instead.
+
 ## Tests
 
 `make -C model test` runs the checks below on the cases in `tests/cases/model_*`.
@@ -127,6 +150,7 @@ instant, so a transistor bench can count the same bits.
 - A tanh of 0.5 V returns 0.2685 V at 0.3 V. The dc fit finds levels of 0.45 V and 0.9 V with
   an offset, the compressed path at a level of 1 kV matches the linear victim pulse within
   0.5 mV, and `eval` with a level of 0.4 V gives 0.4·tanh(p/0.4) of the pad level p.
+- Each stimulus option is refused when garbled, out of the run or in conflict, with exit status 2.
 - A garbled DAC line, a PI table short of a row, a slicer table without its offset or with a single
   aperture, a noise value with a unit, a short CTLE row, a dc transfer that folds back, carries a
   unit or spans less than ±0.3 V, and an unknown option each fail.
