@@ -14,6 +14,7 @@
 #include "bits.hpp"
 #include "energy.hpp"
 #include "eye.hpp"
+#include "lock.hpp"
 #include "offset.hpp"
 #include "pi_steps.hpp"
 #include "prbs.hpp"
@@ -1691,6 +1692,143 @@ void test_meas_scurve()
                                              std::isnan(value_of(alone, "early")));
 }
 
+// LOCK RUNS
+LockRun held_run(const std::string& channel, long ppm, long seed, double lock_us, double margin_ui, double early_ui,
+                 double late_ui)
+{
+    LockRun run;
+    run.channel = channel;
+    run.ppm = ppm;
+    run.seed = seed;
+    run.lock_us = lock_us;
+    run.held = true;
+    run.run_us = 45.5;
+    run.has_margin = true;
+    run.margin_ui = margin_ui;
+    run.margin_early_ui = early_ui;
+    run.margin_late_ui = late_ui;
+    return run;
+}
+
+// Seeds 1 to 8 at +-200 ppm on both channels and one stretch run, each changed as given
+std::vector<LockRun> lock_runs(const std::function<void(LockRun&)>& change = nullptr)
+{
+    std::vector<LockRun> runs;
+    for (const char* channel : {"short", "long"})
+        for (long ppm : {200L, -200L})
+            for (long seed = 1; seed <= 8; ++seed) {
+                runs.push_back(held_run(channel, ppm, seed, 12.0, 0.3, 0.2, 0.15));
+                if (change)
+                    change(runs.back());
+            }
+    runs.push_back(held_run("stretch", 200, 1, 20.0, 0.12, 0.07, 0.06));
+    return runs;
+}
+
+const std::vector<long> lock_ppms{200, -200};
+
+void test_lock()
+{
+    const auto one = parse_lock_run("long -200 3 0 12.25 1 45.5 0.3 0.16 0.15");
+    check("lock run parses", one.channel == "long" && one.ppm == -200 && one.seed == 3 && one.held &&
+                                 near(one.lock_us, 12.25, 1e-12) && near(one.margin_early_ui, 0.16, 1e-12));
+    const auto bare = parse_lock_run("short 200 1 0 9 1 45.5 - - -");
+    check("lock run without a margin parses", !bare.has_margin && margin_score(bare).margin_ui == 0);
+
+    // One run among 32 that never held LOCKED scores its whole length
+    const auto figures = score_lock_runs(lock_runs([](LockRun& run) {
+        if (run.channel == "long" && run.seed == 5 && run.ppm == -200) {
+            run.status = 1;
+            run.held = false;
+            run.lock_us = 45.5;
+        }
+    }), 8, lock_ppms);
+    check_near("a failed run scores its run length", figures.lock_long.worst_us, 45.5, 1e-12);
+    check("a failed run is counted", figures.lock_long.held_runs == 15 && figures.lock_long.runs == 16 &&
+                                         figures.lock_long.worst_seed == 5 && figures.lock_long.worst_ppm == -200);
+    check("a failed run leaves the other channel", figures.lock_short.worst_us == 12.0 && figures.lock_short.held_runs == 16);
+    check_near("a failed run scores no margin", figures.margin_long.margin_ui, 0, 0);
+    check_near("the stretch run gives its margin", figures.margin_18db_ui, 0.12, 1e-12);
+
+    // Unequal lock times and margins in both orders
+    for (long slow_seed : {1L, 8L}) {
+        const auto worst = score_lock_runs(lock_runs([&](LockRun& run) {
+            if (run.seed == slow_seed && run.ppm == 200) {
+                run.lock_us = run.channel == "short" ? 31.0 : 27.5;
+                run.margin_ui = 0.21;
+                run.margin_early_ui = 0.105;
+                run.margin_late_ui = 0.3;
+            }
+        }), 8, lock_ppms);
+        const std::string order = slow_seed == 1 ? " (worst first)" : " (worst last)";
+        check_near("worst short lock" + order, worst.lock_short.worst_us, 31.0, 1e-12);
+        check_near("worst long lock" + order, worst.lock_long.worst_us, 27.5, 1e-12);
+        check("worst margin with its own sides" + order,
+              near(worst.margin_long.margin_ui, 0.21, 1e-12) && near(worst.margin_long.early_ui, 0.105, 1e-12) &&
+                  near(worst.margin_long.late_ui, 0.3, 1e-12));
+    }
+
+    // A closed eye and a missing margin score 0 UI
+    const auto closed = score_lock_runs(lock_runs([](LockRun& run) {
+        if (run.channel == "long" && run.seed == 2 && run.ppm == 200) {
+            run.margin_ui = -0.1;
+            run.margin_early_ui = -0.05;
+            run.margin_late_ui = 0.02;
+        }
+    }), 8, lock_ppms);
+    check("a closed eye scores 0 UI", closed.margin_long.margin_ui == 0 && closed.margin_long.early_ui == 0 &&
+                                          closed.margin_long.late_ui == 0);
+    const auto missing_margin = score_lock_runs(lock_runs([](LockRun& run) {
+        if (run.channel == "long" && run.seed == 6)
+            run.has_margin = false;
+    }), 8, lock_ppms);
+    check("a run with no margin scores 0 UI", missing_margin.margin_long.margin_ui == 0);
+
+    // Garbled and missing runs
+    for (const char* line : {"long 200 3 0 12.5us 1 45.5 0.3 0.16 0.15", "long 200 3 0 12.5 1 45.5 0.3 0.16",
+                             "long 200 3 2 12.5 1 45.5 0.3 0.16 0.15", "long 200 3 1 12.5 1 45.5 0.3 0.16 0.15",
+                             "long 200 3 0 50 1 45.5 0.3 0.16 0.15", "long 200 3 0 12.5 2 45.5 0.3 0.16 0.15",
+                             "long 200 3 0 12.5 1 45.5 0.3 - 0.15", "long 2e2 3 0 12.5 1 45.5 0.3 0.16 0.15"})
+        check_throws(std::string("garbled lock run fails: ") + line, [&] { parse_lock_run(line); });
+    auto short_of_one = lock_runs();
+    short_of_one.erase(short_of_one.begin() + 20);
+    check_throws("a missing lock run fails", [&] { score_lock_runs(short_of_one, 8, lock_ppms); });
+    auto twice = lock_runs();
+    twice.push_back(twice.front());
+    check_throws("a lock run given twice fails", [&] { score_lock_runs(twice, 8, lock_ppms); });
+    auto no_stretch = lock_runs();
+    no_stretch.pop_back();
+    check_throws("no stretch run fails", [&] { score_lock_runs(no_stretch, 8, lock_ppms); });
+    auto unknown = lock_runs();
+    unknown[3].channel = "medium";
+    check_throws("an unknown channel fails", [&] { score_lock_runs(unknown, 8, lock_ppms); });
+}
+
+void test_meas_lock()
+{
+    const std::string tool = bin_dir + "/meas_lock --seeds 8 --ppm 200,-200 --runs " + cases_dir;
+    const ToolRun run = run_tool(tool + "/lock_runs.txt");
+    check("meas_lock prints only figures", run.status == 0 && run.clean);
+    check_near("meas_lock short lock", value_of(run, "lock_short_us"), 11.0, 1e-9);
+    check_near("meas_lock long lock", value_of(run, "lock_long_us"), 14.0, 1e-9);
+    check("meas_lock counts the held runs", value_of(run, "lock_short_held_runs") == 16 &&
+                                                value_of(run, "lock_long_held_runs") == 16);
+    check("meas_lock long margin and its sides", near(value_of(run, "margin_long_ui"), 0.32, 1e-9) &&
+                                                      near(value_of(run, "margin_long_early_ui"), 0.175, 1e-9) &&
+                                                      near(value_of(run, "margin_long_late_ui"), 0.16, 1e-9));
+    check_near("meas_lock stretch margin", value_of(run, "margin_18db_ui"), 0.12, 1e-9);
+
+    const ToolRun failed_run = run_tool(tool + "/lock_runs_one_failed.txt");
+    check("meas_lock scores a failed run", failed_run.status == 0 && near(value_of(failed_run, "lock_long_us"), 45.5, 1e-9) &&
+                                               value_of(failed_run, "lock_long_held_runs") == 15 &&
+                                               value_of(failed_run, "margin_long_ui") == 0);
+    check_fails("meas_lock missing run fails", tool + "/lock_runs_missing.txt");
+    check_fails("meas_lock garbled run fails", tool + "/lock_runs_garbled.txt");
+    check_fails("meas_lock absent file fails", tool + "/lock_runs_absent.txt");
+    check_fails("meas_lock garbled offsets fail",
+                bin_dir + "/meas_lock --seeds 8 --ppm 200,x --runs " + cases_dir + "/lock_runs.txt");
+}
+
 int main(int argc, char** argv)
 {
     for (int i = 1; i + 1 < argc; i += 2) {
@@ -1712,7 +1850,7 @@ int main(int argc, char** argv)
         {"votes", test_votes}, {"samples", test_samples}, {"energy", test_energy}, {"slack", test_slack}, {"tx_pwl", test_tx_pwl},
         {"meas_lane", test_meas_lane}, {"meas_slack", test_meas_slack}, {"pi_steps", test_pi_steps}, {"pi_glitches", test_pi_glitches}, {"meas_pi", test_meas_pi},
         {"offset", test_offset}, {"meas_offset", test_meas_offset},
-        {"scurve", test_scurve}, {"meas_scurve", test_meas_scurve}};
+        {"scurve", test_scurve}, {"meas_scurve", test_meas_scurve}, {"lock", test_lock}, {"meas_lock", test_meas_lock}};
     for (const auto& group : groups) {
         try {
             group.second();

@@ -182,6 +182,31 @@ worst over all edges, and a path that is never exercised is an error.
 | `--setup-rise-ps R --setup-fall-ps F` | flop setup for rising and falling data |
 | `--capture`, `--data`, `--a`, `--b`, `--input-launch`, `--select`, `--select-launch` | per slice, comma lists: flop clock, flop input, mux inputs and their launching clocks, mux select and its launching clock |
 
+## meas_lock
+
+`meas_lock` scores the model bench's acquisition runs. Each line of `--runs FILE` is one run, as
+`CHANNEL PPM SEED STATUS LOCK_US LOCKED_HELD RUN_US MARGIN_UI MARGIN_EARLY_UI MARGIN_LATE_UI`, with
+`-` in all three margin fields when the run printed none. Lines starting with `#` are skipped.
+Every short and long run of seeds 1 to `--seeds` at each offset of `--ppm` (a comma list) must be
+there exactly once, with exactly one stretch run.
+
+A run that never held LOCKED scores its whole run length as its lock time, so one failed seed
+fails the row. Its margin scores 0 UI, and so does a run with a closed eye or no margin. The lock
+figure of a channel is its worst run, and the long channel's margin is its run with the smallest
+margin, both sides taken from that run.
+
+| name | meaning |
+|---|---|
+| `lock_short_us`, `lock_long_us` | worst score over the channel's runs |
+| `lock_short_held_runs`, `lock_long_held_runs` | runs that held LOCKED |
+| `lock_short_runs`, `lock_long_runs` | runs scored |
+| `margin_long_ui`, `margin_long_early_ui`, `margin_long_late_ui` | smallest long-channel margin and its two sides |
+| `margin_18db_ui` | the stretch run's margin |
+
+A garbled field, a wrong field count, a missing or repeated run, a status other than 0 or 1 (a
+run that could not run), a status that disagrees with LOCKED_HELD and a lock time outside the run
+each fail with a non-zero exit.
+
 ## Tests
 
 `make -C meas test` builds the library, the tools and the test program, then runs the program. It prints one line for each check and ends with `N passed, M failed`, and it exits non-zero on any failure. The tools are tested through their command lines on a synthetic lane waveform written at run time into `build/test/meas`. Hand-written waveforms, good and garbled, are in `tests/cases/meas_*`.
@@ -204,3 +229,7 @@ Each function is tested against a known answer that a factor of 2, a swapped edg
 - PI glitches of 3 and 1.5 ps planted after two changes, in both orders, a high time cut to 40 ps, a
   missing edge, and change files that are garbled, out of order or absent.
 - `tx_pwl` levels and edge positions, inverted and seeded, and `meas_lane` errors, latency, votes, energy, eye and sample checks on synthetic lanes, with each garbled input failing.
+- Lock scores over 32 runs with one that never held LOCKED (it scores its run length and no
+  margin), unequal lock times and margins with the worst first and last, a closed eye and a missing
+  margin scoring 0 UI, and garbled, missing, repeated and failed runs rejected, on
+  `tests/cases/lock_runs*.txt` through `meas_lock` as well.
