@@ -30,11 +30,21 @@ done
 bash benches/blocks.sh "$blocks"
 
 # BLIND ACQUISITION ON THE MODEL
+# 736,000 bits run 46 us after reset release, past the 40 us that the lock rows allow. The codes
+# are the model's means over the stretch in which LOCKED held to the end of the run.
 model_args=(--channel channels/long.rlgc --blocks "$blocks" --rfac "$SIGNOFF_RFAC" --cfac "$SIGNOFF_CFAC"
             --t0-ps "$t0_ps" --tck-ps "$tck_ps")
-"$bin/gopar_model" "${model_args[@]}" --ppm 0 --seed 1 --bits 400000 \
-  --trace "$run/acquire_trace.txt" > "$run/acquire.txt" 2> "$run/acquire.log" \
-  || { echo "model acquisition failed (see $run/acquire.log)" >&2; exit 1; }
+acquire_status=0
+"$bin/gopar_model" "${model_args[@]}" --ppm 0 --seed 1 --bits 736000 \
+  --trace "$run/acquire_trace.txt" > "$run/acquire.txt" 2> "$run/acquire.log" || acquire_status=$?
+(( acquire_status <= 1 )) || { echo "model acquisition could not run (see $run/acquire.log)" >&2; exit 1; }
+acquire_state=$(awk '$1 == "state" && $2 == "=" { print $3 }' "$run/acquire.txt")
+[[ -n $acquire_state ]] || { echo "no sequencer state in $run/acquire.txt" >&2; exit 1; }
+echo "acquire_state = $acquire_state"
+if (( acquire_status != 0 )); then
+  echo "LOCKED never held to the end of the model's acquisition (state $acquire_state at the end), so the lane has no codes to run at" >&2
+  exit 1
+fi
 
 # lookup FILE KEY FIELD: one field of the line that KEY starts, from "key = value" lines or a table
 lookup() {
@@ -135,5 +145,6 @@ echo "code_h1 = $code_h1"
 echo "code_err_a = $code_err_a"
 echo "code_err_b = $code_err_b"
 echo "boost = $boost"
+echo "acquire_lock_us = $(figure lock_us "$run/acquire.txt")"
 echo "model_bits = $(figure bits_simulated "$run/acquire.txt")"
 echo "model_cpu_s = $(figure cpu_s "$run/acquire.txt")"

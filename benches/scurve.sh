@@ -49,8 +49,11 @@ bash benches/blocks.sh "$run/blocks"
 # BLIND ACQUISITION ON THE MODEL
 model_args=(--channel channels/long.rlgc --blocks "$run/blocks" --rfac "$SIGNOFF_RFAC" --cfac "$SIGNOFF_CFAC"
             --t0-ps "$t0_ps" --tck-ps "$tck_ps")
-"$bin/gopar_model" "${model_args[@]}" --ppm 0 --seed 1 --bits 400000 > "$run/acquire.txt" 2> "$run/acquire.log" \
-  || { echo "model acquisition failed (see $run/acquire.log)" >&2; exit 1; }
+# As in the lane bench, 46 us of acquisition and the codes held while LOCKED held.
+acquire_status=0
+"$bin/gopar_model" "${model_args[@]}" --ppm 0 --seed 1 --bits 736000 > "$run/acquire.txt" 2> "$run/acquire.log" \
+  || acquire_status=$?
+(( acquire_status == 0 )) || { echo "LOCKED never held in the model's acquisition, or it could not run (exit $acquire_status, see $run/acquire.log)" >&2; exit 1; }
 lock=$(figure code_data "$run/acquire.txt")
 h1=$(figure code_h1 "$run/acquire.txt")
 err_a=$(figure code_err_a "$run/acquire.txt")

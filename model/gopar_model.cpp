@@ -1,11 +1,14 @@
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <ctime>
 #include <deque>
+#include <fstream>
 #include <iostream>
 #include <map>
 #include <memory>
 #include <random>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -31,9 +34,9 @@ constexpr double mode_long_loss_db = 10.0;  // channels above this loss at 8 GHz
 constexpr int core_latency = 2;              // PI-side retiming register
 constexpr int reset_cycles = 8;              // 2 GHz cycles
 constexpr long preamble_bits = 127;
-constexpr double lock_phase_codes = 4;
-constexpr int lock_h1_lsb = 2;
+constexpr double lock_hold_us = 5;
 constexpr long flip_spacing_bits = 1000;
+constexpr int state_locked = 3;
 
 struct Codes {
     int data = 0;
@@ -52,6 +55,10 @@ struct Record {
     int err_a;
     int err_b;
     int freq_word;
+    int state;
+    bool locked;
+    bool prbs_locked;
+    std::uint32_t prbs_errors;
 };
 
 void print(const char* name, double value)
@@ -75,12 +82,6 @@ double circular_mean(const std::vector<double>& values, double period)
     const double angle = std::atan2(y, x);
     const double mean = angle / (2 * M_PI) * period;
     return mean < 0 ? mean + period : mean;
-}
-
-double circular_distance(double a, double b, double period)
-{
-    const double d = std::fmod(std::abs(a - b), period);
-    return std::min(d, period - d);
 }
 
 std::vector<int> parse_list(const std::string& text, std::size_t count, const char* option)
@@ -126,6 +127,22 @@ std::vector<double> parse_numbers(const std::string& text, std::size_t count, co
     return values;
 }
 
+unsigned long parse_hex(const std::string& word, const std::string& what)
+{
+    const std::string digits = word.rfind("0x", 0) == 0 || word.rfind("0X", 0) == 0 ? word.substr(2) : word;
+    std::size_t used = 0;
+    unsigned long value = 0;
+    try {
+        if (!digits.empty() && std::isxdigit(static_cast<unsigned char>(digits[0])))
+            value = std::stoul(digits, &used, 16);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (digits.empty() || used != digits.size())
+        throw std::invalid_argument(what + " is not hexadecimal: '" + word + "'");
+    return value;
+}
+
 void check_code(int code, int low, int high, const char* what)
 {
     if (code < low || code > high)
@@ -145,6 +162,143 @@ Codes read_codes(const Vgopar_dig& top)
 {
     return {top.code_data & 127, top.code_edge & 127, signed_code(top.code_h1), signed_code(top.code_err_a),
             signed_code(top.code_err_b)};
+}
+
+// LOGIC CLOCK AND APB
+constexpr unsigned reg_ctrl = 0x00;
+constexpr unsigned reg_boost = 0x04;
+constexpr unsigned reg_prbs_ctrl = 0x34;
+
+// One 2 GHz cycle of the logic, which tells whether its own core clock rose in it
+bool clock_2g(Vgopar_dig& top)
+{
+    const bool before = top.clk_core;
+    top.clk2g = 1;
+    top.eval();
+    const bool rose = !before && top.clk_core;
+    top.clk2g = 0;
+    top.eval();
+    return rose;
+}
+
+void hold_reset(Vgopar_dig& top, int code_start)
+{
+    top.clk2g = 0;
+    top.rst_n = 0;
+    top.data_in = 0;
+    top.edge_in = 0;
+    top.err_in = 0;
+    top.psel = 0;
+    top.penable = 0;
+    top.pwrite = 0;
+    top.paddr = 0;
+    top.pwdata = 0;
+    top.code_start = static_cast<std::uint8_t>(code_start);
+
+    // Verilator starts every flop at 0 and sees no edge on a reset that starts low, so reset is
+    // first released for a few clk2g cycles and then asserted, which gives each asynchronous reset
+    // its falling edge.
+    top.rst_n = 1;
+    for (int cycle = 0; cycle < 4; ++cycle)
+        clock_2g(top);
+    top.rst_n = 0;
+    top.eval();
+}
+
+struct ApbAccess {
+    double time_us;
+    std::string time_text;  // as given, echoed in the result line
+    bool write;
+    unsigned address;
+    std::uint32_t data;
+    bool own;               // the model's own set-up, which must not fail
+};
+
+// APB master on the core clock. An access starts at the first core edge at or after its time,
+// its setup and access phases take the next two edges, and the next access may follow at once.
+class Apb {
+public:
+    void add(const ApbAccess& access) { queue_.push_back(access); }
+    bool idle() const { return queue_.empty() && !busy_; }
+    bool own_done() const { return queue_.empty() || !queue_.front().own; }
+
+    void step(Vgopar_dig& top, double now_us)
+    {
+        if (busy_ && top.penable) {
+            finish(top, now_us);
+            top.psel = 0;
+            top.penable = 0;
+            busy_ = false;
+        } else if (busy_) {
+            top.penable = 1;
+            return;
+        }
+        if (queue_.empty() || queue_.front().time_us > now_us)
+            return;
+        const ApbAccess& next = queue_.front();
+        top.psel = 1;
+        top.penable = 0;
+        top.pwrite = next.write;
+        top.paddr = static_cast<std::uint8_t>(next.address);
+        top.pwdata = next.write ? next.data : 0;
+        busy_ = true;
+    }
+
+private:
+    void finish(const Vgopar_dig& top, double now_us)
+    {
+        const ApbAccess done = queue_.front();
+        queue_.pop_front();
+        if (done.own && top.pslverr)
+            throw std::runtime_error("the logic refused the model's write to register " + std::to_string(done.address));
+        if (done.own)
+            return;
+        std::printf("apb_%s %s 0x%02x 0x%08x %d\n", done.write ? "write" : "read", done.time_text.c_str(), done.address,
+                    done.write ? done.data : top.prdata, top.pslverr ? 1 : 0);
+        std::fprintf(stderr, "APB %s at 0x%02x done at %.4f us\n", done.write ? "write" : "read", done.address, now_us);
+    }
+
+    std::deque<ApbAccess> queue_;
+    bool busy_ = false;
+};
+
+// Lines 'TIME_US write ADDR DATA' and 'TIME_US read ADDR', hexadecimal, in time order
+std::vector<ApbAccess> read_apb(const std::string& path, double run_us)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error("cannot open " + path);
+    std::vector<ApbAccess> accesses;
+    std::string line;
+    for (int number = 1; std::getline(in, line); ++number) {
+        std::istringstream words(line);
+        std::vector<std::string> fields;
+        for (std::string word; words >> word;)
+            fields.push_back(word);
+        if (fields.empty() || fields[0][0] == '#')
+            continue;
+        const std::string where = path + ":" + std::to_string(number) + ": ";
+        const bool write = fields.size() > 1 && fields[1] == "write";
+        if (fields.size() != (write ? 4u : 3u) || (!write && fields[1] != "read"))
+            throw std::invalid_argument(where + "expected 'TIME_US write ADDR DATA' or 'TIME_US read ADDR'");
+        ApbAccess access{parse_numbers(fields[0], 1, "apb")[0], fields[0], write, 0, 0, false};
+        if (!(access.time_us >= 0 && access.time_us < run_us))
+            throw std::invalid_argument(where + "time outside the run (0 to " + std::to_string(run_us) + " us)");
+        if (!accesses.empty() && access.time_us < accesses.back().time_us)
+            throw std::invalid_argument(where + "times must not go back");
+        const unsigned long address = parse_hex(fields[2], where + "address");
+        if (address > 0xff)
+            throw std::invalid_argument(where + "address beyond 8 bits");
+        access.address = static_cast<unsigned>(address);
+        if (write) {
+            const unsigned long data = parse_hex(fields[3], where + "data");
+            if (data > 0xffffffffUL)
+                throw std::invalid_argument(where + "data beyond 32 bits");
+            access.data = static_cast<std::uint32_t>(data);
+        }
+        accesses.push_back(access);
+    }
+    return accesses;
 }
 
 // LINK
@@ -324,23 +478,19 @@ int run(int argc, char** argv)
     const int code_start = static_cast<int>(start_draw() % 128);
     auto context = std::make_unique<VerilatedContext>();
     auto top = std::make_unique<Vgopar_dig>(context.get());
-    top->clk2g = 0;
-    top->clk_core = 0;
-    top->rst_n = 0;
-    top->data_in = 0;
-    top->edge_in = 0;
-    top->err_in = 0;
-    top->mode_long = mode_long;
-    top->code_start = static_cast<std::uint8_t>(code_start);
-    top->eval();
+    hold_reset(*top, code_start);
 
+    // The mode, a given boost and the PRBS pattern are written after reset release, and the link
+    // starts at the boost that will then be in force.
+    Apb apb;
+    apb.add({0, "0", true, reg_ctrl, mode_long ? 1u : 0u, true});
     int boost = top->ctle_boost;
-    const bool boost_forced = options.has("boost");
-    if (boost_forced) {
+    if (options.has("boost")) {
         const long chosen = options.integer("boost");
         if (chosen < 0 || chosen > 3)
             throw std::invalid_argument("--boost must lie in 0 to 3");
         boost = static_cast<int>(chosen);
+        apb.add({0, "0", true, reg_boost, static_cast<std::uint32_t>(boost | boost << 8), true});
     }
 
     Pattern pattern = prbs7_pattern;
@@ -350,6 +500,8 @@ int run(int argc, char** argv)
             throw std::invalid_argument("--pattern must be prbs7 or prbs31");
         pattern = name == "prbs31" ? prbs31_pattern : prbs7_pattern;
     }
+    if (pattern.order == 31)
+        apb.add({0, "0", true, reg_prbs_ctrl, 1u, true});
 
     // RESET RELEASE
     // Stimulus and trace times count from reset release, the last even instant of cycle
@@ -403,6 +555,9 @@ int run(int argc, char** argv)
             events.flipped.push_back(first + k * flip_spacing_bits);
     }
     const Victim victim = make_victim(pattern, symbol_count, events);
+    if (options.has("apb"))
+        for (const ApbAccess& access : read_apb(options.text("apb"), run_us))
+            apb.add(access);
 
     Link link;
     build_link(link, description, blocks.ctle[static_cast<std::size_t>(boost)],
@@ -531,13 +686,18 @@ int run(int argc, char** argv)
     std::normal_distribution<double> jitter(0, rj_ui_rms * ui_ps);
     const double err_offset_v[2] = {err_offsets_mv[0] * 1e-3, err_offsets_mv[1] * 1e-3};
 
-    std::FILE* trace = nullptr;
-    if (options.has("trace")) {
-        trace = std::fopen(options.text("trace").c_str(), "w");
-        if (!trace)
-            throw std::runtime_error("cannot write " + options.text("trace"));
-        std::fprintf(trace, "# time_us code_data code_h1 freq_word\n");
-    }
+    auto open_output = [&](const char* name, const char* header) -> std::FILE* {
+        if (!options.has(name))
+            return nullptr;
+        std::FILE* file = std::fopen(options.text(name).c_str(), "w");
+        if (!file)
+            throw std::runtime_error("cannot write " + options.text(name));
+        std::fprintf(file, "%s\n", header);
+        return file;
+    };
+    std::FILE* trace =
+        open_output("trace", "# time_us code_data code_h1 freq_word state locked prbs_locked prbs_errors");
+    std::FILE* states = open_output("states", "# time_us state");
 
     Codes applied = read_codes(*top);
     std::deque<Codes> pending;
@@ -608,24 +768,19 @@ int run(int argc, char** argv)
             top->rst_n = 1;
             released = true;
         }
-        const bool core_edge = cycle % 4 == 0;
-        top->clk2g = 1;
+        const bool core_edge = clock_2g(*top);
+        const double time_us = (last_even_ps - release_ps) * 1e-6;
         if (core_edge)
-            top->clk_core = 1;
-        else if (cycle % 4 == 2)
-            top->clk_core = 0;
-        top->eval();
-        top->clk2g = 0;
-        top->eval();
+            apb.step(*top, time_us);
 
         // BOOST CHANGES
         // A new boost takes effect from the next instant sampled, with the link rebuilt around the
-        // same sent bits.
-        if (!boost_forced && top->ctle_boost != boost) {
+        // same sent bits. The boost before the model's own register writes land is not followed.
+        if (apb.own_done() && top->ctle_boost != boost) {
             boost = top->ctle_boost;
             build_link(link, description, blocks.ctle[static_cast<std::size_t>(boost)],
                        blocks.ctle_saturation_v[static_cast<std::size_t>(boost)], rfac, cfac, t0_ps, victim);
-            std::fprintf(stderr, "CTLE boost %d from %.4f us\n", boost, (last_even_ps - release_ps) * 1e-6);
+            std::fprintf(stderr, "CTLE boost %d from %.4f us\n", boost, time_us);
         }
 
         // CODES AFTER RETIMING
@@ -637,52 +792,70 @@ int run(int argc, char** argv)
                 pending.pop_front();
             }
             if (released) {
-                const double time_us = (last_even_ps - release_ps) * 1e-6;
                 const int freq = static_cast<std::int16_t>(top->freq_word);
+                const int state = top->state;
+                if (states && (records.empty() || records.back().state != state))
+                    std::fprintf(states, "%.5f %d\n", time_us, state);
                 records.push_back({time_us, phase_codes(link, last_even_ps), now.data, now.edge, now.h1, now.err_a,
-                                   now.err_b, freq});
+                                   now.err_b, freq, state, top->locked != 0, top->prbs_locked != 0, top->prbs_errors});
                 if (trace)
-                    std::fprintf(trace, "%.5f %d %d %d\n", time_us, now.data, now.h1, freq);
+                    std::fprintf(trace, "%.5f %d %d %d %d %d %d %u\n", time_us, now.data, now.h1, freq, state,
+                                 top->locked, top->prbs_locked, top->prbs_errors);
             }
         }
     }
-    if (trace && std::fclose(trace) != 0)
-        throw std::runtime_error("cannot write " + options.text("trace"));
+    for (auto [file, name] : {std::pair{trace, "trace"}, std::pair{states, "states"}})
+        if (file && std::fclose(file) != 0)
+            throw std::runtime_error("cannot write " + options.text(name));
     if (records.size() < 20)
         throw std::runtime_error("run too short to judge: give more --bits");
+    if (!apb.idle())
+        throw std::runtime_error("the run ended before every APB access was done");
+
+    // LOCK TIME
+    // Lock is the start of the stretch in which the sequencer stays LOCKED, with the PRBS checker
+    // locked and its error count still, to the end of the run. It holds only if that stretch
+    // lasts at least lock_hold_us.
+    const Record& last = records.back();
+    const double run_length_us = last.time_us;
+    std::size_t held_from = records.size();
+    while (held_from > 0) {
+        const Record& r = records[held_from - 1];
+        if (r.state != state_locked || !r.prbs_locked || r.prbs_errors != last.prbs_errors)
+            break;
+        --held_from;
+    }
+    const bool locked_held = held_from < records.size() && run_length_us - records[held_from].time_us >= lock_hold_us;
+    const double lock_us = locked_held ? records[held_from].time_us : run_length_us;
 
     // FINAL CODES
-    const std::size_t tail = records.size() - records.size() / 10;
-    std::vector<double> data_codes, edge_codes, phases;
+    // The codes are averaged over the last stretch in which the sequencer was LOCKED, or over the
+    // last 10 % of the run when it never was.
+    std::size_t final_to = records.size();
+    while (final_to > 0 && records[final_to - 1].state != state_locked)
+        --final_to;
+    std::size_t final_from = final_to;
+    while (final_from > 0 && records[final_from - 1].state == state_locked)
+        --final_from;
+    if (final_to == 0) {
+        final_from = records.size() - records.size() / 10;
+        final_to = records.size();
+        std::cerr << "gopar_model: the sequencer was never LOCKED, so the codes are the means of the last 10 % of the run\n";
+    }
+    std::vector<double> data_codes, edge_codes;
     double h1_sum = 0, err_a_sum = 0, err_b_sum = 0, freq_sum = 0;
-    for (std::size_t i = tail; i < records.size(); ++i) {
+    for (std::size_t i = final_from; i < final_to; ++i) {
         data_codes.push_back(records[i].code_data);
         edge_codes.push_back(records[i].code_edge);
-        phases.push_back(records[i].phase_codes);
         h1_sum += records[i].h1;
         err_a_sum += records[i].err_a;
         err_b_sum += records[i].err_b;
         freq_sum += records[i].freq_word;
     }
-    const double count = static_cast<double>(records.size() - tail);
+    const double count = static_cast<double>(final_to - final_from);
     const long final_data = std::lround(circular_mean(data_codes, 128)) % 128;
     const long final_edge = std::lround(circular_mean(edge_codes, 128)) % 128;
     const long final_h1 = std::lround(h1_sum / count);
-    const double final_phase = circular_mean(phases, phases_per_ui);
-
-    // LOCK TIME
-    // Lock is judged on the data instant against the sent bit grid, which is code_data at 0 ppm
-    // and still means something when an offset keeps the codes turning.
-    std::size_t settled = records.size();
-    while (settled > 0) {
-        const Record& r = records[settled - 1];
-        if (circular_distance(r.phase_codes, final_phase, phases_per_ui) > lock_phase_codes ||
-            std::abs(r.h1 - final_h1) > lock_h1_lsb)
-            break;
-        --settled;
-    }
-    const bool locked = settled < records.size() - records.size() / 5;
-    const double lock_us = !locked ? -1.0 : settled == 0 ? 0.0 : records[settled].time_us;
 
     // EYE AT THE FINAL CODES
     // A victim that sends no pattern in the window (silent or stuck) leaves no eye to print.
@@ -717,8 +890,15 @@ int run(int argc, char** argv)
     if (!events.flipped.empty())
         print("bits_flipped", static_cast<long>(events.flipped.size()));
     print("lock_us", lock_us);
-    if (!locked) {
-        std::cerr << "gopar_model: no lock, the codes still moved in the last 20 % of the run\n";
+    print("locked_held", static_cast<long>(locked_held));
+    print("run_us", run_length_us);
+    print("state", static_cast<long>(last.state));
+    print("locked", static_cast<long>(last.locked));
+    print("prbs_locked", static_cast<long>(last.prbs_locked));
+    print("prbs_errors", static_cast<long>(last.prbs_errors));
+    if (!locked_held) {
+        std::cerr << "gopar_model: LOCKED was not held for the last " << lock_hold_us
+                  << " us of the run with the PRBS checker locked and its count still\n";
         return 1;
     }
     return 0;

@@ -2,11 +2,13 @@
 #include <complex>
 #include <cstdio>
 #include <cstdlib>
+#include <cstring>
 #include <fstream>
 #include <functional>
 #include <iostream>
 #include <map>
 #include <random>
+#include <set>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -447,10 +449,23 @@ void test_stimulus_refusals(const std::string& model, const std::string& cases, 
 {
     const std::string base = "--channel " + channels + "/short.rlgc --blocks " + cases +
                              "/model_blocks --rfac 1 --cfac 1 --t0-ps 100 --tck-ps 50 --bits 20000";
+    const char* apb_files[][2] = {{"no_data", "0.5 write 0x34\n"},
+                                  {"not_hex", "0.5 read 0x3g\n"},
+                                  {"past_run", "2 read 0x40\n"},
+                                  {"back", "0.6 read 0x40\n0.5 read 0x40\n"},
+                                  {"unknown", "0.5 poke 0x40 0x1\n"}};
+    for (const auto& file : apb_files)
+        write_file(scratch + "/" + file[0] + ".apb", file[1]);
+    const std::string apb = " --apb " + scratch + "/";
     const struct {
         const char* name;
-        const char* arguments;
+        std::string arguments;
     } refusals[] = {
+        {"an APB line without data", apb + "no_data.apb"},
+        {"an APB address that is not hexadecimal", apb + "not_hex.apb"},
+        {"an APB time past the run", apb + "past_run.apb"},
+        {"APB times that go back", apb + "back.apb"},
+        {"an unknown APB access", apb + "unknown.apb"},
         {"a garbled transmitter start", " --tx-start-us 1us"},
         {"a transmitter start past the run", " --tx-start-us 2"},
         {"a negative stuck time", " --stuck-us -0.1"},
@@ -469,6 +484,72 @@ void test_stimulus_refusals(const std::string& model, const std::string& cases, 
         const Run run = run_model(model, base + refusal.arguments, scratch + "/refusal" + std::to_string(index++) + ".log");
         check(run.status == 2 && run.figures.empty(), std::string("refuses ") + refusal.name, format("exit %.0f", run.status));
     }
+}
+
+
+// STIMULI WITH KNOWN ANSWERS
+// Flipped bits after lock, with the checker's count cleared through the registers first, must
+// count exactly once each. A silent victim must never get past signal detect.
+void test_stimuli(const std::string& model, const std::string& cases, const std::string& channels,
+                  const std::string& scratch)
+{
+    const std::string base = "--channel " + channels + "/short.rlgc --blocks " + cases +
+                             "/model_blocks --rfac 1 --cfac 1 --ppm 200 --seed 1 --t0-ps 100 --tck-ps 50 --bits 160000";
+    const std::string apb = scratch + "/clear.apb";
+    write_file(apb, "# clear the PRBS7 count, then read it and the status\n4.0 write 0x34 0x8\n4.1 read 0x34\n"
+                    "9.0 read 0x50\n9.0 write 0x40 0x1\n");
+    const std::string log = scratch + "/flip.log";
+    std::FILE* pipe = popen((model + " " + base + " --flip-bits 7 --flip-from-us 5 --apb " + apb + " 2> " + log).c_str(), "r");
+    std::map<std::string, double> figures;
+    std::vector<std::string> apb_lines;
+    char line[512];
+    while (pipe && std::fgets(line, sizeof line, pipe)) {
+        std::istringstream words(line);
+        std::string name, equals;
+        double value = 0;
+        if (std::string(line).rfind("apb_", 0) == 0)
+            apb_lines.push_back(std::string(line, std::strlen(line) - 1));
+        else if (words >> name >> equals >> value && equals == "=")
+            figures[name] = value;
+    }
+    const int status = pipe ? pclose(pipe) : -1;
+    const bool ran = WIFEXITED(status) && figures.count("prbs_errors") && figures.count("bits_flipped") &&
+                     figures.count("state") && figures.count("locked_held");
+    check(ran && figures["state"] == 3 && figures["bits_flipped"] == 7 && figures["prbs_errors"] == 7,
+          "seven flipped bits after lock count seven checker errors",
+          ran ? format("state %.0f, %.0f errors", figures["state"], figures["prbs_errors"]) : "no figures");
+
+    // The last error lands 4.6 us before the end, so LOCKED with a still count is not held for 5 us
+    check(ran && WEXITSTATUS(status) == 1 && figures["locked_held"] == 0, "errors late in the run leave LOCKED not held",
+          ran ? format("exit %.0f", WEXITSTATUS(status)) : "no figures");
+    const std::vector<std::string> expected{"apb_write 4.0 0x34 0x00000008 0", "apb_read 4.1 0x34 0x00000000 0",
+                                            "apb_read 9.0 0x50 0x00000007 0", "apb_write 9.0 0x40 0x00000001 1"};
+    check(apb_lines == expected, "register accesses answer in order",
+          apb_lines.empty() ? "none" : apb_lines.front() + " ... " + apb_lines.back());
+
+    const std::string states = scratch + "/tx_off.states";
+    const Run silent = run_model(model, base + " --tx-off --states " + states, scratch + "/tx_off.log");
+    std::ifstream in(states);
+    std::set<int> visited;
+    std::string row;
+    int rows = 0;
+    while (std::getline(in, row)) {
+        std::istringstream words(row);
+        double time_us = 0;
+        int state = -1;
+        if (row.empty() || row[0] == '#')
+            continue;
+        if (words >> time_us >> state)
+            visited.insert(state);
+        ++rows;
+    }
+    const bool listened = visited.count(1) && visited.count(4);
+    visited.erase(0);
+    visited.erase(1);
+    visited.erase(4);
+    check(silent.status == 1 && has(silent, "locked_held") && silent.figures.at("locked_held") == 0 && listened &&
+              visited.empty() && silent.figures.at("lock_us") == silent.figures.at("run_us"),
+          "a silent victim stays in reset, signal detect and no signal", format("%.0f state changes", rows));
 }
 
 }  // namespace
@@ -498,6 +579,7 @@ int main(int argc, char** argv)
         test_scurve(model, cases, scratch);
         test_acquire(model, cases, channels, scratch);
         test_stimulus_refusals(model, cases, channels, scratch);
+        test_stimuli(model, cases, channels, scratch);
     } catch (const std::exception& error) {
         check(false, "tests ran to the end", error.what());
     }

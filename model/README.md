@@ -65,34 +65,62 @@ seeded from `--seed`, so a run repeats exactly.
 ```
 gopar_model [acquire] --channel FILE --blocks DIR --rfac R --cfac C --ppm P --seed S --bits N
             --t0-ps T0 --tck-ps TC [--boost B] [--mode short|long] [--pattern prbs7|prbs31]
-            [--err-offsets A,B] [--trace FILE] [--tx-off | --tx-start-us T] [--stuck-us T]
-            [--flip-bits N --flip-from-us T]
+            [--err-offsets A,B] [--trace FILE] [--states FILE] [--apb FILE]
+            [--tx-off | --tx-start-us T] [--stuck-us T] [--flip-bits N --flip-from-us T]
 gopar_model eval --codes DATA,H1,ERR_A,ERR_B (same channel, block and timing options)
 gopar_model scurve --codes DATA,H1,ERR_A,ERR_B --sweep FIRST,LAST,STEP --from-ps F --samples N (same options)
 ```
 
 `--eval` works in place of the leading word. The mode defaults to long when the channel loses more
-than 10 dB at 8 GHz, and the boost defaults to the logic's `ctle_boost` for that mode. `eval` runs
-with no logic, noise or jitter and takes the edge code as DATA + 32. Any missing or garbled table
-or option stops the run with a message and a non-zero exit.
+than 10 dB at 8 GHz. Acquisition writes the mode (`CTRL`), the PRBS checker's pattern
+(`PRBS_CTRL`, PRBS31 for `--pattern prbs31`) and any `--boost` (both fields of `BOOST`) through
+the APB after reset release, and a refused write stops the run. `eval` and `scurve` run with no
+logic, noise or jitter, take the edge code as DATA + 32 and use `--boost` or else the logic's
+reset boost. Any missing or garbled table or option stops the run with a message and a non-zero
+exit.
 
 Acquisition prints these figures as `name = value`.
 
 | name | meaning |
 |---|---|
-| `code_data`, `code_edge` | circular mean of the last 10 % of core cycles, rounded |
-| `code_h1`, `code_err_a`, `code_err_b` | mean of the last 10 %, rounded, signed |
-| `boost`, `mode_long`, `code_start` | CTLE boost, logic mode and the seeded start code |
-| `freq_ppm` | receiver clock offset taken up by the frequency word over the last 10 % |
+| `lock_us` | time after reset release at which the sequencer entered LOCKED and from which it stayed there, with the PRBS checker locked and its error count still, to the end of the run; the run length when that is not held |
+| `locked_held` | 1 when that stretch lasts at least 5 µs, else 0 |
+| `run_us` | run length after reset release (the last core edge) |
+| `state`, `locked`, `prbs_locked`, `prbs_errors` | the logic's outputs at the end of the run |
+| `code_data`, `code_edge` | circular mean over the last stretch in which the sequencer was LOCKED, rounded |
+| `code_h1`, `code_err_a`, `code_err_b` | mean over the same stretch, rounded, signed |
+| `boost`, `mode_long`, `code_start` | CTLE boost at the end, logic mode and the seeded start code |
+| `freq_ppm` | receiver clock offset taken up by the frequency word over the same stretch |
 | `bits_simulated`, `cpu_s` | bits run and CPU seconds, setup included |
 | `noise_mv_rms`, `rj_ui_rms` | noise and jitter assumed |
 | `eye_inner_mv` | inner eye over the last 20 %, noise-free at the codes in force, thresholds ±DAC(code_h1) |
 | `bit_errors`, `bits_checked`, `bit_slips` | decisions against the sent bits over the last 20 % |
-| `lock_us` | time after reset release from which the data instant stays within ±4 codes of its final mean and code_h1 within ±2 LSB |
 
-Lock is judged on the data instant against the sent bit grid. At 0 ppm this follows `code_data`
-through the PI table, and at an offset it stays still while the codes keep turning. A run whose
-instant or h1 still moves in its last 20 % prints `lock_us = -1` and exits with 1.
+A run whose sequencer was never LOCKED takes its codes from the last 10 % of the run instead and
+says so on stderr. At a frequency offset the data code keeps turning, so its mean only means
+something at 0 ppm, which is how the lane bench runs.
+
+The exit status tells a run that ran from one that could not.
+
+| status | meaning |
+|---|---|
+| 0 | the run held LOCKED as above |
+| 1 | the run ran to its end without holding LOCKED, and printed every figure |
+| 2 | the run could not run (a garbled option, table or APB file, a refused write), and printed nothing to rely on |
+
+`--trace FILE` writes one line per core cycle after reset release with the columns `time_us
+code_data code_h1 freq_word state locked prbs_locked prbs_errors`. `--states FILE` writes
+`time_us state` for the state after reset release and for each change. States use the logic's
+encoding (0 RESET, 1 SIGNAL_DETECT, 2 ACQUIRE, 3 LOCKED, 4 FAIL_NOSIGNAL, 5 FAIL_NOLOCK).
+
+`--apb FILE` takes lines `TIME_US write ADDR DATA` and `TIME_US read ADDR`, with ADDR and DATA in
+hexadecimal and times that do not go back (`#` starts a comment). Each access starts at the first
+core edge at or after its time, and accesses that fall together follow one another. A read prints
+`apb_read TIME_US ADDR DATA PSLVERR` and a write `apb_write TIME_US ADDR DATA PSLVERR`, with TIME_US
+as written in the file. A run that ends with an access not yet done fails.
+
+Verilator starts every flop at 0 and would see no edge on a reset that starts low, so the model
+runs `clk2g` for four cycles with reset released and then asserts it, before the run proper.
 
 `eval` prints `eye_inner_mv`, `eye_pos_mv` and `eye_neg_mv` over the bits after a preamble of 127,
 from the noise-free CTLE output at the fixed codes. Its stderr gives the main, pre and h1 cursors
@@ -143,7 +171,7 @@ instead.
 - Acquisition on the long channel at 0 ppm from seeds 1 and 2 reaches the same phase within ±4
   codes with an open eye. Codes 64 apart count as the same phase, since they swap the even and odd
   slices.
-- Error-slicer offsets of +15 and −15 mV still lock within 40 µs.
+- Error-slicer offsets of +15 and −15 mV still hold LOCKED from within 40 µs.
 - `scurve` over the lossless pair votes only early 4 and 8 codes before code 24, where the edge
   instants sit on the crossings, and only late 4 and 8 codes after it. It refuses a frequency offset
   and a backward sweep.
@@ -151,6 +179,14 @@ instead.
   an offset, the compressed path at a level of 1 kV matches the linear victim pulse within
   0.5 mV, and `eval` with a level of 0.4 V gives 0.4·tanh(p/0.4) of the pad level p.
 - Each stimulus option is refused when garbled, out of the run or in conflict, with exit status 2.
+- On the short channel at +200 ppm, seven bits flipped from 5 µs after the PRBS7 count was cleared
+  through `PRBS_CTRL` at 4 µs count exactly seven checker errors, with the sequencer LOCKED. The
+  last error falls 4.6 µs before the end, so the run exits 1 with `locked_held = 0`. The APB
+  accesses of that run answer in order, with `pslverr` on a write to `STATUS`.
+- A silent victim (`--tx-off`) visits only RESET, SIGNAL_DETECT and FAIL_NOSIGNAL and scores its
+  run length.
+- An APB line without data, with an address that is not hexadecimal, past the run, out of time
+  order or with an unknown access is refused.
 - A garbled DAC line, a PI table short of a row, a slicer table without its offset or with a single
   aperture, a noise value with a unit, a short CTLE row, a dc transfer that folds back, carries a
   unit or spans less than ±0.3 V, and an unknown option each fail.
