@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cctype>
 #include <cmath>
 #include <cstdio>
@@ -22,6 +23,7 @@
 #include "../meas/votes.hpp"
 #include "blocks.hpp"
 #include "link.hpp"
+#include "margin.hpp"
 
 using namespace gopar::model;
 namespace channel = gopar::channel;
@@ -36,6 +38,7 @@ constexpr int reset_cycles = 8;              // 2 GHz cycles
 constexpr long preamble_bits = 127;
 constexpr double lock_hold_us = 5;
 constexpr long flip_spacing_bits = 1000;
+constexpr long margin_window_bits = 2047;
 constexpr int state_locked = 3;
 
 struct Codes {
@@ -418,7 +421,7 @@ int run(int argc, char** argv)
     const meas::Options options(static_cast<int>(rest.size()), rest.data(),
                                 {"channel", "blocks", "rfac", "cfac", "ppm", "seed", "bits", "t0-ps", "tck-ps", "boost",
                                  "trace", "codes", "err-offsets", "mode", "sweep", "from-ps", "samples", "pattern", "tx-start-us",
-                                 "stuck-us", "flip-bits", "flip-from-us", "apb", "states"},
+                                 "stuck-us", "flip-bits", "flip-from-us", "apb", "states", "bathtub"},
                                 {"eval", "tx-off"});
     eval = eval || options.flag("eval");
     const std::clock_t started = std::clock();
@@ -451,7 +454,7 @@ int run(int argc, char** argv)
     if (!fixed_codes && options.has("codes"))
         throw std::invalid_argument("--codes belongs to eval and scurve");
     for (const char* name : {"err-offsets", "trace", "tx-start-us", "stuck-us", "flip-bits", "flip-from-us", "apb",
-                             "states"})
+                             "states", "bathtub"})
         if (fixed_codes && options.has(name))
             throw std::invalid_argument(std::string("--") + name + " belongs to acquire");
     if (fixed_codes && options.flag("tx-off"))
@@ -863,6 +866,112 @@ int run(int argc, char** argv)
     const bool has_eye = both_sub_eyes(eye_bits);
     const auto eye = has_eye ? meas::inner_eye(eye_y, eye_bits, thr, -thr) : meas::EyeResult{};
 
+    // TIMING MARGIN
+    // Both data instants of every core cycle in the last 20 % go into the dither. The odd one
+    // follows the even one by the PI table's gap at the code in force, which was read one core
+    // edge before the retiming latency.
+    std::vector<double> instants_codes;
+    for (std::size_t i = std::max<std::size_t>(records.size() - records.size() / 5, core_latency + 1); i < records.size(); ++i) {
+        const Record& in_force = records[i - core_latency - 1];
+        const ClockInstants at = clock_instants(blocks, in_force.code_data, in_force.code_edge);
+        const double odd_gap_ps = std::fmod(at.ckdb_ps - at.ckd_ps + clock_period_ps, clock_period_ps);
+        const double odd_codes = records[i].phase_codes + (odd_gap_ps - ui_ps) / ui_ps * phases_per_ui;
+        instants_codes.push_back(records[i].phase_codes);
+        instants_codes.push_back(odd_codes - phases_per_ui * std::floor(odd_codes / phases_per_ui));
+    }
+    const Dither dither = dither_histogram(instants_codes);
+    const JitterKernel kernel = jitter_kernel(dither, rj_ui_rms);
+
+    // One PRBS7 period from the eye window, each bit sampled at the mean phase plus an offset. A
+    // PRBS31 victim gives a window of about 2047 bits instead, ended where its last bit equals the
+    // bit before its first, because the view takes the last bit as the first one's predecessor.
+    const long pattern_from = bits - bits / 5;
+    long window_bits = victim.period_bits;
+    if (window_bits == 0) {
+        window_bits = margin_window_bits;
+        while (window_bits < margin_window_bits + 64 &&
+               victim.bits[static_cast<std::size_t>(pattern_from + window_bits - 1)] !=
+                   victim.bits[static_cast<std::size_t>(pattern_from - 1)])
+            ++window_bits;
+    }
+    const double centre_ui = dither.mean_codes / phases_per_ui - (dither.mean_codes >= phases_per_ui / 2 ? 1 : 0);
+    const double grid_ps = link.victim->start_ps() + (link.victim_table.peak_ui + centre_ui) * ui_ps;
+    auto instant_ps = [&](std::size_t k, double offset_ui) {
+        return grid_ps + (static_cast<double>(pattern_from) + static_cast<double>(k) + offset_ui) * ui_ps;
+    };
+    SlicerView view;
+    for (long k = 0; k < window_bits; ++k)
+        view.bits.push_back(victim.bits[static_cast<std::size_t>(pattern_from + k)]);
+    const bool has_margin = std::all_of(view.bits.begin(), view.bits.end(), [](int bit) { return bit >= 0; });
+
+    // The bathtub reads every bit at each offset in turn, which would refill a convolved victim's
+    // moving window at every offset, so its CTLE output is tabulated once on the phase grid over the
+    // window. Linear reads of the table equal the stream's own.
+    const double step_ps = ui_ps / phases_per_ui;
+    const double table_from_ps =
+        link.victim->start_ps() + step_ps * std::floor((instant_ps(0, -1.5) - link.victim->start_ps()) / step_ps);
+    std::vector<double> victim_table;
+    if (has_margin && victim.period_bits == 0)
+        for (double t = table_from_ps; t <= instant_ps(static_cast<std::size_t>(window_bits), 1.5); t += step_ps)
+            victim_table.push_back(link.compressed->at(t));
+    view.victim_v = [&](std::size_t k, double offset_ui) {
+        const double t_ps = instant_ps(k, offset_ui);
+        if (victim_table.empty())
+            return link.compressed->at(t_ps);
+        const double position = (t_ps - table_from_ps) / step_ps;
+        const auto below = static_cast<std::size_t>(position);
+        if (position < 0 || below + 1 >= victim_table.size())
+            throw std::out_of_range("margin read outside its victim table");
+        return victim_table[below] + (position - static_cast<double>(below)) * (victim_table[below + 1] - victim_table[below]);
+    };
+    view.crosstalk_v = [&](double offset_ui) {
+        std::vector<double> cursors;
+        const double t_ps = instant_ps(0, offset_ui);
+        for (const auto& aggressor : link.aggressor) {
+            const double position = (t_ps - aggressor->start_ps()) / ui_ps;
+            const PulseTable& table = aggressor->table();
+            for (int tap = table.first_tap; tap < table.first_tap + table.taps; ++tap)
+                cursors.push_back(tx_swing_v * table.value(position - std::floor(position) + tap));
+        }
+        return cursors;
+    };
+    view.h1_v = thr;
+    view.offset_v = offset_v;
+    view.noise_v_rms = blocks.noise_mv_rms * 1e-3;
+
+    // Nominal thresholds, then both data thresholds moved by the largest offset the slicer row allows
+    const double shifts_mv[3] = {0, 15, -15};
+    std::vector<Bathtub> tubs;
+    std::vector<Margin> margins;
+    for (double shift_mv : shifts_mv) {
+        if (!has_margin)
+            break;
+        tubs.push_back(bathtub(view, shift_mv * 1e-3, kernel));
+        margins.push_back(bathtub_margin(tubs.back(), margin_target_ber));
+    }
+    const std::size_t worst = has_margin ? 1 + worst_margin({margins[1], margins[2]}) : 0;
+    if (!has_margin && options.has("bathtub"))
+        throw std::runtime_error("no bathtub to write, the victim sent no pattern in the eye window");
+
+    if (options.has("bathtub")) {
+        std::FILE* out = std::fopen(options.text("bathtub").c_str(), "w");
+        if (!out)
+            throw std::runtime_error("cannot write " + options.text("bathtub"));
+        std::fprintf(out, "# bathtub offset_ui log10_ber_nominal log10_ber_plus_15mv log10_ber_minus_15mv\n");
+        for (std::size_t i = 0; i < tubs[0].offset_ui.size(); ++i)
+            std::fprintf(out, "bathtub %.6f %.4f %.4f %.4f\n", tubs[0].offset_ui[i],
+                         std::log10(std::max(tubs[0].ber[i], margin_floor_ber)),
+                         std::log10(std::max(tubs[1].ber[i], margin_floor_ber)),
+                         std::log10(std::max(tubs[2].ber[i], margin_floor_ber)));
+        std::fprintf(out, "# dither offset_codes fraction (mean %.4f codes)\n", dither.mean_codes);
+        for (std::size_t i = 0; i < dither.fraction.size(); ++i)
+            std::fprintf(out, "dither %.3f %.6f\n",
+                         (dither.first_step + static_cast<double>(i)) * phases_per_ui / margin_steps_per_ui,
+                         dither.fraction[i]);
+        if (std::fclose(out) != 0)
+            throw std::runtime_error("cannot write " + options.text("bathtub"));
+    }
+
     // freq_word is 2^-13 code per core cycle of 32 UI, and a positive word turns the PI later,
     // which tracks a receiver clock that runs fast
     const double freq_ppm = -freq_sum / count / 8192.0 / (32 * phases_per_ui) * 1e6;
@@ -890,6 +999,16 @@ int run(int argc, char** argv)
     if (!events.flipped.empty())
         print("bits_flipped", static_cast<long>(events.flipped.size()));
     print("lock_us", lock_us);
+    if (has_margin) {
+        print("margin_ui", margins[worst].margin_ui);
+        print("margin_early_ui", margins[worst].early_ui);
+        print("margin_late_ui", margins[worst].late_ui);
+        print("margin_shift_mv", shifts_mv[worst]);
+        print("margin_nominal_ui", margins[0].margin_ui);
+        print("ber_estimate", std::max(margins[0].ber_centre, margin_floor_ber));
+        print("margin_bits", window_bits);
+    }
+    print("dither_codes_pp", dither.span_codes());
     print("locked_held", static_cast<long>(locked_held));
     print("run_us", run_length_us);
     print("state", static_cast<long>(last.state));
