@@ -24,11 +24,13 @@ bash benches/blocks.sh "$blocks"
 # ACQUISITION RUNS
 # Each run's exit status goes to a file of its own: 0 held LOCKED, 1 ran without holding it, and
 # anything else means that the run could not run, which fails the bench.
+# No row reads the short channel's margin, whose bathtub costs about 25 CPU s a run, so it is left out.
 one_run() {
-  local channel=$1 ppm=$2 seed=$3 name=$1_$2_$3 status=0
+  local channel=$1 ppm=$2 seed=$3 name=$1_$2_$3 status=0 extra=()
+  [[ $channel == short ]] && extra=(--no-margin)
   "$bin/gopar_model" --channel "channels/$channel.rlgc" --blocks "$blocks" --rfac "$SIGNOFF_RFAC" \
     --cfac "$SIGNOFF_CFAC" --t0-ps 100 --tck-ps 50 --ppm "$ppm" --seed "$seed" --bits "$bits" --pattern prbs31 \
-    > "$runs/$name.txt" 2> "$runs/$name.log" || status=$?
+    "${extra[@]}" > "$runs/$name.txt" 2> "$runs/$name.log" || status=$?
   echo "$status" > "$runs/$name.status"
 }
 

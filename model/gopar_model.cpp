@@ -422,7 +422,7 @@ int run(int argc, char** argv)
                                 {"channel", "blocks", "rfac", "cfac", "ppm", "seed", "bits", "t0-ps", "tck-ps", "boost",
                                  "trace", "codes", "err-offsets", "mode", "sweep", "from-ps", "samples", "pattern", "tx-start-us",
                                  "stuck-us", "flip-bits", "flip-from-us", "apb", "states", "bathtub"},
-                                {"eval", "tx-off"});
+                                {"eval", "tx-off", "no-margin"});
     eval = eval || options.flag("eval");
     const std::clock_t started = std::clock();
 
@@ -457,8 +457,11 @@ int run(int argc, char** argv)
                              "states", "bathtub"})
         if (fixed_codes && options.has(name))
             throw std::invalid_argument(std::string("--") + name + " belongs to acquire");
-    if (fixed_codes && options.flag("tx-off"))
-        throw std::invalid_argument("--tx-off belongs to acquire");
+    for (const char* name : {"tx-off", "no-margin"})
+        if (fixed_codes && options.flag(name))
+            throw std::invalid_argument(std::string("--") + name + " belongs to acquire");
+    if (options.flag("no-margin") && options.has("bathtub"))
+        throw std::invalid_argument("--bathtub needs the margin that --no-margin leaves out");
     if (scurve != (options.has("sweep") && options.has("from-ps") && options.has("samples")) ||
         (!scurve && (options.has("sweep") || options.has("from-ps") || options.has("samples"))))
         throw std::invalid_argument("scurve needs --sweep, --from-ps and --samples, which belong to it alone");
@@ -902,7 +905,8 @@ int run(int argc, char** argv)
     SlicerView view;
     for (long k = 0; k < window_bits; ++k)
         view.bits.push_back(victim.bits[static_cast<std::size_t>(pattern_from + k)]);
-    const bool has_margin = std::all_of(view.bits.begin(), view.bits.end(), [](int bit) { return bit >= 0; });
+    const bool has_margin = !options.flag("no-margin") &&
+                            std::all_of(view.bits.begin(), view.bits.end(), [](int bit) { return bit >= 0; });
 
     // The bathtub reads every bit at each offset in turn, which would refill a convolved victim's
     // moving window at every offset, so its CTLE output is tabulated once on the phase grid over the

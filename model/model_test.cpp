@@ -479,6 +479,8 @@ void test_stimulus_refusals(const std::string& model, const std::string& cases, 
         {"a transmitter stuck before it starts", " --tx-start-us 0.5 --stuck-us 0.2"},
         {"a stimulus in eval", " --eval --codes 8,0,0,0 --stuck-us 0.5"},
         {"a silent transmitter in eval", " --eval --codes 8,0,0,0 --tx-off"},
+        {"a margin left out in eval", " --eval --codes 8,0,0,0 --no-margin"},
+        {"a bathtub without its margin", " --no-margin --bathtub " + scratch + "/no_margin.txt"},
     };
     int index = 0;
     for (const auto& refusal : refusals) {

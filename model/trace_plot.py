@@ -41,9 +41,14 @@ parser = argparse.ArgumentParser()
 parser.add_argument("trace")
 parser.add_argument("out")
 parser.add_argument("--title", default="Blind acquisition on the model")
+parser.add_argument("--until-us", type=float, help="last time drawn")
 args = parser.parse_args()
 
 rows = read_trace(args.trace)
+if args.until_us is not None:
+    rows = [row for row in rows if row["time_us"] <= args.until_us]
+    if len(rows) < 2:
+        raise SystemExit(f"{args.trace}: fewer than two rows before {args.until_us} us")
 time = [row["time_us"] for row in rows]
 
 figure, (codes, h1, state) = plt.subplots(3, 1, sharex=True, figsize=(6, 4.5), dpi=110,

@@ -65,7 +65,7 @@ seeded from `--seed`, so a run repeats exactly.
 ```
 gopar_model [acquire] --channel FILE --blocks DIR --rfac R --cfac C --ppm P --seed S --bits N
             --t0-ps T0 --tck-ps TC [--boost B] [--mode short|long] [--pattern prbs7|prbs31]
-            [--err-offsets A,B] [--trace FILE] [--states FILE] [--apb FILE] [--bathtub FILE]
+            [--err-offsets A,B] [--trace FILE] [--states FILE] [--apb FILE] [--bathtub FILE | --no-margin]
             [--tx-off | --tx-start-us T] [--stuck-us T] [--flip-bits N --flip-from-us T]
 gopar_model eval --codes DATA,H1,ERR_A,ERR_B (same channel, block and timing options)
 gopar_model scurve --codes DATA,H1,ERR_A,ERR_B --sweep FIRST,LAST,STEP --from-ps F --samples N (same options)
@@ -202,7 +202,8 @@ the estimate was within 1 % of the count in the model test below, whose count al
 spread of about 5 %.
 
 A window that holds bits where the victim sends no pattern (silent or stuck) gives no margin
-lines, and `--bathtub` then fails.
+lines, and `--bathtub` then fails. `--no-margin` leaves the margin out, which saves about 25 CPU s
+on a PRBS31 run of the short channel.
 
 `--bathtub FILE` writes the bathtub and the histogram, one row each.
 
