@@ -270,27 +270,27 @@ self_test() {
 }
 
 # CASES
-# name, kind, channel, ppm, pattern, bits, APB files, further model options, all from seed 1.
-# 'limits' reads the time-outs and the pattern back at the start of the run. The closed eye and the
-# register case send PRBS7 because the model ends each run with a bathtub over one pattern period,
-# which over a 2047-bit PRBS31 window costs up to 190 CPU s when the CDR never settles.
+# name, kind, channel, ppm, bits, APB files, further model options. Every case sends PRBS31 from
+# seed 1 and leaves out the model's closing bathtub, which judges nothing here and costs up to
+# 190 CPU s on a run whose CDR never settles. 'limits' reads the time-outs and the pattern back
+# at the start of the run.
 case_list=(
-  "lock_short_plus200 lock channels/short.rlgc 200 prbs31 736000 limits"
-  "lock_short_minus200 lock channels/short.rlgc -200 prbs31 736000 limits"
-  "lock_long_plus200 lock channels/long.rlgc 200 prbs31 736000 limits"
-  "lock_long_minus200 lock channels/long.rlgc -200 prbs31 736000 limits"
-  "no_signal nosignal channels/short.rlgc 200 prbs31 192000 limits --tx-off"
-  "closed_eye nolock tests/cases/logic_closed_eye.rlgc 200 prbs7 736000 limits"
-  "late_transmitter late channels/long.rlgc -200 prbs31 816000 limits --tx-start-us 5"
-  "stuck_data stuck channels/short.rlgc -200 prbs31 768000 limits --stuck-us 41"
-  "mode_change mode channels/long.rlgc 200 prbs31 1392000 limits,logic_mode_change.apb --mode short"
-  "registers registers channels/short.rlgc 200 prbs7 160000 logic_registers.txt"
-  "flipped_bits flips channels/short.rlgc 200 prbs31 768000 limits,logic_flips.apb --flip-bits 50 --flip-from-us 42"
+  "lock_short_plus200 lock channels/short.rlgc 200 736000 limits"
+  "lock_short_minus200 lock channels/short.rlgc -200 736000 limits"
+  "lock_long_plus200 lock channels/long.rlgc 200 736000 limits"
+  "lock_long_minus200 lock channels/long.rlgc -200 736000 limits"
+  "no_signal nosignal channels/short.rlgc 200 192000 limits --tx-off"
+  "closed_eye nolock tests/cases/logic_closed_eye.rlgc 200 736000 limits"
+  "late_transmitter late channels/long.rlgc -200 816000 limits --tx-start-us 5"
+  "stuck_data stuck channels/short.rlgc -200 768000 limits --stuck-us 41"
+  "mode_change mode channels/long.rlgc 200 1392000 limits,logic_mode_change.apb --mode short"
+  "registers registers channels/short.rlgc 200 160000 logic_registers.txt"
+  "flipped_bits flips channels/short.rlgc 200 768000 limits,logic_flips.apb --flip-bits 50 --flip-from-us 42"
 )
 
 run_case() {
-  local name=$1 channel=$3 ppm=$4 pattern=$5 bits=$6 apb_files=$7 dir=$runs/$1 status=0 part
-  shift 7
+  local name=$1 channel=$3 ppm=$4 bits=$5 apb_files=$6 dir=$runs/$1 status=0 part
+  shift 6
   mkdir -p "$dir"
   : > "$dir/apb.txt"
   for part in ${apb_files//,/ }; do
@@ -299,7 +299,7 @@ run_case() {
     sed -e 's/ *->.*//' "$cases_dir/$part" >> "$dir/apb.txt"
   done
   "$bin/gopar_model" --channel "$channel" --blocks "$blocks" --rfac "$SIGNOFF_RFAC" --cfac "$SIGNOFF_CFAC" \
-    --t0-ps 100 --tck-ps 50 --ppm "$ppm" --seed 1 --bits "$bits" --pattern "$pattern" --apb "$dir/apb.txt" \
+    --t0-ps 100 --tck-ps 50 --ppm "$ppm" --seed 1 --bits "$bits" --pattern prbs31 --no-margin --apb "$dir/apb.txt" \
     --states "$dir/states.txt" --trace "$dir/trace.txt" "$@" > "$dir/model.txt" 2> "$dir/model.log" || status=$?
   echo "$status" > "$dir/status"
 }
@@ -343,7 +343,7 @@ wait
 # VERDICTS
 cases=0 failed=0 broken=0 model_cpu=0
 for entry in "${case_list[@]}"; do
-  read -r name kind channel ppm pattern bits apb_files options <<<"$entry"
+  read -r name kind channel ppm bits apb_files options <<<"$entry"
   dir=$runs/$name
   status=$(cat "$dir/status")
   cases=$((cases + 1))
