@@ -47,7 +47,12 @@ Faults of the first review
      - Blocks the logic bench's failing-calibration case.
      - Eye estimate floor, balanced votes at normal transition density, unpinned frequency
        word, squelch on the error slicers, back-off retry, fall-back on loss of signal.
-     - Logic bench cases (``review.4``, ``rtl.sequencer``), *not built*.
+     - Logic bench (``benches/logic.sh``, model on its own tt tables): ``closed_eye`` (a 41.9 dB
+       channel, FAIL_NOLOCK after 8193 cycles and two back-off retries, never LOCKED),
+       ``no_signal`` (``--tx-off``, FAIL_NOSIGNAL after 2049 cycles, back to RESET and
+       SIGNAL_DETECT), ``late_transmitter`` (LOCKED 2.4 µs after a start at 5 µs) and
+       ``stuck_data`` (checker errors counted, but the sequencer does not leave LOCKED on stuck
+       data, so the case misses and ``review.4`` stays pending).
    * - 5. The PI glitches at quadrant boundaries when 31 weight bits and the quadrant change
        together.
      - Degrades margin.
@@ -169,8 +174,9 @@ logic's flow was read once more by a reader with no part in it, who showed five 
      - Corrupts words on silicon while timing passes.
      - The logic divides ``clk2g`` itself or uses a one-in-four enable, the constraints declare
        the generated clock, and the model and the Icarus benches drive one clock.
-     - The flow's hold rows with the generated clock and the logic bench on one clock,
-       *not built* (``bench.flow``, ``bench.logic``).
+     - The flow's hold rows with the generated clock, *not built* (``bench.flow``). The logic
+       bench drives ``gopar_dig`` on ``clk2g`` alone in every case, and its register case reads
+       and writes through the APB on the divided clock (77 answers as listed).
    * - 14. ``make wireload`` had no timing margin to report, because the margin exists only
        in the model's bathtub and another run's folder may not be read.
      - The wire-load sensitivity of the margin goes unreported.

@@ -206,6 +206,68 @@ is read on) fall below two a word, or fewer than 1/16 of them land above their t
 restart or a change of mode sends every state to RESET. The first eight cycles of each state
 are left out of its windows while the DACs settle.
 
+### Logic bench
+
+The logic bench (`benches/logic.sh`, bench `logic`) closes the Verilated `gopar_dig` around the
+link model, driven on `clk2g` alone, in one `gopar_model` run per case. It makes its own block
+tables at tt first, because no analog corner bears on the logic, and runs two cases at once. Each
+case sends PRBS31 from seed 1 with both aggressors and is judged from the model's printed figures,
+its APB answers, its state history and its trace (one row per core cycle). The bench prints one
+line per case with its verdict and figures, then `cases` and `failed_cases`. It exits 0 when every
+case ran and non-zero when the model refused a run or a run could not be read.
+
+The limits come from the registers and the specification:
+
+- Every run reads SD_TIMEOUT, ACQ_TIMEOUT, BACKOFF and PRBS_CTRL back at its start. A stay that
+  ends on a time-out must last between the register value and two cycles more, since the state
+  holds for the value plus one cycle.
+- Lock is the last entry into LOCKED, which must hold to the end of the run for at least 5 µs with
+  the PRBS31 checker locked and no error counted, within the specification's 40 µs of reset
+  release or of the event that restarts acquisition.
+- A mode change must reach RESET within eight core cycles of its write.
+
+Before its runs the bench checks its judge on the known histories in `tests/cases/logic_judge*`,
+with the time-outs scaled down. A stay in SIGNAL_DETECT of 5 cycles against a time-out of 8, a
+lock at 40.5 µs, an error after lock, a garbled trace and a history that disagrees with its
+trace must each be caught.
+
+| case | stimulus | passes when |
+|---|---|---|
+| `lock_short_plus200`, `lock_short_minus200`, `lock_long_plus200`, `lock_long_minus200` | short and long channel at +200 and −200 ppm, 46 µs | lock as above |
+| `no_signal` | `--tx-off`, short channel, 12 µs | every SIGNAL_DETECT stay ends in FAIL_NOSIGNAL on its time-out, every FAIL_NOSIGNAL returns to RESET after BACKOFF and SIGNAL_DETECT follows again, no ACQUIRE and no LOCKED |
+| `closed_eye` | `tests/cases/logic_closed_eye.rlgc`, the long channel with a 1.2 m cable (41.9 dB at 8 GHz), 46 µs | every ACQUIRE stay ends in FAIL_NOLOCK on its time-out, at least two FAIL_NOLOCK stays return to RESET after BACKOFF, no LOCKED |
+| `late_transmitter` | long channel, −200 ppm, victim silent until 5 µs, 51 µs | FAIL_NOSIGNAL and no LOCKED before the start, then lock within 40 µs of the start |
+| `stuck_data` | short channel, −200 ppm, a constant 1 from 41 µs, 48 µs | LOCKED when the data sticks, checker errors after it and not LOCKED at the end |
+| `mode_change` | long channel in short mode at boost 2 (long mode at boost 3), CTRL set to long at 41 µs, 87 µs | boost 2 read before, RESET after the write, lock within 40 µs of it, then mode_long and boost 3 read back |
+| `registers` | `tests/cases/logic_registers.txt`, short channel, 10 µs | every APB answer as listed in the file (reset values, field masks, self-clearing bits, STATUS against the trace, `pslverr` on status writes and unmapped or unaligned addresses) |
+| `flipped_bits` | short channel, count cleared at 41 µs, 50 bits flipped 1000 apart from 42 µs, 48 µs | LOCKED throughout, no error before the flips, then exactly 50 counted, printed and read from PRBS_ERRORS |
+
+The last run was `signoff sim signoff/gopar.toml logic --corner tt` on commit 7dc9438, with the
+model on the bench's own tt tables. It found 4 failed cases in 11. The bench cost 331 CPU s, of
+which the eleven model runs (9.2 million bits) took 57 s and the tt block tables the rest, in
+5 minutes of wall time.
+
+| case | verdict | figures (model) |
+|---|---|---|
+| `lock_short_plus200` | miss | last LOCKED from 45.33 µs, held 0.67 µs |
+| `lock_short_minus200` | miss | not LOCKED at the end of the run |
+| `lock_long_plus200` | pass | LOCKED from 2.246 µs, held 43.75 µs, no checker error after lock |
+| `lock_long_minus200` | pass | LOCKED from 2.245 µs, held 43.75 µs, no checker error after lock |
+| `no_signal` | pass | SIGNAL_DETECT 2049 cycles (SD_TIMEOUT 2048), FAIL_NOSIGNAL 513 cycles (BACKOFF 512), two retries, never ACQUIRE or LOCKED |
+| `closed_eye` | pass | two FAIL_NOLOCK retries, ACQUIRE 8193 cycles (ACQ_TIMEOUT 8192), FAIL_NOLOCK 513 cycles, never LOCKED |
+| `late_transmitter` | pass | one FAIL_NOSIGNAL before the start, LOCKED 2.402 µs after it, held 43.59 µs |
+| `stuck_data` | miss | not LOCKED when the data stuck, 3547 checker errors after it |
+| `mode_change` | pass | LOCKED and boost 2 before the write, RESET 7.6 ns after it, LOCKED 2.762 µs after it at boost 3 with mode_long 1 |
+| `registers` | pass | 77 accesses as listed, 13 answered with `pslverr`, 3 STATUS reads matching the trace |
+| `flipped_bits` | miss | 560 errors counted (367 read at 47 µs) for 50 flipped bits, 2204 core cycles out of LOCKED |
+
+The three short-channel cases miss for one reason. An error code pins at 63 on that channel and
+the sequencer leaves LOCKED for FAIL_NOLOCK, 55 state changes in 46 µs at +200 ppm (see
+`signoff/pending`). The stuck-data case therefore never sees the lane LOCKED when the data
+sticks. A separate model run of the same stimulus on the long channel at −200 ppm stays LOCKED
+for the 7 µs of stuck data to the end, with 3556 checker errors and the checker unlocked, so the
+case would miss there too.
+
 ## Getting started
 
 The project needs the tools of this machine's image: ngspice 45, Verilator, Icarus Verilog,

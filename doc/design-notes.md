@@ -235,6 +235,31 @@ the run that showed them and come from the schematic (transistors) unless marked
   own lock judge (data instant within ±4 codes, h1 within ±2 LSB) gives −1 at ff at ±200 ppm
   although the sequencer holds LOCKED from 2.25 and 1.73 µs, and the logic before this change
   gives −1 there too (same runs on the previous commit's model).
+- **The short channel fails three cases of the logic bench.** Lock at +200 and −200 ppm and the
+  flipped-bit case all run on the short channel, where an error code pins at 63 and the
+  sequencer leaves LOCKED for FAIL_NOLOCK within a window (logic bench, `signoff sim` at tt on
+  commit 7dc9438, model on the bench's own tt tables). The +200 ppm run changes state 55 times in
+  46 µs and ends in a LOCKED stretch of 0.67 µs, and the flipped-bit run counts 560 errors for 50
+  flipped bits because the count runs on through each new acquisition. Before the sequencer
+  ended LOCKED on a pinned code, the same cases passed (LOCKED from 2.25 µs, 50 of 50 flips
+  counted, logic of commit 0de7484). They stay in as misses until the short mode's range is
+  mended.
+- **Stuck data does not end LOCKED.** A constant 1 from 41 µs kept the sequencer LOCKED for the
+  last 7 µs of the run, with the PRBS checker unlocked and 3555 errors counted (logic bench on
+  the short channel at −200 ppm with the logic of commit 0de7484, and 3556 errors on the long
+  channel with the present logic, model). A constant input gives the h1 loop's error slicer a
+  reading on every bit, and dLev follows the held level, so about half of them land above the
+  threshold and the loss-of-signal test never fires. The model also holds a stuck level for
+  ever, because its pulse response drops the droop of the coupling capacitors. The fix belongs
+  in `rtl/sequencer.sv`, for example an exit from LOCKED on a window with too few transitions.
+  The case stays in as a miss.
+- **The model's closing bathtub made the logic bench cost 12 CPU minutes.** A first run of the
+  eleven cases, all on PRBS31 and run outside signoff on the bench's own tt tables, took 533 CPU s
+  in the model and 184 s in the block tables. The closed eye took 192 s and the five cases on the
+  short channel that never settle 53 to 67 s each, against 5 to 8 s for a run that locks. The
+  bathtub's dither histogram spans the whole PI table when the CDR never settles, and the
+  PRBS31 window holds 2047 bits. The bench now passes `--no-margin`, since it judges no margin,
+  and the eleven runs take 57 CPU s.
 
 ## S-curve
 
