@@ -1,11 +1,15 @@
+#include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <ctime>
 #include <deque>
+#include <fstream>
 #include <iostream>
 #include <map>
 #include <memory>
 #include <random>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
@@ -32,8 +36,10 @@ constexpr double mode_long_loss_db = 10.0;  // channels above this loss at 8 GHz
 constexpr int core_latency = 2;              // PI-side retiming register
 constexpr int reset_cycles = 8;              // 2 GHz cycles
 constexpr long preamble_bits = 127;
-constexpr double lock_phase_codes = 4;
-constexpr int lock_h1_lsb = 2;
+constexpr double lock_hold_us = 5;
+constexpr long flip_spacing_bits = 1000;
+constexpr long margin_window_bits = 2047;
+constexpr int state_locked = 3;
 
 struct Codes {
     int data = 0;
@@ -52,6 +58,10 @@ struct Record {
     int err_a;
     int err_b;
     int freq_word;
+    int state;
+    bool locked;
+    bool prbs_locked;
+    std::uint32_t prbs_errors;
 };
 
 void print(const char* name, double value)
@@ -75,12 +85,6 @@ double circular_mean(const std::vector<double>& values, double period)
     const double angle = std::atan2(y, x);
     const double mean = angle / (2 * M_PI) * period;
     return mean < 0 ? mean + period : mean;
-}
-
-double circular_distance(double a, double b, double period)
-{
-    const double d = std::fmod(std::abs(a - b), period);
-    return std::min(d, period - d);
 }
 
 std::vector<int> parse_list(const std::string& text, std::size_t count, const char* option)
@@ -126,11 +130,35 @@ std::vector<double> parse_numbers(const std::string& text, std::size_t count, co
     return values;
 }
 
+unsigned long parse_hex(const std::string& word, const std::string& what)
+{
+    const std::string digits = word.rfind("0x", 0) == 0 || word.rfind("0X", 0) == 0 ? word.substr(2) : word;
+    std::size_t used = 0;
+    unsigned long value = 0;
+    try {
+        if (!digits.empty() && std::isxdigit(static_cast<unsigned char>(digits[0])))
+            value = std::stoul(digits, &used, 16);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (digits.empty() || used != digits.size())
+        throw std::invalid_argument(what + " is not hexadecimal: '" + word + "'");
+    return value;
+}
+
 void check_code(int code, int low, int high, const char* what)
 {
     if (code < low || code > high)
         throw std::invalid_argument(std::string(what) + " code " + std::to_string(code) + " outside " +
                                     std::to_string(low) + " to " + std::to_string(high));
+}
+
+bool both_sub_eyes(const std::vector<int>& bits)
+{
+    int seen[2][2] = {{0, 0}, {0, 0}};
+    for (std::size_t k = 1; k < bits.size(); ++k)
+        seen[bits[k - 1]][bits[k]] = 1;
+    return seen[0][0] && seen[0][1] && seen[1][0] && seen[1][1];
 }
 
 Codes read_codes(const Vgopar_dig& top)
@@ -142,8 +170,9 @@ Codes read_codes(const Vgopar_dig& top)
 // LOGIC CLOCK AND APB
 constexpr unsigned reg_ctrl = 0x00;
 constexpr unsigned reg_boost = 0x04;
+constexpr unsigned reg_prbs_ctrl = 0x34;
 
-// One 2 GHz cycle of the logic, which tells whether its own core clock rose in it.
+// One 2 GHz cycle of the logic, which tells whether its own core clock rose in it
 bool clock_2g(Vgopar_dig& top)
 {
     const bool before = top.clk_core;
@@ -154,32 +183,6 @@ bool clock_2g(Vgopar_dig& top)
     top.eval();
     return rose;
 }
-
-// Register writes queued for the logic, one APB phase for each core clock edge.
-struct Apb {
-    std::deque<std::pair<unsigned, std::uint32_t>> writes;
-    bool access = false;
-
-    void step(Vgopar_dig& top)
-    {
-        if (access) {
-            if (top.pslverr)
-                throw std::runtime_error("the logic refused a register write at " + std::to_string(top.paddr));
-            writes.pop_front();
-            top.psel = 0;
-            top.penable = 0;
-            access = false;
-        } else if (top.psel) {
-            top.penable = 1;
-            access = true;
-        } else if (!writes.empty()) {
-            top.psel = 1;
-            top.pwrite = 1;
-            top.paddr = static_cast<std::uint8_t>(writes.front().first);
-            top.pwdata = writes.front().second;
-        }
-    }
-};
 
 void hold_reset(Vgopar_dig& top, int code_start)
 {
@@ -194,24 +197,111 @@ void hold_reset(Vgopar_dig& top, int code_start)
     top.paddr = 0;
     top.pwdata = 0;
     top.code_start = static_cast<std::uint8_t>(code_start);
+
+    // Verilator starts every flop at 0 and sees no edge on a reset that starts low, so reset is
+    // first released for a few clk2g cycles and then asserted, which gives each asynchronous reset
+    // its falling edge.
+    top.rst_n = 1;
+    for (int cycle = 0; cycle < 4; ++cycle)
+        clock_2g(top);
+    top.rst_n = 0;
     top.eval();
 }
 
-// The boost that the logic's registers give a mode out of reset, read from a copy of the logic.
-int reset_boost(bool mode_long)
+struct ApbAccess {
+    double time_us;
+    std::string time_text;  // as given, echoed in the result line
+    bool write;
+    unsigned address;
+    std::uint32_t data;
+    bool own;               // the model's own set-up, which must not fail
+};
+
+// APB master on the core clock. An access starts at the first core edge at or after its time,
+// its setup and access phases take the next two edges, and the next access may follow at once.
+class Apb {
+public:
+    void add(const ApbAccess& access) { queue_.push_back(access); }
+    bool idle() const { return queue_.empty() && !busy_; }
+    bool own_done() const { return queue_.empty() || !queue_.front().own; }
+
+    void step(Vgopar_dig& top, double now_us)
+    {
+        if (busy_ && top.penable) {
+            finish(top, now_us);
+            top.psel = 0;
+            top.penable = 0;
+            busy_ = false;
+        } else if (busy_) {
+            top.penable = 1;
+            return;
+        }
+        if (queue_.empty() || queue_.front().time_us > now_us)
+            return;
+        const ApbAccess& next = queue_.front();
+        top.psel = 1;
+        top.penable = 0;
+        top.pwrite = next.write;
+        top.paddr = static_cast<std::uint8_t>(next.address);
+        top.pwdata = next.write ? next.data : 0;
+        busy_ = true;
+    }
+
+private:
+    void finish(const Vgopar_dig& top, double now_us)
+    {
+        const ApbAccess done = queue_.front();
+        queue_.pop_front();
+        if (done.own && top.pslverr)
+            throw std::runtime_error("the logic refused the model's write to register " + std::to_string(done.address));
+        if (done.own)
+            return;
+        std::printf("apb_%s %s 0x%02x 0x%08x %d\n", done.write ? "write" : "read", done.time_text.c_str(), done.address,
+                    done.write ? done.data : top.prdata, top.pslverr ? 1 : 0);
+        std::fprintf(stderr, "APB %s at 0x%02x done at %.4f us\n", done.write ? "write" : "read", done.address, now_us);
+    }
+
+    std::deque<ApbAccess> queue_;
+    bool busy_ = false;
+};
+
+// Lines 'TIME_US write ADDR DATA' and 'TIME_US read ADDR', hexadecimal, in time order
+std::vector<ApbAccess> read_apb(const std::string& path, double run_us)
 {
-    VerilatedContext context;
-    Vgopar_dig probe(&context);
-    hold_reset(probe, 0);
-    probe.rst_n = 1;
-    Apb apb;
-    apb.writes.push_back({reg_ctrl, mode_long ? 1u : 0u});
-    for (int cycle = 0; cycle < 64; ++cycle)
-        if (clock_2g(probe))
-            apb.step(probe);
-    if (!apb.writes.empty())
-        throw std::runtime_error("the mode write did not complete");
-    return probe.ctle_boost;
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error("cannot open " + path);
+    std::vector<ApbAccess> accesses;
+    std::string line;
+    for (int number = 1; std::getline(in, line); ++number) {
+        std::istringstream words(line);
+        std::vector<std::string> fields;
+        for (std::string word; words >> word;)
+            fields.push_back(word);
+        if (fields.empty() || fields[0][0] == '#')
+            continue;
+        const std::string where = path + ":" + std::to_string(number) + ": ";
+        const bool write = fields.size() > 1 && fields[1] == "write";
+        if (fields.size() != (write ? 4u : 3u) || (!write && fields[1] != "read"))
+            throw std::invalid_argument(where + "expected 'TIME_US write ADDR DATA' or 'TIME_US read ADDR'");
+        ApbAccess access{parse_numbers(fields[0], 1, "apb")[0], fields[0], write, 0, 0, false};
+        if (!(access.time_us >= 0 && access.time_us < run_us))
+            throw std::invalid_argument(where + "time outside the run (0 to " + std::to_string(run_us) + " us)");
+        if (!accesses.empty() && access.time_us < accesses.back().time_us)
+            throw std::invalid_argument(where + "times must not go back");
+        const unsigned long address = parse_hex(fields[2], where + "address");
+        if (address > 0xff)
+            throw std::invalid_argument(where + "address beyond 8 bits");
+        access.address = static_cast<unsigned>(address);
+        if (write) {
+            const unsigned long data = parse_hex(fields[3], where + "data");
+            if (data > 0xffffffffUL)
+                throw std::invalid_argument(where + "data beyond 32 bits");
+            access.data = static_cast<std::uint32_t>(data);
+        }
+        accesses.push_back(access);
+    }
+    return accesses;
 }
 
 // LINK
@@ -221,7 +311,6 @@ struct Link {
     PulseTable victim_table;
     PulseTable pad_table;
     PulseTable fext_table[2];
-    std::vector<int> victim_bits;
     std::unique_ptr<Stream> victim;
     std::unique_ptr<Stream> pad;
     std::unique_ptr<CompressedStream> compressed;
@@ -242,15 +331,43 @@ struct Pattern {
 constexpr Pattern prbs7_pattern{7, 0x7f, 127};
 constexpr Pattern prbs31_pattern{31, 0x2aaaaaaa, 0};
 
-void build_link(Link& link, const channel::Description& description, const CtleTable& ctle, double saturation_v,
-                double rfac, double cfac, double t0_ps, long bits, const Pattern& pattern)
+// Sent victim symbols, with the bits that carry the pattern (-1 elsewhere)
+struct Victim {
+    std::vector<double> symbols;
+    std::vector<int> bits;
+    long period_bits = 0;  // 0 unless the symbols repeat
+    double idle_v = -tx_swing_v;
+};
+
+int pulse_taps(const channel::Description& description)
 {
-    const channel::Ends ends{50, 150e-15, 50 * rfac, 150e-15 * cfac};
     double delay_s = 0;
     for (const auto& segment : description.segments)
         delay_s += channel::delay(segment);
-    const int taps = static_cast<int>(std::ceil(delay_s / (ui_ps * 1e-12))) + 160;
-    const int samples = taps * phases_per_ui + 1;
+    return static_cast<int>(std::ceil(delay_s / (ui_ps * 1e-12))) + 160;
+}
+
+Victim make_victim(const Pattern& pattern, long count, const VictimEvents& events)
+{
+    Victim victim;
+    victim.symbols = prbs_symbols(pattern.order, pattern.state, count, &victim.bits);
+    if (!events.any()) {
+        victim.period_bits = pattern.period_bits;
+        return victim;
+    }
+    apply_events(events, victim.symbols, victim.bits);
+    if (events.silent_until > 0)
+        victim.idle_v = 0;
+    return victim;
+}
+
+// Builds the link in place, so it can be rebuilt at another boost while the streams keep their
+// addresses for the pulse tables.
+void build_link(Link& link, const channel::Description& description, const CtleTable& ctle, double saturation_v,
+                double rfac, double cfac, double t0_ps, const Victim& victim)
+{
+    const channel::Ends ends{50, 150e-15, 50 * rfac, 150e-15 * cfac};
+    const int samples = pulse_taps(description) * phases_per_ui + 1;
 
     // The victim and pad pulses share one FFT grid, so the channel is solved once a bin
     std::map<double, std::complex<double>> solved;
@@ -267,14 +384,13 @@ void build_link(Link& link, const channel::Description& description, const CtleT
             channel_pulse([&](double f) { return channel::fext(description, a, f, ends) * ctle.at(f); }, samples),
             energy_kept);
 
-    const long count = bits + bits / 500 + taps + 1000;
+    const long count = static_cast<long>(victim.symbols.size());
     const double half_edge = tx_edge_ps / 2;
-    link.victim = std::make_unique<Stream>(&link.victim_table, prbs_symbols(pattern.order, pattern.state, count, &link.victim_bits),
-                                           t0_ps - half_edge);
-    link.pad = std::make_unique<Stream>(&link.pad_table, link.victim->symbols(), t0_ps - half_edge);
+    link.victim = std::make_unique<Stream>(&link.victim_table, victim.symbols, t0_ps - half_edge, victim.idle_v);
+    link.pad = std::make_unique<Stream>(&link.pad_table, victim.symbols, t0_ps - half_edge, victim.idle_v);
     link.compressed = std::make_unique<CompressedStream>(
         *link.pad, ctle_step_response([&](double f) { return ctle.at(f); }, ctle_memory_ui * phases_per_ui), saturation_v,
-        pattern.period_bits);
+        victim.period_bits);
     link.aggressor[0] = std::make_unique<Stream>(&link.fext_table[0], prbs_symbols(15, 0x0001, count),
                                                  t0_ps + 0.3 * ui_ps - half_edge);
     link.aggressor[1] = std::make_unique<Stream>(&link.fext_table[1], prbs_symbols(15, 0x05a5, count),
@@ -304,9 +420,9 @@ int run(int argc, char** argv)
         rest.push_back(argv[i]);
     const meas::Options options(static_cast<int>(rest.size()), rest.data(),
                                 {"channel", "blocks", "rfac", "cfac", "ppm", "seed", "bits", "t0-ps", "tck-ps", "boost",
-                                 "trace", "codes", "err-offsets", "mode", "sweep", "from-ps", "samples", "pattern",
-                                 "bathtub"},
-                                {"eval"});
+                                 "trace", "codes", "err-offsets", "mode", "sweep", "from-ps", "samples", "pattern", "tx-start-us",
+                                 "stuck-us", "flip-bits", "flip-from-us", "apb", "states", "bathtub"},
+                                {"eval", "tx-off", "no-margin"});
     eval = eval || options.flag("eval");
     const std::clock_t started = std::clock();
 
@@ -337,8 +453,15 @@ int run(int argc, char** argv)
         throw std::invalid_argument("eval and scurve need --codes data,h1,err_a,err_b");
     if (!fixed_codes && options.has("codes"))
         throw std::invalid_argument("--codes belongs to eval and scurve");
-    if (fixed_codes && (options.has("err-offsets") || options.has("trace") || options.has("bathtub")))
-        throw std::invalid_argument("--err-offsets, --trace and --bathtub belong to acquire");
+    for (const char* name : {"err-offsets", "trace", "tx-start-us", "stuck-us", "flip-bits", "flip-from-us", "apb",
+                             "states", "bathtub"})
+        if (fixed_codes && options.has(name))
+            throw std::invalid_argument(std::string("--") + name + " belongs to acquire");
+    for (const char* name : {"tx-off", "no-margin"})
+        if (fixed_codes && options.flag(name))
+            throw std::invalid_argument(std::string("--") + name + " belongs to acquire");
+    if (options.flag("no-margin") && options.has("bathtub"))
+        throw std::invalid_argument("--bathtub needs the margin that --no-margin leaves out");
     if (scurve != (options.has("sweep") && options.has("from-ps") && options.has("samples")) ||
         (!scurve && (options.has("sweep") || options.has("from-ps") || options.has("samples"))))
         throw std::invalid_argument("scurve needs --sweep, --from-ps and --samples, which belong to it alone");
@@ -363,18 +486,17 @@ int run(int argc, char** argv)
     auto top = std::make_unique<Vgopar_dig>(context.get());
     hold_reset(*top, code_start);
 
-    // The mode, and the boost when it is given, are written after reset release.
+    // The mode, a given boost and the PRBS pattern are written after reset release, and the link
+    // starts at the boost that will then be in force.
     Apb apb;
-    apb.writes.push_back({reg_ctrl, mode_long ? 1u : 0u});
-    int boost = 0;
+    apb.add({0, "0", true, reg_ctrl, mode_long ? 1u : 0u, true});
+    int boost = top->ctle_boost;
     if (options.has("boost")) {
         const long chosen = options.integer("boost");
         if (chosen < 0 || chosen > 3)
             throw std::invalid_argument("--boost must lie in 0 to 3");
         boost = static_cast<int>(chosen);
-        apb.writes.push_back({reg_boost, static_cast<std::uint32_t>(boost | boost << 8)});
-    } else {
-        boost = reset_boost(mode_long);
+        apb.add({0, "0", true, reg_boost, static_cast<std::uint32_t>(boost | boost << 8), true});
     }
 
     Pattern pattern = prbs7_pattern;
@@ -384,10 +506,68 @@ int run(int argc, char** argv)
             throw std::invalid_argument("--pattern must be prbs7 or prbs31");
         pattern = name == "prbs31" ? prbs31_pattern : prbs7_pattern;
     }
+    if (pattern.order == 31)
+        apb.add({0, "0", true, reg_prbs_ctrl, 1u, true});
+
+    // RESET RELEASE
+    // Stimulus and trace times count from reset release, the last even instant of cycle
+    // reset_cycles. Until then the PIs hold the codes that the logic gives in reset.
+    const Codes reset_codes = read_codes(*top);
+    double release_ps = 0;
+    {
+        SampleClock probe(blocks, tck_ps, ppm);
+        for (int pair = 0; pair < 4 * (reset_cycles + 1); ++pair)
+            release_ps = probe.next(reset_codes.data, reset_codes.edge).even_ps;
+    }
+    const double run_us = (static_cast<double>(bits) * ui_ps - release_ps) * 1e-6;
+
+    // VICTIM STIMULI
+    // Each time maps to the first victim bit sent at or after it, counted at the transmitter.
+    const long symbol_count = bits + bits / 500 + pulse_taps(description) + 1000;
+    auto time_option = [&](const char* name) {
+        const double t_us = options.number(name);
+        if (!(t_us >= 0 && t_us < run_us))
+            throw std::invalid_argument(std::string("--") + name + " must lie in 0 to " + std::to_string(run_us) +
+                                        " us, the run after reset release");
+        return t_us;
+    };
+    auto bit_sent_at = [&](double t_us) {
+        return std::max(0L, static_cast<long>(std::ceil((release_ps + t_us * 1e6 - t0_ps) / ui_ps - 1e-9)));
+    };
+    VictimEvents events;
+    const bool tx_off = options.flag("tx-off");
+    if (tx_off && (options.has("tx-start-us") || options.has("stuck-us") || options.has("flip-bits")))
+        throw std::invalid_argument("--tx-off goes with no other victim stimulus");
+    if (tx_off)
+        events.silent_until = symbol_count;
+    if (options.has("tx-start-us"))
+        events.silent_until = bit_sent_at(time_option("tx-start-us"));
+    if (options.has("stuck-us")) {
+        events.stuck_from = bit_sent_at(time_option("stuck-us"));
+        if (events.stuck_from <= events.silent_until && options.has("tx-start-us"))
+            throw std::invalid_argument("--stuck-us must come after --tx-start-us");
+    }
+    if (options.has("flip-bits") != options.has("flip-from-us"))
+        throw std::invalid_argument("--flip-bits and --flip-from-us go together");
+    if (options.has("flip-bits")) {
+        const long flips = options.integer("flip-bits");
+        const long first = bit_sent_at(time_option("flip-from-us"));
+        if (flips < 1 || flips > 100000)
+            throw std::invalid_argument("--flip-bits must lie in 1 to 100000");
+        if (first + (flips - 1) * flip_spacing_bits > bits - pulse_taps(description))
+            throw std::invalid_argument("--flip-bits " + std::to_string(flips) + " bits, " +
+                                        std::to_string(flip_spacing_bits) + " apart, do not fit in the run");
+        for (long k = 0; k < flips; ++k)
+            events.flipped.push_back(first + k * flip_spacing_bits);
+    }
+    const Victim victim = make_victim(pattern, symbol_count, events);
+    if (options.has("apb"))
+        for (const ApbAccess& access : read_apb(options.text("apb"), run_us))
+            apb.add(access);
 
     Link link;
     build_link(link, description, blocks.ctle[static_cast<std::size_t>(boost)],
-               blocks.ctle_saturation_v[static_cast<std::size_t>(boost)], rfac, cfac, t0_ps, bits, pattern);
+               blocks.ctle_saturation_v[static_cast<std::size_t>(boost)], rfac, cfac, t0_ps, victim);
     SampleClock clock(blocks, tck_ps, ppm);
     std::fprintf(stderr, "victim pulse: %d taps from UI %d, peak %.4f V at %.3f UI\n", link.victim_table.taps,
                  link.victim_table.first_tap, link.victim_table.peak_v, link.victim_table.peak_ui);
@@ -481,7 +661,7 @@ int run(int argc, char** argv)
                 }
                 if (n >= preamble_bits) {
                     y.push_back(link.at(t));
-                    sent.push_back(link.victim_bits[static_cast<std::size_t>(n)]);
+                    sent.push_back(victim.bits[static_cast<std::size_t>(n)]);
                 }
             }
             if (done)
@@ -512,13 +692,18 @@ int run(int argc, char** argv)
     std::normal_distribution<double> jitter(0, rj_ui_rms * ui_ps);
     const double err_offset_v[2] = {err_offsets_mv[0] * 1e-3, err_offsets_mv[1] * 1e-3};
 
-    std::FILE* trace = nullptr;
-    if (options.has("trace")) {
-        trace = std::fopen(options.text("trace").c_str(), "w");
-        if (!trace)
-            throw std::runtime_error("cannot write " + options.text("trace"));
-        std::fprintf(trace, "# time_us code_data code_h1 freq_word\n");
-    }
+    auto open_output = [&](const char* name, const char* header) -> std::FILE* {
+        if (!options.has(name))
+            return nullptr;
+        std::FILE* file = std::fopen(options.text(name).c_str(), "w");
+        if (!file)
+            throw std::runtime_error("cannot write " + options.text(name));
+        std::fprintf(file, "%s\n", header);
+        return file;
+    };
+    std::FILE* trace =
+        open_output("trace", "# time_us code_data code_h1 freq_word state locked prbs_locked prbs_errors");
+    std::FILE* states = open_output("states", "# time_us state");
 
     Codes applied = read_codes(*top);
     std::deque<Codes> pending;
@@ -528,10 +713,9 @@ int run(int argc, char** argv)
     long bit_errors = 0;
     long bit_slips = 0;
     long last_bit = 0;
+    long checked = 0;
     int previous = 0;
-    double release_ps = -1;
-    double locked_from_ps = -1;
-    bool was_locked = false;
+    bool released = false;
     const long cycles_2g = bits / 8;
     const long eye_from = cycles_2g - cycles_2g / 5;
 
@@ -566,13 +750,16 @@ int run(int argc, char** argv)
                     const long n = link.victim->bit_at(data_ps[half]);
                     if (n < 0)
                         throw std::runtime_error("eye window starts before the first bit: give more --bits");
-                    const int sent = link.victim_bits[static_cast<std::size_t>(n)];
-                    if (!eye_bits.empty() && n != last_bit + 1)
+                    if (checked > 0 && n != last_bit + 1)
                         ++bit_slips;
                     last_bit = n;
-                    eye_y.push_back(link.at(data_ps[half]));
-                    eye_bits.push_back(sent);
-                    bit_errors += decision != sent;
+                    ++checked;
+                    const int sent = victim.bits[static_cast<std::size_t>(n)];
+                    if (sent >= 0) {
+                        eye_y.push_back(link.at(data_ps[half]));
+                        eye_bits.push_back(sent);
+                        bit_errors += decision != sent;
+                    }
                 }
             }
         }
@@ -582,15 +769,24 @@ int run(int argc, char** argv)
         top->edge_in = static_cast<std::uint8_t>(edge_byte);
         top->err_in = static_cast<std::uint8_t>(err_byte);
         if (cycle == reset_cycles) {
+            if (last_even_ps != release_ps)
+                throw std::logic_error("reset release moved from the instant that the stimuli were placed against");
             top->rst_n = 1;
-            release_ps = last_even_ps;
+            released = true;
         }
         const bool core_edge = clock_2g(*top);
-        if (core_edge) {
-            apb.step(*top);
-            if (top->locked && !was_locked)
-                locked_from_ps = last_even_ps;
-            was_locked = top->locked;
+        const double time_us = (last_even_ps - release_ps) * 1e-6;
+        if (core_edge)
+            apb.step(*top, time_us);
+
+        // BOOST CHANGES
+        // A new boost takes effect from the next instant sampled, with the link rebuilt around the
+        // same sent bits. The boost before the model's own register writes land is not followed.
+        if (apb.own_done() && top->ctle_boost != boost) {
+            boost = top->ctle_boost;
+            build_link(link, description, blocks.ctle[static_cast<std::size_t>(boost)],
+                       blocks.ctle_saturation_v[static_cast<std::size_t>(boost)], rfac, cfac, t0_ps, victim);
+            std::fprintf(stderr, "CTLE boost %d from %.4f us\n", boost, time_us);
         }
 
         // CODES AFTER RETIMING
@@ -601,57 +797,77 @@ int run(int argc, char** argv)
                 applied = pending.front();
                 pending.pop_front();
             }
-            if (release_ps >= 0) {
-                const double time_us = (last_even_ps - release_ps) * 1e-6;
+            if (released) {
                 const int freq = static_cast<std::int16_t>(top->freq_word);
+                const int state = top->state;
+                if (states && (records.empty() || records.back().state != state))
+                    std::fprintf(states, "%.5f %d\n", time_us, state);
                 records.push_back({time_us, phase_codes(link, last_even_ps), now.data, now.edge, now.h1, now.err_a,
-                                   now.err_b, freq});
+                                   now.err_b, freq, state, top->locked != 0, top->prbs_locked != 0, top->prbs_errors});
                 if (trace)
-                    std::fprintf(trace, "%.5f %d %d %d\n", time_us, now.data, now.h1, freq);
+                    std::fprintf(trace, "%.5f %d %d %d %d %d %d %u\n", time_us, now.data, now.h1, freq, state,
+                                 top->locked, top->prbs_locked, top->prbs_errors);
             }
         }
     }
-    if (trace && std::fclose(trace) != 0)
-        throw std::runtime_error("cannot write " + options.text("trace"));
+    for (auto [file, name] : {std::pair{trace, "trace"}, std::pair{states, "states"}})
+        if (file && std::fclose(file) != 0)
+            throw std::runtime_error("cannot write " + options.text(name));
     if (records.size() < 20)
         throw std::runtime_error("run too short to judge: give more --bits");
+    if (!apb.idle())
+        throw std::runtime_error("the run ended before every APB access was done");
+
+    // LOCK TIME
+    // Lock is the start of the stretch in which the sequencer stays LOCKED, with the PRBS checker
+    // locked and its error count still, to the end of the run. It holds only if that stretch
+    // lasts at least lock_hold_us.
+    const Record& last = records.back();
+    const double run_length_us = last.time_us;
+    std::size_t held_from = records.size();
+    while (held_from > 0) {
+        const Record& r = records[held_from - 1];
+        if (r.state != state_locked || !r.prbs_locked || r.prbs_errors != last.prbs_errors)
+            break;
+        --held_from;
+    }
+    const bool locked_held = held_from < records.size() && run_length_us - records[held_from].time_us >= lock_hold_us;
+    const double lock_us = locked_held ? records[held_from].time_us : run_length_us;
 
     // FINAL CODES
-    const std::size_t tail = records.size() - records.size() / 10;
-    std::vector<double> data_codes, edge_codes, phases;
+    // The codes are averaged over the last stretch in which the sequencer was LOCKED, or over the
+    // last 10 % of the run when it never was.
+    std::size_t final_to = records.size();
+    while (final_to > 0 && records[final_to - 1].state != state_locked)
+        --final_to;
+    std::size_t final_from = final_to;
+    while (final_from > 0 && records[final_from - 1].state == state_locked)
+        --final_from;
+    if (final_to == 0) {
+        final_from = records.size() - records.size() / 10;
+        final_to = records.size();
+        std::cerr << "gopar_model: the sequencer was never LOCKED, so the codes are the means of the last 10 % of the run\n";
+    }
+    std::vector<double> data_codes, edge_codes;
     double h1_sum = 0, err_a_sum = 0, err_b_sum = 0, freq_sum = 0;
-    for (std::size_t i = tail; i < records.size(); ++i) {
+    for (std::size_t i = final_from; i < final_to; ++i) {
         data_codes.push_back(records[i].code_data);
         edge_codes.push_back(records[i].code_edge);
-        phases.push_back(records[i].phase_codes);
         h1_sum += records[i].h1;
         err_a_sum += records[i].err_a;
         err_b_sum += records[i].err_b;
         freq_sum += records[i].freq_word;
     }
-    const double count = static_cast<double>(records.size() - tail);
+    const double count = static_cast<double>(final_to - final_from);
     const long final_data = std::lround(circular_mean(data_codes, 128)) % 128;
     const long final_edge = std::lround(circular_mean(edge_codes, 128)) % 128;
     const long final_h1 = std::lround(h1_sum / count);
-    const double final_phase = circular_mean(phases, phases_per_ui);
-
-    // LOCK TIME
-    // Lock is judged on the data instant against the sent bit grid, which is code_data at 0 ppm
-    // and still means something when an offset keeps the codes turning.
-    std::size_t settled = records.size();
-    while (settled > 0) {
-        const Record& r = records[settled - 1];
-        if (circular_distance(r.phase_codes, final_phase, phases_per_ui) > lock_phase_codes ||
-            std::abs(r.h1 - final_h1) > lock_h1_lsb)
-            break;
-        --settled;
-    }
-    const bool locked = settled < records.size() - records.size() / 5;
-    const double lock_us = !locked ? -1.0 : settled == 0 ? 0.0 : records[settled].time_us;
 
     // EYE AT THE FINAL CODES
+    // A victim that sends no pattern in the window (silent or stuck) leaves no eye to print.
     const double thr = blocks.dac(static_cast<int>(final_h1));
-    const auto eye = meas::inner_eye(eye_y, eye_bits, thr, -thr);
+    const bool has_eye = both_sub_eyes(eye_bits);
+    const auto eye = has_eye ? meas::inner_eye(eye_y, eye_bits, thr, -thr) : meas::EyeResult{};
 
     // TIMING MARGIN
     // Both data instants of every core cycle in the last 20 % go into the dither. The odd one
@@ -669,19 +885,49 @@ int run(int argc, char** argv)
     const Dither dither = dither_histogram(instants_codes);
     const JitterKernel kernel = jitter_kernel(dither, rj_ui_rms);
 
-    // One PRBS7 period from the eye window, each bit sampled at the mean phase plus an offset.
-    // PRBS31 does not repeat, so a sample of 1023 of its bits stands for it.
+    // One PRBS7 period from the eye window, each bit sampled at the mean phase plus an offset. A
+    // PRBS31 victim gives a window of about 2047 bits instead, ended where its last bit equals the
+    // bit before its first, because the view takes the last bit as the first one's predecessor.
     const long pattern_from = bits - bits / 5;
-    const long pattern_bits = pattern.period_bits > 0 ? pattern.period_bits : 1023;
+    long window_bits = victim.period_bits;
+    if (window_bits == 0) {
+        window_bits = margin_window_bits;
+        while (window_bits < margin_window_bits + 64 &&
+               victim.bits[static_cast<std::size_t>(pattern_from + window_bits - 1)] !=
+                   victim.bits[static_cast<std::size_t>(pattern_from - 1)])
+            ++window_bits;
+    }
     const double centre_ui = dither.mean_codes / phases_per_ui - (dither.mean_codes >= phases_per_ui / 2 ? 1 : 0);
     const double grid_ps = link.victim->start_ps() + (link.victim_table.peak_ui + centre_ui) * ui_ps;
     auto instant_ps = [&](std::size_t k, double offset_ui) {
         return grid_ps + (static_cast<double>(pattern_from) + static_cast<double>(k) + offset_ui) * ui_ps;
     };
     SlicerView view;
-    for (long k = 0; k < pattern_bits; ++k)
-        view.bits.push_back(link.victim_bits[static_cast<std::size_t>(pattern_from + k)]);
-    view.victim_v = [&](std::size_t k, double offset_ui) { return link.compressed->at(instant_ps(k, offset_ui)); };
+    for (long k = 0; k < window_bits; ++k)
+        view.bits.push_back(victim.bits[static_cast<std::size_t>(pattern_from + k)]);
+    const bool has_margin = !options.flag("no-margin") &&
+                            std::all_of(view.bits.begin(), view.bits.end(), [](int bit) { return bit >= 0; });
+
+    // The bathtub reads every bit at each offset in turn, which would refill a convolved victim's
+    // moving window at every offset, so its CTLE output is tabulated once on the phase grid over the
+    // window. Linear reads of the table equal the stream's own.
+    const double step_ps = ui_ps / phases_per_ui;
+    const double table_from_ps =
+        link.victim->start_ps() + step_ps * std::floor((instant_ps(0, -1.5) - link.victim->start_ps()) / step_ps);
+    std::vector<double> victim_table;
+    if (has_margin && victim.period_bits == 0)
+        for (double t = table_from_ps; t <= instant_ps(static_cast<std::size_t>(window_bits), 1.5); t += step_ps)
+            victim_table.push_back(link.compressed->at(t));
+    view.victim_v = [&](std::size_t k, double offset_ui) {
+        const double t_ps = instant_ps(k, offset_ui);
+        if (victim_table.empty())
+            return link.compressed->at(t_ps);
+        const double position = (t_ps - table_from_ps) / step_ps;
+        const auto below = static_cast<std::size_t>(position);
+        if (position < 0 || below + 1 >= victim_table.size())
+            throw std::out_of_range("margin read outside its victim table");
+        return victim_table[below] + (position - static_cast<double>(below)) * (victim_table[below + 1] - victim_table[below]);
+    };
     view.crosstalk_v = [&](double offset_ui) {
         std::vector<double> cursors;
         const double t_ps = instant_ps(0, offset_ui);
@@ -702,10 +948,14 @@ int run(int argc, char** argv)
     std::vector<Bathtub> tubs;
     std::vector<Margin> margins;
     for (double shift_mv : shifts_mv) {
+        if (!has_margin)
+            break;
         tubs.push_back(bathtub(view, shift_mv * 1e-3, kernel));
         margins.push_back(bathtub_margin(tubs.back(), margin_target_ber));
     }
-    const std::size_t worst = 1 + worst_margin({margins[1], margins[2]});
+    const std::size_t worst = has_margin ? 1 + worst_margin({margins[1], margins[2]}) : 0;
+    if (!has_margin && options.has("bathtub"))
+        throw std::runtime_error("no bathtub to write, the victim sent no pattern in the eye window");
 
     if (options.has("bathtub")) {
         std::FILE* out = std::fopen(options.text("bathtub").c_str(), "w");
@@ -743,26 +993,35 @@ int run(int argc, char** argv)
     print("cpu_s", static_cast<double>(std::clock() - started) / CLOCKS_PER_SEC);
     print("noise_mv_rms", blocks.noise_mv_rms);
     print("rj_ui_rms", rj_ui_rms);
-    print("eye_inner_mv", eye.inner_mv);
+    if (has_eye)
+        print("eye_inner_mv", eye.inner_mv);
+    else
+        std::cerr << "gopar_model: no eye, the victim sent no pattern in the last 20 % of the run\n";
     print("bit_errors", bit_errors);
     print("bits_checked", static_cast<long>(eye_bits.size()));
     print("bit_slips", bit_slips);
+    if (!events.flipped.empty())
+        print("bits_flipped", static_cast<long>(events.flipped.size()));
     print("lock_us", lock_us);
-    print("margin_ui", margins[worst].margin_ui);
-    print("margin_early_ui", margins[worst].early_ui);
-    print("margin_late_ui", margins[worst].late_ui);
-    print("margin_shift_mv", shifts_mv[worst]);
-    print("margin_nominal_ui", margins[0].margin_ui);
-    print("ber_estimate", std::max(margins[0].ber_centre, margin_floor_ber));
+    if (has_margin) {
+        print("margin_ui", margins[worst].margin_ui);
+        print("margin_early_ui", margins[worst].early_ui);
+        print("margin_late_ui", margins[worst].late_ui);
+        print("margin_shift_mv", shifts_mv[worst]);
+        print("margin_nominal_ui", margins[0].margin_ui);
+        print("ber_estimate", std::max(margins[0].ber_centre, margin_floor_ber));
+        print("margin_bits", window_bits);
+    }
     print("dither_codes_pp", dither.span_codes());
-    if (top->ctle_boost != boost)
-        throw std::runtime_error("the logic ended at boost " + std::to_string(top->ctle_boost) + ", not the model's " +
-                                 std::to_string(boost));
-    print("state", static_cast<long>(top->state));
-    print("locked", static_cast<long>(top->locked));
-    print("locked_us", top->locked ? (locked_from_ps - release_ps) * 1e-6 : -1.0);
-    if (!locked) {
-        std::cerr << "gopar_model: no lock, the codes still moved in the last 20 % of the run\n";
+    print("locked_held", static_cast<long>(locked_held));
+    print("run_us", run_length_us);
+    print("state", static_cast<long>(last.state));
+    print("locked", static_cast<long>(last.locked));
+    print("prbs_locked", static_cast<long>(last.prbs_locked));
+    print("prbs_errors", static_cast<long>(last.prbs_errors));
+    if (!locked_held) {
+        std::cerr << "gopar_model: LOCKED was not held for the last " << lock_hold_us
+                  << " us of the run with the PRBS checker locked and its count still\n";
         return 1;
     }
     return 0;
