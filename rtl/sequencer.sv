@@ -82,6 +82,7 @@ module sequencer
   logic        detected;
   logic        window_good;
   logic        signal_lost;
+  logic        stalled;          // too few transitions for the CDR, as a stuck input gives
 
   // LOCK CONDITIONS
   // The eye estimate is dLev - |h1|. An error code at full scale means that a level has left
@@ -100,6 +101,7 @@ module sequencer
   assign window_good = steady && imbalance <= (LOCK_LOG2 + 1)'(vote_balance) &&
                        transition_count >= DENSITY_LOW && transition_count <= DENSITY_HIGH;
   assign signal_lost = reading_count < READINGS_LOW || {hit_count, 4'd0} < {4'd0, reading_count};
+  assign stalled     = transition_count < DENSITY_LOW;
 
   // NEXT STATE
   always_comb begin
@@ -116,7 +118,7 @@ module sequencer
         else if (timer >= acq_timeout)
           state_next = FAIL_NOLOCK;
       LOCKED:
-        if (window_end && signal_lost)  state_next = SIGNAL_DETECT;
+        if (window_end && (signal_lost || stalled)) state_next = SIGNAL_DETECT;
         else if (window_end && pin_seen) state_next = FAIL_NOLOCK;
       FAIL_NOSIGNAL, FAIL_NOLOCK:
         if (timer >= backoff) state_next = RESET;

@@ -141,6 +141,12 @@ module sequencer_tb;
     wait_state(SIGNAL_DETECT, 1000, cycles);
     check("a data path with no ones loses the signal", state == SIGNAL_DETECT);
 
+    good_lane();
+    wait_state(LOCKED, 4000, cycles);
+    transitions = 6'd0;
+    wait_state(SIGNAL_DETECT, 1000, cycles);
+    check("stuck data with its level intact leaves LOCKED", state == SIGNAL_DETECT && cycles <= 2 * 256 + 16);
+
     // NEVER LOCKS, THEN RETRIES
     reset_dut();
     good_lane();
