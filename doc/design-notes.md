@@ -250,9 +250,12 @@ the run that showed them and come from the schematic (transistors) unless marked
   channel with the present logic, model). A constant input gives the h1 loop's error slicer a
   reading on every bit, and dLev follows the held level, so about half of them land above the
   threshold and the loss-of-signal test never fires. The model also holds a stuck level for
-  ever, because its pulse response drops the droop of the coupling capacitors. The fix belongs
-  in `rtl/sequencer.sv`, for example an exit from LOCKED on a window with too few transitions.
-  The case stays in as a miss.
+  ever, because its pulse response drops the droop of the coupling capacitors. LOCKED now also
+  falls back to SIGNAL_DETECT at the end of a 256-cycle window with fewer transitions than one
+  in eight bits (the floor that acquisition already used). With a constant 1 from 20 µs on the
+  long channel at −200 ppm the sequencer left LOCKED at 20.69 µs and then cycled through
+  SIGNAL_DETECT and FAIL_NOSIGNAL (model, tt tables of the last CI run, seed 1, PRBS31,
+  720,000 bits), and `tests/rtl/sequencer_tb.sv` holds the exit.
 - **The model's closing bathtub made the logic bench cost 12 CPU minutes.** A first run of the
   eleven cases, all on PRBS31 and run outside signoff on the bench's own tt tables, took 533 CPU s
   in the model and 184 s in the block tables. The closed eye took 192 s and the five cases on the
