@@ -4,10 +4,14 @@ PPM ?= 0
 SEED ?= 1
 CONFIG := signoff/gopar.toml
 
+BLOCK_JOBS ?= $(shell nproc)
+export BLOCK_JOBS
+
 CORNERS := tt ss ff
 CHANNELS := short long stretch
 
-.PHONY: all setup build plot-deps test unit lane model slack crossed wireload scurve datasheet clean check-corner check-channel
+.PHONY: all setup build plot-deps test unit lane model model-tables model-program slack crossed wireload scurve datasheet clean \
+  check-corner check-channel
 
 all: build
 
@@ -33,8 +37,20 @@ check-channel:
 lane: check-corner build
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-model: check-corner check-channel build
-	bash benches/model_run.sh $(CORNER) $(CHANNEL) $(PPM) $(SEED)
+# The block tables need only the measurement tools, so the model is built while they run.
+MODEL_ARGS = '$(CORNER)' '$(CHANNEL)' '$(PPM)' '$(SEED)'
+model: check-corner check-channel
+	@bash benches/model_run.sh --check $(MODEL_ARGS)
+	$(MAKE) setup
+	$(MAKE) -j$(BLOCK_JOBS) -C meas
+	$(MAKE) -j2 model-tables model-program
+	bash benches/model_run.sh --acquire $(MODEL_ARGS)
+
+model-tables:
+	bash benches/model_run.sh --tables $(MODEL_ARGS)
+
+model-program:
+	$(MAKE) -C model
 
 slack: check-corner
 	bash benches/dfe_slack.sh $(CORNER)
@@ -62,6 +78,7 @@ unit: build
 	$(MAKE) -C model test
 	bash tests/crossed.sh
 	bash tests/pi_held.sh
+	bash tests/model_args.sh
 
 test: unit
 	@echo "== pending items"
