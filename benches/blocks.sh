@@ -11,7 +11,7 @@ limit=${BLOCK_JOBS:-$(nproc)}
 
 tables=(ctle_b0.txt ctle_b1.txt ctle_b2.txt ctle_b3.txt ctle_dc_b0.txt ctle_dc_b1.txt ctle_dc_b2.txt ctle_dc_b3.txt
         dac.txt noise.txt slicers.txt pi.txt)
-parts=(aperture pi frontend)
+parts=(aperture pi frontend offset)
 for table in "${tables[@]}"; do rm -f "$out/$table"; done
 for part in "${parts[@]}"; do rm -rf "${out:?}/$part" "$out/$part.log" "$out/$part.rc"; done
 
@@ -19,7 +19,11 @@ for part in "${parts[@]}"; do rm -rf "${out:?}/$part" "$out/$part.log" "$out/$pa
 # Each part runs in a folder of its own, because every script rewrites its folder's .spiceinit
 # and an ngspice run that starts meanwhile may read it empty.
 part_aperture() {
-  SIGNOFF_DIR=$out/aperture bash benches/slicer_aperture.sh "$out/aperture" && cp "$out/aperture/slicers.txt" "$out/"
+  SIGNOFF_DIR=$out/aperture bash benches/slicer_aperture.sh "$out/aperture" aperture
+}
+
+part_offset() {
+  SIGNOFF_DIR=$out/offset bash benches/slicer_aperture.sh "$out/offset" offset
 }
 
 # One path at every fourth code, the rest interpolated. The data and edge paths carry equal loads,
@@ -52,6 +56,7 @@ for part in "${parts[@]}"; do
   [[ $(cat "$out/$part.rc" 2>/dev/null) == 0 ]] || { echo "block table part $part failed (see $out/$part.log)" >&2; failed=1; }
 done
 (( failed == 0 )) || exit 1
+cat "$out/aperture/slicers.txt" "$out/offset/slicers.txt" > "$out/slicers.txt"
 
 for table in "${tables[@]}"; do
   [[ -s $out/$table ]] || { echo "block table $table missing in $out" >&2; exit 1; }

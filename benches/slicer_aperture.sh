@@ -4,6 +4,10 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 source "$root/scripts/corner.sh"
 setup_corner
 out=${1:-$SIGNOFF_DIR/aperture}
+# The offset and the aperture can run in two folders at once, each writing its own lines of
+# slicers.txt, which the caller then joins.
+part=${2:-all}
+[[ $part == all || $part == offset || $part == aperture ]] || { echo "part must be all, offset or aperture, got '$part'" >&2; exit 1; }
 mkdir -p "$out"
 write_spiceinit "$out"
 cd "$out"
@@ -84,16 +88,23 @@ DECK
   reached "$1.log" 150
 }
 
-low=-20 high=20
-for step in $(seq 1 10); do
-  mid=$(awk -v a="$low" -v b="$high" 'BEGIN { printf "%.6f", (a + b) / 2 }')
-  offset_deck offset$step "$mid"
-  won=$(awk -v number="$number" '$1 == "decision" && $2 ~ number && $3 ~ number { found = 1; print ($2 > $3) ? 1 : 0 }
-    END { exit !found }' offset$step.log) || { echo "no decision in $out/offset$step.log" >&2; exit 1; }
-  if [[ $won == 1 ]]; then high=$mid; else low=$mid; fi
-done
-offset=$(awk -v a="$low" -v b="$high" 'BEGIN { printf "%.3f", (a + b) / 2 }')
-awk -v a="$low" -v b="$high" 'BEGIN { exit !(a > -19.9 && b < 19.9) }' || { echo "offset outside +-20 mV" >&2; exit 1; }
+if [[ $part != aperture ]]; then
+  low=-20 high=20
+  for step in $(seq 1 10); do
+    mid=$(awk -v a="$low" -v b="$high" 'BEGIN { printf "%.6f", (a + b) / 2 }')
+    offset_deck offset$step "$mid"
+    won=$(awk -v number="$number" '$1 == "decision" && $2 ~ number && $3 ~ number { found = 1; print ($2 > $3) ? 1 : 0 }
+      END { exit !found }' offset$step.log) || { echo "no decision in $out/offset$step.log" >&2; exit 1; }
+    if [[ $won == 1 ]]; then high=$mid; else low=$mid; fi
+  done
+  offset=$(awk -v a="$low" -v b="$high" 'BEGIN { printf "%.3f", (a + b) / 2 }')
+  awk -v a="$low" -v b="$high" 'BEGIN { exit !(a > -19.9 && b < 19.9) }' || { echo "offset outside +-20 mV" >&2; exit 1; }
+  if [[ $part == offset ]]; then
+    printf 'offset_mv %s\n' "$offset" > slicers.txt
+    printf 'offset_mv = %s\n' "$offset"
+    exit 0
+  fi
+fi
 
 # APERTURE
 # The slicers sample behind the data PI and cml2cmos, as in the lane. ckd and ckdb each carry the
@@ -302,7 +313,11 @@ for name in ckd ckdb; do
     || { echo "a fine trial on $name that stood $worst mV from zero disagrees with the aperture (see $out/fine.meas)" >&2; exit 1; }
 done
 
-printf 'aperture_ckd_ps %s\naperture_ckdb_ps %s\noffset_mv %s\n' "$aperture_ckd" "$aperture_ckdb" "$offset" > slicers.txt
-printf 'aperture_ckd_ps = %s\naperture_ckdb_ps = %s\noffset_mv = %s\n' "$aperture_ckd" "$aperture_ckdb" "$offset"
+printf 'aperture_ckd_ps %s\naperture_ckdb_ps %s\n' "$aperture_ckd" "$aperture_ckdb" > slicers.txt
+printf 'aperture_ckd_ps = %s\naperture_ckdb_ps = %s\n' "$aperture_ckd" "$aperture_ckdb"
+if [[ $part == all ]]; then
+  printf 'offset_mv %s\n' "$offset" >> slicers.txt
+  printf 'offset_mv = %s\n' "$offset"
+fi
 printf 'trials_unexplained_%s = %s\n' ckd "$(figure mismatches_ckd fine.meas)" ckdb "$(figure mismatches_ckdb fine.meas)"
 printf 'unexplained_max_mv_%s = %s\n' ckd "$(figure unexplained_max_mv_ckd fine.meas)" ckdb "$(figure unexplained_max_mv_ckdb fine.meas)"
