@@ -67,7 +67,10 @@ plot-deps:
 scurve: check-corner build plot-deps
 	bash benches/scurve.sh $(CORNER)
 
-wireload datasheet:
+wireload: check-corner build
+	bash benches/wireload.sh $(CORNER)
+
+datasheet:
 	@echo "make $@ is not built yet; it is listed in signoff/pending" >&2; exit 1
 
 # TESTS
@@ -78,7 +81,7 @@ unit: build
 	$(MAKE) -C model test
 	bash tests/crossed.sh
 	bash tests/pi_held.sh
-	bash tests/model_args.sh
+	bash tests/bench_scripts.sh
 
 test: unit
 	@echo "== pending items"

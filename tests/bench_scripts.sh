@@ -3,7 +3,7 @@ set -uo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
 source tests/check.sh
-work=$root/build/test/model_args
+work=$root/build/test/bench_scripts
 rm -rf "$work"
 mkdir -p "$work"
 
@@ -43,5 +43,40 @@ accepted -1000 8
 accepted 12.5 1
 accepted +0 1
 
-echo "model arguments: $passed passed, $failed failed"
+# WIRE-LOAD FIGURES
+# The case folder holds both halves of one invocation, with the eye falling from 108.8 to 92.48 mV
+# and the margin from 0.36 to 0.28 UI when the wire loads double.
+cases=$root/tests/cases/wireload_tt
+report() { bash benches/wireload.sh --report "$1" > "$work/report.txt" 2> "$work/report.err"; }
+printed() { awk -v k="$1" '$1 == k && $2 == "=" { print $3 }' "$work/report.txt"; }
+copy() { rm -rf "$work/$1"; cp -r "$cases" "$work/$1"; }
+
+check "the wire-load report reads both halves" "report '$cases'"
+check "eye move, wl 2 against wl 1" '[[ $(printed eye_inner_move_mv) == -16.32 && $(printed eye_inner_move_pct) == -15.00 ]]'
+check "margin move, wl 2 against wl 1" '[[ $(printed margin_move_ui) == -0.08 && $(printed margin_nominal_move_ui) == -0.07 ]]'
+check "figures keep their half" '[[ $(printed errors_wl2) == 2 && $(printed code_data_wl1) == 111 && $(printed margin_early_ui_wl2) == 0.14 ]]'
+
+copy swapped
+for name in wl1.out wl1/acquire.txt; do
+  mv "$work/swapped/$name" "$work/swapped/$name.keep"
+  mv "$work/swapped/${name/wl1/wl2}" "$work/swapped/$name"
+  mv "$work/swapped/$name.keep" "$work/swapped/${name/wl1/wl2}"
+done
+check "halves swapped move the other way" \
+  "report '$work/swapped' && [[ \$(printed eye_inner_move_mv) == 16.32 && \$(printed eye_inner_move_pct) == 17.65 && \$(printed margin_move_ui) == 0.08 ]]"
+
+copy no_margin
+sed -i '/^margin_ui /d' "$work/no_margin/wl2/acquire.txt"
+check "a missing margin fails" "! report '$work/no_margin'"
+copy garbled
+sed -i 's/^eye_inner_mv = .*/eye_inner_mv = open/' "$work/garbled/wl1.out"
+check "a garbled eye fails" "! report '$work/garbled'"
+copy closed
+sed -i 's/^eye_inner_mv = .*/eye_inner_mv = 0/' "$work/closed/wl1.out"
+check "a closed eye at wl 1 has no move in percent" "! report '$work/closed'"
+copy one_half
+rm -r "$work/one_half/wl2" "$work/one_half/wl2.out"
+check "a missing half fails" "! report '$work/one_half'"
+
+echo "bench scripts: $passed passed, $failed failed"
 (( failed == 0 ))
