@@ -93,6 +93,31 @@ folder, and were drawn before boost 3 of the CTLE was raised. The S-curves in
 
 ![lane eye](doc/plots/lane_eye_tt.png) ![training](doc/plots/training_long.png)
 
+### Wire loads
+
+ASAP7 draws no analog block, so doubled wire loads stand in for the layout. `make wireload
+CORNER=c` runs the lane bench twice at once, in `build/wireload/c/wl1` and `wl2`, with every wire
+capacitor at its estimate (`wl` = 1) and with all of them doubled, local and between blocks alike
+(`wl` = 2). Each half makes its own block tables, finds its own codes blind on the model, runs
+the transistor lane at them and takes the timing margin from its own acquisition. The command
+prints the figures of both halves and their moves as `name = value` lines, and fails when either
+half fails.
+
+| figure | tt, wl 1 | tt, wl 2 | move | ss, wl 1 | ss, wl 2 |
+|---|---|---|---|---|---|
+| inner eye at the CTLE output | 108.8 mVppd | 108.3 mVppd | −0.5 mV | 117.0 mVppd | failed |
+| timing margin at 1e-12, worse of ±15 mV thresholds (model) | 0.385 UI | 0.379 UI | −0.007 UI | 0.439 UI | failed |
+| lane errors | 0 in 144 bits | 0 in 144 bits | | 0 in 144 bits | failed |
+| codes found (data PI, h1, error A, error B; model) | 111, 2, 28, 28 | 105, 2, 28, 28 | | 95, 3, 25, 25 | failed |
+
+The figures come from one `make wireload CORNER=tt` and one `make wireload CORNER=ss` on the tree
+after the model's margin landed. The margin is an estimate that assumes 0.01 UI rms of random
+jitter and each half's own front-end noise (0.49 and 0.47 mV rms at tt). `make wireload CORNER=ss`
+fails, because the slicer aperture bench of the wl 2 half finds a trial 8.65 mV from zero that
+its aperture does not explain, past its limit of 8 mV. `doc/design-notes.md` (Wire loads) has
+the details and a diagnostic run with that limit raised, in which the ss lane at wl 2 made 21
+errors in 136 bits.
+
 ## Lane outputs
 
 The demultiplexer hands the logic 24 samples per 2 GHz cycle. They change on the falling edge of
@@ -139,12 +164,26 @@ A whole `.ci/run` on a fresh clone took 25 minutes on 8 cores, of which `signoff
 most of it the transistor lane and the PI bench at each corner.
 
 Other targets: `make slack CORNER=ss` (DFE feedback timing of both slices), `make model
-CHANNEL=long PPM=0 SEED=1` (blind acquisition on the model at a corner) and `make scurve
+CHANNEL=long PPM=0 SEED=1` (the block tables at a corner, then blind acquisition on the model,
+printing lock time, final codes, the timing margin and an estimated error rate with the noise
+and jitter it assumes), `make wireload CORNER=tt` (the lane bench with every wire load at its
+estimate and doubled, described under Results) and `make scurve
 CORNER=tt` (the bang-bang detector's open-loop S-curve from the transistor front end and from the
 model at the lock code's phases, with the zero crossings of both, the h1 loop's pull on the lock
 point and a plot in `doc/plots/scurve_CORNER.png`, about 45 CPU minutes at tt; `SCURVE_SPAN` and
 `SCURVE_COARSE=0` give a shorter sweep), and `make crossed` (each block's shortest bench at the
-crossed corners, with one table). `make wireload` and `make datasheet` are not built yet. An unknown corner or channel stops with the list of valid ones.
+crossed corners, with one table). `make datasheet` is not built yet. An unknown corner or channel
+stops with the list of valid ones, and `make model` also stops, before it builds or simulates
+anything, on a PPM that is not a decimal number from −1000 to 1000 or a SEED that is not a
+positive integer.
+
+The block tables run as four parts side by side (slicer aperture, PI table, front end and slicer
+offset), with at most `BLOCK_JOBS` ngspice runs at once, the core count by default. CI on a
+small machine should set it lower, since the lane bench runs at three corners at once. `make
+model` builds the model while its tables run. The aperture's three dependent transients set the
+floor of about 85 s. `make model CORNER=tt CHANNEL=short PPM=200 SEED=3` took 5 min 45 s on a
+fresh clone with the tables on one core, and now takes 1 min 46 s on a fresh clone with
+`BLOCK_JOBS=4`, build included, on this machine while other simulations shared it.
 
 ## Layout of the repository
 

@@ -565,6 +565,24 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   instructions as not supported), so no load-free count stands in. The whole of `.ci/run` takes
   25 to 30 minutes on 8 cores, inside its aim. `lane.cpu` stays in `signoff/pending` with its
   best figure.
+- **The block tables ran on one core, one part after another.** `make model CORNER=tt
+  CHANNEL=short PPM=200 SEED=3` took 5 min 45 s on a fresh clone, of which the model took 1.6 s.
+  On an idle machine the front end took 10 s, the slicer offset 5 s, the aperture 85 s in three
+  dependent transients (10, 27 and 47 s) and the PI table 89 s (`benches/blocks.sh` at tt).
+  `benches/blocks.sh` now runs the four parts side by side, longest first, with at most
+  `BLOCK_JOBS` ngspice runs at once, and gives each part a folder of its own. A shared folder is
+  not safe, because every bench script rewrites its folder's `.spiceinit` and an ngspice run
+  starting in that moment may read it empty. `make model` builds the model while the tables run,
+  since they need only the measurement tools. Every table file came out byte for byte equal to
+  the one-core run, at tt and at ss (`cmp` of the twelve tables from `benches/blocks.sh` before and
+  after), so no tolerance is needed. The PI table is not split into chunks of codes, because its
+  one run is no longer than the aperture's chain, which cannot be split without moving its trials
+  and sets the floor. This machine was shared with other simulations, and these runs used at
+  most four cores. On a fresh clone with `BLOCK_JOBS=4`, build included, `make model` took
+  1 min 46 s at a load average of about 5 from other work, 92 s of it in the tables. With
+  `BLOCK_JOBS=3` it took 2 min 5 s (the offset still inside the aperture part) and 2 min 24 s on
+  fresh clones at load averages of about 2 and 6, where the aperture's chain alone took 116 and
+  123 s, so the figure follows the machine's load.
 
 ## Threshold DAC
 
@@ -763,3 +781,65 @@ or about 45 minutes on two cores.
 
 The slicer aperture bench, the CTLE transient, the lane and the model were not run at the crossed
 corners.
+
+## Wire loads
+
+ASAP7 draws no analog block, so `make wireload CORNER=c` stands in for the layout. It runs
+`benches/lane.sh` twice at once, in `build/wireload/c/wl1` and `build/wireload/c/wl2`, with `WL`
+at 1 and 2. Every wire capacitor in the cells, the netlists and the bench decks carries the factor
+`wl`, so local and between-block loads double together. Each half makes its own block tables,
+finds its own codes blind on the model at 0 ppm, runs the transistor lane at them and takes the
+timing margin from its own acquisition. Each half gets half of `BLOCK_JOBS` for its tables. The
+script fails when either half fails, and `benches/wireload.sh --report FOLDER` prints the figures
+of a finished invocation again.
+
+| figure | tt, wl 1 | tt, wl 2 | move | ss, wl 1 | ss, wl 2 |
+|---|---|---|---|---|---|
+| lane errors (schematic) | 0 in 144 bits | 0 in 144 bits | | 0 in 144 bits | stopped |
+| inner eye at the CTLE output (schematic) | 108.8 mVppd | 108.3 mVppd | −0.5 mV (−0.46 %) | 117.0 mVppd | stopped |
+| eye at the same codes (model) | 105.2 mVppd | 105.7 mVppd | +0.6 mV | 131.9 mVppd | stopped |
+| timing margin at the worse of ±15 mV (model) | 0.385 UI | 0.379 UI | −0.007 UI | 0.439 UI | stopped |
+| early and late sides (model) | 0.193, 0.263 UI | 0.189, 0.252 UI | | 0.247, 0.219 UI | stopped |
+| margin at the nominal thresholds (model) | 0.516 UI | 0.521 UI | +0.005 UI | 0.523 UI | stopped |
+| dither (model) | 3.25 codes p-p | 3.375 codes p-p | | 3.25 codes p-p | stopped |
+| front-end noise from the tables (schematic) | 0.488 mV rms | 0.474 mV rms | | 0.556 mV rms | stopped |
+| codes found: data, edge, h1, error A, error B, boost (model) | 111, 15, 2, 28, 28, 3 | 105, 9, 2, 28, 28, 3 | | 95, 127, 3, 25, 25, 3 | stopped |
+| lane's own early / late votes (schematic) | 35 / 37 | 32 / 40 | | 34 / 38 | stopped |
+| energy (schematic) | 0.291 pJ/bit | 0.312 pJ/bit | +7 % | 0.246 pJ/bit | stopped |
+
+The tt columns come from one `make wireload CORNER=tt BLOCK_JOBS=2` and the ss columns from one
+`make wireload CORNER=ss BLOCK_JOBS=2` in a fresh clone, both on the tree after the margin
+landed, run side by side (11.5 minutes each). The margin is the model's estimate at 1e-12 with
+0.01 UI rms of random jitter and each half's own front-end noise, from 400,000 bits of acquisition
+with 80,000 checked. The estimated error rate at the mean phase is below the printed floor of
+1e-300 in every half that ran. Each lane compares 144 bits, so it proves no low error rate.
+The wl 1 halves repeat the lane figures of the results table in the README exactly, as they
+should with the same tables and codes.
+
+At tt the doubled loads barely move the eye or the margin. The clocks arrive later (ckd at code 0
+moves from 67.2 to 74.9 ps after ck0 in the PI table), and the model takes its data code 6 codes
+earlier, which puts the sample where it was. The slicer apertures grow from 8.0 and 8.0 ps to
+8.875 and 9.125 ps (ckd, ckdb).
+
+- **At ss the wl 2 half stops in its block tables.** The slicer aperture bench finds 9.5 ps (ckd)
+  and 10.0 ps (ckdb) with 6 and 4 fine trials that one aperture leaves unexplained, and the worst
+  of them stood 8.65 mV from zero at the fitted instant on ckdb, past the bench's limit of 8 mV
+  for a slicer left undecided at precharge (7.72 mV on ckd). At wl 1 the same bench gives 8.5 and
+  8.625 ps. The coarse run of the wl 2 half put both apertures near 7.5 ps with no unexplained
+  trial, 1.9 and 2.75 ps earlier than the fine fit, so the undecided band at ss is wider with the
+  heavier clock and latch loads. `make wireload CORNER=ss` therefore fails. The limit is not
+  raised, and the aperture measurement at ss with doubled loads is open.
+- **With that limit raised, the ss lane at wl 2 makes errors.** As a diagnostic only, we ran the
+  wl 2 half at ss from a scratch copy of the tree whose aperture bench allowed 10 mV (lane bench,
+  `WL=2`, transistors). The model locked at codes 84, 116, 3, 25, 24 with a margin of 0.417 UI
+  (early 0.240, late 0.208 UI at +15 mV, 0.503 UI nominal, model), 0.022 UI below wl 1. The lane
+  made 21 errors in 136 bits at a latency of 38 against 44 in every other run, voted 43 early and
+  27 late, and 19 of 127 data samples and 22 edge samples disagreed with the CTLE output at the
+  model's instants, while the inner eye there stood at 114.7 mVppd. Every error was on an even
+  output (`data0`, `data2`, `data4`, `data6`). Aligned by parity on the same waveform (a scratch
+  script), the odd outputs match the sent bits with no error at a latency of 38, and the even
+  outputs match at no latency (14 errors in 68 at best), so the even group is captured on its
+  transitions somewhere after its slicers. The retimer's even group and the demux at ss had the
+  tightest windows of the lane already (see Flip-flops), and doubled wires slow the ck8 buffers
+  and the divider chain. The failing capture was not found, and these figures are not a result
+  of `make wireload`.
