@@ -829,6 +829,14 @@ earlier, which puts the sample where it was. The slicer apertures grow from 8.0 
   trial, 1.9 and 2.75 ps earlier than the fine fit, so the undecided band at ss is wider with the
   heavier clock and latch loads. `make wireload CORNER=ss` therefore fails. The limit is not
   raised, and the aperture measurement at ss with doubled loads is open.
+- **The unexplained aperture trials are full-swing decisions.** We reran the aperture part at ss
+  with `WL` at 1 and 2 from a scratch copy that keeps the fine waveform, with the same results as
+  above, and read every trial at the fitted instants (scratch script, transistors). Every output
+  stood at a rail 10 ps before the next clock edge, and each trial that the aperture does not
+  explain read the opposite of that slicer's previous decision. These trials lay within 6.4 mV of
+  zero at wl 1 and within 8.65 mV at wl 2, about ±1.1 and ±1.4 ps on the bench's 6 mV/ps ramps.
+  The slicer thus flips late on a small input and settles against it, over a band that widens
+  with the doubled latch-node loads.
 - **With that limit raised, the ss lane at wl 2 makes errors.** As a diagnostic only, we ran the
   wl 2 half at ss from a scratch copy of the tree whose aperture bench allowed 10 mV (lane bench,
   `WL=2`, transistors). The model locked at codes 84, 116, 3, 25, 24 with a margin of 0.417 UI
