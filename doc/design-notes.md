@@ -835,8 +835,7 @@ earlier, which puts the sample where it was. The slicer apertures grow from 8.0 
   stood at a rail 10 ps before the next clock edge, and each trial that the aperture does not
   explain read the opposite of that slicer's previous decision. These trials lay within 6.4 mV of
   zero at wl 1 and within 8.65 mV at wl 2, about ±1.1 and ±1.4 ps on the bench's 6 mV/ps ramps.
-  The slicer thus flips late on a small input and settles against it, over a band that widens
-  with the doubled latch-node loads.
+  The band widens with the doubled loads, and its mechanism in the latch was not looked into.
 - **With that limit raised, the ss lane at wl 2 makes errors.** As a diagnostic only, we ran the
   wl 2 half at ss from a scratch copy of the tree whose aperture bench allowed 10 mV (lane bench,
   `WL=2`, transistors). The model locked at codes 84, 116, 3, 25, 24 with a margin of 0.417 UI
