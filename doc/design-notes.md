@@ -582,7 +582,9 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   1 min 46 s at a load average of about 5 from other work, 92 s of it in the tables. With
   `BLOCK_JOBS=3` it took 2 min 5 s (the offset still inside the aperture part) and 2 min 24 s on
   fresh clones at load averages of about 2 and 6, where the aperture's chain alone took 116 and
-  123 s, so the figure follows the machine's load.
+  123 s, so the figure follows the machine's load. Under `signoff`, `signoff sim
+  signoff/gopar.toml lane --corner tt` with `BLOCK_JOBS=4` gave the lane figures of the results
+  table again (0 errors in 144 bits, 108.8 mVppd, codes 111, 2, 28, 28, transistors).
 
 ## Threshold DAC
 
