@@ -22,7 +22,7 @@ setup:
 build: setup
 	$(MAKE) -C meas
 	$(MAKE) -C channels
-	$(MAKE) -C rtl
+	$(MAKE) -C rtl lint build
 	$(MAKE) -C model
 
 check-corner:

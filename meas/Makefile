@@ -16,6 +16,10 @@ TEST := $(BUILD)/test/meas_test
 
 .PHONY: all lib tools test clean
 
+# The tools' objects come from a pattern rule, so make would delete them as intermediates and
+# relink every tool on the next build.
+.SECONDARY:
+
 all: lib tools
 
 lib: $(LIB)
