@@ -1,7 +1,7 @@
 .subckt slicer inp inn refp refn clk q qb vdd vss
 + dvt_inp=0 dvt_inn=0 dvt_refp=0 dvt_refn=0 dvt_tail=0
 + dvt_regen_s=0 dvt_regen_r=0 dvt_regen_ps=0 dvt_regen_pr=0
-+ dvt_precharge_s=0 dvt_precharge_r=0 dvt_precharge_xs=0 dvt_precharge_xr=0
++ dvt_precharge_s=0 dvt_precharge_r=0 dvt_precharge_xs=0 dvt_precharge_xr=0 dvt_equal_x=0
 + dvt_set_n=0 dvt_set_p=0 dvt_reset_n=0 dvt_reset_p=0
 + dvt_q_up=0 dvt_q_down=0 dvt_qb_up=0 dvt_qb_down=0
 + dvt_keep_qn=0 dvt_keep_qp=0 dvt_keep_qbn=0 dvt_keep_qbp=0
@@ -29,12 +29,15 @@ Nregen_ps setb resetb vdd vdd pmos_rvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.3
 Nregen_pr resetb setb vdd vdd pmos_rvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15 pdej=2.84e-07 psej=5.68e-07 delvtrand={dvt_regen_pr}
 
 * PRECHARGE
-* 8 fins on the latch nodes and 4 on xs and xr bring every node back to vdd within the 62.5 ps
-* low phase.
+* xs and xr carry both input pairs' drains and must reach vdd within the low phase. With 4 fins
+* they stopped about 0.1 V short at ss, with the last decision and the input during precharge
+* still on them, and the next decision at ss followed that by more than 10 mV. 8 fins and an
+* equalising device clear it, for 12 more fins of clock load.
 Nprecharge_s setb clk vdd vdd pmos_rvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15 pdej=2.84e-07 psej=5.68e-07 delvtrand={dvt_precharge_s}
 Nprecharge_r resetb clk vdd vdd pmos_rvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15 pdej=2.84e-07 psej=5.68e-07 delvtrand={dvt_precharge_r}
-Nprecharge_xs xs clk vdd vdd pmos_rvt l=20n nfin=4 nf=1 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07 delvtrand={dvt_precharge_xs}
-Nprecharge_xr xr clk vdd vdd pmos_rvt l=20n nfin=4 nf=1 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07 delvtrand={dvt_precharge_xr}
+Nprecharge_xs xs clk vdd vdd pmos_rvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15 pdej=2.84e-07 psej=5.68e-07 delvtrand={dvt_precharge_xs}
+Nprecharge_xr xr clk vdd vdd pmos_rvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15 pdej=2.84e-07 psej=5.68e-07 delvtrand={dvt_precharge_xr}
+Nequal_x xs clk xr vdd pmos_rvt l=20n nfin=4 nf=1 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07 delvtrand={dvt_equal_x}
 
 * OUTPUT LATCH
 * Each output is pulled up straight from its own side and pulled down through a small inverter
