@@ -4,8 +4,8 @@
 * CLOCK BUFFERS
 * ck8 comes from ckdb and ck8b from ckd through three equal stages, so the pair is as close to
 * antiphase as cml2cmos makes it. The 3-fin rvt inputs are the load that the lane's dummies copy
-* on cke and ckeb. lvt and a taper of about 3 keep the delay near 40 ps at ss, because ck8b must
-* rise before the even rank-1 flops switch, 0.5 UI after ckdb, and ck8 likewise before the odd ones.
+* on cke and ckeb. lvt and a taper of about 3 keep the delay near 40 ps at ss, because ck8 must
+* rise before the odd rank-1 flops switch, 0.5 UI after ckd.
 * The last stages drive 27 flops (about 6 clock fins each on ck8 and on ck8b), the divider and
 * 30 um.
 Nbb1_n bb1 ckdb vss vss nmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
@@ -21,19 +21,17 @@ Nbd2_p bd2 bd1 vdd vdd pmos_lvt l=20n nfin=4 nf=3 adej=7.344e-15 asej=7.344e-15 
 Nbd3_n ck8b bd2 vss vss nmos_lvt l=20n nfin=4 nf=8 adej=1.469e-14 asej=1.836e-14 pdej=1.136e-06 psej=1.42e-06
 Nbd3_p ck8b bd2 vdd vdd pmos_lvt l=20n nfin=4 nf=8 adej=1.469e-14 asej=1.836e-14 pdej=1.136e-06 psej=1.42e-06
 
-* EVEN GROUP, RANK 2 ON CKDB
-* The rank-1 even flops switch 1.5 UI after ckd, too late for the next ckd edge, so the even
-* group passes through ckdb first. Rank 2 to rank 3 is the one path of 1 UI, so rank 2 gets
-* 6-fin slaves for a short clock to q, and rank 3 gets 3-fin slaves, whose lighter gates let its
-* master settle sooner.
-Xd_even2 d_even ck8b ck8 d_even2 vdd vss dff_rt fins=6
-Xr_even2 r_even ck8b ck8 r_even2 vdd vss dff_rt fins=6
-Xe_even2 e_even ck8b ck8 e_even2 vdd vss dff_rt fins=6
-
-* EVEN GROUP, RANK 3 ON CKD
-Xd_even3 d_even2 ck8 ck8b rt_d_even vdd vss dff_rt fins=3
-Xr_even3 r_even2 ck8 ck8b rt_r_even vdd vss dff_rt fins=3
-Xe_even3 e_even2 ck8 ck8b rt_e_even vdd vss dff_rt fins=3
+* EVEN GROUP, TWO RANKS ON CK8
+* The even rank-1 flops switch 1.5 UI after ckd, so ck8 meets d_even near the middle of its 2 UI
+* window. The second rank holds each even bit one more period, so it leaves with the odd bit
+* sampled after it. A first rank on ck8b left a 1 UI path to ck8 that missed its setup at ss
+* with doubled wire loads.
+Xd_even2 d_even ck8 ck8b d_even2 vdd vss dff_rt
+Xr_even2 r_even ck8 ck8b r_even2 vdd vss dff_rt
+Xe_even2 e_even ck8 ck8b e_even2 vdd vss dff_rt
+Xd_even3 d_even2 ck8 ck8b rt_d_even vdd vss dff_rt
+Xr_even3 r_even2 ck8 ck8b rt_r_even vdd vss dff_rt
+Xe_even3 e_even2 ck8 ck8b rt_e_even vdd vss dff_rt
 
 * ODD GROUP, RANK 2 ON CKD
 Xd_odd2 d_odd ck8 ck8b rt_d_odd vdd vss dff_rt
