@@ -125,7 +125,11 @@ Cases of the second reading
      - A working link is reset repeatedly.
      - Lock is counted from LOCKED, which must hold with no PRBS31 error to the end of the
        run, for at least 5 µs.
-     - *Not built* (``case.6``).
+     - The model counts ``lock_us`` from the entry into LOCKED that holds, with the checker
+       locked and its count still, for 5 µs to the end. In the model bench every one of the
+       32 PRBS31 runs held it at tt, ss and ff, the worst at 2.76 µs (model). A model test
+       with seven bits flipped late in a run counts exactly seven checker errors and scores
+       the run as not held.
 
 Faults of the corner, logic and flow review
 -------------------------------------------
@@ -147,15 +151,20 @@ logic's flow was read once more by a reader with no part in it, who showed five 
      - ``lock_long`` can pass on a lane that fails to lock.
      - A run that never holds LOCKED scores its whole run length, a closed eye scores a margin
        of 0 UI, and the bench exits 0 whenever its simulations ran.
-     - Unit test of the model bench with one failed run among 32, *not built*
-       (``bench.model``).
+     - ``meas_lock`` tests (``make -C meas test``): one run among 32 that never held LOCKED
+       scores its 45.5 µs run length and no margin, unequal lock times and margins are picked
+       in both orders, a closed eye and a missing margin score 0 UI, and garbled, missing,
+       repeated and failed runs stop the scoring. The model bench fails only on a run that
+       could not run.
    * - 11. The lane acquires for 25 µs and takes its codes from the last 2.5 µs, while a
        sequencer that locks at 30 µs still meets ``lock_long``.
      - Every lane row fails on a part that meets the lock row.
      - Acquire for at least 45 µs, take the codes as their mean while LOCKED holds, and fail
        plainly if it never holds; ``make scurve`` and ``make wireload`` do the same.
-     - The lane bench prints the sequencer state at the end of acquisition, *not built*
-       (``rtl.sequencer``).
+     - The lane bench acquires for 46 µs, prints ``acquire_state`` and stops when LOCKED never
+       held. At tt it printed state 3 (LOCKED from 1.22 µs, model) and ran the lane at the
+       LOCKED means 111, 2, 28, 28. ``make scurve`` acquires the same way. ``make wireload``
+       is not built (``bench.wireload``).
    * - 12. Nine static phases 8 codes apart cannot place the S-curve's zero within a few
        codes, because a noiseless transient gives a staircase near the crossing.
      - The agreement of model and transistors cannot be judged to 2 codes.

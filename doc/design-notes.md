@@ -176,6 +176,35 @@ the run that showed them and come from the schematic (transistors) unless marked
   runs of 720,000 bits gave 9.4 and 9.25 codes and the same result. The margin still holds
   0.27 UI. The fix belongs to the PI (a more linear table at ff) or to the lock check, and it is
   open.
+- **Verilator never reset the registers.** The first model run on the one-clock logic read
+  `BOOST` as 0 and `SD_TIMEOUT` as 0, and the sequencer fell from SIGNAL_DETECT to FAIL_NOSIGNAL
+  one core cycle after entering it, every 38 ns for the whole run (model, long channel at tt,
+  +200 ppm). Verilator starts every flop at 0, so a reset that is low from time zero has no
+  falling edge, and the asynchronous reset branches never ran while the core clock stood still
+  in reset. The model now runs `clk2g` for four cycles with reset released and then asserts it.
+  The registers then read their reset values (`BOOST` 0x303, `SD_TIMEOUT` 0x800).
+- **Lock is now counted from LOCKED.** The model bench runs seeds 1 to 8 at +200 and −200 ppm on
+  both channels with PRBS31 for 46 µs each, and every one of the 32 runs held LOCKED, with the
+  checker locked and its count still, for at least 5 µs to the end at tt, ss and ff. The worst
+  lock was 2.76 µs on the short channel and 2.75 µs on the long one at every corner (model,
+  `signoff sim … model`, 24.3 million bits a corner, noise of 0.488, 0.556 and 0.427 mV rms and
+  0.01 UI rms of random jitter assumed). Most runs lock at 1.22, 1.73, 2.24 or 2.75 µs, which are
+  the 256-cycle windows of the sequencer. The ff runs at ±200 ppm that the earlier check on the
+  data instant refused (above) now hold LOCKED like the rest.
+- **PRBS31 misses the margin row that PRBS7 met.** The same bench takes the margin of each long
+  run over 2047 bits of its own PRBS31 instead of one PRBS7 period. The worst of the 16 long runs
+  gives 0.114 UI at tt (early 0.057, late 0.182 UI), 0.167 UI at ss (0.083, 0.185 UI) and 0 at ff,
+  each at the +15 mV threshold shift, where the PRBS7 runs above gave 0.358, 0.420 and 0.270 UI.
+  At nominal thresholds a PRBS31 run keeps 0.31 to 0.34 UI at tt and about 0.25 UI at ff (model,
+  seed 1). The long runs of PRBS31 compress the pads harder and add ISI that PRBS7 never sends,
+  so the inner eye falls from 96 to 72 mV at tt and to 54 mV at ff, and a 15 mV shift then cuts
+  the early side. At ff, with 8.75 to 9.5 codes p-p of dither, no long run keeps more than
+  0.015 UI and five of the −200 ppm runs score 0. The row stays pending. The stretch run scores 0 at every corner (inner eye 1.7 mV at tt and 14 mV at ss), and
+  at ff its checker still counts errors, so it never holds LOCKED.
+- **The short channel's margin cost five times its bit loop.** Its 2047-bit bathtub took about 25
+  of the 31 CPU s of a short run at tt, against about 2 s on the long channel. No row reads it, so
+  the bench passes `--no-margin` for the short runs, and a corner's 33 runs now cost about 200 CPU
+  s after the block tables.
 
 ## S-curve
 

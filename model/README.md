@@ -135,6 +135,21 @@ or jitter and at 0 ppm. For each data code DATA + FIRST, DATA + FIRST + STEP, ..
 Alexander votes over N data decisions from the first even instant at or after F. START_PS is that
 instant, so a transistor bench can count the same bits.
 
+## Training trace plot
+
+`doc/plots/training_long_tt_200ppm.png` shows the data PI code, the h1 code and the sequencer
+state over the first 4 µs of a blind acquisition on the long channel at tt, seed 1, +200 ppm,
+PRBS31 (model). It was drawn from the tt block tables of a lane bench run. After `make build` and
+`make plot-deps`, with `DIR` a folder of tt block tables (`bash benches/blocks.sh DIR` makes one),
+these commands draw it again.
+
+```
+build/bin/gopar_model --channel channels/long.rlgc --blocks DIR --rfac 1 --cfac 1 --t0-ps 100 \
+  --tck-ps 50 --ppm 200 --seed 1 --bits 736000 --pattern prbs31 --no-margin --trace build/training.txt
+python3 model/trace_plot.py build/training.txt doc/plots/training_long_tt_200ppm.png --until-us 4 \
+  --title "Blind acquisition, long channel, tt, seed 1, +200 ppm (model)"
+```
+
 ## Stimuli
 
 Acquisition can disturb the victim's transmitter to exercise the logic. Times are in µs after
