@@ -60,6 +60,7 @@ module sequencer
   logic [15:0]           timer;
   logic [LOCK_LOG2-1:0]  window;
   logic                  window_end;
+  logic                  detect_end;       // end of a signal-detect window
   logic [3:0]            blank;
   logic [1:0]            good_windows;
 
@@ -71,6 +72,7 @@ module sequencer
   logic [LOCK_LOG2+5:0]   reading_count;
   logic [LOCK_LOG2+5:0]   hit_count;
   logic                   steady;
+  logic                   pin_seen;
 
   logic        eye_open;
   logic        pinned;
@@ -82,8 +84,8 @@ module sequencer
   logic        signal_lost;
 
   // LOCK CONDITIONS
-  // The eye estimate is dLev - |h1|, and an error code at full scale means that dLev has
-  // left the DAC's range, so the estimate is not trusted.
+  // The eye estimate is dLev - |h1|. An error code at full scale means that a level has left
+  // the DAC's range, where the LMS drives h1 away, so it blocks LOCKED and also ends it.
   assign eye_open     = 7'(level_code) > 7'(h1_magnitude) + 7'(eye_floor);
   assign pinned       = freq_pinned || err_a_magnitude == 6'd63 || err_b_magnitude == 6'd63;
 
@@ -92,6 +94,7 @@ module sequencer
   assign imbalance = up_count > down_count ? up_count - down_count : down_count - up_count;
 
   assign window_end  = &window;
+  assign detect_end  = window[DETECT_LOG2-1:0] == '1;
   assign detected    = high_count >= (DETECT_LOG2 + 5)'(DETECT_HITS) &&
                        low_count >= (DETECT_LOG2 + 5)'(DETECT_HITS);
   assign window_good = steady && imbalance <= (LOCK_LOG2 + 1)'(vote_balance) &&
@@ -105,7 +108,7 @@ module sequencer
       RESET:
         if (timer >= 16'(RESET_CYCLES)) state_next = SIGNAL_DETECT;
       SIGNAL_DETECT:
-        if (window[DETECT_LOG2-1:0] == '1 && detected) state_next = ACQUIRE;
+        if (detect_end && detected) state_next = ACQUIRE;
         else if (timer >= sd_timeout)                  state_next = FAIL_NOSIGNAL;
       ACQUIRE:
         if (window_end && window_good && good_windows == 2'(LOCK_WINDOWS - 1))
@@ -113,7 +116,8 @@ module sequencer
         else if (timer >= acq_timeout)
           state_next = FAIL_NOLOCK;
       LOCKED:
-        if (window_end && signal_lost) state_next = SIGNAL_DETECT;
+        if (window_end && signal_lost)  state_next = SIGNAL_DETECT;
+        else if (window_end && pin_seen) state_next = FAIL_NOLOCK;
       FAIL_NOSIGNAL, FAIL_NOLOCK:
         if (timer >= backoff) state_next = RESET;
       default:
@@ -160,8 +164,9 @@ module sequencer
       reading_count    <= '0;
       hit_count        <= '0;
       steady           <= 1'b1;
+      pin_seen         <= 1'b0;
     end else if (state_next != state_reg || restart || blank != '0 ||
-                 (state_reg == SIGNAL_DETECT && window[DETECT_LOG2-1:0] == '1) || window_end) begin
+                 (state_reg == SIGNAL_DETECT && detect_end) || window_end) begin
       high_count       <= '0;
       low_count        <= '0;
       up_count         <= '0;
@@ -170,6 +175,7 @@ module sequencer
       reading_count    <= '0;
       hit_count        <= '0;
       steady           <= 1'b1;
+      pin_seen         <= 1'b0;
     end else begin
       high_count       <= high_count + (DETECT_LOG2 + 5)'(high_hits);
       low_count        <= low_count + (DETECT_LOG2 + 5)'(low_hits);
@@ -179,6 +185,7 @@ module sequencer
       reading_count    <= reading_count + (LOCK_LOG2 + 6)'(readings);
       hit_count        <= hit_count + (LOCK_LOG2 + 6)'(hits);
       steady           <= steady && eye_open && !pinned;
+      pin_seen         <= pin_seen || pinned;
     end
   end
 
