@@ -126,10 +126,11 @@ Cases of the second reading
      - Lock is counted from LOCKED, which must hold with no PRBS31 error to the end of the
        run, for at least 5 µs.
      - The model counts ``lock_us`` from the entry into LOCKED that holds, with the checker
-       locked and its count still, for 5 µs to the end. In the model bench every one of the
-       32 PRBS31 runs held it at tt, ss and ff, the worst at 2.76 µs (model). A model test
-       with seven bits flipped late in a run counts exactly seven checker errors and scores
-       the run as not held.
+       locked and its count still, for 5 µs to the end. In the model bench every long-channel
+       run held it at tt, ss and ff, the worst at 2.76 µs, and no short-channel run did, since
+       an error code pins at full scale (``lock_short`` pending, model). A model test with seven
+       bits flipped late in a run counts exactly seven checker errors and scores the run as not
+       held.
 
 Faults of the corner, logic and flow review
 -------------------------------------------

@@ -53,9 +53,9 @@ codes blind from cold at 0 ppm and the transistor lane then ran at them. A lane 
 | receiver energy, every lane block | 0.291 pJ/bit | 0.246 pJ/bit | 0.330 pJ/bit | ≤ 0.6 at tt | lane bench |
 | lane's own early / late votes at the model's codes | 35 / 37 | 34 / 38 | 34 / 38 | imbalance ≤ 0.3 | lane bench |
 | edge and error outputs that disagree with the CTLE output at their instants | 6 of 222 | 2 of 225 | 4 of 226 | 0 | lane bench |
-| blind lock from cold, short channel, worst of seeds 1 to 8 at ±200 ppm, and runs that held LOCKED (model) | 2.76 µs, 16 of 16 | 2.76 µs, 16 of 16 | 2.76 µs, 16 of 16 | ≤ 40 µs | model bench |
-| blind lock from cold, long channel with both aggressors, the same runs (model) | 2.75 µs, 16 of 16 | 2.75 µs, 16 of 16 | 2.75 µs, 16 of 16 | ≤ 40 µs | model bench |
-| long-channel timing margin at an estimated 1e-12, worst run, worse of ±15 mV thresholds (model) | 0.114 UI | 0.167 UI | 0 UI | ≥ 0.2 UI | model bench |
+| blind lock from cold, short channel, worst of seeds 1 to 8 at ±200 ppm, and runs that held LOCKED (model) | 46.0 µs, 0 of 16 | 46.0 µs, 0 of 16 | 46.0 µs, 0 of 16 | ≤ 40 µs | model bench |
+| blind lock from cold, long channel with both aggressors, the same runs (model) | 2.76 µs, 16 of 16 | 2.76 µs, 16 of 16 | 2.76 µs, 16 of 16 | ≤ 40 µs | model bench |
+| long-channel timing margin at an estimated 1e-12, worst run, worse of ±15 mV thresholds (model) | 0.113 UI | 0.167 UI | 0 UI | ≥ 0.2 UI | model bench |
 | timing margin over the 18 dB stretch channel, the same way (model) | 0 UI | 0 UI | 0 UI | ≥ 0.1 UI, stretch | model bench |
 | codes found blind (data PI, h1, error A, error B; model) | 111, 2, 28, 28 | 95, 3, 25, 25 | 2, 3, 28, 28 | | lane bench |
 | CPU of the lane transient per bit sent | 1.81 s (2.88 s in the next run) | 1.72 s (2.59 s) | 1.94 s (2.67 s) | 2 at tt, not gated | lane bench |
@@ -77,7 +77,8 @@ tables simulated in the same run. Each corner runs 33 acquisitions of 736,000 PR
 (46 µs) from cold: seeds 1 to 8 at +200 and −200 ppm on the short and long channels and one
 stretch run (seed 1, +200 ppm), 24.3 million bits in all. Lock counts from reset release to the
 entry into LOCKED that then holds, with the PRBS31 checker locked and its count still, for at
-least 5 µs to the end of the run. A run that never holds it would score its run length. The
+least 5 µs to the end of the run, and a run that never holds it scores its run length. No
+short-channel run holds it, because an error code pins at full scale (see `signoff/pending`). The
 margins are estimates that assume the front end's noise from the corner's tables (0.488, 0.556
 and 0.427 mV rms at tt, ss and ff) and 0.01 UI rms of random jitter, with the run's own dither
 and the aggressors' crosstalk, and each run checks its decisions over 147,200 bits only.

@@ -182,17 +182,20 @@ the run that showed them and come from the schematic (transistors) unless marked
   falling edge, and the asynchronous reset branches never ran while the core clock stood still
   in reset. The model now runs `clk2g` for four cycles with reset released and then asserts it.
   The registers then read their reset values (`BOOST` 0x303, `SD_TIMEOUT` 0x800).
-- **Lock is now counted from LOCKED.** The model bench runs seeds 1 to 8 at +200 and −200 ppm on
-  both channels with PRBS31 for 46 µs each, and every one of the 32 runs held LOCKED, with the
-  checker locked and its count still, for at least 5 µs to the end at tt, ss and ff. The worst
-  lock was 2.76 µs on the short channel and 2.75 µs on the long one at every corner (model,
-  `signoff sim … model`, 24.3 million bits a corner, noise of 0.488, 0.556 and 0.427 mV rms and
-  0.01 UI rms of random jitter assumed). Most runs lock at 1.22, 1.73, 2.24 or 2.75 µs, which are
-  the 256-cycle windows of the sequencer. The ff runs at ±200 ppm that the earlier check on the
-  data instant refused (above) now hold LOCKED like the rest.
+- **Lock is now counted from LOCKED, and the short channel never holds it.** The model bench
+  runs seeds 1 to 8 at +200 and −200 ppm on both channels with PRBS31 for 46 µs each. On the long
+  channel every one of the 16 runs held LOCKED, with the checker locked and its count still, for at
+  least 5 µs to the end, and the worst lock was 2.76 µs at tt, ss and ff (model, `signoff sim …
+  model`, 24.3 million bits a corner, noise of 0.488, 0.556 and 0.427 mV rms and 0.01 UI rms of
+  random jitter assumed). Most runs lock at 1.22, 1.73, 2.24 or 2.75 µs, the ends of the
+  sequencer's 256-cycle windows. On the short channel no run held it, so each scored its 46.0 µs
+  and the row fails. The first bench runs, on the logic before it refused a pinned error code,
+  had every short run held within 2.76 µs, with the code of the higher level sitting at 63 (see
+  the boost entry below). The ff runs at ±200 ppm that the earlier check on the data instant
+  refused (above) now hold LOCKED like the rest.
 - **PRBS31 misses the margin row that PRBS7 met.** The same bench takes the margin of each long
   run over 2047 bits of its own PRBS31 instead of one PRBS7 period. The worst of the 16 long runs
-  gives 0.114 UI at tt (early 0.057, late 0.182 UI), 0.167 UI at ss (0.083, 0.185 UI) and 0 at ff,
+  gives 0.113 UI at tt (early 0.057, late 0.183 UI), 0.167 UI at ss (0.083, 0.185 UI) and 0 at ff,
   each at the +15 mV threshold shift, where the PRBS7 runs above gave 0.358, 0.420 and 0.270 UI.
   At nominal thresholds a PRBS31 run keeps 0.31 to 0.34 UI at tt and about 0.25 UI at ff (model,
   seed 1). The long runs of PRBS31 compress the pads harder and add ISI that PRBS7 never sends,
@@ -202,8 +205,8 @@ the run that showed them and come from the schematic (transistors) unless marked
   at ff its checker still counts errors, so it never holds LOCKED.
 - **The short channel's margin cost five times its bit loop.** Its 2047-bit bathtub took about 25
   of the 31 CPU s of a short run at tt, against about 2 s on the long channel. No row reads it, so
-  the bench passes `--no-margin` for the short runs, and a corner's 33 runs now cost about 200 CPU
-  s after the block tables.
+  the bench passes `--no-margin` for the short runs, and a corner's 33 runs now cost 230 to 260
+  CPU s after the block tables.
 
 - **The core domain came out of reset unreset in Verilator.** The first build with one clock
   in held the divider and every core flop in one reset synchronised on `clk2g`. Verilator starts

@@ -117,7 +117,10 @@ encoding (0 RESET, 1 SIGNAL_DETECT, 2 ACQUIRE, 3 LOCKED, 4 FAIL_NOSIGNAL, 5 FAIL
 hexadecimal and times that do not go back (`#` starts a comment). Each access starts at the first
 core edge at or after its time, and accesses that fall together follow one another. A read prints
 `apb_read TIME_US ADDR DATA PSLVERR` and a write `apb_write TIME_US ADDR DATA PSLVERR`, with TIME_US
-as written in the file. A run that ends with an access not yet done fails.
+as written in the file. No access starts before 0.02 µs, because the logic's core domain leaves
+reset two core edges after its `clk2g` domain and a write before that is lost. The model reads
+back each of its own writes, and a value that did not land stops the run. A run that ends with
+an access not yet done fails.
 
 Verilator starts every flop at 0 and would see no edge on a reset that starts low, so the model
 runs `clk2g` for four cycles with reset released and then asserts it, before the run proper.
@@ -160,7 +163,7 @@ a message when its value is garbled, lies outside the run or clashes with anothe
 | option | victim |
 |---|---|
 | `--tx-off` | sends nothing for the whole run (0 V differential) |
-| `--tx-start-us T` | silent (0 V) until T, then its pattern from the start of the pattern |
+| `--tx-start-us T` | silent (0 V) until T, then its pattern as it would have run from the start |
 | `--stuck-us T` | a constant 1 from T |
 | `--flip-bits N --flip-from-us T` | N sent bits inverted at the transmitter, 1000 bits apart, from T, and prints `bits_flipped = N` |
 
@@ -168,9 +171,9 @@ A victim that is disturbed is convolved at each instant read, whatever its patte
 not carry the pattern (silent or stuck) are left out of `bit_errors` and the eye, and a window
 without both sub-eyes prints no `eye_inner_mv`.
 
-When the logic changes `ctle_boost` while running, the link is rebuilt at the new boost around
-the same sent bits and takes effect from the next instant sampled. `--boost` holds the boost
-instead.
+When the logic changes `ctle_boost` while running (after a write to `CTRL`, `BOOST` or
+`OVR_BOOST`), the link is rebuilt at the new boost around the same sent bits and takes effect from
+the next instant sampled. The boost before the model's own writes have landed is not followed.
 ## Timing margin
 
 Acquisition ends with a statistical bathtub at the codes and phases that the run itself reached.
