@@ -83,7 +83,7 @@ Acquisition prints these figures as `name = value`.
 
 | name | meaning |
 |---|---|
-| `lock_us` | time after reset release at which the sequencer entered LOCKED and from which it stayed there, with the PRBS checker locked and its error count still, to the end of the run; the run length when that is not held |
+| `lock_us` | time after reset release at which the sequencer entered LOCKED and from which it stayed there, with the PRBS checker locked and its error count still, to the end of the run, or the run length when that is not held |
 | `locked_held` | 1 when that stretch lasts at least 5 µs, else 0 |
 | `run_us` | run length after reset release (the last core edge) |
 | `state`, `locked`, `prbs_locked`, `prbs_errors` | the logic's outputs at the end of the run |
