@@ -217,11 +217,23 @@ struct ApbAccess {
     bool own;               // the model's own set-up, which must not fail
 };
 
+// The core domain leaves reset two core edges after the clk2g domain, and a write before that is
+// lost, so no access starts earlier than this after reset release.
+constexpr double apb_start_us = 0.02;
+
 // APB master on the core clock. An access starts at the first core edge at or after its time,
 // its setup and access phases take the next two edges, and the next access may follow at once.
 class Apb {
 public:
     void add(const ApbAccess& access) { queue_.push_back(access); }
+
+    // The model's own writes are read back, and a value that did not land stops the run
+    void add_own(unsigned address, std::uint32_t data)
+    {
+        queue_.push_back({0, "0", true, address, data, true});
+        queue_.push_back({0, "0", false, address, data, true});
+    }
+
     bool idle() const { return queue_.empty() && !busy_; }
     bool own_done() const { return queue_.empty() || !queue_.front().own; }
 
@@ -236,7 +248,7 @@ public:
             top.penable = 1;
             return;
         }
-        if (queue_.empty() || queue_.front().time_us > now_us)
+        if (queue_.empty() || std::max(queue_.front().time_us, apb_start_us) > now_us)
             return;
         const ApbAccess& next = queue_.front();
         top.psel = 1;
@@ -252,8 +264,9 @@ private:
     {
         const ApbAccess done = queue_.front();
         queue_.pop_front();
-        if (done.own && top.pslverr)
-            throw std::runtime_error("the logic refused the model's write to register " + std::to_string(done.address));
+        if (done.own && (top.pslverr || (!done.write && top.prdata != done.data)))
+            throw std::runtime_error("the logic did not take the model's write of " + std::to_string(done.data) +
+                                     " to register " + std::to_string(done.address));
         if (done.own)
             return;
         std::printf("apb_%s %s 0x%02x 0x%08x %d\n", done.write ? "write" : "read", done.time_text.c_str(), done.address,
@@ -489,14 +502,14 @@ int run(int argc, char** argv)
     // The mode, a given boost and the PRBS pattern are written after reset release, and the link
     // starts at the boost that will then be in force.
     Apb apb;
-    apb.add({0, "0", true, reg_ctrl, mode_long ? 1u : 0u, true});
+    apb.add_own(reg_ctrl, mode_long ? 1u : 0u);
     int boost = top->ctle_boost;
     if (options.has("boost")) {
         const long chosen = options.integer("boost");
         if (chosen < 0 || chosen > 3)
             throw std::invalid_argument("--boost must lie in 0 to 3");
         boost = static_cast<int>(chosen);
-        apb.add({0, "0", true, reg_boost, static_cast<std::uint32_t>(boost | boost << 8), true});
+        apb.add_own(reg_boost, static_cast<std::uint32_t>(boost | boost << 8));
     }
 
     Pattern pattern = prbs7_pattern;
@@ -507,7 +520,7 @@ int run(int argc, char** argv)
         pattern = name == "prbs31" ? prbs31_pattern : prbs7_pattern;
     }
     if (pattern.order == 31)
-        apb.add({0, "0", true, reg_prbs_ctrl, 1u, true});
+        apb.add_own(reg_prbs_ctrl, 1u);
 
     // RESET RELEASE
     // Stimulus and trace times count from reset release, the last even instant of cycle
