@@ -22,6 +22,7 @@ module gopar_dig (
   output logic [6:0]  code_err_a,
   output logic [6:0]  code_err_b,
   output logic [1:0]  ctle_boost,
+  output logic        ctle_gain_low,
   output logic [15:0] freq_word,
   output logic [2:0]  state,
   output logic        locked,
@@ -59,6 +60,8 @@ module gopar_dig (
   logic        restart;
   logic [1:0]  boost_short;
   logic [1:0]  boost_long;
+  logic        gain_low_short;
+  logic        gain_low_long;
   logic [5:0]  level_short;
   logic [5:0]  level_long;
   logic [5:0]  squelch;
@@ -80,6 +83,7 @@ module gopar_dig (
   logic [6:0]  override_err_b_code;
   logic        override_boost;
   logic [1:0]  override_boost_code;
+  logic        override_gain_low;
   logic        prbs_pattern;
   logic        prbs_generate;
   logic        prbs_loopback;
@@ -204,16 +208,18 @@ module gopar_dig (
 
   // OUTPUT CODES
   // While the sequencer listens for a signal, error slicer A sits at +squelch and B at -squelch.
-  assign code_data  = override_data ? override_data_code : loop_data;
-  assign code_edge  = code_data + 7'd32;
-  assign code_h1    = override_h1 ? override_h1_code : loop_h1;
-  assign code_err_a = override_err_a ? override_err_a_code :
-                      squelch_codes ? {1'b0, squelch} : loop_err_a;
-  assign code_err_b = override_err_b ? override_err_b_code :
-                      squelch_codes ? {1'b1, squelch} : loop_err_b;
-  assign ctle_boost = override_boost ? override_boost_code :
-                      mode_long ? boost_long : boost_short;
-  assign data_word  = prbs_generate ? generate_word : rx_word;
+  assign code_data     = override_data ? override_data_code : loop_data;
+  assign code_edge     = code_data + 7'd32;
+  assign code_h1       = override_h1 ? override_h1_code : loop_h1;
+  assign code_err_a    = override_err_a ? override_err_a_code :
+                         squelch_codes ? {1'b0, squelch} : loop_err_a;
+  assign code_err_b    = override_err_b ? override_err_b_code :
+                         squelch_codes ? {1'b1, squelch} : loop_err_b;
+  assign ctle_boost    = override_boost ? override_boost_code :
+                         mode_long ? boost_long : boost_short;
+  assign ctle_gain_low = override_boost ? override_gain_low :
+                         mode_long ? gain_low_long : gain_low_short;
+  assign data_word     = prbs_generate ? generate_word : rx_word;
 
   // REGISTERS
   regs u_regs (
@@ -231,6 +237,8 @@ module gopar_dig (
     .restart             (restart),
     .boost_short         (boost_short),
     .boost_long          (boost_long),
+    .gain_low_short      (gain_low_short),
+    .gain_low_long       (gain_low_long),
     .level_short         (level_short),
     .level_long          (level_long),
     .squelch             (squelch),
@@ -252,6 +260,7 @@ module gopar_dig (
     .override_err_b_code (override_err_b_code),
     .override_boost      (override_boost),
     .override_boost_code (override_boost_code),
+    .override_gain_low   (override_gain_low),
     .prbs_pattern        (prbs_pattern),
     .prbs_generate       (prbs_generate),
     .prbs_loopback       (prbs_loopback),
@@ -262,6 +271,7 @@ module gopar_dig (
     .code_data           (code_data),
     .code_edge           (code_edge),
     .ctle_boost          (ctle_boost),
+    .ctle_gain_low       (ctle_gain_low),
     .code_h1             (code_h1),
     .code_err_a          (code_err_a),
     .code_err_b          (code_err_b),

@@ -20,6 +20,8 @@ module regs (
   output logic        restart,       // one cycle on a CTRL write that restarts or changes mode
   output logic [1:0]  boost_short,
   output logic [1:0]  boost_long,
+  output logic        gain_low_short,
+  output logic        gain_low_long,
   output logic [5:0]  level_short,
   output logic [5:0]  level_long,
   output logic [5:0]  squelch,
@@ -43,6 +45,7 @@ module regs (
   output logic [6:0]  override_err_b_code,
   output logic        override_boost,
   output logic [1:0]  override_boost_code,
+  output logic        override_gain_low,
 
   // PRBS
   output logic        prbs_pattern,  // 0 PRBS7, 1 PRBS31
@@ -57,6 +60,7 @@ module regs (
   input  logic [6:0]  code_data,
   input  logic [6:0]  code_edge,
   input  logic [1:0]  ctle_boost,
+  input  logic        ctle_gain_low,
   input  logic [6:0]  code_h1,
   input  logic [6:0]  code_err_a,
   input  logic [6:0]  code_err_b,
@@ -123,6 +127,8 @@ module regs (
       restart             <= 1'b0;
       boost_short         <= 2'd3;
       boost_long          <= 2'd3;
+      gain_low_short      <= 1'b1;
+      gain_low_long       <= 1'b0;
       level_short         <= 6'd40;
       level_long          <= 6'd30;
       squelch             <= 6'd8;
@@ -144,6 +150,7 @@ module regs (
       override_err_b_code <= '0;
       override_boost      <= 1'b0;
       override_boost_code <= '0;
+      override_gain_low   <= 1'b0;
       prbs_pattern        <= 1'b0;
       prbs_generate       <= 1'b0;
       prbs_loopback       <= 1'b0;
@@ -157,8 +164,10 @@ module regs (
           CTRL:
             mode_long <= pwdata[0];
           BOOST: begin
-            boost_short <= pwdata[1:0];
-            boost_long  <= pwdata[9:8];
+            boost_short    <= pwdata[1:0];
+            gain_low_short <= pwdata[2];
+            boost_long     <= pwdata[9:8];
+            gain_low_long  <= pwdata[10];
           end
           LEVEL: begin
             level_short <= pwdata[5:0];
@@ -199,6 +208,7 @@ module regs (
           OVR_BOOST: begin
             override_boost      <= pwdata[31];
             override_boost_code <= pwdata[1:0];
+            override_gain_low   <= pwdata[2];
           end
           PRBS_CTRL: begin
             prbs_pattern  <= pwdata[0];
@@ -215,7 +225,7 @@ module regs (
   always_comb begin
     case (paddr)
       CTRL:        read_data = {31'd0, mode_long};
-      BOOST:       read_data = {22'd0, boost_long, 6'd0, boost_short};
+      BOOST:       read_data = {21'd0, gain_low_long, boost_long, 5'd0, gain_low_short, boost_short};
       LEVEL:       read_data = {10'd0, squelch, 2'd0, level_long, 2'd0, level_short};
       GAINS:       read_data = {14'd0, h1_gain, 4'd0, cdr_integral, 4'd0, cdr_proportional};
       SD_TIMEOUT:  read_data = {16'd0, sd_timeout};
@@ -226,10 +236,10 @@ module regs (
       OVR_H1:      read_data = {override_h1, 24'd0, override_h1_code};
       OVR_ERR_A:   read_data = {override_err_a, 24'd0, override_err_a_code};
       OVR_ERR_B:   read_data = {override_err_b, 24'd0, override_err_b_code};
-      OVR_BOOST:   read_data = {override_boost, 29'd0, override_boost_code};
+      OVR_BOOST:   read_data = {override_boost, 28'd0, override_gain_low, override_boost_code};
       PRBS_CTRL:   read_data = {29'd0, prbs_loopback, prbs_generate, prbs_pattern};
       STATUS:      read_data = {27'd0, prbs_locked, locked, state};
-      CODES_PI:    read_data = {14'd0, ctle_boost, 1'b0, code_edge, 1'b0, code_data};
+      CODES_PI:    read_data = {13'd0, ctle_gain_low, ctle_boost, 1'b0, code_edge, 1'b0, code_data};
       CODES_DAC:   read_data = {2'd0, level, 1'b0, code_err_b, 1'b0, code_err_a, 1'b0, code_h1};
       FREQ:        read_data = {16'd0, freq_word};
       PRBS_ERRORS: read_data = prbs_errors;

@@ -7,6 +7,8 @@ module gopar_dig_tb;
   localparam int    SETTLE      = 6000;           // core cycles before the checks
   localparam int    WINDOW      = 2000;           // core cycles checked
   localparam logic [7:0] CTRL      = 8'h00;
+  localparam logic [7:0] BOOST     = 8'h04;
+  localparam logic [7:0] OVR_BOOST = 8'h30;
   localparam logic [7:0] PRBS_CTRL = 8'h34;
 
   logic        clk2g = 1'b0;
@@ -30,6 +32,7 @@ module gopar_dig_tb;
   logic [6:0]  code_err_a;
   logic [6:0]  code_err_b;
   logic [1:0]  ctle_boost;
+  logic        ctle_gain_low;
   logic [15:0] freq_word;
   logic [6:0]  code_start = 7'd0;
   logic [2:0]  state;
@@ -281,20 +284,36 @@ module gopar_dig_tb;
     repeat (12) @(posedge clk2g);
     #1;
     check("reset known", !$isunknown({data_word, code_data, code_edge, code_h1, code_err_a,
-                                      code_err_b, ctle_boost, freq_word, state, locked,
-                                      prbs_locked, prbs_errors, clk_core, prdata, pready,
+                                      code_err_b, ctle_boost, ctle_gain_low, freq_word, state,
+                                      locked, prbs_locked, prbs_errors, clk_core, prdata, pready,
                                       pslverr}));
     check("reset code_data", code_data == 7'd100);
     check("reset code_edge", code_edge == 7'd4);
     check("reset code_h1", code_h1 == 7'd0);
     check("reset err codes long", code_err_a == 7'd30 && code_err_b == 7'd30);
     check("reset boost long", ctle_boost == 2'd3);
+    check("reset gain long normal", !ctle_gain_low);
     check("reset freq_word", freq_word == 16'd0);
     check("reset state", state == 3'd0 && !locked);
     apply_reset();
     apb_write(CTRL, 32'd0);
     check("err codes short", code_err_a == 7'd40 && code_err_b == 7'd40);
     check("boost short", ctle_boost == 2'd3);
+    check("gain short low", ctle_gain_low);
+
+    // GAIN SELECTION
+    // Each mode takes its own bit, and the override takes both boost and gain.
+    apb_write(BOOST, 32'h0000_0601);
+    check("short mode takes its own boost and gain", ctle_boost == 2'd1 && !ctle_gain_low);
+    apb_write(CTRL, 32'd1);
+    check("long mode takes its own boost and gain", ctle_boost == 2'd2 && ctle_gain_low);
+    apb_write(OVR_BOOST, 32'h8000_0000);
+    check("override sets normal gain", ctle_boost == 2'd0 && !ctle_gain_low);
+    apb_write(CTRL, 32'd0);
+    apb_write(OVR_BOOST, 32'h8000_0007);
+    check("override sets low gain", ctle_boost == 2'd3 && ctle_gain_low);
+    apb_write(OVR_BOOST, 32'h0000_0007);
+    check("override released", ctle_boost == 2'd1 && !ctle_gain_low);
 
     // ONE CLOCK IN
     // The core clock is clk2g divided by four, and every word holds four consecutive bytes and

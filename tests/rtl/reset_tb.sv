@@ -26,6 +26,7 @@ module reset_tb;
   logic [6:0]  code_err_a;
   logic [6:0]  code_err_b;
   logic [1:0]  ctle_boost;
+  logic        ctle_gain_low;
   logic [15:0] freq_word;
   logic [2:0]  state;
   logic        locked;
@@ -37,10 +38,11 @@ module reset_tb;
   always #250 clk2g = ~clk2g;
 
   // OUTPUTS
-  localparam int OUTPUTS = 16;
+  localparam int OUTPUTS = 17;
   string names [OUTPUTS] = '{"clk_core", "prdata", "pready", "pslverr", "data_word", "code_data",
                              "code_edge", "code_h1", "code_err_a", "code_err_b", "ctle_boost",
-                             "freq_word", "state", "locked", "prbs_locked", "prbs_errors"};
+                             "ctle_gain_low", "freq_word", "state", "locked", "prbs_locked",
+                             "prbs_errors"};
   bit unknown [OUTPUTS];
 
   task automatic sample();
@@ -48,8 +50,8 @@ module reset_tb;
     now = '{$isunknown(clk_core), $isunknown(prdata), $isunknown(pready), $isunknown(pslverr),
             $isunknown(data_word), $isunknown(code_data), $isunknown(code_edge),
             $isunknown(code_h1), $isunknown(code_err_a), $isunknown(code_err_b),
-            $isunknown(ctle_boost), $isunknown(freq_word), $isunknown(state), $isunknown(locked),
-            $isunknown(prbs_locked), $isunknown(prbs_errors)};
+            $isunknown(ctle_boost), $isunknown(ctle_gain_low), $isunknown(freq_word),
+            $isunknown(state), $isunknown(locked), $isunknown(prbs_locked), $isunknown(prbs_errors)};
     for (int i = 0; i < OUTPUTS; i++) unknown[i] |= now[i];
   endtask
 

@@ -139,6 +139,7 @@ again. The CDR, the h1 loop, the PRBS checker and the sequencer run on `clk_core
 | `code_data`, `code_edge` | out | 7 each | PI codes, `code_edge` = `code_data` + 32 |
 | `code_h1`, `code_err_a`, `code_err_b` | out | 7 each | threshold DAC codes, sign and magnitude |
 | `ctle_boost` | out | 2 | CTLE boost of the mode in force |
+| `ctle_gain_low` | out | 1 | CTLE's lower gain of the mode in force, asserted in short mode out of reset |
 | `freq_word` | out | 16 | CDR frequency word, 2^-13 code per core cycle |
 | `state`, `locked` | out | 3, 1 | sequencer state and LOCKED |
 | `prbs_locked`, `prbs_errors` | out | 1, 32 | PRBS checker lock and error count |
@@ -154,7 +155,9 @@ marked W1 act when written with 1 and read as 0.
 | 0x00 | CTRL | RW | [0] mode_long | 1 | 1 long channel, 0 short channel |
 | | | W1 | [1] restart | 0 | restart bring-up from RESET (a change of mode_long also does) |
 | 0x04 | BOOST | RW | [1:0] boost_short | 3 | CTLE boost in short mode |
+| | | RW | [2] gain_low_short | 1 | CTLE's lower gain in short mode |
 | | | RW | [9:8] boost_long | 3 | CTLE boost in long mode |
+| | | RW | [10] gain_low_long | 0 | CTLE's lower gain in long mode |
 | 0x08 | LEVEL | RW | [5:0] level_short | 40 | dLev start in short mode, DAC LSB |
 | | | RW | [13:8] level_long | 30 | dLev start in long mode, DAC LSB |
 | | | RW | [21:16] squelch | 8 | error slicer level for signal detect, DAC LSB |
@@ -170,13 +173,13 @@ marked W1 act when written with 1 and read as 0.
 | 0x24 | OVR_H1 | RW | [6:0] code, [31] enable | 0 | h1 DAC code override |
 | 0x28 | OVR_ERR_A | RW | [6:0] code, [31] enable | 0 | error DAC A code override |
 | 0x2C | OVR_ERR_B | RW | [6:0] code, [31] enable | 0 | error DAC B code override |
-| 0x30 | OVR_BOOST | RW | [1:0] boost, [31] enable | 0 | CTLE boost override |
+| 0x30 | OVR_BOOST | RW | [1:0] boost, [2] gain_low, [31] enable | 0 | CTLE boost and gain override |
 | 0x34 | PRBS_CTRL | RW | [0] pattern | 0 | 0 PRBS7 (x^7 + x^6 + 1), 1 PRBS31 (x^31 + x^28 + 1) |
 | | | RW | [1] generate | 0 | `data_word` carries the generator |
 | | | RW | [2] loopback | 0 | the checker reads the generator |
 | | | W1 | [3] clear | 0 | clear the error count |
 | 0x40 | STATUS | RO | [2:0] state, [3] locked, [4] prbs_locked | | |
-| 0x44 | CODES_PI | RO | [6:0] code_data, [14:8] code_edge, [17:16] ctle_boost | | codes at the outputs |
+| 0x44 | CODES_PI | RO | [6:0] code_data, [14:8] code_edge, [17:16] ctle_boost, [18] ctle_gain_low | | codes at the outputs |
 | 0x48 | CODES_DAC | RO | [6:0] code_h1, [14:8] code_err_a, [22:16] code_err_b, [29:24] dLev | | |
 | 0x4C | FREQ | RO | [15:0] freq_word | | |
 | 0x50 | PRBS_ERRORS | RO | [31:0] | | saturating error count |
