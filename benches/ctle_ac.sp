@@ -1,5 +1,5 @@
-ctle ac response and power at four boost settings
-.param sel1=0 sel0=0
+ctle ac response and power at four boost settings and both gains
+.param sel1=0 sel0=0 sellg=0
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
@@ -24,7 +24,8 @@ Xterm padp padn vtt 0 rx_term
 Xbias iref vtt nb_ctle nb_pi nb_c2c nb_dac vdd_bias 0 bias
 Vb1 b1 0 {vdd*sel1}
 Vb0 b0 0 {vdd*sel0}
-Xctle padp padn outp outn b1 b0 nb_ctle vdd_ctle 0 ctle
+Vlg lg 0 {vdd*sellg}
+Xctle padp padn outp outn b1 b0 lg nb_ctle vdd_ctle 0 ctle
 
 * SLICER LOADS
 * The slicers sit at clk high with equal inputs, where the input pair is in saturation and its gate capacitance is largest (22 fF for eight).
@@ -91,6 +92,56 @@ meas ac gain_dc_db_b3 find hdb at=10meg
 meas ac gain_8g_db_b3 find hdb at=8g
 let peaking_8g_db_b3 = gain_8g_db_b3 - gain_dc_db_b3
 print gain_dc_db_b3 peaking_8g_db_b3
+
+* LOWER GAIN AT BOOST 0
+* The shunt carries no common-mode current, so the operating point must stay put.
+alterparam sellg=1
+alterparam sel1=0
+alterparam sel0=0
+reset
+op
+let ctle_mw_low = -1e3 * i(vctle) * v(vdd)
+let outcm_v_low = (v(outp) + v(outn)) / 2
+print ctle_mw_low outcm_v_low
+ac dec 40 10meg 100g
+let hdb = db((v(outp) - v(outn)) / (v(padp) - v(padn)))
+meas ac gain_dc_db_low_b0 find hdb at=10meg
+meas ac gain_8g_db_low_b0 find hdb at=8g
+let peaking_8g_db_low_b0 = gain_8g_db_low_b0 - gain_dc_db_low_b0
+print gain_dc_db_low_b0 peaking_8g_db_low_b0
+
+* LOWER GAIN AT BOOST 1
+alterparam sel1=0
+alterparam sel0=1
+reset
+ac dec 40 10meg 100g
+let hdb = db((v(outp) - v(outn)) / (v(padp) - v(padn)))
+meas ac gain_dc_db_low_b1 find hdb at=10meg
+meas ac gain_8g_db_low_b1 find hdb at=8g
+let peaking_8g_db_low_b1 = gain_8g_db_low_b1 - gain_dc_db_low_b1
+print gain_dc_db_low_b1 peaking_8g_db_low_b1
+
+* LOWER GAIN AT BOOST 2
+alterparam sel1=1
+alterparam sel0=0
+reset
+ac dec 40 10meg 100g
+let hdb = db((v(outp) - v(outn)) / (v(padp) - v(padn)))
+meas ac gain_dc_db_low_b2 find hdb at=10meg
+meas ac gain_8g_db_low_b2 find hdb at=8g
+let peaking_8g_db_low_b2 = gain_8g_db_low_b2 - gain_dc_db_low_b2
+print gain_dc_db_low_b2 peaking_8g_db_low_b2
+
+* LOWER GAIN AT BOOST 3
+alterparam sel1=1
+alterparam sel0=1
+reset
+ac dec 40 10meg 100g
+let hdb = db((v(outp) - v(outn)) / (v(padp) - v(padn)))
+meas ac gain_dc_db_low_b3 find hdb at=10meg
+meas ac gain_8g_db_low_b3 find hdb at=8g
+let peaking_8g_db_low_b3 = gain_8g_db_low_b3 - gain_dc_db_low_b3
+print gain_dc_db_low_b3 peaking_8g_db_low_b3
 
 .endc
 .end

@@ -24,12 +24,13 @@ Rsn srcn cn {50*rfac}
 Ccp cp padp 100n
 Ccn cn padn 100n
 
-* FRONT END AT BOOST 2
+* FRONT END AT BOOST 2, NORMAL GAIN
 Xterm padp padn vtt 0 rx_term
 Xbias iref vtt nb_ctle nb_pi nb_c2c nb_dac vdd 0 bias
 Vb1 b1 0 {vdd}
 Vb0 b0 0 0
-Xctle padp padn outp outn b1 b0 nb_ctle vdd 0 ctle
+Vlg lg 0 0
+Xctle padp padn outp outn b1 b0 lg nb_ctle vdd 0 ctle
 Cwp outp 0 {8f*cfac*wl}
 Cwn outn 0 {8f*cfac*wl}
 

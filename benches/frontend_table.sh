@@ -34,7 +34,8 @@ Xterm padp padn vtt 0 rx_term
 Xbias iref vtt nb_ctle nb_pi nb_c2c nb_dac vdd 0 bias
 Vb1 b1 0 {vdd*sel1}
 Vb0 b0 0 {vdd*sel0}
-Xctle padp padn outp outn b1 b0 nb_ctle vdd 0 ctle
+Vlg lg 0 {vdd*sellg}
+Xctle padp padn outp outn b1 b0 lg nb_ctle vdd 0 ctle
 Cwp outp 0 {8f*cfac*wl}
 Cwn outn 0 {8f*cfac*wl}
 NET
@@ -48,43 +49,56 @@ NET
   fi
 }
 
-# CTLE AT EACH BOOST
+# CTLE AT EACH BOOST AND GAIN
 # ctle_deck NAME TITLE COUPLING SOURCES ANALYSIS VECTORS: one deck that runs ANALYSIS at every boost
-# and writes the vectors (given as "name = expression" lines) to NAME_bB.raw
+# at both gains and writes the vectors (given as "name = expression" lines) to NAME_bB.raw and
+# NAME_low_bB.raw
 ctle_deck() {
-  local name=$1 title=$2 coupling=$3 sources=$4 analysis=$5 vectors=$6 b
+  local name=$1 title=$2 coupling=$3 sources=$4 analysis=$5 vectors=$6 b low
   {
     echo "$title"
     deck_prologue
-    echo ".param sel1=0 sel0=0"
+    echo ".param sel1=0 sel0=0 sellg=0"
     echo "$sources"
     front_end "$coupling"
     echo ".control"
-    for b in 0 1 2 3; do
-      echo "alterparam sel1=$((b >> 1))"
-      echo "alterparam sel0=$((b & 1))"
-      echo "reset"
-      echo "$analysis"
-      sed 's/^/let /' <<<"$vectors"
-      echo "wrdata ${name}_b$b.raw $(awk '{ printf "%s ", $1 }' <<<"$vectors")"
+    for low in 0 1; do
+      echo "alterparam sellg=$low"
+      for b in 0 1 2 3; do
+        echo "alterparam sel1=$((b >> 1))"
+        echo "alterparam sel0=$((b & 1))"
+        echo "reset"
+        echo "$analysis"
+        sed 's/^/let /' <<<"$vectors"
+        echo "wrdata $(table_name "$name" "$low" "$b").raw $(awk '{ printf "%s ", $1 }' <<<"$vectors")"
+      done
     done
     echo ".endc"
     echo ".end"
   } > "$dir/frontend_$name.sp"
-  rm -f "$dir/${name}"_b?.raw
+  rm -f "$dir/${name}"_b?.raw "$dir/${name}"_low_b?.raw
   run_ngspice "$dir/frontend_$name.sp" "$dir/frontend_$name.log"
 }
 
-# ctle_tables NAME FIELDS ROWS HEADER COLUMNS: checks each raw file and writes NAME_bB.txt
+# table_name NAME LOW BOOST: NAME_bB, or NAME_low_bB at the lower gain
+table_name() {
+  if (( $2 )); then echo "$1_low_b$3"; else echo "$1_b$3"; fi
+}
+
+# ctle_tables NAME FIELDS ROWS HEADER COLUMNS: checks each raw file and writes its table
 ctle_tables() {
-  local name=$1 fields=$2 rows=$3 header=$4 columns=$5 b raw count
-  for b in 0 1 2 3; do
-    raw=$dir/${name}_b$b.raw
-    [[ -s $raw ]] || fail "no $name data for boost $b"
-    count=$(awk -v n="$fields" 'NF == n' "$raw" | wc -l)
-    (( count == rows )) || fail "${name}_b$b has $count rows, expected $rows"
-    { echo "# $header, boost $b, corner $SIGNOFF_CORNER"
-      awk -v n="$fields" "NF == n { print $columns }" "$raw"; } > "$out/${name}_b$b.txt"
+  local name=$1 fields=$2 rows=$3 header=$4 columns=$5 b low table gain count
+  for low in 0 1; do
+    gain=normal
+    (( low )) && gain=lower
+    for b in 0 1 2 3; do
+      table=$(table_name "$name" "$low" "$b")
+      [[ -s $dir/$table.raw ]] || fail "no $name data for boost $b at the $gain gain"
+      count=$(awk -v n="$fields" 'NF == n' "$dir/$table.raw" | wc -l)
+      (( count == rows )) || fail "$table has $count rows, expected $rows"
+      { echo "# $header, boost $b, $gain gain, corner $SIGNOFF_CORNER"
+        awk -v n="$fields" "NF == n { print $columns }" "$dir/$table.raw"; } > "$out/$table.txt"
+    done
   done
 }
 
@@ -171,7 +185,7 @@ deck=$dir/frontend_noise.sp
 {
   echo "front end noise at boost 2"
   deck_prologue
-  echo ".param sel1=1 sel0=0"
+  echo ".param sel1=1 sel0=0 sellg=0"
   echo ".options sparse"
   echo "Vdiff srcp srcn dc 0 ac 1"
   echo "Rgp srcp 0 1g"

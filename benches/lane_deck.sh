@@ -33,8 +33,9 @@ held_front "$dir/rx_front_held.sp" "$code_data" "$code_edge"
   transmitters "$dir" "$channel"
   echo
 
+  # The lane runs the long channel, so the CTLE's lower gain is held off from the bench's low level.
   echo "* RECEIVER"
-  echo "Xlane padp padn iref ck0 ck90 ck180 ck270 $b1 $b0"
+  echo "Xlane padp padn iref ck0 ck90 ck180 ck270 $b1 $b0 lo"
   echo "+ $(dac_levels "$h1") $(dac_levels "$err_a") $(dac_levels "$err_b")"
   echo "+ ${data_pi[*]}"
   echo "+ ${edge_pi[*]}"

@@ -23,7 +23,7 @@ deck=$dir/frontend_op.sp
   echo "Rref iref 0 1meg"
   echo "Xterm padp padn vtt 0 rx_term"
   echo "Xbias iref vtt nb_ctle nb_pi nb_c2c nb_dac vdd_lane 0 bias"
-  echo "Xctle padp padn yp yn $b1 $b0 nb_ctle vdd_lane 0 ctle"
+  echo "Xctle padp padn yp yn $b1 $b0 lo nb_ctle vdd_lane 0 ctle"
   echo "Xdac_h1 $(dac_levels "$h1") h1p h1n nb_dac vdd_lane 0 thr_dac"
   echo "Xdac_a $(dac_levels "$err_a") rap ran nb_dac vdd_lane 0 thr_dac"
   echo "Xdac_b $(dac_levels "$err_b") rbp rbn nb_dac vdd_lane 0 thr_dac"

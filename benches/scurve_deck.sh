@@ -29,8 +29,9 @@ held_front "$dir/rx_front_held.sp" "$code_data" "$code_edge"
   transmitters "$dir" long
   echo
 
+  # The long channel runs at the CTLE's normal gain, so lg sits at the bench's low level.
   echo "* FRONT END, SLICES AND CLOCKS"
-  echo "Xfront padp padn iref ck0 ck90 ck180 ck270 $b1 $b0"
+  echo "Xfront padp padn iref ck0 ck90 ck180 ck270 $b1 $b0 lo"
   echo "+ $(dac_levels "$h1") $(dac_levels "$err_a") $(dac_levels "$err_b")"
   echo "+ ${data_pi[*]}"
   echo "+ ${edge_pi[*]}"

@@ -38,7 +38,8 @@ Xterm padp padn vtt 0 rx_term
 Xbias iref vtt nb_ctle nb_pi nb_c2c nb_dac vdd 0 bias
 Vb1 b1 0 0
 Vb0 b0 0 0
-Xctle padp padn outp outn b1 b0 nb_ctle vdd 0 ctle
+Vlg lg 0 0
+Xctle padp padn outp outn b1 b0 lg nb_ctle vdd 0 ctle
 Vcode code 0 0
 Xdac code code code code code code code refp refn nb_dac vdd 0 thr_dac
 .control

@@ -8,11 +8,12 @@ Rref iref 0 1meg
 Cref iref 0 10f
 Xbias iref vtt nb_ctle nb_pi nb_c2c nb_dac vdd 0 bias
 
-* CTLE AT REST
+* CTLE AT REST, NORMAL GAIN
 Xterm padp padn vtt 0 rx_term
 Vb1 b1 0 0
 Vb0 b0 0 0
-Xctle padp padn outp outn b1 b0 nb_ctle vdd 0 ctle
+Vlg lg 0 0
+Xctle padp padn outp outn b1 b0 lg nb_ctle vdd 0 ctle
 
 * CODE
 Vc6 c6 0 {vdd*sign}

@@ -1,4 +1,4 @@
-.subckt ctle inp inn outp outn b1 b0 nbias vdd vss
+.subckt ctle inp inn outp outn b1 b0 lg nbias vdd vss
 
 * LOADS
 * 1 mA a side drops 175 mV, which leaves the slicer pairs their headroom at ss (0.465 V common mode)
@@ -54,6 +54,19 @@ Ngc0 gc b0 vss vss nmos_rvt l=20n nfin=2 nf=1 adej=1.836e-15 asej=1.836e-15 pdej
 Npgc1 gcx b1 vdd vdd pmos_rvt l=20n nfin=2 nf=1 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Npgc0 gc b0 gcx vdd pmos_rvt l=20n nfin=2 nf=1 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 
+* LOWER GAIN
+* lg high puts a differential shunt across the loads: 2 x 60 ohm and a switch of 131 ohm at tt
+* (214 at ss, 89 at ff), which takes the gain at 4 GHz to 0.44 of normal at tt, 0.50 at ss and 0.41
+* at ff. It carries no common-mode current, so the output common mode does not move. The switch is
+* slvt because the outputs sit near 0.5 V, which leaves a pmos little gate drive at ss and an nmos
+* less. Its 64 fins hold the off-state load within 0.1 dB of the response to 10 GHz at tt.
+Rgp outp gp {60*rfac}
+Rgn gn outn {60*rfac}
+Nswg gp lgb gn vdd pmos_slvt l=20n nfin=4 nf=16 adej=2.938e-14 asej=3.305e-14 pdej=2.272e-06 psej=2.556e-06
+* lgb = not(lg)
+Nlgb lgb lg vss vss nmos_rvt l=20n nfin=2 nf=1 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Nplgb lgb lg vdd vdd pmos_rvt l=20n nfin=2 nf=1 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+
 * WIRE LOAD
 Cw_sp sp vss {0.15f*cfac*wl}
 Cw_sn sn vss {0.15f*cfac*wl}
@@ -68,4 +81,7 @@ Cw_gax gax vss {0.15f*cfac*wl}
 Cw_gb gb vss {0.15f*cfac*wl}
 Cw_gc gc vss {0.15f*cfac*wl}
 Cw_gcx gcx vss {0.15f*cfac*wl}
+Cw_gp gp vss {0.15f*cfac*wl}
+Cw_gn gn vss {0.15f*cfac*wl}
+Cw_lgb lgb vss {0.15f*cfac*wl}
 .ends ctle

@@ -1,4 +1,4 @@
-.subckt rx_front padp padn iref ck0 ck90 ck180 ck270 b1 b0
+.subckt rx_front padp padn iref ck0 ck90 ck180 ck270 b1 b0 lg
 + h1_6 h1_5 h1_4 h1_3 h1_2 h1_1 h1_0
 + ra_6 ra_5 ra_4 ra_3 ra_2 ra_1 ra_0
 + rb_6 rb_5 rb_4 rb_3 rb_2 rb_1 rb_0
@@ -10,7 +10,7 @@
 * FRONT END
 Xterm padp padn vtt vss rx_term
 Xbias iref vtt nb_ctle nb_pi nb_c2c nb_dac vdd vss bias
-Xctle padp padn yp yn b1 b0 nb_ctle vdd vss ctle
+Xctle padp padn yp yn b1 b0 lg nb_ctle vdd vss ctle
 
 * THRESHOLDS
 Xdac_h1 h1_6 h1_5 h1_4 h1_3 h1_2 h1_1 h1_0 h1p h1n nb_dac vdd vss thr_dac

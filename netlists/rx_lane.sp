@@ -1,4 +1,4 @@
-.subckt rx_lane padp padn iref ck0 ck90 ck180 ck270 b1 b0
+.subckt rx_lane padp padn iref ck0 ck90 ck180 ck270 b1 b0 lg
 + h1_6 h1_5 h1_4 h1_3 h1_2 h1_1 h1_0
 + ra_6 ra_5 ra_4 ra_3 ra_2 ra_1 ra_0
 + rb_6 rb_5 rb_4 rb_3 rb_2 rb_1 rb_0
@@ -11,7 +11,7 @@
 * FRONT END, CLOCKS AND SLICES
 * The supply node is vlane, because ngspice puts the value of the parameter vdd in place of a
 * node named vdd in a subcircuit call as long as this one.
-Xfront padp padn iref ck0 ck90 ck180 ck270 b1 b0
+Xfront padp padn iref ck0 ck90 ck180 ck270 b1 b0 lg
 + h1_6 h1_5 h1_4 h1_3 h1_2 h1_1 h1_0
 + ra_6 ra_5 ra_4 ra_3 ra_2 ra_1 ra_0
 + rb_6 rb_5 rb_4 rb_3 rb_2 rb_1 rb_0
