@@ -256,6 +256,20 @@ double Blocks::dac(int code) const
     return dac_v[static_cast<std::size_t>(code + 63)];
 }
 
+const CtleTable& Blocks::ctle_at(int boost, bool gain_low) const
+{
+    if (boost < 0 || boost > 3)
+        throw std::out_of_range("CTLE boost " + std::to_string(boost) + " outside 0 to 3");
+    return (gain_low ? ctle_low : ctle)[static_cast<std::size_t>(boost)];
+}
+
+double Blocks::saturation_at(int boost, bool gain_low) const
+{
+    if (boost < 0 || boost > 3)
+        throw std::out_of_range("CTLE boost " + std::to_string(boost) + " outside 0 to 3");
+    return (gain_low ? ctle_low_saturation_v : ctle_saturation_v)[static_cast<std::size_t>(boost)];
+}
+
 // BLOCK FOLDER
 Blocks load_blocks(const std::string& dir)
 {
@@ -263,8 +277,11 @@ Blocks load_blocks(const std::string& dir)
 
     for (int boost = 0; boost < 4; ++boost) {
         const auto index = static_cast<std::size_t>(boost);
-        blocks.ctle[index] = load_ctle(dir + "/ctle_b" + std::to_string(boost) + ".txt");
-        blocks.ctle_saturation_v[index] = load_saturation(dir + "/ctle_dc_b" + std::to_string(boost) + ".txt").level_v;
+        const std::string suffix = "b" + std::to_string(boost) + ".txt";
+        blocks.ctle[index] = load_ctle(dir + "/ctle_" + suffix);
+        blocks.ctle_saturation_v[index] = load_saturation(dir + "/ctle_dc_" + suffix).level_v;
+        blocks.ctle_low[index] = load_ctle(dir + "/ctle_low_" + suffix);
+        blocks.ctle_low_saturation_v[index] = load_saturation(dir + "/ctle_dc_low_" + suffix).level_v;
     }
 
     const std::string dac_path = dir + "/dac.txt";

@@ -39,6 +39,8 @@ struct PiRow {
 struct Blocks {
     std::array<CtleTable, 4> ctle;
     std::array<double, 4> ctle_saturation_v;
+    std::array<CtleTable, 4> ctle_low;  // lower gain
+    std::array<double, 4> ctle_low_saturation_v;
     std::array<double, 127> dac_v;  // index code + 63
     std::array<PiRow, 128> pi;
     double aperture_ckd_ps = 0;   // also cke, the same cml2cmos output
@@ -48,6 +50,8 @@ struct Blocks {
     bool noise_from_table = false;
 
     double dac(int signed_code) const;
+    const CtleTable& ctle_at(int boost, bool gain_low) const;
+    double saturation_at(int boost, bool gain_low) const;
 };
 
 constexpr double default_noise_mv_rms = 1.0;

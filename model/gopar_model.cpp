@@ -12,6 +12,7 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "Vgopar_dig.h"
@@ -170,6 +171,7 @@ Codes read_codes(const Vgopar_dig& top)
 // LOGIC CLOCK AND APB
 constexpr unsigned reg_ctrl = 0x00;
 constexpr unsigned reg_boost = 0x04;
+constexpr std::uint32_t boost_gain_low_short = 1u << 2;  // as at reset
 constexpr unsigned reg_prbs_ctrl = 0x34;
 
 // One 2 GHz cycle of the logic, which tells whether its own core clock rose in it
@@ -264,6 +266,21 @@ private:
     std::deque<ApbAccess> queue_;
     bool busy_ = false;
 };
+
+// The CTLE boost and gain in force once the queued writes have landed, from a copy of the logic
+std::pair<int, bool> ctle_after(Apb writes, int code_start)
+{
+    VerilatedContext context;
+    Vgopar_dig probe(&context);
+    hold_reset(probe, code_start);
+    probe.rst_n = 1;
+    for (int cycle = 0; cycle < 1024 && !writes.idle(); ++cycle)
+        if (clock_2g(probe))
+            writes.step(probe, 0);
+    if (!writes.idle())
+        throw std::runtime_error("the model's own register writes did not complete");
+    return {probe.ctle_boost, probe.ctle_gain_low != 0};
+}
 
 // Lines 'TIME_US write ADDR DATA' and 'TIME_US read ADDR', hexadecimal, in time order
 std::vector<ApbAccess> read_apb(const std::string& path, double run_us)
@@ -484,16 +501,14 @@ int run(int argc, char** argv)
     hold_reset(*top, code_start);
 
     // The mode, a given boost and the PRBS pattern are written after reset release, and the link
-    // starts at the boost that will then be in force.
+    // starts at the boost and gain that will then be in force.
     Apb apb;
     apb.add({0, "0", true, reg_ctrl, mode_long ? 1u : 0u, true});
-    int boost = top->ctle_boost;
     if (options.has("boost")) {
         const long chosen = options.integer("boost");
         if (chosen < 0 || chosen > 3)
             throw std::invalid_argument("--boost must lie in 0 to 3");
-        boost = static_cast<int>(chosen);
-        apb.add({0, "0", true, reg_boost, static_cast<std::uint32_t>(boost | boost << 8), true});
+        apb.add({0, "0", true, reg_boost, static_cast<std::uint32_t>(chosen | chosen << 8) | boost_gain_low_short, true});
     }
 
     Pattern pattern = prbs7_pattern;
@@ -505,6 +520,7 @@ int run(int argc, char** argv)
     }
     if (pattern.order == 31)
         apb.add({0, "0", true, reg_prbs_ctrl, 1u, true});
+    auto [boost, gain_low] = ctle_after(apb, code_start);
 
     // RESET RELEASE
     // Stimulus and trace times count from reset release, the last even instant of cycle
@@ -563,15 +579,15 @@ int run(int argc, char** argv)
             apb.add(access);
 
     Link link;
-    build_link(link, description, blocks.ctle[static_cast<std::size_t>(boost)],
-               blocks.ctle_saturation_v[static_cast<std::size_t>(boost)], rfac, cfac, t0_ps, victim);
+    build_link(link, description, blocks.ctle_at(boost, gain_low), blocks.saturation_at(boost, gain_low), rfac, cfac, t0_ps,
+               victim);
     SampleClock clock(blocks, tck_ps, ppm);
     std::fprintf(stderr, "victim pulse: %d taps from UI %d, peak %.4f V at %.3f UI\n", link.victim_table.taps,
                  link.victim_table.first_tap, link.victim_table.peak_v, link.victim_table.peak_ui);
     for (int a = 0; a < 2; ++a)
         std::fprintf(stderr, "aggressor %d pulse: %d taps, peak %.4f V\n", a + 1, link.fext_table[a].taps,
                      link.fext_table[a].peak_v);
-    std::fprintf(stderr, "CTLE input saturates at %.1f mV\n", 1e3 * blocks.ctle_saturation_v[static_cast<std::size_t>(boost)]);
+    std::fprintf(stderr, "CTLE input saturates at %.1f mV\n", 1e3 * blocks.saturation_at(boost, gain_low));
     const double offset_v = blocks.offset_mv * 1e-3;
 
     // S-CURVE MODE
@@ -676,6 +692,7 @@ int run(int argc, char** argv)
         print("instant_cke_ps", instants.cke_ps);
         print("instant_ckeb_ps", instants.ckeb_ps);
         print("boost", static_cast<long>(boost));
+        print("gain_low", static_cast<long>(gain_low));
         print("bits_simulated", simulated);
         print("bits_compared", static_cast<long>(sent.size()));
         print("cpu_s", static_cast<double>(std::clock() - started) / CLOCKS_PER_SEC);
@@ -776,14 +793,16 @@ int run(int argc, char** argv)
         if (core_edge)
             apb.step(*top, time_us);
 
-        // BOOST CHANGES
-        // A new boost takes effect from the next instant sampled, with the link rebuilt around the
-        // same sent bits. The boost before the model's own register writes land is not followed.
-        if (apb.own_done() && top->ctle_boost != boost) {
+        // BOOST AND GAIN CHANGES
+        // A new boost or gain takes effect from the next instant sampled, with the link rebuilt
+        // around the same sent bits. The setting before the model's own register writes land is
+        // not followed.
+        if (apb.own_done() && (top->ctle_boost != boost || (top->ctle_gain_low != 0) != gain_low)) {
             boost = top->ctle_boost;
-            build_link(link, description, blocks.ctle[static_cast<std::size_t>(boost)],
-                       blocks.ctle_saturation_v[static_cast<std::size_t>(boost)], rfac, cfac, t0_ps, victim);
-            std::fprintf(stderr, "CTLE boost %d from %.4f us\n", boost, time_us);
+            gain_low = top->ctle_gain_low != 0;
+            build_link(link, description, blocks.ctle_at(boost, gain_low), blocks.saturation_at(boost, gain_low), rfac, cfac,
+                       t0_ps, victim);
+            std::fprintf(stderr, "CTLE boost %d, %s gain from %.4f us\n", boost, gain_low ? "low" : "normal", time_us);
         }
 
         // CODES AFTER RETIMING
@@ -982,6 +1001,7 @@ int run(int argc, char** argv)
     print("code_err_a", std::lround(err_a_sum / count));
     print("code_err_b", std::lround(err_b_sum / count));
     print("boost", static_cast<long>(boost));
+    print("gain_low", static_cast<long>(gain_low));
     print("code_start", static_cast<long>(code_start));
     print("mode_long", static_cast<long>(mode_long));
     print("freq_ppm", freq_ppm);

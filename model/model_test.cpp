@@ -263,6 +263,8 @@ void test_garbled(const std::string& model, const std::string& cases, const std:
         {"CTLE dc transfer that folds back", "ctle_dc_b1.txt", nullptr},
         {"CTLE dc transfer with a unit", "ctle_dc_b3.txt", nullptr},
         {"CTLE dc transfer short of the swing", "ctle_dc_b0.txt", nullptr},
+        {"missing lower-gain CTLE table", "ctle_low_b3.txt", nullptr},
+        {"lower-gain CTLE dc transfer that folds back", "ctle_dc_low_b2.txt", nullptr},
     };
     int index = 0;
     for (const auto& garble : garbles) {
@@ -278,6 +280,8 @@ void test_garbled(const std::string& model, const std::string& cases, const std:
             for (int code = 0; code < 127; ++code)
                 text += std::to_string(code) + " 1 2 3 4\n";
             write_file(dir + "/pi.txt", text);
+        } else if (std::string(garble.file).rfind("ctle_low_", 0) == 0) {
+            std::remove((dir + "/" + garble.file).c_str());
         } else if (std::string(garble.file).rfind("ctle_dc_", 0) == 0) {
             // A sound transfer but for the one fault named
             const std::string fault = garble.name;
@@ -319,11 +323,12 @@ void test_garbled(const std::string& model, const std::string& cases, const std:
 
 // EVAL ON A KNOWN EYE
 // The lossless pair halves 0.8 V and the flat CTLE halves it again, so the levels are +-200 mV.
-// Thresholds of +-40 mV (code 10) leave 320 mV. The pad capacitance costs a few millivolts.
+// Thresholds of +-40 mV (code 10) leave 320 mV. The pad capacitance costs a few millivolts. The
+// lossless pair would run short mode, which takes the lower gain, so long mode is given.
 void test_eval(const std::string& model, const std::string& cases, const std::string& scratch)
 {
     const std::string base = "eval --channel " + cases + "/model_lossless.rlgc --blocks " + cases +
-                             "/model_blocks_flat --rfac 1 --cfac 1 --t0-ps 100 --tck-ps 50 --bits 600";
+                             "/model_blocks_flat --rfac 1 --cfac 1 --t0-ps 100 --tck-ps 50 --bits 600 --mode long";
     const Run open = run_model(model, base + " --codes 24,10,0,0", scratch + "/eval_open.log");
     const bool ok = open.status == 0 && has(open, "eye_inner_mv") && has(open, "eye_pos_mv") && has(open, "eye_neg_mv");
     check(ok && std::abs(open.figures.at("eye_inner_mv") - 320) < 25 && std::abs(open.figures.at("eye_pos_mv") - 320) < 25 &&
@@ -357,7 +362,7 @@ void test_eval(const std::string& model, const std::string& cases, const std::st
         write_file(saturated + "/ctle_dc_b" + std::to_string(boost) + ".txt", text);
     }
     const std::string saturated_base = "eval --channel " + cases + "/model_lossless.rlgc --blocks " + saturated +
-                                       " --rfac 1 --cfac 1 --t0-ps 100 --tck-ps 50 --bits 600";
+                                       " --rfac 1 --cfac 1 --t0-ps 100 --tck-ps 50 --bits 600 --mode long";
     const Run compressed = run_model(model, saturated_base + " --codes 24,0,0,0", scratch + "/eval_saturated.log");
     if (has(flat, "eye_inner_mv") && has(compressed, "eye_inner_mv")) {
         const double pad_v = flat.figures.at("eye_inner_mv") * 1e-3;  // half the eye over a gain of 0.5
@@ -373,6 +378,45 @@ void test_eval(const std::string& model, const std::string& cases, const std::st
     check(crossing.status == 0 && has(crossing, "eye_inner_mv") && crossing.figures.at("eye_inner_mv") < 0,
           "eval half a UI away sits on the crossing",
           has(crossing, "eye_inner_mv") ? format("%.1f mV", crossing.figures.at("eye_inner_mv")) : "");
+}
+
+// LOWER GAIN
+// The flat stand-in's lower gain of 0.25 halves the eye of its normal 0.5. Short mode resets to
+// the lower gain and long mode to the normal one, and an override while running moves the link.
+void test_gain(const std::string& model, const std::string& cases, const std::string& channels,
+               const std::string& scratch)
+{
+    const std::string eval = "eval --channel " + cases + "/model_lossless.rlgc --blocks " + cases +
+                             "/model_blocks_flat --rfac 1 --cfac 1 --t0-ps 100 --tck-ps 50 --bits 600 --codes 24,0,0,0";
+    const Run low = run_model(model, eval + " --mode short", scratch + "/gain_short.log");
+    const Run normal = run_model(model, eval + " --mode long", scratch + "/gain_long.log");
+    const bool ran = low.status == 0 && normal.status == 0 && has(low, "eye_inner_mv") && has(normal, "eye_inner_mv") &&
+                     has(low, "gain_low") && has(normal, "gain_low");
+    check(ran && low.figures.at("gain_low") == 1 && normal.figures.at("gain_low") == 0 &&
+              std::abs(low.figures.at("eye_inner_mv") - 200) < 15 && std::abs(normal.figures.at("eye_inner_mv") - 400) < 25,
+          "short mode evaluates at the lower gain and long mode at the normal one",
+          ran ? format("%.1f against %.1f mV", low.figures.at("eye_inner_mv"), normal.figures.at("eye_inner_mv"))
+              : "no figures");
+
+    const std::string apb = scratch + "/gain.apb";
+    write_file(apb, "# boost 2 at the normal gain by override\n1.0 write 0x30 0x80000002\n");
+    const std::string acquire = "--channel " + channels + "/short.rlgc --blocks " + cases +
+                                "/model_blocks --rfac 1 --cfac 1 --t0-ps 100 --tck-ps 50 --bits 40000";
+    const Run held = run_model(model, acquire, scratch + "/gain_held.log");
+    const std::string log = scratch + "/gain_changed.log";
+    const Run changed = run_model(model, acquire + " --apb " + apb, log);
+    std::ifstream in(log);
+    std::string line;
+    bool rebuilt = false;
+    while (std::getline(in, line))
+        rebuilt = rebuilt || line.rfind("CTLE boost 2, normal gain from 1.0", 0) == 0;
+    const bool figures = has(held, "gain_low") && has(held, "boost") && has(changed, "gain_low") && has(changed, "boost");
+    check(figures && held.figures.at("gain_low") == 1 && held.figures.at("boost") == 3 &&
+              changed.figures.at("gain_low") == 0 && changed.figures.at("boost") == 2 && rebuilt,
+          "acquisition follows a gain change while running",
+          figures ? format("gain_low %.0f, then %.0f after the override", held.figures.at("gain_low"),
+                           changed.figures.at("gain_low"))
+                  : "no figures");
 }
 
 // S-CURVE ON A KNOWN EYE
@@ -867,6 +911,7 @@ int main(int argc, char** argv)
         test_ctle(cases);
         test_garbled(model, cases, channels, scratch);
         test_eval(model, cases, scratch);
+        test_gain(model, cases, channels, scratch);
         test_scurve(model, cases, scratch);
         test_acquire(model, cases, channels, scratch);
         test_stimulus_refusals(model, cases, channels, scratch);

@@ -8,6 +8,7 @@ import os
 BOOST_DB = [0.0, 2.3, 4.7, 7.0]
 POLES_HZ = [12e9, 25e9]
 HIGH_GAIN = 0.8          # CTLE gain well above the zero
+LOW_GAIN = 0.5           # lower gain against the normal one, at every frequency
 BOOST_HZ = 8e9
 PERIOD_PS = 125.0
 
@@ -46,19 +47,20 @@ def main():
 
     frequencies = [10 ** (7 + i / 20) for i in range(81)]
     for index, boost in enumerate(BOOST_DB):
-        with open(os.path.join(args.out, f"ctle_b{index}.txt"), "w") as out:
-            out.write(note)
-            for f in frequencies:
-                h = ctle(f, boost, args.flat)
-                out.write(f"{f:.6e} {h.real:.9e} {h.imag:.9e}\n")
+        for name, scale in (("", 1.0), ("low_", LOW_GAIN)):
+            with open(os.path.join(args.out, f"ctle_{name}b{index}.txt"), "w") as out:
+                out.write(note)
+                for f in frequencies:
+                    h = scale * ctle(f, boost, args.flat)
+                    out.write(f"{f:.6e} {h.real:.9e} {h.imag:.9e}\n")
 
-        with open(os.path.join(args.out, f"ctle_dc_b{index}.txt"), "w") as out:
-            out.write(note)
-            gain = abs(ctle(1e7, boost, args.flat))
-            for step in range(-80, 81):
-                x = step * 0.005
-                y = gain * (args.saturation_v * math.tanh(x / args.saturation_v) if args.saturation_v else x)
-                out.write(f"{x:.4f} {y:.9e}\n")
+            with open(os.path.join(args.out, f"ctle_dc_{name}b{index}.txt"), "w") as out:
+                out.write(note)
+                gain = scale * abs(ctle(1e7, boost, args.flat))
+                for step in range(-80, 81):
+                    x = step * 0.005
+                    y = gain * (args.saturation_v * math.tanh(x / args.saturation_v) if args.saturation_v else x)
+                    out.write(f"{x:.4f} {y:.9e}\n")
 
     with open(os.path.join(args.out, "dac.txt"), "w") as out:
         out.write(note)

@@ -9,7 +9,8 @@ pattern.
 ## Signal path
 
 - The victim pulse is `pulse_response` of the channel's `victim` response times the CTLE table at
-  the boost in use, and each aggressor pulse uses `fext` the same way. The receiver end takes
+  the boost and gain in use (`ctle_bB.txt`, or `ctle_low_bB.txt` while the logic asserts
+  `ctle_gain_low`), and each aggressor pulse uses `fext` the same way. The receiver end takes
   r_rx = 50 Ω·rfac and c_rx = 150 fF·cfac, and the transmitter end stays nominal.
 - Pulses are sampled at 64 phases per UI and cut to the taps that hold 99.9 % of their energy.
   The loop interpolates linearly between adjacent phases.
@@ -19,7 +20,8 @@ pattern.
   and 0x05a5, offset by 0.3 and 0.7 UI.
 - The CTLE's input pair compresses the pad swing after long runs, so the victim is compressed
   before the CTLE. Its pad waveform x becomes L·tanh(x/L), with L fitted at each boost to the
-  CTLE's dc transfer in `ctle_dc_bB.txt` (pad against output differential over ±0.4 V). The
+  CTLE's dc transfer in `ctle_dc_bB.txt` or `ctle_dc_low_bB.txt` (pad against output differential
+  over ±0.4 V). The
   compressed waveform is convolved with the CTLE's response on the phase grid over the start and
   one PRBS7 period, and every later instant reads that table. PRBS31 does not repeat within a
   run, so each instant read is convolved from a moving window of compressed pad samples; a test
@@ -73,10 +75,10 @@ gopar_model scurve --codes DATA,H1,ERR_A,ERR_B --sweep FIRST,LAST,STEP --from-ps
 
 `--eval` works in place of the leading word. The mode defaults to long when the channel loses more
 than 10 dB at 8 GHz. Acquisition writes the mode (`CTRL`), the PRBS checker's pattern
-(`PRBS_CTRL`, PRBS31 for `--pattern prbs31`) and any `--boost` (both fields of `BOOST`) through
-the APB after reset release, and a refused write stops the run. `eval` and `scurve` run with no
-logic, noise or jitter, take the edge code as DATA + 32 and use `--boost` or else the logic's
-reset boost. Any missing or garbled table or option stops the run with a message and a non-zero
+(`PRBS_CTRL`, PRBS31 for `--pattern prbs31`) and any `--boost` (both boost fields of `BOOST`,
+with the gains as at reset) through the APB after reset release, and a refused write stops the
+run. `eval` and `scurve` run with no logic, noise or jitter, take the edge code as DATA + 32 and
+use the boost and gain that those writes leave in the logic. Any missing or garbled table or option stops the run with a message and a non-zero
 exit.
 
 Acquisition prints these figures as `name = value`.
@@ -89,7 +91,7 @@ Acquisition prints these figures as `name = value`.
 | `state`, `locked`, `prbs_locked`, `prbs_errors` | the logic's outputs at the end of the run |
 | `code_data`, `code_edge` | circular mean over the last stretch in which the sequencer was LOCKED, rounded |
 | `code_h1`, `code_err_a`, `code_err_b` | mean over the same stretch, rounded, signed |
-| `boost`, `mode_long`, `code_start` | CTLE boost at the end, logic mode and the seeded start code |
+| `boost`, `gain_low`, `mode_long`, `code_start` | CTLE boost and lower gain at the end, logic mode and the seeded start code |
 | `freq_ppm` | receiver clock offset taken up by the frequency word over the same stretch |
 | `bits_simulated`, `cpu_s` | bits run and CPU seconds, setup included |
 | `noise_mv_rms`, `rj_ui_rms` | noise and jitter assumed |
@@ -153,8 +155,8 @@ A victim that is disturbed is convolved at each instant read, whatever its patte
 not carry the pattern (silent or stuck) are left out of `bit_errors` and the eye, and a window
 without both sub-eyes prints no `eye_inner_mv`.
 
-When the logic changes `ctle_boost` while running, the link is rebuilt at the new boost around
-the same sent bits and takes effect from the next instant sampled. `--boost` holds the boost
+When the logic changes `ctle_boost` or `ctle_gain_low` while running, the link is rebuilt at the
+new setting around the same sent bits and takes effect from the next instant sampled. `--boost` holds the boost
 instead.
 ## Timing margin
 
@@ -235,6 +237,9 @@ within 20 % of the errors counted, the bathtub file is read back, and an unwrita
   and `eval` prints them.
 - `eval` over a lossless 100 Ω pair with a flat CTLE of 0.5 gives the known ±200 mV levels, so
   320 mV at h1 code 10 and 400 mV at code 0, and a closed eye half a UI away.
+- The same `eval` in short mode takes the lower gain of 0.25 and gives half that eye. On the short
+  channel acquisition ends at the lower gain, and an override to boost 2 at the normal gain at 1 µs
+  rebuilds the link and ends there.
 - Acquisition on the long channel at 0 ppm from seeds 1 and 2 reaches the same phase within ±4
   codes with an open eye. Codes 64 apart count as the same phase, since they swap the even and odd
   slices.
@@ -256,9 +261,10 @@ within 20 % of the errors counted, the bathtub file is read back, and an unwrita
   order or with an unknown access is refused.
 - A garbled DAC line, a PI table short of a row, a slicer table without its offset or with a single
   aperture, a noise value with a unit, a short CTLE row, a dc transfer that folds back, carries a
-  unit or spans less than ±0.3 V, and an unknown option each fail.
+  unit or spans less than ±0.3 V, a missing lower-gain table and an unknown option each fail.
 
 The stand-in tables in `tests/cases/model_blocks` come from `model/standin_blocks.py`: a CTLE with
 poles at 12 and 25 GHz and a zero placed for the boost at 8 GHz, a linear 4 mV DAC, a linear PI
 with 35 ps of delay and 1 ps of duty error, a linear CTLE dc transfer, and apertures of 6.0 ps
-(ckd) and 7.5 ps (ckdb). `tests/cases/model_blocks_flat` has a flat CTLE of 0.5.
+(ckd) and 7.5 ps (ckdb). The lower-gain tables are the same CTLE at half the gain.
+`tests/cases/model_blocks_flat` has a flat CTLE of 0.5, and 0.25 at the lower gain.
