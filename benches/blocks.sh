@@ -18,7 +18,6 @@ PI_TABLE_ONLY=1 PI_CODE_STEP=${PI_CODE_STEP:-4} PI_TABLE_DIR=$out SIGNOFF_DIR=$o
   || { echo "PI table failed (see $out/pi_table.log)" >&2; exit 1; }
 
 for table in ctle_b0.txt ctle_b1.txt ctle_b2.txt ctle_b3.txt ctle_dc_b0.txt ctle_dc_b1.txt ctle_dc_b2.txt ctle_dc_b3.txt \
-  ctle_low_b0.txt ctle_low_b1.txt ctle_low_b2.txt ctle_low_b3.txt \
-  ctle_dc_low_b0.txt ctle_dc_low_b1.txt ctle_dc_low_b2.txt ctle_dc_low_b3.txt dac.txt noise.txt slicers.txt pi.txt; do
+  ctle_low_b3.txt ctle_dc_low_b3.txt dac.txt noise.txt slicers.txt pi.txt; do
   [[ -s $out/$table ]] || { echo "block table $table missing in $out" >&2; exit 1; }
 done

@@ -50,9 +50,15 @@ NET
 }
 
 # CTLE AT EACH BOOST AND GAIN
-# ctle_deck NAME TITLE COUPLING SOURCES ANALYSIS VECTORS: one deck that runs ANALYSIS at every boost
-# at both gains and writes the vectors (given as "name = expression" lines) to NAME_bB.raw and
-# NAME_low_bB.raw
+# The lower gain is tabulated at boost 3 alone, the boost of short mode. Its dc transfer at boost 0
+# clips harder than a tanh at ff, and the model refuses such a table.
+boosts() {
+  if (( $1 )); then echo 3; else echo 0 1 2 3; fi
+}
+
+# ctle_deck NAME TITLE COUPLING SOURCES ANALYSIS VECTORS: one deck that runs ANALYSIS at each boost
+# and gain and writes the vectors (given as "name = expression" lines) to NAME_bB.raw and
+# NAME_low_b3.raw
 ctle_deck() {
   local name=$1 title=$2 coupling=$3 sources=$4 analysis=$5 vectors=$6 b low
   {
@@ -64,7 +70,7 @@ ctle_deck() {
     echo ".control"
     for low in 0 1; do
       echo "alterparam sellg=$low"
-      for b in 0 1 2 3; do
+      for b in $(boosts "$low"); do
         echo "alterparam sel1=$((b >> 1))"
         echo "alterparam sel0=$((b & 1))"
         echo "reset"
@@ -91,7 +97,7 @@ ctle_tables() {
   for low in 0 1; do
     gain=normal
     (( low )) && gain=lower
-    for b in 0 1 2 3; do
+    for b in $(boosts "$low"); do
       table=$(table_name "$name" "$low" "$b")
       [[ -s $dir/$table.raw ]] || fail "no $name data for boost $b at the $gain gain"
       count=$(awk -v n="$fields" 'NF == n' "$dir/$table.raw" | wc -l)

@@ -256,18 +256,29 @@ double Blocks::dac(int code) const
     return dac_v[static_cast<std::size_t>(code + 63)];
 }
 
-const CtleTable& Blocks::ctle_at(int boost, bool gain_low) const
+namespace {
+
+void check_setting(int boost, bool gain_low)
 {
     if (boost < 0 || boost > 3)
         throw std::out_of_range("CTLE boost " + std::to_string(boost) + " outside 0 to 3");
-    return (gain_low ? ctle_low : ctle)[static_cast<std::size_t>(boost)];
+    if (gain_low && boost != ctle_low_boost)
+        throw std::runtime_error("the CTLE's lower gain is tabulated at boost " + std::to_string(ctle_low_boost) +
+                                 " alone, not at boost " + std::to_string(boost));
+}
+
+}  // namespace
+
+const CtleTable& Blocks::ctle_at(int boost, bool gain_low) const
+{
+    check_setting(boost, gain_low);
+    return gain_low ? ctle_low : ctle[static_cast<std::size_t>(boost)];
 }
 
 double Blocks::saturation_at(int boost, bool gain_low) const
 {
-    if (boost < 0 || boost > 3)
-        throw std::out_of_range("CTLE boost " + std::to_string(boost) + " outside 0 to 3");
-    return (gain_low ? ctle_low_saturation_v : ctle_saturation_v)[static_cast<std::size_t>(boost)];
+    check_setting(boost, gain_low);
+    return gain_low ? ctle_low_saturation_v : ctle_saturation_v[static_cast<std::size_t>(boost)];
 }
 
 // BLOCK FOLDER
@@ -280,9 +291,10 @@ Blocks load_blocks(const std::string& dir)
         const std::string suffix = "b" + std::to_string(boost) + ".txt";
         blocks.ctle[index] = load_ctle(dir + "/ctle_" + suffix);
         blocks.ctle_saturation_v[index] = load_saturation(dir + "/ctle_dc_" + suffix).level_v;
-        blocks.ctle_low[index] = load_ctle(dir + "/ctle_low_" + suffix);
-        blocks.ctle_low_saturation_v[index] = load_saturation(dir + "/ctle_dc_low_" + suffix).level_v;
     }
+    const std::string low_suffix = "b" + std::to_string(ctle_low_boost) + ".txt";
+    blocks.ctle_low = load_ctle(dir + "/ctle_low_" + low_suffix);
+    blocks.ctle_low_saturation_v = load_saturation(dir + "/ctle_dc_low_" + low_suffix).level_v;
 
     const std::string dac_path = dir + "/dac.txt";
     std::array<bool, 127> dac_seen{};

@@ -39,8 +39,8 @@ struct PiRow {
 struct Blocks {
     std::array<CtleTable, 4> ctle;
     std::array<double, 4> ctle_saturation_v;
-    std::array<CtleTable, 4> ctle_low;  // lower gain
-    std::array<double, 4> ctle_low_saturation_v;
+    CtleTable ctle_low;  // lower gain, at ctle_low_boost alone
+    double ctle_low_saturation_v = 0;
     std::array<double, 127> dac_v;  // index code + 63
     std::array<PiRow, 128> pi;
     double aperture_ckd_ps = 0;   // also cke, the same cml2cmos output
@@ -55,6 +55,7 @@ struct Blocks {
 };
 
 constexpr double default_noise_mv_rms = 1.0;
+constexpr int ctle_low_boost = 3;
 
 Blocks load_blocks(const std::string& dir);
 CtleTable load_ctle(const std::string& path);

@@ -264,7 +264,7 @@ void test_garbled(const std::string& model, const std::string& cases, const std:
         {"CTLE dc transfer with a unit", "ctle_dc_b3.txt", nullptr},
         {"CTLE dc transfer short of the swing", "ctle_dc_b0.txt", nullptr},
         {"missing lower-gain CTLE table", "ctle_low_b3.txt", nullptr},
-        {"lower-gain CTLE dc transfer that folds back", "ctle_dc_low_b2.txt", nullptr},
+        {"lower-gain CTLE dc transfer that folds back", "ctle_dc_low_b3.txt", nullptr},
     };
     int index = 0;
     for (const auto& garble : garbles) {
@@ -417,6 +417,13 @@ void test_gain(const std::string& model, const std::string& cases, const std::st
           figures ? format("gain_low %.0f, then %.0f after the override", held.figures.at("gain_low"),
                            changed.figures.at("gain_low"))
                   : "no figures");
+
+    // The lower gain is tabulated at boost 3 alone, so an override to boost 2 at the lower gain stops the run
+    const std::string untabulated = scratch + "/gain_untabulated.apb";
+    write_file(untabulated, "1.0 write 0x30 0x80000006\n");
+    const Run refused = run_model(model, acquire + " --apb " + untabulated, scratch + "/gain_untabulated.log");
+    check(refused.status == 2 && refused.figures.empty(), "stops on the lower gain at an untabulated boost",
+          format("exit %.0f", refused.status));
 }
 
 // S-CURVE ON A KNOWN EYE

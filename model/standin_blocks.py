@@ -8,7 +8,7 @@ import os
 BOOST_DB = [0.0, 2.3, 4.7, 7.0]
 POLES_HZ = [12e9, 25e9]
 HIGH_GAIN = 0.8          # CTLE gain well above the zero
-LOW_GAIN = 0.5           # lower gain against the normal one, at every frequency
+LOW_GAIN = 0.5           # lower gain against the normal one, at every frequency, boost 3 alone
 BOOST_HZ = 8e9
 PERIOD_PS = 125.0
 
@@ -47,7 +47,8 @@ def main():
 
     frequencies = [10 ** (7 + i / 20) for i in range(81)]
     for index, boost in enumerate(BOOST_DB):
-        for name, scale in (("", 1.0), ("low_", LOW_GAIN)):
+        settings = [("", 1.0)] + ([("low_", LOW_GAIN)] if boost == BOOST_DB[-1] else [])
+        for name, scale in settings:
             with open(os.path.join(args.out, f"ctle_{name}b{index}.txt"), "w") as out:
                 out.write(note)
                 for f in frequencies:

@@ -9,7 +9,7 @@ pattern.
 ## Signal path
 
 - The victim pulse is `pulse_response` of the channel's `victim` response times the CTLE table at
-  the boost and gain in use (`ctle_bB.txt`, or `ctle_low_bB.txt` while the logic asserts
+  the boost and gain in use (`ctle_bB.txt`, or `ctle_low_b3.txt` while the logic asserts
   `ctle_gain_low`), and each aggressor pulse uses `fext` the same way. The receiver end takes
   r_rx = 50 Ω·rfac and c_rx = 150 fF·cfac, and the transmitter end stays nominal.
 - Pulses are sampled at 64 phases per UI and cut to the taps that hold 99.9 % of their energy.
@@ -20,8 +20,9 @@ pattern.
   and 0x05a5, offset by 0.3 and 0.7 UI.
 - The CTLE's input pair compresses the pad swing after long runs, so the victim is compressed
   before the CTLE. Its pad waveform x becomes L·tanh(x/L), with L fitted at each boost to the
-  CTLE's dc transfer in `ctle_dc_bB.txt` or `ctle_dc_low_bB.txt` (pad against output differential
-  over ±0.4 V). The
+  CTLE's dc transfer in `ctle_dc_bB.txt` or `ctle_dc_low_b3.txt` (pad against output differential
+  over ±0.4 V). The lower gain is tabulated at boost 3 alone, and a run in which the logic selects
+  it at another boost stops. The
   compressed waveform is convolved with the CTLE's response on the phase grid over the start and
   one PRBS7 period, and every later instant reads that table. PRBS31 does not repeat within a
   run, so each instant read is convolved from a moving window of compressed pad samples; a test
@@ -239,7 +240,7 @@ within 20 % of the errors counted, the bathtub file is read back, and an unwrita
   320 mV at h1 code 10 and 400 mV at code 0, and a closed eye half a UI away.
 - The same `eval` in short mode takes the lower gain of 0.25 and gives half that eye. On the short
   channel acquisition ends at the lower gain, and an override to boost 2 at the normal gain at 1 µs
-  rebuilds the link and ends there.
+  rebuilds the link and ends there. An override to boost 2 at the lower gain stops the run.
 - Acquisition on the long channel at 0 ppm from seeds 1 and 2 reaches the same phase within ±4
   codes with an open eye. Codes 64 apart count as the same phase, since they swap the even and odd
   slices.
@@ -266,5 +267,5 @@ within 20 % of the errors counted, the bathtub file is read back, and an unwrita
 The stand-in tables in `tests/cases/model_blocks` come from `model/standin_blocks.py`: a CTLE with
 poles at 12 and 25 GHz and a zero placed for the boost at 8 GHz, a linear 4 mV DAC, a linear PI
 with 35 ps of delay and 1 ps of duty error, a linear CTLE dc transfer, and apertures of 6.0 ps
-(ckd) and 7.5 ps (ckdb). The lower-gain tables are the same CTLE at half the gain.
+(ckd) and 7.5 ps (ckdb). The lower-gain tables are boost 3 at half the gain.
 `tests/cases/model_blocks_flat` has a flat CTLE of 0.5, and 0.25 at the lower gain.
