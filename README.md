@@ -65,7 +65,9 @@ codes blind from cold at 0 ppm and the transistor lane then ran at them. A lane 
 | DFE loop slack, flop to mux to flop | +29.6 ps | +14.6 ps | | ≥ 0 | `make slack` |
 | DFE slicer-path slack | +39.0 ps | +19.2 ps | | ≥ 0 | `make slack` |
 | retimer and demux power | 503 µW | 453 µW | 564 µW | | `benches/retimer_demux.sp` |
-| CTLE peaking at 8 GHz, boost 0 to 3 | −0.2, 2.3, 4.7, 7.7 dB | −0.1, 2.5, 4.6, 7.1 dB | −0.2, 1.8, 4.1, 7.3 dB | | `benches/ctle_ac.sp` |
+| CTLE peaking at 8 GHz, boost 0 to 3, normal gain | −0.2, 2.3, 4.7, 7.7 dB | −0.1, 2.5, 4.6, 7.0 dB | −0.3, 1.7, 4.1, 7.2 dB | | `benches/ctle_ac.sp` |
+| CTLE peaking at 8 GHz, boost 0 to 3, lower gain | 0.1, 2.7, 5.2, 8.2 dB | 0.2, 2.9, 5.1, 7.6 dB | 0.1, 2.1, 4.5, 7.7 dB | | `benches/ctle_ac.sp` |
+| CTLE DC gain at boost 3, normal and lower gain | −5.9, −13.4 dB | −6.3, −12.7 dB | −5.7, −13.8 dB | | `benches/ctle_ac.sp` |
 | threshold DAC step and range | 4.01 mV, ±252 mV | 4.62 mV, ±291 mV | | | `benches/frontend_table.sh` |
 
 The slack bench finds no operating point at ff (see the crossed corners in
@@ -80,7 +82,7 @@ at the CTLE's output common mode solved in the same run. Plain statistics over t
 give 11.7 to 12.5 mV, low by 1 to 1.3 mV against the fit.
 
 The CTLE's top boost is set for 7.0 dB at ss, where the pair's gm is lowest, so tt and ff give
-7.7 and 7.3 dB. Its degeneration is a resistor, which does not follow gm over temperature.
+7.7 and 7.2 dB. Its degeneration is a resistor, which does not follow gm over temperature.
 
 The channels are the project's own RLGC models (`channels/README.md`), with 4.0, 15.0 and
 18.0 dB of loss at 8 GHz and −30 dB of FEXT from each aggressor. No compliance with a standard
@@ -184,11 +186,12 @@ marked W1 act when written with 1 and read as 0.
 | 0x4C | FREQ | RO | [15:0] freq_word | | |
 | 0x50 | PRBS_ERRORS | RO | [31:0] | | saturating error count |
 
-The reset values bring the lane up without any register access. Both modes reset to boost 3.
-On this CTLE the boost is set by source degeneration, so a higher boost means a lower DC gain.
-Even at boost 3 the short channel's levels exceed the error DAC's range, so the short channel
-does not hold LOCKED yet (see the loop logic notes in `doc/design-notes.md` and
-`signoff/pending`).
+The reset values bring the lane up without any register access. Both modes reset to boost 3,
+and short mode also resets to the CTLE's lower gain. On this CTLE the boost is set by source
+degeneration, so a higher boost means a lower DC gain, but it leaves the gain above the zero
+alone. The lower gain switches a differential shunt across the CTLE outputs, which brings the
+short channel's levels inside the error DAC's range (see the front end notes in
+`doc/design-notes.md`). The model has tables of the lower gain at boost 3 only.
 
 ### Sequencer
 

@@ -342,6 +342,86 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   sources went from 15 to 18 fins, and the DAC now sits +4.2 to +4.6 mV from the CTLE over codes
   at tt, −0.8 to +0.2 mV at ss and −0.4 to −0.1 mV at ff. The DAC step and range hardly move
   (4.01 mV and ±252 mV at tt, 4.62 mV and ±291 mV at ss, `benches/frontend_table.sh`).
+- **The short channel's level overran the error DAC at every boost.** The boost only lowers the
+  DC gain of this CTLE, while the short channel's main cursor is set by the gain above the zero,
+  which all four boosts share. At the short channel's lock phase the main cursor and h1 were
+  275.9 and −73.0 mV at tt, 276.6 and −57.9 mV at ss, and 245.8 and −64.8 mV at ff (model,
+  `gopar_model eval --mode short --boost 3` at the lock codes of the runs below). With DAC steps
+  of 4.01, 4.62 and 3.53 mV that puts dLev + |h1| at 87, 72 and 88 codes against a full scale of
+  63. In every acquisition on the short channel an error code reached 63 and LOCKED was never held
+  (model, seed 1, 720,000 bits of PRBS7, tt, ss and ff at 0, +200 and −200 ppm, block tables of
+  the cell before this change).
+- **A lower CTLE gain for short mode.** We put a switched differential shunt across the CTLE
+  outputs, a 60 Ω resistor from each output to a pmos switch, driven by a new pin `lg`. It
+  carries no common-mode current, so the output common mode and the slicers' headroom stay as
+  they were. An nmos switch would see only 0.18 V of gate drive at the 0.52 V output common mode,
+  so a pmos takes its place. Lowering the tail current instead would have moved the output common
+  mode away from the threshold DAC's. We sized the shunt on a scratch AC deck built like
+  `benches/ctle_ac.sp` (transistors, tt, boost 3), reading the gain at 8 GHz against the normal
+  gain and the largest change of the normal response to 10 GHz with the switch off:
+
+  | switch | resistors | gain at 8 GHz | change with the switch off |
+  |---|---|---|---|
+  | pmos_lvt, 40 fins | 2 × 100 Ω | 0.60 | 0.041 dB |
+  | pmos_slvt, 40 fins | 2 × 100 Ω | 0.57 | 0.041 dB |
+  | pmos_lvt, 80 fins | 2 × 60 Ω | 0.44 | 0.076 dB |
+  | pmos_slvt, 64 fins | 2 × 60 Ω | 0.45 | 0.062 dB |
+
+  The last is kept. Its switch measures 131 Ω at tt, 214 Ω at ss and 89 Ω at ff (scratch
+  operating point at each corner's output common mode, transistors), so the ratio of the gains
+  follows the corner. `benches/ctle_ac.sp` gives the following (transistors).
+
+  | figure | tt | ss | ff |
+  |---|---|---|---|
+  | peaking at 8 GHz, boost 0 to 3, normal gain (dB) | −0.20, 2.28, 4.69, 7.66 | −0.12, 2.45, 4.58, 7.02 | −0.27, 1.73, 4.09, 7.23 |
+  | the same before the shunt (dB) | −0.16, 2.32, 4.73, 7.70 | −0.07, 2.50, 4.63, 7.06 | −0.23, 1.77, 4.13, 7.26 |
+  | peaking at 8 GHz, boost 0 to 3, lower gain (dB) | 0.12, 2.71, 5.19, 8.23 | 0.19, 2.91, 5.12, 7.64 | 0.05, 2.13, 4.55, 7.73 |
+  | DC gain at boost 3, normal and lower gain (dB) | −5.94, −13.37 | −6.25, −12.66 | −5.71, −13.76 |
+  | −3 dB bandwidth at boost 0, normal gain, before and after (GHz) | 36.4, 34.1 | 37.2, 34.6 | 34.4, 32.4 |
+  | output common mode at both gains (V) | 0.520 | 0.465 | 0.578 |
+
+  The normal-gain tables of `benches/frontend_table.sh` moved by at most 0.062 dB and 1.0° to
+  10 GHz at tt at every boost (0.067 dB at ss, 0.055 dB at ff), from the switch's off-state
+  capacitance. The lower gain is 0.435, 0.494 and 0.403 of the normal at 4 GHz on boost 3 at tt,
+  ss and ff (the same tables). The peaking at the lower gain is 0.5 to 0.6 dB higher, because the
+  shunt also moves the output pole up.
+- **The lower gain's dc transfer at boost 0 is no tanh at ff.** At boost 0 the lightly
+  degenerated pair steers fully and the shunted load clips hard, so the tanh fit left 3.7 mV rms
+  (3.0 % of the peak) against the model's 2 %, and the model refused the block folder at ff. The
+  other lower-gain transfers fit within 1.3 % (a scratch refit of the same tables). Short mode uses boost 3, so the lower gain is now
+  tabulated and loaded at boost 3 alone (`ctle_low_b3.txt`, `ctle_dc_low_b3.txt`), and a run in
+  which the logic selects it at another boost stops.
+- **The short channel holds LOCKED at the lower gain (model).** The same cursors at the lower gain
+  are 119.3 and −34.2 mV at tt, 136.2 and −32.7 mV at ss, and 97.7 and −26.8 mV at ff, so
+  dLev + |h1| sits at 38, 37 and 35 codes. Acquisition runs, seed 1, 720,000 bits of PRBS7 with
+  0.01 UI rms of random jitter and the front end's noise at boost 2 and normal gain (which the
+  lower gain only reduces), block tables of this cell at each corner. The largest error code is
+  read through `CODES_DAC` every 0.25 µs from 5 µs on. The margin is the model's bathtub at an
+  estimated 1e-12.
+
+  | channel | corner | ppm | largest error code | final codes (data, h1, A, B) | inner eye | end state, LOCKED held | lock | margin |
+  |---|---|---|---|---|---|---|---|---|
+  | short, before | tt | 0, +200, −200 | 63, 63, 63 | 0 ppm: 110, −3, 48, 48 | 286.9 mV at 0 ppm, closed at ±200 ppm | never held | none | 0.56 UI at 0 ppm, 0 at ±200 ppm |
+  | short, before | ss | 0, +200, −200 | 63, 63, 63 | 0 ppm: 91, −4, 47, 48 | 324.9 mV at 0 ppm, closed at ±200 ppm | never held | none | 0.41 UI at 0 ppm, 0 at ±200 ppm |
+  | short, before | ff | 0, +200, −200 | 63, 63, 63 | 0 ppm: 1, −3, 49, 50 | 264.6 mV at 0 ppm, closed at ±200 ppm | never held | none | 0.07 UI at 0 ppm, 0 at ±200 ppm |
+  | short, after | tt | 0, +200, −200 | 37, 37, 37 | 0 ppm: 107, −9, 28, 28 | 181.4, 185.0, 184.5 mV | LOCKED, held | 1.23, 2.25, 2.76 µs | 0.64, 0.64, 0.64 UI |
+  | short, after | ss | 0, +200, −200 | 36, 36, 36 | 0 ppm: 88, −7, 28, 28 | 210.9, 211.2, 211.3 mV | LOCKED, held | 1.23, 1.74, 2.25 µs | 0.64, 0.61, 0.60 UI |
+  | short, after | ff | 0, +200, −200 | 35, 35, 35 | 0 ppm: 124, −8, 26, 27 | 159.4, 150.5, 150.2 mV | LOCKED, held | 1.23, 2.76, 1.74 µs | 0.70, 0.60, 0.61 UI |
+
+  The error codes at the end are means over the role swaps. The runs after the change made no bit
+  error in the 144,000 bits checked each. Seeds 2 to 8 were not run.
+- **The long channel barely moves.** Long channel, seed 1, 0 ppm, the same runs.
+
+  | corner | codes before (data, h1, A, B) | codes after | inner eye before, after | margin before, after |
+  |---|---|---|---|---|
+  | tt | 111, 2, 28, 28 | 112, 2, 28, 28 | 95.9, 98.4 mV | 0.386, 0.387 UI |
+  | ss | 95, 3, 25, 25 | 95, 3, 25, 25 | 111.9, 110.5 mV | 0.442, 0.440 UI |
+  | ff | 2, 3, 28, 28 | 2, 3, 28, 28 | 79.5, 78.4 mV | 0.360, 0.354 UI |
+
+  The data code at tt is a circular mean over the LOCKED stretch, which moved from 111.29 to
+  111.57 codes with the 1° of added phase and now rounds the other way. The model of this change
+  on the old block tables gives the old tt figures exactly, so the model itself does not move
+  the long channel.
 
 ## Channels
 
