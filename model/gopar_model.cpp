@@ -219,11 +219,23 @@ struct ApbAccess {
     bool own;               // the model's own set-up, which must not fail
 };
 
+// The core domain leaves reset two core edges after the clk2g domain, and a write before that is
+// lost, so no access starts earlier than this after reset release.
+constexpr double apb_start_us = 0.02;
+
 // APB master on the core clock. An access starts at the first core edge at or after its time,
 // its setup and access phases take the next two edges, and the next access may follow at once.
 class Apb {
 public:
     void add(const ApbAccess& access) { queue_.push_back(access); }
+
+    // The model's own writes are read back, and a value that did not land stops the run
+    void add_own(unsigned address, std::uint32_t data)
+    {
+        queue_.push_back({0, "0", true, address, data, true});
+        queue_.push_back({0, "0", false, address, data, true});
+    }
+
     bool idle() const { return queue_.empty() && !busy_; }
     bool own_done() const { return queue_.empty() || !queue_.front().own; }
 
@@ -238,7 +250,7 @@ public:
             top.penable = 1;
             return;
         }
-        if (queue_.empty() || queue_.front().time_us > now_us)
+        if (queue_.empty() || std::max(queue_.front().time_us, apb_start_us) > now_us)
             return;
         const ApbAccess& next = queue_.front();
         top.psel = 1;
@@ -254,8 +266,9 @@ private:
     {
         const ApbAccess done = queue_.front();
         queue_.pop_front();
-        if (done.own && top.pslverr)
-            throw std::runtime_error("the logic refused the model's write to register " + std::to_string(done.address));
+        if (done.own && (top.pslverr || (!done.write && top.prdata != done.data)))
+            throw std::runtime_error("the logic did not take the model's write of " + std::to_string(done.data) +
+                                     " to register " + std::to_string(done.address));
         if (done.own)
             return;
         std::printf("apb_%s %s 0x%02x 0x%08x %d\n", done.write ? "write" : "read", done.time_text.c_str(), done.address,
@@ -274,9 +287,9 @@ std::pair<int, bool> ctle_after(Apb writes, int code_start)
     Vgopar_dig probe(&context);
     hold_reset(probe, code_start);
     probe.rst_n = 1;
-    for (int cycle = 0; cycle < 1024 && !writes.idle(); ++cycle)
+    for (int cycle = 0; cycle < 4096 && !writes.idle(); ++cycle)
         if (clock_2g(probe))
-            writes.step(probe, 0);
+            writes.step(probe, cycle * 8 * ui_ps * 1e-6);
     if (!writes.idle())
         throw std::runtime_error("the model's own register writes did not complete");
     return {probe.ctle_boost, probe.ctle_gain_low != 0};
@@ -439,7 +452,7 @@ int run(int argc, char** argv)
                                 {"channel", "blocks", "rfac", "cfac", "ppm", "seed", "bits", "t0-ps", "tck-ps", "boost",
                                  "trace", "codes", "err-offsets", "mode", "sweep", "from-ps", "samples", "pattern", "tx-start-us",
                                  "stuck-us", "flip-bits", "flip-from-us", "apb", "states", "bathtub"},
-                                {"eval", "tx-off"});
+                                {"eval", "tx-off", "no-margin"});
     eval = eval || options.flag("eval");
     const std::clock_t started = std::clock();
 
@@ -474,8 +487,11 @@ int run(int argc, char** argv)
                              "states", "bathtub"})
         if (fixed_codes && options.has(name))
             throw std::invalid_argument(std::string("--") + name + " belongs to acquire");
-    if (fixed_codes && options.flag("tx-off"))
-        throw std::invalid_argument("--tx-off belongs to acquire");
+    for (const char* name : {"tx-off", "no-margin"})
+        if (fixed_codes && options.flag(name))
+            throw std::invalid_argument(std::string("--") + name + " belongs to acquire");
+    if (options.flag("no-margin") && options.has("bathtub"))
+        throw std::invalid_argument("--bathtub needs the margin that --no-margin leaves out");
     if (scurve != (options.has("sweep") && options.has("from-ps") && options.has("samples")) ||
         (!scurve && (options.has("sweep") || options.has("from-ps") || options.has("samples"))))
         throw std::invalid_argument("scurve needs --sweep, --from-ps and --samples, which belong to it alone");
@@ -503,12 +519,12 @@ int run(int argc, char** argv)
     // The mode, a given boost and the PRBS pattern are written after reset release, and the link
     // starts at the boost and gain that will then be in force.
     Apb apb;
-    apb.add({0, "0", true, reg_ctrl, mode_long ? 1u : 0u, true});
+    apb.add_own(reg_ctrl, mode_long ? 1u : 0u);
     if (options.has("boost")) {
         const long chosen = options.integer("boost");
         if (chosen < 0 || chosen > 3)
             throw std::invalid_argument("--boost must lie in 0 to 3");
-        apb.add({0, "0", true, reg_boost, static_cast<std::uint32_t>(chosen | chosen << 8) | boost_gain_low_short, true});
+        apb.add_own(reg_boost, static_cast<std::uint32_t>(chosen | chosen << 8) | boost_gain_low_short);
     }
 
     Pattern pattern = prbs7_pattern;
@@ -519,7 +535,7 @@ int run(int argc, char** argv)
         pattern = name == "prbs31" ? prbs31_pattern : prbs7_pattern;
     }
     if (pattern.order == 31)
-        apb.add({0, "0", true, reg_prbs_ctrl, 1u, true});
+        apb.add_own(reg_prbs_ctrl, 1u);
     auto [boost, gain_low] = ctle_after(apb, code_start);
 
     // RESET RELEASE
@@ -921,7 +937,8 @@ int run(int argc, char** argv)
     SlicerView view;
     for (long k = 0; k < window_bits; ++k)
         view.bits.push_back(victim.bits[static_cast<std::size_t>(pattern_from + k)]);
-    const bool has_margin = std::all_of(view.bits.begin(), view.bits.end(), [](int bit) { return bit >= 0; });
+    const bool has_margin = !options.flag("no-margin") &&
+                            std::all_of(view.bits.begin(), view.bits.end(), [](int bit) { return bit >= 0; });
 
     // The bathtub reads every bit at each offset in turn, which would refill a convolved victim's
     // moving window at every offset, so its CTLE output is tabulated once on the phase grid over the

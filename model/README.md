@@ -68,7 +68,7 @@ seeded from `--seed`, so a run repeats exactly.
 ```
 gopar_model [acquire] --channel FILE --blocks DIR --rfac R --cfac C --ppm P --seed S --bits N
             --t0-ps T0 --tck-ps TC [--boost B] [--mode short|long] [--pattern prbs7|prbs31]
-            [--err-offsets A,B] [--trace FILE] [--states FILE] [--apb FILE] [--bathtub FILE]
+            [--err-offsets A,B] [--trace FILE] [--states FILE] [--apb FILE] [--bathtub FILE | --no-margin]
             [--tx-off | --tx-start-us T] [--stuck-us T] [--flip-bits N --flip-from-us T]
 gopar_model eval --codes DATA,H1,ERR_A,ERR_B (same channel, block and timing options)
 gopar_model scurve --codes DATA,H1,ERR_A,ERR_B --sweep FIRST,LAST,STEP --from-ps F --samples N (same options)
@@ -79,8 +79,8 @@ than 10 dB at 8 GHz. Acquisition writes the mode (`CTRL`), the PRBS checker's pa
 (`PRBS_CTRL`, PRBS31 for `--pattern prbs31`) and any `--boost` (both boost fields of `BOOST`,
 with the gains as at reset) through the APB after reset release, and a refused write stops the
 run. `eval` and `scurve` run with no logic, noise or jitter, take the edge code as DATA + 32 and
-use the boost and gain that those writes leave in the logic. Any missing or garbled table or option stops the run with a message and a non-zero
-exit.
+use the boost and gain that those writes leave in the logic. Any missing or garbled table or
+option stops the run with a message and a non-zero exit.
 
 Acquisition prints these figures as `name = value`.
 
@@ -120,7 +120,10 @@ encoding (0 RESET, 1 SIGNAL_DETECT, 2 ACQUIRE, 3 LOCKED, 4 FAIL_NOSIGNAL, 5 FAIL
 hexadecimal and times that do not go back (`#` starts a comment). Each access starts at the first
 core edge at or after its time, and accesses that fall together follow one another. A read prints
 `apb_read TIME_US ADDR DATA PSLVERR` and a write `apb_write TIME_US ADDR DATA PSLVERR`, with TIME_US
-as written in the file. A run that ends with an access not yet done fails.
+as written in the file. No access starts before 0.02 µs, because the logic's core domain leaves
+reset two core edges after its `clk2g` domain and a write before that is lost. The model reads
+back each of its own writes, and a value that did not land stops the run. A run that ends with
+an access not yet done fails.
 
 Verilator starts every flop at 0 and would see no edge on a reset that starts low, so the model
 runs `clk2g` for four cycles with reset released and then asserts it, before the run proper.
@@ -138,6 +141,21 @@ or jitter and at 0 ppm. For each data code DATA + FIRST, DATA + FIRST + STEP, ..
 Alexander votes over N data decisions from the first even instant at or after F. START_PS is that
 instant, so a transistor bench can count the same bits.
 
+## Training trace plot
+
+`doc/plots/training_long_tt_200ppm.png` shows the data PI code, the h1 code and the sequencer
+state over the first 4 µs of a blind acquisition on the long channel at tt, seed 1, +200 ppm,
+PRBS31 (model). It was drawn from the tt block tables of a lane bench run. After `make build` and
+`make plot-deps`, with `DIR` a folder of tt block tables (`bash benches/blocks.sh DIR` makes one),
+these commands draw it again.
+
+```
+build/bin/gopar_model --channel channels/long.rlgc --blocks DIR --rfac 1 --cfac 1 --t0-ps 100 \
+  --tck-ps 50 --ppm 200 --seed 1 --bits 736000 --pattern prbs31 --no-margin --trace build/training.txt
+python3 model/trace_plot.py build/training.txt doc/plots/training_long_tt_200ppm.png --until-us 4 \
+  --title "Blind acquisition, long channel, tt, seed 1, +200 ppm (model)"
+```
+
 ## Stimuli
 
 Acquisition can disturb the victim's transmitter to exercise the logic. Times are in µs after
@@ -148,7 +166,7 @@ a message when its value is garbled, lies outside the run or clashes with anothe
 | option | victim |
 |---|---|
 | `--tx-off` | sends nothing for the whole run (0 V differential) |
-| `--tx-start-us T` | silent (0 V) until T, then its pattern from the start of the pattern |
+| `--tx-start-us T` | silent (0 V) until T, then its pattern as it would have run from the start |
 | `--stuck-us T` | a constant 1 from T |
 | `--flip-bits N --flip-from-us T` | N sent bits inverted at the transmitter, 1000 bits apart, from T, and prints `bits_flipped = N` |
 
@@ -156,9 +174,10 @@ A victim that is disturbed is convolved at each instant read, whatever its patte
 not carry the pattern (silent or stuck) are left out of `bit_errors` and the eye, and a window
 without both sub-eyes prints no `eye_inner_mv`.
 
-When the logic changes `ctle_boost` or `ctle_gain_low` while running, the link is rebuilt at the
-new setting around the same sent bits and takes effect from the next instant sampled. `--boost` holds the boost
-instead.
+When the logic changes `ctle_boost` or `ctle_gain_low` while running (after a write to `CTRL`,
+`BOOST` or `OVR_BOOST`), the link is rebuilt at the new setting around the same sent bits and
+takes effect from the next instant sampled. The setting before the model's own writes have
+landed is not followed.
 ## Timing margin
 
 Acquisition ends with a statistical bathtub at the codes and phases that the run itself reached.
@@ -205,7 +224,8 @@ the estimate was within 1 % of the count in the model test below, whose count al
 spread of about 5 %.
 
 A window that holds bits where the victim sends no pattern (silent or stuck) gives no margin
-lines, and `--bathtub` then fails.
+lines, and `--bathtub` then fails. `--no-margin` leaves the margin out, which saves about 25 CPU s
+on a PRBS31 run of the short channel.
 
 `--bathtub FILE` writes the bathtub and the histogram, one row each.
 
