@@ -10,7 +10,7 @@ limit=${BLOCK_JOBS:-$(nproc)}
 [[ $limit =~ ^[1-9][0-9]*$ ]] || { echo "BLOCK_JOBS must be a positive integer, got '$limit'" >&2; exit 1; }
 
 tables=(ctle_b0.txt ctle_b1.txt ctle_b2.txt ctle_b3.txt ctle_dc_b0.txt ctle_dc_b1.txt ctle_dc_b2.txt ctle_dc_b3.txt
-        dac.txt noise.txt slicers.txt pi.txt)
+        ctle_low_b3.txt ctle_dc_low_b3.txt dac.txt noise.txt slicers.txt pi.txt)
 parts=(aperture pi frontend offset)
 for table in "${tables[@]}"; do rm -f "$out/$table"; done
 for part in "${parts[@]}"; do rm -rf "${out:?}/$part" "$out/$part.log" "$out/$part.rc"; done
