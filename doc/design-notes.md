@@ -201,8 +201,30 @@ the run that showed them and come from the schematic (transistors) unless marked
   seed 1). The long runs of PRBS31 compress the pads harder and add ISI that PRBS7 never sends,
   so the inner eye falls from 96 to 72 mV at tt and to 54 mV at ff, and a 15 mV shift then cuts
   the early side. At ff, with 8.75 to 9.5 codes p-p of dither, no long run keeps more than
-  0.015 UI and five of the −200 ppm runs score 0. The row stays pending. The stretch run scores 0 at every corner (inner eye 1.7 mV at tt and 14 mV at ss), and
-  at ff its checker still counts errors, so it never holds LOCKED.
+  0.015 UI and five of the −200 ppm runs score 0. The stretch run scores 0 at every corner
+  (inner eye 1.7 mV at tt and 14 mV at ss), and at ff its checker still counts errors, so it
+  never holds LOCKED. With the short mode's lower gain (below) the short channel holds LOCKED in
+  all 16 runs at tt, with the worst lock at 2.78 µs, and the long channel's margin is 0.108 UI
+  (early 0.054, late 0.183 UI; model bench at tt on its own tables, `signoff sim … model`).
+- **Two attempts to move the lock point later did not bring `margin_long` to 0.2 UI.** The
+  bathtub's early side is the short one at every corner, so the sample sits early in the eye that
+  the ±15 mV shift leaves. Both attempts kept the data and edge codes 32 apart and were run on
+  the tables of the short-mode runs (long channel, seed 1, PRBS31, 736,000 bits, model).
+  - A late bias in the CDR filter: both paths took a steady push of 4/16 of a vote a cycle, so
+    that the loop settles where late votes outnumber early ones. The majority vote over 32 bits
+    is steep enough that the code did not move at 0 ppm (112 as before), and at +200 ppm the
+    loop never held LOCKED at tt or ff. Taken back.
+  - A pattern-filtered detector: `bbpd` counts only transitions that end a run of at least two
+    equal bits, which cross later than isolated ones. The margin rose from 0.121 to 0.144 and
+    0.154 UI at tt (+200 and −200 ppm), to 0.206 and 0.213 UI at ss and to 0.050 and 0.062 UI
+    at ff. With runs of at least three, tt gave 0.178 and 0.190 UI, ss 0.235 UI and ff 0.019
+    and 0.033 UI, because the dither grows as the detector sees fewer transitions (the
+    transition count for the sequencer's density test then had to come from every transition).
+    Neither meets the row at ff, where the PRBS31 inner eye of 57 mV leaves about 13 mV a side
+    under a 15 mV shift, and both move the transistor lane's lock point away from where its own
+    votes balance, which the `lane_vote_balance` row holds. It is not adopted. `margin_long`
+    stays pending at its best figure, 0.108 UI at tt, 0.167 UI at ss and 0 at ff as built, and
+    the eye at ff is what limits it.
 - **The short channel's margin cost five times its bit loop.** Its 2047-bit bathtub took about 25
   of the 31 CPU s of a short run at tt, against about 2 s on the long channel. No row reads it, so
   the bench passes `--no-margin` for the short runs, and a corner's 33 runs now cost 230 to 260
