@@ -51,8 +51,9 @@ Faults of the first review
        channel, FAIL_NOLOCK after 8193 cycles and two back-off retries, never LOCKED),
        ``no_signal`` (``--tx-off``, FAIL_NOSIGNAL after 2049 cycles, back to RESET and
        SIGNAL_DETECT), ``late_transmitter`` (LOCKED 2.4 µs after a start at 5 µs) and
-       ``stuck_data`` (checker errors counted, but the sequencer does not leave LOCKED on stuck
-       data, so the case misses and ``review.4`` stays pending).
+       ``stuck_data`` (LOCKED left 0.71 µs after the data stuck, 3555 checker errors), all
+       eleven cases passing in ``signoff sim signoff/gopar.toml logic`` (model). The sequencer
+       bench in Icarus (``tests/rtl/sequencer_tb.sv``) holds the same paths.
    * - 5. The PI glitches at quadrant boundaries when 31 weight bits and the quadrant change
        together.
      - Degrades margin.
@@ -68,8 +69,10 @@ Faults of the first review
      - Every 8 GHz clock carries the same pins (slicer clocks, flop clocks, one retimer
        buffer) with dummies where a clock has fewer. Proportional step 1/8 code, integral
        gain 1/512.
-     - The PI bench prints the data-to-edge delay. Bathtub sides and dither histogram
-       (``review.6``), *not built*.
+     - The PI bench prints the data-to-edge delay. The model prints both bathtub sides and the
+       dither's span, and ``--bathtub`` writes the bathtub and the dither histogram
+       (``doc/plots/bathtub_long_tt.png``, model). At ±200 ppm the dither spans 5.6 to 9.5 codes
+       p-p, above the 4 of the budget, and ``margin_long`` is pending.
    * - 7. The inner eye ignored the thresholds it is taken against.
      - ``eye_inner_ss`` could pass on less than asked.
      - 2·min(lowest 1 − thr, thr − highest 0) with thr from the DAC table at the applied code,
@@ -115,12 +118,15 @@ Cases of the second reading
    * - 3. The PRBS31 checker counts the legal run of 31 ones as an error.
      - False error rate of about 4.7e-10.
      - A run of 32 equal bits is the error.
-     - PRBS checker, *not built* (``case.3``).
+     - ``tests/rtl/prbs_tb.sv`` feeds PRBS31 through its all-ones state with no error counted,
+       and counts a stuck input's runs of 32 as errors (Icarus).
    * - 4. The timing margin leaves out the slicer offset.
      - ``margin_long`` could pass on a part that misses it.
      - The bathtub is taken with each data slicer shifted by ± its 3σ offset from
        ``slicer_mc`` and the worst margin reported.
-     - Bathtub, *not built* (``case.4``).
+     - The model's margin is the worse of the bathtubs with both data thresholds moved by
+       +15 and −15 mV, the most a part meeting the offset row may have, and its tests pick the
+       worse in both orders (``make -C model test``).
    * - 5. A DC-coupled transmitter, not vtt, sets the CTLE's input common mode.
      - Collapses the CTLE tails at ss.
      - The channel ends in 100 nF coupling capacitors per side at the receiver, in the SPICE
@@ -132,10 +138,10 @@ Cases of the second reading
        run, for at least 5 µs.
      - The model counts ``lock_us`` from the entry into LOCKED that holds, with the checker
        locked and its count still, for 5 µs to the end. In the model bench every long-channel
-       run held it at tt, ss and ff, the worst at 2.76 µs, and no short-channel run did, since
-       an error code pins at full scale (``lock_short`` pending, model). A model test with seven
-       bits flipped late in a run counts exactly seven checker errors and scores the run as not
-       held.
+       run held it at tt, ss and ff, the worst at 2.76 µs, and with the short mode's lower
+       CTLE gain every short-channel run held it at tt and ss, the worst at 2.78 µs (model). A
+       model test with seven bits flipped late in a run counts exactly seven checker errors and
+       scores the run as not held.
 
 Faults of the corner, logic and flow review
 -------------------------------------------
@@ -169,8 +175,8 @@ logic's flow was read once more by a reader with no part in it, who showed five 
        plainly if it never holds; ``make scurve`` and ``make wireload`` do the same.
      - The lane bench acquires for 46 µs, prints ``acquire_state`` and stops when LOCKED never
        held. At tt it printed state 3 (LOCKED from 1.22 µs, model) and ran the lane at the
-       LOCKED means 111, 2, 28, 28. ``make scurve`` acquires the same way. ``make wireload``
-       is not built (``bench.wireload``).
+       LOCKED means 111, 2, 28, 28. ``make scurve`` acquires the same way, and ``make
+       wireload`` runs the lane bench itself for each of its halves.
    * - 12. Nine static phases 8 codes apart cannot place the S-curve's zero within a few
        codes, because a noiseless transient gives a staircase near the crossing.
      - The agreement of model and transistors cannot be judged to 2 codes.
@@ -192,4 +198,6 @@ logic's flow was read once more by a reader with no part in it, who showed five 
      - The wire-load sensitivity of the margin goes unreported.
      - One invocation makes the tables, the acquisition, the lane and the bathtub at
        ``wl`` = 1 and at ``wl`` = 2 and prints both moves.
-     - ``make wireload``, *not built* (``bench.wireload``).
+     - ``make wireload`` prints the eye (schematic) and margin (model) at both loads and their
+       moves. At tt the eye moved by −0.5 mV and the margin by −0.007 UI. At ss the wl 2 half
+       failed (``bench.wireload``, see the wire-load notes).
