@@ -53,6 +53,10 @@ codes blind from cold at 0 ppm and the transistor lane then ran at them. A lane 
 | receiver energy, every lane block | 0.291 pJ/bit | 0.246 pJ/bit | 0.330 pJ/bit | ≤ 0.6 at tt | lane bench |
 | lane's own early / late votes at the model's codes | 35 / 37 | 34 / 38 | 34 / 38 | imbalance ≤ 0.3 | lane bench |
 | edge and error outputs that disagree with the CTLE output at their instants | 6 of 222 | 2 of 225 | 4 of 226 | 0 | lane bench |
+| blind lock from cold, short channel, worst of seeds 1 to 8 at ±200 ppm, and runs that held LOCKED (model) | 46.0 µs, 0 of 16 | 46.0 µs, 0 of 16 | 46.0 µs, 0 of 16 | ≤ 40 µs | model bench |
+| blind lock from cold, long channel with both aggressors, the same runs (model) | 2.76 µs, 16 of 16 | 2.76 µs, 16 of 16 | 2.76 µs, 16 of 16 | ≤ 40 µs | model bench |
+| long-channel timing margin at an estimated 1e-12, worst run, worse of ±15 mV thresholds (model) | 0.113 UI | 0.167 UI | 0 UI | ≥ 0.2 UI | model bench |
+| timing margin over the 18 dB stretch channel, the same way (model) | 0 UI | 0 UI | 0 UI | ≥ 0.1 UI, stretch | model bench |
 | codes found blind (data PI, h1, error A, error B; model) | 111, 2, 28, 28 | 95, 3, 25, 25 | 2, 3, 28, 28 | | lane bench |
 | CPU of the lane transient per bit sent | 1.81 s (2.88 s in the next run) | 1.72 s (2.59 s) | 1.94 s (2.67 s) | 2 at tt, not gated | lane bench |
 | detector S-curve zero crossing, transistors against model (fine sweep) | 110.55 against 110.94 | 93.57 against 94.38 | 1.22 against 2.07 | within 2 codes | `make scurve` (ss, ff: ±4 codes) |
@@ -65,8 +69,21 @@ codes blind from cold at 0 ppm and the transistor lane then ran at them. A lane 
 | DFE loop slack, flop to mux to flop | +29.6 ps | +14.6 ps | | ≥ 0 | `make slack` |
 | DFE slicer-path slack | +39.0 ps | +19.2 ps | | ≥ 0 | `make slack` |
 | retimer and demux power | 503 µW | 453 µW | 564 µW | | `benches/retimer_demux.sp` |
-| CTLE peaking at 8 GHz, boost 0 to 3 | −0.2, 2.3, 4.7, 7.7 dB | −0.1, 2.5, 4.6, 7.1 dB | −0.2, 1.8, 4.1, 7.3 dB | | `benches/ctle_ac.sp` |
+| CTLE peaking at 8 GHz, boost 0 to 3, normal gain | −0.2, 2.3, 4.7, 7.7 dB | −0.1, 2.5, 4.6, 7.0 dB | −0.3, 1.7, 4.1, 7.2 dB | | `benches/ctle_ac.sp` |
+| CTLE peaking at 8 GHz, boost 0 to 3, lower gain | 0.1, 2.7, 5.2, 8.2 dB | 0.2, 2.9, 5.1, 7.6 dB | 0.1, 2.1, 4.5, 7.7 dB | | `benches/ctle_ac.sp` |
+| CTLE DC gain at boost 3, normal and lower gain | −5.9, −13.4 dB | −6.3, −12.7 dB | −5.7, −13.8 dB | | `benches/ctle_ac.sp` |
 | threshold DAC step and range | 4.01 mV, ±252 mV | 4.62 mV, ±291 mV | | | `benches/frontend_table.sh` |
+
+The model bench rows come from `signoff sim signoff/gopar.toml model` at each corner on block
+tables simulated in the same run. Each corner runs 33 acquisitions of 736,000 PRBS31 bits
+(46 µs) from cold: seeds 1 to 8 at +200 and −200 ppm on the short and long channels and one
+stretch run (seed 1, +200 ppm), 24.3 million bits in all. Lock counts from reset release to the
+entry into LOCKED that then holds, with the PRBS31 checker locked and its count still, for at
+least 5 µs to the end of the run, and a run that never holds it scores its run length. No
+short-channel run holds it, because an error code pins at full scale (see `signoff/pending`). The
+margins are estimates that assume the front end's noise from the corner's tables (0.488, 0.556
+and 0.427 mV rms at tt, ss and ff) and 0.01 UI rms of random jitter, with the run's own dither
+and the aggressors' crosstalk, and each run checks its decisions over 147,200 bits only.
 
 The slack bench finds no operating point at ff (see the crossed corners in
 `doc/design-notes.md`), and its ss figures are from the run before the retimer's new flop became
@@ -80,7 +97,7 @@ at the CTLE's output common mode solved in the same run. Plain statistics over t
 give 11.7 to 12.5 mV, low by 1 to 1.3 mV against the fit.
 
 The CTLE's top boost is set for 7.0 dB at ss, where the pair's gm is lowest, so tt and ff give
-7.7 and 7.3 dB. Its degeneration is a resistor, which does not follow gm over temperature.
+7.7 and 7.2 dB. Its degeneration is a resistor, which does not follow gm over temperature.
 
 The channels are the project's own RLGC models (`channels/README.md`), with 4.0, 15.0 and
 18.0 dB of loss at 8 GHz and −30 dB of FEXT from each aggressor. No compliance with a standard
@@ -89,9 +106,12 @@ is claimed. The rows still open are listed with their reasons in `signoff/pendin
 the model's acquisition in that run) are drawn by `doc/plots/plots.py` from a tt lane run
 folder, and were drawn before boost 3 of the CTLE was raised. The S-curves in
 `doc/plots/scurve_tt.png`, `scurve_ss.png` and `scurve_ff.png` are drawn by `benches/scurve_plot.py` in
-`make scurve`.
+`make scurve`. `doc/plots/training_long_tt_200ppm.png` shows the codes, h1 and the sequencer
+state of one acquisition on the long channel at tt, seed 1, +200 ppm (model), drawn by
+`model/trace_plot.py` with the command in `model/README.md`.
 
 ![lane eye](doc/plots/lane_eye_tt.png) ![training](doc/plots/training_long.png)
+![training with the sequencer](doc/plots/training_long_tt_200ppm.png)
 
 ### Wire loads
 
@@ -164,6 +184,7 @@ again. The CDR, the h1 loop, the PRBS checker and the sequencer run on `clk_core
 | `code_data`, `code_edge` | out | 7 each | PI codes, `code_edge` = `code_data` + 32 |
 | `code_h1`, `code_err_a`, `code_err_b` | out | 7 each | threshold DAC codes, sign and magnitude |
 | `ctle_boost` | out | 2 | CTLE boost of the mode in force |
+| `ctle_gain_low` | out | 1 | CTLE's lower gain of the mode in force, asserted in short mode out of reset |
 | `freq_word` | out | 16 | CDR frequency word, 2^-13 code per core cycle |
 | `state`, `locked` | out | 3, 1 | sequencer state and LOCKED |
 | `prbs_locked`, `prbs_errors` | out | 1, 32 | PRBS checker lock and error count |
@@ -179,7 +200,9 @@ marked W1 act when written with 1 and read as 0.
 | 0x00 | CTRL | RW | [0] mode_long | 1 | 1 long channel, 0 short channel |
 | | | W1 | [1] restart | 0 | restart bring-up from RESET (a change of mode_long also does) |
 | 0x04 | BOOST | RW | [1:0] boost_short | 3 | CTLE boost in short mode |
+| | | RW | [2] gain_low_short | 1 | CTLE's lower gain in short mode |
 | | | RW | [9:8] boost_long | 3 | CTLE boost in long mode |
+| | | RW | [10] gain_low_long | 0 | CTLE's lower gain in long mode |
 | 0x08 | LEVEL | RW | [5:0] level_short | 40 | dLev start in short mode, DAC LSB |
 | | | RW | [13:8] level_long | 30 | dLev start in long mode, DAC LSB |
 | | | RW | [21:16] squelch | 8 | error slicer level for signal detect, DAC LSB |
@@ -195,22 +218,23 @@ marked W1 act when written with 1 and read as 0.
 | 0x24 | OVR_H1 | RW | [6:0] code, [31] enable | 0 | h1 DAC code override |
 | 0x28 | OVR_ERR_A | RW | [6:0] code, [31] enable | 0 | error DAC A code override |
 | 0x2C | OVR_ERR_B | RW | [6:0] code, [31] enable | 0 | error DAC B code override |
-| 0x30 | OVR_BOOST | RW | [1:0] boost, [31] enable | 0 | CTLE boost override |
+| 0x30 | OVR_BOOST | RW | [1:0] boost, [2] gain_low, [31] enable | 0 | CTLE boost and gain override |
 | 0x34 | PRBS_CTRL | RW | [0] pattern | 0 | 0 PRBS7 (x^7 + x^6 + 1), 1 PRBS31 (x^31 + x^28 + 1) |
 | | | RW | [1] generate | 0 | `data_word` carries the generator |
 | | | RW | [2] loopback | 0 | the checker reads the generator |
 | | | W1 | [3] clear | 0 | clear the error count |
 | 0x40 | STATUS | RO | [2:0] state, [3] locked, [4] prbs_locked | | |
-| 0x44 | CODES_PI | RO | [6:0] code_data, [14:8] code_edge, [17:16] ctle_boost | | codes at the outputs |
+| 0x44 | CODES_PI | RO | [6:0] code_data, [14:8] code_edge, [17:16] ctle_boost, [18] ctle_gain_low | | codes at the outputs |
 | 0x48 | CODES_DAC | RO | [6:0] code_h1, [14:8] code_err_a, [22:16] code_err_b, [29:24] dLev | | |
 | 0x4C | FREQ | RO | [15:0] freq_word | | |
 | 0x50 | PRBS_ERRORS | RO | [31:0] | | saturating error count |
 
-The reset values bring the lane up without any register access. Both modes reset to boost 3.
-On this CTLE the boost is set by source degeneration, so a higher boost means a lower DC gain.
-Even at boost 3 the short channel's levels exceed the error DAC's range, so the short channel
-does not hold LOCKED yet (see the loop logic notes in `doc/design-notes.md` and
-`signoff/pending`).
+The reset values bring the lane up without any register access. Both modes reset to boost 3,
+and short mode also resets to the CTLE's lower gain. On this CTLE the boost is set by source
+degeneration, so a higher boost means a lower DC gain, but it leaves the gain above the zero
+alone. The lower gain switches a differential shunt across the CTLE outputs, which brings the
+short channel's levels inside the error DAC's range (see the front end notes in
+`doc/design-notes.md`). The model has tables of the lower gain at boost 3 only.
 
 ### Sequencer
 
