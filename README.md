@@ -123,20 +123,20 @@ the transistor lane at them and takes the timing margin from its own acquisition
 prints the figures of both halves and their moves as `name = value` lines, and fails when either
 half fails.
 
-| figure | tt, wl 1 | tt, wl 2 | move | ss, wl 1 | ss, wl 2 |
-|---|---|---|---|---|---|
-| inner eye at the CTLE output | 108.8 mVppd | 108.3 mVppd | −0.5 mV | 117.0 mVppd | failed |
-| timing margin at 1e-12, worse of ±15 mV thresholds (model) | 0.385 UI | 0.379 UI | −0.007 UI | 0.439 UI | failed |
-| lane errors | 0 in 144 bits | 0 in 144 bits | | 0 in 144 bits | failed |
-| codes found (data PI, h1, error A, error B; model) | 111, 2, 28, 28 | 105, 2, 28, 28 | | 95, 3, 25, 25 | failed |
+| figure | tt, wl 1 | tt, wl 2 | move | ss, wl 1 | ss, wl 2 | move |
+|---|---|---|---|---|---|---|
+| inner eye at the CTLE output | 107.4 mVppd | 106.2 mVppd | −1.2 mV | 112.0 mVppd | 117.7 mVppd | +5.7 mV |
+| timing margin at 1e-12, worse of ±15 mV thresholds (model) | 0.382 UI | 0.365 UI | −0.017 UI | 0.441 UI | 0.414 UI | −0.027 UI |
+| lane errors | 0 in 144 bits | 0 in 144 bits | | 0 in 136 bits | 9 in 136 bits | |
+| codes found (data PI, h1, error A, error B; model) | 110, 2, 28, 28 | 103, 2, 28, 28 | | 88, 3, 25, 25 | 77, 4, 25, 25 | |
 
-The figures come from one `make wireload CORNER=tt` and one `make wireload CORNER=ss` on the tree
-after the model's margin landed. The margin is an estimate that assumes 0.01 UI rms of random
-jitter and each half's own front-end noise (0.49 and 0.47 mV rms at tt). `make wireload CORNER=ss`
-fails, because the slicer aperture bench of the wl 2 half finds a trial 8.65 mV from zero that
-its aperture does not explain, past its limit of 8 mV. `doc/design-notes.md` (Wire loads) has
-the details and a diagnostic run with that limit raised, in which the ss lane at wl 2 made 21
-errors in 136 bits.
+The figures come from one `make wireload CORNER=tt BLOCK_JOBS=3` and one `make wireload
+CORNER=ss BLOCK_JOBS=3`, run one after the other on the tree with the slicer's full precharge and
+the retimer's even captures on ck8. The margin is an estimate that assumes 0.01 UI rms of random
+jitter and each half's own front-end noise (0.48 and 0.47 mV rms at tt, 0.55 and 0.53 mV rms at
+ss). The ss half at wl 2 is not met: its lane reads nine 1s as 0s, at three rank-1 captures that
+take their mux output too late and at demux outputs that do not reach the rail by `clk2g`.
+`doc/design-notes.md` (Wire loads) has the details, and the two faults fixed on the way.
 
 ## Lane outputs
 

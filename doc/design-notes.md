@@ -98,6 +98,35 @@ the run that showed them and come from the schematic (transistors) unless marked
   deck of `benches/slicer_aperture.sh` at ss). The undecided band is the slicer's own: cml2cmos
   drives its clock with the same 20.4 ps rise and 15.3 ps fall under either bench clock (clocks
   deck at ss, transistors).
+- **The slicer remembered its last decision and the input during precharge.** The band above was
+  not undecided. We held the input of the aperture bench's circuit at fixed levels (scratch deck,
+  ss, wl 1 and 2, transistors): a previous level of ±60 mV at one ckd instant, ±60 mV at the ckdb
+  instant after it, then a test level from −12 to +12 mV in 2 mV steps, each level still from
+  26 ps before its instant. When the ckdb level matched the previous one, the ckd slicer's
+  threshold stayed within ±1.4 mV of zero. When it was opposite, every test level was decided
+  the way of the ckdb level, a shift of more than 10.8 mV at both loads. The internal nodes show
+  why. The 4-fin precharge devices brought xs and xr only to 0.50 to 0.60 V (vdd 0.665 V) by the
+  clock edge, and they stood 56 mV apart there, set by the slicer's last decision and by the input
+  during precharge, which the input pairs pass on through the floating tail. The precharge of xs
+  and xr is now 8 fins, and a 4-fin PMOS joins them while the clock is low. In the same deck every
+  threshold then lies within ±1.4 mV, at both loads, while the equalising device alone left 3.2 to
+  5.1 mV.
+
+  | slicer figure | before | after | run |
+  |---|---|---|---|
+  | resolve time, 20 mV, at ss | 43.5 ps | 47.4 ps | `signoff sim … slicer --corner ss` |
+  | clock load at ss | 2.16 fF | 2.70 fF | same |
+  | power at ss | 56.4 µW | 61.1 µW | same |
+  | offset, \|mean\| + 3σ, at ss | 12.5 mV | 12.3 mV | `signoff sim … slicer_mc --corner ss`, 93 samples |
+  | aperture ckd, ckdb at tt, wl 1 | 8.13, 7.88 ps | 9.375, 9.375 ps | `benches/slicer_aperture.sh` |
+  | aperture ckd, ckdb at ss, wl 1 | 8.5, 8.625 ps | 13.625, 13.875 ps | same |
+  | aperture ckd, ckdb at ss, wl 2 | 9.5, 10.0 ps | 15.625, 15.625 ps | same |
+  | aperture ckd, ckdb at ff, wl 1 | 5.875, 5.625 ps | 6.625, 6.5 ps | same |
+  | worst unexplained fine trial at ss, wl 1 and 2 | 6.4, 8.65 mV | none | same |
+
+  The apertures moved later, most at ss, because the slicer no longer answers in part to the
+  input before its clock edge. Every aperture run now leaves no fine trial unexplained except one
+  at ff, 0.63 mV from zero.
 
 ## Loop logic and model
 
@@ -647,6 +676,26 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   from the even rank 2 to rank 3 then had 37 ps from data to clock at ss, no more than the setup.
   6-fin slaves at rank 2 and 3-fin slaves at rank 3 raised it to 43 ps, 6 ps above the setup at
   ss.
+- **The even rank 3 missed its setup at ss with doubled wire loads.** We reran the lane deck of
+  the ss wl 2 diagnostic in Wire loads (codes 84, 116, 3, 25, 24, boost 3, 12.8 ns, the slicer
+  before its precharge fix) with the four slicer clocks, the slices' slicer, mux and rank-1
+  outputs, ck8, ck8b, the retimer's even nodes and the divider outputs saved (transistors). The
+  slices and every even rank-2 capture on ck8b were right, but rank 3 took `d_even2` wrongly at
+  21 of 70 ck8 edges, the 21 errors of that run. `d_even2` rose 32 to 35 ps and fell 18.5 to
+  26.6 ps after ck8b, so it settled as little as 27.5 ps before ck8, against the flop's 37 ps
+  setup at ss.
+
+  The even data and error streams now pass two flops on ck8. `d_even` changes 18 to 26 ps after
+  ckeb, and ck8 meets it 48 to 56 ps later in the same deck, while the path from rank 2 to rank 3
+  is a whole period. The second rank keeps the word order and the latency. With that retimer the
+  deck's rank 3 agreed with `d_even2` at all 70 edges. The even edge stream cannot follow,
+  because its rank-1 flop runs on ckd, so `e_even` changes about 20 ps before ck8. A latch open
+  while ck8b is low now holds it for ck8, in place of the ck8b flop. In the retimer and demux bench
+  (a scratch copy that prints each capture pin's window, transistors) `e_even2` is still from
+  67.2 ps before ck8 at ss with wl 2, 89.4 ps at ss and 100.9 ps at tt, and the bench counts 0
+  order errors in 192 bits at tt and ss, as before. At wl 2 that bench counts 95 order errors with
+  the old retimer and 114 with the new one, because it reads each output 4 UI after q2 rises and
+  55 of its 192 outputs are still between rails then. It was never set up for doubled loads.
 
 ## Lane bench
 
@@ -1016,60 +1065,65 @@ timing margin from its own acquisition. Each half gets half of `BLOCK_JOBS` for 
 script fails when either half fails, and `benches/wireload.sh --report FOLDER` prints the figures
 of a finished invocation again.
 
-| figure | tt, wl 1 | tt, wl 2 | move | ss, wl 1 | ss, wl 2 |
-|---|---|---|---|---|---|
-| lane errors (schematic) | 0 in 144 bits | 0 in 144 bits | | 0 in 144 bits | stopped |
-| inner eye at the CTLE output (schematic) | 108.8 mVppd | 108.3 mVppd | −0.5 mV (−0.46 %) | 117.0 mVppd | stopped |
-| eye at the same codes (model) | 105.2 mVppd | 105.7 mVppd | +0.6 mV | 131.9 mVppd | stopped |
-| timing margin at the worse of ±15 mV (model) | 0.385 UI | 0.379 UI | −0.007 UI | 0.439 UI | stopped |
-| early and late sides (model) | 0.193, 0.263 UI | 0.189, 0.252 UI | | 0.247, 0.219 UI | stopped |
-| margin at the nominal thresholds (model) | 0.516 UI | 0.521 UI | +0.005 UI | 0.523 UI | stopped |
-| dither (model) | 3.25 codes p-p | 3.375 codes p-p | | 3.25 codes p-p | stopped |
-| front-end noise from the tables (schematic) | 0.488 mV rms | 0.474 mV rms | | 0.556 mV rms | stopped |
-| codes found: data, edge, h1, error A, error B, boost (model) | 111, 15, 2, 28, 28, 3 | 105, 9, 2, 28, 28, 3 | | 95, 127, 3, 25, 25, 3 | stopped |
-| lane's own early / late votes (schematic) | 35 / 37 | 32 / 40 | | 34 / 38 | stopped |
-| energy (schematic) | 0.291 pJ/bit | 0.312 pJ/bit | +7 % | 0.246 pJ/bit | stopped |
+| figure | tt, wl 1 | tt, wl 2 | move | ss, wl 1 | ss, wl 2 | move |
+|---|---|---|---|---|---|---|
+| lane errors (schematic) | 0 in 144 bits | 0 in 144 bits | | 0 in 136 bits | 9 in 136 bits | |
+| inner eye at the CTLE output (schematic) | 107.4 mVppd | 106.2 mVppd | −1.2 mV (−1.12 %) | 112.0 mVppd | 117.7 mVppd | +5.7 mV (+5.09 %) |
+| eye at the same codes (model) | 108.4 mVppd | 104.9 mVppd | | 130.7 mVppd | 133.0 mVppd | |
+| timing margin at the worse of ±15 mV (model) | 0.382 UI | 0.365 UI | −0.017 UI | 0.441 UI | 0.414 UI | −0.027 UI |
+| early and late sides (model) | 0.191, 0.257 UI | 0.183, 0.251 UI | | 0.231, 0.221 UI | 0.208, 0.207 UI | |
+| margin at the nominal thresholds (model) | 0.516 UI | 0.510 UI | −0.005 UI | 0.526 UI | 0.505 UI | −0.021 UI |
+| dither (model) | 4.375 codes p-p | 3.75 codes p-p | | 4.375 codes p-p | 6.25 codes p-p | |
+| front-end noise from the tables (schematic) | 0.484 mV rms | 0.470 mV rms | | 0.552 mV rms | 0.532 mV rms | |
+| codes found: data, edge, h1, error A, error B, boost (model) | 110, 14, 2, 28, 28, 3 | 103, 7, 2, 28, 28, 3 | | 88, 120, 3, 25, 25, 3 | 77, 109, 4, 25, 25, 3 | |
+| lane's own early / late votes (schematic) | 28 / 44 | 39 / 33 | | 39 / 28 | 39 / 21 | |
+| latency of the best alignment (schematic) | 44 UI | 44 UI | | 42 UI | 38 UI | |
+| energy (schematic) | 0.296 pJ/bit | 0.317 pJ/bit | +7 % | 0.258 pJ/bit | 0.279 pJ/bit | +8 % |
 
-The tt columns come from one `make wireload CORNER=tt BLOCK_JOBS=2` and the ss columns from one
-`make wireload CORNER=ss BLOCK_JOBS=2` in a fresh clone, both on the tree after the margin
-landed, run side by side (11.5 minutes each). The margin is the model's estimate at 1e-12 with
-0.01 UI rms of random jitter and each half's own front-end noise, from 400,000 bits of acquisition
-with 80,000 checked. The estimated error rate at the mean phase is below the printed floor of
-1e-300 in every half that ran. Each lane compares 144 bits, so it proves no low error rate.
-The wl 1 halves repeat the lane figures of the results table in the README exactly, as they
-should with the same tables and codes.
+The tt columns come from one `make wireload CORNER=tt BLOCK_JOBS=3` and the ss columns from one
+`make wireload CORNER=ss BLOCK_JOBS=3`, run one after the other (13 and 12 minutes) on the tree
+with the slicer's full precharge and the retimer's even captures on ck8, merged with the lane's
+acquisition on LOCKED. The margin is the model's estimate at 1e-12 with 0.01 UI rms of
+random jitter and each half's own front-end noise, from 736,000 bits of acquisition. The
+estimated error rate at the mean phase is below the printed floor of 1e-300 in every half. Each
+lane compares 136 or 144 bits, so it proves no low error rate. Both commands exit 0, since the
+script fails only when a half's bench stops, and it prints the errors of each half. The ss half at
+wl 2 is therefore not met, and `bench.wireload` stays in `signoff/pending`.
 
-At tt the doubled loads barely move the eye or the margin. The clocks arrive later (ckd at code 0
-moves from 67.2 to 74.9 ps after ck0 in the PI table), and the model takes its data code 6 codes
-earlier, which puts the sample where it was. The slicer apertures grow from 8.0 and 8.0 ps to
-8.875 and 9.125 ps (ckd, ckdb).
+- **At ss the wl 2 half first stopped in its block tables.** The slicer aperture bench found
+  9.5 ps (ckd) and 10.0 ps (ckdb), and the worst fine trial that one aperture left unexplained
+  stood 8.65 mV from zero, past the bench's limit of 8 mV (6.4 mV at wl 1). Those trials were
+  full-swing decisions against the slicer's previous one. The cause was the slicer's incomplete
+  precharge of xs and xr, which carried its last decision and the input during precharge into the
+  next one (Slicer). With the precharge fixed the bench leaves no fine trial unexplained at ss at
+  either load, and the limit was not raised.
+- **With that limit raised, the ss lane at wl 2 made 21 errors in 136 bits, all on even outputs.**
+  That diagnostic ran the wl 2 half at ss from a scratch copy whose aperture bench allowed 10 mV
+  (codes 84, 116, 3, 25, 24, margin 0.417 UI from the model). The odd outputs matched at a latency
+  of 38 and the even ones at none. The cause was the retimer's even rank 3, whose 1 UI setup from
+  ck8b to ck8 closed with the doubled loads, and it was fixed in the retimer (Flip-flops, mux,
+  divider, retimer and demux).
+- **After both fixes the ss lane at wl 2 makes 9 errors in 136 bits, all 1s read as 0s.** They
+  fall on both parities at the best latency of 38. We reran that half's lane deck with the slices,
+  the retimer and the divider outputs saved (scratch copy, transistors). Every slicer decision
+  agreed with the CTLE output at its clock plus the 15.6 ps aperture, so the errors arise after the
+  slicers, in two places.
+  - Three rank-1 captures left their flop's output creeping between the rails (one `d_even` reached
+    0.34 V 57 ps after `ckeb`). In each the select and the data of the mux changed together, and
+    the mux output settled only 10.1 to 10.6 ps before the capture edge. The clocks from
+    cml2cmos swing only from 0.02 to 0.61 V there, with 30.4 ps from 20 to 80 % (28.7 ps and
+    0.62 V before the slicer's precharge grew). The DFE slack bench, which has clocks of its own,
+    still gives 11.4 ps on the slicer path and 15.0 ps on the loop at ss with wl 2
+    (`WL=2 benches/dfe_slack.sh ss`), so it does not see this.
+  - The demux outputs read at the rising edge of `clk2g` stood between 0.1 and 0.55 V 24 times in
+    176 reads. A rising output climbs to about 0.52 V while ck2 is high and then floats, since the
+    6-fin slave of the output flop drives 50 µm of doubled wire and the logic load at ss. Four
+    outputs stayed at 0.11 to 0.19 V and were read as 0. Why those four started late was not
+    found. ck2 rises 0 to 4 ps before ck8 in this run, near the ck8 edges on which the shift
+    stages change.
 
-- **At ss the wl 2 half stops in its block tables.** The slicer aperture bench finds 9.5 ps (ckd)
-  and 10.0 ps (ckdb) with 6 and 4 fine trials that one aperture leaves unexplained, and the worst
-  of them stood 8.65 mV from zero at the fitted instant on ckdb, past the bench's limit of 8 mV
-  for a slicer left undecided at precharge (7.72 mV on ckd). At wl 1 the same bench gives 8.5 and
-  8.625 ps. The coarse run of the wl 2 half put both apertures near 7.5 ps with no unexplained
-  trial, 1.9 and 2.75 ps earlier than the fine fit, so the undecided band at ss is wider with the
-  heavier clock and latch loads. `make wireload CORNER=ss` therefore fails. The limit is not
-  raised, and the aperture measurement at ss with doubled loads is open.
-- **The unexplained aperture trials are full-swing decisions.** We reran the aperture part at ss
-  with `WL` at 1 and 2 from a scratch copy that keeps the fine waveform, with the same results as
-  above, and read every trial at the fitted instants (scratch script, transistors). Every output
-  stood at a rail 10 ps before the next clock edge, and each trial that the aperture does not
-  explain read the opposite of that slicer's previous decision. These trials lay within 6.4 mV of
-  zero at wl 1 and within 8.65 mV at wl 2, about ±1.1 and ±1.4 ps on the bench's 6 mV/ps ramps.
-  The band widens with the doubled loads, and its mechanism in the latch was not looked into.
-- **With that limit raised, the ss lane at wl 2 makes errors.** As a diagnostic only, we ran the
-  wl 2 half at ss from a scratch copy of the tree whose aperture bench allowed 10 mV (lane bench,
-  `WL=2`, transistors). The model locked at codes 84, 116, 3, 25, 24 with a margin of 0.417 UI
-  (early 0.240, late 0.208 UI at +15 mV, 0.503 UI nominal, model), 0.022 UI below wl 1. The lane
-  made 21 errors in 136 bits at a latency of 38 against 44 in every other run, voted 43 early and
-  27 late, and 19 of 127 data samples and 22 edge samples disagreed with the CTLE output at the
-  model's instants, while the inner eye there stood at 114.7 mVppd. Every error was on an even
-  output (`data0`, `data2`, `data4`, `data6`). Aligned by parity on the same waveform (a scratch
-  script), the odd outputs match the sent bits with no error at a latency of 38, and the even
-  outputs match at no latency (14 errors in 68 at best), so the even group is captured on its
-  transitions somewhere after its slicers. The retimer's even group and the demux at ss had the
-  tightest windows of the lane already (see Flip-flops), and doubled wires slow the ck8 buffers
-  and the divider chain. The failing capture was not found, and these figures are not a result
-  of `make wireload`.
+  In the same deck a dfe_mux with a 12-fin select inverter and a 12-fin output driver (8 and 9 fins
+  now) moved the mux outputs 0.8 ps earlier and left 2 errors, both at the demux outputs, and a
+  3-fin master gate in the dff as well left 2. Neither change was taken, since neither clears the
+  half. The fixes open are stronger demux output flops or a ck2 placed away from the ck8 edges,
+  and more drive from cml2cmos or a faster rank-1 loop at ss with doubled loads.
