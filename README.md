@@ -156,8 +156,9 @@ the sample, and the retimer brings the six streams into the domain of `ck8`, whi
 | rank 1, odd data and error | `cke` | slicers on `ckdb` (also the even DFE mux select) |
 | rank 1, even edge | `ckd` | edge slicer on `cke` |
 | rank 1, odd edge | `ckdb` | edge slicer on `ckeb` |
-| rank 2 (retimer), even group | `ck8b`, buffered from `ckd` | the even rank-1 outputs |
-| rank 3 (retimer) of the even group, rank 2 of the odd group | `ck8`, buffered from `ckdb` | all six streams into the `ck8` domain |
+| rank 2 (retimer), even data and error | `ck8`, buffered from `ckdb` | the even rank-1 outputs, near the middle of their period |
+| latch (retimer), even edge | open while `ck8b` (buffered from `ckd`) is low | the even edge rank-1 output, held across the `ck8` edge |
+| rank 3 (retimer) of the even group, rank 2 of the odd group | `ck8` | all six streams into the `ck8` domain |
 
 With C the `ckd` edge that starts a word, `data0` is the even bit sampled at C − 10 UI and
 `data7` the odd bit sampled at C − 3 UI. The word changes about 2.2 UI after C at tt and holds
