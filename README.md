@@ -42,32 +42,32 @@ Every figure below is from the schematic (transistors, with junction geometry an
 layout) unless marked as the model. The lane figures come from the lane bench in one run of
 `.ci/run` on a fresh clone of this tree, at tt, ss and ff, in which the model first found the
 codes blind from cold at 0 ppm and the transistor lane then ran at them. A lane run carries
-200 bits of PRBS7 and compares 144 after the preamble, so it proves no low error rate.
+200 bits of PRBS7 and compares 136 to 144 after the preamble, so it proves no low error rate.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| lane errors, long channel with both aggressors | 0 in 144 bits | 0 in 144 bits | 0 in 144 bits | 0 | lane bench |
-| inner eye at the CTLE output, at the model's sampling instants | 108.8 mVppd | 117.0 mVppd | 91.6 mVppd | ≥ 50 at ss | lane bench |
-| model eye at the same codes and pattern (model) | 105.2 mVppd | 131.9 mVppd | 84.2 mVppd | | lane bench |
-| model against transistors, eye | 3.4 % | 12.7 % | 8.1 % | ≤ 20 % | lane bench |
-| receiver energy, every lane block | 0.291 pJ/bit | 0.246 pJ/bit | 0.330 pJ/bit | ≤ 0.6 at tt | lane bench |
-| lane's own early / late votes at the model's codes | 35 / 37 | 34 / 38 | 34 / 38 | imbalance ≤ 0.3 | lane bench |
-| edge and error outputs that disagree with the CTLE output at their instants | 6 of 222 | 2 of 225 | 4 of 226 | 0 | lane bench |
-| blind lock from cold, short channel, worst of seeds 1 to 8 at ±200 ppm, and runs that held LOCKED (model) | 46.0 µs, 0 of 16 | 46.0 µs, 0 of 16 | 46.0 µs, 0 of 16 | ≤ 40 µs | model bench |
+| lane errors, long channel with both aggressors | 0 in 144 bits | 0 in 136 bits | 0 in 144 bits | 0 | lane bench |
+| inner eye at the CTLE output, at the model's sampling instants | 107.4 mVppd | 112.0 mVppd | 89.8 mVppd | ≥ 50 at ss | lane bench |
+| model eye at the same codes and pattern (model) | 108.4 mVppd | 130.7 mVppd | 85.0 mVppd | | lane bench |
+| model against transistors, eye | 0.9 % | 16.7 % | 5.3 % | ≤ 20 % | lane bench |
+| receiver energy, every lane block | 0.296 pJ/bit | 0.258 pJ/bit | 0.335 pJ/bit | ≤ 0.6 at tt | lane bench |
+| lane's own early / late votes at the model's codes | 28 / 44 | 39 / 28 | 28 / 44 | imbalance ≤ 0.3 | lane bench |
+| edge and error outputs that disagree with the CTLE output at their instants | 1 of 222 | 0 of 214 | 0 of 225 | 0 | lane bench |
+| blind lock from cold, short channel, worst of seeds 1 to 8 at ±200 ppm, and runs that held LOCKED (model) | 2.78 µs, 16 of 16 | 2.78 µs, 16 of 16 | 2.78 µs, 16 of 16 | ≤ 40 µs | model bench |
 | blind lock from cold, long channel with both aggressors, the same runs (model) | 2.76 µs, 16 of 16 | 2.76 µs, 16 of 16 | 2.76 µs, 16 of 16 | ≤ 40 µs | model bench |
-| long-channel timing margin at an estimated 1e-12, worst run, worse of ±15 mV thresholds (model) | 0.113 UI | 0.167 UI | 0 UI | ≥ 0.2 UI | model bench |
+| long-channel timing margin at an estimated 1e-12, worst run, worse of ±15 mV thresholds (model) | 0.108 UI | 0.162 UI | 0 UI | ≥ 0.2 UI | model bench |
 | timing margin over the 18 dB stretch channel, the same way (model) | 0 UI | 0 UI | 0 UI | ≥ 0.1 UI, stretch | model bench |
-| codes found blind (data PI, h1, error A, error B; model) | 111, 2, 28, 28 | 95, 3, 25, 25 | 2, 3, 28, 28 | | lane bench |
-| CPU of the lane transient per bit sent | 1.81 s (2.88 s in the next run) | 1.72 s (2.59 s) | 1.94 s (2.67 s) | 2 at tt, not gated | lane bench |
+| codes found blind (data PI, h1, error A, error B; model) | 110, 2, 28, 28 | 88, 3, 25, 25 | 1, 3, 28, 28 | | lane bench |
+| CPU of the lane transient per bit sent | 2.45 s (1.81 s in a less loaded run) | 2.39 s (1.72 s) | 2.76 s (1.94 s) | 2 at tt, not gated | lane bench |
 | detector S-curve zero crossing, transistors against model (fine sweep) | 110.55 against 110.94 | 93.57 against 94.38 | 1.22 against 2.07 | within 2 codes | `make scurve` (ss, ff: ±4 codes) |
 | h1 loop's pull on the lock point (model) | 0.00 codes | 0.00 codes | 0.00 codes | | `make scurve` |
-| slicer resolve time, 20 mV, into the dfe_mux or a rank-1 flop | 31.6 ps | 43.5 ps | 23.0 ps | ≤ 50 at ss | `signoff sim … slicer` |
-| slicer offset, \|mean\| + 3σ of a per-device fit, checked on 40 held-out seeds | 13.3 mV | 12.5 mV | 13.9 mV | ≤ 15 | slicer_mc bench |
+| slicer resolve time, 20 mV, into the dfe_mux or a rank-1 flop | | 47.4 ps | | ≤ 50 at ss | slicer bench |
+| slicer offset, \|mean\| + 3σ of a per-device fit, checked on 40 held-out seeds | 13.1 mV | 12.3 mV | 13.6 mV | ≤ 15 | slicer_mc bench |
 | PI steps backwards over 128 codes | 0 | 0 | 0 | 0 | pi bench |
-| PI largest step | 1.44 ps | 2.01 ps | 1.57 ps | ≤ 3 at ss | pi bench |
-| PI edge glitch across a quadrant boundary while running | 0.36 ps | 1.72 ps | 0.37 ps | ≤ 1.95 (2 codes) | pi bench |
+| PI largest step | 1.45 ps | 2.03 ps | 1.57 ps | ≤ 3 at ss | pi bench |
+| PI edge glitch across a quadrant boundary while running | 0.35 ps | 1.64 ps | 0.37 ps | ≤ 1.95 (2 codes) | pi bench |
 | DFE loop slack, flop to mux to flop | +29.6 ps | +14.6 ps | | ≥ 0 | `make slack` |
-| DFE slicer-path slack | +39.0 ps | +19.2 ps | | ≥ 0 | `make slack` |
+| DFE slicer-path slack | +39.0 ps | +13.6 ps | | ≥ 0 | `make slack` |
 | retimer and demux power | 503 µW | 453 µW | 564 µW | | `benches/retimer_demux.sp` |
 | CTLE peaking at 8 GHz, boost 0 to 3, normal gain | −0.2, 2.3, 4.7, 7.7 dB | −0.1, 2.5, 4.6, 7.0 dB | −0.3, 1.7, 4.1, 7.2 dB | | `benches/ctle_ac.sp` |
 | CTLE peaking at 8 GHz, boost 0 to 3, lower gain | 0.1, 2.7, 5.2, 8.2 dB | 0.2, 2.9, 5.1, 7.6 dB | 0.1, 2.1, 4.5, 7.7 dB | | `benches/ctle_ac.sp` |
@@ -79,15 +79,17 @@ tables simulated in the same run. Each corner runs 33 acquisitions of 736,000 PR
 (46 µs) from cold: seeds 1 to 8 at +200 and −200 ppm on the short and long channels and one
 stretch run (seed 1, +200 ppm), 24.3 million bits in all. Lock counts from reset release to the
 entry into LOCKED that then holds, with the PRBS31 checker locked and its count still, for at
-least 5 µs to the end of the run, and a run that never holds it scores its run length. No
-short-channel run holds it, because an error code pins at full scale (see `signoff/pending`). The
+least 5 µs to the end of the run, and a run that never holds it scores its run length. The short
+mode runs the CTLE at its lower gain, which keeps the short channel's data level inside the error
+DAC's range, so every short-channel run holds it. The
 margins are estimates that assume the front end's noise from the corner's tables (0.488, 0.556
 and 0.427 mV rms at tt, ss and ff) and 0.01 UI rms of random jitter, with the run's own dither
 and the aggressors' crosstalk, and each run checks its decisions over 147,200 bits only.
 
 The slack bench finds no operating point at ff (see the crossed corners in
-`doc/design-notes.md`), and its ss figures are from the run before the retimer's new flop became
-the rank-1 flops' load. The S-curve figures come from `make scurve` runs outside CI, which
+`doc/design-notes.md`). Its ss slicer-path slack is from `make slack CORNER=ss` after the slicer's
+precharge was strengthened, and the other slack figures are from runs before it. The slicer
+resolve time comes from the slicer bench at ss alone, in the same run of `.ci/run`. The S-curve figures come from `make scurve` runs outside CI, which
 `doc/design-notes.md` names.
 
 The offset bench shifts each slicer device alone by ±3σ, fits the offset as linear in the
@@ -292,31 +294,28 @@ trace must each be caught.
 | `registers` | `tests/cases/logic_registers.txt`, short channel, 10 µs | every APB answer as listed in the file (reset values, field masks, self-clearing bits, STATUS against the trace, `pslverr` on status writes and unmapped or unaligned addresses) |
 | `flipped_bits` | short channel, count cleared at 41 µs, 50 bits flipped 1000 apart from 42 µs, 48 µs | LOCKED throughout, no error before the flips, then exactly 50 counted, printed and read from PRBS_ERRORS |
 
-The last run was `signoff sim signoff/gopar.toml logic --corner tt` on commit 7dc9438, with the
-model on the bench's own tt tables. It found 4 failed cases in 11. The bench cost 331 CPU s, of
-which the eleven model runs (9.2 million bits) took 57 s and the tt block tables the rest, in
-5 minutes of wall time.
+The last run was the logic bench in one run of `.ci/run` on a fresh clone of this tree, with the
+model on the bench's own tt tables. Every one of the 11 cases passed. The bench cost 354 CPU s,
+of which the eleven model runs took 81 s and the tt block tables the rest.
 
 | case | verdict | figures (model) |
 |---|---|---|
-| `lock_short_plus200` | miss | last LOCKED from 45.33 µs, held 0.67 µs |
-| `lock_short_minus200` | miss | not LOCKED at the end of the run |
+| `lock_short_plus200` | pass | LOCKED from 2.782 µs, held 43.21 µs, no checker error after lock |
+| `lock_short_minus200` | pass | LOCKED from 2.269 µs, held 43.73 µs, no checker error after lock |
 | `lock_long_plus200` | pass | LOCKED from 2.246 µs, held 43.75 µs, no checker error after lock |
-| `lock_long_minus200` | pass | LOCKED from 2.245 µs, held 43.75 µs, no checker error after lock |
+| `lock_long_minus200` | pass | LOCKED from 2.757 µs, held 43.24 µs, no checker error after lock |
 | `no_signal` | pass | SIGNAL_DETECT 2049 cycles (SD_TIMEOUT 2048), FAIL_NOSIGNAL 513 cycles (BACKOFF 512), two retries, never ACQUIRE or LOCKED |
 | `closed_eye` | pass | two FAIL_NOLOCK retries, ACQUIRE 8193 cycles (ACQ_TIMEOUT 8192), FAIL_NOLOCK 513 cycles, never LOCKED |
 | `late_transmitter` | pass | one FAIL_NOSIGNAL before the start, LOCKED 2.402 µs after it, held 43.59 µs |
-| `stuck_data` | miss | not LOCKED when the data stuck, 3547 checker errors after it |
+| `stuck_data` | pass | LOCKED when the data stuck, 3555 checker errors after it, LOCKED left 0.709 µs later |
 | `mode_change` | pass | LOCKED and boost 2 before the write, RESET 7.6 ns after it, LOCKED 2.762 µs after it at boost 3 with mode_long 1 |
 | `registers` | pass | 77 accesses as listed, 13 answered with `pslverr`, 3 STATUS reads matching the trace |
-| `flipped_bits` | miss | 560 errors counted (367 read at 47 µs) for 50 flipped bits, 2204 core cycles out of LOCKED |
+| `flipped_bits` | pass | 50 flipped bits, 50 counted, printed and read from PRBS_ERRORS, no cycle out of LOCKED |
 
-The three short-channel cases miss for one reason. An error code pins at 63 on that channel and
-the sequencer leaves LOCKED for FAIL_NOLOCK, 55 state changes in 46 µs at +200 ppm (see
-`signoff/pending`). The stuck-data case therefore never sees the lane LOCKED when the data
-sticks. A separate model run of the same stimulus on the long channel at −200 ppm stays LOCKED
-for the 7 µs of stuck data to the end, with 3556 checker errors and the checker unlocked, so the
-case would miss there too.
+The short-channel cases and `flipped_bits` missed in the first run of the bench, because an error
+code pinned at 63 on the short channel before the short mode had its lower CTLE gain, and
+`stuck_data` missed because LOCKED then ended only on a loss of signal. The sequencer now also
+leaves LOCKED on a window with too few transitions (see `doc/design-notes.md`).
 
 ## Getting started
 
@@ -335,8 +334,9 @@ means that everything that failed is on the pending list (`signoff/pending`), wh
 row, bench, cell and fault of the specification that is not met or not built yet, with its
 reason.
 
-A whole `.ci/run` on a fresh clone took 25 minutes on 8 cores, of which `signoff run` took 22,
-most of it the transistor lane and the PI bench at each corner.
+A whole `.ci/run` on a fresh clone took 41 minutes on 8 cores that it shared with one other flow
+run, of which `signoff run` took 32, most of it the transistor lane and the PI bench at each
+corner, then the model bench (about 4 CPU minutes a corner) and the logic bench (6 CPU minutes).
 
 Other targets: `make slack CORNER=ss` (DFE feedback timing of both slices), `make model
 CHANNEL=long PPM=0 SEED=1` (the block tables at a corner, then blind acquisition on the model,
