@@ -67,9 +67,9 @@ bathtub-plot: $(MODEL)
 	@test -n "$(BLOCKS)" || { echo "give BLOCKS=DIR, a folder of tt block tables" >&2; exit 2; }
 	mkdir -p $(BATHTUB_RUN)
 	$(MODEL) --channel $(ROOT)/channels/long.rlgc --blocks $(BLOCKS) --rfac 1 --cfac 1 --t0-ps 100 --tck-ps 50 \
-	  --ppm 0 --seed 1 --bits 400000 --bathtub $(BATHTUB_RUN)/long_tt.txt > $(BATHTUB_RUN)/long_tt.out
+	  --ppm 200 --seed 1 --bits 736000 --pattern prbs31 --bathtub $(BATHTUB_RUN)/long_tt.txt > $(BATHTUB_RUN)/long_tt.out
 	python3 bathtub_plot.py --bathtub $(BATHTUB_RUN)/long_tt.txt --figures $(BATHTUB_RUN)/long_tt.out \
-	  --title "Bathtub, long channel with aggressors, tt" --out $(ROOT)/doc/plots/bathtub_long_tt.png
+	  --title "Bathtub, long channel with aggressors, PRBS31, +200 ppm, tt" --out $(ROOT)/doc/plots/bathtub_long_tt.png
 
 $(OBJ) $(BIN):
 	mkdir -p $@

@@ -110,10 +110,13 @@ folder, and were drawn before boost 3 of the CTLE was raised. The S-curves in
 `doc/plots/scurve_tt.png`, `scurve_ss.png` and `scurve_ff.png` are drawn by `benches/scurve_plot.py` in
 `make scurve`. `doc/plots/training_long_tt_200ppm.png` shows the codes, h1 and the sequencer
 state of one acquisition on the long channel at tt, seed 1, +200 ppm (model), drawn by
-`model/trace_plot.py` with the command in `model/README.md`.
+`model/trace_plot.py` with the command in `model/README.md`. `doc/plots/bathtub_long_tt.png` is
+the bathtub of one PRBS31 acquisition on the long channel at tt and +200 ppm, at the nominal and
+±15 mV thresholds, with its dither histogram (model, drawn by `model/bathtub_plot.py`).
 
 ![lane eye](doc/plots/lane_eye_tt.png) ![training](doc/plots/training_long.png)
 ![training with the sequencer](doc/plots/training_long_tt_200ppm.png)
+![bathtub](doc/plots/bathtub_long_tt.png)
 
 ### Wire loads
 

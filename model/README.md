@@ -236,7 +236,10 @@ on a PRBS31 run of the short channel.
 
 The plot in `doc/plots/bathtub_long_tt.png` comes from `model/bathtub_plot.py`. After
 `make plot-deps` and `make build`, `make -C model bathtub-plot BLOCKS=DIR` makes it again from a
-folder of tt block tables (such as the lane bench's own at tt).
+folder of tt block tables (such as the lane bench's own at tt). It is one PRBS31 acquisition on the
+long channel at +200 ppm, seed 1, as the model bench runs them, and the committed plot was drawn
+on the lane bench's tt tables of a run of `.ci/run` (margin 0.118 UI at +15 mV, 0.316 UI at the
+nominal thresholds, model).
 
 The margin tests check the noise-only rate of ±0.2 V levels against its closed form with and
 without a threshold shift, crosstalk of ±30 mV, both sides of an ideal eye under a two-point
