@@ -24,13 +24,13 @@ test: $(BENCHES:%=$(BUILD)/%.vvp) $(BUILD)/word_order/Vgopar_dig
 reset: $(BUILD)/reset_tb.vvp
 	vvp -n $<
 
-$(BUILD)/reset_tb.vvp: $(SOURCES) ../tests/rtl/reset_tb.sv | $(BUILD)
-	iverilog -g2012 -Wall -Wno-timescale -s reset_tb -o $@ $(SOURCES) ../tests/rtl/reset_tb.sv
+$(BUILD)/reset_tb.vvp: $(SOURCES) ../tests/rtl/reset_tb.sv ../tests/rtl/gopar_dig_outputs.svh | $(BUILD)
+	iverilog -g2012 -Wall -Wno-timescale -I ../tests/rtl -s reset_tb -o $@ $(SOURCES) ../tests/rtl/reset_tb.sv
 
 $(BUILD)/gopar_dig.vvp: $(SOURCES) | $(BUILD)
 	iverilog -g2012 -Wall -s gopar_dig -o $@ $(SOURCES)
 
-$(BUILD)/%_tb.vvp: $(SOURCES) ../tests/rtl/%_tb.sv ../tests/rtl/checks.svh | $(BUILD)
+$(BUILD)/%_tb.vvp: $(SOURCES) ../tests/rtl/%_tb.sv ../tests/rtl/checks.svh ../tests/rtl/gopar_dig_outputs.svh | $(BUILD)
 	iverilog -g2012 -Wall -Wno-timescale -I ../tests/rtl -s $*_tb -o $@ $(SOURCES) ../tests/rtl/$*_tb.sv
 
 $(BUILD)/word_order/Vgopar_dig: $(SOURCES) ../tests/rtl/word_order.cpp | $(BUILD)

@@ -12,7 +12,7 @@ module gopar_dig_tb;
   localparam logic [7:0] PRBS_CTRL = 8'h34;
 
   logic        clk2g = 1'b0;
-  logic        clk_core;
+  `include "gopar_dig_outputs.svh"
   logic        rst_n = 1'b0;
   logic [7:0]  data_in = '0;
   logic [7:0]  edge_in = '0;
@@ -22,23 +22,7 @@ module gopar_dig_tb;
   logic        pwrite = 1'b0;
   logic [7:0]  paddr = '0;
   logic [31:0] pwdata = '0;
-  logic [31:0] prdata;
-  logic        pready;
-  logic        pslverr;
-  logic [31:0] data_word;
-  logic [6:0]  code_data;
-  logic [6:0]  code_edge;
-  logic [6:0]  code_h1;
-  logic [6:0]  code_err_a;
-  logic [6:0]  code_err_b;
-  logic [1:0]  ctle_boost;
-  logic        ctle_gain_low;
-  logic [15:0] freq_word;
   logic [6:0]  code_start = 7'd0;
-  logic [2:0]  state;
-  logic        locked;
-  logic        prbs_locked;
-  logic [31:0] prbs_errors;
 
   gopar_dig dut (.*);
 
