@@ -320,6 +320,26 @@ code pinned at 63 on the short channel before the short mode had its lower CTLE 
 `stuck_data` missed because LOCKED then ended only on a loss of signal. The sequencer now also
 leaves LOCKED on a window with too few transitions (see `doc/design-notes.md`).
 
+## Planted faults
+
+The sign-off plants each patch of `tests/faults/` in a copy of the project, and the fault is
+caught when a row that passes on this tree fails in the copy (`[[fault]]` in
+`signoff/gopar.toml`). The planted figures come from `signoff sim` in planted copies, and
+`doc/design-notes.md` gives the runs.
+
+| fault | slip | caught by | planted figure |
+|---|---|---|---|
+| `thr_dac_half_step` | threshold DAC loads at 2.9 kΩ instead of 5.8 kΩ, which halves the step | `lock_short` | 46.0 µs, 0 of 16 short runs held LOCKED (model bench at tt, model) |
+| `slicer_tail_fingers` | slicer tail with 4 fingers instead of 8 | `slicer_resolve_ss` | 58.5 ps, 47.4 ps on this tree (slicer bench at ss, schematic) |
+| `lock_exit_without_stall` | LOCKED left on a loss of signal alone | `logic_failures` | 1 of 11 cases, `stuck_data` held LOCKED with 3555 checker errors (logic bench, model) |
+| `eye_floor_dropped` | eye test without `eye_floor` | not caught, listed in `signoff/pending` | 0 of 11 cases (logic bench, model) |
+
+No option of `signoff run` plants one fault alone. To try a fault while working, apply its patch
+with `patch -p1` to a copy of the tree, run its `build` there, then run its bench with
+`signoff sim signoff/gopar.toml BENCH --corner C`. As the faults check is written, `--only faults`
+reruns the whole clean spec check for every fault, and `--only spec,faults` runs it once, which
+costs nearly a whole run.
+
 ## Getting started
 
 The project needs the tools of this machine's image: ngspice 45, Verilator, Icarus Verilog,
@@ -375,4 +395,5 @@ fresh clone with the tables on one core, and now takes 1 min 46 s on a fresh clo
 | `model/` | the C++ link model around the Verilated logic |
 | `meas/` | C++ measurements with unit tests |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/faults/` | planted faults, patches that the sign-off applies to a copy of the project |
 | `doc/` | design review table and design notes |

@@ -1127,3 +1127,66 @@ wl 2 is therefore not met, and `bench.wireload` stays in `signoff/pending`.
   3-fin master gate in the dff as well left 2. Neither change was taken, since neither clears the
   half. The fixes open are stronger demux output flops or a ck2 placed away from the ck8 edges,
   and more drive from cml2cmos or a faster rank-1 loop at ss with doubled loads.
+
+## Planted faults
+
+Each fault is a patch in `tests/faults/` that the sign-off's faults check applies to a copy of the
+project. It counts only when a row that passes on the clean tree fails in the copy, and the check
+reruns that row at every corner, so we aimed each fault at a short bench and at a row met with
+little to spare. No fault changes the product itself.
+
+| fault | patch | slip | row | clean tree | planted copy |
+|---|---|---|---|---|---|
+| circuit, through the model | `thr_dac_half_step` | threshold DAC loads written at 2.9 kΩ instead of 5.8 kΩ | `lock_short` | 2.78 µs, 16 of 16 short runs held LOCKED (model) | 46.0 µs, 0 of 16 held (model) |
+| circuit | `slicer_tail_fingers` | slicer tail written with 4 fingers instead of 8 | `slicer_resolve_ss` | 47.4 ps | 58.5 ps |
+| logic | `eye_floor_dropped` | eye test written without `eye_floor` | `logic_failures` | 0 of 11 cases | 0 of 11, not caught |
+| logic | `lock_exit_without_stall` | LOCKED left on a loss of signal alone, without the stall test | `logic_failures` | 0 of 11 cases | 1 of 11 (`stuck_data`) |
+
+The clean `lock_short` and `logic_failures` figures are those of the last recorded run of
+`.ci/run`, and the clean slicer figure is from the slicer bench at ss on this tree. Every planted
+figure comes from `signoff sim` in a copy with the patch applied (schematic for the slicer, model
+for the rest).
+
+- **Halving the DAC step moves the model.** In the planted copy the step at tt is 2.03 mV and the
+  full scale ±127.6 mV, against 4.01 mV and ±252 mV (model bench at tt, `signoff sim
+  signoff/gopar.toml model --corner tt`, 24.3 million bits with 0.484 mV rms of noise and
+  0.01 UI rms of random jitter assumed). None of the 16 short-channel runs held LOCKED, so each
+  scored its 46.0 µs. In the seed-1 run at +200 ppm the sequencer entered LOCKED ten times and
+  left nine of those stays for FAIL_NOLOCK after 1.0 to 2.1 µs, the last being cut by the end of
+  the run. The frequency word reached at most 5264 against its clamp of 10240, so the pin came
+  from an error code. The long channel still held LOCKED in 16 of 16 runs within 2.76 µs.
+- **The DAC fault reaches ss and ff through the same tables.** The model bench was run at tt
+  alone. `benches/frontend_table.sh` on its own gives a step of 2.34 mV (±147.4 mV) at ss and
+  1.79 mV (±112.5 mV) at ff in the planted copy, against 4.62 and 3.53 mV on the clean tree.
+  The short channel's level after a transition at the lower gain (main cursor plus |h1|, 153.5,
+  168.9 and 124.5 mV at tt, ss and ff, see Front end) then lies 26, 22 and 12 mV past full scale,
+  so an error code pins at every corner. The common mode at code 0 rises from 0.464 to 0.563 V
+  at ss, which the model does not read.
+- **The slicer tail was first tried one fin short.** A tail of 3 fins a finger (24 fins) gave
+  51.3 ps, only 1.3 ps past the limit while the slicer bench's flop load may still change, so
+  the fault halves the fingers instead. Three other slips on the same bench left the row met:
+  the regeneration NMOS pair at 3 fins a finger (48.0 ps), one of that pair at 2 fingers
+  (49.8 ps) and the q pull-down at 1 finger (49.5 ps). Each run is `signoff sim
+  signoff/gopar.toml slicer --corner ss`, about 7 CPU s.
+- **The logic bench does not catch a lost eye floor.** With `eye_floor` left out of the eye test
+  every one of the 11 cases passed (logic bench in the planted copy, 480 CPU s). `closed_eye`
+  stays out of LOCKED on other conditions. Its frequency word reaches the clamp (610.3 ppm) about
+  1.9 µs into each ACQUIRE stay and sits there in 14,588 of the 21,704 trace rows in ACQUIRE, and
+  no window counts while it is pinned (the same case rerun by hand with the clean logic on the
+  bench's tt tables). In the first two stays the word leaves the clamp 3.4 and 3.8 µs before the
+  time-out, and those windows still fail, on a condition that was not found. Since no case failed
+  without the floor, none relies on it alone to keep LOCKED away. The fault stays in as a listed
+  miss, and a case with dLev − |h1| settled between 0 and the floor of 8 codes would catch it.
+- **The logic bench catches a LOCKED exit without the stall test.** With LOCKED left on a loss of
+  signal alone, `stuck_data` missed: the sequencer entered LOCKED at 2.27 µs and stayed there to
+  the end of the run, with 3555 checker errors counted after the data stuck at 41 µs. The other
+  10 cases passed (logic bench in the planted copy, 467 CPU s). This is the slip that the bench
+  caught before the stall exit was added (Loop logic and model), and it is the logic fault that
+  counts. The eye-floor fault above stays listed beside it.
+- **The faults add about 45 CPU minutes to a whole run.** The DAC fault reruns the model bench at
+  tt, ss and ff, and the tt run above took 577 CPU s (318 s of them in the 33 model runs, the rest
+  in the block tables). Each logic fault rebuilds the model (about 21 CPU s) and reruns the logic
+  bench once (467 and 480 CPU s above), and the slicer fault reruns the slicer bench at ss alone,
+  where its row is set. The total assumes that ss and ff cost what tt did, since they were not
+  run, and the figures are single-core runs on a shared machine. In a whole run the check compares with the
+  clean results of the same run, so it adds no clean rerun.
