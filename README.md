@@ -329,10 +329,10 @@ caught when a row that passes on this tree fails in the copy (`[[fault]]` in
 
 | fault | slip | caught by | planted figure |
 |---|---|---|---|
-| `thr_dac_half_step` | threshold DAC loads at 2.9 kΩ instead of 5.8 kΩ, which halves the step | `lock_short` | 46.0 µs, 0 of 16 short runs held LOCKED (model bench at tt, model) |
+| `thr_dac_half_step` | threshold DAC loads at 2.9 kΩ instead of 5.8 kΩ, which halves the step | `lock_short` | 46.0 µs, 0 of 16 short runs held LOCKED (model, model bench at tt) |
 | `slicer_tail_fingers` | slicer tail with 4 fingers instead of 8 | `slicer_resolve_ss` | 58.5 ps, 47.4 ps on this tree (slicer bench at ss, schematic) |
-| `lock_exit_without_stall` | LOCKED left on a loss of signal alone | `logic_failures` | 1 of 11 cases, `stuck_data` held LOCKED with 3555 checker errors (logic bench, model) |
-| `eye_floor_dropped` | eye test without `eye_floor` | not caught, listed in `signoff/pending` | 0 of 11 cases (logic bench, model) |
+| `lock_exit_without_stall` | LOCKED left on a loss of signal alone | `logic_failures` | 1 of 11 cases, `stuck_data` held LOCKED with 3555 checker errors (model, logic bench) |
+| `eye_floor_dropped` | eye test without `eye_floor` | not caught, listed in `signoff/pending` | 0 of 11 cases (model, logic bench) |
 
 No option of `signoff run` plants one fault alone. To try a fault while working, apply its patch
 with `patch -p1` to a copy of the tree, run its `build` there, then run its bench with
