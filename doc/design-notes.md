@@ -1190,3 +1190,9 @@ for the rest).
   where its row is set. The total assumes that ss and ff cost what tt did, since they were not
   run, and the figures are single-core runs on a shared machine. In a whole run the check compares with the
   clean results of the same run, so it adds no clean rerun.
+- **The faults check itself was run on three of the faults.** In copies of the tree with scratch
+  configurations that held only the slicer row or only the logic rows, `signoff run … --only
+  spec,faults` reported `slicer_tail_fingers` caught at 58.5 ps and `lock_exit_without_stall`
+  caught at 1 failed case, and `eye_floor_dropped` as not caught. The logic run, its clean bench
+  and both logic faults on one core, took 1240 CPU s. `thr_dac_half_step` was checked by hand
+  only, at tt.
