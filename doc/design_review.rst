@@ -201,3 +201,96 @@ logic's flow was read once more by a reader with no part in it, who showed five 
      - ``make wireload`` prints the eye (schematic) and margin (model) at both loads and their
        moves. At tt the eye moved by −0.5 mV and the margin by −0.007 UI. At ss the wl 2 half
        failed (``bench.wireload``, see the wire-load notes).
+
+Faults of the margin review
+---------------------------
+
+The landed lane, logic and model were read against an independent computation of the
+long-channel eye from the same channel, CTLE table, noise, jitter and dither, which showed
+faults 15 to 17. The plans for the rest of the specification and for the margin were then read
+once by a reader with no part in them, who showed faults 18 to 22. The fixes of faults 18, 19
+and 20 are built with the work that lands with this table. The others are *not built* yet and
+wait for the long channel's margin work, under ``gopar:spec:margin_long`` in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 15. The model's PRBS31 bathtub loses its early side. At tt, +200 ppm, seed 1 and
+       +15 mV thresholds it spans −0.059 to +0.176 UI about the lock phase, where a linear eye
+       from the same data spans −0.148 to +0.165 UI, and with the CTLE's compression replaced by
+       a linear table the run keeps 0.343 UI with equal sides.
+     - Degrades ``margin_long`` (0.108 UI at tt, 0 at ff, model).
+     - Not built. A transistor bench of the front end on PRBS31 runs, read at the model's
+       instants, must decide whether the transistors or only the model's tanh stand-in
+       compress. The model is then corrected where it differs, and the CTLE made linear where
+       the transistors compress.
+     - *Not built*: the front-end bench's worst level and crossing differences after runs of
+       4 or more bits, and a unit test of the margin code against a closed-form linear eye of a
+       long-tail pulse.
+   * - 16. The pulse is cut at 99.9 % of its energy, about 19 taps at the pads, which drops
+       about 9 % of its settled level (10 to 22 mV of tail ISI after PRBS31's long runs).
+     - The model reads long-run levels low and its margin high.
+     - Not built. The pulse is to be cut where the dropped tail moves no level by more than
+       0.5 mV, or the dropped level added back.
+     - *Not built*: a unit test on a long-tail pulse.
+   * - 17. h1 trains to code 2 (8.0 mV) in 13 of 16 long runs at tt, where the first
+       post-cursor at the lock phase is 11.9 mV (3.0 LSB), and the runs at code 3 keep about
+       0.055 UI more margin. Without the compression stand-in h1 trains to code 3.
+     - Degrades ``margin_long``.
+     - Not built. The bias of the sign-sign loop (its readings, its dead band or the DAC
+       table) is to be found and removed at its cause, after fault 15 is decided.
+     - *Not built*: the model bench printing the trained h1 against the first post-cursor at
+       the lock phase for every long run.
+   * - 18. The bang-bang detector, the h1 loop, the sequencer and the PRBS checker count
+       32-bit words through chains of 32 additions straight from the deserialiser. The
+       checker's path missed its 1 ns window by 1.3 ns, and even behind a register the count
+       and its 33-bit sum take over 2 ns against 1.9 ns (2 ns less the 5 % derate).
+     - Blocks the flow's setup rows at 500 MHz.
+     - Built with this work. One ``clk_core`` register rank on the three words ahead of every
+       block that reads them, adder trees for the counts, a multicycle pair from the word
+       registers to ``clk_core`` (the words load on one ``clk2g`` edge in four), and the extra
+       core cycle counted in the CDR's latency on the model.
+     - The flow's setup and hold rows at the slow and fast corners (``flow_setup_slow``,
+       ``flow_hold_slow``, ``flow_setup_fast``, ``flow_hold_fast``), the logic bench and the
+       Icarus tests (``make -C rtl test``).
+   * - 19. The circuit fault that must move the model took the multiplier off a CTLE
+       capacitor, which changes nothing at tt and 10 % at ss and ff, while ``lock_long`` stands
+       at 2.76 µs against 40 µs and ``model_agrees`` compares the lane with a model of the same
+       faulted cell.
+     - The fault catches nothing, so the model's rows go unguarded.
+     - Built with this work. The fault halves the threshold DAC's step, which puts the short
+       channel's level past the DAC's full scale, so the sequencer never holds LOCKED.
+     - The circuit fault listed in ``signoff/gopar.toml``, caught by ``lock_short`` on the
+       model bench.
+   * - 20. A CPU total alone does not keep a 2-core CI inside 120 minutes. About 130 CPU
+       minutes today and the faults' reruns give about 180, CPU seconds moved by 40 % with load
+       between two runs, and builds do not keep two cores busy.
+     - CI past its limit on a small machine.
+     - Built with this work. A whole ``.ci/run`` pinned to two cores must take under
+       100 minutes, and the total is kept near 150 CPU minutes. A layout fault restarts the
+       flow after synthesis, and circuit faults stay off the lane and the PI sweep.
+     - The README records the run pinned to two cores, with its minutes and CPU minutes.
+   * - 21. A fully linear CTLE does not fit in 0.665 V. At ss and boost 3 (RL 201 Ω,
+       Rs 581 Ω, gain 0.487) the pads' ±0.30 to ±0.35 V after a long run move each source by
+       0.105 to 0.123 V and each output by 73 to 85 mV, and the off-side tail falls to about
+       0.1 V against its 0.138 V vdsat. A linear stage needs 0.67 to 0.77 V.
+     - A CTLE made linear for fault 15 would cost ``eye_inner_ss`` (112 toward 56 mVppd at half
+       the load drop) and move the 0.465 V common mode that slicers and DACs are set to.
+     - Not built. The stack goes into the margin budget first, a CTLE change is taken only
+       with its cost in ``eye_inner_ss`` and ``model_agrees`` stated, and the model carries the
+       compression that the transistors show.
+     - *Not built*: the margin budget table.
+   * - 22. The dither at ±200 ppm follows the PI's nonlinearity. At 0 ppm it is 3.25, 3.25
+       and 2.4 codes p-p at tt, ss and ff, at ±200 ppm 5.6 to 6.5 at tt and ss and 9.25 to 9.5
+       at ff, as the PI tables depart from a line by 3.99, 3.05 and 5.8 codes. At 200 ppm the
+       code sweeps the table every 312 core cycles.
+     - Degrades ``margin_long``, most at ff.
+     - Not built. The PI bench is to get a linearity figure at every corner with a limit from
+       the margin budget, and the PI's table straightened at ff. The loop step stays, because
+       the CDR already steps 1/8 code and a smaller step only follows more slowly.
+     - *Not built*: the PI bench's linearity row and the model's dither at ±200 ppm.
