@@ -10,7 +10,7 @@ export BLOCK_JOBS
 CORNERS := tt ss ff
 CHANNELS := short long stretch
 
-.PHONY: all setup build plot-deps test unit lane model model-tables model-program slack crossed wireload scurve datasheet clean \
+.PHONY: all setup build plot-deps test unit lane model model-tables model-program slack crossed wireload scurve results datasheet clean \
   check-corner check-channel
 
 all: build
@@ -70,8 +70,17 @@ scurve: check-corner build plot-deps
 wireload: check-corner build
 	bash benches/wireload.sh $(CORNER)
 
+# RESULTS AND DATASHEET
+# make results copies the values and bench figures of one signoff run into doc/results.csv, which
+# make datasheet reads. RUN is the run's folder (signoff run leaves build/signoff/gopar), and
+# RUN_NAME, when given, replaces the run line that the copy writes from the folder and the tree.
+RUN ?= build/signoff/gopar
+RUN_NAME ?=
+results:
+	python3 scripts/datasheet.py results "$(RUN)" doc/results.csv --label "$(RUN_NAME)"
+
 datasheet:
-	@echo "make $@ is not built yet; it is listed in signoff/pending" >&2; exit 1
+	python3 scripts/datasheet.py build
 
 # TESTS
 unit: build
@@ -82,6 +91,7 @@ unit: build
 	bash tests/crossed.sh
 	bash tests/pi_held.sh
 	bash tests/bench_scripts.sh
+	bash tests/datasheet.sh
 
 test: unit
 	@echo "== pending items"

@@ -44,11 +44,13 @@ layout) unless marked as the model. The lane figures come from the lane bench in
 codes blind from cold at 0 ppm and the transistor lane then ran at them. A lane run carries
 200 bits of PRBS7 and compares 136 to 144 after the preamble, so it proves no low error rate.
 
+<!-- make datasheet writes the table below from doc/results.csv (scripts/datasheet.py); do not edit it by hand -->
+These rows were copied by hand from the run of `.ci/run` named above, until `make datasheet` rewrites this table from the results of a whole run.
+
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
 | lane errors, long channel with both aggressors | 0 in 144 bits | 0 in 136 bits | 0 in 144 bits | 0 | lane bench |
 | inner eye at the CTLE output, at the model's sampling instants | 107.4 mVppd | 112.0 mVppd | 89.8 mVppd | ≥ 50 at ss | lane bench |
-| model eye at the same codes and pattern (model) | 108.4 mVppd | 130.7 mVppd | 85.0 mVppd | | lane bench |
 | model against transistors, eye | 0.9 % | 16.7 % | 5.3 % | ≤ 20 % | lane bench |
 | receiver energy, every lane block | 0.296 pJ/bit | 0.258 pJ/bit | 0.335 pJ/bit | ≤ 0.6 at tt | lane bench |
 | lane's own early / late votes at the model's codes | 28 / 44 | 39 / 28 | 28 / 44 | imbalance ≤ 0.3 | lane bench |
@@ -57,15 +59,23 @@ codes blind from cold at 0 ppm and the transistor lane then ran at them. A lane 
 | blind lock from cold, long channel with both aggressors, the same runs (model) | 2.76 µs, 16 of 16 | 2.76 µs, 16 of 16 | 2.76 µs, 16 of 16 | ≤ 40 µs | model bench |
 | long-channel timing margin at an estimated 1e-12, worst run, worse of ±15 mV thresholds (model) | 0.108 UI | 0.162 UI | 0 UI | ≥ 0.2 UI | model bench |
 | timing margin over the 18 dB stretch channel, the same way (model) | 0 UI | 0 UI | 0 UI | ≥ 0.1 UI, stretch | model bench |
-| codes found blind (data PI, h1, error A, error B; model) | 110, 2, 28, 28 | 88, 3, 25, 25 | 1, 3, 28, 28 | | lane bench |
-| CPU of the lane transient per bit sent | 2.45 s (1.81 s in a less loaded run) | 2.39 s (1.72 s) | 2.76 s (1.94 s) | 2 at tt, not gated | lane bench |
-| detector S-curve zero crossing, transistors against model (fine sweep) | 110.55 against 110.94 | 93.57 against 94.38 | 1.22 against 2.07 | within 2 codes | `make scurve` (ss, ff: ±4 codes) |
-| h1 loop's pull on the lock point (model) | 0.00 codes | 0.00 codes | 0.00 codes | | `make scurve` |
 | slicer resolve time, 20 mV, into the dfe_mux or a rank-1 flop | | 47.4 ps | | ≤ 50 at ss | slicer bench |
 | slicer offset, \|mean\| + 3σ of a per-device fit, checked on 40 held-out seeds | 13.1 mV | 12.3 mV | 13.6 mV | ≤ 15 | slicer_mc bench |
 | PI steps backwards over 128 codes | 0 | 0 | 0 | 0 | pi bench |
 | PI largest step | 1.45 ps | 2.03 ps | 1.57 ps | ≤ 3 at ss | pi bench |
 | PI edge glitch across a quadrant boundary while running | 0.35 ps | 1.64 ps | 0.37 ps | ≤ 1.95 (2 codes) | pi bench |
+<!-- end of the table that make datasheet writes -->
+
+The other figures come from the same run of `.ci/run` or from the benches and targets named in
+the run column.
+
+| figure | tt | ss | ff | limit | run |
+|---|---|---|---|---|---|
+| model eye at the same codes and pattern (model) | 108.4 mVppd | 130.7 mVppd | 85.0 mVppd | | lane bench |
+| codes found blind (data PI, h1, error A, error B; model) | 110, 2, 28, 28 | 88, 3, 25, 25 | 1, 3, 28, 28 | | lane bench |
+| CPU of the lane transient per bit sent | 2.45 s (1.81 s in a less loaded run) | 2.39 s (1.72 s) | 2.76 s (1.94 s) | 2 at tt, not gated | lane bench |
+| detector S-curve zero crossing, transistors against model (fine sweep) | 110.55 against 110.94 | 93.57 against 94.38 | 1.22 against 2.07 | within 2 codes | `make scurve` (ss, ff: ±4 codes) |
+| h1 loop's pull on the lock point (model) | 0.00 codes | 0.00 codes | 0.00 codes | | `make scurve` |
 | DFE loop slack, flop to mux to flop | +29.6 ps | +14.6 ps | | ≥ 0 | `make slack` |
 | DFE slicer-path slack | +39.0 ps | +13.6 ps | | ≥ 0 | `make slack` |
 | retimer and demux power | 503 µW | 453 µW | 564 µW | | `benches/retimer_demux.sp` |
@@ -350,7 +360,10 @@ CORNER=tt` (the bang-bang detector's open-loop S-curve from the transistor front
 model at the lock code's phases, with the zero crossings of both, the h1 loop's pull on the lock
 point and a plot in `doc/plots/scurve_CORNER.png`, about 45 CPU minutes at tt; `SCURVE_SPAN` and
 `SCURVE_COARSE=0` give a shorter sweep), and `make crossed` (each block's shortest bench at the
-crossed corners, with one table). `make datasheet` is not built yet. An unknown corner or channel
+crossed corners, with one table). `make results RUN=build/signoff/gopar` copies the row values
+and bench figures of one sign-off run into `doc/results.csv` with a line naming the run, and
+`make datasheet` writes `doc/datasheet.md` and the README's table of specification rows from
+it, failing on a row without a figure that is not pending. An unknown corner or channel
 stops with the list of valid ones, and `make model` also stops, before it builds or simulates
 anything, on a PPM that is not a decimal number from −1000 to 1000 or a SEED that is not a
 positive integer.
