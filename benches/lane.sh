@@ -117,9 +117,13 @@ printf 't_even_ps %s\nt_odd_ps %s\nt_edge_even_ps %s\nt_edge_odd_ps %s\nfrom_ps 
 # The outputs reach clk2g 9 to 16 UI after their instants at tt, so a bound of 24 UI leaves the
 # sample check a few lags to choose from, which the PRBS tells apart.
 names() { local p=$1 s="" i; for i in 0 1 2 3 4 5 6 7; do s+="${s:+,}v($p$i)"; done; echo "$s"; }
+# The front's ammeter also carries the PIs and the cml2cmos buffers (benches/lane_deck.sh).
+supply_split="front=i(v.xlane.vam_front)-i(v.xlane.xfront.vam_pi)-i(v.xlane.xfront.vam_c2c),pi=i(v.xlane.xfront.vam_pi)"
+supply_split+=",cml2cmos=i(v.xlane.xfront.vam_c2c),retimer=i(v.xlane.vam_retimer),demux=i(v.xlane.vam_demux)"
 "$bin/meas_lane" --wave "$run/lane.txt" --clock "v(clk2g)" --vth "$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" \
   --data "$(names data)" --edge "$(names edge)" --err "$(names err)" --prbs 7 --skip "$skip_bits" \
   --supply-current "i(vlane)" --vdd "$SIGNOFF_VDD" --from-ps "$from_ps" --to-ps "$tend_ps" --bitrate 16e9 \
+  --supply-split "$supply_split" \
   --yp "v(xlane.xfront.yp)" --yn "v(xlane.xfront.yn)" --sent "$run/victim_bits.txt" --period-ps 125 \
   --t-even-ps "$t_even" --t-odd-ps "$t_odd" --t-edge-even-ps "$t_edge_even" --t-edge-odd-ps "$t_edge_odd" \
   --thr-pos-mv "$thr_pos" --thr-neg-mv "$thr_neg" --thr-err-even-mv "$thr_err_a" --thr-err-odd-mv "$thr_err_b" \
@@ -129,7 +133,8 @@ eye_lane=$(figure eye_inner_mv "$run/meas.txt")
 eye_model=$(figure eye_inner_mv "$run/eval.txt")
 
 # FIGURES
-for key in errors bits latency early late vote_imbalance energy_pj_bit eye_inner_mv eye_pos_mv eye_neg_mv \
+for key in errors bits latency early late vote_imbalance energy_pj_bit energy_front_pj_bit energy_pi_pj_bit energy_cml2cmos_pj_bit \
+           energy_retimer_pj_bit energy_demux_pj_bit eye_inner_mv eye_pos_mv eye_neg_mv \
            sample_disagree sample_checked sample_edge_disagree sample_err_disagree; do
   echo "$key = $(figure "$key" "$run/meas.txt")"
 done

@@ -13,6 +13,20 @@ receiver_inputs "$dir" "$bits" "$t0_ps" "$code_data" "$code_edge" "$h1" "$err_a"
 # The codes stay put for the whole run, so each PI runs as pi_held at its code.
 held_front "$dir/rx_front_held.sp" "$code_data" "$code_edge"
 
+# SUPPLY AMMETERS IN THE FRONT
+# The PIs and the cml2cmos buffers take the front's supply through their own zero-volt sources,
+# which sit inside the front's ammeter in netlists/rx_lane.sp.
+awk '
+  function feed(node,   i) { for (i = 2; i < NF; i++) if ($i == "vdd" && $(i + 1) == "vss") { $i = node; return 1 } return 0 }
+  $1 ~ /^Xpi_(data|edge)$/ { pi += feed("vdd_pi") }
+  $1 ~ /^Xc2c_(data|edge)$/ { c2c += feed("vdd_c2c") }
+  $1 == ".ends" && $2 == "rx_front" { print "Vam_pi vdd vdd_pi 0"; print "Vam_c2c vdd vdd_c2c 0"; ends++ }
+  { print }
+  END { if (pi != 2 || c2c != 2 || ends != 1) { print "lane_deck.sh: no two PI and two cml2cmos supply pins in the front" > "/dev/stderr"; exit 1 } }
+' "$dir/rx_front_held.sp" > "$dir/rx_front_split.sp"
+mv "$dir/rx_front_split.sp" "$dir/rx_front_held.sp"
+supply_currents="i(vlane) i(v.xlane.vam_front) i(v.xlane.xfront.vam_pi) i(v.xlane.xfront.vam_c2c) i(v.xlane.vam_retimer) i(v.xlane.vam_demux)"
+
 {
   echo "GOPAR lane at ${SIGNOFF_CORNER}, ${channel} channel, PRBS7 with two aggressors"
   deck_prologue
@@ -62,13 +76,13 @@ held_front "$dir/rx_front_held.sp" "$code_data" "$code_edge"
   echo "set wr_singlescale"
   echo "set numdgt=12"
   echo "set wr_vecnames"
-  echo "save time v(xlane.xfront.yp) v(xlane.xfront.yn) v(clk2g) i(vlane)"
+  echo "save time v(xlane.xfront.yp) v(xlane.xfront.yn) v(clk2g) $supply_currents"
   for p in data edge err; do for i in 0 1 2 3 4 5 6 7; do echo "save v($p$i)"; done; done
   echo "run"
   echo "let last = time[length(time) - 1]"
   echo "let lane_end_ps = last * 1e12"
   echo "print lane_end_ps"
-  echo "wrdata lane.txt v(xlane.xfront.yp) v(xlane.xfront.yn) v(clk2g) i(vlane)" \
+  echo "wrdata lane.txt v(xlane.xfront.yp) v(xlane.xfront.yn) v(clk2g) $supply_currents" \
     "$(for p in data edge err; do for i in 0 1 2 3 4 5 6 7; do printf 'v(%s%d) ' $p $i; done; done)"
   echo ".endc"
   echo ".end"

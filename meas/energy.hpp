@@ -1,6 +1,7 @@
 #pragma once
 
 #include <string>
+#include <vector>
 
 #include "wave.hpp"
 
@@ -17,5 +18,31 @@ Energy supply_energy(const Wave& wave, const std::string& current, double vdd, d
 
 // Same with the supply voltage taken from a column.
 Energy supply_energy(const Wave& wave, const std::string& current, const std::string& voltage, double t0, double t1, double bitrate);
+
+// One block group of the supply: the currents of its zero-volt ammeters, each
+// taken into the block, with the sign it enters the group's sum.
+struct SupplyTerm {
+    std::string current;
+    int sign;
+};
+
+struct SupplyGroup {
+    std::string name;
+    std::vector<SupplyTerm> terms;
+};
+
+struct GroupEnergy {
+    std::string name;
+    double pj_per_bit;
+};
+
+// Reads "name=i(a)-i(b)+i(c)"; the name may hold lower-case letters, digits and '_'.
+SupplyGroup parse_supply_group(const std::string& text);
+
+// Energy of each group over [t0, t1]. A group that draws no power, or groups whose
+// sum misses the supply's own power (signed, as supply_energy gives it) by more
+// than 0.1 %, are errors, because an ammeter is then reversed or a block is missing.
+std::vector<GroupEnergy> split_energy(const Wave& wave, const std::vector<SupplyGroup>& groups, double vdd, double t0, double t1, double bitrate,
+                                      double supply_power_w);
 
 }  // namespace gopar::meas

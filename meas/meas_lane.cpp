@@ -69,7 +69,7 @@ std::vector<int> read_bits(const std::string& path)
 int run(int argc, char** argv)
 {
     const Options options(argc, argv,
-                          {"wave", "clock", "delay-ps", "data", "vth", "prbs", "seed", "skip", "edge", "supply-current", "vdd", "from-ps", "to-ps",
+                          {"wave", "clock", "delay-ps", "data", "vth", "prbs", "seed", "skip", "edge", "supply-current", "supply-split", "vdd", "from-ps", "to-ps",
                            "bitrate", "y", "yp", "yn", "sent", "t-even-ps", "t-odd-ps", "period-ps", "thr-pos-mv", "thr-neg-mv", "err",
                            "t-edge-even-ps", "t-edge-odd-ps", "thr-err-even-mv", "thr-err-odd-mv", "guard-mv", "max-latency-ps"},
                           {});
@@ -78,7 +78,7 @@ int run(int argc, char** argv)
     const std::vector<std::string> ctle_options{"y", "yp", "yn", "t-even-ps", "t-odd-ps", "period-ps", "thr-pos-mv", "thr-neg-mv"};
     const bool errors_group = any_of(options, {"prbs", "seed"});
     const bool votes_group = options.has("edge");
-    const bool energy_group = any_of(options, {"supply-current", "vdd", "bitrate"});
+    const bool energy_group = any_of(options, {"supply-current", "supply-split", "vdd", "bitrate"});
     const bool samples_group =
         any_of(options, {"err", "t-edge-even-ps", "t-edge-odd-ps", "thr-err-even-mv", "thr-err-odd-mv", "guard-mv", "max-latency-ps"});
     const bool eye_group = options.has("sent") || (!samples_group && any_of(options, ctle_options));
@@ -158,6 +158,13 @@ int run(int argc, char** argv)
             std::cerr << "meas_lane: supply absorbs power on average (" << power << " W), check the current sign\n";
         emit("power_w = %.6g\n", std::fabs(power));
         emit("energy_pj_bit = %.6g\n", std::fabs(power) / bitrate * 1e12);
+        if (options.has("supply-split")) {
+            std::vector<SupplyGroup> groups;
+            for (const auto& item : options.list("supply-split"))
+                groups.push_back(parse_supply_group(item));
+            for (const auto& group : split_energy(wave, groups, vdd, t0, t1, bitrate, power))
+                emit("energy_%s_pj_bit = %.6g\n", group.name.c_str(), group.pj_per_bit);
+        }
     }
 
     if (!eye_group && !samples_group) {

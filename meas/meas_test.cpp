@@ -521,6 +521,48 @@ void test_energy()
     check_throws("energy empty window", [&] { supply_energy(wave, "i(vdd)", 0.7, 100e-12, 100e-12, 16e9); });
     check_throws("energy zero bit rate", [&] { supply_energy(wave, "i(vdd)", 0.7, 0.0, 400e-12, 0.0); });
     check_throws("energy unknown current", [&] { supply_energy(wave, "i(vss)", 0.7, 0.0, 400e-12, 16e9); });
+
+    // SPLIT BY BLOCK GROUP
+    // The front ammeter carries the clock group too, with means of 1.5, 0.5 and 0.75 mA
+    // into front, clock and back, and 2.25 mA out of the supply.
+    const Wave split_wave = read_wave(cases_dir + "/meas_wave_split.txt");
+    const double supply = supply_energy(split_wave, "i(vlane)", 0.7, 0.0, 400e-12, 16e9).mean_power_w;
+    check_near("split supply power", supply, -1.575e-3, 1e-12);
+    auto groups = [](const std::vector<std::string>& texts) {
+        std::vector<SupplyGroup> parsed;
+        for (const auto& t : texts)
+            parsed.push_back(parse_supply_group(t));
+        return parsed;
+    };
+    const std::vector<std::string> good{"front=i(v.front)-i(v.clock)", "clock=i(v.clock)", "back=i(v.back)"};
+    const std::vector<GroupEnergy> split = split_energy(split_wave, groups(good), 0.7, 0.0, 400e-12, 16e9, supply);
+    check("split keeps the group order", split.size() == 3 && split[0].name == "front" && split[1].name == "clock" && split[2].name == "back");
+    check_near("split front less its clock", split[0].pj_per_bit, 0.04375, 1e-9);
+    check_near("split clock", split[1].pj_per_bit, 0.021875, 1e-9);
+    check_near("split back", split[2].pj_per_bit, 0.0328125, 1e-9);
+
+    const SupplyGroup parsed = parse_supply_group("front=i(v.a)-i(v.b)+i(v.c)");
+    check("split parses signs outside parentheses", parsed.terms.size() == 3 && parsed.terms[0].sign == 1 && parsed.terms[1].sign == -1 &&
+                                                       parsed.terms[2].sign == 1 && parsed.terms[1].current == "i(v.b)");
+    check("split keeps a sign inside parentheses", parse_supply_group("x=i(v.a-b)").terms.size() == 1);
+
+    check_throws("split a block on no ammeter", [&] {
+        split_energy(split_wave, groups({"front=i(v.front)-i(v.clock)", "clock=i(v.clock)"}), 0.7, 0.0, 400e-12, 16e9, supply);
+    });
+    check_throws("split a block counted twice", [&] {
+        split_energy(split_wave, groups({"front=i(v.front)", "clock=i(v.clock)", "back=i(v.back)"}), 0.7, 0.0, 400e-12, 16e9, supply);
+    });
+    check_throws("split a reversed ammeter", [&] {
+        split_energy(split_wave, groups({"front=i(v.clock)-i(v.front)", "clock=i(v.clock)", "back=i(v.back)"}), 0.7, 0.0, 400e-12, 16e9, supply);
+    });
+    check_throws("split against a supply of the other sign", [&] { split_energy(split_wave, groups(good), 0.7, 0.0, 400e-12, 16e9, -supply); });
+    check_throws("split a group given twice", [&] {
+        split_energy(split_wave, groups({"front=i(v.front)-i(v.clock)", "front=i(v.clock)", "back=i(v.back)"}), 0.7, 0.0, 400e-12, 16e9, supply);
+    });
+    check_throws("split unknown current", [&] { split_energy(split_wave, groups({"front=i(v.none)"}), 0.7, 0.0, 400e-12, 16e9, supply); });
+    check_throws("split no groups", [&] { split_energy(split_wave, {}, 0.7, 0.0, 400e-12, 16e9, supply); });
+    for (const char* garbled : {"front", "=i(v.a)", "Front=i(v.a)", "front=", "front=i(v.a", "front=i(v.a))", "front=i(v.a)-", "front=i(v.a)--i(v.b)"})
+        check_throws(std::string("split garbled group ") + garbled, [&] { parse_supply_group(garbled); });
 }
 
 // SLACK
@@ -1193,6 +1235,17 @@ void test_meas_lane()
     const ToolRun energy = run_tool(lane + " --wave " + wave + " --supply-current 'i(vdd)' --vdd 0.7 --from-ps 10000 --to-ps 30000 --bitrate 16e9");
     check("meas_lane energy run", energy.status == 0 && energy.clean);
     check_near("meas_lane energy", value_of(energy, "energy_pj_bit"), 0.0875, 1e-6);
+
+    const std::string split_options = " --wave " + cases_dir + "/meas_wave_split.txt --supply-current 'i(vlane)' --vdd 0.7 --from-ps 0 --to-ps 400 --bitrate 16e9";
+    const ToolRun split = run_tool(lane + split_options + " --supply-split 'front=i(v.front)-i(v.clock),clock=i(v.clock),back=i(v.back)'");
+    check("meas_lane split run", split.status == 0 && split.clean);
+    check_near("meas_lane split total", value_of(split, "energy_pj_bit"), 0.0984375, 1e-7);
+    check_near("meas_lane split front", value_of(split, "energy_front_pj_bit"), 0.04375, 1e-7);
+    check_near("meas_lane split clock", value_of(split, "energy_clock_pj_bit"), 0.021875, 1e-7);
+    check_near("meas_lane split back", value_of(split, "energy_back_pj_bit"), 0.0328125, 1e-7);
+    check_fails("meas_lane split missing a block", lane + split_options + " --supply-split 'front=i(v.front),back=i(v.clock)'");
+    check_fails("meas_lane split garbled group", lane + split_options + " --supply-split 'front:i(v.front),back=i(v.back)'");
+    check_fails("meas_lane split on a garbled wave", lane + " --wave " + cases_dir + "/meas_wave_garbled.txt --supply-current 'i(vdd)' --vdd 0.7 --from-ps 0 --to-ps 100 --bitrate 16e9 --supply-split 'x=i(vdd)'");
 
     const std::string eye_options = " --sent " + sent + " --t-even-ps 30 --t-odd-ps 95 --period-ps 125 --from-ps 1000 --to-ps 13500 --thr-pos-mv 30 --thr-neg-mv -30";
     const ToolRun eye = run_tool(lane + " --wave " + wave + " --y y" + eye_options);

@@ -8,6 +8,15 @@
 + data0 data1 data2 data3 data4 data5 data6 data7 edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7 err0 err1 err2 err3 err4 err5 err6 err7
 + clk2g vlane vss
 
+* SUPPLY AMMETERS
+* Zero-volt sources give each block its own supply current for the energy split, and the
+* lane's total still flows through the one supply port. Keep them in this order: with the
+* front's ammeter first, or with retimer and demux on one ammeter, the tt lane stopped on a time
+* step too small at rstb, in the first 0.5 ns or at its initial time point.
+Vam_demux vlane vlane_demux 0
+Vam_retimer vlane vlane_retimer 0
+Vam_front vlane vlane_front 0
+
 * FRONT END, CLOCKS AND SLICES
 * The supply node is vlane, because ngspice puts the value of the parameter vdd in place of a
 * node named vdd in a subcircuit call as long as this one.
@@ -18,16 +27,16 @@ Xfront padp padn iref ck0 ck90 ck180 ck270 b1 b0 lg
 + sd1 sd0 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15 wd16 wd17 wd18 wd19 wd20 wd21 wd22 wd23 wd24 wd25 wd26 wd27 wd28 wd29 wd30 wd31
 + se1 se0 we0 we1 we2 we3 we4 we5 we6 we7 we8 we9 we10 we11 we12 we13 we14 we15 we16 we17 we18 we19 we20 we21 we22 we23 we24 we25 we26 we27 we28 we29 we30 we31
 + d_even r_even e_even d_odd r_odd e_odd ckd ckdb cke ckeb
-+ vlane vss rx_front
++ vlane_front vss rx_front
 
 * RETIMER AND DEMUX
 Xretimer d_even r_even e_even d_odd r_odd e_odd ckd ckdb cke ckeb
-+ rt_d_even rt_r_even rt_e_even rt_d_odd rt_r_odd rt_e_odd ck8 ck8b vlane vss retimer
++ rt_d_even rt_r_even rt_e_even rt_d_odd rt_r_odd rt_e_odd ck8 ck8b vlane_retimer vss retimer
 Xdemux rt_d_even rt_r_even rt_e_even rt_d_odd rt_r_odd rt_e_odd ck8 ck8b rstb
 + data0 data1 data2 data3 data4 data5 data6 data7
 + edge0 edge1 edge2 edge3 edge4 edge5 edge6 edge7
 + err0 err1 err2 err3 err4 err5 err6 err7
-+ clk2g vlane vss demux
++ clk2g vlane_demux vss demux
 
 * WIRES BETWEEN BLOCKS
 * retimer to demux 10 um (1 fF floor), ck8 and ck8b 30 um

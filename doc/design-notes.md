@@ -855,6 +855,26 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   123 s, so the figure follows the machine's load. Under `signoff`, `signoff sim
   signoff/gopar.toml lane --corner tt` with `BLOCK_JOBS=4` gave the lane figures of the results
   table again (0 errors in 144 bits, 108.8 mVppd, codes 111, 2, 28, 28, transistors).
+- **The energy is split by block group.** Each group takes the lane supply through its own
+  zero-volt source: front end, retimer and demux in `netlists/rx_lane.sp`, and the two PIs and the
+  two cml2cmos buffers inside the front in the deck (`benches/lane_deck.sh`), so the front's group
+  is its ammeter less those two. `meas_lane --supply-split` integrates each over the total's
+  window and stops when the groups miss `i(vlane)` by more than 0.1 %. In `signoff sim
+  signoff/gopar.toml lane --corner tt` (15.8 CPU minutes on one shared core, 3.30 CPU s a bit in
+  the transient) the total stayed 0.296 pJ/bit, with the front end at 0.163, the PIs at 0.075,
+  the cml2cmos buffers at 0.032, the retimer at 0.012 and the demux at 0.013 pJ/bit
+  (schematic, 144 bits compared, 0 errors). The bench clocks' drive of the PI inputs and the
+  25 µA reference come from bench sources and are in no group.
+- **The first ammeters stopped the tt lane at 469 ps.** With the front's ammeter placed first,
+  the transient stopped on a time step too small at `rstb` (the demux reset), while the same deck
+  without ammeters ran past 1 ns, and the waveforms up to the stop agreed with it to 0.5 µA of supply
+  current. Other placements stopped at the initial time point (the three ammeters of
+  `rx_lane` without the two in the front, every group but the demux, or the ammeters after the
+  blocks) or at 383 ps (retimer and demux on one ammeter). With the ammeters in
+  the order demux, retimer, front the whole run completed. The cause is not found: the lane's
+  start from initial conditions converges on the matrix's order, which any change to the lane
+  netlist can move, so a lane that stops this way should be checked against the same deck with
+  its ammeters removed.
 
 ## Threshold DAC
 

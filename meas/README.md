@@ -19,6 +19,7 @@ A program links the library with `-I meas` and `build/lib/libgoparmeas.a`, then 
 | `scurve.hpp` | `sample_slicer(wave, clock, output, vth, from, to, guard)`, `stream_votes(slices, edges, from, count)` | slicer decisions, votes of the DFE stream |
 | `scurve.hpp` | `decision_aperture(probes, low, high, step)`, `zero_crossing(points)` | delay that best explains decisions, rising zero of an S-curve |
 | `energy.hpp` | `supply_energy(wave, current, vdd, t0, t1, bitrate)` | signed mean power (W), energy (pJ/bit) |
+| `energy.hpp` | `parse_supply_group(text)`, `split_energy(wave, groups, vdd, t0, t1, bitrate, supply_power)` | energy of each block group (pJ/bit) |
 | `options.hpp` | `Options(argc, argv, valued, flags)` | `--name value` options, numbers parsed whole |
 
 Every function throws on a missing or garbled input, so a caller that lets the exception reach `main` fails with a non-zero exit.
@@ -52,6 +53,8 @@ with `thr_pos` used after a 1 and `thr_neg` after a 0, so an off-centre threshol
 On a transition between `data[i]` and `data[i + 1]`, an edge sample equal to `data[i]` counts early (the clock samples before the crossing) and one equal to `data[i + 1]` counts late. The imbalance is |early − late| / (early + late), and a stream with no vote at all is an error.
 
 The energy is the trapezoidal mean of v · i over [t0, t1], with the window ends interpolated, divided by the bit rate. ngspice gives the current of a voltage source feeding the circuit as negative, so the mean power is negative in normal operation. The energy is the magnitude of the mean power, and the signed value is kept in `Energy::mean_power_w` for a caller that wants to check the sign.
+
+The energy split reads the currents of zero-volt ammeters placed in series with each block's supply, which ngspice gives as positive into the block. A group is written `name=i(a)-i(b)`, so an ammeter that also carries a nested group is taken less that group's own ammeter. `split_energy` fails when a group draws no power, which points at a reversed ammeter, and when the groups miss the supply's own power by more than 0.1 %, which points at a block on no ammeter or on two. `meas_lane --supply-split` takes the groups as a comma-separated list beside `--supply-current` and prints `energy_NAME_pj_bit` for each.
 
 ### Samples against the CTLE output
 
