@@ -221,7 +221,7 @@ def spec_table(config, rows, pending):
         else:
             status = "met" if met else "not met"
         bench = row["figure"].split(".")[0]
-        about = row.get("about", "").split(":", 1)[-1].strip()
+        about = row.get("about", "").split(":", 1)[-1].strip().replace("|", "\\|")
         lines.append(f"| `{name}` | {about} | " + " | ".join(cells) + f" | {limit(row)} | {source(row)} | {bench} | {status} |")
     if missing:
         raise Refused("no figure for " + ", ".join(missing) + " (and not pending)")
@@ -315,7 +315,7 @@ def review_status(path):
         if cells:
             if len(cells) != 4:
                 raise Refused(f"{path}: a row of '{title}' has {len(cells)} cells, not 4")
-            case = " ".join(cells[0].split())
+            case = re.sub(r"``([^`]+)``", r"`\1`", " ".join(cells[0].split()))
             built = "not built" not in " ".join(cells[3].split()).lower()
             match = re.match(r"^(\d+)\. (.*?\.)(?: |$)", case)
             found.append((title, f"{match.group(1)}. {match.group(2)}" if match else case, "built" if built else "not built"))
@@ -423,8 +423,9 @@ clocks and the bias reference current come from the bench and are in no group.
 
 The shortest bench of each block also runs at four crossed corners outside CI (`make crossed`).
 The corners and the last recorded run follow, from the design notes (Crossed corners), which
-name its commit and cost. The figures are from the schematic. The lane and the model were not
-run at the crossed corners.
+name its commit and cost. The figures are from the schematic. A bench marked not run kept the
+figures of the run before it, which the notes give. The lane and the model were not run at the
+crossed corners.
 
 {crossed_tables[0]}
 
