@@ -116,7 +116,9 @@ The channels are the project's own RLGC models (`channels/README.md`), with 4.0,
 is claimed. The rows still open are listed with their reasons in `signoff/pending`. The plots in
 `doc/plots/` (channel loss of the ladders in ngspice, the CTLE output eye of a tt lane run, and
 the model's acquisition in that run) are drawn by `doc/plots/plots.py` from a tt lane run
-folder, and were drawn before boost 3 of the CTLE was raised. The S-curves in
+folder. The eye and the acquisition come from the run recorded in `doc/results.csv` (`signoff
+sim signoff/gopar.toml lane --corner tt`, codes 110, 2, 28, 28, 0 errors in 144 bits), which
+drew the channel loss again unchanged. The S-curves in
 `doc/plots/scurve_tt.png`, `scurve_ss.png` and `scurve_ff.png` are drawn by `benches/scurve_plot.py` in
 `make scurve`. `doc/plots/training_long_tt_200ppm.png` shows the codes, h1 and the sequencer
 state of one acquisition on the long channel at tt, seed 1, +200 ppm (model), drawn by
