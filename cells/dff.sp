@@ -8,40 +8,42 @@ Nckn_p ckn clk vdd vdd pmos_slvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15
 * MASTER, TRANSPARENT WHILE CLK IS LOW
 * A 2-fin gate is all the mux or slicer sees. The 4-fin inverter drives the 24 fins of the slave
 * stack, and the 1-fin feedback is weak enough for the gate to overwrite.
+* Every clocked stack in this cell shares its middle node between its n and p halves, so an
+* inverter always drives that node and the clocked pair passes it as a transmission gate. Split
+* stack nodes sit between two off devices and only leakage sets them, which leaves ngspice no
+* operating point at -20 C.
 Nmtg_n m ckn d vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Nmtg_p m clk d vdd pmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 Nm_n mb m vss vss nmos_slvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
 Nm_p mb m vdd vdd pmos_slvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07
-Nmfb_n m clk mfn vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Nmfb_nd mfn mb vss vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Nmfb_p m ckn mfp vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Nmfb_pd mfp mb vdd vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nmfb_n m clk mf vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nmfb_nd mf mb vss vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nmfb_p m ckn mf vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nmfb_pd mf mb vdd vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
 
 * CLOCKED SLAVE DRIVING Q
 * Three fingers for the mux select and the retimer input that q drives in the slice.
-Nsl_n q clk sn vss nmos_slvt l=20n nfin=4 nf=3 adej=7.344e-15 asej=7.344e-15 pdej=5.68e-07 psej=5.68e-07
-Nsl_nd sn mb vss vss nmos_slvt l=20n nfin=4 nf=3 adej=7.344e-15 asej=7.344e-15 pdej=5.68e-07 psej=5.68e-07
-Nsl_p q ckn sp vdd pmos_slvt l=20n nfin=4 nf=3 adej=7.344e-15 asej=7.344e-15 pdej=5.68e-07 psej=5.68e-07
-Nsl_pd sp mb vdd vdd pmos_slvt l=20n nfin=4 nf=3 adej=7.344e-15 asej=7.344e-15 pdej=5.68e-07 psej=5.68e-07
+Nsl_n q clk s vss nmos_slvt l=20n nfin=4 nf=3 adej=7.344e-15 asej=7.344e-15 pdej=5.68e-07 psej=5.68e-07
+Nsl_nd s mb vss vss nmos_slvt l=20n nfin=4 nf=3 adej=7.344e-15 asej=7.344e-15 pdej=5.68e-07 psej=5.68e-07
+Nsl_p q ckn s vdd pmos_slvt l=20n nfin=4 nf=3 adej=7.344e-15 asej=7.344e-15 pdej=5.68e-07 psej=5.68e-07
+Nsl_pd s mb vdd vdd pmos_slvt l=20n nfin=4 nf=3 adej=7.344e-15 asej=7.344e-15 pdej=5.68e-07 psej=5.68e-07
 
 * OUTPUT KEEPER, ON WHILE CLK IS LOW
 * single fins, so the slave overwrites q without a fight
 Nqb_n qb q vss vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
 Nqb_p qb q vdd vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Nkp_n q ckn kn vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Nkp_nd kn qb vss vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Nkp_p q clk kp vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
-Nkp_pd kp qb vdd vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nkp_n q ckn k vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nkp_nd k qb vss vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nkp_p q clk k vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
+Nkp_pd k qb vdd vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
 
 * WIRE LOAD
+* a shared stack node keeps the wire of the two nodes it replaced
 Cw_ckn ckn vss {0.15f*cfac*wl}
 Cw_m m vss {0.15f*cfac*wl}
 Cw_mb mb vss {0.15f*cfac*wl}
-Cw_mfn mfn vss {0.15f*cfac*wl}
-Cw_mfp mfp vss {0.15f*cfac*wl}
-Cw_sn sn vss {0.15f*cfac*wl}
-Cw_sp sp vss {0.15f*cfac*wl}
+Cw_mf mf vss {0.3f*cfac*wl}
+Cw_s s vss {0.3f*cfac*wl}
 Cw_qb qb vss {0.15f*cfac*wl}
-Cw_kn kn vss {0.15f*cfac*wl}
-Cw_kp kp vss {0.15f*cfac*wl}
+Cw_k k vss {0.3f*cfac*wl}
 .ends dff
