@@ -66,8 +66,8 @@ codes blind from cold at 0 ppm and the transistor lane then ran at them. A lane 
 | PI steps backwards over 128 codes | 0 | 0 | 0 | 0 | pi bench |
 | PI largest step | 1.45 ps | 2.03 ps | 1.57 ps | ≤ 3 at ss | pi bench |
 | PI edge glitch across a quadrant boundary while running | 0.35 ps | 1.64 ps | 0.37 ps | ≤ 1.95 (2 codes) | pi bench |
-| DFE loop slack, flop to mux to flop | +29.6 ps | +14.6 ps | | ≥ 0 | `make slack` |
-| DFE slicer-path slack | +39.0 ps | +13.6 ps | | ≥ 0 | `make slack` |
+| DFE loop slack, flop to mux to flop | +31.1 ps | +18.3 ps | no operating point | ≥ 0 | `make slack` |
+| DFE slicer-path slack | +36.8 ps | +13.2 ps | no operating point | ≥ 0 | `make slack` |
 | retimer and demux power | 503 µW | 453 µW | 564 µW | | `benches/retimer_demux.sp` |
 | CTLE peaking at 8 GHz, boost 0 to 3, normal gain | −0.2, 2.3, 4.7, 7.7 dB | −0.1, 2.5, 4.6, 7.0 dB | −0.3, 1.7, 4.1, 7.2 dB | | `benches/ctle_ac.sp` |
 | CTLE peaking at 8 GHz, boost 0 to 3, lower gain | 0.1, 2.7, 5.2, 8.2 dB | 0.2, 2.9, 5.1, 7.6 dB | 0.1, 2.1, 4.5, 7.7 dB | | `benches/ctle_ac.sp` |
@@ -86,9 +86,10 @@ margins are estimates that assume the front end's noise from the corner's tables
 and 0.427 mV rms at tt, ss and ff) and 0.01 UI rms of random jitter, with the run's own dither
 and the aggressors' crosstalk, and each run checks its decisions over 147,200 bits only.
 
-The slack bench finds no operating point at ff (see the crossed corners in
-`doc/design-notes.md`). Its ss slicer-path slack is from `make slack CORNER=ss` after the slicer's
-precharge was strengthened, and the other slack figures are from runs before it. The slicer
+The slack figures are from `make slack` at tt and ss with the dff whose stack nodes are shared
+(schematic). At ff the bench finds no operating point, because the dff_rt loads it parks with
+their clock low leave the stack nodes of their slave set only by leakage (see the crossed corners
+in `doc/design-notes.md`). The slicer
 resolve time comes from the slicer bench at ss alone, in the same run of `.ci/run`. The S-curve figures come from `make scurve` runs outside CI, which
 `doc/design-notes.md` names.
 

@@ -697,6 +697,21 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   the old retimer and 114 with the new one, because it reads each output 4 UI after q2 rises and
   55 of its 192 outputs are still between rails then. It was never set up for doubled loads.
 
+- **The dff had no operating point at −20 °C.** Its master keeper, slave and output keeper were
+  clocked inverters. With the clock stopped, the middle node of each stack (`mfn`, `mfp`, `sn`,
+  `sp`, `kn`, `kp`) sat between two off devices, and only their leakage set it (see Crossed
+  corners). Each stack now has one middle node shared by its n and p halves, so the data pair is
+  an inverter that always drives it and the clocked pair is a transmission gate. Devices, sizes and
+  gate loads are unchanged. At ss the d pin takes 1.24 fF with the master open and 0.22 fF with it
+  closed, as before, and clock to q into 2 fF and a dff_rt input is 6.1 ps rising and 5.2 ps
+  falling, against 11.4 and 6.4 ps before (scratch deck with a two-inverter rvt clock, from clk to
+  q at half supply, transistors). The slave is faster because its middle node already holds the
+  new value when the clock opens the gate. `make slack CORNER=ss` at 3c20a8f reads a setup of
+  10.65 ps, +18.28 ps loop slack and +13.18 ps slicer-path slack, against 9.71, +17.71 and
+  +13.63 ps at 78f3c0f with the old cell, and the slicer bench at ss (`signoff sim`) resolves in
+  47.49 ps against 47.40 ps. The 0.9 ps of setup is most likely the keeper's, whose transmission
+  gate holds `m` harder than the stack did, but we did not separate it.
+
 ## Lane bench
 
 - **The lane ran unpowered.** ngspice replaced the node `vdd` by the value of the parameter `vdd`
@@ -1053,6 +1068,60 @@ or about 45 minutes on two cores.
 
 The slicer aperture bench, the CTLE transient, the lane and the model were not run at the crossed
 corners.
+
+A third run followed the dff fix (its stack nodes shared, see Flip-flops), at commit 3c20a8f, in
+parts into `build/crossed3` with `CROSSED_JOBS=1` on one core that another job also used, and
+the table was printed with `scripts/crossed.sh --table build/crossed3`. It covers the benches
+that hold the dff (slicer, DFE slack, and the PI at the cold crossings) and the CTLE and DAC.
+The offset bench, the retimer and the PI at the hot crossings were not rerun, so their figures
+stand from the runs above, and their rows are left out of the table below. The PI rows read fail
+only for their cells that were not run. These parts took 1787 CPU seconds, 1114 of them in the two
+PI sweeps. Every figure is from the schematic.
+
+| block | figure | limit | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | result |
+|---|---|---|---|---|---|---|---|
+| slicer | resolve time, 20 mV (ps) | <= 50 | 44.7 | 31.08 | 45.22 | 24.24 | pass |
+| PI and cml2cmos | backward steps over 128 codes | <= 0 | 0 | not run | not run | 0 | fail |
+| PI and cml2cmos | largest step (ps) | <= 3 | 1.579 | not run | not run | 1.588 | fail |
+| CTLE | peaking at 8 GHz, boost 0 (dB) | 0 to 7 | -0.1614 fail | -0.1889 fail | -0.07576 fail | -0.4019 fail | fail |
+| CTLE | peaking at 8 GHz, boost 1 (dB) | 0 to 7 | 2.731 | 1.682 | 1.653 | 2.782 | pass |
+| CTLE | peaking at 8 GHz, boost 2 (dB) | 0 to 7 | 5.176 | 3.799 | 3.471 | 5.613 | pass |
+| CTLE | peaking at 8 GHz, boost 3 (dB) | 0 to 7 | 8.062 fail | 6.475 | 5.617 | 9.131 fail | fail |
+| CTLE | -3 dB bandwidth, boost 0 (GHz) | >= 10 | 33.28 | 36.49 | 44.51 | 26.02 | pass |
+| threshold DAC | backward steps over 127 codes | <= 0 | 0 | 0 | 0 | 0 | pass |
+| threshold DAC | full scale, smaller of codes +63 and -63 (mV) | none | 246.4 | 241.5 | 216.8 | 298.4 | reported |
+| DFE | loop slack, flop to mux to flop (ps) | >= 0 | bench failed | 33.82 | 21.14 | bench failed | fail |
+| DFE | slicer-path slack (ps) | >= 0 | bench failed | 38.96 | 16.87 | bench failed | fail |
+
+- **The dff now finds its operating point at −20 °C.** The slicer bench, which loads the slicer
+  with a mux and a rank-1 flop, resolves in 44.7 ps at ss_cold and 24.2 ps at ff_rc_high. The PI
+  sweep runs at both cold crossings and is monotonic, with its largest step 1.58 and 1.59 ps
+  (520 and 594 CPU seconds). The PI bench still starts from an operating point without its clock
+  loads. A scratch copy of the sweep deck of each cold run, with its loads in place and `op` in
+  place of the transient, solved in 1.7 CPU s at ss_cold and 0.9 s at ff_rc_high, while the same
+  deck with the old dff fails at ss_cold after 131 s (node `iref`). The slack bench's setup search,
+  two dffs behind muxes, now runs to its end at ss_cold, ff_rc_high and ff.
+- **The slack bench still stops at −20 °C, now on dff_rt.** Its deck of both slices presents the
+  retimer's input with six dff_rt flops, parked with ck low and ckb high. Their slaves are clocked
+  inverters, and with both clocked devices off the stack nodes `sp` and `sn` are set only by
+  leakage, the fault that the dff had. The op fails at ss_cold, ff_rc_high and ff (node
+  `xdrv_ckd.in`). A scratch op of the ss_cold deck with 1 GΩ from `sp` and `sn` of each dff_rt to
+  ground converged in 5 CPU s, while 1 GΩ on q alone did not. A scratch copy of the tree with
+  dff_rt's stack nodes shared in both stages, which leaves its d pin the same two gates, ran the
+  whole bench:
+
+  | corner | loop slack | slicer-path slack | dff setup |
+  |---|---|---|---|
+  | ss_cold | +22.18 ps | +20.85 ps | 10.65 ps |
+  | ff_rc_high | +37.24 ps | +49.73 ps | 6.60 ps |
+  | ff | +38.39 ps | +50.97 ps | 6.46 ps |
+
+  These figures come from that scratch copy, not from the project's cells. The fix belongs in
+  dff_rt, which must also keep its own timing in the retimer, so it is open for dff_rt. The divider
+  (`div2`) holds the same clocked stacks as the old dff.
+- **The CTLE's top boost still spreads from 5.6 to 9.1 dB**, 8.1 dB at ss_cold and 6.5 dB at
+  ff_hot_low, and boost 0 reads −0.08 to −0.40 dB, within 0.1 dB of the second run.
+- **The DAC figures repeat those of the second run**, monotonic at every crossing.
 
 ## Wire loads
 
