@@ -1099,7 +1099,10 @@ PI sweeps. Every figure is from the schematic.
   (520 and 594 CPU seconds). The PI bench still starts from an operating point without its clock
   loads. A scratch copy of the sweep deck of each cold run, with its loads in place and `op` in
   place of the transient, solved in 1.7 CPU s at ss_cold and 0.9 s at ff_rc_high, while the same
-  deck with the old dff fails at ss_cold after 131 s (node `iref`). The slack bench's setup search,
+  deck with the old dff fails at ss_cold after 131 s (node `iref`). The same deck at ff, and the
+  aperture bench's netlist with its clock loads at ss_cold, ff_rc_high and ff, also solved without
+  a gmin or source stepping failure, so neither bench needs its start without the loads at these
+  corners any more. The slack bench's setup search,
   two dffs behind muxes, now runs to its end at ss_cold, ff_rc_high and ff.
 - **The slack bench still stops at −20 °C, now on dff_rt.** Its deck of both slices presents the
   retimer's input with six dff_rt flops, parked with ck low and ckb high. Their slaves are clocked
