@@ -1072,11 +1072,11 @@ corners.
 A third run followed the dff fix (its stack nodes shared, see Flip-flops), at commit 3c20a8f, in
 parts into `build/crossed3` with `CROSSED_JOBS=1` on one core that another job also used, and
 the table was printed with `scripts/crossed.sh --table build/crossed3`. It covers the benches
-that hold the dff (slicer, DFE slack, and the PI at the cold crossings) and the CTLE and DAC.
-The offset bench, the retimer and the PI at the hot crossings were not rerun, so their figures
-stand from the runs above, and their rows are left out of the table below. The PI rows read fail
-only for their cells that were not run. These parts took 1787 CPU seconds, 1114 of them in the two
-PI sweeps. Every figure is from the schematic.
+that hold the dff (slicer, DFE slack, and the PI at the cold crossings), the CTLE, the DAC and
+the retimer. The offset bench and the PI at the hot crossings were not rerun, so their figures
+stand from the runs above, and the offset rows are left out of the table below. The PI rows read
+fail only for their cells that were not run. These parts took 2559 CPU seconds, 1114 of them in
+the two PI sweeps and 772 in the retimer. Every figure is from the schematic.
 
 | block | figure | limit | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | result |
 |---|---|---|---|---|---|---|---|
@@ -1092,6 +1092,10 @@ PI sweeps. Every figure is from the schematic.
 | threshold DAC | full scale, smaller of codes +63 and -63 (mV) | none | 246.4 | 241.5 | 216.8 | 298.4 | reported |
 | DFE | loop slack, flop to mux to flop (ps) | >= 0 | bench failed | 33.82 | 21.14 | bench failed | fail |
 | DFE | slicer-path slack (ps) | >= 0 | bench failed | 38.96 | 16.87 | bench failed | fail |
+| retimer and demux | bits compared | >= 192 | 192 | 192 | 192 | 192 | pass |
+| retimer and demux | order errors | <= 0 | 0 | 0 | 0 | 0 | pass |
+| retimer and demux | retimer setup slack (ps) | >= 0 | 61.34 | 56.45 | 63.64 | 52.48 | pass |
+| retimer and demux | retimer hold slack (ps) | >= 0 | 24.29 | 28.9 | 21.39 | 28.83 | pass |
 
 - **The dff now finds its operating point at −20 °C.** The slicer bench, which loads the slicer
   with a mux and a rank-1 flop, resolves in 44.7 ps at ss_cold and 24.2 ps at ff_rc_high. The PI
@@ -1125,6 +1129,8 @@ PI sweeps. Every figure is from the schematic.
 - **The CTLE's top boost still spreads from 5.6 to 9.1 dB**, 8.1 dB at ss_cold and 6.5 dB at
   ff_hot_low, and boost 0 reads −0.08 to −0.40 dB, within 0.1 dB of the second run.
 - **The DAC figures repeat those of the second run**, monotonic at every crossing.
+- **The retimer and demux pass at every crossing**, with 0 order errors in 192 bits and at least
+  52.5 ps of setup and 21.4 ps of hold slack.
 
 ## Wire loads
 
