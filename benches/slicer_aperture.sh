@@ -12,6 +12,7 @@ mkdir -p "$out"
 write_spiceinit "$out"
 cd "$out"
 source "$ROOT/benches/stimulus.sh"
+source "$ROOT/scripts/pi_cells.sh"
 meas=$ROOT/build/bin/meas_scurve
 [[ -x $meas ]] || { echo "missing $meas: run make -C meas" >&2; exit 1; }
 
@@ -120,6 +121,7 @@ tck_ps=50
 settle_periods=8
 code=0
 read -r -a pi_controls <<<"$(pi_levels "$code")"
+pi_cells=$(pi_firsts "${pi_controls[@]:2}")
 
 # aperture_deck NAME PERIODS [DATA_SOURCES [CONTROL_LINES]]
 aperture_deck() {
@@ -183,7 +185,8 @@ aperture_netlist() {
     bench_clocks "$tck_ps"
     echo
     echo "* DATA PI AND CML2CMOS"
-    echo "Xpi ck0 ck90 ck180 ck270 ${pi_controls[*]} pdp pdn nb_pi vdd_lane 0 pi"
+    pi_grouped_subckt pi_still "$pi_cells"
+    echo "Xpi ck0 ck90 ck180 ck270 ${pi_controls[*]} pdp pdn nb_pi vdd_lane 0 pi_still"
     cat <<'DECK'
 Cw_pdp pdp 0 {max(1f, 0.2f*10)*cfac*wl}
 Cw_pdn pdn 0 {max(1f, 0.2f*10)*cfac*wl}
