@@ -27,8 +27,7 @@ part_offset() {
 }
 
 # One path at every fourth code, the rest interpolated. The data and edge paths carry equal loads,
-# so the edge columns are the data path's rows at code + 32. The pi bench sweeps both paths over
-# all 128 codes.
+# so the edge columns are the data path's rows at code + 32. The pi bench sweeps all 128 codes.
 part_pi() {
   PI_TABLE_ONLY=1 PI_CODE_STEP=${PI_CODE_STEP:-4} PI_TABLE_DIR=$out SIGNOFF_DIR=$out/pi bash benches/pi.sh
 }

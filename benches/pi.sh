@@ -1,6 +1,7 @@
 #!/usr/bin/env bash
 set -euo pipefail
 source "$(dirname "$0")/../scripts/corner.sh"
+source "$(dirname "$0")/../scripts/pi_cells.sh"
 setup_corner "${1:-}"
 meas_pi=$ROOT/build/bin/meas_pi
 [[ -x $meas_pi ]] || { echo "missing $meas_pi: run make -C meas" >&2; exit 1; }
@@ -27,21 +28,18 @@ period_ps=125
 start_ps=$(( settle_periods * period_ps ))
 end_ps=$(( start_ps + windows * hold_periods * period_ps ))
 
-# The table alone needs one path, because the edge PI at code c is the data PI at code c + 32.
-paths=2
-clocks="v(ckd),v(ckdb),v(cke),v(ckeb)"
-edge_option=()
-if (( table_only )); then
-  paths=1
-  clocks="v(ckd),v(ckdb)"
-  edge_option=(--edge-code-offset "$edge_offset")
-fi
+# The sweep runs the data path alone. Both paths carry equal loads, so the edge PI at code c is
+# the data PI at code c + 32, and the boundary steps run both paths, which land at other phases.
+paths=1
+clocks="v(ckd),v(ckdb)"
 
 # CODE SOURCES
-# code_sources SCHEDULE: one "time_ps data_code" line per change, the first at 0. The edge PI runs
-# 32 codes ahead of the data PI, and every control bit ramps in 10 ps.
+# code_sources GROUPS: one source per control line from a schedule of "time_ps data_code" lines,
+# the first at 0. The edge PI runs 32 codes ahead of the data PI, and every control bit ramps in
+# 10 ps. Weight cells whose bits change at the same times share one source, and GROUPS gets a
+# "path cell first" line for each cell.
 code_sources() {
-  awk -v paths="$paths" -v edge_offset="$edge_offset" '
+  awk -v paths="$paths" -v edge_offset="$edge_offset" -v groups="$1" '
     function bit(code, name,   q, k, nq) {
       q = int(code / 32); k = code % 32
       if (name == "s0") return q == 1 || q == 2
@@ -54,29 +52,40 @@ code_sources() {
     END {
       names[0] = "s1"; names[1] = "s0"
       for (i = 0; i < 32; i++) names[i + 2] = "w" i
+      printf "" > groups
       for (path = 0; path < paths; path++) {
         prefix = path == 0 ? "d" : "e"
         offset = path == 0 ? 0 : edge_offset
+        delete first
         for (n = 0; n < 34; n++) {
           name = names[n]
           now = bit((codes[1] + offset) % 128, name)
-          printf "V%s_%s %s_%s 0 PWL(0 %s", prefix, name, prefix, name, level(now)
+          wave = level(now)
           for (m = 2; m <= NR; m++) {
             next_level = bit((codes[m] + offset) % 128, name)
             if (next_level == now) continue
-            printf "\n+ %.1fp %s %.1fp %s", times[m], level(now), times[m] + 10, level(next_level)
+            wave = wave sprintf("\n+ %.1fp %s %.1fp %s", times[m], level(now), times[m] + 10, level(next_level))
             now = next_level
           }
-          printf ")\n"
+          if (n >= 2) {
+            if (!(wave in first)) first[wave] = n - 2
+            print prefix, n - 2, first[wave] > groups
+            if (first[wave] != n - 2) continue
+          }
+          printf "V%s_%s %s_%s 0 PWL(0 %s)\n", prefix, name, prefix, name, wave
         }
       }
     }'
 }
 
+# pi_instance NAME PREFIX OUTP OUTN GROUPS: the PI of one path with the weight cells that share a
+# source merged, and its instance
 pi_instance() {
-  local name=$1 prefix=$2 outp=$3 outn=$4 words="" i
-  for i in $(seq 0 31); do words+=" ${prefix}_w$i"; done
-  echo "X$name ck0 ck90 ck180 ck270 ${prefix}_s1 ${prefix}_s0$words $outp $outn nb_pi vpi 0 pi"
+  local name=$1 prefix=$2 outp=$3 outn=$4 groups=$5 firsts words="" i
+  firsts=$(awk -v p="$prefix" '$1 == p { printf "%s%s", n++ ? " " : "", $3 }' "$groups")
+  pi_grouped_subckt "pi_$prefix" "$firsts" || return 1
+  for i in $firsts; do words+=" ${prefix}_w$i"; done
+  echo "X$name ck0 ck90 ck180 ck270 ${prefix}_s1 ${prefix}_s0$words $outp $outn nb_pi vpi 0 pi_$prefix"
 }
 
 # DECK PARTS
@@ -138,10 +147,10 @@ DECK
 deck_paths() {
   echo
   echo "* CODES"
-  code_sources < "$1"
+  code_sources "$1.groups" < "$1"
   echo
   echo "* DATA PATH"
-  pi_instance pi_data d pd_p pd_n
+  pi_instance pi_data d pd_p pd_n "$1.groups"
   cat <<'DECK'
 Cw_pdp pd_p 0 {2f*cfac*wl}
 Cw_pdn pd_n 0 {2f*cfac*wl}
@@ -150,7 +159,7 @@ DECK
   if (( paths == 2 )); then
     echo
     echo "* EDGE PATH"
-    pi_instance pi_edge e pe_p pe_n
+    pi_instance pi_edge e pe_p pe_n "$1.groups"
     cat <<'DECK'
 Cw_pep pe_p 0 {2f*cfac*wl}
 Cw_pen pe_n 0 {2f*cfac*wl}
@@ -237,7 +246,7 @@ reference_vth=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v - 0.2 }')
 "$meas_pi" --wave "$waves" --reference "v(pulse0)" --reference-vth "$reference_vth" \
   --outputs "$clocks" --vth "$vth" --period-ps "$period_ps" \
   --start-ps "$start_ps" --hold-periods "$hold_periods" --codes "$codes" --code-step "$code_step" \
-  "${edge_option[@]}" --table-out "$table_dir/pi.txt"
+  --edge-code-offset "$edge_offset" --table-out "$table_dir/pi.txt"
 
 for name in pi_power_uw c2c_power_uw; do
   value=$(sed -n "s/^$name = //p" "$log")
@@ -254,6 +263,8 @@ awk -v ticks="$ticks" -v used=$(( cpu_end - cpu_start )) 'BEGIN { printf "sweep_
 # ckd edge of the old code, and once more half a period later. Each step has five periods, so its
 # new code is steady before the next one lands.
 landings_ps="120 182.5"
+paths=2
+clocks="v(ckd),v(ckdb),v(cke),v(ckeb)"
 slot_periods=5
 jump_periods=4
 boundary_deck=$SIGNOFF_DIR/pi_boundary.sp
