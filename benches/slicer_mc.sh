@@ -17,6 +17,10 @@ start_shift_mv=0.0123
 settled_ps=170
 end_ps=200
 undecided_limit=3
+# The samples meet only at ideal sources and at the muxes' select line, so a step can split them
+# over several decks. A deck of all 93 samples costs 0.52 CPU s a sample at tt, against 0.22 s in
+# decks of 10 and 0.21 s alone. An even count keeps the mux pairs of one deck.
+part_samples=8
 step_sigma=3
 agreement=0.1
 method="offset fitted as linear in every device's shift, each slope from runs with that device alone at +$step_sigma and -$step_sigma sigma; the fit's sigma is exact for its draws, the residual against held-out seeds $first_seed to $last_seed (every device drawn at once) is added in quadrature, and the mean is the nominal plus the mean residual"
@@ -102,28 +106,14 @@ devices=$(wc -l < slicer_mc_devices.txt)
 samples=$(wc -l < slicer_mc_samples.txt)
 (( samples == 1 + 2 * devices + $(wc -w <<<"$seeds") )) || fail "sample table incomplete"
 
-# BINARY SEARCH
-# Each step runs every sample whose bracket is still wider than the resolution, side by side in
-# one deck, each with its own clock driver, input and reference network. The clock rises once
-# and stays high. A decision counts when it is full swing at settled_ps and still at end_ps, so
-# no sample is read before it has resolved. A sample that is still metastable at settled_ps lies
-# within about a microvolt of its flip point, and its bracket closes there. The start is shifted
-# off zero so that the symmetric samples do not sit exactly on their flip point. The outputs load
-# a dfe_mux input with the lane's wire, two samples to a mux.
-awk -v seed="$seed_range_mv" -v device="$device_range_mv" -v shift="$start_shift_mv" '
-  { r = ($1 == "seed") ? seed : device; printf "%d %.6f %.6f\n", NR, -r + shift, r + shift }' slicer_mc_samples.txt > slicer_mc_bounds.txt
-swing=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print 0.8 * v }')
-: > slicer_mc_undecided.txt
-step=0
-while :; do
-  awk -v res="$resolution_mv" '$3 - $2 > res + 1e-9 { print $1 }' slicer_mc_bounds.txt > slicer_mc_active.txt
-  [[ -s slicer_mc_active.txt ]] || break
-  step=$((step + 1))
-  (( step <= 12 )) || fail "search does not converge"
-  mapfile -t active < slicer_mc_active.txt
-  deck=slicer_mc_step$step.sp
+# search_deck DECK SAMPLES: one deck with the samples listed in the file SAMPLES at the middle of
+# their brackets
+search_deck() {
+  local deck=$1 k low high kind name shifts mid other i
+  local -a active
+  mapfile -t active < "$2"
   {
-    echo "slicer offset search, step $step"
+    echo "slicer offset search, $(basename "$deck" .sp)"
     deck_prologue
     cat <<DECK
 .param vcm=$vcm
@@ -142,7 +132,7 @@ Cw_mid mid 0 {0.15f*cfac*wl}
 Cw_out out 0 {8f*cfac*wl}
 .ends clock_driver
 DECK
-    awk 'NR == FNR { on[$1] = 1; next } ($1 in on)' slicer_mc_active.txt \
+    awk 'NR == FNR { on[$1] = 1; next } ($1 in on)' "$2" \
       <(paste -d ' ' slicer_mc_bounds.txt slicer_mc_samples.txt) | while read -r k low high kind name shifts; do
       mid=$(awk -v a="$low" -v b="$high" 'BEGIN { printf "%.6f", (a + b) / 2 }')
       cat <<SAMPLE
@@ -186,12 +176,38 @@ SAMPLE
     echo ".endc"
     echo ".end"
   } > "$deck"
+}
 
-  rm -f slicer_mc_step$step.log
-  run_ngspice "$deck" slicer_mc_step$step.log
-  awk -v end="$end_ps" '
-    $1 == "end_ps" && $2 + 0 >= end - 0.01 { reached = 1 }
-    END { exit !reached }' slicer_mc_step$step.log || fail "step $step stopped short (see slicer_mc_step$step.log)"
+# BINARY SEARCH
+# Each step runs every sample whose bracket is still wider than the resolution, side by side in
+# decks of part_samples, each with its own clock driver, input and reference network. The clock
+# rises once and stays high. A decision counts when it is full swing at settled_ps and still at
+# end_ps, so no sample is read before it has resolved. A sample that is still metastable at
+# settled_ps lies within about a microvolt of its flip point, and its bracket closes there. The
+# start is shifted off zero so that the symmetric samples do not sit exactly on their flip point.
+# The outputs load a dfe_mux input with the lane's wire, two samples to a mux.
+awk -v seed="$seed_range_mv" -v device="$device_range_mv" -v shift="$start_shift_mv" '
+  { r = ($1 == "seed") ? seed : device; printf "%d %.6f %.6f\n", NR, -r + shift, r + shift }' slicer_mc_samples.txt > slicer_mc_bounds.txt
+swing=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print 0.8 * v }')
+: > slicer_mc_undecided.txt
+step=0
+while :; do
+  awk -v res="$resolution_mv" '$3 - $2 > res + 1e-9 { print $1 }' slicer_mc_bounds.txt > slicer_mc_active.txt
+  [[ -s slicer_mc_active.txt ]] || break
+  step=$((step + 1))
+  (( step <= 12 )) || fail "search does not converge"
+  rm -f slicer_mc_step$step.log slicer_mc_step${step}_*
+  split -l "$part_samples" -d -a 2 slicer_mc_active.txt slicer_mc_step${step}_samples_
+  for samples_file in slicer_mc_step${step}_samples_*; do
+    part=${samples_file##*_}
+    deck=slicer_mc_step${step}_$part.sp
+    search_deck "$deck" "$samples_file"
+    run_ngspice "$deck" "${deck%.sp}.log"
+    awk -v end="$end_ps" '
+      $1 == "end_ps" && $2 + 0 >= end - 0.01 { reached = 1 }
+      END { exit !reached }' "${deck%.sp}.log" || fail "step $step stopped short (see ${deck%.sp}.log)"
+    cat "${deck%.sp}.log" >> slicer_mc_step$step.log
+  done
 
   # A positive decision means the flip point lies below the applied input.
   awk -v number='^-?[0-9.]+([eE][-+]?[0-9]+)?$' -v swing="$swing" -v undecided=slicer_mc_undecided.txt '
