@@ -81,12 +81,16 @@ unit: build
 	$(MAKE) -C model test
 	bash tests/crossed.sh
 	bash tests/pi_held.sh
+	bash tests/pi_cells.sh
 	bash tests/bench_scripts.sh
 
+# signoff gives every bench one core and runs as many benches at once as there are cores, so
+# a bench's own parts run one at a time under it. More would oversubscribe the cores, which
+# costs CPU seconds.
 test: unit
 	@echo "== pending items"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	BLOCK_JOBS=1 MODEL_JOBS=1 LOGIC_JOBS=1 signoff run $(CONFIG)
 
 clean:
 	rm -rf build
