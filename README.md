@@ -341,6 +341,34 @@ A whole `.ci/run` on a fresh clone took 41 minutes on 8 cores that it shared wit
 run, of which `signoff run` took 32, most of it the transistor lane and the PI bench at each
 corner, then the model bench (about 4 CPU minutes a corner) and the logic bench (6 CPU minutes).
 
+CI must also land on a machine with only two cores. The table gives the CPU of single benches at
+one corner before and after the cuts recorded in `doc/design-notes.md` (CI cost), each run with
+`/usr/bin/time -v taskset -c 0 signoff sim signoff/gopar.toml BENCH --corner c` (or core 1) on
+this machine while other simulations shared it, which raises CPU seconds by up to 40 %. The
+block tables, which the lane, model and logic benches each make, are timed alone with
+`BLOCK_JOBS=1`.
+
+| run | CPU before | CPU after |
+|---|---|---|
+| `pi` at ss | 23.6 min | 15.0 min |
+| `pi` at tt | | 12.8 min |
+| block tables at tt | 5.5 min | 4.4 min |
+| `slicer_mc` at tt | 6.7 min | 2.7 min |
+| `slicer_mc` at ss | | 3.7 min |
+| `lane` at tt | | 14.3 min |
+| `model` at tt | | 9.3 min |
+| `logic` | | 5.3 min |
+| `make unit` | 6.1 min | 6.5 min |
+
+The figures of the benches run before and after moved only within their numerical noise (the
+PI's largest step 2.045 against 2.034 ps at ss, the slicer offset 13.137 against 13.139 mV at tt),
+the block tables came out byte for byte equal, and the lane and model benches at tt, run after
+the cuts only, printed the figures of the results table again. `make unit` changed only by the 1 s of
+`tests/pi_cells.sh`, and its two runs differ by the machine's load. Summed over three corners,
+these runs give about 135 CPU minutes for the whole run after the cuts, against an estimated 181
+before them, at this machine's load. A whole run on two cores has not been made, so CI's aim of
+100 CPU minutes for these benches is not shown to be met.
+
 Other targets: `make slack CORNER=ss` (DFE feedback timing of both slices), `make model
 CHANNEL=long PPM=0 SEED=1` (the block tables at a corner, then blind acquisition on the model,
 printing lock time, final codes, the timing margin and an estimated error rate with the noise
@@ -356,8 +384,8 @@ anything, on a PPM that is not a decimal number from −1000 to 1000 or a SEED t
 positive integer.
 
 The block tables run as four parts side by side (slicer aperture, PI table, front end and slicer
-offset), with at most `BLOCK_JOBS` ngspice runs at once, the core count by default. CI on a
-small machine should set it lower, since the lane bench runs at three corners at once. `make
+offset), with at most `BLOCK_JOBS` ngspice runs at once, the core count by default. `make test`
+sets it to 1 for `signoff run`, which already starts one bench a core. `make
 model` builds the model while its tables run. The aperture's three dependent transients set the
 floor of about 85 s. `make model CORNER=tt CHANNEL=short PPM=200 SEED=3` took 5 min 45 s on a
 fresh clone with the tables on one core, and now takes 1 min 46 s on a fresh clone with

@@ -1127,3 +1127,79 @@ wl 2 is therefore not met, and `bench.wireload` stays in `signoff/pending`.
   3-fin master gate in the dff as well left 2. Neither change was taken, since neither clears the
   half. The fixes open are stronger demux output flops or a ck2 placed away from the ck8 edges,
   and more drive from cml2cmos or a faster rank-1 loop at ss with doubled loads.
+
+## CI cost
+
+CI must land on a machine that may have only two cores, within 120 minutes. The last whole
+`.ci/run` on a fresh clone before the changes below took 47 minutes on 8 cores and 205 CPU
+minutes, and the flow and the faults still add to it. We timed each bench at one corner with `/usr/bin/time -v taskset -c 0 signoff sim
+signoff/gopar.toml BENCH --corner c` (or `-c 1`), one bench a core, while other simulations shared
+the machine at a load average of 8 to 11 on 8 cores. CPU seconds follow that load by up to 40 %
+(see the lane bench), so a figure below is good to about a quarter, and the same run was timed
+before and after a change where the two are compared.
+
+| run | CPU before | CPU after |
+|---|---|---|
+| `pi` at ss: sweep, boundary steps | 1418 s: 951, 466 | 902 s: 650, 251 |
+| `pi` at tt: sweep, boundary steps | | 768 s: 474, 294 |
+| block tables at tt, `BLOCK_JOBS=1 bash benches/blocks.sh` | 331 s | 265 s |
+| `slicer_mc` at tt | 400 s | 161 s |
+| `slicer_mc` at ss | | 223 s |
+| `lane` at tt, block tables and lane transient included | | 857 s (tables 195 s, transient 3.30 s a bit) |
+| `model` at tt, block tables included | | 558 s (33 acquisitions 309 s) |
+| `logic` | | 320 s (eleven cases 99 s) |
+| `make -j2 build` on a built tree | 85 s | |
+| `make unit` | 365 s: model 190, rtl 89, channels 50, `pi_held` 34 | 392 s |
+| `slicer` at ss, `reset` | | 9 s, 3 s |
+
+The block tables run in every `lane` and `model` bench and in the `logic` bench, seven times in
+all. Their aperture part is a chain of three transients (about 85 s on an idle machine) and their
+PI part one transient of the data path at every fourth code.
+
+- **The PI bench swept both paths.** The edge PI carries the same loads as the data PI, so its edge
+  at code c is the data PI's at code c + 32, and the bench's rows read the ckd column alone. The
+  sweep now runs the data path and takes the edge columns from it, as the block tables already did.
+  The boundary steps still run both paths, since the edge PI's code changes land at other phases
+  of its own clock. At ss the sweep took 650 CPU s against 951. Its figures moved by the step
+  control's noise, since the time points no longer follow a second path: the largest step
+  2.045 ps against 2.034, the smallest 0.399 ps against 0.403, no backward step either way.
+- **Weight cells that share a control line were simulated one by one.** Cells whose bits change at
+  the same times sit at the same nodes, so `scripts/pi_cells.sh` merges them into one cell with a
+  multiplier (`units`, as in `pi_held`), built from the netlist's own `pi`. In the boundary run each
+  PI keeps three cells (w0, w1 to w30, w31), the block tables' PI part eight cells of four units,
+  and the aperture's PI at code 0 one cell of 32 units. At ss the boundary run took 251 CPU s against 466, with the
+  glitch at 1.669 ps against 1.637, the shortest half period at 59.17 ps against 59.20 and no slip.
+  The block tables at tt came out byte for byte equal to those before (`cmp` of all fourteen
+  tables), so the model's outputs cannot move. `tests/pi_cells.sh` checks the groups and the
+  refusals.
+- **One deck of all 93 offset samples cost more than twice as much a sample as small ones.** The
+  first search step of the offset bench at tt took 48.7 CPU s for 93 samples in one deck (0.52 s a
+  sample, most of it in loading the matrix), 8.4 s for 30, 2.2 s for 10 and 0.21 s for one, with
+  about the same 540 to 570 transient iterations in each. The samples meet only at ideal sources and
+  the muxes' select line, so each step now runs them in decks of eight. The bench at tt took 161 CPU
+  s against 400 (2 min 46 s against 6 min 44 s). The fit's sigma stayed at 4.339 mV and the offset
+  went from 13.139 to 13.137 mV. Six of the 40 held-out seeds moved by one search step (0.25 mV),
+  all in the last step, which shows the search's numerical resolution, and the fit's residual went
+  from 0.136 to 0.117 mV rms.
+- **The benches' own parallel parts oversubscribed CI.** `signoff run` gives every command bench one
+  core and starts as many as there are cores, while `blocks.sh`, `model.sh` and `logic.sh` each ran
+  the core count of their own. `make test` now sets `BLOCK_JOBS`, `MODEL_JOBS` and `LOGIC_JOBS` to 1
+  for `signoff run`, so a two-core machine runs two simulations at a time.
+- **A hold of one period per code was studied and not taken.** In the tt block tables' PI part
+  (hold of two periods, every fourth code), the edges in the first period after a change stood up
+  to 0.22 ps off those of the second when they came 80 to 120 ps after it, so one period does not
+  settle a step.
+- **Looser Newton tolerances and Gear gave the PI deck nothing.** On the first 2 ns of the ss sweep,
+  `vntol` 10 µV with `abstol` 100 pA took 7169 transient iterations and `method=gear` 7182,
+  against 7186, all on 2390 time points, so neither was taken. A maximum step above 1 ps was not
+  tried again (see the lane bench).
+
+Summed over the whole run, with the PI at ff taken as at tt and `slicer_mc` at ff as at ss, these
+runs give about 135 CPU minutes after the cuts: lane 43, PI 41, model 28, `slicer_mc` 10, build and
+unit tests 8, logic 5. The same sum before them is about 181, with the PI at tt and ff scaled from
+ss and `slicer_mc` at ss from tt, so it is an estimate. Both sums are at this machine's load, at
+which the lane transient ran at 3.3 CPU s a bit against 1.8 in a quieter run. No whole run on two
+cores was made, so the aim of 100 CPU minutes for today's benches is not shown to be met. The
+largest shares left are the PI bench's two transients (about 41 minutes), the three lane
+transients (about 33), the seven block tables (about 28), whose aperture chain is their floor, and
+the model's 33 acquisitions a corner (about 5 minutes each).
