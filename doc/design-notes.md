@@ -1142,9 +1142,10 @@ before and after a change where the two are compared.
 |---|---|---|
 | `pi` at ss: sweep, boundary steps | 1418 s: 951, 466 | 902 s: 650, 251 |
 | `pi` at tt: sweep, boundary steps | | 768 s: 474, 294 |
+| `pi` at ff: sweep, boundary steps | | 1072 s: 699, 372 |
 | block tables at tt, `BLOCK_JOBS=1 bash benches/blocks.sh` | 331 s | 265 s |
 | `slicer_mc` at tt | 400 s | 161 s |
-| `slicer_mc` at ss | | 223 s |
+| `slicer_mc` at ss, at ff | | 223 s, 223 s |
 | `lane` at tt, block tables and lane transient included | | 857 s (tables 195 s, transient 3.30 s a bit) |
 | `model` at tt, block tables included | | 558 s (33 acquisitions 309 s) |
 | `logic` | | 320 s (eleven cases 99 s) |
@@ -1194,12 +1195,13 @@ PI part one transient of the data path at every fourth code.
   against 7186, all on 2390 time points, so neither was taken. A maximum step above 1 ps was not
   tried again (see the lane bench).
 
-Summed over the whole run, with the PI at ff taken as at tt and `slicer_mc` at ff as at ss, these
-runs give about 135 CPU minutes after the cuts: lane 43, PI 41, model 28, `slicer_mc` 10, build and
-unit tests 8, logic 5. The same sum before them is about 181, with the PI at tt and ff scaled from
-ss and `slicer_mc` at ss from tt, so it is an estimate. Both sums are at this machine's load, at
+Summed over the whole run, with the lane and model benches at ss and ff taken as at tt, these runs
+give about 140 CPU minutes after the cuts: PI 46, lane 43, model 28, `slicer_mc` 10, build and unit
+tests 8, logic 5. The same sum before them is about 188, with the PI at tt and ff and `slicer_mc`
+at ss and ff scaled from the corner timed before and after, and the lane, model and logic benches
+taken as after plus the block tables' 1.1 minutes, so it is an estimate. Both sums are at this machine's load, at
 which the lane transient ran at 3.3 CPU s a bit against 1.8 in a quieter run. No whole run on two
 cores was made, so the aim of 100 CPU minutes for today's benches is not shown to be met. The
-largest shares left are the PI bench's two transients (about 41 minutes), the three lane
+largest shares left are the PI bench's two transients (about 46 minutes), the three lane
 transients (about 33), the seven block tables (about 28), whose aperture chain is their floor, and
 the model's 33 acquisitions a corner (about 5 minutes each).
