@@ -351,11 +351,12 @@ block tables, which the lane, model and logic benches each make, are timed alone
 | run | CPU before | CPU after |
 |---|---|---|
 | `pi` at ss | 23.6 min | 15.0 min |
-| `pi` at tt | | 12.8 min |
+| `pi` at tt | 29.4 min | 12.8 min |
 | `pi` at ff | | 17.9 min |
 | block tables at tt | 5.5 min | 4.4 min |
 | `slicer_mc` at tt | 6.7 min | 2.7 min |
-| `slicer_mc` at ss, at ff | | 3.7 min, 3.7 min |
+| `slicer_mc` at ss | 6.2 min | 3.7 min |
+| `slicer_mc` at ff | | 3.7 min |
 | `lane` at tt | | 14.3 min |
 | `model` at tt | | 9.3 min |
 | `logic` | | 5.3 min |
@@ -366,7 +367,7 @@ PI's largest step 2.045 against 2.034 ps at ss, the slicer offset 13.137 against
 the block tables came out byte for byte equal, and the lane and model benches at tt, run after
 the cuts only, printed the figures of the results table again. `make unit` changed only by the 1 s of
 `tests/pi_cells.sh`, and its two runs differ by the machine's load. Summed over three corners,
-these runs give about 140 CPU minutes for the whole run after the cuts, against an estimated 188
+these runs give about 140 CPU minutes for the whole run after the cuts, against an estimated 192
 before them, at this machine's load. A whole run on two cores has not been made, so CI's aim of
 100 CPU minutes for these benches is not shown to be met.
 

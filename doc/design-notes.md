@@ -1132,20 +1132,23 @@ wl 2 is therefore not met, and `bench.wireload` stays in `signoff/pending`.
 
 CI must land on a machine that may have only two cores, within 120 minutes. The last whole
 `.ci/run` on a fresh clone before the changes below took 47 minutes on 8 cores and 205 CPU
-minutes, and the flow and the faults still add to it. We timed each bench at one corner with `/usr/bin/time -v taskset -c 0 signoff sim
-signoff/gopar.toml BENCH --corner c` (or `-c 1`), one bench a core, while other simulations shared
-the machine at a load average of 8 to 11 on 8 cores. CPU seconds follow that load by up to 40 %
-(see the lane bench), so a figure below is good to about a quarter, and the same run was timed
-before and after a change where the two are compared.
+minutes, and the flow and the faults still add to it. We timed each bench at one corner with
+`/usr/bin/time -v taskset -c 0 signoff sim signoff/gopar.toml BENCH --corner c` (or `-c 1`), one
+bench a core, while other simulations shared the machine at a load average of 8 to 12 on 8 cores.
+CPU seconds follow that load by up to 40 % (see the lane bench), and two runs of the same 2 ns PI
+deck with equal time points and iterations differed by a quarter, so the ratio of two figures
+below is only good to that. The PI at tt before the cuts ran at a load average near 12, which
+explains part of its larger saving there.
 
 | run | CPU before | CPU after |
 |---|---|---|
 | `pi` at ss: sweep, boundary steps | 1418 s: 951, 466 | 902 s: 650, 251 |
-| `pi` at tt: sweep, boundary steps | | 768 s: 474, 294 |
+| `pi` at tt: sweep, boundary steps | 1766 s: 1297, 468 | 768 s: 474, 294 |
 | `pi` at ff: sweep, boundary steps | | 1072 s: 699, 372 |
 | block tables at tt, `BLOCK_JOBS=1 bash benches/blocks.sh` | 331 s | 265 s |
 | `slicer_mc` at tt | 400 s | 161 s |
-| `slicer_mc` at ss, at ff | | 223 s, 223 s |
+| `slicer_mc` at ss | 370 s | 223 s |
+| `slicer_mc` at ff | | 223 s |
 | `lane` at tt, block tables and lane transient included | | 857 s (tables 195 s, transient 3.30 s a bit) |
 | `model` at tt, block tables included | | 558 s (33 acquisitions 309 s) |
 | `logic` | | 320 s (eleven cases 99 s) |
@@ -1163,7 +1166,8 @@ PI part one transient of the data path at every fourth code.
   The boundary steps still run both paths, since the edge PI's code changes land at other phases
   of its own clock. At ss the sweep took 650 CPU s against 951. Its figures moved by the step
   control's noise, since the time points no longer follow a second path: the largest step
-  2.045 ps against 2.034, the smallest 0.399 ps against 0.403, no backward step either way.
+  2.045 ps against 2.034, the smallest 0.399 ps against 0.403, no backward step either way. At tt
+  the largest step was 1.460 ps against 1.447 and the glitch 0.353 ps against 0.352.
 - **Weight cells that share a control line were simulated one by one.** Cells whose bits change at
   the same times sit at the same nodes, so `scripts/pi_cells.sh` merges them into one cell with a
   multiplier (`units`, as in `pi_held`), built from the netlist's own `pi`. In the boundary run each
@@ -1181,7 +1185,8 @@ PI part one transient of the data path at every fourth code.
   s against 400 (2 min 46 s against 6 min 44 s). The fit's sigma stayed at 4.339 mV and the offset
   went from 13.139 to 13.137 mV. Six of the 40 held-out seeds moved by one search step (0.25 mV),
   all in the last step, which shows the search's numerical resolution, and the fit's residual went
-  from 0.136 to 0.117 mV rms.
+  from 0.136 to 0.117 mV rms. At ss the bench took 223 CPU s against 370 and printed every figure
+  unchanged (12.305 mV).
 - **The benches' own parallel parts oversubscribed CI.** `signoff run` gives every command bench one
   core and starts as many as there are cores, while `blocks.sh`, `model.sh` and `logic.sh` each ran
   the core count of their own. `make test` now sets `BLOCK_JOBS`, `MODEL_JOBS` and `LOGIC_JOBS` to 1
@@ -1197,9 +1202,9 @@ PI part one transient of the data path at every fourth code.
 
 Summed over the whole run, with the lane and model benches at ss and ff taken as at tt, these runs
 give about 140 CPU minutes after the cuts: PI 46, lane 43, model 28, `slicer_mc` 10, build and unit
-tests 8, logic 5. The same sum before them is about 188, with the PI at tt and ff and `slicer_mc`
-at ss and ff scaled from the corner timed before and after, and the lane, model and logic benches
-taken as after plus the block tables' 1.1 minutes, so it is an estimate. Both sums are at this machine's load, at
+tests 8, logic 5. The same sum before them is about 192, with the PI and `slicer_mc` at ff scaled
+from ss, and the lane, model and logic benches taken as after plus the block tables' 1.1 minutes,
+so it is an estimate. Both sums are at this machine's load, at
 which the lane transient ran at 3.3 CPU s a bit against 1.8 in a quieter run. No whole run on two
 cores was made, so the aim of 100 CPU minutes for today's benches is not shown to be met. The
 largest shares left are the PI bench's two transients (about 46 minutes), the three lane
