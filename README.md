@@ -363,10 +363,10 @@ block tables, which the lane, model and logic benches each make, are timed alone
 | `make unit` | 6.1 min | 6.5 min |
 
 The figures of the benches run before and after moved only within their numerical noise (the
-PI's largest step 2.045 against 2.034 ps at ss, the slicer offset 13.137 against 13.139 mV at tt),
-the block tables came out byte for byte equal, and the lane and model benches at tt, run after
-the cuts only, printed the figures of the results table again. `make unit` changed only by the 1 s of
-`tests/pi_cells.sh`, and its two runs differ by the machine's load. Summed over three corners,
+PI's largest step 2.045 against 2.034 ps at ss, the slicer offset 13.137 against 13.139 mV at
+tt), the block tables came out byte for byte equal, and the lane and model benches at tt, run
+after the cuts only, printed the figures of the results table again. `make unit` changed only
+by the 1 s of `tests/pi_cells.sh`, and its two runs differ by the machine's load. Summed over three corners,
 these runs give about 140 CPU minutes for the whole run after the cuts, against an estimated 192
 before them, at this machine's load. A whole run on two cores has not been made, so CI's aim of
 100 CPU minutes for these benches is not shown to be met.

@@ -1135,9 +1135,9 @@ CI must land on a machine that may have only two cores, within 120 minutes. The 
 minutes, and the flow and the faults still add to it. We timed each bench at one corner with
 `/usr/bin/time -v taskset -c 0 signoff sim signoff/gopar.toml BENCH --corner c` (or `-c 1`), one
 bench a core, while other simulations shared the machine at a load average of 8 to 12 on 8 cores.
-CPU seconds follow that load by up to 40 % (see the lane bench), and two runs of the same 2 ns PI
-deck with equal time points and iterations differed by a quarter, so the ratio of two figures
-below is only good to that. The PI at tt before the cuts ran at a load average near 12, which
+CPU seconds follow that load by up to 40 % (see the lane bench). Three forms of one 2 ns PI deck
+with the same time points and iterations took 20.4 to 26.5 CPU s one after another, so the ratio
+of two figures below is only good to about a quarter. The PI at tt before the cuts ran at a load average near 12, which
 explains part of its larger saving there.
 
 | run | CPU before | CPU after |
