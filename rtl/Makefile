@@ -1,6 +1,6 @@
 BUILD ?= ../build/rtl
 
-SOURCES = gopar_pkg.sv deser.sv bbpd.sv cdr_filter.sv h1_loop.sv prbs.sv regs.sv sequencer.sv gopar_dig.sv
+SOURCES = gopar_pkg.sv core_clock_buffer.sv deser.sv bbpd.sv cdr_filter.sv h1_loop.sv prbs.sv regs.sv sequencer.sv gopar_dig.sv
 BENCHES = gopar_dig_tb prbs_tb regs_tb sequencer_tb
 
 .PHONY: all lint build test reset clean

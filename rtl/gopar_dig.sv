@@ -35,11 +35,15 @@ module gopar_dig (
   logic [1:0]  reset_core;
   logic        rst_core_n;
   logic [1:0]  divider;
+  logic        core_phase;     // follows divider[1], on its own flop
   logic        load;
 
   logic [31:0] rx_word;
   logic [31:0] edge_word;
   logic [31:0] err_word;
+  logic [31:0] rx_word_core;
+  logic [31:0] edge_word_core;
+  logic [31:0] err_word_core;
   logic [31:0] generate_word;
   logic        vote_up;
   logic        vote_down;
@@ -90,9 +94,11 @@ module gopar_dig (
   logic        prbs_clear;
 
   // RESET AND CORE CLOCK
-  // The core clock is bit 1 of a divide-by-4 on clk2g, declared as a generated clock. Each
-  // domain releases its reset on its own clock, and the core domain only after two core edges,
-  // so its flops see clock edges in reset even where the simulator starts them without one.
+  // The core clock is a divide-by-4 of clk2g, declared as a generated clock on the buffer
+  // behind its flop. The flop is kept apart from the counter, because a generated clock on
+  // the counter's own output stops the clock tree builder. Each domain releases its reset on
+  // its own clock, and the core domain only after two core edges, so its flops see clock
+  // edges in reset even where the simulator starts them without one.
   always_ff @(posedge clk2g or negedge rst_n) begin
     if (!rst_n) reset_2g <= '0;
     else        reset_2g <= {reset_2g[0], 1'b1};
@@ -101,12 +107,21 @@ module gopar_dig (
   assign rst_2g_n = reset_2g[1];
 
   always_ff @(posedge clk2g or negedge rst_2g_n) begin
-    if (!rst_2g_n) divider <= '0;
-    else           divider <= divider + 2'd1;
+    if (!rst_2g_n) begin
+      divider    <= '0;
+      core_phase <= 1'b0;
+    end else begin
+      divider    <= divider + 2'd1;
+      core_phase <= divider[1] ^ divider[0];
+    end
   end
 
-  assign clk_core = divider[1];
-  assign load     = divider == 2'd3;
+  core_clock_buffer u_core_clock (
+    .clock_in  (core_phase),
+    .clock_out (clk_core)
+  );
+
+  assign load = divider == 2'd3;
 
   always_ff @(posedge clk_core or negedge rst_2g_n) begin
     if (!rst_2g_n) reset_core <= '0;
@@ -116,6 +131,9 @@ module gopar_dig (
   assign rst_core_n = reset_core[1];
 
   // DATA PATH
+  // The words load on the clk2g edge that lowers the core clock, and the core domain takes
+  // them at its next rising edge, two clk2g cycles later. Every block reads them from this
+  // rank, so that its counts start from a core flop.
   deser u_deser (
     .clk2g     (clk2g),
     .rst_n     (rst_2g_n),
@@ -128,11 +146,23 @@ module gopar_dig (
     .err_word  (err_word)
   );
 
+  always_ff @(posedge clk_core or negedge rst_core_n) begin
+    if (!rst_core_n) begin
+      rx_word_core   <= '0;
+      edge_word_core <= '0;
+      err_word_core  <= '0;
+    end else begin
+      rx_word_core   <= rx_word;
+      edge_word_core <= edge_word;
+      err_word_core  <= err_word;
+    end
+  end
+
   bbpd u_bbpd (
     .clk         (clk_core),
     .rst_n       (rst_core_n),
-    .data_word   (rx_word),
-    .edge_word   (edge_word),
+    .data_word   (rx_word_core),
+    .edge_word   (edge_word_core),
     .vote_up     (vote_up),
     .vote_down   (vote_down),
     .transitions (transitions)
@@ -156,8 +186,8 @@ module gopar_dig (
     .clk         (clk_core),
     .rst_n       (rst_core_n),
     .run         (run_loops),
-    .data_word   (rx_word),
-    .err_word    (err_word),
+    .data_word   (rx_word_core),
+    .err_word    (err_word_core),
     .level_start (mode_long ? level_long : level_short),
     .gain        (h1_gain),
     .code_h1     (loop_h1),
@@ -172,7 +202,7 @@ module gopar_dig (
     .clk           (clk_core),
     .rst_n         (rst_core_n),
     .restart       (restart),
-    .err_word      (err_word),
+    .err_word      (err_word_core),
     .vote_up       (vote_up),
     .vote_down     (vote_down),
     .transitions   (transitions),
@@ -200,7 +230,7 @@ module gopar_dig (
     .pattern         (prbs_pattern),
     .generate_enable (prbs_generate),
     .clear           (prbs_clear),
-    .check_word      (prbs_loopback ? generate_word : rx_word),
+    .check_word      (prbs_loopback ? generate_word : rx_word_core),
     .generate_word   (generate_word),
     .locked          (prbs_locked),
     .errors          (prbs_errors)
