@@ -174,8 +174,9 @@ for one 2 GHz period.
 `rtl/gopar_dig` takes the 24 samples and `clk2g` and divides `clk2g` by four to make its 500 MHz
 core clock, which it also drives out as `clk_core` for the APB. Reset is asserted asynchronously
 and released on `clk2g`. The deserialiser loads each word on the 2 GHz edge at which `clk_core`
-falls, so the core logic samples it two 2 GHz cycles after it changes and two before it changes
-again. The CDR, the h1 loop, the PRBS checker and the sequencer run on `clk_core`.
+falls, so the core domain takes it into a register rank of its own two 2 GHz cycles after it
+changes and two before it changes again. The CDR, the h1 loop, the PRBS checker and the
+sequencer run on `clk_core` and read the words from that rank.
 
 | port | direction | width | meaning |
 |---|---|---|---|

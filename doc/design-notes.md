@@ -347,6 +347,21 @@ the run that showed them and come from the schematic (transistors) unless marked
   PRBS31 window holds 2047 bits. The bench now passes `--no-margin`, since it judges no margin,
   and the eleven runs take 57 CPU s.
 
+- **The counts over a word could not close the core period.** The bang-bang detector, the h1
+  loop, the sequencer and the PRBS checker each counted a 32-bit word straight from the
+  deserialiser's `clk2g` word registers, with a chain of 32 additions. An earlier flow run missed
+  setup by about 1.3 ns on the checker's error count (2.49 ns of count and sum against the 1 ns
+  that the crossing had without a multicycle path). The three words now pass one `clk_core`
+  register rank ahead of every block that reads them, and `popcount` is a tree of five levels.
+  With that, the synthesised netlist (Yosys through the stock flow, slow Liberty corner, ideal
+  clocks, before placement) keeps 360 ps on its worst core path, the CDR filter's phase
+  accumulator, and 364 ps on the checker's count. The extra core cycle lies inside the Verilated
+  logic, so the model's own retiming latency (`core_latency`, the PI side) is unchanged. After it
+  the Icarus tests and the reset test pass, the logic bench passes all 11 cases, and `make model
+  CORNER=tt CHANNEL=long PPM=200 SEED=1` locks at 2.246 µs with a margin of 0.353 UI and 6.875
+  codes p-p of dither (model, PRBS7, 720,000 bits, 144,000 checked with none wrong, noise of
+  0.484 mV rms and 0.01 UI rms of random jitter assumed).
+
 ## S-curve
 
 `make scurve CORNER=c` (`benches/scurve.sh`) makes the blocks' tables and runs blind acquisition at
