@@ -10,7 +10,8 @@ export BLOCK_JOBS
 CORNERS := tt ss ff
 CHANNELS := short long stretch
 
-.PHONY: all setup build plot-deps test unit lane model model-tables model-program slack crossed wireload scurve datasheet clean \
+.PHONY: all setup build plot-deps test unit lane model model-tables model-program slack crossed wireload scurve flow \
+  flow-delays flow-plot datasheet clean \
   check-corner check-channel
 
 all: build
@@ -70,6 +71,16 @@ scurve: check-corner build plot-deps
 wireload: check-corner build
 	bash benches/wireload.sh $(CORNER)
 
+# The stock flow on the logic, the demux delays that constrain its inputs, and its plot
+flow:
+	bash flow/run.sh
+
+flow-delays:
+	bash flow/demux_delays.sh
+
+flow-plot:
+	$${PYTHON_EXE:-python3} flow/plot_layout.py
+
 datasheet:
 	@echo "make $@ is not built yet; it is listed in signoff/pending" >&2; exit 1
 
@@ -82,6 +93,7 @@ unit: build
 	bash tests/crossed.sh
 	bash tests/pi_held.sh
 	bash tests/bench_scripts.sh
+	bash tests/flow_delays.sh
 
 test: unit
 	@echo "== pending items"

@@ -1,0 +1,32 @@
+#!/usr/bin/env python3
+import os
+import sys
+
+import klayout.lay as lay
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+GDS = os.path.join(ROOT, "build/flow/results/asap7/gopar_dig/base/6_final.gds")
+LAYERS = os.path.join(os.environ.get("FLOW_HOME", "/opt/orfs/flow"), "platforms/asap7/KLayout/asap7.lyp")
+PNG = os.path.join(ROOT, "doc/plots/flow_layout.png")
+
+
+def main():
+    gds = sys.argv[1] if len(sys.argv) > 1 else GDS
+    png = sys.argv[2] if len(sys.argv) > 2 else PNG
+    for path in (gds, LAYERS):
+        if not os.path.isfile(path):
+            sys.exit(f"plot_layout: missing {path}")
+
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.load_layout(gds, True)
+    view.load_layer_props(LAYERS)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 640, 640)
+    print(f"wrote {png}")
+
+
+if __name__ == "__main__":
+    main()
