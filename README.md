@@ -321,6 +321,37 @@ code pinned at 63 on the short channel before the short mode had its lower CTLE 
 `stuck_data` missed because LOCKED then ended only on a loss of signal. The sequencer now also
 leaves LOCKED on a window with too few transitions (see `doc/design-notes.md`).
 
+### Flow
+
+The logic goes through the stock OpenROAD flow on asap7 by one script, `flow/run.sh` (bench
+`flow`, or `make flow`), which keeps its work under `build/flow`. Synthesis maps at the slow
+corner, and placement, the clock trees and every repair see both the slow and the fast Liberty
+corners. The core clock is declared as generated from `clk2g` on the kit buffer behind its own
+flop. The demux inputs are launched on the fall of `clk2g`, with the delays of the transistor
+demux at ss and ff (`make flow-delays` writes `flow/input_delays.sdc`). The word registers'
+crossing into the core domain and the reset release are multicycle paths. The script times the
+routed block at each corner in a session of its own and prints the figures below. `make
+flow-plot` draws `doc/plots/flow_layout.png` from the routed GDS.
+
+| figure | value | limit |
+|---|---|---|
+| setup slack, slow corner | 0.067 ns | ≥ 0 |
+| hold slack, slow corner | 0.059 ns | ≥ 0 |
+| setup slack, fast corner | 0.183 ns | ≥ 0 |
+| hold slack, fast corner | 0.018 ns | ≥ 0 |
+| violations after detailed routing | 0 | 0 |
+| derate, early and late | 5 % | ≥ 5 % |
+| core clock period | 2.0 ns | ≤ 2.0 ns |
+| input clock period | 0.5 ns | ≤ 0.5 ns |
+
+These come from one run of `flow/run.sh` pinned to two cores of this machine while other
+simulations loaded it (routed layout, slack on the flow's extracted parasitics). The worst setup
+path at the slow corner is the word registers' load enable in the `clk2g` domain. The run took
+49 minutes and 76 CPU minutes, 57 of them in detailed routing, well above the 15 CPU minutes
+that a two-core CI can afford for it.
+
+![routed logic](doc/plots/flow_layout.png)
+
 ## Getting started
 
 The project needs the tools of this machine's image: ngspice 45, Verilator, Icarus Verilog,

@@ -1142,3 +1142,49 @@ wl 2 is therefore not met, and `bench.wireload` stays in `signoff/pending`.
   3-fin master gate in the dff as well left 2. Neither change was taken, since neither clears the
   half. The fixes open are stronger demux output flops or a ck2 placed away from the ck8 edges,
   and more drive from cml2cmos or a faster rank-1 loop at ss with doubled loads.
+
+## Logic flow
+
+`flow/run.sh` takes `gopar_dig` through the stock OpenROAD flow on asap7 (`make flow`), with
+its work, logs, objects and results under `build/flow`. Synthesis maps at the slow corner, and
+placement, the clock trees and every repair see the slow and the fast Liberty corners
+(`CORNERS = slow fast`). The constraints (`flow/constraint.sdc`, in ps) declare `clk2g` at
+500 ps and the core clock as generated from it, divided by four, with a 5 % derate early and
+late. The demux inputs are launched on the fall of `clk2g`, with the delays that
+`flow/demux_delays.sh` takes from the retimer and demux bench at ss and ff (6.7 to 61.1 ps at ss
+and 2.4 to 26.9 ps at ff, schematic, at the logic's pins) and writes to `flow/input_delays.sdc`.
+The register bus, `code_start` and the outputs have a fifth of the core period outside. The
+routed block is timed again at each corner in an openroad session of its own, on the flow's
+extracted parasitics.
+
+- **The generated core clock needs a cell of its own.** A generated clock on the divider's own
+  output stops the clock tree builder, so the core clock now comes from a `clk2g` flop kept
+  apart from the counter, behind `core_clock_buffer`. The flow replaces that module's
+  pass-through with a kit buffer (`flow/core_clock_buffer.v`, kept from resizing), and the
+  generated clock sits on its output. Both trees then build (172 and 669 sinks).
+- **The kit's full-adder chains were too slow for the core period.** With the flow's adder map
+  the synthesised netlist missed setup by 915 ps at the slow corner on the CDR filter's phase
+  accumulator and by 890 ps on the checker's count (ideal clocks, before placement), all of it
+  in ripple chains of full adders. Without the map, Yosys and ABC build the adders with carry
+  lookahead and the same paths keep 360 and 364 ps.
+- **Hold repair stalled on the word crossing.** With the crossing's hold checked against the
+  load edge, the core rank missed hold by up to 407 ps after the clock trees, since the core
+  clock arrives that much later than `clk2g` through its divider and its larger tree. Repair
+  inserted buffers for 460 iterations and stopped at −373 ps. The words change again only two
+  `clk2g` cycles after the core edge that takes them, so hold is now checked against that next
+  load (`set_multicycle_path -hold -start 3`), with setup from the load edge (`-setup -start 2`).
+- **The reset release into the core domain missed removal by 267 ps.** `rst_2g_n` is released
+  while the divider holds the core clock low, two `clk2g` cycles ahead of its first rising edge,
+  so its path into the core domain now has two cycles for recovery and no removal check. After
+  that, hold repair after the clock trees met every check within its 10 ps margin, with 231
+  buffers on paths that end at outputs (`pslverr`, `prdata`, `code_data` among them).
+- **The routed block meets every flow row, but detailed routing is expensive.** One run of
+  `flow/run.sh` pinned to two cores, on this machine while other simulations loaded it, gave
+  setup slack of 0.067 ns at the slow corner and 0.183 ns at the fast one, hold slack of 0.059
+  and 0.018 ns, no violation after detailed routing, a 5 % derate and periods of 2.0 and 0.5 ns
+  (routed layout, the flow's extracted parasitics). It took 49 minutes and 76 CPU minutes, of
+  which detailed routing took 57 (2015 violations after its first pass, none after the sixth)
+  and global routing 6.5. That is about five times the 15 CPU minutes that a two-core CI can
+  give the flow. No attempt to cut it has been made yet. Lower utilisation and placement
+  density (45 % and 0.60 now) should shorten the router's first passes, and must be checked
+  against the slack it then keeps.
