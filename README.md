@@ -404,6 +404,7 @@ fresh clone with the tables on one core, and now takes 1 min 46 s on a fresh clo
 | `benches/` | ngspice decks and the bench scripts that `signoff` runs |
 | `channels/` | channel descriptions, the ladder generator, generated ladders, ABCD library |
 | `rtl/` | SystemVerilog loop logic |
+| `flow/` | the logic's OpenROAD flow: design configuration, constraints, the demux delay generator, the run and plot scripts |
 | `model/` | the C++ link model around the Verilated logic |
 | `meas/` | C++ measurements with unit tests |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
