@@ -1188,3 +1188,10 @@ extracted parasitics.
   give the flow. No attempt to cut it has been made yet. Lower utilisation and placement
   density (45 % and 0.60 now) should shorten the router's first passes, and must be checked
   against the slack it then keeps.
+- **The layout fault leaves out the early derate.** `tests/faults/flow_late_derate_only.patch`
+  drops the `-early` derate from `flow/constraint.sdc`, a slip that leaves the late side as it was
+  while hold and the early clock paths lose their 5 %. The fault's build reuses the clean run's
+  synthesised netlist (`flow/run.sh --after-synthesis`), so the copy routes again from the step
+  that reads the constraints. Tried once by hand on a copy of this tree: the flow routed and
+  printed `derate_pct = 0.00`, so `flow_derate` fails, as its entry expects. The copy's run
+  took 90 CPU minutes on the same loaded machine, beside part of the clean run.
