@@ -10,7 +10,8 @@ export BLOCK_JOBS
 CORNERS := tt ss ff
 CHANNELS := short long stretch
 
-.PHONY: all setup build plot-deps test unit lane model model-tables model-program slack crossed wireload scurve results datasheet clean \
+.PHONY: all setup build plot-deps test unit lane model model-tables model-program slack crossed wireload scurve flow \
+  flow-delays flow-plot results datasheet clean \
   check-corner check-channel
 
 all: build
@@ -70,6 +71,16 @@ scurve: check-corner build plot-deps
 wireload: check-corner build
 	bash benches/wireload.sh $(CORNER)
 
+# The stock flow on the logic, the demux delays that constrain its inputs, and its plot
+flow:
+	bash flow/run.sh
+
+flow-delays:
+	bash flow/demux_delays.sh
+
+flow-plot:
+	$${PYTHON_EXE:-python3} flow/plot_layout.py
+
 # RESULTS AND DATASHEET
 # make results copies the values and bench figures of one signoff run into doc/results.csv, which
 # make datasheet reads. RUN is the run's folder (signoff run leaves build/signoff/gopar), and
@@ -93,6 +104,7 @@ unit: build
 	bash tests/pi_cells.sh
 	bash tests/bench_scripts.sh
 	bash tests/datasheet.sh
+	bash tests/flow_delays.sh
 
 # signoff gives every bench one core and runs as many benches at once as there are cores, so
 # a bench's own parts run one at a time under it. More would oversubscribe the cores, which

@@ -188,8 +188,9 @@ for one 2 GHz period.
 `rtl/gopar_dig` takes the 24 samples and `clk2g` and divides `clk2g` by four to make its 500 MHz
 core clock, which it also drives out as `clk_core` for the APB. Reset is asserted asynchronously
 and released on `clk2g`. The deserialiser loads each word on the 2 GHz edge at which `clk_core`
-falls, so the core logic samples it two 2 GHz cycles after it changes and two before it changes
-again. The CDR, the h1 loop, the PRBS checker and the sequencer run on `clk_core`.
+falls, so the core domain takes it into a register rank of its own two 2 GHz cycles after it
+changes and two before it changes again. The CDR, the h1 loop, the PRBS checker and the
+sequencer run on `clk_core` and read the words from that rank.
 
 | port | direction | width | meaning |
 |---|---|---|---|
@@ -334,6 +335,37 @@ code pinned at 63 on the short channel before the short mode had its lower CTLE 
 `stuck_data` missed because LOCKED then ended only on a loss of signal. The sequencer now also
 leaves LOCKED on a window with too few transitions (see `doc/design-notes.md`).
 
+### Flow
+
+The logic goes through the stock OpenROAD flow on asap7 by one script, `flow/run.sh` (bench
+`flow`, or `make flow`), which keeps its work under `build/flow`. Synthesis maps at the slow
+corner, and placement, the clock trees and every repair see both the slow and the fast Liberty
+corners. The core clock is declared as generated from `clk2g` on the kit buffer behind its own
+flop. The demux inputs are launched on the fall of `clk2g`, with the delays of the transistor
+demux at ss and ff (`make flow-delays` writes `flow/input_delays.sdc`). The word registers'
+crossing into the core domain and the reset release are multicycle paths. The script times the
+routed block at each corner in a session of its own and prints the figures below. `make
+flow-plot` draws `doc/plots/flow_layout.png` from the routed GDS.
+
+| figure | value | limit |
+|---|---|---|
+| setup slack, slow corner | 0.067 ns | ≥ 0 |
+| hold slack, slow corner | 0.059 ns | ≥ 0 |
+| setup slack, fast corner | 0.183 ns | ≥ 0 |
+| hold slack, fast corner | 0.018 ns | ≥ 0 |
+| violations after detailed routing | 0 | 0 |
+| derate, early and late | 5 % | ≥ 5 % |
+| core clock period | 2.0 ns | ≤ 2.0 ns |
+| input clock period | 0.5 ns | ≤ 0.5 ns |
+
+These come from one run of `flow/run.sh` pinned to two cores of this machine while other
+simulations loaded it (routed layout, slack on the flow's extracted parasitics). The worst setup
+path at the slow corner is the word registers' load enable in the `clk2g` domain. The run took
+49 minutes and 76 CPU minutes, 57 of them in detailed routing, well above the 15 CPU minutes
+that a two-core CI can afford for it.
+
+![routed logic](doc/plots/flow_layout.png)
+
 ## Planted faults
 
 The sign-off plants each patch of `tests/faults/` in a copy of the project, and the fault is
@@ -439,6 +471,7 @@ fresh clone with the tables on one core, and now takes 1 min 46 s on a fresh clo
 | `benches/` | ngspice decks and the bench scripts that `signoff` runs |
 | `channels/` | channel descriptions, the ladder generator, generated ladders, ABCD library |
 | `rtl/` | SystemVerilog loop logic |
+| `flow/` | the logic's OpenROAD flow: design configuration, constraints, the demux delay generator, the run and plot scripts |
 | `model/` | the C++ link model around the Verilated logic |
 | `meas/` | C++ measurements with unit tests |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |

@@ -347,6 +347,21 @@ the run that showed them and come from the schematic (transistors) unless marked
   PRBS31 window holds 2047 bits. The bench now passes `--no-margin`, since it judges no margin,
   and the eleven runs take 57 CPU s.
 
+- **The counts over a word could not close the core period.** The bang-bang detector, the h1
+  loop, the sequencer and the PRBS checker each counted a 32-bit word straight from the
+  deserialiser's `clk2g` word registers, with a chain of 32 additions. An earlier flow run missed
+  setup by about 1.3 ns on the checker's error count (2.49 ns of count and sum against the 1 ns
+  that the crossing had without a multicycle path). The three words now pass one `clk_core`
+  register rank ahead of every block that reads them, and `popcount` is a tree of five levels.
+  With that, the synthesised netlist (Yosys through the stock flow, slow Liberty corner, ideal
+  clocks, before placement) keeps 360 ps on its worst core path, the CDR filter's phase
+  accumulator, and 364 ps on the checker's count. The extra core cycle lies inside the Verilated
+  logic, so the model's own retiming latency (`core_latency`, the PI side) is unchanged. After it
+  the Icarus tests and the reset test pass, the logic bench passes all 11 cases, and `make model
+  CORNER=tt CHANNEL=long PPM=200 SEED=1` locks at 2.246 µs with a margin of 0.353 UI and 6.875
+  codes p-p of dither (model, PRBS7, 720,000 bits, 144,000 checked with none wrong, noise of
+  0.484 mV rms and 0.01 UI rms of random jitter assumed).
+
 ## S-curve
 
 `make scurve CORNER=c` (`benches/scurve.sh`) makes the blocks' tables and runs blind acquisition at
@@ -1377,3 +1392,56 @@ cores was made, so the aim of 100 CPU minutes for today's benches is not shown t
 largest shares left are the PI bench's two transients (about 46 minutes), the three lane
 transients (about 33), the seven block tables (about 28), whose aperture chain is their floor, and
 the model's 33 acquisitions a corner (about 5 minutes each).
+
+## Logic flow
+
+`flow/run.sh` takes `gopar_dig` through the stock OpenROAD flow on asap7 (`make flow`), with
+its work, logs, objects and results under `build/flow`. Synthesis maps at the slow corner, and
+placement, the clock trees and every repair see the slow and the fast Liberty corners
+(`CORNERS = slow fast`). The constraints (`flow/constraint.sdc`, in ps) declare `clk2g` at
+500 ps and the core clock as generated from it, divided by four, with a 5 % derate early and
+late. The demux inputs are launched on the fall of `clk2g`, with the delays that
+`flow/demux_delays.sh` takes from the retimer and demux bench at ss and ff (6.7 to 61.1 ps at ss
+and 2.4 to 26.9 ps at ff, schematic, at the logic's pins) and writes to `flow/input_delays.sdc`.
+The register bus, `code_start` and the outputs have a fifth of the core period outside. The
+routed block is timed again at each corner in an openroad session of its own, on the flow's
+extracted parasitics.
+
+- **The generated core clock needs a cell of its own.** A generated clock on the divider's own
+  output stops the clock tree builder, so the core clock now comes from a `clk2g` flop kept
+  apart from the counter, behind `core_clock_buffer`. The flow replaces that module's
+  pass-through with a kit buffer (`flow/core_clock_buffer.v`, kept from resizing), and the
+  generated clock sits on its output. Both trees then build (172 and 669 sinks).
+- **The kit's full-adder chains were too slow for the core period.** With the flow's adder map
+  the synthesised netlist missed setup by 915 ps at the slow corner on the CDR filter's phase
+  accumulator and by 890 ps on the checker's count (ideal clocks, before placement), all of it
+  in ripple chains of full adders. Without the map, Yosys and ABC build the adders with carry
+  lookahead and the same paths keep 360 and 364 ps.
+- **Hold repair stalled on the word crossing.** With the crossing's hold checked against the
+  load edge, the core rank missed hold by up to 407 ps after the clock trees, since the core
+  clock arrives that much later than `clk2g` through its divider and its larger tree. Repair
+  inserted buffers for 460 iterations and stopped at −373 ps. The words change again only two
+  `clk2g` cycles after the core edge that takes them, so hold is now checked against that next
+  load (`set_multicycle_path -hold -start 3`), with setup from the load edge (`-setup -start 2`).
+- **The reset release into the core domain missed removal by 267 ps.** `rst_2g_n` is released
+  while the divider holds the core clock low, two `clk2g` cycles ahead of its first rising edge,
+  so its path into the core domain now has two cycles for recovery and no removal check. After
+  that, hold repair after the clock trees met every check within its 10 ps margin, with 231
+  buffers on paths that end at outputs (`pslverr`, `prdata`, `code_data` among them).
+- **The routed block meets every flow row, but detailed routing is expensive.** One run of
+  `flow/run.sh` pinned to two cores, on this machine while other simulations loaded it, gave
+  setup slack of 0.067 ns at the slow corner and 0.183 ns at the fast one, hold slack of 0.059
+  and 0.018 ns, no violation after detailed routing, a 5 % derate and periods of 2.0 and 0.5 ns
+  (routed layout, the flow's extracted parasitics). It took 49 minutes and 76 CPU minutes, of
+  which detailed routing took 57 (2015 violations after its first pass, none after the sixth)
+  and global routing 6.5. That is about five times the 15 CPU minutes that a two-core CI can
+  give the flow. No attempt to cut it has been made yet. Lower utilisation and placement
+  density (45 % and 0.60 now) should shorten the router's first passes, and must be checked
+  against the slack it then keeps.
+- **The layout fault leaves out the early derate.** `tests/faults/flow_late_derate_only.patch`
+  drops the `-early` derate from `flow/constraint.sdc`, a slip that leaves the late side as it was
+  while hold and the early clock paths lose their 5 %. The fault's build reuses the clean run's
+  synthesised netlist (`flow/run.sh --after-synthesis`), so the copy routes again from the step
+  that reads the constraints. Tried once by hand on a copy of this tree: the flow routed and
+  printed `derate_pct = 0.00`, so `flow_derate` fails, as its entry expects. The copy's run
+  took 90 CPU minutes on the same loaded machine, beside part of the clean run.
