@@ -17,19 +17,16 @@ restart_after_synthesis() {
   rm -f "$results/1_synth.odb" "$results/1_synth.sdc"
 }
 
-# REUSED SYNTHESIS
-# A planted copy whose patch leaves the RTL alone routes again from its synthesised netlist,
-# which is marked newer than the constraints that it was made with.
-if [[ ${1:-} == --after-synthesis ]]; then
-  for file in clock_period.txt 1_1_yosys_canonicalize.rtlil 1_2_yosys.v; do
-    [[ -s $results/$file ]] || { echo "flow: no synthesis to reuse ($results/$file)" >&2; exit 1; }
+# KEPT LAYOUT
+# A planted copy whose patch changes only the constraints keeps the clean run's routed block and
+# is timed again under its own constraints. Every result gets one time stamp, so the stock flow's
+# make finds nothing to redo. Placing and routing again would cost about 90 CPU minutes.
+if [[ ${1:-} == --retime ]]; then
+  for file in "$results/6_final.odb" "$results/6_final.spef" "$logs/5_2_route.log"; do
+    [[ -s $file ]] || { echo "flow: no routed block to time again ($file)" >&2; exit 1; }
   done
-  restart_after_synthesis
-  cp flow/constraint.sdc "$results/1_2_yosys.sdc"
-  for file in clock_period.txt 1_1_yosys_canonicalize.rtlil 1_2_yosys.v 1_2_yosys.sdc; do
-    touch "$results/$file"
-    sleep 1
-  done
+  stamp=$(date +%s)
+  find "$work" flow -type f -exec touch -d "@$stamp" {} +
   exit 0
 fi
 

@@ -379,6 +379,7 @@ caught when a row that passes on this tree fails in the copy (`[[fault]]` in
 | `slicer_tail_fingers` | slicer tail with 4 fingers instead of 8 | `slicer_resolve_ss` | 58.5 ps, 47.4 ps on this tree (slicer bench at ss, schematic) |
 | `lock_exit_without_stall` | LOCKED left on a loss of signal alone | `logic_failures` | 1 of 11 cases, `stuck_data` held LOCKED with 3555 checker errors (model, logic bench) |
 | `eye_floor_dropped` | eye test without `eye_floor` | not caught, listed in `signoff/pending` | 0 of 11 cases (model, logic bench) |
+| `flow_late_derate_only` | the early 5 % derate left out of `flow/constraint.sdc` | `flow_derate` | 0.00 %, the clean routed block timed again under the planted constraints (`flow/run.sh --retime`, routed layout) |
 
 No option of `signoff run` plants one fault alone. To try a fault while working, apply its patch
 with `patch -p1` to a copy of the tree, run its `build` there, then run its bench with

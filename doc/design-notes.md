@@ -1440,8 +1440,14 @@ extracted parasitics.
   against the slack it then keeps.
 - **The layout fault leaves out the early derate.** `tests/faults/flow_late_derate_only.patch`
   drops the `-early` derate from `flow/constraint.sdc`, a slip that leaves the late side as it was
-  while hold and the early clock paths lose their 5 %. The fault's build reuses the clean run's
-  synthesised netlist (`flow/run.sh --after-synthesis`), so the copy routes again from the step
-  that reads the constraints. Tried once by hand on a copy of this tree: the flow routed and
-  printed `derate_pct = 0.00`, so `flow_derate` fails, as its entry expects. The copy's run
-  took 90 CPU minutes on the same loaded machine, beside part of the clean run.
+  while hold and the early clock paths lose their 5 %. Its first build reused the clean run's
+  synthesised netlist and routed the copy again from the step that reads the constraints. That
+  printed `derate_pct = 0.00`, so `flow_derate` failed as the entry expects, but the copy cost
+  90 CPU minutes on the loaded machine, which CI cannot afford beside the clean flow.
+- **The layout fault now times the kept layout.** The patch changes the constraints alone, so
+  the fault's build (`flow/run.sh --retime`) keeps the clean run's routed block and gives every
+  result of the flow one time stamp, and the stock flow's make then redoes only its GDS merge.
+  The bench's timing reads the planted `flow/constraint.sdc` as it always does. On a copy of the
+  first routed run this printed `derate_pct = 0.00` in 35 s. The planted copy is not placed or
+  repaired under its own constraints, so this fault shows what sign-off timing reads, not how the
+  flow would have repaired the block with the slip in place.
