@@ -1,18 +1,20 @@
-.subckt dff_rt d ck ckb q vdd vss fins=4
+.subckt dff_rt d ck ckb q vdd vss fins=8 master=3
 
 * MASTER, CLOCKED INVERTER OPEN WHILE CK IS LOW
-* lvt and 2 fins: the even group crosses from ckdb to ckd in 1 UI, which holds a clock to q and
-* this stage's setup at ss. Clock devices sit next to m, so the stack nodes are already charged
-* when the clock opens the stage.
-Nm_pd mp d vdd vdd pmos_lvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nm_p m ck mp vdd pmos_lvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nm_n m ckb mn vss nmos_lvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
-Nm_nd mn d vss vss nmos_lvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+* lvt and 3 fins (master): m must turn the 16 gate fins of the slave within the half period that
+* the stage is open. Clock devices sit next to m, so the stack nodes are already charged when the
+* clock opens the stage.
+Nm_pd mp d vdd vdd pmos_lvt l=20n nfin={master} adej={master*9.18e-16} asej={master*9.18e-16} pdej={2*(master*27n+34n)} psej={2*(master*27n+34n)}
+Nm_p m ck mp vdd pmos_lvt l=20n nfin={master} adej={master*9.18e-16} asej={master*9.18e-16} pdej={2*(master*27n+34n)} psej={2*(master*27n+34n)}
+Nm_n m ckb mn vss nmos_lvt l=20n nfin={master} adej={master*9.18e-16} asej={master*9.18e-16} pdej={2*(master*27n+34n)} psej={2*(master*27n+34n)}
+Nm_nd mn d vss vss nmos_lvt l=20n nfin={master} adej={master*9.18e-16} asej={master*9.18e-16} pdej={2*(master*27n+34n)} psej={2*(master*27n+34n)}
 
 * SLAVE, CLOCKED INVERTER DRIVING Q WHILE CK IS HIGH
-* fins sets the drive: 4 for a stage into 10 um of wire and two flops, 6 for an output into
-* 50 um. q holds on its own load while ck is low, at most 250 ps in the 2 GHz stage. Clocked
-* inverters in both stages keep the flop free of races when ck and ckb overlap.
+* 8 fins for a stage into 10 um of wire and two flops and for an output into 50 um. q holds on its
+* own load while ck is low, at most 250 ps in the 2 GHz stage, so a slave that cannot finish its
+* edge while ck is high leaves q between the rails until the next high phase. 4 fins did that at ss
+* with doubled wire loads (about 0.38 V at the end of a ck8 high phase). Clocked inverters in both
+* stages keep the flop free of races when ck and ckb overlap.
 Ns_pd sp m vdd vdd pmos_lvt l=20n nfin={fins} adej={fins*9.18e-16} asej={fins*9.18e-16} pdej={2*(fins*27n+34n)} psej={2*(fins*27n+34n)}
 Ns_p q ckb sp vdd pmos_lvt l=20n nfin={fins} adej={fins*9.18e-16} asej={fins*9.18e-16} pdej={2*(fins*27n+34n)} psej={2*(fins*27n+34n)}
 Ns_n q ck sn vss nmos_lvt l=20n nfin={fins} adej={fins*9.18e-16} asej={fins*9.18e-16} pdej={2*(fins*27n+34n)} psej={2*(fins*27n+34n)}

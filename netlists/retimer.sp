@@ -6,20 +6,20 @@
 * antiphase as cml2cmos makes it. The 3-fin rvt inputs are the load that the lane's dummies copy
 * on cke and ckeb. lvt and a taper of about 3 keep the delay near 40 ps at ss, because ck8 must
 * rise before the odd rank-1 flops switch, 0.5 UI after ckd.
-* The last stages drive 27 flops (about 6 clock fins each on ck8 and on ck8b), the divider and
+* The last stages drive 27 flops (about 11 clock fins each on ck8 and on ck8b), the divider and
 * 30 um.
 Nbb1_n bb1 ckdb vss vss nmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 Nbb1_p bb1 ckdb vdd vdd pmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
-Nbb2_n bb2 bb1 vss vss nmos_lvt l=20n nfin=4 nf=3 adej=7.344e-15 asej=7.344e-15 pdej=5.68e-07 psej=5.68e-07
-Nbb2_p bb2 bb1 vdd vdd pmos_lvt l=20n nfin=4 nf=3 adej=7.344e-15 asej=7.344e-15 pdej=5.68e-07 psej=5.68e-07
-Nbb3_n ck8 bb2 vss vss nmos_lvt l=20n nfin=4 nf=8 adej=1.469e-14 asej=1.836e-14 pdej=1.136e-06 psej=1.42e-06
-Nbb3_p ck8 bb2 vdd vdd pmos_lvt l=20n nfin=4 nf=8 adej=1.469e-14 asej=1.836e-14 pdej=1.136e-06 psej=1.42e-06
+Nbb2_n bb2 bb1 vss vss nmos_lvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
+Nbb2_p bb2 bb1 vdd vdd pmos_lvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
+Nbb3_n ck8 bb2 vss vss nmos_lvt l=20n nfin=4 nf=12 adej=2.203e-14 asej=2.57e-14 pdej=1.704e-06 psej=1.988e-06
+Nbb3_p ck8 bb2 vdd vdd pmos_lvt l=20n nfin=4 nf=12 adej=2.203e-14 asej=2.57e-14 pdej=1.704e-06 psej=1.988e-06
 Nbd1_n bd1 ckd vss vss nmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 Nbd1_p bd1 ckd vdd vdd pmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
-Nbd2_n bd2 bd1 vss vss nmos_lvt l=20n nfin=4 nf=3 adej=7.344e-15 asej=7.344e-15 pdej=5.68e-07 psej=5.68e-07
-Nbd2_p bd2 bd1 vdd vdd pmos_lvt l=20n nfin=4 nf=3 adej=7.344e-15 asej=7.344e-15 pdej=5.68e-07 psej=5.68e-07
-Nbd3_n ck8b bd2 vss vss nmos_lvt l=20n nfin=4 nf=8 adej=1.469e-14 asej=1.836e-14 pdej=1.136e-06 psej=1.42e-06
-Nbd3_p ck8b bd2 vdd vdd pmos_lvt l=20n nfin=4 nf=8 adej=1.469e-14 asej=1.836e-14 pdej=1.136e-06 psej=1.42e-06
+Nbd2_n bd2 bd1 vss vss nmos_lvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
+Nbd2_p bd2 bd1 vdd vdd pmos_lvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
+Nbd3_n ck8b bd2 vss vss nmos_lvt l=20n nfin=4 nf=12 adej=2.203e-14 asej=2.57e-14 pdej=1.704e-06 psej=1.988e-06
+Nbd3_p ck8b bd2 vdd vdd pmos_lvt l=20n nfin=4 nf=12 adej=2.203e-14 asej=2.57e-14 pdej=1.704e-06 psej=1.988e-06
 
 * EVEN DATA AND ERROR, TWO RANKS ON CK8
 * Their rank-1 flops switch 1.5 UI after ckd, so ck8 meets d_even and r_even near the middle of
