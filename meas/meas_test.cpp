@@ -652,6 +652,49 @@ void test_slack()
     check_throws("slack no whole cycle", [&] { dfe_slack(wave, slack_slice(0), 0.35, {10e-12, 10e-12}, 950e-12); });
 }
 
+// Capture edges every 100 ps from 75 ps. d1 has its worst on both sides in the middle, d2 its
+// worst before the edge first and after it last, d3 the other way round.
+Wave capture_wave()
+{
+    std::vector<double> ps, t;
+    for (int i = 0; i <= 1000; ++i) {
+        ps.push_back(i);
+        t.push_back(i * 1e-12);
+    }
+    return Wave({"time", "ck", "d1", "d2", "d3", "flat"},
+                {t, ramps(ps, 0, clock_moves(75, 975)), ramps(ps, 0, {140, 255, 440, 458, 548, 690, 752}), ramps(ps, 0, {170, 262, 341, 450, 880}),
+                 ramps(ps, 0, {180, 330, 460, 550, 770}), ramps(ps, 0, {})});
+}
+
+void test_capture()
+{
+    const Wave wave = capture_wave();
+
+    const CaptureWindow middle = capture_window(wave, "ck", "d1", 0.35, 50e-12);
+    check_near("capture worst before the edge in the middle", middle.before_s * 1e12, 17.0, 1e-6);
+    check_near("capture worst after the edge in the middle", middle.after_s * 1e12, 15.0, 1e-6);
+    check("capture edges and changes counted", middle.edges == 8 && middle.changes_before == 5 && middle.changes_after == 4,
+          std::to_string(middle.edges) + " " + std::to_string(middle.changes_before) + " " + std::to_string(middle.changes_after));
+
+    const CaptureWindow early = capture_window(wave, "ck", "d2", 0.35, 50e-12);
+    check_near("capture worst before the edge first", early.before_s * 1e12, 5.0, 1e-6);
+    check_near("capture worst after the edge last", early.after_s * 1e12, 5.0, 1e-6);
+
+    const CaptureWindow late = capture_window(wave, "ck", "d3", 0.35, 50e-12);
+    check_near("capture worst before the edge last", late.before_s * 1e12, 5.0, 1e-6);
+    check_near("capture crossing after its edge counts after it", late.after_s * 1e12, 5.0, 1e-6);
+
+    // From 150 ps the 175 ps edge drops out, and with it d2's 5 ps before it.
+    const CaptureWindow later = capture_window(wave, "ck", "d2", 0.35, 150e-12);
+    check_near("capture start time drops the first edge", later.before_s * 1e12, 13.0, 1e-6);
+    check("capture start time edges", later.edges == 7, std::to_string(later.edges));
+
+    check_throws("capture data that never changes", [&] { capture_window(wave, "ck", "flat", 0.35, 50e-12); });
+    check_throws("capture unknown column", [&] { capture_window(wave, "ck", "d9", 0.35, 50e-12); });
+    check_throws("capture start outside the wave", [&] { capture_window(wave, "ck", "d1", 0.35, 2e-9); });
+    check_throws("capture no whole cycle", [&] { capture_window(wave, "ck", "d1", 0.35, 950e-12); });
+}
+
 void write_slack_wave(const std::string& path)
 {
     const Wave wave = slack_wave({slack_first(), slack_second()});
@@ -1293,6 +1336,28 @@ void test_meas_slack()
 }
 
 
+void test_meas_capture()
+{
+    const std::string tool = bin_dir + "/meas_capture";
+    const std::string wave = scratch_dir + "/capture.txt";
+    write_wave_file(wave, capture_wave());
+    const std::string lists = " --label one,two,three --capture ck,ck,ck --data d1,d2,d3";
+
+    const ToolRun run = run_tool(tool + " --wave " + wave + " --vth 0.35 --from-ps 50" + lists + " --setup-ps 10,2,3");
+    check("meas_capture runs", run.status == 0 && run.clean);
+    check_near("meas_capture setup slack takes its own setup", value_of(run, "one_setup_slack_ps"), 7.0, 0.005);
+    check_near("meas_capture window before", value_of(run, "two_before_ps"), 5.0, 0.005);
+    check_near("meas_capture window after", value_of(run, "three_after_ps"), 5.0, 0.005);
+    check_near("meas_capture edges", value_of(run, "one_edges"), 8, 0);
+    check_near("meas_capture worst setup slack over the captures", value_of(run, "worst_setup_slack_ps"), 2.0, 0.005);
+
+    check_fails("meas_capture missing wave", tool + " --wave " + scratch_dir + "/absent.txt --vth 0.35 --from-ps 50" + lists + " --setup-ps 10,2,3");
+    check_fails("meas_capture garbled wave", tool + " --wave " + cases_dir + "/meas_wave_garbled.txt --vth 0.35 --from-ps 50" + lists + " --setup-ps 10,2,3");
+    check_fails("meas_capture short setup list", tool + " --wave " + wave + " --vth 0.35 --from-ps 50" + lists + " --setup-ps 10,2");
+    check_fails("meas_capture unit in a setup", tool + " --wave " + wave + " --vth 0.35 --from-ps 50" + lists + " --setup-ps 10ps,2,3");
+    check_fails("meas_capture data that never changes", tool + " --wave " + wave + " --vth 0.35 --from-ps 50 --label f --capture ck --data flat --setup-ps 1");
+}
+
 void test_meas_pi()
 {
     const std::string tool = bin_dir + "/meas_pi";
@@ -1847,8 +1912,8 @@ int main(int argc, char** argv)
 
     const std::vector<std::pair<const char*, void (*)()>> groups{
         {"prbs", test_prbs}, {"wave", test_wave},       {"bits", test_bits},         {"eye", test_eye},
-        {"votes", test_votes}, {"samples", test_samples}, {"energy", test_energy}, {"slack", test_slack}, {"tx_pwl", test_tx_pwl},
-        {"meas_lane", test_meas_lane}, {"meas_slack", test_meas_slack}, {"pi_steps", test_pi_steps}, {"pi_glitches", test_pi_glitches}, {"meas_pi", test_meas_pi},
+        {"votes", test_votes}, {"samples", test_samples}, {"energy", test_energy}, {"slack", test_slack}, {"capture", test_capture}, {"tx_pwl", test_tx_pwl},
+        {"meas_lane", test_meas_lane}, {"meas_slack", test_meas_slack}, {"meas_capture", test_meas_capture}, {"pi_steps", test_pi_steps}, {"pi_glitches", test_pi_glitches}, {"meas_pi", test_meas_pi},
         {"offset", test_offset}, {"meas_offset", test_meas_offset},
         {"scurve", test_scurve}, {"meas_scurve", test_meas_scurve}, {"lock", test_lock}, {"meas_lock", test_meas_lock}};
     for (const auto& group : groups) {

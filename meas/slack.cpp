@@ -108,4 +108,38 @@ SliceSlack dfe_slack(const Wave& wave, const DfeSlice& slice, double threshold, 
     return result;
 }
 
+CaptureWindow capture_window(const Wave& wave, const std::string& clock, const std::string& data, double threshold, double t_from)
+{
+    if (!std::isfinite(threshold) || !std::isfinite(t_from))
+        throw std::invalid_argument("capture window needs a finite threshold and start time");
+    if (t_from < wave.start() || t_from >= wave.end())
+        throw std::invalid_argument("capture window start time lies outside the wave");
+
+    const std::vector<double> edges = wave.rising(clock, threshold);
+    const std::vector<double> moves = crossings(wave, data, threshold);
+    CaptureWindow result{std::numeric_limits<double>::infinity(), std::numeric_limits<double>::infinity(), 0, 0, 0};
+    for (std::size_t k = 1; k + 1 < edges.size(); ++k) {
+        if (edges[k - 1] < t_from)
+            continue;
+        ++result.edges;
+
+        const double before = latest_before(moves, edges[k]);
+        if (before != none && before >= edges[k - 1]) {
+            result.before_s = std::min(result.before_s, edges[k] - before);
+            ++result.changes_before;
+        }
+
+        const auto after = std::lower_bound(moves.begin(), moves.end(), edges[k]);
+        if (after != moves.end() && *after < edges[k + 1]) {
+            result.after_s = std::min(result.after_s, *after - edges[k]);
+            ++result.changes_after;
+        }
+    }
+    if (result.edges == 0)
+        throw std::runtime_error("no whole cycle of " + clock + " after the start time");
+    if (result.changes_before == 0 || result.changes_after == 0)
+        throw std::runtime_error(data + " never changes between edges of " + clock + ", so its capture is not covered");
+    return result;
+}
+
 }  // namespace gopar::meas

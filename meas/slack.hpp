@@ -44,4 +44,16 @@ struct Setup {
 // t_from and that are followed by another edge in the wave.
 SliceSlack dfe_slack(const Wave& wave, const DfeSlice& slice, double threshold, Setup setup, double t_from);
 
+// Time that one data net leaves a flop on each side of its rising capture edges,
+// over the same edges as dfe_slack. A crossing at the edge itself counts after it.
+struct CaptureWindow {
+    double before_s;            // smallest edge - last data crossing in the cycle before the edge
+    double after_s;             // smallest first data crossing in the cycle after the edge - edge
+    std::size_t edges;          // edges counted
+    std::size_t changes_before; // edges with a data crossing in the cycle before them
+    std::size_t changes_after;  // edges with a data crossing in the cycle after them
+};
+
+CaptureWindow capture_window(const Wave& wave, const std::string& clock, const std::string& data, double threshold, double t_from);
+
 }  // namespace gopar::meas
