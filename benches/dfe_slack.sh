@@ -1,7 +1,12 @@
 #!/usr/bin/env bash
 set -euo pipefail
 shopt -s inherit_errexit
-corner=${1:?usage: benches/dfe_slack.sh tt|ss|ff}
+corner=${1:?usage: benches/dfe_slack.sh tt|ss|ff [--lane LANE_RUN_FOLDER]}
+lane=
+if [[ ${2:-} == --lane ]]; then
+  lane=$(cd "${3:?--lane needs the folder of a finished lane bench run}" && pwd)
+  [[ -f $lane/lane.sp ]] || { echo "dfe_slack: no lane.sp in $lane" >&2; exit 1; }
+fi
 root=$(cd "$(dirname "$0")/.." && pwd)
 export ROOT=$root
 source "$root/scripts/corner.sh"
@@ -29,20 +34,25 @@ taken() {
 
 make -s --no-print-directory -C "$root/meas" tools >&2
 
-# DFF SETUP TIME
+# SETUP TIMES
 # Both data directions are searched together, one flop each, behind a dfe_mux as in the slice.
 # The first clock edge loads the old value and the second one is searched. The clock carries
-# the load of ckeb (two flops and an edge slicer).
+# the load of ckeb (two flops and an edge slicer). The retimer and demux flop (dff_rt) takes
+# its ckb from a second driver on the inverted source.
 setup_dir=$dir/setup
 mkdir -p "$setup_dir"
 setup_corner "$corner" "$setup_dir"
 write_spiceinit "$setup_dir"
 end_ps=340
 
-# setup_deck NAME RISE_PS FALL_PS: data source edges centred at the given times
+# setup_deck FLOP NAME RISE_PS FALL_PS: data source edges centred at the given times
 setup_deck() {
+  local flop=$1
+  shift
+  local pins=clk
+  [[ $flop == dff_rt ]] && pins="clk clkb"
   {
-    echo "dff setup search, $1"
+    echo "$flop setup search, $1"
     deck_prologue
     cat <<'DECK'
 .param vcm={vdd-0.175*rfac}
@@ -57,6 +67,8 @@ Xdrv ck_src clk vdd 0 clock_driver
 Xedge cm cm cm cm clk edge_q edge_qb vdd 0 slicer
 Cw_edge_q edge_q 0 {0.15f*cfac*wl}
 Cw_edge_qb edge_qb 0 {0.15f*cfac*wl}
+Vckb ckb_src 0 PULSE({vdd} 0 90p 20p 20p 42.5p 125p)
+Xdrvb ckb_src clkb vdd 0 clock_driver
 DECK
     sed -n '/^\.subckt clock_driver /,/^\.ends clock_driver/p' "$root/benches/dfe_slack.sp"
     cat <<DECK
@@ -83,8 +95,12 @@ Cw_d_rise d_rise 0 {2f*cfac*wl}
 Cw_d_fall d_fall 0 {2f*cfac*wl}
 
 * FLOPS AND RETIMER INPUTS
-Xff_rise d_rise clk q_rise vdd 0 dff
-Xff_fall d_fall clk q_fall vdd 0 dff
+DECK
+    cat <<DECK
+Xff_rise d_rise $pins q_rise vdd 0 $flop
+Xff_fall d_fall $pins q_fall vdd 0 $flop
+DECK
+    cat <<'DECK'
 Cw_q_rise q_rise 0 {2f*cfac*wl}
 Cw_q_fall q_fall 0 {2f*cfac*wl}
 Xret_rise q_rise 0 ret_rise vdd 0 dff
@@ -116,53 +132,62 @@ echo "end_ps = \$&end_ps"
 .endc
 .end
 DECK
-  } > "$setup_dir/$1.sp"
-  run_ngspice "$setup_dir/$1.sp" "$setup_dir/$1.log"
-  awk -v end="$end_ps" '$1 == "end_ps" && $3 + 0 >= end - 0.01 { reached = 1 } END { exit !reached }' "$setup_dir/$1.log" ||
-    fail "$1 stopped short (see $setup_dir/$1.log)"
+  } > "$setup_dir/$flop-$1.sp"
+  run_ngspice "$setup_dir/$flop-$1.sp" "$setup_dir/$flop-$1.log"
+  local log=$setup_dir/$flop-$1.log
+  awk -v end="$end_ps" '$1 == "end_ps" && $3 + 0 >= end - 0.01 { reached = 1 } END { exit !reached }' "$log" ||
+    fail "$flop $1 stopped short (see $log)"
   local rise_old fall_old
-  rise_old=$(value rise_old "$setup_dir/$1.log")
-  fall_old=$(value fall_old "$setup_dir/$1.log")
+  rise_old=$(value rise_old "$log")
+  fall_old=$(value fall_old "$log")
   awk -v r="$rise_old" -v f="$fall_old" -v vdd="$SIGNOFF_VDD" 'BEGIN { exit !(r < vdd / 2 && f > vdd / 2) }' ||
-    fail "$1: the first clock edge did not load the old value"
+    fail "$flop $1: the first clock edge did not load the old value"
 }
 
-# The clock reaches the flops near 250 ps. Data centred at 150 ps must be taken and data at
-# 270 ps must not, then eight halvings of each window leave 0.5 ps.
-rise_low=150 rise_high=270 fall_low=150 fall_high=270
-setup_deck bound_early $rise_low $fall_low
-rise=$(taken rise "$setup_dir/bound_early.log")
-fall=$(taken fall "$setup_dir/bound_early.log")
-[[ $rise == 1 && $fall == 1 ]] || fail "early data is not taken (see $setup_dir/bound_early.log)"
-rise_setup=$(value rise_setup_ps "$setup_dir/bound_early.log")
-fall_setup=$(value fall_setup_ps "$setup_dir/bound_early.log")
-setup_deck bound_late $rise_high $fall_high
-rise=$(taken rise "$setup_dir/bound_late.log")
-fall=$(taken fall "$setup_dir/bound_late.log")
-[[ $rise == 0 && $fall == 0 ]] || fail "late data is still taken (see $setup_dir/bound_late.log)"
-
-for step in $(seq 1 8); do
-  rise_mid=$(awk -v a="$rise_low" -v b="$rise_high" 'BEGIN { printf "%.4f", (a + b) / 2 }')
-  fall_mid=$(awk -v a="$fall_low" -v b="$fall_high" 'BEGIN { printf "%.4f", (a + b) / 2 }')
-  setup_deck step$step "$rise_mid" "$fall_mid"
-  log=$setup_dir/step$step.log
+# setup_search FLOP: sets rise_setup and fall_setup. The clock reaches the flops near 250 ps.
+# Data centred at 150 ps must be taken and data at 270 ps must not, then eight halvings of each
+# window leave 0.5 ps.
+setup_search() {
+  local flop=$1 rise fall step log rise_mid fall_mid
+  local rise_low=150 rise_high=270 fall_low=150 fall_high=270
+  setup_deck "$flop" bound_early $rise_low $fall_low
+  log=$setup_dir/$flop-bound_early.log
   rise=$(taken rise "$log")
   fall=$(taken fall "$log")
-  if [[ $rise == 1 ]]; then
-    rise_low=$rise_mid
-    rise_setup=$(value rise_setup_ps "$log")
-  else
-    rise_high=$rise_mid
-  fi
-  if [[ $fall == 1 ]]; then
-    fall_low=$fall_mid
-    fall_setup=$(value fall_setup_ps "$log")
-  else
-    fall_high=$fall_mid
-  fi
-done
-rise_setup=$(awk -v t="$rise_setup" 'BEGIN { printf "%.2f", t }')
-fall_setup=$(awk -v t="$fall_setup" 'BEGIN { printf "%.2f", t }')
+  [[ $rise == 1 && $fall == 1 ]] || fail "early data is not taken by $flop (see $log)"
+  rise_setup=$(value rise_setup_ps "$log")
+  fall_setup=$(value fall_setup_ps "$log")
+  setup_deck "$flop" bound_late $rise_high $fall_high
+  log=$setup_dir/$flop-bound_late.log
+  rise=$(taken rise "$log")
+  fall=$(taken fall "$log")
+  [[ $rise == 0 && $fall == 0 ]] || fail "late data is still taken by $flop (see $log)"
+
+  for step in $(seq 1 8); do
+    rise_mid=$(awk -v a="$rise_low" -v b="$rise_high" 'BEGIN { printf "%.4f", (a + b) / 2 }')
+    fall_mid=$(awk -v a="$fall_low" -v b="$fall_high" 'BEGIN { printf "%.4f", (a + b) / 2 }')
+    setup_deck "$flop" step$step "$rise_mid" "$fall_mid"
+    log=$setup_dir/$flop-step$step.log
+    rise=$(taken rise "$log")
+    fall=$(taken fall "$log")
+    if [[ $rise == 1 ]]; then
+      rise_low=$rise_mid
+      rise_setup=$(value rise_setup_ps "$log")
+    else
+      rise_high=$rise_mid
+    fi
+    if [[ $fall == 1 ]]; then
+      fall_low=$fall_mid
+      fall_setup=$(value fall_setup_ps "$log")
+    else
+      fall_high=$fall_mid
+    fi
+  done
+  rise_setup=$(awk -v t="$rise_setup" 'BEGIN { printf "%.2f", t }')
+  fall_setup=$(awk -v t="$fall_setup" 'BEGIN { printf "%.2f", t }')
+}
+
+setup_search dff
 
 # BOTH SLICES
 # ngrun supplies the corner's models and cells, and the deck reaches the slice through $ROOT.
@@ -186,3 +211,68 @@ cat "$dir/slack.txt"
 # The slack takes each data direction's own setup time; the larger one is the flop's figure.
 awk -v r="$rise_setup" -v f="$fall_setup" 'BEGIN { printf "dff_setup_ps = %.2f\n", (r > f ? r : f) }'
 printf 'dff_setup_rise_ps = %s\ndff_setup_fall_ps = %s\n' "$rise_setup" "$fall_setup"
+
+# LANE CAPTURES
+# With --lane, the deck of a finished lane bench run (its codes, cells and wire loads) runs again
+# with the clock and data net of every capture in the slice, retimer and demux saved, and each
+# capture gets its window and setup slack. Rank-1 flops take the dff setup above and every other
+# capture the dff_rt setup, which also stands for the retimer's even edge latch (the same stage as
+# the flop's master).
+[[ -n $lane ]] || exit 0
+dff_setup=$(awk -v r="$rise_setup" -v f="$fall_setup" 'BEGIN { print (r > f ? r : f) }')
+setup_search dff_rt
+rt_setup=$(awk -v r="$rise_setup" -v f="$fall_setup" 'BEGIN { print (r > f ? r : f) }')
+printf 'dff_rt_setup_ps = %s\ndff_rt_setup_rise_ps = %s\ndff_rt_setup_fall_ps = %s\n' "$rt_setup" "$rise_setup" "$fall_setup"
+
+labels=() clocks=() nets=() setups=()
+capture() { labels+=("$1"); clocks+=("v(xlane.$2)"); nets+=("v($3)"); setups+=("$4"); }
+for side in even odd; do
+  if [[ $side == even ]]; then late=ckeb own=ckd; else late=cke own=ckdb; fi
+  capture "${side}_data" $late "xlane.xfront.x$side.m" "$dff_setup"
+  capture "${side}_err" $late "xlane.xfront.x$side.q_err" "$dff_setup"
+  capture "${side}_edge" $own "xlane.xfront.x$side.q_edge" "$dff_setup"
+done
+capture retimer_d_even2 ck8 xlane.d_even "$rt_setup"
+capture retimer_r_even2 ck8 xlane.r_even "$rt_setup"
+capture retimer_e_even_latch ck8b xlane.e_even "$rt_setup"
+capture retimer_d_even3 ck8 xlane.xretimer.d_even2 "$rt_setup"
+capture retimer_r_even3 ck8 xlane.xretimer.r_even2 "$rt_setup"
+capture retimer_e_even3 ck8 xlane.xretimer.e_even2 "$rt_setup"
+for group in d r e; do capture "retimer_${group}_odd" ck8 "xlane.${group}_odd" "$rt_setup"; done
+for group in d r e; do
+  for side in even odd; do
+    capture "demux_${group}_${side}_1" ck8 "xlane.rt_${group}_$side" "$rt_setup"
+    capture "demux_${group}_${side}_2" ck8 "xlane.xdemux.${group}_${side}_1" "$rt_setup"
+    capture "demux_${group}_${side}_3" ck8 "xlane.xdemux.${group}_${side}_2" "$rt_setup"
+  done
+done
+# output i of each group takes stage 3, 2 or 1 or the retimer output, even and odd alternating
+for name in data edge err; do
+  case $name in data) group=d ;; edge) group=e ;; err) group=r ;; esac
+  for i in 0 1 2 3 4 5 6 7; do
+    side=$([[ $(( i % 2 )) == 0 ]] && echo even || echo odd)
+    stage=$(( 3 - i / 2 ))
+    if (( stage == 0 )); then source=xlane.rt_${group}_$side; else source=xlane.xdemux.${group}_${side}_$stage; fi
+    capture "demux_$name$i" xdemux.ck2 "$source" "$rt_setup"
+  done
+done
+
+saved=$(printf '%s\n' "${clocks[@]}" "${nets[@]}" | sort -u | tr '\n' ' ')
+lane_dir=$dir/lane
+mkdir -p "$lane_dir"
+write_spiceinit "$lane_dir"
+awk -v saved="$saved" '
+  /^save / { if (!done++) print "save time " saved; next }
+  /^wrdata / { print "wrdata captures.txt " saved; next }
+  { print }' "$lane/lane.sp" > "$lane_dir/lane.sp"
+run_ngspice "$lane_dir/lane.sp" "$lane_dir/lane.log" || fail "the lane deck failed (see $lane_dir/lane.log)"
+end_ps=$(awk '$1 == "lane_end_ps" && $2 == "=" { print $3 }' "$lane_dir/lane.log")
+tend_ps=$(awk '$1 == ".tran" { sub(/p$/, "", $3); print $3 }' "$lane_dir/lane.sp")
+awk -v e="${end_ps:-0}" -v t="${tend_ps:-1}" 'BEGIN { exit !(e >= t - 1) }' || fail "the lane deck stopped short (see $lane_dir/lane.log)"
+
+# Captures count from 4 ns, after the lane's start from rest.
+join() { local IFS=,; echo "$*"; }
+"$root/build/bin/meas_capture" --wave "$lane_dir/captures.txt" --vth "$vth" --from-ps 4000 --label "$(join "${labels[@]}")" \
+  --capture "$(join "${clocks[@]}")" --data "$(join "${nets[@]}")" --setup-ps "$(join "${setups[@]}")" > "$dir/captures.txt" ||
+  fail "meas_capture failed"
+cat "$dir/captures.txt"
