@@ -607,6 +607,14 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   stopped at "unknown subckt" at every corner in `.ci/run`; as a cell file of its own it needed its
   own copy of the PI's core and cells. `held_front` now writes `pi_held`, four lines over the
   core and cells of `cells/pi.sp`, into the front end that it makes for each deck.
+- **cml2cmos was too weak for its clock loads with doubled wire loads at ss.** Each output carries
+  three slicer clocks, two flops, a 3-fin inverter and 40 µm of wire. In the ss lane at wl 2 the
+  clocks swung only from 0.02 to 0.61 V, with 25.4 ps from 20 to 80 %, and the rank-1 mux outputs
+  settled only 10.1 ps (even, on ckeb) and 10.6 ps (odd, on cke) before their capture edges, so
+  three rank-1 flops were left creeping between the rails. The drivers now have 36 fins (24
+  before) behind a 9-fin second stage (6 before), with the cross-coupled pair at 6 fins (4 before).
+  On the same deck and codes the clocks swing from 0.007 to 0.651 V with 20.2 ps from 20 to 80 %,
+  and the two windows grow to 11.5 and 11.8 ps (Wire loads has the runs).
 
 ## Flip-flops, mux, divider, retimer and demux
 
@@ -696,6 +704,20 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   order errors in 192 bits at tt and ss, as before. At wl 2 that bench counts 95 order errors with
   the old retimer and 114 with the new one, because it reads each output 4 UI after q2 rises and
   55 of its 192 outputs are still between rails then. It was never set up for doubled loads.
+- **dff_rt could not finish an edge within one ck8 high phase at ss with doubled wire loads.** Its
+  slave drives q only while ck is high. With 4 fins, a shift stage output rose only to 0.38 V in
+  the 55 ps that ck8 was high and floated there until the next high phase, and the next stages and
+  output flops took such levels. 92 of the 432 output reads at `clk2g` lay between 10 and 90 % of
+  vdd in that lane (wl 2 deck at ss, every capture net saved, transistors). Every dff_rt now has an
+  8-fin slave and a 3-fin master, which turns the slave's larger gates in the half period it is
+  open. The ck8 and ck8b buffers grew from 12 and 32 fins to 16 and 48 in their last two stages,
+  so that ck8 still rises about 42 ps after ckd at ss, ahead of d_odd.
+- **ck2b lagged ck2 by 61 ps.** ck2b came from q2b, which the divider makes from q2 through a small
+  inverter, so q2b changed 52 to 55 ps after q2 at ss with wl 2. ck2 rose 122 to 124 ps after ck8,
+  just before the next ck8 edge, and the shift stages changed about 30 ps after it while the
+  output masters were still open through their nmos. ck2b is now bc1 through a stage of its own,
+  and with lvt buffers of 24 fins it falls 14.6 to 16.1 ps after ck2 rises, both with about 20 ps
+  from 20 to 80 % (ck2 took 31.9 ps before).
 
 ## Lane bench
 
@@ -1127,3 +1149,38 @@ wl 2 is therefore not met, and `bench.wireload` stays in `signoff/pending`.
   3-fin master gate in the dff as well left 2. Neither change was taken, since neither clears the
   half. The fixes open are stronger demux output flops or a ck2 placed away from the ck8 edges,
   and more drive from cml2cmos or a faster rank-1 loop at ss with doubled loads.
+- **The 9 errors at ss with wl 2 came from drive too weak for the doubled loads, in three places.**
+  We reran that half's lane deck (codes 77, 109, 4, 25, 25, boost 3) with the four slice clocks,
+  every slicer, mux and rank-1 output, ck8, ck8b, ck2, ck2b, the divider outputs, every retimer
+  and demux stage and each output flop's master node saved (transistors). It made the same 9
+  errors in 136 bits. For every flop we compared the data just before each capture edge with q
+  after it and measured the data's window on both sides of the edge.
+  - The slicers were not at fault. The error and edge captures matched at every edge, with at
+    least 24.1 ps from their last data crossing to the edge.
+  - The rank-1 data captures had at worst 10.1 ps (even, on ckeb) and 10.6 ps (odd, on cke), and
+    three of them (5.13, 8.26 and 8.94 ns) left q creeping, as found before. In the one at
+    8.94 ns the select fell 27 ps before the mux output rose. The clocks' 0.02 to 0.61 V swing and 25.4 ps from 20
+    to 80 % lengthen both the flop's clock to q and its setup (Phase interpolator and clock
+    buffers).
+  - The retimer and demux stages left q between the rails (Flip-flops, mux, divider, retimer and
+    demux), and 39 stage-to-stage captures in the shift registers disagreed with their data.
+  - ck2b fell 61 ps after ck2, so the output flops took part of the bit that followed.
+
+  Two fixes were then run on copies of the same deck with the same codes.
+
+  | change | errors in 136 bits | rank-1 windows, even and odd | output reads between 10 and 90 % |
+  |---|---|---|---|
+  | none | 9 | 10.1, 10.6 ps | 92 of 432 |
+  | dff_rt, ck8 and ck2 buffers, ck2b from bc1 | 4 | 10.0, 10.5 ps | 0 of 432 |
+  | the same and cml2cmos with 36-fin drivers | 0 | 11.5, 11.8 ps | 0 of 408 |
+
+  The second row leaves the rank-1 loop as it was, and its 4 errors are that loop's. The third is
+  the design now. Its edge and error samples disagreed with the CTLE output 17 times, because the
+  faster clocks moved the sampling instants away from the tables of the old cml2cmos that chose
+  the codes. The full runs below make their own tables and show no such disagreement.
+- **The DFE slack bench did not run its slices at wl 2.** Its deck set `wl` to 1 itself, so
+  `WL=2 benches/dfe_slack.sh ss` doubled only the setup search's loads, and its rvt clock driver
+  gave 0.03 to 0.60 V and 28.5 ps from 20 to 80 % at ss with wl 2. The deck now takes `wl` from the
+  bench, and its clock driver is the last two stages of cml2cmos. With both, `WL=2
+  benches/dfe_slack.sh ss` gives +1.76 ps on the slicer path and +1.58 ps on the loop against a
+  dff setup of 11.89 ps, and at wl 1 +18.41 and +16.10 ps against 9.35 ps (transistors).
