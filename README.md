@@ -66,8 +66,8 @@ codes blind from cold at 0 ppm and the transistor lane then ran at them. A lane 
 | PI steps backwards over 128 codes | 0 | 0 | 0 | 0 | pi bench |
 | PI largest step | 1.45 ps | 2.03 ps | 1.57 ps | ≤ 3 at ss | pi bench |
 | PI edge glitch across a quadrant boundary while running | 0.35 ps | 1.64 ps | 0.37 ps | ≤ 1.95 (2 codes) | pi bench |
-| DFE loop slack, flop to mux to flop | +29.6 ps | +14.6 ps | | ≥ 0 | `make slack` |
-| DFE slicer-path slack | +39.0 ps | +13.6 ps | | ≥ 0 | `make slack` |
+| DFE loop slack, flop to mux to flop | +29.8 ps | +16.1 ps | | ≥ 0 | `make slack` |
+| DFE slicer-path slack | +40.2 ps | +18.4 ps | | ≥ 0 | `make slack` |
 | retimer and demux power | 503 µW | 453 µW | 564 µW | | `benches/retimer_demux.sp` |
 | CTLE peaking at 8 GHz, boost 0 to 3, normal gain | −0.2, 2.3, 4.7, 7.7 dB | −0.1, 2.5, 4.6, 7.0 dB | −0.3, 1.7, 4.1, 7.2 dB | | `benches/ctle_ac.sp` |
 | CTLE peaking at 8 GHz, boost 0 to 3, lower gain | 0.1, 2.7, 5.2, 8.2 dB | 0.2, 2.9, 5.1, 7.6 dB | 0.1, 2.1, 4.5, 7.7 dB | | `benches/ctle_ac.sp` |
@@ -87,8 +87,9 @@ and 0.427 mV rms at tt, ss and ff) and 0.01 UI rms of random jitter, with the ru
 and the aggressors' crosstalk, and each run checks its decisions over 147,200 bits only.
 
 The slack bench finds no operating point at ff (see the crossed corners in
-`doc/design-notes.md`). Its ss slicer-path slack is from `make slack CORNER=ss` after the slicer's
-precharge was strengthened, and the other slack figures are from runs before it. The slicer
+`doc/design-notes.md`). Its figures are from `make slack` at tt and ss on clocks like those of
+the 36-fin cml2cmos (setup 7.08 and 9.35 ps). With doubled wire loads at ss it leaves +1.76 ps
+on the slicer path and +1.58 ps on the loop. The slicer
 resolve time comes from the slicer bench at ss alone, in the same run of `.ci/run`. The S-curve figures come from `make scurve` runs outside CI, which
 `doc/design-notes.md` names.
 
@@ -128,20 +129,43 @@ the transistor lane at them and takes the timing margin from its own acquisition
 prints the figures of both halves and their moves as `name = value` lines, and fails when either
 half fails.
 
-| figure | tt, wl 1 | tt, wl 2 | move | ss, wl 1 | ss, wl 2 | move |
-|---|---|---|---|---|---|---|
-| inner eye at the CTLE output | 107.4 mVppd | 106.2 mVppd | −1.2 mV | 112.0 mVppd | 117.7 mVppd | +5.7 mV |
-| timing margin at 1e-12, worse of ±15 mV thresholds (model) | 0.382 UI | 0.365 UI | −0.017 UI | 0.441 UI | 0.414 UI | −0.027 UI |
-| lane errors | 0 in 144 bits | 0 in 144 bits | | 0 in 136 bits | 9 in 136 bits | |
-| codes found (data PI, h1, error A, error B; model) | 110, 2, 28, 28 | 103, 2, 28, 28 | | 88, 3, 25, 25 | 77, 4, 25, 25 | |
+| corner | inner eye at the CTLE output, wl 1 → wl 2 | timing margin at 1e-12, worse of ±15 mV (model) | lane errors, wl 1 and wl 2 | codes found (data PI, h1, error A, error B; model) | energy |
+|---|---|---|---|---|---|
+| tt | 106.4 → 105.5 mVppd (−0.9 mV, −0.85 %) | 0.390 → 0.383 UI (−0.008 UI) | 0 in 144 bits, 0 in 144 bits | 109, 2, 28, 28 and 104, 2, 28, 28 | 0.308 → 0.329 pJ/bit |
+| ss | 111.4 → 110.0 mVppd (−1.4 mV, −1.26 %) | 0.439 → 0.401 UI (−0.038 UI) | 0 in 136 bits, 0 in 136 bits | 90, 3, 25, 25 and 82, 3, 25, 25 | 0.268 → 0.295 pJ/bit |
+| ff | 89.2 → 90.8 mVppd (+1.6 mV, +1.75 %) | 0.369 → 0.345 UI (−0.023 UI) | 0 in 144 bits, 0 in 144 bits | 127, 3, 28, 28 and 121, 3, 28, 28 | 0.349 → 0.375 pJ/bit |
 
-The figures come from one `make wireload CORNER=tt BLOCK_JOBS=3` and one `make wireload
-CORNER=ss BLOCK_JOBS=3`, run one after the other on the tree with the slicer's full precharge and
-the retimer's even captures on ck8. The margin is an estimate that assumes 0.01 UI rms of random
-jitter and each half's own front-end noise (0.48 and 0.47 mV rms at tt, 0.55 and 0.53 mV rms at
-ss). The ss half at wl 2 is not met: its lane reads nine 1s as 0s, at three rank-1 captures that
-take their mux output too late and at demux outputs that do not reach the rail by `clk2g`.
-`doc/design-notes.md` (Wire loads) has the details, and the two faults fixed on the way.
+Each row comes from one `make wireload CORNER=c BLOCK_JOBS=2 MODEL_JOBS=2` on the tree with the
+36-fin cml2cmos drivers, the 8-fin dff_rt slaves and ck2b taken from bc1. The eye, errors and
+energy are the transistor lane's (schematic), and the margin and codes the model's own
+acquisition of 736,000 bits in each half. The margin is an estimate that assumes 0.01 UI rms of
+random jitter and each half's own front-end noise (0.48 and 0.47 mV rms at tt, 0.55 and 0.53 at ss, 0.42 and 0.41 at ff). Each lane compares 136 to 144
+bits, so it proves no low error rate. Before these fixes the ss lane at wl 2 read 9 of 136 bits
+wrong. `doc/design-notes.md` (Wire loads) has the cause, the runs and the faults fixed on the way.
+
+The setup slack of every capture at ss with wl 2 comes from `WL=2 benches/dfe_slack.sh ss --lane
+build/wireload/ss/wl2`, which reruns the ss wl 2 half's lane deck above with every capture net
+saved and measures each capture's window on the lane's own clocks (`meas_capture`, transistors).
+The slack takes the setup times that the same bench searches at ss with wl 2 on its own clocks,
+11.89 ps for the rank-1 dff and 34.37 ps for dff_rt, which also stands for the retimer's
+even edge latch. Before and after are the smallest times from the data's last crossing to a
+capture edge and from the edge to its next crossing, and each row gives its worst capture.
+Nothing is left at the rank-1 data flops. Their worst window, 11.6 ps before ckeb, is 0.3 ps short
+of the rising setup (the falling one is 8.32 ps), and the lane still read every bit there. The odd
+retimer group is taken on ck8 only 1.5 ps before its data moves, so it relies on dff_rt keeping
+its old value for data that moves just after the edge.
+
+| captures | before the edge | after the edge | setup slack | worst |
+|---|---|---|---|---|
+| slice rank 1, data (mux output) on ckeb and cke | 11.6 ps | 95.3 ps | −0.3 ps | even_data |
+| slice rank 1, error slicers on ckeb and cke | 28.4 ps | 75.5 ps | +16.5 ps | odd_err |
+| slice rank 1, edge slicers on ckd and ckdb | 25.1 ps | 71.5 ps | +13.2 ps | even_edge |
+| retimer, even data and error on ck8 | 49.2 ps | 63.9 ps | +14.8 ps | retimer_d_even2 |
+| retimer, even edge latch closing on ck8b | 85.7 ps | 32.4 ps | +51.3 ps | retimer_e_even_latch |
+| retimer, even second rank on ck8 | 71.1 ps | 18.6 ps | +36.7 ps | retimer_e_even3 |
+| retimer, odd group on ck8 | 86.3 ps | 1.5 ps | +51.9 ps | retimer_e_odd |
+| demux shift stages on ck8 (18) | 98.0 ps | 18.6 ps | +63.6 ps | demux_r_even_3 |
+| demux outputs on ck2 (24) | 82.2 ps | 32.9 ps | +47.9 ps | demux_err2 |
 
 ## Lane outputs
 

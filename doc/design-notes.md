@@ -1087,30 +1087,30 @@ timing margin from its own acquisition. Each half gets half of `BLOCK_JOBS` for 
 script fails when either half fails, and `benches/wireload.sh --report FOLDER` prints the figures
 of a finished invocation again.
 
-| figure | tt, wl 1 | tt, wl 2 | move | ss, wl 1 | ss, wl 2 | move |
+| figure | tt, wl 1 | tt, wl 2 | ss, wl 1 | ss, wl 2 | ff, wl 1 | ff, wl 2 |
 |---|---|---|---|---|---|---|
-| lane errors (schematic) | 0 in 144 bits | 0 in 144 bits | | 0 in 136 bits | 9 in 136 bits | |
-| inner eye at the CTLE output (schematic) | 107.4 mVppd | 106.2 mVppd | −1.2 mV (−1.12 %) | 112.0 mVppd | 117.7 mVppd | +5.7 mV (+5.09 %) |
-| eye at the same codes (model) | 108.4 mVppd | 104.9 mVppd | | 130.7 mVppd | 133.0 mVppd | |
-| timing margin at the worse of ±15 mV (model) | 0.382 UI | 0.365 UI | −0.017 UI | 0.441 UI | 0.414 UI | −0.027 UI |
-| early and late sides (model) | 0.191, 0.257 UI | 0.183, 0.251 UI | | 0.231, 0.221 UI | 0.208, 0.207 UI | |
-| margin at the nominal thresholds (model) | 0.516 UI | 0.510 UI | −0.005 UI | 0.526 UI | 0.505 UI | −0.021 UI |
-| dither (model) | 4.375 codes p-p | 3.75 codes p-p | | 4.375 codes p-p | 6.25 codes p-p | |
-| front-end noise from the tables (schematic) | 0.484 mV rms | 0.470 mV rms | | 0.552 mV rms | 0.532 mV rms | |
-| codes found: data, edge, h1, error A, error B, boost (model) | 110, 14, 2, 28, 28, 3 | 103, 7, 2, 28, 28, 3 | | 88, 120, 3, 25, 25, 3 | 77, 109, 4, 25, 25, 3 | |
-| lane's own early / late votes (schematic) | 28 / 44 | 39 / 33 | | 39 / 28 | 39 / 21 | |
-| latency of the best alignment (schematic) | 44 UI | 44 UI | | 42 UI | 38 UI | |
-| energy (schematic) | 0.296 pJ/bit | 0.317 pJ/bit | +7 % | 0.258 pJ/bit | 0.279 pJ/bit | +8 % |
+| lane errors (schematic) | 0 in 144 bits | 0 in 144 bits | 0 in 136 bits | 0 in 136 bits | 0 in 144 bits | 0 in 144 bits |
+| inner eye at the CTLE output (schematic) | 106.4 mVppd | 105.5 mVppd | 111.4 mVppd | 110.0 mVppd | 89.2 mVppd | 90.8 mVppd |
+| eye at the same codes (model) | 107.6 mVppd | 105.1 mVppd | 131.2 mVppd | 126.0 mVppd | 83.5 mVppd | 84.9 mVppd |
+| timing margin at the worse of ±15 mV (model) | 0.390 UI | 0.383 UI | 0.439 UI | 0.401 UI | 0.369 UI | 0.345 UI |
+| early and late sides (model) | 0.195, 0.252 UI | 0.191, 0.251 UI | 0.254, 0.220 UI | 0.227, 0.201 UI | 0.184, 0.251 UI | 0.173, 0.252 UI |
+| margin at the nominal thresholds (model) | 0.524 UI | 0.528 UI | 0.523 UI | 0.488 UI | 0.523 UI | 0.512 UI |
+| dither (model) | 3.5 codes p-p | 3.25 codes p-p | 2.75 codes p-p | 5 codes p-p | 2.5 codes p-p | 2.375 codes p-p |
+| front-end noise from the tables (schematic) | 0.484 mV rms | 0.470 mV rms | 0.552 mV rms | 0.532 mV rms | 0.424 mV rms | 0.414 mV rms |
+| codes found: data, edge, h1, error A, error B, boost (model) | 109, 13, 2, 28, 28, 3 | 104, 8, 2, 28, 28, 3 | 90, 122, 3, 25, 25, 3 | 82, 114, 3, 25, 25, 3 | 127, 31, 3, 28, 28, 3 | 121, 25, 3, 28, 28, 3 |
+| lane's own early / late votes (schematic) | 32 / 40 | 38 / 34 | 36 / 31 | 39 / 29 | 34 / 38 | 27 / 45 |
+| latency of the best alignment (schematic) | 44 UI | 44 UI | 40 UI | 38 UI | 44 UI | 44 UI |
+| energy (schematic) | 0.308 pJ/bit | 0.329 pJ/bit | 0.268 pJ/bit | 0.295 pJ/bit | 0.349 pJ/bit | 0.375 pJ/bit |
 
-The tt columns come from one `make wireload CORNER=tt BLOCK_JOBS=3` and the ss columns from one
-`make wireload CORNER=ss BLOCK_JOBS=3`, run one after the other (13 and 12 minutes) on the tree
-with the slicer's full precharge and the retimer's even captures on ck8, merged with the lane's
-acquisition on LOCKED. The margin is the model's estimate at 1e-12 with 0.01 UI rms of
-random jitter and each half's own front-end noise, from 736,000 bits of acquisition. The
-estimated error rate at the mean phase is below the printed floor of 1e-300 in every half. Each
-lane compares 136 or 144 bits, so it proves no low error rate. Both commands exit 0, since the
-script fails only when a half's bench stops, and it prints the errors of each half. The ss half at
-wl 2 is therefore not met, and `bench.wireload` stays in `signoff/pending`.
+Each corner comes from one `make wireload CORNER=c BLOCK_JOBS=2 MODEL_JOBS=2` on the tree with
+the drive fixes at the end of this section, tt and ff side by side with the PI bench and the
+slack bench's lane run on the same two cores. The margin is the model's estimate at 1e-12 with
+0.01 UI rms of random jitter and each half's own front-end noise, from 736,000 bits of
+acquisition, and the estimated error rate at the mean phase is below the printed floor of 1e-300
+in every half. Each lane compares 136 or 144 bits, so it proves no low error rate. Before those
+fixes the same command read 9 of 136 bits wrong at ss with wl 2, with the eye at 112.0 and
+117.7 mVppd and the margin at 0.441 and 0.414 UI there, and with 107.4 and 106.2 mVppd and 0.382
+and 0.365 UI at tt.
 
 - **At ss the wl 2 half first stopped in its block tables.** The slicer aperture bench found
   9.5 ps (ckd) and 10.0 ps (ckdb), and the worst fine trial that one aperture left unexplained
