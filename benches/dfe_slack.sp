@@ -22,11 +22,11 @@ Xdrv_ckeb ckeb_src ckeb vdd 0 clock_driver
 .subckt clock_driver src out vdd vss
 * the last two stages of cml2cmos
 Rsrc src in {50*rfac}
-Nstage1_n mid in vss vss nmos_lvt l=20n nfin=3 nf=3 adej=5.508e-15 asej=5.508e-15 pdej=4.6e-07 psej=4.6e-07
-Nstage1_p mid in vdd vdd pmos_lvt l=20n nfin=3 nf=3 adej=5.508e-15 asej=5.508e-15 pdej=4.6e-07 psej=4.6e-07
+Nstage1_n mid in vss vss nmos_lvt l=20n nfin=2 nf=3 adej=3.672e-15 asej=3.672e-15 pdej=3.52e-07 psej=3.52e-07
+Nstage1_p mid in vdd vdd pmos_lvt l=20n nfin=2 nf=3 adej=3.672e-15 asej=3.672e-15 pdej=3.52e-07 psej=3.52e-07
 * three slicers, a flop and 8 fF of wire on the data clocks
-Nstage2_n out mid vss vss nmos_lvt l=20n nfin=4 nf=9 adej=1.836e-14 asej=1.836e-14 pdej=1.42e-06 psej=1.42e-06
-Nstage2_p out mid vdd vdd pmos_lvt l=20n nfin=4 nf=9 adej=1.836e-14 asej=1.836e-14 pdej=1.42e-06 psej=1.42e-06
+Nstage2_n out mid vss vss nmos_lvt l=20n nfin=4 nf=6 adej=1.102e-14 asej=1.469e-14 pdej=8.52e-07 psej=1.136e-06
+Nstage2_p out mid vdd vdd pmos_lvt l=20n nfin=4 nf=6 adej=1.102e-14 asej=1.469e-14 pdej=8.52e-07 psej=1.136e-06
 Cw_in in vss {0.15f*cfac*wl}
 Cw_mid mid vss {0.15f*cfac*wl}
 Cw_out out vss {8f*cfac*wl}

@@ -19,22 +19,22 @@ Nyn_n bp bn vss vss nmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e
 Nyn_p bp bn vdd vdd pmos_rvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07
 
 * SECOND STAGE
-Na2p_n cp bp vss vss nmos_lvt l=20n nfin=3 nf=3 adej=5.508e-15 asej=5.508e-15 pdej=4.6e-07 psej=4.6e-07 $ tapered by about 4 toward the driver
-Na2p_p cp bp vdd vdd pmos_lvt l=20n nfin=3 nf=3 adej=5.508e-15 asej=5.508e-15 pdej=4.6e-07 psej=4.6e-07
-Na2n_n cn bn vss vss nmos_lvt l=20n nfin=3 nf=3 adej=5.508e-15 asej=5.508e-15 pdej=4.6e-07 psej=4.6e-07
-Na2n_p cn bn vdd vdd pmos_lvt l=20n nfin=3 nf=3 adej=5.508e-15 asej=5.508e-15 pdej=4.6e-07 psej=4.6e-07
+Na2p_n cp bp vss vss nmos_lvt l=20n nfin=2 nf=3 adej=3.672e-15 asej=3.672e-15 pdej=3.52e-07 psej=3.52e-07 $ tapered by about 3 toward the driver
+Na2p_p cp bp vdd vdd pmos_lvt l=20n nfin=2 nf=3 adej=3.672e-15 asej=3.672e-15 pdej=3.52e-07 psej=3.52e-07
+Na2n_n cn bn vss vss nmos_lvt l=20n nfin=2 nf=3 adej=3.672e-15 asej=3.672e-15 pdej=3.52e-07 psej=3.52e-07
+Na2n_p cn bn vdd vdd pmos_lvt l=20n nfin=2 nf=3 adej=3.672e-15 asej=3.672e-15 pdej=3.52e-07 psej=3.52e-07
 
 * CROSS-COUPLED PAIR
-Nxp_n cn cp vss vss nmos_lvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07 $ lvt like the second stage at two thirds of its width, pulls the two paths into antiphase
-Nxp_p cn cp vdd vdd pmos_lvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07
-Nxn_n cp cn vss vss nmos_lvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07
-Nxn_p cp cn vdd vdd pmos_lvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07
+Nxp_n cn cp vss vss nmos_lvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07 $ lvt like the second stage at two thirds of its width, pulls the two paths into antiphase
+Nxp_p cn cp vdd vdd pmos_lvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
+Nxn_n cp cn vss vss nmos_lvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
+Nxn_p cp cn vdd vdd pmos_lvt l=20n nfin=2 nf=2 adej=1.836e-15 asej=3.672e-15 pdej=1.76e-07 psej=3.52e-07
 
 * OUTPUT DRIVERS
-Nop_n outp cn vss vss nmos_lvt l=20n nfin=4 nf=9 adej=1.836e-14 asej=1.836e-14 pdej=1.42e-06 psej=1.42e-06 $ lvt, rvt cannot swing 28 fF rail to rail at 8 GHz. 36 fins, since 24 left the clocks at 0.02 to 0.61 V with doubled wire loads at ss
-Nop_p outp cn vdd vdd pmos_lvt l=20n nfin=4 nf=9 adej=1.836e-14 asej=1.836e-14 pdej=1.42e-06 psej=1.42e-06
-Non_n outn cp vss vss nmos_lvt l=20n nfin=4 nf=9 adej=1.836e-14 asej=1.836e-14 pdej=1.42e-06 psej=1.42e-06
-Non_p outn cp vdd vdd pmos_lvt l=20n nfin=4 nf=9 adej=1.836e-14 asej=1.836e-14 pdej=1.42e-06 psej=1.42e-06
+Nop_n outp cn vss vss nmos_lvt l=20n nfin=4 nf=6 adej=1.102e-14 asej=1.469e-14 pdej=8.52e-07 psej=1.136e-06 $ lvt, rvt cannot swing 28 fF rail to rail at 8 GHz
+Nop_p outp cn vdd vdd pmos_lvt l=20n nfin=4 nf=6 adej=1.102e-14 asej=1.469e-14 pdej=8.52e-07 psej=1.136e-06
+Non_n outn cp vss vss nmos_lvt l=20n nfin=4 nf=6 adej=1.102e-14 asej=1.469e-14 pdej=8.52e-07 psej=1.136e-06
+Non_p outn cp vdd vdd pmos_lvt l=20n nfin=4 nf=6 adej=1.102e-14 asej=1.469e-14 pdej=8.52e-07 psej=1.136e-06
 
 * WIRE LOAD
 Cw_ap ap vss {0.15f*cfac*wl}

@@ -66,9 +66,9 @@ codes blind from cold at 0 ppm and the transistor lane then ran at them. A lane 
 | PI steps backwards over 128 codes | 0 | 0 | 0 | 0 | pi bench |
 | PI largest step | 1.45 ps | 2.03 ps | 1.57 ps | ≤ 3 at ss | pi bench |
 | PI edge glitch across a quadrant boundary while running | 0.35 ps | 1.64 ps | 0.37 ps | ≤ 1.95 (2 codes) | pi bench |
-| DFE loop slack, flop to mux to flop | +29.8 ps | +16.1 ps | | ≥ 0 | `make slack` |
-| DFE slicer-path slack | +40.2 ps | +18.4 ps | | ≥ 0 | `make slack` |
-| retimer and demux power | 503 µW | 453 µW | 564 µW | | `benches/retimer_demux.sp` |
+| DFE loop slack, flop to mux to flop | +29.7 ps | +18.5 ps | | ≥ 0 | `make slack` |
+| DFE slicer-path slack | +38.4 ps | +14.9 ps | | ≥ 0 | `make slack` |
+| retimer and demux power | 633 µW | 571 µW | 723 µW | | `benches/retimer_demux.sp` |
 | CTLE peaking at 8 GHz, boost 0 to 3, normal gain | −0.2, 2.3, 4.7, 7.7 dB | −0.1, 2.5, 4.6, 7.0 dB | −0.3, 1.7, 4.1, 7.2 dB | | `benches/ctle_ac.sp` |
 | CTLE peaking at 8 GHz, boost 0 to 3, lower gain | 0.1, 2.7, 5.2, 8.2 dB | 0.2, 2.9, 5.1, 7.6 dB | 0.1, 2.1, 4.5, 7.7 dB | | `benches/ctle_ac.sp` |
 | CTLE DC gain at boost 3, normal and lower gain | −5.9, −13.4 dB | −6.3, −12.7 dB | −5.7, −13.8 dB | | `benches/ctle_ac.sp` |
@@ -87,9 +87,9 @@ and 0.427 mV rms at tt, ss and ff) and 0.01 UI rms of random jitter, with the ru
 and the aggressors' crosstalk, and each run checks its decisions over 147,200 bits only.
 
 The slack bench finds no operating point at ff (see the crossed corners in
-`doc/design-notes.md`). Its figures are from `make slack` at tt and ss on clocks like those of
-the 36-fin cml2cmos (setup 7.08 and 9.35 ps). With doubled wire loads at ss it leaves +1.76 ps
-on the slicer path and +1.58 ps on the loop. The slicer
+`doc/design-notes.md`). Its figures are from `make slack` at tt and ss on clocks driven by the last
+two stages of cml2cmos (setup 7.40 and 9.76 ps). With doubled wire loads at ss it gives +0.07 ps
+on the slicer path and −43.64 ps on the loop, where a capture takes the wrong value. The slicer
 resolve time comes from the slicer bench at ss alone, in the same run of `.ci/run`. The S-curve figures come from `make scurve` runs outside CI, which
 `doc/design-notes.md` names.
 
@@ -135,16 +135,22 @@ half fails.
 | ss | 111.4 → 110.0 mVppd (−1.4 mV, −1.26 %) | 0.439 → 0.401 UI (−0.038 UI) | 0 in 136 bits, 0 in 136 bits | 90, 3, 25, 25 and 82, 3, 25, 25 | 0.268 → 0.295 pJ/bit |
 | ff | 89.2 → 90.8 mVppd (+1.6 mV, +1.75 %) | 0.369 → 0.345 UI (−0.023 UI) | 0 in 144 bits, 0 in 144 bits | 127, 3, 28, 28 and 121, 3, 28, 28 | 0.349 → 0.375 pJ/bit |
 
-Each row comes from one `make wireload CORNER=c BLOCK_JOBS=2 MODEL_JOBS=2` on the tree with the
-36-fin cml2cmos drivers, the 8-fin dff_rt slaves and ck2b taken from bc1. The eye, errors and
+Each row comes from one `make wireload CORNER=c BLOCK_JOBS=2 MODEL_JOBS=2` on a tree with the
+8-fin dff_rt slaves, ck2b taken from bc1 and 36-fin cml2cmos drivers. Those drivers were taken
+back, because the PI bench at ss then stepped backwards once (0.079 ps at code 32), so the
+committed tree has the 24-fin cml2cmos and was not run through `make wireload`. Its ss half at
+wl 2 finds the codes of the run before the fixes (77, 109, 4, 25, 25), and the lane deck of those
+codes, rerun on the committed circuits, reads 4 of 136 bits wrong, all at the rank-1 loop. The eye, errors and
 energy are the transistor lane's (schematic), and the margin and codes the model's own
 acquisition of 736,000 bits in each half. The margin is an estimate that assumes 0.01 UI rms of
 random jitter and each half's own front-end noise (0.48 and 0.47 mV rms at tt, 0.55 and 0.53 at ss, 0.42 and 0.41 at ff). Each lane compares 136 to 144
 bits, so it proves no low error rate. Before these fixes the ss lane at wl 2 read 9 of 136 bits
-wrong. `doc/design-notes.md` (Wire loads) has the cause, the runs and the faults fixed on the way.
+wrong. `doc/design-notes.md` (Wire loads) has the cause, the runs and the faults fixed on the way,
+and `bench.wireload` stays in `signoff/pending`.
 
 The setup slack of every capture at ss with wl 2 comes from `WL=2 benches/dfe_slack.sh ss --lane
-build/wireload/ss/wl2`, which reruns the ss wl 2 half's lane deck above with every capture net
+build/wireload/ss/wl2`, which reruns the ss wl 2 half's lane deck above (36-fin cml2cmos, with the
+bench's clock driver sized like it) with every capture net
 saved and measures each capture's window on the lane's own clocks (`meas_capture`, transistors).
 The slack takes the setup times that the same bench searches at ss with wl 2 on its own clocks,
 11.89 ps for the rank-1 dff and 34.37 ps for dff_rt, which also stands for the retimer's

@@ -607,14 +607,21 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   stopped at "unknown subckt" at every corner in `.ci/run`; as a cell file of its own it needed its
   own copy of the PI's core and cells. `held_front` now writes `pi_held`, four lines over the
   core and cells of `cells/pi.sp`, into the front end that it makes for each deck.
-- **cml2cmos was too weak for its clock loads with doubled wire loads at ss.** Each output carries
-  three slicer clocks, two flops, a 3-fin inverter and 40 µm of wire. In the ss lane at wl 2 the
-  clocks swung only from 0.02 to 0.61 V, with 25.4 ps from 20 to 80 %, and the rank-1 mux outputs
-  settled only 10.1 ps (even, on ckeb) and 10.6 ps (odd, on cke) before their capture edges, so
-  three rank-1 flops were left creeping between the rails. The drivers now have 36 fins (24
-  before) behind a 9-fin second stage (6 before), with the cross-coupled pair at 6 fins (4 before).
-  On the same deck and codes the clocks swing from 0.007 to 0.651 V with 20.2 ps from 20 to 80 %,
-  and the two windows grow to 11.5 and 11.8 ps (Wire loads has the runs).
+- **cml2cmos is too weak for its clock loads with doubled wire loads at ss, and a stronger one was
+  taken back.** Each output carries three slicer clocks, two flops, a 3-fin inverter and 40 µm of
+  wire. In the ss lane at wl 2 the clocks swing only from 0.02 to 0.61 V, with 25.4 ps from 20 to
+  80 %, and the rank-1 mux outputs settle only 10.1 ps (even, on ckeb) and 10.6 ps (odd, on cke)
+  before their capture edges, so rank-1 flops are left creeping between the rails. Drivers of 36
+  fins (24 now) behind a 9-fin second stage (6) and a 6-fin cross-coupled pair (4) gave clocks of
+  0.007 to 0.651 V with 20.2 ps on the same deck, windows of 11.5 and 11.8 ps, and 0 errors from
+  `make wireload` at tt, ss and ff at both loads (Wire loads). The PI bench at ss then found a
+  backward step of 0.079 ps at code 32, after a step of 2.305 ps at code 31 (sweep of
+  `signoff sim signoff/gopar.toml pi --corner ss`, transistors, duty 47.9 to 50.7 %), against 0
+  backward steps with the 24-fin drivers, which breaks the met row pi_monotonic. Its boundary run
+  did not finish within the bench's 60 minutes on a loaded machine. The larger second stage loads
+  the self-biased input stage more, which is the likely cause and was not checked. The drivers
+  are back at 24 fins. A stronger output stage alone, on the present second stage, is the next
+  attempt, and it needs the PI bench at every corner.
 
 ## Flip-flops, mux, divider, retimer and demux
 
@@ -711,7 +718,9 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   vdd in that lane (wl 2 deck at ss, every capture net saved, transistors). Every dff_rt now has an
   8-fin slave and a 3-fin master, which turns the slave's larger gates in the half period it is
   open. The ck8 and ck8b buffers grew from 12 and 32 fins to 16 and 48 in their last two stages,
-  so that ck8 still rises about 42 ps after ckd at ss, ahead of d_odd.
+  so that ck8 still rises about 42 ps after ckd at ss, ahead of d_odd. Retimer and demux now draw
+  633 µW at tt, 571 µW at ss and 723 µW at ff (503, 453 and 562 µW before), with 0 order errors
+  in 192 bits at each corner (`scripts/ngrun c benches/retimer_demux.sp`, transistors).
 - **ck2b lagged ck2 by 61 ps.** ck2b came from q2b, which the divider makes from q2 through a small
   inverter, so q2b changed 52 to 55 ps after q2 at ss with wl 2. ck2 rose 122 to 124 ps after ck8,
   just before the next ck8 edge, and the shift stages changed about 30 ps after it while the
@@ -1103,14 +1112,19 @@ of a finished invocation again.
 | energy (schematic) | 0.308 pJ/bit | 0.329 pJ/bit | 0.268 pJ/bit | 0.295 pJ/bit | 0.349 pJ/bit | 0.375 pJ/bit |
 
 Each corner comes from one `make wireload CORNER=c BLOCK_JOBS=2 MODEL_JOBS=2` on the tree with
-the drive fixes at the end of this section, tt and ff side by side with the PI bench and the
+the drive fixes at the end of this section and the 36-fin cml2cmos that was later taken back
+(Phase interpolator and clock buffers), tt and ff side by side with the PI bench and the
 slack bench's lane run on the same two cores. The margin is the model's estimate at 1e-12 with
 0.01 UI rms of random jitter and each half's own front-end noise, from 736,000 bits of
 acquisition, and the estimated error rate at the mean phase is below the printed floor of 1e-300
 in every half. Each lane compares 136 or 144 bits, so it proves no low error rate. Before those
 fixes the same command read 9 of 136 bits wrong at ss with wl 2, with the eye at 112.0 and
 117.7 mVppd and the margin at 0.441 and 0.414 UI there, and with 107.4 and 106.2 mVppd and 0.382
-and 0.365 UI at tt.
+and 0.365 UI at tt. The tree as committed, with the 24-fin cml2cmos, was not run through `make
+wireload`. Its ss half at wl 2 would find the same codes as before the fixes (77, 109, 4, 25, 25,
+boost 3), because no block table holds the retimer or demux, and on that deck it reads 4 of 136
+bits wrong (second row of the table at the end of this section). `bench.wireload` therefore stays
+in `signoff/pending`.
 
 - **At ss the wl 2 half first stopped in its block tables.** The slicer aperture bench found
   9.5 ps (ckd) and 10.0 ps (ckdb), and the worst fine trial that one aperture left unexplained
@@ -1174,13 +1188,17 @@ and 0.365 UI at tt.
   | dff_rt, ck8 and ck2 buffers, ck2b from bc1 | 4 | 10.0, 10.5 ps | 0 of 432 |
   | the same and cml2cmos with 36-fin drivers | 0 | 11.5, 11.8 ps | 0 of 408 |
 
-  The second row leaves the rank-1 loop as it was, and its 4 errors are that loop's. The third is
-  the design now. Its edge and error samples disagreed with the CTLE output 17 times, because the
+  The second row leaves the rank-1 loop as it was, and its 4 errors are that loop's. The third made
+  the full runs above. Its edge and error samples disagreed with the CTLE output 17 times, because the
   faster clocks moved the sampling instants away from the tables of the old cml2cmos that chose
-  the codes. The full runs below make their own tables and show no such disagreement.
+  the codes. The full runs above made their own tables and showed no such disagreement.
 - **The DFE slack bench did not run its slices at wl 2.** Its deck set `wl` to 1 itself, so
   `WL=2 benches/dfe_slack.sh ss` doubled only the setup search's loads, and its rvt clock driver
   gave 0.03 to 0.60 V and 28.5 ps from 20 to 80 % at ss with wl 2. The deck now takes `wl` from the
-  bench, and its clock driver is the last two stages of cml2cmos. With both, `WL=2
-  benches/dfe_slack.sh ss` gives +1.76 ps on the slicer path and +1.58 ps on the loop against a
-  dff setup of 11.89 ps, and at wl 1 +18.41 and +16.10 ps against 9.35 ps (transistors).
+  bench, and its clock driver is the last two stages of cml2cmos (6 and 24 lvt fins). With both,
+  `WL=2 benches/dfe_slack.sh ss` gives +0.07 ps on the slicer path and −43.64 ps on the loop
+  against a dff setup of 12.21 ps, a loop capture that takes the wrong value as in the lane, and
+  `make slack` gives +14.92 and +18.50 ps at ss and +38.42 and +29.65 ps at tt.
+  With the 36-fin stages of the attempt above it gave +1.76 ps on the slicer path and +1.58 ps on
+  the loop at ss with wl 2 against a dff setup of 11.89 ps, and +18.41 and +16.10 ps at wl 1
+  against 9.35 ps (transistors).
