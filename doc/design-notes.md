@@ -1123,8 +1123,9 @@ fixes the same command read 9 of 136 bits wrong at ss with wl 2, with the eye at
 and 0.365 UI at tt. The tree as committed, with the 24-fin cml2cmos, was not run through `make
 wireload`. Its ss half at wl 2 would find the same codes as before the fixes (77, 109, 4, 25, 25,
 boost 3), because no block table holds the retimer or demux, and on that deck it reads 4 of 136
-bits wrong (second row of the table at the end of this section). `bench.wireload` therefore stays
-in `signoff/pending`.
+bits wrong (second row of the table at the end of this section). The wl 1 lane decks of the tt and
+ss runs above, rerun on the committed circuits at their own codes, read 0 of 144 and 0 of 136 bits
+wrong (transistors). `bench.wireload` therefore stays in `signoff/pending`.
 
 - **At ss the wl 2 half first stopped in its block tables.** The slicer aperture bench found
   9.5 ps (ckd) and 10.0 ps (ckdb), and the worst fine trial that one aperture left unexplained
