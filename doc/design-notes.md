@@ -622,6 +622,21 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   stopped at "unknown subckt" at every corner in `.ci/run`; as a cell file of its own it needed its
   own copy of the PI's core and cells. `held_front` now writes `pi_held`, four lines over the
   core and cells of `cells/pi.sp`, into the front end that it makes for each deck.
+- **cml2cmos is too weak for its clock loads with doubled wire loads at ss, and a stronger one was
+  taken back.** Each output carries three slicer clocks, two flops, a 3-fin inverter and 40 µm of
+  wire. In the ss lane at wl 2 the clocks swing only from 0.02 to 0.61 V, with 25.4 ps from 20 to
+  80 %, and the rank-1 mux outputs settle only 10.1 ps (even, on ckeb) and 10.6 ps (odd, on cke)
+  before their capture edges, so rank-1 flops are left creeping between the rails. Drivers of 36
+  fins (24 now) behind a 9-fin second stage (6) and a 6-fin cross-coupled pair (4) gave clocks of
+  0.007 to 0.651 V with 20.2 ps on the same deck, windows of 11.5 and 11.8 ps, and 0 errors from
+  `make wireload` at tt, ss and ff at both loads (Wire loads). The PI bench at ss then found a
+  backward step of 0.079 ps at code 32, after a step of 2.305 ps at code 31 (sweep of
+  `signoff sim signoff/gopar.toml pi --corner ss`, transistors, duty 47.9 to 50.7 %), against 0
+  backward steps with the 24-fin drivers, which breaks the met row pi_monotonic. Its boundary run
+  did not finish within the bench's 60 minutes on a loaded machine. The larger second stage loads
+  the self-biased input stage more, which is the likely cause and was not checked. The drivers
+  are back at 24 fins. A stronger output stage alone, on the present second stage, is the next
+  attempt, and it needs the PI bench at every corner.
 
 ## Flip-flops, mux, divider, retimer and demux
 
@@ -711,6 +726,22 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   order errors in 192 bits at tt and ss, as before. At wl 2 that bench counts 95 order errors with
   the old retimer and 114 with the new one, because it reads each output 4 UI after q2 rises and
   55 of its 192 outputs are still between rails then. It was never set up for doubled loads.
+- **dff_rt could not finish an edge within one ck8 high phase at ss with doubled wire loads.** Its
+  slave drives q only while ck is high. With 4 fins, a shift stage output rose only to 0.38 V in
+  the 55 ps that ck8 was high and floated there until the next high phase, and the next stages and
+  output flops took such levels. 92 of the 432 output reads at `clk2g` lay between 10 and 90 % of
+  vdd in that lane (wl 2 deck at ss, every capture net saved, transistors). Every dff_rt now has an
+  8-fin slave and a 3-fin master, which turns the slave's larger gates in the half period it is
+  open. The ck8 and ck8b buffers grew from 12 and 32 fins to 16 and 48 in their last two stages,
+  so that ck8 still rises about 42 ps after ckd at ss, ahead of d_odd. Retimer and demux now draw
+  633 µW at tt, 571 µW at ss and 723 µW at ff (503, 453 and 562 µW before), with 0 order errors
+  in 192 bits at each corner (`scripts/ngrun c benches/retimer_demux.sp`, transistors).
+- **ck2b lagged ck2 by 61 ps.** ck2b came from q2b, which the divider makes from q2 through a small
+  inverter, so q2b changed 52 to 55 ps after q2 at ss with wl 2. ck2 rose 122 to 124 ps after ck8,
+  just before the next ck8 edge, and the shift stages changed about 30 ps after it while the
+  output masters were still open through their nmos. ck2b is now bc1 through a stage of its own,
+  and with lvt buffers of 24 fins it falls 14.6 to 16.1 ps after ck2 rises, both with about 20 ps
+  from 20 to 80 % (ck2 took 31.9 ps before).
 
 - **The dff had no operating point at −20 °C.** Its master keeper, slave and output keeper were
   clocked inverters. With the clock stopped, the middle node of each stack (`mfn`, `mfp`, `sn`,
@@ -1178,30 +1209,36 @@ timing margin from its own acquisition. Each half gets half of `BLOCK_JOBS` for 
 script fails when either half fails, and `benches/wireload.sh --report FOLDER` prints the figures
 of a finished invocation again.
 
-| figure | tt, wl 1 | tt, wl 2 | move | ss, wl 1 | ss, wl 2 | move |
+| figure | tt, wl 1 | tt, wl 2 | ss, wl 1 | ss, wl 2 | ff, wl 1 | ff, wl 2 |
 |---|---|---|---|---|---|---|
-| lane errors (schematic) | 0 in 144 bits | 0 in 144 bits | | 0 in 136 bits | 9 in 136 bits | |
-| inner eye at the CTLE output (schematic) | 107.4 mVppd | 106.2 mVppd | −1.2 mV (−1.12 %) | 112.0 mVppd | 117.7 mVppd | +5.7 mV (+5.09 %) |
-| eye at the same codes (model) | 108.4 mVppd | 104.9 mVppd | | 130.7 mVppd | 133.0 mVppd | |
-| timing margin at the worse of ±15 mV (model) | 0.382 UI | 0.365 UI | −0.017 UI | 0.441 UI | 0.414 UI | −0.027 UI |
-| early and late sides (model) | 0.191, 0.257 UI | 0.183, 0.251 UI | | 0.231, 0.221 UI | 0.208, 0.207 UI | |
-| margin at the nominal thresholds (model) | 0.516 UI | 0.510 UI | −0.005 UI | 0.526 UI | 0.505 UI | −0.021 UI |
-| dither (model) | 4.375 codes p-p | 3.75 codes p-p | | 4.375 codes p-p | 6.25 codes p-p | |
-| front-end noise from the tables (schematic) | 0.484 mV rms | 0.470 mV rms | | 0.552 mV rms | 0.532 mV rms | |
-| codes found: data, edge, h1, error A, error B, boost (model) | 110, 14, 2, 28, 28, 3 | 103, 7, 2, 28, 28, 3 | | 88, 120, 3, 25, 25, 3 | 77, 109, 4, 25, 25, 3 | |
-| lane's own early / late votes (schematic) | 28 / 44 | 39 / 33 | | 39 / 28 | 39 / 21 | |
-| latency of the best alignment (schematic) | 44 UI | 44 UI | | 42 UI | 38 UI | |
-| energy (schematic) | 0.296 pJ/bit | 0.317 pJ/bit | +7 % | 0.258 pJ/bit | 0.279 pJ/bit | +8 % |
+| lane errors (schematic) | 0 in 144 bits | 0 in 144 bits | 0 in 136 bits | 0 in 136 bits | 0 in 144 bits | 0 in 144 bits |
+| inner eye at the CTLE output (schematic) | 106.4 mVppd | 105.5 mVppd | 111.4 mVppd | 110.0 mVppd | 89.2 mVppd | 90.8 mVppd |
+| eye at the same codes (model) | 107.6 mVppd | 105.1 mVppd | 131.2 mVppd | 126.0 mVppd | 83.5 mVppd | 84.9 mVppd |
+| timing margin at the worse of ±15 mV (model) | 0.390 UI | 0.383 UI | 0.439 UI | 0.401 UI | 0.369 UI | 0.345 UI |
+| early and late sides (model) | 0.195, 0.252 UI | 0.191, 0.251 UI | 0.254, 0.220 UI | 0.227, 0.201 UI | 0.184, 0.251 UI | 0.173, 0.252 UI |
+| margin at the nominal thresholds (model) | 0.524 UI | 0.528 UI | 0.523 UI | 0.488 UI | 0.523 UI | 0.512 UI |
+| dither (model) | 3.5 codes p-p | 3.25 codes p-p | 2.75 codes p-p | 5 codes p-p | 2.5 codes p-p | 2.375 codes p-p |
+| front-end noise from the tables (schematic) | 0.484 mV rms | 0.470 mV rms | 0.552 mV rms | 0.532 mV rms | 0.424 mV rms | 0.414 mV rms |
+| codes found: data, edge, h1, error A, error B, boost (model) | 109, 13, 2, 28, 28, 3 | 104, 8, 2, 28, 28, 3 | 90, 122, 3, 25, 25, 3 | 82, 114, 3, 25, 25, 3 | 127, 31, 3, 28, 28, 3 | 121, 25, 3, 28, 28, 3 |
+| lane's own early / late votes (schematic) | 32 / 40 | 38 / 34 | 36 / 31 | 39 / 29 | 34 / 38 | 27 / 45 |
+| latency of the best alignment (schematic) | 44 UI | 44 UI | 40 UI | 38 UI | 44 UI | 44 UI |
+| energy (schematic) | 0.308 pJ/bit | 0.329 pJ/bit | 0.268 pJ/bit | 0.295 pJ/bit | 0.349 pJ/bit | 0.375 pJ/bit |
 
-The tt columns come from one `make wireload CORNER=tt BLOCK_JOBS=3` and the ss columns from one
-`make wireload CORNER=ss BLOCK_JOBS=3`, run one after the other (13 and 12 minutes) on the tree
-with the slicer's full precharge and the retimer's even captures on ck8, merged with the lane's
-acquisition on LOCKED. The margin is the model's estimate at 1e-12 with 0.01 UI rms of
-random jitter and each half's own front-end noise, from 736,000 bits of acquisition. The
-estimated error rate at the mean phase is below the printed floor of 1e-300 in every half. Each
-lane compares 136 or 144 bits, so it proves no low error rate. Both commands exit 0, since the
-script fails only when a half's bench stops, and it prints the errors of each half. The ss half at
-wl 2 is therefore not met, and `bench.wireload` stays in `signoff/pending`.
+Each corner comes from one `make wireload CORNER=c BLOCK_JOBS=2 MODEL_JOBS=2` on the tree with
+the drive fixes at the end of this section and the 36-fin cml2cmos that was later taken back
+(Phase interpolator and clock buffers), tt and ff side by side with the PI bench and the
+slack bench's lane run on the same two cores. The margin is the model's estimate at 1e-12 with
+0.01 UI rms of random jitter and each half's own front-end noise, from 736,000 bits of
+acquisition, and the estimated error rate at the mean phase is below the printed floor of 1e-300
+in every half. Each lane compares 136 or 144 bits, so it proves no low error rate. Before those
+fixes the same command read 9 of 136 bits wrong at ss with wl 2, with the eye at 112.0 and
+117.7 mVppd and the margin at 0.441 and 0.414 UI there, and with 107.4 and 106.2 mVppd and 0.382
+and 0.365 UI at tt. The tree as committed, with the 24-fin cml2cmos, was not run through `make
+wireload`. Its ss half at wl 2 would find the same codes as before the fixes (77, 109, 4, 25, 25,
+boost 3), because no block table holds the retimer or demux, and on that deck it reads 4 of 136
+bits wrong (second row of the table at the end of this section). The wl 1 lane decks of the tt and
+ss runs above, rerun on the committed circuits at their own codes, read 0 of 144 and 0 of 136 bits
+wrong (transistors). `bench.wireload` therefore stays in `signoff/pending`.
 
 - **At ss the wl 2 half first stopped in its block tables.** The slicer aperture bench found
   9.5 ps (ckd) and 10.0 ps (ckdb), and the worst fine trial that one aperture left unexplained
@@ -1240,6 +1277,45 @@ wl 2 is therefore not met, and `bench.wireload` stays in `signoff/pending`.
   3-fin master gate in the dff as well left 2. Neither change was taken, since neither clears the
   half. The fixes open are stronger demux output flops or a ck2 placed away from the ck8 edges,
   and more drive from cml2cmos or a faster rank-1 loop at ss with doubled loads.
+- **The 9 errors at ss with wl 2 came from drive too weak for the doubled loads, in three places.**
+  We reran that half's lane deck (codes 77, 109, 4, 25, 25, boost 3) with the four slice clocks,
+  every slicer, mux and rank-1 output, ck8, ck8b, ck2, ck2b, the divider outputs, every retimer
+  and demux stage and each output flop's master node saved (transistors). It made the same 9
+  errors in 136 bits. For every flop we compared the data just before each capture edge with q
+  after it and measured the data's window on both sides of the edge.
+  - The slicers were not at fault. The error and edge captures matched at every edge, with at
+    least 24.1 ps from their last data crossing to the edge.
+  - The rank-1 data captures had at worst 10.1 ps (even, on ckeb) and 10.6 ps (odd, on cke), and
+    three of them (5.13, 8.26 and 8.94 ns) left q creeping, as found before. In the one at
+    8.94 ns the select fell 27 ps before the mux output rose. The clocks' 0.02 to 0.61 V swing and 25.4 ps from 20
+    to 80 % lengthen both the flop's clock to q and its setup (Phase interpolator and clock
+    buffers).
+  - The retimer and demux stages left q between the rails (Flip-flops, mux, divider, retimer and
+    demux), and 39 stage-to-stage captures in the shift registers disagreed with their data.
+  - ck2b fell 61 ps after ck2, so the output flops took part of the bit that followed.
+
+  Two fixes were then run on copies of the same deck with the same codes.
+
+  | change | errors in 136 bits | rank-1 windows, even and odd | output reads between 10 and 90 % |
+  |---|---|---|---|
+  | none | 9 | 10.1, 10.6 ps | 92 of 432 |
+  | dff_rt, ck8 and ck2 buffers, ck2b from bc1 | 4 | 10.0, 10.5 ps | 0 of 432 |
+  | the same and cml2cmos with 36-fin drivers | 0 | 11.5, 11.8 ps | 0 of 408 |
+
+  The second row leaves the rank-1 loop as it was, and its 4 errors are that loop's. The third made
+  the full runs above. Its edge and error samples disagreed with the CTLE output 17 times, because the
+  faster clocks moved the sampling instants away from the tables of the old cml2cmos that chose
+  the codes. The full runs above made their own tables and showed no such disagreement.
+- **The DFE slack bench did not run its slices at wl 2.** Its deck set `wl` to 1 itself, so
+  `WL=2 benches/dfe_slack.sh ss` doubled only the setup search's loads, and its rvt clock driver
+  gave 0.03 to 0.60 V and 28.5 ps from 20 to 80 % at ss with wl 2. The deck now takes `wl` from the
+  bench, and its clock driver is the last two stages of cml2cmos (6 and 24 lvt fins). With both,
+  `WL=2 benches/dfe_slack.sh ss` gives +0.07 ps on the slicer path and −43.64 ps on the loop
+  against a dff setup of 12.21 ps, a loop capture that takes the wrong value as in the lane, and
+  `make slack` gives +14.92 and +18.50 ps at ss and +38.42 and +29.65 ps at tt.
+  With the 36-fin stages of the attempt above it gave +1.76 ps on the slicer path and +1.58 ps on
+  the loop at ss with wl 2 against a dff setup of 11.89 ps, and +18.41 and +16.10 ps at wl 1
+  against 9.35 ps (transistors).
 
 ## Planted faults
 
