@@ -1514,6 +1514,13 @@ extracted parasitics.
   give the flow. No attempt to cut it has been made yet. Lower utilisation and placement
   density (45 % and 0.60 now) should shorten the router's first passes, and must be checked
   against the slack it then keeps.
+- **Lower utilisation did not shorten detailed routing.** Two copies of the first routed run
+  were placed and routed again from its synthesised netlist, pinned to two cores each, with
+  `CORE_UTILIZATION` 30 and `PLACE_DENSITY` 0.45, and with 35 and 0.50. The router's first pass
+  took 19.2 and 19.4 CPU minutes and left 2056 and 2142 violations, against 16.8 CPU minutes and
+  2015 violations at 45 and 0.60, and global routing took 7.9 and 8.5 CPU minutes against 6.5.
+  Both runs were stopped after that pass, and the flow keeps 45 and 0.60. The router's cost is
+  not congestion, and it stays the largest share of the flow's 76 CPU minutes.
 - **The layout fault leaves out the early derate.** `tests/faults/flow_late_derate_only.patch`
   drops the `-early` derate from `flow/constraint.sdc`, a slip that leaves the late side as it was
   while hold and the early clock paths lose their 5 %. Its first build reused the clean run's
