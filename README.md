@@ -72,9 +72,9 @@ the run column.
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
 | model eye at the same codes and pattern (model) | 108.4 mVppd | 130.7 mVppd | 85.0 mVppd | | lane bench |
-| receiver energy by block group: front end, PIs, cml2cmos, retimer, demux | 0.163, 0.075, 0.032, 0.012, 0.013 pJ/bit | | | | lane bench at tt in `doc/results.csv` |
+| receiver energy by block group: front end, PIs, cml2cmos, retimer, demux | 0.163, 0.075, 0.032, 0.017, 0.016 pJ/bit | 0.145, 0.062, 0.027, 0.015, 0.016 pJ/bit | 0.188, 0.079, 0.039, 0.020, 0.018 pJ/bit | | lane bench |
 | codes found blind (data PI, h1, error A, error B; model) | 110, 2, 28, 28 | 88, 3, 25, 25 | 1, 3, 28, 28 | | lane bench |
-| CPU of the lane transient per bit sent | 2.45 s (1.81 s in a less loaded run) | 2.39 s (1.72 s) | 2.76 s (1.94 s) | 2 at tt, not gated | lane bench |
+| CPU of the lane transient per bit sent | 3.76 s (1.81 s in an earlier, lighter lane) | 3.72 s (1.72 s) | 3.81 s (1.94 s) | 2 at tt, not gated | lane bench |
 | detector S-curve zero crossing, transistors against model (fine sweep) | 110.55 against 110.94 | 93.57 against 94.38 | 1.22 against 2.07 | within 2 codes | `make scurve` (ss, ff: ±4 codes) |
 | h1 loop's pull on the lock point (model) | 0.00 codes | 0.00 codes | 0.00 codes | | `make scurve` |
 | DFE loop slack, flop to mux to flop | +29.7 ps | +18.5 ps | no operating point | ≥ 0 | `make slack` |
