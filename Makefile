@@ -106,13 +106,16 @@ unit: build
 	bash tests/datasheet.sh
 	bash tests/flow_delays.sh
 
-# signoff gives every bench one core and runs as many benches at once as there are cores, so
-# a bench's own parts run one at a time under it. More would oversubscribe the cores, which
-# costs CPU seconds.
+# signoff gives every bench one core and runs as many benches at once as there are cores, so on a
+# small machine a bench's own parts run one at a time under it. The planted faults run after the
+# benches with most cores idle, and the DAC fault's three model benches are then the longest
+# path, so a machine with more than four cores gives each bench's parts two.
+SIGNOFF_JOBS := $(shell [ $$(nproc) -gt 4 ] && echo 2 || echo 1)
+
 test: unit
 	@echo "== pending items"
 	@cat signoff/pending
-	BLOCK_JOBS=1 MODEL_JOBS=1 LOGIC_JOBS=1 signoff run $(CONFIG)
+	BLOCK_JOBS=$(SIGNOFF_JOBS) MODEL_JOBS=$(SIGNOFF_JOBS) LOGIC_JOBS=$(SIGNOFF_JOBS) signoff run $(CONFIG)
 
 clean:
 	rm -rf build

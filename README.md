@@ -45,25 +45,41 @@ codes blind from cold at 0 ppm and the transistor lane then ran at them. A lane 
 200 bits of PRBS7 and compares 136 to 144 after the preamble, so it proves no low error rate.
 
 <!-- make datasheet writes the table below from doc/results.csv (scripts/datasheet.py); do not edit it by hand -->
-These rows were copied by hand from the run of `.ci/run` named above, until `make datasheet` rewrites this table from the results of a whole run.
+The figures below come from one run, `signoff run in .ci/run on a fresh clone of a70d524, 8 cores, 2026-12-21`. The bench column names the bench of that run that printed each figure.
 
-| figure | tt | ss | ff | limit | run |
-|---|---|---|---|---|---|
-| lane errors, long channel with both aggressors | 0 in 144 bits | 0 in 136 bits | 0 in 144 bits | 0 | lane bench |
-| inner eye at the CTLE output, at the model's sampling instants | 107.4 mVppd | 112.0 mVppd | 89.8 mVppd | ≥ 50 at ss | lane bench |
-| model against transistors, eye | 0.9 % | 16.7 % | 5.3 % | ≤ 20 % | lane bench |
-| receiver energy, every lane block | 0.296 pJ/bit | 0.258 pJ/bit | 0.335 pJ/bit | ≤ 0.6 at tt | lane bench |
-| lane's own early / late votes at the model's codes | 28 / 44 | 39 / 28 | 28 / 44 | imbalance ≤ 0.3 | lane bench |
-| edge and error outputs that disagree with the CTLE output at their instants | 1 of 222 | 0 of 214 | 0 of 225 | 0 | lane bench |
-| blind lock from cold, short channel, worst of seeds 1 to 8 at ±200 ppm, and runs that held LOCKED (model) | 2.78 µs, 16 of 16 | 2.78 µs, 16 of 16 | 2.78 µs, 16 of 16 | ≤ 40 µs | model bench |
-| blind lock from cold, long channel with both aggressors, the same runs (model) | 2.76 µs, 16 of 16 | 2.76 µs, 16 of 16 | 2.76 µs, 16 of 16 | ≤ 40 µs | model bench |
-| long-channel timing margin at an estimated 1e-12, worst run, worse of ±15 mV thresholds (model) | 0.108 UI | 0.162 UI | 0 UI | ≥ 0.2 UI | model bench |
-| timing margin over the 18 dB stretch channel, the same way (model) | 0 UI | 0 UI | 0 UI | ≥ 0.1 UI, stretch | model bench |
-| slicer resolve time, 20 mV, into the dfe_mux or a rank-1 flop | | 47.4 ps | | ≤ 50 at ss | slicer bench |
-| slicer offset, \|mean\| + 3σ of a per-device fit, checked on 40 held-out seeds | 13.1 mV | 12.3 mV | 13.6 mV | ≤ 15 | slicer_mc bench |
-| PI steps backwards over 128 codes | 0 | 0 | 0 | 0 | pi bench |
-| PI largest step | 1.45 ps | 2.03 ps | 1.57 ps | ≤ 3 at ss | pi bench |
-| PI edge glitch across a quadrant boundary while running | 0.35 ps | 1.64 ps | 0.37 ps | ≤ 1.95 (2 codes) | pi bench |
+| row | what is measured | tt | ss | ff | limit | from | bench | status |
+|---|---|---|---|---|---|---|---|---|
+| `prbs_tt_errors` | the transistor lane, PRBS7, long channel, both aggressors | 0 |  |  | ≤ 0 errors | schematic | lane | met |
+| `prbs_tt_bits` | bits compared in the same run | 144 |  |  | ≥ 127 bits | schematic | lane | met |
+| `prbs_errors` | the transistor lane at every corner, with the codes the logic found on the model | 0 | 0 | 0 | ≤ 0 errors | schematic | lane | met |
+| `prbs_bits` | bits compared in the same run | 144 | 136 | 144 | ≥ 127 bits | schematic | lane | met |
+| `eye_inner_ss` | CTLE output at the recovered phase, sub-eyes about the +h1 and -h1 thresholds |  | 112 |  | ≥ 50 mVppd | schematic | lane | met |
+| `energy_tt` | supply energy of every lane block, clock buffers included, over the compared bits | 0.3035 |  |  | ≤ 0.6 pJ/bit | schematic | lane | met |
+| `model_agrees` | inner eye height at the same codes, pattern and corner | 0.92 | 16.68 | 5.37 | ≤ 20 % | model against schematic | lane | met |
+| `slicer_resolve_ss` | 20 mV input, clock 50 % to output at half supply, loaded by its next stage |  | 47.48 |  | ≤ 50 ps | schematic | slicer | met |
+| `slicer_offset` | untrimmed input-referred offset, \|mean\| + 3 sigma over fixed seeds, delvtrand sigma 12 mV on a one-fin device | 13.14 | 12.3 | 13.59 | ≤ 15 mV | schematic | slicer_mc | met |
+| `pi_monotonic` | code steps over all 128 codes whose output edge does not move later | 0 | 0 | 0 | ≤ 0 steps | schematic | pi | met |
+| `pi_step_ss` | largest step of the output edge between adjacent codes, wrap included |  | 2.045 |  | ≤ 3 ps | schematic | pi | met |
+| `lock_short` | blind joint lock of CDR and h1 from cold, short channel, +200 and -200 ppm, worst of the seeds | 2.782 | 2.782 | 2.782 | ≤ 40 us | model | model | met |
+| `lock_long` | blind joint lock of CDR and h1 from cold, long channel with aggressors, +200 and -200 ppm, worst of the seeds | 2.758 | 2.758 | 2.758 | ≤ 40 us | model | model | met |
+| `margin_long` | timing margin at an estimated BER of 1e-12, long channel with aggressors, RJ 0.01 UI rms assumed | 0.1021 (missed) | 0.157 (missed) | 0 (missed) | ≥ 0.2 UI | model | model | pending |
+| `margin_18db` | timing margin at an estimated BER of 1e-12 over an 18 dB cable, RJ 0.01 UI rms assumed | 0 (missed) | 0 (missed) | 0 (missed) | ≥ 0.1 UI | model | model | stretch, not met |
+| `logic_failures` | RTL in Verilator, loops closed around the model, a case where calibration cannot succeed included | 0 |  |  | ≤ 0 cases | RTL | logic | met |
+| `logic_cases` | cases run by the self-checking bench | 11 |  |  | ≥ 6 cases | RTL | logic | met |
+| `reset_unknowns` | outputs unknown after reset | 0 |  |  | ≤ 0 outputs | RTL | reset | met |
+| `flow_setup_slow` | routed logic, slow Liberty corner, 5 % derate | 0.0671 |  |  | ≥ 0 ns | routed logic | flow | met |
+| `flow_hold_slow` | routed logic, slow Liberty corner, 5 % derate | 0.059 |  |  | ≥ 0 ns | routed logic | flow | met |
+| `flow_setup_fast` | routed logic, fast Liberty corner, 5 % derate | 0.1826 |  |  | ≥ 0 ns | routed logic | flow | met |
+| `flow_hold_fast` | routed logic, fast Liberty corner, 5 % derate | 0.0178 |  |  | ≥ 0 ns | routed logic | flow | met |
+| `flow_violations` | the router's violations after detailed routing | 0 |  |  | ≤ 0 violations | routed logic | flow | met |
+| `flow_derate` | the early and late derate applied in its timing | 5 |  |  | ≥ 5 % | routed logic | flow | met |
+| `flow_core_period` | the period timed for the 500 MHz core clock | 2 |  |  | ≤ 2 ns | routed logic | flow | met |
+| `flow_input_period` | the period timed for the 2 GHz input clock | 0.5 |  |  | ≤ 0.5 ns | routed logic | flow | met |
+| `lane_vote_balance` | \|early - late\| / (early + late) of the lane's own edge samples at the model's codes, over the compared bits | 0.2222 | 0.1642 | 0.2222 | ≤ 0.3 ratio | schematic | lane | met |
+| `lane_samples_agree` | edge and error outputs that disagree with the CTLE output at their own instants (the model's), samples within 5 mV of their threshold left out | 1 (missed) | 0 | 0 | ≤ 0 samples | schematic | lane | pending |
+| `pi_boundary_glitch` | largest movement of a clock edge beyond the steady edges of the two codes, or shortening of a half period beyond the code step, at a quadrant boundary (2 codes) | 0.353 | 1.669 | 0.365 | ≤ 1.95 ps | schematic | pi | met |
+| `pi_boundary_half_period` | half periods shorter than the divider needs (50 ps) across the quadrant-boundary steps | 0 | 0 | 0 | ≤ 0 half periods | schematic | pi | met |
+| `pi_boundary_slips` | clock edges missed or added across the quadrant-boundary steps | 0 | 0 | 0 | ≤ 0 edges | schematic | pi | met |
 <!-- end of the table that make datasheet writes -->
 
 The other figures come from the same run of `.ci/run` or from the benches and targets named in
@@ -435,9 +451,12 @@ means that everything that failed is on the pending list (`signoff/pending`), wh
 row, bench, cell and fault of the specification that is not met or not built yet, with its
 reason.
 
-A whole `.ci/run` on a fresh clone took 41 minutes on 8 cores that it shared with one other flow
-run, of which `signoff run` took 32, most of it the transistor lane and the PI bench at each
-corner, then the model bench (about 4 CPU minutes a corner) and the logic bench (6 CPU minutes).
+A whole `.ci/run` on a fresh clone of this tree, with an empty HOME and `CI=true`, took 106 minutes and 290 CPU minutes (user and system, `/usr/bin/time`) on the 8 cores of this machine, with nothing else running, and ended SIGNOFF OPEN. Of that, the build and unit tests took about 17 minutes on one core, the benches 63 minutes with the flow's detailed routing the longest path, and the planted faults the rest, the DAC fault's three model benches the longest. A machine with two cores would need at least 145 minutes for the same work, past the aim of 100 and the 120 that CI allows, so no run pinned to two cores was made and CI does not yet fit such a machine. The largest shares are the flow (about 76 CPU minutes, 55 of them in detailed routing), the PI bench, the three lane transients and the seven block tables.
+
+After that run, `make test` gives each bench's own parts two jobs on a machine with more than
+four cores, because the DAC fault's three model benches, one part at a time, took most of the
+32 minutes of the faults check while the other cores stood idle. That change has not been
+through a whole run.
 
 CI must also land on a machine with only two cores. The table gives the CPU of single benches at
 one corner before and after the cuts recorded in `doc/design-notes.md` (CI cost), each run with
