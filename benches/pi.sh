@@ -94,18 +94,21 @@ deck_head() {
   deck_prologue
   echo ".param period=${period_ps}p"
   echo ".param swing=0.4"
+  echo
+  copies_subckt slicer 3 slicer_three || return 1
+  copies_subckt dff 2 dff_pair || return 1
   cat <<'DECK'
 
 * CLOCK LOAD
 * Every clock of the lane drives 40 um of wire, three slicers, two flip-flops and one inverter.
 * The slicers see a small fixed input, so they resolve on every cycle. The flops hold d at vss.
+* The flops share every port, so they are one cell of two. One slicer resolves the other way,
+* but the slicer is a mirror image of itself and draws the same clock current either way, so
+* the three are one cell of three.
 .subckt clock_load clk vdd vss
 Cwire clk vss {8f*cfac*wl}
-Xs0 sip sin sref sref clk sq0 sqb0 vdd vss slicer
-Xs1 sip sin sref sref clk sq1 sqb1 vdd vss slicer
-Xs2 sin sip sref sref clk sq2 sqb2 vdd vss slicer
-Xf0 vss clk fq0 vdd vss dff
-Xf1 vss clk fq1 vdd vss dff
+Xs sip sin sref sref clk sq sqb vdd vss slicer_three
+Xf vss clk fq vdd vss dff_pair
 Ninv_n inv clk vss vss nmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 Ninv_p inv clk vdd vdd pmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 Cinv inv vss {0.15f*cfac*wl}

@@ -33,5 +33,50 @@ sed '/^Xu17 /d' "$root/cells/pi.sp" > "$work/pi_31.sp"
 check "a pi with 31 weight cells fails" "! SIGNOFF_NETLIST=$work/pi_31.sp pi_grouped_subckt pi_31 '$(all_of 0)' > /dev/null 2>&1"
 check "pi_firsts needs 32 lines" "! pi_firsts lo hi > /dev/null 2>&1"
 
+# CELL COPIES
+copies() { SIGNOFF_NETLIST=$root/cells/$1.sp copies_subckt "$1" "$2" "$3" > "$work/$3.sp" 2> "$work/$3.err"; }
+devices() { grep -c '^[NC]' "$1"; }
+check "two slicers as one cell keep every device, each doubled" \
+  "copies slicer 2 slicer_pair && [[ \$(grep -c ' m=2\$' '$work/slicer_pair.sp') == \$(devices '$root/cells/slicer.sp') && \$(grep -c ' m=' '$work/slicer_pair.sp') == \$(devices '$root/cells/slicer.sp') ]]"
+check "the copied slicer keeps its ports and parameters" \
+  "[[ \$(sed -n '1,7p' '$work/slicer_pair.sp') == \"\$(sed -n '1,7p' '$root/cells/slicer.sp' | sed '1s/ slicer / slicer_pair /')\" && \$(tail -n 1 '$work/slicer_pair.sp') == .ends* ]]"
+check "three flops as one cell" "copies dff 3 dff_three && [[ \$(grep -c ' m=3\$' '$work/dff_three.sp') == \$(devices '$root/cells/dff.sp') ]]"
+check "a cell with subcircuits fails" "! copies pi 2 pi_pair"
+check "a device with its own multiplier fails" \
+  "sed '/^.subckt pi_unit/,/^.ends/!d' '$root/cells/pi.sp' > '$work/pi_unit.sp' && ! SIGNOFF_NETLIST=$work/pi_unit.sp copies_subckt pi_unit 2 pi_unit_pair > /dev/null 2>&1"
+check "a missing cell fails" "! SIGNOFF_NETLIST=$root/cells/dff.sp copies_subckt slicer 2 none > /dev/null 2>&1"
+check "zero copies fail" "! copies dff 0 dff_none"
+
+# The PI bench merges a slicer that resolves the other way into the two that share its ports,
+# which holds only while the slicer is its own mirror image.
+mirror_devices() {
+  awk -v mirror="$2" '
+    BEGIN {
+      split("inp:inn xs:xr setb:resetb set:reset q:qb refp:refn", pairs, " ")
+      for (i in pairs) { split(pairs[i], side, ":"); swap[side[1]] = side[2]; swap[side[2]] = side[1] }
+    }
+    function node(n) { return mirror && (n in swap) ? swap[n] : n }
+    tolower($1) == ".subckt" && $2 == "slicer" { inside = 1; next }
+    inside && tolower($1) == ".ends" { exit }
+    inside && /^N/ {
+      d = node($2); g = node($3); s = node($4); rest = ""
+      delete value
+      for (i = 6; i <= NF; i++) {
+        if ($i ~ /^delvtrand=/) continue
+        rest = rest " " $i
+        split($i, pair, "="); value[pair[1]] = pair[2]
+      }
+      if (d > s && value["adej"] == value["asej"] && value["pdej"] == value["psej"]) { t = d; d = s; s = t }
+      print d, g, s, node($5), rest
+    }
+    inside && /^C/ { print node($2), node($3), $4 }
+  ' "$1" | sort
+}
+check "the slicer is its own mirror image" \
+  "[[ -n \$(mirror_devices '$root/cells/slicer.sp' 0) && \$(mirror_devices '$root/cells/slicer.sp' 0) == \$(mirror_devices '$root/cells/slicer.sp' 1) ]]"
+sed 's/^\(Ninp .*nfin=4 nf=\)12/\114/' "$root/cells/slicer.sp" > "$work/slicer_lopsided.sp"
+check "a slicer with a wider input device is not its mirror image" \
+  "[[ \$(mirror_devices '$work/slicer_lopsided.sp' 0) != \$(mirror_devices '$work/slicer_lopsided.sp' 1) ]]"
+
 echo "pi cells: $passed passed, $failed failed"
 (( failed == 0 ))
