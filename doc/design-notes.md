@@ -638,6 +638,18 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   are back at 24 fins. A stronger output stage alone, on the present second stage, is the next
   attempt, and it needs the PI bench at every corner.
 
+- **The sweep's steps are not static steps.** After a code change the clock edge needs about
+  eight periods to come within 0.01 ps of its final place, while the sweep holds each code two
+  periods and takes the edge in the second. We held codes 28 to 33 for 40 periods each at ss
+  (scratch copy of the sweep deck, transistors). The edge in the first period after a change stood
+  −0.02 to +0.49 ps off its final place, in the second −0.17 to −0.34 ps, after four periods −0.04
+  to −0.13 ps. The static steps from code 28 to 33 were 0.751, 0.643, 0.487, 1.522 and 0.865 ps,
+  where the sweep gives 0.709, 0.585, 0.399, 2.045 and 0.412 ps. At this quadrant boundary the
+  sweep therefore overstates the largest step by 0.52 ps and understates the smallest by 0.09 ps,
+  both to the safe side of pi_step_ss and pi_monotonic. With a step of four codes, as in the block
+  tables, the edges in the second period stood up to 1.2 ps off those of the fifth. The slow part of
+  the settling has not been traced to a node.
+
 ## Flip-flops, mux, divider, retimer and demux
 
 - **The first flip-flop was too slow.** An rvt transmission-gate flop with two local clock
@@ -1457,6 +1469,37 @@ PI part one transient of the data path at every fourth code.
   `vntol` 10 µV with `abstol` 100 pA took 7169 transient iterations and `method=gear` 7182,
   against 7186, all on 2390 time points, so neither was taken. A maximum step above 1 ps was not
   tried again (see the lane bench).
+- **The PI bench's clock loads simulated five cells where two do the work.** Each load holds three
+  slicers and two flops. The flops and two of the slicers share every port. The third slicer takes
+  its inputs the other way round, and since the slicer cell is symmetric device for device, it is
+  the mirror image of the other two and draws the same clock current. The bench now writes each load
+  as one slicer cell of three units and one flop cell of two (`copies_subckt` in
+  `scripts/pi_cells.sh`), 48 devices in place of 120. `tests/pi_cells.sh` checks the copies and the
+  slicer's symmetry. On a 7 ns sweep deck at ss the clock edges moved by at most 2e-7 ps on the
+  same 8325 time points, and the deck took 37.0 CPU s against 54.4 (42.0 with only the pairs
+  merged). The bench at ss (`signoff sim signoff/gopar.toml pi --corner ss` on one core, at a
+  load average near 7) took 385.5 CPU s against 644.9, of which the sweep took 264.5 against
+  395.3 s and the boundary steps 119.4 against 247.8 s. Every figure it printed stayed the same
+  (largest step 2.045 ps at code 31, smallest 0.399 ps, no backward step, duty 47.605 to
+  49.999 %, glitch 1.669 ps, shortest half period 59.17 ps, no slip), and so did its table, byte
+  for byte. Only the PI supply power moved, from 484.20 to 484.06 µW, since it is a plain mean
+  over the time points. The block tables at tt (`benches/model_run.sh tt long 200 1`, the run
+  behind `make model CORNER=tt CHANNEL=long PPM=200 SEED=1`) came out byte for byte equal, with the
+  PI part's transient at 38.1 CPU s against 87.7, and the model printed the same margin
+  (0.353 UI), lock time (2.246 µs) and every other figure. The PI part's largest step moved from
+  code 68 to 69 and its smallest from 120 to 121 at the same values (1.319 and 0.686 ps), because
+  the interpolated codes between two measured ones have equal steps and the last bit decides.
+- **KLU gave the PI deck nothing.** The same 7 ns deck with `.options klu` took 53.9 CPU s against
+  42.0 with the default Sparse 1.3. KLU refuses `.ic` on nodes that only sources drive, so that run
+  carried 1 TΩ from each such node to ground.
+- **A hold of less than two periods per code was studied and not taken.** A code change reaches the
+  clock edges about 90 ps later at ss, through cml2cmos and the loads, and the edges then need
+  about eight periods to come within 0.01 ps of their final place (see Phase interpolator). The
+  table needs the rising edges of ckd and ckdb, which lie half a period apart, so a hold of one
+  period would measure one of them within about 35 ps of the change reaching the clocks, where the
+  first edge after a change at ss stood up to 0.49 ps off its final place. Placing the changes by
+  each code's phase would need that phase before the sweep and would still measure in the first
+  period. The hold stays at two periods, so the sweep's cost is now set by its 262 periods.
 
 Summed over the whole run, with the lane and model benches at ss and ff taken as at tt, these runs
 give about 140 CPU minutes after the cuts: PI 46, lane 43, model 28, `slicer_mc` 10, build and unit
