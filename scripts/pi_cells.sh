@@ -53,7 +53,9 @@ copies_subckt() {
     /^[NnCc]/ {
       for (i = 2; i <= NF; i++) if (tolower($i) ~ /^m=/) refuse("a line with its own multiplier")
       devices++
-      print $0 " m=" copies
+      comment = index($0, "$")
+      if (comment) print substr($0, 1, comment - 1) "m=" copies " " substr($0, comment)
+      else print $0 " m=" copies
       next
     }
     { refuse("a line that cannot take a multiplier") }
