@@ -1483,7 +1483,9 @@ PI part one transient of the data path at every fourth code.
   (largest step 2.045 ps at code 31, smallest 0.399 ps, no backward step, duty 47.605 to
   49.999 %, glitch 1.669 ps, shortest half period 59.17 ps, no slip), and so did its table, byte
   for byte. Only the PI supply power moved, from 484.20 to 484.06 µW, since it is a plain mean
-  over the time points. The block tables at tt (`benches/model_run.sh tt long 200 1`, the run
+  over the time points. At tt, at a load average of 11 to 14, the bench took 408.0 CPU s against
+  746.3 (sweep 295.0 against 489.9 s, boundary steps 111.5 against 254.0 s) with the same figures
+  and table, the PI supply power again aside (578.90 against 579.09 µW). The block tables at tt (`benches/model_run.sh tt long 200 1`, the run
   behind `make model CORNER=tt CHANNEL=long PPM=200 SEED=1`) came out byte for byte equal, with the
   PI part's transient at 38.1 CPU s against 87.7, and the model printed the same margin
   (0.353 UI), lock time (2.246 µs) and every other figure. The PI part's largest step moved from
