@@ -173,6 +173,24 @@ start_state() {
   done
 }
 
+# multiplied_subckt CELL NAME COUNT: CELL of $SIGNOFF_NETLIST as subcircuit NAME, COUNT copies side by
+# side at the same nodes. Every device gets m=COUNT and every capacitor COUNT times its value.
+# ngspice ignores m on a subcircuit call, so the copy is written out, and a cell with any other
+# element is refused.
+multiplied_subckt() {
+  awk -v cell="$1" -v name="$2" -v count="$3" '
+    tolower($1) == ".subckt" && tolower($2) == cell { inside = 1; $2 = name; print; next }
+    !inside { next }
+    { sub(/[ \t]+\$.*/, "") }
+    tolower($1) == ".ends" { print ".ends " name; done = 1; exit }
+    /^[+*]/ || NF == 0 { print; next }
+    /^[Nn]/ && !/[ \t]m=/ { print $0 " m=" count; next }
+    /^[Cc]/ && NF == 4 && $4 ~ /^\{.*\}$/ { $4 = "{" count "*(" substr($4, 2, length($4) - 2) ")}"; print; next }
+    { print "multiplied_subckt: cannot multiply this line of " cell ": " $0 > "/dev/stderr"; failed = 1; exit }
+    END { if (failed || !done) { if (!done && !failed) print "multiplied_subckt: no cell " cell " in the netlist" > "/dev/stderr"; exit 1 } }
+  ' "$SIGNOFF_NETLIST"
+}
+
 # aperture_netlist NAME PERIODS [DATA_SOURCES]: the circuit and its sources, with no analysis
 aperture_netlist() {
   {
@@ -193,23 +211,24 @@ Cw_pdn pdn 0 {max(1f, 0.2f*10)*cfac*wl}
 Xc2c pdp pdn ckd ckdb vdd_lane 0 cml2cmos
 
 * CLOCK LOADS
+DECK
+    # The second and third slicers see the same inputs, clock and loads, and so do the two flops,
+    # so each pair is one doubled cell: the same circuit in fewer device evaluations.
+    multiplied_subckt slicer slicer_pair 2
+    multiplied_subckt dff dff_pair 2
+    cat <<'DECK'
 .subckt lane_clock_load clk inp inn ref q vdd vss
 Cwire clk vss {max(1f, 0.2f*40)*cfac*wl}
 Xs0 inp inn ref ref clk q qb vdd vss slicer
-Xs1 inp inn ref ref clk q1 qb1 vdd vss slicer
-Xs2 inp inn ref ref clk q2 qb2 vdd vss slicer
-Xf0 vss clk fq0 vdd vss dff
-Xf1 vss clk fq1 vdd vss dff
+Xs1 inp inn ref ref clk q1 qb1 vdd vss slicer_pair
+Xf0 vss clk fq0 vdd vss dff_pair
 Ninv_n inv clk vss vss nmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 Ninv_p inv clk vdd vdd pmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 Cq q vss {max(1f, 0.2f*5)*cfac*wl}
 Cqb qb vss {0.15f*cfac*wl}
-Cq1 q1 vss {0.15f*cfac*wl}
-Cqb1 qb1 vss {0.15f*cfac*wl}
-Cq2 q2 vss {0.15f*cfac*wl}
-Cqb2 qb2 vss {0.15f*cfac*wl}
-Cfq0 fq0 vss {0.15f*cfac*wl}
-Cfq1 fq1 vss {0.15f*cfac*wl}
+Cq1 q1 vss {2*0.15f*cfac*wl}
+Cqb1 qb1 vss {2*0.15f*cfac*wl}
+Cfq0 fq0 vss {2*0.15f*cfac*wl}
 Cinv inv vss {0.15f*cfac*wl}
 .ends lane_clock_load
 Xload_ckd ckd inp inn ref q_ckd vdd_lane 0 lane_clock_load

@@ -1469,6 +1469,26 @@ largest shares left are the PI bench's two transients (about 46 minutes), the th
 transients (about 33), the seven block tables (about 28), whose aperture chain is their floor, and
 the model's 33 acquisitions a corner (about 5 minutes each).
 
+### Block tables and offset bench
+
+We timed each part of the block tables at tt on its own, pinned to one core with
+`BLOCK_JOBS=1 taskset -c 6` under `/usr/bin/time -v` (user plus system seconds), and compared
+every table before and after each change. Before the changes below, at a load average of about 3
+on 8 cores, the aperture took 122.9 CPU s, the front end 18.3 s and the offset 5.5 s.
+
+| part at tt | CPU before | CPU after |
+|---|---|---|
+| aperture (`slicer_aperture.sh … aperture`) | 122.9 s | 50.2 s |
+
+- **The aperture deck simulated identical clock loads one by one.** In each lane clock load, two of
+  the three slicers read the same input, clock and reference with the same output loads, and so
+  do the two flops. Each pair is now one cell with every device at `m=2` and every capacitor
+  doubled (`multiplied_subckt`, a copy of the netlist's own cell, since ngspice ignores `m` on a
+  subcircuit call). The deck then evaluates four slicers and two flops where it had six and four.
+  The aperture took 50.2 CPU s against 122.9, the second run at a load average near 10. The clock
+  crossings, both coarse and fine results and `slicers.txt` came out the same to the last printed
+  digit (apertures 9.375 and 9.375 ps, schematic).
+
 ## Logic flow
 
 `flow/run.sh` takes `gopar_dig` through the stock OpenROAD flow on asap7 (`make flow`), with
