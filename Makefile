@@ -102,6 +102,7 @@ unit: build
 	bash tests/crossed.sh
 	bash tests/pi_held.sh
 	bash tests/pi_cells.sh
+	bash tests/cell_copies.sh
 	bash tests/bench_scripts.sh
 	bash tests/datasheet.sh
 	bash tests/flow_delays.sh

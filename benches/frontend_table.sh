@@ -2,6 +2,7 @@
 set -euo pipefail
 out=${1:?usage: benches/frontend_table.sh OUT}
 source "$(dirname "$0")/../scripts/corner.sh"
+source "$(dirname "$0")/../scripts/cell_copies.sh"
 setup_corner
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
@@ -12,7 +13,8 @@ fail() { echo "frontend_table: $*" >&2; exit 1; }
 
 # SHARED FRONT END
 # Slicers are held at clk high with equal inputs, where their input pairs load the CTLE most.
-# Without a slicer cell, 22 fF per side stands in for the eight inputs (the slicer's own figure at tt).
+# The eight sit at the same nodes, so they are one cell of eight (multiplied_subckt). Without a
+# slicer cell, 22 fF per side stands in for the eight inputs (the slicer's own figure at tt).
 front_end() {
   cat <<NET
 Vdd vdd 0 {vdd}
@@ -42,7 +44,8 @@ NET
   if grep -qi '^\.subckt slicer ' "$SIGNOFF_NETLIST"; then
     echo "Vck ck 0 {vdd}"
     echo "Vref ref 0 {vdd-0.175}"
-    for i in 1 2 3 4 5 6 7 8; do echo "Xs$i outp outn ref ref ck q$i qb$i vdd 0 slicer"; done
+    multiplied_subckt slicer slicer_eight 8
+    echo "Xs outp outn ref ref ck q qb vdd 0 slicer_eight"
   else
     echo "Cslp outp 0 {22f*cfac}"
     echo "Csln outn 0 {22f*cfac}"
@@ -121,7 +124,8 @@ ctle_tables ctle_dc 4 161 "v(padp-padn) v(outp-outn) at dc" '$2, $4'
 # DAC TRANSFER
 # Every code gets a fresh operating point (alterparam, reset, op), because Newton seeded from the
 # last code fails at ff in this kit. Plots are destroyed before each op so that a failed one
-# leaves no old value to print.
+# leaves no old value to print. Plain Newton from the fresh start failed at every code at tt and
+# fell back to gmin stepping, so the table deck goes straight to gmin stepping (noopiter).
 dac_deck() {
   local title=$1 slicers=$2 codes=$3
   echo "$title"
@@ -146,9 +150,10 @@ NET
   if (( slicers )); then
     echo "Vin in 0 {vdd-0.175}"
     echo "Vck ck 0 0"
-    for i in 1 2 3 4; do echo "Xs$i in in refp refn ck q$i qb$i vdd 0 slicer"; done
+    multiplied_subckt slicer slicer_four 4
+    echo "Xs in in refp refn ck q qb vdd 0 slicer_four"
   else
-    echo ".options reltol=1e-5"
+    echo ".options reltol=1e-5 noopiter"
   fi
   echo ".control"
   echo "foreach code $codes"

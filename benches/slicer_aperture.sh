@@ -13,6 +13,7 @@ write_spiceinit "$out"
 cd "$out"
 source "$ROOT/benches/stimulus.sh"
 source "$ROOT/scripts/pi_cells.sh"
+source "$ROOT/scripts/cell_copies.sh"
 meas=$ROOT/build/bin/meas_scurve
 [[ -x $meas ]] || { echo "missing $meas: run make -C meas" >&2; exit 1; }
 
@@ -171,24 +172,6 @@ start_state() {
   for node in iref nb_pi vtt pdp ckd; do
     grep -q "^\.ic v($node)=" "$1.ic" || { echo "no operating point for $node (see $out/$1_op.log)" >&2; return 1; }
   done
-}
-
-# multiplied_subckt CELL NAME COUNT: CELL of $SIGNOFF_NETLIST as subcircuit NAME, COUNT copies side by
-# side at the same nodes. Every device gets m=COUNT and every capacitor COUNT times its value.
-# ngspice ignores m on a subcircuit call, so the copy is written out, and a cell with any other
-# element is refused.
-multiplied_subckt() {
-  awk -v cell="$1" -v name="$2" -v count="$3" '
-    tolower($1) == ".subckt" && tolower($2) == cell { inside = 1; $2 = name; print; next }
-    !inside { next }
-    { sub(/[ \t]+\$.*/, "") }
-    tolower($1) == ".ends" { print ".ends " name; done = 1; exit }
-    /^[+*]/ || NF == 0 { print; next }
-    /^[Nn]/ && !/[ \t]m=/ { print $0 " m=" count; next }
-    /^[Cc]/ && NF == 4 && $4 ~ /^\{.*\}$/ { $4 = "{" count "*(" substr($4, 2, length($4) - 2) ")}"; print; next }
-    { print "multiplied_subckt: cannot multiply this line of " cell ": " $0 > "/dev/stderr"; failed = 1; exit }
-    END { if (failed || !done) { if (!done && !failed) print "multiplied_subckt: no cell " cell " in the netlist" > "/dev/stderr"; exit 1 } }
-  ' "$SIGNOFF_NETLIST"
 }
 
 # aperture_netlist NAME PERIODS [DATA_SOURCES]: the circuit and its sources, with no analysis

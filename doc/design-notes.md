@@ -1479,6 +1479,7 @@ on 8 cores, the aperture took 122.9 CPU s, the front end 18.3 s and the offset 5
 | part at tt | CPU before | CPU after |
 |---|---|---|
 | aperture (`slicer_aperture.sh … aperture`) | 122.9 s | 50.2 s |
+| front end (`frontend_table.sh`) | 18.3 s | 5.8 s |
 
 - **The aperture deck simulated identical clock loads one by one.** In each lane clock load, two of
   the three slicers read the same input, clock and reference with the same output loads, and so
@@ -1488,6 +1489,18 @@ on 8 cores, the aperture took 122.9 CPU s, the front end 18.3 s and the offset 5
   The aperture took 50.2 CPU s against 122.9, the second run at a load average near 10. The clock
   crossings, both coarse and fine results and `slicers.txt` came out the same to the last printed
   digit (apertures 9.375 and 9.375 ps, schematic).
+- **The front end's eight slicer loads were eight cells.** They sit at the same nodes, so the CTLE
+  and noise decks now carry one slicer of eight (`slicer_eight`), and the DAC check with slicer
+  loads one of four. `tests/cell_copies.sh` checks that a cell of four draws the supply current of
+  four slicers and that a cell with any element but devices and capacitors is refused.
+- **Every DAC code fell back to gmin stepping.** Newton from the fresh start of each code failed at
+  all 127 codes at tt before gmin stepping found the point, so the table deck now starts with gmin
+  stepping (`noopiter`). That deck took 4.1 CPU s against 7.7.
+- Both changes together cut the front end from 18.3 to 5.8 CPU s at tt. The AC tables, the low-tail
+  tables and the DAC table moved by at most one unit of their last printed digit (1e-8, 1e-9 and
+  1 µV), and the noise figures not at all. The dc tables moved by at most 46 µV, at five of the
+  161 points at boost 0 and by 1 nV elsewhere, which is within the dc sweep's own tolerance
+  (reltol 1e-3 of a 0.15 V output).
 
 ## Logic flow
 
