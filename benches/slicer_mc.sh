@@ -10,8 +10,10 @@ meas_offset=$root/build/bin/meas_offset
 first_seed=1
 last_seed=40
 seeds=$(seq $first_seed $last_seed)
-seed_range_mv=32
-device_range_mv=16
+# Each range is the resolution times a power of two, so every search ends on the same 0.25 mV grid.
+# The largest offsets at tt were 9.1 mV for a seed and 6.1 mV for a device alone.
+seed_range_mv=16
+device_range_mv=8
 resolution_mv=0.25
 start_shift_mv=0.0123
 settled_ps=170
@@ -161,6 +163,9 @@ SAMPLE
       echo "Cw_y$k y$k 0 {0.2f*10*cfac*wl}"
     done
     echo
+    # Plain Newton failed on the operating point of every deck at tt before gmin stepping found
+    # it, so the decks go straight to gmin stepping.
+    echo ".options noopiter"
     echo ".control"
     echo "tran 1p ${end_ps}p 0 1p"
     for k in "${active[@]}"; do

@@ -1480,6 +1480,7 @@ on 8 cores, the aperture took 122.9 CPU s, the front end 18.3 s and the offset 5
 |---|---|---|
 | aperture (`slicer_aperture.sh … aperture`) | 122.9 s | 50.2 s |
 | front end (`frontend_table.sh`) | 18.3 s | 5.8 s |
+| `slicer_mc` (`benches/slicer_mc.sh`) | 175.2 s | 150.7 s |
 
 - **The aperture deck simulated identical clock loads one by one.** In each lane clock load, two of
   the three slicers read the same input, clock and reference with the same output loads, and so
@@ -1501,6 +1502,19 @@ on 8 cores, the aperture took 122.9 CPU s, the front end 18.3 s and the offset 5
   1 µV), and the noise figures not at all. The dc tables moved by at most 46 µV, at five of the
   161 points at boost 0 and by 1 nV elsewhere, which is within the dc sweep's own tolerance
   (reltol 1e-3 of a 0.15 V output).
+- **The offset bench searched from twice the range its offsets need, and each deck's operating
+  point fell back to gmin stepping.** The largest offsets at tt were 9.1 mV for a seed and 6.1 mV
+  for a device alone, so the search now starts at ±16 mV for a seed and ±8 mV for a device, in 7
+  and 6 steps instead of 8 and 7. Both ranges are the 0.25 mV resolution times a power of two, so
+  the search ends on the same grid as before, and an offset beyond its range still fails the bench.
+  Plain Newton failed on the operating point of every one of the 89 decks before gmin stepping
+  found it, so the decks start in gmin stepping (`noopiter`), which found the same points (the
+  initial outputs of one deck agreed within 4 nV) in 199 iterations against 393. The bench at tt
+  took 150.7 CPU s against 175.2, both at a load average near 10. All of its figures but three
+  stayed the same: `offset_3sigma_mv` 13.144 against 13.137, the residual sigma 0.120 against
+  0.117 mV and the direct mean −0.044 against −0.050 mV, because seed 22 moved by one search step
+  (1.387 against 1.137 mV). Its decks hold other samples than before, which share their time
+  steps, and that alone has moved a seed by a step before (see above).
 
 ## Logic flow
 
