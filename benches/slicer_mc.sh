@@ -191,52 +191,84 @@ SAMPLE
 # settled_ps lies within about a microvolt of its flip point, and its bracket closes there. The
 # start is shifted off zero so that the symmetric samples do not sit exactly on their flip point.
 # The outputs load a dfe_mux input with the lane's wire, two samples to a mux.
-awk -v seed="$seed_range_mv" -v device="$device_range_mv" -v shift="$start_shift_mv" '
-  { r = ($1 == "seed") ? seed : device; printf "%d %.6f %.6f\n", NR, -r + shift, r + shift }' slicer_mc_samples.txt > slicer_mc_bounds.txt
 swing=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print 0.8 * v }')
 : > slicer_mc_undecided.txt
 step=0
-while :; do
-  awk -v res="$resolution_mv" '$3 - $2 > res + 1e-9 { print $1 }' slicer_mc_bounds.txt > slicer_mc_active.txt
-  [[ -s slicer_mc_active.txt ]] || break
-  step=$((step + 1))
-  (( step <= 12 )) || fail "search does not converge"
-  rm -f slicer_mc_step$step.log slicer_mc_step${step}_*
-  split -l "$part_samples" -d -a 2 slicer_mc_active.txt slicer_mc_step${step}_samples_
-  for samples_file in slicer_mc_step${step}_samples_*; do
-    part=${samples_file##*_}
-    deck=slicer_mc_step${step}_$part.sp
-    search_deck "$deck" "$samples_file"
-    run_ngspice "$deck" "${deck%.sp}.log"
-    awk -v end="$end_ps" '
-      $1 == "end_ps" && $2 + 0 >= end - 0.01 { reached = 1 }
-      END { exit !reached }' "${deck%.sp}.log" || fail "step $step stopped short (see ${deck%.sp}.log)"
-    cat "${deck%.sp}.log" >> slicer_mc_step$step.log
-  done
 
-  # A positive decision means the flip point lies below the applied input.
-  awk -v number='^-?[0-9.]+([eE][-+]?[0-9]+)?$' -v swing="$swing" -v undecided=slicer_mc_undecided.txt '
-    function magnitude(x) { return x < 0 ? -x : x }
-    FILENAME == ARGV[1] {
-      if ($1 == "decision" && NF == 4 && $3 ~ number && $4 ~ number) { early[$2] = $3; late[$2] = $4 }
-      next
-    }
-    FILENAME == ARGV[2] { on[$1] = 1; next }
-    !($1 in on) { print; next }
-    {
-      if (!($1 in early)) { print "no decision for sample " $1 > "/dev/stderr"; exit 1 }
-      mid = ($2 + $3) / 2
-      if (magnitude(early[$1]) < swing) {
-        print $1 >> undecided
-        print $1, mid, mid
+# search: bisects every bracket in slicer_mc_bounds.txt down to the resolution
+search() {
+  local steps=0 samples_file part deck
+  while :; do
+    awk -v res="$resolution_mv" '$3 - $2 > res + 1e-9 { print $1 }' slicer_mc_bounds.txt > slicer_mc_active.txt
+    [[ -s slicer_mc_active.txt ]] || return 0
+    step=$((step + 1))
+    steps=$((steps + 1))
+    (( steps <= 12 )) || fail "search does not converge"
+    rm -f slicer_mc_step$step.log slicer_mc_step${step}_*
+    split -l "$part_samples" -d -a 2 slicer_mc_active.txt slicer_mc_step${step}_samples_
+    for samples_file in slicer_mc_step${step}_samples_*; do
+      part=${samples_file##*_}
+      deck=slicer_mc_step${step}_$part.sp
+      search_deck "$deck" "$samples_file"
+      run_ngspice "$deck" "${deck%.sp}.log"
+      awk -v end="$end_ps" '
+        $1 == "end_ps" && $2 + 0 >= end - 0.01 { reached = 1 }
+        END { exit !reached }' "${deck%.sp}.log" || fail "step $step stopped short (see ${deck%.sp}.log)"
+      cat "${deck%.sp}.log" >> slicer_mc_step$step.log
+    done
+
+    # A positive decision means the flip point lies below the applied input.
+    awk -v number='^-?[0-9.]+([eE][-+]?[0-9]+)?$' -v swing="$swing" -v undecided=slicer_mc_undecided.txt '
+      function magnitude(x) { return x < 0 ? -x : x }
+      FILENAME == ARGV[1] {
+        if ($1 == "decision" && NF == 4 && $3 ~ number && $4 ~ number) { early[$2] = $3; late[$2] = $4 }
         next
       }
-      if (early[$1] * late[$1] <= 0 || magnitude(late[$1]) < swing) { print "sample " $1 " lost its decision: " early[$1] " V, then " late[$1] " V" > "/dev/stderr"; exit 1 }
-      if (late[$1] > 0) print $1, $2, mid; else print $1, mid, $3
-    }' slicer_mc_step$step.log slicer_mc_active.txt slicer_mc_bounds.txt > slicer_mc_bounds.next || fail "step $step: bad decisions"
-  mv slicer_mc_bounds.next slicer_mc_bounds.txt
-  [[ $(wc -l < slicer_mc_bounds.txt) -eq $samples ]] || fail "step $step lost samples"
-done
+      FILENAME == ARGV[2] { on[$1] = 1; next }
+      !($1 in on) { print; next }
+      {
+        if (!($1 in early)) { print "no decision for sample " $1 > "/dev/stderr"; exit 1 }
+        mid = ($2 + $3) / 2
+        if (magnitude(early[$1]) < swing) {
+          print $1 >> undecided
+          print $1, mid, mid
+          next
+        }
+        if (early[$1] * late[$1] <= 0 || magnitude(late[$1]) < swing) { print "sample " $1 " lost its decision: " early[$1] " V, then " late[$1] " V" > "/dev/stderr"; exit 1 }
+        if (late[$1] > 0) print $1, $2, mid; else print $1, mid, $3
+      }' slicer_mc_step$step.log slicer_mc_active.txt slicer_mc_bounds.txt > slicer_mc_bounds.next || fail "step $step: bad decisions"
+    mv slicer_mc_bounds.next slicer_mc_bounds.txt
+    [[ $(wc -l < slicer_mc_bounds.txt) -eq $samples ]] || fail "step $step lost samples"
+  done
+}
+
+# The nominal cell and the devices alone come first, from their whole range. The seeds wait with
+# closed brackets.
+awk -v device="$device_range_mv" -v shift="$start_shift_mv" '
+  { r = ($1 == "seed") ? 0 : device; printf "%d %.6f %.6f\n", NR, -r + shift, r + shift }' slicer_mc_samples.txt > slicer_mc_bounds.txt
+search
+
+# Each seed then starts from eight grid cells around its offset as the linear fit of the runs so
+# far predicts it (2 mV, against a largest residual of 0.23 mV at tt). A search that ends in an
+# outer cell of its bracket may have missed the offset, so that seed is searched again over its
+# whole range. Either way the search ends in the same grid cell as one over the whole range.
+paste -d ' ' slicer_mc_bounds.txt slicer_mc_samples.txt | awk '$4 != "seed" { printf "%s %s %.4f\n", $4, $5, ($2 + $3) / 2 }' > slicer_mc_fit_runs.txt
+"$meas_offset" --predict --runs slicer_mc_fit_runs.txt --draws slicer_mc_draws.txt --step-sigma "$step_sigma" > slicer_mc_predicted.txt \
+  || fail "no prediction for the seeds (see slicer_mc_fit_runs.txt)"
+paste -d ' ' slicer_mc_bounds.txt slicer_mc_samples.txt | awk -v res="$resolution_mv" -v shift="$start_shift_mv" -v number='^-?[0-9.]+$' '
+  FNR == NR { if ($1 ~ /^predicted_mv_[0-9]+$/ && $2 == "=" && $3 ~ number) predicted[substr($1, 14)] = $3; next }
+  $4 != "seed" { print $1, $2, $3; next }
+  !($5 in predicted) { print "no prediction for seed " $5 > "/dev/stderr"; exit 1 }
+  { low = shift + res * (int((predicted[$5] - shift) / res + 1000.5) - 1000 - 4); printf "%d %.6f %.6f\n", $1, low, low + 8 * res }
+' slicer_mc_predicted.txt - > slicer_mc_start.txt || fail "seed brackets incomplete"
+cp slicer_mc_start.txt slicer_mc_bounds.txt
+search
+paste -d ' ' slicer_mc_bounds.txt slicer_mc_start.txt slicer_mc_samples.txt | awk -v seed="$seed_range_mv" -v shift="$start_shift_mv" '
+  $7 == "seed" && $2 != $3 && ($2 <= $5 + 1e-9 || $3 >= $6 - 1e-9) { printf "%d %.6f %.6f\n", $1, -seed + shift, seed + shift; again++; next }
+  { print $1, $2, $3 }
+  END { print again + 0 > "slicer_mc_searched_again.txt" }' > slicer_mc_bounds.next
+mv slicer_mc_bounds.next slicer_mc_bounds.txt
+search
 undecided=$(sort -u slicer_mc_undecided.txt | wc -l)
 (( undecided <= undecided_limit )) || fail "$undecided samples never resolved (limit $undecided_limit): the slicer does not regenerate"
 
@@ -251,6 +283,7 @@ paste -d ' ' slicer_mc_bounds.txt slicer_mc_samples.txt | awk -v seed="$seed_ran
 "$meas_offset" --runs slicer_mc_offsets.txt --draws slicer_mc_draws.txt --step-sigma "$step_sigma" --agreement "$agreement" > slicer_mc.txt \
   || fail "the fit does not hold on the held-out seeds (see slicer_mc_offsets.txt)"
 cat slicer_mc.txt
-printf 'input_cm_v = %s\nreference_cm_v = %s\nsamples = %d\nsearch_steps = %d\nundecided_samples = %d\n' "$vcm" "$vref" "$samples" "$step" "$undecided"
+printf 'input_cm_v = %s\nreference_cm_v = %s\nsamples = %d\nsearch_steps = %d\nundecided_samples = %d\nseeds_searched_again = %d\n' \
+  "$vcm" "$vref" "$samples" "$step" "$undecided" "$(cat slicer_mc_searched_again.txt)"
 echo "method: $method"
 echo "sigma rule: $sigma_rule"

@@ -11,7 +11,21 @@ namespace {
 
 int run(int argc, char** argv)
 {
-    const Options options(argc, argv, {"runs", "draws", "step-sigma", "agreement"}, {});
+    const Options options(argc, argv, {"runs", "draws", "step-sigma", "agreement"}, {"predict"});
+
+    // PREDICTION
+    // Each seed's offset from the nominal and the device runs alone, which place the seeds' search.
+    if (options.flag("predict")) {
+        if (options.has("agreement"))
+            throw std::invalid_argument("--predict takes no --agreement");
+        const OffsetRuns runs = read_offset_runs(options.text("runs"));
+        const OffsetDraws draws = read_offset_draws(options.text("draws"));
+        const std::vector<double> slopes = offset_slopes_mv(runs, draws, options.number("step-sigma"));
+        for (const auto& [seed, draw] : draws.seeds)
+            std::printf("predicted_mv_%d = %.4f\n", seed, predict_offset_mv(slopes, runs.nominal_mv, draw));
+        return 0;
+    }
+
     const double agreement = options.number("agreement");
     if (!(agreement > 0.0))
         throw std::invalid_argument("--agreement must be positive");

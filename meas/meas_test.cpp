@@ -1533,7 +1533,7 @@ void test_offset()
     check_near("offset 3 sigma", fit.three_sigma_mv, 1.2 + 3.0 * std::sqrt(13.07), 1e-12);
     check_near("offset direct mean", fit.direct_mean_mv, 1.2, 1e-12);
     check("offset largest residual", near(fit.residual_max_mv, 0.5, 1e-12) && fit.residual_max_seed == 1);
-    check_near("offset prediction", predict_offset_mv(fit, 1.0, {-1.0, -1.0}), 2.0, 1e-12);
+    check_near("offset prediction", predict_offset_mv(fit.slope_mv, 1.0, {-1.0, -1.0}), 2.0, 1e-12);
 
     const OffsetFit flipped = fit_offset(known_runs(1.0, {0.0, 0.1, 0.5}), known_draws(), 3.0);
     check("offset largest residual last", near(flipped.residual_max_mv, 0.5, 1e-12) && flipped.residual_max_seed == 3);
@@ -1587,6 +1587,22 @@ void test_meas_offset()
     check_fails("meas_offset garbled runs", tool + " --runs " + cases_dir + "/offset_runs_garbled.txt --draws " + cases_dir + "/offset_draws_ok.txt" + options);
     check_fails("meas_offset missing draws", tool + " --runs " + runs + " --draws " + scratch_dir + "/absent.txt" + options);
     check_fails("meas_offset missing agreement", tool + " --runs " + runs + " --draws " + draws + " --step-sigma 3");
+
+    // PREDICTION
+    const std::string devices = scratch_dir + "/offset_device_runs.txt";
+    write_text(devices, "nominal - 1\nplus dvt_a 7\nminus dvt_a -5\nplus dvt_b -8\nminus dvt_b 10\n");
+    const ToolRun predicted = run_tool(tool + " --predict --runs " + devices + " --draws " + draws + " --step-sigma 3");
+    check("meas_offset predicts", predicted.status == 0 && predicted.clean && predicted.values.size() == 3);
+    check_near("meas_offset prediction of seed 1", value_of(predicted, "predicted_mv_1"), 3.0, 1e-9);
+    check_near("meas_offset prediction of seed 2", value_of(predicted, "predicted_mv_2"), -2.0, 1e-9);
+    check_near("meas_offset prediction of seed 3", value_of(predicted, "predicted_mv_3"), 2.0, 1e-9);
+    const ToolRun reversed = run_tool(tool + " --predict --runs " + swapped + " --draws " + draws + " --step-sigma 3");
+    check_near("meas_offset prediction follows the sign of each slope", value_of(reversed, "predicted_mv_1"), -1.0, 1e-9);
+    check_fails("meas_offset prediction without a minus run",
+                tool + " --predict --runs " + cases_dir + "/offset_runs_no_minus.txt --draws " + cases_dir + "/offset_draws_ok.txt --step-sigma 3");
+    check_fails("meas_offset prediction with garbled draws",
+                tool + " --predict --runs " + devices + " --draws " + cases_dir + "/offset_draws_short_row.txt --step-sigma 3");
+    check_fails("meas_offset prediction with an agreement", tool + " --predict --runs " + devices + " --draws " + draws + " --step-sigma 3 --agreement 0.1");
 }
 
 }  // namespace

@@ -129,35 +129,41 @@ OffsetDraws read_offset_draws(const std::string& path)
     return draws;
 }
 
-double predict_offset_mv(const OffsetFit& fit, double nominal_mv, const std::vector<double>& draw)
-{
-    if (draw.size() != fit.slope_mv.size())
-        throw std::invalid_argument("draw and fit cover different devices");
-    double offset = nominal_mv;
-    for (std::size_t d = 0; d < draw.size(); ++d)
-        offset += fit.slope_mv[d] * draw[d];
-    return offset;
-}
-
-OffsetFit fit_offset(const OffsetRuns& runs, const OffsetDraws& draws, double step_sigma)
+std::vector<double> offset_slopes_mv(const OffsetRuns& runs, const OffsetDraws& draws, double step_sigma)
 {
     if (!(step_sigma > 0.0))
         throw std::invalid_argument("the +- runs need a positive step");
-
-    // DEVICE SLOPES
-    OffsetFit fit;
-    double variance = 0.0;
+    std::vector<double> slopes;
     for (const std::string& device : draws.devices) {
         const auto plus = runs.plus_mv.find(device);
         const auto minus = runs.minus_mv.find(device);
         if (plus == runs.plus_mv.end() || minus == runs.minus_mv.end())
             throw std::runtime_error("no +- step run for device " + device);
-        const double slope = (plus->second - minus->second) / (2.0 * step_sigma);
-        fit.slope_mv.push_back(slope);
-        variance += slope * slope;
+        slopes.push_back((plus->second - minus->second) / (2.0 * step_sigma));
     }
     if (runs.plus_mv.size() != draws.devices.size() || runs.minus_mv.size() != draws.devices.size())
         throw std::runtime_error("+- step runs for a device that has no draw");
+    return slopes;
+}
+
+double predict_offset_mv(const std::vector<double>& slope_mv, double nominal_mv, const std::vector<double>& draw)
+{
+    if (draw.size() != slope_mv.size())
+        throw std::invalid_argument("draw and fit cover different devices");
+    double offset = nominal_mv;
+    for (std::size_t d = 0; d < draw.size(); ++d)
+        offset += slope_mv[d] * draw[d];
+    return offset;
+}
+
+OffsetFit fit_offset(const OffsetRuns& runs, const OffsetDraws& draws, double step_sigma)
+{
+    // DEVICE SLOPES
+    OffsetFit fit;
+    fit.slope_mv = offset_slopes_mv(runs, draws, step_sigma);
+    double variance = 0.0;
+    for (double slope : fit.slope_mv)
+        variance += slope * slope;
     fit.fit_sigma_mv = std::sqrt(variance);
 
     // HELD-OUT SEEDS
@@ -171,7 +177,7 @@ OffsetFit fit_offset(const OffsetRuns& runs, const OffsetDraws& draws, double st
         const auto draw = draws.seeds.find(seed);
         if (draw == draws.seeds.end())
             throw std::runtime_error("no draw for seed " + std::to_string(seed));
-        const double r = offset - predict_offset_mv(fit, runs.nominal_mv, draw->second);
+        const double r = offset - predict_offset_mv(fit.slope_mv, runs.nominal_mv, draw->second);
         direct.push_back(offset);
         residual.push_back(r);
         if (std::fabs(r) > std::fabs(fit.residual_max_mv) || fit.residual_max_seed == 0) {

@@ -43,7 +43,9 @@ struct OffsetFit {
 OffsetRuns read_offset_runs(const std::string& path);
 OffsetDraws read_offset_draws(const std::string& path);
 
-double predict_offset_mv(const OffsetFit& fit, double nominal_mv, const std::vector<double>& draw);
+// Each device's slope (mV per sigma) in the order of draws.devices; seeds are not needed.
+std::vector<double> offset_slopes_mv(const OffsetRuns& runs, const OffsetDraws& draws, double step_sigma);
+double predict_offset_mv(const std::vector<double>& slope_mv, double nominal_mv, const std::vector<double>& draw);
 OffsetFit fit_offset(const OffsetRuns& runs, const OffsetDraws& draws, double step_sigma);
 
 }  // namespace gopar::meas

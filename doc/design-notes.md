@@ -1480,7 +1480,7 @@ on 8 cores, the aperture took 122.9 CPU s, the front end 18.3 s and the offset 5
 |---|---|---|
 | aperture (`slicer_aperture.sh … aperture`) | 122.9 s | 50.2 s |
 | front end (`frontend_table.sh`) | 18.3 s | 5.8 s |
-| `slicer_mc` (`benches/slicer_mc.sh`) | 175.2 s | 150.7 s |
+| `slicer_mc` (`benches/slicer_mc.sh`) | 175.2 s | 150.7 s, then 114.1 s |
 
 - **The aperture deck simulated identical clock loads one by one.** In each lane clock load, two of
   the three slicers read the same input, clock and reference with the same output loads, and so
@@ -1515,6 +1515,17 @@ on 8 cores, the aperture took 122.9 CPU s, the front end 18.3 s and the offset 5
   0.117 mV and the direct mean −0.044 against −0.050 mV, because seed 22 moved by one search step
   (1.387 against 1.137 mV). Its decks hold other samples than before, which share their time
   steps, and that alone has moved a seed by a step before (see above).
+- **Every seed was searched blind, although the device runs predict it.** The nominal and
+  device-alone samples are now searched first, and `meas_offset --predict` gives each seed's offset
+  from their linear fit. Each seed then starts from eight grid cells (2 mV) around that prediction
+  and needs 3 steps instead of 7. A seed whose search ends in an outer cell of its bracket is
+  searched again over ±16 mV (`seeds_searched_again`), so every seed still ends in the grid cell
+  that a search over its whole range finds. `search_steps` now counts the steps of all three
+  searches (9 at tt). The bench at tt ran 57 decks against 89 and took 114.1 CPU s against 175.2
+  before both changes, at a load average near 10. No seed was searched again. Seeds 18, 22, 36
+  and 38 ended one step (0.25 mV) higher than before the changes, again because their decks hold
+  other samples, and `offset_3sigma_mv` came out at 13.162 against 13.137 mV, with the fit's sigma
+  at 4.339 mV, the residual sigma at 0.119 against 0.117 mV and the mean at 0.142 against 0.117 mV.
 
 ## Logic flow
 
