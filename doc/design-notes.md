@@ -1478,7 +1478,7 @@ on 8 cores, the aperture took 122.9 CPU s, the front end 18.3 s and the offset 5
 
 | part at tt | CPU before | CPU after |
 |---|---|---|
-| aperture (`slicer_aperture.sh … aperture`) | 122.9 s | 50.2 s |
+| aperture (`slicer_aperture.sh … aperture`) | 122.9 s | 50.2 s, then 47.4 s |
 | front end (`frontend_table.sh`) | 18.3 s | 5.8 s |
 | `slicer_mc` (`benches/slicer_mc.sh`) | 175.2 s | 150.7 s, then 114.1 s |
 
@@ -1490,6 +1490,19 @@ on 8 cores, the aperture took 122.9 CPU s, the front end 18.3 s and the offset 5
   The aperture took 50.2 CPU s against 122.9, the second run at a load average near 10. The clock
   crossings, both coarse and fine results and `slicers.txt` came out the same to the last printed
   digit (apertures 9.375 and 9.375 ps, schematic).
+- **The coarse and fine aperture runs each settled the clocks from rest.** Both repeated the eight
+  periods that the clocks run had already simulated. They now go on from the last time point of
+  the clocks run, whose node voltages `wrdata` writes out as `.ic` lines, with every bench clock's
+  delay moved back by those 1300 ps so that its pulses continue in phase (ngspice runs a pulse
+  with a negative delay as already under way). The devices' internal nodes still start from
+  zero, which moved the first ckd edge by 0.28 ps at tt, and after three periods the edges stood
+  within 0.03 ps of a run that went on without a restart, so the trials start after three periods
+  instead of eight. The three runs simulate 8550 ps against 9900. Run back to back at a load
+  average near 13, the aperture took 47.4 CPU s against 64.1 at tt and 46.0 against 48.9 at ss.
+  Both apertures stayed the same at both corners (9.375 and 9.375 ps at tt, 13.625 and 13.875 ps
+  at ss, schematic). The clock phases that the fine run measures came out 0.04 to 0.06 ps
+  earlier (ckd at 67.868 against 67.923 ps at tt), about as far as the phase still drifts between
+  the coarse and the fine run without a restart (67.944 and 67.923 ps).
 - **The front end's eight slicer loads were eight cells.** They sit at the same nodes, so the CTLE
   and noise decks now carry one slicer of eight (`slicer_eight`), and the DAC check with slicer
   loads one of four. `tests/cell_copies.sh` checks that a cell of four draws the supply current of
