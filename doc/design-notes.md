@@ -1476,7 +1476,7 @@ We timed each part of the block tables at tt on its own, pinned to one core with
 every table before and after each change. Before the changes below, at a load average of about 3
 on 8 cores, the aperture took 122.9 CPU s, the front end 18.3 s and the offset 5.5 s.
 
-| part at tt | CPU before | CPU after |
+| run at tt | CPU before | CPU after |
 |---|---|---|
 | aperture (`slicer_aperture.sh … aperture`) | 122.9 s | 50.2 s, then 47.4 s |
 | front end (`frontend_table.sh`) | 18.3 s | 5.8 s |
@@ -1495,9 +1495,9 @@ on 8 cores, the aperture took 122.9 CPU s, the front end 18.3 s and the offset 5
   the clocks run, whose node voltages `wrdata` writes out as `.ic` lines, with every bench clock's
   delay moved back by those 1300 ps so that its pulses continue in phase (ngspice runs a pulse
   with a negative delay as already under way). The devices' internal nodes still start from
-  zero, which moved the first ckd edge by 0.28 ps at tt, and after three periods the edges stood
-  within 0.03 ps of a run that went on without a restart, so the trials start after three periods
-  instead of eight. The three runs simulate 8550 ps against 9900. Run back to back at a load
+  zero, which stretched the first ckd period by 0.3 ps at tt, and from the third period on the
+  edges stood within 0.03 ps of a run that went on without a restart, so the trials start after
+  three periods instead of eight. The three runs simulate 8550 ps against 9900. Run back to back at a load
   average near 13, the aperture took 47.4 CPU s against 64.1 at tt and 46.0 against 48.9 at ss.
   Both apertures stayed the same at both corners (9.375 and 9.375 ps at tt, 13.625 and 13.875 ps
   at ss, schematic). The clock phases that the fine run measures came out 0.04 to 0.06 ps
@@ -1515,6 +1515,10 @@ on 8 cores, the aperture took 122.9 CPU s, the front end 18.3 s and the offset 5
   1 µV), and the noise figures not at all. The dc tables moved by at most 46 µV, at five of the
   161 points at boost 0 and by 1 nV elsewhere, which is within the dc sweep's own tolerance
   (reltol 1e-3 of a 0.15 V output).
+- With all the block table changes in, `make model CORNER=tt CHANNEL=long PPM=200 SEED=1` printed
+  every figure as on the tables from before them but its own CPU time (model, 720000 bits): codes
+  data 11, edge 43 and h1 2, lock after 2.246 µs, no bit error in 144000 checked bits and a margin
+  of 0.353 UI. The PI table and `slicers.txt` were byte for byte the same.
 - **The offset bench searched from twice the range its offsets need, and each deck's operating
   point fell back to gmin stepping.** The largest offsets at tt were 9.1 mV for a seed and 6.1 mV
   for a device alone, so the search now starts at ±16 mV for a seed and ±8 mV for a device, in 7
@@ -1523,17 +1527,17 @@ on 8 cores, the aperture took 122.9 CPU s, the front end 18.3 s and the offset 5
   Plain Newton failed on the operating point of every one of the 89 decks before gmin stepping
   found it, so the decks start in gmin stepping (`noopiter`), which found the same points (the
   initial outputs of one deck agreed within 4 nV) in 199 iterations against 393. The bench at tt
-  took 150.7 CPU s against 175.2, both at a load average near 10. All of its figures but three
-  stayed the same: `offset_3sigma_mv` 13.144 against 13.137, the residual sigma 0.120 against
-  0.117 mV and the direct mean −0.044 against −0.050 mV, because seed 22 moved by one search step
-  (1.387 against 1.137 mV). Its decks hold other samples than before, which share their time
-  steps, and that alone has moved a seed by a step before (see above).
+  took 150.7 CPU s against 175.2, both at a load average near 10. The fit's sigma stayed at
+  4.339 mV. Seed 22 moved by one search step (1.387 against 1.137 mV), which moved
+  `offset_3sigma_mv` to 13.144 against 13.137 mV and the mean to 0.123 against 0.117 mV. Its
+  decks hold other samples than before, which share their time steps, and that alone has moved a
+  seed by a step before (see above).
 - **Every seed was searched blind, although the device runs predict it.** The nominal and
   device-alone samples are now searched first, and `meas_offset --predict` gives each seed's offset
   from their linear fit. Each seed then starts from eight grid cells (2 mV) around that prediction
   and needs 3 steps instead of 7. A seed whose search ends in an outer cell of its bracket is
-  searched again over ±16 mV (`seeds_searched_again`), so every seed still ends in the grid cell
-  that a search over its whole range finds. `search_steps` now counts the steps of all three
+  searched again over ±16 mV (`seeds_searched_again`). With decisions that do not depend on the
+  deck, every seed then ends in the grid cell that a search over its whole range finds. `search_steps` now counts the steps of all three
   searches (9 at tt). The bench at tt ran 57 decks against 89 and took 114.1 CPU s against 175.2
   before both changes, at a load average near 10. No seed was searched again. Seeds 18, 22, 36
   and 38 ended one step (0.25 mV) higher than before the changes, again because their decks hold
