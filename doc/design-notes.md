@@ -1543,6 +1543,16 @@ on 8 cores, the aperture took 122.9 CPU s, the front end 18.3 s and the offset 5
   and 38 ended one step (0.25 mV) higher than before the changes, again because their decks hold
   other samples, and `offset_3sigma_mv` came out at 13.162 against 13.137 mV, with the fit's sigma
   at 4.339 mV, the residual sigma at 0.119 against 0.117 mV and the mean at 0.142 against 0.117 mV.
+  With both changes, `signoff sim signoff/gopar.toml slicer_mc` took 100.0 CPU s at ss and
+  104.8 s at ff, pinned to one core at a load average near 13, and searched no seed again. At ss
+  it printed every figure as in the run of `.ci/run` at a70d524 (`offset_3sigma_mv` 12.305 mV),
+  and at ff all but the direct sigma, 4.050 against 4.041 mV (`offset_3sigma_mv` 13.592 mV both).
+
+Taken together, and with every run counted as at tt, these changes save about 88 CPU s in each of
+the ten block table runs of a CI run and about 60 s in each of the three `slicer_mc` runs, about
+17 CPU minutes in all. The figures come from a machine loaded to a load average of 10 to 15 on 8
+cores, so each is good to about a quarter. The offset part of the block tables (5.5 CPU s) and the
+slicer deck were not changed.
 
 ## Logic flow
 
