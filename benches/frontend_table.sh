@@ -124,8 +124,8 @@ ctle_tables ctle_dc 4 161 "v(padp-padn) v(outp-outn) at dc" '$2, $4'
 # DAC TRANSFER
 # Every code gets a fresh operating point (alterparam, reset, op), because Newton seeded from the
 # last code fails at ff in this kit. Plots are destroyed before each op so that a failed one
-# leaves no old value to print. Plain Newton from the fresh start failed at every code at tt and
-# fell back to gmin stepping, so the table deck goes straight to gmin stepping (noopiter).
+# leaves no old value to print. Plain Newton fails at every code at tt and falls back to gmin
+# stepping, but noopiter must not skip it: at ff gmin and source stepping alone fail some codes.
 dac_deck() {
   local title=$1 slicers=$2 codes=$3
   echo "$title"
@@ -153,7 +153,7 @@ NET
     multiplied_subckt slicer slicer_four 4
     echo "Xs in in refp refn ck q qb vdd 0 slicer_four"
   else
-    echo ".options reltol=1e-5 noopiter"
+    echo ".options reltol=1e-5"
   fi
   echo ".control"
   echo "foreach code $codes"

@@ -1479,7 +1479,7 @@ on 8 cores, the aperture took 122.9 CPU s, the front end 18.3 s and the offset 5
 | run at tt | CPU before | CPU after |
 |---|---|---|
 | aperture (`slicer_aperture.sh … aperture`) | 122.9 s | 50.2 s, then 47.4 s |
-| front end (`frontend_table.sh`) | 18.3 s | 5.8 s |
+| front end (`frontend_table.sh`) | 18.3 s | 14.0 s |
 | `slicer_mc` (`benches/slicer_mc.sh`) | 175.2 s | 150.7 s, then 114.1 s |
 
 - **The aperture deck simulated identical clock loads one by one.** In each lane clock load, two of
@@ -1507,14 +1507,15 @@ on 8 cores, the aperture took 122.9 CPU s, the front end 18.3 s and the offset 5
   and noise decks now carry one slicer of eight (`slicer_eight`), and the DAC check with slicer
   loads one of four. `tests/cell_copies.sh` checks that a cell of four draws the supply current of
   four slicers and that a cell with any element but devices and capacitors is refused.
-- **Every DAC code fell back to gmin stepping.** Newton from the fresh start of each code failed at
-  all 127 codes at tt before gmin stepping found the point, so the table deck now starts with gmin
-  stepping (`noopiter`). That deck took 4.1 CPU s against 7.7.
-- Both changes together cut the front end from 18.3 to 5.8 CPU s at tt. The AC tables, the low-tail
-  tables and the DAC table moved by at most one unit of their last printed digit (1e-8, 1e-9 and
-  1 µV), and the noise figures not at all. The dc tables moved by at most 46 µV, at five of the
-  161 points at boost 0 and by 1 nV elsewhere, which is within the dc sweep's own tolerance
-  (reltol 1e-3 of a 0.15 V output).
+  The front end took 14.0 CPU s against 18.3 at tt, the second run at a load average near 15. The
+  AC tables, the low-tail tables and the DAC table moved by at most one unit of their last printed
+  digit (1e-8, 1e-9 and 1 µV), and the noise figures not at all. The dc tables moved by at most
+  46 µV at tt, at five of the 161 points at boost 0 and by 1 nV elsewhere, and by at most 68 µV at
+  ff, which is within the dc sweep's own tolerance (reltol 1e-3 of a 0.15 to 0.3 V output).
+- **Starting every DAC code in gmin stepping was tried and not taken.** Plain Newton from the
+  fresh start failed at all 127 codes at tt before gmin stepping found the point, and with
+  `noopiter` the DAC deck took 4.1 CPU s against 7.7 with the same levels. At ff, though, gmin and
+  source stepping alone failed some codes that plain Newton solves, so the deck keeps both.
 - With all the block table changes in, `make model CORNER=tt CHANNEL=long PPM=200 SEED=1` printed
   every figure as on the tables from before them but its own CPU time (model, 720000 bits): codes
   data 11, edge 43 and h1 2, lock after 2.246 µs, no bit error in 144000 checked bits and a margin
