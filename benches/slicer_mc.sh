@@ -10,10 +10,8 @@ meas_offset=$root/build/bin/meas_offset
 first_seed=1
 last_seed=40
 seeds=$(seq $first_seed $last_seed)
-# Each range is the resolution times a power of two, so every search ends on the same 0.25 mV grid.
-# The largest offsets at tt were 9.1 mV for a seed and 6.1 mV for a device alone.
-seed_range_mv=16
-device_range_mv=8
+seed_range_mv=32
+device_range_mv=16
 resolution_mv=0.25
 start_shift_mv=0.0123
 settled_ps=170
@@ -164,7 +162,8 @@ SAMPLE
     done
     echo
     # Plain Newton failed on the operating point of every deck at tt before gmin stepping found
-    # it, so the decks go straight to gmin stepping.
+    # it, so the decks go straight to gmin stepping. A deck whose operating point gmin stepping
+    # alone misses is run again with plain Newton first.
     echo ".options noopiter"
     echo ".control"
     echo "tran 1p ${end_ps}p 0 1p"
@@ -210,7 +209,10 @@ search() {
       part=${samples_file##*_}
       deck=slicer_mc_step${step}_$part.sp
       search_deck "$deck" "$samples_file"
-      run_ngspice "$deck" "${deck%.sp}.log"
+      if ! run_ngspice "$deck" "${deck%.sp}.log" 2> /dev/null; then
+        sed '/^\.options noopiter$/d' "$deck" > "${deck%.sp}_newton.sp"
+        run_ngspice "${deck%.sp}_newton.sp" "${deck%.sp}.log" || fail "step $step: $deck failed (see ${deck%.sp}.log)"
+      fi
       awk -v end="$end_ps" '
         $1 == "end_ps" && $2 + 0 >= end - 0.01 { reached = 1 }
         END { exit !reached }' "${deck%.sp}.log" || fail "step $step stopped short (see ${deck%.sp}.log)"
