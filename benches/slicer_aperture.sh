@@ -116,41 +116,27 @@ fi
 # crossing a chosen delay after each clock edge. The aperture is the delay at which the slicers'
 # decisions change, found by meas_scurve from the simulated crossings.
 tck_ps=50
-clock_tck_ps=$tck_ps
 # From rest, the clocks' phase settles with the AC coupling of cml2cmos, with a time constant of
 # about 1.5 periods: at ss it is 0.6 ps short of its final phase after 4 periods and within
 # 0.02 ps after 8, and the trials need it still.
 settle_periods=8
-# The coarse and fine runs go on from the end of the clocks run instead of from rest, with their
-# clocks in phase and their nodes where the clocks run left them. The devices' internal nodes
-# start from zero, which moved the first ckd edge by 0.28 ps at tt. After three periods the edges
-# stood within 0.03 ps of a run that went on without a restart.
-resettle_periods=3
-start=rest
-clock_shift_ps=0
 code=0
 read -r -a pi_controls <<<"$(pi_levels "$code")"
 pi_cells=$(pi_firsts "${pi_controls[@]:2}")
 
 # aperture_deck NAME PERIODS [DATA_SOURCES [CONTROL_LINES]]
 aperture_deck() {
-  local end_ps=$(( $2 * 125 + tck_ps )) state="" initial=$1.ic
+  local end_ps=$(( $2 * 125 + tck_ps ))
   aperture_netlist "$@" > "$1.sp"
-  if [[ $start == rest ]]; then
-    start_state "$1"
-    state=$'set wr_singlescale\nset wr_vecnames\noption numdgt=12\n'"wrdata $1_state.txt all"
-  else
-    initial=restart.ic
-  fi
+  start_state "$1"
   {
     cat "$1.sp"
-    echo ".include $initial"
+    echo ".include $1.ic"
     cat <<DECK
 
 .options method=gear reltol=1e-3 klu
 .control
 tran 0.5p ${end_ps}p 0 1p uic
-$state
 let end_ps = 1e12*time[length(time)-1]
 echo "end_ps \$&end_ps"
 meas tran ckd_cross WHEN v(ckd)=$half RISE=LAST
@@ -188,24 +174,6 @@ start_state() {
   done
 }
 
-# restart_state NAME: the last time point of the run NAME as .ic lines in restart.ic, with the
-# same nodes left out as in start_state, and the clock loads' nodes in
-restart_state() {
-  awk 'FNR == NR { if ($1 ~ /^[Vv]/) { driven[tolower($2)] = 1; driven[tolower($3)] = 1 } next }
-    FNR == 1 { for (i = 1; i <= NF; i++) name[i] = $i; columns = NF; next }
-    NF == columns { for (i = 1; i <= NF; i++) last[i] = $i; rows++ }
-    END {
-      if (!rows) exit 1
-      for (i = 2; i <= columns; i++)
-        if (name[i] !~ /[#(]/ && !(tolower(name[i]) in driven)) printf ".ic v(%s)=%s\n", name[i], last[i]
-    }' "$1.sp" "$1_state.txt" > restart.ic || { echo "no state at the end of $out/$1_state.txt" >&2; return 1; }
-  rm -f "$1_state.txt"
-  local node
-  for node in iref nb_pi pdp ckd ckdb xload_ckd.xs0.setb xload_ckdb.xf0.m; do
-    grep -q "^\.ic v($node)=" restart.ic || { echo "no state for $node at the end of the $1 run" >&2; return 1; }
-  done
-}
-
 # aperture_netlist NAME PERIODS [DATA_SOURCES]: the circuit and its sources, with no analysis
 aperture_netlist() {
   {
@@ -215,12 +183,7 @@ aperture_netlist() {
     supplies
     echo "Xbias iref vtt nb_ctle nb_pi nb_c2c nb_dac vdd_lane 0 bias"
     echo
-    # Each bench clock's delay moves back by the restart time, so that its pulses go on in phase
-    # (ngspice runs a pulse with a negative delay as already under way).
-    bench_clocks "$clock_tck_ps" | awk -v shift="$clock_shift_ps" '
-      /PULSE\(/ { if ($6 !~ /^[0-9.]+p$/) { print "unexpected bench clock: " $0 > "/dev/stderr"; exit 1 }
-                  $6 = sprintf("%.3fp", $6 - shift) }
-      { print }'
+    bench_clocks "$tck_ps"
     echo
     echo "* DATA PI AND CML2CMOS"
     pi_grouped_subckt pi_still "$pi_cells"
@@ -324,15 +287,6 @@ read -r ckd_ps ckdb_ps < <(awk -v tck="$tck_ps" -v number="$number" '
     for (i = 2; i <= 3; i++) { t = ($i * 1e12 - tck) % 125; if (t < 0) t += 125; printf "%.3f ", t }
     printf "\n" }
   END { exit !found }' clocks.log) || { echo "no clock crossings in $out/clocks.log" >&2; exit 1; }
-
-# RESTART
-# The clocks run ends at tck after a whole number of periods, so the later runs count their
-# periods from time zero.
-restart_state clocks
-start=restart
-clock_shift_ps=$(( (settle_periods + 2) * 125 + tck_ps ))
-tck_ps=0
-settle_periods=$resettle_periods
 
 # Coarse trials 4 ps apart, then fine trials 0.5 ps apart over 4 ps either side of both results.
 # The input crosses zero a few ps after its source, so the fine trials are placed by the lag seen

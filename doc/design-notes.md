@@ -1478,9 +1478,9 @@ on 8 cores, the aperture took 122.9 CPU s, the front end 18.3 s and the offset 5
 
 | run at tt | CPU before | CPU after |
 |---|---|---|
-| aperture (`slicer_aperture.sh … aperture`) | 122.9 s | 50.2 s, then 47.4 s |
+| aperture (`slicer_aperture.sh … aperture`) | 122.9 s | 50.2 s |
 | front end (`frontend_table.sh`) | 18.3 s | 14.0 s |
-| `slicer_mc` (`benches/slicer_mc.sh`) | 175.2 s | 150.7 s, then 114.1 s |
+| `slicer_mc` (`benches/slicer_mc.sh`) | 175.2 s | 136.7 s |
 
 - **The aperture deck simulated identical clock loads one by one.** In each lane clock load, two of
   the three slicers read the same input, clock and reference with the same output loads, and so
@@ -1490,19 +1490,22 @@ on 8 cores, the aperture took 122.9 CPU s, the front end 18.3 s and the offset 5
   The aperture took 50.2 CPU s against 122.9, the second run at a load average near 10. The clock
   crossings, both coarse and fine results and `slicers.txt` came out the same to the last printed
   digit (apertures 9.375 and 9.375 ps, schematic).
-- **The coarse and fine aperture runs each settled the clocks from rest.** Both repeated the eight
-  periods that the clocks run had already simulated. They now go on from the last time point of
-  the clocks run, whose node voltages `wrdata` writes out as `.ic` lines, with every bench clock's
-  delay moved back by those 1300 ps so that its pulses continue in phase (ngspice runs a pulse
-  with a negative delay as already under way). The devices' internal nodes still start from
-  zero, which stretched the first ckd period by 0.3 ps at tt, and from the third period on the
-  edges stood within 0.03 ps of a run that went on without a restart, so the trials start after
-  three periods instead of eight. The three runs simulate 8550 ps against 9900. Run back to back at a load
-  average near 13, the aperture took 47.4 CPU s against 64.1 at tt and 46.0 against 48.9 at ss.
-  Both apertures stayed the same at both corners (9.375 and 9.375 ps at tt, 13.625 and 13.875 ps
-  at ss, schematic). The clock phases that the fine run measures came out 0.04 to 0.06 ps
-  earlier (ckd at 67.868 against 67.923 ps at tt), about as far as the phase still drifts between
-  the coarse and the fine run without a restart (67.944 and 67.923 ps).
+- **Going on from the end of the clocks run was tried and not taken.** The coarse and fine runs
+  each settle the clocks from rest for eight periods, as the clocks run did before them. We let
+  them go on from the last time point of the clocks run instead, its node voltages written out by
+  `wrdata` as `.ic` lines and every bench clock's delay moved back by those 1300 ps so that its
+  pulses continue in phase (ngspice runs a pulse with a negative delay as already under way). The
+  devices' internal nodes still start from zero, which stretched the first ckd period by 0.3 ps at
+  tt, and from the third period on the edges stood within 0.03 ps of a run without a restart, so
+  the trials started after three periods. The three runs then simulate 8550 ps against 9900, and
+  the aperture took 47.4 CPU s against 64.1 at tt and 46.0 against 48.9 at ss, back to back at a
+  load average near 13. Both apertures stayed the same at tt and ss (9.375 and 9.375 ps, 13.625
+  and 13.875 ps, schematic), but at ff they moved from 6.625 and 6.500 ps to 6.125 and 6.375 ps,
+  also with eight periods after the restart. The aperture at ff already depends on its trials by
+  that much, since the coarse run alone gives 5.375 and 5.125 ps. In the model at ff (long
+  channel, 200 ppm, seed 1) the new apertures moved the data and edge codes by one (87 and 119
+  against 86 and 118) and the margin from 0.259 to 0.264 UI, and lock and errors stayed the same.
+  The change is out, so that the tables stay as they were at every corner.
 - **The front end's eight slicer loads were eight cells.** They sit at the same nodes, so the CTLE
   and noise decks now carry one slicer of eight (`slicer_eight`), and the DAC check with slicer
   loads one of four. `tests/cell_copies.sh` checks that a cell of four draws the supply current of
@@ -1520,38 +1523,40 @@ on 8 cores, the aperture took 122.9 CPU s, the front end 18.3 s and the offset 5
   every figure as on the tables from before them but its own CPU time (model, 720000 bits): codes
   data 11, edge 43 and h1 2, lock after 2.246 µs, no bit error in 144000 checked bits and a margin
   of 0.353 UI. The PI table and `slicers.txt` were byte for byte the same.
-- **The offset bench searched from twice the range its offsets need, and each deck's operating
-  point fell back to gmin stepping.** The largest offsets at tt were 9.1 mV for a seed and 6.1 mV
-  for a device alone, so the search now starts at ±16 mV for a seed and ±8 mV for a device, in 7
-  and 6 steps instead of 8 and 7. Both ranges are the 0.25 mV resolution times a power of two, so
-  the search ends on the same grid as before, and an offset beyond its range still fails the bench.
-  Plain Newton failed on the operating point of every one of the 89 decks before gmin stepping
-  found it, so the decks start in gmin stepping (`noopiter`), which found the same points (the
-  initial outputs of one deck agreed within 4 nV) in 199 iterations against 393. The bench at tt
-  took 150.7 CPU s against 175.2, both at a load average near 10. The fit's sigma stayed at
-  4.339 mV. Seed 22 moved by one search step (1.387 against 1.137 mV), which moved
-  `offset_3sigma_mv` to 13.144 against 13.137 mV and the mean to 0.123 against 0.117 mV. Its
-  decks hold other samples than before, which share their time steps, and that alone has moved a
-  seed by a step before (see above).
+- **Each offset search deck's operating point fell back to gmin stepping.** Plain Newton failed on
+  the operating point of every one of the 89 decks at tt before gmin stepping found it, so the
+  decks start in gmin stepping (`noopiter`), which found the same points (the initial outputs of
+  one deck agreed within 4 nV) in 199 iterations against 393. A deck that gmin stepping alone
+  cannot solve is run again with plain Newton first, since the DAC deck at ff showed that case.
+  Narrower start ranges were tried with it, ±16 mV for a seed and ±8 mV for a device on the same
+  0.25 mV grid, and taken out again: at ss_cold the refp and refn devices alone reach 7.9 mV, and
+  two of them ended on the edge of ±8 mV. With both, the bench at tt took 150.7 CPU s against
+  175.2, at a load average near 10, with `offset_3sigma_mv` at 13.144 against 13.137 mV because
+  seed 22 moved by one search step. Its decks hold other samples than before, which share their
+  time steps, and that alone has moved a seed by a step before (see above).
 - **Every seed was searched blind, although the device runs predict it.** The nominal and
   device-alone samples are now searched first, and `meas_offset --predict` gives each seed's offset
   from their linear fit. Each seed then starts from eight grid cells (2 mV) around that prediction
-  and needs 3 steps instead of 7. A seed whose search ends in an outer cell of its bracket is
-  searched again over ±16 mV (`seeds_searched_again`). With decisions that do not depend on the
-  deck, every seed then ends in the grid cell that a search over its whole range finds. `search_steps` now counts the steps of all three
-  searches (9 at tt). The bench at tt ran 57 decks against 89 and took 114.1 CPU s against 175.2
-  before both changes, at a load average near 10. No seed was searched again. Seeds 18, 22, 36
-  and 38 ended one step (0.25 mV) higher than before the changes, again because their decks hold
-  other samples, and `offset_3sigma_mv` came out at 13.162 against 13.137 mV, with the fit's sigma
-  at 4.339 mV, the residual sigma at 0.119 against 0.117 mV and the mean at 0.142 against 0.117 mV.
-  With both changes, `signoff sim signoff/gopar.toml slicer_mc` took 100.0 CPU s at ss and
-  104.8 s at ff, pinned to one core at a load average near 13, and searched no seed again. At ss
-  it printed every figure as in the run of `.ci/run` at a70d524 (`offset_3sigma_mv` 12.305 mV),
-  and at ff all but the direct sigma, 4.050 against 4.041 mV (`offset_3sigma_mv` 13.592 mV both).
+  and needs 3 steps instead of 8. A seed whose search ends in an outer cell of its bracket is
+  searched again over ±32 mV (`seeds_searched_again`). With decisions that do not depend on the
+  deck, every seed then ends in the grid cell that a search over its whole range finds.
+  `search_steps` now counts the steps of all three searches (10 at tt). The bench at tt took
+  136.7 CPU s against 175.2 before the changes, at a load average near 11, and searched no seed
+  again. Seeds 18, 22, 36 and 38 ended one step (0.25 mV) higher than before the changes, again
+  because their decks hold other samples, and `offset_3sigma_mv` came out at 13.162 against
+  13.137 mV, with the fit's sigma at 4.339 mV, the residual sigma at 0.119 against 0.117 mV and
+  the mean at 0.142 against 0.117 mV. With the narrower ranges, `signoff sim signoff/gopar.toml
+  slicer_mc` took 100.0 CPU s at ss and 104.8 s at ff, pinned to one core at a load average near
+  13, and searched no seed again. At ss it printed every figure as in the run of `.ci/run` at
+  a70d524 (`offset_3sigma_mv` 12.305 mV), and at ff all but the direct sigma, 4.050 against
+  4.041 mV (`offset_3sigma_mv` 13.592 mV both). No device offset lay outside ±8 mV at either, so
+  the wider device range ends in the same cells there. At ss_cold (a corner of
+  `scripts/crossed.sh`, run here alone) the final bench took 124.5 CPU s and gave
+  `offset_3sigma_mv` = 14.547 mV, with one undecided sample and no seed searched again.
 
-Taken together, and with every run counted as at tt, these changes save about 88 CPU s in each of
-the ten block table runs of a CI run and about 60 s in each of the three `slicer_mc` runs, about
-17 CPU minutes in all. The figures come from a machine loaded to a load average of 10 to 15 on 8
+Taken together, and with every run counted as at tt, these changes save about 77 CPU s in each of
+the ten block table runs of a CI run and about 40 s in each of the three `slicer_mc` runs, about
+15 CPU minutes in all. The figures come from a machine loaded to a load average of 10 to 15 on 8
 cores, so each is good to about a quarter. The offset part of the block tables (5.5 CPU s) and the
 slicer deck were not changed.
 
