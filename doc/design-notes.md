@@ -1474,22 +1474,24 @@ the model's 33 acquisitions a corner (about 5 minutes each).
 We timed each part of the block tables at tt on its own, pinned to one core with
 `BLOCK_JOBS=1 taskset -c 6` under `/usr/bin/time -v` (user plus system seconds), and compared
 every table before and after each change. Before the changes below, at a load average of about 3
-on 8 cores, the aperture took 122.9 CPU s, the front end 18.3 s and the offset 5.5 s.
+on 8 cores, the aperture took 122.9 CPU s, the front end 18.3 s and the offset 5.5 s. The same run
+took from 50 to 77 CPU s at load averages of 7 to 10 on other occasions, so the table gives runs
+made back to back, old and new in turn.
 
-| run at tt | CPU before | CPU after |
-|---|---|---|
-| aperture (`slicer_aperture.sh … aperture`) | 122.9 s | 50.2 s |
-| front end (`frontend_table.sh`) | 18.3 s | 14.0 s |
-| `slicer_mc` (`benches/slicer_mc.sh`) | 175.2 s | 136.7 s |
+| run at tt, back to back | CPU before | CPU after | load average |
+|---|---|---|---|
+| aperture (`slicer_aperture.sh … aperture`), two pairs | 126.2 s, 102.4 s | 76.2 s, 73.0 s | 7.5 to 8.6 |
+| front end (`frontend_table.sh`) | 19.0 s | 12.9 s | 7.9 |
+| `slicer_mc` (`benches/slicer_mc.sh`) | 175.2 s | 136.7 s | 10 to 12 |
 
 - **The aperture deck simulated identical clock loads one by one.** In each lane clock load, two of
   the three slicers read the same input, clock and reference with the same output loads, and so
   do the two flops. Each pair is now one cell with every device at `m=2` and every capacitor
   doubled (`multiplied_subckt`, a copy of the netlist's own cell, since ngspice ignores `m` on a
   subcircuit call). The deck then evaluates four slicers and two flops where it had six and four.
-  The aperture took 50.2 CPU s against 122.9, the second run at a load average near 10. The clock
-  crossings, both coarse and fine results and `slicers.txt` came out the same to the last printed
-  digit (apertures 9.375 and 9.375 ps, schematic).
+  The clock crossings, both coarse and fine results and `slicers.txt` came out the same to the
+  last printed digit at tt and at ff (apertures 9.375 and 9.375 ps at tt, 6.625 and 6.500 ps at
+  ff, schematic).
 - **Going on from the end of the clocks run was tried and not taken.** The coarse and fine runs
   each settle the clocks from rest for eight periods, as the clocks run did before them. We let
   them go on from the last time point of the clocks run instead, its node voltages written out by
@@ -1510,8 +1512,7 @@ on 8 cores, the aperture took 122.9 CPU s, the front end 18.3 s and the offset 5
   and noise decks now carry one slicer of eight (`slicer_eight`), and the DAC check with slicer
   loads one of four. `tests/cell_copies.sh` checks that a cell of four draws the supply current of
   four slicers and that a cell with any element but devices and capacitors is refused.
-  The front end took 14.0 CPU s against 18.3 at tt, the second run at a load average near 15. The
-  AC tables, the low-tail tables and the DAC table moved by at most one unit of their last printed
+  The AC tables, the low-tail tables and the DAC table moved by at most one unit of their last printed
   digit (1e-8, 1e-9 and 1 µV), and the noise figures not at all. The dc tables moved by at most
   46 µV at tt, at five of the 161 points at boost 0 and by 1 nV elsewhere, and by at most 68 µV at
   ff, which is within the dc sweep's own tolerance (reltol 1e-3 of a 0.15 to 0.3 V output).
@@ -1522,7 +1523,8 @@ on 8 cores, the aperture took 122.9 CPU s, the front end 18.3 s and the offset 5
 - With all the block table changes in, `make model CORNER=tt CHANNEL=long PPM=200 SEED=1` printed
   every figure as on the tables from before them but its own CPU time (model, 720000 bits): codes
   data 11, edge 43 and h1 2, lock after 2.246 µs, no bit error in 144000 checked bits and a margin
-  of 0.353 UI. The PI table and `slicers.txt` were byte for byte the same.
+  of 0.353 UI. The DAC, noise, PI and slicer tables were byte for byte the same. The whole make
+  took 146.8 CPU s at a load average near 6.
 - **Each offset search deck's operating point fell back to gmin stepping.** Plain Newton failed on
   the operating point of every one of the 89 decks at tt before gmin stepping found it, so the
   decks start in gmin stepping (`noopiter`), which found the same points (the initial outputs of
@@ -1547,16 +1549,16 @@ on 8 cores, the aperture took 122.9 CPU s, the front end 18.3 s and the offset 5
   13.137 mV, with the fit's sigma at 4.339 mV, the residual sigma at 0.119 against 0.117 mV and
   the mean at 0.142 against 0.117 mV. With the narrower ranges, `signoff sim signoff/gopar.toml
   slicer_mc` took 100.0 CPU s at ss and 104.8 s at ff, pinned to one core at a load average near
-  13, and searched no seed again. At ss it printed every figure as in the run of `.ci/run` at
-  a70d524 (`offset_3sigma_mv` 12.305 mV), and at ff all but the direct sigma, 4.050 against
+  13, and searched no seed again. At ss it printed every figure but `search_steps` as in the run of
+  `.ci/run` at a70d524 (`offset_3sigma_mv` 12.305 mV), and at ff all but that and the direct sigma, 4.050 against
   4.041 mV (`offset_3sigma_mv` 13.592 mV both). No device offset lay outside ±8 mV at either, so
   the wider device range ends in the same cells there. At ss_cold (a corner of
   `scripts/crossed.sh`, run here alone) the final bench took 124.5 CPU s and gave
   `offset_3sigma_mv` = 14.547 mV, with one undecided sample and no seed searched again.
 
-Taken together, and with every run counted as at tt, these changes save about 77 CPU s in each of
+Taken together, and with every run counted as at tt, these changes save about 45 CPU s in each of
 the ten block table runs of a CI run and about 40 s in each of the three `slicer_mc` runs, about
-15 CPU minutes in all. The figures come from a machine loaded to a load average of 10 to 15 on 8
+9 CPU minutes in all. The figures come from a machine loaded to a load average of 7 to 15 on 8
 cores, so each is good to about a quarter. The offset part of the block tables (5.5 CPU s) and the
 slicer deck were not changed.
 
