@@ -2,6 +2,7 @@
 set -euo pipefail
 source "$(dirname "$0")/../scripts/corner.sh"
 source "$(dirname "$0")/../scripts/pi_cells.sh"
+source "$(dirname "$0")/../scripts/cell_copies.sh"
 setup_corner "${1:-}"
 meas_pi=$ROOT/build/bin/meas_pi
 [[ -x $meas_pi ]] || { echo "missing $meas_pi: run make -C meas" >&2; exit 1; }
@@ -95,8 +96,8 @@ deck_head() {
   echo ".param period=${period_ps}p"
   echo ".param swing=0.4"
   echo
-  copies_subckt slicer 3 slicer_three || return 1
-  copies_subckt dff 2 dff_pair || return 1
+  multiplied_subckt slicer slicer_three 3 || return 1
+  multiplied_subckt dff dff_pair 2 || return 1
   cat <<'DECK'
 
 * CLOCK LOAD

@@ -3,6 +3,7 @@
 # ngspice ignores m on a subcircuit call, so the copy is written out, and a cell with any other
 # element is refused.
 multiplied_subckt() {
+  [[ $3 =~ ^[1-9][0-9]*$ ]] || { echo "multiplied_subckt: the count must be a positive integer, got '$3'" >&2; return 1; }
   awk -v cell="$1" -v name="$2" -v count="$3" '
     tolower($1) == ".subckt" && tolower($2) == cell { inside = 1; $2 = name; print; next }
     !inside { next }

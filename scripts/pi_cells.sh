@@ -34,34 +34,3 @@ pi_firsts() {
   (( $# == 32 )) || { echo "pi_firsts: 32 control lines needed, got $#" >&2; return 1; }
   printf '%s\n' "$@" | awk '!($1 in first) { first[$1] = NR - 1 } { printf "%s%d", (NR > 1 ? " " : ""), first[$1] } END { printf "\n" }'
 }
-
-# copies_subckt CELL COPIES NAME: CELL of $SIGNOFF_NETLIST as subcircuit NAME with every device
-# and wire capacitor multiplied by COPIES, for COPIES instances of CELL that share every port. Such
-# copies sit at the same nodes with the same state, so one cell with a multiplier is the same
-# circuit in fewer device evaluations. Only N and C lines are expected in the cell.
-copies_subckt() {
-  local cell=$1 copies=$2 name=$3
-  [[ $copies =~ ^[1-9][0-9]*$ ]] || { echo "copies_subckt: copies must be a positive count, got '$copies'" >&2; return 1; }
-  awk -v cell="$cell" -v copies="$copies" -v name="$name" '
-    function refuse(why) { print "copies_subckt: " why ": " $0 > "/dev/stderr"; failed = 1; exit 1 }
-    tolower($1) == ".subckt" && $2 == cell { inside = 1; header = 1; $2 = name; print; next }
-    !inside { next }
-    header && /^\+/ { print; next }
-    { header = 0 }
-    tolower($1) == ".ends" { print; done = 1; exit }
-    /^[ \t]*(\*|$)/ { print; next }
-    /^[NnCc]/ {
-      for (i = 2; i <= NF; i++) if (tolower($i) ~ /^m=/) refuse("a line with its own multiplier")
-      devices++
-      comment = index($0, "$")
-      if (comment) print substr($0, 1, comment - 1) "m=" copies " " substr($0, comment)
-      else print $0 " m=" copies
-      next
-    }
-    { refuse("a line that cannot take a multiplier") }
-    END {
-      if (failed) exit 1
-      if (!done || !devices) { print "copies_subckt: no cell " cell " with devices in the netlist" > "/dev/stderr"; exit 1 }
-    }
-  ' "$SIGNOFF_NETLIST"
-}

@@ -53,6 +53,7 @@ check "slicer_four draws what four slicers draw" \
 check "a cell that calls another cell fails" "! copy pi pi_two 2 '$root/cells/pi.sp'"
 check "a device that has m already fails" "! copy pi_unit pi_unit_two 2 '$root/cells/pi.sp'"
 check "a missing cell fails" "! copy nosuch nosuch_two 2"
+check "zero copies fail" "! copy dff dff_none 0"
 check "the missing cell is named" "grep -q 'no cell nosuch' '$work/nosuch_two.err'"
 
 echo "cell copies: $passed passed, $failed failed"

@@ -33,23 +33,6 @@ sed '/^Xu17 /d' "$root/cells/pi.sp" > "$work/pi_31.sp"
 check "a pi with 31 weight cells fails" "! SIGNOFF_NETLIST=$work/pi_31.sp pi_grouped_subckt pi_31 '$(all_of 0)' > /dev/null 2>&1"
 check "pi_firsts needs 32 lines" "! pi_firsts lo hi > /dev/null 2>&1"
 
-# CELL COPIES
-copies() { SIGNOFF_NETLIST=$root/cells/$1.sp copies_subckt "$1" "$2" "$3" > "$work/$3.sp" 2> "$work/$3.err"; }
-devices() { grep -c '^[NC]' "$1"; }
-check "two slicers as one cell keep every device, each doubled" \
-  "copies slicer 2 slicer_pair && [[ \$(grep -c ' m=2\$' '$work/slicer_pair.sp') == \$(devices '$root/cells/slicer.sp') && \$(grep -c ' m=' '$work/slicer_pair.sp') == \$(devices '$root/cells/slicer.sp') ]]"
-check "the copied slicer keeps its ports and parameters" \
-  "[[ \$(sed -n '1,7p' '$work/slicer_pair.sp') == \"\$(sed -n '1,7p' '$root/cells/slicer.sp' | sed '1s/ slicer / slicer_pair /')\" && \$(tail -n 1 '$work/slicer_pair.sp') == .ends* ]]"
-check "three flops as one cell" "copies dff 3 dff_three && [[ \$(grep -c ' m=3\$' '$work/dff_three.sp') == \$(devices '$root/cells/dff.sp') ]]"
-sed 's/^\(Nckn_n .*\)$/\1 $ sized for the clock/' "$root/cells/dff.sp" > "$work/dff_noted.sp"
-check "the multiplier goes ahead of a comment" \
-  "SIGNOFF_NETLIST=$work/dff_noted.sp copies_subckt dff 2 dff_noted > '$work/dff_noted_pair.sp' && grep -q '^Nckn_n .*psej=5.68e-07 m=2 [$] sized for the clock\$' '$work/dff_noted_pair.sp'"
-check "a cell with subcircuits fails" "! copies pi 2 pi_pair"
-check "a device with its own multiplier fails" \
-  "sed '/^.subckt pi_unit/,/^.ends/!d' '$root/cells/pi.sp' > '$work/pi_unit.sp' && ! SIGNOFF_NETLIST=$work/pi_unit.sp copies_subckt pi_unit 2 pi_unit_pair > /dev/null 2>&1"
-check "a missing cell fails" "! SIGNOFF_NETLIST=$root/cells/dff.sp copies_subckt slicer 2 none > /dev/null 2>&1"
-check "zero copies fail" "! copies dff 0 dff_none"
-
 # The PI bench merges a slicer that resolves the other way into the two that share its ports,
 # which holds only while the slicer is its own mirror image.
 mirror_devices() {
