@@ -16,29 +16,26 @@ module deser (
   logic [23:0] err_shift;
 
   // SHIFT REGISTERS
-  // Newest byte enters at the top, so bit 0 of a word is the earliest sample.
-  always_ff @(posedge clk2g or negedge rst_n) begin
-    if (!rst_n) begin
-      data_shift <= '0;
-      edge_shift <= '0;
-      err_shift  <= '0;
-    end else begin
-      data_shift <= {data_in, data_shift[23:8]};
-      edge_shift <= {edge_in, edge_shift[23:8]};
-      err_shift  <= {err_in,  err_shift[23:8]};
-    end
+  // Newest byte enters at the top, so bit 0 of a word is the earliest sample. The shift
+  // registers and the edge and error words have no reset, because every bit is written
+  // before the core rank takes a word that its logic reads out of reset.
+  always_ff @(posedge clk2g) begin
+    data_shift <= {data_in, data_shift[23:8]};
+    edge_shift <= {edge_in, edge_shift[23:8]};
+    err_shift  <= {err_in,  err_shift[23:8]};
   end
 
   // WORD REGISTERS
   // The words load on a 2 GHz edge half a core period away from the core clock's rising
-  // edge, so the core logic never samples a word in the cycle that changes it.
+  // edge, so the core logic never samples a word in the cycle that changes it. The data word
+  // keeps its reset, since it drives data_word straight.
   always_ff @(posedge clk2g or negedge rst_n) begin
-    if (!rst_n) begin
-      data_word <= '0;
-      edge_word <= '0;
-      err_word  <= '0;
-    end else if (load) begin
-      data_word <= {data_in, data_shift};
+    if (!rst_n)    data_word <= '0;
+    else if (load) data_word <= {data_in, data_shift};
+  end
+
+  always_ff @(posedge clk2g) begin
+    if (load) begin
       edge_word <= {edge_in, edge_shift};
       err_word  <= {err_in,  err_shift};
     end

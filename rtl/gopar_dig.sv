@@ -133,7 +133,8 @@ module gopar_dig (
   // DATA PATH
   // The words load on the clk2g edge that lowers the core clock, and the core domain takes
   // them at its next rising edge, two clk2g cycles later. Every block reads them from this
-  // rank, so that its counts start from a core flop.
+  // rank, so that its counts start from a core flop. The rank has no reset, because the core
+  // domain leaves reset on its second edge, by which time the rank holds a whole word.
   deser u_deser (
     .clk2g     (clk2g),
     .rst_n     (rst_2g_n),
@@ -146,16 +147,10 @@ module gopar_dig (
     .err_word  (err_word)
   );
 
-  always_ff @(posedge clk_core or negedge rst_core_n) begin
-    if (!rst_core_n) begin
-      rx_word_core   <= '0;
-      edge_word_core <= '0;
-      err_word_core  <= '0;
-    end else begin
-      rx_word_core   <= rx_word;
-      edge_word_core <= edge_word;
-      err_word_core  <= err_word;
-    end
+  always_ff @(posedge clk_core) begin
+    rx_word_core   <= rx_word;
+    edge_word_core <= edge_word;
+    err_word_core  <= err_word;
   end
 
   bbpd u_bbpd (

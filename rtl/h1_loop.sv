@@ -38,6 +38,10 @@ module h1_loop
   logic [31:0]          prior;
   logic [31:0]          plus_read;
   logic [31:0]          minus_read;
+  logic [5:0]           plus_count;
+  logic [5:0]           plus_hits;
+  logic [5:0]           minus_count;
+  logic [5:0]           minus_hits;
   logic signed [6:0]    plus_net;
   logic signed [6:0]    minus_net;
   logic signed [16:0]   plus_step;
@@ -88,14 +92,18 @@ module h1_loop
   // READING SELECTION
   // The plus level (1 after 1) is read from even samples while A holds it and from odd
   // samples after a swap, so each slicer is only read at its own threshold.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) data_last <= 1'b0;
-    else        data_last <= data_word[31];
-  end
+  always_ff @(posedge clk) data_last <= data_word[31];
 
   assign prior      = {data_word[30:0], data_last};
   assign plus_read  = data_word &  prior & (swapped ? ODD : EVEN);
   assign minus_read = data_word & ~prior & (swapped ? EVEN : ODD);
+
+  // Each net is its hits less its misses, so four counts serve all four registers. The plus
+  // and minus readings never share a bit, so their sums stay within 32.
+  assign plus_count  = popcount(plus_read);
+  assign plus_hits   = popcount(plus_read & err_word);
+  assign minus_count = popcount(minus_read);
+  assign minus_hits  = popcount(minus_read & err_word);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -104,10 +112,10 @@ module h1_loop
       readings  <= '0;
       hits      <= '0;
     end else begin
-      plus_net  <= 7'(popcount(plus_read & err_word)) - 7'(popcount(plus_read & ~err_word));
-      minus_net <= 7'(popcount(minus_read & err_word)) - 7'(popcount(minus_read & ~err_word));
-      readings  <= popcount(plus_read | minus_read);
-      hits      <= popcount((plus_read | minus_read) & err_word);
+      plus_net  <= 7'({plus_hits, 1'b0}) - 7'(plus_count);
+      minus_net <= 7'({minus_hits, 1'b0}) - 7'(minus_count);
+      readings  <= plus_count + minus_count;
+      hits      <= plus_hits + minus_hits;
     end
   end
 

@@ -87,16 +87,21 @@ module prbs
   assign mismatch       = check_word ^ expected;
   assign mismatch_count = locked ? popcount(mismatch) : 6'd0;
 
+  // The received bits and the reference have no reset. Both are written on every edge, and
+  // the reference is read only while locked, so its value from the locking edge is the one
+  // that counts.
+  always_ff @(posedge clk) begin
+    received  <= check_word[31:1];
+    reference <= locked ? reference_next[31:1] : check_word[31:1] ^ {HISTORY{syndrome[0]}};
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      received     <= '0;
-      reference    <= '0;
       pattern_last <= 1'b0;
       inverted     <= 1'b0;
       locked       <= 1'b0;
       bad_words    <= '0;
     end else begin
-      received     <= check_word[31:1];
       pattern_last <= pattern;
 
       if (pattern != pattern_last) begin
@@ -107,10 +112,8 @@ module prbs
         if (!constant && (syndrome == '0 || syndrome == '1)) begin
           locked    <= 1'b1;
           inverted  <= syndrome[0];
-          reference <= check_word[31:1] ^ {HISTORY{syndrome[0]}};
         end
       end else begin
-        reference <= reference_next[31:1];
         if (mismatch_count > 6'(BAD_BITS)) begin
           bad_words <= bad_words + 2'd1;
           if (bad_words == 2'(BAD_WORDS - 1)) locked <= 1'b0;
