@@ -4,7 +4,9 @@ export GOPAR_FLOW = $(GOPAR_ROOT)/flow
 export PLATFORM         = asap7
 export DESIGN_NAME      = gopar_dig
 export DESIGN_NICKNAME  = gopar_dig
-export NUM_CORES       ?= 2
+# One thread a flow. With two, most steps took about twice the CPU time for the same work,
+# and CI runs the benches side by side on two cores.
+export NUM_CORES       ?= 1
 
 # The kit's own buffer stands in for the RTL's pass-through, so that the generated core clock
 # is declared on a cell pin.
@@ -31,6 +33,11 @@ export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
+
+# A free site on each side of every cell keeps the pin access of neighbours apart. Without it
+# pin access took about 4 CPU minutes twice, in global and in detailed routing.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # CLOCK TREE
 # Timing repair runs after the tree in post_cts.tcl, with the constraints read again, since
