@@ -396,20 +396,20 @@ flow-plot` draws `doc/plots/flow_layout.png` from the routed GDS.
 
 | figure | value | limit |
 |---|---|---|
-| setup slack, slow corner | 0.067 ns | ≥ 0 |
-| hold slack, slow corner | 0.059 ns | ≥ 0 |
-| setup slack, fast corner | 0.183 ns | ≥ 0 |
-| hold slack, fast corner | 0.018 ns | ≥ 0 |
+| setup slack, slow corner | 0.050 ns | ≥ 0 |
+| hold slack, slow corner | 0.053 ns | ≥ 0 |
+| setup slack, fast corner | 0.186 ns | ≥ 0 |
+| hold slack, fast corner | 0.013 ns | ≥ 0 |
 | violations after detailed routing | 0 | 0 |
 | derate, early and late | 5 % | ≥ 5 % |
 | core clock period | 2.0 ns | ≤ 2.0 ns |
 | input clock period | 0.5 ns | ≤ 0.5 ns |
 
-These come from one run of `flow/run.sh` pinned to two cores of this machine while other
-simulations loaded it (routed layout, slack on the flow's extracted parasitics). The worst setup
-path at the slow corner is the word registers' load enable in the `clk2g` domain. The run took
-49 minutes and 76 CPU minutes, 57 of them in detailed routing, well above the 15 CPU minutes
-that a two-core CI can afford for it.
+These come from one run of `flow/run.sh` on one thread, pinned to one core of this machine
+while other simulations loaded it (routed layout, slack on the flow's extracted parasitics). It
+took 46.8 CPU minutes, 36 of them in detailed routing, against 76 before the registers that need
+no reset lost it and every cell was padded by a site a side. That is still above the 25 CPU
+minutes that a two-core CI can afford for the flow.
 
 ![routed logic](doc/plots/flow_layout.png)
 

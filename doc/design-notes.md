@@ -1469,6 +1469,15 @@ largest shares left are the PI bench's two transients (about 46 minutes), the th
 transients (about 33), the seven block tables (about 28), whose aperture chain is their floor, and
 the model's 33 acquisitions a corner (about 5 minutes each).
 
+The flow cost 76 CPU minutes in its first routed run, and the step logs of the CI run at
+a70d524 sum to 85, 62 of them in detailed routing. Registers without reset, one site of padding
+a cell and one thread brought it to 46.8 CPU minutes in one run pinned to one core (see the
+logic flow), still above the 25 minutes that CI can give it. Every flow row stayed
+met, with setup slack at 0.050 ns against 0.067 at the slow corner and 0.186 against 0.183 at
+the fast one, and hold slack at 0.053 against 0.059 and 0.013 against 0.018 ns. The logic bench
+after the register change ran its 11 cases with none failed (338.5 CPU s, sharing its core
+with a flow run).
+
 ## Logic flow
 
 `flow/run.sh` takes `gopar_dig` through the stock OpenROAD flow on asap7 (`make flow`), with
@@ -1534,3 +1543,54 @@ extracted parasitics.
   first routed run this printed `derate_pct = 0.00` in 35 s. The planted copy is not placed or
   repaired under its own constraints, so this fault shows what sign-off timing reads, not how the
   flow would have repaired the block with the slip in place.
+
+We then cut the flow's cost at its causes. The block's global routes used under a third of M2
+and M3 and hardly any layer above, and most of the first pass's 2015 violations were
+end-of-line keep-outs and rechecks on M2 next to cell pins, so the router's time went into pin
+access and its first two passes. Each run below is a whole flow pinned to one core of this
+machine with `NUM_CORES=1` while other simulations loaded it (load average 13 to 14 on 8
+cores, and for part of the time two of our own runs shared a core). CPU figures are user and
+system time.
+
+| run | change | pin access, global and detailed routing | first pass | flow |
+|---|---|---|---|---|
+| CI run at a70d524, two threads | | 6.7 and 6.5 CPU min | 21.5 CPU min, 2015 violations | 85 CPU min, the sum of its step logs |
+| A | registers without reset, shared counts | 4.0 and 4.0 | 12.3, 1772 violations | stopped after the first pass |
+| B | A and one site of padding a side | 0.4 and 0.5 | 13.1, 1754 violations | 46.8 CPU min, all rows met |
+| C | B, routing up to M5, M2 and M3 at half capacity in global routing | 0.4 and 0.5 | 13.8, 1547 violations | stopped in the second pass |
+| D | B, routing up to M5, 55 % utilisation, density 0.70 | | | global routing failed on congestion |
+
+- **Registers that are written before they are read lost their reset.** The kit's only flop
+  with an asynchronous reset has five pins and needs a tie cell for its set pin, and synthesis
+  had placed 844 tie cells. The deserialiser's shift registers and its edge and error words,
+  the core rank, the h1 loop's last data bit and the checker's received bits and reference now
+  have no reset (295 flops). The core rank is written on the core domain's first edge and
+  again on its second, which releases the core reset, so every block reads a loaded word. The
+  data word keeps its reset, since it drives `data_word` straight and the reset test reads it
+  from the first edge after release. The h1 loop now counts its plus and minus readings and
+  their hits (four counts of a word, six before), and takes its nets as twice the hits less the
+  readings. Synthesis gave 8,219 cells against 8,943, with 547 reset flops and 295 plain ones
+  (`DFFHQx4`, which the mapper chose over `DFFHQNx1`). `make -C rtl lint test` printed the same
+  loop figures as before, and the reset test 0 unknown outputs of 17. Pin access and the first
+  pass became cheaper (run A), but the router still spent most of its time on M2 next to pins.
+- **Padding kept the pin access of neighbouring cells apart.** With one free site on each side
+  of every cell (run B), pin access took half a minute in each routing step instead of 4 CPU
+  minutes. The first pass cost about the same, and the second 15.3 CPU minutes (172 violations
+  left), the third 6.8 (53) and the fourth 1.1 (none). Detailed routing took 36.3 CPU minutes
+  and the whole flow 46.8 (2808 s: 2723 user, 85 system) in 59.5 minutes.
+- **A lower top layer and a smaller die did not help.** Routing up to M5 with M2 and M3 at half
+  their capacity in global routing (run C) left fewer violations after the first pass but took
+  as long, and was stopped in the second. At 55 % utilisation and a density of 0.70 (run D),
+  global routing failed on congestion. The flow keeps M7, 45 % and 0.60.
+- **One thread a flow.** Every step of the single-threaded runs took about half the CPU time of
+  the same step in the CI run at a70d524, where the flow ran two threads on a loaded machine
+  (floorplan 12 against 33 s, global placement 47 against 112 s, clock trees 108 against 231 s),
+  so `NUM_CORES` is now 1. Both machines were loaded, so the split of the saving between the
+  threads and the load is not known.
+- **The routed block of run B meets every flow row.** Setup slack was 0.050 ns at the slow
+  corner and 0.186 ns at the fast one, hold slack 0.053 and 0.013 ns, with no violation after
+  detailed routing, a 5 % derate and periods of 2.0 and 0.5 ns (routed layout, the flow's
+  extracted parasitics). The layout fault on a copy of this block (`flow/run.sh --retime` and
+  the bench) printed `derate_pct = 0.00` in 31 CPU s. The flow's 46.8 CPU minutes are still
+  above the 25 that CI's budget gives it, and detailed routing's first two passes (28 CPU
+  minutes) are the largest share left.
