@@ -20,7 +20,8 @@ restart_after_synthesis() {
 # KEPT LAYOUT
 # A planted copy whose patch changes only the constraints keeps the clean run's routed block and
 # is timed again under its own constraints. Every result and every file of flow/ gets one time
-# stamp, so the stock flow's make finds nothing to redo. Placing and routing again would cost about 90 CPU minutes.
+# stamp, so the stock flow's make finds nothing to redo. Placing and routing again would cost
+# as much as the clean flow.
 if [[ ${1:-} == --retime ]]; then
   for file in "$results/6_final.odb" "$results/6_final.spef" "$logs/5_2_route.log"; do
     [[ -s $file ]] || { echo "flow: no routed block to time again ($file)" >&2; exit 1; }

@@ -1476,7 +1476,9 @@ logic flow), still above the 25 minutes that CI can give it. Every flow row stay
 met, with setup slack at 0.050 ns against 0.067 at the slow corner and 0.186 against 0.183 at
 the fast one, and hold slack at 0.053 against 0.059 and 0.013 against 0.018 ns. The logic bench
 after the register change ran its 11 cases with none failed (338.5 CPU s, sharing its core
-with a flow run).
+with a flow run). The model bench at tt, which links the Verilated logic, gave lock times of
+2.7816 and 2.7576 us on the short and long channels and a long-channel margin of 0.1021 UI, as
+in the CI run at a70d524 (model, 33 runs, 2.43e7 bits).
 
 ## Logic flow
 
