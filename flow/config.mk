@@ -4,8 +4,8 @@ export GOPAR_FLOW = $(GOPAR_ROOT)/flow
 export PLATFORM         = asap7
 export DESIGN_NAME      = gopar_dig
 export DESIGN_NICKNAME  = gopar_dig
-# One thread a flow. With two, most steps took about twice the CPU time for the same work,
-# and CI runs the benches side by side on two cores.
+# One thread a flow, since CI runs the benches side by side on two cores and a second thread
+# only adds CPU time.
 export NUM_CORES       ?= 1
 
 # The kit's own buffer stands in for the RTL's pass-through, so that the generated core clock

@@ -1561,6 +1561,7 @@ system time.
 | B | A and one site of padding a side | 0.4 and 0.5 | 13.1, 1754 violations | 46.8 CPU min, all rows met |
 | C | B, routing up to M5, M2 and M3 at half capacity in global routing | 0.4 and 0.5 | 13.8, 1547 violations | stopped in the second pass |
 | D | B, routing up to M5, 55 % utilisation, density 0.70 | | | global routing failed on congestion |
+| B on two threads | B with `NUM_CORES=2`, pinned to two cores | 0.5 and 0.5 | 15.4, 1754 violations | stopped after the first pass |
 
 - **Registers that are written before they are read lost their reset.** The kit's only flop
   with an asynchronous reset has five pins and needs a tie cell for its set pin, and synthesis
@@ -1584,11 +1585,12 @@ system time.
   their capacity in global routing (run C) left fewer violations after the first pass but took
   as long, and was stopped in the second. At 55 % utilisation and a density of 0.70 (run D),
   global routing failed on congestion. The flow keeps M7, 45 % and 0.60.
-- **One thread a flow.** Every step of the single-threaded runs took about half the CPU time of
-  the same step in the CI run at a70d524, where the flow ran two threads on a loaded machine
-  (floorplan 12 against 33 s, global placement 47 against 112 s, clock trees 108 against 231 s),
-  so `NUM_CORES` is now 1. Both machines were loaded, so the split of the saving between the
-  threads and the load is not known.
+- **One thread a flow.** Run B's configuration run again with two threads, pinned to two
+  cores of the same loaded machine, took 502 CPU s from synthesis to the clock trees against
+  287 s on one thread, 233 s in global routing against 140 s, and 15.4 CPU minutes in the
+  router's first pass against 13.1, with the same 1754 violations after it. It was stopped
+  after that pass. `NUM_CORES` is now 1, since CI runs the benches side by side on two cores
+  and a second thread only adds CPU time.
 - **The routed block of run B meets every flow row.** Setup slack was 0.050 ns at the slow
   corner and 0.186 ns at the fast one, hold slack 0.053 and 0.013 ns, with no violation after
   detailed routing, a 5 % derate and periods of 2.0 and 0.5 ns (routed layout, the flow's
