@@ -35,7 +35,7 @@ export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.60
 
 # A free site on each side of every cell keeps the pin access of neighbours apart. Without it
-# pin access took about 4 CPU minutes twice, in global and in detailed routing.
+# pin access took 4 CPU minutes in global routing, and detailed routing repeats it.
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 

@@ -1549,7 +1549,7 @@ extracted parasitics.
 We then cut the flow's cost at its causes. The block's global routes used under a third of M2
 and M3 and hardly any layer above, and most of the first pass's 2015 violations were
 end-of-line keep-outs and rechecks on M2 next to cell pins, so the router's time went into pin
-access and its first two passes. Each run below is a whole flow pinned to one core of this
+access and its first two passes. Runs A to D are whole flows, each pinned to one core of this
 machine with `NUM_CORES=1` while other simulations loaded it (load average 13 to 14 on 8
 cores, and for part of the time two of our own runs shared a core). CPU figures are user and
 system time.
@@ -1557,7 +1557,7 @@ system time.
 | run | change | pin access, global and detailed routing | first pass | flow |
 |---|---|---|---|---|
 | CI run at a70d524, two threads | | 6.7 and 6.5 CPU min | 21.5 CPU min, 2015 violations | 85 CPU min, the sum of its step logs |
-| A | registers without reset, shared counts | 4.0 and 4.0 | 12.3, 1772 violations | stopped after the first pass |
+| A | registers without reset, shared counts | 4.0, detailed routing's log not kept | 12.3, 1772 violations | stopped after the first pass |
 | B | A and one site of padding a side | 0.4 and 0.5 | 13.1, 1754 violations | 46.8 CPU min, all rows met |
 | C | B, routing up to M5, M2 and M3 at half capacity in global routing | 0.4 and 0.5 | 13.8, 1547 violations | stopped in the second pass |
 | D | B, routing up to M5, 55 % utilisation, density 0.70 | | | global routing failed on congestion |
@@ -1578,8 +1578,8 @@ system time.
   pass became cheaper (run A), but the router still spent most of its time on M2 next to pins.
 - **Padding kept the pin access of neighbouring cells apart.** With one free site on each side
   of every cell (run B), pin access took half a minute in each routing step instead of 4 CPU
-  minutes. The first pass cost about the same, and the second 15.3 CPU minutes (172 violations
-  left), the third 6.8 (53) and the fourth 1.1 (none). Detailed routing took 36.3 CPU minutes
+  minutes in global routing. The first pass cost about the same, and the second 15.3 CPU
+  minutes (172 violations left), the third 6.8 (53) and the fourth 1.1 (none). Detailed routing took 36.3 CPU minutes
   and the whole flow 46.8 (2808 s: 2723 user, 85 system) in 59.5 minutes.
 - **A lower top layer and a smaller die did not help.** Routing up to M5 with M2 and M3 at half
   their capacity in global routing (run C) left fewer violations after the first pass but took
