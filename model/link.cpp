@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstring>
 #include <stdexcept>
 
 #include "../channels/rlgc.hpp"
@@ -71,6 +72,13 @@ PulseTable cut_pulse(const std::vector<double>& pulse, double keep)
         for (int k = 0; k < table.taps; ++k)
             table.rows[static_cast<std::size_t>(phase * table.taps + k)] =
                 pulse[static_cast<std::size_t>((first + k) * phases_per_ui + phase)];
+    table.middle_rows.resize(static_cast<std::size_t>(phases_per_ui * table.taps));
+    for (int phase = 0; phase < phases_per_ui; ++phase) {
+        const double* now = table.row(phase);
+        const double* next = table.row(phase + 1);
+        for (int k = 0; k < table.taps; ++k)
+            table.middle_rows[static_cast<std::size_t>(phase * table.taps + k)] = now[k] + 0.5 * (next[k] - now[k]);
+    }
     return table;
 }
 
@@ -136,6 +144,29 @@ Stream::Stream(const PulseTable* table, std::vector<double> symbols, double star
 {
 }
 
+// Symbols on the window's taps, bit `newest` on the first, each times its tap's weight
+template <typename Weight>
+double Stream::tap_sum(long newest, Weight weight) const
+{
+    const int taps = table_->taps;
+    if (newest >= static_cast<long>(symbols_.size()))
+        throw std::out_of_range("sampled past the last bit sent");
+
+    double sum = 0;
+    if (newest - taps + 1 >= 0) {
+        const double* symbol = symbols_.data() + newest;
+        for (int k = 0; k < taps; ++k)
+            sum += symbol[-k] * weight(k);
+    } else {
+        for (int k = 0; k < taps; ++k) {
+            const long n = newest - k;
+            const double symbol = n >= 0 ? symbols_[static_cast<std::size_t>(n)] : idle_v_;
+            sum += symbol * weight(k);
+        }
+    }
+    return sum;
+}
+
 double Stream::at(double t_ps) const
 {
     const double position = (t_ps - start_ps_) / ui_ps * phases_per_ui;
@@ -147,24 +178,23 @@ double Stream::at(double t_ps) const
 
     const double* now = table_->row(phase);
     const double* next = table_->row(phase + 1);
-    const long newest = tap - table_->first_tap;  // bit on the window's first tap
-    const int taps = table_->taps;
-    if (newest >= static_cast<long>(symbols_.size()))
-        throw std::out_of_range("sampled past the last bit sent");
+    return tap_sum(tap - table_->first_tap, [&](int k) { return now[k] + fraction * (next[k] - now[k]); });
+}
 
-    double sum = 0;
-    if (newest - taps + 1 >= 0) {
-        const double* symbol = symbols_.data() + newest;
-        for (int k = 0; k < taps; ++k)
-            sum += symbol[-k] * (now[k] + fraction * (next[k] - now[k]));
-    } else {
-        for (int k = 0; k < taps; ++k) {
-            const long n = newest - k;
-            const double symbol = n >= 0 ? symbols_[static_cast<std::size_t>(n)] : idle_v_;
-            sum += symbol * (now[k] + fraction * (next[k] - now[k]));
+// A step is 125/128 ps, so the middle of a step falls exactly halfway between two rows, and
+// the middle rows give what at() gives there without the interpolation.
+void Stream::at_steps(long first_step, std::size_t count, double* out) const
+{
+    long tap = floor_div(first_step, phases_per_ui);
+    int phase = static_cast<int>(first_step - tap * phases_per_ui);
+    for (std::size_t i = 0; i < count; ++i) {
+        const double* middle = table_->middle(phase);
+        out[i] = tap_sum(tap - table_->first_tap, [middle](int k) { return middle[k]; });
+        if (++phase == phases_per_ui) {
+            phase = 0;
+            ++tap;
         }
     }
-    return sum;
 }
 
 long Stream::bit_at(double t_ps) const
@@ -217,7 +247,7 @@ CompressedStream::CompressedStream(const Stream& pad, const std::vector<double>&
     const long count = periodic_from_ + period_steps_ + 2;
     grid_.resize(static_cast<std::size_t>(count));
     for (long j = 0; j < count; ++j)
-        grid_[static_cast<std::size_t>(j)] = output(j);
+        grid_[static_cast<std::size_t>(j)] = outputs(j).first;
     window_.clear();
     window_.shrink_to_fit();
 }
@@ -225,8 +255,9 @@ CompressedStream::CompressedStream(const Stream& pad, const std::vector<double>&
 // Each input step holds the compressed pad value at its middle
 double CompressedStream::held(long step) const
 {
-    const double step_ps = ui_ps / phases_per_ui;
-    return compress(pad_->at(start_ps_ + (static_cast<double>(step) + 0.5) * step_ps), level_v_);
+    double pad = 0;
+    pad_->at_steps(step, 1, &pad);
+    return compress(pad, level_v_);
 }
 
 // The window is refilled from a little before the step when a read falls outside it, so reads
@@ -242,30 +273,39 @@ void CompressedStream::fill_window(long oldest, long newest) const
         throw std::out_of_range("sampled past the last bit sent");
     window_from_ = oldest;
     window_.resize(static_cast<std::size_t>(std::min(window_steps + memory, last_step + 1 - oldest)));
-    for (std::size_t k = 0; k < window_.size(); ++k)
-        window_[k] = held(window_from_ + static_cast<long>(k));
+    pad_->at_steps(window_from_, window_.size(), window_.data());
+    for (double& value : window_)
+        value = compress(value, level_v_);
 }
 
-double CompressedStream::output(long step) const
+std::pair<double, double> CompressedStream::outputs(long step) const
 {
     const long memory = static_cast<long>(ctle_step_.size());
     const long newest = step + ctle_lead_steps;
-    fill_window(newest - memory + 1, newest);
+    fill_window(newest - memory + 1, newest + 1);
 
-    // Four partial sums let the loop run without waiting on one accumulator
+    // Both steps go through the loop side by side in one vector, and four partial sums let it run
+    // without waiting on one accumulator. Each lane adds in the same order as a scalar loop would.
+    using Lanes = double __attribute__((vector_size(16)));
     const double* last = window_.data() + (newest - window_from_);
     const double* response = ctle_step_.data();
-    double sum[4] = {0, 0, 0, 0};
+    auto pair_at = [last](long m) {
+        Lanes lanes;
+        std::memcpy(&lanes, last - m, sizeof lanes);
+        return lanes;
+    };
+    Lanes sum[4] = {{0, 0}, {0, 0}, {0, 0}, {0, 0}};
     long m = 0;
     for (; m + 3 < memory; m += 4) {
-        sum[0] += response[m] * last[-m];
-        sum[1] += response[m + 1] * last[-m - 1];
-        sum[2] += response[m + 2] * last[-m - 2];
-        sum[3] += response[m + 3] * last[-m - 3];
+        sum[0] += response[m] * pair_at(m);
+        sum[1] += response[m + 1] * pair_at(m + 1);
+        sum[2] += response[m + 2] * pair_at(m + 2);
+        sum[3] += response[m + 3] * pair_at(m + 3);
     }
     for (; m < memory; ++m)
-        sum[0] += response[m] * last[-m];
-    return (sum[0] + sum[1]) + (sum[2] + sum[3]);
+        sum[0] += response[m] * pair_at(m);
+    const Lanes total = (sum[0] + sum[1]) + (sum[2] + sum[3]);
+    return {total[0], total[1]};
 }
 
 double CompressedStream::at(double t_ps) const
@@ -282,8 +322,8 @@ double CompressedStream::at(double t_ps) const
     const double fraction = position - below;
     const auto step = static_cast<long>(below);
     if (period_steps_ == 0) {
-        const double y0 = output(step);
-        return y0 + fraction * (output(step + 1) - y0);
+        const auto [y0, y1] = outputs(step);
+        return y0 + fraction * (y1 - y0);
     }
     const auto index = static_cast<std::size_t>(step);
     return grid_[index] + fraction * (grid_[index + 1] - grid_[index]);

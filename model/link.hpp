@@ -2,6 +2,7 @@
 
 #include <complex>
 #include <functional>
+#include <utility>
 #include <vector>
 
 #include "blocks.hpp"
@@ -23,8 +24,10 @@ struct PulseTable {
     double peak_ui = 0;               // peak position after the pulse starts
     double peak_v = 0;
     std::vector<double> rows;         // (phases_per_ui + 1) x taps
+    std::vector<double> middle_rows;  // phases_per_ui x taps, halfway between a row and the next
 
     const double* row(int phase) const { return rows.data() + static_cast<std::size_t>(phase) * taps; }
+    const double* middle(int phase) const { return middle_rows.data() + static_cast<std::size_t>(phase) * taps; }
     double value(double offset_ui) const;  // zero outside the window
 };
 
@@ -37,6 +40,7 @@ public:
     Stream(const PulseTable* table, std::vector<double> symbols, double start_ps, double idle_v = -tx_swing_v);
 
     double at(double t_ps) const;
+    void at_steps(long first_step, std::size_t count, double* out) const;  // middles of phase steps
     long bit_at(double t_ps) const;   // bit whose main cursor is nearest t_ps
     double cursor(double t_ps, int k) const;  // pulse of bit bit_at(t_ps) - k at t_ps
     double start_ps() const { return start_ps_; }
@@ -44,6 +48,9 @@ public:
     const std::vector<double>& symbols() const { return symbols_; }
 
 private:
+    template <typename Weight>
+    double tap_sum(long newest, Weight weight) const;
+
     const PulseTable* table_;
     std::vector<double> symbols_;
     double start_ps_;
@@ -63,7 +70,7 @@ public:
 
 private:
     double held(long step) const;      // compressed pad value over grid step `step`
-    double output(long step) const;    // CTLE output at grid step `step`, from the window
+    std::pair<double, double> outputs(long step) const;  // CTLE output at `step` and `step + 1`
     void fill_window(long oldest, long newest) const;
 
     const Stream* pad_;
