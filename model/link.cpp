@@ -76,8 +76,9 @@ PulseTable cut_pulse(const std::vector<double>& pulse, double keep)
     for (int phase = 0; phase < phases_per_ui; ++phase) {
         const double* now = table.row(phase);
         const double* next = table.row(phase + 1);
+        double* middle = table.middle_rows.data() + static_cast<std::size_t>(phase / 2 * 2 * table.taps + phase % 2);
         for (int k = 0; k < table.taps; ++k)
-            table.middle_rows[static_cast<std::size_t>(phase * table.taps + k)] = now[k] + 0.5 * (next[k] - now[k]);
+            middle[2 * k] = now[k] + 0.5 * (next[k] - now[k]);
     }
     return table;
 }
@@ -144,15 +145,16 @@ Stream::Stream(const PulseTable* table, std::vector<double> symbols, double star
 {
 }
 
-// Symbols on the window's taps, bit `newest` on the first, each times its tap's weight
+// Symbols on the window's taps, bit `newest` on the first, each times its tap's weight. A
+// weight may be a vector of lanes, each of which adds as the scalar sum would.
 template <typename Weight>
-double Stream::tap_sum(long newest, Weight weight) const
+auto Stream::tap_sum(long newest, Weight weight) const
 {
     const int taps = table_->taps;
     if (newest >= static_cast<long>(symbols_.size()))
         throw std::out_of_range("sampled past the last bit sent");
 
-    double sum = 0;
+    decltype(weight(0)) sum{};
     if (newest - taps + 1 >= 0) {
         const double* symbol = symbols_.data() + newest;
         for (int k = 0; k < taps; ++k)
@@ -182,15 +184,30 @@ double Stream::at(double t_ps) const
 }
 
 // A step is 125/128 ps, so the middle of a step falls exactly halfway between two rows, and
-// the middle rows give what at() gives there without the interpolation.
+// the middle rows give what at() gives there without the interpolation. An even phase and the
+// next share a tap, so they are summed side by side.
 void Stream::at_steps(long first_step, std::size_t count, double* out) const
 {
     long tap = floor_div(first_step, phases_per_ui);
     int phase = static_cast<int>(first_step - tap * phases_per_ui);
-    for (std::size_t i = 0; i < count; ++i) {
+    std::size_t i = 0;
+    while (i < count) {
         const double* middle = table_->middle(phase);
-        out[i] = tap_sum(tap - table_->first_tap, [middle](int k) { return middle[k]; });
-        if (++phase == phases_per_ui) {
+        const long newest = tap - table_->first_tap;
+        if (phase % 2 == 0 && i + 1 < count) {
+            const Lanes pair = tap_sum(newest, [middle](int k) {
+                Lanes lanes;
+                std::memcpy(&lanes, middle + 2 * k, sizeof lanes);
+                return lanes;
+            });
+            out[i++] = pair[0];
+            out[i++] = pair[1];
+            phase += 2;
+        } else {
+            out[i++] = tap_sum(newest, [middle](int k) { return middle[2 * k]; });
+            ++phase;
+        }
+        if (phase == phases_per_ui) {
             phase = 0;
             ++tap;
         }
@@ -286,7 +303,6 @@ std::pair<double, double> CompressedStream::outputs(long step) const
 
     // Both steps go through the loop side by side in one vector, and four partial sums let it run
     // without waiting on one accumulator. Each lane adds in the same order as a scalar loop would.
-    using Lanes = double __attribute__((vector_size(16)));
     const double* last = window_.data() + (newest - window_from_);
     const double* response = ctle_step_.data();
     auto pair_at = [last](long m) {

@@ -16,6 +16,8 @@ constexpr double tx_edge_ps = 15.0;
 constexpr double tx_swing_v = 0.8;     // open-circuit differential, each way
 constexpr double energy_kept = 0.999;
 
+using Lanes = double __attribute__((vector_size(16)));  // two doubles, added lane by lane
+
 // Pulse response cut to the taps that hold the kept energy, stored by phase so that one
 // phase reads its taps in a row. Row phases_per_ui is the next tap's phase 0.
 struct PulseTable {
@@ -24,10 +26,13 @@ struct PulseTable {
     double peak_ui = 0;               // peak position after the pulse starts
     double peak_v = 0;
     std::vector<double> rows;         // (phases_per_ui + 1) x taps
-    std::vector<double> middle_rows;  // phases_per_ui x taps, halfway between a row and the next
+    std::vector<double> middle_rows;  // halfway between a row and the next, phases 2j and 2j + 1 interleaved
 
     const double* row(int phase) const { return rows.data() + static_cast<std::size_t>(phase) * taps; }
-    const double* middle(int phase) const { return middle_rows.data() + static_cast<std::size_t>(phase) * taps; }
+    const double* middle(int phase) const  // tap k at [2 * k]
+    {
+        return middle_rows.data() + static_cast<std::size_t>(phase / 2 * 2 * taps + phase % 2);
+    }
     double value(double offset_ui) const;  // zero outside the window
 };
 
@@ -49,7 +54,7 @@ public:
 
 private:
     template <typename Weight>
-    double tap_sum(long newest, Weight weight) const;
+    auto tap_sum(long newest, Weight weight) const;
 
     const PulseTable* table_;
     std::vector<double> symbols_;
