@@ -347,6 +347,14 @@ struct Link {
     std::unique_ptr<Stream> aggressor[2];
 
     double at(double t_ps) const { return compressed->at(t_ps) + aggressor[0]->at(t_ps) + aggressor[1]->at(t_ps); }
+
+    // Two instants at once, which lets the CTLE convolution run both side by side
+    std::pair<double, double> at_both(double first_ps, double second_ps) const
+    {
+        const auto [first, second] = compressed->at_both(first_ps, second_ps);
+        return {first + aggressor[0]->at(first_ps) + aggressor[1]->at(first_ps),
+                second + aggressor[0]->at(second_ps) + aggressor[1]->at(second_ps)};
+    }
 };
 
 constexpr int ctle_memory_ui = 16;
@@ -767,10 +775,15 @@ int run(int argc, char** argv)
                                        blocks.dac(applied.err_b) + err_offset_v[1]};
             for (int half = 0; half < 2; ++half) {
                 const int index = 2 * pair + half;
-                const double y = link.at(data_ps[half] + jitter(jitter_source)) + noise(noise_source) - offset_v;
+                const double data_jitter_ps = jitter(jitter_source);
+                const double data_noise_v = noise(noise_source);
+                const double edge_jitter_ps = jitter(jitter_source);
+                const double edge_noise_v = noise(noise_source);
+                const auto [data_v, edge_v] = link.at_both(data_ps[half] + data_jitter_ps, edge_ps[half] + edge_jitter_ps);
+                const double y = data_v + data_noise_v - offset_v;
                 const int decision = previous ? y > thr_h1 : y > -thr_h1;
                 const int error = y > err_thr[half];
-                const double y_edge = link.at(edge_ps[half] + jitter(jitter_source)) + noise(noise_source) - offset_v;
+                const double y_edge = edge_v + edge_noise_v - offset_v;
                 data_byte |= static_cast<unsigned>(decision) << index;
                 err_byte |= static_cast<unsigned>(error) << index;
                 edge_byte |= static_cast<unsigned>(y_edge > 0) << index;

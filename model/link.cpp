@@ -263,8 +263,11 @@ CompressedStream::CompressedStream(const Stream& pad, const std::vector<double>&
     period_steps_ = period_bits * phases_per_ui;
     const long count = periodic_from_ + period_steps_ + 2;
     grid_.resize(static_cast<std::size_t>(count));
-    for (long j = 0; j < count; ++j)
-        grid_[static_cast<std::size_t>(j)] = outputs(j).first;
+    for (long j = 0; j < count; ++j) {
+        Lanes y;
+        convolve<1>(&j, &y);
+        grid_[static_cast<std::size_t>(j)] = y[0];
+    }
     window_.clear();
     window_.shrink_to_fit();
 }
@@ -295,40 +298,51 @@ void CompressedStream::fill_window(long oldest, long newest) const
         value = compress(value, level_v_);
 }
 
-std::pair<double, double> CompressedStream::outputs(long step) const
+// Each read's two steps go through the loop side by side in one vector, and four partial sums
+// of each let it run without waiting on one accumulator. Every lane adds in the order that a
+// scalar loop would.
+template <int reads>
+void CompressedStream::convolve(const long* steps, Lanes* outputs) const
 {
     const long memory = static_cast<long>(ctle_step_.size());
-    const long newest = step + ctle_lead_steps;
-    fill_window(newest - memory + 1, newest + 1);
+    const auto [low, high] = std::minmax_element(steps, steps + reads);
+    fill_window(*low + ctle_lead_steps - memory + 1, *high + ctle_lead_steps + 1);
 
-    // Both steps go through the loop side by side in one vector, and four partial sums let it run
-    // without waiting on one accumulator. Each lane adds in the same order as a scalar loop would.
-    const double* last = window_.data() + (newest - window_from_);
+    const double* last[reads];
+    for (int r = 0; r < reads; ++r)
+        last[r] = window_.data() + (steps[r] + ctle_lead_steps - window_from_);
     const double* response = ctle_step_.data();
-    auto pair_at = [last](long m) {
+    auto pair_at = [&last](int r, long m) {
         Lanes lanes;
-        std::memcpy(&lanes, last - m, sizeof lanes);
+        std::memcpy(&lanes, last[r] - m, sizeof lanes);
         return lanes;
     };
-    Lanes sum[4] = {{0, 0}, {0, 0}, {0, 0}, {0, 0}};
+    // Unrolled in full, which keeps the sums in registers
+    Lanes sum[reads][4] = {};
     long m = 0;
     for (; m + 3 < memory; m += 4) {
-        sum[0] += response[m] * pair_at(m);
-        sum[1] += response[m + 1] * pair_at(m + 1);
-        sum[2] += response[m + 2] * pair_at(m + 2);
-        sum[3] += response[m + 3] * pair_at(m + 3);
+#pragma GCC unroll 2
+        for (int r = 0; r < reads; ++r) {
+#pragma GCC unroll 4
+            for (int j = 0; j < 4; ++j)
+                sum[r][j] += response[m + j] * pair_at(r, m + j);
+        }
     }
-    for (; m < memory; ++m)
-        sum[0] += response[m] * pair_at(m);
-    const Lanes total = (sum[0] + sum[1]) + (sum[2] + sum[3]);
-    return {total[0], total[1]};
+    for (; m < memory; ++m) {
+#pragma GCC unroll 2
+        for (int r = 0; r < reads; ++r)
+            sum[r][0] += response[m] * pair_at(r, m);
+    }
+#pragma GCC unroll 2
+    for (int r = 0; r < reads; ++r)
+        outputs[r] = (sum[r][0] + sum[r][1]) + (sum[r][2] + sum[r][3]);
 }
 
-double CompressedStream::at(double t_ps) const
+CompressedStream::Read CompressedStream::locate(double t_ps) const
 {
     double position = (t_ps - start_ps_) / ui_ps * phases_per_ui;
     if (position < 0)
-        return idle_v_;
+        return {0, 0, idle_v_, false};
     if (std::floor(position / phases_per_ui) - first_tap_ > static_cast<double>(last_bit_))
         throw std::out_of_range("sampled past the last bit sent");
     if (period_steps_ > 0 && position >= static_cast<double>(periodic_from_ + period_steps_))
@@ -337,12 +351,31 @@ double CompressedStream::at(double t_ps) const
     const double below = std::floor(position);
     const double fraction = position - below;
     const auto step = static_cast<long>(below);
-    if (period_steps_ == 0) {
-        const auto [y0, y1] = outputs(step);
-        return y0 + fraction * (y1 - y0);
-    }
+    if (period_steps_ == 0)
+        return {step, fraction, 0, true};
     const auto index = static_cast<std::size_t>(step);
-    return grid_[index] + fraction * (grid_[index + 1] - grid_[index]);
+    return {step, fraction, grid_[index] + fraction * (grid_[index + 1] - grid_[index]), false};
+}
+
+double CompressedStream::at(double t_ps) const
+{
+    const Read read = locate(t_ps);
+    if (!read.convolved)
+        return read.value;
+    Lanes y;
+    convolve<1>(&read.step, &y);
+    return y[0] + read.fraction * (y[1] - y[0]);
+}
+
+std::pair<double, double> CompressedStream::at_both(double first_ps, double second_ps) const
+{
+    const Read reads[2] = {locate(first_ps), locate(second_ps)};
+    if (!reads[0].convolved || !reads[1].convolved)
+        return {at(first_ps), at(second_ps)};
+    const long steps[2] = {reads[0].step, reads[1].step};
+    Lanes y[2];
+    convolve<2>(steps, y);
+    return {y[0][0] + reads[0].fraction * (y[0][1] - y[0][0]), y[1][0] + reads[1].fraction * (y[1][1] - y[1][0])};
 }
 
 // SAMPLING INSTANTS

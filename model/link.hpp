@@ -72,10 +72,21 @@ public:
     CompressedStream(const Stream& pad, const std::vector<double>& ctle_step, double level_v, long period_bits);
 
     double at(double t_ps) const;
+    std::pair<double, double> at_both(double first_ps, double second_ps) const;  // as at() twice
 
 private:
+    // Grid step and fraction of an instant, or its value where no convolution is needed
+    struct Read {
+        long step;
+        double fraction;
+        double value;
+        bool convolved;
+    };
+
+    Read locate(double t_ps) const;
     double held(long step) const;      // compressed pad value over grid step `step`
-    std::pair<double, double> outputs(long step) const;  // CTLE output at `step` and `step + 1`
+    template <int reads>
+    void convolve(const long* steps, Lanes* outputs) const;  // CTLE output at each step and the next
     void fill_window(long oldest, long newest) const;
 
     const Stream* pad_;
