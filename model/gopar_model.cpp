@@ -992,12 +992,10 @@ int run(int argc, char** argv)
     const double shifts_mv[3] = {0, 15, -15};
     std::vector<Bathtub> tubs;
     std::vector<Margin> margins;
-    for (double shift_mv : shifts_mv) {
-        if (!has_margin)
-            break;
-        tubs.push_back(bathtub(view, shift_mv * 1e-3, kernel));
-        margins.push_back(bathtub_margin(tubs.back(), margin_target_ber));
-    }
+    if (has_margin)
+        tubs = bathtubs(view, {shifts_mv[0] * 1e-3, shifts_mv[1] * 1e-3, shifts_mv[2] * 1e-3}, kernel);
+    for (const Bathtub& tub : tubs)
+        margins.push_back(bathtub_margin(tub, margin_target_ber));
     const std::size_t worst = has_margin ? 1 + worst_margin({margins[1], margins[2]}) : 0;
     if (!has_margin && options.has("bathtub"))
         throw std::runtime_error("no bathtub to write, the victim sent no pattern in the eye window");

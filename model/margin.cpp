@@ -21,10 +21,16 @@ double q_function(double z)
     return 0.5 * std::erfc(z / std::sqrt(2.0));
 }
 
-// Probability-weighted means of the values that lie within one resolution of the first in a run
-Distribution merged(std::vector<std::pair<double, double>> terms, double resolution_v)
+// Probability-weighted means of the values that lie within one resolution of the first in a run.
+// Terms that come as two sorted halves, split at `half`, are merged rather than sorted, which
+// gives the same order.
+Distribution merged(std::vector<std::pair<double, double>> terms, double resolution_v, std::size_t half = 0)
 {
-    std::sort(terms.begin(), terms.end());
+    const auto middle = terms.begin() + static_cast<std::ptrdiff_t>(half);
+    if (half > 0 && std::is_sorted(terms.begin(), middle) && std::is_sorted(middle, terms.end()))
+        std::inplace_merge(terms.begin(), middle, terms.end());
+    else
+        std::sort(terms.begin(), terms.end());
     Distribution result;
     std::size_t i = 0;
     while (i < terms.size()) {
@@ -38,6 +44,7 @@ Distribution merged(std::vector<std::pair<double, double>> terms, double resolut
         result.value_v.push_back(weight > 0 ? moment / weight : start);
         result.probability.push_back(weight);
     }
+    result.ascending = std::is_sorted(result.value_v.begin(), result.value_v.end());
     return result;
 }
 
@@ -68,12 +75,13 @@ Distribution crosstalk_distribution(const std::vector<double>& cursors_v)
             throw std::invalid_argument("crosstalk cursor is not a number");
         if (cursor == 0)
             continue;
-        std::vector<std::pair<double, double>> terms;
-        for (std::size_t j = 0; j < sum.value_v.size(); ++j) {
-            terms.emplace_back(sum.value_v[j] - cursor, sum.probability[j] / 2);
-            terms.emplace_back(sum.value_v[j] + cursor, sum.probability[j] / 2);
+        const std::size_t count = sum.value_v.size();
+        std::vector<std::pair<double, double>> terms(2 * count);
+        for (std::size_t j = 0; j < count; ++j) {
+            terms[j] = {sum.value_v[j] - cursor, sum.probability[j] / 2};
+            terms[count + j] = {sum.value_v[j] + cursor, sum.probability[j] / 2};
         }
-        sum = merged(terms, merge_v);
+        sum = merged(std::move(terms), merge_v, count);
 
         // Many cursors are binned coarser to bound the cost
         if (sum.value_v.size() > most_values) {
@@ -90,18 +98,44 @@ Distribution crosstalk_distribution(const std::vector<double>& cursors_v)
 // DECISIONS
 double decision_error(double y_v, int bit, double threshold_v, const Distribution& crosstalk, double noise_v_rms)
 {
-    double rate = 0;
-    for (std::size_t j = 0; j < crosstalk.value_v.size(); ++j) {
+    auto z_at = [&](std::size_t j) {
         const double y = y_v + crosstalk.value_v[j];
         const double distance = bit ? y - threshold_v : threshold_v - y;
-        const double z = distance / noise_v_rms;
+        return distance / noise_v_rms;
+    };
+
+    // On ascending values z rises for a 1 and falls for a 0, so the terms below deepest_z form one
+    // run at an end, found by bisection. Rounding keeps z monotonic, so the run holds exactly the
+    // terms that a full pass would add.
+    std::size_t from = 0;
+    std::size_t to = crosstalk.value_v.size();
+    if (crosstalk.ascending) {
+        while (from < to) {
+            const std::size_t mid = from + (to - from) / 2;
+            if ((z_at(mid) < deepest_z) == (bit != 0))
+                from = mid + 1;
+            else
+                to = mid;
+        }
+        if (bit) {
+            to = from;
+            from = 0;
+        } else {
+            to = crosstalk.value_v.size();
+        }
+    }
+
+    double rate = 0;
+    for (std::size_t j = from; j < to; ++j) {
+        const double z = z_at(j);
         if (z < deepest_z)
             rate += crosstalk.probability[j] * q_function(z);
     }
     return rate;
 }
 
-std::vector<double> static_error_rate(const SlicerView& view, double shift_v, int first, int last)
+std::vector<std::vector<double>> static_error_rates(const SlicerView& view, const std::vector<double>& shifts_v, int first,
+                                                     int last)
 {
     const std::size_t count = view.bits.size();
     if (count < 2)
@@ -113,27 +147,39 @@ std::vector<double> static_error_rate(const SlicerView& view, double shift_v, in
         throw std::invalid_argument("slicer view lacks its victim or crosstalk");
     if (!(view.noise_v_rms > 0) || !std::isfinite(view.noise_v_rms))
         throw std::invalid_argument("noise must be positive");
-    if (!std::isfinite(view.h1_v) || !std::isfinite(view.offset_v) || !std::isfinite(shift_v))
+    if (!std::isfinite(view.h1_v) || !std::isfinite(view.offset_v) ||
+        !std::all_of(shifts_v.begin(), shifts_v.end(), [](double shift_v) { return std::isfinite(shift_v); }))
         throw std::invalid_argument("threshold is not a number");
     if (first > last)
         throw std::invalid_argument("empty offset range");
 
-    std::vector<double> rate;
+    // The victim and crosstalk at an offset serve every shift
+    std::vector<std::vector<double>> rates(shifts_v.size());
+    std::vector<double> victim_v(count);
     for (int step = first; step <= last; ++step) {
         const double offset_ui = static_cast<double>(step) / margin_steps_per_ui;
         const Distribution crosstalk = crosstalk_distribution(view.crosstalk_v(offset_ui));
-        double sum = 0;
         for (std::size_t k = 0; k < count; ++k) {
-            const double y = view.victim_v(k, offset_ui);
-            if (!std::isfinite(y))
+            victim_v[k] = view.victim_v(k, offset_ui);
+            if (!std::isfinite(victim_v[k]))
                 throw std::invalid_argument("victim sample is not a number");
-            const int previous = view.bits[(k + count - 1) % count];
-            const double threshold = (previous ? view.h1_v : -view.h1_v) + view.offset_v + shift_v;
-            sum += decision_error(y, view.bits[k], threshold, crosstalk, view.noise_v_rms);
         }
-        rate.push_back(sum / static_cast<double>(count));
+        for (std::size_t s = 0; s < shifts_v.size(); ++s) {
+            double sum = 0;
+            for (std::size_t k = 0; k < count; ++k) {
+                const int previous = view.bits[(k + count - 1) % count];
+                const double threshold = (previous ? view.h1_v : -view.h1_v) + view.offset_v + shifts_v[s];
+                sum += decision_error(victim_v[k], view.bits[k], threshold, crosstalk, view.noise_v_rms);
+            }
+            rates[s].push_back(sum / static_cast<double>(count));
+        }
     }
-    return rate;
+    return rates;
+}
+
+std::vector<double> static_error_rate(const SlicerView& view, double shift_v, int first, int last)
+{
+    return static_error_rates(view, {shift_v}, first, last)[0];
 }
 
 // DITHER
@@ -214,25 +260,34 @@ JitterKernel jitter_kernel(const Dither& dither, double rj_ui_rms)
 }
 
 // BATHTUB
-Bathtub bathtub(const SlicerView& view, double shift_v, const JitterKernel& kernel)
+std::vector<Bathtub> bathtubs(const SlicerView& view, const std::vector<double>& shifts_v, const JitterKernel& kernel)
 {
     if (kernel.weight.empty())
         throw std::invalid_argument("jitter kernel is empty");
     const int reach = static_cast<int>(kernel.weight.size()) - 1;
     const int first = -bathtub_half_steps + kernel.first_step;
-    const std::vector<double> still = static_error_rate(view, shift_v, first, bathtub_half_steps + kernel.first_step + reach);
+    const auto stills = static_error_rates(view, shifts_v, first, bathtub_half_steps + kernel.first_step + reach);
 
     // The sampling phase is the offset plus the jitter drawn from the kernel
-    Bathtub tub;
-    for (int step = -bathtub_half_steps; step <= bathtub_half_steps; ++step) {
-        double ber = 0;
-        for (int j = 0; j <= reach; ++j)
-            ber += kernel.weight[static_cast<std::size_t>(j)] *
-                   still[static_cast<std::size_t>(step + kernel.first_step + j - first)];
-        tub.offset_ui.push_back(static_cast<double>(step) / margin_steps_per_ui);
-        tub.ber.push_back(ber);
+    std::vector<Bathtub> tubs;
+    for (const auto& still : stills) {
+        Bathtub tub;
+        for (int step = -bathtub_half_steps; step <= bathtub_half_steps; ++step) {
+            double ber = 0;
+            for (int j = 0; j <= reach; ++j)
+                ber += kernel.weight[static_cast<std::size_t>(j)] *
+                       still[static_cast<std::size_t>(step + kernel.first_step + j - first)];
+            tub.offset_ui.push_back(static_cast<double>(step) / margin_steps_per_ui);
+            tub.ber.push_back(ber);
+        }
+        tubs.push_back(std::move(tub));
     }
-    return tub;
+    return tubs;
+}
+
+Bathtub bathtub(const SlicerView& view, double shift_v, const JitterKernel& kernel)
+{
+    return bathtubs(view, {shift_v}, kernel)[0];
 }
 
 Margin bathtub_margin(const Bathtub& tub, double target_ber)

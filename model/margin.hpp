@@ -14,6 +14,7 @@ constexpr double margin_floor_ber = 1e-300;
 struct Distribution {
     std::vector<double> value_v;
     std::vector<double> probability;
+    bool ascending = false;  // value_v known to be sorted
 };
 
 Distribution crosstalk_distribution(const std::vector<double>& cursors_v);
@@ -34,6 +35,8 @@ double decision_error(double y_v, int bit, double threshold_v, const Distributio
 // Mean error rate over the pattern at offsets of step / margin_steps_per_ui UI, step from first
 // to last, with every data threshold moved by shift_v
 std::vector<double> static_error_rate(const SlicerView& view, double shift_v, int first, int last);
+std::vector<std::vector<double>> static_error_rates(const SlicerView& view, const std::vector<double>& shifts_v, int first,
+                                                     int last);
 
 // Sampling instants around their mean, binned on the margin grid. Phases are in PI codes of one
 // UI (0 to 64) and wrap.
@@ -63,6 +66,7 @@ struct Bathtub {
 // Error rate against an extra offset of the sampling phase over +-0.5 UI, averaged over the
 // kernel's jitter
 Bathtub bathtub(const SlicerView& view, double shift_v, const JitterKernel& kernel);
+std::vector<Bathtub> bathtubs(const SlicerView& view, const std::vector<double>& shifts_v, const JitterKernel& kernel);
 
 struct Margin {
     double early_ui = 0;
