@@ -10,7 +10,7 @@ export BLOCK_JOBS
 CORNERS := tt ss ff
 CHANNELS := short long stretch
 
-.PHONY: all setup build plot-deps test unit lane model model-tables model-program slack crossed wireload scurve flow \
+.PHONY: all setup build build-meas build-channels build-rtl build-model plot-deps test unit lane model model-tables model-program slack crossed wireload scurve flow \
   flow-delays flow-plot results datasheet clean \
   check-corner check-channel
 
@@ -20,11 +20,19 @@ all: build
 setup:
 	bash scripts/setup.sh
 
+# The parts of the build and the unit tests share no files, so they run side by side on every
+# core. Their output is kept together by part.
+UNIT_JOBS ?= $(shell nproc)
+PARALLEL = $(MAKE) --no-print-directory -j$(UNIT_JOBS) --output-sync=target
+
 build: setup
-	$(MAKE) -C meas
-	$(MAKE) -C channels
+	$(PARALLEL) build-meas build-channels build-rtl build-model
+
+build-meas build-channels build-model:
+	$(MAKE) -C $(@:build-%=%)
+
+build-rtl:
 	$(MAKE) -C rtl lint build
-	$(MAKE) -C model
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
@@ -94,17 +102,18 @@ datasheet:
 	python3 scripts/datasheet.py build
 
 # TESTS
+UNIT_BUILDS := meas channels rtl model
+UNIT_SCRIPTS := crossed pi_held pi_cells bench_scripts datasheet flow_delays
+.PHONY: $(UNIT_BUILDS:%=unit-%) $(UNIT_SCRIPTS:%=unit-%)
+
 unit: build
-	$(MAKE) -C meas test
-	$(MAKE) -C channels test
-	$(MAKE) -C rtl test
-	$(MAKE) -C model test
-	bash tests/crossed.sh
-	bash tests/pi_held.sh
-	bash tests/pi_cells.sh
-	bash tests/bench_scripts.sh
-	bash tests/datasheet.sh
-	bash tests/flow_delays.sh
+	$(PARALLEL) $(UNIT_BUILDS:%=unit-%) $(UNIT_SCRIPTS:%=unit-%)
+
+$(UNIT_BUILDS:%=unit-%):
+	$(MAKE) -C $(@:unit-%=%) test
+
+$(UNIT_SCRIPTS:%=unit-%):
+	bash tests/$(@:unit-%=%).sh
 
 # signoff gives every bench one core and runs as many benches at once as there are cores, so on a
 # small machine a bench's own parts run one at a time under it. The planted faults run after the

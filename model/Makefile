@@ -26,11 +26,12 @@ TEST := $(BUILD)/model/model_test
 all: $(MODEL)
 
 # VERILATED LOGIC
-# Verilator runs again whenever any RTL source changes, and its own makefile builds both libraries.
-$(VOBJ)/Vgopar_dig.mk: $(RTL)
+# Verilator runs again whenever any RTL source or its flags change, and its own makefile builds both
+# libraries. Every flop still starts at 0 under --x-initial fast, which the model's reset sequence needs.
+$(VOBJ)/Vgopar_dig.mk: $(RTL) Makefile
 	rm -rf $(VOBJ)
 	mkdir -p $(VOBJ)
-	$(VERILATOR) --cc --top-module gopar_dig -Wno-fatal --Mdir $(VOBJ) $(RTL)
+	$(VERILATOR) --cc --top-module gopar_dig -O3 --x-assign fast --x-initial fast -Wno-fatal --Mdir $(VOBJ) $(RTL)
 
 $(VLIBS) &: $(VOBJ)/Vgopar_dig.mk
 	$(MAKE) -C $(VOBJ) -f Vgopar_dig.mk OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O2 libVgopar_dig.a libverilated.a
