@@ -608,6 +608,7 @@ int run(int argc, char** argv)
     SampleClock clock(blocks, tck_ps, ppm);
     std::fprintf(stderr, "victim pulse: %d taps from UI %d, peak %.4f V at %.3f UI\n", link.victim_table.taps,
                  link.victim_table.first_tap, link.victim_table.peak_v, link.victim_table.peak_ui);
+    std::fprintf(stderr, "pad pulse: %d taps from UI %d\n", link.pad_table.taps, link.pad_table.first_tap);
     for (int a = 0; a < 2; ++a)
         std::fprintf(stderr, "aggressor %d pulse: %d taps, peak %.4f V\n", a + 1, link.fext_table[a].taps,
                      link.fext_table[a].peak_v);

@@ -249,6 +249,9 @@ CompressedStream::CompressedStream(const Stream& pad, const std::vector<double>&
         if (symbols[n] != symbols[n - static_cast<std::size_t>(period_bits)])
             throw std::invalid_argument("symbols do not repeat with the given period");
 
+    if (pad.table().taps <= most_kept_taps)
+        kept_.assign((std::size_t{1} << pad.table().taps) * phases_per_ui, std::nan(""));
+
     double sum = 0;
     for (double r : ctle_step)
         sum += r;
@@ -275,9 +278,46 @@ CompressedStream::CompressedStream(const Stream& pad, const std::vector<double>&
 // Each input step holds the compressed pad value at its middle
 double CompressedStream::held(long step) const
 {
-    double pad = 0;
-    pad_->at_steps(step, 1, &pad);
-    return compress(pad, level_v_);
+    double value = 0;
+    held_steps(step, 1, &value);
+    return value;
+}
+
+// A step's value depends only on its phase and the symbols on the pad pulse's taps, so with few
+// taps the values of each bit pattern are kept once worked out. A silent or stuck transmitter and
+// the idle line before the first bit are worked out each time.
+void CompressedStream::held_steps(long first_step, std::size_t count, double* out) const
+{
+    const PulseTable& table = pad_->table();
+    const std::vector<double>& symbols = pad_->symbols();
+    long tap = floor_div(first_step, phases_per_ui);
+    int phase = static_cast<int>(first_step - tap * phases_per_ui);
+    for (std::size_t i = 0; i < count;) {
+        const std::size_t run = std::min(count - i, static_cast<std::size_t>(phases_per_ui - phase));
+        const long newest = tap - table.first_tap;
+        std::size_t pattern = 0;
+        bool known = !kept_.empty() && newest - table.taps + 1 >= 0 && newest < static_cast<long>(symbols.size());
+        for (int k = 0; known && k < table.taps; ++k) {
+            const double symbol = symbols[static_cast<std::size_t>(newest - k)];
+            known = symbol == tx_swing_v || symbol == -tx_swing_v;
+            pattern |= static_cast<std::size_t>(symbol > 0) << k;
+        }
+        double* kept = known ? kept_.data() + pattern * phases_per_ui + phase : nullptr;
+        known = known && std::none_of(kept, kept + run, [](double value) { return std::isnan(value); });
+
+        if (known) {
+            std::copy(kept, kept + run, out + i);
+        } else {
+            pad_->at_steps(first_step + static_cast<long>(i), run, out + i);
+            for (std::size_t j = i; j < i + run; ++j)
+                out[j] = compress(out[j], level_v_);
+            if (kept)
+                std::copy(out + i, out + i + run, kept);
+        }
+        i += run;
+        phase = 0;
+        ++tap;
+    }
 }
 
 // The window is refilled from a little before the step when a read falls outside it, so reads
@@ -293,9 +333,7 @@ void CompressedStream::fill_window(long oldest, long newest) const
         throw std::out_of_range("sampled past the last bit sent");
     window_from_ = oldest;
     window_.resize(static_cast<std::size_t>(std::min(window_steps + memory, last_step + 1 - oldest)));
-    pad_->at_steps(window_from_, window_.size(), window_.data());
-    for (double& value : window_)
-        value = compress(value, level_v_);
+    held_steps(window_from_, window_.size(), window_.data());
 }
 
 // Each read's two steps go through the loop side by side in one vector, and four partial sums

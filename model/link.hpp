@@ -85,6 +85,7 @@ private:
 
     Read locate(double t_ps) const;
     double held(long step) const;      // compressed pad value over grid step `step`
+    void held_steps(long first_step, std::size_t count, double* out) const;
     template <int reads>
     void convolve(const long* steps, Lanes* outputs) const;  // CTLE output at each step and the next
     void fill_window(long oldest, long newest) const;
@@ -101,7 +102,10 @@ private:
     std::vector<double> grid_;
     mutable long window_from_ = 0;    // grid step of window_[0]
     mutable std::vector<double> window_;
+    mutable std::vector<double> kept_;  // by bit pattern, then phase, NaN until worked out
 };
+
+constexpr int most_kept_taps = 12;  // 2^12 patterns of 64 steps, 2 MB
 
 // The CTLE's response starts a little before its input, since the table's phase is not exactly
 // causal, so the response is returned delayed by this many phase steps to keep that part.
