@@ -313,7 +313,9 @@ void test_garbled(const std::string& model, const std::string& cases, const std:
     const std::string noisy = scratch + "/noisy";
     copy_folder(cases + "/model_blocks", noisy);
     write_file(noisy + "/noise.txt", "noise_mv_rms 2.5\n");
-    const std::string acquire = " --channel " + channels + "/short.rlgc --rfac 1 --cfac 1 --t0-ps 100 --tck-ps 50 --bits 20000";
+    // The noise figure alone is checked, so the costly short-channel bathtub is left out
+    const std::string acquire =
+        " --channel " + channels + "/short.rlgc --rfac 1 --cfac 1 --t0-ps 100 --tck-ps 50 --bits 20000 --no-margin";
     const Run with_table = run_model(model, acquire + " --blocks " + noisy, scratch + "/noisy.log");
     const Run without = run_model(model, acquire + " --blocks " + cases + "/model_blocks", scratch + "/quiet.log");
     check(has(with_table, "noise_mv_rms") && with_table.figures.at("noise_mv_rms") == 2.5 && has(without, "noise_mv_rms") &&
@@ -543,12 +545,13 @@ void test_stimulus_refusals(const std::string& model, const std::string& cases, 
 
 // STIMULI WITH KNOWN ANSWERS
 // Flipped bits after lock, with the checker's count cleared through the registers first, must
-// count exactly once each. A silent victim must never get past signal detect.
+// count exactly once each. A silent victim must never get past signal detect. No check here reads
+// the margin, whose bathtub over the short channel's crosstalk cost 90 CPU s, so it is left out.
 void test_stimuli(const std::string& model, const std::string& cases, const std::string& channels,
                   const std::string& scratch)
 {
     const std::string base = "--channel " + channels + "/short.rlgc --blocks " + cases +
-                             "/model_blocks --rfac 1 --cfac 1 --ppm 200 --seed 1 --t0-ps 100 --tck-ps 50 --bits 160000";
+                             "/model_blocks --rfac 1 --cfac 1 --ppm 200 --seed 1 --t0-ps 100 --tck-ps 50 --bits 160000 --no-margin";
     const std::string apb = scratch + "/clear.apb";
     write_file(apb, "# clear the PRBS7 count, then read it and the status\n4.0 write 0x34 0x8\n4.1 read 0x34\n"
                     "9.0 read 0x50\n9.0 write 0x40 0x1\n");
