@@ -20,6 +20,8 @@ long floor_div(long value, long divisor)
     return quotient;
 }
 
+constexpr long window_steps = 1L << 18;  // CTLE input window, beyond its memory
+
 double wrap(double t_ps)
 {
     return t_ps - clock_period_ps * std::floor(t_ps / clock_period_ps);
@@ -324,7 +326,6 @@ void CompressedStream::held_steps(long first_step, std::size_t count, double* ou
 // that move forward refill it once every window_steps.
 void CompressedStream::fill_window(long oldest, long newest) const
 {
-    constexpr long window_steps = 1L << 18;
     if (!window_.empty() && oldest >= window_from_ && newest < window_from_ + static_cast<long>(window_.size()))
         return;
     const long memory = static_cast<long>(ctle_step_.size());
@@ -408,7 +409,7 @@ double CompressedStream::at(double t_ps) const
 std::pair<double, double> CompressedStream::at_both(double first_ps, double second_ps) const
 {
     const Read reads[2] = {locate(first_ps), locate(second_ps)};
-    if (!reads[0].convolved || !reads[1].convolved)
+    if (!reads[0].convolved || !reads[1].convolved || std::abs(reads[0].step - reads[1].step) > window_steps / 2)
         return {at(first_ps), at(second_ps)};
     const long steps[2] = {reads[0].step, reads[1].step};
     Lanes y[2];

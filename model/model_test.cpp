@@ -164,6 +164,34 @@ void test_compression(const std::string& cases, const std::string& channels)
     }
     check(apart < 1e-9, "compressed path read directly equals its table", format("%.3g V apart", apart));
 
+    // The short channel's pad has few taps, so its compressed values are kept by bit pattern. A
+    // read on the grid must still be the CTLE response summed over the pad's values at the step
+    // middles, and two reads at once, near or far apart, must be the reads one at a time.
+    const auto short_description = gopar::channel::load(channels + "/short.rlgc");
+    auto short_h = [&](double f) { return gopar::channel::victim(short_description, f, ends); };
+    const PulseTable short_table = cut_pulse(channel_pulse(short_h, samples), energy_kept);
+    const Stream short_pad(&short_table, prbs_symbols(31, 0x2aaaaaaa, 4000), 92.5);
+    const CompressedStream kept(short_pad, step, 0.4, 0);
+    const double step_ps = ui_ps / phases_per_ui;
+    double summed_apart = 0;
+    for (long grid : {5000L, 5001L, 90000L, 12345L}) {
+        double sum = 0;
+        for (std::size_t m = 0; m < step.size(); ++m) {
+            const double middle = static_cast<double>(grid + ctle_lead_steps - static_cast<long>(m)) + 0.5;
+            sum += step[m] * compress(short_pad.at(92.5 + middle * step_ps), 0.4);
+        }
+        summed_apart = std::max(summed_apart, std::abs(kept.at(92.5 + static_cast<double>(grid) * step_ps) - sum));
+    }
+    check(short_table.taps <= most_kept_taps && summed_apart < 1e-12, "kept pad values give the summed response",
+          format("%.0f taps, %.3g V apart", short_table.taps, summed_apart));
+    int unequal = 0;
+    for (auto [first, second] : {std::pair{3000.0, 3031.25}, std::pair{70000.3, 69990.0}, std::pair{3000.0, 200000.0},
+                                 std::pair{-10.0, 500.0}}) {
+        const auto [a, b] = kept.at_both(first, second);
+        unequal += a != kept.at(first) || b != kept.at(second);
+    }
+    check(unequal == 0, "two reads at once equal the reads one at a time", format("%.0f pairs differ", unequal));
+
     // The fit must find each level, with an offset that it takes out
     for (double level : {0.45, 0.9}) {
         std::vector<double> x, y;
