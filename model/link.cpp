@@ -290,6 +290,13 @@ double CompressedStream::held(long step) const
 // the idle line before the first bit are worked out each time.
 void CompressedStream::held_steps(long first_step, std::size_t count, double* out) const
 {
+    if (kept_.empty()) {
+        pad_->at_steps(first_step, count, out);
+        for (std::size_t j = 0; j < count; ++j)
+            out[j] = compress(out[j], level_v_);
+        return;
+    }
+
     const PulseTable& table = pad_->table();
     const std::vector<double>& symbols = pad_->symbols();
     long tap = floor_div(first_step, phases_per_ui);
@@ -298,7 +305,7 @@ void CompressedStream::held_steps(long first_step, std::size_t count, double* ou
         const std::size_t run = std::min(count - i, static_cast<std::size_t>(phases_per_ui - phase));
         const long newest = tap - table.first_tap;
         std::size_t pattern = 0;
-        bool known = !kept_.empty() && newest - table.taps + 1 >= 0 && newest < static_cast<long>(symbols.size());
+        bool known = newest - table.taps + 1 >= 0 && newest < static_cast<long>(symbols.size());
         for (int k = 0; known && k < table.taps; ++k) {
             const double symbol = symbols[static_cast<std::size_t>(newest - k)];
             known = symbol == tx_swing_v || symbol == -tx_swing_v;
