@@ -24,7 +24,7 @@ bash benches/blocks.sh "$blocks"
 # ACQUISITION RUNS
 # Each run's exit status goes to a file of its own: 0 held LOCKED, 1 ran without holding it, and
 # anything else means that the run could not run, which fails the bench.
-# No row reads the short channel's margin, whose bathtub costs about 25 CPU s a run, so it is left out.
+# No row reads the short channel's margin, whose bathtub costs about 30 CPU s a run, so it is left out.
 one_run() {
   local channel=$1 ppm=$2 seed=$3 name=$1_$2_$3 status=0 extra=()
   [[ $channel == short ]] && extra=(--no-margin)

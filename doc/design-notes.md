@@ -1469,6 +1469,75 @@ largest shares left are the PI bench's two transients (about 46 minutes), the th
 transients (about 33), the seven block tables (about 28), whose aperture chain is their floor, and
 the model's 33 acquisitions a corner (about 5 minutes each).
 
+### Link model, logic bench and unit tests
+
+A `perf` profile of `gopar_model` (the model bench's long-channel run at tt: PRBS31, +200 ppm,
+seed 1, 736,000 bits, on a `-O2 -g` build) put about half of its time in the CTLE input (the pad
+pulse at every phase step and its tanh compression), 21 % in the 1024-tap CTLE convolution at each
+read, about 15 % in the bathtub and under 1 % in the Verilated logic. None of the changes below
+reorders a floating-point sum, and the noise and jitter are drawn in the same order, so every
+printed figure, trace, state history and bathtub file came out byte for byte as before (`diff` and
+`cmp`, `cpu_s` left out). We compared a short run (−200 ppm, seed 3, no margin), the long run
+above and the stretch run (+200 ppm, seed 1), a 20,000-bit short run with its bathtub file, all 33
+runs of the model bench and all 11 cases of the logic bench at tt.
+
+- **Every phase step interpolated the pad pulse between two rows.** A step is 125/128 ps, so its
+  middle lies exactly halfway, and the pulse table now holds those middle rows. An even phase and
+  the next share their taps and are summed side by side in one SSE2 vector (GCC's vector
+  extension, no `-march` flag), each lane in the scalar order.
+- **The short channel's pad pulse has four taps.** A step's compressed value depends only on its
+  phase and the four bits on those taps, so the model keeps the values of each bit pattern and
+  works each out once (pads of up to 12 taps, 2 MB). The long and stretch pads have 19 and 25
+  taps and still work out every step, and the tanh took 17 % of the long run in the last profile.
+  A cheaper tanh would move the last bits of the CTLE output, so it was not taken.
+- **Each read convolved twice and alone.** A read interpolates between two grid steps, and the
+  data and edge reads of a half cycle ran one after the other. Both reads and both steps of each
+  now go through one loop, in four vector accumulators a read, which keeps the order of the four
+  partial sums in every lane.
+- **The bathtub repeated its work for each of its three threshold shifts.** The crosstalk
+  distribution and the victim at an offset are now worked out once for all three, the two sorted
+  halves of each cursor's split are merged instead of sorted, and, with the values ascending, the
+  terms that z < 40 admits form one run at an end, found by bisection. Rounding keeps z monotonic,
+  so the run holds exactly the terms that a full pass adds.
+- The logic is Verilated with `-O3 --x-assign fast --x-initial fast`. Every flop still starts at 0,
+  as the model's reset sequence needs (the traces are unchanged), and the library is rebuilt when
+  the model's Makefile changes.
+- **Two model tests paid for a bathtub that they never read.** The flipped-bits run and the
+  noise-table runs check the checker's count, the registers and the noise figure, not a margin,
+  and on the short channel's crosstalk (two aggressors of 14 taps) the bathtub's error functions
+  took most of the flipped-bits run's 91 CPU s. Both now pass `--no-margin`,
+  as the logic bench does. The margin keeps its own tests.
+- `make build` and `make unit` run their parts with one job a core (`UNIT_JOBS`, `nproc` by
+  default) and `--output-sync`, since the parts share no files. This saves wall time on two cores,
+  not CPU.
+
+The logic cases keep their lengths, which their verdicts set: the lock cases need the 40 µs limit
+and the 5 µs hold, and `closed_eye` ends its second failed acquisition at 35.2 µs. The logic's
+Icarus testbenches, the channel test and `pi_held`, which run Icarus and ngspice, were not
+changed.
+
+The figures below are user plus system seconds from `/usr/bin/time -v`, each run pinned to one
+core (`taskset -c 5`, with `BLOCK_JOBS`, `MODEL_JOBS` and `LOGIC_JOBS` at 1) while other
+simulations loaded the rest of the machine, and the runs before the changes shared their core
+with short profiling runs at times. The block tables, which these changes leave alone, took 174 to
+229 CPU s in these runs, which shows the spread from the load.
+
+| run | CPU before | CPU after |
+|---|---|---|
+| `model` at tt, block tables included | 489 s (33 acquisitions 273 s) | 323 to 407 s (146 to 178 s), three runs |
+| `logic`, block tables included | 275 s (eleven cases 87 s) | 264 s (43 s) |
+| `make unit` on a fresh tree, build included | 484 s | 279 s |
+| short, long and stretch runs above, one after the other | 6.9, 12.0, 16.7 s | 2.7, 8.8, 10.4 s |
+| short run at +200 ppm, seed 1, bathtub included | 67.7 s | 31.1 s |
+
+The load average was 9 to 14 during these runs, and the three model benches after the changes
+show how far one figure moves with it. The logic bench ran before the last two changes, which
+touch only reads far apart and the window fill of pads with many taps.
+
+In `make unit` after the changes the build took about 69 s, the logic's Icarus testbenches 77 s,
+the channel test 49 s, the model tests 30 s and `pi_held` 20 s (wall time on the one core). The
+Icarus testbenches are now the largest part and were left alone.
+
 ## Logic flow
 
 `flow/run.sh` takes `gopar_dig` through the stock OpenROAD flow on asap7 (`make flow`), with

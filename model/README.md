@@ -26,8 +26,10 @@ pattern.
   compressed waveform is convolved with the CTLE's response on the phase grid over the start and
   one PRBS7 period, and every later instant reads that table. PRBS31 does not repeat within a
   run, so each instant read is convolved from a moving window of compressed pad samples; a test
-  holds the two ways equal on PRBS7. Crosstalk at the pads is a few
-  millivolts, so the aggressors stay linear.
+  holds the two ways equal on PRBS7. Each sample is the pad value at the middle of its phase
+  step, which lies exactly halfway between two table phases. A pad pulse of at most 12 taps (the
+  short channel's has 4) keeps the samples of each bit pattern once worked out, which gives the
+  same values. Crosstalk at the pads is a few millivolts, so the aggressors stay linear.
 - The CTLE table is interpolated in dB over log frequency and in unwrapped phase over linear
   frequency. Beyond the last row the gain keeps the last slope, held flat if that slope rises.
 
@@ -224,7 +226,7 @@ the estimate was within 1 % of the count in the model test below, whose count al
 spread of about 5 %.
 
 A window that holds bits where the victim sends no pattern (silent or stuck) gives no margin
-lines, and `--bathtub` then fails. `--no-margin` leaves the margin out, which saves about 25 CPU s
+lines, and `--bathtub` then fails. `--no-margin` leaves the margin out, which saves about 30 CPU s
 on a PRBS31 run of the short channel.
 
 `--bathtub FILE` writes the bathtub and the histogram, one row each.
