@@ -475,15 +475,16 @@ block tables, which the lane, model and logic benches each make, are timed alone
 | `slicer_mc` at ss | 6.2 min | 3.7 min |
 | `slicer_mc` at ff | | 3.7 min |
 | `lane` at tt | | 14.3 min |
-| `model` at tt | | 9.3 min |
-| `logic` | | 5.3 min |
-| `make unit` | 6.1 min | 6.5 min |
+| `model` at tt | 8.1 min | 5.4 to 6.8 min |
+| `logic` | 4.6 min | 4.4 min |
+| `make unit`, build included | 8.1 min | 4.6 min |
 
 The figures of the benches run before and after moved only within their numerical noise (the
 PI's largest step 2.045 against 2.034 ps at ss, the slicer offset 13.137 against 13.139 mV at
 tt), the block tables came out byte for byte equal, and the lane and model benches at tt, run
-after the cuts only, printed the figures of the results table again. `make unit` changed only
-by the 1 s of `tests/pi_cells.sh`, and its two runs differ by the machine's load. Summed over three corners,
+after the cuts only, printed the figures of the results table again. The model's cuts left every
+figure, trace and bathtub of its runs byte for byte as it was, and `make unit` fell most in the
+model tests, two of which no longer work out a bathtub that they never read. Summed over three corners,
 these runs give about 140 CPU minutes for the whole run after the cuts, against an estimated 192
 before them, at this machine's load. A whole run on two cores has not been made, so CI's aim of
 100 CPU minutes for these benches is not shown to be met.
@@ -507,7 +508,8 @@ positive integer.
 
 The block tables run as four parts side by side (slicer aperture, PI table, front end and slicer
 offset), with at most `BLOCK_JOBS` ngspice runs at once, the core count by default. `make test`
-sets it to 1 for `signoff run`, which already starts one bench a core. `make
+sets it to 1 for `signoff run`, which already starts one bench a core. `make build` and `make
+unit` run their parts side by side, `UNIT_JOBS` at once (the core count by default). `make
 model` builds the model while its tables run. The aperture's three dependent transients set the
 floor of about 85 s. `make model CORNER=tt CHANNEL=short PPM=200 SEED=3` took 5 min 45 s on a
 fresh clone with the tables on one core, and now takes 1 min 46 s on a fresh clone with
