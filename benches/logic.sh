@@ -272,7 +272,7 @@ self_test() {
 # CASES
 # name, kind, channel, ppm, bits, APB files, further model options. Every case sends PRBS31 from
 # seed 1 and leaves out the model's closing bathtub, which judges nothing here and costs up to
-# 190 CPU s on a run whose CDR never settles. 'limits' reads the time-outs and the pattern back
+# 260 CPU s on a run whose CDR never settles. 'limits' reads the time-outs and the pattern back
 # at the start of the run.
 case_list=(
   "lock_short_plus200 lock channels/short.rlgc 200 736000 limits"
