@@ -476,7 +476,7 @@ block tables, which the lane, model and logic benches each make, are timed alone
 | `slicer_mc` at ff | | 3.7 min |
 | `lane` at tt | | 14.3 min |
 | `model` at tt | 8.1 min | 5.4 to 6.8 min |
-| `logic` | 4.6 min | 4.4 min |
+| `logic` | 4.6 min | 4.4 to 4.9 min |
 | `make unit`, build included | 8.1 min | 4.6 min |
 
 The figures of the benches run before and after moved only within their numerical noise (the

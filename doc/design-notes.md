@@ -1525,14 +1525,14 @@ with short profiling runs at times. The block tables, which these changes leave 
 | run | CPU before | CPU after |
 |---|---|---|
 | `model` at tt, block tables included | 489 s (33 acquisitions 273 s) | 323 to 407 s (146 to 178 s), three runs |
-| `logic`, block tables included | 275 s (eleven cases 87 s) | 264 s (43 s) |
+| `logic`, block tables included | 275 s (eleven cases 87 s) | 264 and 294 s (43 and 55 s), two runs |
 | `make unit` on a fresh tree, build included | 484 s | 279 s |
 | short, long and stretch runs above, one after the other | 6.9, 12.0, 16.7 s | 2.7, 8.8, 10.4 s |
 | short run at +200 ppm, seed 1, bathtub included | 67.7 s | 31.1 s |
 
 The load average was 9 to 14 during these runs, and the three model benches after the changes
-show how far one figure moves with it. The logic bench ran before the last two changes, which
-touch only reads far apart and the window fill of pads with many taps.
+show how far one figure moves with it. The logic bench ran once before the last two changes,
+which touch only reads far apart and the window fill of pads with many taps, and once after them.
 
 In `make unit` after the changes the build took about 69 s, the logic's Icarus testbenches 77 s,
 the channel test 49 s, the model tests 30 s and `pi_held` 20 s (wall time on the one core). The
