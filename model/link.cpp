@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstring>
 #include <stdexcept>
 
 #include "../channels/rlgc.hpp"
@@ -18,6 +19,8 @@ long floor_div(long value, long divisor)
         --quotient;
     return quotient;
 }
+
+constexpr long window_steps = 1L << 18;  // CTLE input window, beyond its memory
 
 double wrap(double t_ps)
 {
@@ -71,6 +74,14 @@ PulseTable cut_pulse(const std::vector<double>& pulse, double keep)
         for (int k = 0; k < table.taps; ++k)
             table.rows[static_cast<std::size_t>(phase * table.taps + k)] =
                 pulse[static_cast<std::size_t>((first + k) * phases_per_ui + phase)];
+    table.middle_rows.resize(static_cast<std::size_t>(phases_per_ui * table.taps));
+    for (int phase = 0; phase < phases_per_ui; ++phase) {
+        const double* now = table.row(phase);
+        const double* next = table.row(phase + 1);
+        double* middle = table.middle_rows.data() + static_cast<std::size_t>(phase / 2 * 2 * table.taps + phase % 2);
+        for (int k = 0; k < table.taps; ++k)
+            middle[2 * k] = now[k] + 0.5 * (next[k] - now[k]);
+    }
     return table;
 }
 
@@ -136,6 +147,30 @@ Stream::Stream(const PulseTable* table, std::vector<double> symbols, double star
 {
 }
 
+// Symbols on the window's taps, bit `newest` on the first, each times its tap's weight. A
+// weight may be a vector of lanes, each of which adds as the scalar sum would.
+template <typename Weight>
+auto Stream::tap_sum(long newest, Weight weight) const
+{
+    const int taps = table_->taps;
+    if (newest >= static_cast<long>(symbols_.size()))
+        throw std::out_of_range("sampled past the last bit sent");
+
+    decltype(weight(0)) sum{};
+    if (newest - taps + 1 >= 0) {
+        const double* symbol = symbols_.data() + newest;
+        for (int k = 0; k < taps; ++k)
+            sum += symbol[-k] * weight(k);
+    } else {
+        for (int k = 0; k < taps; ++k) {
+            const long n = newest - k;
+            const double symbol = n >= 0 ? symbols_[static_cast<std::size_t>(n)] : idle_v_;
+            sum += symbol * weight(k);
+        }
+    }
+    return sum;
+}
+
 double Stream::at(double t_ps) const
 {
     const double position = (t_ps - start_ps_) / ui_ps * phases_per_ui;
@@ -147,24 +182,38 @@ double Stream::at(double t_ps) const
 
     const double* now = table_->row(phase);
     const double* next = table_->row(phase + 1);
-    const long newest = tap - table_->first_tap;  // bit on the window's first tap
-    const int taps = table_->taps;
-    if (newest >= static_cast<long>(symbols_.size()))
-        throw std::out_of_range("sampled past the last bit sent");
+    return tap_sum(tap - table_->first_tap, [&](int k) { return now[k] + fraction * (next[k] - now[k]); });
+}
 
-    double sum = 0;
-    if (newest - taps + 1 >= 0) {
-        const double* symbol = symbols_.data() + newest;
-        for (int k = 0; k < taps; ++k)
-            sum += symbol[-k] * (now[k] + fraction * (next[k] - now[k]));
-    } else {
-        for (int k = 0; k < taps; ++k) {
-            const long n = newest - k;
-            const double symbol = n >= 0 ? symbols_[static_cast<std::size_t>(n)] : idle_v_;
-            sum += symbol * (now[k] + fraction * (next[k] - now[k]));
+// A step is 125/128 ps, so the middle of a step falls exactly halfway between two rows, and
+// the middle rows give what at() gives there without the interpolation. An even phase and the
+// next share a tap, so they are summed side by side.
+void Stream::at_steps(long first_step, std::size_t count, double* out) const
+{
+    long tap = floor_div(first_step, phases_per_ui);
+    int phase = static_cast<int>(first_step - tap * phases_per_ui);
+    std::size_t i = 0;
+    while (i < count) {
+        const double* middle = table_->middle(phase);
+        const long newest = tap - table_->first_tap;
+        if (phase % 2 == 0 && i + 1 < count) {
+            const Lanes pair = tap_sum(newest, [middle](int k) {
+                Lanes lanes;
+                std::memcpy(&lanes, middle + 2 * k, sizeof lanes);
+                return lanes;
+            });
+            out[i++] = pair[0];
+            out[i++] = pair[1];
+            phase += 2;
+        } else {
+            out[i++] = tap_sum(newest, [middle](int k) { return middle[2 * k]; });
+            ++phase;
+        }
+        if (phase == phases_per_ui) {
+            phase = 0;
+            ++tap;
         }
     }
-    return sum;
 }
 
 long Stream::bit_at(double t_ps) const
@@ -202,6 +251,9 @@ CompressedStream::CompressedStream(const Stream& pad, const std::vector<double>&
         if (symbols[n] != symbols[n - static_cast<std::size_t>(period_bits)])
             throw std::invalid_argument("symbols do not repeat with the given period");
 
+    if (pad.table().taps <= most_kept_taps)
+        kept_.assign((std::size_t{1} << pad.table().taps) * phases_per_ui, std::nan(""));
+
     double sum = 0;
     for (double r : ctle_step)
         sum += r;
@@ -216,8 +268,11 @@ CompressedStream::CompressedStream(const Stream& pad, const std::vector<double>&
     period_steps_ = period_bits * phases_per_ui;
     const long count = periodic_from_ + period_steps_ + 2;
     grid_.resize(static_cast<std::size_t>(count));
-    for (long j = 0; j < count; ++j)
-        grid_[static_cast<std::size_t>(j)] = output(j);
+    for (long j = 0; j < count; ++j) {
+        Lanes y;
+        convolve<1>(&j, &y);
+        grid_[static_cast<std::size_t>(j)] = y[0];
+    }
     window_.clear();
     window_.shrink_to_fit();
 }
@@ -225,15 +280,59 @@ CompressedStream::CompressedStream(const Stream& pad, const std::vector<double>&
 // Each input step holds the compressed pad value at its middle
 double CompressedStream::held(long step) const
 {
-    const double step_ps = ui_ps / phases_per_ui;
-    return compress(pad_->at(start_ps_ + (static_cast<double>(step) + 0.5) * step_ps), level_v_);
+    double value = 0;
+    held_steps(step, 1, &value);
+    return value;
+}
+
+// A step's value depends only on its phase and the symbols on the pad pulse's taps, so with few
+// taps the values of each bit pattern are kept once worked out. A silent or stuck transmitter and
+// the idle line before the first bit are worked out each time.
+void CompressedStream::held_steps(long first_step, std::size_t count, double* out) const
+{
+    if (kept_.empty()) {
+        pad_->at_steps(first_step, count, out);
+        for (std::size_t j = 0; j < count; ++j)
+            out[j] = compress(out[j], level_v_);
+        return;
+    }
+
+    const PulseTable& table = pad_->table();
+    const std::vector<double>& symbols = pad_->symbols();
+    long tap = floor_div(first_step, phases_per_ui);
+    int phase = static_cast<int>(first_step - tap * phases_per_ui);
+    for (std::size_t i = 0; i < count;) {
+        const std::size_t run = std::min(count - i, static_cast<std::size_t>(phases_per_ui - phase));
+        const long newest = tap - table.first_tap;
+        std::size_t pattern = 0;
+        bool known = newest - table.taps + 1 >= 0 && newest < static_cast<long>(symbols.size());
+        for (int k = 0; known && k < table.taps; ++k) {
+            const double symbol = symbols[static_cast<std::size_t>(newest - k)];
+            known = symbol == tx_swing_v || symbol == -tx_swing_v;
+            pattern |= static_cast<std::size_t>(symbol > 0) << k;
+        }
+        double* kept = known ? kept_.data() + pattern * phases_per_ui + phase : nullptr;
+        known = known && std::none_of(kept, kept + run, [](double value) { return std::isnan(value); });
+
+        if (known) {
+            std::copy(kept, kept + run, out + i);
+        } else {
+            pad_->at_steps(first_step + static_cast<long>(i), run, out + i);
+            for (std::size_t j = i; j < i + run; ++j)
+                out[j] = compress(out[j], level_v_);
+            if (kept)
+                std::copy(out + i, out + i + run, kept);
+        }
+        i += run;
+        phase = 0;
+        ++tap;
+    }
 }
 
 // The window is refilled from a little before the step when a read falls outside it, so reads
 // that move forward refill it once every window_steps.
 void CompressedStream::fill_window(long oldest, long newest) const
 {
-    constexpr long window_steps = 1L << 18;
     if (!window_.empty() && oldest >= window_from_ && newest < window_from_ + static_cast<long>(window_.size()))
         return;
     const long memory = static_cast<long>(ctle_step_.size());
@@ -242,37 +341,54 @@ void CompressedStream::fill_window(long oldest, long newest) const
         throw std::out_of_range("sampled past the last bit sent");
     window_from_ = oldest;
     window_.resize(static_cast<std::size_t>(std::min(window_steps + memory, last_step + 1 - oldest)));
-    for (std::size_t k = 0; k < window_.size(); ++k)
-        window_[k] = held(window_from_ + static_cast<long>(k));
+    held_steps(window_from_, window_.size(), window_.data());
 }
 
-double CompressedStream::output(long step) const
+// Each read's two steps go through the loop side by side in one vector, and four partial sums
+// of each let it run without waiting on one accumulator. Every lane adds in the order that a
+// scalar loop would.
+template <int reads>
+void CompressedStream::convolve(const long* steps, Lanes* outputs) const
 {
     const long memory = static_cast<long>(ctle_step_.size());
-    const long newest = step + ctle_lead_steps;
-    fill_window(newest - memory + 1, newest);
+    const auto [low, high] = std::minmax_element(steps, steps + reads);
+    fill_window(*low + ctle_lead_steps - memory + 1, *high + ctle_lead_steps + 1);
 
-    // Four partial sums let the loop run without waiting on one accumulator
-    const double* last = window_.data() + (newest - window_from_);
+    const double* last[reads];
+    for (int r = 0; r < reads; ++r)
+        last[r] = window_.data() + (steps[r] + ctle_lead_steps - window_from_);
     const double* response = ctle_step_.data();
-    double sum[4] = {0, 0, 0, 0};
+    auto pair_at = [&last](int r, long m) {
+        Lanes lanes;
+        std::memcpy(&lanes, last[r] - m, sizeof lanes);
+        return lanes;
+    };
+    // Unrolled in full, which keeps the sums in registers
+    Lanes sum[reads][4] = {};
     long m = 0;
     for (; m + 3 < memory; m += 4) {
-        sum[0] += response[m] * last[-m];
-        sum[1] += response[m + 1] * last[-m - 1];
-        sum[2] += response[m + 2] * last[-m - 2];
-        sum[3] += response[m + 3] * last[-m - 3];
+#pragma GCC unroll 2
+        for (int r = 0; r < reads; ++r) {
+#pragma GCC unroll 4
+            for (int j = 0; j < 4; ++j)
+                sum[r][j] += response[m + j] * pair_at(r, m + j);
+        }
     }
-    for (; m < memory; ++m)
-        sum[0] += response[m] * last[-m];
-    return (sum[0] + sum[1]) + (sum[2] + sum[3]);
+    for (; m < memory; ++m) {
+#pragma GCC unroll 2
+        for (int r = 0; r < reads; ++r)
+            sum[r][0] += response[m] * pair_at(r, m);
+    }
+#pragma GCC unroll 2
+    for (int r = 0; r < reads; ++r)
+        outputs[r] = (sum[r][0] + sum[r][1]) + (sum[r][2] + sum[r][3]);
 }
 
-double CompressedStream::at(double t_ps) const
+CompressedStream::Read CompressedStream::locate(double t_ps) const
 {
     double position = (t_ps - start_ps_) / ui_ps * phases_per_ui;
     if (position < 0)
-        return idle_v_;
+        return {0, 0, idle_v_, false};
     if (std::floor(position / phases_per_ui) - first_tap_ > static_cast<double>(last_bit_))
         throw std::out_of_range("sampled past the last bit sent");
     if (period_steps_ > 0 && position >= static_cast<double>(periodic_from_ + period_steps_))
@@ -281,12 +397,31 @@ double CompressedStream::at(double t_ps) const
     const double below = std::floor(position);
     const double fraction = position - below;
     const auto step = static_cast<long>(below);
-    if (period_steps_ == 0) {
-        const double y0 = output(step);
-        return y0 + fraction * (output(step + 1) - y0);
-    }
+    if (period_steps_ == 0)
+        return {step, fraction, 0, true};
     const auto index = static_cast<std::size_t>(step);
-    return grid_[index] + fraction * (grid_[index + 1] - grid_[index]);
+    return {step, fraction, grid_[index] + fraction * (grid_[index + 1] - grid_[index]), false};
+}
+
+double CompressedStream::at(double t_ps) const
+{
+    const Read read = locate(t_ps);
+    if (!read.convolved)
+        return read.value;
+    Lanes y;
+    convolve<1>(&read.step, &y);
+    return y[0] + read.fraction * (y[1] - y[0]);
+}
+
+std::pair<double, double> CompressedStream::at_both(double first_ps, double second_ps) const
+{
+    const Read reads[2] = {locate(first_ps), locate(second_ps)};
+    if (!reads[0].convolved || !reads[1].convolved || std::abs(reads[0].step - reads[1].step) > window_steps / 2)
+        return {at(first_ps), at(second_ps)};
+    const long steps[2] = {reads[0].step, reads[1].step};
+    Lanes y[2];
+    convolve<2>(steps, y);
+    return {y[0][0] + reads[0].fraction * (y[0][1] - y[0][0]), y[1][0] + reads[1].fraction * (y[1][1] - y[1][0])};
 }
 
 // SAMPLING INSTANTS

@@ -2,6 +2,7 @@
 
 #include <complex>
 #include <functional>
+#include <utility>
 #include <vector>
 
 #include "blocks.hpp"
@@ -15,6 +16,8 @@ constexpr double tx_edge_ps = 15.0;
 constexpr double tx_swing_v = 0.8;     // open-circuit differential, each way
 constexpr double energy_kept = 0.999;
 
+using Lanes = double __attribute__((vector_size(16)));  // two doubles, added lane by lane
+
 // Pulse response cut to the taps that hold the kept energy, stored by phase so that one
 // phase reads its taps in a row. Row phases_per_ui is the next tap's phase 0.
 struct PulseTable {
@@ -23,8 +26,13 @@ struct PulseTable {
     double peak_ui = 0;               // peak position after the pulse starts
     double peak_v = 0;
     std::vector<double> rows;         // (phases_per_ui + 1) x taps
+    std::vector<double> middle_rows;  // halfway between a row and the next, phases 2j and 2j + 1 interleaved
 
     const double* row(int phase) const { return rows.data() + static_cast<std::size_t>(phase) * taps; }
+    const double* middle(int phase) const  // tap k at [2 * k]
+    {
+        return middle_rows.data() + static_cast<std::size_t>(phase / 2 * 2 * taps + phase % 2);
+    }
     double value(double offset_ui) const;  // zero outside the window
 };
 
@@ -37,6 +45,7 @@ public:
     Stream(const PulseTable* table, std::vector<double> symbols, double start_ps, double idle_v = -tx_swing_v);
 
     double at(double t_ps) const;
+    void at_steps(long first_step, std::size_t count, double* out) const;  // middles of phase steps
     long bit_at(double t_ps) const;   // bit whose main cursor is nearest t_ps
     double cursor(double t_ps, int k) const;  // pulse of bit bit_at(t_ps) - k at t_ps
     double start_ps() const { return start_ps_; }
@@ -44,6 +53,9 @@ public:
     const std::vector<double>& symbols() const { return symbols_; }
 
 private:
+    template <typename Weight>
+    auto tap_sum(long newest, Weight weight) const;
+
     const PulseTable* table_;
     std::vector<double> symbols_;
     double start_ps_;
@@ -60,10 +72,22 @@ public:
     CompressedStream(const Stream& pad, const std::vector<double>& ctle_step, double level_v, long period_bits);
 
     double at(double t_ps) const;
+    std::pair<double, double> at_both(double first_ps, double second_ps) const;  // as at() twice
 
 private:
+    // Grid step and fraction of an instant, or its value where no convolution is needed
+    struct Read {
+        long step;
+        double fraction;
+        double value;
+        bool convolved;
+    };
+
+    Read locate(double t_ps) const;
     double held(long step) const;      // compressed pad value over grid step `step`
-    double output(long step) const;    // CTLE output at grid step `step`, from the window
+    void held_steps(long first_step, std::size_t count, double* out) const;
+    template <int reads>
+    void convolve(const long* steps, Lanes* outputs) const;  // CTLE output at each step and the next
     void fill_window(long oldest, long newest) const;
 
     const Stream* pad_;
@@ -78,7 +102,10 @@ private:
     std::vector<double> grid_;
     mutable long window_from_ = 0;    // grid step of window_[0]
     mutable std::vector<double> window_;
+    mutable std::vector<double> kept_;  // by bit pattern, then phase, NaN until worked out
 };
+
+constexpr int most_kept_taps = 12;  // 2^12 patterns of 64 steps, 2 MB
 
 // The CTLE's response starts a little before its input, since the table's phase is not exactly
 // causal, so the response is returned delayed by this many phase steps to keep that part.
