@@ -118,8 +118,7 @@ printf 't_even_ps %s\nt_odd_ps %s\nt_edge_even_ps %s\nt_edge_odd_ps %s\nfrom_ps 
 # sample check a few lags to choose from, which the PRBS tells apart.
 names() { local p=$1 s="" i; for i in 0 1 2 3 4 5 6 7; do s+="${s:+,}v($p$i)"; done; echo "$s"; }
 # The front's ammeter also carries the PIs and the cml2cmos buffers (benches/lane_deck.sh).
-supply_split="front=i(v.xlane.vam_front)-i(v.xlane.xfront.vam_pi)-i(v.xlane.xfront.vam_c2c),pi=i(v.xlane.xfront.vam_pi)"
-supply_split+=",cml2cmos=i(v.xlane.xfront.vam_c2c),retimer=i(v.xlane.vam_retimer),demux=i(v.xlane.vam_demux)"
+supply_split="front=i_front-i_pi-i_c2c,pi=i_pi,cml2cmos=i_c2c,retimer=i_retimer,demux=i_demux"
 "$bin/meas_lane" --wave "$run/lane.txt" --clock "v(clk2g)" --vth "$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" \
   --data "$(names data)" --edge "$(names edge)" --err "$(names err)" --prbs 7 --skip "$skip_bits" \
   --supply-current "i(vlane)" --vdd "$SIGNOFF_VDD" --from-ps "$from_ps" --to-ps "$tend_ps" --bitrate 16e9 \

@@ -14,18 +14,51 @@ receiver_inputs "$dir" "$bits" "$t0_ps" "$code_data" "$code_edge" "$h1" "$err_a"
 held_front "$dir/rx_front_held.sp" "$code_data" "$code_edge"
 
 # SUPPLY AMMETERS IN THE FRONT
-# The PIs and the cml2cmos buffers take the front's supply through their own zero-volt sources,
-# which sit inside the front's ammeter in netlists/rx_lane.sp.
+# The PIs and the cml2cmos buffers take the front's supply through their own ammeters, which sit
+# inside the front's ammeter in netlists/rx_lane.sp. Every ammeter is a resistor of this value.
+ammeter_ohm=1e-3
 awk '
   function feed(node,   i) { for (i = 2; i < NF; i++) if ($i == "vdd" && $(i + 1) == "vss") { $i = node; return 1 } return 0 }
   $1 ~ /^Xpi_(data|edge)$/ { pi += feed("vdd_pi") }
   $1 ~ /^Xc2c_(data|edge)$/ { c2c += feed("vdd_c2c") }
-  $1 == ".ends" && $2 == "rx_front" { print "Vam_pi vdd vdd_pi 0"; print "Vam_c2c vdd vdd_c2c 0"; ends++ }
+  $1 == ".ends" && $2 == "rx_front" { print "Ram_pi vdd vdd_pi {ammeter}"; print "Ram_c2c vdd vdd_c2c {ammeter}"; ends++ }
   { print }
   END { if (pi != 2 || c2c != 2 || ends != 1) { print "lane_deck.sh: no two PI and two cml2cmos supply pins in the front" > "/dev/stderr"; exit 1 } }
 ' "$dir/rx_front_held.sp" > "$dir/rx_front_split.sp"
 mv "$dir/rx_front_split.sp" "$dir/rx_front_held.sp"
-supply_currents="i(vlane) i(v.xlane.vam_front) i(v.xlane.xfront.vam_pi) i(v.xlane.xfront.vam_c2c) i(v.xlane.vam_retimer) i(v.xlane.vam_demux)"
+
+# Each group's current is the drop across its ammeter, positive into the group.
+ammeters="i_front vdd_lane xlane.vlane_front
+i_pi xlane.vlane_front xlane.xfront.vdd_pi
+i_c2c xlane.vlane_front xlane.xfront.vdd_c2c
+i_retimer vdd_lane xlane.vlane_retimer
+i_demux vdd_lane xlane.vlane_demux"
+supply_nodes=$(awk '{ print "v(" $2 ")"; print "v(" $3 ")" }' <<<"$ammeters" | sort -u | tr '\n' ' ')
+supply_currents="i(vlane) $(awk '{ printf "%s ", $1 }' <<<"$ammeters")"
+
+# lane_clocks TCK_PS TEND_PS: the trapezoids of bench_clocks as behavioural sources
+# A PULSE source sets a breakpoint at every corner, 16 a period for the four phases, and ngspice
+# follows each with a few short steps. The same trapezoids in pwl() set none, which saves the tt
+# lane 15 % of its time points and 14 % of its iterations, and moves the CTLE output by 0.23 mV
+# at most and clk2g's edges by 0.04 ps.
+lane_clocks() {
+  bench_clocks "$1" | awk -v tend="$2" '
+    function ps(word) { if (word !~ /^[0-9.]+p$/) bad = 1; return word + 0 }
+    $1 ~ /^Vck/ {
+      if (!match($0, /PULSE\(.*\)$/) || split(substr($0, RSTART + 6, RLENGTH - 7), arg, " ") != 7) { bad = 1; next }
+      delay = ps(arg[3]); rise = ps(arg[4]); fall = ps(arg[5]); width = ps(arg[6]); period = ps(arg[7])
+      # A B source drops the braces of {vdd-0.4} without bracketing what they held.
+      for (i = 1; i <= 2; i++) { gsub(/[{]/, "(", arg[i]); gsub(/[}]/, ")", arg[i]) }
+      printf "B%s %s 0 V = %s + (%s - %s) * pwl(time,\n+ 0, 0", substr($1, 2), $2, arg[1], arg[2], arg[1]
+      for (t = delay; t < tend + period; t += period)
+        printf ",\n+ %.6e, 0, %.6e, 1, %.6e, 1, %.6e, 0", t * 1e-12, (t + rise) * 1e-12, (t + rise + width) * 1e-12, (t + rise + width + fall) * 1e-12
+      printf ")\n"
+      clocks++
+      next
+    }
+    { print }
+    END { if (bad || clocks != 4) { print "lane_deck.sh: bench_clocks gave no four PULSE sources in ps" > "/dev/stderr"; exit 1 } }'
+}
 
 {
   echo "GOPAR lane at ${SIGNOFF_CORNER}, ${channel} channel, PRBS7 with two aggressors"
@@ -39,10 +72,11 @@ supply_currents="i(vlane) i(v.xlane.vam_front) i(v.xlane.xfront.vam_pi) i(v.xlan
   echo
 
   supplies
+  echo ".param ammeter=$ammeter_ohm"
   echo "Vrst rst_src 0 PWL(0 0 300p 0 315p {vdd})"
   echo "Rrst rst_src rstb 1k"
   echo
-  bench_clocks "$tck_ps"
+  lane_clocks "$tck_ps" "$tend_ps"
   echo
   transmitters "$dir" "$channel"
   echo
@@ -76,9 +110,12 @@ supply_currents="i(vlane) i(v.xlane.vam_front) i(v.xlane.xfront.vam_pi) i(v.xlan
   echo "set wr_singlescale"
   echo "set numdgt=12"
   echo "set wr_vecnames"
-  echo "save time v(xlane.xfront.yp) v(xlane.xfront.yn) v(clk2g) $supply_currents"
+  echo "save time v(xlane.xfront.yp) v(xlane.xfront.yn) v(clk2g) i(vlane) $supply_nodes"
   for p in data edge err; do for i in 0 1 2 3 4 5 6 7; do echo "save v($p$i)"; done; done
   echo "run"
+  while read -r name upper lower; do
+    echo "let $name = (v($upper) - v($lower)) / $ammeter_ohm"
+  done <<<"$ammeters"
   echo "let last = time[length(time) - 1]"
   echo "let lane_end_ps = last * 1e12"
   echo "print lane_end_ps"

@@ -9,13 +9,12 @@
 + clk2g vlane vss
 
 * SUPPLY AMMETERS
-* Zero-volt sources give each block its own supply current for the energy split, and the
-* lane's total still flows through the one supply port. Keep them in this order: with the
-* front's ammeter first, or with retimer and demux on one ammeter, the tt lane stopped on a time
-* step too small at rstb, in the first 0.5 ns or at its initial time point.
-Vam_demux vlane vlane_demux 0
-Vam_retimer vlane vlane_retimer 0
-Vam_front vlane vlane_front 0
+* Each block group takes the lane supply through a resistor of {ammeter} ohm, whose drop gives
+* the group's current for the energy split. These are resistors rather than zero-volt sources,
+* because a source's current joins the Newton test and cost the tt lane 6 % more iterations.
+Ram_demux vlane vlane_demux {ammeter}
+Ram_retimer vlane vlane_retimer {ammeter}
+Ram_front vlane vlane_front {ammeter}
 
 * FRONT END, CLOCKS AND SLICES
 * The supply node is vlane, because ngspice puts the value of the parameter vdd in place of a

@@ -54,7 +54,7 @@ On a transition between `data[i]` and `data[i + 1]`, an edge sample equal to `da
 
 The energy is the trapezoidal mean of v · i over [t0, t1], with the window ends interpolated, divided by the bit rate. ngspice gives the current of a voltage source feeding the circuit as negative, so the mean power is negative in normal operation. The energy is the magnitude of the mean power, and the signed value is kept in `Energy::mean_power_w` for a caller that wants to check the sign.
 
-The energy split reads the currents of zero-volt ammeters placed in series with each block's supply, which ngspice gives as positive into the block. A group is written `name=i(a)-i(b)`, so an ammeter that also carries a nested group is taken less that group's own ammeter. `split_energy` fails when a group draws no power, which points at a reversed ammeter, and when the groups miss the supply's own power by more than 0.1 %, which points at a block on no ammeter or on two. `meas_lane --supply-split` takes the groups as a comma-separated list beside `--supply-current` and prints `energy_NAME_pj_bit` for each.
+The energy split reads the currents of ammeters placed in series with each block's supply, positive into the block. The lane deck's ammeters are 1 mΩ resistors, and ngspice writes each current as the drop across its resistor over its value. A group is written `name=i(a)-i(b)`, so an ammeter that also carries a nested group is taken less that group's own ammeter. `split_energy` fails when a group draws no power, which points at a reversed ammeter, and when the groups miss the supply's own power by more than 0.1 %, which points at a block on no ammeter or on two. `meas_lane --supply-split` takes the groups as a comma-separated list beside `--supply-current` and prints `energy_NAME_pj_bit` for each.
 
 ### Samples against the CTLE output
 
