@@ -84,6 +84,15 @@ awk -v e="${end_ps:-0}" -v t="$tend_ps" 'BEGIN { exit !(e >= t - 1) }' \
 child_cpu_s() {
   awk 'NR == 2 && NF == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "%.3f", 60 * u[1] + u[2] + 60 * s[1] + s[2] }' "$1"
 }
+# Iterations and time points do not depend on the machine's load, as CPU seconds do.
+solver_count() {
+  local count
+  count=$(awk -v w="$1" '$1 == "Transient" && $2 == w && $3 == "=" { print $4 }' "$run/lane.log")
+  [[ -n $count ]] || { echo "no transient $1 in $run/lane.log" >&2; return 1; }
+  echo "$count"
+}
+lane_iterations=$(solver_count iterations)
+lane_time_points=$(solver_count timepoints)
 lane_cpu_s_per_bit=$(awk -v a="$(child_cpu_s "$run/cpu_before.txt")" -v b="$(child_cpu_s "$run/cpu_after.txt")" -v n="$bits_sent" 'BEGIN {
   if (a == "" || b == "" || !(b > a)) { print "no CPU time recorded for the lane transient" > "/dev/stderr"; exit 1 }
   printf "%.3f", (b - a) / n }')
@@ -143,6 +152,8 @@ awk -v m="$eye_model" -v t="$eye_lane" 'BEGIN {
 echo "eye_model_mv = $eye_model"
 echo "bits_sent = $bits_sent"
 echo "lane_cpu_s_per_bit = $lane_cpu_s_per_bit"
+echo "lane_iterations = $lane_iterations"
+echo "lane_time_points = $lane_time_points"
 echo "code_data = $code_data"
 echo "code_edge = $code_edge"
 echo "code_h1 = $code_h1"

@@ -116,6 +116,7 @@ lane_clocks() {
   while read -r name upper lower; do
     echo "let $name = (v($upper) - v($lower)) / $ammeter_ohm"
   done <<<"$ammeters"
+  echo "rusage traniter tranpoints"
   echo "let last = time[length(time) - 1]"
   echo "let lane_end_ps = last * 1e12"
   echo "print lane_end_ps"

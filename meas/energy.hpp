@@ -19,7 +19,7 @@ Energy supply_energy(const Wave& wave, const std::string& current, double vdd, d
 // Same with the supply voltage taken from a column.
 Energy supply_energy(const Wave& wave, const std::string& current, const std::string& voltage, double t0, double t1, double bitrate);
 
-// One block group of the supply: the currents of its zero-volt ammeters, each
+// One block group of the supply: the currents of its ammeters, each
 // taken into the block, with the sign it enters the group's sum.
 struct SupplyTerm {
     std::string current;

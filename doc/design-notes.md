@@ -1469,6 +1469,87 @@ largest shares left are the PI bench's two transients (about 46 minutes), the th
 transients (about 33), the seven block tables (about 28), whose aperture chain is their floor, and
 the model's 33 acquisitions a corner (about 5 minutes each).
 
+### Lane transient
+
+The lane transient at tt went from 1.81 CPU s a bit in one run of `.ci/run` to 3.76 in the run
+after the retimer's drive fixes and the supply ammeters. We split that rise on the first 3 ns of
+the tt lane deck saved from `signoff sim signoff/gopar.toml lane --corner tt` (codes 110, 14, 2,
+28, 28, boost 3, transistors), each form rerun with `/usr/bin/time -v taskset -c 3 ngspice -b`
+one after another, with ngspice's `rusage all` for the solver's counts. Device evaluation took
+109 of the 126 CPU s, so the cost follows the Newton iterations, and the step sat at its 1 ps
+maximum except after the bench clocks' breakpoints.
+
+| deck, first 3 ns at tt | time points | rejected | iterations | CPU s |
+|---|---|---|---|---|
+| as the bench wrote it | 3581 | 8 | 11574 | 126.3 |
+| no ammeters | 3575 | 6 | 10882 | 111.5 |
+| retimer, demux and `dff_rt` from before the drive fixes | 3581 | 8 | 11371 | 132.4 |
+| the same and `dff` from before its shared stacks | 3578 | 7 | 11316 | 135.5 |
+| the old circuits and no ammeters | 3575 | 6 | 10843 | 131.1 |
+| ammeters as 1 mΩ resistors | 3575 | 6 | 10880 | 108.2 |
+| bench clocks in `pwl()` | 3036 | 7 | 10000 | 105.0 |
+| resistors and clocks in `pwl()`, as the bench now writes it | 3030 | 5 | 9429 | 127.9 |
+| `abstol` 1 nA | 3578 | 7 | 11287 | 139.9 |
+
+The ammeters added 6 % to the iterations and the circuit changes 2 %, and neither moved the time
+points. One iteration took 9.9 to 13.6 ms across these runs, in no order of the forms, on a machine
+at a load average of 7 to 14. The whole tt lane of the bench itself gave 2.91 CPU s a bit on one
+core here, against 3.76 in `.ci/run`, so most of the rise from 1.81 is the load.
+
+- **Zero-volt ammeters joined the Newton test.** Each source's current is an unknown that must
+  converge to 0.1 % plus `abstol`. The five ammeters are now 1 mΩ resistors
+  (`netlists/rx_lane.sp` and the front in `benches/lane_deck.sh`), and the deck writes each
+  group's current as its resistor's drop over 1 mΩ. At tt the largest drop, the front's, is 6 µV
+  on average and 7 µV at most after the start. On the 3 ns deck the resistors took as many
+  iterations as no ammeters, and against the zero-volt sources the CTLE output moved by 0.07 mV at
+  most and `clk2g`'s edges by 0.005 ps. `meas_lane` still stops when the groups miss `i(vlane)` by
+  more than 0.1 %, which also catches a wrong resistor value.
+- **The bench clocks' breakpoints set 15 % of the time points.** The four PULSE sources put 16
+  breakpoints in every 125 ps, each followed by a few short steps. The lane deck now writes the
+  same trapezoids as behavioural sources in `pwl()`, as it already did for the transmitters, so
+  only the 1 ps maximum sets the step (98.5 % of the steps at 1 ps). Other decks that call
+  `bench_clocks` keep its PULSE sources. On the 3 ns deck the CTLE output moved by 0.23 mV at most
+  (0.05 mV rms) and `clk2g`'s edges by 0.04 ps. The clock nodes differ by 3.4 mV at most, at the
+  trapezoids' lower corners, where the step no longer lands on the corner.
+- **The first behavioural clocks swung from 0.3 to −0.1 V.** A B source drops the braces of
+  `{vdd-0.4}` without bracketing what they held, so `({vdd} - {vdd-0.4})` came out as −0.4 V and
+  the tt lane read 8 bits with one error. `lane_deck.sh` now turns the braces into parentheses.
+- **A looser `abstol` saves little.** `abstol` 1 nA against 100 pA saved 2.5 % of the iterations,
+  and it loosens every device's current test, so it was not taken.
+- **The acquisition costs nothing worth cutting.** Its 736,000 bits took 1.4 CPU s
+  (`gopar_model` alone, pinned), so a shorter acquisition would save nothing. The rest of the 190
+  to 230 CPU s before the transient is the block tables and the model's eye at the codes.
+
+The lane bench at tt before and after both changes (`BLOCK_JOBS=1 /usr/bin/time -v taskset -c 3
+signoff sim signoff/gopar.toml lane --corner tt`, one core at a machine load average of 7 to 14,
+transistors, 144 bits compared):
+
+| figure | before | after |
+|---|---|---|
+| whole bench, CPU s | 818.7 | 706.0 |
+| transient, CPU s a bit sent | 2.912 | 2.557 |
+| time points written | 15215 | 12824 |
+| errors | 0 | 0 |
+| eye_inner_mv | 107.4 | 107.5 |
+| eye_agree_pct | 0.92 | 0.83 |
+| energy_pj_bit | 0.30351 | 0.30352 |
+| front, PI, cml2cmos, retimer, demux, pJ/bit | 0.16337, 0.07525, 0.03227, 0.01685, 0.01578 | 0.16336, 0.07524, 0.03229, 0.01685, 0.01577 |
+| vote_imbalance | 0.2222 | 0.2222 |
+| sample_disagree | 1 of 222 | 1 of 222 |
+
+The bench now also prints the transient's iterations and time points, which do not depend on the
+load. At ss and ff after both changes the transient cost 2.34 and 3.12 CPU s a bit (38660 and
+45625 iterations on 12829 and 12831 time points, whole bench 719 and 808 CPU s), against 3.72 and
+3.81 in `.ci/run` before them. Every lane row was met at both: 0 errors in 136 and 144 bits, eyes
+of 112.0 and 89.91 mVppd (112 and 89.83 in `.ci/run`), 0.26473 and 0.34429 pJ/bit (0.26475 and
+0.34430), model agreement 16.68 and 5.45 % (16.68 and 5.37), vote imbalance 0.1642 and 0.2222,
+and no sample disagreement.
+
+The two changes cut the transient's iterations by 18.5 % on the 3 ns deck, and its CPU seconds
+by 12 % at tt in the bench, at a higher load. The transient still needs 2.56 CPU s a bit at tt
+against the 2 that `lane.cpu` asks, so it stays pending. Neither change touches a circuit. What is
+left is device evaluation at one time point a ps, with 3.0 to 3.6 iterations a point.
+
 ## Logic flow
 
 `flow/run.sh` takes `gopar_dig` through the stock OpenROAD flow on asap7 (`make flow`), with
