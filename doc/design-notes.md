@@ -1475,7 +1475,7 @@ The lane transient at tt went from 1.81 CPU s a bit in one run of `.ci/run` to 3
 after the retimer's drive fixes and the supply ammeters. We split that rise on the first 3 ns of
 the tt lane deck saved from `signoff sim signoff/gopar.toml lane --corner tt` (codes 110, 14, 2,
 28, 28, boost 3, transistors), each form rerun with `/usr/bin/time -v taskset -c 3 ngspice -b`
-one after another, with ngspice's `rusage all` for the solver's counts. Device evaluation took
+one after another, with ngspice's `rusage all` for the solver's counts. Loading the devices took
 109 of the 126 CPU s, so the cost follows the Newton iterations, and the step sat at its 1 ps
 maximum except after the bench clocks' breakpoints.
 
@@ -1538,7 +1538,9 @@ transistors, 144 bits compared):
 | sample_disagree | 1 of 222 | 1 of 222 |
 
 The bench now also prints the transient's iterations and time points, which do not depend on the
-load. At ss and ff after both changes the transient cost 2.34 and 3.12 CPU s a bit (38660 and
+load. A second run at tt after both changes printed the same lane figures, 40611 iterations on
+12830 time points and 2.79 CPU s a bit (760 CPU s for the whole bench), at a load average of 4 to
+8, so CPU seconds a bit follow more than the load average. At ss and ff after both changes the transient cost 2.34 and 3.12 CPU s a bit (38660 and
 45625 iterations on 12829 and 12831 time points, whole bench 719 and 808 CPU s), against 3.72 and
 3.81 in `.ci/run` before them. Every lane row was met at both: 0 errors in 136 and 144 bits, eyes
 of 112.0 and 89.91 mVppd (112 and 89.83 in `.ci/run`), 0.26473 and 0.34429 pJ/bit (0.26475 and
@@ -1546,9 +1548,10 @@ of 112.0 and 89.91 mVppd (112 and 89.83 in `.ci/run`), 0.26473 and 0.34429 pJ/bi
 and no sample disagreement.
 
 The two changes cut the transient's iterations by 18.5 % on the 3 ns deck, and its CPU seconds
-by 12 % at tt in the bench, at a higher load. The transient still needs 2.56 CPU s a bit at tt
-against the 2 that `lane.cpu` asks, so it stays pending. Neither change touches a circuit. What is
-left is device evaluation at one time point a ps, with 3.0 to 3.6 iterations a point.
+by 12 % at tt in the bench, whose second run met a load average of 12 to 14 against 7 to 10. The
+transient still needs 2.56 to 2.79 CPU s a bit at tt against the 2 that `lane.cpu` asks, so it
+stays pending. Neither change touches a circuit. What is left is device evaluation at one time point a
+ps, with 3.0 to 3.6 iterations a point.
 
 ## Logic flow
 
