@@ -84,6 +84,15 @@ awk -v e="${end_ps:-0}" -v t="$tend_ps" 'BEGIN { exit !(e >= t - 1) }' \
 child_cpu_s() {
   awk 'NR == 2 && NF == 2 { split($1, u, /[ms]/); split($2, s, /[ms]/); printf "%.3f", 60 * u[1] + u[2] + 60 * s[1] + s[2] }' "$1"
 }
+# Iterations and time points do not depend on the machine's load, as CPU seconds do.
+solver_count() {
+  local count
+  count=$(awk -v w="$1" '$1 == "Transient" && $2 == w && $3 == "=" { print $4 }' "$run/lane.log")
+  [[ -n $count ]] || { echo "no transient $1 in $run/lane.log" >&2; return 1; }
+  echo "$count"
+}
+lane_iterations=$(solver_count iterations)
+lane_time_points=$(solver_count timepoints)
 lane_cpu_s_per_bit=$(awk -v a="$(child_cpu_s "$run/cpu_before.txt")" -v b="$(child_cpu_s "$run/cpu_after.txt")" -v n="$bits_sent" 'BEGIN {
   if (a == "" || b == "" || !(b > a)) { print "no CPU time recorded for the lane transient" > "/dev/stderr"; exit 1 }
   printf "%.3f", (b - a) / n }')
@@ -118,8 +127,7 @@ printf 't_even_ps %s\nt_odd_ps %s\nt_edge_even_ps %s\nt_edge_odd_ps %s\nfrom_ps 
 # sample check a few lags to choose from, which the PRBS tells apart.
 names() { local p=$1 s="" i; for i in 0 1 2 3 4 5 6 7; do s+="${s:+,}v($p$i)"; done; echo "$s"; }
 # The front's ammeter also carries the PIs and the cml2cmos buffers (benches/lane_deck.sh).
-supply_split="front=i(v.xlane.vam_front)-i(v.xlane.xfront.vam_pi)-i(v.xlane.xfront.vam_c2c),pi=i(v.xlane.xfront.vam_pi)"
-supply_split+=",cml2cmos=i(v.xlane.xfront.vam_c2c),retimer=i(v.xlane.vam_retimer),demux=i(v.xlane.vam_demux)"
+supply_split="front=i_front-i_pi-i_c2c,pi=i_pi,cml2cmos=i_c2c,retimer=i_retimer,demux=i_demux"
 "$bin/meas_lane" --wave "$run/lane.txt" --clock "v(clk2g)" --vth "$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" \
   --data "$(names data)" --edge "$(names edge)" --err "$(names err)" --prbs 7 --skip "$skip_bits" \
   --supply-current "i(vlane)" --vdd "$SIGNOFF_VDD" --from-ps "$from_ps" --to-ps "$tend_ps" --bitrate 16e9 \
@@ -144,6 +152,8 @@ awk -v m="$eye_model" -v t="$eye_lane" 'BEGIN {
 echo "eye_model_mv = $eye_model"
 echo "bits_sent = $bits_sent"
 echo "lane_cpu_s_per_bit = $lane_cpu_s_per_bit"
+echo "lane_iterations = $lane_iterations"
+echo "lane_time_points = $lane_time_points"
 echo "code_data = $code_data"
 echo "code_edge = $code_edge"
 echo "code_h1 = $code_h1"
