@@ -411,7 +411,7 @@ and capacitors are ideal and scaled by `rfac` and `cfac` at each corner.
 
 ## Energy by block
 
-The lane bench feeds each block group from its own zero-volt ammeter on the lane supply and
+The lane bench feeds each block group through its own 1 mOhm sense resistor on the lane supply and
 integrates each current over the same window as the total (`lane.energy_pj_bit`, row
 `{energy_rows[0]}`). Figures are pJ/bit (schematic) from the run above, with each group's share of
 the total. The bench stops when the groups do not add up to the total within 0.1 %. The bench

@@ -196,7 +196,7 @@ The figures below come from one run, `signoff run in .ci/run on a fresh clone of
 
 ## Energy by block
 
-The lane bench feeds each block group from its own zero-volt ammeter on the lane supply and
+The lane bench feeds each block group through its own 1 mOhm sense resistor on the lane supply and
 integrates each current over the same window as the total (`lane.energy_pj_bit`, row
 `energy_tt`). Figures are pJ/bit (schematic) from the run above, with each group's share of
 the total. The bench stops when the groups do not add up to the total within 0.1 %. The bench
@@ -350,5 +350,5 @@ tests).
 | `gopar:faults:eye_floor_dropped` | not caught: with eye_floor left out of the eye test all 11 cases of the logic bench pass in the planted copy (0 failed); closed_eye stays out of LOCKED on other conditions (its frequency word sits at the 610 ppm clamp in 14,588 of 21,704 ACQUIRE trace rows), so no case relies on the floor alone to keep LOCKED away; lock_exit_without_stall is the logic fault that is caught |
 | `crossed.dff_cold` | the dff finds its operating point at -20 C since its stack nodes are shared (slicer bench and PI sweep run at ss_cold and ff_rc_high), but the DFE slack bench still finds none at ss_cold, ff_rc_high and ff, because the six dff_rt flops that load its rank-1 flops are parked with ck low and the stack nodes sp and sn of their slave are set only by leakage; a scratch copy with those nodes shared ran it at ss_cold (+22.18 ps loop, +20.85 ps slicer-path slack), ff_rc_high and ff |
 | `crossed.ctle_boost` | boost 3 spans 5.6 dB (ss_rc_low) to 9.1 dB (ff_rc_high) in the third crossed run and 7.7 dB at tt, against the two-bit boost from 0 to 7 dB, because the degeneration is a resistor that does not follow gm |
-| `lane.cpu` | best 1.81 CPU s a bit at tt (1.72 at ss, 1.94 at ff) in one run of .ci/run on a fresh clone, against 2 at tt; later runs on a more loaded machine gave 2.88, 2.83 and 2.45 at tt, and the run of .ci/run after the retimer's 8-fin dff_rt slaves and the supply ammeters gave 3.76 at tt (3.72 at ss, 3.81 at ff), which is not yet split between the load and the circuit change; three recorded attempts (the retimer's own flop and lighter dummies, 6.7 to 3.7; held PIs, breakpoint-free transmitters and Newton tolerances, 3.7 to 1.81; a 1.25 ps step, 12 % more, refused for accuracy), so it stays pending |
+| `lane.cpu` | best 1.81 CPU s a bit at tt (1.72 at ss, 1.94 at ff) in one run of .ci/run on a fresh clone, against 2 at tt; the run of .ci/run after the retimer's drive fixes and the supply ammeters gave 3.76 at tt (3.72 at ss, 3.81 at ff), of which the ammeters added 6 % and the circuits 2 % to the iterations and the machine's load the rest; a fourth attempt (1 mOhm resistor ammeters and the bench clocks without breakpoints, 18.5 % fewer iterations on the first 3 ns at tt) gave 2.56 and 2.79 in two runs at tt (40611 iterations on 12830 time points) against 2.91 before it, 2.34 at ss and 3.12 at ff (signoff sim lane pinned to one core at a load average of 4 to 14); four recorded attempts (the retimer's own flop and lighter dummies, 6.7 to 3.7; held PIs, breakpoint-free transmitters and Newton tolerances, 3.7 to 1.81; a 1.25 ps step, 12 % more, refused for accuracy; resistor ammeters and breakpoint-free clocks), so it stays pending |
 | `bench.wireload` | the committed tree (24-fin cml2cmos) reads 4 of 136 bits wrong at ss wl 2, all at the rank-1 DFE loop whose mux outputs settle 10.0 to 10.5 ps before ckeb or cke (lane-only rerun of the ss wl 2 deck, codes 77, 109, 4, 25, 25, transistors); with 36-fin cml2cmos drivers make wireload read 0 errors at tt, ss and ff at both loads (eye 106.4 to 105.5, 111.4 to 110.0 and 89.2 to 90.8 mVppd, margin 0.390 to 0.383, 0.439 to 0.401 and 0.369 to 0.345 UI), but the PI bench at ss then stepped backwards 0.079 ps at code 32, so those drivers were taken back; the retimer and demux flops and ck2b are fixed |
