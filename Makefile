@@ -53,7 +53,7 @@ model-tables:
 model-program:
 	$(MAKE) -C model
 
-slack: check-corner
+slack:
 	bash benches/dfe_slack.sh $(CORNER)
 
 crossed: build

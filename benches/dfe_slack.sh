@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 set -euo pipefail
 shopt -s inherit_errexit
-corner=${1:?usage: benches/dfe_slack.sh tt|ss|ff [--lane LANE_RUN_FOLDER]}
+corner=${1:?usage: benches/dfe_slack.sh CORNER [--lane LANE_RUN_FOLDER], CORNER as in scripts/corner.sh}
 lane=
 if [[ ${2:-} == --lane ]]; then
   lane=$(cd "${3:?--lane needs the folder of a finished lane bench run}" && pwd)
