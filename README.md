@@ -93,8 +93,8 @@ the run column.
 | CPU of the lane transient per bit sent | 3.76 s (1.81 s in an earlier, lighter lane) | 3.72 s (1.72 s) | 3.81 s (1.94 s) | 2 at tt, not gated | lane bench |
 | detector S-curve zero crossing, transistors against model (fine sweep) | 110.55 against 110.94 | 93.57 against 94.38 | 1.22 against 2.07 | within 2 codes | `make scurve` (ss, ff: ±4 codes) |
 | h1 loop's pull on the lock point (model) | 0.00 codes | 0.00 codes | 0.00 codes | | `make scurve` |
-| DFE loop slack, flop to mux to flop | +29.7 ps | +18.5 ps | no operating point | ≥ 0 | `make slack` |
-| DFE slicer-path slack | +38.4 ps | +14.9 ps | no operating point | ≥ 0 | `make slack` |
+| DFE loop slack, flop to mux to flop | +31.7 ps | +19.7 ps | +38.7 ps | ≥ 0 | `make slack` |
+| DFE slicer-path slack | +37.9 ps | +15.4 ps | +52.1 ps | ≥ 0 | `make slack` |
 | retimer and demux power | 633 µW | 571 µW | 723 µW | | `benches/retimer_demux.sp` |
 | CTLE peaking at 8 GHz, boost 0 to 3, normal gain | −0.2, 2.3, 4.7, 7.7 dB | −0.1, 2.5, 4.6, 7.0 dB | −0.3, 1.7, 4.1, 7.2 dB | | `benches/ctle_ac.sp` |
 | CTLE peaking at 8 GHz, boost 0 to 3, lower gain | 0.1, 2.7, 5.2, 8.2 dB | 0.2, 2.9, 5.1, 7.6 dB | 0.1, 2.1, 4.5, 7.7 dB | | `benches/ctle_ac.sp` |
@@ -113,12 +113,11 @@ margins are estimates that assume the front end's noise from the corner's tables
 and 0.427 mV rms at tt, ss and ff) and 0.01 UI rms of random jitter, with the run's own dither
 and the aggressors' crosstalk, and each run checks its decisions over 147,200 bits only.
 
-The slack figures are from `make slack` at tt and ss with the dff whose stack nodes are shared
-(schematic), on clocks driven by the last two stages of cml2cmos (setup 7.40 and 9.76 ps). With
-doubled wire loads at ss it gives +0.07 ps on the slicer path and −43.64 ps on the loop, where a
-capture takes the wrong value. At ff the bench finds no operating point, because the dff_rt
-loads it parks with their clock low leave the stack nodes of their slave set only by leakage
-(see the crossed corners in `doc/design-notes.md`). The slicer
+The slack figures are from `make slack` at tt, ss and ff at commit 0e37428, with dff_rt's output
+keeper (schematic), on clocks driven by the last two stages of cml2cmos (dff setup 7.87, 10.23
+and 6.19 ps). The same bench with the previous dff_rt gives the same figures at ss. With doubled
+wire loads at ss an earlier tree gave +0.07 ps on the slicer path and −43.64 ps on the loop,
+where a capture takes the wrong value. The slicer
 resolve time comes from the slicer bench at ss alone, in the same run of `.ci/run`. The S-curve figures come from `make scurve` runs outside CI, which
 `doc/design-notes.md` names.
 

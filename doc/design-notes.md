@@ -758,6 +758,43 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   47.49 ps against 47.40 ps. The 0.9 ps of setup is most likely the keeper's, whose transmission
   gate holds `m` harder than the stack did, but we did not separate it.
 
+- **dff_rt had no operating point at −20 °C with its clock stopped low.** With ck low the slave is
+  closed, and q and the slave's stack nodes `sp` and `sn` were set only by leakage. The DFE slack
+  bench parks six dff_rt flops this way, and its op failed at ss_cold, ff_rc_high and ff. The
+  slave now has a keeper on q (an rvt inverter and a clocked inverter of single fins, on while ck is
+  low), so the flop is static through a stop with ck low. The keeper is clocked like the slave and
+  takes q as its input, so in either overlap of ck and ckb it can only hold q, and the forward
+  stacks stay split as before. The d pin is the same two master gates, and ck and ckb each carry
+  one more fin (12 against 11).
+
+  A scratch op deck of three dff_rt in a chain at ss_cold solves in 10 CPU s with ck stopped low,
+  but not with ck stopped high, where the master is closed and `m` is dynamic. A master keeper of
+  the same kind (its middle node shared, since a keeper only reinforces its own node) solved both
+  stops, but it raised the setup at ss from 22.84 and 27.58 ps to 29.01 and 37.04 ps (rising and
+  falling data), so it was left out. The retimer and demux never stop their clock high in any
+  bench, and the lane starts them from initial conditions.
+
+  A scratch copy of the slack bench's dff_rt setup search at ss (one flop behind a dfe_mux, clock
+  from the last two stages of cml2cmos, a dff as its load) gives these figures, from the schematic:
+
+  | figure at ss | before | with the keeper |
+  |---|---|---|
+  | setup, rising and falling data | 22.84, 27.58 ps | 23.30, 27.62 ps |
+  | clock to q, rising and falling, into 2 fF and a dff | 18.75, 16.39 ps | 19.37, 15.78 ps |
+
+  We also ran a three-flop shift register on complementary 8 GHz clocks with ckb moved from 40 ps
+  early to 40 ps late against ck in 5 ps steps (scratch deck, 18 bits read at each step,
+  schematic). Before and after the change it shifts without error from 35 ps early to 40 ps late
+  at ss and from 30 ps early to 40 ps late at ff. It fails at 40 ps early at ss and from 35 ps
+  early at ff, where the slave's open phase (ck high and ckb low) is too short to finish an edge.
+  The cell thus tolerates the same overlap of ck and ckb as before.
+- **div2 had no operating point at −20 °C either.** Its master keeper, slave and output keeper
+  were clocked inverters with split middle nodes, as in the old dff. A scratch op deck of two
+  dividers failed at ss_cold with clk stopped low and with it stopped high. Each stack now shares
+  its middle node, as in the dff, and the same deck solves both stops in under a second at ss_cold,
+  ff_rc_high, ff and tt. The divider makes its ckn locally, so its transmission gates see one
+  inverter delay of overlap as before. Devices and sizes are unchanged.
+
 ## Lane bench
 
 - **The lane ran unpowered.** ngspice replaced the node `vdd` by the value of the parameter `vdd`
