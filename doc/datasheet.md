@@ -238,16 +238,15 @@ crossed corners.
 | CTLE | -3 dB bandwidth, boost 0 (GHz) | >= 10 | 33.28 | 36.49 | 44.51 | 26.02 | pass |
 | threshold DAC | backward steps over 127 codes | <= 0 | 0 | 0 | 0 | 0 | pass |
 | threshold DAC | full scale, smaller of codes +63 and -63 (mV) | none | 246.4 | 241.5 | 216.8 | 298.4 | reported |
-| DFE | loop slack, flop to mux to flop (ps) | >= 0 | bench failed | 33.82 | 21.14 | bench failed | fail |
-| DFE | slicer-path slack (ps) | >= 0 | bench failed | 38.96 | 16.87 | bench failed | fail |
+| DFE | loop slack, flop to mux to flop (ps) | >= 0 | 23.46 | 34.09 | 22.69 | 37.72 | pass |
+| DFE | slicer-path slack (ps) | >= 0 | 22.52 | 40.3 | 18.38 | 50.91 | pass |
 | retimer and demux | bits compared | >= 192 | 192 | 192 | 192 | 192 | pass |
 | retimer and demux | order errors | <= 0 | 0 | 0 | 0 | 0 | pass |
-| retimer and demux | retimer setup slack (ps) | >= 0 | 61.34 | 56.45 | 63.64 | 52.48 | pass |
-| retimer and demux | retimer hold slack (ps) | >= 0 | 24.29 | 28.9 | 21.39 | 28.83 | pass |
+| retimer and demux | retimer setup slack (ps) | >= 0 | 63.92 | 59.03 | 66.86 | 54.4 | pass |
+| retimer and demux | retimer hold slack (ps) | >= 0 | 21.6 | 25.9 | 18.18 | 25.26 | pass |
 
 | open item | reason |
 |---|---|
-| `crossed.dff_cold` | the dff finds its operating point at -20 C since its stack nodes are shared (slicer bench and PI sweep run at ss_cold and ff_rc_high), but the DFE slack bench still finds none at ss_cold, ff_rc_high and ff, because the six dff_rt flops that load its rank-1 flops are parked with ck low and the stack nodes sp and sn of their slave are set only by leakage; a scratch copy with those nodes shared ran it at ss_cold (+22.18 ps loop, +20.85 ps slicer-path slack), ff_rc_high and ff |
 | `crossed.ctle_boost` | boost 3 spans 5.6 dB (ss_rc_low) to 9.1 dB (ff_rc_high) in the third crossed run and 7.7 dB at tt, against the two-bit boost from 0 to 7 dB, because the degeneration is a resistor that does not follow gm |
 
 ## Wire loads
@@ -348,7 +347,6 @@ tests).
 | `gopar:spec:margin_long` | best 0.162 UI at ss, 0.108 UI at tt and 0 at ff (model bench: worst of the 16 long-channel PRBS31 runs at +200 and -200 ppm, each at the worse of the +15 and -15 mV threshold shifts, 0.01 UI rms RJ assumed), after three recorded attempts (the margin as built, a late bias in the CDR filter, and a detector that counts only transitions after runs of two or three equal bits, which reached 0.154 to 0.190 UI at tt, 0.213 to 0.235 UI at ss and at most 0.062 UI at ff); the PRBS31 inner eye at ff (57 mV) leaves about 13 mV a side under a 15 mV threshold shift, so the eye at ff limits it |
 | `gopar:spec:lane_samples_agree` | the error and edge outputs disagree with the CTLE output at the model's instants in 1 of 222 samples at tt, 0 of 214 at ss and 0 of 225 at ff (lane bench in .ci/run after the slicer's precharge was strengthened; 6, 2 and 4 before it); the error slicers acted about 12 mV above their DAC at tt, which points at the slicer's sampling window and kickback that the model reduces to one instant |
 | `gopar:faults:eye_floor_dropped` | not caught: with eye_floor left out of the eye test all 11 cases of the logic bench pass in the planted copy (0 failed); closed_eye stays out of LOCKED on other conditions (its frequency word sits at the 610 ppm clamp in 14,588 of 21,704 ACQUIRE trace rows), so no case relies on the floor alone to keep LOCKED away; lock_exit_without_stall is the logic fault that is caught |
-| `crossed.dff_cold` | the dff finds its operating point at -20 C since its stack nodes are shared (slicer bench and PI sweep run at ss_cold and ff_rc_high), but the DFE slack bench still finds none at ss_cold, ff_rc_high and ff, because the six dff_rt flops that load its rank-1 flops are parked with ck low and the stack nodes sp and sn of their slave are set only by leakage; a scratch copy with those nodes shared ran it at ss_cold (+22.18 ps loop, +20.85 ps slicer-path slack), ff_rc_high and ff |
 | `crossed.ctle_boost` | boost 3 spans 5.6 dB (ss_rc_low) to 9.1 dB (ff_rc_high) in the third crossed run and 7.7 dB at tt, against the two-bit boost from 0 to 7 dB, because the degeneration is a resistor that does not follow gm |
 | `lane.cpu` | best 1.81 CPU s a bit at tt (1.72 at ss, 1.94 at ff) in one run of .ci/run on a fresh clone, against 2 at tt; later runs on a more loaded machine gave 2.88, 2.83 and 2.45 at tt, and the run of .ci/run after the retimer's 8-fin dff_rt slaves and the supply ammeters gave 3.76 at tt (3.72 at ss, 3.81 at ff), which is not yet split between the load and the circuit change; three recorded attempts (the retimer's own flop and lighter dummies, 6.7 to 3.7; held PIs, breakpoint-free transmitters and Newton tolerances, 3.7 to 1.81; a 1.25 ps step, 12 % more, refused for accuracy), so it stays pending |
 | `bench.wireload` | the committed tree (24-fin cml2cmos) reads 4 of 136 bits wrong at ss wl 2, all at the rank-1 DFE loop whose mux outputs settle 10.0 to 10.5 ps before ckeb or cke (lane-only rerun of the ss wl 2 deck, codes 77, 109, 4, 25, 25, transistors); with 36-fin cml2cmos drivers make wireload read 0 errors at tt, ss and ff at both loads (eye 106.4 to 105.5, 111.4 to 110.0 and 89.2 to 90.8 mVppd, margin 0.390 to 0.383, 0.439 to 0.401 and 0.369 to 0.345 UI), but the PI bench at ss then stepped backwards 0.079 ps at code 32, so those drivers were taken back; the retimer and demux flops and ck2b are fixed |

@@ -788,6 +788,20 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   at ss and from 30 ps early to 40 ps late at ff. It fails at 40 ps early at ss and from 35 ps
   early at ff, where the slave's open phase (ck high and ckb low) is too short to finish an edge.
   The cell thus tolerates the same overlap of ck and ckb as before.
+  In the retimer and demux bench (scratch copy that writes ck8 and ck8b, 2.5 ns, schematic) ck8b
+  crosses half supply 0.40 to 1.93 ps before ck8 rises and 0.21 to 1.20 ps after it falls at ss,
+  and 0.33 to 1.41 ps before and −0.05 to 0.87 ps after at ff. Both clocks are thus low for at
+  most about 2 ps and high together for at most 0.05 ps, far inside what the flop tolerates. The lane's own ck8 and ck8b were not measured, because the slack bench's `--lane`
+  rerun of the lane deck did not fit the time.
+
+  The lane bench at ss with both changes (`signoff sim signoff/gopar.toml lane --corner ss` at
+  commit 7096feb, transistors, 200 bits of PRBS7 sent, 948 CPU s on a core shared with other
+  benches) reads 0 errors in 136 bits, with the same codes (88, 120, 3, 25, 25, boost 3), latency
+  42 and inner eye 112 mVppd as the run of `.ci/run` at a70d524. The lane draws 0.2667 pJ/bit
+  against 0.2647. The retimer takes 0.01574 pJ/bit (252 µW at 16 Gb/s) against 0.01510 (242 µW),
+  and the demux 0.01694 pJ/bit (271 µW) against 0.01567 (251 µW). We did not split that rise
+  between the keepers and the divider's shared nodes. The front end, PIs and cml2cmos read the same to four figures.
+  The lane transient took 3.728 CPU s a bit against 3.717.
 - **div2 had no operating point at −20 °C either.** Its master keeper, slave and output keeper
   were clocked inverters with split middle nodes, as in the old dff. A scratch op deck of two
   dividers failed at ss_cold with clk stopped low and with it stopped high. Each stack now shares
@@ -1234,6 +1248,46 @@ the two PI sweeps and 772 in the retimer. Every figure is from the schematic.
 - **The DAC figures repeat those of the second run**, monotonic at every crossing.
 - **The retimer and demux pass at every crossing**, with 0 order errors in 192 bits and at least
   52.5 ps of setup and 21.4 ps of hold slack.
+
+A fourth run followed dff_rt's output keeper and div2's shared stack nodes (see Flip-flops), at
+commit 7096feb. Only the two benches that hold those cells ran, the slack bench and the retimer,
+with `CROSSED_BENCHES="slack retimer" CROSSED_JOBS=1` into `build/crossed4` on one core that the
+lane run at ss shared. They took 1644 CPU seconds, 602 in the slack bench and 1042 in the retimer. The slicer, PI, CTLE and DAC
+hold neither cell, so the table repeats their rows from the third run. The PI's hot cells read
+fail only because they were not run there (the first run gave 0 backward steps and largest steps
+of 1.353 and 1.609 ps). Every figure is from the schematic.
+
+| block | figure | limit | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | result |
+|---|---|---|---|---|---|---|---|
+| slicer | resolve time, 20 mV (ps) | <= 50 | 44.7 | 31.08 | 45.22 | 24.24 | pass |
+| PI and cml2cmos | backward steps over 128 codes | <= 0 | 0 | not run | not run | 0 | fail |
+| PI and cml2cmos | largest step (ps) | <= 3 | 1.579 | not run | not run | 1.588 | fail |
+| CTLE | peaking at 8 GHz, boost 0 (dB) | 0 to 7 | -0.1614 fail | -0.1889 fail | -0.07576 fail | -0.4019 fail | fail |
+| CTLE | peaking at 8 GHz, boost 1 (dB) | 0 to 7 | 2.731 | 1.682 | 1.653 | 2.782 | pass |
+| CTLE | peaking at 8 GHz, boost 2 (dB) | 0 to 7 | 5.176 | 3.799 | 3.471 | 5.613 | pass |
+| CTLE | peaking at 8 GHz, boost 3 (dB) | 0 to 7 | 8.062 fail | 6.475 | 5.617 | 9.131 fail | fail |
+| CTLE | -3 dB bandwidth, boost 0 (GHz) | >= 10 | 33.28 | 36.49 | 44.51 | 26.02 | pass |
+| threshold DAC | backward steps over 127 codes | <= 0 | 0 | 0 | 0 | 0 | pass |
+| threshold DAC | full scale, smaller of codes +63 and -63 (mV) | none | 246.4 | 241.5 | 216.8 | 298.4 | reported |
+| DFE | loop slack, flop to mux to flop (ps) | >= 0 | 23.46 | 34.09 | 22.69 | 37.72 | pass |
+| DFE | slicer-path slack (ps) | >= 0 | 22.52 | 40.3 | 18.38 | 50.91 | pass |
+| retimer and demux | bits compared | >= 192 | 192 | 192 | 192 | 192 | pass |
+| retimer and demux | order errors | <= 0 | 0 | 0 | 0 | 0 | pass |
+| retimer and demux | retimer setup slack (ps) | >= 0 | 63.92 | 59.03 | 66.86 | 54.4 | pass |
+| retimer and demux | retimer hold slack (ps) | >= 0 | 21.6 | 25.9 | 18.18 | 25.26 | pass |
+
+- **The slack bench now runs at both cold crossings.** Its operating point solves with the six
+  parked dff_rt flops, and both slacks are positive at every crossing, smallest at ss_rc_low
+  (+18.38 ps on the slicer path). At ss_cold it reads +23.46 ps loop and +22.52 ps slicer-path
+  slack with a dff setup of 10.31 ps, close to the scratch copy with shared dff_rt nodes above
+  (+22.18 and +20.85 ps). `make slack` at ff reads +38.72 and +52.11 ps.
+- **The retimer and demux still pass at every crossing**, with 0 order errors in 192 bits and at
+  least 54.4 ps of setup and 18.2 ps of hold slack (21.4 ps in the third run, at ss_rc_low both
+  times). The bench's power is 585, 645, 567 and 825 µW at ss_cold, ff_hot_low, ss_rc_low and
+  ff_rc_high, which no limit gates.
+- **With the slack bench, the PI sweep and the slicer bench all running at the cold crossings**,
+  no bench of the table stops at −20 °C for a flop's operating point any more. The CTLE's boost
+  spread stays open.
 
 ## Wire loads
 
