@@ -771,8 +771,8 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   but not with ck stopped high, where the master is closed and `m` is dynamic. A master keeper of
   the same kind (its middle node shared, since a keeper only reinforces its own node) solved both
   stops, but it raised the setup at ss from 22.84 and 27.58 ps to 29.01 and 37.04 ps (rising and
-  falling data), so it was left out. The retimer and demux never stop their clock high in any
-  bench, and the lane starts them from initial conditions.
+  falling data), so it was left out. No bench parks the retimer's clock high. The slack bench
+  parks it low, and the lane and the retimer bench start from initial conditions.
 
   A scratch copy of the slack bench's dff_rt setup search at ss (one flop behind a dfe_mux, clock
   from the last two stages of cml2cmos, a dff as its load) gives these figures, from the schematic:
@@ -788,11 +788,13 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   at ss and from 30 ps early to 40 ps late at ff. It fails at 40 ps early at ss and from 35 ps
   early at ff, where the slave's open phase (ck high and ckb low) is too short to finish an edge.
   The cell thus tolerates the same overlap of ck and ckb as before.
+
   In the retimer and demux bench (scratch copy that writes ck8 and ck8b, 2.5 ns, schematic) ck8b
   crosses half supply 0.40 to 1.93 ps before ck8 rises and 0.21 to 1.20 ps after it falls at ss,
   and 0.33 to 1.41 ps before and −0.05 to 0.87 ps after at ff. Both clocks are thus low for at
-  most about 2 ps and high together for at most 0.05 ps, far inside what the flop tolerates. The lane's own ck8 and ck8b were not measured, because the slack bench's `--lane`
-  rerun of the lane deck did not fit the time.
+  most about 2 ps and high together for at most 0.05 ps, far inside what the flop tolerates.
+  The lane's own ck8 and ck8b were not measured. The slack bench's `--lane` rerun of the lane
+  deck at ss, which saves them, was stopped unfinished for lack of time.
 
   The lane bench at ss with both changes (`signoff sim signoff/gopar.toml lane --corner ss` at
   commit 7096feb, transistors, 200 bits of PRBS7 sent, 948 CPU s on a core shared with other
@@ -800,8 +802,8 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   42 and inner eye 112 mVppd as the run of `.ci/run` at a70d524. The lane draws 0.2667 pJ/bit
   against 0.2647. The retimer takes 0.01574 pJ/bit (252 µW at 16 Gb/s) against 0.01510 (242 µW),
   and the demux 0.01694 pJ/bit (271 µW) against 0.01567 (251 µW). We did not split that rise
-  between the keepers and the divider's shared nodes. The front end, PIs and cml2cmos read the same to four figures.
-  The lane transient took 3.728 CPU s a bit against 3.717.
+  between the keepers and the divider's shared nodes. The front end, PIs and cml2cmos read the
+  same to four figures. The lane transient took 3.728 CPU s a bit against 3.717.
 - **div2 had no operating point at −20 °C either.** Its master keeper, slave and output keeper
   were clocked inverters with split middle nodes, as in the old dff. A scratch op deck of two
   dividers failed at ss_cold with clk stopped low and with it stopped high. Each stack now shares
@@ -1252,8 +1254,9 @@ the two PI sweeps and 772 in the retimer. Every figure is from the schematic.
 A fourth run followed dff_rt's output keeper and div2's shared stack nodes (see Flip-flops), at
 commit 7096feb. Only the two benches that hold those cells ran, the slack bench and the retimer,
 with `CROSSED_BENCHES="slack retimer" CROSSED_JOBS=1` into `build/crossed4` on one core that the
-lane run at ss shared. They took 1644 CPU seconds, 602 in the slack bench and 1042 in the retimer. The slicer, PI, CTLE and DAC
-hold neither cell, so the table repeats their rows from the third run. The PI's hot cells read
+lane run at ss shared. They took 1644 CPU seconds, 602 in the slack bench and 1042 in the
+retimer. The slicer, PI, CTLE and DAC hold neither cell, so the table repeats their rows from the
+third run. The PI's hot cells read
 fail only because they were not run there (the first run gave 0 backward steps and largest steps
 of 1.353 and 1.609 ps). Every figure is from the schematic.
 
