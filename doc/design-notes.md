@@ -804,6 +804,11 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   and the demux 0.01694 pJ/bit (271 µW) against 0.01567 (251 µW). We did not split that rise
   between the keepers and the divider's shared nodes. The front end, PIs and cml2cmos read the
   same to four figures. The lane transient took 3.728 CPU s a bit against 3.717.
+  The retimer and demux bench at ss (`scripts/ngrun ss benches/retimer_demux.sp`, transistors)
+  counts 0 order errors in 192 bits before and after, and draws 609.9 µW against 570.9 µW. Its
+  retimer setup slack reads −25.98 ps against −25.99 ps, so the keeper does not move it. The
+  bench takes the flop's setup as the 26 ps found at tt, and this figure is negative at ss with
+  either cell.
 - **div2 had no operating point at −20 °C either.** Its master keeper, slave and output keeper
   were clocked inverters with split middle nodes, as in the old dff. A scratch op deck of two
   dividers failed at ss_cold with clk stopped low and with it stopped high. Each stack now shares
