@@ -95,7 +95,7 @@ the run column.
 | h1 loop's pull on the lock point (model) | 0.00 codes | 0.00 codes | 0.00 codes | | `make scurve` |
 | DFE loop slack, flop to mux to flop | +31.7 ps | +19.7 ps | +38.7 ps | ≥ 0 | `make slack` |
 | DFE slicer-path slack | +37.9 ps | +15.4 ps | +52.1 ps | ≥ 0 | `make slack` |
-| retimer and demux power | 633 µW | 571 µW | 723 µW | | `benches/retimer_demux.sp` |
+| retimer and demux power | 676 µW | 610 µW | 771 µW | | `benches/retimer_demux.sp` |
 | CTLE peaking at 8 GHz, boost 0 to 3, normal gain | −0.2, 2.3, 4.7, 7.7 dB | −0.1, 2.5, 4.6, 7.0 dB | −0.3, 1.7, 4.1, 7.2 dB | | `benches/ctle_ac.sp` |
 | CTLE peaking at 8 GHz, boost 0 to 3, lower gain | 0.1, 2.7, 5.2, 8.2 dB | 0.2, 2.9, 5.1, 7.6 dB | 0.1, 2.1, 4.5, 7.7 dB | | `benches/ctle_ac.sp` |
 | CTLE DC gain at boost 3, normal and lower gain | −5.9, −13.4 dB | −6.3, −12.7 dB | −5.7, −13.8 dB | | `benches/ctle_ac.sp` |
@@ -117,7 +117,9 @@ The slack figures are from `make slack` at tt, ss and ff at commit 0e37428, with
 keeper (schematic), on clocks driven by the last two stages of cml2cmos (dff setup 7.87, 10.23
 and 6.19 ps). The same bench with the previous dff_rt gives the same figures at ss. With doubled
 wire loads at ss an earlier tree gave +0.07 ps on the slicer path and −43.64 ps on the loop,
-where a capture takes the wrong value. The slicer
+where a capture takes the wrong value. The retimer and demux power comes from
+`scripts/ngrun c benches/retimer_demux.sp` at aaed84e, with dff_rt's keeper and div2's shared
+stack nodes (0 order errors in 192 bits at each corner). The slicer
 resolve time comes from the slicer bench at ss alone, in the same run of `.ci/run`. The S-curve figures come from `make scurve` runs outside CI, which
 `doc/design-notes.md` names.
 

@@ -809,6 +809,8 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   retimer setup slack reads −25.98 ps against −25.99 ps, so the keeper does not move it. The
   bench takes the flop's setup as the 26 ps found at tt, and this figure is negative at ss with
   either cell.
+  At tt and ff the same bench, with both changes, counts 0 order errors and draws 675.8 and
+  770.6 µW (633 and 723 µW in the README before, from an earlier tree).
 - **div2 had no operating point at −20 °C either.** Its master keeper, slave and output keeper
   were clocked inverters with split middle nodes, as in the old dff. A scratch op deck of two
   dividers failed at ss_cold with clk stopped low and with it stopped high. Each stack now shares
