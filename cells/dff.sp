@@ -10,8 +10,9 @@ Nckp_n ckp ckn vss vss nmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej
 Nckp_p ckp ckn vdd vdd pmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
 
 * MASTER, TRANSPARENT WHILE CLK IS LOW
-* A 2-fin gate is all the mux or slicer sees. The 4-fin inverter drives the 24 fins of the slave
-* stack, and the 1-fin feedback is weak enough for the gate to overwrite.
+* A 2-fin pass gate and the second pmos are all the mux or slicer sees. The 4-fin inverter
+* drives the 24 fins of the slave stack, and the 1-fin feedback is weak enough for the gate to
+* overwrite.
 * Every clocked stack in this cell shares its middle node between its n and p halves, so an
 * inverter always drives that node and the clocked pair passes it as a transmission gate. Split
 * stack nodes sit between two off devices and only leakage sets them, which leaves ngspice no

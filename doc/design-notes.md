@@ -758,6 +758,38 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   47.49 ps against 47.40 ps. The 0.9 ps of setup is most likely the keeper's, whose transmission
   gate holds `m` harder than the stack did, but we did not separate it.
 
+- **The rank-1 loop ran out of setup at ss with doubled wire loads.** The ss lane at wl 2 read 4
+  of 136 bits wrong at the rank-1 loop, with the mux outputs settled only 10.0 to 10.5 ps before
+  ckeb or cke (Wire loads). `WL=2 benches/dfe_slack.sh ss` showed the same shortfall on its own
+  clocks, −0.24 ps on the slicer path and −0.71 ps on the loop, against a dff setup of 13.60 ps
+  for rising data and 9.09 ps for falling data. In its waveforms a falling select that makes the
+  mux output rise took 28.7 ps from the select to the output, through the select inverter, an
+  nmos stack and the output pmos.
+
+  The rising setup was the larger one because the master's pmos took its gate from clk. A slow
+  clock edge shuts that pmos well before clk crosses half supply, while the nmos half waits for
+  ckn, so rising data had to be there earlier than falling data. A second 2-fin pmos in the
+  master now takes its gate from ckp, a 2-fin inverter on ckn, and passes rising data until two
+  stages after clk, as the nmos does for falling data. The clock pin keeps the same devices. It
+  draws 1.099 fC on a rising edge and 1.144 fC on a falling one at ss with wl 2 in both cells
+  (scratch deck with a source clock, transistors). The master now closes a few ps after the slave
+  opens for rising data, which is safe because no rank-1 input moves within 60 ps of its edge. In
+  the mux the select devices of the legs grew from 6 to 9 fins and the output driver from 9 to
+  15 fins a side. The data devices keep 6 fins, so the slicers see the same gate.
+
+  | `benches/dfe_slack.sh ss` | slicer path, wl 2 | loop, wl 2 | dff setup rising, falling, wl 2 | slicer path, loop and setup, wl 1 |
+  |---|---|---|---|---|
+  | before | −0.24 ps | −0.71 ps | 13.60, 9.09 ps | +15.43, +19.70, 10.23 ps |
+  | dff with the ckp pmos | +0.66 ps | +5.08 ps | 4.46, 7.63 ps | not run |
+  | and the wider mux | +1.85 ps | +6.80 ps | 3.26, 6.56 ps | +15.47, +25.50, 5.01 ps |
+
+  The second pmos adds its diffusion at d, so the flop-loaded slicer of the slicer bench at ss
+  resolves in 47.93 ps against 47.48 ps before, and the mux-loaded one in 47.38 ps as before
+  (`signoff sim signoff/gopar.toml slicer --corner ss`, transistors, limit 50 ps). Three flops
+  held at 14 clock levels from 0 to 0.7 V find their operating point at all 14 at ff and
+  ff_rc_high. At ss_cold they find it at 13, and both the old and the new cell miss it at 0.38 V
+  (scratch deck, transistors).
+
 ## Lane bench
 
 - **The lane ran unpowered.** ngspice replaced the node `vdd` by the value of the parameter `vdd`
