@@ -93,8 +93,8 @@ the run column.
 | CPU of the lane transient per bit sent | 3.76 s (1.81 s in an earlier, lighter lane) | 3.72 s (1.72 s) | 3.81 s (1.94 s) | 2 at tt, not gated | lane bench |
 | detector S-curve zero crossing, transistors against model (fine sweep) | 110.55 against 110.94 | 93.57 against 94.38 | 1.22 against 2.07 | within 2 codes | `make scurve` (ss, ff: ±4 codes) |
 | h1 loop's pull on the lock point (model) | 0.00 codes | 0.00 codes | 0.00 codes | | `make scurve` |
-| DFE loop slack, flop to mux to flop | +29.7 ps | +18.5 ps | no operating point | ≥ 0 | `make slack` |
-| DFE slicer-path slack | +38.4 ps | +14.9 ps | no operating point | ≥ 0 | `make slack` |
+| DFE loop slack, flop to mux to flop | +31.8 ps | +25.5 ps | no operating point | ≥ 0 | `make slack` |
+| DFE slicer-path slack | +37.8 ps | +15.5 ps | no operating point | ≥ 0 | `make slack` |
 | retimer and demux power | 633 µW | 571 µW | 723 µW | | `benches/retimer_demux.sp` |
 | CTLE peaking at 8 GHz, boost 0 to 3, normal gain | −0.2, 2.3, 4.7, 7.7 dB | −0.1, 2.5, 4.6, 7.0 dB | −0.3, 1.7, 4.1, 7.2 dB | | `benches/ctle_ac.sp` |
 | CTLE peaking at 8 GHz, boost 0 to 3, lower gain | 0.1, 2.7, 5.2, 8.2 dB | 0.2, 2.9, 5.1, 7.6 dB | 0.1, 2.1, 4.5, 7.7 dB | | `benches/ctle_ac.sp` |
@@ -113,10 +113,10 @@ margins are estimates that assume the front end's noise from the corner's tables
 and 0.427 mV rms at tt, ss and ff) and 0.01 UI rms of random jitter, with the run's own dither
 and the aggressors' crosstalk, and each run checks its decisions over 147,200 bits only.
 
-The slack figures are from `make slack` at tt and ss with the dff whose stack nodes are shared
-(schematic), on clocks driven by the last two stages of cml2cmos (setup 7.40 and 9.76 ps). With
-doubled wire loads at ss it gives +0.07 ps on the slicer path and −43.64 ps on the loop, where a
-capture takes the wrong value. At ff the bench finds no operating point, because the dff_rt
+The slack figures are from `make slack` at tt and ss with the dff whose master keeps a second
+pmos open on a local ckp, and the wider dfe_mux (schematic), on clocks driven by the last two
+stages of cml2cmos (setup 3.88 and 5.01 ps). With doubled wire loads at ss it gives +1.85 ps on
+the slicer path and +6.80 ps on the loop. At ff the bench finds no operating point, because the dff_rt
 loads it parks with their clock low leave the stack nodes of their slave set only by leakage
 (see the crossed corners in `doc/design-notes.md`). The slicer
 resolve time comes from the slicer bench at ss alone, in the same run of `.ci/run`. The S-curve figures come from `make scurve` runs outside CI, which
@@ -162,35 +162,31 @@ half fails.
 
 | corner | inner eye at the CTLE output, wl 1 → wl 2 | timing margin at 1e-12, worse of ±15 mV (model) | lane errors, wl 1 and wl 2 | codes found (data PI, h1, error A, error B; model) | energy |
 |---|---|---|---|---|---|
-| tt | 106.4 → 105.5 mVppd (−0.9 mV, −0.85 %) | 0.390 → 0.383 UI (−0.008 UI) | 0 in 144 bits, 0 in 144 bits | 109, 2, 28, 28 and 104, 2, 28, 28 | 0.308 → 0.329 pJ/bit |
-| ss | 111.4 → 110.0 mVppd (−1.4 mV, −1.26 %) | 0.439 → 0.401 UI (−0.038 UI) | 0 in 136 bits, 0 in 136 bits | 90, 3, 25, 25 and 82, 3, 25, 25 | 0.268 → 0.295 pJ/bit |
-| ff | 89.2 → 90.8 mVppd (+1.6 mV, +1.75 %) | 0.369 → 0.345 UI (−0.023 UI) | 0 in 144 bits, 0 in 144 bits | 127, 3, 28, 28 and 121, 3, 28, 28 | 0.349 → 0.375 pJ/bit |
+| tt | 107.4 → 106.2 mVppd (−1.2 mV, −1.12 %) | 0.380 → 0.365 UI (−0.015 UI) | 0 in 144 bits, 0 in 144 bits | 110, 2, 28, 28 and 103, 2, 28, 28 | 0.305 → 0.327 pJ/bit |
+| ss | 112.0 → 108.5 mVppd (−3.5 mV, −3.12 %) | 0.442 → 0.368 UI (−0.074 UI) | 0 in 136 bits, 0 in 136 bits | 88, 3, 25, 25 and 77, 3, 25, 25 | 0.266 → 0.290 pJ/bit |
+| ff | not run | not run | not run | not run | not run |
 
-Each row comes from one `make wireload CORNER=c BLOCK_JOBS=2 MODEL_JOBS=2` on a tree with the
-8-fin dff_rt slaves, ck2b taken from bc1 and 36-fin cml2cmos drivers. Those drivers were taken
-back, because the PI bench at ss then stepped backwards once (0.079 ps at code 32), so the
-committed tree has the 24-fin cml2cmos and was not run through `make wireload`. Its ss half at
-wl 2 finds the codes of the run before the fixes (77, 109, 4, 25, 25), and the lane deck of those
-codes, rerun on the committed circuits, reads 4 of 136 bits wrong, all at the rank-1 loop. The eye, errors and
-energy are the transistor lane's (schematic), and the margin and codes the model's own
+Each row comes from one `make wireload CORNER=c BLOCK_JOBS=1 MODEL_JOBS=1` on one core, on the
+tree with the second master pmos in the dff and the wider dfe_mux (24-fin cml2cmos). The eye,
+errors and energy are the transistor lane's (schematic), and the margin and codes the model's own
 acquisition of 736,000 bits in each half. The margin is an estimate that assumes 0.01 UI rms of
-random jitter and each half's own front-end noise (0.48 and 0.47 mV rms at tt, 0.55 and 0.53 at ss, 0.42 and 0.41 at ff). Each lane compares 136 to 144
-bits, so it proves no low error rate. Before these fixes the ss lane at wl 2 read 9 of 136 bits
-wrong. `doc/design-notes.md` (Wire loads) has the cause, the runs and the faults fixed on the way,
-and `bench.wireload` stays in `signoff/pending`.
+random jitter and each half's own front-end noise (0.48 and 0.47 mV rms at tt, 0.55 and 0.53 at
+ss). Each lane compares 136 to 144 bits, so it proves no low error rate. Before that fix the ss lane at wl 2 read 4 of 136 bits wrong, all at
+the rank-1 DFE loop, and `doc/design-notes.md` (Wire loads) has the cause and the runs.
 
-The setup slack of every capture at ss with wl 2 comes from `WL=2 benches/dfe_slack.sh ss --lane
-build/wireload/ss/wl2`, which reruns the ss wl 2 half's lane deck above (36-fin cml2cmos, with the
-bench's clock driver sized like it) with every capture net
-saved and measures each capture's window on the lane's own clocks (`meas_capture`, transistors).
-The slack takes the setup times that the same bench searches at ss with wl 2 on its own clocks,
-11.89 ps for the rank-1 dff and 34.37 ps for dff_rt, which also stands for the retimer's
-even edge latch. Before and after are the smallest times from the data's last crossing to a
-capture edge and from the edge to its next crossing, and each row gives its worst capture.
-Nothing is left at the rank-1 data flops. Their worst window, 11.6 ps before ckeb, is 0.3 ps short
-of the rising setup (the falling one is 8.32 ps), and the lane still read every bit there. The odd
-retimer group is taken on ck8 only 1.5 ps before its data moves, so it relies on dff_rt keeping
-its old value for data that moves just after the edge.
+The setup slack of every capture at ss with wl 2 below comes from `WL=2 benches/dfe_slack.sh ss
+--lane build/wireload/ss/wl2` on the earlier tree with 36-fin cml2cmos drivers and the old dff and
+mux, and it was not rerun on the present tree. It reruns the ss wl 2 half's lane deck with every
+capture net saved and measures each capture's window on the lane's own clocks (`meas_capture`,
+transistors). The slack takes the setup times that the same bench searches at ss with wl 2 on its
+own clocks, 11.89 ps for the rank-1 dff then and 34.37 ps for dff_rt, which also stands for the
+retimer's even edge latch. Before and after are the smallest times from the data's last crossing
+to a capture edge and from the edge to its next crossing, and each row gives its worst capture.
+On the present tree the slack bench's own slices at ss with wl 2 give +1.85 ps on the slicer path
+and +6.80 ps on the loop against a rising setup of 3.26 ps and a falling one of 6.56 ps
+(`WL=2 benches/dfe_slack.sh ss`, transistors). The odd retimer group is taken on ck8 only 1.5 ps
+before its data moves, so it relies on dff_rt keeping its old value for data that moves just
+after the edge.
 
 | captures | before the edge | after the edge | setup slack | worst |
 |---|---|---|---|---|

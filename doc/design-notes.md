@@ -635,8 +635,8 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   backward steps with the 24-fin drivers, which breaks the met row pi_monotonic. Its boundary run
   did not finish within the bench's 60 minutes on a loaded machine. The larger second stage loads
   the self-biased input stage more, which is the likely cause and was not checked. The drivers
-  are back at 24 fins. A stronger output stage alone, on the present second stage, is the next
-  attempt, and it needs the PI bench at every corner.
+  are back at 24 fins. The rank-1 loop was then given its setup in the dff and the mux instead
+  (Wire loads), so cml2cmos keeps its 24-fin drivers and the backward step's cause stays open.
 
 ## Flip-flops, mux, divider, retimer and demux
 
@@ -782,6 +782,9 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   | before | −0.24 ps | −0.71 ps | 13.60, 9.09 ps | +15.43, +19.70, 10.23 ps |
   | dff with the ckp pmos | +0.66 ps | +5.08 ps | 4.46, 7.63 ps | not run |
   | and the wider mux | +1.85 ps | +6.80 ps | 3.26, 6.56 ps | +15.47, +25.50, 5.01 ps |
+
+  At tt with wl 1 `make slack` now gives +37.83 ps on the slicer path and +31.77 ps on the loop
+  against a setup of 3.88 ps (+38.4, +29.7 and 7.40 ps in the README before).
 
   The second pmos adds its diffusion at d, so the flop-loaded slicer of the slicer bench at ss
   resolves in 47.93 ps against 47.48 ps before, and the mux-loaded one in 47.38 ps as before
@@ -1243,34 +1246,35 @@ of a finished invocation again.
 
 | figure | tt, wl 1 | tt, wl 2 | ss, wl 1 | ss, wl 2 | ff, wl 1 | ff, wl 2 |
 |---|---|---|---|---|---|---|
-| lane errors (schematic) | 0 in 144 bits | 0 in 144 bits | 0 in 136 bits | 0 in 136 bits | 0 in 144 bits | 0 in 144 bits |
-| inner eye at the CTLE output (schematic) | 106.4 mVppd | 105.5 mVppd | 111.4 mVppd | 110.0 mVppd | 89.2 mVppd | 90.8 mVppd |
-| eye at the same codes (model) | 107.6 mVppd | 105.1 mVppd | 131.2 mVppd | 126.0 mVppd | 83.5 mVppd | 84.9 mVppd |
-| timing margin at the worse of ±15 mV (model) | 0.390 UI | 0.383 UI | 0.439 UI | 0.401 UI | 0.369 UI | 0.345 UI |
-| early and late sides (model) | 0.195, 0.252 UI | 0.191, 0.251 UI | 0.254, 0.220 UI | 0.227, 0.201 UI | 0.184, 0.251 UI | 0.173, 0.252 UI |
-| margin at the nominal thresholds (model) | 0.524 UI | 0.528 UI | 0.523 UI | 0.488 UI | 0.523 UI | 0.512 UI |
-| dither (model) | 3.5 codes p-p | 3.25 codes p-p | 2.75 codes p-p | 5 codes p-p | 2.5 codes p-p | 2.375 codes p-p |
-| front-end noise from the tables (schematic) | 0.484 mV rms | 0.470 mV rms | 0.552 mV rms | 0.532 mV rms | 0.424 mV rms | 0.414 mV rms |
-| codes found: data, edge, h1, error A, error B, boost (model) | 109, 13, 2, 28, 28, 3 | 104, 8, 2, 28, 28, 3 | 90, 122, 3, 25, 25, 3 | 82, 114, 3, 25, 25, 3 | 127, 31, 3, 28, 28, 3 | 121, 25, 3, 28, 28, 3 |
-| lane's own early / late votes (schematic) | 32 / 40 | 38 / 34 | 36 / 31 | 39 / 29 | 34 / 38 | 27 / 45 |
-| latency of the best alignment (schematic) | 44 UI | 44 UI | 40 UI | 38 UI | 44 UI | 44 UI |
-| energy (schematic) | 0.308 pJ/bit | 0.329 pJ/bit | 0.268 pJ/bit | 0.295 pJ/bit | 0.349 pJ/bit | 0.375 pJ/bit |
+| lane errors (schematic) | 0 in 144 bits | 0 in 144 bits | 0 in 136 bits | 0 in 136 bits | not run | not run |
+| inner eye at the CTLE output (schematic) | 107.4 mVppd | 106.2 mVppd | 112.0 mVppd | 108.5 mVppd | not run | not run |
+| eye at the same codes (model) | 108.4 mVppd | 104.8 mVppd | 130.6 mVppd | 123.7 mVppd | not run | not run |
+| timing margin at the worse of ±15 mV (model) | 0.380 UI | 0.365 UI | 0.442 UI | 0.368 UI | not run | not run |
+| early and late sides (model) | 0.190, 0.257 UI | 0.182, 0.251 UI | 0.228, 0.221 UI | 0.184, 0.245 UI | not run | not run |
+| margin at the nominal thresholds (model) | 0.514 UI | 0.510 UI | 0.526 UI | 0.493 UI | not run | not run |
+| dither (model) | 4.375 codes p-p | 3.75 codes p-p | 4.375 codes p-p | 6.375 codes p-p | not run | not run |
+| front-end noise from the tables (schematic) | 0.484 mV rms | 0.470 mV rms | 0.552 mV rms | 0.532 mV rms | not run | not run |
+| codes found: data, edge, h1, error A, error B, boost (model) | 110, 14, 2, 28, 28, 3 | 103, 7, 2, 28, 28, 3 | 88, 120, 3, 25, 25, 3 | 77, 109, 3, 25, 25, 3 | not run | not run |
+| lane's own early / late votes (schematic) | 28 / 44 | 38 / 34 | 39 / 28 | 45 / 23 | not run | not run |
+| latency of the best alignment (schematic) | 44 UI | 44 UI | 42 UI | 38 UI | not run | not run |
+| energy (schematic) | 0.305 pJ/bit | 0.327 pJ/bit | 0.266 pJ/bit | 0.290 pJ/bit | not run | not run |
+| lane CPU a bit (schematic) | 3.24 s | 2.93 s | 2.99 s | 2.87 s | not run | not run |
 
-Each corner comes from one `make wireload CORNER=c BLOCK_JOBS=2 MODEL_JOBS=2` on the tree with
-the drive fixes at the end of this section and the 36-fin cml2cmos that was later taken back
-(Phase interpolator and clock buffers), tt and ff side by side with the PI bench and the
-slack bench's lane run on the same two cores. The margin is the model's estimate at 1e-12 with
-0.01 UI rms of random jitter and each half's own front-end noise, from 736,000 bits of
+Each corner comes from one `make wireload CORNER=c BLOCK_JOBS=1 MODEL_JOBS=1` on one core, on the
+tree with the dff's second master pmos and the wider dfe_mux (end of this section) and the 24-fin
+cml2cmos. ss and tt ran side by side on that core, and ff was not run on this tree. Both halves together
+took 26.4 CPU minutes at ss and 28.2 at tt. The margin is the model's estimate at
+1e-12 with 0.01 UI rms of random jitter and each half's own front-end noise, from 736,000 bits of
 acquisition, and the estimated error rate at the mean phase is below the printed floor of 1e-300
-in every half. Each lane compares 136 or 144 bits, so it proves no low error rate. Before those
-fixes the same command read 9 of 136 bits wrong at ss with wl 2, with the eye at 112.0 and
-117.7 mVppd and the margin at 0.441 and 0.414 UI there, and with 107.4 and 106.2 mVppd and 0.382
-and 0.365 UI at tt. The tree as committed, with the 24-fin cml2cmos, was not run through `make
-wireload`. Its ss half at wl 2 would find the same codes as before the fixes (77, 109, 4, 25, 25,
-boost 3), because no block table holds the retimer or demux, and on that deck it reads 4 of 136
-bits wrong (second row of the table at the end of this section). The wl 1 lane decks of the tt and
-ss runs above, rerun on the committed circuits at their own codes, read 0 of 144 and 0 of 136 bits
-wrong (transistors). `bench.wireload` therefore stays in `signoff/pending`.
+in every half. Each lane compares 136 or 144 bits, so it proves no low error rate. The lane's edge
+and error samples agreed with the CTLE output at the model's instants in every half but tt at
+wl 2, where one error sample of 224 disagreed (`gopar:spec:lane_samples_agree` is pending for
+such samples at tt). The ss half at wl 2 found the codes of the failing deck below except h1
+(77, 109, 3, 25, 25, boost 3). Its own early and late votes split 45 to 23, an imbalance of 0.32
+against the 0.3 that the lane bench's row allows at wl 1, where this run gives 0.16. The earlier
+runs with the 36-fin cml2cmos also read 0 errors at both loads, with the margin at ss falling
+from 0.439 to 0.401 UI against 0.442 to 0.368 UI here. The slower clocks of the 24-fin driver are
+the likely cause of the larger fall, which was not checked.
 
 - **At ss the wl 2 half first stopped in its block tables.** The slicer aperture bench found
   9.5 ps (ckd) and 10.0 ps (ckdb), and the worst fine trial that one aperture left unexplained
@@ -1348,6 +1352,17 @@ wrong (transistors). `bench.wireload` therefore stays in `signoff/pending`.
   With the 36-fin stages of the attempt above it gave +1.76 ps on the slicer path and +1.58 ps on
   the loop at ss with wl 2 against a dff setup of 11.89 ps, and +18.41 and +16.10 ps at wl 1
   against 9.35 ps (transistors).
+- **The last 4 errors at ss with wl 2 were the rank-1 loop's setup, and the fix went into the dff
+  and the mux rather than cml2cmos.** The 36-fin cml2cmos had cleared them but broke pi_monotonic
+  at ss (Phase interpolator and clock buffers). `WL=2 benches/dfe_slack.sh ss`, whose clock driver
+  is the last two stages of the 24-fin cml2cmos, reproduced the shortfall on its own slices with
+  −0.24 ps on the slicer path and −0.71 ps on the loop. In its saved waveforms the dff's rising
+  setup was 13.60 ps against 9.09 ps falling, since the master's pmos took its gate straight from
+  the slow clock, and a falling select took 28.7 ps to a rising mux output through the select
+  inverter, an nmos stack and the output pmos. A second master pmos on a local ckp and wider mux
+  select legs and output driver gave +1.85 and +6.80 ps (Flip-flops, mux, divider, retimer and
+  demux). The dff's clock pin keeps its devices and its charge per edge, and the PI and cml2cmos
+  are unchanged, so the PI bench was not rerun.
 
 ## Planted faults
 
