@@ -164,15 +164,16 @@ half fails.
 |---|---|---|---|---|---|
 | tt | 107.4 → 106.2 mVppd (−1.2 mV, −1.12 %) | 0.380 → 0.365 UI (−0.015 UI) | 0 in 144 bits, 0 in 144 bits | 110, 2, 28, 28 and 103, 2, 28, 28 | 0.305 → 0.327 pJ/bit |
 | ss | 112.0 → 108.5 mVppd (−3.5 mV, −3.12 %) | 0.442 → 0.368 UI (−0.074 UI) | 0 in 136 bits, 0 in 136 bits | 88, 3, 25, 25 and 77, 3, 25, 25 | 0.266 → 0.290 pJ/bit |
-| ff | not run | not run | not run | not run | not run |
+| ff | 89.8 → 90.5 mVppd (+0.7 mV, +0.80 %) | 0.358 → 0.354 UI (−0.003 UI) | 0 in 144 bits, 0 in 144 bits | 1, 3, 28, 28 and 121, 3, 28, 28 | 0.347 → 0.373 pJ/bit |
 
-Each row comes from one `make wireload CORNER=c BLOCK_JOBS=1 MODEL_JOBS=1` on one core, on the
-tree with the second master pmos in the dff and the wider dfe_mux (24-fin cml2cmos). The eye,
-errors and energy are the transistor lane's (schematic), and the margin and codes the model's own
-acquisition of 736,000 bits in each half. The margin is an estimate that assumes 0.01 UI rms of
-random jitter and each half's own front-end noise (0.48 and 0.47 mV rms at tt, 0.55 and 0.53 at
-ss). Each lane compares 136 to 144 bits, so it proves no low error rate. Before that fix the ss lane at wl 2 read 4 of 136 bits wrong, all at
-the rank-1 DFE loop, and `doc/design-notes.md` (Wire loads) has the cause and the runs.
+Each row comes from one `make wireload CORNER=c BLOCK_JOBS=1 MODEL_JOBS=1` on one core, on the tree
+with the second master pmos in the dff and the wider dfe_mux (24-fin cml2cmos). The eye, errors and
+energy are the transistor lane's (schematic), and the margin and codes the model's own acquisition
+of 736,000 bits in each half. The margin is an estimate that assumes 0.01 UI rms of random jitter
+and each half's own front-end noise (0.48 and 0.47 mV rms at tt, 0.55 and 0.53 at ss, 0.42 and 0.41
+at ff). Each lane compares 136 to 144 bits, so it proves no low error rate. Before that fix the ss
+lane at wl 2 read 4 of 136 bits wrong, all at the rank-1 DFE loop, and `doc/design-notes.md` (Wire
+loads) has the cause and the runs.
 
 The setup slack of every capture at ss with wl 2 below comes from `WL=2 benches/dfe_slack.sh ss
 --lane build/wireload/ss/wl2` on the earlier tree with 36-fin cml2cmos drivers and the old dff and
@@ -180,13 +181,13 @@ mux, and it was not rerun on the present tree. It reruns the ss wl 2 half's lane
 capture net saved and measures each capture's window on the lane's own clocks (`meas_capture`,
 transistors). The slack takes the setup times that the same bench searches at ss with wl 2 on its
 own clocks, 11.89 ps for the rank-1 dff then and 34.37 ps for dff_rt, which also stands for the
-retimer's even edge latch. Before and after are the smallest times from the data's last crossing
-to a capture edge and from the edge to its next crossing, and each row gives its worst capture.
-On the present tree the slack bench's own slices at ss with wl 2 give +1.85 ps on the slicer path
-and +6.80 ps on the loop against a rising setup of 3.26 ps and a falling one of 6.56 ps
-(`WL=2 benches/dfe_slack.sh ss`, transistors). The odd retimer group is taken on ck8 only 1.5 ps
-before its data moves, so it relies on dff_rt keeping its old value for data that moves just
-after the edge.
+retimer's even edge latch. Before and after are the smallest times from the data's last crossing to
+a capture edge and from the edge to its next crossing, and each row gives its worst capture. On the
+present tree the slack bench's own slices at ss with wl 2 give +1.85 ps on the slicer path and
++6.80 ps on the loop against a rising setup of 3.26 ps and a falling one of 6.56 ps (`WL=2
+benches/dfe_slack.sh ss`, transistors). The odd retimer group is taken on ck8 only 1.5 ps before
+its data moves, so it relies on dff_rt keeping its old value for data that moves just after the
+edge.
 
 | captures | before the edge | after the edge | setup slack | worst |
 |---|---|---|---|---|

@@ -1246,24 +1246,24 @@ of a finished invocation again.
 
 | figure | tt, wl 1 | tt, wl 2 | ss, wl 1 | ss, wl 2 | ff, wl 1 | ff, wl 2 |
 |---|---|---|---|---|---|---|
-| lane errors (schematic) | 0 in 144 bits | 0 in 144 bits | 0 in 136 bits | 0 in 136 bits | not run | not run |
-| inner eye at the CTLE output (schematic) | 107.4 mVppd | 106.2 mVppd | 112.0 mVppd | 108.5 mVppd | not run | not run |
-| eye at the same codes (model) | 108.4 mVppd | 104.8 mVppd | 130.6 mVppd | 123.7 mVppd | not run | not run |
-| timing margin at the worse of ±15 mV (model) | 0.380 UI | 0.365 UI | 0.442 UI | 0.368 UI | not run | not run |
-| early and late sides (model) | 0.190, 0.257 UI | 0.182, 0.251 UI | 0.228, 0.221 UI | 0.184, 0.245 UI | not run | not run |
-| margin at the nominal thresholds (model) | 0.514 UI | 0.510 UI | 0.526 UI | 0.493 UI | not run | not run |
-| dither (model) | 4.375 codes p-p | 3.75 codes p-p | 4.375 codes p-p | 6.375 codes p-p | not run | not run |
-| front-end noise from the tables (schematic) | 0.484 mV rms | 0.470 mV rms | 0.552 mV rms | 0.532 mV rms | not run | not run |
-| codes found: data, edge, h1, error A, error B, boost (model) | 110, 14, 2, 28, 28, 3 | 103, 7, 2, 28, 28, 3 | 88, 120, 3, 25, 25, 3 | 77, 109, 3, 25, 25, 3 | not run | not run |
-| lane's own early / late votes (schematic) | 28 / 44 | 38 / 34 | 39 / 28 | 45 / 23 | not run | not run |
-| latency of the best alignment (schematic) | 44 UI | 44 UI | 42 UI | 38 UI | not run | not run |
-| energy (schematic) | 0.305 pJ/bit | 0.327 pJ/bit | 0.266 pJ/bit | 0.290 pJ/bit | not run | not run |
-| lane CPU a bit (schematic) | 3.24 s | 2.93 s | 2.99 s | 2.87 s | not run | not run |
+| lane errors (schematic) | 0 in 144 bits | 0 in 144 bits | 0 in 136 bits | 0 in 136 bits | 0 in 144 bits | 0 in 144 bits |
+| inner eye at the CTLE output (schematic) | 107.4 mVppd | 106.2 mVppd | 112.0 mVppd | 108.5 mVppd | 89.8 mVppd | 90.5 mVppd |
+| eye at the same codes (model) | 108.4 mVppd | 104.8 mVppd | 130.6 mVppd | 123.7 mVppd | 85.0 mVppd | 83.4 mVppd |
+| timing margin at the worse of ±15 mV (model) | 0.380 UI | 0.365 UI | 0.442 UI | 0.368 UI | 0.358 UI | 0.354 UI |
+| early and late sides (model) | 0.190, 0.257 UI | 0.182, 0.251 UI | 0.228, 0.221 UI | 0.184, 0.245 UI | 0.179, 0.250 UI | 0.177, 0.251 UI |
+| margin at the nominal thresholds (model) | 0.514 UI | 0.510 UI | 0.526 UI | 0.493 UI | 0.512 UI | 0.521 UI |
+| dither (model) | 4.375 codes p-p | 3.75 codes p-p | 4.375 codes p-p | 6.375 codes p-p | 3 codes p-p | 2 codes p-p |
+| front-end noise from the tables (schematic) | 0.484 mV rms | 0.470 mV rms | 0.552 mV rms | 0.532 mV rms | 0.424 mV rms | 0.414 mV rms |
+| codes found: data, edge, h1, error A, error B, boost (model) | 110, 14, 2, 28, 28, 3 | 103, 7, 2, 28, 28, 3 | 88, 120, 3, 25, 25, 3 | 77, 109, 3, 25, 25, 3 | 1, 33, 3, 28, 28, 3 | 121, 25, 3, 28, 28, 3 |
+| lane's own early / late votes (schematic) | 28 / 44 | 38 / 34 | 39 / 28 | 45 / 23 | 28 / 44 | 34 / 38 |
+| latency of the best alignment (schematic) | 44 UI | 44 UI | 42 UI | 38 UI | 44 UI | 44 UI |
+| energy (schematic) | 0.305 pJ/bit | 0.327 pJ/bit | 0.266 pJ/bit | 0.290 pJ/bit | 0.347 pJ/bit | 0.373 pJ/bit |
+| lane CPU a bit (schematic) | 3.24 s | 2.93 s | 2.99 s | 2.87 s | 4.17 s | 3.80 s |
 
 Each corner comes from one `make wireload CORNER=c BLOCK_JOBS=1 MODEL_JOBS=1` on one core, on the
 tree with the dff's second master pmos and the wider dfe_mux (end of this section) and the 24-fin
-cml2cmos. ss and tt ran side by side on that core, and ff was not run on this tree. Both halves together
-took 26.4 CPU minutes at ss and 28.2 at tt. The margin is the model's estimate at
+cml2cmos. ss and tt ran side by side on that core, and ff alone after them. Both halves together
+took 26.4 CPU minutes at ss, 28.2 at tt and 35.5 at ff. The margin is the model's estimate at
 1e-12 with 0.01 UI rms of random jitter and each half's own front-end noise, from 736,000 bits of
 acquisition, and the estimated error rate at the mean phase is below the printed floor of 1e-300
 in every half. Each lane compares 136 or 144 bits, so it proves no low error rate. The lane's edge
@@ -1362,7 +1362,8 @@ the likely cause of the larger fall, which was not checked.
   inverter, an nmos stack and the output pmos. A second master pmos on a local ckp and wider mux
   select legs and output driver gave +1.85 and +6.80 ps (Flip-flops, mux, divider, retimer and
   demux). The dff's clock pin keeps its devices and its charge per edge, and the PI and cml2cmos
-  are unchanged, so the PI bench was not rerun.
+  are unchanged, so the PI bench was not rerun. With that fix `make wireload` reads 0 errors at
+  tt, ss and ff at both loads (table above), and `bench.wireload` is off `signoff/pending`.
 
 ## Planted faults
 
