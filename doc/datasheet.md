@@ -261,35 +261,32 @@ half fails.
 
 | corner | inner eye at the CTLE output, wl 1 → wl 2 | timing margin at 1e-12, worse of ±15 mV (model) | lane errors, wl 1 and wl 2 | codes found (data PI, h1, error A, error B; model) | energy |
 |---|---|---|---|---|---|
-| tt | 106.4 → 105.5 mVppd (−0.9 mV, −0.85 %) | 0.390 → 0.383 UI (−0.008 UI) | 0 in 144 bits, 0 in 144 bits | 109, 2, 28, 28 and 104, 2, 28, 28 | 0.308 → 0.329 pJ/bit |
-| ss | 111.4 → 110.0 mVppd (−1.4 mV, −1.26 %) | 0.439 → 0.401 UI (−0.038 UI) | 0 in 136 bits, 0 in 136 bits | 90, 3, 25, 25 and 82, 3, 25, 25 | 0.268 → 0.295 pJ/bit |
-| ff | 89.2 → 90.8 mVppd (+1.6 mV, +1.75 %) | 0.369 → 0.345 UI (−0.023 UI) | 0 in 144 bits, 0 in 144 bits | 127, 3, 28, 28 and 121, 3, 28, 28 | 0.349 → 0.375 pJ/bit |
+| tt | 107.4 → 106.2 mVppd (−1.2 mV, −1.12 %) | 0.380 → 0.365 UI (−0.015 UI) | 0 in 144 bits, 0 in 144 bits | 110, 2, 28, 28 and 103, 2, 28, 28 | 0.305 → 0.327 pJ/bit |
+| ss | 112.0 → 108.5 mVppd (−3.5 mV, −3.12 %) | 0.442 → 0.368 UI (−0.074 UI) | 0 in 136 bits, 0 in 136 bits | 88, 3, 25, 25 and 77, 3, 25, 25 | 0.266 → 0.290 pJ/bit |
+| ff | 89.8 → 90.5 mVppd (+0.7 mV, +0.80 %) | 0.358 → 0.354 UI (−0.003 UI) | 0 in 144 bits, 0 in 144 bits | 1, 3, 28, 28 and 121, 3, 28, 28 | 0.347 → 0.373 pJ/bit |
 
-Each row comes from one `make wireload CORNER=c BLOCK_JOBS=2 MODEL_JOBS=2` on a tree with the
-8-fin dff_rt slaves, ck2b taken from bc1 and 36-fin cml2cmos drivers. Those drivers were taken
-back, because the PI bench at ss then stepped backwards once (0.079 ps at code 32), so the
-committed tree has the 24-fin cml2cmos and was not run through `make wireload`. Its ss half at
-wl 2 finds the codes of the run before the fixes (77, 109, 4, 25, 25), and the lane deck of those
-codes, rerun on the committed circuits, reads 4 of 136 bits wrong, all at the rank-1 loop. The eye, errors and
-energy are the transistor lane's (schematic), and the margin and codes the model's own
-acquisition of 736,000 bits in each half. The margin is an estimate that assumes 0.01 UI rms of
-random jitter and each half's own front-end noise (0.48 and 0.47 mV rms at tt, 0.55 and 0.53 at ss, 0.42 and 0.41 at ff). Each lane compares 136 to 144
-bits, so it proves no low error rate. Before these fixes the ss lane at wl 2 read 9 of 136 bits
-wrong. `doc/design-notes.md` (Wire loads) has the cause, the runs and the faults fixed on the way,
-and `bench.wireload` stays in `signoff/pending`.
+Each row comes from one `make wireload CORNER=c BLOCK_JOBS=1 MODEL_JOBS=1` on one core, on the tree
+with the second master pmos in the dff and the wider dfe_mux (24-fin cml2cmos). The eye, errors and
+energy are the transistor lane's (schematic), and the margin and codes the model's own acquisition
+of 736,000 bits in each half. The margin is an estimate that assumes 0.01 UI rms of random jitter
+and each half's own front-end noise (0.48 and 0.47 mV rms at tt, 0.55 and 0.53 at ss, 0.42 and 0.41
+at ff). Each lane compares 136 to 144 bits, so it proves no low error rate. Before that fix the ss
+lane at wl 2 read 4 of 136 bits wrong, all at the rank-1 DFE loop, and `doc/design-notes.md` (Wire
+loads) has the cause and the runs.
 
-The setup slack of every capture at ss with wl 2 comes from `WL=2 benches/dfe_slack.sh ss --lane
-build/wireload/ss/wl2`, which reruns the ss wl 2 half's lane deck above (36-fin cml2cmos, with the
-bench's clock driver sized like it) with every capture net
-saved and measures each capture's window on the lane's own clocks (`meas_capture`, transistors).
-The slack takes the setup times that the same bench searches at ss with wl 2 on its own clocks,
-11.89 ps for the rank-1 dff and 34.37 ps for dff_rt, which also stands for the retimer's
-even edge latch. Before and after are the smallest times from the data's last crossing to a
-capture edge and from the edge to its next crossing, and each row gives its worst capture.
-Nothing is left at the rank-1 data flops. Their worst window, 11.6 ps before ckeb, is 0.3 ps short
-of the rising setup (the falling one is 8.32 ps), and the lane still read every bit there. The odd
-retimer group is taken on ck8 only 1.5 ps before its data moves, so it relies on dff_rt keeping
-its old value for data that moves just after the edge.
+The setup slack of every capture at ss with wl 2 below comes from `WL=2 benches/dfe_slack.sh ss
+--lane build/wireload/ss/wl2` on the earlier tree with 36-fin cml2cmos drivers and the old dff and
+mux, and it was not rerun on the present tree. It reruns the ss wl 2 half's lane deck with every
+capture net saved and measures each capture's window on the lane's own clocks (`meas_capture`,
+transistors). The slack takes the setup times that the same bench searches at ss with wl 2 on its
+own clocks, 11.89 ps for the rank-1 dff then and 34.37 ps for dff_rt, which also stands for the
+retimer's even edge latch. Before and after are the smallest times from the data's last crossing to
+a capture edge and from the edge to its next crossing, and each row gives its worst capture. On the
+present tree the slack bench's own slices at ss with wl 2 give +1.85 ps on the slicer path and
++6.80 ps on the loop against a rising setup of 3.26 ps and a falling one of 6.56 ps (`WL=2
+benches/dfe_slack.sh ss`, transistors). The odd retimer group is taken on ck8 only 1.5 ps before
+its data moves, so it relies on dff_rt keeping its old value for data that moves just after the
+edge.
 
 | captures | before the edge | after the edge | setup slack | worst |
 |---|---|---|---|---|
@@ -349,4 +346,3 @@ tests).
 | `gopar:faults:eye_floor_dropped` | not caught: with eye_floor left out of the eye test all 11 cases of the logic bench pass in the planted copy (0 failed); closed_eye stays out of LOCKED on other conditions (its frequency word sits at the 610 ppm clamp in 14,588 of 21,704 ACQUIRE trace rows), so no case relies on the floor alone to keep LOCKED away; lock_exit_without_stall is the logic fault that is caught |
 | `crossed.ctle_boost` | boost 3 spans 5.6 dB (ss_rc_low) to 9.1 dB (ff_rc_high) in the third crossed run and 7.7 dB at tt, against the two-bit boost from 0 to 7 dB, because the degeneration is a resistor that does not follow gm |
 | `lane.cpu` | best 1.81 CPU s a bit at tt (1.72 at ss, 1.94 at ff) in one run of .ci/run on a fresh clone, against 2 at tt; the run of .ci/run after the retimer's drive fixes and the supply ammeters gave 3.76 at tt (3.72 at ss, 3.81 at ff), of which the ammeters added 6 % and the circuits 2 % to the iterations and the machine's load the rest; a fourth attempt (1 mOhm resistor ammeters and the bench clocks without breakpoints, 18.5 % fewer iterations on the first 3 ns at tt) gave 2.56 and 2.79 in two runs at tt (40611 iterations on 12830 time points) against 2.91 before it, 2.34 at ss and 3.12 at ff (signoff sim lane pinned to one core at a load average of 4 to 14); four recorded attempts (the retimer's own flop and lighter dummies, 6.7 to 3.7; held PIs, breakpoint-free transmitters and Newton tolerances, 3.7 to 1.81; a 1.25 ps step, 12 % more, refused for accuracy; resistor ammeters and breakpoint-free clocks), so it stays pending |
-| `bench.wireload` | the committed tree (24-fin cml2cmos) reads 4 of 136 bits wrong at ss wl 2, all at the rank-1 DFE loop whose mux outputs settle 10.0 to 10.5 ps before ckeb or cke (lane-only rerun of the ss wl 2 deck, codes 77, 109, 4, 25, 25, transistors); with 36-fin cml2cmos drivers make wireload read 0 errors at tt, ss and ff at both loads (eye 106.4 to 105.5, 111.4 to 110.0 and 89.2 to 90.8 mVppd, margin 0.390 to 0.383, 0.439 to 0.401 and 0.369 to 0.345 UI), but the PI bench at ss then stepped backwards 0.079 ps at code 32, so those drivers were taken back; the retimer and demux flops and ck2b are fixed |
