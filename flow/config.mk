@@ -4,9 +4,9 @@ export GOPAR_FLOW = $(GOPAR_ROOT)/flow
 export PLATFORM         = asap7
 export DESIGN_NAME      = gopar_dig
 export DESIGN_NICKNAME  = gopar_dig
-# One thread a flow, since CI runs the benches side by side on two cores and a second thread
-# only adds CPU time.
-export NUM_CORES       ?= 1
+# Two threads, because the flow's rows come last in the sign-off's order, so on a two-core machine
+# the flow runs alone at the end and its detailed routing sets the run's length.
+export NUM_CORES       ?= 2
 
 # The kit's own buffer stands in for the RTL's pass-through, so that the generated core clock
 # is declared on a cell pin.

@@ -1044,6 +1044,13 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   netlist can move, so a lane that stops this way should be checked against the same deck with
   its ammeters removed.
 
+
+- **The lane's samples agree at every corner on the merged tree.** The lane bench at 9c2ca7b,
+  with the dff's ckp pmos, the wider dfe_mux, dff_rt's keeper and the sense-resistor deck, found
+  the edge and error outputs in agreement with the CTLE output at the model's instants in 221 of
+  221 samples at tt, 213 of 213 at ss and 225 of 225 at ff (`signoff sim … lane`, one core a
+  corner, transistors), against 1 of 222 wrong at tt before. We did not trace which change moved
+  the tt sample, so `lane_samples_agree` left the pending list on these runs alone.
 ## Threshold DAC
 
 - **The DAC's decode gates cost devices and convergence.** The first cut decoded sign and
@@ -2027,12 +2034,18 @@ system time.
   their capacity in global routing (run C) left fewer violations after the first pass but took
   as long, and was stopped in the second. At 55 % utilisation and a density of 0.70 (run D),
   global routing failed on congestion. The flow keeps M7, 45 % and 0.60.
-- **One thread a flow.** Run B's configuration run again with two threads, pinned to two
+- **Threads of the flow.** Run B's configuration run again with two threads, pinned to two
   cores of the same loaded machine, took 502 CPU s from synthesis to the clock trees against
   287 s on one thread, 233 s in global routing against 140 s, and 15.4 CPU minutes in the
   router's first pass against 13.1, with the same 1754 violations after it. It was stopped
   after that pass. `NUM_CORES` is now 1, since CI runs the benches side by side on two cores
   and a second thread only adds CPU time.
+  That was set back to 2 after the merge: `signoff run` starts the benches in the order of the
+  rows, the flow's rows come last, so on two cores the flow starts after every other bench and
+  runs alone at the end, where a second thread shortens detailed routing for the extra CPU that
+  the runs above show. Those two-thread runs shared their cores with other flows, so their extra
+  CPU is an upper bound. The whole run of `.ci/run` pinned to two cores (README) gives the
+  figures with two threads.
 - **The routed block of run B meets every flow row.** Setup slack was 0.050 ns at the slow
   corner and 0.186 ns at the fast one, hold slack 0.053 and 0.013 ns, with no violation after
   detailed routing, a 5 % derate and periods of 2.0 and 0.5 ns (routed layout, the flow's
