@@ -45,7 +45,7 @@ codes blind from cold at 0 ppm and the transistor lane then ran at them. A lane 
 200 bits of PRBS7 and compares 136 to 144 after the preamble, so it proves no low error rate.
 
 <!-- make datasheet writes the table below from doc/results.csv (scripts/datasheet.py); do not edit it by hand -->
-The figures below come from one run, `signoff run in .ci/run on a fresh clone of a70d524, 8 cores, 2026-12-21`. The bench column names the bench of that run that printed each figure.
+The figures below come from one run, `signoff run in .ci/run on a fresh clone of 45c0716, pinned to 2 cores, 2026-12-22`. The bench column names the bench of that run that printed each figure.
 
 | row | what is measured | tt | ss | ff | limit | from | bench | status |
 |---|---|---|---|---|---|---|---|---|
@@ -54,30 +54,30 @@ The figures below come from one run, `signoff run in .ci/run on a fresh clone of
 | `prbs_errors` | the transistor lane at every corner, with the codes the logic found on the model | 0 | 0 | 0 | ≤ 0 errors | schematic | lane | met |
 | `prbs_bits` | bits compared in the same run | 144 | 136 | 144 | ≥ 127 bits | schematic | lane | met |
 | `eye_inner_ss` | CTLE output at the recovered phase, sub-eyes about the +h1 and -h1 thresholds |  | 112 |  | ≥ 50 mVppd | schematic | lane | met |
-| `energy_tt` | supply energy of every lane block, clock buffers included, over the compared bits | 0.3035 |  |  | ≤ 0.6 pJ/bit | schematic | lane | met |
-| `model_agrees` | inner eye height at the same codes, pattern and corner | 0.92 | 16.68 | 5.37 | ≤ 20 % | model against schematic | lane | met |
-| `slicer_resolve_ss` | 20 mV input, clock 50 % to output at half supply, loaded by its next stage |  | 47.48 |  | ≤ 50 ps | schematic | slicer | met |
-| `slicer_offset` | untrimmed input-referred offset, \|mean\| + 3 sigma over fixed seeds, delvtrand sigma 12 mV on a one-fin device | 13.14 | 12.3 | 13.59 | ≤ 15 mV | schematic | slicer_mc | met |
+| `energy_tt` | supply energy of every lane block, clock buffers included, over the compared bits | 0.3073 |  |  | ≤ 0.6 pJ/bit | schematic | lane | met |
+| `model_agrees` | inner eye height at the same codes, pattern and corner | 0.81 | 16.64 | 5.43 | ≤ 20 % | model against schematic | lane | met |
+| `slicer_resolve_ss` | 20 mV input, clock 50 % to output at half supply, loaded by its next stage |  | 47.93 |  | ≤ 50 ps | schematic | slicer | met |
+| `slicer_offset` | untrimmed input-referred offset, \|mean\| + 3 sigma over fixed seeds, delvtrand sigma 12 mV on a one-fin device | 13.12 | 12.32 | 13.62 | ≤ 15 mV | schematic | slicer_mc | met |
 | `pi_monotonic` | code steps over all 128 codes whose output edge does not move later | 0 | 0 | 0 | ≤ 0 steps | schematic | pi | met |
 | `pi_step_ss` | largest step of the output edge between adjacent codes, wrap included |  | 2.045 |  | ≤ 3 ps | schematic | pi | met |
 | `lock_short` | blind joint lock of CDR and h1 from cold, short channel, +200 and -200 ppm, worst of the seeds | 2.782 | 2.782 | 2.782 | ≤ 40 us | model | model | met |
 | `lock_long` | blind joint lock of CDR and h1 from cold, long channel with aggressors, +200 and -200 ppm, worst of the seeds | 2.758 | 2.758 | 2.758 | ≤ 40 us | model | model | met |
-| `margin_long` | timing margin at an estimated BER of 1e-12, long channel with aggressors, RJ 0.01 UI rms assumed | 0.1021 (missed) | 0.157 (missed) | 0 (missed) | ≥ 0.2 UI | model | model | pending |
+| `margin_long` | timing margin at an estimated BER of 1e-12, long channel with aggressors, RJ 0.01 UI rms assumed | 0.107 (missed) | 0.1612 (missed) | 0 (missed) | ≥ 0.2 UI | model | model | pending |
 | `margin_18db` | timing margin at an estimated BER of 1e-12 over an 18 dB cable, RJ 0.01 UI rms assumed | 0 (missed) | 0 (missed) | 0 (missed) | ≥ 0.1 UI | model | model | stretch, not met |
 | `logic_failures` | RTL in Verilator, loops closed around the model, a case where calibration cannot succeed included | 0 |  |  | ≤ 0 cases | RTL | logic | met |
 | `logic_cases` | cases run by the self-checking bench | 11 |  |  | ≥ 6 cases | RTL | logic | met |
 | `reset_unknowns` | outputs unknown after reset | 0 |  |  | ≤ 0 outputs | RTL | reset | met |
-| `flow_setup_slow` | routed logic, slow Liberty corner, 5 % derate | 0.0671 |  |  | ≥ 0 ns | routed logic | flow | met |
-| `flow_hold_slow` | routed logic, slow Liberty corner, 5 % derate | 0.059 |  |  | ≥ 0 ns | routed logic | flow | met |
-| `flow_setup_fast` | routed logic, fast Liberty corner, 5 % derate | 0.1826 |  |  | ≥ 0 ns | routed logic | flow | met |
-| `flow_hold_fast` | routed logic, fast Liberty corner, 5 % derate | 0.0178 |  |  | ≥ 0 ns | routed logic | flow | met |
+| `flow_setup_slow` | routed logic, slow Liberty corner, 5 % derate | 0.0504 |  |  | ≥ 0 ns | routed logic | flow | met |
+| `flow_hold_slow` | routed logic, slow Liberty corner, 5 % derate | 0.053 |  |  | ≥ 0 ns | routed logic | flow | met |
+| `flow_setup_fast` | routed logic, fast Liberty corner, 5 % derate | 0.1855 |  |  | ≥ 0 ns | routed logic | flow | met |
+| `flow_hold_fast` | routed logic, fast Liberty corner, 5 % derate | 0.0134 |  |  | ≥ 0 ns | routed logic | flow | met |
 | `flow_violations` | the router's violations after detailed routing | 0 |  |  | ≤ 0 violations | routed logic | flow | met |
 | `flow_derate` | the early and late derate applied in its timing | 5 |  |  | ≥ 5 % | routed logic | flow | met |
 | `flow_core_period` | the period timed for the 500 MHz core clock | 2 |  |  | ≤ 2 ns | routed logic | flow | met |
 | `flow_input_period` | the period timed for the 2 GHz input clock | 0.5 |  |  | ≤ 0.5 ns | routed logic | flow | met |
 | `lane_vote_balance` | \|early - late\| / (early + late) of the lane's own edge samples at the model's codes, over the compared bits | 0.2222 | 0.1642 | 0.2222 | ≤ 0.3 ratio | schematic | lane | met |
-| `lane_samples_agree` | edge and error outputs that disagree with the CTLE output at their own instants (the model's), samples within 5 mV of their threshold left out | 1 (missed) | 0 | 0 | ≤ 0 samples | schematic | lane | pending |
-| `pi_boundary_glitch` | largest movement of a clock edge beyond the steady edges of the two codes, or shortening of a half period beyond the code step, at a quadrant boundary (2 codes) | 0.353 | 1.669 | 0.365 | ≤ 1.95 ps | schematic | pi | met |
+| `lane_samples_agree` | edge and error outputs that disagree with the CTLE output at their own instants (the model's), samples within 5 mV of their threshold left out | 0 | 0 | 0 | ≤ 0 samples | schematic | lane | met |
+| `pi_boundary_glitch` | largest movement of a clock edge beyond the steady edges of the two codes, or shortening of a half period beyond the code step, at a quadrant boundary (2 codes) | 0.353 | 1.669 | 0.366 | ≤ 1.95 ps | schematic | pi | met |
 | `pi_boundary_half_period` | half periods shorter than the divider needs (50 ps) across the quadrant-boundary steps | 0 | 0 | 0 | ≤ 0 half periods | schematic | pi | met |
 | `pi_boundary_slips` | clock edges missed or added across the quadrant-boundary steps | 0 | 0 | 0 | ≤ 0 edges | schematic | pi | met |
 <!-- end of the table that make datasheet writes -->
@@ -90,7 +90,7 @@ the run column.
 | model eye at the same codes and pattern (model) | 108.4 mVppd | 130.7 mVppd | 85.0 mVppd | | lane bench |
 | receiver energy by block group: front end, PIs, cml2cmos, retimer, demux | 0.163, 0.075, 0.032, 0.017, 0.016 pJ/bit | 0.145, 0.062, 0.027, 0.015, 0.016 pJ/bit | 0.188, 0.079, 0.039, 0.020, 0.018 pJ/bit | | lane bench |
 | codes found blind (data PI, h1, error A, error B; model) | 110, 2, 28, 28 | 88, 3, 25, 25 | 1, 3, 28, 28 | | lane bench |
-| CPU of the lane transient per bit sent | 3.76 s (1.81 s in an earlier, lighter lane) | 3.72 s (1.72 s) | 3.81 s (1.94 s) | 2 at tt, not gated | lane bench |
+| CPU of the lane transient per bit sent | 4.19 s (1.81 s in an earlier, lighter lane) | 3.97 s (1.72 s) | 5.16 s (1.94 s) | 2 at tt, not gated | lane bench, run of `.ci/run` at 45c0716 on two cores |
 | detector S-curve zero crossing, transistors against model (fine sweep) | 110.55 against 110.94 | 93.57 against 94.38 | 1.22 against 2.07 | within 2 codes | `make scurve` (ss, ff: ±4 codes) |
 | h1 loop's pull on the lock point (model) | 0.00 codes | 0.00 codes | 0.00 codes | | `make scurve` |
 | DFE loop slack, flop to mux to flop | +31.8 ps | +25.5 ps | +38.7 ps | ≥ 0 | `make slack` |
@@ -405,11 +405,11 @@ flow-plot` draws `doc/plots/flow_layout.png` from the routed GDS.
 | core clock period | 2.0 ns | ≤ 2.0 ns |
 | input clock period | 0.5 ns | ≤ 0.5 ns |
 
-These come from one run of `flow/run.sh` on one thread, pinned to one core of this machine
-while other simulations loaded it (routed layout, slack on the flow's extracted parasitics). It
-took 46.8 CPU minutes, 36 of them in detailed routing, against 76 before the registers that need
-no reset lost it and every cell was padded by a site a side. That is still above the 25 CPU
-minutes that a two-core CI can afford for the flow.
+These come from the run of `.ci/run` at 45c0716 pinned to two cores (routed layout, slack on
+the flow's extracted parasitics), on two threads, and match an earlier run on one thread to the
+last figure. Dropping the reset from registers that are written before they are read and padding
+every cell by a site a side brought the flow from 76 to 46.8 CPU minutes on one thread, 36 of them
+in detailed routing.
 
 ![routed logic](doc/plots/flow_layout.png)
 
@@ -451,43 +451,35 @@ means that everything that failed is on the pending list (`signoff/pending`), wh
 row, bench, cell and fault of the specification that is not met or not built yet, with its
 reason.
 
-A whole `.ci/run` on a fresh clone of this tree, with an empty HOME and `CI=true`, took 106 minutes and 290 CPU minutes (user and system, `/usr/bin/time`) on the 8 cores of this machine, with nothing else running, and ended SIGNOFF OPEN. Of that, the build and unit tests took about 17 minutes on one core, the benches 63 minutes with the flow's detailed routing the longest path, and the planted faults the rest, the DAC fault's three model benches the longest. A machine with two cores would need at least 145 minutes for the same work, past the aim of 100 and the 120 that CI allows, so no run pinned to two cores was made and CI does not yet fit such a machine. The largest shares are the flow (about 76 CPU minutes, 55 of them in detailed routing), the PI bench, the three lane transients and the seven block tables.
+A whole `.ci/run` on a fresh clone of 45c0716, with an empty HOME and `CI=true`, pinned to two
+cores (`taskset -c 0,1`) with nothing else running on the machine, took 99.8 minutes and 185.5
+CPU minutes (10,867 s user and 266 s system, `/usr/bin/time`). It exited 0 with SIGNOFF OPEN,
+29 of the 30 specification items met (`margin_long` is pending) and 4 of the 5 planted faults
+caught (`eye_floor_dropped` is the listed miss). The build and unit tests took about 3 minutes,
+the specification check 80.7 minutes and the faults check 16.0 minutes. So CI lands inside its
+120 minutes on two cores, just inside the aim of 100, while the aim of 150 CPU minutes is missed
+by about 36.
 
-After that run, `make test` gives each bench's own parts two jobs on a machine with more than
-four cores, because the DAC fault's three model benches, one part at a time, took most of the
-32 minutes of the faults check while the other cores stood idle. That change has not been
-through a whole run.
+`signoff run` starts the benches in the order of the rows, so on two cores the flow starts last
+and runs alone at the end, which is why it has two threads. Every other bench ran on one core of
+its own, and its wall time in that run is close to its CPU time.
 
-CI must also land on a machine with only two cores. The table gives the CPU of single benches at
-one corner before and after the cuts recorded in `doc/design-notes.md` (CI cost), each run with
-`/usr/bin/time -v taskset -c 0 signoff sim signoff/gopar.toml BENCH --corner c` (or core 1) on
-this machine while other simulations shared it, which raises CPU seconds by up to 40 %. The
-block tables, which the lane, model and logic benches each make, are timed alone with
-`BLOCK_JOBS=1`.
+| bench | tt | ss | ff |
+|---|---|---|---|
+| `lane` | 16.7 min | 15.9 min | 20.8 min |
+| `pi` | 9.4 min | 6.5 min | 7.0 min |
+| `model` | 4.5 min | 4.7 min | 4.2 min |
+| `slicer_mc` | 3.4 min | 3.8 min | 3.5 min |
+| `logic` (no corner) | 2.5 min | | |
+| `flow` (no corner, two threads) | 29.1 min | | |
 
-| run | CPU before | CPU after |
-|---|---|---|
-| `pi` at ss | 23.6 min | 15.0 min |
-| `pi` at tt | 29.4 min | 12.8 min |
-| `pi` at ff | | 17.9 min |
-| block tables at tt | 5.5 min | 4.4 min |
-| `slicer_mc` at tt | 6.7 min | 2.7 min |
-| `slicer_mc` at ss | 6.2 min | 3.7 min |
-| `slicer_mc` at ff | | 3.7 min |
-| `lane` at tt | | 14.3 min |
-| `model` at tt | 8.1 min | 5.4 to 6.8 min |
-| `logic` | 4.6 min | 4.4 to 4.9 min |
-| `make unit`, build included | 8.1 min | 4.6 min |
-
-The figures of the benches run before and after moved only within their numerical noise (the
-PI's largest step 2.045 against 2.034 ps at ss, the slicer offset 13.137 against 13.139 mV at
-tt), the block tables came out byte for byte equal, and the lane and model benches at tt, run
-after the cuts only, printed the figures of the results table again. The model's cuts left every
-figure, trace and bathtub of its runs byte for byte as it was, and `make unit` fell most in the
-model tests, two of which no longer work out a bathtub that they never read. Summed over three corners,
-these runs give about 140 CPU minutes for the whole run after the cuts, against an estimated 192
-before them, at this machine's load. A whole run on two cores has not been made, so CI's aim of
-100 CPU minutes for these benches is not shown to be met.
+The faults check reran the model bench at three corners for the DAC fault (5.3 minutes each),
+the logic bench twice and the slicer bench at three corners, and retimed the kept routed block.
+The largest shares left are the three lanes (53 minutes, whose transient read 4.19, 3.97 and
+5.16 CPU s a bit at tt, ss and ff on the same iteration counts that gave 2.56 to 2.79 s a bit at
+tt on one core of the loaded 8-core machine), the flow's detailed routing and the block tables,
+which the lane, model and logic benches each make for themselves. `doc/design-notes.md` (CI cost)
+records each cut with its figures before and after.
 
 Other targets: `make slack CORNER=ss` (DFE feedback timing of both slices), `make model
 CHANNEL=long PPM=0 SEED=1` (the block tables at a corner, then blind acquisition on the model,

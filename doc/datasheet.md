@@ -157,7 +157,7 @@ short channel's levels inside the error DAC's range (see the front end notes in
 
 ## Specification
 
-The figures below come from one run, `signoff run in .ci/run on a fresh clone of a70d524, 8 cores, 2026-12-21`. The bench column names the bench of that run that printed each figure. A figure marked missed lies outside its limit, and a row on the pending list
+The figures below come from one run, `signoff run in .ci/run on a fresh clone of 45c0716, pinned to 2 cores, 2026-12-22`. The bench column names the bench of that run that printed each figure. A figure marked missed lies outside its limit, and a row on the pending list
 (`signoff/pending`) is marked pending, with its reason under open items.
 
 | row | what is measured | tt | ss | ff | limit | from | bench | status |
@@ -167,30 +167,30 @@ The figures below come from one run, `signoff run in .ci/run on a fresh clone of
 | `prbs_errors` | the transistor lane at every corner, with the codes the logic found on the model | 0 | 0 | 0 | ≤ 0 errors | schematic | lane | met |
 | `prbs_bits` | bits compared in the same run | 144 | 136 | 144 | ≥ 127 bits | schematic | lane | met |
 | `eye_inner_ss` | CTLE output at the recovered phase, sub-eyes about the +h1 and -h1 thresholds |  | 112 |  | ≥ 50 mVppd | schematic | lane | met |
-| `energy_tt` | supply energy of every lane block, clock buffers included, over the compared bits | 0.3035 |  |  | ≤ 0.6 pJ/bit | schematic | lane | met |
-| `model_agrees` | inner eye height at the same codes, pattern and corner | 0.92 | 16.68 | 5.37 | ≤ 20 % | model against schematic | lane | met |
-| `slicer_resolve_ss` | 20 mV input, clock 50 % to output at half supply, loaded by its next stage |  | 47.48 |  | ≤ 50 ps | schematic | slicer | met |
-| `slicer_offset` | untrimmed input-referred offset, \|mean\| + 3 sigma over fixed seeds, delvtrand sigma 12 mV on a one-fin device | 13.14 | 12.3 | 13.59 | ≤ 15 mV | schematic | slicer_mc | met |
+| `energy_tt` | supply energy of every lane block, clock buffers included, over the compared bits | 0.3073 |  |  | ≤ 0.6 pJ/bit | schematic | lane | met |
+| `model_agrees` | inner eye height at the same codes, pattern and corner | 0.81 | 16.64 | 5.43 | ≤ 20 % | model against schematic | lane | met |
+| `slicer_resolve_ss` | 20 mV input, clock 50 % to output at half supply, loaded by its next stage |  | 47.93 |  | ≤ 50 ps | schematic | slicer | met |
+| `slicer_offset` | untrimmed input-referred offset, \|mean\| + 3 sigma over fixed seeds, delvtrand sigma 12 mV on a one-fin device | 13.12 | 12.32 | 13.62 | ≤ 15 mV | schematic | slicer_mc | met |
 | `pi_monotonic` | code steps over all 128 codes whose output edge does not move later | 0 | 0 | 0 | ≤ 0 steps | schematic | pi | met |
 | `pi_step_ss` | largest step of the output edge between adjacent codes, wrap included |  | 2.045 |  | ≤ 3 ps | schematic | pi | met |
 | `lock_short` | blind joint lock of CDR and h1 from cold, short channel, +200 and -200 ppm, worst of the seeds | 2.782 | 2.782 | 2.782 | ≤ 40 us | model | model | met |
 | `lock_long` | blind joint lock of CDR and h1 from cold, long channel with aggressors, +200 and -200 ppm, worst of the seeds | 2.758 | 2.758 | 2.758 | ≤ 40 us | model | model | met |
-| `margin_long` | timing margin at an estimated BER of 1e-12, long channel with aggressors, RJ 0.01 UI rms assumed | 0.1021 (missed) | 0.157 (missed) | 0 (missed) | ≥ 0.2 UI | model | model | pending |
+| `margin_long` | timing margin at an estimated BER of 1e-12, long channel with aggressors, RJ 0.01 UI rms assumed | 0.107 (missed) | 0.1612 (missed) | 0 (missed) | ≥ 0.2 UI | model | model | pending |
 | `margin_18db` | timing margin at an estimated BER of 1e-12 over an 18 dB cable, RJ 0.01 UI rms assumed | 0 (missed) | 0 (missed) | 0 (missed) | ≥ 0.1 UI | model | model | stretch, not met |
 | `logic_failures` | RTL in Verilator, loops closed around the model, a case where calibration cannot succeed included | 0 |  |  | ≤ 0 cases | RTL | logic | met |
 | `logic_cases` | cases run by the self-checking bench | 11 |  |  | ≥ 6 cases | RTL | logic | met |
 | `reset_unknowns` | outputs unknown after reset | 0 |  |  | ≤ 0 outputs | RTL | reset | met |
-| `flow_setup_slow` | routed logic, slow Liberty corner, 5 % derate | 0.0671 |  |  | ≥ 0 ns | routed logic | flow | met |
-| `flow_hold_slow` | routed logic, slow Liberty corner, 5 % derate | 0.059 |  |  | ≥ 0 ns | routed logic | flow | met |
-| `flow_setup_fast` | routed logic, fast Liberty corner, 5 % derate | 0.1826 |  |  | ≥ 0 ns | routed logic | flow | met |
-| `flow_hold_fast` | routed logic, fast Liberty corner, 5 % derate | 0.0178 |  |  | ≥ 0 ns | routed logic | flow | met |
+| `flow_setup_slow` | routed logic, slow Liberty corner, 5 % derate | 0.0504 |  |  | ≥ 0 ns | routed logic | flow | met |
+| `flow_hold_slow` | routed logic, slow Liberty corner, 5 % derate | 0.053 |  |  | ≥ 0 ns | routed logic | flow | met |
+| `flow_setup_fast` | routed logic, fast Liberty corner, 5 % derate | 0.1855 |  |  | ≥ 0 ns | routed logic | flow | met |
+| `flow_hold_fast` | routed logic, fast Liberty corner, 5 % derate | 0.0134 |  |  | ≥ 0 ns | routed logic | flow | met |
 | `flow_violations` | the router's violations after detailed routing | 0 |  |  | ≤ 0 violations | routed logic | flow | met |
 | `flow_derate` | the early and late derate applied in its timing | 5 |  |  | ≥ 5 % | routed logic | flow | met |
 | `flow_core_period` | the period timed for the 500 MHz core clock | 2 |  |  | ≤ 2 ns | routed logic | flow | met |
 | `flow_input_period` | the period timed for the 2 GHz input clock | 0.5 |  |  | ≤ 0.5 ns | routed logic | flow | met |
 | `lane_vote_balance` | \|early - late\| / (early + late) of the lane's own edge samples at the model's codes, over the compared bits | 0.2222 | 0.1642 | 0.2222 | ≤ 0.3 ratio | schematic | lane | met |
-| `lane_samples_agree` | edge and error outputs that disagree with the CTLE output at their own instants (the model's), samples within 5 mV of their threshold left out | 1 (missed) | 0 | 0 | ≤ 0 samples | schematic | lane | pending |
-| `pi_boundary_glitch` | largest movement of a clock edge beyond the steady edges of the two codes, or shortening of a half period beyond the code step, at a quadrant boundary (2 codes) | 0.353 | 1.669 | 0.365 | ≤ 1.95 ps | schematic | pi | met |
+| `lane_samples_agree` | edge and error outputs that disagree with the CTLE output at their own instants (the model's), samples within 5 mV of their threshold left out | 0 | 0 | 0 | ≤ 0 samples | schematic | lane | met |
+| `pi_boundary_glitch` | largest movement of a clock edge beyond the steady edges of the two codes, or shortening of a half period beyond the code step, at a quadrant boundary (2 codes) | 0.353 | 1.669 | 0.366 | ≤ 1.95 ps | schematic | pi | met |
 | `pi_boundary_half_period` | half periods shorter than the divider needs (50 ps) across the quadrant-boundary steps | 0 | 0 | 0 | ≤ 0 half periods | schematic | pi | met |
 | `pi_boundary_slips` | clock edges missed or added across the quadrant-boundary steps | 0 | 0 | 0 | ≤ 0 edges | schematic | pi | met |
 
@@ -204,12 +204,12 @@ clocks and the bias reference current come from the bench and are in no group.
 
 | block group | contains | tt | ss | ff |
 |---|---|---|---|---|
-| front | termination, bias, CTLE, threshold DACs, both slices (slicers, DFE muxes, rank-1 flops) and the clock-balance dummies | 0.1634 (54 %) | 0.1447 (55 %) | 0.1883 (55 %) |
-| pi | data and edge phase interpolators | 0.0752 (25 %) | 0.0619 (23 %) | 0.0794 (23 %) |
+| front | termination, bias, CTLE, threshold DACs, both slices (slicers, DFE muxes, rank-1 flops) and the clock-balance dummies | 0.1652 (54 %) | 0.1464 (55 %) | 0.1905 (55 %) |
+| pi | data and edge phase interpolators | 0.0752 (24 %) | 0.0619 (23 %) | 0.0794 (23 %) |
 | cml2cmos | both CML-to-CMOS buffers, with the slicer and flop clock pins that they drive | 0.0323 (11 %) | 0.0273 (10 %) | 0.0388 (11 %) |
-| retimer | retimer with its ck8 and ck8b buffers | 0.0168 (6 %) | 0.0151 (6 %) | 0.0200 (6 %) |
-| demux | 1:4 demultiplexer and its dividers | 0.0158 (5 %) | 0.0157 (6 %) | 0.0179 (5 %) |
-| total | every lane block | 0.3035 | 0.2647 | 0.3443 |
+| retimer | retimer with its ck8 and ck8b buffers | 0.0176 (6 %) | 0.0157 (6 %) | 0.0209 (6 %) |
+| demux | 1:4 demultiplexer and its dividers | 0.0170 (6 %) | 0.0169 (6 %) | 0.0192 (6 %) |
+| total | every lane block | 0.3073 | 0.2683 | 0.3487 |
 
 ## Crossed corners
 
@@ -341,8 +341,7 @@ tests).
 
 | key | reason |
 |---|---|
-| `gopar:spec:margin_long` | best 0.162 UI at ss, 0.108 UI at tt and 0 at ff (model bench: worst of the 16 long-channel PRBS31 runs at +200 and -200 ppm, each at the worse of the +15 and -15 mV threshold shifts, 0.01 UI rms RJ assumed), after three recorded attempts (the margin as built, a late bias in the CDR filter, and a detector that counts only transitions after runs of two or three equal bits, which reached 0.154 to 0.190 UI at tt, 0.213 to 0.235 UI at ss and at most 0.062 UI at ff); the PRBS31 inner eye at ff (57 mV) leaves about 13 mV a side under a 15 mV threshold shift, so the eye at ff limits it |
-| `gopar:spec:lane_samples_agree` | the error and edge outputs disagree with the CTLE output at the model's instants in 1 of 222 samples at tt, 0 of 214 at ss and 0 of 225 at ff (lane bench in .ci/run after the slicer's precharge was strengthened; 6, 2 and 4 before it); the error slicers acted about 12 mV above their DAC at tt, which points at the slicer's sampling window and kickback that the model reduces to one instant |
+| `gopar:spec:margin_long` | best 0.162 UI at ss, 0.108 UI at tt and 0 at ff (model bench: worst of the 16 long-channel PRBS31 runs at +200 and -200 ppm, each at the worse of the +15 and -15 mV threshold shifts, 0.01 UI rms RJ assumed), after three recorded attempts (the margin as built, a late bias in the CDR filter, and a detector that counts only transitions after runs of two or three equal bits, which reached 0.154 to 0.190 UI at tt, 0.213 to 0.235 UI at ss and at most 0.062 UI at ff); the PRBS31 inner eye at ff (57 mV) leaves about 13 mV a side under a 15 mV threshold shift, so the eye at ff limits it; the run of .ci/run at 45c0716 read 0.107 UI at tt, 0.161 at ss and 0 at ff |
 | `gopar:faults:eye_floor_dropped` | not caught: with eye_floor left out of the eye test all 11 cases of the logic bench pass in the planted copy (0 failed); closed_eye stays out of LOCKED on other conditions (its frequency word sits at the 610 ppm clamp in 14,588 of 21,704 ACQUIRE trace rows), so no case relies on the floor alone to keep LOCKED away; lock_exit_without_stall is the logic fault that is caught |
 | `crossed.ctle_boost` | boost 3 spans 5.6 dB (ss_rc_low) to 9.1 dB (ff_rc_high) in the third crossed run and 7.7 dB at tt, against the two-bit boost from 0 to 7 dB, because the degeneration is a resistor that does not follow gm |
-| `lane.cpu` | best 1.81 CPU s a bit at tt (1.72 at ss, 1.94 at ff) in one run of .ci/run on a fresh clone, against 2 at tt; the run of .ci/run after the retimer's drive fixes and the supply ammeters gave 3.76 at tt (3.72 at ss, 3.81 at ff), of which the ammeters added 6 % and the circuits 2 % to the iterations and the machine's load the rest; a fourth attempt (1 mOhm resistor ammeters and the bench clocks without breakpoints, 18.5 % fewer iterations on the first 3 ns at tt) gave 2.56 and 2.79 in two runs at tt (40611 iterations on 12830 time points) against 2.91 before it, 2.34 at ss and 3.12 at ff (signoff sim lane pinned to one core at a load average of 4 to 14); four recorded attempts (the retimer's own flop and lighter dummies, 6.7 to 3.7; held PIs, breakpoint-free transmitters and Newton tolerances, 3.7 to 1.81; a 1.25 ps step, 12 % more, refused for accuracy; resistor ammeters and breakpoint-free clocks), so it stays pending |
+| `lane.cpu` | best 1.81 CPU s a bit at tt (1.72 at ss, 1.94 at ff) in one run of .ci/run on a fresh clone, against 2 at tt; the run of .ci/run after the retimer's drive fixes and the supply ammeters gave 3.76 at tt (3.72 at ss, 3.81 at ff), of which the ammeters added 6 % and the circuits 2 % to the iterations and the machine's load the rest; a fourth attempt (1 mOhm resistor ammeters and the bench clocks without breakpoints, 18.5 % fewer iterations on the first 3 ns at tt) gave 2.56 and 2.79 in two runs at tt (40611 iterations on 12830 time points) against 2.91 before it, 2.34 at ss and 3.12 at ff (signoff sim lane pinned to one core at a load average of 4 to 14); four recorded attempts (the retimer's own flop and lighter dummies, 6.7 to 3.7; held PIs, breakpoint-free transmitters and Newton tolerances, 3.7 to 1.81; a 1.25 ps step, 12 % more, refused for accuracy; resistor ammeters and breakpoint-free clocks); the run of .ci/run at 45c0716 pinned to two cores, with the dff ckp pmos, the wider dfe_mux and the dff_rt keeper, read 4.19 at tt, 3.97 at ss and 5.16 at ff on the same iteration counts (40618 at tt), so it stays pending |

@@ -1670,6 +1670,18 @@ largest shares left are the PI bench's two transients (about 46 minutes), the th
 transients (about 33), the seven block tables (about 28), whose aperture chain is their floor, and
 the model's 33 acquisitions a corner (about 5 minutes each).
 
+### Whole run on two cores
+
+The run of `.ci/run` at 45c0716 on a fresh clone, pinned to two cores with the machine otherwise
+idle, took 99.8 minutes and 185.5 CPU minutes, with the specification check at 80.7 minutes and
+the faults at 16.0. Against the estimates above it lost most on the lanes: their transients took
+the same Newton iterations as the one-core runs (40,618 at tt) but 4.19 CPU s a bit at tt against
+2.56 to 2.79, 3.97 at ss and 5.16 at ff. The dff's ckp pmos and dff_rt's keeper add devices to
+every flop of the lane, but we did not measure how much of the rise is theirs and how much is the
+two pinned cores. The next cuts should go at the lane transient, the block tables that five
+benches a corner make for themselves, and the flow's detailed routing (29.1 minutes of wall time
+on two threads).
+
 ### Block tables and offset bench
 
 We timed each part of the block tables at tt on its own, pinned to one core with
