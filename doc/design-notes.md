@@ -1678,9 +1678,9 @@ the faults at 16.0. Against the estimates above it lost most on the lanes: their
 the same Newton iterations as the one-core runs (40,618 at tt) but 4.19 CPU s a bit at tt against
 2.56 to 2.79, 3.97 at ss and 5.16 at ff. The dff's ckp pmos and dff_rt's keeper add devices to
 every flop of the lane, but we did not measure how much of the rise is theirs and how much is the
-two pinned cores. The next cuts should go at the lane transient, the block tables that five
-benches a corner make for themselves, and the flow's detailed routing (29.1 minutes of wall time
-on two threads).
+two pinned cores. The next cuts should go at the lane transient, the block tables that the lane
+and model benches make at every corner and the logic bench at tt, and the flow's detailed routing
+(29.1 minutes of wall time on two threads).
 
 ### Block tables and offset bench
 
