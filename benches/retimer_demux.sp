@@ -246,12 +246,12 @@ let transitions = 0
 let n = length(time)
 let ta = time[0,n-2]
 let tb = time[1,n-1]
+* The even edge stream is held by the latch that closes as ck8b rises, every other capture is on
+* ck8.
 foreach net d_even r_even e_even xret.d_even2 xret.r_even2 xret.e_even2 d_odd r_odd e_odd
   set clock = ck8
-  strcmp is_d $net d_even
-  strcmp is_r $net r_even
   strcmp is_e $net e_even
-  if $is_d eq 0 or $is_r eq 0 or $is_e eq 0
+  if $is_e eq 0
     set clock = ck8b
   end
   let tce = -1

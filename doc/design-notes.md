@@ -823,6 +823,16 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   either cell.
   At tt and ff the same bench, with both changes, counts 0 order errors and draws 675.8 and
   770.6 µW (633 and 723 µW in the README before, from an earlier tree).
+- **The retimer bench timed the even data against the wrong clock.** Its slack loop still took
+  d_even and r_even to ck8b, as before their first rank moved to ck8, and the even edge stream to
+  ck8b as a flop. The −26 ps above was d_even changing 0.01 ps before a ck8b edge that does not
+  clock it. The loop now times every capture against ck8, except e_even, which the latch holds
+  from ck8b rising. With that fix (`scripts/ngrun c benches/retimer_demux.sp`, transistors,
+  0 order errors in 192 bits at each corner) the setup slack is 26.2, 33.7 and 21.4 ps at tt, ss
+  and ff and the hold slack 26.5, 18.0 and 24.6 ps, against the flop's tt setup of 26 ps and hold
+  of −18 ps. The tightest captures are d_even and r_even for setup (52.2, 59.7 and 47.4 ps before
+  ck8) and, at ss, d_odd and r_odd for hold, which change 0.03 to 0.09 ps after ck8 rises. The
+  crossed-corner table's retimer figures come from its own earlier runs and were not made again.
 - **div2 had no operating point at −20 °C either.** Its master keeper, slave and output keeper
   were clocked inverters with split middle nodes, as in the old dff. A scratch op deck of two
   dividers failed at ss_cold with clk stopped low and with it stopped high. Each stack now shares
