@@ -1788,6 +1788,11 @@ with a flow run). The model bench at tt, which links the Verilated logic, gave l
 2.7816 and 2.7576 us on the short and long channels and a long-channel margin of 0.1021 UI, as
 in the CI run at a70d524 (model, 33 runs, 2.43e7 bits).
 
+- Detailed routing's cost follows the violations that its first pass leaves. Of three settings
+  tried on the flow (see the logic flow), only M2 at 0.8 of its capacity taken away in global
+  routing helped, from 46.8 to 37.2 CPU minutes on one thread with every flow row met. It is
+  not yet in the flow's configuration.
+
 ### Link model, logic bench and unit tests
 
 A `perf` profile of `gopar_model` (the model bench's long-channel run at tt: PRBS31, +200 ppm,
@@ -2065,3 +2070,33 @@ system time.
   the bench) printed `derate_pct = 0.00` in 31 CPU s. The flow's 46.8 CPU minutes are still
   above the 25 that CI's budget gives it, and detailed routing's first two passes (28 CPU
   minutes) are the largest share left.
+
+We then looked at where detailed routing spends its time, on the global-routed block of the
+CI run at 45c0716 (29.1 minutes, about 50 CPU minutes, 37.5 of them in detailed routing).
+
+- **The router's time is maze search in every pass that rips up all nets.** A `perf` sample
+  of the router's first pass on that block (one thread, pinned to one core) put about 30 % of
+  the time in the maze search, 10 % in building each worker's grid and 9 % in memory
+  allocation, and under 2 % in design rule checks. The router's first three passes rip up
+  every net of a worker that holds a violation, and routing ends only after a pass that
+  leaves none, so the cost follows the violations the first pass leaves (1754 there, 633 of
+  them end-of-line keep-outs on M2).
+- **ABC's area script was slower and missed setup.** With `ABC_AREA = 1` (pinned to two
+  cores, two threads) synthesis gave 8,261 cells and 1042.5 um2 against 8,219 and 1084.0 um2.
+  Repair after global routing ended at -40.3 ps with 146 buffers and took 1534 CPU s, and
+  the router's first pass took 16.7 CPU minutes and left 1387 violations. The run was stopped
+  in the second pass.
+- **Routing from M3 up failed.** With `MIN_ROUTING_LAYER = M3` global routing put the
+  horizontal wires on M4 (34 % used, no overflow), but detailed routing stopped with
+  DRT-0255 (no path to cell pins on M1) after 850 CPU s of the flow.
+- **M2 at a fifth of its capacity in global routing cut the flow by a fifth.** With the kit's
+  global routing script copied into the flow and M2's adjustment raised from 0.25 to 0.8,
+  global routing used 63 % of the M2 left to it and moved the rest to M4 (22 %). The router's
+  passes took 9.8, 12.2 and 3.4 CPU minutes and left 1413, 72 and 42 violations, and the fourth
+  left none (26.0 CPU minutes against 36.3 in run B). The whole flow took 37.2 CPU minutes
+  (2154 user and 77 system seconds) in 37.4 minutes, on one thread pinned to one core, against
+  46.8 in run B. It printed setup slack of 0.0671 and 0.1853 ns at the slow and fast corners,
+  hold slack of 0.0532 and 0.0153 ns, no violation, a 5.00 % derate and periods of 2.0 and
+  0.5 ns (routed layout, the flow's extracted parasitics). This falls short of halving the
+  flow, and the setting is not in `flow/config.mk`, since neither the clean run in the project
+  tree nor the layout fault has been run with it.
