@@ -1775,6 +1775,24 @@ the ten block table runs of a CI run and about 40 s in each of the three `slicer
 cores, so each is good to about a quarter. The offset part of the block tables (5.5 CPU s) and the
 slicer deck were not changed.
 
+A set of block tables still cost 115 to 160 CPU s, made twelve times in a CI run. We cut it again,
+timing each part at one corner pinned to one core (`BLOCK_JOBS=1 /usr/bin/time -v taskset -c 4`,
+user plus system seconds), old and new back to back at a load average of 3 to 6 on 8 cores, and
+comparing every table and printed figure.
+
+| part, corner | CPU before | CPU after |
+|---|---|---|
+| aperture, merged slicers, tt | 62.8 s | 49.0 s |
+| aperture, merged slicers, ff | 82.8 s | 58.9 s |
+
+- **The aperture deck still simulated two slicer cells a clock load.** The measured slicer and the
+  other two read the same input, reference and clock, and differ only in their output wire
+  (1 fF against 0.15 fF on q). The three are now one cell of three (`slicer_three`), and each
+  output carries the measured slicer's wire, so the deck evaluates 156 devices where it had 208.
+  The clock crossings, the lag and every line of `coarse.meas` and `fine.meas` came out the same
+  to the last printed digit at tt and at ff (apertures 9.375 and 9.375 ps at tt, 6.625 and
+  6.500 ps at ff, schematic), so `slicers.txt` is unchanged.
+
 ### Flow
 
 The flow cost 76 CPU minutes in its first routed run, and the step logs of the CI run at
