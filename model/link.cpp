@@ -74,13 +74,12 @@ PulseTable cut_pulse(const std::vector<double>& pulse, double keep)
         for (int k = 0; k < table.taps; ++k)
             table.rows[static_cast<std::size_t>(phase * table.taps + k)] =
                 pulse[static_cast<std::size_t>((first + k) * phases_per_ui + phase)];
-    table.middle_rows.resize(static_cast<std::size_t>(phases_per_ui * table.taps));
+    table.middles.resize(static_cast<std::size_t>(phases_per_ui * table.taps));
     for (int phase = 0; phase < phases_per_ui; ++phase) {
         const double* now = table.row(phase);
         const double* next = table.row(phase + 1);
-        double* middle = table.middle_rows.data() + static_cast<std::size_t>(phase / 2 * 2 * table.taps + phase % 2);
         for (int k = 0; k < table.taps; ++k)
-            middle[2 * k] = now[k] + 0.5 * (next[k] - now[k]);
+            table.middles[static_cast<std::size_t>(k * phases_per_ui + phase)] = now[k] + 0.5 * (next[k] - now[k]);
     }
     return table;
 }
@@ -162,11 +161,8 @@ auto Stream::tap_sum(long newest, Weight weight) const
         for (int k = 0; k < taps; ++k)
             sum += symbol[-k] * weight(k);
     } else {
-        for (int k = 0; k < taps; ++k) {
-            const long n = newest - k;
-            const double symbol = n >= 0 ? symbols_[static_cast<std::size_t>(n)] : idle_v_;
-            sum += symbol * weight(k);
-        }
+        for (int k = 0; k < taps; ++k)
+            sum += symbol(newest - k) * weight(k);
     }
     return sum;
 }
@@ -186,33 +182,47 @@ double Stream::at(double t_ps) const
 }
 
 // A step is 125/128 ps, so the middle of a step falls exactly halfway between two rows, and
-// the middle rows give what at() gives there without the interpolation. An even phase and the
-// next share a tap, so they are summed side by side.
+// the middles give what at() gives there without the interpolation. Every phase of a UI reads
+// the same symbols, so a UI is summed tap by tap over all its phases at once, each phase adding
+// its taps in the order that tap_sum would.
+void Stream::ui_steps(long newest, double* out) const
+{
+    if (newest >= static_cast<long>(symbols_.size()))
+        throw std::out_of_range("sampled past the last bit sent");
+    constexpr int block = 8;  // sums held in registers, two phases each
+    for (int first = 0; first < phases_per_ui; first += 2 * block) {
+        Lanes sum[block] = {};
+        for (int k = 0; k < table_->taps; ++k) {
+            const double weight = symbol(newest - k);
+            const double* middle = table_->middle_of_tap(k) + first;
+#pragma GCC unroll 8
+            for (int j = 0; j < block; ++j) {
+                Lanes lanes;
+                std::memcpy(&lanes, middle + 2 * j, sizeof lanes);
+                sum[j] += weight * lanes;
+            }
+        }
+        std::memcpy(out + first, sum, sizeof sum);
+    }
+}
+
 void Stream::at_steps(long first_step, std::size_t count, double* out) const
 {
     long tap = floor_div(first_step, phases_per_ui);
     int phase = static_cast<int>(first_step - tap * phases_per_ui);
-    std::size_t i = 0;
-    while (i < count) {
-        const double* middle = table_->middle(phase);
+    double part[phases_per_ui];
+    for (std::size_t i = 0; i < count;) {
+        const std::size_t run = std::min(count - i, static_cast<std::size_t>(phases_per_ui - phase));
         const long newest = tap - table_->first_tap;
-        if (phase % 2 == 0 && i + 1 < count) {
-            const Lanes pair = tap_sum(newest, [middle](int k) {
-                Lanes lanes;
-                std::memcpy(&lanes, middle + 2 * k, sizeof lanes);
-                return lanes;
-            });
-            out[i++] = pair[0];
-            out[i++] = pair[1];
-            phase += 2;
+        if (run == phases_per_ui) {
+            ui_steps(newest, out + i);
         } else {
-            out[i++] = tap_sum(newest, [middle](int k) { return middle[2 * k]; });
-            ++phase;
+            ui_steps(newest, part);
+            std::copy(part + phase, part + phase + static_cast<long>(run), out + i);
         }
-        if (phase == phases_per_ui) {
-            phase = 0;
-            ++tap;
-        }
+        i += run;
+        phase = 0;
+        ++tap;
     }
 }
 

@@ -26,13 +26,10 @@ struct PulseTable {
     double peak_ui = 0;               // peak position after the pulse starts
     double peak_v = 0;
     std::vector<double> rows;         // (phases_per_ui + 1) x taps
-    std::vector<double> middle_rows;  // halfway between a row and the next, phases 2j and 2j + 1 interleaved
+    std::vector<double> middles;      // taps x phases_per_ui, halfway between a row and the next
 
     const double* row(int phase) const { return rows.data() + static_cast<std::size_t>(phase) * taps; }
-    const double* middle(int phase) const  // tap k at [2 * k]
-    {
-        return middle_rows.data() + static_cast<std::size_t>(phase / 2 * 2 * taps + phase % 2);
-    }
+    const double* middle_of_tap(int k) const { return middles.data() + static_cast<std::size_t>(k) * phases_per_ui; }
     double value(double offset_ui) const;  // zero outside the window
 };
 
@@ -55,6 +52,8 @@ public:
 private:
     template <typename Weight>
     auto tap_sum(long newest, Weight weight) const;
+    double symbol(long n) const { return n >= 0 ? symbols_[static_cast<std::size_t>(n)] : idle_v_; }
+    void ui_steps(long newest, double* out) const;
 
     const PulseTable* table_;
     std::vector<double> symbols_;
