@@ -340,23 +340,83 @@ void CompressedStream::held_steps(long first_step, std::size_t count, double* ou
 }
 
 // The window is refilled from a little before the step when a read falls outside it, so reads
-// that move forward refill it once every window_steps.
+// that move forward refill it once every window_steps. It is kept in reverse, newest step first,
+// which puts the taps of the CTLE response and the steps that they weigh in the same order.
 void CompressedStream::fill_window(long oldest, long newest) const
 {
-    if (!window_.empty() && oldest >= window_from_ && newest < window_from_ + static_cast<long>(window_.size()))
+    if (!window_.empty() && newest <= window_last_ && oldest > window_last_ - static_cast<long>(window_.size()))
         return;
     const long memory = static_cast<long>(ctle_step_.size());
     const long last_step = (last_bit_ + 1 + first_tap_) * phases_per_ui - 1;
     if (newest > last_step)
         throw std::out_of_range("sampled past the last bit sent");
-    window_from_ = oldest;
     window_.resize(static_cast<std::size_t>(std::min(window_steps + memory, last_step + 1 - oldest)));
-    held_steps(window_from_, window_.size(), window_.data());
+    window_last_ = oldest + static_cast<long>(window_.size()) - 1;
+    held_steps(oldest, window_.size(), window_.data());
+    std::reverse(window_.begin(), window_.end());
 }
 
-// Each read's two steps go through the loop side by side in one vector, and four partial sums
-// of each let it run without waiting on one accumulator. Every lane adds in the order that a
-// scalar loop would.
+namespace {
+
+using Quad = double __attribute__((vector_size(32)));
+
+template <typename Vector>
+void load(Vector& vector, const double* at)
+{
+    std::memcpy(&vector, at, sizeof vector);
+}
+
+// Tap m of the response adds to partial sum m % 4 of each output, four sums an output, as in a
+// scalar loop with four accumulators, so the vector width leaves every sum unchanged. Output
+// lane 0 is step `newest[r]` and lane 1 the step after it, whose taps start one place earlier.
+template <typename Vector, int reads>
+[[gnu::always_inline]] inline void convolve_steps(const double* response, long memory, const double* const* newest,
+                                                  Lanes* outputs)
+{
+    constexpr int width = sizeof(Vector) / sizeof(double);
+    constexpr int parts = 4 / width;
+    Vector sum[reads][2][parts] = {};
+    long m = 0;
+    for (; m + 3 < memory; m += 4) {
+        Vector weight[parts];
+        for (int q = 0; q < parts; ++q)
+            load(weight[q], response + m + q * width);
+#pragma GCC unroll 3
+        for (int r = 0; r < reads; ++r)
+            for (int lane = 0; lane < 2; ++lane)
+                for (int q = 0; q < parts; ++q) {
+                    Vector step;
+                    load(step, newest[r] - lane + m + q * width);
+                    sum[r][lane][q] += weight[q] * step;
+                }
+    }
+    for (int r = 0; r < reads; ++r) {
+        double lanes[2];
+        for (int lane = 0; lane < 2; ++lane) {
+            double part[4];
+            std::memcpy(part, sum[r][lane], sizeof part);
+            for (long tail = m; tail < memory; ++tail)
+                part[0] += response[tail] * newest[r][tail - lane];
+            lanes[lane] = (part[0] + part[1]) + (part[2] + part[3]);
+        }
+        outputs[r] = Lanes{lanes[0], lanes[1]};
+    }
+}
+
+#pragma GCC push_options
+#pragma GCC target("avx")
+template <int reads>
+void convolve_wide(const double* response, long memory, const double* const* newest, Lanes* outputs)
+{
+    convolve_steps<Quad, reads>(response, memory, newest, outputs);
+}
+#pragma GCC pop_options
+
+// Four lanes where the processor has them, with the same products and sums as two
+const bool wide_lanes = __builtin_cpu_supports("avx");
+
+}  // namespace
+
 template <int reads>
 void CompressedStream::convolve(const long* steps, Lanes* outputs) const
 {
@@ -364,34 +424,13 @@ void CompressedStream::convolve(const long* steps, Lanes* outputs) const
     const auto [low, high] = std::minmax_element(steps, steps + reads);
     fill_window(*low + ctle_lead_steps - memory + 1, *high + ctle_lead_steps + 1);
 
-    const double* last[reads];
+    const double* newest[reads];
     for (int r = 0; r < reads; ++r)
-        last[r] = window_.data() + (steps[r] + ctle_lead_steps - window_from_);
-    const double* response = ctle_step_.data();
-    auto pair_at = [&last](int r, long m) {
-        Lanes lanes;
-        std::memcpy(&lanes, last[r] - m, sizeof lanes);
-        return lanes;
-    };
-    // Unrolled in full, which keeps the sums in registers
-    Lanes sum[reads][4] = {};
-    long m = 0;
-    for (; m + 3 < memory; m += 4) {
-#pragma GCC unroll 2
-        for (int r = 0; r < reads; ++r) {
-#pragma GCC unroll 4
-            for (int j = 0; j < 4; ++j)
-                sum[r][j] += response[m + j] * pair_at(r, m + j);
-        }
-    }
-    for (; m < memory; ++m) {
-#pragma GCC unroll 2
-        for (int r = 0; r < reads; ++r)
-            sum[r][0] += response[m] * pair_at(r, m);
-    }
-#pragma GCC unroll 2
-    for (int r = 0; r < reads; ++r)
-        outputs[r] = (sum[r][0] + sum[r][1]) + (sum[r][2] + sum[r][3]);
+        newest[r] = window_.data() + (window_last_ - steps[r] - ctle_lead_steps);
+    if (wide_lanes)
+        convolve_wide<reads>(ctle_step_.data(), memory, newest, outputs);
+    else
+        convolve_steps<Lanes, reads>(ctle_step_.data(), memory, newest, outputs);
 }
 
 CompressedStream::Read CompressedStream::locate(double t_ps) const

@@ -99,7 +99,7 @@ private:
     long period_steps_;
     double idle_v_;
     std::vector<double> grid_;
-    mutable long window_from_ = 0;    // grid step of window_[0]
+    mutable long window_last_ = 0;    // grid step of window_[0], the window running back in time
     mutable std::vector<double> window_;
     mutable std::vector<double> kept_;  // by bit pattern, then phase, NaN until worked out
 };
