@@ -961,9 +961,12 @@ int run(int argc, char** argv)
     const double table_from_ps =
         link.victim->start_ps() + step_ps * std::floor((instant_ps(0, -1.5) - link.victim->start_ps()) / step_ps);
     std::vector<double> victim_table;
-    if (has_margin && victim.period_bits == 0)
+    if (has_margin && victim.period_bits == 0) {
+        std::vector<double> table_ps;
         for (double t = table_from_ps; t <= instant_ps(static_cast<std::size_t>(window_bits), 1.5); t += step_ps)
-            victim_table.push_back(link.compressed->at(t));
+            table_ps.push_back(t);
+        victim_table = link.compressed->at_each(table_ps);
+    }
     view.victim_v = [&](std::size_t k, double offset_ui) {
         const double t_ps = instant_ps(k, offset_ui);
         if (victim_table.empty())

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <climits>
 #include <cstring>
 #include <stdexcept>
 
@@ -471,6 +472,51 @@ std::pair<double, double> CompressedStream::at_both(double first_ps, double seco
     Lanes y[2];
     convolve<2>(steps, y);
     return {y[0][0] + reads[0].fraction * (y[0][1] - y[0][0]), y[1][0] + reads[1].fraction * (y[1][1] - y[1][0])};
+}
+
+// Reads that lie close together, such as a table on the phase grid, share their steps, so each
+// step is convolved once. A step gives the same value from either lane of a convolution.
+std::vector<double> CompressedStream::at_each(const std::vector<double>& times_ps) const
+{
+    std::vector<Read> reads;
+    long low = LONG_MAX;
+    long high = LONG_MIN;
+    for (double t_ps : times_ps) {
+        reads.push_back(locate(t_ps));
+        if (reads.back().convolved) {
+            low = std::min(low, reads.back().step);
+            high = std::max(high, reads.back().step + 1);
+        }
+    }
+
+    std::vector<double> grid;
+    if (low < high) {
+        grid.resize(static_cast<std::size_t>(high - low + 1));
+        long step = low;
+        for (; step + 3 <= high; step += 4) {
+            const long pair[2] = {step, step + 2};
+            Lanes y[2];
+            convolve<2>(pair, y);
+            std::memcpy(&grid[static_cast<std::size_t>(step - low)], y, sizeof y);
+        }
+        for (; step <= high; step += 2) {
+            const long first = std::min(step, high - 1);  // no read past the last step needed
+            Lanes y;
+            convolve<1>(&first, &y);
+            std::memcpy(&grid[static_cast<std::size_t>(first - low)], &y, sizeof y);
+        }
+    }
+
+    std::vector<double> values;
+    for (const Read& read : reads) {
+        if (!read.convolved) {
+            values.push_back(read.value);
+            continue;
+        }
+        const double* y = &grid[static_cast<std::size_t>(read.step - low)];
+        values.push_back(y[0] + read.fraction * (y[1] - y[0]));
+    }
+    return values;
 }
 
 // SAMPLING INSTANTS

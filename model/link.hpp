@@ -72,6 +72,7 @@ public:
 
     double at(double t_ps) const;
     std::pair<double, double> at_both(double first_ps, double second_ps) const;  // as at() twice
+    std::vector<double> at_each(const std::vector<double>& times_ps) const;       // as at() on each
 
 private:
     // Grid step and fraction of an instant, or its value where no convolution is needed
