@@ -1857,6 +1857,20 @@ In `make unit` after the changes the build took about 69 s, the logic's Icarus t
 the channel test 49 s, the model tests 30 s and `pi_held` 20 s (wall time on the one core). The
 Icarus testbenches are now the largest part and were left alone.
 
+
+- A second pass on the model's cost per bit made three changes, none of which reorders a sum. The
+  pad stream is summed a UI at a time, tap by tap over all 64 phases, so the CTLE input fill is no
+  longer bound by one accumulator per step. The CTLE input window is kept newest step first, and
+  the convolution takes four lanes at a time where the processor has AVX (chosen at run time, with
+  the two-lane path elsewhere). The bathtub's victim table convolves each grid step once
+  (`CompressedStream::at_each`). Callgrind on a 96,000-bit long-channel run at tt (PRBS31,
+  +200 ppm, seed 1, `-O2 -g` build) counted 11.42 G instructions before and 9.85 G after the first
+  two changes. The short, long and stretch runs at tt and the long run at ss (736,000 bits, +200
+  ppm, seed 1) gave the same figures, trace, states and bathtub byte for byte (`cpu_s` left out).
+  The model and logic benches were timed before these changes only (model at tt 382.6 CPU s with
+  167.3 CPU s of model runs, logic 259.9 CPU s with 57.4 CPU s of model runs, pinned to one core
+  of a loaded machine). They were not rerun after them, nor was `make unit`.
+
 ### Lane transient
 
 The lane transient at tt went from 1.81 CPU s a bit in one run of `.ci/run` to 3.76 in the run
