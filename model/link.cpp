@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <climits>
 #include <cstring>
 #include <stdexcept>
 
@@ -74,13 +75,12 @@ PulseTable cut_pulse(const std::vector<double>& pulse, double keep)
         for (int k = 0; k < table.taps; ++k)
             table.rows[static_cast<std::size_t>(phase * table.taps + k)] =
                 pulse[static_cast<std::size_t>((first + k) * phases_per_ui + phase)];
-    table.middle_rows.resize(static_cast<std::size_t>(phases_per_ui * table.taps));
+    table.middles.resize(static_cast<std::size_t>(phases_per_ui * table.taps));
     for (int phase = 0; phase < phases_per_ui; ++phase) {
         const double* now = table.row(phase);
         const double* next = table.row(phase + 1);
-        double* middle = table.middle_rows.data() + static_cast<std::size_t>(phase / 2 * 2 * table.taps + phase % 2);
         for (int k = 0; k < table.taps; ++k)
-            middle[2 * k] = now[k] + 0.5 * (next[k] - now[k]);
+            table.middles[static_cast<std::size_t>(k * phases_per_ui + phase)] = now[k] + 0.5 * (next[k] - now[k]);
     }
     return table;
 }
@@ -162,11 +162,8 @@ auto Stream::tap_sum(long newest, Weight weight) const
         for (int k = 0; k < taps; ++k)
             sum += symbol[-k] * weight(k);
     } else {
-        for (int k = 0; k < taps; ++k) {
-            const long n = newest - k;
-            const double symbol = n >= 0 ? symbols_[static_cast<std::size_t>(n)] : idle_v_;
-            sum += symbol * weight(k);
-        }
+        for (int k = 0; k < taps; ++k)
+            sum += symbol(newest - k) * weight(k);
     }
     return sum;
 }
@@ -186,33 +183,47 @@ double Stream::at(double t_ps) const
 }
 
 // A step is 125/128 ps, so the middle of a step falls exactly halfway between two rows, and
-// the middle rows give what at() gives there without the interpolation. An even phase and the
-// next share a tap, so they are summed side by side.
+// the middles give what at() gives there without the interpolation. Every phase of a UI reads
+// the same symbols, so a UI is summed tap by tap over all its phases at once, each phase adding
+// its taps in the order that tap_sum would.
+void Stream::ui_steps(long newest, double* out) const
+{
+    if (newest >= static_cast<long>(symbols_.size()))
+        throw std::out_of_range("sampled past the last bit sent");
+    constexpr int block = 8;  // sums held in registers, two phases each
+    for (int first = 0; first < phases_per_ui; first += 2 * block) {
+        Lanes sum[block] = {};
+        for (int k = 0; k < table_->taps; ++k) {
+            const double weight = symbol(newest - k);
+            const double* middle = table_->middle_of_tap(k) + first;
+#pragma GCC unroll 8
+            for (int j = 0; j < block; ++j) {
+                Lanes lanes;
+                std::memcpy(&lanes, middle + 2 * j, sizeof lanes);
+                sum[j] += weight * lanes;
+            }
+        }
+        std::memcpy(out + first, sum, sizeof sum);
+    }
+}
+
 void Stream::at_steps(long first_step, std::size_t count, double* out) const
 {
     long tap = floor_div(first_step, phases_per_ui);
     int phase = static_cast<int>(first_step - tap * phases_per_ui);
-    std::size_t i = 0;
-    while (i < count) {
-        const double* middle = table_->middle(phase);
+    double part[phases_per_ui];
+    for (std::size_t i = 0; i < count;) {
+        const std::size_t run = std::min(count - i, static_cast<std::size_t>(phases_per_ui - phase));
         const long newest = tap - table_->first_tap;
-        if (phase % 2 == 0 && i + 1 < count) {
-            const Lanes pair = tap_sum(newest, [middle](int k) {
-                Lanes lanes;
-                std::memcpy(&lanes, middle + 2 * k, sizeof lanes);
-                return lanes;
-            });
-            out[i++] = pair[0];
-            out[i++] = pair[1];
-            phase += 2;
+        if (run == phases_per_ui) {
+            ui_steps(newest, out + i);
         } else {
-            out[i++] = tap_sum(newest, [middle](int k) { return middle[2 * k]; });
-            ++phase;
+            ui_steps(newest, part);
+            std::copy(part + phase, part + phase + static_cast<long>(run), out + i);
         }
-        if (phase == phases_per_ui) {
-            phase = 0;
-            ++tap;
-        }
+        i += run;
+        phase = 0;
+        ++tap;
     }
 }
 
@@ -330,23 +341,83 @@ void CompressedStream::held_steps(long first_step, std::size_t count, double* ou
 }
 
 // The window is refilled from a little before the step when a read falls outside it, so reads
-// that move forward refill it once every window_steps.
+// that move forward refill it once every window_steps. It is kept in reverse, newest step first,
+// which puts the taps of the CTLE response and the steps that they weigh in the same order.
 void CompressedStream::fill_window(long oldest, long newest) const
 {
-    if (!window_.empty() && oldest >= window_from_ && newest < window_from_ + static_cast<long>(window_.size()))
+    if (!window_.empty() && newest <= window_last_ && oldest > window_last_ - static_cast<long>(window_.size()))
         return;
     const long memory = static_cast<long>(ctle_step_.size());
     const long last_step = (last_bit_ + 1 + first_tap_) * phases_per_ui - 1;
     if (newest > last_step)
         throw std::out_of_range("sampled past the last bit sent");
-    window_from_ = oldest;
     window_.resize(static_cast<std::size_t>(std::min(window_steps + memory, last_step + 1 - oldest)));
-    held_steps(window_from_, window_.size(), window_.data());
+    window_last_ = oldest + static_cast<long>(window_.size()) - 1;
+    held_steps(oldest, window_.size(), window_.data());
+    std::reverse(window_.begin(), window_.end());
 }
 
-// Each read's two steps go through the loop side by side in one vector, and four partial sums
-// of each let it run without waiting on one accumulator. Every lane adds in the order that a
-// scalar loop would.
+namespace {
+
+using Quad = double __attribute__((vector_size(32)));
+
+template <typename Vector>
+void load(Vector& vector, const double* at)
+{
+    std::memcpy(&vector, at, sizeof vector);
+}
+
+// Tap m of the response adds to partial sum m % 4 of each output, four sums an output, as in a
+// scalar loop with four accumulators, so the vector width leaves every sum unchanged. Output
+// lane 0 is step `newest[r]` and lane 1 the step after it, whose taps start one place earlier.
+template <typename Vector, int reads>
+[[gnu::always_inline]] inline void convolve_steps(const double* response, long memory, const double* const* newest,
+                                                  Lanes* outputs)
+{
+    constexpr int width = sizeof(Vector) / sizeof(double);
+    constexpr int parts = 4 / width;
+    Vector sum[reads][2][parts] = {};
+    long m = 0;
+    for (; m + 3 < memory; m += 4) {
+        Vector weight[parts];
+        for (int q = 0; q < parts; ++q)
+            load(weight[q], response + m + q * width);
+#pragma GCC unroll 3
+        for (int r = 0; r < reads; ++r)
+            for (int lane = 0; lane < 2; ++lane)
+                for (int q = 0; q < parts; ++q) {
+                    Vector step;
+                    load(step, newest[r] - lane + m + q * width);
+                    sum[r][lane][q] += weight[q] * step;
+                }
+    }
+    for (int r = 0; r < reads; ++r) {
+        double lanes[2];
+        for (int lane = 0; lane < 2; ++lane) {
+            double part[4];
+            std::memcpy(part, sum[r][lane], sizeof part);
+            for (long tail = m; tail < memory; ++tail)
+                part[0] += response[tail] * newest[r][tail - lane];
+            lanes[lane] = (part[0] + part[1]) + (part[2] + part[3]);
+        }
+        outputs[r] = Lanes{lanes[0], lanes[1]};
+    }
+}
+
+#pragma GCC push_options
+#pragma GCC target("avx")
+template <int reads>
+void convolve_wide(const double* response, long memory, const double* const* newest, Lanes* outputs)
+{
+    convolve_steps<Quad, reads>(response, memory, newest, outputs);
+}
+#pragma GCC pop_options
+
+// Four lanes where the processor has them, with the same products and sums as two
+const bool wide_lanes = __builtin_cpu_supports("avx");
+
+}  // namespace
+
 template <int reads>
 void CompressedStream::convolve(const long* steps, Lanes* outputs) const
 {
@@ -354,34 +425,13 @@ void CompressedStream::convolve(const long* steps, Lanes* outputs) const
     const auto [low, high] = std::minmax_element(steps, steps + reads);
     fill_window(*low + ctle_lead_steps - memory + 1, *high + ctle_lead_steps + 1);
 
-    const double* last[reads];
+    const double* newest[reads];
     for (int r = 0; r < reads; ++r)
-        last[r] = window_.data() + (steps[r] + ctle_lead_steps - window_from_);
-    const double* response = ctle_step_.data();
-    auto pair_at = [&last](int r, long m) {
-        Lanes lanes;
-        std::memcpy(&lanes, last[r] - m, sizeof lanes);
-        return lanes;
-    };
-    // Unrolled in full, which keeps the sums in registers
-    Lanes sum[reads][4] = {};
-    long m = 0;
-    for (; m + 3 < memory; m += 4) {
-#pragma GCC unroll 2
-        for (int r = 0; r < reads; ++r) {
-#pragma GCC unroll 4
-            for (int j = 0; j < 4; ++j)
-                sum[r][j] += response[m + j] * pair_at(r, m + j);
-        }
-    }
-    for (; m < memory; ++m) {
-#pragma GCC unroll 2
-        for (int r = 0; r < reads; ++r)
-            sum[r][0] += response[m] * pair_at(r, m);
-    }
-#pragma GCC unroll 2
-    for (int r = 0; r < reads; ++r)
-        outputs[r] = (sum[r][0] + sum[r][1]) + (sum[r][2] + sum[r][3]);
+        newest[r] = window_.data() + (window_last_ - steps[r] - ctle_lead_steps);
+    if (wide_lanes)
+        convolve_wide<reads>(ctle_step_.data(), memory, newest, outputs);
+    else
+        convolve_steps<Lanes, reads>(ctle_step_.data(), memory, newest, outputs);
 }
 
 CompressedStream::Read CompressedStream::locate(double t_ps) const
@@ -422,6 +472,51 @@ std::pair<double, double> CompressedStream::at_both(double first_ps, double seco
     Lanes y[2];
     convolve<2>(steps, y);
     return {y[0][0] + reads[0].fraction * (y[0][1] - y[0][0]), y[1][0] + reads[1].fraction * (y[1][1] - y[1][0])};
+}
+
+// Reads that lie close together, such as a table on the phase grid, share their steps, so each
+// step is convolved once. A step gives the same value from either lane of a convolution.
+std::vector<double> CompressedStream::at_each(const std::vector<double>& times_ps) const
+{
+    std::vector<Read> reads;
+    long low = LONG_MAX;
+    long high = LONG_MIN;
+    for (double t_ps : times_ps) {
+        reads.push_back(locate(t_ps));
+        if (reads.back().convolved) {
+            low = std::min(low, reads.back().step);
+            high = std::max(high, reads.back().step + 1);
+        }
+    }
+
+    std::vector<double> grid;
+    if (low < high) {
+        grid.resize(static_cast<std::size_t>(high - low + 1));
+        long step = low;
+        for (; step + 3 <= high; step += 4) {
+            const long pair[2] = {step, step + 2};
+            Lanes y[2];
+            convolve<2>(pair, y);
+            std::memcpy(&grid[static_cast<std::size_t>(step - low)], y, sizeof y);
+        }
+        for (; step <= high; step += 2) {
+            const long first = std::min(step, high - 1);  // no read past the last step needed
+            Lanes y;
+            convolve<1>(&first, &y);
+            std::memcpy(&grid[static_cast<std::size_t>(first - low)], &y, sizeof y);
+        }
+    }
+
+    std::vector<double> values;
+    for (const Read& read : reads) {
+        if (!read.convolved) {
+            values.push_back(read.value);
+            continue;
+        }
+        const double* y = &grid[static_cast<std::size_t>(read.step - low)];
+        values.push_back(y[0] + read.fraction * (y[1] - y[0]));
+    }
+    return values;
 }
 
 // SAMPLING INSTANTS

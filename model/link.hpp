@@ -26,13 +26,10 @@ struct PulseTable {
     double peak_ui = 0;               // peak position after the pulse starts
     double peak_v = 0;
     std::vector<double> rows;         // (phases_per_ui + 1) x taps
-    std::vector<double> middle_rows;  // halfway between a row and the next, phases 2j and 2j + 1 interleaved
+    std::vector<double> middles;      // taps x phases_per_ui, halfway between a row and the next
 
     const double* row(int phase) const { return rows.data() + static_cast<std::size_t>(phase) * taps; }
-    const double* middle(int phase) const  // tap k at [2 * k]
-    {
-        return middle_rows.data() + static_cast<std::size_t>(phase / 2 * 2 * taps + phase % 2);
-    }
+    const double* middle_of_tap(int k) const { return middles.data() + static_cast<std::size_t>(k) * phases_per_ui; }
     double value(double offset_ui) const;  // zero outside the window
 };
 
@@ -55,6 +52,8 @@ public:
 private:
     template <typename Weight>
     auto tap_sum(long newest, Weight weight) const;
+    double symbol(long n) const { return n >= 0 ? symbols_[static_cast<std::size_t>(n)] : idle_v_; }
+    void ui_steps(long newest, double* out) const;
 
     const PulseTable* table_;
     std::vector<double> symbols_;
@@ -73,6 +72,7 @@ public:
 
     double at(double t_ps) const;
     std::pair<double, double> at_both(double first_ps, double second_ps) const;  // as at() twice
+    std::vector<double> at_each(const std::vector<double>& times_ps) const;       // as at() on each
 
 private:
     // Grid step and fraction of an instant, or its value where no convolution is needed
@@ -100,7 +100,7 @@ private:
     long period_steps_;
     double idle_v_;
     std::vector<double> grid_;
-    mutable long window_from_ = 0;    // grid step of window_[0]
+    mutable long window_last_ = 0;    // grid step of window_[0], the window running back in time
     mutable std::vector<double> window_;
     mutable std::vector<double> kept_;  // by bit pattern, then phase, NaN until worked out
 };
