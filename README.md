@@ -88,14 +88,15 @@ the run column.
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
 | model eye at the same codes and pattern (model) | 108.4 mVppd | 130.7 mVppd | 85.0 mVppd | | lane bench |
-| receiver energy by block group: front end, PIs, cml2cmos, retimer, demux | 0.163, 0.075, 0.032, 0.017, 0.016 pJ/bit | 0.145, 0.062, 0.027, 0.015, 0.016 pJ/bit | 0.188, 0.079, 0.039, 0.020, 0.018 pJ/bit | | lane bench |
+| receiver energy by block group: front end, PIs, cml2cmos, retimer, demux | 0.165, 0.075, 0.032, 0.018, 0.017 pJ/bit | 0.146, 0.062, 0.027, 0.016, 0.017 pJ/bit | 0.190, 0.079, 0.039, 0.021, 0.019 pJ/bit | | lane bench, run of `.ci/run` at 2e07190 |
 | codes found blind (data PI, h1, error A, error B; model) | 110, 2, 28, 28 | 88, 3, 25, 25 | 1, 3, 28, 28 | | lane bench |
-| CPU of the lane transient per bit sent | 4.19 s (1.81 s in an earlier, lighter lane) | 3.97 s (1.72 s) | 5.16 s (1.94 s) | 2 at tt, not gated | lane bench, run of `.ci/run` at 45c0716 on two cores |
+| CPU of the lane transient per bit sent | 4.14 s (1.81 s in an earlier, lighter lane) | 3.96 s (1.72 s) | 3.91 s (1.94 s) | 2 at tt, not gated | lane bench, run of `.ci/run` at 2e07190 on two cores |
 | detector S-curve zero crossing, transistors against model (fine sweep) | 110.55 against 110.94 | 93.57 against 94.38 | 1.22 against 2.07 | within 2 codes | `make scurve` (ss, ff: ±4 codes) |
 | h1 loop's pull on the lock point (model) | 0.00 codes | 0.00 codes | 0.00 codes | | `make scurve` |
 | DFE loop slack, flop to mux to flop | +31.8 ps | +25.5 ps | +38.7 ps | ≥ 0 | `make slack` |
 | DFE slicer-path slack | +37.8 ps | +15.5 ps | +52.1 ps | ≥ 0 | `make slack` |
 | retimer and demux power | 676 µW | 610 µW | 771 µW | | `benches/retimer_demux.sp` |
+| retimer setup and hold slack against the flop's tt setup and hold | +26.2, +26.5 ps | +33.7, +18.0 ps | +21.4, +24.6 ps | ≥ 0 | `benches/retimer_demux.sp` at 2719c2d |
 | CTLE peaking at 8 GHz, boost 0 to 3, normal gain | −0.2, 2.3, 4.7, 7.7 dB | −0.1, 2.5, 4.6, 7.0 dB | −0.3, 1.7, 4.1, 7.2 dB | | `benches/ctle_ac.sp` |
 | CTLE peaking at 8 GHz, boost 0 to 3, lower gain | 0.1, 2.7, 5.2, 8.2 dB | 0.2, 2.9, 5.1, 7.6 dB | 0.1, 2.1, 4.5, 7.7 dB | | `benches/ctle_ac.sp` |
 | CTLE DC gain at boost 3, normal and lower gain | −5.9, −13.4 dB | −6.3, −12.7 dB | −5.7, −13.8 dB | | `benches/ctle_ac.sp` |
@@ -451,14 +452,15 @@ means that everything that failed is on the pending list (`signoff/pending`), wh
 row, bench, cell and fault of the specification that is not met or not built yet, with its
 reason.
 
-A whole `.ci/run` on a fresh clone of 45c0716, with an empty HOME and `CI=true`, pinned to two
-cores (`taskset -c 0,1`) with nothing else running on the machine, took 99.8 minutes and 185.5
-CPU minutes (10,867 s user and 266 s system, `/usr/bin/time`). It exited 0 with SIGNOFF OPEN,
+A whole `.ci/run` on a fresh clone of 2e07190, with an empty HOME and `CI=true`, pinned to two
+cores (`taskset -c 0,1`) with little else running on the machine, took 99.5 minutes and 183.4
+CPU minutes (10,692 s user and 310 s system, `/usr/bin/time`). It exited 0 with SIGNOFF OPEN,
 29 of the 30 specification items met (`margin_long` is pending) and 4 of the 5 planted faults
-caught (`eye_floor_dropped` is the listed miss). The build and unit tests took about 3 minutes,
-the specification check 80.7 minutes and the faults check 16.0 minutes. So CI lands inside its
-120 minutes on two cores, just inside the aim of 100, while the aim of 150 CPU minutes is missed
-by about 36.
+caught (`eye_floor_dropped` is the listed miss). The specification check took 81.6 minutes and
+the faults check 13.9 minutes. So CI lands inside its 120 minutes on two cores, just inside the
+aim of 100, while the aim of 150 CPU minutes is missed by about 33. The run before it, at
+45c0716, took 99.8 and 185.5 minutes, so the model and aperture cuts in between are within the
+machine's noise.
 
 `signoff run` starts the benches in the order of the rows, so on two cores the flow starts last
 and runs alone at the end, which is why it has two threads. Every other bench ran on one core of
@@ -466,20 +468,19 @@ its own, and its wall time in that run is close to its CPU time.
 
 | bench | tt | ss | ff |
 |---|---|---|---|
-| `lane` | 16.7 min | 15.9 min | 20.8 min |
-| `pi` | 9.4 min | 6.5 min | 7.0 min |
-| `model` | 4.5 min | 4.7 min | 4.2 min |
-| `slicer_mc` | 3.4 min | 3.8 min | 3.5 min |
-| `logic` (no corner) | 2.5 min | | |
-| `flow` (no corner, two threads) | 29.1 min | | |
+| `lane` | 16.2 min | 15.7 min | 15.6 min |
+| `pi` | 7.3 min | 7.4 min | 7.9 min |
+| `model` | 3.5 min | 4.3 min | 5.0 min |
+| `slicer_mc` | 2.9 min | 2.6 min | 2.6 min |
+| `logic` (no corner) | 2.9 min | | |
+| `flow` (no corner, two threads) | 34.3 min | | |
 
-The faults check reran the model bench at three corners for the DAC fault (5.3 minutes each),
-the logic bench twice and the slicer bench at three corners, and retimed the kept routed block.
-The largest shares left are the three lanes (53 minutes, whose transient read 4.19, 3.97 and
-5.16 CPU s a bit at tt, ss and ff on the same iteration counts that gave 2.56 to 2.79 s a bit at
-tt on one core of the loaded 8-core machine), the flow's detailed routing and the block tables,
-which the lane, model and logic benches each make for themselves. `doc/design-notes.md` (CI cost)
-records each cut with its figures before and after.
+The faults check reran the model bench at three corners for the DAC fault, the logic bench twice
+and the slicer bench at three corners, and retimed the kept routed block. The largest shares
+left are the three lanes (47.5 minutes, whose transient read 4.14, 3.96 and 3.91 CPU s a bit at
+tt, ss and ff), the flow's detailed routing and the block tables, which the lane, model and logic
+benches each make for themselves. `doc/design-notes.md` (CI cost) records each cut with its
+figures before and after, and the cuts measured but not yet in this tree.
 
 Other targets: `make slack CORNER=ss` (DFE feedback timing of both slices), `make model
 CHANNEL=long PPM=0 SEED=1` (the block tables at a corner, then blind acquisition on the model,
