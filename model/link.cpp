@@ -191,6 +191,7 @@ void Stream::ui_steps(long newest, double* out) const
     if (newest >= static_cast<long>(symbols_.size()))
         throw std::out_of_range("sampled past the last bit sent");
     constexpr int block = 8;  // sums held in registers, two phases each
+    static_assert(phases_per_ui % (2 * block) == 0, "a UI must split into whole blocks of phases");
     for (int first = 0; first < phases_per_ui; first += 2 * block) {
         Lanes sum[block] = {};
         for (int k = 0; k < table_->taps; ++k) {
@@ -414,7 +415,12 @@ void convolve_wide(const double* response, long memory, const double* const* new
 #pragma GCC pop_options
 
 // Four lanes where the processor has them, with the same products and sums as two
-const bool wide_lanes = __builtin_cpu_supports("avx");
+// This runs as a static constructor, so the feature table is filled first rather than left to
+// the order of constructors.
+const bool wide_lanes = [] {
+    __builtin_cpu_init();
+    return __builtin_cpu_supports("avx") != 0;
+}();
 
 }  // namespace
 
