@@ -22,7 +22,7 @@ bits_sent=${LANE_BITS:-200}
 skip_bits=${LANE_SKIP:-64}
 tend_ps=$(awk -v t="$t0_ps" -v n="$bits_sent" -v u="$ui_ps" 'BEGIN { printf "%d", t + n * u + 200 }')
 
-for tool in gopar_model tx_pwl meas_lane; do
+for tool in gopar_model tx_pwl meas_lane meas_clocks; do
   [[ -x $bin/$tool ]] || { echo "missing $bin/$tool: run make build" >&2; exit 1; }
 done
 
@@ -125,10 +125,11 @@ printf 't_even_ps %s\nt_odd_ps %s\nt_edge_even_ps %s\nt_edge_odd_ps %s\nfrom_ps 
 # MEASURES
 # The outputs reach clk2g 9 to 16 UI after their instants at tt, so a bound of 24 UI leaves the
 # sample check a few lags to choose from, which the PRBS tells apart.
+half_vdd=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
 names() { local p=$1 s="" i; for i in 0 1 2 3 4 5 6 7; do s+="${s:+,}v($p$i)"; done; echo "$s"; }
 # The front's ammeter also carries the PIs and the cml2cmos buffers (benches/lane_deck.sh).
 supply_split="front=i_front-i_pi-i_c2c,pi=i_pi,cml2cmos=i_c2c,retimer=i_retimer,demux=i_demux"
-"$bin/meas_lane" --wave "$run/lane.txt" --clock "v(clk2g)" --vth "$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')" \
+"$bin/meas_lane" --wave "$run/lane.txt" --clock "v(clk2g)" --vth "$half_vdd" \
   --data "$(names data)" --edge "$(names edge)" --err "$(names err)" --prbs 7 --skip "$skip_bits" \
   --supply-current "i(vlane)" --vdd "$SIGNOFF_VDD" --from-ps "$from_ps" --to-ps "$tend_ps" --bitrate 16e9 \
   --supply-split "$supply_split" \
@@ -137,15 +138,35 @@ supply_split="front=i_front-i_pi-i_c2c,pi=i_pi,cml2cmos=i_c2c,retimer=i_retimer,
   --thr-pos-mv "$thr_pos" --thr-neg-mv "$thr_neg" --thr-err-even-mv "$thr_err_a" --thr-err-odd-mv "$thr_err_b" \
   --guard-mv 5 --max-latency-ps 1500 > "$run/meas.txt" 2> "$run/meas.log" \
   || { echo "lane measures failed (see $run/meas.log)" >&2; exit 1; }
+
+# DATA TO EDGE CLOCK DELAY
+# The model places cke and ckeb at the data PI's table 32 codes on, so the lane's own clock loads
+# are measured against 0.5 UI and against that table.
+"$bin/meas_clocks" --wave "$run/lane.txt" --ckd "v(xlane.xfront.ckd)" --ckdb "v(xlane.xfront.ckdb)" \
+  --cke "v(xlane.xfront.cke)" --ckeb "v(xlane.xfront.ckeb)" --vth "$half_vdd" \
+  --period-ps 125 --ui-ps "$ui_ps" --from-ps "$from_ps" --to-ps "$tend_ps" \
+  --pi-table "$blocks/pi.txt" --code-data "$code_data" --code-edge "$code_edge" > "$run/clocks.txt" 2> "$run/clocks.log" \
+  || { echo "lane clock delays failed (see $run/clocks.log)" >&2; exit 1; }
+
 eye_lane=$(figure eye_inner_mv "$run/meas.txt")
 eye_model=$(figure eye_inner_mv "$run/eval.txt")
 
 # FIGURES
-for key in errors bits latency early late vote_imbalance energy_pj_bit energy_front_pj_bit energy_pi_pj_bit energy_cml2cmos_pj_bit \
-           energy_retimer_pj_bit energy_demux_pj_bit eye_inner_mv eye_pos_mv eye_neg_mv \
-           sample_disagree sample_checked sample_edge_disagree sample_err_disagree; do
-  echo "$key = $(figure "$key" "$run/meas.txt")"
-done
+# An assignment stops the bench on a missing figure, which an echo of the lookup would not.
+print_figures() {
+  local file=$1 key value
+  shift
+  for key in "$@"; do
+    value=$(figure "$key" "$file")
+    echo "$key = $value"
+  done
+}
+print_figures "$run/meas.txt" errors bits latency early late vote_imbalance energy_pj_bit energy_front_pj_bit energy_pi_pj_bit \
+  energy_cml2cmos_pj_bit energy_retimer_pj_bit energy_demux_pj_bit eye_inner_mv eye_pos_mv eye_neg_mv \
+  sample_disagree sample_checked sample_edge_disagree sample_err_disagree
+print_figures "$run/clocks.txt" clock_offset_ps clock_offset_edge_ps clock_delay_ckd_cke_ps clock_delay_ckdb_ckeb_ps \
+  clock_worst_ckd_cke_ps clock_worst_ckdb_ckeb_ps clock_edges_ckd_cke clock_edges_ckdb_ckeb \
+  model_delay_ckd_cke_ps model_delay_ckdb_ckeb_ps model_clock_offset_ps clock_model_gap_ps
 awk -v m="$eye_model" -v t="$eye_lane" 'BEGIN {
   if (t <= 0) { print "transistor eye is closed, agreement undefined" > "/dev/stderr"; exit 1 }
   d = m - t; if (d < 0) d = -d; printf "eye_agree_pct = %.2f\n", 100 * d / t }'

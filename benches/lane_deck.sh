@@ -35,6 +35,7 @@ i_retimer vdd_lane xlane.vlane_retimer
 i_demux vdd_lane xlane.vlane_demux"
 supply_nodes=$(awk '{ print "v(" $2 ")"; print "v(" $3 ")" }' <<<"$ammeters" | sort -u | tr '\n' ' ')
 supply_currents="i(vlane) $(awk '{ printf "%s ", $1 }' <<<"$ammeters")"
+slicer_clocks="v(xlane.xfront.ckd) v(xlane.xfront.ckdb) v(xlane.xfront.cke) v(xlane.xfront.ckeb)"
 
 # lane_clocks TCK_PS TEND_PS: the trapezoids of bench_clocks as behavioural sources
 # A PULSE source sets a breakpoint at every corner, 16 a period for the four phases, and ngspice
@@ -111,6 +112,7 @@ lane_clocks() {
   echo "set numdgt=12"
   echo "set wr_vecnames"
   echo "save time v(xlane.xfront.yp) v(xlane.xfront.yn) v(clk2g) i(vlane) $supply_nodes"
+  echo "save $slicer_clocks"
   for p in data edge err; do for i in 0 1 2 3 4 5 6 7; do echo "save v($p$i)"; done; done
   echo "run"
   while read -r name upper lower; do
@@ -120,7 +122,7 @@ lane_clocks() {
   echo "let last = time[length(time) - 1]"
   echo "let lane_end_ps = last * 1e12"
   echo "print lane_end_ps"
-  echo "wrdata lane.txt v(xlane.xfront.yp) v(xlane.xfront.yn) v(clk2g) $supply_currents" \
+  echo "wrdata lane.txt v(xlane.xfront.yp) v(xlane.xfront.yn) v(clk2g) $supply_currents $slicer_clocks" \
     "$(for p in data edge err; do for i in 0 1 2 3 4 5 6 7; do printf 'v(%s%d) ' $p $i; done; done)"
   echo ".endc"
   echo ".end"

@@ -12,6 +12,7 @@
 #include <vector>
 
 #include "bits.hpp"
+#include "clock_delay.hpp"
 #include "energy.hpp"
 #include "eye.hpp"
 #include "lock.hpp"
@@ -1963,6 +1964,180 @@ void test_meas_lock()
                 bin_dir + "/meas_lock --seeds 8 --ppm 200,x --runs " + cases_dir + "/lock_runs.txt");
 }
 
+// CLOCK DELAYS
+
+// ckd rises at 20 ps and ckdb at 82.5 ps in every 125 ps period, cke and ckeb at their delays
+// after them, each high for 50 ps, from 0 to 1500 ps.
+std::array<std::vector<double>, 4> clock_rises(double cke_delay_ps, double ckeb_delay_ps)
+{
+    std::array<std::vector<double>, 4> rises;
+    for (int k = -1; k < 12; ++k) {
+        const double ckd = 20.0 + 125.0 * k;
+        rises[0].push_back(ckd);
+        rises[1].push_back(ckd + 62.5);
+        rises[2].push_back(ckd + cke_delay_ps);
+        rises[3].push_back(ckd + 62.5 + ckeb_delay_ps);
+    }
+    return rises;
+}
+
+Wave clock_wave(const std::array<std::vector<double>, 4>& rises)
+{
+    std::vector<std::vector<std::pair<double, double>>> outputs;
+    for (const auto& output : rises) {
+        outputs.emplace_back();
+        for (double rise : output)
+            outputs.back().emplace_back(rise, rise + 50.0);
+    }
+    const Wave numbered = glitch_wave(outputs);
+    std::vector<std::vector<double>> columns;
+    for (const auto& name : numbered.names())
+        columns.push_back(numbered.column(name));
+    return Wave({"time", "ckd", "ckdb", "cke", "ckeb"}, columns);
+}
+
+// 128 codes of 125 / 128 ps from 5 ps, with ckdb 0.4 ps later below code 50
+std::vector<PiEdges> clock_table()
+{
+    std::vector<PiEdges> table(128);
+    for (int code = 0; code < 128; ++code) {
+        const double ckd = 5.0 + code * 125.0 / 128.0;
+        const double ckdb = std::fmod(ckd + 62.5 + (code < 50 ? 0.4 : 0.0), 125.0);
+        table[static_cast<std::size_t>(code)] = {ckd, ckdb, 0.0, 0.0};
+    }
+    return table;
+}
+
+void test_clock_delay()
+{
+    const double nominal = 31.25e-12;
+    auto delays = [&](const std::array<std::vector<double>, 4>& rises, int pair) {
+        const Wave wave = clock_wave(rises);
+        return pair == 0 ? clock_delays(wave, "ckd", "cke", 0.35, 125e-12, nominal, 100e-12, 1450e-12)
+                         : clock_delays(wave, "ckdb", "ckeb", 0.35, 125e-12, nominal, 100e-12, 1450e-12);
+    };
+
+    const auto steady = clock_rises(31.0, 32.0);
+    const ClockDelays even = delays(steady, 0);
+    const ClockDelays odd = delays(steady, 1);
+    check_near("clock delay ckd to cke", even.mean_s * 1e12, 31.0, 1e-3);
+    check_near("clock delay ckdb to ckeb", odd.mean_s * 1e12, 32.0, 1e-3);
+    check("clock delay edges in the window", even.delay_s.size() == 11 && odd.delay_s.size() == 10,
+          std::to_string(even.delay_s.size()) + " and " + std::to_string(odd.delay_s.size()));
+    check_near("clock delay first edge in the window", even.at_s.front() * 1e12, 145.0, 1e-3);
+
+    // one edge 0.9 ps late and one 0.5 ps early, in both orders: the early one is farther off
+    for (const auto& [late, early] : {std::pair<int, int>{4, 9}, std::pair<int, int>{9, 4}}) {
+        auto moved = steady;
+        moved[2][static_cast<std::size_t>(late)] += 0.9;
+        moved[2][static_cast<std::size_t>(early)] -= 0.5;
+        const ClockDelays found = delays(moved, 0);
+        const std::string label = " (early edge " + std::string(early < late ? "first" : "last") + ")";
+        check_near("clock delay worst edge" + label, found.delay_s[found.worst] * 1e12, 30.5, 1e-3);
+        check_near("clock delay worst edge time" + label, found.at_s[found.worst] * 1e12, 20.0 + 125.0 * (early - 1), 1e-3);
+    }
+
+    // the pair off on average and the pair with the edge farthest off differ, in both orders
+    auto one_off = clock_rises(31.0, 32.0);
+    one_off[2][5] -= 1.0;
+    const ClockDelays spiked = delays(one_off, 0);
+    const ClockDelays shifted = delays(one_off, 1);
+    const ClockOffset forward = clock_offset({spiked, shifted}, nominal);
+    const ClockOffset backward = clock_offset({shifted, spiked}, nominal);
+    check("clock offset mean pair in both orders", forward.mean_pair == 1 && backward.mean_pair == 0);
+    check("clock offset edge pair in both orders", forward.edge_pair == 0 && backward.edge_pair == 1);
+    check_near("clock offset of the means", forward.mean_offset_s * 1e12, 0.75, 1e-3);
+    check_near("clock offset of one edge", backward.edge_offset_s * 1e12, 1.25, 1e-3);
+
+    // the model's delay wraps through code 0 and keeps each column to itself
+    const std::vector<PiEdges> table = clock_table();
+    check_near("clock table delay ckd across the wrap", table_delay_ps(table, 100, 4, 0, 125.0), 31.25, 1e-9);
+    check_near("clock table delay ckdb across the wrap", table_delay_ps(table, 100, 4, 1, 125.0), 31.65, 1e-9);
+    check_near("clock table delay from the later code", table_delay_ps(table, 4, 100, 0, 125.0), 93.75, 1e-9);
+
+    check_throws("clock delay missing edge clock edge", [&] {
+        auto missing = steady;
+        missing[2].erase(missing[2].begin() + 6);
+        delays(missing, 0);
+    });
+    check_throws("clock delay extra edge clock edge", [&] {
+        auto extra = steady;
+        extra[2].push_back(20.0 + 125.0 * 5 + 100.0);
+        std::sort(extra[2].begin(), extra[2].end());
+        delays(extra, 0);
+    });
+    check_throws("clock delay missing data clock edge", [&] {
+        auto missing = steady;
+        missing[1].erase(missing[1].begin() + 6);
+        delays(missing, 1);
+    });
+    check_throws("clock delay unknown column", [&] {
+        clock_delays(clock_wave(steady), "ckd", "ckx", 0.35, 125e-12, nominal, 100e-12, 1450e-12);
+    });
+    check_throws("clock delay window without pairs", [&] {
+        clock_delays(clock_wave(steady), "ckd", "cke", 0.35, 125e-12, nominal, 1400e-12, 1450e-12);
+    });
+    check_throws("clock delay window before the wave", [&] {
+        clock_delays(clock_wave(steady), "ckd", "cke", 0.35, 125e-12, nominal, -100e-12, 1450e-12);
+    });
+    check_throws("clock offset of no pairs", [&] { clock_offset({}, nominal); });
+    check_throws("clock table code outside", [&] { table_delay_ps(table, 100, 128, 0, 125.0); });
+    check_throws("clock table edge column", [&] { table_delay_ps(table, 100, 4, 2, 125.0); });
+}
+
+void test_meas_clocks()
+{
+    const std::string tool = bin_dir + "/meas_clocks";
+    const std::string wave = scratch_dir + "/clocks_wave.txt";
+    const std::string table = scratch_dir + "/clocks_table.txt";
+    auto rises = clock_rises(31.0, 32.0);
+    rises[2][6] -= 1.0;
+    write_wave_file(wave, clock_wave(rises));
+    write_table_file(table, clock_table());
+    const std::string common = " --vth 0.35 --period-ps 125 --ui-ps 62.5 --from-ps 100 --to-ps 1450 --code-data 100 --code-edge 4";
+    const std::string clocks = " --ckd ckd --ckdb ckdb --cke cke --ckeb ckeb";
+    const std::string base = tool + " --wave " + wave + " --pi-table " + table + common;
+
+    const ToolRun run = run_tool(base + clocks);
+    check("meas_clocks runs", run.status == 0 && run.clean);
+    check_near("meas_clocks ckd to cke", value_of(run, "clock_delay_ckd_cke_ps"), (11 * 31.0 - 1.0) / 11, 1e-3);
+    check_near("meas_clocks ckdb to ckeb", value_of(run, "clock_delay_ckdb_ckeb_ps"), 32.0, 1e-3);
+    check_near("meas_clocks worst ckd edge", value_of(run, "clock_worst_ckd_cke_ps"), 30.0, 1e-3);
+    check_near("meas_clocks worst ckd edge time", value_of(run, "clock_worst_ckd_cke_at_ps"), 645.0, 0.1);
+    check_near("meas_clocks edges", value_of(run, "clock_edges_ckd_cke") + value_of(run, "clock_edges_ckdb_ckeb"), 21, 0);
+    check_near("meas_clocks offset of the means", value_of(run, "clock_offset_ps"), 0.75, 1e-3);
+    check_near("meas_clocks offset of one edge", value_of(run, "clock_offset_edge_ps"), 1.25, 1e-3);
+    check_near("meas_clocks model ckd", value_of(run, "model_delay_ckd_cke_ps"), 31.25, 1e-3);
+    check_near("meas_clocks model ckdb", value_of(run, "model_delay_ckdb_ckeb_ps"), 31.65, 1e-3);
+    check_near("meas_clocks model offset", value_of(run, "model_clock_offset_ps"), 0.4, 1e-3);
+    check_near("meas_clocks lane against model", value_of(run, "clock_model_gap_ps"), 0.35, 1e-3);
+
+    const ToolRun swapped = run_tool(base + " --ckd ckdb --ckdb ckd --cke ckeb --ckeb cke");
+    check("meas_clocks swapped pairs run", swapped.status == 0 && swapped.clean);
+    check_near("meas_clocks swapped pairs offset of the means", value_of(swapped, "clock_offset_ps"), 0.75, 1e-3);
+    check_near("meas_clocks swapped pairs offset of one edge", value_of(swapped, "clock_offset_edge_ps"), 1.25, 1e-3);
+    check_near("meas_clocks swapped pairs first delay", value_of(swapped, "clock_delay_ckd_cke_ps"), 32.0, 1e-3);
+
+    check_fails("meas_clocks missing wave", tool + " --wave " + scratch_dir + "/absent.txt --pi-table " + table + common + clocks);
+    check_fails("meas_clocks garbled wave", tool + " --wave " + cases_dir + "/meas_wave_garbled.txt --pi-table " + table + common + clocks);
+    check_fails("meas_clocks missing table", tool + " --wave " + wave + " --pi-table " + scratch_dir + "/absent.txt" + common + clocks);
+    check_fails("meas_clocks garbled table", tool + " --wave " + wave + " --pi-table " + cases_dir + "/pi_table_garbled.txt" + common + clocks);
+    check_fails("meas_clocks without a table", tool + " --wave " + wave + common + clocks);
+    check_fails("meas_clocks unknown column", base + " --ckd ckd --ckdb ckdb --cke cke --ckeb ckx");
+    check_fails("meas_clocks code outside the table", tool + " --wave " + wave + " --pi-table " + table +
+                " --vth 0.35 --period-ps 125 --ui-ps 62.5 --from-ps 100 --to-ps 1450 --code-data 100 --code-edge 132" + clocks);
+    check_fails("meas_clocks unit on a number", tool + " --wave " + wave + " --pi-table " + table +
+                " --vth 0.35V --period-ps 125 --ui-ps 62.5 --from-ps 100 --to-ps 1450 --code-data 100 --code-edge 4" + clocks);
+    check_fails("meas_clocks window past the wave", tool + " --wave " + wave + " --pi-table " + table +
+                " --vth 0.35 --period-ps 125 --ui-ps 62.5 --from-ps 1600 --to-ps 1800 --code-data 100 --code-edge 4" + clocks);
+
+    auto dropped = clock_rises(31.0, 32.0);
+    dropped[3].erase(dropped[3].begin() + 5);
+    const std::string dropped_wave = scratch_dir + "/clocks_dropped.txt";
+    write_wave_file(dropped_wave, clock_wave(dropped));
+    check_fails("meas_clocks missing ckeb edge", tool + " --wave " + dropped_wave + " --pi-table " + table + common + clocks);
+}
+
 int main(int argc, char** argv)
 {
     for (int i = 1; i + 1 < argc; i += 2) {
@@ -1984,7 +2159,8 @@ int main(int argc, char** argv)
         {"votes", test_votes}, {"samples", test_samples}, {"energy", test_energy}, {"slack", test_slack}, {"capture", test_capture}, {"tx_pwl", test_tx_pwl},
         {"meas_lane", test_meas_lane}, {"meas_slack", test_meas_slack}, {"meas_capture", test_meas_capture}, {"pi_steps", test_pi_steps}, {"pi_glitches", test_pi_glitches}, {"meas_pi", test_meas_pi},
         {"offset", test_offset}, {"meas_offset", test_meas_offset},
-        {"scurve", test_scurve}, {"meas_scurve", test_meas_scurve}, {"lock", test_lock}, {"meas_lock", test_meas_lock}};
+        {"scurve", test_scurve}, {"meas_scurve", test_meas_scurve}, {"lock", test_lock}, {"meas_lock", test_meas_lock},
+        {"clock_delay", test_clock_delay}, {"meas_clocks", test_meas_clocks}};
     for (const auto& group : groups) {
         try {
             group.second();

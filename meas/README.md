@@ -20,6 +20,7 @@ A program links the library with `-I meas` and `build/lib/libgoparmeas.a`, then 
 | `scurve.hpp` | `decision_aperture(probes, low, high, step)`, `zero_crossing(points)` | delay that best explains decisions, rising zero of an S-curve |
 | `energy.hpp` | `supply_energy(wave, current, vdd, t0, t1, bitrate)` | signed mean power (W), energy (pJ/bit) |
 | `energy.hpp` | `parse_supply_group(text)`, `split_energy(wave, groups, vdd, t0, t1, bitrate, supply_power)` | energy of each block group (pJ/bit) |
+| `clock_delay.hpp` | `clock_delays(wave, data_clock, edge_clock, vth, period, nominal, from, to)`, `clock_offset(pairs, nominal)`, `table_delay_ps(table, code_data, code_edge, column, period)` | delay of each data clock edge to its edge clock edge, the pairs farthest from nominal, the PI table's delay between two codes |
 | `options.hpp` | `Options(argc, argv, valued, flags)` | `--name value` options, numbers parsed whole |
 
 Every function throws on a missing or garbled input, so a caller that lets the exception reach `main` fails with a non-zero exit.
@@ -113,6 +114,7 @@ The samples group takes the same data instants, and the edge instants `C` (after
 | `eye_agree_pct`, `eye_model_mv` | model eye at the lane's codes and pattern against the lane's |
 | `bits_sent` | bits of PRBS7 in the transient, preamble included (`LANE_BITS`) |
 | `lane_cpu_s_per_bit` | CPU seconds (user and system) of the ngspice run of the lane deck, over `bits_sent` |
+| `clock_offset_ps`, `clock_offset_edge_ps`, `clock_delay_*`, `clock_worst_*`, `model_delay_*`, `clock_model_gap_ps` | `meas_clocks` on the lane's slicer clocks, with the model's delays from the block tables of the same run |
 
 The sampling instants are those at which the model samples at the same codes (`instant_ckd_ps` and the three others from `gopar_model --eval`), so the sample check and the eye test the transistors at the model's phases.
 
@@ -185,6 +187,28 @@ worst over all edges, and a path that is never exercised is an error.
 | `--setup-rise-ps R --setup-fall-ps F` | flop setup for rising and falling data |
 | `--capture`, `--data`, `--a`, `--b`, `--input-launch`, `--select`, `--select-launch` | per slice, comma lists: flop clock, flop input, mux inputs and their launching clocks, mux select and its launching clock |
 
+## meas_clocks
+
+`meas_clocks` measures the delay from each rising edge of `ckd` to the next rising edge of `cke`,
+and from `ckdb` to `ckeb`, at `--vth` for the data clock edges from `--from-ps` to `--to-ps`. The
+nominal delay is half of `--ui-ps`. The model's delays are those of the data columns of
+`--pi-table` between `--code-data` and `--code-edge`, since the model takes the edge clocks from
+the data PI's rows 32 codes on.
+
+| name | meaning |
+|---|---|
+| `clock_delay_ckd_cke_ps`, `clock_delay_ckdb_ckeb_ps` | mean delay over the window |
+| `clock_worst_ckd_cke_ps`, `clock_worst_ckdb_ckeb_ps`, `clock_worst_*_at_ps` | the single delay farthest from nominal, and its data clock edge |
+| `clock_edges_ckd_cke`, `clock_edges_ckdb_ckeb` | edge pairs measured |
+| `clock_offset_ps` | largest \|mean − nominal\| of the two pairs |
+| `clock_offset_edge_ps` | largest \|delay − nominal\| of a single edge |
+| `model_delay_ckd_cke_ps`, `model_delay_ckdb_ckeb_ps`, `model_clock_offset_ps` | the same from the PI table, and its largest \|delay − nominal\| |
+| `clock_model_gap_ps` | largest \|lane mean − model\| of the two pairs |
+
+A clock whose successive edges lie more than a quarter period off one period apart, an edge clock
+that rises again between the edges it pairs or has no edge within a period, fewer than two pairs,
+and a code outside the table each fail with a non-zero exit.
+
 ## meas_lock
 
 `meas_lock` scores the model bench's acquisition runs. Each line of `--runs FILE` is one run, as
@@ -232,6 +256,11 @@ Each function is tested against a known answer that a factor of 2, a swapped edg
 - PI glitches of 3 and 1.5 ps planted after two changes, in both orders, a high time cut to 40 ps, a
   missing edge, and change files that are garbled, out of order or absent.
 - `tx_pwl` levels and edge positions, inverted and seeded, and `meas_lane` errors, latency, votes, energy, eye and sample checks on synthetic lanes, with each garbled input failing.
+- Clock delays of 31 and 32 ps against 31.25 ps, with one edge 0.5 ps early and one 0.9 ps late
+  in both orders (the early one is the worst), the pair off on average and the pair with the
+  farthest edge told apart in both orders, and the PI table's delay across the wrap and from the
+  later code. Missing or extra clock edges, an unknown column, an empty window and a code outside
+  the table fail, and so does `meas_clocks` on a missing or garbled wave or table.
 - Lock scores over 32 runs with one that never held LOCKED (it scores its run length and no
   margin), unequal lock times and margins with the worst first and last, a closed eye and a missing
   margin scoring 0 UI, and garbled, missing, repeated and failed runs rejected, on
