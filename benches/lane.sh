@@ -142,8 +142,8 @@ supply_split="front=i_front-i_pi-i_c2c,pi=i_pi,cml2cmos=i_c2c,retimer=i_retimer,
 # DATA TO EDGE CLOCK DELAY
 # The model places cke and ckeb at the data PI's table 32 codes on, so the lane's own clock loads
 # are measured against 0.5 UI and against that table.
-"$bin/meas_clocks" --wave "$run/lane.txt" --ckd "v(xlane.xfront.ckd)" --ckdb "v(xlane.xfront.ckdb)" \
-  --cke "v(xlane.xfront.cke)" --ckeb "v(xlane.xfront.ckeb)" --vth "$half_vdd" \
+"$bin/meas_clocks" --wave "$run/lane.txt" --ckd "v(xlane.ckd)" --ckdb "v(xlane.ckdb)" \
+  --cke "v(xlane.cke)" --ckeb "v(xlane.ckeb)" --vth "$half_vdd" \
   --period-ps 125 --ui-ps "$ui_ps" --from-ps "$from_ps" --to-ps "$tend_ps" \
   --pi-table "$blocks/pi.txt" --code-data "$code_data" --code-edge "$code_edge" > "$run/clocks.txt" 2> "$run/clocks.log" \
   || { echo "lane clock delays failed (see $run/clocks.log)" >&2; exit 1; }

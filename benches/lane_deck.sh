@@ -35,7 +35,7 @@ i_retimer vdd_lane xlane.vlane_retimer
 i_demux vdd_lane xlane.vlane_demux"
 supply_nodes=$(awk '{ print "v(" $2 ")"; print "v(" $3 ")" }' <<<"$ammeters" | sort -u | tr '\n' ' ')
 supply_currents="i(vlane) $(awk '{ printf "%s ", $1 }' <<<"$ammeters")"
-slicer_clocks="v(xlane.xfront.ckd) v(xlane.xfront.ckdb) v(xlane.xfront.cke) v(xlane.xfront.ckeb)"
+slicer_clocks="v(xlane.ckd) v(xlane.ckdb) v(xlane.cke) v(xlane.ckeb)"
 
 # lane_clocks TCK_PS TEND_PS: the trapezoids of bench_clocks as behavioural sources
 # A PULSE source sets a breakpoint at every corner, 16 a period for the four phases, and ngspice
