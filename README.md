@@ -89,6 +89,7 @@ the run column.
 |---|---|---|---|---|---|
 | model eye at the same codes and pattern (model) | 108.4 mVppd | 130.7 mVppd | 85.0 mVppd | | lane bench |
 | receiver energy by block group: front end, PIs, cml2cmos, retimer, demux | 0.165, 0.075, 0.032, 0.018, 0.017 pJ/bit | 0.146, 0.062, 0.027, 0.016, 0.017 pJ/bit | 0.190, 0.079, 0.039, 0.021, 0.019 pJ/bit | | lane bench, run of `.ci/run` at 2e07190 |
+| data-to-edge clock delay at the slicer clock pins, ckd → cke and ckdb → ckeb (in brackets the model's PI table at the same codes) | 31.23, 31.23 ps (30.09, 32.37) | 31.26, 31.27 ps (30.25, 31.30) | 31.20, 31.21 ps (30.79, 31.76) | 31.25 ± 0.98 ps, `lane_clock_offset` | `signoff sim signoff/gopar.toml lane` at c26241a |
 | codes found blind (data PI, h1, error A, error B; model) | 110, 2, 28, 28 | 88, 3, 25, 25 | 1, 3, 28, 28 | | lane bench |
 | CPU of the lane transient per bit sent | 4.14 s (1.81 s in an earlier, lighter lane) | 3.96 s (1.72 s) | 3.91 s (1.94 s) | 2 at tt, not gated | lane bench, run of `.ci/run` at 2e07190 on two cores |
 | detector S-curve zero crossing, transistors against model (fine sweep) | 110.55 against 110.94 | 93.57 against 94.38 | 1.22 against 2.07 | within 2 codes | `make scurve` (ss, ff: ±4 codes) |

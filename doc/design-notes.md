@@ -1061,6 +1061,52 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   221 samples at tt, 213 of 213 at ss and 225 of 225 at ff (`signoff sim … lane`, one core a
   corner, transistors), against 1 of 222 wrong at tt before. We did not trace which change moved
   the tt sample, so `lane_samples_agree` left the pending list on these runs alone.
+- **The data and edge clocks sit 0.5 UI apart in the lane.** The model places `cke` and `ckeb`
+  at the data PI's table 32 codes on, which the PI bench measures with its own clock loads, so a
+  load that the lane carries and that bench does not could move the edge samples unseen. The lane
+  bench now saves the four slicer clocks (`xlane.ckd`, `xlane.ckdb`, `xlane.cke`, `xlane.ckeb`)
+  and `meas_clocks` takes the delay from each rising `ckd` to the next rising `cke`, and from
+  `ckdb` to `ckeb`, at half supply over the compared window (from the first ck0 edge after the
+  preamble to the end, 68 or 69 edges). Row `lane_clock_offset` holds the larger of the two mean
+  delays within one code (0.98 ps) of 31.25 ps. The bench also prints what the model assumes, the
+  data columns of the run's own PI table between the data and edge codes.
+
+  | corner | codes (data, edge) | ckd → cke | ckdb → ckeb | farthest single edge from 31.25 ps | model's table, ckd → cke and ckdb → ckeb | lane against model |
+  |---|---|---|---|---|---|---|
+  | tt | 110, 14 | 31.226 ps | 31.232 ps | 0.049 ps | 30.089, 32.365 ps | 1.137 ps |
+  | ss | 88, 120 | 31.261 ps | 31.268 ps | 0.337 ps | 30.246, 31.297 ps | 1.015 ps |
+  | ff | 1, 33 | 31.199 ps | 31.207 ps | 0.070 ps | 30.794, 31.761 ps | 0.554 ps |
+
+  (`signoff sim signoff/gopar.toml lane --corner c` at c26241a, one core a corner, transistors.)
+  `lane_clock_offset` reads 0.024, 0.018 and 0.051 ps, so the clock-balance dummies leave the
+  lane's edge clocks within 0.06 ps of 0.5 UI at every corner. The clocks swing rail to rail with
+  14.8 ps from 20 to 80 % at tt, and `ckd` to `ckdb` is 62.495 ps and `cke` to `ckeb` 62.500 ps.
+  The other lane figures of these runs equal those of the results table (0 errors in 144, 136 and
+  144 bits). The lane transient took 40618, 38655 and 45790 iterations on 12830, 12829 and 12831
+  time points, the same 40618 at tt as before the four saved clocks, and read 2.07, 1.92 and
+  2.02 CPU s a bit at a load average of 5 to 7.
+- **The model's PI table puts the edge clocks up to 1.1 ps off the lane's.** In the same runs the
+  table's delays miss the lane's by 1.137 ps at tt, 1.015 ps at ss and 0.554 ps at ff, with
+  opposite signs on the two pairs, so the table's `ckd` and `ckdb` are not 62.5 ps apart. At tt
+  the table gives 61.47 ps from `ckd` to `ckdb` at code 110 and 63.75 ps at code 14, and across
+  the table it runs from 61.25 ps in codes 72 to 120 to 63.75 ps in codes 8 to 64, where the lane
+  reads 62.50 ps. The table's sweep holds each code for two periods and takes its edges in the
+  second, before the clocks have settled. We ran the same sweep at tt with each code held for eight
+  periods (a scratch copy of `benches/pi.sh` with `hold_periods` at 8, `PI_CODE_STEP=4`,
+  transistors): `ckd` to `ckdb` then stays within 62.46 to 62.55 ps at every measured code, the
+  delays 32 codes on within 31.14 to 31.31 ps, and at codes 110 and 14 the table gives 31.149
+  and 31.222 ps against the lane's 31.226 and 31.232 ps. The sweep took 100 CPU s against
+  31 s with two periods. The table's mean data-to-edge delay, which the PI bench prints, reads
+  31.250 ps either way, because the error changes sign across the code range. The likely cause is
+  the self-bias of cml2cmos's AC-coupled inputs (20 fF and 40 kΩ, 0.8 ns or 6.4 periods at tt),
+  which was not traced to a node. This is open. The model's odd and edge instants carry the
+  error, while `lane_clock_offset` judges the lane alone and is met. A longer hold in the block
+  tables would move the model's codes and every model row, and would lengthen the PI part of
+  every block table run, so it was not made here.
+- **The first clock delay run found no slicer clocks.** The deck saved `xlane.xfront.ckd` and
+  ngspice stopped at `wrdata` with "no such vector", after the whole tt transient. The slicer
+  clocks are ports of `rx_front`, so their nets belong to `rx_lane` and are named `xlane.ckd` to
+  `xlane.ckeb`. A 30 ps copy of the deck confirmed the names before the corners were run again.
 ## Threshold DAC
 
 - **The DAC's decode gates cost devices and convergence.** The first cut decoded sign and
