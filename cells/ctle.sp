@@ -17,9 +17,15 @@ Ntp sp nbias vss vss nmos_rvt l=20n nfin=4 nf=66 adej=1.212e-13 asej=1.249e-13 p
 Ntn sn nbias vss vss nmos_rvt l=20n nfin=4 nf=66 adej=1.212e-13 asej=1.249e-13 pdej=9.372e-06 psej=9.656e-06
 
 * DEGENERATION
-* Rs alone is boost 3. Rs and Cs are set for 7.0 dB at 8 GHz at ss, where gm is lowest, so tt and
-* ff land higher.
-Rs sp sn {505*rfac}
+* The string alone is boost 3. An always-on slvt device carries most of it (420 ohm at tt, 550 at
+* ss, 335 at ff), so the degeneration rises where the pair's gm falls and gm times it stays within
+* 5.0 to 5.8 over corners and crossings. A resistor alone let gm Rs spread from 3.3 to 7.3 and
+* boost 3 from 5.6 to 9.1 dB. Only 110 ohm is resistor, split about the device to keep the string
+* symmetric, because a larger device share bends the dc transfer away from a tanh. slvt keeps
+* about 0.3 V of overdrive over the source nodes, for the same reason.
+Rsp sp dp {55*rfac}
+Rsn dn sn {55*rfac}
+Nsd dp vdd dn vss nmos_slvt l=20n nfin=4 nf=4 adej=7.344e-15 asej=1.102e-14 pdej=5.68e-07 psej=8.52e-07
 Cs sp sn {170f*cfac}
 
 * BOOST BRANCHES
@@ -33,9 +39,10 @@ Nswa ap ga an vss nmos_lvt l=20n nfin=4 nf=8 adej=1.469e-14 asej=1.836e-14 pdej=
 Rbp sp bp {140*rfac}
 Rbn bn sn {140*rfac}
 Nswb bp gb bn vss nmos_lvt l=20n nfin=4 nf=16 adej=2.938e-14 asej=3.305e-14 pdej=2.272e-06 psej=2.556e-06
-* branch c sets the flat gain of boost 0
-Rcp sp cp {12*rfac}
-Rcn cn sn {12*rfac}
+* Branch c sets boost 0. 30 ohm a side leaves enough degeneration behind Cs to offset the output
+* pole at 8 GHz, so boost 0 reads 0.0 dB at tt and within 0.15 dB elsewhere (12 ohm read -0.2 to -0.4 dB).
+Rcp sp cp {30*rfac}
+Rcn cn sn {30*rfac}
 Nswc cp gc cn vss nmos_lvt l=20n nfin=4 nf=56 adej=1.028e-13 asej=1.065e-13 pdej=7.952e-06 psej=8.236e-06
 
 * BOOST DECODE
@@ -70,6 +77,8 @@ Nplgb lgb lg vdd vdd pmos_rvt l=20n nfin=2 nf=1 adej=1.836e-15 asej=1.836e-15 pd
 * WIRE LOAD
 Cw_sp sp vss {0.15f*cfac*wl}
 Cw_sn sn vss {0.15f*cfac*wl}
+Cw_dp dp vss {0.15f*cfac*wl}
+Cw_dn dn vss {0.15f*cfac*wl}
 Cw_ap ap vss {0.15f*cfac*wl}
 Cw_an an vss {0.15f*cfac*wl}
 Cw_bp bp vss {0.15f*cfac*wl}
