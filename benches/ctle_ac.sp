@@ -52,6 +52,14 @@ let vtt_v = v(vtt)
 echo RESULTS
 print power_mw ctle_mw bias_mw outcm_v vtt_v
 
+* HEADROOM
+* Vds over vdssat of one tail and one input device at balance, and the supply currents
+let ctle_ma = -1e3 * i(vctle)
+let bias_ua = -1e6 * i(vbias)
+let tail_vds_margin_mv = 1e3 * (v(xctle.sp) - @n.xctle.ntp[vdssat])
+let pair_vds_margin_mv = 1e3 * (v(outn) - v(xctle.sp) - @n.xctle.ninp[vdssat])
+print ctle_ma bias_ua tail_vds_margin_mv pair_vds_margin_mv
+
 * BOOST 0
 ac dec 40 10meg 100g
 let hdb = db((v(outp) - v(outn)) / (v(padp) - v(padn)))

@@ -4,6 +4,7 @@ ROOT=$(cd "$(dirname "$0")/.." && pwd)
 source "$ROOT/scripts/corner.sh"
 
 corners=(${CROSSED_CORNERS:-ss_cold ff_hot_low ss_rc_low ff_rc_high})
+ctle_corners=(${CROSSED_CTLE_CORNERS:-tt ss ff ${corners[*]}})
 benches=(${CROSSED_BENCHES:-pi retimer slicer_mc slack dac ctle slicer})
 out=${CROSSED_DIR:-$ROOT/build/crossed}
 jobs=${CROSSED_JOBS:-2}
@@ -17,11 +18,6 @@ rows='slicer;resolve_ps;slicer;resolve time, 20 mV (ps);max;50
 slicer_mc;offset_3sigma_mv;slicer;offset, |mean| + 3 sigma (mV);max;15
 pi;nonmonotonic_steps;PI and cml2cmos;backward steps over 128 codes;max;0
 pi;max_step_ps;PI and cml2cmos;largest step (ps);max;3
-ctle;peaking_8g_db_b0;CTLE;peaking at 8 GHz, boost 0 (dB);range;0..7
-ctle;peaking_8g_db_b1;CTLE;peaking at 8 GHz, boost 1 (dB);range;0..7
-ctle;peaking_8g_db_b2;CTLE;peaking at 8 GHz, boost 2 (dB);range;0..7
-ctle;peaking_8g_db_b3;CTLE;peaking at 8 GHz, boost 3 (dB);range;0..7
-ctle;f3db_ghz_b0;CTLE;-3 dB bandwidth, boost 0 (GHz);min;10
 dac;dac_backward_steps;threshold DAC;backward steps over 127 codes;max;0
 dac;dac_full_scale_mv;threshold DAC;full scale, smaller of codes +63 and -63 (mV);info;
 slack;slack_loop_path_ps;DFE;loop slack, flop to mux to flop (ps);min;0
@@ -30,6 +26,24 @@ retimer;bits_compared;retimer and demux;bits compared;min;192
 retimer;order_errors;retimer and demux;order errors;max;0
 retimer;setup_slack_ps;retimer and demux;retimer setup slack (ps);min;0
 retimer;hold_slack_ps;retimer and demux;retimer hold slack (ps);min;0'
+
+# CTLE ROWS
+# The CTLE runs at the locked corners as well as the crossings, in a table of its own. Boost 0 must
+# stay flat and boost 3 inside its window at the normal gain. The lower gain serves short mode
+# alone and is printed beside it.
+ctle_rows='ctle;peaking_8g_db_b0;CTLE;peaking at 8 GHz, boost 0 (dB);range;-0.5..0.5
+ctle;peaking_8g_db_b1;CTLE;peaking at 8 GHz, boost 1 (dB);range;0..7
+ctle;peaking_8g_db_b2;CTLE;peaking at 8 GHz, boost 2 (dB);range;0..7
+ctle;peaking_8g_db_b3;CTLE;peaking at 8 GHz, boost 3 (dB);range;7..8.5
+ctle;peaking_8g_db_low_b0;CTLE, lower gain;peaking at 8 GHz, boost 0 (dB);info;
+ctle;peaking_8g_db_low_b1;CTLE, lower gain;peaking at 8 GHz, boost 1 (dB);info;
+ctle;peaking_8g_db_low_b2;CTLE, lower gain;peaking at 8 GHz, boost 2 (dB);info;
+ctle;peaking_8g_db_low_b3;CTLE, lower gain;peaking at 8 GHz, boost 3 (dB);info;
+ctle;f3db_ghz_b0;CTLE;-3 dB bandwidth, boost 0 (GHz);min;10
+ctle;ctle_ma;CTLE;supply current (mA);info;
+ctle;bias_ua;bias;supply current (uA);info;
+ctle;tail_vds_margin_mv;CTLE;tail Vds over vdssat (mV);min;0
+ctle;pair_vds_margin_mv;CTLE;input pair Vds over vdssat (mV);min;0'
 
 fail() { echo "crossed: $*" >&2; exit 1; }
 
@@ -54,9 +68,10 @@ dac_figures() {
 }
 
 # TABLE
-# table DIR: one row per figure and one column per corner, from the run folders BENCH-CORNER
+# table DIR [CORNERS ROWS]: one row per figure and one column per corner, from the run folders
+# BENCH-CORNER, over the crossings and the rows above unless given
 table() {
-  awk -v dir="$1" -v corners="${corners[*]}" -v rows="$rows" -v number='^-?[0-9.]+([eE][-+]?[0-9]+)?$' '
+  awk -v dir="$1" -v corners="${2:-${corners[*]}}" -v rows="${3:-$rows}" -v number='^-?[0-9.]+([eE][-+]?[0-9]+)?$' '
     function load(run,   file, line, f, status) {
       if (run in loaded) return
       loaded[run] = 1
@@ -116,6 +131,20 @@ table() {
       }
       exit any_failed
     }'
+}
+
+# bench_corners BENCH: the corners that BENCH runs at
+bench_corners() {
+  if [[ $1 == ctle ]]; then echo "${ctle_corners[*]}"; else echo "${corners[*]}"; fi
+}
+
+# both_tables DIR: the crossings' table, then the CTLE's, failing when either fails
+both_tables() {
+  local status=0
+  table "$1" || status=1
+  echo
+  table "$1" "${ctle_corners[*]}" "$ctle_rows" || status=1
+  return "$status"
 }
 
 # RUNS
@@ -196,22 +225,22 @@ cpu_table() {
 main() {
   usage="usage: scripts/crossed.sh [--table DIR | --dac TABLE]"
   case ${1:-} in
-    --table) table "${2:?$usage}"; exit ;;
+    --table) both_tables "${2:?$usage}"; exit ;;
     --dac) dac_figures "${2:?$usage}"; exit ;;
     "") ;;
     *) fail "$usage" ;;
   esac
   [[ $jobs == 1 || $jobs == 2 ]] || fail "CROSSED_JOBS must be 1 or 2, got '$jobs'"
-  for corner in "${corners[@]}"; do corner_values "$corner" > /dev/null || exit 1; done
+  for corner in "${corners[@]}" "${ctle_corners[@]}"; do corner_values "$corner" > /dev/null || exit 1; done
   for bench in "${benches[@]}"; do
-    grep -q "^$bench;" <<<"$rows" || fail "unknown bench $bench"
+    grep -q "^$bench;" <<<"$rows"$'\n'"$ctle_rows" || fail "unknown bench $bench"
   done
   mkdir -p "$out"
 
   # Each job runs one ngspice at a time, so two jobs keep two simulations running.
   running=0
   for bench in "${benches[@]}"; do
-    for corner in "${corners[@]}"; do
+    for corner in $(bench_corners "$bench"); do
       if (( running >= jobs )); then
         wait -n || true
         running=$((running - 1))
@@ -223,14 +252,14 @@ main() {
   done
   wait
 
-  for corner in "${corners[@]}"; do
-    for bench in "${benches[@]}"; do
+  for bench in "${benches[@]}"; do
+    for corner in $(bench_corners "$bench"); do
       [[ $(cat "$out/$bench-$corner/bench.rc") == 0 ]] ||
         echo "$bench at $corner failed: $(tail -n 1 "$out/$bench-$corner/bench.err")" >&2
     done
   done
   status=0
-  table "$out" | tee "$out/table.md" || status=$?
+  both_tables "$out" | tee "$out/table.md" || status=$?
   echo
   cpu_table "$out" | tee "$out/cpu.md"
   exit "$status"

@@ -19,18 +19,27 @@ write_runs() {
     printf 'resolve_ps = 43.4\nend_ps = 900\n' > "$work/runs/slicer-$corner/bench.out"
     printf 'offset_3sigma_mv = 12.1\nsamples = 40\n' > "$work/runs/slicer_mc-$corner/bench.out"
     printf 'nonmonotonic_steps = 0\nmax_step_ps = 2.01\n' > "$work/runs/pi-$corner/bench.out"
-    printf 'peaking_8g_db_b%d = %s\n' 0 0.1 1 2.3 2 4.2 3 5.8 > "$work/runs/ctle-$corner/bench.out"
-    echo 'f3db_ghz_b0 = 38.0' >> "$work/runs/ctle-$corner/bench.out"
     printf 'dac_backward_steps = 0\ndac_full_scale_mv = 253.17\n' > "$work/runs/dac-$corner/bench.out"
     printf 'slack_slicer_path_ps = 19.20\nslack_loop_path_ps = 14.60\n' > "$work/runs/slack-$corner/bench.out"
     printf 'order_errors = 0\nbits_compared = 192\nsetup_slack_ps = 51.98\nhold_slack_ps = 4.53\n' > "$work/runs/retimer-$corner/bench.out"
   done
   for corner in ss_cold ff_hot_low; do
-    for bench in slicer slicer_mc pi ctle dac slack retimer; do echo 0 > "$work/runs/$bench-$corner/bench.rc"; done
+    for bench in slicer slicer_mc pi dac slack retimer; do echo 0 > "$work/runs/$bench-$corner/bench.rc"; done
+  done
+  for corner in tt ss_cold ff_hot_low; do
+    mkdir -p "$work/runs/ctle-$corner"
+    { printf 'peaking_8g_db_b%d = %s\n' 0 0.1 1 2.3 2 4.2 3 7.6
+      printf 'peaking_8g_db_low_b%d = %s\n' 0 0.4 1 2.8 2 5.1 3 8.1
+      printf 'f3db_ghz_b0 = 38.0\nctle_ma = 2.06\nbias_ua = 56.5\n'
+      printf 'tail_vds_margin_mv = 71.5\npair_vds_margin_mv = 83.1\n'; } > "$work/runs/ctle-$corner/bench.out"
+    echo 0 > "$work/runs/ctle-$corner/bench.rc"
   done
 }
 
-table() { CROSSED_CORNERS="ss_cold ff_hot_low" bash "$script" --table "$work/runs" > "$work/table.md" 2> "$work/table.err"; }
+table() {
+  CROSSED_CORNERS="ss_cold ff_hot_low" CROSSED_CTLE_CORNERS="tt ss_cold ff_hot_low" \
+    bash "$script" --table "$work/runs" > "$work/table.md" 2> "$work/table.err"
+}
 
 # set_figure BENCH-CORNER NAME VALUE: replaces one line of a bench output
 set_figure() { sed -i "s/^$2 = .*/$2 = $3/" "$work/runs/$1/bench.out"; }
@@ -64,12 +73,44 @@ write_runs
 set_figure slack-ss_cold slack_loop_path_ps 0.5
 table; status=$?
 check "a small positive slack passes" '[[ $status == 0 ]]'
+
+# CTLE TABLE
 write_runs
-set_figure ctle-ss_cold peaking_8g_db_b0 -0.05
-set_figure ctle-ff_hot_low peaking_8g_db_b3 7.05
-table
-check "a range fails below its low end" 'row "$work/table.md" "peaking at 8 GHz, boost 0 (dB)" | grep -qF "| -0.05 fail | 0.1 | fail |"'
-check "a range fails above its high end" 'row "$work/table.md" "peaking at 8 GHz, boost 3 (dB)" | grep -qF "| 5.8 | 7.05 fail | fail |"'
+table; status=$?
+check "the CTLE table passes within its windows, with a column for tt" \
+  '[[ $status == 0 ]] && grep -qF "| block | figure | limit | tt | ss_cold | ff_hot_low | result |" "$work/table.md"'
+check "the crossings table keeps its own corners" \
+  'grep -qF "| block | figure | limit | ss_cold | ff_hot_low | result |" "$work/table.md"'
+write_runs
+set_figure ctle-ss_cold peaking_8g_db_b0 -0.55
+set_figure ctle-ff_hot_low peaking_8g_db_b3 8.55
+table; status=$?
+check "boost 0 fails below -0.5 dB" \
+  '[[ $status == 1 ]] && row "$work/table.md" "peaking at 8 GHz, boost 0 (dB)" | grep -qF "| CTLE | peaking at 8 GHz, boost 0 (dB) | -0.5 to 0.5 | 0.1 | -0.55 fail | 0.1 | fail |"'
+check "boost 3 fails above 8.5 dB" \
+  'row "$work/table.md" "peaking at 8 GHz, boost 3 (dB)" | grep -qF "| CTLE | peaking at 8 GHz, boost 3 (dB) | 7 to 8.5 | 7.6 | 7.6 | 8.55 fail | fail |"'
+write_runs
+set_figure ctle-tt peaking_8g_db_b3 6.95
+set_figure ctle-ss_cold peaking_8g_db_b0 0.55
+table; status=$?
+check "boost 3 fails below 7 dB at a locked corner" \
+  '[[ $status == 1 ]] && row "$work/table.md" "peaking at 8 GHz, boost 3 (dB)" | grep -qF "| 6.95 fail | 7.6 | 7.6 | fail |"'
+check "boost 0 fails above 0.5 dB" 'row "$work/table.md" "peaking at 8 GHz, boost 0 (dB)" | grep -qF "| 0.1 | 0.55 fail | 0.1 | fail |"'
+write_runs
+set_figure ctle-ff_hot_low peaking_8g_db_low_b3 9.2
+table; status=$?
+check "a lower-gain boost is reported, not judged" \
+  '[[ $status == 0 ]] && row "$work/table.md" "CTLE, lower gain | peaking at 8 GHz, boost 3 (dB)" | grep -qF "| 8.1 | 8.1 | 9.2 | reported |"'
+write_runs
+set_figure ctle-ss_cold tail_vds_margin_mv -3.0
+table; status=$?
+check "a tail out of saturation fails" \
+  '[[ $status == 1 ]] && row "$work/table.md" "tail Vds over vdssat (mV)" | grep -qF "| 71.5 | -3 fail | 71.5 | fail |"'
+write_runs
+rm -r "$work/runs/ctle-tt"
+table; status=$?
+check "a missing CTLE run at a locked corner fails" \
+  '[[ $status == 1 ]] && row "$work/table.md" "peaking at 8 GHz, boost 3 (dB)" | grep -qF "| not run | 7.6 | 7.6 | fail |"'
 
 # BENCHES THAT DID NOT RUN
 write_runs
