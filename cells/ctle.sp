@@ -63,12 +63,17 @@ Npgc0 gc b0 gcx vdd pmos_rvt l=20n nfin=2 nf=1 adej=1.836e-15 asej=1.836e-15 pde
 
 * LOWER GAIN
 * lg high puts a differential shunt across the loads: 2 x 60 ohm and a switch of 131 ohm at tt
-* (214 at ss, 89 at ff), which takes the gain at 4 GHz to 0.44 of normal at tt, 0.50 at ss and 0.41
+* (214 at ss, 89 at ff), which takes the gain at 4 GHz to 0.43 of normal at tt, 0.49 at ss and 0.40
 * at ff. It carries no common-mode current, so the output common mode does not move. The switch is
 * slvt because the outputs sit near 0.5 V, which leaves a pmos little gate drive at ss and an nmos
 * less. Its 64 fins hold the off-state load within 0.1 dB of the response to 10 GHz at tt.
 Rgp outp gp {60*rfac}
 Rgn gn outn {60*rfac}
+* The shunt alone raised the output pole and so boost 3 by up to 1 dB (8.7 dB at ff_rc_high).
+* 150 fF across each resistor lowers the shunt's impedance toward 8 GHz to take that back, and
+* with the switch off it sits inside the shunt, where the normal response does not see it.
+Cgp outp gp {150f*cfac}
+Cgn gn outn {150f*cfac}
 Nswg gp lgb gn vdd pmos_slvt l=20n nfin=4 nf=16 adej=2.938e-14 asej=3.305e-14 pdej=2.272e-06 psej=2.556e-06
 * lgb = not(lg)
 Nlgb lgb lg vss vss nmos_rvt l=20n nfin=2 nf=1 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
