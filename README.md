@@ -97,9 +97,10 @@ the run column.
 | DFE slicer-path slack | +37.8 ps | +15.5 ps | +52.1 ps | ≥ 0 | `make slack` |
 | retimer and demux power | 676 µW | 610 µW | 771 µW | | `benches/retimer_demux.sp` |
 | retimer setup and hold slack against the flop's tt setup and hold | +26.2, +26.5 ps | +33.7, +18.0 ps | +21.4, +24.6 ps | ≥ 0 | `benches/retimer_demux.sp` at 2719c2d |
-| CTLE peaking at 8 GHz, boost 0 to 3, normal gain | −0.2, 2.3, 4.7, 7.7 dB | −0.1, 2.5, 4.6, 7.0 dB | −0.3, 1.7, 4.1, 7.2 dB | | `benches/ctle_ac.sp` |
-| CTLE peaking at 8 GHz, boost 0 to 3, lower gain | 0.1, 2.7, 5.2, 8.2 dB | 0.2, 2.9, 5.1, 7.6 dB | 0.1, 2.1, 4.5, 7.7 dB | | `benches/ctle_ac.sp` |
-| CTLE DC gain at boost 3, normal and lower gain | −5.9, −13.4 dB | −6.3, −12.7 dB | −5.7, −13.8 dB | | `benches/ctle_ac.sp` |
+| CTLE peaking at 8 GHz, boost 0 to 3, normal gain | 0.0, 2.3, 4.8, 8.0 dB | 0.2, 2.6, 5.0, 7.7 dB | −0.1, 1.7, 4.1, 7.2 dB | boost 0 within 0 ± 0.5, boost 3 within 7 to 8.5 | CTLE part of `make crossed` at 020e671 |
+| CTLE peaking at 8 GHz, boost 0 to 3, lower gain | −0.1, 2.4, 4.9, 8.1 dB | 0.0, 2.7, 5.1, 7.9 dB | −0.1, 1.8, 4.3, 7.4 dB | | CTLE part of `make crossed` at 020e671 |
+| CTLE DC gain at boost 3, normal and lower gain | −6.2, −13.6 dB | −6.9, −13.3 dB | −5.7, −13.8 dB | | CTLE part of `make crossed` at 020e671 |
+| CTLE current, tail and input-pair Vds over vdssat | 2.06 mA, 153 mV, 112 mV | 1.99 mA, 74 mV, 80 mV | 2.11 mA, 222 mV, 140 mV | above 0 | CTLE part of `make crossed` at 020e671 |
 | threshold DAC step and range | 4.01 mV, ±252 mV | 4.62 mV, ±291 mV | | | `benches/frontend_table.sh` |
 
 The model bench rows come from `signoff sim signoff/gopar.toml model` at each corner on block
@@ -132,8 +133,16 @@ check the fit (it misses them by 0.10 to 0.14 mV rms) and add their residual, an
 at the CTLE's output common mode solved in the same run. Plain statistics over the same 40 seeds
 give 11.7 to 12.5 mV, low by 1 to 1.3 mV against the fit.
 
-The CTLE's top boost is set for 7.0 dB at ss, where the pair's gm is lowest, so tt and ff give
-7.7 and 7.2 dB. Its degeneration is a resistor, which does not follow gm over temperature.
+Most of the CTLE's degeneration is an always-on slvt device, whose resistance follows the input
+pair's gm over process, supply and temperature, so gm times the degeneration stays within 4.96
+to 5.75 where a resistor alone let it spread from 3.3 to 7.3. The CTLE's part of `make crossed`
+(`CROSSED_BENCHES=ctle bash scripts/crossed.sh`, `benches/ctle_ac.sp` at tt, ss, ff and the four
+crossings, 020e671, schematic) holds boost 3 at 7.24 to 8.06 dB and boost 0 at −0.13 to +0.15 dB
+at the normal gain, and boost 3 at 7.45 to 8.13 dB at the lower gain. The crossings read 8.06,
+7.51, 7.64 and 7.74 dB for boost 3 at ss_cold, ff_hot_low, ss_rc_low and ff_rc_high. The fix adds
+no current, so the CTLE still draws 1.44 mW at tt and its margins are those of the cell before
+it, smallest at ss (tail 74 mV over vdssat). `doc/design-notes.md` (Front end) has the three
+attempts and the runs.
 
 The channels are the project's own RLGC models (`channels/README.md`), with 4.0, 15.0 and
 18.0 dB of loss at 8 GHz and −30 dB of FEXT from each aggressor. No compliance with a standard

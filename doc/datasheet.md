@@ -215,7 +215,8 @@ clocks and the bias reference current come from the bench and are in no group.
 
 The shortest bench of each block also runs at four crossed corners outside CI (`make crossed`).
 The corners and the last recorded run follow, from the design notes (Crossed corners), which
-name its commit and cost. The figures are from the schematic. A bench marked not run kept the
+name its commit and cost, and after it any later run of the CTLE's table, which also covers the
+locked corners. The figures are from the schematic. A bench marked not run kept the
 figures of the run before it, which the notes give. The lane and the model were not run at the
 crossed corners.
 
@@ -245,9 +246,23 @@ crossed corners.
 | retimer and demux | retimer setup slack (ps) | >= 0 | 63.92 | 59.03 | 66.86 | 54.4 | pass |
 | retimer and demux | retimer hold slack (ps) | >= 0 | 21.6 | 25.9 | 18.18 | 25.26 | pass |
 
-| open item | reason |
-|---|---|
-| `crossed.ctle_boost` | boost 3 spans 5.6 dB (ss_rc_low) to 9.1 dB (ff_rc_high) in the third crossed run and 7.7 dB at tt, against the two-bit boost from 0 to 7 dB, because the degeneration is a resistor that does not follow gm |
+| block | figure | limit | tt | ss | ff | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| CTLE | peaking at 8 GHz, boost 0 (dB) | -0.5 to 0.5 | 0.01135 | 0.1516 | -0.1291 | 0.1234 | -0.04893 | 0.0752 | -0.1262 | pass |
+| CTLE | peaking at 8 GHz, boost 1 (dB) | 0 to 7 | 2.342 | 2.632 | 1.738 | 2.732 | 1.886 | 2.074 | 2.452 | pass |
+| CTLE | peaking at 8 GHz, boost 2 (dB) | 0 to 7 | 4.842 | 4.961 | 4.102 | 5.174 | 4.311 | 4.493 | 4.887 | pass |
+| CTLE | peaking at 8 GHz, boost 3 (dB) | 7 to 8.5 | 7.951 | 7.738 | 7.243 | 8.055 | 7.514 | 7.644 | 7.738 | pass |
+| CTLE, lower gain | peaking at 8 GHz, boost 0 (dB) | none | -0.04962 | 0.04292 | -0.08983 | -0.03975 | -0.01899 | 0.08389 | -0.2747 | reported |
+| CTLE, lower gain | peaking at 8 GHz, boost 1 (dB) | none | 2.376 | 2.654 | 1.842 | 2.673 | 2.001 | 2.135 | 2.471 | reported |
+| CTLE, lower gain | peaking at 8 GHz, boost 2 (dB) | none | 4.947 | 5.074 | 4.257 | 5.185 | 4.497 | 4.599 | 5.013 | reported |
+| CTLE, lower gain | peaking at 8 GHz, boost 3 (dB) | none | 8.122 | 7.933 | 7.449 | 8.129 | 7.77 | 7.795 | 7.959 | reported |
+| CTLE | -3 dB bandwidth, boost 0 (GHz) | >= 10 | 38.79 | 38.59 | 37.33 | 37.82 | 41.09 | 49.01 | 30.74 | pass |
+| CTLE | supply current (mA) | none | 2.057 | 1.989 | 2.107 | 1.976 | 2.088 | 1.994 | 2.105 | reported |
+| bias | supply current (uA) | none | 56.46 | 54.95 | 59.41 | 52.28 | 59.63 | 56.99 | 57.16 | reported |
+| CTLE | tail Vds over vdssat (mV) | >= 0 | 153.3 | 74.11 | 222.3 | 92.51 | 147.9 | 77.42 | 219.7 | pass |
+| CTLE | input pair Vds over vdssat (mV) | >= 0 | 112 | 79.78 | 139.6 | 117.4 | 92.69 | 130 | 85.72 | pass |
+
+No item of the crossed corners is open.
 
 ## Wire loads
 
@@ -343,5 +358,4 @@ tests).
 |---|---|
 | `gopar:spec:margin_long` | best 0.162 UI at ss, 0.108 UI at tt and 0 at ff (model bench: worst of the 16 long-channel PRBS31 runs at +200 and -200 ppm, each at the worse of the +15 and -15 mV threshold shifts, 0.01 UI rms RJ assumed), after three recorded attempts (the margin as built, a late bias in the CDR filter, and a detector that counts only transitions after runs of two or three equal bits, which reached 0.154 to 0.190 UI at tt, 0.213 to 0.235 UI at ss and at most 0.062 UI at ff); the PRBS31 inner eye at ff (57 mV) leaves about 13 mV a side under a 15 mV threshold shift, so the eye at ff limits it; the run of .ci/run at 45c0716 read 0.107 UI at tt, 0.161 at ss and 0 at ff |
 | `gopar:faults:eye_floor_dropped` | not caught: with eye_floor left out of the eye test all 11 cases of the logic bench pass in the planted copy (0 failed); closed_eye stays out of LOCKED on other conditions (its frequency word sits at the 610 ppm clamp in 14,588 of 21,704 ACQUIRE trace rows), so no case relies on the floor alone to keep LOCKED away; lock_exit_without_stall is the logic fault that is caught |
-| `crossed.ctle_boost` | boost 3 spans 5.6 dB (ss_rc_low) to 9.1 dB (ff_rc_high) in the third crossed run and 7.7 dB at tt, against the two-bit boost from 0 to 7 dB, because the degeneration is a resistor that does not follow gm |
-| `lane.cpu` | best 1.81 CPU s a bit at tt (1.72 at ss, 1.94 at ff) in one run of .ci/run on a fresh clone, against 2 at tt; the run of .ci/run after the retimer's drive fixes and the supply ammeters gave 3.76 at tt (3.72 at ss, 3.81 at ff), of which the ammeters added 6 % and the circuits 2 % to the iterations and the machine's load the rest; a fourth attempt (1 mOhm resistor ammeters and the bench clocks without breakpoints, 18.5 % fewer iterations on the first 3 ns at tt) gave 2.56 and 2.79 in two runs at tt (40611 iterations on 12830 time points) against 2.91 before it, 2.34 at ss and 3.12 at ff (signoff sim lane pinned to one core at a load average of 4 to 14); four recorded attempts (the retimer's own flop and lighter dummies, 6.7 to 3.7; held PIs, breakpoint-free transmitters and Newton tolerances, 3.7 to 1.81; a 1.25 ps step, 12 % more, refused for accuracy; resistor ammeters and breakpoint-free clocks); the run of .ci/run at 45c0716 pinned to two cores, with the dff ckp pmos, the wider dfe_mux and the dff_rt keeper, read 4.19 at tt, 3.97 at ss and 5.16 at ff on the same iteration counts (40618 at tt), so it stays pending |
+| `lane.cpu` | best 1.81 CPU s a bit at tt (1.72 at ss, 1.94 at ff) in one run of .ci/run on a fresh clone, against 2 at tt; the run of .ci/run after the retimer's drive fixes and the supply ammeters gave 3.76 at tt (3.72 at ss, 3.81 at ff), of which the ammeters added 6 % and the circuits 2 % to the iterations and the machine's load the rest; a fourth attempt (1 mOhm resistor ammeters and the bench clocks without breakpoints, 18.5 % fewer iterations on the first 3 ns at tt) gave 2.56 and 2.79 in two runs at tt (40611 iterations on 12830 time points) against 2.91 before it, 2.34 at ss and 3.12 at ff (signoff sim lane pinned to one core at a load average of 4 to 14); four recorded attempts (the retimer's own flop and lighter dummies, 6.7 to 3.7; held PIs, breakpoint-free transmitters and Newton tolerances, 3.7 to 1.81; a 1.25 ps step, 12 % more, refused for accuracy; resistor ammeters and breakpoint-free clocks); the run of .ci/run at 45c0716 pinned to two cores, with the dff ckp pmos, the wider dfe_mux and the dff_rt keeper, read 4.19 at tt, 3.97 at ss and 5.16 at ff on the same iteration counts (40618 at tt), so it stays pending; the run at 2e07190, pinned the same way, read 4.14, 3.96 and 3.91 on the same iteration counts |

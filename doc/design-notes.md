@@ -548,6 +548,91 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   111.57 codes with the 1° of added phase and now rounds the other way. The model of this change
   on the old block tables gives the old tt figures exactly, so the model itself does not move
   the long channel.
+- **Boost 3 followed the corner, because gm did and the degeneration did not.** With the tail
+  mirrored from the bench's fixed 25 µA and Rs a resistor, gm·Rs of the input pair ran from 3.3
+  (ss_rc_low) to 7.3 (ff_rc_high), and boost 3 from 5.6 to 9.1 dB over the corners and crossings
+  (third crossed run). Boost 0 read −0.1 to −0.4 dB from the output pole. The window we hold the
+  CTLE to is boost 3 within 7 to 8.5 dB and boost 0 within 0 ± 0.5 dB at tt, ss, ff and the four
+  crossings. We tried three ways, each on a scratch AC deck built like `benches/ctle_ac.sp`
+  (transistors, the cells of 8568176 plus the change named, seven corners):
+  1. *A constant-gm tail.* A beta multiplier (lvt pair of 3 and 6 or 12 fins at the input pair's
+     current density, its resistor carrying rfac like Rs, a 1:1 lvt pmos mirror, a resistor and
+     two-device start-up) fed an rvt diode that the tails mirror. Boost 3 read 5.1 to 9.1 dB
+     (K = 2, 2 kΩ, CTLE current 1.4 to 2.8 mA) and 5.2 to 8.9 dB (K = 4, 4 kΩ). The reference
+     does not hold its own gm·R: 0.36 to 0.66 for K = 2, between the velocity-saturated 0.5 and
+     the weak-inversion ln 2, and moved by DIBL as its second device's Vds follows the supply. The
+     deeper cause is the pair. At 8.7 µA a fin its gm goes as about I^0.33 (1.25 to 2.09 mA gave
+     gm·Rs 4.3 to 5.1 at tt), so current buys little gm. With the tail forced by an ideal current
+     in the scratch deck, boost 3 at ss_rc_low peaks at 5.74 dB at 1.66 mA and falls above it as
+     the tail leaves saturation (45 mV of margin at 2.36 mA), while ff_rc_high gives 8.96 dB
+     already at 1.31 mA. No tail current puts both in the window.
+  2. *A sparser pair.* 240 fins with Rs 350 Ω and Cs 170 or 340 fF, and 480 fins with Rs 250 Ω
+     and Cs 480 fF, so that gm follows current better (about I^0.45 and I^0.6). With an ideal tail
+     current, ss_rc_low still peaks at 6.80 dB (240 fins, 340 fF) and 6.73 dB (480 fins), and
+     ff_hot_low at 6.87 dB, where the pair's Vds margin falls to 10 to 30 mV as the current rises,
+     while ff_rc_high passes 8.5 dB at about 1 mA. The beta multiplier on the 240-fin pair gave 4.9 to
+     7.8 dB. The current that the hot corners need costs the headroom that they lack.
+  3. *A degeneration that follows gm (kept).* Most of the string is now an always-on slvt device
+     (gate at vdd, 16 fins, 420 Ω at tt, 550 Ω at ss and 335 Ω at ff), whose resistance rises where
+     mobility and overdrive fall, as the pair's gm does, and does not carry rfac. The tail, its
+     bias and the current stay as they were. The share was set on the same scratch deck at the
+     bench's 25 µA, with the dc transfer of each boost fitted by the model's tanh (the model
+     refuses a departure over 2 % of the peak; the middle rows were fitted at tt, ss, ff,
+     ss_rc_low and ff_rc_high, the others at all seven):
+
+     | degeneration string | boost 3 over 7 corners (dB) | worst tanh departure, boost 3 |
+     |---|---|---|
+     | 505 Ω resistor (before) | 5.60 to 9.12 | 0.63 % (ff_rc_high) |
+     | 255 Ω with an lvt device of 32 fins | 6.81 to 8.20 | 2.94 % (ff) |
+     | 100 Ω with an lvt device of 20 fins | 7.05 to 7.78 | 1.95 % (ff) |
+     | an rvt device of 24 fins alone | 7.07 to 7.69 | 12.1 % (ff) |
+     | 100 Ω with an slvt device of 16 fins | 7.11 to 7.90 | 1.55 % (ff_rc_high) |
+     | 55 Ω, an slvt device of 16 fins, 55 Ω (kept) | 7.24 to 8.06 | 1.12 % (ff_rc_high) |
+
+     A device between the two source nodes sees the signal across it and bends the transfer. The
+     slvt device keeps about 0.3 V of overdrive, and the resistor split about it keeps the string
+     symmetric, which cut the worst departure from 1.55 to 1.12 % at the same boost. gm times the
+     string now stays within 4.96 to 5.75 over the seven corners.
+- **Boost 0 is lifted to 0 dB.** Branch c went from 12 to 30 Ω a side, which leaves enough
+  degeneration behind Cs at boost 0 to offset the output pole at 8 GHz. Boost 0 reads −0.13 to
+  +0.15 dB, and its DC gain at tt fell from 2.39 to 1.83 dB (scratch deck, tt).
+- **The lower gain added up to 1 dB of boost 3.** The shunt also raises the output pole, so boost
+  3 at the lower gain read 7.75 to 8.71 dB with the new string, above 8.5 dB at tt, ss_cold and
+  ff_rc_high. 150 fF across each 60 Ω shunt resistor lowers the shunt's impedance toward 8 GHz
+  and takes the excess back (7.45 to 8.13 dB). With the switch off the capacitors sit inside the
+  shunt, and the normal response moves by under 0.01 dB at tt. The lower gain at 4 GHz on boost 3
+  is now 0.43, 0.49 and 0.40 of the normal at tt, ss and ff (0.44, 0.50 and 0.41 before).
+- **The CTLE now holds its windows at every corner and crossing.** `CROSSED_JOBS=1
+  CROSSED_BENCHES=ctle bash scripts/crossed.sh` at 020e671 (the CTLE's part of `make crossed`,
+  which now runs `benches/ctle_ac.sp` at tt, ss and ff as well as the crossings; transistors):
+
+  | figure | tt | ss | ff | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high |
+  |---|---|---|---|---|---|---|---|
+  | boost 0 to 3, normal gain (dB) | 0.01, 2.34, 4.84, 7.95 | 0.15, 2.63, 4.96, 7.74 | −0.13, 1.74, 4.10, 7.24 | 0.12, 2.73, 5.17, 8.06 | −0.05, 1.89, 4.31, 7.51 | 0.08, 2.07, 4.49, 7.64 | −0.13, 2.45, 4.89, 7.74 |
+  | boost 0 to 3, lower gain (dB) | −0.05, 2.38, 4.95, 8.12 | 0.04, 2.65, 5.07, 7.93 | −0.09, 1.84, 4.26, 7.45 | −0.04, 2.67, 5.19, 8.13 | −0.02, 2.00, 4.50, 7.77 | 0.08, 2.14, 4.60, 7.80 | −0.27, 2.47, 5.01, 7.96 |
+  | −3 dB bandwidth, boost 0 (GHz) | 38.8 | 38.6 | 37.3 | 37.8 | 41.1 | 49.0 | 30.7 |
+  | CTLE current (mA) | 2.06 | 1.99 | 2.11 | 1.98 | 2.09 | 1.99 | 2.11 |
+  | bias cell current (µA) | 56.5 | 55.0 | 59.4 | 52.3 | 59.6 | 57.0 | 57.2 |
+  | tail Vds over vdssat (mV) | 153 | 74 | 222 | 93 | 148 | 77 | 220 |
+  | input pair Vds over vdssat (mV) | 112 | 80 | 140 | 117 | 93 | 130 | 86 |
+
+  The fix costs no energy and no headroom, because no branch was added and the tail current and
+  the operating point are those of the cell before it (the CTLE draws 1.44 mW at tt either way,
+  and the margins above are those of the old cell). The tightest margins stay the tail's at ss
+  and ss_rc_low, 74 and 77 mV. The bias cell's current includes the vtt divider and the DAC
+  reference. The swing at ff still follows the load resistors, since the tail current does not
+  carry 1/rfac.
+- **Short mode still keeps its level inside the error DAC.** `make model CHANNEL=short PPM=200
+  SEED=3 CORNER=c BLOCK_JOBS=1` at 020e671 (model, block tables simulated from the cells in the
+  same run, 720,000 bits of PRBS7, 144,000 checked, 0.01 UI rms RJ assumed):
+
+  | corner | final codes (data, h1, error A, error B) | lock | states | bit errors | inner eye | margin |
+  |---|---|---|---|---|---|---|
+  | tt | 76, −8, 26, 26 | 2.78 µs, held | no FAIL state | 0 | 168.8 mV | 0.60 UI |
+  | ss | 97, −7, 27, 27 | 1.76 µs, held | no FAIL state | 0 | 192.3 mV | 0.56 UI |
+  | ff | 80, −7, 25, 25 | 2.27 µs, held | no FAIL state | 0 | 143.3 mV | 0.59 UI |
+
+  The error codes sit near 26 against the full scale of 63, as in the seed-1 runs above (28 at tt).
 
 ## Channels
 
@@ -1362,6 +1447,30 @@ of 1.353 and 1.609 ps). Every figure is from the schematic.
 - **With the slack bench, the PI sweep and the slicer bench all running at the cold crossings**,
   no bench of the table stops at −20 °C for a flop's operating point any more. The CTLE's boost
   spread stays open.
+
+The CTLE's rows then moved to a table of their own, which `scripts/crossed.sh` prints after the
+crossings' table. The CTLE bench runs at tt, ss and ff as well as at the crossings, every boost
+is printed at both gains, boost 0 is held to 0 ± 0.5 dB and boost 3 to 7 to 8.5 dB at the normal
+gain, and the tail's and input pair's Vds margins must stay positive. The degeneration that
+follows gm closed that table at 020e671, in `CROSSED_JOBS=1 CROSSED_BENCHES=ctle bash
+scripts/crossed.sh` (17 CPU seconds, schematic). The other benches were not run again for it, so
+their rows stand from the fourth run above. Front end has the attempts behind it.
+
+| block | figure | limit | tt | ss | ff | ss_cold | ff_hot_low | ss_rc_low | ff_rc_high | result |
+|---|---|---|---|---|---|---|---|---|---|---|
+| CTLE | peaking at 8 GHz, boost 0 (dB) | -0.5 to 0.5 | 0.01135 | 0.1516 | -0.1291 | 0.1234 | -0.04893 | 0.0752 | -0.1262 | pass |
+| CTLE | peaking at 8 GHz, boost 1 (dB) | 0 to 7 | 2.342 | 2.632 | 1.738 | 2.732 | 1.886 | 2.074 | 2.452 | pass |
+| CTLE | peaking at 8 GHz, boost 2 (dB) | 0 to 7 | 4.842 | 4.961 | 4.102 | 5.174 | 4.311 | 4.493 | 4.887 | pass |
+| CTLE | peaking at 8 GHz, boost 3 (dB) | 7 to 8.5 | 7.951 | 7.738 | 7.243 | 8.055 | 7.514 | 7.644 | 7.738 | pass |
+| CTLE, lower gain | peaking at 8 GHz, boost 0 (dB) | none | -0.04962 | 0.04292 | -0.08983 | -0.03975 | -0.01899 | 0.08389 | -0.2747 | reported |
+| CTLE, lower gain | peaking at 8 GHz, boost 1 (dB) | none | 2.376 | 2.654 | 1.842 | 2.673 | 2.001 | 2.135 | 2.471 | reported |
+| CTLE, lower gain | peaking at 8 GHz, boost 2 (dB) | none | 4.947 | 5.074 | 4.257 | 5.185 | 4.497 | 4.599 | 5.013 | reported |
+| CTLE, lower gain | peaking at 8 GHz, boost 3 (dB) | none | 8.122 | 7.933 | 7.449 | 8.129 | 7.77 | 7.795 | 7.959 | reported |
+| CTLE | -3 dB bandwidth, boost 0 (GHz) | >= 10 | 38.79 | 38.59 | 37.33 | 37.82 | 41.09 | 49.01 | 30.74 | pass |
+| CTLE | supply current (mA) | none | 2.057 | 1.989 | 2.107 | 1.976 | 2.088 | 1.994 | 2.105 | reported |
+| bias | supply current (uA) | none | 56.46 | 54.95 | 59.41 | 52.28 | 59.63 | 56.99 | 57.16 | reported |
+| CTLE | tail Vds over vdssat (mV) | >= 0 | 153.3 | 74.11 | 222.3 | 92.51 | 147.9 | 77.42 | 219.7 | pass |
+| CTLE | input pair Vds over vdssat (mV) | >= 0 | 112 | 79.78 | 139.6 | 117.4 | 92.69 | 130 | 85.72 | pass |
 
 ## Wire loads
 
