@@ -633,6 +633,34 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   | ff | 80, −7, 25, 25 | 2.27 µs, held | no FAIL state | 0 | 143.3 mV | 0.59 UI |
 
   The error codes sit near 26 against the full scale of 63, as in the seed-1 runs above (28 at tt).
+- **The lane's eye grew, and its energy did not move.** `BLOCK_JOBS=1 MODEL_JOBS=1 signoff sim
+  signoff/gopar.toml lane --corner c` (schematic lane, the codes found blind on the model at 0 ppm,
+  200 bits of PRBS7 sent), at bf9ee1d for ss and at 020e671 for tt, which hold the same cells:
+
+  | figure | tt before | tt after | ss before | ss after |
+  |---|---|---|---|---|
+  | errors, bits compared | 0, 144 | 0, 144 | 0, 136 | 0, 136 |
+  | inner eye at the CTLE output | 107.4 mVppd | 117.0 mVppd | 112.0 mVppd | 118.8 mVppd |
+  | model eye, agreement | | 105.7 mVppd, 9.66 % | 130.6 mVppd, 16.64 % | 133.1 mVppd, 11.99 % |
+  | energy | 0.307 pJ/bit | 0.307 pJ/bit | 0.268 pJ/bit | 0.269 pJ/bit |
+  | codes found (data, h1, error A, error B) | 110, 2, 28, 28 | 109, 2, 28, 28 | 88, 3, 25, 25 | 87, 2, 25, 25 |
+  | error and edge samples that disagree | 0 | 0 of 216 | 0 of 213 | 2 of 221 |
+
+  The tt figures before are the README's (the wire-load run at wl 1, and the run of `.ci/run` for
+  energy), and the ss figures before come from the same command on a copy of 8568176 made here.
+  The ff lane was not run on this change, so the ff eye of 89.8 mVppd, which the tail current and
+  load resistors set and this change leaves as it was, stands unchecked.
+- **Two error samples at ss now disagree with the model's threshold.** The lane at ss decides 1 on
+  two even error samples whose CTLE level lies 5.82 and 6.00 mV under the threshold of error DAC
+  code 25 (115.78 mV), just outside the 5 mV that `lane_samples_agree` leaves out, so the row
+  reads 2 against 0. A scratch build of `meas_lane` that prints every error sample shows the
+  pattern. Samples 5.6 to 6.6 mV under the threshold on a rising edge decide 0, and the two on a
+  falling edge (−0.58 and −0.22 mV/ps) decide 1, so the error slicer acts as if it sampled earlier
+  than the model's data instant or about 6 mV lower. On the copy of 8568176 the nearest even error
+  sample lay 5.37 mV under the threshold and the row read 0. The CTLE's sharper response at ss
+  (boost 3 7.74 against 7.0 dB) puts samples into that band. The model's error-slicer instant and
+  threshold belong to the slices, which this change leaves alone, so the row goes on
+  `signoff/pending` with these figures. tt reads 0 of 216.
 
 ## Channels
 
