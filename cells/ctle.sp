@@ -40,7 +40,8 @@ Rbp sp bp {140*rfac}
 Rbn bn sn {140*rfac}
 Nswb bp gb bn vss nmos_lvt l=20n nfin=4 nf=16 adej=2.938e-14 asej=3.305e-14 pdej=2.272e-06 psej=2.556e-06
 * Branch c sets boost 0. 30 ohm a side leaves enough degeneration behind Cs to offset the output
-* pole at 8 GHz, so boost 0 reads 0.0 dB at tt and within 0.15 dB elsewhere (12 ohm read -0.2 to -0.4 dB).
+* pole at 8 GHz, so boost 0 reads 0.0 dB at tt and within 0.15 dB elsewhere, where 12 ohm read
+* -0.1 to -0.4 dB.
 Rcp sp cp {30*rfac}
 Rcn cn sn {30*rfac}
 Nswc cp gc cn vss nmos_lvt l=20n nfin=4 nf=56 adej=1.028e-13 asej=1.065e-13 pdej=7.952e-06 psej=8.236e-06
