@@ -141,8 +141,10 @@ crossings, 020e671, schematic) holds boost 3 at 7.24 to 8.06 dB and boost 0 at â
 at the normal gain, and boost 3 at 7.45 to 8.13 dB at the lower gain. The crossings read 8.06,
 7.51, 7.64 and 7.74 dB for boost 3 at ss_cold, ff_hot_low, ss_rc_low and ff_rc_high. The fix adds
 no current, so the CTLE still draws 1.44 mW at tt and its margins are those of the cell before
-it, smallest at ss (tail 74 mV over vdssat). `doc/design-notes.md` (Front end) has the three
-attempts and the runs.
+it, smallest at ss (tail 74 mV over vdssat). On this CTLE the lane bench (`signoff sim
+signoff/gopar.toml lane --corner c`, schematic) read inner eyes of 117.0, 118.8 and 86.9 mVppd at
+tt, ss and ff with 0 errors, and 0.307 pJ/bit at tt, against the 107.4, 112.0 and 89.8 mVppd of
+the wire-load runs above. `doc/design-notes.md` (Front end) has the three attempts and the runs.
 
 The channels are the project's own RLGC models (`channels/README.md`), with 4.0, 15.0 and
 18.0 dB of loss at 8 GHz and âˆ’30 dB of FEXT from each aggressor. No compliance with a standard

@@ -633,23 +633,28 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   | ff | 80, −7, 25, 25 | 2.27 µs, held | no FAIL state | 0 | 143.3 mV | 0.59 UI |
 
   The error codes sit near 26 against the full scale of 63, as in the seed-1 runs above (28 at tt).
-- **The lane's eye grew, and its energy did not move.** `BLOCK_JOBS=1 MODEL_JOBS=1 signoff sim
-  signoff/gopar.toml lane --corner c` (schematic lane, the codes found blind on the model at 0 ppm,
-  200 bits of PRBS7 sent), at bf9ee1d for ss and at 020e671 for tt, which hold the same cells:
+- **The lane's eye grew at tt and ss, and its energy did not move.** `BLOCK_JOBS=1 MODEL_JOBS=1
+  signoff sim signoff/gopar.toml lane --corner c` (schematic lane, the codes found blind on the
+  model at 0 ppm, 200 bits of PRBS7 sent), at 020e671 for tt, bf9ee1d for ss and 43837d2 for ff,
+  which hold the same circuit:
 
-  | figure | tt before | tt after | ss before | ss after |
-  |---|---|---|---|---|
-  | errors, bits compared | 0, 144 | 0, 144 | 0, 136 | 0, 136 |
-  | inner eye at the CTLE output | 107.4 mVppd | 117.0 mVppd | 112.0 mVppd | 118.8 mVppd |
-  | model eye, agreement | | 105.7 mVppd, 9.66 % | 130.6 mVppd, 16.64 % | 133.1 mVppd, 11.99 % |
-  | energy | 0.307 pJ/bit | 0.307 pJ/bit | 0.268 pJ/bit | 0.269 pJ/bit |
-  | codes found (data, h1, error A, error B) | 110, 2, 28, 28 | 109, 2, 28, 28 | 88, 3, 25, 25 | 87, 2, 25, 25 |
-  | error and edge samples that disagree | 0 | 0 of 216 | 0 of 213 | 2 of 221 |
+  | figure | tt before | tt after | ss before | ss after | ff before | ff after |
+  |---|---|---|---|---|---|---|
+  | errors, bits compared | 0, 144 | 0, 144 | 0, 136 | 0, 136 | 0, 144 | 0, 144 |
+  | inner eye at the CTLE output | 107.4 mVppd | 117.0 mVppd | 112.0 mVppd | 118.8 mVppd | 89.8 mVppd | 86.9 mVppd |
+  | model eye, agreement | 108.4 mVppd, 0.81 % | 105.7 mVppd, 9.66 % | 130.6 mVppd, 16.64 % | 133.1 mVppd, 11.99 % | 85.0 mVppd, 5.43 % | 74.3 mVppd, 14.55 % |
+  | energy | 0.307 pJ/bit | 0.307 pJ/bit | 0.268 pJ/bit | 0.269 pJ/bit | 0.347 pJ/bit | 0.348 pJ/bit |
+  | codes found (data, h1, error A, error B) | 110, 2, 28, 28 | 109, 2, 28, 28 | 88, 3, 25, 25 | 87, 2, 25, 25 | 1, 3, 28, 28 | 1, 2, 28, 28 |
+  | error and edge samples that disagree | 0 | 0 of 216 | 0 of 213 | 2 of 221 | 0 | 0 of 223 |
 
-  The tt figures before are the README's (the wire-load run at wl 1, and the run of `.ci/run` for
-  energy), and the ss figures before come from the same command on a copy of 8568176 made here.
-  The ff lane was not run on this change, so the ff eye of 89.8 mVppd, which the tail current and
-  load resistors set and this change leaves as it was, stands unchecked.
+  The figures before come from the README: the inner eyes from the wire-load runs at wl 1, the
+  model eyes, agreements and tt energy from the run of `.ci/run` at 45c0716, and the ff energy
+  from the wire-load run. The ss figures before come from the same command on a copy of 8568176
+  made here (its model eye 130.64 mVppd). The ff eye stays where the load resistors put it,
+  because this change leaves the tail current fixed. The model's ff eye fell by 10.7 mV, more
+  than the lane's 2.9 mV, because the tanh level of the boost 3 transfer at ff fell from 0.53 to
+  0.43 V with the device in the degeneration (scratch dc fit above), so the model compresses the
+  long channel's larger levels more. The agreement at ff stays inside 20 %.
 - **Two error samples at ss now disagree with the model's threshold.** The lane at ss decides 1 on
   two even error samples whose CTLE level lies 5.82 and 6.00 mV under the threshold of error DAC
   code 25 (115.78 mV), just outside the 5 mV that `lane_samples_agree` leaves out, so the row
