@@ -356,7 +356,7 @@ tests).
 
 | key | reason |
 |---|---|
-| `gopar:spec:margin_long` | best 0.162 UI at ss, 0.108 UI at tt and 0 at ff (model bench: worst of the 16 long-channel PRBS31 runs at +200 and -200 ppm, each at the worse of the +15 and -15 mV threshold shifts, 0.01 UI rms RJ assumed), after three recorded attempts (the margin as built, a late bias in the CDR filter, and a detector that counts only transitions after runs of two or three equal bits, which reached 0.154 to 0.190 UI at tt, 0.213 to 0.235 UI at ss and at most 0.062 UI at ff); the PRBS31 inner eye at ff (57 mV) leaves about 13 mV a side under a 15 mV threshold shift, so the eye at ff limits it; the run of .ci/run at 45c0716 read 0.107 UI at tt, 0.161 at ss and 0 at ff |
+| `gopar:spec:margin_long` | best 0.162 UI at ss, 0.108 UI at tt and 0 at ff (model bench: worst of the 16 long-channel PRBS31 runs at +200 and -200 ppm, each at the worse of the +15 and -15 mV threshold shifts, 0.01 UI rms RJ assumed), after three recorded attempts (the margin as built, a late bias in the CDR filter, and a detector that counts only transitions after runs of two or three equal bits, which reached 0.154 to 0.190 UI at tt, 0.213 to 0.235 UI at ss and at most 0.062 UI at ff); the PRBS31 inner eye at ff (57 mV) leaves about 13 mV a side under a 15 mV threshold shift, so the eye at ff limits it; the run of .ci/run at 45c0716 read 0.107 UI at tt, 0.161 at ss and 0 at ff; on the CTLE whose degeneration follows gm, signoff sim model at 1f5075c read 0.095 UI at tt, 0.284 at ss and 0 at ff |
 | `gopar:faults:eye_floor_dropped` | not caught: with eye_floor left out of the eye test all 11 cases of the logic bench pass in the planted copy (0 failed); closed_eye stays out of LOCKED on other conditions (its frequency word sits at the 610 ppm clamp in 14,588 of 21,704 ACQUIRE trace rows), so no case relies on the floor alone to keep LOCKED away; lock_exit_without_stall is the logic fault that is caught |
 | `gopar:spec:lane_samples_agree` | best 0 at tt (0 of 216) and 2 of 221 at ss (signoff sim lane --corner ss at bf9ee1d, schematic), after the CTLE's degeneration that follows gm; both are even error samples 5.82 and 6.00 mV under the threshold of error code 25 on a falling edge, where the lane's error slicer decides 1 as if it sampled earlier than the model's data instant or about 6 mV lower, just outside the 5 mV the row leaves out; the same bench on 8568176 had its nearest even error sample 5.37 mV under the threshold and read 0; the error slicer's instant and threshold in the model belong to the slices |
 | `lane.cpu` | best 1.81 CPU s a bit at tt (1.72 at ss, 1.94 at ff) in one run of .ci/run on a fresh clone, against 2 at tt; the run of .ci/run after the retimer's drive fixes and the supply ammeters gave 3.76 at tt (3.72 at ss, 3.81 at ff), of which the ammeters added 6 % and the circuits 2 % to the iterations and the machine's load the rest; a fourth attempt (1 mOhm resistor ammeters and the bench clocks without breakpoints, 18.5 % fewer iterations on the first 3 ns at tt) gave 2.56 and 2.79 in two runs at tt (40611 iterations on 12830 time points) against 2.91 before it, 2.34 at ss and 3.12 at ff (signoff sim lane pinned to one core at a load average of 4 to 14); four recorded attempts (the retimer's own flop and lighter dummies, 6.7 to 3.7; held PIs, breakpoint-free transmitters and Newton tolerances, 3.7 to 1.81; a 1.25 ps step, 12 % more, refused for accuracy; resistor ammeters and breakpoint-free clocks); the run of .ci/run at 45c0716 pinned to two cores, with the dff ckp pmos, the wider dfe_mux and the dff_rt keeper, read 4.19 at tt, 3.97 at ss and 5.16 at ff on the same iteration counts (40618 at tt), so it stays pending; the run at 2e07190, pinned the same way, read 4.14, 3.96 and 3.91 on the same iteration counts |

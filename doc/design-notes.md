@@ -655,6 +655,20 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   than the lane's 2.9 mV, because the tanh level of the boost 3 transfer at ff fell from 0.53 to
   0.43 V with the device in the degeneration (scratch dc fit above), so the model compresses the
   long channel's larger levels more. The agreement at ff stays inside 20 %.
+- **The model bench still locks everywhere, and its margin moves with the corners' eyes.**
+  `BLOCK_JOBS=2 MODEL_JOBS=2 signoff sim signoff/gopar.toml model --corner c` at 1f5075c (model,
+  block tables from the cells in the same run, 16 runs a channel at ±200 ppm, PRBS31, 0.01 UI rms
+  RJ assumed, margin at the worse of ±15 mV):
+
+  | figure | tt | ss | ff |
+  |---|---|---|---|
+  | lock_short, worst of 16 (all held) | 2.78 µs | 2.78 µs | 2.78 µs |
+  | lock_long, worst of 16 (all held) | 2.76 µs | 2.76 µs | 2.76 µs |
+  | margin_long, before (run of `.ci/run` at 45c0716) | 0.107 UI | 0.161 UI | 0 |
+  | margin_long, after | 0.095 UI | 0.284 UI | 0 |
+
+  margin_long now meets 0.2 UI at ss, while tt loses 0.012 UI and ff stays at 0, where the eye
+  still limits it. The row stays on `signoff/pending` for tt and ff.
 - **Two error samples at ss now disagree with the model's threshold.** The lane at ss decides 1 on
   two even error samples whose CTLE level lies 5.82 and 6.00 mV under the threshold of error DAC
   code 25 (115.78 mV), just outside the 5 mV that `lane_samples_agree` leaves out, so the row
