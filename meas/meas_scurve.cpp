@@ -1,6 +1,5 @@
 #include <cmath>
 #include <cstdio>
-#include <fstream>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -50,18 +49,8 @@ double clock_phase_ps(const SlicerTrace& trace, double tck_ps)
 
 std::vector<ScurvePoint> read_points(const std::string& path)
 {
-    std::ifstream in(path);
-    if (!in)
-        throw std::runtime_error("cannot open " + path);
     std::vector<ScurvePoint> points;
-    std::string line;
-    int number = 0;
-    while (std::getline(in, line)) {
-        ++number;
-        std::istringstream words(line);
-        std::string first;
-        if (!(words >> first) || first[0] == '#')
-            continue;
+    for (const auto& [number, line] : data_lines(path)) {
         ScurvePoint point{};
         std::istringstream row(line);
         std::string rest;

@@ -18,6 +18,7 @@
 #include "offset.hpp"
 #include "pi_steps.hpp"
 #include "prbs.hpp"
+#include "pushout.hpp"
 #include "samples.hpp"
 #include "scurve.hpp"
 #include "slack.hpp"
@@ -1963,6 +1964,62 @@ void test_meas_lock()
                 bin_dir + "/meas_lock --seeds 8 --ppm 200,x --runs " + cases_dir + "/lock_runs.txt");
 }
 
+// PUSH-OUT
+
+void test_pushout()
+{
+    // Setup sweep: 10 % over 20 ps is 22 ps, met at 15 ps (21.5) and passed at 10 ps (23)
+    const std::vector<PushoutCase> setup{{40, true, 20.0}, {30, true, 20.2}, {20, true, 20.8}, {15, true, 21.5},
+                                         {10, true, 23.0}, {5, true, 30.0}, {0, false, 0}};
+    const Pushout found = clock_to_q_pushout(setup, 0.10);
+    check_near("pushout settled at the safest offset", found.settled, 20.0, 1e-12);
+    check_near("pushout interpolated offset", found.offset, 15.0 - 5.0 / 3.0, 1e-9);
+    check_near("pushout at 20 % growth", clock_to_q_pushout(setup, 0.20).offset, 10.0 - 5.0 / 7.0, 1e-9);
+
+    std::vector<PushoutCase> reversed(setup.rbegin(), setup.rend());
+    check_near("pushout reversed order", clock_to_q_pushout(reversed, 0.10).offset, 15.0 - 5.0 / 3.0, 1e-9);
+
+    // Hold sweep on unequal steps through zero, safe side at the largest offset
+    const std::vector<PushoutCase> hold{{-12, false, 0}, {-4, true, 40.0}, {-1, true, 31.0}, {0, true, 27.0},
+                                        {3, true, 25.5}, {25, true, 25.0}};
+    check_near("pushout hold on unequal steps", clock_to_q_pushout(hold, 0.10).offset, -1.0 + 3.5 / 4.0, 1e-9);
+    std::vector<PushoutCase> hold_reversed(hold.rbegin(), hold.rend());
+    check_near("pushout hold reversed", clock_to_q_pushout(hold_reversed, 0.10).offset, -1.0 + 3.5 / 4.0, 1e-9);
+
+    // A missed capture stops the walk at the last case that met the limit
+    const std::vector<PushoutCase> missed{{40, true, 20.0}, {30, true, 20.2}, {12, false, 0}, {10, true, 21.0}};
+    check_near("pushout at a missed capture", clock_to_q_pushout(missed, 0.10).offset, 30.0, 1e-12);
+
+    const PushoutCase parsed = parse_pushout_case(" -2.5\t31.25 ");
+    check("pushout parses a case", parsed.captured && parsed.offset == -2.5 && parsed.clock_to_q == 31.25);
+    check("pushout parses a missed case", !parse_pushout_case("7 none").captured);
+    for (const char* line : {"7", "7 20 1", "7ps 20", "7 20ps", "7 nan", "x 20", "7 None", ""})
+        check_throws(std::string("pushout garbled case fails: '") + line + "'", [&] { parse_pushout_case(line); });
+
+    check_throws("pushout with two cases fails", [] { clock_to_q_pushout({{40, true, 20}, {10, false, 0}}, 0.1); });
+    check_throws("pushout that never crosses fails", [] { clock_to_q_pushout({{40, true, 20}, {30, true, 20.5}, {20, true, 21}}, 0.1); });
+    check_throws("pushout with a missed safest case fails", [] { clock_to_q_pushout({{40, false, 0}, {30, true, 20.5}, {20, true, 29}}, 0.1); });
+    check_throws("pushout with an offset twice fails", [] { clock_to_q_pushout({{40, true, 20}, {30, true, 20.5}, {30, true, 29}}, 0.1); });
+    check_throws("pushout with no growth fails", [&] { clock_to_q_pushout(setup, 0.0); });
+}
+
+void test_meas_pushout()
+{
+    const std::string tool = bin_dir + "/meas_pushout --points " + cases_dir + "/pushout_";
+    for (const char* name : {"setup", "shuffled"}) {
+        const ToolRun run = run_tool(tool + name + ".txt");
+        check(std::string("meas_pushout prints only figures: ") + name, run.status == 0 && run.clean && run.values.size() == 2);
+        check_near(std::string("meas_pushout settled: ") + name, value_of(run, "settled_ps"), 20.0, 1e-9);
+        check_near(std::string("meas_pushout offset: ") + name, value_of(run, "pushout_ps"), 13.333, 1e-3);
+    }
+    check_near("meas_pushout growth option", value_of(run_tool(tool + "setup.txt --growth 0.2"), "pushout_ps"), 9.286, 1e-3);
+    check_near("meas_pushout missed capture", value_of(run_tool(tool + "missed.txt"), "pushout_ps"), 15.0, 1e-9);
+    for (const char* name : {"garbled", "extra_column", "short", "flat", "safest_missed", "twice", "absent"})
+        check_fails(std::string("meas_pushout fails: ") + name, tool + name + ".txt");
+    check_fails("meas_pushout garbled growth fails", tool + "setup.txt --growth 10%");
+    check_fails("meas_pushout without points fails", bin_dir + "/meas_pushout --growth 0.1");
+}
+
 int main(int argc, char** argv)
 {
     for (int i = 1; i + 1 < argc; i += 2) {
@@ -1984,7 +2041,8 @@ int main(int argc, char** argv)
         {"votes", test_votes}, {"samples", test_samples}, {"energy", test_energy}, {"slack", test_slack}, {"capture", test_capture}, {"tx_pwl", test_tx_pwl},
         {"meas_lane", test_meas_lane}, {"meas_slack", test_meas_slack}, {"meas_capture", test_meas_capture}, {"pi_steps", test_pi_steps}, {"pi_glitches", test_pi_glitches}, {"meas_pi", test_meas_pi},
         {"offset", test_offset}, {"meas_offset", test_meas_offset},
-        {"scurve", test_scurve}, {"meas_scurve", test_meas_scurve}, {"lock", test_lock}, {"meas_lock", test_meas_lock}};
+        {"scurve", test_scurve}, {"meas_scurve", test_meas_scurve}, {"lock", test_lock}, {"meas_lock", test_meas_lock},
+        {"pushout", test_pushout}, {"meas_pushout", test_meas_pushout}};
     for (const auto& group : groups) {
         try {
             group.second();

@@ -3,6 +3,7 @@
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
+#include <fstream>
 #include <iostream>
 #include <sstream>
 #include <stdexcept>
@@ -100,6 +101,24 @@ std::vector<std::string> Options::list(const std::string& name) const
         if (i.empty())
             throw std::invalid_argument("option --" + name + " has an empty item");
     return items;
+}
+
+std::vector<std::pair<int, std::string>> data_lines(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error("cannot open " + path);
+    std::vector<std::pair<int, std::string>> lines;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        std::istringstream words(line);
+        std::string first;
+        if (words >> first && first[0] != '#')
+            lines.emplace_back(number, line);
+    }
+    return lines;
 }
 
 int guarded_main(const char* tool, int (*body)(int, char**), int argc, char** argv)

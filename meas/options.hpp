@@ -3,6 +3,7 @@
 #include <map>
 #include <set>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace gopar::meas {
@@ -25,6 +26,9 @@ private:
     std::map<std::string, std::string> values_;
     std::set<std::string> flags_;
 };
+
+// Lines of a text file with their numbers, leaving out blank lines and lines that begin with #
+std::vector<std::pair<int, std::string>> data_lines(const std::string& path);
 
 // Runs a tool's body and turns any exception into a message on stderr and exit status 1
 int guarded_main(const char* tool, int (*body)(int, char**), int argc, char** argv);

@@ -18,6 +18,7 @@ A program links the library with `-I meas` and `build/lib/libgoparmeas.a`, then 
 | `samples.hpp` | `compare_samples(streams, instants, thresholds, skip)` | lag, disagreements and samples compared for data, edge and error outputs |
 | `scurve.hpp` | `sample_slicer(wave, clock, output, vth, from, to, guard)`, `stream_votes(slices, edges, from, count)` | slicer decisions, votes of the DFE stream |
 | `scurve.hpp` | `decision_aperture(probes, low, high, step)`, `zero_crossing(points)` | delay that best explains decisions, rising zero of an S-curve |
+| `pushout.hpp` | `clock_to_q_pushout(cases, growth)`, `read_pushout_cases(path)` | settled clock-to-q and the offset of its push-out |
 | `energy.hpp` | `supply_energy(wave, current, vdd, t0, t1, bitrate)` | signed mean power (W), energy (pJ/bit) |
 | `energy.hpp` | `parse_supply_group(text)`, `split_energy(wave, groups, vdd, t0, t1, bitrate, supply_power)` | energy of each block group (pJ/bit) |
 | `options.hpp` | `Options(argc, argv, valued, flags)` | `--name value` options, numbers parsed whole |
@@ -210,6 +211,27 @@ A garbled field, a wrong field count, a missing or repeated run, a status other 
 run that could not run), a status that disagrees with LOCKED_HELD and a lock time outside the run
 each fail with a non-zero exit.
 
+## meas_pushout
+
+`meas_pushout --points FILE [--growth 0.10]` finds a flop's setup or hold from a sweep of its data
+offset. Each line of FILE is one simulated case, `OFFSET_PS CLOCK_TO_Q_PS`, or `OFFSET_PS none` when
+the flop did not take the new value, in any order. Lines starting with `#` are skipped. A larger
+offset is the safe side: data earlier than the edge for setup, data changing later after the edge
+for hold.
+
+The settled clock-to-q is the one at the largest offset. Walking from there towards smaller
+offsets, the push-out is the offset where clock-to-q first exceeds (1 + growth) times the settled
+value, interpolated linearly between that case and the one before. A missed capture counts as an
+infinite clock-to-q, so the push-out then lands on the last case that met the limit.
+
+| name | meaning |
+|---|---|
+| `settled_ps` | clock-to-q at the safest offset |
+| `pushout_ps` | setup or hold by push-out |
+
+Fewer than three cases, a garbled line, an offset given twice, a missed capture at the safest
+offset and a sweep that never crosses the limit each fail with a non-zero exit.
+
 ## Tests
 
 `make -C meas test` builds the library, the tools and the test program, then runs the program. It prints one line for each check and ends with `N passed, M failed`, and it exits non-zero on any failure. The tools are tested through their command lines on a synthetic lane waveform written at run time into `build/test/meas`. Hand-written waveforms, good and garbled, are in `tests/cases/meas_*`.
@@ -236,3 +258,7 @@ Each function is tested against a known answer that a factor of 2, a swapped edg
   margin), unequal lock times and margins with the worst first and last, a closed eye and a missing
   margin scoring 0 UI, and garbled, missing, repeated and failed runs rejected, on
   `tests/cases/lock_runs*.txt` through `meas_lock` as well.
+- Push-out of a setup sweep at 13.33 ps (10 %) and 9.29 ps (20 %) in sorted, reversed and
+  shuffled order, a hold sweep through zero on unequal steps in both orders, a missed capture
+  inside the sweep, and garbled, short, flat, repeated and absent sweeps rejected, through
+  `meas_pushout` on `tests/cases/pushout_*.txt` as well.
