@@ -159,11 +159,6 @@ Xrst1 rst_src rst_mid vdd 0 bench_inv
 Xrst2 rst_mid rstb vdd 0 bench_inv
 
 .control
-* Setup and hold of dff_rt at tt from a sweep of the data edge against ck8, in seconds. Setup is
-* where clock to q is 10 % slow, hold where the old value is still kept.
-let dff_setup = 26e-12
-let dff_hold = -18e-12
-
 let tstop = 5.6e-9
 tran 0.5p 5.6n 0 1p uic
 let tlast = time[length(time)-1]
@@ -178,20 +173,30 @@ let t0 = 107.5e-12
 let missing = 0
 
 * OUTPUT ORDER
-* Word n is loaded on the n-th rise of q2 after reset. Its launching ckd edge is the last raw
-* ckd edge before that rise, which holds while ckd to q2 stays under 2 UI.
+* Word n is loaded on the n-th rise of q2 after reset, and the ck8 edge that loads it is the last
+* one before that rise. The word's launching ckd edge is the last ckd edge before that ck8 edge,
+* and the logic reads the word at the next rise of clk2g. ckd to q2 exceeds 2 UI at ss with
+* doubled wire loads, so the launch cannot be taken from q2 itself.
 let order_errors = 0
 let compared = 0
+let latency_ui = -1
 let word = 1
 while word le 8
   let tq = -1
+  let tk = -1
+  let tc = -1
+  let tread = -1
   meas tran tq when v(xdmx.q2)=$&half rise=$&word
-  if tq lt 0
+  let tfrom = tq - 2*ui
+  meas tran tk when v(ck8)=$&half rise=1 td=$&tfrom
+  let tfrom = tk - 2*ui
+  meas tran tc when v(ckd)=$&half rise=1 td=$&tfrom
+  meas tran tread when v(clk2g)=$&half rise=1 td=$&tq
+  if tq lt 0 or tk lt 0 or tc lt 0 or tread lt 0 or tk gt tq or tc gt tk
     let missing = missing + 1
   else
-    let launch = t0 + 2*ui*floor((tq - t0)/(2*ui))
+    let launch = t0 + 2*ui*floor((tc - t0)/(2*ui) + 0.5)
     let first = launch - 10*ui
-    let tout = tq + 4*ui
     let i = 0
     while i lt 8
       let odd = i - 2*floor(i/2)
@@ -211,9 +216,9 @@ while word le 8
       meas tran xd find v(d_$side) at=$&tdata
       meas tran xe find v(e_$side) at=$&tedge
       meas tran xr find v(r_$side) at=$&tdata
-      meas tran outd find v(data$&i) at=$&tout
-      meas tran oute find v(edge$&i) at=$&tout
-      meas tran outr find v(err$&i) at=$&tout
+      meas tran outd find v(data$&i) at=$&tread
+      meas tran oute find v(edge$&i) at=$&tread
+      meas tran outr find v(err$&i) at=$&tread
       if xd lt -0.5 or xe lt -0.5 or xr lt -0.5 or outd lt -0.5 or oute lt -0.5 or outr lt -0.5
         let missing = missing + 1
       end
@@ -221,64 +226,28 @@ while word le 8
       let compared = compared + 3
       let i = i + 1
     end
+    * latency from the sampling instant of data0 to the clk2g fall that presents word 4
+    if word eq 4
+      let tg = -1
+      meas tran tg when v(clk2g)=$&half fall=1 td=$&tk
+      if tg lt 0
+        let missing = missing + 1
+      end
+      let latency_ui = (tg - first)/ui
+    end
   end
   let word = word + 1
 end
 
-* LATENCY
-* From the sampling instant of data0 (raw ckd) to the fall of clk2g that presents the word
-let tq = -1
-let tg = -1
-meas tran tq when v(xdmx.q2)=$&half rise=4
-meas tran tg when v(clk2g)=$&half fall=4
-if tq lt 0 or tg lt 0
-  let missing = missing + 1
-end
-let first = t0 + 2*ui*floor((tq - t0)/(2*ui)) - 10*ui
-let latency_ui = (tg - first)/ui
-
-* RETIMER SLACK
-* Every data transition at a capture pin between 1.5 ns and 5.3 ns is timed against the next
-* and the previous rising edge of that flop's clock pin, interpolated at half supply.
-let setup_min = 1
-let hold_min = 1
-let transitions = 0
-let n = length(time)
-let ta = time[0,n-2]
-let tb = time[1,n-1]
-* The even edge stream is held by the latch that closes as ck8b rises, every other capture is on
-* ck8.
-foreach net d_even r_even e_even xret.d_even2 xret.r_even2 xret.e_even2 d_odd r_odd e_odd
-  set clock = ck8
-  strcmp is_e $net e_even
-  if $is_e eq 0
-    set clock = ck8b
-  end
-  let tce = -1
-  meas tran tce when v($clock)=$&half rise=10
-  if tce lt 0
-    let missing = missing + 1
-  end
-  let va = v($net)[0,n-2]
-  let vb = v($net)[1,n-1]
-  let cross = abs((va gt half) - (vb gt half))
-  let tx = ta + (half - va)*(tb - ta)/(vb - va + 1 - cross)
-  let inside = cross*(tx gt 1.5e-9)*(tx lt 5.3e-9)
-  let tnext = tce + 2*ui*ceil((tx - tce)/(2*ui))
-  let setup = inside*(tnext - tx) + (1 - inside)
-  let hold = inside*(tx - tnext + 2*ui) + (1 - inside)
-  let count = mean(inside)*length(inside)
-  if count lt 0.5
-    let missing = missing + 1
-  end
-  let transitions = transitions + count
-  if vecmin(setup) lt setup_min
-    let setup_min = vecmin(setup)
-  end
-  if vecmin(hold) lt hold_min
-    let hold_min = vecmin(hold)
-  end
-end
+* CAPTURE WAVES
+* Clock and data of every capture in the retimer and demux, for the windows that
+* benches/retimer_demux.sh takes from them. The latches close as ck8 falls, which ck8_closing
+* turns into a rising crossing at the same instant.
+let ck8_closing = v(vdd) - v(ck8)
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+wrdata captures.txt v(ck8) ck8_closing v(xdmx.ck2) v(d_even) v(r_even) v(e_even) v(d_odd) v(r_odd) v(e_odd) v(xret.d_even2) v(xret.r_even2) v(xret.e_even2) v(xret.d_odd_held) v(xret.r_odd_held) v(rt_d_even) v(rt_r_even) v(rt_e_even) v(rt_d_odd) v(rt_r_odd) v(rt_e_odd) v(xdmx.d_even_1) v(xdmx.d_even_2) v(xdmx.d_even_3) v(xdmx.d_odd_1) v(xdmx.d_odd_2) v(xdmx.d_odd_3) v(xdmx.r_even_1) v(xdmx.r_even_2) v(xdmx.r_even_3) v(xdmx.r_odd_1) v(xdmx.r_odd_2) v(xdmx.r_odd_3) v(xdmx.e_even_1) v(xdmx.e_even_2) v(xdmx.e_even_3) v(xdmx.e_odd_1) v(xdmx.e_odd_2) v(xdmx.e_odd_3)
 
 * POWER OF RETIMER AND DEMUX
 let idut = 1
@@ -292,16 +261,12 @@ let power_uw = -idut*v(vdd)[0]*1e6
 if missing gt 0
   echo error: $&missing measurements missing
 else
-  let setup_slack_ps = (setup_min - dff_setup)*1e12
-  let hold_slack_ps = (hold_min - dff_hold)*1e12
-  let retimer_transitions = transitions
   echo order_errors = $&order_errors
   echo bits_compared = $&compared
   echo latency_ui = $&latency_ui
-  echo setup_slack_ps = $&setup_slack_ps
-  echo hold_slack_ps = $&hold_slack_ps
-  echo retimer_transitions = $&retimer_transitions
   echo power_uw = $&power_uw
+  let vdd_v = v(vdd)[0]
+  echo vdd_v = $&vdd_v
 end
 .endc
 .end

@@ -78,5 +78,77 @@ copy one_half
 rm -r "$work/one_half/wl2" "$work/one_half/wl2.out"
 check "a missing half fails" "! report '$work/one_half'"
 
+# RETIMER SLACK
+# Synthetic capture waves: ck8 rises at 40 ps and falls at 102.5 ps in each 125 ps, ck2 rises at
+# 140 ps in each 500 ps, and every data net moves once in each 125 ps at its own phase (105 ps
+# unless named). The columns are the ones the deck writes, so a net that the slack needs and the
+# deck does not write fails here.
+retimer_case() {
+  local case=$work/retimer_$1
+  shift
+  mkdir -p "$case"
+  printf 'order_errors = 0\nvdd_v = 0.7\n' > "$case/run.log"
+  printf 'dff_rt_setup_ps = 30\ndff_rt_hold_ps = -10\nlatch_rt_setup_ps = 20\nlatch_rt_hold_ps = 5\n' > "$case/flops.txt"
+  awk '/^wrdata captures.txt / { for (i = 3; i <= NF; i++) print $i }' benches/retimer_demux.sp |
+    awk -v phases="$*" '
+      function ramp(t, edge) { return t < edge - 5 ? 0 : t > edge + 5 ? 1 : (t - edge + 5) / 10 }
+      # square wave of period p, rising at r and falling at f, both at least 5 ps inside the period
+      function square(t, p, r, f,  x) { x = t - p * int(t / p); return ramp(x, r) - ramp(x, f) }
+      { name[++n] = $1; phase[n] = 105 }
+      END {
+        split(phases, given, " ")
+        for (g in given) { split(given[g], kv, "="); for (i = 1; i <= n; i++) if (name[i] == kv[1]) phase[i] = kv[2] }
+        printf "time"; for (i = 1; i <= n; i++) printf " %s", name[i]; printf "\n"
+        for (t = 0; t <= 6000; t += 0.5) {
+          printf "%.4e", t * 1e-12
+          for (i = 1; i <= n; i++) {
+            if (name[i] == "v(ck8)") v = square(t, 125, 40, 102.5)
+            else if (name[i] == "ck8_closing") v = 1 - square(t, 125, 40, 102.5)
+            else if (name[i] == "v(xdmx.ck2)") v = square(t, 500, 140, 390)
+            else v = square(t, 250, phase[i], phase[i] + 125)
+            printf " %.4f", 0.7 * v
+          }
+          printf "\n"
+        }
+      }' > "$case/captures.txt"
+}
+slack_of() { awk -v k="$2" '$1 == k && $2 == "=" { print $3 }' "$work/retimer_$1/slack.txt"; }
+slack_report() { bash benches/retimer_demux.sh --report "$work/retimer_$1" > "$work/retimer_$1.out" 2> "$work/retimer_$1.err"; }
+worst() { awk -v k="$2" '$1 == k && $2 == "=" { print $3 }' "$work/retimer_$1.out"; }
+
+retimer_case early "v(d_even)=8" "v(d_odd)=62.5" "v(r_odd)=62.5" "v(e_odd)=62.5" "v(e_even)=62.5" \
+  "v(xret.d_odd_held)=55" "v(xret.r_odd_held)=55"
+check "the retimer slack reads a synthetic run" "slack_report early"
+check "flop setup and hold slack on ck8" \
+  '[[ $(slack_of early retimer_d_even2_setup_slack_ps) == 2.00 && $(slack_of early retimer_d_even2_hold_slack_ps) == 103.00 ]]'
+check "a negative hold adds to the hold slack" '[[ $(slack_of early retimer_d_odd2_hold_slack_ps) == 25.00 ]]'
+check "latches close on the fall of ck8 with their own setup and hold" \
+  '[[ $(slack_of early retimer_d_odd_latch_setup_slack_ps) == 20.00 && $(slack_of early retimer_d_odd_latch_hold_slack_ps) == 80.00 ]]'
+check "demux outputs on ck2" '[[ $(slack_of early demux_data0_setup_slack_ps) == 5.00 && $(slack_of early demux_data0_hold_slack_ps) == 100.00 ]]'
+check "worst setup and hold, early captures" \
+  '[[ $(worst early worst_setup_slack_ps) == 2.00 && $(worst early worst_hold_slack_ps) == 25.00 ]] && grep -q "setup at retimer_d_even2, worst hold at retimer_d_odd2" "$work/retimer_early.err"'
+
+retimer_case late "v(d_odd)=62.5" "v(r_odd)=62.5" "v(e_odd)=62.5" "v(e_even)=62.5" \
+  "v(xret.d_odd_held)=55" "v(xret.r_odd_held)=55" "v(rt_r_odd)=12" "v(xdmx.e_odd_2)=16"
+check "worst setup and hold, late captures" \
+  'slack_report late && [[ $(worst late worst_setup_slack_ps) == -27.00 && $(worst late worst_hold_slack_ps) == 11.00 ]] && grep -q "setup at demux_err7, worst hold at demux_edge3" "$work/retimer_late.err"'
+
+cp -r "$work/retimer_early" "$work/retimer_no_hold"
+sed -i '/^latch_rt_hold_ps/d' "$work/retimer_no_hold/flops.txt"
+check "a missing hold fails" "! slack_report no_hold"
+cp -r "$work/retimer_early" "$work/retimer_garbled_hold"
+sed -i 's/^dff_rt_hold_ps = .*/dff_rt_hold_ps = -10 ps/' "$work/retimer_garbled_hold/flops.txt"
+check "a garbled hold fails" "! slack_report garbled_hold"
+cp -r "$work/retimer_early" "$work/retimer_no_supply"
+sed -i 's/^vdd_v = .*/vdd_v = high/' "$work/retimer_no_supply/run.log"
+check "a garbled supply fails" "! slack_report no_supply"
+cp -r "$work/retimer_early" "$work/retimer_cut"
+head -n 5000 "$work/retimer_early/captures.txt" > "$work/retimer_cut/captures.txt"
+echo "2.5e-09 0.7" >> "$work/retimer_cut/captures.txt"
+check "a cut wave fails" "! slack_report cut"
+cp -r "$work/retimer_early" "$work/retimer_no_column"
+sed -i '1s/v(xret.r_odd_held)/v(xret.r_odd_late)/' "$work/retimer_no_column/captures.txt"
+check "a missing net fails" "! slack_report no_column"
+
 echo "bench scripts: $passed passed, $failed failed"
 (( failed == 0 ))
