@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# usage: benches/retimer_demux.sh CORNER        WL=2 doubles the wire loads
-#        benches/retimer_demux.sh --report DIR  slack from a finished run folder
+# usage: benches/retimer_demux.sh CORNER [DIR]  WL=2 doubles the wire loads
+#        benches/retimer_demux.sh --report DIR    slack from a finished run folder
 set -uo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 source "$root/scripts/corner.sh"
@@ -88,10 +88,12 @@ fi
 
 corner=${1:-${SIGNOFF_CORNER:-tt}}
 corner_values "$corner" > /dev/null || exit 1
-dir=$root/build/run/retimer_demux-$corner-wl$WL
+dir=${2:-$root/build/run/retimer_demux-$corner-wl$WL}
+mkdir -p "$dir" && dir=$(readlink -f "$dir")
 
 # RETIMER AND DEMUX
-# ngrun's folder must sit three levels below the root, where the deck's includes point.
+# The run folder must sit three levels below the root, where the deck's includes point.
+[[ $(readlink -f "$dir/../../..") == "$(readlink -f "$root")" ]] || fail "the run folder $dir is not three levels below $root"
 rm -rf "$dir"
 "$root/scripts/ngrun" "$corner" "$root/benches/retimer_demux.sp" "$dir" > /dev/null 2>&1
 log=$dir/run.log

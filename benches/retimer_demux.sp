@@ -247,7 +247,7 @@ let ck8_closing = v(vdd) - v(ck8)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata captures.txt v(ck8) ck8_closing v(xdmx.ck2) v(d_even) v(r_even) v(e_even) v(d_odd) v(r_odd) v(e_odd) v(xret.d_even2) v(xret.r_even2) v(xret.e_even2) v(xret.d_odd_held) v(xret.r_odd_held) v(rt_d_even) v(rt_r_even) v(rt_e_even) v(rt_d_odd) v(rt_r_odd) v(rt_e_odd) v(xdmx.d_even_1) v(xdmx.d_even_2) v(xdmx.d_even_3) v(xdmx.d_odd_1) v(xdmx.d_odd_2) v(xdmx.d_odd_3) v(xdmx.r_even_1) v(xdmx.r_even_2) v(xdmx.r_even_3) v(xdmx.r_odd_1) v(xdmx.r_odd_2) v(xdmx.r_odd_3) v(xdmx.e_even_1) v(xdmx.e_even_2) v(xdmx.e_even_3) v(xdmx.e_odd_1) v(xdmx.e_odd_2) v(xdmx.e_odd_3)
+wrdata captures.txt v(ck8) ck8_closing v(ck8b) v(xdmx.ck2) v(d_even) v(r_even) v(e_even) v(d_odd) v(r_odd) v(e_odd) v(xret.d_even2) v(xret.r_even2) v(xret.e_even2) v(xret.d_odd_held) v(xret.r_odd_held) v(rt_d_even) v(rt_r_even) v(rt_e_even) v(rt_d_odd) v(rt_r_odd) v(rt_e_odd) v(xdmx.d_even_1) v(xdmx.d_even_2) v(xdmx.d_even_3) v(xdmx.d_odd_1) v(xdmx.d_odd_2) v(xdmx.d_odd_3) v(xdmx.r_even_1) v(xdmx.r_even_2) v(xdmx.r_even_3) v(xdmx.r_odd_1) v(xdmx.r_odd_2) v(xdmx.r_odd_3) v(xdmx.e_even_1) v(xdmx.e_even_2) v(xdmx.e_even_3) v(xdmx.e_odd_1) v(xdmx.e_odd_2) v(xdmx.e_odd_3)
 
 * POWER OF RETIMER AND DEMUX
 let idut = 1

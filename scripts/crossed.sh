@@ -28,8 +28,8 @@ slack;slack_loop_path_ps;DFE;loop slack, flop to mux to flop (ps);min;0
 slack;slack_slicer_path_ps;DFE;slicer-path slack (ps);min;0
 retimer;bits_compared;retimer and demux;bits compared;min;192
 retimer;order_errors;retimer and demux;order errors;max;0
-retimer;setup_slack_ps;retimer and demux;retimer setup slack (ps);min;0
-retimer;hold_slack_ps;retimer and demux;retimer hold slack (ps);min;0'
+retimer;worst_setup_slack_ps;retimer and demux;worst setup slack (ps);min;0
+retimer;worst_hold_slack_ps;retimer and demux;worst hold slack (ps);min;0'
 
 fail() { echo "crossed: $*" >&2; exit 1; }
 
@@ -124,7 +124,7 @@ bench_command() {
   case $bench in
     slicer) scripts/ngrun "$corner" benches/slicer.sp "$dir" ;;
     ctle) scripts/ngrun "$corner" benches/ctle_ac.sp "$dir" ;;
-    retimer) scripts/ngrun "$corner" benches/retimer_demux.sp "$dir" ;;
+    retimer) bash benches/retimer_demux.sh "$corner" "$dir" ;;
     slicer_mc) SIGNOFF_CORNER=$corner SIGNOFF_DIR=$dir bash benches/slicer_mc.sh ;;
     pi) PI_TABLE_ONLY=1 PI_CODE_STEP=$pi_code_step SIGNOFF_DIR=$dir bash benches/pi.sh "$corner" ;;
     slack) SIGNOFF_DIR=$dir bash benches/dfe_slack.sh "$corner" ;;

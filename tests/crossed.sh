@@ -23,7 +23,7 @@ write_runs() {
     echo 'f3db_ghz_b0 = 38.0' >> "$work/runs/ctle-$corner/bench.out"
     printf 'dac_backward_steps = 0\ndac_full_scale_mv = 253.17\n' > "$work/runs/dac-$corner/bench.out"
     printf 'slack_slicer_path_ps = 19.20\nslack_loop_path_ps = 14.60\n' > "$work/runs/slack-$corner/bench.out"
-    printf 'order_errors = 0\nbits_compared = 192\nsetup_slack_ps = 51.98\nhold_slack_ps = 4.53\n' > "$work/runs/retimer-$corner/bench.out"
+    printf 'order_errors = 0\nbits_compared = 192\nworst_setup_slack_ps = 51.98\nworst_hold_slack_ps = 4.53\n' > "$work/runs/retimer-$corner/bench.out"
   done
   for corner in ss_cold ff_hot_low; do
     for bench in slicer slicer_mc pi ctle dac slack retimer; do echo 0 > "$work/runs/$bench-$corner/bench.rc"; done
