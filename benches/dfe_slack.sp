@@ -123,10 +123,14 @@ let clock_db = v(ckdb)
 let clock_eb = v(ckeb)
 let data_even = v(d_even)
 let data_odd = v(d_odd)
+let err_even = v(xeven.q_err)
+let err_odd = v(xodd.q_err)
+let edge_even = v(xeven.q_edge)
+let edge_odd = v(xodd.q_edge)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata dfe_slack.txt clock_d clock_e clock_db clock_eb m_even m_odd plus_even minus_even plus_odd minus_odd data_even data_odd
+wrdata dfe_slack.txt clock_d clock_e clock_db clock_eb m_even m_odd plus_even minus_even plus_odd minus_odd data_even data_odd err_even err_odd edge_even edge_odd
 let end_ps = 1e12*time[length(time)-1]
 echo "end_ps = $&end_ps"
 .endc

@@ -1409,6 +1409,17 @@ void test_meas_capture()
     check_fails("meas_capture garbled wave", tool + " --wave " + cases_dir + "/meas_wave_garbled.txt --vth 0.35 --from-ps 50" + lists + " --setup-ps 10,2,3");
     check_fails("meas_capture short setup list", tool + " --wave " + wave + " --vth 0.35 --from-ps 50" + lists + " --setup-ps 10,2");
     check_fails("meas_capture unit in a setup", tool + " --wave " + wave + " --vth 0.35 --from-ps 50" + lists + " --setup-ps 10ps,2,3");
+    // Hold slack from the window after each edge (15, 5 and 5 ps), unequal holds in both orders
+    const ToolRun hold = run_tool(tool + " --wave " + wave + " --vth 0.35 --from-ps 50" + lists + " --setup-ps 10,2,3 --hold-ps 10,2,3");
+    check("meas_capture with holds runs", hold.status == 0 && hold.clean);
+    check_near("meas_capture hold slack takes its own hold", value_of(hold, "one_hold_slack_ps"), 5.0, 0.005);
+    check_near("meas_capture worst hold slack last", value_of(hold, "worst_hold_slack_ps"), 2.0, 0.005);
+    const ToolRun reversed = run_tool(tool + " --wave " + wave + " --vth 0.35 --from-ps 50" + lists + " --setup-ps 10,2,3 --hold-ps 3,2,10");
+    check_near("meas_capture worst hold slack in the other order", value_of(reversed, "worst_hold_slack_ps"), -5.0, 0.005);
+    check_near("meas_capture hold slack of the first", value_of(reversed, "one_hold_slack_ps"), 12.0, 0.005);
+    check("meas_capture prints no hold without holds", std::isnan(value_of(run, "worst_hold_slack_ps")));
+    check_fails("meas_capture short hold list", tool + " --wave " + wave + " --vth 0.35 --from-ps 50" + lists + " --setup-ps 10,2,3 --hold-ps 1,2");
+    check_fails("meas_capture garbled hold", tool + " --wave " + wave + " --vth 0.35 --from-ps 50" + lists + " --setup-ps 10,2,3 --hold-ps 1,x,3");
     check_fails("meas_capture data that never changes", tool + " --wave " + wave + " --vth 0.35 --from-ps 50 --label f --capture ck --data flat --setup-ps 1");
 }
 
