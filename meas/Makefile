@@ -9,9 +9,9 @@ CXX ?= g++
 CXXFLAGS ?= -O2 -Wall -Wextra -Wpedantic
 CXXFLAGS += -std=c++17 -MMD -MP
 
-LIB_SOURCES := prbs.cpp wave.cpp bits.cpp eye.cpp votes.cpp energy.cpp options.cpp slack.cpp pi_steps.cpp offset.cpp samples.cpp scurve.cpp lock.cpp pushout.cpp
+LIB_SOURCES := prbs.cpp wave.cpp bits.cpp eye.cpp votes.cpp energy.cpp options.cpp slack.cpp pi_steps.cpp offset.cpp samples.cpp scurve.cpp lock.cpp pushout.cpp mismatch.cpp
 LIB_OBJECTS := $(LIB_SOURCES:%.cpp=$(OBJ)/%.o)
-TOOLS := $(BIN)/tx_pwl $(BIN)/meas_lane $(BIN)/meas_slack $(BIN)/meas_capture $(BIN)/meas_pi $(BIN)/meas_offset $(BIN)/meas_scurve $(BIN)/meas_lock $(BIN)/meas_pushout
+TOOLS := $(BIN)/tx_pwl $(BIN)/meas_lane $(BIN)/meas_slack $(BIN)/meas_capture $(BIN)/meas_pi $(BIN)/meas_offset $(BIN)/meas_scurve $(BIN)/meas_lock $(BIN)/meas_pushout $(BIN)/meas_mismatch
 TEST := $(BUILD)/test/meas_test
 
 .PHONY: all lib tools test clean

@@ -15,6 +15,7 @@
 #include "energy.hpp"
 #include "eye.hpp"
 #include "lock.hpp"
+#include "mismatch.hpp"
 #include "offset.hpp"
 #include "pi_steps.hpp"
 #include "prbs.hpp"
@@ -2031,6 +2032,58 @@ void test_meas_pushout()
     check_fails("meas_pushout without points fails", bin_dir + "/meas_pushout --growth 0.1");
 }
 
+// MISMATCH
+
+void test_mismatch()
+{
+    // 3 ps for a 3 sigma shift is 1 ps a sigma, and -1.2 ps for 3 sigma is -0.4
+    const Contribution a = delay_contribution({"a", 0.006, 0.018, 30.0, 33.0});
+    const Contribution b = delay_contribution({"b", 0.004, 0.012, 30.0, 28.8});
+    check_near("mismatch delay per sigma", a.per_sigma, 1.0, 1e-12);
+    check_near("mismatch delay per sigma, negative", b.per_sigma, -0.4, 1e-12);
+    check_near("mismatch combined sigma", combined_sigma({a, b}), std::sqrt(1.16), 1e-12);
+    check_near("mismatch combined sigma, other order", combined_sigma({b, a}), std::sqrt(1.16), 1e-12);
+    check_near("mismatch shift of the other sign", delay_contribution({"c", 0.006, -0.018, 30.0, 27.0}).per_sigma, 1.0, 1e-12);
+
+    // A shift that moves clock-to-q as much near the push-out as 1.1 x its safe change leaves the
+    // push-out where it was, and 0.5 ps near it on a slope of 0.5 moves it by 1 ps (1/3 a sigma).
+    check_near("mismatch flop that slows only its slave", flop_contribution({"s", 0.006, 0.018, 20.0, 21.1, 15.0, 16.0}, 0.1, 0.5).per_sigma, 0.0, 1e-12);
+    check_near("mismatch flop push-out moved", flop_contribution({"m", 0.006, 0.018, 20.0, 20.5, 15.0, 15.0}, 0.1, 0.5).per_sigma, 1.0 / 3.0, 1e-12);
+    check_near("mismatch slope", pushout_slope(10, 20.0, 8, 21.0), 0.5, 1e-12);
+    check_near("mismatch slope, other order", pushout_slope(8, 21.0, 10, 20.0), 0.5, 1e-12);
+
+    check_throws("mismatch without sigma fails", [] { delay_contribution({"z", 0.0, 0.018, 30.0, 33.0}); });
+    check_throws("mismatch without shift fails", [] { delay_contribution({"z", 0.006, 0.0, 30.0, 33.0}); });
+    check_throws("mismatch with a falling slope fails", [] { pushout_slope(10, 20.0, 8, 19.0); });
+    check_throws("mismatch slope at one offset fails", [] { pushout_slope(10, 20.0, 10, 21.0); });
+    check_throws("mismatch with no device fails", [] { combined_sigma({}); });
+    check_throws("mismatch flop on a flat slope fails", [] { flop_contribution({"m", 0.006, 0.018, 20.0, 20.5, 15.0, 15.0}, 0.1, 0.0); });
+}
+
+void test_meas_mismatch()
+{
+    const std::string tool = bin_dir + "/meas_mismatch";
+    const std::string cases = cases_dir + "/mismatch_";
+    for (const char* name : {"delays", "delays_reversed"}) {
+        const ToolRun run = run_tool(tool + " --delays " + cases + name + ".txt");
+        check(std::string("meas_mismatch prints only figures: ") + name, run.status == 0 && run.clean);
+        check_near(std::string("meas_mismatch sigma: ") + name, value_of(run, "sigma_ps"), std::sqrt(1.16), 1e-3);
+        check_near(std::string("meas_mismatch 3 sigma: ") + name, value_of(run, "allowance_ps"), 3 * std::sqrt(1.16), 1e-3);
+        check_near(std::string("meas_mismatch largest: ") + name, value_of(run, "largest_ps"), 1.0, 1e-3);
+    }
+    const ToolRun both = run_tool(tool + " --delays " + cases + "delays.txt --flop " + cases + "flop.txt --slope-points " + cases + "slope.txt");
+    check_near("meas_mismatch delays and flop", value_of(both, "sigma_ps"), std::sqrt(1.16 + 1.0 / 9.0), 1e-3);
+    check("meas_mismatch counts every device", value_of(both, "devices") == 4);
+    check_near("meas_mismatch 2 sigma", value_of(run_tool(tool + " --delays " + cases + "delays.txt --sigmas 2"), "allowance_ps"), 2 * std::sqrt(1.16), 1e-3);
+
+    for (const char* name : {"garbled", "short_row", "empty", "absent"})
+        check_fails(std::string("meas_mismatch fails: ") + name, tool + " --delays " + cases + name + ".txt");
+    check_fails("meas_mismatch falling slope fails", tool + " --flop " + cases + "flop.txt --slope-points " + cases + "slope_falling.txt");
+    check_fails("meas_mismatch flop without slope fails", tool + " --flop " + cases + "flop.txt");
+    check_fails("meas_mismatch slope from three cases fails", tool + " --flop " + cases + "flop.txt --slope-points " + cases_dir + "/pushout_flat.txt");
+    check_fails("meas_mismatch with nothing fails", tool + " --sigmas 3");
+}
+
 int main(int argc, char** argv)
 {
     for (int i = 1; i + 1 < argc; i += 2) {
@@ -2053,7 +2106,8 @@ int main(int argc, char** argv)
         {"meas_lane", test_meas_lane}, {"meas_slack", test_meas_slack}, {"meas_capture", test_meas_capture}, {"pi_steps", test_pi_steps}, {"pi_glitches", test_pi_glitches}, {"meas_pi", test_meas_pi},
         {"offset", test_offset}, {"meas_offset", test_meas_offset},
         {"scurve", test_scurve}, {"meas_scurve", test_meas_scurve}, {"lock", test_lock}, {"meas_lock", test_meas_lock},
-        {"pushout", test_pushout}, {"meas_pushout", test_meas_pushout}};
+        {"pushout", test_pushout}, {"meas_pushout", test_meas_pushout},
+        {"mismatch", test_mismatch}, {"meas_mismatch", test_meas_mismatch}};
     for (const auto& group : groups) {
         try {
             group.second();

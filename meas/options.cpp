@@ -103,6 +103,20 @@ std::vector<std::string> Options::list(const std::string& name) const
     return items;
 }
 
+double whole_number(const std::string& text)
+{
+    std::size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used == 0 || used != text.size() || !std::isfinite(value))
+        throw std::invalid_argument("'" + text + "' is not a number");
+    return value;
+}
+
 std::vector<std::pair<int, std::string>> data_lines(const std::string& path)
 {
     std::ifstream in(path);

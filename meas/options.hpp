@@ -27,6 +27,9 @@ private:
     std::set<std::string> flags_;
 };
 
+// A number that fills the whole text, finite, or an exception
+double whole_number(const std::string& text);
+
 // Lines of a text file with their numbers, leaving out blank lines and lines that begin with #
 std::vector<std::pair<int, std::string>> data_lines(const std::string& path);
 

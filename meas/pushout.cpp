@@ -9,24 +9,6 @@
 
 namespace gopar::meas {
 
-namespace {
-
-double whole_number(const std::string& text)
-{
-    std::size_t used = 0;
-    double value = 0;
-    try {
-        value = std::stod(text, &used);
-    } catch (const std::exception&) {
-        used = 0;
-    }
-    if (used == 0 || used != text.size() || !std::isfinite(value))
-        throw std::invalid_argument("'" + text + "' is not a number");
-    return value;
-}
-
-}  // namespace
-
 Pushout clock_to_q_pushout(std::vector<PushoutCase> cases, double growth)
 {
     if (!std::isfinite(growth) || growth <= 0)

@@ -18,6 +18,7 @@ A program links the library with `-I meas` and `build/lib/libgoparmeas.a`, then 
 | `samples.hpp` | `compare_samples(streams, instants, thresholds, skip)` | lag, disagreements and samples compared for data, edge and error outputs |
 | `scurve.hpp` | `sample_slicer(wave, clock, output, vth, from, to, guard)`, `stream_votes(slices, edges, from, count)` | slicer decisions, votes of the DFE stream |
 | `scurve.hpp` | `decision_aperture(probes, low, high, step)`, `zero_crossing(points)` | delay that best explains decisions, rising zero of an S-curve |
+| `mismatch.hpp` | `delay_contribution`, `flop_contribution`, `combined_sigma`, `pushout_slope` | timing change a sigma of each device, root sum of squares |
 | `pushout.hpp` | `clock_to_q_pushout(cases, growth)`, `read_pushout_cases(path)` | settled clock-to-q and the offset of its push-out |
 | `energy.hpp` | `supply_energy(wave, current, vdd, t0, t1, bitrate)` | signed mean power (W), energy (pJ/bit) |
 | `energy.hpp` | `parse_supply_group(text)`, `split_energy(wave, groups, vdd, t0, t1, bitrate, supply_power)` | energy of each block group (pJ/bit) |
@@ -232,6 +233,32 @@ infinite clock-to-q, so the push-out then lands on the last case that met the li
 Fewer than three cases, a garbled line, an offset given twice, a missed capture at the safest
 offset and a sweep that never crosses the limit each fail with a non-zero exit.
 
+## meas_mismatch
+
+`meas_mismatch` turns the device shifts of a mismatch bench into a timing allowance. Every device is
+shifted alone through its `delvtrand` in a copy of the path, and each line gives its sigma and the
+shift in volts. A line of `--delays FILE` (comma list) is `DEVICE SIGMA SHIFT NOMINAL_PS SHIFTED_PS`
+for a delay along the path, which moves by (shifted − nominal) × sigma / shift for one sigma. A
+line of `--flop FILE` is `DEVICE SIGMA SHIFT NEAR_NOMINAL NEAR_SHIFTED SAFE_NOMINAL SAFE_SHIFTED`,
+the capture flop's clock-to-q at a data offset near its push-out and at a safe one. Its setup or
+hold moves by
+
+    (near change − (1 + growth) × safe change) / slope
+
+because the push-out limit follows the safe clock-to-q. The slope is the clock-to-q gained per
+picosecond of offset lost, from the two nominal cases in `--slope-points FILE` (two lines
+`OFFSET_PS CLOCK_TO_Q_PS`). The contributions add in quadrature.
+
+| name | meaning |
+|---|---|
+| `sigma_ps` | one sigma of the path's timing |
+| `allowance_ps` | `--sigmas` (default 3) times that |
+| `devices`, `largest_ps` | devices combined and the largest single contribution |
+| `slope` | the push-out slope, with `--flop` |
+
+A garbled or short line, an empty or absent file, a zero sigma or shift, a slope that does not
+rise towards the smaller offset and a `--flop` without its slope each fail.
+
 ## Tests
 
 `make -C meas test` builds the library, the tools and the test program, then runs the program. It prints one line for each check and ends with `N passed, M failed`, and it exits non-zero on any failure. The tools are tested through their command lines on a synthetic lane waveform written at run time into `build/test/meas`. Hand-written waveforms, good and garbled, are in `tests/cases/meas_*`.
@@ -262,3 +289,9 @@ Each function is tested against a known answer that a factor of 2, a swapped edg
   shuffled order, a hold sweep through zero on unequal steps in both orders, a missed capture
   inside the sweep, and garbled, short, flat, repeated and absent sweeps rejected, through
   `meas_pushout` on `tests/cases/pushout_*.txt` as well.
+- Mismatch contributions of 1 and −0.4 ps a sigma in both orders (1.077 ps combined), a flop shift
+  that moves its safe clock-to-q as much as its push-out (no change) and one that moves the
+  push-out by 1 ps on a slope of 0.5, and garbled, short, empty and absent tables, a falling slope
+  and a flop without its slope rejected, through `meas_mismatch` on `tests/cases/mismatch_*.txt`.
+- `meas_capture` hold slacks of 5, 3 and 2 ps against holds of 10, 2 and 3 ps, and −5 ps last with
+  the holds reversed, and a short or garbled hold list rejected.
