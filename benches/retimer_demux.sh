@@ -42,42 +42,55 @@ for name in data edge err; do
   done
 done
 
-# report DIR: windows of every capture from DIR/captures.txt, taken at half of the supply in
-# DIR/run.log, and slack against the setup and hold of its own cell in DIR/flops.txt
+# larger FILE NAME: the larger of NAME_rise_ps and NAME_fall_ps in FILE
+larger() {
+  local rise fall
+  rise=$(value "$2_rise_ps" "$1") && fall=$(value "$2_fall_ps" "$1") || fail "no single $2_rise_ps and $2_fall_ps in $1"
+  awk -v r="$rise" -v f="$fall" 'BEGIN { print (r > f ? r : f) }'
+}
+
+# windows FILE CELL SETUP [HOLD]: meas_capture over the captures of one cell
+windows() {
+  local file=$1 cell=$2 setup=$3 hold=${4:-} i selected=() clock=() net=() setups=() holds=()
+  for i in "${!labels[@]}"; do
+    [[ ${cells[i]} == "$cell" ]] || continue
+    selected+=("${labels[i]}") clock+=("${clocks[i]}") net+=("${nets[i]}") setups+=("$setup") holds+=("$hold")
+  done
+  join() { local IFS=,; echo "$*"; }
+  # Captures count from 1.5 ns, after the divider's reset and the first words.
+  "$root/build/bin/meas_capture" --wave "$dir/captures.txt" --vth "$vth" --from-ps 1500 --label "$(join "${selected[@]}")" \
+    --capture "$(join "${clock[@]}")" --data "$(join "${net[@]}")" --setup-ps "$(join "${setups[@]}")" \
+    ${hold:+--hold-ps "$(join "${holds[@]}")"} > "$file" 2> "$file.err" || fail "meas_capture failed: $(cat "$file.err")"
+}
+
+# report DIR: windows of every capture in DIR/captures.txt, taken at half of the supply in
+# DIR/run.log, and slack against the push-out setup and hold of its own cell in
+# DIR/flop_timing.txt, the larger of rising and falling data. The flop timing bench sweeps no
+# latch hold, so a latch capture gives its time after the edge and no hold slack.
 report() {
-  local dir=$1 vdd vth setups=() cell setup
+  dir=$1
+  local vdd dff_setup dff_hold latch_setup
   [[ -f $dir/captures.txt ]] || fail "no capture waves in $dir"
-  [[ -f $dir/flops.txt ]] || fail "no flop timing in $dir"
+  [[ -f $dir/flop_timing.txt ]] || fail "no flop timing in $dir"
   vdd=$(value vdd_v "$dir/run.log") || fail "no single vdd_v in $dir/run.log"
   vth=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
-  for cell in "${cells[@]}"; do
-    setup=$(value "${cell}_setup_ps" "$dir/flops.txt") || fail "no single ${cell}_setup_ps in $dir/flops.txt"
-    value "${cell}_hold_ps" "$dir/flops.txt" > /dev/null || fail "no single ${cell}_hold_ps in $dir/flops.txt"
-    setups+=("$setup")
-  done
+  dff_setup=$(larger "$dir/flop_timing.txt" retimer_setup) || exit 1
+  dff_hold=$(larger "$dir/flop_timing.txt" retimer_hold) || exit 1
+  latch_setup=$(larger "$dir/flop_timing.txt" latch_setup) || exit 1
+  printf 'dff_rt_setup_ps = %s\ndff_rt_hold_ps = %s\nlatch_rt_setup_ps = %s\n' "$dff_setup" "$dff_hold" "$latch_setup"
 
-  # Captures count from 1.5 ns, after the divider's reset and the first words.
-  join() { local IFS=,; echo "$*"; }
-  "$root/build/bin/meas_capture" --wave "$dir/captures.txt" --vth "$vth" --from-ps 1500 --label "$(join "${labels[@]}")" \
-    --capture "$(join "${clocks[@]}")" --data "$(join "${nets[@]}")" --setup-ps "$(join "${setups[@]}")" \
-    > "$dir/windows.txt" 2> "$dir/windows.err" || fail "meas_capture failed: $(cat "$dir/windows.err")"
-
-  # Hold slack is the time from the edge to the data's first move after it, less the cell's hold.
-  local i label after hold
-  for i in "${!labels[@]}"; do
-    label=${labels[i]}
-    after=$(value "${label}_after_ps" "$dir/windows.txt") || fail "meas_capture printed no window for $label"
-    hold=$(value "${cells[i]}_hold_ps" "$dir/flops.txt")
-    printf '%s_setup_slack_ps = %s\n' "$label" "$(value "${label}_setup_slack_ps" "$dir/windows.txt")"
-    awk -v l="$label" -v a="$after" -v h="$hold" 'BEGIN { printf "%s_hold_slack_ps = %.2f\n", l, a - h }'
-  done | tee "$dir/slack.txt"
+  windows "$dir/flops.txt" dff_rt "$dff_setup" "$dff_hold"
+  windows "$dir/latches.txt" latch_rt "$latch_setup"
+  awk '$2 == "=" && $1 ~ /_(setup_slack|hold_slack|before|after)_ps$/ && $1 !~ /^worst_/' "$dir/flops.txt" "$dir/latches.txt" |
+    tee "$dir/slack.txt"
   awk '$2 == "=" && $1 ~ /_setup_slack_ps$/ { if (!s++ || $3 < ws) { ws = $3; wsl = $1 } }
        $2 == "=" && $1 ~ /_hold_slack_ps$/ { if (!h++ || $3 < wh) { wh = $3; whl = $1 } }
        END {
+         if (!s || !h) exit 1
          sub(/_setup_slack_ps$/, "", wsl); sub(/_hold_slack_ps$/, "", whl)
          printf "worst_setup_slack_ps = %.2f\nworst_hold_slack_ps = %.2f\n", ws, wh
-         printf "worst setup at %s, worst hold at %s\n", wsl, whl > "/dev/stderr"
-       }' "$dir/slack.txt"
+         printf "worst setup at %s, worst hold at %s (latch hold not swept)\n", wsl, whl > "/dev/stderr"
+       }' "$dir/slack.txt" || fail "no slack in $dir/slack.txt"
 }
 
 if [[ ${1:-} == --report ]]; then
@@ -102,3 +115,13 @@ for key in order_errors bits_compared latency_ui power_uw; do
   value "$key" "$log" > /dev/null || fail "the deck printed no $key (see $log)"
   echo "$key = $(value "$key" "$log")"
 done
+
+# FLOP TIMING
+# dff_rt and latch_rt by push-out at this corner and wire load, with the retimer's own loads
+make -s --no-print-directory -C "$root/meas" tools >&2 || fail "the measurement tools did not build"
+FLOP_KINDS="retimer latch" RETIMER_CELL=dff_rt LATCH_CELL=latch_rt FLOP_JOBS=${FLOP_JOBS:-1} SIGNOFF_DIR=$dir/flop_timing \
+  bash "$root/benches/flop_timing.sh" "$corner" > "$dir/flop_timing.txt" 2> "$dir/flop_timing.err" ||
+  fail "the flop timing bench failed (see $dir/flop_timing.err)"
+
+# SLACK
+report "$dir"

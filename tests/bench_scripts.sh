@@ -82,13 +82,16 @@ check "a missing half fails" "! report '$work/one_half'"
 # Synthetic capture waves: ck8 rises at 40 ps and falls at 102.5 ps in each 125 ps, ck2 rises at
 # 140 ps in each 500 ps, and every data net moves once in each 125 ps at its own phase (105 ps
 # unless named). The columns are the ones the deck writes, so a net that the slack needs and the
-# deck does not write fails here.
+# deck does not write fails here. The flop timing gives dff_rt a setup of 30 ps and a hold of
+# -10 ps and latch_rt a setup of 20 ps, each the larger of rising and falling data, which come in
+# either order.
 retimer_case() {
   local case=$work/retimer_$1
   shift
   mkdir -p "$case"
   printf 'order_errors = 0\nvdd_v = 0.7\n' > "$case/run.log"
-  printf 'dff_rt_setup_ps = 30\ndff_rt_hold_ps = -10\nlatch_rt_setup_ps = 20\nlatch_rt_hold_ps = 5\n' > "$case/flops.txt"
+  printf '%s\n' "retimer_setup_rise_ps = $setup_rise" "retimer_setup_fall_ps = $setup_fall" "retimer_hold_rise_ps = $hold_rise" \
+    "retimer_hold_fall_ps = $hold_fall" "latch_setup_rise_ps = $latch_rise" "latch_setup_fall_ps = $latch_fall" > "$case/flop_timing.txt"
   awk '/^wrdata captures.txt / { for (i = 3; i <= NF; i++) print $i }' benches/retimer_demux.sp |
     awk -v phases="$*" '
       function ramp(t, edge) { return t < edge - 5 ? 0 : t > edge + 5 ? 1 : (t - edge + 5) / 10 }
@@ -116,28 +119,32 @@ slack_of() { awk -v k="$2" '$1 == k && $2 == "=" { print $3 }' "$work/retimer_$1
 slack_report() { bash benches/retimer_demux.sh --report "$work/retimer_$1" > "$work/retimer_$1.out" 2> "$work/retimer_$1.err"; }
 worst() { awk -v k="$2" '$1 == k && $2 == "=" { print $3 }' "$work/retimer_$1.out"; }
 
+setup_rise=30 setup_fall=25 hold_rise=-14 hold_fall=-10 latch_rise=15 latch_fall=20
 retimer_case early "v(d_even)=8" "v(d_odd)=62.5" "v(r_odd)=62.5" "v(e_odd)=62.5" "v(e_even)=62.5" \
   "v(xret.d_odd_held)=55" "v(xret.r_odd_held)=55"
 check "the retimer slack reads a synthetic run" "slack_report early"
 check "flop setup and hold slack on ck8" \
   '[[ $(slack_of early retimer_d_even2_setup_slack_ps) == 2.00 && $(slack_of early retimer_d_even2_hold_slack_ps) == 103.00 ]]'
 check "a negative hold adds to the hold slack" '[[ $(slack_of early retimer_d_odd2_hold_slack_ps) == 25.00 ]]'
-check "latches close on the fall of ck8 with their own setup and hold" \
-  '[[ $(slack_of early retimer_d_odd_latch_setup_slack_ps) == 20.00 && $(slack_of early retimer_d_odd_latch_hold_slack_ps) == 80.00 ]]'
+check "latches close on the fall of ck8 with their own setup" \
+  '[[ $(slack_of early retimer_d_odd_latch_setup_slack_ps) == 20.00 && $(slack_of early retimer_d_odd_latch_after_ps) == 85.00 ]]'
+check "latches print no hold slack" '[[ -z $(slack_of early retimer_d_odd_latch_hold_slack_ps) ]]'
 check "demux outputs on ck2" '[[ $(slack_of early demux_data0_setup_slack_ps) == 5.00 && $(slack_of early demux_data0_hold_slack_ps) == 100.00 ]]'
 check "worst setup and hold, early captures" \
-  '[[ $(worst early worst_setup_slack_ps) == 2.00 && $(worst early worst_hold_slack_ps) == 25.00 ]] && grep -q "setup at retimer_d_even2, worst hold at retimer_d_odd2" "$work/retimer_early.err"'
+  '[[ $(worst early worst_setup_slack_ps) == 2.00 && $(worst early worst_hold_slack_ps) == 25.00 ]] && grep -q "setup at retimer_d_even2, worst hold at retimer_d_odd2" "$work/retimer_early.err" &&
+  [[ $(worst early dff_rt_setup_ps) == 30 && $(worst early dff_rt_hold_ps) == -10 && $(worst early latch_rt_setup_ps) == 20 ]]'
 
+setup_rise=25 setup_fall=30 hold_rise=-10 hold_fall=-14 latch_rise=20 latch_fall=15
 retimer_case late "v(d_odd)=62.5" "v(r_odd)=62.5" "v(e_odd)=62.5" "v(e_even)=62.5" \
   "v(xret.d_odd_held)=55" "v(xret.r_odd_held)=55" "v(rt_r_odd)=12" "v(xdmx.e_odd_2)=16"
-check "worst setup and hold, late captures" \
-  'slack_report late && [[ $(worst late worst_setup_slack_ps) == -27.00 && $(worst late worst_hold_slack_ps) == 11.00 ]] && grep -q "setup at demux_err7, worst hold at demux_edge3" "$work/retimer_late.err"'
+check "worst setup and hold, late captures, rise and fall swapped" \
+  'slack_report late && [[ $(worst late dff_rt_setup_ps) == 30 && $(worst late dff_rt_hold_ps) == -10 && $(worst late latch_rt_setup_ps) == 20 ]] && [[ $(worst late worst_setup_slack_ps) == -27.00 && $(worst late worst_hold_slack_ps) == 11.00 ]] && grep -q "setup at demux_err7, worst hold at demux_edge3" "$work/retimer_late.err"'
 
 cp -r "$work/retimer_early" "$work/retimer_no_hold"
-sed -i '/^latch_rt_hold_ps/d' "$work/retimer_no_hold/flops.txt"
+sed -i '/^retimer_hold_fall_ps/d' "$work/retimer_no_hold/flop_timing.txt"
 check "a missing hold fails" "! slack_report no_hold"
 cp -r "$work/retimer_early" "$work/retimer_garbled_hold"
-sed -i 's/^dff_rt_hold_ps = .*/dff_rt_hold_ps = -10 ps/' "$work/retimer_garbled_hold/flops.txt"
+sed -i 's/^retimer_hold_rise_ps = .*/retimer_hold_rise_ps = -14 ps/' "$work/retimer_garbled_hold/flop_timing.txt"
 check "a garbled hold fails" "! slack_report garbled_hold"
 cp -r "$work/retimer_early" "$work/retimer_no_supply"
 sed -i 's/^vdd_v = .*/vdd_v = high/' "$work/retimer_no_supply/run.log"
