@@ -111,7 +111,7 @@ rm -rf "$dir"
 "$root/scripts/ngrun" "$corner" "$root/benches/retimer_demux.sp" "$dir" > /dev/null 2>&1
 log=$dir/run.log
 grep -q '^error' "$log" && fail "$(grep '^error' "$log" | head -n 1) (see $log)"
-for key in order_errors bits_compared latency_ui power_uw; do
+for key in order_errors bits_compared latency_ui ckd_to_q2_ps power_uw; do
   value "$key" "$log" > /dev/null || fail "the deck printed no $key (see $log)"
   echo "$key = $(value "$key" "$log")"
 done

@@ -180,6 +180,7 @@ let missing = 0
 let order_errors = 0
 let compared = 0
 let latency_ui = -1
+let ckd_to_q2_ps = -1
 let word = 1
 while word le 8
   let tq = -1
@@ -226,7 +227,8 @@ while word le 8
       let compared = compared + 3
       let i = i + 1
     end
-    * latency from the sampling instant of data0 to the clk2g fall that presents word 4
+    * latency from the sampling instant of data0 to the clk2g fall that presents word 4, and the
+    * delay from the ckd edge that launches it to q2
     if word eq 4
       let tg = -1
       meas tran tg when v(clk2g)=$&half fall=1 td=$&tk
@@ -234,6 +236,7 @@ while word le 8
         let missing = missing + 1
       end
       let latency_ui = (tg - first)/ui
+      let ckd_to_q2_ps = (tq - tc)*1e12
     end
   end
   let word = word + 1
@@ -264,6 +267,7 @@ else
   echo order_errors = $&order_errors
   echo bits_compared = $&compared
   echo latency_ui = $&latency_ui
+  echo ckd_to_q2_ps = $&ckd_to_q2_ps
   echo power_uw = $&power_uw
   let vdd_v = v(vdd)[0]
   echo vdd_v = $&vdd_v
