@@ -95,8 +95,9 @@ the run column.
 | h1 loop's pull on the lock point (model) | 0.00 codes | 0.00 codes | 0.00 codes | | `make scurve` |
 | DFE loop slack, flop to mux to flop | +31.8 ps | +25.5 ps | +38.7 ps | ≥ 0 | `make slack` |
 | DFE slicer-path slack | +37.8 ps | +15.5 ps | +52.1 ps | ≥ 0 | `make slack` |
-| retimer and demux power | 676 µW | 610 µW | 771 µW | | `benches/retimer_demux.sp` |
-| retimer setup and hold slack against the flop's tt setup and hold | +26.2, +26.5 ps | +33.7, +18.0 ps | +21.4, +24.6 ps | ≥ 0 | `benches/retimer_demux.sp` at 2719c2d |
+| retimer and demux power | 693 µW | 625 µW | 790 µW | | `benches/retimer_demux.sh` at b7c7352 |
+| retimer and demux worst setup and hold slack against each cell's push-out setup and hold | +9.5, +17.2 ps | +10.9, +23.0 ps | not measured | ≥ 0 | `benches/retimer_demux.sh` at b7c7352 |
+| the same with doubled wire loads | +11.3, +22.9 ps | +10.9, +28.7 ps | not measured | ≥ 0 | `WL=2 benches/retimer_demux.sh` at b7c7352 |
 | CTLE peaking at 8 GHz, boost 0 to 3, normal gain | −0.2, 2.3, 4.7, 7.7 dB | −0.1, 2.5, 4.6, 7.0 dB | −0.3, 1.7, 4.1, 7.2 dB | | `benches/ctle_ac.sp` |
 | CTLE peaking at 8 GHz, boost 0 to 3, lower gain | 0.1, 2.7, 5.2, 8.2 dB | 0.2, 2.9, 5.1, 7.6 dB | 0.1, 2.1, 4.5, 7.7 dB | | `benches/ctle_ac.sp` |
 | CTLE DC gain at boost 3, normal and lower gain | −5.9, −13.4 dB | −6.3, −12.7 dB | −5.7, −13.8 dB | | `benches/ctle_ac.sp` |
@@ -120,9 +121,12 @@ stages of cml2cmos (setup 3.88 and 5.01 ps). With doubled wire loads at ss the s
 +1.85 ps on the slicer path and +6.80 ps on the loop. The ff figures are from `make slack` at
 commit 0e37428, with dff_rt's output keeper and the previous dff (dff setup 6.19 ps), and that
 keeper leaves the ss figures as they were. No slack run was made on the tree that has both
-changes. The retimer and demux power comes from
-`scripts/ngrun c benches/retimer_demux.sp` at aaed84e, with dff_rt's keeper and div2's shared
-stack nodes (0 order errors in 192 bits at each corner). The slicer
+changes. The retimer and demux figures come from `benches/retimer_demux.sh c` (schematic), with
+0 order errors in 192 bits at each corner with wl 1 and 2. Each slack is the worst capture in the
+retimer and demux against dff_rt's and latch_rt's push-out setup and hold from
+`benches/flop_timing.sh` at the same corner and wire load (the demux outputs on ck2 for setup).
+The latches' hold is not swept, and at ff the flop timing bench finds no operating point, so the
+ff slack is not measured. The slicer
 resolve time comes from the slicer bench at ss alone, in the same run of `.ci/run`. The S-curve figures come from `make scurve` runs outside CI, which
 `doc/design-notes.md` names.
 
@@ -189,9 +193,9 @@ retimer's even edge latch. Before and after are the smallest times from the data
 a capture edge and from the edge to its next crossing, and each row gives its worst capture. On the
 present tree the slack bench's own slices at ss with wl 2 give +1.85 ps on the slicer path and
 +6.80 ps on the loop against a rising setup of 3.26 ps and a falling one of 6.56 ps (`WL=2
-benches/dfe_slack.sh ss`, transistors). The odd retimer group is taken on ck8 only 1.5 ps before
-its data moves, so it relies on dff_rt keeping its old value for data that moves just after the
-edge.
+benches/dfe_slack.sh ss`, transistors). The retimer rows predate the latch that now holds the odd
+data and error streams ahead of their ck8 flops, and `benches/retimer_demux.sh` gives the present
+retimer's captures (the retimer figures above).
 
 | captures | before the edge | after the edge | setup slack | worst |
 |---|---|---|---|---|
@@ -224,8 +228,8 @@ the sample, and the retimer brings the six streams into the domain of `ck8`, whi
 | rank 1, even edge | `ckd` | edge slicer on `cke` |
 | rank 1, odd edge | `ckdb` | edge slicer on `ckeb` |
 | rank 2 (retimer), even data and error | `ck8`, buffered from `ckdb` | the even rank-1 outputs, near the middle of their period |
-| latch (retimer), even edge | open while `ck8b` (buffered from `ckd`) is low | the even edge rank-1 output, held across the `ck8` edge |
-| rank 3 (retimer) of the even group, rank 2 of the odd group | `ck8` | all six streams into the `ck8` domain |
+| latch (retimer, `latch_rt`), even edge, odd data and odd error | open while `ck8` is high and `ck8b` (buffered from `ckd`) low | the three rank-1 outputs that change near the `ck8` rise, held from the `ck8` fall across the next `ck8` rise |
+| rank 3 (retimer) of the even group, rank 2 of the odd group | `ck8` | all six streams into the `ck8` domain, the odd edge straight from its rank-1 flop |
 
 With C the `ckd` edge that starts a word, `data0` is the even bit sampled at C − 10 UI and
 `data7` the odd bit sampled at C − 3 UI. The word changes about 2.2 UI after C at tt and holds

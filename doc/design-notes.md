@@ -735,9 +735,10 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   while ck8b is low now holds it for ck8, in place of the ck8b flop. In the retimer and demux bench
   (a scratch copy that prints each capture pin's window, transistors) `e_even2` is still from
   67.2 ps before ck8 at ss with wl 2, 89.4 ps at ss and 100.9 ps at tt, and the bench counts 0
-  order errors in 192 bits at tt and ss, as before. At wl 2 that bench counts 95 order errors with
-  the old retimer and 114 with the new one, because it reads each output 4 UI after q2 rises and
-  55 of its 192 outputs are still between rails then. It was never set up for doubled loads.
+  order errors in 192 bits at tt and ss, as before. At wl 2 that bench counted 95 order errors
+  with the old retimer and 114 with the new one. We put that down to outputs still between the
+  rails 4 UI after q2 rose, which was wrong. The bench had lost its word alignment (see the entry
+  on the bench's word alignment below).
 - **dff_rt could not finish an edge within one ck8 high phase at ss with doubled wire loads.** Its
   slave drives q only while ck is high. With 4 fins, a shift stage output rose only to 0.38 V in
   the 55 ps that ck8 was high and floated there until the next high phase, and the next stages and
@@ -874,6 +875,88 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   held at 14 clock levels from 0 to 0.7 V find their operating point at all 14 at ff and
   ff_rc_high. At ss_cold they find it at 13, and both the old and the new cell miss it at 0.38 V
   (scratch deck, transistors).
+
+- **The retimer bench lost its word alignment with doubled wire loads.** It took the ckd edge
+  that launches each word as the last edge of the ckd source before the q2 rise that loads it,
+  which holds only while that delay stays under 2 UI. At ss with wl 2 it is 128.0 ps (36.4 ps
+  through the bench's clock drivers to the ckd pin, 43.9 ps on to ck8 and 47.8 ps through the
+  dividers), so every word was compared with the samples of the next one, and the bench read 116
+  order errors in 192 bits (`WL=2 scripts/ngrun ss benches/retimer_demux.sp` at 8568176,
+  transistors). The outputs were settled.
+  The bench now takes the ck8 edge that loads q2 (the last ck8 rise before it) and the last ckd
+  edge before that one, and reads the outputs at the next rise of clk2g, where the logic takes
+  them.
+  On the same netlist of 8568176 it reads 0 order errors in 192 bits at ss with wl 2, and a
+  latency of 13.94 UI against the 11.94 UI of the slipped alignment (the deck of b7c7352 without
+  its capture waves, transistors). Nothing else in that run moved (833.96 µW, as before).
+- **The odd data and error streams were captured on their own edge.** The odd rank-1 flops
+  switch on cke, 0.5 UI after ckd, and ck8 rises about as late. In the retimer bench at ss,
+  `d_odd` and `r_odd` cross half supply within 0.4 ps of the ck8 rise at wl 1 and within 0.6 ps
+  at wl 2, while at tt they move 7.9 ps after it (the latch inputs in the runs of the table below).
+  Their ck8 flops thus rested on dff_rt's hold, which had been measured at tt alone (−18 ps), and
+  the README's +18.0 ps hold slack at ss was taken against that tt figure. At wl 2 ck8b also falls 4.1 to 4.9 ps after
+  ck8 rises at ss, and rises 5.2 to 5.5 ps before ck8 falls.
+
+  Both streams now pass a latch open while ck8 is high (`latch_rt`) ahead of their ck8 flops, and
+  the even edge's inline latch became the same cell. The latch closes as ck8 falls, about
+  60 ps after the odd bit moves, and holds it until ck8 rises, so the flop takes the same bit as
+  before and its data moves only after the edge. The latency and the word order are unchanged:
+  0 order errors in 192 bits at tt, ss and ff with wl 1 and 2, and a latency of 12.02, 12.85 and
+  11.48 UI at wl 1 against 12.01, 12.85 and 11.48 UI before. The odd edge keeps its flop alone.
+  Its rank-1 flop runs on ckdb, so `e_odd` moves about 30 ps after ck8 rises and 34 ps before
+  ck8 falls at ss with wl 2. A first cut that latched it too read 11 order errors in 192 bits
+  there (working copy of the bench, transistors), with that latch's output wrong at 10 ck8 falls
+  and every other stage right.
+
+  That first cut had the inline latch's sizes (2-fin input stage, 3-fin output) and took 51 ps
+  from d to q at ss with wl 2, where ck8 is high for about 62 ps (scratch deck of one latch into
+  10 µm and a dff_rt on ideal ck and ckb sources, transistors). The cell now has a 3-fin input
+  stage and pass gate, which gives d the gate load of the dff_rt master it stands in front of, and
+  a 6-fin output, and takes 36 ps. Its stacks share their middle nodes and a clocked keeper holds
+  the storage node while ck is low. In a scratch op deck of two latches, a latch on swapped clocks
+  and a dff_rt in a chain, every latch solves with ck stopped low and high at ss_cold, ff,
+  ff_rc_high and tt. Only the dff_rt fails at ss_cold with ck stopped high, as before, and the
+  chain without it solves there with d high and low.
+
+  The retimer bench (`benches/retimer_demux.sh`) now writes the clock and data of every capture
+  in the retimer and demux and takes each window with `meas_capture`. A flop's setup and hold
+  slack and a latch's setup slack are taken against that cell's push-out setup and hold at the
+  same corner and wire load from `benches/flop_timing.sh`, the larger of rising and falling data.
+  A latch captures on the ck8 fall. The flop timing bench sweeps no latch hold, so the latches
+  print their time after the closing edge instead (at least 25.1 ps). The figures below come
+  from `benches/retimer_demux.sh` at b7c7352 (transistors), the worst capture of each group,
+  setup slack then hold slack in ps.
+
+  | captures | tt, wl 1 | tt, wl 2 | ss, wl 1 | ss, wl 2 |
+  |---|---|---|---|---|
+  | retimer, even data and error on ck8 | +27.1, +78.4 | +23.6, +77.8 | +23.1, +71.9 | +14.4, +73.7 |
+  | retimer, even second rank on ck8 | +83.5, +17.2 | +72.0, +22.9 | +65.0, +23.0 | +45.8, +28.9 |
+  | retimer, odd data and error flops on ck8 | +68.6, +37.8 | +58.3, +44.2 | +56.1, +40.6 | +36.4, +53.4 |
+  | retimer, odd edge flop on ck8 | +59.7, +46.6 | +56.1, +46.0 | +56.2, +39.8 | +47.6, +41.5 |
+  | demux shift stages on ck8 (18) | +88.4, +17.8 | +76.2, +23.3 | +71.4, +23.5 | +48.5, +28.7 |
+  | demux outputs on ck2 (24) | +9.5, +95.2 | +11.3, +87.0 | +10.9, +82.5 | +10.9, +66.3 |
+  | retimer, even edge latch on the ck8 fall | +65.3, (38.7 after) | +63.7, (35.6 after) | +63.5, (29.9 after) | +62.1, (25.1 after) |
+  | retimer, odd data and error latches on the ck8 fall | +32.8, (71.0 after) | +31.3, (67.9 after) | +30.6, (62.7 after) | +29.2, (57.2 after) |
+  | dff_rt setup, hold; latch_rt setup | 25.1, −8.1; 18.8 | 30.5, −9.3; 23.4 | 36.6, −10.0; 28.2 | 44.1, −11.1; 34.2 |
+
+  At ff the flop timing bench stops, because its dff_rt setup deck finds no operating point at
+  −20 °C (`flop_timing/retimer-setup-coarse.log` in the run folder), so the bench prints the ff
+  order errors and power and fails with no slack. A scratch copy of that bench that starts its
+  transients from initial conditions ran, but counted the start-up ramp of the data nets as the
+  data edge, so it gave no figure either. The tightest setup is at the demux outputs on ck2,
+  whose inputs settle 47.5 ps before ck2 at ss with wl 1 against a dff_rt setup of 36.6 ps.
+
+  | retimer and demux power | tt | ss | ff |
+  |---|---|---|---|
+  | wl 1, before and after | 675.8, 692.6 µW | 609.9, 625.0 µW | 770.6, 790.0 µW |
+  | wl 2, before and after | 916.8, 939.1 µW | 834.0, 854.5 µW | 1013.3, 1038.2 µW |
+
+  Before is the bench of 8568176 on its own tree, after the bench of b7c7352. The lane at tt
+  (`signoff sim signoff/gopar.toml lane --corner tt` at 7b57080, transistors) reads 0 errors in
+  144 bits with every lane row met, latency 44 and the same codes (110, 2, 28, 28, boost 3). It
+  draws 0.3081 pJ/bit against 0.3073 in the run of `.ci/run` at 2e07190, the retimer
+  0.01830 pJ/bit against 0.01756 and the demux 0.01701 as before. The lane transient took
+  40637 Newton iterations against 40618 and 2.05 CPU s a bit at a load average of about 5.
 
 ## Lane bench
 
