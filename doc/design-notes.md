@@ -943,7 +943,11 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   −20 °C (`flop_timing/retimer-setup-coarse.log` in the run folder), so the bench prints the ff
   order errors and power and fails with no slack. A scratch copy of that bench that starts its
   transients from initial conditions ran, but counted the start-up ramp of the data nets as the
-  data edge, so it gave no figure either. The tightest setup is at the demux outputs on ck2,
+  data edge, so it gave no figure either. Read on the ff waves of the same runs (a scratch script,
+  wl 1 and 2), `d_odd` moves 11.7 ps after ck8 rises and the odd latches close at least 47.0 ps
+  after it, the odd flops' data settles at least 91.5 ps before ck8 and moves at least 29.1 ps
+  after it, and the tightest window after a ck8 edge is 6.3 ps, at the even third rank (9.1 and
+  12.9 ps at tt and ss). The tightest setup is at the demux outputs on ck2,
   whose inputs settle 47.5 ps before ck2 at ss with wl 1 against a dff_rt setup of 36.6 ps.
 
   | retimer and demux power | tt | ss | ff |
