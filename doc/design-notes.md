@@ -923,7 +923,10 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   slack and a latch's setup slack are taken against that cell's push-out setup and hold at the
   same corner and wire load from `benches/flop_timing.sh`, the larger of rising and falling data.
   A latch captures on the ck8 fall. The flop timing bench sweeps no latch hold, so the latches
-  print their time after the closing edge instead (at least 25.1 ps). The figures below come
+  print their time after the closing edge instead (at least 25.1 ps). The latch's setup comes
+  from complementary clocks, while in the retimer ck8b rises 5.2 to 5.5 ps before ck8 falls at ss
+  with wl 2 and closes the latch's pmos half that much earlier, which the odd latches' setup slack
+  of +29.2 ps there covers. The figures below come
   from `benches/retimer_demux.sh` at b7c7352 (transistors), the worst capture of each group,
   setup slack then hold slack in ps.
 
