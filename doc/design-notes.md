@@ -882,11 +882,9 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   through the bench's clock drivers to the ckd pin, 43.9 ps on to ck8 and 47.8 ps through the
   dividers), so every word was compared with the samples of the next one, and the bench read 116
   order errors in 192 bits (`WL=2 scripts/ngrun ss benches/retimer_demux.sp` at 8568176,
-  transistors). The outputs were settled.
-  The bench now takes the ck8 edge that loads q2 (the last ck8 rise before it) and the last ckd
-  edge before that one, and reads the outputs at the next rise of clk2g, where the logic takes
-  them.
-  On the same netlist of 8568176 it reads 0 order errors in 192 bits at ss with wl 2, and a
+  transistors). The outputs were settled. The bench now takes the ck8 edge that loads q2 (the
+  last ck8 rise before it) and the last ckd edge before that one, and reads the outputs at the
+  next rise of clk2g, where the logic takes them. On the same netlist of 8568176 it reads 0 order errors in 192 bits at ss with wl 2, and a
   latency of 13.94 UI against the 11.94 UI of the slipped alignment (the deck of b7c7352 without
   its capture waves, transistors). Nothing else in that run moved (833.96 µW, as before).
 - **The odd data and error streams were captured on their own edge.** The odd rank-1 flops
@@ -894,11 +892,11 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   `d_odd` and `r_odd` cross half supply within 0.4 ps of the ck8 rise at wl 1 and within 0.6 ps
   at wl 2, while at tt they move 7.9 ps after it (the latch inputs in the runs of the table below).
   Their ck8 flops thus rested on dff_rt's hold, which had been measured at tt alone (−18 ps), and
-  the README's +18.0 ps hold slack at ss was taken against that tt figure. At wl 2 ck8b also falls 4.1 to 4.9 ps after
-  ck8 rises at ss, and rises 5.2 to 5.5 ps before ck8 falls.
+  the README's +18.0 ps hold slack at ss was taken against that tt figure. At wl 2 ck8b also falls
+  4.1 to 4.9 ps after ck8 rises at ss, and rises 5.2 to 5.5 ps before ck8 falls.
 
   Both streams now pass a latch open while ck8 is high (`latch_rt`) ahead of their ck8 flops, and
-  the even edge's inline latch became the same cell. The latch closes as ck8 falls, about
+  the even edge's inline latch became the same cell. The latch closes as ck8 falls, 50 to
   60 ps after the odd bit moves, and holds it until ck8 rises, so the flop takes the same bit as
   before and its data moves only after the edge. The latency and the word order are unchanged:
   0 order errors in 192 bits at tt, ss and ff with wl 1 and 2, and a latency of 12.02, 12.85 and
@@ -910,7 +908,7 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
 
   That first cut had the inline latch's sizes (2-fin input stage, 3-fin output) and took 51 ps
   from d to q at ss with wl 2, where ck8 is high for about 62 ps (scratch deck of one latch into
-  10 µm and a dff_rt on ideal ck and ckb sources, transistors). The cell now has a 3-fin input
+  10 µm and a dff_rt, driven by pulse sources, transistors). The cell now has a 3-fin input
   stage and pass gate, which gives d the gate load of the dff_rt master it stands in front of, and
   a 6-fin output, and takes 36 ps. Its stacks share their middle nodes and a clocked keeper holds
   the storage node while ck is low. In a scratch op deck of two latches, a latch on swapped clocks
@@ -926,9 +924,8 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   print their time after the closing edge instead (at least 25.1 ps). The latch's setup comes
   from complementary clocks, while in the retimer ck8b rises 5.2 to 5.5 ps before ck8 falls at ss
   with wl 2 and closes the latch's pmos half that much earlier, which the odd latches' setup slack
-  of +29.2 ps there covers. The figures below come
-  from `benches/retimer_demux.sh` at b7c7352 (transistors), the worst capture of each group,
-  setup slack then hold slack in ps.
+  of +29.2 ps there covers. The figures below come from `benches/retimer_demux.sh` at b7c7352
+  (transistors), the worst capture of each group, setup slack then hold slack in ps.
 
   | captures | tt, wl 1 | tt, wl 2 | ss, wl 1 | ss, wl 2 |
   |---|---|---|---|---|
@@ -950,8 +947,8 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   wl 1 and 2), `d_odd` moves 11.7 ps after ck8 rises and the odd latches close at least 47.0 ps
   after it, the odd flops' data settles at least 91.5 ps before ck8 and moves at least 29.1 ps
   after it, and the tightest window after a ck8 edge is 6.3 ps, at the even third rank (9.1 and
-  12.9 ps at tt and ss). The tightest setup is at the demux outputs on ck2,
-  whose inputs settle 47.5 ps before ck2 at ss with wl 1 against a dff_rt setup of 36.6 ps.
+  12.9 ps at tt and ss). The tightest setup is at the demux outputs on ck2, whose inputs settle
+  47.5 ps before ck2 at ss with wl 1 against a dff_rt setup of 36.6 ps.
 
   | retimer and demux power | tt | ss | ff |
   |---|---|---|---|
