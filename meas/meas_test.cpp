@@ -16,9 +16,11 @@
 #include "energy.hpp"
 #include "eye.hpp"
 #include "lock.hpp"
+#include "mismatch.hpp"
 #include "offset.hpp"
 #include "pi_steps.hpp"
 #include "prbs.hpp"
+#include "pushout.hpp"
 #include "samples.hpp"
 #include "scurve.hpp"
 #include "slack.hpp"
@@ -1409,6 +1411,17 @@ void test_meas_capture()
     check_fails("meas_capture garbled wave", tool + " --wave " + cases_dir + "/meas_wave_garbled.txt --vth 0.35 --from-ps 50" + lists + " --setup-ps 10,2,3");
     check_fails("meas_capture short setup list", tool + " --wave " + wave + " --vth 0.35 --from-ps 50" + lists + " --setup-ps 10,2");
     check_fails("meas_capture unit in a setup", tool + " --wave " + wave + " --vth 0.35 --from-ps 50" + lists + " --setup-ps 10ps,2,3");
+    // Hold slack from the window after each edge (15, 5 and 5 ps), unequal holds in both orders
+    const ToolRun hold = run_tool(tool + " --wave " + wave + " --vth 0.35 --from-ps 50" + lists + " --setup-ps 10,2,3 --hold-ps 10,2,3");
+    check("meas_capture with holds runs", hold.status == 0 && hold.clean);
+    check_near("meas_capture hold slack takes its own hold", value_of(hold, "one_hold_slack_ps"), 5.0, 0.005);
+    check_near("meas_capture worst hold slack last", value_of(hold, "worst_hold_slack_ps"), 2.0, 0.005);
+    const ToolRun reversed = run_tool(tool + " --wave " + wave + " --vth 0.35 --from-ps 50" + lists + " --setup-ps 10,2,3 --hold-ps 3,2,10");
+    check_near("meas_capture worst hold slack in the other order", value_of(reversed, "worst_hold_slack_ps"), -5.0, 0.005);
+    check_near("meas_capture hold slack of the first", value_of(reversed, "one_hold_slack_ps"), 12.0, 0.005);
+    check("meas_capture prints no hold without holds", std::isnan(value_of(run, "worst_hold_slack_ps")));
+    check_fails("meas_capture short hold list", tool + " --wave " + wave + " --vth 0.35 --from-ps 50" + lists + " --setup-ps 10,2,3 --hold-ps 1,2");
+    check_fails("meas_capture garbled hold", tool + " --wave " + wave + " --vth 0.35 --from-ps 50" + lists + " --setup-ps 10,2,3 --hold-ps 1,x,3");
     check_fails("meas_capture data that never changes", tool + " --wave " + wave + " --vth 0.35 --from-ps 50 --label f --capture ck --data flat --setup-ps 1");
 }
 
@@ -2138,6 +2151,114 @@ void test_meas_clocks()
     check_fails("meas_clocks missing ckeb edge", tool + " --wave " + dropped_wave + " --pi-table " + table + common + clocks);
 }
 
+// PUSH-OUT
+
+void test_pushout()
+{
+    // Setup sweep: 10 % over 20 ps is 22 ps, met at 15 ps (21.5) and passed at 10 ps (23)
+    const std::vector<PushoutCase> setup{{40, true, 20.0}, {30, true, 20.2}, {20, true, 20.8}, {15, true, 21.5},
+                                         {10, true, 23.0}, {5, true, 30.0}, {0, false, 0}};
+    const Pushout found = clock_to_q_pushout(setup, 0.10);
+    check_near("pushout settled at the safest offset", found.settled, 20.0, 1e-12);
+    check_near("pushout interpolated offset", found.offset, 15.0 - 5.0 / 3.0, 1e-9);
+    check_near("pushout at 20 % growth", clock_to_q_pushout(setup, 0.20).offset, 10.0 - 5.0 / 7.0, 1e-9);
+
+    std::vector<PushoutCase> reversed(setup.rbegin(), setup.rend());
+    check_near("pushout reversed order", clock_to_q_pushout(reversed, 0.10).offset, 15.0 - 5.0 / 3.0, 1e-9);
+
+    // Hold sweep on unequal steps through zero, safe side at the largest offset
+    const std::vector<PushoutCase> hold{{-12, false, 0}, {-4, true, 40.0}, {-1, true, 31.0}, {0, true, 27.0},
+                                        {3, true, 25.5}, {25, true, 25.0}};
+    check_near("pushout hold on unequal steps", clock_to_q_pushout(hold, 0.10).offset, -1.0 + 3.5 / 4.0, 1e-9);
+    std::vector<PushoutCase> hold_reversed(hold.rbegin(), hold.rend());
+    check_near("pushout hold reversed", clock_to_q_pushout(hold_reversed, 0.10).offset, -1.0 + 3.5 / 4.0, 1e-9);
+
+    // A missed capture stops the walk at the last case that met the limit
+    const std::vector<PushoutCase> missed{{40, true, 20.0}, {30, true, 20.2}, {12, false, 0}, {10, true, 21.0}};
+    check_near("pushout at a missed capture", clock_to_q_pushout(missed, 0.10).offset, 30.0, 1e-12);
+
+    const PushoutCase parsed = parse_pushout_case(" -2.5\t31.25 ");
+    check("pushout parses a case", parsed.captured && parsed.offset == -2.5 && parsed.clock_to_q == 31.25);
+    check("pushout parses a missed case", !parse_pushout_case("7 none").captured);
+    for (const char* line : {"7", "7 20 1", "7ps 20", "7 20ps", "7 nan", "x 20", "7 None", ""})
+        check_throws(std::string("pushout garbled case fails: '") + line + "'", [&] { parse_pushout_case(line); });
+
+    check_throws("pushout with two cases fails", [] { clock_to_q_pushout({{40, true, 20}, {10, false, 0}}, 0.1); });
+    check_throws("pushout that never crosses fails", [] { clock_to_q_pushout({{40, true, 20}, {30, true, 20.5}, {20, true, 21}}, 0.1); });
+    check_throws("pushout with a missed safest case fails", [] { clock_to_q_pushout({{40, false, 0}, {30, true, 20.5}, {20, true, 29}}, 0.1); });
+    check_throws("pushout with an offset twice fails", [] { clock_to_q_pushout({{40, true, 20}, {30, true, 20.5}, {30, true, 29}}, 0.1); });
+    check_throws("pushout with no growth fails", [&] { clock_to_q_pushout(setup, 0.0); });
+}
+
+void test_meas_pushout()
+{
+    const std::string tool = bin_dir + "/meas_pushout --points " + cases_dir + "/pushout_";
+    for (const char* name : {"setup", "shuffled"}) {
+        const ToolRun run = run_tool(tool + name + ".txt");
+        check(std::string("meas_pushout prints only figures: ") + name, run.status == 0 && run.clean && run.values.size() == 2);
+        check_near(std::string("meas_pushout settled: ") + name, value_of(run, "settled_ps"), 20.0, 1e-9);
+        check_near(std::string("meas_pushout offset: ") + name, value_of(run, "pushout_ps"), 13.333, 1e-3);
+    }
+    check_near("meas_pushout growth option", value_of(run_tool(tool + "setup.txt --growth 0.2"), "pushout_ps"), 9.286, 1e-3);
+    check_near("meas_pushout missed capture", value_of(run_tool(tool + "missed.txt"), "pushout_ps"), 15.0, 1e-9);
+    for (const char* name : {"garbled", "extra_column", "short", "flat", "safest_missed", "twice", "absent"})
+        check_fails(std::string("meas_pushout fails: ") + name, tool + name + ".txt");
+    check_fails("meas_pushout garbled growth fails", tool + "setup.txt --growth 10%");
+    check_fails("meas_pushout without points fails", bin_dir + "/meas_pushout --growth 0.1");
+}
+
+// MISMATCH
+
+void test_mismatch()
+{
+    // 3 ps for a 3 sigma shift is 1 ps a sigma, and -1.2 ps for 3 sigma is -0.4
+    const Contribution a = delay_contribution({"a", 0.006, 0.018, 30.0, 33.0});
+    const Contribution b = delay_contribution({"b", 0.004, 0.012, 30.0, 28.8});
+    check_near("mismatch delay per sigma", a.per_sigma, 1.0, 1e-12);
+    check_near("mismatch delay per sigma, negative", b.per_sigma, -0.4, 1e-12);
+    check_near("mismatch combined sigma", combined_sigma({a, b}), std::sqrt(1.16), 1e-12);
+    check_near("mismatch combined sigma, other order", combined_sigma({b, a}), std::sqrt(1.16), 1e-12);
+    check_near("mismatch shift of the other sign", delay_contribution({"c", 0.006, -0.018, 30.0, 27.0}).per_sigma, 1.0, 1e-12);
+
+    // A shift that moves clock-to-q as much near the push-out as 1.1 x its safe change leaves the
+    // push-out where it was, and 0.5 ps near it on a slope of 0.5 moves it by 1 ps (1/3 a sigma).
+    check_near("mismatch flop that slows only its slave", flop_contribution({"s", 0.006, 0.018, 20.0, 21.1, 15.0, 16.0}, 0.1, 0.5).per_sigma, 0.0, 1e-12);
+    check_near("mismatch flop push-out moved", flop_contribution({"m", 0.006, 0.018, 20.0, 20.5, 15.0, 15.0}, 0.1, 0.5).per_sigma, 1.0 / 3.0, 1e-12);
+    check_near("mismatch slope", pushout_slope(10, 20.0, 8, 21.0), 0.5, 1e-12);
+    check_near("mismatch slope, other order", pushout_slope(8, 21.0, 10, 20.0), 0.5, 1e-12);
+
+    check_throws("mismatch without sigma fails", [] { delay_contribution({"z", 0.0, 0.018, 30.0, 33.0}); });
+    check_throws("mismatch without shift fails", [] { delay_contribution({"z", 0.006, 0.0, 30.0, 33.0}); });
+    check_throws("mismatch with a falling slope fails", [] { pushout_slope(10, 20.0, 8, 19.0); });
+    check_throws("mismatch slope at one offset fails", [] { pushout_slope(10, 20.0, 10, 21.0); });
+    check_throws("mismatch with no device fails", [] { combined_sigma({}); });
+    check_throws("mismatch flop on a flat slope fails", [] { flop_contribution({"m", 0.006, 0.018, 20.0, 20.5, 15.0, 15.0}, 0.1, 0.0); });
+}
+
+void test_meas_mismatch()
+{
+    const std::string tool = bin_dir + "/meas_mismatch";
+    const std::string cases = cases_dir + "/mismatch_";
+    for (const char* name : {"delays", "delays_reversed"}) {
+        const ToolRun run = run_tool(tool + " --delays " + cases + name + ".txt");
+        check(std::string("meas_mismatch prints only figures: ") + name, run.status == 0 && run.clean);
+        check_near(std::string("meas_mismatch sigma: ") + name, value_of(run, "sigma_ps"), std::sqrt(1.16), 1e-3);
+        check_near(std::string("meas_mismatch 3 sigma: ") + name, value_of(run, "allowance_ps"), 3 * std::sqrt(1.16), 1e-3);
+        check_near(std::string("meas_mismatch largest: ") + name, value_of(run, "largest_ps"), 1.0, 1e-3);
+    }
+    const ToolRun both = run_tool(tool + " --delays " + cases + "delays.txt --flop " + cases + "flop.txt --slope-points " + cases + "slope.txt");
+    check_near("meas_mismatch delays and flop", value_of(both, "sigma_ps"), std::sqrt(1.16 + 1.0 / 9.0), 1e-3);
+    check("meas_mismatch counts every device", value_of(both, "devices") == 4);
+    check_near("meas_mismatch 2 sigma", value_of(run_tool(tool + " --delays " + cases + "delays.txt --sigmas 2"), "allowance_ps"), 2 * std::sqrt(1.16), 1e-3);
+
+    for (const char* name : {"garbled", "short_row", "empty", "absent"})
+        check_fails(std::string("meas_mismatch fails: ") + name, tool + " --delays " + cases + name + ".txt");
+    check_fails("meas_mismatch falling slope fails", tool + " --flop " + cases + "flop.txt --slope-points " + cases + "slope_falling.txt");
+    check_fails("meas_mismatch flop without slope fails", tool + " --flop " + cases + "flop.txt");
+    check_fails("meas_mismatch slope from three cases fails", tool + " --flop " + cases + "flop.txt --slope-points " + cases_dir + "/pushout_flat.txt");
+    check_fails("meas_mismatch with nothing fails", tool + " --sigmas 3");
+}
+
 int main(int argc, char** argv)
 {
     for (int i = 1; i + 1 < argc; i += 2) {
@@ -2160,7 +2281,9 @@ int main(int argc, char** argv)
         {"meas_lane", test_meas_lane}, {"meas_slack", test_meas_slack}, {"meas_capture", test_meas_capture}, {"pi_steps", test_pi_steps}, {"pi_glitches", test_pi_glitches}, {"meas_pi", test_meas_pi},
         {"offset", test_offset}, {"meas_offset", test_meas_offset},
         {"scurve", test_scurve}, {"meas_scurve", test_meas_scurve}, {"lock", test_lock}, {"meas_lock", test_meas_lock},
-        {"clock_delay", test_clock_delay}, {"meas_clocks", test_meas_clocks}};
+        {"clock_delay", test_clock_delay}, {"meas_clocks", test_meas_clocks},
+        {"pushout", test_pushout}, {"meas_pushout", test_meas_pushout},
+        {"mismatch", test_mismatch}, {"meas_mismatch", test_meas_mismatch}};
     for (const auto& group : groups) {
         try {
             group.second();

@@ -3,6 +3,7 @@
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
+#include <fstream>
 #include <iostream>
 #include <sstream>
 #include <stdexcept>
@@ -100,6 +101,38 @@ std::vector<std::string> Options::list(const std::string& name) const
         if (i.empty())
             throw std::invalid_argument("option --" + name + " has an empty item");
     return items;
+}
+
+double whole_number(const std::string& text)
+{
+    std::size_t used = 0;
+    double value = 0;
+    try {
+        value = std::stod(text, &used);
+    } catch (const std::exception&) {
+        used = 0;
+    }
+    if (used == 0 || used != text.size() || !std::isfinite(value))
+        throw std::invalid_argument("'" + text + "' is not a number");
+    return value;
+}
+
+std::vector<std::pair<int, std::string>> data_lines(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error("cannot open " + path);
+    std::vector<std::pair<int, std::string>> lines;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        std::istringstream words(line);
+        std::string first;
+        if (words >> first && first[0] != '#')
+            lines.emplace_back(number, line);
+    }
+    return lines;
 }
 
 int guarded_main(const char* tool, int (*body)(int, char**), int argc, char** argv)
