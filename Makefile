@@ -61,8 +61,11 @@ model-tables:
 model-program:
 	$(MAKE) -C model
 
+# Setup and hold of every flop kind at tt, ss and ff with wl 1 and 2, then the DFE slack as the
+# dfe_timing bench gates it
 slack:
-	bash benches/dfe_slack.sh $(CORNER)
+	$(MAKE) -C meas tools
+	bash benches/slack_table.sh
 
 crossed: build
 	bash tests/crossed.sh

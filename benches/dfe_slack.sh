@@ -11,9 +11,10 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 export ROOT=$root
 source "$root/scripts/corner.sh"
 corner_values "$corner" > /dev/null
-dir=${SIGNOFF_DIR:-$root/build/slack-$corner}
+dir=${SIGNOFF_DIR:-$root/build/slack/$corner-wl$WL}
 mkdir -p "$dir"
 dir=$(cd "$dir" && pwd)
+setup_corner "$corner" "$dir"
 
 fail() { echo "dfe_slack: $*" >&2; exit 1; }
 number='^-?[0-9.]+([eE][-+]?[0-9]+)?$'
@@ -44,13 +45,26 @@ if [[ ${SLACK_SWEEPS:-hold} == *hold* ]]; then
 fi
 
 # BOTH SLICES
-# ngrun supplies the corner's models and cells, and the deck reaches the slice through $ROOT.
-"$root/scripts/ngrun" "$corner" "$root/benches/dfe_slack.sp" "$dir" > /dev/null || fail "ngspice failed (see $dir/run.log)"
-if grep -qiE '^(error|.*fatal)|simulation interrupted|timestep too small|aborted' "$dir/run.log"; then
-  fail "ngspice error (see $dir/run.log)"
-fi
+# The deck reaches the slice through $ROOT and takes the corner's models and cells from the header
+# and netlist that signoff gives, or that setup_corner writes outside it.
+{ head -n 1 "$root/benches/dfe_slack.sp"; deck_prologue; tail -n +2 "$root/benches/dfe_slack.sp"; } > "$dir/run.sp"
+run_ngspice "$dir/run.sp" "$dir/run.log" || fail "ngspice failed (see $dir/run.log)"
 [[ $(awk -v end=3100 '$1 == "end_ps" && $3 + 0 >= end - 0.01 { print "reached" }' "$dir/run.log") == reached ]] ||
   fail "the transient stopped short (see $dir/run.log)"
+
+# MISMATCH ALLOWANCE
+# With SLACK_MISMATCH=1, 3 sigma of each path under mismatch comes off its slack: the setup
+# allowance where the setup is swept and the hold allowance where the hold is. Each takes the
+# larger of its two data directions.
+mismatch_allowance() {
+  SIGNOFF_DIR=$dir/mismatch-$1 bash "$root/benches/dfe_mismatch.sh" "$corner" "$1" "$dir/flop" > "$dir/mismatch-$1.txt" ||
+    fail "the $1 mismatch bench failed"
+}
+if [[ ${SLACK_MISMATCH:-0} == 1 ]]; then
+  [[ -n ${rank1_setup:-} ]] && mismatch_allowance setup
+  [[ -n ${rank1_hold:-} ]] && mismatch_allowance hold
+fi
+allowance_of() { larger "$(value "$1_rise_allowance_ps" "$2")" "$(value "$1_fall_allowance_ps" "$2")"; }
 
 # SLACK
 # Captures are counted from 600 ps, after four cycles of settling. The setup slack takes each
@@ -65,6 +79,14 @@ if [[ -n ${rank1_setup:-} ]]; then
   (( edges >= 16 )) || fail "only $edges captures per flop after settling"
   cat "$dir/slack.txt"
   printf 'rank1_setup_ps = %s\nrank1_setup_rise_ps = %s\nrank1_setup_fall_ps = %s\n' "$rank1_setup" "$rise_setup" "$fall_setup"
+  if [[ -s $dir/mismatch-setup.txt ]]; then
+    slicer_allowance=$(allowance_of slicer "$dir/mismatch-setup.txt")
+    loop_allowance=$(allowance_of loop "$dir/mismatch-setup.txt")
+    printf 'slicer_path_allowance_ps = %s\nloop_path_allowance_ps = %s\n' "$slicer_allowance" "$loop_allowance"
+    awk -v s="$(value slack_slicer_path_ps "$dir/slack.txt")" -v l="$(value slack_loop_path_ps "$dir/slack.txt")" \
+      -v sa="$slicer_allowance" -v la="$loop_allowance" \
+      'BEGIN { printf "slicer_path_slack_less_mismatch_ps = %.2f\nloop_slack_less_mismatch_ps = %.2f\n", s - sa, l - la }'
+  fi
 fi
 if [[ -n ${rank1_hold:-} ]]; then
   "$root/build/bin/meas_capture" --wave "$dir/dfe_slack.txt" --vth "$vth" --from-ps 600 \
@@ -74,6 +96,21 @@ if [[ -n ${rank1_hold:-} ]]; then
     > "$dir/hold.txt" 2> "$dir/hold.err" || fail "meas_capture failed ($(cat "$dir/hold.err"))"
   grep -E '_hold_slack_ps = ' "$dir/hold.txt"
   printf 'rank1_hold_ps = %s\n' "$rank1_hold"
+  # The data captures change through the slicer and mux or through the select, the error and edge
+  # captures through their slicer alone.
+  if [[ -s $dir/mismatch-hold.txt ]]; then
+    data_allowance=$(larger "$(allowance_of slicer "$dir/mismatch-hold.txt")" "$(allowance_of loop "$dir/mismatch-hold.txt")")
+    slicer_allowance=$(allowance_of slicer_alone "$dir/mismatch-hold.txt")
+    printf 'data_hold_allowance_ps = %s\nerror_edge_hold_allowance_ps = %s\n' "$data_allowance" "$slicer_allowance"
+    awk -v data="$data_allowance" -v alone="$slicer_allowance" '
+      $2 == "=" && $1 ~ /_(data|err|edge)_hold_slack_ps$/ {
+        net = $3 - ($1 ~ /_data_/ ? data : alone)
+        if (worst == "" || net < worst) worst = net
+        seen++
+      }
+      END { if (seen != 6) exit 1; printf "hold_slack_less_mismatch_ps = %.2f\n", worst }' "$dir/hold.txt" ||
+      fail "not every rank-1 capture has a hold slack in $dir/hold.txt"
+  fi
 fi
 
 # LANE CAPTURES

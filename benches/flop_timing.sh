@@ -30,10 +30,13 @@ make -s --no-print-directory -C "$root/meas" tools >&2
 pushout=$root/build/bin/meas_pushout
 
 # TIMING
-# The clock sources cross half supply at 40, 165 and 290 ps. The first edge loads the old value
+# The supply ramps up in 5 ps and every measure starts at settle_ps. The clock sources cross half
+# supply at 40, 165 and 290 ps. The first edge loads the old value
 # and the second one is measured. q is read 100 ps after the measured edge reaches the flop, ahead
 # of the next one. The latch closes 62.5 ps after the rising edge.
 edge_ps=165
+step_ps=${FLOP_STEP_PS:-0.5}
+settle_ps=20
 read_after_ps=100
 half=$(awk -v vdd="$SIGNOFF_VDD" 'BEGIN { print vdd / 2 }')
 
@@ -118,22 +121,23 @@ pwl_source() {
 }
 
 # COPIES
-# copy KIND SWEEP K DIRECTION: one flop with its data driver and next-stage load. Nets end in _K.
+# copy KIND K PARAMETERS: one flop with its data driver and next-stage load, the parameters added to
+# the flop's instance. Nets end in _K.
 copy_rank1() {
-  local k=$1 direction=$2
+  local k=$1 params=${2:-}
   if [[ $rank1_cell == dff_mux ]]; then
     # The mux sits in the flop, so the slicer output stage drives its input directly.
     echo "Xsrc_$k src_$k in_$k vdd 0 source_inverter"
     echo "Xout_$k in_$k d_$k vdd 0 slicer_output"
     echo "Cw_in_$k in_$k 0 {0.15f*cfac*wl}"
     echo "Cw_d_$k d_$k 0 {max(1f, 0.2f*5)*cfac*wl}"
-    echo "Xff_$k d_$k 0 vdd clk_$((k / 2)) q_$k vdd 0 $rank1_cell"
+    echo "Xff_$k d_$k 0 vdd clk_$((k / 2)) q_$k vdd 0 $rank1_cell $params"
   else
     echo "Xsrc_$k src_$k a_$k vdd 0 source_inverter"
     echo "Cw_a_$k a_$k 0 {1f*cfac*wl}"
     echo "Xmux_$k a_$k 0 vdd d_$k vdd 0 dfe_mux"
     echo "Cw_d_$k d_$k 0 {max(1f, 0.2f*10)*cfac*wl}"
-    echo "Xff_$k d_$k clk_$((k / 2)) q_$k vdd 0 $rank1_cell"
+    echo "Xff_$k d_$k clk_$((k / 2)) q_$k vdd 0 $rank1_cell $params"
   fi
   # q drives the other slice's mux select and a retimer flop with its master open
   echo "Cw_q_$k q_$k 0 {2f*cfac*wl}"
@@ -145,18 +149,18 @@ copy_rank1() {
 
 # The retimer's flop and latch both take a rank-1 output on d and drive the next retimer flop.
 retimer_copy() {
-  local k=$1 cell=$2
+  local k=$1 cell=$2 params=${3:-}
   echo "Xsrc_$k src_$k a_$k vdd 0 source_inverter"
   echo "Xout_$k a_$k d_$k vdd 0 rank1_output"
   echo "Cw_a_$k a_$k 0 {0.15f*cfac*wl}"
   echo "Cw_d_$k d_$k 0 {max(1f, 0.2f*10)*cfac*wl}"
-  echo "Xff_$k d_$k clk_$((k / 2)) clkb_$((k / 2)) q_$k vdd 0 $cell"
+  echo "Xff_$k d_$k clk_$((k / 2)) clkb_$((k / 2)) q_$k vdd 0 $cell $params"
   echo "Cw_q_$k q_$k 0 {max(1f, 0.2f*10)*cfac*wl}"
   echo "Xnext_$k q_$k 0 vdd r_$k vdd 0 $retimer_cell"
   echo "Cw_r_$k r_$k 0 {0.15f*cfac*wl}"
 }
-copy_retimer() { retimer_copy "$1" "$retimer_cell"; }
-copy_latch() { retimer_copy "$1" "$latch_cell"; }
+copy_retimer() { retimer_copy "$1" "$retimer_cell" "${2:-}"; }
+copy_latch() { retimer_copy "$1" "$latch_cell" "${2:-}"; }
 
 # clocks KIND PAIR: the clock of one pair of copies. The rank-1 clock also carries an edge slicer,
 # as ckeb and cke do in the slices. The retimer cells take ck and ckb from two equal buffers on
@@ -165,7 +169,7 @@ clocks() {
   local kind=$1 pair=$2
   if [[ $kind == rank1 ]]; then
     echo "Xdrv_$pair ck_src clk_$pair vdd 0 clock_driver"
-    echo "Xedge_$pair cm cm cm cm clk_$pair eq_$pair eqb_$pair vdd 0 slicer"
+    echo "Xedge_$pair cmp cmn cm cm clk_$pair eq_$pair eqb_$pair vdd 0 slicer"
     echo "Cw_eq_$pair eq_$pair 0 {0.15f*cfac*wl}"
     echo "Cw_eqb_$pair eqb_$pair 0 {0.15f*cfac*wl}"
   else
@@ -175,10 +179,13 @@ clocks() {
 }
 
 # DECK
-# Each pair of copies shares one offset, one with rising and one with falling data.
+# Each pair of copies shares one clock, one with rising and one with falling data. An entry of
+# OFFSETS is one offset for both, or RISE:FALL:PARAMETERS with the flop's instance parameters
+# separated by commas.
 # write_deck KIND SWEEP OFFSETS DECK
 write_deck() {
-  local kind=$1 sweep=$2 deck=$4 pair=0 k offset direction edge=$edge_ps edge_name="RISE=2" end
+  local kind=$1 sweep=$2 deck=$4 pair=0 k entry offset direction edge=$edge_ps edge_name="RISE=2" end
+  local rise_offset fall_offset params
   end=$(end_of "$kind")
   local -a offsets
   read -ra offsets <<<"$3"
@@ -187,38 +194,38 @@ write_deck() {
   {
     echo "$kind $sweep sweep"
     deck_prologue
+    copies_supply
     cat <<'DECK'
-.param vcm={vdd-0.175*rfac}
-.csparam half={vdd/2}
-Vdd vdd 0 {vdd}
-Vcm cm 0 {vcm}
 Vck ck_src 0 PULSE(0 {vdd} 30p 20p 20p 42.5p 125p)
 Vckb ckb_src 0 PULSE({vdd} 0 30p 20p 20p 42.5p 125p)
 DECK
     [[ $kind == rank1 ]] && clock_driver
     [[ $kind == latch && $latch_cell == retimer_latch ]] && retimer_latch
     bench_parts
-    for offset in "${offsets[@]}"; do
+    for entry in "${offsets[@]}"; do
+      IFS=: read -r rise_offset fall_offset params <<<"$entry"
       echo
       clocks "$kind" "$pair"
       for direction in rise fall; do
-        [[ $direction == fall ]] && k=$((2 * pair + 1)) || k=$((2 * pair))
+        if [[ $direction == fall ]]; then k=$((2 * pair + 1)) offset=${fall_offset:-$rise_offset}; else k=$((2 * pair)) offset=$rise_offset; fi
         pwl_source "src_$k" "$sweep" "$direction" "$offset" "$edge" "$kind"
-        "copy_$kind" "$k" "$direction"
+        "copy_$kind" "$k" "${params//,/ }"
       done
       pair=$((pair + 1))
     done
     echo
     echo ".control"
-    echo "tran 0.5p ${end}p 0 0.5p"
+    echo "tran ${step_ps}p ${end}p 0 ${step_ps}p uic"
+    # The data crosses once after its start from rest for setup and twice for hold, so the last
+    # crossing of the right direction is the measured one.
     for ((k = 0; k < 2 * ${#offsets[@]}; k++)); do
-      local cross=1
-      [[ $sweep == hold ]] && cross=2
+      local crossing=RISE=LAST
+      [[ $sweep == setup && $((k % 2)) == 1 || $sweep == hold && $((k % 2)) == 0 ]] && crossing=FALL=LAST
       echo "let edge_$k = -1"
       echo "let data_$k = -1"
       echo "let move_$k = -1"
-      echo "meas tran edge_$k WHEN v(clk_$((k / 2)))=\$&half $edge_name"
-      echo "meas tran data_$k WHEN v(d_$k)=\$&half CROSS=$cross"
+      echo "meas tran edge_$k WHEN v(clk_$((k / 2)))=\$&half TD=${settle_ps}p $edge_name"
+      echo "meas tran data_$k WHEN v(d_$k)=\$&half TD=${settle_ps}p $crossing"
       if (( k % 2 == 0 )); then
         echo "meas tran move_$k WHEN v(q_$k)=\$&half RISE=LAST"
       else
@@ -320,10 +327,28 @@ run_sweep() {
     points "$kind" "$sweep" "$fine" "$dir/$name-fine.log" "$direction" > "$dir/$name-fine-$direction.txt" ||
       { echo "flop_timing: unreadable $dir/$name-fine.log" >&2; return 1; }
     cat "$dir/$name-coarse-$direction.txt" "$dir/$name-fine-$direction.txt" > "$dir/$name-$direction.txt"
+    tr ' ' '\n' <<<"$coarse $fine" | awk 'NF' > "$dir/$name-$direction.sources"
     "$pushout" --points "$dir/$name-$direction.txt" > "$dir/$name-$direction.out" ||
       { echo "flop_timing: no push-out in $dir/$name-$direction.txt" >&2; return 1; }
   done
 }
+
+# SHIFTED PAIRS
+# With FLOP_PAIRS, one deck of the first kind and sweep runs the pairs listed in that file, one a
+# line as RISE_OFFSET FALL_OFFSET [PARAMETERS], and prints every copy as
+# "pair P DIRECTION OFFSET_PS CLOCK_TO_Q_PS".
+if [[ -n ${FLOP_PAIRS:-} ]]; then
+  [[ -s $FLOP_PAIRS ]] || fail "no pairs in '$FLOP_PAIRS'"
+  read -r kind _ <<<"$kinds"
+  read -r sweep _ <<<"$sweeps"
+  entries=$(awk 'NF { printf "%s:%s:%s ", $1, $2, $3 }' "$FLOP_PAIRS")
+  write_deck "$kind" "$sweep" "$entries" "$dir/$kind-$sweep-pairs.sp"
+  simulate "$dir/$kind-$sweep-pairs.sp" "$dir/$kind-$sweep-pairs.log" "$kind" || exit 1
+  for direction in rise fall; do
+    points "$kind" "$sweep" "$entries" "$dir/$kind-$sweep-pairs.log" "$direction" | awk -v d="$direction" '{ print "pair", NR - 1, d, $1, $2 }'
+  done
+  exit 0
+fi
 
 # The latch's hold about its closing edge has no clock-to-q to push out, so only its setup is swept.
 cases=()

@@ -61,19 +61,7 @@ read -r vcm vref < <(awk -v number='^-?[0-9.]+([eE][-+]?[0-9]+)?$' '
 
 # DEVICE TABLE
 # name, fin count and threshold parameter of every device in the slicer subcircuit
-awk '
-  tolower($1) == ".subckt" && tolower($2) == "slicer" { inside = 1; next }
-  inside && tolower($1) == ".ends" { exit }
-  inside && /^[Nn]/ {
-    nfin = 0; nf = 1; param = ""
-    for (i = 2; i <= NF; i++) {
-      if ($i ~ /^nfin=/) nfin = substr($i, 6)
-      if ($i ~ /^nf=/) nf = substr($i, 4)
-      if ($i ~ /^delvtrand=\{[a-z_0-9]+\}$/) param = substr($i, 12, length($i) - 12)
-    }
-    if (nfin == 0 || param == "") { print "slicer device without nfin or delvtrand parameter: " $1 > "/dev/stderr"; exit 1 }
-    print $1, nfin * nf, param
-  }' "$SIGNOFF_NETLIST" > slicer_mc_devices.txt
+device_table slicer > slicer_mc_devices.txt || fail "unreadable slicer in $SIGNOFF_NETLIST"
 [[ -s slicer_mc_devices.txt ]] || fail "no slicer devices found in $SIGNOFF_NETLIST"
 devices=$(wc -l < slicer_mc_devices.txt)
 

@@ -69,3 +69,36 @@ run_ngspice() {
     echo "ngspice error in $deck (see $log)" >&2; return 1
   fi
 }
+
+# device_table CELL: name, fin count and threshold parameter of every device of a cell in
+# $SIGNOFF_NETLIST, failing on a device without nfin or delvtrand
+device_table() {
+  awk -v cell="$1" '
+    tolower($1) == ".subckt" && $2 == cell { inside = 1; next }
+    inside && tolower($1) == ".ends" { exit }
+    inside && /^[Nn]/ {
+      nfin = 0; nf = 1; param = ""
+      for (i = 2; i <= NF; i++) {
+        if ($i ~ /^nfin=/) nfin = substr($i, 6)
+        if ($i ~ /^nf=/) nf = substr($i, 4)
+        if ($i ~ /^delvtrand=\{[a-z_0-9]+\}$/) param = substr($i, 12, length($i) - 12)
+      }
+      if (nfin == 0 || param == "") { print cell " device without nfin or delvtrand parameter: " $1 > "/dev/stderr"; exit 1 }
+      print $1, nfin * nf, param
+    }' "$SIGNOFF_NETLIST"
+}
+
+# copies_supply: supply and bias of a deck of many flop copies. The deck starts from rest with the
+# supply ramped, because a deck of many copies at ff has no operating point: its static mux and
+# slicer inputs leave stack nodes between two off devices. The edge slicers that load the clocks
+# see 50 mV, because a slicer balanced exactly on its inputs also left it none.
+copies_supply() {
+  cat <<'DECK'
+.param vcm={vdd-0.175*rfac}
+.csparam half={vdd/2}
+Vdd vdd 0 PWL(0 0 5p {vdd})
+Vcm cm 0 {vcm}
+Vcmp cmp 0 {vcm+25m}
+Vcmn cmn 0 {vcm-25m}
+DECK
+}

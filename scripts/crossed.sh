@@ -190,6 +190,27 @@ cpu_table() {
   echo "cpu_s = $total"
 }
 
+# RANK-1 HOLD
+# rank1_hold DIR: the rank-1 captures' hold by push-out at ff_rc_high with nominal wire loads, each
+# less its mismatch allowance, as the dfe_timing bench takes them at ff
+rank1_hold() {
+  local dir=$1/rank1_hold-ff_rc_high status=0
+  rm -rf "$dir"
+  mkdir -p "$dir"
+  (
+    unset SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_RFAC SIGNOFF_CFAC
+    cd "$ROOT"
+    WL=1 SLACK_SWEEPS=hold SLACK_MISMATCH=1 FLOP_JOBS=$jobs SIGNOFF_DIR=$dir bash benches/dfe_slack.sh ff_rc_high
+  ) > "$dir/bench.out" 2> "$dir/bench.err" || status=$?
+  echo "== rank-1 hold at ff_rc_high, wl 1"
+  if [[ $status != 0 ]]; then
+    echo "rank-1 hold bench failed: $(tail -n 1 "$dir/bench.err")"
+    return 1
+  fi
+  grep -E '^(rank1_hold_ps|[a-z]+_(data|err|edge)_hold_slack_ps|data_hold_allowance_ps|error_edge_hold_allowance_ps|hold_slack_less_mismatch_ps) = ' "$dir/bench.out"
+  awk '$1 == "hold_slack_less_mismatch_ps" && $3 ~ /^-?[0-9.]+$/ { found = 1; ok = $3 >= 0 } END { exit !(found && ok) }' "$dir/bench.out"
+}
+
 # MAIN
 # The whole run sits in one function, which bash parses before it starts, so an edit to this file
 # during an hour-long run cannot change what the run executes.
@@ -233,6 +254,11 @@ main() {
   table "$out" | tee "$out/table.md" || status=$?
   echo
   cpu_table "$out" | tee "$out/cpu.md"
+
+  if [[ ${CROSSED_RANK1_HOLD:-1} == 1 ]]; then
+    echo
+    rank1_hold "$out" | tee "$out/rank1_hold.md" || status=1
+  fi
   exit "$status"
 }
 

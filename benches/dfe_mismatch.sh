@@ -1,0 +1,310 @@
+#!/usr/bin/env bash
+set -euo pipefail
+shopt -s inherit_errexit
+usage="usage: benches/dfe_mismatch.sh CORNER setup|hold FLOP_DIR, FLOP_DIR holding the flop timing bench's rank-1 sweep"
+corner=${1:?$usage}
+mode=${2:?$usage}
+flop_dir=$(cd "${3:?$usage}" && pwd)
+[[ $mode == setup || $mode == hold ]] || { echo "$usage" >&2; exit 2; }
+root=$(cd "$(dirname "$0")/.." && pwd)
+export ROOT=$root
+source "$root/scripts/corner.sh"
+corner_values "$corner" > /dev/null
+dir=${SIGNOFF_DIR:-$root/build/mismatch/$corner-wl$WL}
+mkdir -p "$dir"
+dir=$(cd "$dir" && pwd)
+setup_corner "$corner" "$dir"
+write_spiceinit "$dir"
+rank1_cell=${RANK1_CELL:-dff}
+jobs=${FLOP_JOBS:-${BLOCK_JOBS:-2}}
+mismatch=$root/build/bin/meas_mismatch
+make -s --no-print-directory -C "$root/meas" tools >&2
+
+fail() { echo "dfe_mismatch: $*" >&2; exit 1; }
+
+# Every device is shifted alone by shift_sigmas of its own sigma, 12 mV/sqrt(nfin*nf). Only
+# differences between copies of one deck are taken, and the copies share their time points, so a
+# 1 ps step serves.
+shift_sigmas=3
+end_ps=405
+step_ps=1
+
+# DEVICE TABLES
+# devices CELL: instance parameter, sigma and shift (V) of every device of the cell
+devices() {
+  device_table "$1" | awk -v k="$shift_sigmas" '{ sigma = 0.012 / sqrt($2); printf "%s %.6e %.6e\n", $3, sigma, k * sigma }'
+}
+devices slicer > "$dir/slicer.devices" || fail "no slicer device table"
+devices dfe_mux > "$dir/mux.devices" || fail "no dfe_mux device table"
+devices "$rank1_cell" > "$dir/flop.devices" || fail "no $rank1_cell device table"
+for table in slicer mux flop; do [[ -s $dir/$table.devices ]] || fail "no devices with a delvtrand parameter in the $table"; done
+
+# copies: one line a copy, "CELL PARAMETER SIGMA SHIFT", the nominal copy first
+copies() {
+  echo "nominal - 0 0"
+  local cell
+  for cell in "$@"; do awk -v cell="$cell" '{ print cell, $1, $2, $3 }' "$dir/$cell.devices"; done
+}
+
+# CLOCK AND INPUTS
+# The clock sources cross half supply at 30, 155 and 280 ps, and the measures start at 15 ps. The
+# first edge sets the old value, the second one a rising and the third one a falling output.
+clock_source() {
+  copies_supply
+  cat <<'DECK'
+Vck ck_src 0 PULSE(0 {vdd} 20p 20p 20p 42.5p 125p)
+DECK
+  sed -n '/^\.subckt clock_driver /,/^\.ends clock_driver/p' "$root/benches/dfe_slack.sp"
+}
+
+# param_of CELL PARAMETER SHIFT TARGET: the instance parameter when the copy shifts TARGET
+param_of() { [[ $1 == "$4" ]] && echo "$2=$3" || true; }
+
+# SLICER PATH
+# Three copies share a clock driver, as the three slicers of a slice do, with the edge flop's clock
+# pin. Each slicer drives a dfe_mux input with the select held, and the mux output a rank-1 flop
+# whose master is open. yp - yn is -100, +100 and -100 mV at the three edges against +20 mV of h1.
+slicer_deck() {
+  local k=0 group cell param sigma shift
+  {
+    echo "slicer path with one device shifted a copy"
+    deck_prologue
+    clock_source
+    cat <<'DECK'
+Vyp yp_src 0 PWL(0 {vcm-50m} 82.5p {vcm-50m} 97.5p {vcm+50m} 207.5p {vcm+50m} 222.5p {vcm-50m})
+Vyn yn_src 0 PWL(0 {vcm+50m} 82.5p {vcm+50m} 97.5p {vcm-50m} 207.5p {vcm-50m} 222.5p {vcm+50m})
+Vh1p h1p_src 0 {vcm+10m}
+Vh1n h1n_src 0 {vcm-10m}
+DECK
+    while read -r cell param sigma shift; do
+      group=$((k / 3))
+      if (( k % 3 == 0 )); then
+        cat <<DECK
+
+Xdrv_$group ck_src ck_$group vdd 0 clock_driver
+Xedge_ff_$group 0 ck_$group eff_$group vdd 0 $rank1_cell
+Cw_eff_$group eff_$group 0 {0.15f*cfac*wl}
+Rp_$group yp_src yp_$group {175*rfac}
+Rn_$group yn_src yn_$group {175*rfac}
+Cw_yp_$group yp_$group 0 {8f*cfac*wl}
+Cw_yn_$group yn_$group 0 {8f*cfac*wl}
+Rh1p_$group h1p_src h1p_$group {2.5k*rfac}
+Rh1n_$group h1n_src h1n_$group {2.5k*rfac}
+Cdec_h1p_$group h1p_$group 0 {100f*cfac}
+Cdec_h1n_$group h1n_$group 0 {100f*cfac}
+Cw_h1p_$group h1p_$group 0 {6f*cfac*wl}
+Cw_h1n_$group h1n_$group 0 {6f*cfac*wl}
+DECK
+      fi
+      cat <<DECK
+Xs_$k yp_$group yn_$group h1p_$group h1n_$group ck_$group sq_$k sqb_$k vdd 0 slicer $(param_of "$cell" "$param" "$shift" slicer)
+Cw_sq_$k sq_$k 0 {max(1f, 0.2f*5)*cfac*wl}
+Cw_sqb_$k sqb_$k 0 {0.15f*cfac*wl}
+Xm_$k sq_$k 0 vdd m_$k vdd 0 dfe_mux $(param_of "$cell" "$param" "$shift" mux)
+Cw_m_$k m_$k 0 {max(1f, 0.2f*10)*cfac*wl}
+Xcap_$k m_$k 0 r_$k vdd 0 $rank1_cell
+Cw_r_$k r_$k 0 {0.15f*cfac*wl}
+DECK
+      measures "$k" "ck_$group" "sq_$k" "m_$k" >> "$dir/slicer.control"
+      k=$((k + 1))
+    done < "$dir/slicer.copies"
+    control "$dir/slicer.control"
+  } > "$dir/slicer.sp"
+}
+
+# LOOP PATH
+# Two copies share a clock driver and an edge slicer, as the rank-1 flops of a slice do. Each flop
+# takes data behind a dfe_mux that changes well ahead of its edges, and drives a retimer flop and
+# the select of the other slice's mux, whose inputs are held apart.
+loop_deck() {
+  local k=0 pair cell param sigma shift
+  {
+    echo "loop path with one device shifted a copy"
+    deck_prologue
+    clock_source
+    cat <<'DECK'
+* The source is inverted once, so the flop's data rises at 50 ps and falls at 175 ps at the source.
+Vdata data_src 0 PWL(0 {vdd} 42.5p {vdd} 57.5p 0 167.5p 0 182.5p {vdd})
+.subckt source_inverter src out vdd vss
+Rsrc src in {50*rfac}
+Nn out in vss vss nmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Np out in vdd vdd pmos_rvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07
+Cw_in in vss {0.15f*cfac*wl}
+.ends source_inverter
+DECK
+    while read -r cell param sigma shift; do
+      pair=$((k / 2))
+      if (( k % 2 == 0 )); then
+        cat <<DECK
+
+Xdrv_$pair ck_src ck_$pair vdd 0 clock_driver
+Xedge_$pair cmp cmn cm cm ck_$pair eq_$pair eqb_$pair vdd 0 slicer
+Cw_eq_$pair eq_$pair 0 {0.15f*cfac*wl}
+Cw_eqb_$pair eqb_$pair 0 {0.15f*cfac*wl}
+DECK
+      fi
+      cat <<DECK
+Xsrc_$k data_src a_$k vdd 0 source_inverter
+Cw_a_$k a_$k 0 {1f*cfac*wl}
+Xin_$k a_$k 0 vdd d_$k vdd 0 dfe_mux
+Cw_d_$k d_$k 0 {max(1f, 0.2f*10)*cfac*wl}
+Xff_$k d_$k ck_$pair q_$k vdd 0 $rank1_cell $(param_of "$cell" "$param" "$shift" flop)
+Cw_q_$k q_$k 0 {2f*cfac*wl}
+Xret_$k q_$k 0 vdd rt_$k vdd 0 dff_rt
+Cw_rt_$k rt_$k 0 {0.15f*cfac*wl}
+Xm_$k vdd 0 q_$k m_$k vdd 0 dfe_mux $(param_of "$cell" "$param" "$shift" mux)
+Cw_m_$k m_$k 0 {max(1f, 0.2f*10)*cfac*wl}
+Xcap_$k m_$k 0 r_$k vdd 0 $rank1_cell
+Cw_r_$k r_$k 0 {0.15f*cfac*wl}
+DECK
+      measures "$k" "ck_$pair" "q_$k" "m_$k" >> "$dir/loop.control"
+      k=$((k + 1))
+    done < "$dir/loop.copies"
+    control "$dir/loop.control"
+  } > "$dir/loop.sp"
+}
+
+# measures K CLOCK FIRST SECOND: the second and third clock edges and the rising and falling
+# crossings of the two nets along the path
+measures() {
+  local k=$1 name
+  for name in e2 e3 first_rise first_fall second_rise second_fall; do echo "let ${name}_$k = -1"; done
+  cat <<CONTROL
+meas tran e2_$k WHEN v($2)=\$&half TD=15p RISE=2
+meas tran e3_$k WHEN v($2)=\$&half TD=15p RISE=3
+meas tran first_rise_$k WHEN v($3)=\$&half RISE=LAST
+meas tran first_fall_$k WHEN v($3)=\$&half FALL=LAST
+meas tran second_rise_$k WHEN v($4)=\$&half RISE=LAST
+meas tran second_fall_$k WHEN v($4)=\$&half FALL=LAST
+echo "copy $k \$&e2_$k \$&e3_$k \$&first_rise_$k \$&first_fall_$k \$&second_rise_$k \$&second_fall_$k"
+CONTROL
+}
+
+control() {
+  echo
+  echo ".control"
+  echo "tran ${step_ps}p ${end_ps}p 0 ${step_ps}p uic"
+  cat "$1"
+  echo "let end_ps = 1e12*time[length(time)-1]"
+  echo "echo \"end_ps = \$&end_ps\""
+  echo ".endc"
+  echo ".end"
+}
+
+simulate() {
+  local name=$1
+  (cd "$dir" && ngspice -b "$name.sp" > "$name.log" 2>&1) || { echo "dfe_mismatch: ngspice failed on $name.sp" >&2; return 1; }
+  if grep -qiE '^(error|.*fatal)|simulation interrupted|timestep too small|aborted|transient solution failed' "$dir/$name.log"; then
+    echo "dfe_mismatch: ngspice error in $dir/$name.sp (see $name.log)" >&2; return 1
+  fi
+  awk -v end="$end_ps" '$1 == "end_ps" && $3 + 0 >= end - 0.01 { reached = 1 } END { exit !reached }' "$dir/$name.log" ||
+    { echo "dfe_mismatch: $name.sp stopped short" >&2; return 1; }
+}
+
+# delays NAME COLUMN DIRECTION CELLS: "PARAMETER SIGMA SHIFT NOMINAL_PS SHIFTED_PS" for the copies of
+# the given cells, the delay from the clock edge to the crossing in COLUMN (first or second).
+# Rising crossings follow the second edge and falling ones the third, each within its cycle.
+delays() {
+  awk -v column="$2" -v dir="$3" -v cells=" $4 " -v number='^-?[0-9.]+([eE][-+]?[0-9]+)?$' '
+    NR == FNR { cell[FNR - 1] = $1; param[FNR - 1] = $2; sigma[FNR - 1] = $3; shift[FNR - 1] = $4; copies = FNR; next }
+    $1 == "copy" && NF == 8 {
+      for (i = 3; i <= 8; i++) if ($i !~ number || $i < 0) { print "copy " $2 " missed a measure" > "/dev/stderr"; bad = 1; exit }
+      edge = dir == "rise" ? $3 : $4
+      t = column == "first" ? (dir == "rise" ? $5 : $6) : (dir == "rise" ? $7 : $8)
+      if (t < edge || t > edge + 125e-12) { print "copy " $2 " moved outside its cycle" > "/dev/stderr"; bad = 1; exit }
+      delay[$2] = 1e12 * (t - edge); seen++
+    }
+    END {
+      if (bad) exit 1
+      if (seen != copies) { print "found " seen " copies of " copies > "/dev/stderr"; exit 1 }
+      for (k = 1; k < copies; k++)
+        if (index(cells, " " cell[k] " ")) printf "%s.%s %s %s %.4f %.4f\n", cell[k], param[k], sigma[k], shift[k], delay[0], delay[k]
+    }' "$dir/$1.copies" "$dir/$1.log"
+}
+
+# CAPTURE FLOP
+# The flop timing bench runs the nominal flop at the source offsets on either side of its push-out,
+# and every flop device shifted alone at the one on the safe side. Where the nominal sweep misses
+# its capture right past the push-out, no slope is there to turn a clock-to-q change into a move
+# of the push-out, and the flop's devices count by their clock-to-q change at the safe offset.
+# bracket DIRECTION: source offsets just on the safe side of the push-out and just past it, and
+# whether the one past it was captured
+bracket() {
+  local name=$flop_dir/rank1-$mode-$1
+  local pushout
+  pushout=$(awk '$1 == "pushout_ps" { print $3 }' "$name.out")
+  [[ -n $pushout ]] || fail "no push-out in $name.out"
+  paste -d ' ' "$name.sources" "$name.txt" | awk -v p="$pushout" '
+    NF != 3 { exit 1 }
+    $3 != "none" && $2 >= p && (near == "" || $2 < near_pin) { near = $1; near_pin = $2 }
+    $2 < p && (past == "" || $2 > past_pin) { past = $1; past_pin = $2; captured = $3 != "none" }
+    END { if (near == "" || past == "") exit 1; print near, past, captured }' ||
+    fail "no case on both sides of the $1 push-out in $name.txt"
+}
+rise_bracket=$(bracket rise) || exit 1
+fall_bracket=$(bracket fall) || exit 1
+read -r rise_near rise_past rise_sloped <<<"$rise_bracket"
+read -r fall_near fall_past fall_sloped <<<"$fall_bracket"
+{
+  echo "$rise_near $fall_near"
+  echo "$rise_past $fall_past"
+  awk -v r="$rise_near" -v f="$fall_near" '{ printf "%s %s %s=%s\n", r, f, $1, $3 }' "$dir/flop.devices"
+} > "$dir/capture.pairs"
+
+# RUNS
+copies slicer mux > "$dir/slicer.copies"
+copies flop mux > "$dir/loop.copies"
+: > "$dir/slicer.control"
+: > "$dir/loop.control"
+slicer_deck
+loop_deck
+simulate slicer & slicer_pid=$!
+[[ $jobs -gt 1 ]] || wait "$slicer_pid" || fail "the slicer path deck failed"
+FLOP_STEP_PS=$step_ps FLOP_PAIRS=$dir/capture.pairs FLOP_KINDS=rank1 FLOP_SWEEPS=$mode SIGNOFF_DIR=$dir/capture \
+  bash "$root/benches/flop_timing.sh" "$corner" > "$dir/capture.txt" & capture_pid=$!
+wait "$slicer_pid" || fail "the slicer path deck failed"
+simulate loop || fail "the loop path deck failed"
+wait "$capture_pid" || fail "the capture flop deck failed"
+
+# FIGURES
+# flop_shifts DIRECTION SLOPED: the capture flop's lines for meas_mismatch, its safe clock-to-q
+# taken from the loop deck's flops, whose data is far from their edges. Without a slope they are
+# delay lines of the clock-to-q at the safe side of the push-out.
+flop_shifts() {
+  local direction=$1 sloped=$2
+  delays loop first "$direction" flop > "$dir/safe-$direction.txt" || return 1
+  awk -v dir="$direction" -v sloped="$sloped" -v number='^-?[0-9.]+([eE][-+]?[0-9]+)?$' '
+    NR == FNR { safe_nominal[FNR] = $4; safe[FNR] = $5; name[FNR] = $1; sigma[FNR] = $2; shift[FNR] = $3; devices = FNR; next }
+    $1 == "pair" && $3 == dir {
+      if ($5 !~ number && !($2 == 1 && !sloped)) { print "pair " $2 " missed its capture" > "/dev/stderr"; bad = 1; exit }
+      clock_to_q[$2] = $5; offset[$2] = $4; seen++
+    }
+    END {
+      if (bad || seen != devices + 2) { print "found " seen " capture copies of " devices + 2 > "/dev/stderr"; exit 1 }
+      if (sloped) printf "%s %s\n%s %s\n", offset[0], clock_to_q[0], offset[1], clock_to_q[1] > slope_file
+      for (k = 1; k <= devices; k++)
+        if (sloped) printf "%s %s %s %s %s %s %s\n", name[k], sigma[k], shift[k], clock_to_q[0], clock_to_q[k + 1], safe_nominal[k], safe[k]
+        else printf "%s %s %s %s %s\n", name[k], sigma[k], shift[k], clock_to_q[0], clock_to_q[k + 1]
+    }' slope_file="$dir/slope-$direction.txt" "$dir/safe-$direction.txt" "$dir/capture.txt"
+}
+
+# allowance DELAYS DIRECTION SLOPED: 3 sigma of the path and the capture flop together
+allowance() {
+  local flop=(--flop "$dir/flop-$2.txt" --slope-points "$dir/slope-$2.txt")
+  [[ $3 == 1 ]] || flop=()
+  "$mismatch" --delays "$1$([[ $3 == 1 ]] || echo ",$dir/flop-$2.txt")" "${flop[@]}" 2>> "$dir/mismatch.err" |
+    awk '$1 == "allowance_ps" { print $3; found = 1 } END { exit !found }'
+}
+
+for direction in rise fall; do
+  if [[ $direction == rise ]]; then sloped=$rise_sloped; else sloped=$fall_sloped; fi
+  flop_shifts "$direction" "$sloped" > "$dir/flop-$direction.txt" || fail "unreadable capture flop deck"
+  delays slicer second "$direction" "slicer mux" > "$dir/slicer-$direction.txt" || fail "unreadable slicer path deck"
+  delays slicer first "$direction" slicer > "$dir/slicer-alone-$direction.txt" || fail "unreadable slicer path deck"
+  delays loop second "$direction" "flop mux" > "$dir/loop-$direction.txt" || fail "unreadable loop path deck"
+  for path in slicer slicer-alone loop; do
+    value=$(allowance "$dir/$path-$direction.txt" "$direction" "$sloped") || fail "meas_mismatch failed on $path $direction"
+    printf '%s_%s_allowance_ps = %s\n' "${path//-/_}" "$direction" "$value"
+  done
+  [[ $sloped == 1 ]] || echo "dfe_mismatch: no slope past the $direction $mode push-out, the flop counts by its clock-to-q" >&2
+done
