@@ -18,6 +18,7 @@ write_spiceinit "$dir"
 rank1_cell=${RANK1_CELL:-dff}
 jobs=${FLOP_JOBS:-${BLOCK_JOBS:-2}}
 mismatch=$root/build/bin/meas_mismatch
+pushout_tool=$root/build/bin/meas_pushout
 make -s --no-print-directory -C "$root/meas" tools >&2
 
 fail() { echo "dfe_mismatch: $*" >&2; exit 1; }
@@ -57,8 +58,18 @@ DECK
   sed -n '/^\.subckt clock_driver /,/^\.ends clock_driver/p' "$root/benches/dfe_slack.sp"
 }
 
-# param_of CELL PARAMETER SHIFT TARGET: the instance parameter when the copy shifts TARGET
-param_of() { [[ $1 == "$4" ]] && echo "$2=$3" || true; }
+# param_of CELL PARAMETER SHIFT TARGET [DRAWS...]: the instance parameters of TARGET in one copy,
+# its one shifted device, or a seed's draws given as TARGET:PARAMETER=VALUE,...
+param_of() {
+  local cell=$1 param=$2 amount=$3 target=$4 draw
+  shift 4
+  if [[ $cell == seed ]]; then
+    for draw in "$@"; do [[ $draw == "$target:"* ]] && { draw=${draw#*:}; echo "${draw//,/ }"; }; done
+    true
+  else
+    [[ $cell == "$target" ]] && echo "$param=$amount" || true
+  fi
+}
 
 # SLICER PATH
 # Three copies share a clock driver, as the three slicers of a slice do, with the edge flop's clock
@@ -76,7 +87,7 @@ Vyn yn_src 0 PWL(0 {vcm+50m} 82.5p {vcm+50m} 97.5p {vcm-50m} 207.5p {vcm-50m} 22
 Vh1p h1p_src 0 {vcm+10m}
 Vh1n h1n_src 0 {vcm-10m}
 DECK
-    while read -r cell param sigma shift; do
+    while read -r cell param sigma shift draws; do
       group=$((k / 3))
       if (( k % 3 == 0 )); then
         cat <<DECK
@@ -97,10 +108,10 @@ Cw_h1n_$group h1n_$group 0 {6f*cfac*wl}
 DECK
       fi
       cat <<DECK
-Xs_$k yp_$group yn_$group h1p_$group h1n_$group ck_$group sq_$k sqb_$k vdd 0 slicer $(param_of "$cell" "$param" "$shift" slicer)
+Xs_$k yp_$group yn_$group h1p_$group h1n_$group ck_$group sq_$k sqb_$k vdd 0 slicer $(param_of "$cell" "$param" "$shift" slicer $draws)
 Cw_sq_$k sq_$k 0 {max(1f, 0.2f*5)*cfac*wl}
 Cw_sqb_$k sqb_$k 0 {0.15f*cfac*wl}
-Xm_$k sq_$k 0 vdd m_$k vdd 0 dfe_mux $(param_of "$cell" "$param" "$shift" mux)
+Xm_$k sq_$k 0 vdd m_$k vdd 0 dfe_mux $(param_of "$cell" "$param" "$shift" mux $draws)
 Cw_m_$k m_$k 0 {max(1f, 0.2f*10)*cfac*wl}
 Xcap_$k m_$k 0 r_$k vdd 0 $rank1_cell
 Cw_r_$k r_$k 0 {0.15f*cfac*wl}
@@ -250,6 +261,80 @@ read -r fall_near fall_past fall_sloped <<<"$fall_bracket"
   echo "$rise_past $fall_past"
   awk -v r="$rise_near" -v f="$fall_near" '{ printf "%s %s %s=%s\n", r, f, $1, $3 }' "$dir/flop.devices"
 } > "$dir/capture.pairs"
+
+# SEEDS
+# With MISMATCH_SEEDS (a list of seed numbers), every slicer, mux and capture flop device is drawn at
+# once for each seed instead, and the slicer path's setup slack is measured a seed: its arrival in
+# the slicer deck and the capture flop's push-out setup from a sweep about the nominal one. This
+# checks the allowance above and stays outside CI.
+# draws SEED: CELL:PARAMETER=SHIFT,... for the slicer, mux and flop, from the Park-Miller generator
+# and Box-Muller as in slicer_mc.sh, with every device drawn from one stream
+draws() {
+  local cell
+  for cell in slicer mux flop; do cat "$dir/$cell.devices"; done |
+    awk -v seed="$1" -v cells="$(for cell in slicer mux flop; do printf '%s:%s ' "$cell" "$(wc -l < "$dir/$cell.devices")"; done)" '
+      function uniform() { state = (16807 * state) % 2147483647; return state / 2147483647 }
+      BEGIN { state = (seed * 7919 + 1) % 2147483647; for (k = 0; k < 8; k++) uniform()
+        n = split(cells, part, " "); for (i = 1; i <= n; i++) { split(part[i], f, ":"); name[i] = f[1]; count[i] = f[2] }; c = 1; used = 0 }
+      {
+        while (used >= count[c]) { c++; used = 0; printf " " }
+        if (used == 0) printf "%s:", name[c]; else printf ","
+        printf "%s=%.4e", $1, $2 * sqrt(-2 * log(uniform())) * cos(6.283185307179586 * uniform()); used++
+      }
+      END { printf "\n" }'
+}
+
+if [[ -n ${MISMATCH_SEEDS:-} ]]; then
+  [[ $mode == setup ]] || fail "the seed check covers the setup"
+  {
+    echo "nominal - 0 0"
+    for seed in $MISMATCH_SEEDS; do echo "seed seed$seed 0 0 $(draws "$seed")"; done
+  } > "$dir/slicer.copies"
+  : > "$dir/slicer.control"
+  slicer_deck
+
+  # The capture flop runs at every source offset of the nominal sweep within 10 ps of either
+  # push-out at the pins and at the safest one, nominal and with each seed's draws.
+  offsets=$(for direction in rise fall; do
+      name=$flop_dir/rank1-setup-$direction
+      pushout=$(awk '$1 == "pushout_ps" { print $3 }' "$name.out")
+      paste -d ' ' "$name.sources" "$name.txt" | awk -v p="$pushout" '$2 >= p - 10 && $2 <= p + 10 { print $1 }'
+      sort -g "$name.sources" | tail -n 1
+    done | sort -g -u | tr '\n' ' ')
+  {
+    for seed in nominal $MISMATCH_SEEDS; do
+      params=-
+      [[ $seed == nominal ]] || params=$(draws "$seed" | tr ' ' '\n' | sed -n 's/^flop://p')
+      for offset in $offsets; do echo "$offset $offset $([[ $params == - ]] || echo "$params")"; done
+    done
+  } > "$dir/seeds.pairs"
+  simulate slicer & slicer_pid=$!
+  FLOP_PAIRS=$dir/seeds.pairs FLOP_KINDS=rank1 FLOP_SWEEPS=setup SIGNOFF_DIR=$dir/seeds \
+    bash "$root/benches/flop_timing.sh" "$corner" > "$dir/seeds.txt" || fail "the seed flop deck failed"
+  wait "$slicer_pid" || fail "the seed slicer deck failed"
+
+  # setup and arrival a seed, then the slack's change against the nominal copy
+  count=$(wc -w <<<"$offsets")
+  for direction in rise fall; do
+    k=0
+    for seed in nominal $MISMATCH_SEEDS; do
+      awk -v dir="$direction" -v low=$((k * count)) -v high=$(((k + 1) * count)) \
+        '$1 == "pair" && $3 == dir && $2 >= low && $2 < high { print $4, $5 }' "$dir/seeds.txt" > "$dir/seed-$seed-$direction.txt"
+      setup=$("$pushout_tool" --points "$dir/seed-$seed-$direction.txt" | awk '$1 == "pushout_ps" { print $3 }') ||
+        fail "no push-out for seed $seed"
+      arrival=$(delays slicer second "$direction" seed | awk -v name="seed.$seed" '$1 == name { print $5 - $4 }')
+      [[ $seed == nominal ]] && arrival=0
+      [[ -n $arrival && -n $setup ]] || fail "no figures for seed $seed"
+      echo "$seed $direction $setup $arrival"
+      k=$((k + 1))
+    done
+  done > "$dir/seeds.figures"
+  awk '$1 == "nominal" { setup0[$2] = $3; next }
+    { change = -$4 - ($3 - setup0[$2]); printf "%s_%s_slack_change_ps = %.3f\n", $1, $2, change
+      sum[$2] += change * change; n[$2]++; if (change < 0 && -change > worst[$2]) worst[$2] = -change }
+    END { for (d in n) printf "%s_rms_change_ps = %.3f\n%s_worst_loss_ps = %.3f\n", d, sqrt(sum[d] / n[d]), d, worst[d] + 0 }' "$dir/seeds.figures"
+  exit 0
+fi
 
 # RUNS
 copies slicer mux > "$dir/slicer.copies"
