@@ -1,11 +1,19 @@
 #!/usr/bin/env bash
 set -euo pipefail
 shopt -s inherit_errexit
-usage="usage: benches/flop_timing.sh CORNER, with WL, FLOP_KINDS (rank1 retimer latch), FLOP_SWEEPS (setup hold), RANK1_CELL, RETIMER_CELL and LATCH_CELL from the environment"
-corner=${1:?$usage}
+usage="usage: benches/flop_timing.sh CORNER, with WL, FLOP_KINDS (rank1 retimer latch), FLOP_SWEEPS (setup hold), RANK1_CELL, RETIMER_CELL and LATCH_CELL from the environment
+       benches/flop_timing.sh --points KIND SWEEP DIRECTION COPIES VDD LOG"
 root=$(cd "$(dirname "$0")/.." && pwd)
 export ROOT=$root
 source "$root/scripts/corner.sh"
+
+# With --points, only the points of one direction are read from a finished deck's log.
+if [[ ${1:-} == --points ]]; then
+  (( $# == 7 )) || { echo "$usage" >&2; exit 2; }
+  report=("${@:2}")
+  set -- tt
+fi
+corner=${1:?$usage}
 corner_values "$corner" > /dev/null
 kinds=${FLOP_KINDS:-rank1 retimer latch}
 sweeps=${FLOP_SWEEPS:-setup hold}
@@ -272,6 +280,11 @@ points() {
     }
     END { if (bad) exit 1; n = 0; for (k in seen) n++; if (n != 2 * count) { print "found " n " copies of " 2 * count > "/dev/stderr"; exit 1 } }' "$log"
 }
+
+if [[ -n ${report[*]:-} ]]; then
+  SIGNOFF_VDD=${report[4]} points "${report[0]}" "${report[1]}" "$(seq -s ' ' "${report[3]}")" "${report[5]}" "${report[2]}"
+  exit
+fi
 
 # SWEEPS
 end_of() { if [[ $1 == latch ]]; then echo 370; else echo 300; fi; }

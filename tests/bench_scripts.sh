@@ -78,5 +78,23 @@ copy one_half
 rm -r "$work/one_half/wl2" "$work/one_half/wl2.out"
 check "a missing half fails" "! report '$work/one_half'"
 
+# FLOP TIMING POINTS
+# Two pairs of copies: rising data 20 ps ahead (15 ps clock-to-q) and 1 ps ahead (missed), falling
+# data 10 ps ahead (12 ps) and 1 ps late (30 ps). As a hold sweep the offsets change sign.
+log=$root/tests/cases/flop_points.log
+points() { bash benches/flop_timing.sh --points rank1 "$1" "$2" 2 0.7 "$3" > "$work/points.txt" 2> "$work/points.err"; }
+check "setup points of rising data" "points setup rise '$log' && [[ \$(tr '\n' ' ' < '$work/points.txt') == '20.0000 15.0000 1.0000 none ' ]]"
+check "setup points of falling data" "points setup fall '$log' && [[ \$(tr '\n' ' ' < '$work/points.txt') == '10.0000 12.0000 -1.0000 30.0000 ' ]]"
+check "hold points take the offset after the edge" "points hold rise '$log' && [[ \$(head -n 1 '$work/points.txt') == '-20.0000 15.0000' ]]"
+sed 's/^copy 1 2.0e-10 /copy 1 2.0e-10x /' "$log" > "$work/garbled.log"
+check "a garbled copy fails" "! points setup rise '$work/garbled.log'"
+grep -v '^copy 3 ' "$log" > "$work/short.log"
+check "a missing copy fails" "! points setup rise '$work/short.log'"
+sed 's/^copy 0 \(.*\) 0.01 0.69$/copy 0 \1 0.6 0.69/' "$log" > "$work/lost.log"
+check "a copy that lost its old value fails" "! points setup rise '$work/lost.log'"
+check "a missing log fails" "! points setup rise '$work/absent.log'"
+check "an unknown flop kind is refused" "! FLOP_KINDS=nokit bash benches/flop_timing.sh tt > '$work/kind.log' 2>&1"
+check "the mismatch bench refuses an unknown mode" "! bash benches/dfe_mismatch.sh tt both '$work' > '$work/mode.log' 2>&1"
+
 echo "bench scripts: $passed passed, $failed failed"
 (( failed == 0 ))
