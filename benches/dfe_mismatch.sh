@@ -322,7 +322,7 @@ if [[ -n ${MISMATCH_SEEDS:-} ]]; then
         '$1 == "pair" && $3 == dir && $2 >= low && $2 < high { print $4, $5 }' "$dir/seeds.txt" > "$dir/seed-$seed-$direction.txt"
       setup=$("$pushout_tool" --points "$dir/seed-$seed-$direction.txt" | awk '$1 == "pushout_ps" { print $3 }') ||
         fail "no push-out for seed $seed"
-      arrival=$(delays slicer second "$direction" seed | awk -v name="seed.$seed" '$1 == name { print $5 - $4 }')
+      arrival=$(delays slicer second "$direction" seed | awk -v name="seed.seed$seed" '$1 == name { print $5 - $4 }')
       [[ $seed == nominal ]] && arrival=0
       [[ -n $arrival && -n $setup ]] || fail "no figures for seed $seed"
       echo "$seed $direction $setup $arrival"
@@ -330,7 +330,7 @@ if [[ -n ${MISMATCH_SEEDS:-} ]]; then
     done
   done > "$dir/seeds.figures"
   awk '$1 == "nominal" { setup0[$2] = $3; next }
-    { change = -$4 - ($3 - setup0[$2]); printf "%s_%s_slack_change_ps = %.3f\n", $1, $2, change
+    { change = -$4 - ($3 - setup0[$2]); printf "seed%s_%s_slack_change_ps = %.3f\n", $1, $2, change
       sum[$2] += change * change; n[$2]++; if (change < 0 && -change > worst[$2]) worst[$2] = -change }
     END { for (d in n) printf "%s_rms_change_ps = %.3f\n%s_worst_loss_ps = %.3f\n", d, sqrt(sum[d] / n[d]), d, worst[d] + 0 }' "$dir/seeds.figures"
   exit 0
