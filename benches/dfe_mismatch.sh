@@ -237,7 +237,8 @@ delays() {
 # The flop timing bench runs the nominal flop at the source offsets on either side of its push-out,
 # and every flop device shifted alone at the one on the safe side. Where the nominal sweep misses
 # its capture right past the push-out, no slope is there to turn a clock-to-q change into a move
-# of the push-out, and the flop's devices count by their clock-to-q change at the safe offset.
+# of the push-out, and the flop's devices count by their clock-to-q change at the last offset that
+# still captures.
 # bracket DIRECTION: source offsets just on the safe side of the push-out and just past it, and
 # whether the one past it was captured
 bracket() {

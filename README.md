@@ -93,8 +93,10 @@ the run column.
 | CPU of the lane transient per bit sent | 4.14 s (1.81 s in an earlier, lighter lane) | 3.96 s (1.72 s) | 3.91 s (1.94 s) | 2 at tt, not gated | lane bench, run of `.ci/run` at 2e07190 on two cores |
 | detector S-curve zero crossing, transistors against model (fine sweep) | 110.55 against 110.94 | 93.57 against 94.38 | 1.22 against 2.07 | within 2 codes | `make scurve` (ss, ff: ±4 codes) |
 | h1 loop's pull on the lock point (model) | 0.00 codes | 0.00 codes | 0.00 codes | | `make scurve` |
-| DFE loop slack, flop to mux to flop | +31.8 ps | +25.5 ps | +38.7 ps | ≥ 0 | `make slack` |
-| DFE slicer-path slack | +37.8 ps | +15.5 ps | +52.1 ps | ≥ 0 | `make slack` |
+| DFE loop slack, flop to mux to flop, less 3 sigma of mismatch | | −10.11 ps (wl 2) | | ≥ 0 | `make slack` |
+| DFE slicer-path slack, less 3 sigma of mismatch | | −15.55 ps (wl 2) | | ≥ 0 | `make slack` |
+| rank-1 hold slack, worst capture, less 3 sigma of mismatch | | | +47.06 ps | ≥ 0 | `make slack` |
+| rank-1 dff setup and hold by push-out, rising and falling data | 10.8, 14.1; −2.5, −0.5 ps | 16.7, 22.1; −2.5, −0.3 ps (wl 2) | 8.6, 11.2; −0.8, −1.0 ps | | `make slack` |
 | retimer and demux power | 676 µW | 610 µW | 771 µW | | `benches/retimer_demux.sp` |
 | retimer setup and hold slack against the flop's tt setup and hold | +26.2, +26.5 ps | +33.7, +18.0 ps | +21.4, +24.6 ps | ≥ 0 | `benches/retimer_demux.sp` at 2719c2d |
 | CTLE peaking at 8 GHz, boost 0 to 3, normal gain | −0.2, 2.3, 4.7, 7.7 dB | −0.1, 2.5, 4.6, 7.0 dB | −0.3, 1.7, 4.1, 7.2 dB | | `benches/ctle_ac.sp` |
@@ -114,13 +116,14 @@ margins are estimates that assume the front end's noise from the corner's tables
 and 0.427 mV rms at tt, ss and ff) and 0.01 UI rms of random jitter, with the run's own dither
 and the aggressors' crosstalk, and each run checks its decisions over 147,200 bits only.
 
-The slack figures at tt and ss are from `make slack` with the dff whose master keeps a second
-pmos open on a local ckp, and the wider dfe_mux (schematic), on clocks driven by the last two
-stages of cml2cmos (setup 3.88 and 5.01 ps). With doubled wire loads at ss the same bench gives
-+1.85 ps on the slicer path and +6.80 ps on the loop. The ff figures are from `make slack` at
-commit 0e37428, with dff_rt's output keeper and the previous dff (dff setup 6.19 ps), and that
-keeper leaves the ss figures as they were. No slack run was made on the tree that has both
-changes. The retimer and demux power comes from
+A flop's setup and hold are the data offsets before and after its clock edge at which its
+clock-to-q grows 10 % over its settled value, from sweeps of many copies in one deck
+(`benches/flop_timing.sh`, `meas_pushout`). The DFE slack takes the rank-1 flop's setup and
+hold found this way, less 3 sigma of each path's timing under mismatch, and `make slack` prints
+every flop's figures at tt, ss and ff with wl 1 and 2 (`doc/design-notes.md`, Setup and hold by
+push-out). The DFE slack figures above come from `make slack` at 9a6a018 (schematic). The
+slicer-path and loop slack are pending on the present dff, whose clock-to-q pushes out about
+20 ps before its edge at ss. The retimer and demux power comes from
 `scripts/ngrun c benches/retimer_demux.sp` at aaed84e, with dff_rt's keeper and div2's shared
 stack nodes (0 order errors in 192 bits at each corner). The slicer
 resolve time comes from the slicer bench at ss alone, in the same run of `.ci/run`. The S-curve figures come from `make scurve` runs outside CI, which
@@ -187,9 +190,10 @@ transistors). The slack takes the setup times that the same bench searches at ss
 own clocks, 11.89 ps for the rank-1 dff then and 34.37 ps for dff_rt, which also stands for the
 retimer's even edge latch. Before and after are the smallest times from the data's last crossing to
 a capture edge and from the edge to its next crossing, and each row gives its worst capture. On the
-present tree the slack bench's own slices at ss with wl 2 give +1.85 ps on the slicer path and
-+6.80 ps on the loop against a rising setup of 3.26 ps and a falling one of 6.56 ps (`WL=2
-benches/dfe_slack.sh ss`, transistors). The odd retimer group is taken on ck8 only 1.5 ps before
+present tree the slack bench's own slices at ss with wl 2 give −13.70 ps on the slicer path and
+−8.76 ps on the loop against the push-out setup of 16.74 ps rising and 22.11 ps falling
+(`WL=2 SLACK_SWEEPS=setup benches/dfe_slack.sh ss`, transistors). The setups in this table are
+the older latest-data-captured ones, and the table was not rerun against the push-out setups. The odd retimer group is taken on ck8 only 1.5 ps before
 its data moves, so it relies on dff_rt keeping its old value for data that moves just after the
 edge.
 
@@ -475,6 +479,10 @@ its own, and its wall time in that run is close to its CPU time.
 | `logic` (no corner) | 2.9 min | | |
 | `flow` (no corner, two threads) | 34.3 min | | |
 
+The `dfe_timing` bench came after that run. Alone it takes 3.2 CPU minutes at ss and 3.0 at ff
+and does no simulation at tt (`signoff sim`, `doc/design-notes.md`, DFE timing in CI), so on two
+cores it should add about 3 minutes to that run, which was not measured.
+
 The faults check reran the model bench at three corners for the DAC fault, the logic bench twice
 and the slicer bench at three corners, and retimed the kept routed block. The largest shares
 left are the three lanes (47.5 minutes, whose transient read 4.14, 3.96 and 3.91 CPU s a bit at
@@ -482,7 +490,8 @@ tt, ss and ff), the flow's detailed routing and the block tables, which the lane
 benches each make for themselves. `doc/design-notes.md` (CI cost) records each cut with its
 figures before and after, and the cuts measured but not yet in this tree.
 
-Other targets: `make slack CORNER=ss` (DFE feedback timing of both slices), `make model
+Other targets: `make slack` (setup and hold of every flop kind by push-out, and the DFE slack as
+the `dfe_timing` bench gates it), `make model
 CHANNEL=long PPM=0 SEED=1` (the block tables at a corner, then blind acquisition on the model,
 printing lock time, final codes, the timing margin and an estimated error rate with the noise
 and jitter it assumes), `make wireload CORNER=tt` (the lane bench with every wire load at its
@@ -491,7 +500,7 @@ CORNER=tt` (the bang-bang detector's open-loop S-curve from the transistor front
 model at the lock code's phases, with the zero crossings of both, the h1 loop's pull on the lock
 point and a plot in `doc/plots/scurve_CORNER.png`, about 45 CPU minutes at tt; `SCURVE_SPAN` and
 `SCURVE_COARSE=0` give a shorter sweep), and `make crossed` (each block's shortest bench at the
-crossed corners, with one table). `make results RUN=build/signoff/gopar` copies the row values
+crossed corners, with one table, then the rank-1 hold slack by push-out at ff_rc_high). `make results RUN=build/signoff/gopar` copies the row values
 and bench figures of one sign-off run into `doc/results.csv` with a line naming the run, and
 `make datasheet` writes `doc/datasheet.md` and the README's table of specification rows from
 it, failing on a row without a figure that is not pending. An unknown corner or channel

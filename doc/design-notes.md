@@ -875,6 +875,135 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   ff_rc_high. At ss_cold they find it at 13, and both the old and the new cell miss it at 0.38 V
   (scratch deck, transistors).
 
+### Setup and hold by push-out
+
+- **The slack bench took the rank-1 setup as the latest data still captured.** Its bisection read
+  3.26 ps for rising and 6.56 ps for falling data at ss with wl 2, which gave the slicer path
+  +1.85 ps. Near that point the dff's clock-to-q had doubled (35 ps at 3.8 ps of setup against
+  15.2 ps settled), because its master and slave are both open for about two inverter delays and
+  the data flows through. The setup now counts where clock-to-q grows 10 % over its settled value
+  (`meas_pushout`), and the bench also finds the hold the same way. On the present dff the
+  slicer path at ss with wl 2 reads −13.70 ps and the loop −8.76 ps against a push-out setup of
+  16.74 ps rising and 22.11 ps falling, and both rows stay pending until the rank-1 flop is
+  replaced. Every rank-1 capture holds with about 47 ps to spare at ff.
+- **The flop timing bench.** `benches/flop_timing.sh` puts one deck of many copies in place of one
+  deck per bisection step. Each pair of copies shares a clock driver (the slack bench's two
+  cml2cmos stages with an edge slicer on the rank-1 clock, or a ck8 buffer pair for the retimer
+  cells) and takes rising data in one copy and falling data in the other. The data comes from a
+  50 Ω source through an inverter and a dfe_mux (rank 1) or a 12-fin output stage (retimer), and
+  each q carries its next stage: a dfe_mux select and a dff_rt for rank 1, a dff_rt for the
+  retimer cells. A coarse deck on 8 ps source steps finds each push-out, and a fine deck on 2 ps
+  steps inside the bracket finishes it, 13 to 19 pairs a sweep. The offset is measured at the
+  pins, since the data reaches its pin 10 to 35 ps later than its source against the clock. The
+  rank-1 setup sweep at ss takes 35 CPU s, against about 6 minutes for 51 pairs at a 0.25 ps
+  step in the first try.
+- **A deck of many copies had no operating point at ff.** Plain Newton, gmin stepping and source
+  stepping all failed at −20 °C, first on the edge slicers whose four inputs sat on one net
+  (exactly balanced), then, with those slicers given 50 mV, on the dfe_mux loads, whose held
+  inputs leave stack nodes between two off devices. `.options noopiter` and `rshunt=1e12` did not
+  help. The decks now start from rest with the supply ramped over 5 ps (`uic`), and every measure
+  starts after 20 ps. The rank-1 figures at ss did not move (16.75 and 22.12 ps before, 16.74
+  and 22.11 ps after).
+- **The retimer's even edge latch is slow.** With data inside its open phase it takes 54 ps from
+  d to q at ss with wl 2 (37 ps with wl 1), because its 2-fin clocked stage turns its output
+  inverter slowly and the 3-fin inverter drives 4.4 fF and a dff_rt. Its setup about the closing
+  edge is the offset where d to q grows 10 %, since a latch has no clock-to-q there. Its hold
+  about the closing edge has no clock-to-q to push out and is not swept.
+
+`make slack` (`benches/slack_table.sh`, schematic, at 9a6a018)
+gives the table below. Settled is the clock-to-q at the safest offset, and a hold is the
+offset after the edge at which the data may change.
+
+| flop | corner | wl | settled clock-to-q, rise, fall (ps) | setup, rise, fall (ps) | hold, rise, fall (ps) |
+|---|---|---|---|---|---|
+| dff (rank 1) | tt | 1 | 7.9, 6.7 | 10.8, 14.1 | −2.5, −0.5 |
+| dff (rank 1) | tt | 2 | 10.7, 9.2 | 11.9, 15.3 | −2.2, −0.4 |
+| dff (rank 1) | ss | 1 | 11.1, 9.1 | 14.6, 19.7 | −2.2, −1.0 |
+| dff (rank 1) | ss | 2 | 15.4, 12.8 | 16.7, 22.1 | −2.5, −0.3 |
+| dff (rank 1) | ff | 1 | 5.9, 5.0 | 8.6, 11.2 | −0.8, −1.0 |
+| dff (rank 1) | ff | 2 | 7.7, 6.7 | 9.3, 11.9 | −1.2, −1.3 |
+| dff_rt | tt | 1 | 11.1, 8.2 | 19.8, 24.5 | −9.7, −8.1 |
+| dff_rt | tt | 2 | 16.5, 12.1 | 23.7, 29.3 | −11.5, −9.3 |
+| dff_rt | ss | 1 | 16.9, 11.6 | 27.1, 35.7 | −12.8, −10.0 |
+| dff_rt | ss | 2 | 25.7, 16.5 | 32.4, 42.8 | −14.8, −11.1 |
+| dff_rt | ff | 1 | 7.7, 6.0 | 15.1, 18.0 | −7.7, −6.8 |
+| dff_rt | ff | 2 | 11.1, 8.6 | 17.7, 21.1 | −8.8, −7.6 |
+| retimer latch, d to q | tt | 1 | 26.8, 28.9 | 16.1, 21.7 | not swept |
+| retimer latch, d to q | tt | 2 | 37.2, 39.9 | 22.2, 29.0 | not swept |
+| retimer latch, d to q | ss | 1 | 36.8, 41.4 | 23.7, 32.5 | not swept |
+| retimer latch, d to q | ss | 2 | 54.2, 59.7 | 32.4, 43.6 | not swept |
+| retimer latch, d to q | ff | 1 | 21.4, 22.7 | 12.0, 14.8 | not swept |
+| retimer latch, d to q | ff | 2 | 27.5, 29.0 | 15.5, 19.2 | not swept |
+
+At ff the rank-1 hold ends where the capture fails, not where clock-to-q grows: the last captured
+case (−1.0 ps falling) is within 0.1 ps of its settled clock-to-q, and the next one 2 ps earlier
+misses.
+
+### Mismatch allowance
+
+The DFE rows take 3 sigma of each path's timing under mismatch off its slack. Every device of the
+slicer, the dfe_mux and the dff carries a `dvt_` instance parameter (dfe_mux and dff got theirs
+for this bench), and `benches/dfe_mismatch.sh` shifts one device a copy by 3 sigma
+(12 mV/√(nfin·nf)), all copies of a kind in one deck:
+
+- the slicer path, three copies to a clock driver as in a slice: slicer, dfe_mux and a rank-1 flop
+  as load, with the arrival at the slicer output and at the flop's d pin;
+- the loop, two copies to a clock driver: a dff behind a dfe_mux, a dff_rt and a dfe_mux select on
+  its q, with its clock-to-q and the arrival at the second mux output;
+- the capture flop, every dff device shifted alone at the source offset just on the safe side of
+  its push-out (the flop timing bench's pairs), and the nominal flop one fine step past it.
+
+A capture flop device moves the push-out by (near change − 1.1 × safe change) / slope, where the
+safe change is that flop's clock-to-q in the loop deck and the slope comes from the two nominal
+cases (`meas_mismatch`). Where the nominal sweep misses its capture one step past the push-out
+(the hold at ff), there is no slope, and the flop's devices count by their clock-to-q change at
+the last offset that still captures. Every contribution adds in quadrature, and each path takes
+the larger of its two data directions. Only differences within a deck are used, so these decks
+run at a 1 ps step.
+
+`make slack` at 9a6a018 runs `WL=2 SLACK_SWEEPS=setup SLACK_MISMATCH=1 benches/dfe_slack.sh ss`
+and the same at ff with wl 1 for the hold (schematic):
+
+| at ss, wl 2 | slicer path | loop |
+|---|---|---|
+| slack against the push-out setup | −13.70 ps | −8.76 ps |
+| 3 sigma allowance | 1.85 ps | 1.35 ps |
+| slack less the allowance | −15.55 ps | −10.11 ps |
+
+The largest contributions are the slicer's `reset_p` and `q_up`, the dfe_mux data nmos (`a_n`)
+and the dff's slave nmos (`sl_n`). At ff with wl 1 the hold allowance is 0.61 ps
+for the data captures and 0.54 ps for the error and edge captures, and the worst hold slack less
+its allowance is +47.06 ps (the even edge capture, 47.60 ps before the allowance, against a
+push-out hold of −0.82 ps). The edge and error captures take the data slicer's sensitivities
+with h1 as its threshold.
+
+We checked the slicer path's allowance once against fixed seeds, with every slicer, dfe_mux
+and capture flop device drawn at once (`WL=2 MISMATCH_SEEDS="1 2 3 4 5 6 7 8"
+benches/dfe_mismatch.sh ss setup build/slack/dfe-ss-wl2/flop` at 9694dbd, schematic, outside
+CI). Each seed's slack change is its arrival change at the flop plus its own push-out setup
+change, from a sweep of the drawn flop about the nominal push-out. The sigma that the single
+shifts predict and the seeds' rms change agree within the scatter that 8 seeds allow:
+
+| slicer path at ss, wl 2 | rising data | falling data |
+|---|---|---|
+| sigma from single shifts (allowance / 3) | 0.50 ps | 0.62 ps |
+| rms slack change over seeds 1 to 8 | 0.46 ps | 0.63 ps |
+| largest loss over the seeds | 0.86 ps (seed 4) | 0.83 ps (seed 7) |
+| setup allowance taken (3 sigma) | 1.49 ps | 1.85 ps |
+
+The loop and the hold allowances were not checked against seeds.
+
+### DFE timing in CI
+
+The `dfe_timing` bench runs only what its rows gate: the rank-1 setup sweep, both slices and the
+setup allowance at ss with wl 2, and the hold sweep, both slices and the hold allowance at ff
+with wl 1. At tt it only counts the cells' devices in the netlist that signoff gives.
+`signoff sim signoff/gopar.toml dfe_timing --corner ss` (and `--corner ff`) at 9694dbd with
+`BLOCK_JOBS=1` took 194.8 CPU s at ss and 179.7 CPU s at ff, 2.7 and 2.4 minutes of wall time,
+at a machine load average of 3 to 4 (`/usr/bin/time`). It printed −15.55 ps and −10.11 ps at ss
+and +47.06 ps at ff, as `make slack` did. The bench was not in the last run of `.ci/run`, so on
+two cores it adds about 3 minutes to the 99.5 minutes of that run.
+
 ## Lane bench
 
 - **The lane ran unpowered.** ngspice replaced the node `vdd` by the value of the parameter `vdd`
