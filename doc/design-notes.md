@@ -1267,6 +1267,14 @@ which covers the data PI and its cml2cmos over all 128 codes, since the edge PI 
 retimer bench holds its slack against the setup and hold that it states for its flop (13 and
 −4 ps in the first run, 26 and −18 ps for the reworked retimer's flop in the second).
 
+After its table `make crossed` also runs the DFE slack bench's hold case at ff_rc_high (wl 1,
+the rank-1 hold by push-out and its mismatch allowance, as the `dfe_timing` bench does at ff).
+Run alone at 84068cd (`WL=1 SLACK_SWEEPS=hold SLACK_MISMATCH=1 benches/dfe_slack.sh ff_rc_high`,
+schematic, 161 CPU s) it gives a push-out hold of −0.18 ps, allowances of 0.63 ps for the data
+captures and 0.56 ps for the error and edge captures, and a worst hold slack less its allowance
+of +47.00 ps at the even edge capture (47.56 ps before it). No whole run of `make crossed` was
+made with it.
+
 The first run was `make crossed` at commit c63e34e, with every figure from the schematic. It took
 3087 CPU seconds, most of it in the PI sweeps at the hot corners (520 s each) and the retimer
 bench (300 s each). The cold PI and slack benches stop within 20 s.
