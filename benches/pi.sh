@@ -97,19 +97,19 @@ deck_head() {
   echo ".param swing=0.4"
   echo
   multiplied_subckt slicer slicer_three 3 || return 1
-  multiplied_subckt dff dff_pair 2 || return 1
   cat <<'DECK'
 
 * CLOCK LOAD
-* Every clock of the lane drives 40 um of wire, three slicers, two flip-flops and one inverter.
-* The slicers see a small fixed input, so they resolve on every cycle. The flops hold d at vss.
-* The flops share every port, so they are one cell of two. One slicer resolves the other way,
+* Every clock of the lane drives 40 um of wire, three slicers, a dff, a dff_mux and one inverter.
+* The slicers see a small fixed input, so they resolve on every cycle. The flops hold vss. One
+* slicer resolves the other way,
 * but the slicer is a mirror image of itself and draws the same clock current either way, so
 * the three are one cell of three.
 .subckt clock_load clk vdd vss
 Cwire clk vss {8f*cfac*wl}
 Xs sip sin sref sref clk sq sqb vdd vss slicer_three
-Xf vss clk fq vdd vss dff_pair
+Xf vss clk fq vdd vss dff
+Xfm vss vss vss clk fmq vdd vss dff_mux
 Ninv_n inv clk vss vss nmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 Ninv_p inv clk vdd vdd pmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 Cinv inv vss {0.15f*cfac*wl}

@@ -66,10 +66,11 @@ Xs_e_even s_e_even sl_e_even vdd 0 bench_inv nf=2
 Xs_e_odd s_e_odd sl_e_odd vdd 0 bench_inv nf=2
 
 * RANK-1 FLOPS AS IN THE SLICES
-* The bench inverter above inverts each pattern, which the check below does not care about.
-Xf_d_even sl_d_even ckeb d_even vdd 0 dff
+* The bench inverter above inverts each pattern, which the check below does not care about. The
+* data flops hold their select high, so each takes its a input.
+Xf_d_even sl_d_even 0 vdd ckeb d_even vdd 0 dff_mux
 Xf_r_even sl_r_even ckeb r_even vdd 0 dff
-Xf_d_odd sl_d_odd cke d_odd vdd 0 dff
+Xf_d_odd sl_d_odd 0 vdd cke d_odd vdd 0 dff_mux
 Xf_r_odd sl_r_odd cke r_odd vdd 0 dff
 Xf_e_even sl_e_even ckd e_even vdd 0 dff
 Xf_e_odd sl_e_odd ckdb e_odd vdd 0 dff

@@ -50,8 +50,8 @@ Cw_refp refp 0 {6f*cfac*wl}
 Cw_refn refn 0 {6f*cfac*wl}
 
 * SLICERS
-* A data slicer drives a dfe_mux input, and an error or edge slicer a rank-1 flop, each over the
-* lane's 5 um of wire. One copy of the slicer runs on each load.
+* A data slicer drives a dff_mux input, and an error or edge slicer a dff, each over the lane's
+* 5 um of wire. One copy of the slicer runs on each load.
 Xdut inp inn refp refn clk q qb vslicer 0 slicer
 Xdut_flop inp inn refp refn clk_flop q_flop qb_flop vdd 0 slicer
 
@@ -60,9 +60,7 @@ Rsel vdd sel {1k*rfac}
 Rother other 0 {1k*rfac}
 Cw_q q 0 {max(1f, 0.2f*5)*cfac*wl}
 Cw_qb qb 0 {0.15f*cfac*wl}
-Xmux q other sel y vdd 0 dfe_mux
-Cw_y y 0 {max(1f, 0.2f*10)*cfac*wl}
-Xdata_flop y ckf d vdd 0 dff
+Xdata_flop q other sel ckf d vdd 0 dff_mux
 Cw_q_flop q_flop 0 {max(1f, 0.2f*5)*cfac*wl}
 Cw_qb_flop qb_flop 0 {0.15f*cfac*wl}
 Xflop q_flop ckf r vdd 0 dff

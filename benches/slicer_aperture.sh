@@ -110,8 +110,8 @@ fi
 
 # APERTURE
 # The slicers sample behind the data PI and cml2cmos, as in the lane. ckd and ckdb each carry the
-# lane's clock load (40 um of wire, three slicers, two flops and a 3-fin inverter), and their
-# slicers all read one input with the lane's common mode. The input alternates with 150 mV
+# lane's clock load (40 um of wire, three slicers, a dff, a dff_mux and a 3-fin inverter), and
+# their slicers all read one input with the lane's common mode. The input alternates with 150 mV
 # ramps over 50 ps, near the CTLE's slope at its crossings, and each trial period puts one
 # crossing a chosen delay after each clock edge. The aperture is the delay at which the slicers'
 # decisions change, found by meas_scurve from the simulated crossings.
@@ -195,22 +195,23 @@ Xc2c pdp pdn ckd ckdb vdd_lane 0 cml2cmos
 
 * CLOCK LOADS
 DECK
-    # The three slicers see the same inputs and clock, and so do the two flops, so each group is
-    # one multiplied cell: the same circuit in fewer device evaluations. Each slicer output then
+    # The three slicers see the same inputs and clock, so they are one multiplied cell: the same
+    # circuit in fewer device evaluations. Each slicer output then
     # carries the measured slicer's wire (1 fF on q, 0.15 fF on qb), where the lane's other two
     # carry 0.15 fF on both. An output only holds its decision until it is read.
     multiplied_subckt slicer slicer_three 3
-    multiplied_subckt dff dff_pair 2
     cat <<'DECK'
 .subckt lane_clock_load clk inp inn ref q vdd vss
 Cwire clk vss {max(1f, 0.2f*40)*cfac*wl}
 Xs inp inn ref ref clk q qb vdd vss slicer_three
-Xf0 vss clk fq0 vdd vss dff_pair
+Xf0 vss clk fq0 vdd vss dff
+Xf1 vss vss vss clk fq1 vdd vss dff_mux
 Ninv_n inv clk vss vss nmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 Ninv_p inv clk vdd vdd pmos_rvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07
 Cq q vss {3*max(1f, 0.2f*5)*cfac*wl}
 Cqb qb vss {3*0.15f*cfac*wl}
-Cfq0 fq0 vss {2*0.15f*cfac*wl}
+Cfq0 fq0 vss {0.15f*cfac*wl}
+Cfq1 fq1 vss {0.15f*cfac*wl}
 Cinv inv vss {0.15f*cfac*wl}
 .ends lane_clock_load
 Xload_ckd ckd inp inn ref q_ckd vdd_lane 0 lane_clock_load

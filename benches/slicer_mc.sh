@@ -17,9 +17,9 @@ start_shift_mv=0.0123
 settled_ps=170
 end_ps=200
 undecided_limit=3
-# The samples meet only at ideal sources and at the muxes' select line, so a step can split them
+# The samples meet only at ideal sources and at the flops' select line, so a step can split them
 # over several decks. A deck of all 93 samples costs 0.52 CPU s a sample at tt, against 0.22 s in
-# decks of 10 and 0.21 s alone. An even count keeps the mux pairs of one deck.
+# decks of 10 and 0.21 s alone. An even count keeps the flop pairs of one deck.
 part_samples=8
 step_sigma=3
 agreement=0.1
@@ -157,8 +157,8 @@ SAMPLE
     for ((i = 0; i < ${#active[@]}; i += 2)); do
       k=${active[i]}
       if (( i + 1 < ${#active[@]} )); then other=q${active[i + 1]}; else other=0; fi
-      echo "Xmux$k q$k $other sel y$k vdd 0 dfe_mux"
-      echo "Cw_y$k y$k 0 {0.2f*10*cfac*wl}"
+      echo "Xflop$k q$k $other sel 0 y$k vdd 0 dff_mux"
+      echo "Cw_y$k y$k 0 {0.15f*cfac*wl}"
     done
     echo
     # Plain Newton failed on the operating point of every deck at tt before gmin stepping found
@@ -189,7 +189,8 @@ SAMPLE
 # end_ps, so no sample is read before it has resolved. A sample that is still metastable at
 # settled_ps lies within about a microvolt of its flip point, and its bracket closes there. The
 # start is shifted off zero so that the symmetric samples do not sit exactly on their flip point.
-# The outputs load a dfe_mux input with the lane's wire, two samples to a mux.
+# The outputs load a dff_mux input with the lane's wire, two samples to a flop, whose master is
+# held open as it is while the lane's slicers resolve.
 swing=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print 0.8 * v }')
 : > slicer_mc_undecided.txt
 step=0

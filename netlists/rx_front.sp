@@ -29,11 +29,11 @@ Xeven yp yn h1p h1n rap ran h1p h1p ckd cke ckeb d_odd d_even r_even e_even vdd 
 Xodd yp yn h1p h1n rbp rbn h1p h1p ckdb ckeb cke d_even d_odd r_odd e_odd vdd vss rx_slice
 
 * CLOCK BALANCE
-* Every 8 GHz clock carries three slicer clocks, two flop clocks and one 3-fin inverter, so the
+* Every 8 GHz clock carries three slicer clocks, a dff, a dff_mux and one 3-fin inverter, so the
 * data and edge paths see equal loads and the 32-code offset stays 0.5 UI. The dummy slicers are
 * half slicers of double width, which load the clock the same at half the simulation cost.
-Xdum_ff_ckd vss ckd dum_q_ckd vdd vss dff
-Xdum_ff_ckdb vss ckdb dum_q_ckdb vdd vss dff
+Xdum_ff_ckd vss vss vss ckd dum_q_ckd vdd vss dff_mux
+Xdum_ff_ckdb vss vss vss ckdb dum_q_ckdb vdd vss dff_mux
 Xdum_s1_cke h1p cke dum_q1_cke vdd vss slicer_load
 Xdum_s2_cke h1p cke dum_q2_cke vdd vss slicer_load
 Xdum_s1_ckeb h1p ckeb dum_q1_ckeb vdd vss slicer_load

@@ -21,7 +21,7 @@ copy dff dff_three 3
 check "every flop device gets m=3" \
   "[[ \$(devices '$work/dff_three.sp' | wc -l) == \$(awk '/^\.subckt dff /,/^\.ends/' '$root/cells/dff.sp' | devices /dev/stdin | wc -l) ]] && ! devices '$work/dff_three.sp' | grep -qv ' m=3\$'"
 check "every flop capacitor is tripled" \
-  "[[ \$(awk '/^Cw_mf /' '$work/dff_three.sp') == 'Cw_mf mf vss {3*(0.3f*cfac*wl)}' ]]"
+  "[[ \$(awk '/^Cw_s /' '$work/dff_three.sp') == 'Cw_s s vss {3*(0.15f*cfac*wl)}' ]]"
 check "the ports and the end keep the cell's" \
   "[[ \$(head -n 1 '$work/dff_three.sp') == '.subckt dff_three d clk q vdd vss' && \$(tail -n 1 '$work/dff_three.sp') == '.ends dff_three' ]]"
 
