@@ -23,11 +23,11 @@ logic.
                             |
      even, sampled on ckd rising             odd, sampled on ckdb rising
      slicer +h1 \                            slicer +h1 \
-     slicer -h1 -- dfe_mux <- d_odd          slicer -h1 -- dfe_mux <- d_even
+     slicer -h1 -- dff_mux <- d_odd          slicer -h1 -- dff_mux <- d_even
      slicer err  (thr_dac err_a)             slicer err  (thr_dac err_b)
      slicer edge (on cke rising)             slicer edge (on ckeb rising)
             |                                        |
-     d_even = dff on ckeb                    d_odd = dff on cke
+     d_even = dff_mux on ckeb                d_odd = dff_mux on cke
             \______ [retimer] -- [demux 1:4, div2 x2] ______/
                                       |  24 samples + clk2g at 2 GHz
                               rtl/gopar_dig: deser, bbpd, cdr_filter, h1_loop
@@ -114,13 +114,18 @@ margins are estimates that assume the front end's noise from the corner's tables
 and 0.427 mV rms at tt, ss and ff) and 0.01 UI rms of random jitter, with the run's own dither
 and the aggressors' crosstalk, and each run checks its decisions over 147,200 bits only.
 
-The slack figures at tt and ss are from `make slack` with the dff whose master keeps a second
-pmos open on a local ckp, and the wider dfe_mux (schematic), on clocks driven by the last two
-stages of cml2cmos (setup 3.88 and 5.01 ps). With doubled wire loads at ss the same bench gives
-+1.85 ps on the slicer path and +6.80 ps on the loop. The ff figures are from `make slack` at
-commit 0e37428, with dff_rt's output keeper and the previous dff (dff setup 6.19 ps), and that
-keeper leaves the ss figures as they were. No slack run was made on the tree that has both
-changes. The retimer and demux power comes from
+The two DFE slack figures come from `make slack` on the earlier rank-1 flop, a dff behind a
+separate dfe_mux whose master stayed open into the slave's phase, with the setup taken as the
+latest data still captured (tt and ss with the dff's ckp pmos and the wider mux, ff at commit
+0e37428). By clock-to-q push-out that flop's setup at ss with wl 2 was about 17.5 ps rising and
+21.8 ps falling, and the slicer path was about 12 ps short (copies of the setup deck of `WL=2
+bash benches/dfe_slack.sh ss` with the data edge moved). The present rank-1 flops (`dff_mux`,
+with the DFE mux in its master, and `dff`) open master and slave on non-overlapping phases, and
+the slack bench has not been run on them. In scratch decks (schematic, commit dbaf8a2) the loop
+path at the 10 % push-out point takes 31.8, 41.7 and 24.8 ps at tt, ss and ff with wl 1 (51.5 ps
+at ss with wl 2) of its 62.5 ps, and the slicer path 36.8, 53.8 and 27.0 ps (65.5 ps at ss with
+wl 2) of its 93.75 ps, with the slicer deciding 20 mV. `doc/design-notes.md` (Flip-flops) has
+the decks and the figures with doubled wire loads. The retimer and demux power comes from
 `scripts/ngrun c benches/retimer_demux.sp` at aaed84e, with dff_rt's keeper and div2's shared
 stack nodes (0 order errors in 192 bits at each corner). The slicer
 resolve time comes from the slicer bench at ss alone, in the same run of `.ci/run`. The S-curve figures come from `make scurve` runs outside CI, which
@@ -175,7 +180,10 @@ with the second master pmos in the dff and the wider dfe_mux (24-fin cml2cmos). 
 energy are the transistor lane's (schematic), and the margin and codes the model's own acquisition
 of 736,000 bits in each half. The margin is an estimate that assumes 0.01 UI rms of random jitter
 and each half's own front-end noise (0.48 and 0.47 mV rms at tt, 0.55 and 0.53 at ss, 0.42 and 0.41
-at ff). Each lane compares 136 to 144 bits, so it proves no low error rate. Before that fix the ss
+at ff). Each lane compares 136 to 144 bits, so it proves no low error rate. On the present rank-1 flops
+(commit dbaf8a2) `make wireload CORNER=ss BLOCK_JOBS=1 MODEL_JOBS=1` reads 0 errors in 136 bits
+at wl 1 and at wl 2, an inner eye of 111.9 → 110.0 mVppd, a margin of 0.441 → 0.428 UI (model)
+and 0.274 → 0.300 pJ/bit, and tt and ff were not rerun. Before the ckp fix the ss
 lane at wl 2 read 4 of 136 bits wrong, all at the rank-1 DFE loop, and `doc/design-notes.md` (Wire
 loads) has the cause and the runs.
 

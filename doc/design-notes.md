@@ -875,6 +875,92 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   ff_rc_high. At ss_cold they find it at 13, and both the old and the new cell miss it at 0.38 V
   (scratch deck, transistors).
 
+- **The rank-1 flop met its setup by flowing through.** The dff's second master pmos took its
+  gate from ckp, two inverters after clk, while the slave opened on clk itself, so master and
+  slave were both transparent for about two inverter delays and the master's keeper switched on
+  against the open pmos. Data that came late still reached q, so d to q stayed at 32 to 39 ps
+  from 12.7 down to 3.8 ps of setup at ss with wl 2 and the slack bench, which took the setup as
+  the latest data still captured, read 3.26 and 6.56 ps. By 10 % clock-to-q push-out the setup was
+  about 17.5 ps rising and 21.8 ps falling, and the slicer path about 12 ps short. Two things set
+  that setup: the master's 4-fin inverter turned the 24 fins of the slave late, and the separate
+  mux put a select inverter, a stack and an output stage in front of the master.
+
+  Both rank-1 cells now take their master and slave phases from a NOR and a NAND in a loop.
+  `mn = NOR(clk, sn)` and `mp = NOT mn` drive the master's pass gate, and `sp = NAND(clk, mp)`
+  and `sn = NOT sp` drive the slave's. On a rising clk mn falls first, mp then, and only a high
+  mp lets sp fall, so the slave opens after the master has shut. On a falling clk sp rises first,
+  sn then, and only a low sn lets mn rise. Each keeper is on only while the other latch is open,
+  so no keeper ever works against a pass gate. The middle node of each gate's series pair is
+  driven as an inverter of the gate's slower input, so no node sits between two off devices. The
+  DFE mux moved into the master of a new cell, `dff_mux` (q takes a when sel is high): two 3-fin
+  pass gates on the slicer outputs, with sel on their gates and a local selb, feed the master's
+  pass gate. The separate `dfe_mux` and the mux-to-flop wire are gone, and `dff` keeps the same
+  phases and slave for the error and edge captures. Every device carries a `dvt_<device>`
+  instance parameter for a mismatch bench.
+
+  The phases cost clock to q. The slave opens three gates after clk, so clock to q is 33 to 36 ps
+  at ss with wl 2 against 15.2 ps before, and the master shuts two gates after clk, which gives
+  the same time back on the setup side. A path from one rank-1 flop to the next keeps the sum,
+  and the slicer path gains it. We read the phases at the 20 and 80 % points of each gate (about
+  one slvt threshold from its rail) in a scratch deck at ff and ss with wl 1: on the rising edge
+  mp passes 80 % 0.1 ps before sp falls through 80 % at both corners, and on the falling edge mn
+  passes 20 % 2.5 ps (ff) and 3.9 ps (ss) after sp has passed 80 % and sn 20 %. The rising edge
+  thus touches at those points and does not overlap.
+
+  The figures below come from scratch decks in `build/r1` (schematic) on the cells of commit
+  dbaf8a2. Each capture clock comes from the last two stages of cml2cmos through 8 fF·wl of
+  wire and carries the lane's load (a slicer, two dummy slicers, a dff and the flop under test).
+  The loop path is launched by a dff_mux on a second such clock into the select of the flop under
+  test, with a dff_rt and 10 µm of wire on each q. The slicer path is launched by a slicer
+  deciding ±20 mV (the resolve row's input) into the a input over 5 µm. Each path is the time
+  from the launching clock to the capture clock at which the capture's clock to q grows 10 % over
+  its settled value, bisected to 0.25 ps for rising and falling q, and the worse of the two is
+  given. The slack is 1 UI (loop) or 1.5 UI (slicer path) less the path, before any mismatch
+  allowance. Hold is the data change after the capture clock at which clock to q grows 10 %.
+
+  | corner, wire load | loop path (slack) | slicer path into dff_mux (slack) | slicer path into dff | clock to q, rising and falling q |
+  |---|---|---|---|---|
+  | tt, wl 1 | 31.76 ps (+30.74) | 36.80 ps (+56.95) | not run | 22.45, 22.81 ps |
+  | tt, wl 2 | 37.75 ps (+24.75) | 42.30 ps (+51.45) | not run | 27.14, 26.89 ps |
+  | ss, wl 1 | 41.74 ps (+20.76) | 53.82 ps (+39.93) | 46.57 ps | 29.94, 29.22 ps |
+  | ss, wl 2 | 51.50 ps (+11.00) | 65.49 ps (+28.26) | 56.76 ps | 35.61, 32.98 ps |
+  | ff, wl 1 | 24.75 ps (+37.75) | 26.98 ps (+66.77) | not run | 17.32, 17.85 ps |
+  | ff, wl 2 | 28.75 ps (+33.75) | 30.23 ps (+63.52) | not run | 20.46, 20.60 ps |
+
+  At ss with wl 2 the select must settle 18.46 ps before the clock (falling q) and the slicer's q
+  13.82 ps before it (rising q), and the launching flop's clock to q is 33.0 ps. At ff the hold is
+  3.57 ps with wl 1 and 4.34 ps with wl 2 on the slicer path into dff_mux, 7.19 ps into dff
+  (wl 1), and −1.84 and −2.84 ps on the select, while a slicer output moves 0.5 UI and a slicer
+  delay after the capture clock and a select 1 UI and a flop delay after it.
+
+  The rank-1 outputs now move about 17 ps later after their clock at ss. The retimer and demux
+  bench (`scripts/ngrun c benches/retimer_demux.sp` on dbaf8a2, schematic) reads 0 order errors
+  in 192 bits at ss and ff, a setup slack of 16.26 and 10.03 ps (33.7 and 21.4 before) and a
+  hold slack of 31.17 and 24.50 ps (18.0 and 24.6), both against dff_rt's tt setup and hold.
+
+  We tried two other phase generators first. Pass gates from a local ckn, steered by the other
+  phase, gave 38 to 44 ps clock to q at ss with wl 2, and a pass gate conducts when either of its
+  gates lets it, so it ordered the phases only as fast as an inverter. A master inverter of 8 fins
+  against 4 moved the loop path at ss with wl 2 from 51.5 to 52.5 ps, so it stayed at 4.
+
+  Four flops in a chain (two dff_mux and two dff), held at 15 clock levels from 0 to 0.7 V, find their operating
+  point at 14 at ss_cold and ff_rc_high and miss it at 0.25 V, where the NOR and NAND loop holds
+  either state (scratch deck, schematic). Every bench starts its clocks at a rail.
+
+  The lane at tt (`signoff sim signoff/gopar.toml lane --corner tt` on dbaf8a2, 200 bits sent,
+  load average near 7) reads 0 errors in 144 bits at codes 111, 15, 2, 28, 28, inner eye
+  107.4 mVppd (model 108.1, 0.66 %), early and late votes 27 and 45 (0.25), and 0.3172 pJ/bit
+  against 0.3073. The front end's share rose from 0.165 to 0.176 pJ/bit, about 170 µW for the
+  eight rank-1 and dummy flops, whose four phase gates switch at 8 GHz. The transient took 42,895
+  Newton iterations on 12,830 time points against 40,618, 2.09 CPU s a bit. `make wireload
+  CORNER=ss BLOCK_JOBS=1 MODEL_JOBS=1` on dbaf8a2 reads 0 errors in 136 bits at wl 1 and at wl 2,
+  inner eye 111.9 and 110.0 mVppd, 0.274 and 0.300 pJ/bit (0.266 and 0.290 before), votes 37/30 and
+  42/26, 39,150 and 38,497 iterations, and a margin of 0.441 and 0.428 UI (model). The slicer bench
+  at ss resolves in 47.60 ps (47.93 before), and the PI bench at tt keeps the data-to-edge offset at
+  31.25 ps with every row met. The offset bench at tt, whose slicers now load a dff_mux, reads
+  13.07 mV. Each of these three is one `signoff sim signoff/gopar.toml BENCH --corner c` on
+  dbaf8a2 (schematic).
+
 ## Lane bench
 
 - **The lane ran unpowered.** ngspice replaced the node `vdd` by the value of the parameter `vdd`
