@@ -945,7 +945,11 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
 
   Four flops in a chain (two dff_mux and two dff), held at 15 clock levels from 0 to 0.7 V, find their operating
   point at 14 at ss_cold and ff_rc_high and miss it at 0.25 V, where the NOR and NAND loop holds
-  either state (scratch deck, schematic). Every bench starts its clocks at a rail.
+  either state (scratch deck, schematic). Every bench starts its clocks at a rail. At the
+  crossed corners the slicer bench, which holds a dff_mux and a dff, resolves in 45.06 ps at
+  ss_cold and 24.53 ps at ff_rc_high (`scripts/ngrun c benches/slicer.sp`), and the offset bench
+  reads 14.67 and 12.65 mV (`SIGNOFF_CORNER=c bash benches/slicer_mc.sh`, as `scripts/crossed.sh`
+  runs it), both on dbaf8a2 (schematic).
 
   The lane at tt (`signoff sim signoff/gopar.toml lane --corner tt` on dbaf8a2, 200 bits sent,
   load average near 7) reads 0 errors in 144 bits at codes 111, 15, 2, 28, 28, inner eye
