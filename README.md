@@ -23,11 +23,11 @@ logic.
                             |
      even, sampled on ckd rising             odd, sampled on ckdb rising
      slicer +h1 \                            slicer +h1 \
-     slicer -h1 -- dfe_mux <- d_odd          slicer -h1 -- dfe_mux <- d_even
+     slicer -h1 -- dff_mux <- d_odd          slicer -h1 -- dff_mux <- d_even
      slicer err  (thr_dac err_a)             slicer err  (thr_dac err_b)
      slicer edge (on cke rising)             slicer edge (on ckeb rising)
             |                                        |
-     d_even = dff on ckeb                    d_odd = dff on cke
+     d_even = dff_mux on ckeb                d_odd = dff_mux on cke
             \______ [retimer] -- [demux 1:4, div2 x2] ______/
                                       |  24 samples + clk2g at 2 GHz
                               rtl/gopar_dig: deser, bbpd, cdr_filter, h1_loop
@@ -194,7 +194,10 @@ with the second master pmos in the dff and the wider dfe_mux (24-fin cml2cmos). 
 energy are the transistor lane's (schematic), and the margin and codes the model's own acquisition
 of 736,000 bits in each half. The margin is an estimate that assumes 0.01 UI rms of random jitter
 and each half's own front-end noise (0.48 and 0.47 mV rms at tt, 0.55 and 0.53 at ss, 0.42 and 0.41
-at ff). Each lane compares 136 to 144 bits, so it proves no low error rate. Before that fix the ss
+at ff). Each lane compares 136 to 144 bits, so it proves no low error rate. On the present rank-1 flops
+(commit dbaf8a2) `make wireload CORNER=ss BLOCK_JOBS=1 MODEL_JOBS=1` reads 0 errors in 136 bits
+at wl 1 and at wl 2, an inner eye of 111.9 → 110.0 mVppd, a margin of 0.441 → 0.428 UI (model)
+and 0.274 → 0.300 pJ/bit, and tt and ff were not rerun. Before the ckp fix the ss
 lane at wl 2 read 4 of 136 bits wrong, all at the rank-1 DFE loop, and `doc/design-notes.md` (Wire
 loads) has the cause and the runs.
 
