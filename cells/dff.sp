@@ -15,17 +15,18 @@ Nmn_upd mnu sn vss vss nmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1
 Nmn_ck mn clk mnu vdd pmos_slvt l=20n nfin=4 adej=3.672e-15 asej=3.672e-15 pdej=2.84e-07 psej=2.84e-07 delvtrand={dvt_mn_ck}
 Nmn_ckd mn clk vss vss nmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07 delvtrand={dvt_mn_ckd}
 Nmn_sn mn sn vss vss nmos_slvt l=20n nfin=3 adej=2.754e-15 asej=2.754e-15 pdej=2.3e-07 psej=2.3e-07 delvtrand={dvt_mn_sn}
-* 6 fins for the master gate, the output keeper and the NAND below
-Nmp_n mp mn vss vss nmos_slvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07 delvtrand={dvt_mp_n}
-Nmp_p mp mn vdd vdd pmos_slvt l=20n nfin=3 nf=2 adej=2.754e-15 asej=5.508e-15 pdej=2.3e-07 psej=4.6e-07 delvtrand={dvt_mp_p}
+* 8 fins for the master gate, the output keeper and the NAND below, so mp is high before sp moves
+Nmp_n mp mn vss vss nmos_slvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15 pdej=2.84e-07 psej=5.68e-07 delvtrand={dvt_mp_n}
+Nmp_p mp mn vdd vdd pmos_slvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15 pdej=2.84e-07 psej=5.68e-07 delvtrand={dvt_mp_p}
 
 * SLAVE PHASE, SP = NAND(CLK, MP) AND SN = NOT SP
-* sp falls only once mp is high, so the slave opens after the master has shut. The 12-fin nmos
-* stack pulls down the 12-fin slave pmos and the sn inverter. spd is the stack node, driven as
-* an inverter of mp for the same reason as mnu.
-Nsp_dn spd mp vss vss nmos_slvt l=20n nfin=4 nf=3 adej=7.344e-15 asej=7.344e-15 pdej=5.68e-07 psej=5.68e-07 delvtrand={dvt_sp_dn}
+* sp falls only once mp is high, so the slave opens after the master has shut. With 12 fins the
+* stack pulled sp through 80 % up to 0.8 ps before mp reached it in the ss lane with wl 2, and 8
+* fins leave about 1.5 ps between them. spd is the stack node, driven as an inverter of mp for the
+* same reason as mnu.
+Nsp_dn spd mp vss vss nmos_slvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15 pdej=2.84e-07 psej=5.68e-07 delvtrand={dvt_sp_dn}
 Nsp_dnu spd mp vdd vdd pmos_slvt l=20n nfin=1 adej=9.18e-16 asej=9.18e-16 pdej=1.22e-07 psej=1.22e-07 delvtrand={dvt_sp_dnu}
-Nsp_ck sp clk spd vss nmos_slvt l=20n nfin=4 nf=3 adej=7.344e-15 asej=7.344e-15 pdej=5.68e-07 psej=5.68e-07 delvtrand={dvt_sp_ck}
+Nsp_ck sp clk spd vss nmos_slvt l=20n nfin=4 nf=2 adej=3.672e-15 asej=7.344e-15 pdej=2.84e-07 psej=5.68e-07 delvtrand={dvt_sp_ck}
 Nsp_cku sp clk vdd vdd pmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07 delvtrand={dvt_sp_cku}
 Nsp_mp sp mp vdd vdd pmos_slvt l=20n nfin=2 adej=1.836e-15 asej=1.836e-15 pdej=1.76e-07 psej=1.76e-07 delvtrand={dvt_sp_mp}
 * 4 fins into the 12-fin slave nmos, which only finishes the edge that the slave pmos starts
