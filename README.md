@@ -121,9 +121,9 @@ latest data still captured (tt and ss with the dff's ckp pmos and the wider mux,
 21.8 ps falling, and the slicer path was about 12 ps short (copies of the setup deck of `WL=2
 bash benches/dfe_slack.sh ss` with the data edge moved). The present rank-1 flops (`dff_mux`,
 with the DFE mux in its master, and `dff`) open master and slave on non-overlapping phases, and
-the slack bench has not been run on them. In scratch decks (schematic, commit dbaf8a2) the loop
-path at the 10 % push-out point takes 31.8, 41.7 and 24.8 ps at tt, ss and ff with wl 1 (51.5 ps
-at ss with wl 2) of its 62.5 ps, and the slicer path 36.8, 53.8 and 27.0 ps (65.5 ps at ss with
+the slack bench has not been run on them. In scratch decks (schematic, commit 73b4c90) the loop
+path at the 10 % push-out point takes 32.3, 42.7 and 25.3 ps at tt, ss and ff with wl 1 (52.3 ps
+at ss with wl 2) of its 62.5 ps, and the slicer path 36.3, 53.0 and 26.5 ps (63.8 ps at ss with
 wl 2) of its 93.75 ps, with the slicer deciding 20 mV. `doc/design-notes.md` (Flip-flops) has
 the decks and the figures with doubled wire loads. The retimer and demux power comes from
 `scripts/ngrun c benches/retimer_demux.sp` at aaed84e, with dff_rt's keeper and div2's shared
@@ -181,9 +181,9 @@ energy are the transistor lane's (schematic), and the margin and codes the model
 of 736,000 bits in each half. The margin is an estimate that assumes 0.01 UI rms of random jitter
 and each half's own front-end noise (0.48 and 0.47 mV rms at tt, 0.55 and 0.53 at ss, 0.42 and 0.41
 at ff). Each lane compares 136 to 144 bits, so it proves no low error rate. On the present rank-1 flops
-(commit dbaf8a2) `make wireload CORNER=ss BLOCK_JOBS=1 MODEL_JOBS=1` reads 0 errors in 136 bits
-at wl 1 and at wl 2, an inner eye of 111.9 → 110.0 mVppd, a margin of 0.441 → 0.428 UI (model)
-and 0.274 → 0.300 pJ/bit, and tt and ff were not rerun. Before the ckp fix the ss
+(commit 73b4c90) `make wireload CORNER=ss BLOCK_JOBS=1 MODEL_JOBS=1` reads 0 errors in 136 bits
+at wl 1 and at wl 2, an inner eye of 111.8 → 110.0 mVppd, a margin of 0.439 → 0.428 UI (model)
+and 0.274 → 0.301 pJ/bit, and tt and ff were not rerun. Before the ckp fix the ss
 lane at wl 2 read 4 of 136 bits wrong, all at the rank-1 DFE loop, and `doc/design-notes.md` (Wire
 loads) has the cause and the runs.
 

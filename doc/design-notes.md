@@ -898,17 +898,16 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   phases and slave for the error and edge captures. Every device carries a `dvt_<device>`
   instance parameter for a mismatch bench.
 
-  The phases cost clock to q. The slave opens three gates after clk, so clock to q is 33 to 36 ps
+  The phases cost clock to q. The slave opens three gates after clk, so clock to q is 35 to 38 ps
   at ss with wl 2 against 15.2 ps before, and the master shuts two gates after clk, which gives
   the same time back on the setup side. A path from one rank-1 flop to the next keeps the sum,
-  and the slicer path gains it. We read the phases at the 20 and 80 % points of each gate (about
-  one slvt threshold from its rail) in a scratch deck at ff and ss with wl 1: on the rising edge
-  mp passes 80 % 0.1 ps before sp falls through 80 % at both corners, and on the falling edge mn
-  passes 20 % 2.5 ps (ff) and 3.9 ps (ss) after sp has passed 80 % and sn 20 %. The rising edge
-  thus touches at those points and does not overlap.
+  and the slicer path gains it. We read the phases at the 20 and 80 % points of each gate, about
+  one slvt threshold from its rail. We reran the lane deck of the `make wireload CORNER=ss` half
+  with wl 2 on 73b4c90 with the phases saved. On every rising clock of all six rank-1 flops (70 or
+  71 edges each) sp passes 80 % 1.36 to 2.04 ps after mp has passed 80 % and mn 20 %, and on every
+  falling clock mn passes 20 % 6.4 to 9.6 ps after sp has passed 80 %.
 
-  The figures below come from scratch decks in `build/r1` (schematic) on the cells of commit
-  dbaf8a2. Each capture clock comes from the last two stages of cml2cmos through 8 fF·wl of
+  The figures below come from scratch decks in `build/r1` (schematic). Each capture clock comes from the last two stages of cml2cmos through 8 fF·wl of
   wire and carries the lane's load (a slicer, two dummy slicers, a dff and the flop under test).
   The loop path is launched by a dff_mux on a second such clock into the select of the flop under
   test, with a dff_rt and 10 µm of wire on each q. The slicer path is launched by a slicer
@@ -916,9 +915,19 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   from the launching clock to the capture clock at which the capture's clock to q grows 10 % over
   its settled value, bisected to 0.25 ps for rising and falling q, and the worse of the two is
   given. The slack is 1 UI (loop) or 1.5 UI (slicer path) less the path, before any mismatch
-  allowance. Hold is the data change after the capture clock at which clock to q grows 10 %.
+  allowance. Hold is the data change after the capture clock at which clock to q grows 10 %. The
+  first table is the present cells (commit 73b4c90), the second the first sizing with a 12-fin
+  slave NAND and a 6-fin mp inverter (dbaf8a2, below). tt and ff with wl 2 were run on the first
+  sizing only.
 
   | corner, wire load | loop path (slack) | slicer path into dff_mux (slack) | slicer path into dff | clock to q, rising and falling q |
+  |---|---|---|---|---|
+  | tt, wl 1 | 32.26 ps (+30.24) | 36.29 ps (+57.46) | not run | 23.62, 24.01 ps |
+  | ss, wl 1 | 42.74 ps (+19.76) | 53.04 ps (+40.71) | not run | 31.59, 30.93 ps |
+  | ss, wl 2 | 52.25 ps (+10.25) | 63.76 ps (+29.99) | 55.50 ps | 37.73, 35.22 ps |
+  | ff, wl 1 | 25.25 ps (+37.25) | 26.45 ps (+67.30) | not run | 18.31, 18.88 ps |
+
+  | first sizing, corner and wire load | loop path (slack) | slicer path into dff_mux (slack) | slicer path into dff | clock to q, rising and falling q |
   |---|---|---|---|---|
   | tt, wl 1 | 31.76 ps (+30.74) | 36.80 ps (+56.95) | not run | 22.45, 22.81 ps |
   | tt, wl 2 | 37.75 ps (+24.75) | 42.30 ps (+51.45) | not run | 27.14, 26.89 ps |
@@ -927,10 +936,11 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   | ff, wl 1 | 24.75 ps (+37.75) | 26.98 ps (+66.77) | not run | 17.32, 17.85 ps |
   | ff, wl 2 | 28.75 ps (+33.75) | 30.23 ps (+63.52) | not run | 20.46, 20.60 ps |
 
-  At ss with wl 2 the select must settle 18.46 ps before the clock (falling q) and the slicer's q
-  13.82 ps before it (rising q), and the launching flop's clock to q is 33.0 ps. At ff the hold is
-  3.57 ps with wl 1 and 4.34 ps with wl 2 on the slicer path into dff_mux, 7.19 ps into dff
-  (wl 1), and −1.84 and −2.84 ps on the select, while a slicer output moves 0.5 UI and a slicer
+  At ss with wl 2 the select must settle 16.93 ps before the clock (falling q) and the slicer's q
+  12.41 ps before it (rising q), and the launching flop's clock to q is 35.3 ps. At ff with wl 1 the hold on the slicer path into
+  dff_mux is 4.06 ps. In the
+  first sizing the hold at ff was 3.57 ps with wl 1 and 4.34 ps with wl 2 on the slicer path into
+  dff_mux, 7.19 ps into dff (wl 1), and −1.84 and −2.84 ps on the select, while a slicer output moves 0.5 UI and a slicer
   delay after the capture clock and a select 1 UI and a flop delay after it.
 
   The rank-1 outputs now move about 17 ps later after their clock at ss. The retimer and demux
@@ -943,6 +953,13 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   gates lets it, so it ordered the phases only as fast as an inverter. A master inverter of 8 fins
   against 4 moved the loop path at ss with wl 2 from 51.5 to 52.5 ps, so it stayed at 4.
 
+  The first sizing had a 12-fin slave NAND and a 6-fin mp inverter (dbaf8a2). We reran the lane
+  deck of its `make wireload CORNER=ss` half with wl 2 with the phases saved, and on each of the
+  70 rising clocks of either data flop sp passed 80 % 0.05 to 0.79 ps before mp did, so the
+  slave's pmos began to turn on while the master's was still at its threshold. An 8-fin NAND is
+  slower than mp's rise, and an 8-fin mp inverter carries less of the NAND's gate, which moved
+  the gap to +1.3 to +2.0 ps in the scratch deck at ss with wl 2 for 2 ps more clock to q.
+
   Four flops in a chain (two dff_mux and two dff), held at 15 clock levels from 0 to 0.7 V, find their operating
   point at 14 at ss_cold and ff_rc_high and miss it at 0.25 V, where the NOR and NAND loop holds
   either state (scratch deck, schematic). Every bench starts its clocks at a rail. At the
@@ -951,15 +968,17 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   reads 14.67 and 12.65 mV (`SIGNOFF_CORNER=c bash benches/slicer_mc.sh`, as `scripts/crossed.sh`
   runs it), both on dbaf8a2 (schematic).
 
-  The lane at tt (`signoff sim signoff/gopar.toml lane --corner tt` on dbaf8a2, 200 bits sent,
-  load average near 7) reads 0 errors in 144 bits at codes 111, 15, 2, 28, 28, inner eye
-  107.4 mVppd (model 108.1, 0.66 %), early and late votes 27 and 45 (0.25), and 0.3172 pJ/bit
-  against 0.3073. The front end's share rose from 0.165 to 0.176 pJ/bit, about 170 µW for the
-  eight rank-1 and dummy flops, whose four phase gates switch at 8 GHz. The transient took 42,895
-  Newton iterations on 12,830 time points against 40,618, 2.09 CPU s a bit. `make wireload
-  CORNER=ss BLOCK_JOBS=1 MODEL_JOBS=1` on dbaf8a2 reads 0 errors in 136 bits at wl 1 and at wl 2,
-  inner eye 111.9 and 110.0 mVppd, 0.274 and 0.300 pJ/bit (0.266 and 0.290 before), votes 37/30 and
-  42/26, 39,150 and 38,497 iterations, and a margin of 0.441 and 0.428 UI (model). The slicer bench
+  The lane at tt (`signoff sim signoff/gopar.toml lane --corner tt` on 73b4c90, 200 bits sent,
+  load average near 4) reads 0 errors in 144 bits at codes 111, 15, 2, 28, 28, inner eye
+  107.4 mVppd (model 108.0, 0.59 %), early and late votes 27 and 45 (0.25), and 0.3167 pJ/bit
+  against 0.3073. The front end's share rose from 0.165 to 0.175 pJ/bit, about 170 µW for the
+  eight rank-1 and dummy flops, whose four phase gates switch at 8 GHz. The transient took 42,596
+  Newton iterations on 12,830 time points against 40,618, 1.75 CPU s a bit. `make wireload
+  CORNER=ss BLOCK_JOBS=1 MODEL_JOBS=1` on 73b4c90 reads 0 errors in 136 bits at wl 1 and at wl 2,
+  inner eye 111.8 and 110.0 mVppd, 0.274 and 0.301 pJ/bit (0.266 and 0.290 before), votes 37/30 and
+  42/26, 39,263 and 38,564 iterations, and a margin of 0.439 and 0.428 UI (model). The first
+  sizing gave the same errors, votes and codes in both runs, within 0.1 mV, 0.001 pJ/bit and 0.3 %
+  of the iterations. The retimer, slicer, PI and offset runs in this entry are on dbaf8a2. The slicer bench
   at ss resolves in 47.60 ps (47.93 before), and the PI bench at tt keeps the data-to-edge offset at
   31.25 ps with every row met. The offset bench at tt, whose slicers now load a dff_mux, reads
   13.07 mV. Each of these three is one `signoff sim signoff/gopar.toml BENCH --corner c` on
