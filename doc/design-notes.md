@@ -946,7 +946,9 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   The rank-1 outputs now move about 17 ps later after their clock at ss. The retimer and demux
   bench (`scripts/ngrun c benches/retimer_demux.sp` on dbaf8a2, schematic) reads 0 order errors
   in 192 bits at ss and ff, a setup slack of 16.26 and 10.03 ps (33.7 and 21.4 before) and a
-  hold slack of 31.17 and 24.50 ps (18.0 and 24.6), both against dff_rt's tt setup and hold.
+  hold slack of 31.17 and 24.50 ps (18.0 and 24.6), both against dff_rt's tt setup and hold. On 73b4c90 the same
+  bench at ff reads 0 order errors, 8.96 ps of setup slack and 24.53 ps of hold slack, and the
+  slicer bench at ss resolves in 47.66 ps (`signoff sim`).
 
   We tried two other phase generators first. Pass gates from a local ckn, steered by the other
   phase, gave 38 to 44 ps clock to q at ss with wl 2, and a pass gate conducts when either of its
