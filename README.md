@@ -195,9 +195,9 @@ energy are the transistor lane's (schematic), and the margin and codes the model
 of 736,000 bits in each half. The margin is an estimate that assumes 0.01 UI rms of random jitter
 and each half's own front-end noise (0.48 and 0.47 mV rms at tt, 0.55 and 0.53 at ss, 0.42 and 0.41
 at ff). Each lane compares 136 to 144 bits, so it proves no low error rate. On the present rank-1 flops
-(commit dbaf8a2) `make wireload CORNER=ss BLOCK_JOBS=1 MODEL_JOBS=1` reads 0 errors in 136 bits
-at wl 1 and at wl 2, an inner eye of 111.9 → 110.0 mVppd, a margin of 0.441 → 0.428 UI (model)
-and 0.274 → 0.300 pJ/bit, and tt and ff were not rerun. Before the ckp fix the ss
+(commit 73b4c90) `make wireload CORNER=ss BLOCK_JOBS=1 MODEL_JOBS=1` reads 0 errors in 136 bits
+at wl 1 and at wl 2, an inner eye of 111.8 → 110.0 mVppd, a margin of 0.439 → 0.428 UI (model)
+and 0.274 → 0.301 pJ/bit, and tt and ff were not rerun. Before the ckp fix the ss
 lane at wl 2 read 4 of 136 bits wrong, all at the rank-1 DFE loop, and `doc/design-notes.md` (Wire
 loads) has the cause and the runs.
 
