@@ -294,3 +294,57 @@ wait for the long channel's margin work, under ``gopar:spec:margin_long`` in the
        the margin budget, and the PI's table straightened at ff. The loop step stays, because
        the CDR already steps 1/8 code and a smaller step only follows more slowly.
      - *Not built*: the PI bench's linearity row and the model's dither at ±200 ppm.
+
+Faults of the timing and front-end review
+-----------------------------------------
+
+The landed slice, retimer, demux and CTLE were read against their waveforms at ss with wl 1 and
+2, with copies of the flop setup deck and the CTLE's AC bench at every corner and crossing. The
+four faults below are built with the work that lands with them. Faults 26 to 31 (flow, faults
+and documents) and 32 and 34 are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 32 32
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 23. The rank-1 dff's second master pmos stays open on a delayed clock while the slave
+       opens, so master and slave are both transparent. At ss with wl 2 clock-to-q is 35.0 ps
+       at 3.8 ps of setup against 15.2 ps settled, and by 10 % push-out the setup is about 17.5
+       and 21.8 ps, which leaves the slicer path about 12 ps short. Hold was never measured.
+     - Blocks ``prbs_errors`` at ss under mismatch and doubled wire loads.
+     - The DFE mux is folded into the rank-1 master (``dff_mux``), and both rank-1 cells take
+       non-overlapping master and slave phases from a NOR and a NAND in a loop. Setup and hold
+       are the offsets at which clock-to-q grows 10 % (``meas_pushout``), less 3 sigma of the
+       path's timing under mismatch from single-device shifts (``meas_mismatch``).
+     - ``dfe_timing`` bench: rows ``dfe_slicer_path_slack`` and ``dfe_loop_slack`` at ss with
+       wl 2 and ``rank1_hold_slack`` at ff with wl 1, each at least 0 ps. ``make slack`` prints
+       every flop's setup and hold at tt, ss and ff with wl 1 and 2, and ``make crossed`` the
+       rank-1 hold at ff_rc_high.
+   * - 24. The odd retimer group is taken on ``ck8`` at the instant its data moves (0.0 ps at
+       ss with wl 1), resting on dff_rt's hold measured at tt only.
+     - Blocks ``prbs_errors`` at ss and ff.
+     - The odd data and error streams pass a ``latch_rt`` open while ``ck8`` is high ahead of
+       their ``ck8`` flops, the even edge latch became the same cell, and latency and word
+       order are unchanged.
+     - ``benches/retimer_demux.sh`` prints every retimer and demux capture's setup and hold
+       slack against that cell's push-out figures at the same corner and wire load.
+   * - 25. At ss with wl 2 the delay from ``ckd`` to ``q2`` passes 2 UI, the retimer bench's
+       word alignment slips, and it reads 116 order errors in 192 bits on settled outputs.
+     - The bench could not judge doubled wire loads.
+     - Words are aligned on the ``ck8`` edge that loads ``q2`` and read at the ``clk2g`` rise.
+     - ``benches/retimer_demux.sh`` reads 0 order errors in 192 bits at tt, ss and ff with wl 1
+       and 2.
+   * - 33. The CTLE's tail mirrors a fixed current while its degeneration is a resistor, so
+       gm·Rs follows the corner: boost 3 spans 5.6 to 9.1 dB and boost 0 reads −0.1 to −0.3 dB.
+     - ``crossed.ctle_boost`` had no exit, and an adaptive boost would choose among moving
+       settings.
+     - Most of the degeneration is an always-on slvt device, whose resistance rises where the
+       pair's gm falls, so gm times it stays within 4.96 to 5.75. A constant-gm tail was tried
+       and could not hold it, because the pair's gm follows its current only weakly. Branch c
+       sets boost 0 at 0 dB. No current was added.
+     - The CTLE part of ``make crossed`` prints every boost at both gains at tt, ss, ff and the
+       four crossings: boost 3 within 7.24 to 8.06 dB and boost 0 within −0.13 to +0.15 dB.

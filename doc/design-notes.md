@@ -680,6 +680,19 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   (boost 3 7.74 against 7.0 dB) puts samples into that band. The model's error-slicer instant and
   threshold belong to the slices, which this change leaves alone, so the row goes on
   `signoff/pending` with these figures. tt reads 0 of 216.
+- **The error-slicer disagreement is not the CTLE alone, nor the instant.** On the merged tree
+  (rank-1 flops with the mux in the master, the odd retimer latches and the CTLE above), `make
+  wireload` read 2 of 215 at ss with wl 1, 0 of 213 at ss with wl 2, 1 of 221 at tt with wl 2 and
+  0 elsewhere (schematic). The rank-1 change on its own already read 1 of 215 at ss with wl 1.
+  Printing every error sample of the ss run with a scratch build of `meas_lane` and reading the
+  CTLE output at the model's instant moved by −3 to +3 ps, the even sample that disagrees
+  (6.61 mV under the threshold, read as 1) keeps within 0.7 mV of that level over the whole span,
+  so no error in the sampling instant explains it, while an even sample 6.67 mV under read 0. The
+  one that read 1 followed an error decision of 1, the other a 0, which points at a memory in the
+  threshold, for example the slicers' kickback on the 1 pF error DAC outputs, which the model
+  does not carry. A lane at ss with the PI table taken after an 8-period hold in place of 2 (which
+  removes the 1 ps error of the model's data-to-edge delay) still read 1 of 217. The cause is not
+  found, so `lane_samples_agree` is on `signoff/pending` with these figures.
 
 ## Channels
 
