@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 set -euo pipefail
 shopt -s inherit_errexit
-usage="usage: benches/flop_timing.sh CORNER, with WL, FLOP_KINDS (rank1 retimer latch), FLOP_SWEEPS (setup hold), RANK1_CELL, RETIMER_CELL and LATCH_CELL from the environment
+usage="usage: benches/flop_timing.sh CORNER, with WL, FLOP_KINDS (rank1 select capture retimer latch), FLOP_SWEEPS (setup hold), RANK1_CELL, CAPTURE_CELL, RETIMER_CELL and LATCH_CELL from the environment
        benches/flop_timing.sh --points KIND SWEEP DIRECTION COPIES VDD LOG"
 root=$(cd "$(dirname "$0")/.." && pwd)
 export ROOT=$root
@@ -15,9 +15,10 @@ if [[ ${1:-} == --points ]]; then
 fi
 corner=${1:?$usage}
 corner_values "$corner" > /dev/null
-kinds=${FLOP_KINDS:-rank1 retimer latch}
+kinds=${FLOP_KINDS:-rank1 select capture retimer latch}
 sweeps=${FLOP_SWEEPS:-setup hold}
-rank1_cell=${RANK1_CELL:-dff}
+rank1_cell=${RANK1_CELL:-dff_mux}
+capture_cell=${CAPTURE_CELL:-dff}
 retimer_cell=${RETIMER_CELL:-dff_rt}
 jobs=${FLOP_JOBS:-${BLOCK_JOBS:-2}}
 dir=${SIGNOFF_DIR:-$root/build/flop_timing/$corner-wl$WL}
@@ -56,6 +57,7 @@ coarse_step=8
 fine_step=2
 setup_offsets=$(seq -s ' ' 112 -$coarse_step 16)
 hold_offsets=$(seq -s ' ' 24 -$coarse_step -40)
+# The latch and the select reach their pins with little delay and set up late.
 latch_setup_offsets=$(seq -s ' ' 72 -$coarse_step -24)
 hold_lead_ps=100
 
@@ -109,15 +111,13 @@ Cw_out out vss {0.5f*cfac*wl}
 PARTS
 }
 
-# pwl_source NAME SWEEP DIRECTION OFFSET EDGE KIND: the data source of one copy. The rank-1 source
-# is inverted once on its way to the flop, so it moves against DIRECTION, and the retimer sources
-# twice. Setup: the new value crosses OFFSET ps before the edge. Hold: the new value arrives hold_lead_ps before the edge and leaves OFFSET ps
-# after it.
+# pwl_source NAME SWEEP DIRECTION OFFSET EDGE: the data source of one copy. Every source is
+# inverted twice on its way to the flop, so it moves with DIRECTION at the pin. Setup: the new value
+# crosses OFFSET ps before the edge. Hold: the new value arrives hold_lead_ps before the edge and
+# leaves OFFSET ps after it.
 pwl_source() {
-  local name=$1 sweep=$2 direction=$3 offset=$4 edge=$5 kind=$6
-  if [[ $kind != rank1 ]]; then
-    if [[ $direction == rise ]]; then direction=fall; else direction=rise; fi
-  fi
+  local name=$1 sweep=$2 direction=$3 offset=$4 edge=$5
+  if [[ $direction == rise ]]; then direction=fall; else direction=rise; fi
   awk -v name="$name" -v sweep="$sweep" -v dir="$direction" -v o="$offset" -v e="$edge" -v lead="$hold_lead_ps" 'BEGIN {
     old = dir == "rise" ? "{vdd}" : "0"; new = dir == "rise" ? "0" : "{vdd}"
     if (sweep == "setup")
@@ -131,25 +131,49 @@ pwl_source() {
 # COPIES
 # copy KIND K PARAMETERS: one flop with its data driver and next-stage load, the parameters added to
 # the flop's instance. Nets end in _K.
+# The rank-1 data flop takes a slicer output on a over 5 um, with b low and its select high from
+# another rank-1 flop that captures a high a on every edge. The select copies sweep the select
+# behind a rank-1 output stage over 10 um with a high and b low, so q follows the select. The
+# error and edge captures take a slicer output on d.
+slicer_input() {
+  local k=$1
+  echo "Xsrc_$k src_$k in_$k vdd 0 source_inverter"
+  echo "Xout_$k in_$k d_$k vdd 0 slicer_output"
+  echo "Cw_in_$k in_$k 0 {0.15f*cfac*wl}"
+  echo "Cw_d_$k d_$k 0 {max(1f, 0.2f*5)*cfac*wl}"
+}
 copy_rank1() {
   local k=$1 params=${2:-}
-  if [[ $rank1_cell == dff_mux ]]; then
-    # The mux sits in the flop, so the slicer output stage drives its input directly.
-    echo "Xsrc_$k src_$k in_$k vdd 0 source_inverter"
-    echo "Xout_$k in_$k d_$k vdd 0 slicer_output"
-    echo "Cw_in_$k in_$k 0 {0.15f*cfac*wl}"
-    echo "Cw_d_$k d_$k 0 {max(1f, 0.2f*5)*cfac*wl}"
-    echo "Xff_$k d_$k 0 vdd clk_$((k / 2)) q_$k vdd 0 $rank1_cell $params"
-  else
-    echo "Xsrc_$k src_$k a_$k vdd 0 source_inverter"
-    echo "Cw_a_$k a_$k 0 {1f*cfac*wl}"
-    echo "Xmux_$k a_$k 0 vdd d_$k vdd 0 dfe_mux"
-    echo "Cw_d_$k d_$k 0 {max(1f, 0.2f*10)*cfac*wl}"
-    echo "Xff_$k d_$k clk_$((k / 2)) q_$k vdd 0 $rank1_cell $params"
-  fi
-  # q drives the other slice's mux select and a retimer flop with its master open
+  slicer_input "$k"
+  echo "Xhold_$k vdd 0 vdd clk_$((k / 2)) sel_$k vdd 0 $rank1_cell"
+  echo "Cw_sel_$k sel_$k 0 {2f*cfac*wl}"
+  echo "Xff_$k d_$k 0 sel_$k clk_$((k / 2)) q_$k vdd 0 $rank1_cell $params"
+  rank1_load "$k"
+}
+copy_select() {
+  local k=$1 params=${2:-}
+  echo "Xsrc_$k src_$k in_$k vdd 0 source_inverter"
+  echo "Xout_$k in_$k d_$k vdd 0 rank1_output"
+  echo "Cw_in_$k in_$k 0 {0.15f*cfac*wl}"
+  echo "Cw_d_$k d_$k 0 {2f*cfac*wl}"
+  echo "Xff_$k vdd 0 d_$k clk_$((k / 2)) q_$k vdd 0 $rank1_cell $params"
+  rank1_load "$k"
+}
+copy_capture() {
+  local k=$1 params=${2:-}
+  slicer_input "$k"
+  echo "Xff_$k d_$k clk_$((k / 2)) q_$k vdd 0 $capture_cell $params"
   echo "Cw_q_$k q_$k 0 {2f*cfac*wl}"
-  echo "Xsel_$k 0 vdd q_$k y_$k vdd 0 dfe_mux"
+  echo "Xret_$k q_$k 0 vdd r_$k vdd 0 $retimer_cell"
+  echo "Cw_r_$k r_$k 0 {0.15f*cfac*wl}"
+}
+
+# rank1_load K: q drives the other slice's select, whose flop has its master open, and a retimer
+# flop with its master open
+rank1_load() {
+  local k=$1
+  echo "Cw_q_$k q_$k 0 {2f*cfac*wl}"
+  echo "Xsel_$k 0 vdd q_$k 0 y_$k vdd 0 $rank1_cell"
   echo "Cw_y_$k y_$k 0 {0.15f*cfac*wl}"
   echo "Xret_$k q_$k 0 vdd r_$k vdd 0 $retimer_cell"
   echo "Cw_r_$k r_$k 0 {0.15f*cfac*wl}"
@@ -170,12 +194,13 @@ retimer_copy() {
 copy_retimer() { retimer_copy "$1" "$retimer_cell" "${2:-}"; }
 copy_latch() { retimer_copy "$1" "$latch_cell" "${2:-}"; }
 
-# clocks KIND PAIR: the clock of one pair of copies. The rank-1 clock also carries an edge slicer,
+# clocks KIND PAIR: the clock of one pair of copies. The slice clock also carries an edge slicer,
 # as ckeb and cke do in the slices. The retimer cells take ck and ckb from two equal buffers on
 # complementary sources.
+in_slice() { [[ $1 == rank1 || $1 == select || $1 == capture ]]; }
 clocks() {
   local kind=$1 pair=$2
-  if [[ $kind == rank1 ]]; then
+  if in_slice "$kind"; then
     echo "Xdrv_$pair ck_src clk_$pair vdd 0 clock_driver"
     echo "Xedge_$pair cmp cmn cm cm clk_$pair eq_$pair eqb_$pair vdd 0 slicer"
     echo "Cw_eq_$pair eq_$pair 0 {0.15f*cfac*wl}"
@@ -207,7 +232,7 @@ write_deck() {
 Vck ck_src 0 PULSE(0 {vdd} 30p 20p 20p 42.5p 125p)
 Vckb ckb_src 0 PULSE({vdd} 0 30p 20p 20p 42.5p 125p)
 DECK
-    [[ $kind == rank1 ]] && clock_driver
+    in_slice "$kind" && clock_driver
     [[ $kind == latch && $latch_cell == retimer_latch ]] && retimer_latch
     bench_parts
     for entry in "${offsets[@]}"; do
@@ -216,7 +241,7 @@ DECK
       clocks "$kind" "$pair"
       for direction in rise fall; do
         if [[ $direction == fall ]]; then k=$((2 * pair + 1)) offset=${fall_offset:-$rise_offset}; else k=$((2 * pair)) offset=$rise_offset; fi
-        pwl_source "src_$k" "$sweep" "$direction" "$offset" "$edge" "$kind"
+        pwl_source "src_$k" "$sweep" "$direction" "$offset" "$edge"
         "copy_$kind" "$k" "${params//,/ }"
       done
       pair=$((pair + 1))
@@ -319,7 +344,7 @@ fine_offsets() {
 run_sweep() {
   local kind=$1 sweep=$2 coarse fine="" direction name=$1-$2 pushout_ps
   case $kind-$sweep in
-    latch-setup) coarse=$latch_setup_offsets ;;
+    latch-setup | select-setup) coarse=$latch_setup_offsets ;;
     *-setup) coarse=$setup_offsets ;;
     *-hold) coarse=$hold_offsets ;;
   esac
@@ -366,7 +391,7 @@ fi
 # The latch's hold about its closing edge has no clock-to-q to push out, so only its setup is swept.
 cases=()
 for kind in $kinds; do
-  case $kind in rank1 | retimer | latch) ;; *) fail "unknown flop kind $kind" ;; esac
+  case $kind in rank1 | select | capture | retimer | latch) ;; *) fail "unknown flop kind $kind" ;; esac
   for sweep in $sweeps; do
     case $sweep in setup | hold) ;; *) fail "unknown sweep $sweep" ;; esac
     [[ $kind == latch && $sweep == hold ]] && continue
@@ -389,7 +414,7 @@ done
 for pid in "${pids[@]}"; do wait "$pid" || fail "a sweep failed"; done
 
 # FIGURES
-cell_of() { case $1 in rank1) echo "$rank1_cell" ;; retimer) echo "$retimer_cell" ;; latch) echo "$latch_cell" ;; esac; }
+cell_of() { case $1 in rank1 | select) echo "$rank1_cell" ;; capture) echo "$capture_cell" ;; retimer) echo "$retimer_cell" ;; latch) echo "$latch_cell" ;; esac; }
 value() {
   awk -v name="$1" '$1 == name && $2 == "=" && $3 ~ /^-?[0-9.]+$/ { found = $3 } END { if (found == "") exit 1; print found }' "$2" ||
     fail "no $1 in $2"

@@ -17,7 +17,9 @@ namespace {
 int run(int argc, char** argv)
 {
     const Options options(argc, argv,
-                          {"wave", "vth", "setup-rise-ps", "setup-fall-ps", "from-ps", "capture", "data", "a", "b", "input-launch", "select", "select-launch"}, {});
+                          {"wave", "vth", "setup-rise-ps", "setup-fall-ps", "select-setup-rise-ps", "select-setup-fall-ps", "from-ps", "capture", "data",
+                           "a", "b", "input-launch", "select", "select-launch"},
+                          {});
 
     const std::vector<std::string> capture = options.list("capture");
     const std::vector<std::string> data = options.list("data");
@@ -33,6 +35,11 @@ int run(int argc, char** argv)
     const double vth = options.number("vth");
     const Setup setup{options.number("setup-rise-ps") * 1e-12, options.number("setup-fall-ps") * 1e-12};
     const double from = options.number("from-ps") * 1e-12;
+
+    // A flop with the mux folded into its master takes the select's own setup, and --data then
+    // only names the slice.
+    const bool folded = options.has("select-setup-rise-ps") || options.has("select-setup-fall-ps");
+    const Setup select_setup = folded ? Setup{options.number("select-setup-rise-ps") * 1e-12, options.number("select-setup-fall-ps") * 1e-12} : setup;
     const Wave wave = read_wave(options.text("wave"));
 
     // SLICES
@@ -43,7 +50,8 @@ int run(int argc, char** argv)
     std::size_t fewest_edges = std::numeric_limits<std::size_t>::max();
     std::string per_slice;
     for (std::size_t i = 0; i < capture.size(); ++i) {
-        const SliceSlack slack = dfe_slack(wave, {capture[i], data[i], a[i], b[i], input_launch[i], select[i], select_launch[i]}, vth, setup, from);
+        const DfeSlice slice{capture[i], data[i], a[i], b[i], input_launch[i], select[i], select_launch[i]};
+        const SliceSlack slack = folded ? folded_slack(wave, slice, vth, setup, select_setup, from) : dfe_slack(wave, slice, vth, setup, from);
         if (slack.slicer.captures == 0)
             throw std::runtime_error(data[i] + " never settles through a slicer input, so the slicer path is not covered");
         if (slack.loop.captures == 0)

@@ -694,6 +694,23 @@ void test_slack()
         dfe_slack(still, {"ck", "d", "flat", "flat", "ck", "flat", "ck"}, 0.35, {10e-12, 10e-12}, 50e-12);
     });
     check_throws("slack start outside the wave", [&] { dfe_slack(wave, slack_slice(0), 0.35, {10e-12, 10e-12}, 2e-9); });
+    // Folded mux: a picked from 130 to 262 and from 458 ps, b between. The moves of a at 350 ps
+    // and of nothing at 262 ps while both are equal do not count.
+    const Wave folded_wave = slack_wave({{0, 0, 1, 0, {130, 350, 530, 650}, {340}, {262, 458}, {}}});
+    const SliceSlack folded = folded_slack(folded_wave, slack_slice(0), 0.35, {10e-12, 4e-12}, {6e-12, 3e-12}, 50e-12);
+    check_near("folded slack slicer path worst last, falling input setup", folded.slicer.worst_s * 1e12, 21.0, 1e-6);
+    check_near("folded slack loop path worst first, falling select setup", folded.loop.worst_s * 1e12, 10.0, 1e-6);
+    check("folded slack captures per path", folded.slicer.captures == 4 && folded.loop.captures == 2,
+          "slicer " + std::to_string(folded.slicer.captures) + " loop " + std::to_string(folded.loop.captures));
+    const SliceSlack swapped = folded_slack(folded_wave, slack_slice(0), 0.35, {4e-12, 10e-12}, {3e-12, 6e-12}, 50e-12);
+    check_near("folded slack rising and falling setups apart", swapped.slicer.worst_s * 1e12, 15.0, 1e-6);
+    check_near("folded slack select setups apart", swapped.loop.worst_s * 1e12, 7.0, 1e-6);
+    check_throws("folded slack unknown select", [&] {
+        DfeSlice bad = slack_slice(0);
+        bad.select = "sel9";
+        folded_slack(folded_wave, bad, 0.35, {10e-12, 4e-12}, {6e-12, 3e-12}, 50e-12);
+    });
+
     check_throws("slack no whole cycle", [&] { dfe_slack(wave, slack_slice(0), 0.35, {10e-12, 10e-12}, 950e-12); });
 }
 

@@ -37,14 +37,74 @@ std::vector<double> crossings(const Wave& wave, const std::string& name, double 
     return both;
 }
 
-SliceSlack dfe_slack(const Wave& wave, const DfeSlice& slice, double threshold, Setup setup, double t_from)
+namespace {
+
+// One move of the flop's data: its time, direction, cause and path.
+struct DataMove {
+    double at;
+    bool rising;
+    double cause;
+    bool loop;
+};
+
+void check_inputs(const Wave& wave, double threshold, Setup setup, double t_from)
 {
     if (!std::isfinite(threshold) || !std::isfinite(setup.rise) || !std::isfinite(setup.fall) || !std::isfinite(t_from))
         throw std::invalid_argument("slack needs a finite threshold, setup time and start time");
     if (t_from < wave.start() || t_from >= wave.end())
         throw std::invalid_argument("slack start time lies outside the wave");
+}
 
+// Worst slack per path over the counted edges, each move charged to the capture edge that follows
+// its launch, the last move of a cycle alone.
+SliceSlack worst_per_path(const Wave& wave, const DfeSlice& slice, const std::vector<DataMove>& moves, double threshold,
+                          Setup input_setup, Setup select_setup, double t_from)
+{
     const std::vector<double> edges = wave.rising(slice.capture, threshold);
+    const std::vector<double> input_launches = wave.rising(slice.input_launch, threshold);
+    const std::vector<double> select_launches = wave.rising(slice.select_launch, threshold);
+
+    // Edge k counts when its whole cycle lies after t_from and a later edge
+    // shows that the wave ran past it.
+    auto counted = [&](std::size_t k) { return k >= 1 && k + 1 < edges.size() && edges[k - 1] >= t_from; };
+
+    std::vector<const DataMove*> last(edges.size(), nullptr);
+    for (const DataMove& move : moves) {
+        if (move.at < t_from)
+            continue;
+        const double launch = latest_at_or_before(move.loop ? select_launches : input_launches, move.cause);
+        if (launch == none)
+            throw std::runtime_error((move.loop ? slice.select : slice.a + "/" + slice.b) + " moves at " + std::to_string(move.cause * 1e12) +
+                                     " ps before any edge of " + (move.loop ? slice.select_launch : slice.input_launch));
+        const std::size_t k = static_cast<std::size_t>(std::upper_bound(edges.begin(), edges.end(), launch) - edges.begin());
+        if (k >= edges.size() || !counted(k) || (last[k] && move.at <= last[k]->at))
+            continue;
+        last[k] = &move;
+    }
+
+    SliceSlack result{{std::numeric_limits<double>::infinity(), 0}, {std::numeric_limits<double>::infinity(), 0}, 0};
+    for (std::size_t k = 0; k < edges.size(); ++k) {
+        if (!counted(k))
+            continue;
+        ++result.capture_edges;
+        if (!last[k])
+            continue;
+        const DataMove& move = *last[k];
+        const Setup& setup = move.loop ? select_setup : input_setup;
+        PathSlack& path = move.loop ? result.loop : result.slicer;
+        path.worst_s = std::min(path.worst_s, edges[k] - move.at - (move.rising ? setup.rise : setup.fall));
+        ++path.captures;
+    }
+    if (result.capture_edges == 0)
+        throw std::runtime_error("no whole cycle of " + slice.capture + " after the start time");
+    return result;
+}
+
+}  // namespace
+
+SliceSlack dfe_slack(const Wave& wave, const DfeSlice& slice, double threshold, Setup setup, double t_from)
+{
+    check_inputs(wave, threshold, setup, t_from);
     std::vector<std::pair<double, bool>> data;  // time, rising
     for (double t : wave.rising(slice.data, threshold))
         data.emplace_back(t, true);
@@ -54,19 +114,11 @@ SliceSlack dfe_slack(const Wave& wave, const DfeSlice& slice, double threshold, 
     const std::vector<double> a = crossings(wave, slice.a, threshold);
     const std::vector<double> b = crossings(wave, slice.b, threshold);
     const std::vector<double> select = crossings(wave, slice.select, threshold);
-    const std::vector<double> input_launches = wave.rising(slice.input_launch, threshold);
-    const std::vector<double> select_launches = wave.rising(slice.select_launch, threshold);
-
-    // Edge k counts when its whole cycle lies after t_from and a later edge
-    // shows that the wave ran past it.
-    auto counted = [&](std::size_t k) { return k >= 1 && k + 1 < edges.size() && edges[k - 1] >= t_from; };
 
     // CAUSE OF EACH DATA CROSSING
     // The cause is the last move of the select or of the input that the select
     // picks at the crossing. A move of the other input cannot reach the output.
-    std::vector<double> last(edges.size(), none);
-    std::vector<bool> last_rising(edges.size(), false);
-    std::vector<bool> through_loop(edges.size(), false);
+    std::vector<DataMove> moves;
     for (const auto& [x, rising] : data) {
         if (x < t_from)
             continue;
@@ -76,36 +128,37 @@ SliceSlack dfe_slack(const Wave& wave, const DfeSlice& slice, double threshold, 
         if (input_move == none && select_move == none)
             throw std::runtime_error(slice.data + " moves at " + std::to_string(x * 1e12) + " ps with no input or select move before it");
         const bool loop = select_move > input_move;
-        const double cause = loop ? select_move : input_move;
-
-        const double launch = latest_at_or_before(loop ? select_launches : input_launches, cause);
-        if (launch == none)
-            throw std::runtime_error((loop ? slice.select : slice.data) + " moves at " + std::to_string(cause * 1e12) +
-                                     " ps before any edge of " + (loop ? slice.select_launch : slice.input_launch));
-
-        const std::size_t k = static_cast<std::size_t>(std::upper_bound(edges.begin(), edges.end(), launch) - edges.begin());
-        if (k >= edges.size() || !counted(k) || x <= last[k])
-            continue;
-        last[k] = x;
-        last_rising[k] = rising;
-        through_loop[k] = loop;
+        moves.push_back({x, rising, loop ? select_move : input_move, loop});
     }
+    return worst_per_path(wave, slice, moves, threshold, setup, setup, t_from);
+}
 
-    // WORST PER PATH
-    SliceSlack result{{std::numeric_limits<double>::infinity(), 0}, {std::numeric_limits<double>::infinity(), 0}, 0};
-    for (std::size_t k = 0; k < edges.size(); ++k) {
-        if (!counted(k))
-            continue;
-        ++result.capture_edges;
-        if (last[k] == none)
-            continue;
-        PathSlack& path = through_loop[k] ? result.loop : result.slicer;
-        path.worst_s = std::min(path.worst_s, edges[k] - last[k] - (last_rising[k] ? setup.rise : setup.fall));
-        ++path.captures;
+SliceSlack folded_slack(const Wave& wave, const DfeSlice& slice, double threshold, Setup input_setup, Setup select_setup, double t_from)
+{
+    check_inputs(wave, threshold, input_setup, t_from);
+    check_inputs(wave, threshold, select_setup, t_from);
+
+    // DATA THE MASTER SEES
+    // Each crossing of a, b or the select toggles its own level, and a move is taken wherever
+    // the picked value changes. Its cause is the crossing itself.
+    enum Net { net_a, net_b, net_select };
+    std::vector<std::pair<double, Net>> events;
+    for (const auto& [name, net] : {std::pair{slice.a, net_a}, {slice.b, net_b}, {slice.select, net_select}})
+        for (double t : crossings(wave, name, threshold))
+            events.emplace_back(t, net);
+    std::sort(events.begin(), events.end());
+    bool level[3] = {wave.at(slice.a, wave.start()) > threshold, wave.at(slice.b, wave.start()) > threshold,
+                     wave.at(slice.select, wave.start()) > threshold};
+    auto picked = [&] { return level[net_select] ? level[net_a] : level[net_b]; };
+    std::vector<DataMove> moves;
+    for (const auto& [t, net] : events) {
+        const bool before = picked();
+        level[net] = !level[net];
+        const bool after = picked();
+        if (after != before)
+            moves.push_back({t, after, t, net == net_select});
     }
-    if (result.capture_edges == 0)
-        throw std::runtime_error("no whole cycle of " + slice.capture + " after the start time");
-    return result;
+    return worst_per_path(wave, slice, moves, threshold, input_setup, select_setup, t_from);
 }
 
 CaptureWindow capture_window(const Wave& wave, const std::string& clock, const std::string& data, double threshold, double t_from)

@@ -44,6 +44,11 @@ struct Setup {
 // t_from and that are followed by another edge in the wave.
 SliceSlack dfe_slack(const Wave& wave, const DfeSlice& slice, double threshold, Setup setup, double t_from);
 
+// The same for a flop with the mux folded into its master, which has no data net: the data
+// moves where the value that the select picks changes, and the slicer path takes the setup of
+// the a and b inputs, the loop path that of the select. slice.data only names the slice.
+SliceSlack folded_slack(const Wave& wave, const DfeSlice& slice, double threshold, Setup input_setup, Setup select_setup, double t_from);
+
 // Time that one data net leaves a flop on each side of its rising capture edges,
 // over the same edges as dfe_slack. A crossing at the edge itself counts after it.
 struct CaptureWindow {
