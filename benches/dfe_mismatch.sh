@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 set -euo pipefail
 shopt -s inherit_errexit
-usage="usage: benches/dfe_mismatch.sh CORNER setup|hold FLOP_DIR, FLOP_DIR holding the flop timing bench's rank-1 sweep"
+usage="usage: benches/dfe_mismatch.sh CORNER setup|hold FLOP_DIR, FLOP_DIR holding the flop timing bench's rank1 and select sweeps, and for the hold its capture sweep"
 corner=${1:?$usage}
 mode=${2:?$usage}
 flop_dir=$(cd "${3:?$usage}" && pwd)
@@ -15,7 +15,8 @@ mkdir -p "$dir"
 dir=$(cd "$dir" && pwd)
 setup_corner "$corner" "$dir"
 write_spiceinit "$dir"
-rank1_cell=${RANK1_CELL:-dff}
+rank1_cell=${RANK1_CELL:-dff_mux}
+capture_cell=${CAPTURE_CELL:-dff}
 jobs=${FLOP_JOBS:-${BLOCK_JOBS:-2}}
 mismatch=$root/build/bin/meas_mismatch
 pushout_tool=$root/build/bin/meas_pushout
@@ -36,15 +37,19 @@ devices() {
   device_table "$1" | awk -v k="$shift_sigmas" '{ sigma = 0.012 / sqrt($2); printf "%s %.6e %.6e\n", $3, sigma, k * sigma }'
 }
 devices slicer > "$dir/slicer.devices" || fail "no slicer device table"
-devices dfe_mux > "$dir/mux.devices" || fail "no dfe_mux device table"
 devices "$rank1_cell" > "$dir/flop.devices" || fail "no $rank1_cell device table"
-for table in slicer mux flop; do [[ -s $dir/$table.devices ]] || fail "no devices with a delvtrand parameter in the $table"; done
+devices "$capture_cell" > "$dir/capture.devices" || fail "no $capture_cell device table"
+for table in slicer flop capture; do [[ -s $dir/$table.devices ]] || fail "no devices with a delvtrand parameter in the $table"; done
 
-# copies: one line a copy, "CELL PARAMETER SIGMA SHIFT", the nominal copy first
+# copies: one line a copy, "CELL PARAMETER SIGMA SHIFT", the nominal copy first. A cell after the
+# first gets its own nominal copy, with "-" for its parameter.
 copies() {
   echo "nominal - 0 0"
   local cell
-  for cell in "$@"; do awk -v cell="$cell" '{ print cell, $1, $2, $3 }' "$dir/$cell.devices"; done
+  for cell in "$@"; do
+    [[ $cell == "$1" ]] || echo "$cell - 0 0"
+    awk -v cell="$cell" '{ print cell, $1, $2, $3 }' "$dir/$cell.devices"
+  done
 }
 
 # CLOCK AND INPUTS
@@ -67,14 +72,14 @@ param_of() {
     for draw in "$@"; do [[ $draw == "$target:"* ]] && { draw=${draw#*:}; echo "${draw//,/ }"; }; done
     true
   else
-    [[ $cell == "$target" ]] && echo "$param=$amount" || true
+    [[ $cell == "$target" && $param != - ]] && echo "$param=$amount" || true
   fi
 }
 
 # SLICER PATH
 # Three copies share a clock driver, as the three slicers of a slice do, with the edge flop's clock
-# pin. Each slicer drives a dfe_mux input with the select held, and the mux output a rank-1 flop
-# whose master is open. yp - yn is -100, +100 and -100 mV at the three edges against +20 mV of h1.
+# pin. Each slicer drives the a input of a rank-1 flop whose master is open with its select high.
+# yp - yn is -100, +100 and -100 mV at the three edges against +20 mV of h1.
 slicer_deck() {
   local k=0 group cell param sigma shift
   {
@@ -93,7 +98,7 @@ DECK
         cat <<DECK
 
 Xdrv_$group ck_src ck_$group vdd 0 clock_driver
-Xedge_ff_$group 0 ck_$group eff_$group vdd 0 $rank1_cell
+Xedge_ff_$group 0 ck_$group eff_$group vdd 0 $capture_cell
 Cw_eff_$group eff_$group 0 {0.15f*cfac*wl}
 Rp_$group yp_src yp_$group {175*rfac}
 Rn_$group yn_src yn_$group {175*rfac}
@@ -111,12 +116,10 @@ DECK
 Xs_$k yp_$group yn_$group h1p_$group h1n_$group ck_$group sq_$k sqb_$k vdd 0 slicer $(param_of "$cell" "$param" "$shift" slicer $draws)
 Cw_sq_$k sq_$k 0 {max(1f, 0.2f*5)*cfac*wl}
 Cw_sqb_$k sqb_$k 0 {0.15f*cfac*wl}
-Xm_$k sq_$k 0 vdd m_$k vdd 0 dfe_mux $(param_of "$cell" "$param" "$shift" mux $draws)
-Cw_m_$k m_$k 0 {max(1f, 0.2f*10)*cfac*wl}
-Xcap_$k m_$k 0 r_$k vdd 0 $rank1_cell
+Xcap_$k sq_$k 0 vdd 0 r_$k vdd 0 $rank1_cell
 Cw_r_$k r_$k 0 {0.15f*cfac*wl}
 DECK
-      measures "$k" "ck_$group" "sq_$k" "m_$k" >> "$dir/slicer.control"
+      measures "$k" "ck_$group" "sq_$k" "sq_$k" >> "$dir/slicer.control"
       k=$((k + 1))
     done < "$dir/slicer.copies"
     control "$dir/slicer.control"
@@ -125,8 +128,9 @@ DECK
 
 # LOOP PATH
 # Two copies share a clock driver and an edge slicer, as the rank-1 flops of a slice do. Each flop
-# takes data behind a dfe_mux that changes well ahead of its edges, and drives a retimer flop and
-# the select of the other slice's mux, whose inputs are held apart.
+# takes data on a that changes well ahead of its edges, and drives a retimer flop and the select
+# of the other slice's rank-1 flop, whose master is open and whose inputs are held apart. The
+# error and edge flops' copies drive a retimer flop alone, and give their safe clock-to-q.
 loop_deck() {
   local k=0 pair cell param sigma shift
   {
@@ -155,20 +159,22 @@ Cw_eqb_$pair eqb_$pair 0 {0.15f*cfac*wl}
 DECK
       fi
       cat <<DECK
-Xsrc_$k data_src a_$k vdd 0 source_inverter
-Cw_a_$k a_$k 0 {1f*cfac*wl}
-Xin_$k a_$k 0 vdd d_$k vdd 0 dfe_mux
-Cw_d_$k d_$k 0 {max(1f, 0.2f*10)*cfac*wl}
-Xff_$k d_$k ck_$pair q_$k vdd 0 $rank1_cell $(param_of "$cell" "$param" "$shift" flop)
+Xsrc_$k data_src d_$k vdd 0 source_inverter
+Cw_d_$k d_$k 0 {max(1f, 0.2f*5)*cfac*wl}
 Cw_q_$k q_$k 0 {2f*cfac*wl}
 Xret_$k q_$k 0 vdd rt_$k vdd 0 dff_rt
 Cw_rt_$k rt_$k 0 {0.15f*cfac*wl}
-Xm_$k vdd 0 q_$k m_$k vdd 0 dfe_mux $(param_of "$cell" "$param" "$shift" mux)
-Cw_m_$k m_$k 0 {max(1f, 0.2f*10)*cfac*wl}
-Xcap_$k m_$k 0 r_$k vdd 0 $rank1_cell
+DECK
+      if [[ $cell == capture ]]; then
+        echo "Xff_$k d_$k ck_$pair q_$k vdd 0 $capture_cell $(param_of "$cell" "$param" "$shift" capture)"
+      else
+        cat <<DECK
+Xff_$k d_$k 0 vdd ck_$pair q_$k vdd 0 $rank1_cell $(param_of "$cell" "$param" "$shift" flop)
+Xcap_$k vdd 0 q_$k 0 r_$k vdd 0 $rank1_cell
 Cw_r_$k r_$k 0 {0.15f*cfac*wl}
 DECK
-      measures "$k" "ck_$pair" "q_$k" "m_$k" >> "$dir/loop.control"
+      fi
+      measures "$k" "ck_$pair" "q_$k" "q_$k" >> "$dir/loop.control"
       k=$((k + 1))
     done < "$dir/loop.copies"
     control "$dir/loop.control"
@@ -228,52 +234,66 @@ delays() {
     END {
       if (bad) exit 1
       if (seen != copies) { print "found " seen " copies of " copies > "/dev/stderr"; exit 1 }
+      for (k = 1; k < copies; k++) if (param[k] == "-") nominal[cell[k]] = delay[k]
       for (k = 1; k < copies; k++)
-        if (index(cells, " " cell[k] " ")) printf "%s.%s %s %s %.4f %.4f\n", cell[k], param[k], sigma[k], shift[k], delay[0], delay[k]
+        if (param[k] != "-" && index(cells, " " cell[k] " "))
+          printf "%s.%s %s %s %.4f %.4f\n", cell[k], param[k], sigma[k], shift[k], cell[k] in nominal ? nominal[cell[k]] : delay[0], delay[k]
     }' "$dir/$1.copies" "$dir/$1.log"
 }
 
-# CAPTURE FLOP
-# The flop timing bench runs the nominal flop at the source offsets on either side of its push-out,
-# and every flop device shifted alone at the one on the safe side. Where the nominal sweep misses
-# its capture right past the push-out, no slope is there to turn a clock-to-q change into a move
-# of the push-out, and the flop's devices count by their clock-to-q change at the last offset that
-# still captures.
-# bracket DIRECTION: source offsets just on the safe side of the push-out and just past it, and
-# whether the one past it was captured
+# CAPTURE FLOPS
+# The flop timing bench runs each nominal capture at the source offsets on either side of its
+# push-out, and every one of its devices shifted alone at the one on the safe side: the rank-1
+# flop's a input for the slicer path and its select for the loop, and for the hold the error and
+# edge flops' d as well. Where the nominal sweep misses its capture right past the push-out, no
+# slope is there to turn a clock-to-q change into a move of the push-out, and the flop's devices
+# count by their clock-to-q change at the last offset that still captures.
+# bracket KIND DIRECTION: source offsets just on the safe side of the push-out and just past it,
+# and whether the one past it was captured
 bracket() {
-  local name=$flop_dir/rank1-$mode-$1
+  local name=$flop_dir/$1-$mode-$2
   local pushout
-  pushout=$(awk '$1 == "pushout_ps" { print $3 }' "$name.out")
+  pushout=$(awk '$1 == "pushout_ps" { print $3 }' "$name.out" 2>/dev/null)
   [[ -n $pushout ]] || fail "no push-out in $name.out"
   paste -d ' ' "$name.sources" "$name.txt" | awk -v p="$pushout" '
     NF != 3 { exit 1 }
     $3 != "none" && $2 >= p && (near == "" || $2 < near_pin) { near = $1; near_pin = $2 }
     $2 < p && (past == "" || $2 > past_pin) { past = $1; past_pin = $2; captured = $3 != "none" }
     END { if (near == "" || past == "") exit 1; print near, past, captured }' ||
-    fail "no case on both sides of the $1 push-out in $name.txt"
+    fail "no case on both sides of the $2 push-out in $name.txt"
 }
-rise_bracket=$(bracket rise) || exit 1
-fall_bracket=$(bracket fall) || exit 1
-read -r rise_near rise_past rise_sloped <<<"$rise_bracket"
-read -r fall_near fall_past fall_sloped <<<"$fall_bracket"
-{
-  echo "$rise_near $fall_near"
-  echo "$rise_past $fall_past"
-  awk -v r="$rise_near" -v f="$fall_near" '{ printf "%s %s %s=%s\n", r, f, $1, $3 }' "$dir/flop.devices"
-} > "$dir/capture.pairs"
+
+# capture_pairs KIND TABLE: the pairs file of one capture, and its slope flags in KIND.sloped
+capture_pairs() {
+  local kind=$1 table=$2 rise fall
+  rise=$(bracket "$kind" rise) || exit 1
+  fall=$(bracket "$kind" fall) || exit 1
+  read -r rise_near rise_past rise_sloped <<<"$rise"
+  read -r fall_near fall_past fall_sloped <<<"$fall"
+  echo "$rise_sloped $fall_sloped" > "$dir/$kind.sloped"
+  {
+    echo "$rise_near $fall_near"
+    echo "$rise_past $fall_past"
+    awk -v r="$rise_near" -v f="$fall_near" '{ printf "%s %s %s=%s\n", r, f, $1, $3 }' "$dir/$table.devices"
+  } > "$dir/$kind.pairs"
+}
+kinds="rank1 select"
+[[ $mode == hold ]] && kinds+=" capture"
+for kind in $kinds; do
+  if [[ $kind == capture ]]; then capture_pairs capture capture; else capture_pairs "$kind" flop; fi
+done
 
 # SEEDS
-# With MISMATCH_SEEDS (a list of seed numbers), every slicer, mux and capture flop device is drawn at
+# With MISMATCH_SEEDS (a list of seed numbers), every slicer and rank-1 flop device is drawn at
 # once for each seed instead, and the slicer path's setup slack is measured a seed: its arrival in
 # the slicer deck and the capture flop's push-out setup from a sweep about the nominal one. This
 # checks the allowance above and stays outside CI.
-# draws SEED: CELL:PARAMETER=SHIFT,... for the slicer, mux and flop, from the Park-Miller generator
+# draws SEED: CELL:PARAMETER=SHIFT,... for the slicer and flop, from the Park-Miller generator
 # and Box-Muller as in slicer_mc.sh, with every device drawn from one stream
 draws() {
   local cell
-  for cell in slicer mux flop; do cat "$dir/$cell.devices"; done |
-    awk -v seed="$1" -v cells="$(for cell in slicer mux flop; do printf '%s:%s ' "$cell" "$(wc -l < "$dir/$cell.devices")"; done)" '
+  for cell in slicer flop; do cat "$dir/$cell.devices"; done |
+    awk -v seed="$1" -v cells="$(for cell in slicer flop; do printf '%s:%s ' "$cell" "$(wc -l < "$dir/$cell.devices")"; done)" '
       function uniform() { state = (16807 * state) % 2147483647; return state / 2147483647 }
       BEGIN { state = (seed * 7919 + 1) % 2147483647; for (k = 0; k < 8; k++) uniform()
         n = split(cells, part, " "); for (i = 1; i <= n; i++) { split(part[i], f, ":"); name[i] = f[1]; count[i] = f[2] }; c = 1; used = 0 }
@@ -323,7 +343,7 @@ if [[ -n ${MISMATCH_SEEDS:-} ]]; then
         '$1 == "pair" && $3 == dir && $2 >= low && $2 < high { print $4, $5 }' "$dir/seeds.txt" > "$dir/seed-$seed-$direction.txt"
       setup=$("$pushout_tool" --points "$dir/seed-$seed-$direction.txt" | awk '$1 == "pushout_ps" { print $3 }') ||
         fail "no push-out for seed $seed"
-      arrival=$(delays slicer second "$direction" seed | awk -v name="seed.seed$seed" '$1 == name { print $5 - $4 }')
+      arrival=$(delays slicer first "$direction" seed | awk -v name="seed.seed$seed" '$1 == name { print $5 - $4 }')
       [[ $seed == nominal ]] && arrival=0
       [[ -n $arrival && -n $setup ]] || fail "no figures for seed $seed"
       echo "$seed $direction $setup $arrival"
@@ -338,27 +358,41 @@ if [[ -n ${MISMATCH_SEEDS:-} ]]; then
 fi
 
 # RUNS
-copies slicer mux > "$dir/slicer.copies"
-copies flop mux > "$dir/loop.copies"
+copies slicer > "$dir/slicer.copies"
+if [[ $mode == hold ]]; then copies flop capture; else copies flop; fi > "$dir/loop.copies"
 : > "$dir/slicer.control"
 : > "$dir/loop.control"
 slicer_deck
 loop_deck
-simulate slicer & slicer_pid=$!
-[[ $jobs -gt 1 ]] || wait "$slicer_pid" || fail "the slicer path deck failed"
-FLOP_STEP_PS=$step_ps FLOP_PAIRS=$dir/capture.pairs FLOP_KINDS=rank1 FLOP_SWEEPS=$mode SIGNOFF_DIR=$dir/capture \
-  bash "$root/benches/flop_timing.sh" "$corner" > "$dir/capture.txt" & capture_pid=$!
-wait "$slicer_pid" || fail "the slicer path deck failed"
-simulate loop || fail "the loop path deck failed"
-wait "$capture_pid" || fail "the capture flop deck failed"
+
+# pairs_deck KIND: every shifted device of one capture in one flop timing deck
+pairs_deck() {
+  FLOP_STEP_PS=$step_ps FLOP_PAIRS=$dir/$1.pairs FLOP_KINDS=$1 FLOP_SWEEPS=$mode SIGNOFF_DIR=$dir/capture-$1 \
+    bash "$root/benches/flop_timing.sh" "$corner" > "$dir/capture-$1.txt" || { echo "dfe_mismatch: the $1 capture deck failed" >&2; return 1; }
+}
+running=0
+pids=()
+for job in slicer loop $kinds; do
+  if (( running >= jobs )); then
+    wait -n || fail "a deck failed"
+    running=$((running - 1))
+  fi
+  case $job in
+    slicer | loop) simulate "$job" & ;;
+    *) pairs_deck "$job" & ;;
+  esac
+  pids+=($!)
+  running=$((running + 1))
+done
+for pid in "${pids[@]}"; do wait "$pid" || fail "a deck failed"; done
 
 # FIGURES
-# flop_shifts DIRECTION SLOPED: the capture flop's lines for meas_mismatch, its safe clock-to-q
-# taken from the loop deck's flops, whose data is far from their edges. Without a slope they are
-# delay lines of the clock-to-q at the safe side of the push-out.
+# flop_shifts KIND TABLE DIRECTION SLOPED: one capture's lines for meas_mismatch, its safe
+# clock-to-q taken from the loop deck's flops of the same cell, whose data is far from their
+# edges. Without a slope they are delay lines of the clock-to-q at the safe side of the push-out.
 flop_shifts() {
-  local direction=$1 sloped=$2
-  delays loop first "$direction" flop > "$dir/safe-$direction.txt" || return 1
+  local kind=$1 table=$2 direction=$3 sloped=$4
+  delays loop first "$direction" "$table" > "$dir/safe-$table-$direction.txt" || return 1
   awk -v dir="$direction" -v sloped="$sloped" -v number='^-?[0-9.]+([eE][-+]?[0-9]+)?$' '
     NR == FNR { safe_nominal[FNR] = $4; safe[FNR] = $5; name[FNR] = $1; sigma[FNR] = $2; shift[FNR] = $3; devices = FNR; next }
     $1 == "pair" && $3 == dir {
@@ -371,26 +405,34 @@ flop_shifts() {
       for (k = 1; k <= devices; k++)
         if (sloped) printf "%s %s %s %s %s %s %s\n", name[k], sigma[k], shift[k], clock_to_q[0], clock_to_q[k + 1], safe_nominal[k], safe[k]
         else printf "%s %s %s %s %s\n", name[k], sigma[k], shift[k], clock_to_q[0], clock_to_q[k + 1]
-    }' slope_file="$dir/slope-$direction.txt" "$dir/safe-$direction.txt" "$dir/capture.txt"
+    }' slope_file="$dir/slope-$kind-$direction.txt" "$dir/safe-$table-$direction.txt" "$dir/capture-$kind.txt"
 }
 
-# allowance DELAYS DIRECTION SLOPED: 3 sigma of the path and the capture flop together
+# allowance DELAYS KIND DIRECTION SLOPED: 3 sigma of the path and its capture flop together
 allowance() {
-  local flop=(--flop "$dir/flop-$2.txt" --slope-points "$dir/slope-$2.txt")
-  [[ $3 == 1 ]] || flop=()
-  "$mismatch" --delays "$1$([[ $3 == 1 ]] || echo ",$dir/flop-$2.txt")" "${flop[@]}" 2>> "$dir/mismatch.err" |
+  local shifts=$dir/flop-$2-$3.txt
+  local flop=(--flop "$shifts" --slope-points "$dir/slope-$2-$3.txt")
+  [[ $4 == 1 ]] || flop=()
+  "$mismatch" --delays "$1$([[ $4 == 1 ]] || echo ",$shifts")" "${flop[@]}" 2>> "$dir/mismatch.err" |
     awk '$1 == "allowance_ps" { print $3; found = 1 } END { exit !found }'
 }
 
+# The slicer path is the slicer's clock to q with the a input's setup or hold, the loop the rank-1
+# flop's clock to q with the select's, and the error and edge path the slicer with the dff's.
 for direction in rise fall; do
-  if [[ $direction == rise ]]; then sloped=$rise_sloped; else sloped=$fall_sloped; fi
-  flop_shifts "$direction" "$sloped" > "$dir/flop-$direction.txt" || fail "unreadable capture flop deck"
-  delays slicer second "$direction" "slicer mux" > "$dir/slicer-$direction.txt" || fail "unreadable slicer path deck"
-  delays slicer first "$direction" slicer > "$dir/slicer-alone-$direction.txt" || fail "unreadable slicer path deck"
-  delays loop second "$direction" "flop mux" > "$dir/loop-$direction.txt" || fail "unreadable loop path deck"
-  for path in slicer slicer-alone loop; do
-    value=$(allowance "$dir/$path-$direction.txt" "$direction" "$sloped") || fail "meas_mismatch failed on $path $direction"
-    printf '%s_%s_allowance_ps = %s\n' "${path//-/_}" "$direction" "$value"
+  delays slicer first "$direction" slicer > "$dir/slicer-$direction.txt" || fail "unreadable slicer path deck"
+  delays loop first "$direction" flop > "$dir/loop-$direction.txt" || fail "unreadable loop path deck"
+  for kind in $kinds; do
+    read -r rise_sloped fall_sloped < "$dir/$kind.sloped"
+    if [[ $direction == rise ]]; then sloped=$rise_sloped; else sloped=$fall_sloped; fi
+    case $kind in
+      rank1) path=slicer table=flop delays_file=$dir/slicer-$direction.txt ;;
+      select) path=loop table=flop delays_file=$dir/loop-$direction.txt ;;
+      capture) path=capture table=capture delays_file=$dir/slicer-$direction.txt ;;
+    esac
+    flop_shifts "$kind" "$table" "$direction" "$sloped" > "$dir/flop-$kind-$direction.txt" || fail "unreadable $kind capture deck"
+    value=$(allowance "$delays_file" "$kind" "$direction" "$sloped") || fail "meas_mismatch failed on the $path path $direction"
+    printf '%s_%s_allowance_ps = %s\n' "$path" "$direction" "$value"
+    [[ $sloped == 1 ]] || echo "dfe_mismatch: no slope past the $direction $mode push-out of $kind, the flop counts by its clock-to-q" >&2
   done
-  [[ $sloped == 1 ]] || echo "dfe_mismatch: no slope past the $direction $mode push-out, the flop counts by its clock-to-q" >&2
 done

@@ -35,7 +35,7 @@ Cw_out out vss {8f*cfac*wl}
 * DATA
 * 32 symbols repeating every 2 ns, yp - yn at +100, 0 or -100 mV. Each is centred 27.5 ps after
 * its clock's source edge, where the driven clock reaches the slicers. A 0 symbol lies between
-* the two h1 thresholds, so the mux then passes a change of select to the flop and the loop path
+* the two h1 thresholds, so a change of select then reaches the flop's master and the loop path
 * binds.
 Vyp yp_src 0 PWL(
 + 0p {ymid} 88.75p {ymid} 103.75p {ylo} 213.75p {ylo} 228.75p {ymid} 276.25p {ymid}
@@ -111,8 +111,6 @@ Cw_ret_e_odd ret_e_odd 0 {0.15f*cfac*wl}
 
 .control
 tran 0.5p 3100p 0 0.5p
-let m_even = v(xeven.m)
-let m_odd = v(xodd.m)
 let plus_even = v(xeven.q_plus)
 let minus_even = v(xeven.q_minus)
 let plus_odd = v(xodd.q_plus)
@@ -130,7 +128,7 @@ let edge_odd = v(xodd.q_edge)
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-wrdata dfe_slack.txt clock_d clock_e clock_db clock_eb m_even m_odd plus_even minus_even plus_odd minus_odd data_even data_odd err_even err_odd edge_even edge_odd
+wrdata dfe_slack.txt clock_d clock_e clock_db clock_eb plus_even minus_even plus_odd minus_odd data_even data_odd err_even err_odd edge_even edge_odd
 let end_ps = 1e12*time[length(time)-1]
 echo "end_ps = $&end_ps"
 .endc

@@ -10,7 +10,7 @@ case $corner in
   ff) WL=1 SLACK_SWEEPS=hold SLACK_MISMATCH=1 exec bash "$root/benches/dfe_slack.sh" ff ;;
   *)
     # No row is gated here, so only the cells under test are counted from the netlist.
-    for cell in slicer dfe_mux dff dff_rt; do
+    for cell in slicer dff_mux dff dff_rt; do
       awk -v cell="$cell" 'tolower($1) == ".subckt" && $2 == cell { inside = 1; next }
         inside && tolower($1) == ".ends" { inside = 0 } inside && /^[Nn]/ { count++ }
         END { if (!count) exit 1; printf "%s_devices = %d\n", cell, count }' "${SIGNOFF_NETLIST:?signoff sets SIGNOFF_NETLIST}" ||

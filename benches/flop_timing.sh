@@ -57,8 +57,8 @@ coarse_step=8
 fine_step=2
 setup_offsets=$(seq -s ' ' 112 -$coarse_step 16)
 hold_offsets=$(seq -s ' ' 24 -$coarse_step -40)
-# The latch and the select reach their pins with little delay and set up late.
-latch_setup_offsets=$(seq -s ' ' 72 -$coarse_step -24)
+# Only the retimer flop sets up early. The slice flops' inputs reach their pins with little delay.
+late_setup_offsets=$(seq -s ' ' 72 -$coarse_step -24)
 hold_lead_ps=100
 
 # SHARED PARTS
@@ -145,9 +145,10 @@ slicer_input() {
 copy_rank1() {
   local k=$1 params=${2:-}
   slicer_input "$k"
+  # b holds the old value, so the first edge loads it before the select has settled high.
   echo "Xhold_$k vdd 0 vdd clk_$((k / 2)) sel_$k vdd 0 $rank1_cell"
   echo "Cw_sel_$k sel_$k 0 {2f*cfac*wl}"
-  echo "Xff_$k d_$k 0 sel_$k clk_$((k / 2)) q_$k vdd 0 $rank1_cell $params"
+  echo "Xff_$k d_$k $([[ $((k % 2)) == 1 ]] && echo vdd || echo 0) sel_$k clk_$((k / 2)) q_$k vdd 0 $rank1_cell $params"
   rank1_load "$k"
 }
 copy_select() {
@@ -344,8 +345,8 @@ fine_offsets() {
 run_sweep() {
   local kind=$1 sweep=$2 coarse fine="" direction name=$1-$2 pushout_ps
   case $kind-$sweep in
-    latch-setup | select-setup) coarse=$latch_setup_offsets ;;
-    *-setup) coarse=$setup_offsets ;;
+    retimer-setup) coarse=$setup_offsets ;;
+    *-setup) coarse=$late_setup_offsets ;;
     *-hold) coarse=$hold_offsets ;;
   esac
   write_deck "$kind" "$sweep" "$coarse" "$dir/$name-coarse.sp"
