@@ -257,9 +257,21 @@ bracket() {
   [[ -n $pushout ]] || fail "no push-out in $name.out"
   paste -d ' ' "$name.sources" "$name.txt" | awk -v p="$pushout" '
     NF != 3 { exit 1 }
-    $3 != "none" && $2 >= p && (near == "" || $2 < near_pin) { near = $1; near_pin = $2 }
-    $2 < p && (past == "" || $2 > past_pin) { past = $1; past_pin = $2; captured = $3 != "none" }
-    END { if (near == "" || past == "") exit 1; print near, past, captured }' ||
+    { source[NR] = $1; pin[NR] = $2; taken[NR] = $3 != "none" }
+    taken[NR] && $2 >= p && (near == "" || $2 < near_pin) { near = $1; near_pin = $2 }
+    $2 < p && (past == "" || $2 > past_pin) { past = $1; past_pin = $2; captured = taken[NR] }
+    END {
+      if (near == "" || past == "") exit 1
+      # At a cliff the last capturing offset sits on the push-out, where a shifted device can miss
+      # its capture, so the devices run one sweep point further out.
+      if (!captured) {
+        safer = ""
+        for (i = 1; i <= NR; i++) if (taken[i] && pin[i] > near_pin && (safer == "" || pin[i] < safer_pin)) { safer = source[i]; safer_pin = pin[i] }
+        if (safer == "") exit 1
+        near = safer
+      }
+      print near, past, captured
+    }' ||
     fail "no case on both sides of the $2 push-out in $name.txt"
 }
 
