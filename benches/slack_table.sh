@@ -27,7 +27,7 @@ figure() {
 
 echo "| flop | corner | wl | settled clock-to-q, rise, fall (ps) | setup, rise, fall (ps) | hold, rise, fall (ps) |"
 echo "|---|---|---|---|---|---|"
-for kind in rank1 retimer latch; do
+for kind in rank1 select capture retimer latch; do
   for corner in "${corners[@]}"; do
     for wl in "${loads[@]}"; do
       file=$out/flop-$corner-wl$wl.txt
