@@ -128,7 +128,7 @@ if [[ -n ${rank1_hold:-} ]]; then
     printf 'slicer_hold_allowance_ps = %s\nloop_hold_allowance_ps = %s\nerror_edge_hold_allowance_ps = %s\n' \
       "$slicer_allowance" "$loop_allowance" "$capture_allowance"
     awk -v slicer="$slicer_allowance" -v loop="$loop_allowance" -v capture="$capture_allowance" '
-      $2 == "=" && $1 ~ /_hold_slack_ps$/ {
+      $2 == "=" && $1 ~ /_hold_slack_ps$/ && $1 !~ /^worst_/ {
         net = $3 - ($1 ~ /_data_select_/ ? loop : $1 ~ /_data_/ ? slicer : capture)
         if (worst == "" || net < worst) worst = net
         seen++

@@ -1101,10 +1101,27 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   +1.85 ps. Near that point the dff's clock-to-q had doubled (35 ps at 3.8 ps of setup against
   15.2 ps settled), because its master and slave are both open for about two inverter delays and
   the data flows through. The setup now counts where clock-to-q grows 10 % over its settled value
-  (`meas_pushout`), and the bench also finds the hold the same way. On the present dff the
-  slicer path at ss with wl 2 reads −13.70 ps and the loop −8.76 ps against a push-out setup of
-  16.74 ps rising and 22.11 ps falling, and both rows stay pending until the rank-1 flop is
-  replaced. Every rank-1 capture holds with about 47 ps to spare at ff.
+  (`meas_pushout`), and the bench also finds the hold the same way. On the old dff behind the
+  separate dfe_mux the slicer path at ss with wl 2 read −13.70 ps and the loop −8.76 ps against a
+  push-out setup of 16.74 ps rising and 22.11 ps falling (at 9a6a018), and both rows stayed
+  pending until the rank-1 flop was replaced.
+- **The benches on the rank-1 flop with the mux in its master.** With the mux folded into
+  dff_mux there is no mux output net, so the slicer path is the slicer's clock to q plus the
+  push-out setup of the a input, and the loop is the other dff_mux's clock to q plus the push-out
+  setup of the select. The flop timing bench sweeps both inputs as two kinds: `rank1` drives a
+  from a slicer-like 8-fin output stage over 5 µm, with b holding the old value and the select
+  high from another dff_mux, and `select` drives the select from a 12-fin rank-1 output stage
+  over 10 µm with a high and b low, so q follows it. A third kind, `capture`, sweeps the dff of
+  the error and edge captures behind the same slicer stage. Each rank-1 q carries the other
+  slice's select and a dff_rt. `meas_slack` takes the data the master sees from the crossings of
+  a, b and the select (`--select-setup-rise-ps` and `--select-setup-fall-ps` turn this on) and
+  charges each change to the slicer path or the loop with that input's own setup. At ss with wl 2
+  (`signoff sim signoff/gopar.toml dfe_timing --corner ss` at 4fcbf16, schematic) the a input
+  sets up in 6.24 ps for rising and 10.95 ps for falling data (settled clock to q 35.18 and
+  32.75 ps), and the select in 11.52 and 16.74 ps. The slicer path then has +26.01 ps and the
+  loop +10.62 ps before mismatch, close to the +28.26 and +11.00 ps that the scratch decks below
+  gave on the designer's clocks. The falling a input has a cliff: its last captured case sits on
+  the push-out and 2 ps less is not captured.
 - **The flop timing bench.** `benches/flop_timing.sh` puts one deck of many copies in place of one
   deck per bisection step. Each pair of copies shares a clock driver (the slack bench's two
   cml2cmos stages with an edge slicer on the rank-1 clock, or a ck8 buffer pair for the retimer
@@ -1129,8 +1146,8 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   edge is the offset where d to q grows 10 %, since a latch has no clock-to-q there. Its hold
   about the closing edge has no clock-to-q to push out and is not swept.
 
-`make slack` (`benches/slack_table.sh`, schematic, at 9a6a018)
-gives the table below. Settled is the clock-to-q at the safest offset, and a hold is the
+`make slack` (`benches/slack_table.sh`, schematic, at 9a6a018) gave the table below on the old dff
+and its separate dfe_mux, before the rank-1 flop was replaced. It was not rerun on the new cells. Settled is the clock-to-q at the safest offset, and a hold is the
 offset after the edge at which the data may change.
 
 | flop | corner | wl | settled clock-to-q, rise, fall (ps) | setup, rise, fall (ps) | hold, rise, fall (ps) |
@@ -1161,26 +1178,42 @@ misses.
 ### Mismatch allowance
 
 The DFE rows take 3 sigma of each path's timing under mismatch off its slack. Every device of the
-slicer, the dfe_mux and the dff carries a `dvt_` instance parameter (dfe_mux and dff got theirs
-for this bench), and `benches/dfe_mismatch.sh` shifts one device a copy by 3 sigma
-(12 mV/√(nfin·nf)), all copies of a kind in one deck:
+slicer, dff_mux and dff carries a `dvt_` instance parameter, and `benches/dfe_mismatch.sh` shifts
+one device a copy by 3 sigma (12 mV/√(nfin·nf)), all copies of a kind in one deck:
 
-- the slicer path, three copies to a clock driver as in a slice: slicer, dfe_mux and a rank-1 flop
-  as load, with the arrival at the slicer output and at the flop's d pin;
-- the loop, two copies to a clock driver: a dff behind a dfe_mux, a dff_rt and a dfe_mux select on
-  its q, with its clock-to-q and the arrival at the second mux output;
-- the capture flop, every dff device shifted alone at the source offset just on the safe side of
-  its push-out (the flop timing bench's pairs), and the nominal flop one fine step past it.
+- the slicer path, three copies to a clock driver as in a slice: a slicer into the a input of a
+  dff_mux with its master open, with the arrival at the slicer output;
+- the loop, two copies to a clock driver: a dff_mux with a dff_rt and the select of another
+  dff_mux on its q, with its clock-to-q; for the hold also every dff device, whose copies give
+  the dff's safe clock-to-q;
+- each capture, every device shifted alone at the source offset just on the safe side of its
+  push-out (the flop timing bench's pairs), and the nominal flop one fine step past it: the
+  dff_mux's a input for the slicer path, its select for the loop, and for the hold the dff for
+  the error and edge captures.
 
 A capture flop device moves the push-out by (near change − 1.1 × safe change) / slope, where the
 safe change is that flop's clock-to-q in the loop deck and the slope comes from the two nominal
 cases (`meas_mismatch`). Where the nominal sweep misses its capture one step past the push-out
 (the hold at ff), there is no slope, and the flop's devices count by their clock-to-q change at
-the last offset that still captures. Every contribution adds in quadrature, and each path takes
-the larger of its two data directions. Only differences within a deck are used, so these decks
-run at a 1 ps step.
+the last offset that still captures. Such a capture's devices run one sweep point further out than
+its last captured case, because at a cliff that case sits on the push-out and a shifted device
+can miss it (the falling a input at ss with wl 2 does). Every contribution adds in quadrature, and
+each path takes the larger of its two data directions. Only differences within a deck are used,
+so these decks run at a 1 ps step.
 
-`make slack` at 9a6a018 runs `WL=2 SLACK_SWEEPS=setup SLACK_MISMATCH=1 benches/dfe_slack.sh ss`
+On the new cells `signoff sim signoff/gopar.toml dfe_timing --corner ss` at 4fcbf16 (schematic)
+gives, at ss with wl 2:
+
+| at ss, wl 2 | slicer path | loop |
+|---|---|---|
+| slack against the push-out setup | +26.01 ps | +10.62 ps |
+| 3 sigma allowance, rising and falling data | 1.62, 1.91 ps | 1.53, 1.71 ps |
+| slack less the allowance | +24.10 ps | +8.91 ps |
+
+The same allowances came from `WL=2 benches/dfe_mismatch.sh ss setup build/slack/ss-wl2/flop` at
+4fcbf16. The seed check below was not rerun on the new slicer path.
+
+On the old dff and dfe_mux, `make slack` at 9a6a018 ran `WL=2 SLACK_SWEEPS=setup SLACK_MISMATCH=1 benches/dfe_slack.sh ss`
 and the same at ff with wl 1 for the hold (schematic):
 
 | at ss, wl 2 | slicer path | loop |
@@ -1189,15 +1222,15 @@ and the same at ff with wl 1 for the hold (schematic):
 | 3 sigma allowance | 1.85 ps | 1.35 ps |
 | slack less the allowance | −15.55 ps | −10.11 ps |
 
-The largest contributions are the slicer's `reset_p` and `q_up`, the dfe_mux data nmos (`a_n`)
-and the dff's slave nmos (`sl_n`). At ff with wl 1 the hold allowance is 0.61 ps
+The largest contributions there were the slicer's `reset_p` and `q_up`, the dfe_mux data nmos
+(`a_n`) and the dff's slave nmos (`sl_n`). At ff with wl 1 the hold allowance was 0.61 ps
 for the data captures and 0.54 ps for the error and edge captures, and the worst hold slack less
-its allowance is +47.06 ps (the even edge capture, 47.60 ps before the allowance, against a
+its allowance was +47.06 ps (the even edge capture, 47.60 ps before the allowance, against a
 push-out hold of −0.82 ps). The edge and error captures take the data slicer's sensitivities
 with h1 as its threshold.
 
-We checked the slicer path's allowance once against fixed seeds, with every slicer, dfe_mux
-and capture flop device drawn at once (`WL=2 MISMATCH_SEEDS="1 2 3 4 5 6 7 8"
+On the old flop we checked the slicer path's allowance once against fixed seeds, with every
+slicer, dfe_mux and capture flop device drawn at once (`WL=2 MISMATCH_SEEDS="1 2 3 4 5 6 7 8"
 benches/dfe_mismatch.sh ss setup build/slack/dfe-ss-wl2/flop` at 9694dbd, schematic, outside
 CI). Each seed's slack change is its arrival change at the flop plus its own push-out setup
 change, from a sweep of the drawn flop about the nominal push-out. The sigma that the single
