@@ -94,10 +94,10 @@ the run column.
 | CPU of the lane transient per bit sent | 4.14 s (1.81 s in an earlier, lighter lane) | 3.96 s (1.72 s) | 3.91 s (1.94 s) | 2 at tt, not gated | lane bench, run of `.ci/run` at 2e07190 on two cores |
 | detector S-curve zero crossing, transistors against model (fine sweep) | 110.55 against 110.94 | 93.57 against 94.38 | 1.22 against 2.07 | within 2 codes | `make scurve` (ss, ff: ±4 codes) |
 | h1 loop's pull on the lock point (model) | 0.00 codes | 0.00 codes | 0.00 codes | | `make scurve` |
-| DFE loop slack, flop to mux to flop, less 3 sigma of mismatch | | −10.11 ps (wl 2) | | ≥ 0 | `make slack` |
-| DFE slicer-path slack, less 3 sigma of mismatch | | −15.55 ps (wl 2) | | ≥ 0 | `make slack` |
+| DFE loop slack, rank-1 flop to the other's select, less 3 sigma of mismatch | | +8.91 ps (wl 2) | | ≥ 0 | `signoff sim signoff/gopar.toml dfe_timing` at 4fcbf16 |
+| DFE slicer-path slack, slicer to the rank-1 flop's a input, less 3 sigma of mismatch | | +24.10 ps (wl 2) | | ≥ 0 | `signoff sim signoff/gopar.toml dfe_timing` at 4fcbf16 |
 | rank-1 hold slack, worst capture, less 3 sigma of mismatch | | | +47.06 ps | ≥ 0 | `make slack` |
-| rank-1 dff setup and hold by push-out, rising and falling data | 10.8, 14.1; −2.5, −0.5 ps | 16.7, 22.1; −2.5, −0.3 ps (wl 2) | 8.6, 11.2; −0.8, −1.0 ps | | `make slack` |
+| rank-1 dff_mux setup by push-out, rising and falling data, a input; select | | 6.24, 10.95; 11.52, 16.74 ps (wl 2) | | | `signoff sim signoff/gopar.toml dfe_timing` at 4fcbf16 |
 | retimer and demux power | 693 µW | 625 µW | 790 µW | | `benches/retimer_demux.sh` at b7c7352 |
 | retimer and demux worst setup and hold slack against each cell's push-out setup and hold | +9.5, +17.2 ps | +10.9, +23.0 ps | not measured | ≥ 0 | `benches/retimer_demux.sh` at b7c7352 |
 | the same with doubled wire loads | +11.3, +22.9 ps | +10.9, +28.7 ps | not measured | ≥ 0 | `WL=2 benches/retimer_demux.sh` at b7c7352 |
@@ -124,9 +124,11 @@ clock-to-q grows 10 % over its settled value, from sweeps of many copies in one 
 (`benches/flop_timing.sh`, `meas_pushout`). The DFE slack takes the rank-1 flop's setup and
 hold found this way, less 3 sigma of each path's timing under mismatch, and `make slack` prints
 every flop's figures at tt, ss and ff with wl 1 and 2 (`doc/design-notes.md`, Setup and hold by
-push-out). The DFE slack figures above come from `make slack` at 9a6a018 (schematic). The
-slicer-path and loop slack are pending on the present dff, whose clock-to-q pushes out about
-20 ps before its edge at ss. The retimer and demux figures come from `benches/retimer_demux.sh c` (schematic), with
+push-out). With the DFE mux in the rank-1 flop's master, the slicer path ends at the setup of
+dff_mux's a input and the loop at the setup of its select. The DFE slack figures above come from
+`signoff sim signoff/gopar.toml dfe_timing --corner ss` and `--corner ff` at 4fcbf16 and 2431d58
+(schematic). On the old dff and its separate mux the same rows read −15.55 and −10.11 ps
+(`make slack` at 9a6a018). `make slack` was not rerun on the new cells. The retimer and demux figures come from `benches/retimer_demux.sh c` (schematic), with
 0 order errors in 192 bits at each corner with wl 1 and 2. Each slack is the worst capture in the
 retimer and demux against dff_rt's and latch_rt's push-out setup and hold from
 `benches/flop_timing.sh` at the same corner and wire load (the demux outputs on ck2 for setup).
@@ -209,9 +211,11 @@ transistors). The slack takes the setup times that the same bench searches at ss
 own clocks, 11.89 ps for the rank-1 dff then and 34.37 ps for dff_rt, which also stands for the
 retimer's even edge latch. Before and after are the smallest times from the data's last crossing to
 a capture edge and from the edge to its next crossing, and each row gives its worst capture. On the
-present tree the slack bench's own slices at ss with wl 2 give −13.70 ps on the slicer path and
-−8.76 ps on the loop against the push-out setup of 16.74 ps rising and 22.11 ps falling
-(`WL=2 SLACK_SWEEPS=setup benches/dfe_slack.sh ss`, transistors). The setups in this table are
+present tree the slack bench's own slices at ss with wl 2 give +26.01 ps on the slicer path and
++10.62 ps on the loop before mismatch, against the push-out setups of dff_mux's a input and select
+(`WL=2 SLACK_SWEEPS=setup benches/dfe_slack.sh ss` at 4fcbf16, transistors). The `--lane` capture
+list now follows the new nets (the slicer outputs and the select for the data capture, latch_rt's
+setup for the three retimer latches), and it was not run. The setups in this table are
 the older latest-data-captured ones, and the table was not rerun against the push-out setups. The retimer rows predate the latch that now holds the odd
 data and error streams ahead of their ck8 flops, and `benches/retimer_demux.sh` gives the present
 retimer's captures (the retimer figures above).

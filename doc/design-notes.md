@@ -1247,14 +1247,23 @@ The loop and the hold allowances were not checked against seeds.
 
 ### DFE timing in CI
 
-The `dfe_timing` bench runs only what its rows gate: the rank-1 setup sweep, both slices and the
-setup allowance at ss with wl 2, and the hold sweep, both slices and the hold allowance at ff
-with wl 1. At tt it only counts the cells' devices in the netlist that signoff gives.
-`signoff sim signoff/gopar.toml dfe_timing --corner ss` (and `--corner ff`) at 9694dbd with
+The `dfe_timing` bench runs only what its rows gate: the setup sweeps of the rank-1 flop's a
+input and select, both slices and the setup allowance at ss with wl 2, and the hold sweeps of
+those two inputs and of the dff, both slices and the hold allowance at ff with wl 1. At tt it
+only counts the cells' devices in the netlist that signoff gives (26 for the slicer, 36 for
+dff_mux, 30 for dff and 14 for dff_rt at 2431d58).
+
+On the new cells `signoff sim signoff/gopar.toml dfe_timing --corner ss` at 4fcbf16 took
+404.4 CPU s (6.7 minutes) and 4.0 minutes of wall time at a load average of 2.4 to 2.8
+(`/usr/bin/time`), twice the old bench, because every capture's device shifts now run in two
+pair decks (a input and select) of 38 pairs each instead of one. It printed +24.10 ps and
++8.91 ps. FF_RESULT
+
+On the old flop, `signoff sim signoff/gopar.toml dfe_timing --corner ss` (and `--corner ff`) at 9694dbd with
 `BLOCK_JOBS=1` took 194.8 CPU s at ss and 179.7 CPU s at ff, 2.7 and 2.4 minutes of wall time,
 at a machine load average of 3 to 4 (`/usr/bin/time`). It printed −15.55 ps and −10.11 ps at ss
 and +47.06 ps at ff, as `make slack` did. The bench was not in the last run of `.ci/run`, so on
-two cores it adds about 3 minutes to the 99.5 minutes of that run.
+two cores it then added about 3 minutes to the 99.5 minutes of that run.
 
 - **The rank-1 flop met its setup by flowing through.** The dff's second master pmos took its
   gate from ckp, two inverters after clk, while the slave opened on clk itself, so master and
