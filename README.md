@@ -96,7 +96,7 @@ the run column.
 | h1 loop's pull on the lock point (model) | 0.00 codes | 0.00 codes | 0.00 codes | | `make scurve` |
 | DFE loop slack, rank-1 flop to the other's select, less 3 sigma of mismatch | | +8.91 ps (wl 2) | | ≥ 0 | `signoff sim signoff/gopar.toml dfe_timing` at 4fcbf16 |
 | DFE slicer-path slack, slicer to the rank-1 flop's a input, less 3 sigma of mismatch | | +24.10 ps (wl 2) | | ≥ 0 | `signoff sim signoff/gopar.toml dfe_timing` at 4fcbf16 |
-| rank-1 hold slack, worst capture, less 3 sigma of mismatch | | | +47.06 ps | ≥ 0 | `make slack` |
+| rank-1 hold slack, worst capture, less 3 sigma of mismatch | | | +39.81 ps | ≥ 0 | `signoff sim signoff/gopar.toml dfe_timing` at 2431d58 |
 | rank-1 dff_mux setup by push-out, rising and falling data, a input; select | | 6.24, 10.95; 11.52, 16.74 ps (wl 2) | | | `signoff sim signoff/gopar.toml dfe_timing` at 4fcbf16 |
 | retimer and demux power | 693 µW | 625 µW | 790 µW | | `benches/retimer_demux.sh` at b7c7352 |
 | retimer and demux worst setup and hold slack against each cell's push-out setup and hold | +9.5, +17.2 ps | +10.9, +23.0 ps | not measured | ≥ 0 | `benches/retimer_demux.sh` at b7c7352 |

@@ -1257,7 +1257,14 @@ On the new cells `signoff sim signoff/gopar.toml dfe_timing --corner ss` at 4fcb
 404.4 CPU s (6.7 minutes) and 4.0 minutes of wall time at a load average of 2.4 to 2.8
 (`/usr/bin/time`), twice the old bench, because every capture's device shifts now run in two
 pair decks (a input and select) of 38 pairs each instead of one. It printed +24.10 ps and
-+8.91 ps. FF_RESULT
++8.91 ps. At ff, `--corner ff` at 2431d58 took 446.5 CPU s and 4.4 minutes of wall time at a load average
+below 2, and printed +39.81 ps for the hold: the edge captures are the worst (40.47 ps before a
+0.66 ps allowance), against push-out holds of −1.78 and +1.76 ps on the a input, −4.47 and −0.98 ps
+on the select and +2.48 and +5.79 ps on the dff (rising and falling data). The hold allowances are
+0.68 ps (slicer path), 0.56 ps (loop) and 0.66 ps (error and edge). On two cores the bench now
+adds about 5 minutes to a run of `.ci/run`, which was not run. Cutting it back to 3 CPU minutes a
+corner would take fewer pair copies (a shared nominal, or only the devices that matter), which
+we did not do.
 
 On the old flop, `signoff sim signoff/gopar.toml dfe_timing --corner ss` (and `--corner ff`) at 9694dbd with
 `BLOCK_JOBS=1` took 194.8 CPU s at ss and 179.7 CPU s at ff, 2.7 and 2.4 minutes of wall time,
