@@ -1135,12 +1135,13 @@ carries 96 data samples (51 transitions), so the S-curves prove nothing about ra
   loop +10.62 ps before mismatch, close to the +28.26 and +11.00 ps that the scratch decks below
   gave on the designer's clocks. The falling a input has a cliff: its last captured case sits on
   the push-out and 2 ps less is not captured.
-- **The slack deck's data flop moves while its clock is low.** In the ss, wl 2 run above the
-  even dff_mux's q (d_even) rises at 1320 ps, 16 ps after its b input (minus_even, picked by a low
-  select) and 27 ps before the 1347 ps rising edge of ckeb, which sits at 0.014 V. The flop timing
-  decks, which start from rest, capture on the edge with 35 ps clock to q. The slack deck starts
-  from an operating point, and we have not found why its flop flows through, so the slicer-path
-  and loop rows stay on the pending list although they print as met.
+- **The slack deck's data flop does not move while its clock is low.** A first reading of the
+  ss, wl 2 slack wave put a rise of d_even at 1320 ps, with ckeb low, 16 ps after minus_even.
+  Read by its column names, the same file (`build/slack/ss-wl2/dfe_slack.txt` of the run at
+  4fcbf16) holds d_even at −0.01 to 0.01 V from 1300 to 1350 ps, and a rerun of that deck to
+  1400 ps with the flop's phases saved shows the slave shut (sp high, sn low) the whole time ckeb
+  is low, and the master opening only after sn has fallen (schematic). The reading had taken the
+  column beside d_even, so the slicer-path and loop rows stand as printed.
 - **The flop timing bench.** `benches/flop_timing.sh` puts one deck of many copies in place of one
   deck per bisection step. Each pair of copies shares a clock driver (the slack bench's two
   cml2cmos stages with an edge slicer on the rank-1 clock, or a ck8 buffer pair for the retimer
