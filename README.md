@@ -187,19 +187,19 @@ half fails.
 
 | corner | inner eye at the CTLE output, wl 1 → wl 2 | timing margin at 1e-12, worse of ±15 mV (model) | lane errors, wl 1 and wl 2 | codes found (data PI, h1, error A, error B; model) | energy |
 |---|---|---|---|---|---|
-| tt | 107.4 → 106.2 mVppd (−1.2 mV, −1.12 %) | 0.380 → 0.365 UI (−0.015 UI) | 0 in 144 bits, 0 in 144 bits | 110, 2, 28, 28 and 103, 2, 28, 28 | 0.305 → 0.327 pJ/bit |
-| ss | 112.0 → 108.5 mVppd (−3.5 mV, −3.12 %) | 0.442 → 0.368 UI (−0.074 UI) | 0 in 136 bits, 0 in 136 bits | 88, 3, 25, 25 and 77, 3, 25, 25 | 0.266 → 0.290 pJ/bit |
-| ff | 89.8 → 90.5 mVppd (+0.7 mV, +0.80 %) | 0.358 → 0.354 UI (−0.003 UI) | 0 in 144 bits, 0 in 144 bits | 1, 3, 28, 28 and 121, 3, 28, 28 | 0.347 → 0.373 pJ/bit |
+| tt | 117.0 → 116.7 mVppd (−0.3 mV, −0.26 %) | 0.378 → 0.370 UI (−0.008 UI) | 0 in 144 bits, 0 in 144 bits | 110, 2, 28, 28 and 104, 2, 28, 27 | 0.317 → 0.341 pJ/bit |
+| ss | 118.9 → 127.3 mVppd (+8.4 mV, +7.06 %) | 0.484 → 0.451 UI (−0.033 UI) | 0 in 136 bits, 0 in 136 bits | 89, 2, 25, 25 and 79, 3, 24, 24 | 0.276 → 0.303 pJ/bit |
+| ff | 86.4 → 95.3 mVppd (+8.9 mV, +10.28 %) | 0.258 → 0.316 UI (+0.058 UI) | 0 in 144 bits, 0 in 144 bits | 2, 2, 28, 28 and 123, 3, 28, 28 | 0.361 → 0.388 pJ/bit |
 
-Each row comes from one `make wireload CORNER=c BLOCK_JOBS=1 MODEL_JOBS=1` on one core, on the tree
-with the second master pmos in the dff and the wider dfe_mux (24-fin cml2cmos). The eye, errors and
-energy are the transistor lane's (schematic), and the margin and codes the model's own acquisition
-of 736,000 bits in each half. The margin is an estimate that assumes 0.01 UI rms of random jitter
-and each half's own front-end noise (0.48 and 0.47 mV rms at tt, 0.55 and 0.53 at ss, 0.42 and 0.41
-at ff). Each lane compares 136 to 144 bits, so it proves no low error rate. On the present rank-1 flops
-(commit 73b4c90) `make wireload CORNER=ss BLOCK_JOBS=1 MODEL_JOBS=1` reads 0 errors in 136 bits
-at wl 1 and at wl 2, an inner eye of 111.8 → 110.0 mVppd, a margin of 0.439 → 0.428 UI (model)
-and 0.274 → 0.301 pJ/bit, and tt and ff were not rerun. Before the ckp fix the ss
+Each row comes from one `make wireload CORNER=c BLOCK_JOBS=1 MODEL_JOBS=1` at commit 2208cb2, with
+the three corners side by side on six cores, on the rank-1 flops with the DFE mux in their master,
+the odd retimer latches and the CTLE whose degeneration follows gm (the circuits of this tree). The
+eye, errors and energy are the transistor lane's (schematic), and the margin and codes the model's
+own acquisition of 736,000 bits in each half. The margin is a single 0 ppm acquisition, at the worse
+of the ±15 mV threshold shifts, unlike `margin_long`, which is the worst of 16 runs at
+±200 ppm. It is an estimate that assumes 0.01 UI rms of random jitter and each half's own
+front-end noise (0.485 and 0.471 mV rms at tt, 0.553 and 0.533 at ss, 0.425 and 0.415 at ff).
+Each lane compares 136 to 144 bits, so it proves no low error rate. Before the ckp fix the ss
 lane at wl 2 read 4 of 136 bits wrong, all at the rank-1 DFE loop, and `doc/design-notes.md` (Wire
 loads) has the cause and the runs.
 
