@@ -479,6 +479,8 @@ means that everything that failed is on the pending list (`signoff/pending`), wh
 row, bench, cell and fault of the specification that is not met or not built yet, with its
 reason.
 
+A whole `.ci/run` on a fresh clone of 33559fe, with an empty HOME and `CI=true`, pinned to two cores (`taskset -c 0,1`) at a load average of about 2 to 3, took 56.0 minutes and 107.6 CPU minutes (6,326 s user and 130 s system, `/usr/bin/time`). It exited 0 with SIGNOFF OPEN, 32 of the 34 specification items met (`margin_long` and `lane_samples_agree` are pending) in 46.8 minutes, and 4 of the 5 planted faults caught in 7.8 minutes. The bench times in the table below come from the earlier run.
+
 A whole `.ci/run` on a fresh clone of 2e07190, with an empty HOME and `CI=true`, pinned to two
 cores (`taskset -c 0,1`) with little else running on the machine, took 99.5 minutes and 183.4
 CPU minutes (10,692 s user and 310 s system, `/usr/bin/time`). It exited 0 with SIGNOFF OPEN,
