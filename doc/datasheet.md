@@ -108,6 +108,16 @@ sequencer run on `clk_core` and read the words from that rank.
 | `state`, `locked` | out | 3, 1 | sequencer state and LOCKED |
 | `prbs_locked`, `prbs_errors` | out | 1, 32 | PRBS checker lock and error count |
 
+`code_data` drives `sd1`, `sd0`, `wd0` … `wd31` of `rx_lane` and `code_edge` drives `se1`, `se0`,
+`we0` … `we31`, both through the decode below (`s` and `w` stand for `sd` and `wd`, or `se` and
+`we`), which the integrator supplies: neither the netlists nor the logic contain it. The lane and
+PI benches apply it (`benches/lane_levels.sh`, `benches/pi.sh`).
+
+| code bits | drives |
+|---|---|
+| `code[6:5]` = 0, 1, 2, 3 | (`s1`, `s0`) = (0, 0), (0, 1), (1, 1), (1, 0) |
+| `code[4:0]` = k | cells `w0` to `w(n−1)` at vdd and the rest at 0, with n = k in quadrants 0 and 2 and n = 32 − k in quadrants 1 and 3 |
+
 ## Registers
 
 Registers are 32 bits wide at word addresses. Every access completes in one access cycle. An
@@ -148,8 +158,10 @@ marked W1 act when written with 1 and read as 0.
 | 0x4C | FREQ | RO | [15:0] freq_word | | |
 | 0x50 | PRBS_ERRORS | RO | [31:0] | | saturating error count |
 
-The reset values bring the lane up without any register access. Both modes reset to boost 3,
-and short mode also resets to the CTLE's lower gain. On this CTLE the boost is set by source
+The reset values select long mode and bring the lane up on the long channel without any register
+access. On the short channel, `CTRL.mode_long` must first be written to 0, because at the long
+mode's gain the short channel's level overruns the error DAC. Both modes reset to boost 3, and
+short mode also resets to the CTLE's lower gain. On this CTLE the boost is set by source
 degeneration, so a higher boost means a lower DC gain, but it leaves the gain above the zero
 alone. The lower gain switches a differential shunt across the CTLE outputs, which brings the
 short channel's levels inside the error DAC's range (see the front end notes in
