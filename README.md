@@ -45,7 +45,7 @@ codes blind from cold at 0 ppm and the transistor lane then ran at them. A lane 
 200 bits of PRBS7 and compares 136 to 144 after the preamble, so it proves no low error rate.
 
 <!-- make datasheet writes the table below from doc/results.csv (scripts/datasheet.py); do not edit it by hand -->
-The figures below come from one run, `signoff run in .ci/run on a fresh clone of 45c0716, pinned to 2 cores, 2026-12-22`. The bench column names the bench of that run that printed each figure.
+The figures below come from one run, `signoff run in .ci/run on a fresh clone of 129b7bf, pinned to 2 cores, 2026-12-23`. The bench column names the bench of that run that printed each figure.
 
 | row | what is measured | tt | ss | ff | limit | from | bench | status |
 |---|---|---|---|---|---|---|---|---|
@@ -53,16 +53,16 @@ The figures below come from one run, `signoff run in .ci/run on a fresh clone of
 | `prbs_tt_bits` | bits compared in the same run | 144 |  |  | ≥ 127 bits | schematic | lane | met |
 | `prbs_errors` | the transistor lane at every corner, with the codes the logic found on the model | 0 | 0 | 0 | ≤ 0 errors | schematic | lane | met |
 | `prbs_bits` | bits compared in the same run | 144 | 136 | 144 | ≥ 127 bits | schematic | lane | met |
-| `eye_inner_ss` | CTLE output at the recovered phase, sub-eyes about the +h1 and -h1 thresholds |  | 112 |  | ≥ 50 mVppd | schematic | lane | met |
-| `energy_tt` | supply energy of every lane block, clock buffers included, over the compared bits | 0.3073 |  |  | ≤ 0.6 pJ/bit | schematic | lane | met |
-| `model_agrees` | inner eye height at the same codes, pattern and corner | 0.81 | 16.64 | 5.43 | ≤ 20 % | model against schematic | lane | met |
-| `slicer_resolve_ss` | 20 mV input, clock 50 % to output at half supply, loaded by its next stage |  | 47.93 |  | ≤ 50 ps | schematic | slicer | met |
-| `slicer_offset` | untrimmed input-referred offset, \|mean\| + 3 sigma over fixed seeds, delvtrand sigma 12 mV on a one-fin device | 13.12 | 12.32 | 13.62 | ≤ 15 mV | schematic | slicer_mc | met |
+| `eye_inner_ss` | CTLE output at the recovered phase, sub-eyes about the +h1 and -h1 thresholds |  | 118.9 |  | ≥ 50 mVppd | schematic | lane | met |
+| `energy_tt` | supply energy of every lane block, clock buffers included, over the compared bits | 0.3174 |  |  | ≤ 0.6 pJ/bit | schematic | lane | met |
+| `model_agrees` | inner eye height at the same codes, pattern and corner | 9.95 | 13.01 | 14.37 | ≤ 20 % | model against schematic | lane | met |
+| `slicer_resolve_ss` | 20 mV input, clock 50 % to output at half supply, loaded by its next stage |  | 47.66 |  | ≤ 50 ps | schematic | slicer | met |
+| `slicer_offset` | untrimmed input-referred offset, \|mean\| + 3 sigma over fixed seeds, delvtrand sigma 12 mV on a one-fin device | 13.07 | 12.32 | 13.63 | ≤ 15 mV | schematic | slicer_mc | met |
 | `pi_monotonic` | code steps over all 128 codes whose output edge does not move later | 0 | 0 | 0 | ≤ 0 steps | schematic | pi | met |
 | `pi_step_ss` | largest step of the output edge between adjacent codes, wrap included |  | 2.045 |  | ≤ 3 ps | schematic | pi | met |
 | `lock_short` | blind joint lock of CDR and h1 from cold, short channel, +200 and -200 ppm, worst of the seeds | 2.782 | 2.782 | 2.782 | ≤ 40 us | model | model | met |
 | `lock_long` | blind joint lock of CDR and h1 from cold, long channel with aggressors, +200 and -200 ppm, worst of the seeds | 2.758 | 2.758 | 2.758 | ≤ 40 us | model | model | met |
-| `margin_long` | timing margin at an estimated BER of 1e-12, long channel with aggressors, RJ 0.01 UI rms assumed | 0.107 (missed) | 0.1612 (missed) | 0 (missed) | ≥ 0.2 UI | model | model | pending |
+| `margin_long` | timing margin at an estimated BER of 1e-12, long channel with aggressors, RJ 0.01 UI rms assumed | 0.093 (missed) | 0.282 | 0 (missed) | ≥ 0.2 UI | model | model | pending |
 | `margin_18db` | timing margin at an estimated BER of 1e-12 over an 18 dB cable, RJ 0.01 UI rms assumed | 0 (missed) | 0 (missed) | 0 (missed) | ≥ 0.1 UI | model | model | stretch, not met |
 | `logic_failures` | RTL in Verilator, loops closed around the model, a case where calibration cannot succeed included | 0 |  |  | ≤ 0 cases | RTL | logic | met |
 | `logic_cases` | cases run by the self-checking bench | 11 |  |  | ≥ 6 cases | RTL | logic | met |
@@ -75,11 +75,15 @@ The figures below come from one run, `signoff run in .ci/run on a fresh clone of
 | `flow_derate` | the early and late derate applied in its timing | 5 |  |  | ≥ 5 % | routed logic | flow | met |
 | `flow_core_period` | the period timed for the 500 MHz core clock | 2 |  |  | ≤ 2 ns | routed logic | flow | met |
 | `flow_input_period` | the period timed for the 2 GHz input clock | 0.5 |  |  | ≤ 0.5 ns | routed logic | flow | met |
-| `lane_vote_balance` | \|early - late\| / (early + late) of the lane's own edge samples at the model's codes, over the compared bits | 0.2222 | 0.1642 | 0.2222 | ≤ 0.3 ratio | schematic | lane | met |
-| `lane_samples_agree` | edge and error outputs that disagree with the CTLE output at their own instants (the model's), samples within 5 mV of their threshold left out | 0 | 0 | 0 | ≤ 0 samples | schematic | lane | pending |
-| `pi_boundary_glitch` | largest movement of a clock edge beyond the steady edges of the two codes, or shortening of a half period beyond the code step, at a quadrant boundary (2 codes) | 0.353 | 1.669 | 0.366 | ≤ 1.95 ps | schematic | pi | met |
+| `lane_vote_balance` | \|early - late\| / (early + late) of the lane's own edge samples at the model's codes, over the compared bits | 0 | 0.194 | 0.25 | ≤ 0.3 ratio | schematic | lane | met |
+| `lane_samples_agree` | edge and error outputs that disagree with the CTLE output at their own instants (the model's), samples within 5 mV of their threshold left out | 0 | 2 (missed) | 0 | ≤ 0 samples | schematic | lane | pending |
+| `lane_clock_offset` | largest \|mean delay - 31.25 ps\| from ckd to cke and from ckdb to ckeb rising, at half supply at the lane's slicer clock pins, at the model's codes, over the compared window | 0.026 | 0.012 | 0.05 | ≤ 0.98 ps | schematic | lane | met |
+| `pi_boundary_glitch` | largest movement of a clock edge beyond the steady edges of the two codes, or shortening of a half period beyond the code step, at a quadrant boundary (2 codes) | 0.361 | 1.817 | 0.377 | ≤ 1.95 ps | schematic | pi | met |
 | `pi_boundary_half_period` | half periods shorter than the divider needs (50 ps) across the quadrant-boundary steps | 0 | 0 | 0 | ≤ 0 half periods | schematic | pi | met |
 | `pi_boundary_slips` | clock edges missed or added across the quadrant-boundary steps | 0 | 0 | 0 | ≤ 0 edges | schematic | pi | met |
+| `dfe_slicer_path_slack` | worst slicer-to-flop setup slack of both slices at ss with wl 2, against the rank-1 flop's push-out setup, less 3 sigma of the path under mismatch |  | 25.87 |  | ≥ 0 ps | schematic | dfe_timing | met |
+| `dfe_loop_slack` | worst flop-to-mux-to-flop setup slack of both slices at ss with wl 2, against the rank-1 flop's push-out setup, less 3 sigma of the path under mismatch |  | 8.36 |  | ≥ 0 ps | schematic | dfe_timing | met |
+| `rank1_hold_slack` | worst hold slack of the six rank-1 captures of both slices at ff with wl 1, against the rank-1 flop's push-out hold, less 3 sigma of each capture's path under mismatch |  |  | 39.63 | ≥ 0 ps | schematic | dfe_timing | met |
 <!-- end of the table that make datasheet writes -->
 
 The other figures come from the same run of `.ci/run` or from the benches and targets named in
@@ -87,11 +91,11 @@ the run column.
 
 | figure | tt | ss | ff | limit | run |
 |---|---|---|---|---|---|
-| model eye at the same codes and pattern (model) | 108.4 mVppd | 130.7 mVppd | 85.0 mVppd | | lane bench |
-| receiver energy by block group: front end, PIs, cml2cmos, retimer, demux | 0.165, 0.075, 0.032, 0.018, 0.017 pJ/bit | 0.146, 0.062, 0.027, 0.016, 0.017 pJ/bit | 0.190, 0.079, 0.039, 0.021, 0.019 pJ/bit | | lane bench, run of `.ci/run` at 2e07190 |
+| model eye at the same codes and pattern (model) | 105.4 mVppd | 134.4 mVppd | 74.0 mVppd | | lane bench |
+| receiver energy by block group: front end, PIs, cml2cmos, retimer, demux | 0.176, 0.075, 0.031, 0.018, 0.017 pJ/bit | 0.155, 0.061, 0.026, 0.016, 0.017 pJ/bit | 0.203, 0.080, 0.038, 0.022, 0.019 pJ/bit | | lane bench |
 | data-to-edge clock delay at the slicer clock pins, ckd → cke and ckdb → ckeb (in brackets the model's PI table at the same codes) | 31.23, 31.23 ps (30.09, 32.37) | 31.26, 31.27 ps (30.25, 31.30) | 31.20, 31.21 ps (30.79, 31.76) | 31.25 ± 0.98 ps, `lane_clock_offset` | `signoff sim signoff/gopar.toml lane` at c26241a |
-| codes found blind (data PI, h1, error A, error B; model) | 110, 2, 28, 28 | 88, 3, 25, 25 | 1, 3, 28, 28 | | lane bench |
-| CPU of the lane transient per bit sent | 4.14 s (1.81 s in an earlier, lighter lane) | 3.96 s (1.72 s) | 3.91 s (1.94 s) | 2 at tt, not gated | lane bench, run of `.ci/run` at 2e07190 on two cores |
+| codes found blind (data PI, h1, error A, error B; model) | 110, 2, 28, 28 | 89, 2, 25, 25 | 2, 2, 28, 28 | | lane bench |
+| CPU of the lane transient per bit sent | 2.27 s (1.81 s in an earlier, lighter lane) | 2.09 s (1.72 s) | 2.69 s (1.94 s) | 2 at tt, not gated | lane bench, on two cores at a load average of about 2 |
 | detector S-curve zero crossing, transistors against model (fine sweep) | 110.55 against 110.94 | 93.57 against 94.38 | 1.22 against 2.07 | within 2 codes | `make scurve` (ss, ff: ±4 codes) |
 | h1 loop's pull on the lock point (model) | 0.00 codes | 0.00 codes | 0.00 codes | | `make scurve` |
 | DFE loop slack, rank-1 flop to the other's select, less 3 sigma of mismatch | | +8.91 ps (wl 2) | | ≥ 0 | `signoff sim signoff/gopar.toml dfe_timing` at 4fcbf16 |
@@ -491,7 +495,13 @@ means that everything that failed is on the pending list (`signoff/pending`), wh
 row, bench, cell and fault of the specification that is not met or not built yet, with its
 reason.
 
-A whole `.ci/run` on a fresh clone of 33559fe, with an empty HOME and `CI=true`, pinned to two cores (`taskset -c 0,1`) at a load average of about 2 to 3, took 56.0 minutes and 107.6 CPU minutes (6,326 s user and 130 s system, `/usr/bin/time`). It exited 0 with SIGNOFF OPEN, 32 of the 34 specification items met (`margin_long` and `lane_samples_agree` are pending) in 46.8 minutes, and 4 of the 5 planted faults caught in 7.8 minutes. The bench times in the table below come from the earlier run.
+A whole `.ci/run` on a fresh clone of 129b7bf, with an empty HOME and `CI=true`, pinned to two
+cores (`taskset -c 0,1`) with nothing else running on the machine (load average about 2 to 3 from
+the run itself), took 61.1 minutes and 118.3 CPU minutes (6,960 s user and 136 s system,
+`/usr/bin/time`). It exited 0 with SIGNOFF OPEN, 32 of the 34 specification items met
+(`margin_long` and `lane_samples_agree` are pending) in 51.7 minutes, and 4 of the 5 planted
+faults caught in 7.9 minutes. The run at 33559fe took 56.0 and 107.6 minutes. The bench times in
+the table below come from the run at 2e07190.
 
 A whole `.ci/run` on a fresh clone of 2e07190, with an empty HOME and `CI=true`, pinned to two
 cores (`taskset -c 0,1`) with little else running on the machine, took 99.5 minutes and 183.4

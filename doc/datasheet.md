@@ -31,11 +31,11 @@ logic.
                             |
      even, sampled on ckd rising             odd, sampled on ckdb rising
      slicer +h1 \                            slicer +h1 \
-     slicer -h1 -- dfe_mux <- d_odd          slicer -h1 -- dfe_mux <- d_even
+     slicer -h1 -- dff_mux <- d_odd          slicer -h1 -- dff_mux <- d_even
      slicer err  (thr_dac err_a)             slicer err  (thr_dac err_b)
      slicer edge (on cke rising)             slicer edge (on ckeb rising)
             |                                        |
-     d_even = dff on ckeb                    d_odd = dff on cke
+     d_even = dff_mux on ckeb                d_odd = dff_mux on cke
             \______ [retimer] -- [demux 1:4, div2 x2] ______/
                                       |  24 samples + clk2g at 2 GHz
                               rtl/gopar_dig: deser, bbpd, cdr_filter, h1_loop
@@ -74,8 +74,8 @@ the sample, and the retimer brings the six streams into the domain of `ck8`, whi
 | rank 1, even edge | `ckd` | edge slicer on `cke` |
 | rank 1, odd edge | `ckdb` | edge slicer on `ckeb` |
 | rank 2 (retimer), even data and error | `ck8`, buffered from `ckdb` | the even rank-1 outputs, near the middle of their period |
-| latch (retimer), even edge | open while `ck8b` (buffered from `ckd`) is low | the even edge rank-1 output, held across the `ck8` edge |
-| rank 3 (retimer) of the even group, rank 2 of the odd group | `ck8` | all six streams into the `ck8` domain |
+| latch (retimer, `latch_rt`), even edge, odd data and odd error | open while `ck8` is high and `ck8b` (buffered from `ckd`) low | the three rank-1 outputs that change near the `ck8` rise, held from the `ck8` fall across the next `ck8` rise |
+| rank 3 (retimer) of the even group, rank 2 of the odd group | `ck8` | all six streams into the `ck8` domain, the odd edge straight from its rank-1 flop |
 
 With C the `ckd` edge that starts a word, `data0` is the even bit sampled at C − 10 UI and
 `data7` the odd bit sampled at C − 3 UI. The word changes about 2.2 UI after C at tt and holds
@@ -169,7 +169,7 @@ short channel's levels inside the error DAC's range (see the front end notes in
 
 ## Specification
 
-The figures below come from one run, `signoff run in .ci/run on a fresh clone of 45c0716, pinned to 2 cores, 2026-12-22`. The bench column names the bench of that run that printed each figure. A figure marked missed lies outside its limit, and a row on the pending list
+The figures below come from one run, `signoff run in .ci/run on a fresh clone of 129b7bf, pinned to 2 cores, 2026-12-23`. The bench column names the bench of that run that printed each figure. A figure marked missed lies outside its limit, and a row on the pending list
 (`signoff/pending`) is marked pending, with its reason under open items.
 
 | row | what is measured | tt | ss | ff | limit | from | bench | status |
@@ -178,16 +178,16 @@ The figures below come from one run, `signoff run in .ci/run on a fresh clone of
 | `prbs_tt_bits` | bits compared in the same run | 144 |  |  | ≥ 127 bits | schematic | lane | met |
 | `prbs_errors` | the transistor lane at every corner, with the codes the logic found on the model | 0 | 0 | 0 | ≤ 0 errors | schematic | lane | met |
 | `prbs_bits` | bits compared in the same run | 144 | 136 | 144 | ≥ 127 bits | schematic | lane | met |
-| `eye_inner_ss` | CTLE output at the recovered phase, sub-eyes about the +h1 and -h1 thresholds |  | 112 |  | ≥ 50 mVppd | schematic | lane | met |
-| `energy_tt` | supply energy of every lane block, clock buffers included, over the compared bits | 0.3073 |  |  | ≤ 0.6 pJ/bit | schematic | lane | met |
-| `model_agrees` | inner eye height at the same codes, pattern and corner | 0.81 | 16.64 | 5.43 | ≤ 20 % | model against schematic | lane | met |
-| `slicer_resolve_ss` | 20 mV input, clock 50 % to output at half supply, loaded by its next stage |  | 47.93 |  | ≤ 50 ps | schematic | slicer | met |
-| `slicer_offset` | untrimmed input-referred offset, \|mean\| + 3 sigma over fixed seeds, delvtrand sigma 12 mV on a one-fin device | 13.12 | 12.32 | 13.62 | ≤ 15 mV | schematic | slicer_mc | met |
+| `eye_inner_ss` | CTLE output at the recovered phase, sub-eyes about the +h1 and -h1 thresholds |  | 118.9 |  | ≥ 50 mVppd | schematic | lane | met |
+| `energy_tt` | supply energy of every lane block, clock buffers included, over the compared bits | 0.3174 |  |  | ≤ 0.6 pJ/bit | schematic | lane | met |
+| `model_agrees` | inner eye height at the same codes, pattern and corner | 9.95 | 13.01 | 14.37 | ≤ 20 % | model against schematic | lane | met |
+| `slicer_resolve_ss` | 20 mV input, clock 50 % to output at half supply, loaded by its next stage |  | 47.66 |  | ≤ 50 ps | schematic | slicer | met |
+| `slicer_offset` | untrimmed input-referred offset, \|mean\| + 3 sigma over fixed seeds, delvtrand sigma 12 mV on a one-fin device | 13.07 | 12.32 | 13.63 | ≤ 15 mV | schematic | slicer_mc | met |
 | `pi_monotonic` | code steps over all 128 codes whose output edge does not move later | 0 | 0 | 0 | ≤ 0 steps | schematic | pi | met |
 | `pi_step_ss` | largest step of the output edge between adjacent codes, wrap included |  | 2.045 |  | ≤ 3 ps | schematic | pi | met |
 | `lock_short` | blind joint lock of CDR and h1 from cold, short channel, +200 and -200 ppm, worst of the seeds | 2.782 | 2.782 | 2.782 | ≤ 40 us | model | model | met |
 | `lock_long` | blind joint lock of CDR and h1 from cold, long channel with aggressors, +200 and -200 ppm, worst of the seeds | 2.758 | 2.758 | 2.758 | ≤ 40 us | model | model | met |
-| `margin_long` | timing margin at an estimated BER of 1e-12, long channel with aggressors, RJ 0.01 UI rms assumed | 0.107 (missed) | 0.1612 (missed) | 0 (missed) | ≥ 0.2 UI | model | model | pending |
+| `margin_long` | timing margin at an estimated BER of 1e-12, long channel with aggressors, RJ 0.01 UI rms assumed | 0.093 (missed) | 0.282 | 0 (missed) | ≥ 0.2 UI | model | model | pending |
 | `margin_18db` | timing margin at an estimated BER of 1e-12 over an 18 dB cable, RJ 0.01 UI rms assumed | 0 (missed) | 0 (missed) | 0 (missed) | ≥ 0.1 UI | model | model | stretch, not met |
 | `logic_failures` | RTL in Verilator, loops closed around the model, a case where calibration cannot succeed included | 0 |  |  | ≤ 0 cases | RTL | logic | met |
 | `logic_cases` | cases run by the self-checking bench | 11 |  |  | ≥ 6 cases | RTL | logic | met |
@@ -200,11 +200,15 @@ The figures below come from one run, `signoff run in .ci/run on a fresh clone of
 | `flow_derate` | the early and late derate applied in its timing | 5 |  |  | ≥ 5 % | routed logic | flow | met |
 | `flow_core_period` | the period timed for the 500 MHz core clock | 2 |  |  | ≤ 2 ns | routed logic | flow | met |
 | `flow_input_period` | the period timed for the 2 GHz input clock | 0.5 |  |  | ≤ 0.5 ns | routed logic | flow | met |
-| `lane_vote_balance` | \|early - late\| / (early + late) of the lane's own edge samples at the model's codes, over the compared bits | 0.2222 | 0.1642 | 0.2222 | ≤ 0.3 ratio | schematic | lane | met |
-| `lane_samples_agree` | edge and error outputs that disagree with the CTLE output at their own instants (the model's), samples within 5 mV of their threshold left out | 0 | 0 | 0 | ≤ 0 samples | schematic | lane | pending |
-| `pi_boundary_glitch` | largest movement of a clock edge beyond the steady edges of the two codes, or shortening of a half period beyond the code step, at a quadrant boundary (2 codes) | 0.353 | 1.669 | 0.366 | ≤ 1.95 ps | schematic | pi | met |
+| `lane_vote_balance` | \|early - late\| / (early + late) of the lane's own edge samples at the model's codes, over the compared bits | 0 | 0.194 | 0.25 | ≤ 0.3 ratio | schematic | lane | met |
+| `lane_samples_agree` | edge and error outputs that disagree with the CTLE output at their own instants (the model's), samples within 5 mV of their threshold left out | 0 | 2 (missed) | 0 | ≤ 0 samples | schematic | lane | pending |
+| `lane_clock_offset` | largest \|mean delay - 31.25 ps\| from ckd to cke and from ckdb to ckeb rising, at half supply at the lane's slicer clock pins, at the model's codes, over the compared window | 0.026 | 0.012 | 0.05 | ≤ 0.98 ps | schematic | lane | met |
+| `pi_boundary_glitch` | largest movement of a clock edge beyond the steady edges of the two codes, or shortening of a half period beyond the code step, at a quadrant boundary (2 codes) | 0.361 | 1.817 | 0.377 | ≤ 1.95 ps | schematic | pi | met |
 | `pi_boundary_half_period` | half periods shorter than the divider needs (50 ps) across the quadrant-boundary steps | 0 | 0 | 0 | ≤ 0 half periods | schematic | pi | met |
 | `pi_boundary_slips` | clock edges missed or added across the quadrant-boundary steps | 0 | 0 | 0 | ≤ 0 edges | schematic | pi | met |
+| `dfe_slicer_path_slack` | worst slicer-to-flop setup slack of both slices at ss with wl 2, against the rank-1 flop's push-out setup, less 3 sigma of the path under mismatch |  | 25.87 |  | ≥ 0 ps | schematic | dfe_timing | met |
+| `dfe_loop_slack` | worst flop-to-mux-to-flop setup slack of both slices at ss with wl 2, against the rank-1 flop's push-out setup, less 3 sigma of the path under mismatch |  | 8.36 |  | ≥ 0 ps | schematic | dfe_timing | met |
+| `rank1_hold_slack` | worst hold slack of the six rank-1 captures of both slices at ff with wl 1, against the rank-1 flop's push-out hold, less 3 sigma of each capture's path under mismatch |  |  | 39.63 | ≥ 0 ps | schematic | dfe_timing | met |
 
 ## Energy by block
 
@@ -216,12 +220,12 @@ clocks and the bias reference current come from the bench and are in no group.
 
 | block group | contains | tt | ss | ff |
 |---|---|---|---|---|
-| front | termination, bias, CTLE, threshold DACs, both slices (slicers, DFE muxes, rank-1 flops) and the clock-balance dummies | 0.1652 (54 %) | 0.1464 (55 %) | 0.1905 (55 %) |
-| pi | data and edge phase interpolators | 0.0752 (24 %) | 0.0619 (23 %) | 0.0794 (23 %) |
-| cml2cmos | both CML-to-CMOS buffers, with the slicer and flop clock pins that they drive | 0.0323 (11 %) | 0.0273 (10 %) | 0.0388 (11 %) |
-| retimer | retimer with its ck8 and ck8b buffers | 0.0176 (6 %) | 0.0157 (6 %) | 0.0209 (6 %) |
-| demux | 1:4 demultiplexer and its dividers | 0.0170 (6 %) | 0.0169 (6 %) | 0.0192 (6 %) |
-| total | every lane block | 0.3073 | 0.2683 | 0.3487 |
+| front | termination, bias, CTLE, threshold DACs, both slices (slicers, DFE muxes, rank-1 flops) and the clock-balance dummies | 0.1756 (55 %) | 0.1549 (56 %) | 0.2029 (56 %) |
+| pi | data and edge phase interpolators | 0.0752 (24 %) | 0.0611 (22 %) | 0.0798 (22 %) |
+| cml2cmos | both CML-to-CMOS buffers, with the slicer and flop clock pins that they drive | 0.0313 (10 %) | 0.0264 (10 %) | 0.0377 (10 %) |
+| retimer | retimer with its ck8 and ck8b buffers | 0.0183 (6 %) | 0.0165 (6 %) | 0.0218 (6 %) |
+| demux | 1:4 demultiplexer and its dividers | 0.0170 (5 %) | 0.0169 (6 %) | 0.0190 (5 %) |
+| total | every lane block | 0.3174 | 0.2757 | 0.3612 |
 
 ## Crossed corners
 
@@ -288,16 +292,19 @@ half fails.
 
 | corner | inner eye at the CTLE output, wl 1 → wl 2 | timing margin at 1e-12, worse of ±15 mV (model) | lane errors, wl 1 and wl 2 | codes found (data PI, h1, error A, error B; model) | energy |
 |---|---|---|---|---|---|
-| tt | 107.4 → 106.2 mVppd (−1.2 mV, −1.12 %) | 0.380 → 0.365 UI (−0.015 UI) | 0 in 144 bits, 0 in 144 bits | 110, 2, 28, 28 and 103, 2, 28, 28 | 0.305 → 0.327 pJ/bit |
-| ss | 112.0 → 108.5 mVppd (−3.5 mV, −3.12 %) | 0.442 → 0.368 UI (−0.074 UI) | 0 in 136 bits, 0 in 136 bits | 88, 3, 25, 25 and 77, 3, 25, 25 | 0.266 → 0.290 pJ/bit |
-| ff | 89.8 → 90.5 mVppd (+0.7 mV, +0.80 %) | 0.358 → 0.354 UI (−0.003 UI) | 0 in 144 bits, 0 in 144 bits | 1, 3, 28, 28 and 121, 3, 28, 28 | 0.347 → 0.373 pJ/bit |
+| tt | 117.0 → 116.7 mVppd (−0.3 mV, −0.26 %) | 0.378 → 0.370 UI (−0.008 UI) | 0 in 144 bits, 0 in 144 bits | 110, 2, 28, 28 and 104, 2, 28, 27 | 0.317 → 0.341 pJ/bit |
+| ss | 118.9 → 127.3 mVppd (+8.4 mV, +7.06 %) | 0.484 → 0.451 UI (−0.033 UI) | 0 in 136 bits, 0 in 136 bits | 89, 2, 25, 25 and 79, 3, 24, 24 | 0.276 → 0.303 pJ/bit |
+| ff | 86.4 → 95.3 mVppd (+8.9 mV, +10.28 %) | 0.258 → 0.316 UI (+0.058 UI) | 0 in 144 bits, 0 in 144 bits | 2, 2, 28, 28 and 123, 3, 28, 28 | 0.361 → 0.388 pJ/bit |
 
-Each row comes from one `make wireload CORNER=c BLOCK_JOBS=1 MODEL_JOBS=1` on one core, on the tree
-with the second master pmos in the dff and the wider dfe_mux (24-fin cml2cmos). The eye, errors and
-energy are the transistor lane's (schematic), and the margin and codes the model's own acquisition
-of 736,000 bits in each half. The margin is an estimate that assumes 0.01 UI rms of random jitter
-and each half's own front-end noise (0.48 and 0.47 mV rms at tt, 0.55 and 0.53 at ss, 0.42 and 0.41
-at ff). Each lane compares 136 to 144 bits, so it proves no low error rate. Before that fix the ss
+Each row comes from one `make wireload CORNER=c BLOCK_JOBS=1 MODEL_JOBS=1` at commit 2208cb2, with
+the three corners side by side on six cores, on the rank-1 flops with the DFE mux in their master,
+the odd retimer latches and the CTLE whose degeneration follows gm (the circuits of this tree). The
+eye, errors and energy are the transistor lane's (schematic), and the margin and codes the model's
+own acquisition of 736,000 bits in each half. The margin is a single 0 ppm acquisition, at the worse
+of the ±15 mV threshold shifts, unlike `margin_long`, which is the worst of 16 runs at
+±200 ppm. It is an estimate that assumes 0.01 UI rms of random jitter and each half's own
+front-end noise (0.485 and 0.471 mV rms at tt, 0.553 and 0.533 at ss, 0.425 and 0.415 at ff).
+Each lane compares 136 to 144 bits, so it proves no low error rate. Before the ckp fix the ss
 lane at wl 2 read 4 of 136 bits wrong, all at the rank-1 DFE loop, and `doc/design-notes.md` (Wire
 loads) has the cause and the runs.
 
@@ -309,11 +316,14 @@ transistors). The slack takes the setup times that the same bench searches at ss
 own clocks, 11.89 ps for the rank-1 dff then and 34.37 ps for dff_rt, which also stands for the
 retimer's even edge latch. Before and after are the smallest times from the data's last crossing to
 a capture edge and from the edge to its next crossing, and each row gives its worst capture. On the
-present tree the slack bench's own slices at ss with wl 2 give +1.85 ps on the slicer path and
-+6.80 ps on the loop against a rising setup of 3.26 ps and a falling one of 6.56 ps (`WL=2
-benches/dfe_slack.sh ss`, transistors). The odd retimer group is taken on ck8 only 1.5 ps before
-its data moves, so it relies on dff_rt keeping its old value for data that moves just after the
-edge.
+present tree the slack bench's own slices at ss with wl 2 give +26.01 ps on the slicer path and
++10.62 ps on the loop before mismatch, against the push-out setups of dff_mux's a input and select
+(`WL=2 SLACK_SWEEPS=setup benches/dfe_slack.sh ss` at 4fcbf16, transistors). The `--lane` capture
+list now follows the new nets (the slicer outputs and the select for the data capture, latch_rt's
+setup for the three retimer latches), and it was not run. The setups in this table are
+the older latest-data-captured ones, and the table was not rerun against the push-out setups. The retimer rows predate the latch that now holds the odd
+data and error streams ahead of their ck8 flops, and `benches/retimer_demux.sh` gives the present
+retimer's captures (the retimer figures above).
 
 | captures | before the edge | after the edge | setup slack | worst |
 |---|---|---|---|---|
@@ -329,7 +339,7 @@ edge.
 
 ## Design review
 
-21 of the 28 review findings have their fix built, and the rest are on the pending
+25 of the 32 review findings have their fix built, and the rest are on the pending
 list or wait for the long channel's margin work (`doc/design_review.rst` has the fixes and the
 tests).
 
@@ -363,12 +373,17 @@ tests).
 | Faults of the margin review | 20. A CPU total alone does not keep a 2-core CI inside 120 minutes. | built |
 | Faults of the margin review | 21. A fully linear CTLE does not fit in 0.665 V. | not built |
 | Faults of the margin review | 22. The dither at ±200 ppm follows the PI's nonlinearity. | not built |
+| Faults of the timing and front-end review | 23. The rank-1 dff's second master pmos stays open on a delayed clock while the slave opens, so master and slave are both transparent. | built |
+| Faults of the timing and front-end review | 24. The odd retimer group is taken on `ck8` at the instant its data moves (0.0 ps at ss with wl 1), resting on dff_rt's hold measured at tt only. | built |
+| Faults of the timing and front-end review | 25. At ss with wl 2 the delay from `ckd` to `q2` passes 2 UI, the retimer bench's word alignment slips, and it reads 116 order errors in 192 bits on settled outputs. | built |
+| Faults of the timing and front-end review | 33. The CTLE's tail mirrors a fixed current while its degeneration is a resistor, so gm·Rs follows the corner: boost 3 spans 5.6 to 9.1 dB and boost 0 reads −0.1 to −0.3 dB. | built |
 
 ## Open items
 
 | key | reason |
 |---|---|
-| `gopar:spec:margin_long` | best 0.162 UI at ss, 0.108 UI at tt and 0 at ff (model bench: worst of the 16 long-channel PRBS31 runs at +200 and -200 ppm, each at the worse of the +15 and -15 mV threshold shifts, 0.01 UI rms RJ assumed), after three recorded attempts (the margin as built, a late bias in the CDR filter, and a detector that counts only transitions after runs of two or three equal bits, which reached 0.154 to 0.190 UI at tt, 0.213 to 0.235 UI at ss and at most 0.062 UI at ff); the PRBS31 inner eye at ff (57 mV) leaves about 13 mV a side under a 15 mV threshold shift, so the eye at ff limits it; the run of .ci/run at 45c0716 read 0.107 UI at tt, 0.161 at ss and 0 at ff; on the CTLE whose degeneration follows gm, signoff sim model at 1f5075c read 0.095 UI at tt, 0.284 at ss and 0 at ff |
+| `gopar:spec:margin_long` | best 0.162 UI at ss, 0.108 UI at tt and 0 at ff (model bench: worst of the 16 long-channel PRBS31 runs at +200 and -200 ppm, each at the worse of the +15 and -15 mV threshold shifts, 0.01 UI rms RJ assumed), after three recorded attempts (the margin as built, a late bias in the CDR filter, and a detector that counts only transitions after runs of two or three equal bits, which reached 0.154 to 0.190 UI at tt, 0.213 to 0.235 UI at ss and at most 0.062 UI at ff); the PRBS31 inner eye at ff (57 mV) leaves about 13 mV a side under a 15 mV threshold shift, so the eye at ff limits it; the run of .ci/run at 45c0716 read 0.107 UI at tt, 0.161 at ss and 0 at ff, and the run at 129b7bf 0.093, 0.282 and 0; on the CTLE whose degeneration follows gm, signoff sim model at 1f5075c read 0.095 UI at tt, 0.284 at ss and 0 at ff |
 | `gopar:faults:eye_floor_dropped` | not caught: with eye_floor left out of the eye test all 11 cases of the logic bench pass in the planted copy (0 failed); closed_eye stays out of LOCKED on other conditions (its frequency word sits at the 610 ppm clamp in 14,588 of 21,704 ACQUIRE trace rows), so no case relies on the floor alone to keep LOCKED away; lock_exit_without_stall is the logic fault that is caught |
-| `gopar:spec:lane_samples_agree` | best 0 at tt (0 of 216) and 2 of 221 at ss (signoff sim lane --corner ss at bf9ee1d, schematic), after the CTLE's degeneration that follows gm; both are even error samples 5.82 and 6.00 mV under the threshold of error code 25 on a falling edge, where the lane's error slicer decides 1 as if it sampled earlier than the model's data instant or about 6 mV lower, just outside the 5 mV the row leaves out; the same bench on 8568176 had its nearest even error sample 5.37 mV under the threshold and read 0; the error slicer's instant and threshold in the model belong to the slices |
-| `lane.cpu` | best 1.81 CPU s a bit at tt (1.72 at ss, 1.94 at ff) in one run of .ci/run on a fresh clone, against 2 at tt; the run of .ci/run after the retimer's drive fixes and the supply ammeters gave 3.76 at tt (3.72 at ss, 3.81 at ff), of which the ammeters added 6 % and the circuits 2 % to the iterations and the machine's load the rest; a fourth attempt (1 mOhm resistor ammeters and the bench clocks without breakpoints, 18.5 % fewer iterations on the first 3 ns at tt) gave 2.56 and 2.79 in two runs at tt (40611 iterations on 12830 time points) against 2.91 before it, 2.34 at ss and 3.12 at ff (signoff sim lane pinned to one core at a load average of 4 to 14); four recorded attempts (the retimer's own flop and lighter dummies, 6.7 to 3.7; held PIs, breakpoint-free transmitters and Newton tolerances, 3.7 to 1.81; a 1.25 ps step, 12 % more, refused for accuracy; resistor ammeters and breakpoint-free clocks); the run of .ci/run at 45c0716 pinned to two cores, with the dff ckp pmos, the wider dfe_mux and the dff_rt keeper, read 4.19 at tt, 3.97 at ss and 5.16 at ff on the same iteration counts (40618 at tt), so it stays pending; the run at 2e07190, pinned the same way, read 4.14, 3.96 and 3.91 on the same iteration counts |
+| `gopar:spec:lane_samples_agree` | met at 0 in the run of .ci/run at 45c0716 and missed since (2 error samples at ss in the run at 129b7bf): 2 of 215 at ss with wl 1 in make wireload on the merged tree (0 of 213 at ss with wl 2, 1 of 221 at tt with wl 2, 0 at tt wl 1 and at ff), 1 of 215 on the rank-1 flop alone and 2 of 221 on the CTLE alone (schematic); the error slicer reads 1 at CTLE levels 5.2 to 6.6 mV under the error DAC threshold, where a move of the model's instant by -3 to +3 ps changes the even sample's level by under 0.7 mV and an 8-period PI table hold leaves 1 of 217, so the cause is a threshold memory not yet found (suspected kickback on the error DAC outputs), doc/design-notes.md (Front end) |
+| `lane.cpu` | best 1.81 CPU s a bit at tt (1.72 at ss, 1.94 at ff) in one run of .ci/run on a fresh clone, against 2 at tt; the run of .ci/run after the retimer's drive fixes and the supply ammeters gave 3.76 at tt (3.72 at ss, 3.81 at ff), of which the ammeters added 6 % and the circuits 2 % to the iterations and the machine's load the rest; a fourth attempt (1 mOhm resistor ammeters and the bench clocks without breakpoints, 18.5 % fewer iterations on the first 3 ns at tt) gave 2.56 and 2.79 in two runs at tt (40611 iterations on 12830 time points) against 2.91 before it, 2.34 at ss and 3.12 at ff (signoff sim lane pinned to one core at a load average of 4 to 14); four recorded attempts (the retimer's own flop and lighter dummies, 6.7 to 3.7; held PIs, breakpoint-free transmitters and Newton tolerances, 3.7 to 1.81; a 1.25 ps step, 12 % more, refused for accuracy; resistor ammeters and breakpoint-free clocks); the run of .ci/run at 45c0716 pinned to two cores, with the dff ckp pmos, the wider dfe_mux and the dff_rt keeper, read 4.19 at tt, 3.97 at ss and 5.16 at ff on the same iteration counts (40618 at tt), so it stays pending; the run at 2e07190, pinned the same way, read 4.14, 3.96 and 3.91 on the same iteration counts; the rank-1 flops' phase gates raised the tt lane to 42895 iterations on 12830 time points (2.09 CPU s a bit at a load average near 7, signoff sim lane at dbaf8a2); the run of .ci/run at 129b7bf, pinned to two cores, read 2.27 at tt, 2.09 at ss and 2.69 at ff |
+| `retimer.slack_ff` | the retimer bench's setup and hold slack at ff is not measured at wl 1 or 2, because benches/flop_timing.sh finds no operating point for its dff_rt setup deck at ff (-20 C); the same runs of benches/retimer_demux.sh at b7c7352 read 0 order errors in 192 bits at ff with wl 1 and 2, and the tt and ss slacks are all positive (worst setup +9.5 ps at tt, worst hold +17.2 ps at tt); the latches' hold is not swept at any corner; the flop timing decks now start from rest with uic and a 5 ps supply ramp, but benches/retimer_demux.sh ff was not rerun on them at 2431d58 |
