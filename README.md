@@ -496,8 +496,8 @@ row, bench, cell and fault of the specification that is not met or not built yet
 reason.
 
 A whole `.ci/run` on a fresh clone of 129b7bf, with an empty HOME and `CI=true`, pinned to two
-cores (`taskset -c 0,1`) with nothing else running on the machine (load average about 2 to 3 from
-the run itself), took 61.1 minutes and 118.3 CPU minutes (6,960 s user and 136 s system,
+cores (`taskset -c 0,1`) with nothing else running on the machine (load average 1 to 3, from the
+run itself), took 61.1 minutes and 118.3 CPU minutes (6,960 s user and 136 s system,
 `/usr/bin/time`). It exited 0 with SIGNOFF OPEN, 32 of the 34 specification items met
 (`margin_long` and `lane_samples_agree` are pending) in 51.7 minutes, and 4 of the 5 planted
 faults caught in 7.9 minutes. The run at 33559fe took 56.0 and 107.6 minutes. The bench times in

@@ -382,7 +382,7 @@ tests).
 
 | key | reason |
 |---|---|
-| `gopar:spec:margin_long` | best 0.162 UI at ss, 0.108 UI at tt and 0 at ff (model bench: worst of the 16 long-channel PRBS31 runs at +200 and -200 ppm, each at the worse of the +15 and -15 mV threshold shifts, 0.01 UI rms RJ assumed), after three recorded attempts (the margin as built, a late bias in the CDR filter, and a detector that counts only transitions after runs of two or three equal bits, which reached 0.154 to 0.190 UI at tt, 0.213 to 0.235 UI at ss and at most 0.062 UI at ff); the PRBS31 inner eye at ff (57 mV) leaves about 13 mV a side under a 15 mV threshold shift, so the eye at ff limits it; the run of .ci/run at 45c0716 read 0.107 UI at tt, 0.161 at ss and 0 at ff, and the run at 129b7bf 0.093, 0.282 and 0; on the CTLE whose degeneration follows gm, signoff sim model at 1f5075c read 0.095 UI at tt, 0.284 at ss and 0 at ff |
+| `gopar:spec:margin_long` | best 0.284 UI at ss, 0.108 UI at tt and 0 at ff (model bench: worst of the 16 long-channel PRBS31 runs at +200 and -200 ppm, each at the worse of the +15 and -15 mV threshold shifts, 0.01 UI rms RJ assumed), after three recorded attempts (the margin as built, a late bias in the CDR filter, and a detector that counts only transitions after runs of two or three equal bits, which reached 0.154 to 0.190 UI at tt, 0.213 to 0.235 UI at ss and at most 0.062 UI at ff); the PRBS31 inner eye at ff (57 mV) leaves about 13 mV a side under a 15 mV threshold shift, so the eye at ff limits it; the run of .ci/run at 45c0716 read 0.107 UI at tt, 0.161 at ss and 0 at ff, and the run at 129b7bf 0.093, 0.282 and 0; on the CTLE whose degeneration follows gm, signoff sim model at 1f5075c read 0.095 UI at tt, 0.284 at ss and 0 at ff |
 | `gopar:faults:eye_floor_dropped` | not caught: with eye_floor left out of the eye test all 11 cases of the logic bench pass in the planted copy (0 failed); closed_eye stays out of LOCKED on other conditions (its frequency word sits at the 610 ppm clamp in 14,588 of 21,704 ACQUIRE trace rows), so no case relies on the floor alone to keep LOCKED away; lock_exit_without_stall is the logic fault that is caught |
 | `gopar:spec:lane_samples_agree` | met at 0 in the run of .ci/run at 45c0716 and missed since (2 error samples at ss in the run at 129b7bf): 2 of 215 at ss with wl 1 in make wireload on the merged tree (0 of 213 at ss with wl 2, 1 of 221 at tt with wl 2, 0 at tt wl 1 and at ff), 1 of 215 on the rank-1 flop alone and 2 of 221 on the CTLE alone (schematic); the error slicer reads 1 at CTLE levels 5.2 to 6.6 mV under the error DAC threshold, where a move of the model's instant by -3 to +3 ps changes the even sample's level by under 0.7 mV and an 8-period PI table hold leaves 1 of 217, so the cause is a threshold memory not yet found (suspected kickback on the error DAC outputs), doc/design-notes.md (Front end) |
 | `lane.cpu` | best 1.81 CPU s a bit at tt (1.72 at ss, 1.94 at ff) in one run of .ci/run on a fresh clone, against 2 at tt; the run of .ci/run after the retimer's drive fixes and the supply ammeters gave 3.76 at tt (3.72 at ss, 3.81 at ff), of which the ammeters added 6 % and the circuits 2 % to the iterations and the machine's load the rest; a fourth attempt (1 mOhm resistor ammeters and the bench clocks without breakpoints, 18.5 % fewer iterations on the first 3 ns at tt) gave 2.56 and 2.79 in two runs at tt (40611 iterations on 12830 time points) against 2.91 before it, 2.34 at ss and 3.12 at ff (signoff sim lane pinned to one core at a load average of 4 to 14); four recorded attempts (the retimer's own flop and lighter dummies, 6.7 to 3.7; held PIs, breakpoint-free transmitters and Newton tolerances, 3.7 to 1.81; a 1.25 ps step, 12 % more, refused for accuracy; resistor ammeters and breakpoint-free clocks); the run of .ci/run at 45c0716 pinned to two cores, with the dff ckp pmos, the wider dfe_mux and the dff_rt keeper, read 4.19 at tt, 3.97 at ss and 5.16 at ff on the same iteration counts (40618 at tt), so it stays pending; the run at 2e07190, pinned the same way, read 4.14, 3.96 and 3.91 on the same iteration counts; the rank-1 flops' phase gates raised the tt lane to 42895 iterations on 12830 time points (2.09 CPU s a bit at a load average near 7, signoff sim lane at dbaf8a2); the run of .ci/run at 129b7bf, pinned to two cores, read 2.27 at tt, 2.09 at ss and 2.69 at ff |
